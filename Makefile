@@ -1,0 +1,36 @@
+# snoozelock MDLL: every job of the project. `make loop` is the main job, `make test` runs the tests.
+PY      ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: help tables loop pytest signoff test lock clean
+
+help:
+	@echo "make loop     the whole transistor loop at tt on the embedded defaults (figures, build/run/loop_tt/lock.png)"
+	@echo "make test     pytest, then 'signoff run' whole on each configuration in signoff/"
+	@echo "make tables   gm/ID and delay tables of the kit's devices (build/tables)"
+
+tables:
+	$(PY) model/tables.py
+
+loop:
+	$(PY) model/run.py loop --corner tt --plot build/run/loop_tt/lock.png
+
+pytest:
+	$(PY) -m pytest -q tests
+
+# Each configuration in signoff/, whole; the last line of each is the verdict (only SIGNOFF PASS is signed off).
+signoff:
+	@for c in $(CONFIGS); do \
+	  start=$$(date +%s); \
+	  signoff run $$c; rc=$$?; \
+	  echo "time: $$c took $$(( $$(date +%s) - start )) s"; \
+	  [ $$rc -eq 0 ] || exit $$rc; \
+	done
+
+test: pytest signoff
+
+lock:
+	signoff lock
+
+clean:
+	rm -rf build

@@ -1,0 +1,63 @@
+* dac: 7-bit current-steering preset DAC, I_dac = I_lsb (code + K0) with I_lsb = 0.208 uA and K0 = 61, so codes
+* 8..119 span a ratio of 2.6, the I_vc span the ring needs (6.5 to 17 uA a tail unit: ring_freq table at tt) for
+* band 0 at code 8 under 400 MHz and band 7 at code 119 near 1.25 GHz (architecture: preset, frequency plan DR-6);
+* budget 0.15 mA (40 uA at code 127).
+* Ports: c6..c0 (code, 1.8 V CMOS, c6 = MSB), ibias (diode-connected pfet here; bias SINKS 10 uA from it), en (low =
+* standby: the unit gates are pulled to VDD, every source off), iout (SOURCES I_dac into vi's iin, an nfet diode at
+* about 0.75 V; iout must stay below VDD - 0.8 V).
+* Knobs (device multipliers, unit pfet W=0.42 L=0.5): I_lsb = 10 uA / m(Mref) (m = 48); K0 = m(Mk0) = m(Mok) (61);
+* bit k is m = 2^k units and switches. Once the ring's f(I_vc) is measured: m(Mk0), m(Mok) for the code span, m(Mref)
+* for the level.
+* Steering: each bit's units feed node dk, which a pair of pfet switches sends to iout (code bit 1) or to VSS (0).
+* Both switches sit in the same place (gate at VSS, source dk), so dk barely moves when a bit flips.
+* Sizes: the unit is small so that the whole array (236 units, about 0.5 pF of gate on ibias) lets the bias's 10 uA
+* slew the node on wake (vi_step, first cut with 477 units: vc within 0.2 % 76 ns after en, ideal 10 uA); it runs at
+* 0.5 uA/um, gm/ID about 15
+* (table pfet L=0.5), so unit mismatch is large (estimate: sigma about 15 % a unit from Avt 5 mV um). The nominal
+* transfer is monotonic (dac_transfer); a mismatch sample may not be at the MSB (estimate: sigma of the 63 -> 64 step
+* about 1.4 LSB, under 1 % of I_dac, inside the loop's +-4 % range).
+.subckt dac c6 c5 c4 c3 c2 c1 c0 ibias en iout VDD VSS
+* --- reference diode and base
+XMref ibias ibias VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=48   $ 48 units take the 10 uA from bias: I_lsb = 10 uA / 48 = 0.208 uA
+XMen  ibias en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15          $ standby: unit gates to VDD, array off
+XMk0  dk ibias VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=61         $ K0 = 61 units, always on: code span ratio (119+61)/(8+61) = 2.6
+XMok  dk VSS iout VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=61      $ always-on switch a unit: the base units see the same drain as the bits
+* --- binary units, bit k = 2^k units
+XMu6  d6 ibias VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=64      $ bit 6: 64 units
+XMu5  d5 ibias VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=32      $ bit 5: 32 units
+XMu4  d4 ibias VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=16      $ bit 4: 16 units
+XMu3  d3 ibias VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=8       $ bit 3: 8 units
+XMu2  d2 ibias VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=4       $ bit 2: 4 units
+XMu1  d1 ibias VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=2       $ bit 1: 2 units
+XMu0  d0 ibias VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=1       $ bit 0: 1 unit
+* --- steering switches: to iout when ck = 1 (gate ckb low), to VSS when ck = 0 (gate ck low); one minimum switch a
+* unit (m = 2^k), so every unit's drain sits at the same switch |Vgs| and the bits add without a step error
+XMo6  d6 c6b iout VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=64     $ bit 6: 64 minimum switches, same current density as every other unit
+XMz6  d6 c6 VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=64      $ twin to VSS: dk stays put when the bit flips
+XMo5  d5 c5b iout VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=32     $ bit 5: 32 minimum switches, same current density as every other unit
+XMz5  d5 c5 VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=32      $ twin to VSS: dk stays put when the bit flips
+XMo4  d4 c4b iout VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=16     $ bit 4: 16 minimum switches, same current density as every other unit
+XMz4  d4 c4 VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=16      $ twin to VSS: dk stays put when the bit flips
+XMo3  d3 c3b iout VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=8      $ bit 3: 8 minimum switches, same current density as every other unit
+XMz3  d3 c3 VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=8       $ twin to VSS: dk stays put when the bit flips
+XMo2  d2 c2b iout VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=4      $ bit 2: 4 minimum switches, same current density as every other unit
+XMz2  d2 c2 VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=4       $ twin to VSS: dk stays put when the bit flips
+XMo1  d1 c1b iout VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=2      $ bit 1: 2 minimum switches, same current density as every other unit
+XMz1  d1 c1 VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=2       $ twin to VSS: dk stays put when the bit flips
+XMo0  d0 c0b iout VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1      $ bit 0: 1 minimum switches, same current density as every other unit
+XMz0  d0 c0 VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1       $ twin to VSS: dk stays put when the bit flips
+* --- code inverters (ckb for the iout switches)
+Xi6 c6 c6b VDD VSS dac_inv
+Xi5 c5 c5b VDD VSS dac_inv
+Xi4 c4 c4b VDD VSS dac_inv
+Xi3 c3 c3b VDD VSS dac_inv
+Xi2 c2 c2b VDD VSS dac_inv
+Xi1 c1 c1b VDD VSS dac_inv
+Xi0 c0 c0b VDD VSS dac_inv
+.ends dac
+
+* dac_inv: code inverter, drives one switch gate (under 2 fF); a code change settles in tens of ps
+.subckt dac_inv a y VDD VSS
+XMn y a VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15                 $ minimum nfet: the load is one switch gate
+XMp y a VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15                 $ 2x nfet width, balanced edges
+.ends dac_inv

@@ -1,0 +1,57 @@
+* injmux: CML 2:1 injection mux, the ring's fourth stage: passes ref when sel_p is high, else fb, without inversion.
+* Two input pairs identical to dcell's share dcell's load and tail; sel_p/sel_n (CMOS) steer the tail to one pair.
+* Serves the window rule (ref and fb matched within 3 ps) and the ring budget (1.6 mA at 800 MHz with 3 dcells).
+* Ports beyond the plan's: vc p2 p1 p0 en, because its tail follows the same control and band legs so that all four
+* stage delays track (interfaces.md). en low: as dcell (both outputs at VDD).
+.subckt injmux fb_p fb_n ref_p ref_n sel_p sel_n out_p out_n vc p2 p1 p0 en VDD VSS
+* fb pair and ref pair: each = dcell's pair (L = 0.3, twice minimum, flicker)
+XMF1 out_n fb_p csf VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3      $ = dcell XMN1: gm/ID = 8 at 800 MHz (table nfet L=0.3)
+XMF2 out_p fb_n csf VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3      $ as XMF1
+XMR1 out_n ref_p csr VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3     $ = XMF1: the ref path is the fb path's mirror image
+XMR2 out_p ref_n csr VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3     $ as XMR1
+* select switches: the whole tail goes through one of them; W = 24 (4x dcell's widest leg switch): the mux is then
+* 4.0 ps slower than a dcell on the same drive and load (W = 12: 5.8 ps), the rest being the idle pair's drain
+* capacitance (ring_stage, tt, band 3, 8.5 uA); ref and fb paths match to 0.0 ps there (mirror image)
+XMSF csf sel_n ct VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15      $ fb select (sel_n high)
+XMSR csr sel_p ct VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15      $ = XMSF: ref select (sel_p high)
+* cross-coupled latch: regenerates the edge and pulls the high side to VDD; L minimum because a pfet at L = 0.3
+* loses 45 % of the top frequency (sweep: 1.27 GHz -> 0.68 GHz at band 7); W = 4: wider slows band 0, narrower the top
+XMPX1 out_p out_n VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15   $ gm/ID = 3 at 50 uA/um (table pfet L=0.15): speed over noise
+XMPX2 out_n out_p VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15   $ as XMPX1
+* diode load, B0 slice (always on): 2 units x 0.9 um; 0.9 um a unit sets the low level (0.5 um: lo 0.25 V and a
+* flat tuning curve, d ln f / d ln I 0.36; 0.9 um: 0.55; 1.2 um: lo above 0.7 V at band 0)
+XMPL1 out_p out_p VDD VDD sky130_fd_pr__pfet_01v8 w=1.8 l=0.15   $ B0 slice: keeps the latch from holding
+XMPL2 out_n out_n VDD VDD sky130_fd_pr__pfet_01v8 w=1.8 l=0.15   $ as XMPL1
+* band slices of the diode load, each behind a pfet switch at the inverted band bit
+XIN0 p0 pb0 VDD VSS injmux_inv
+XIN1 p1 pb1 VDD VSS injmux_inv
+XIN2 p2 pb2 VDD VSS injmux_inv
+XMPS0p sp0 pb0 VDD VDD sky130_fd_pr__pfet_01v8 w=1.8 l=0.15     $ switch twice its slice: small drop at the slice current
+XMPL0p out_p out_p sp0 VDD sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 $ p0 slice: 1 unit x 0.9 um
+XMPS0n sn0 pb0 VDD VDD sky130_fd_pr__pfet_01v8 w=1.8 l=0.15     $ as XMPS0p
+XMPL0n out_n out_n sn0 VDD sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 $ as XMPL0p
+XMPS1p sp1 pb1 VDD VDD sky130_fd_pr__pfet_01v8 w=3.6 l=0.15     $ switch twice its slice
+XMPL1p out_p out_p sp1 VDD sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 $ p1 slice: 2 units x 0.9 um
+XMPS1n sn1 pb1 VDD VDD sky130_fd_pr__pfet_01v8 w=3.6 l=0.15     $ as XMPS1p
+XMPL1n out_n out_n sn1 VDD sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 $ as XMPL1p
+XMPS2p sp2 pb2 VDD VDD sky130_fd_pr__pfet_01v8 w=7.2 l=0.15     $ switch twice its slice
+XMPL2p out_p out_p sp2 VDD sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 $ p2 slice: 4 units x 0.9 um
+XMPS2n sn2 pb2 VDD VDD sky130_fd_pr__pfet_01v8 w=7.2 l=0.15     $ as XMPS2p
+XMPL2n out_n out_n sn2 VDD sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 $ as XMPL2p
+* tail: legs of the tail unit (nfet W=1 L=0.5 at vc, interfaces.md), M = 6 units a band unit, each leg behind a
+* series switch of 0.5 um a unit (estimate: about 20 mV at 16 uA a unit)
+XMSB ct en tb VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15           $ B0 leg switch (en)
+XMTB tb vc VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=12      $ B0 x M = 12 units; gm/ID = 11..7 at 6.5..16 uA (table nfet L=0.5)
+XMS0 ct p0 t0 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15           $ p0 leg switch
+XMT0 t0 vc VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=6       $ 1 x M units
+XMS1 ct p1 t1 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15           $ p1 leg switch
+XMT1 t1 vc VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=12      $ 2 x M units
+XMS2 ct p2 t2 VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15          $ p2 leg switch
+XMT2 t2 vc VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=24      $ 4 x M units
+.ends injmux
+
+* injmux_inv: band-bit inverter for the load slices' pfet switches (as dcell_inv, own name so leaves never clash)
+.subckt injmux_inv a y VDD VSS
+XMN y a VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15          $ minimum width: static
+XMP y a VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15          $ minimum width: static
+.ends injmux_inv

@@ -1,0 +1,131 @@
+* pfd: tri-state phase-frequency detector with matched ring-level receivers, gated by pd_en & loop_en & en, and the
+* pd_wide flag; serves the static phase error budget (path skew 5 ps, pump 1 % x t_ov, t_ov at most 0.5 ns at ss)
+* and the lock detector (architecture: logic, lock); 0.1 mA budget.
+*
+* Ports (changed from the plan's ref fb, see docs/interfaces.md): ref_p ref_n, fb_p fb_n ring-level differential;
+* pd_en, loop_en, en CMOS; up upb dn dnb CMOS to the pump's switch drivers; pd_wide CMOS to the logic.
+* How it works. Two identical receivers (pfd_rcv) turn ref and fb into CMOS clocks with the same delay. Two kit
+* flip-flops (D high) set up on a ref rising edge and dn on an fb_p rising edge; their reset is
+* rstb = arm & !(up & dn delayed), arm = pd_en & loop_en & en. The delay (two inverters after the NAND) lets both
+* outputs reach the rail before the reset, so there is no dead zone; it also sets t_ov, the overlap of up and dn at
+* zero error. While arm is low both flops are held reset: an edge outside pd_en is ignored, and a comparison that
+* saw one edge only is cleared when pd_en closes.
+* Timing asked of pd_en (selcnt): high from at least 250 ps before the compared fb_p edge until at least 0.5 ns after
+* the later of the two edges (both flops set at ss), low again before the next fb_p rising edge; closing it during
+* the reset is allowed (arm low resets too).
+* pd_wide (second review, case 4): a flip-flop clocked by dn samples up delayed (lu: up led by over 50 ps, the delay
+* plus the flop's setup), another the reverse (ld); a third, clocked as the window closes, records up xor dn (os: the
+* window saw one edge only, the widest error of all). About 0.5 ns after pd_en falls flip-flop B takes lu | ld | os:
+* pd_wide is the result of the last comparison, held until the next one (one reference period), so the logic reads it
+* on refclk's falling edge; lu, ld, os are then cleared.
+* en low: receivers off (no static current), flip-flops reset, up = dn = 0, pd_wide = 0.
+* Sizes: the helper's own gm/ID sweep (model/tables.py not yet written): nfet L=0.15 Vgs 0.73 V at gm/ID = 15;
+* pfet L=0.15 |Vgs| 0.62 V at gm/ID = 15. Gate delays from this file's bench (benches/pfd_overlap.sp).
+.subckt pfd ref_p ref_n fb_p fb_n pd_en loop_en en up upb dn dnb pd_wide VDD VSS
+Xien en enb VDD VSS pfd_inv wp=0.84 wn=0.42                           $ static control
+* --- receivers: identical, so ref and fb see the same delay (path skew budget 5 ps)
+Xrr ref_p ref_n en enb refc VDD VSS pfd_rcv
+Xrf fb_p fb_n en enb fbc VDD VSS pfd_rcv
+* --- arm = pd_en & loop_en & en
+Xna pd_en loop_en en armb VDD VSS pfd_nand3 wp=0.84 wn=0.84           $ pd_en edges reach rstb within about 100 ps
+Xia armb arm VDD VSS pfd_inv wp=0.84 wn=0.42                          $ drives one NAND input
+* --- the two flip-flops (kit), D tied high
+Xfu refc VDD rstb VSS VSS VDD VDD upq sky130_fd_sc_hd__dfrtp_1        $ kit flop (plan); size 1: t_ov 0.42 ns at ss with this fan-out (pfd_overlap)
+Xfd fbc VDD rstb VSS VSS VDD VDD dnq sky130_fd_sc_hd__dfrtp_1         $ identical to Xfu: same clock-to-output delay
+* --- reset: rstb = arm & !(upq & dnq delayed)
+Xnr upq dnq bothb VDD VSS pfd_nand2 wp=0.84 wn=0.84                   $ first gate of the reset path
+Xd1 bothb bd1 VDD VSS pfd_inv wp=0.84 wn=0.42                         $ reset delay: two inverters give t_ov 0.31 ns tt, 0.42 ns ss, 0.23 ns ff
+Xd2 bd1 bd2 VDD VSS pfd_inv wp=0.84 wn=0.42                           $ second delay inverter: up and dn reach the rail first (no dead zone)
+Xnr2 bd2 arm rst VDD VSS pfd_nand2 wp=0.84 wn=0.84                    $ reset = both up, or arm low
+Xir rst rstb VDD VSS pfd_inv wp=1.68 wn=0.84                          $ drives four flip-flop reset pins
+* --- outputs: up through two inverters, upb through a pass gate and one inverter (same delay, complementary)
+Xou1 upq upqb VDD VSS pfd_inv wp=1.26 wn=0.64                         $ sized with the pass gate below: upb falls 3 ps (tt), 13 ps (ss) after up rises
+Xou2 upqb up VDD VSS pfd_inv wp=2.1 wn=1.05                          $ drives the pump's NAND input and wire (about 5 fF)
+Xou3 upq upt VDD VSS pfd_tg                                           $ pass gate stands in for one inverter's delay
+Xou4 upt upb VDD VSS pfd_inv wp=1.68 wn=0.84                          $ drives the pump's NOR input and wire
+Xod1 dnq dnqb VDD VSS pfd_inv wp=1.26 wn=0.64                         $ as Xou1
+Xod2 dnqb dn VDD VSS pfd_inv wp=2.1 wn=1.05                          $ as Xou2
+Xod3 dnq dnt VDD VSS pfd_tg                                           $ as Xou3
+Xod4 dnt dnb VDD VSS pfd_inv wp=1.68 wn=0.84                          $ as Xou4
+* --- pd_wide: leads over 50 ps
+Xwu up upd VDD VSS pfd_buf wp=2.5 wn=2.5                               $ up delayed: with the flop's setup, flags 60 ps not 50 ps at tt, 100 ps not 70 ps at ss (both signs)
+Xwd dn dnd VDD VSS pfd_buf wp=2.5 wn=2.5                               $ as Xwu
+Xfw1 dn upd pec VSS VSS VDD VDD lu sky130_fd_sc_hd__dfrtp_1           $ at dn's edge: had up risen over the threshold before?
+Xfw2 up dnd pec VSS VSS VDD VDD ld sky130_fd_sc_hd__dfrtp_1           $ at up's edge: had dn?
+Xx1 up dnb a1 VDD VSS pfd_nand2 wp=0.84 wn=0.84                        $ a1 low: up alone
+Xx2 dn upb a2 VDD VSS pfd_nand2 wp=0.84 wn=0.84                        $ a2 low: dn alone
+Xx3 a1 a2 xo VDD VSS pfd_nand2 wp=0.84 wn=0.84                         $ xo = up xor dn
+Xfos armb xo pec VSS VSS VDD VDD os sky130_fd_sc_hd__dfrtp_1          $ as the window closes (arm falls, before the reset acts): one edge only?
+Xo1 lu ld nl VDD VSS pfd_nor2 wp=1.68 wn=0.42                          $ nl low: a lead over the threshold
+Xo2 os osb VDD VSS pfd_inv wp=0.84 wn=0.42                             $ osb low: the window saw one edge only
+Xo3 nl osb qa VDD VSS pfd_nand2 wp=0.84 wn=0.84                        $ qa = lu | ld | os, sampled by flip-flop B
+* --- B samples qa about 0.5 ns after pd_en falls (lu and ld come a flop delay after the later edge); lu, ld, os are
+* cleared (pec low) about 0.2 ns after that, and released as soon as pd_en rises again
+Xpe1 pd_en pe1 VDD VSS pfd_inv wp=0.42 wn=0.42 l=0.5                   $ delay chain, L=0.5 for about 0.1 ns a stage at tt
+Xpe2 pe1 pe2 VDD VSS pfd_inv wp=0.42 wn=0.42 l=0.5                     $ delay
+Xpe3 pe2 pe3 VDD VSS pfd_inv wp=0.42 wn=0.42 l=0.5                     $ delay
+Xpe4 pe3 pe4 VDD VSS pfd_inv wp=0.42 wn=0.42 l=0.5                     $ delay
+Xpe5 pe4 pe5 VDD VSS pfd_inv wp=0.42 wn=0.42 l=0.5                     $ pe5 rises about 0.5 ns after pd_en falls: clocks B
+Xpe6 pe5 pe6 VDD VSS pfd_inv wp=0.42 wn=0.42 l=0.5                     $ pe6 = pd_en delayed about 0.6 ns
+Xpe8 pd_en pe6 pecb VDD VSS pfd_nor2 wp=1.68 wn=0.42                   $ pecb = !(pd_en | pe6)
+Xpe9 pecb pec VDD VSS pfd_inv wp=0.84 wn=0.42                          $ pec = pd_en | pd_en delayed: rises at once, falls late
+Xfb pe5 qa en VSS VSS VDD VDD pd_wide sky130_fd_sc_hd__dfrtp_1        $ flip-flop B: holds pd_wide until the next comparison
+.ends pfd
+
+* pfd_rcv: ring-level differential to CMOS, out follows in_p. Pseudo-differential: an inverter on each input, the
+* two outputs cross-coupled by a second pair of inverters, so each output switches where the two inputs cross.
+* Chosen over a self-biased complementary pair (Bazes), whose bias node creeps for nanoseconds after an edge: that
+* pair's delay at 800 MHz (fb) and at 100 MHz (ref) differed by 11 ps at tt; this one's by 0.0 ps, and by 0.7 ps
+* when ref's low level sits 150 mV above fb's (helper's receiver runs, tt). Draws current only while switching.
+.subckt pfd_rcv in_p in_n en enb out VDD VSS
+XMap xb in_p hd VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15            $ input inverter: n and p gates about 2.5 fF a pin (estimate; limit 5 fF)
+XMan xb in_p ft VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15            $ n narrower than p: trip point near the ring's crossing (0.9-1.2 V)
+XMbp x in_n hd VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15             $ matches XMap
+XMbn x in_n ft VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15             $ matches XMan
+XMcp xb x VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15              $ cross-coupled pair: as strong as the input nfet, so the
+XMcn xb x VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15              $ outputs switch at the inputs' crossing (0.7 ps for 150 mV of
+XMdp x xb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15              $ common-mode shift; 5 ps with half this width)
+XMdn x xb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15               $ as the device above (matched pair or same gate)
+XMhd hd enb VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15               $ en header, shared: wide, under 5 % of the delay
+XMft ft en VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15                $ en footer, shared
+XMxo xb en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15             $ en low: xb high, x low, out low; no input level draws current
+XMyo x enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15              $ as the device above (matched pair or same gate)
+Xo xb out VDD VSS pfd_inv wp=1.26 wn=0.64                             $ drives one flip-flop clock (about 3 fF); smaller than 1.68/0.84 to keep the PFD within 0.1 mA
+Xd x xd VDD VSS pfd_inv wp=1.26 wn=0.64                               $ dummy: x carries the same load as xb
+.ends pfd_rcv
+
+* pfd_inv, pfd_nand2, pfd_nand3, pfd_nor2, pfd_buf, pfd_tg: gates, widths per instance
+.subckt pfd_inv a y VDD VSS wp=0.84 wn=0.42 l=0.15
+XMP y a VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={l}                  $ width from the instance (gate sized per use)
+XMN y a VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={l}                  $ width from the instance (gate sized per use)
+.ends pfd_inv
+.subckt pfd_nand2 a b y VDD VSS wp=0.84 wn=0.84
+XMPa y a VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15                $ width from the instance (gate sized per use)
+XMPb y b VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15                $ width from the instance (gate sized per use)
+XMNa y a x VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15                  $ width from the instance (gate sized per use)
+XMNb x b VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15                $ width from the instance (gate sized per use)
+.ends pfd_nand2
+.subckt pfd_nand3 a b c y VDD VSS wp=0.84 wn=1.26
+XMPa y a VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15                $ width from the instance (gate sized per use)
+XMPb y b VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15                $ width from the instance (gate sized per use)
+XMPc y c VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15                $ width from the instance (gate sized per use)
+XMNa y a x1 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15                 $ width from the instance (gate sized per use)
+XMNb x1 b x2 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15                $ width from the instance (gate sized per use)
+XMNc x2 c VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15               $ width from the instance (gate sized per use)
+.ends pfd_nand3
+.subckt pfd_nor2 a b y VDD VSS wp=1.68 wn=0.42
+XMPa y a x VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15                  $ width from the instance (gate sized per use)
+XMPb x b VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15                $ width from the instance (gate sized per use)
+XMNa y a VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15                $ width from the instance (gate sized per use)
+XMNb y b VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15                $ width from the instance (gate sized per use)
+.ends pfd_nor2
+.subckt pfd_buf a y VDD VSS wp=0.84 wn=0.42 l=0.15
+XMP1 x a VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={l}                 $ width from the instance (gate sized per use)
+XMN1 x a VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={l}                 $ width from the instance (gate sized per use)
+XMP2 y x VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={l}                 $ width from the instance (gate sized per use)
+XMN2 y x VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={l}                 $ width from the instance (gate sized per use)
+.ends pfd_buf
+.subckt pfd_tg a y VDD VSS
+XMN a VDD y VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15               $ always-on pass gate; 0.55 um matches it to Xou1 (up/upb skew)
+XMP a VSS y VDD sky130_fd_pr__pfet_01v8 w=0.55 l=0.15               $ as the nfet: a symmetric pass gate
+.ends pfd_tg

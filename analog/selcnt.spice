@@ -1,0 +1,229 @@
+* selcnt: select counter; TSPC divide-by-6/7/8 of fb with the injection window sel (T/2 wide, timed from the mux
+* phase mx) and the PFD window pd_en (architecture: window rule DR-1/DR-2, selcnt 0.5 mA at tt 800 MHz).
+*
+* Ports: ck_p ck_n = fb (ring level), ph_p ph_n = the ring's mx (mux output), ref = refclk (CMOS), n1 n0 (00 = /6,
+* 01 = /7, 10 = /8, 11 = /8), en, inj_en, start_n; out sel_p sel_n (CMOS, complementary, to the injmux select),
+* pd_en (CMOS, to the PFD), divout (CMOS square wave, one period per division, to the frequency sampler).
+*
+* Why mx and not ph (dcell1): mx_n is high from -3T/8 to +T/8 around each fb_p rising edge, so the window is
+* centred when the gate delay is about T/8, and at ss (800 MHz) it opens 469 ps minus the gate delay before fb;
+* from ph (-T/4..+T/4) the gate delay would have to stay under 62 ps at ss to open 250 ps before fb (second
+* review, case 1). Every sel edge stays T/8 from every fb edge for any gate delay from 0 to T/4.
+*
+* How it works.
+* - Receivers: one NAND2 with en on each ring wire (4 pins, each loaded alike, about 4 fF); en low forces them and
+*   cuts every path, so ring levels in standby draw no current. ap (high while mx_n is high: the window) and an
+*   (its complement) come from the two mx wires at equal depth; ckc (high while fb_p is high) clocks the counter.
+*   Single-ended trip (0.87 V): with slow ring edges the window moves late by (crossing - trip)/slope (see
+*   docs/failures.md); the targets below hold with the interface's 80-120 ps edges.
+* - Counter: four TSPC flops in a shift register (Q0 -> Q1 -> Q2 -> Q3) with D0 = NOR(Q3, m7.Q2, m6.Q1):
+*   /8 (Johnson) 0000 1000 1100 1110 1111 0111 0011 0001; /7 0000 1000 1100 1110 0111 0011 0001;
+*   /6 0000 1000 1100 0110 0011 0001. In every mode the reset state is 0000 and the state after the (N-1)-th edge
+*   is the only one with Q3.!Q2, so one decode serves all three divisions; divout = Q3.
+* - Window: the decode (with inj_en for sel) is held by latches transparent only while the window is shut (T/8 ..
+*   5T/8 after each fb_p rising edge), so it settles within T/2 and never times an edge: sel_p = ap.(Li + !S2)
+*   + !start_q, sel_n its complement from an; both two gates after their ring wire. pd_en = S2.(ap.L + an.M +
+*   L.M), where M is a latch transparent while the window is open: it opens with the window and shuts when an
+*   falls as the next window opens (5T/8 after fb plus two gates: 0.9-1.25 ns after the fb edge at 600 to 800
+*   MHz, before the next fb edge); L.M bridges the hand-over at T/8. pd_en ignores inj_en.
+* - Start: start_n low (or en low) resets the TSPC start flop on ref; it sets at the first ref rising edge after
+*   start_n rises. start_q goes straight into the sel gates: with the mux on ref, mx_n stays high (window input
+*   high) until one mux delay after that ref edge, so sel falls one stage delay plus two gates after the ref
+*   edge, well before T/2, when fb would first disagree with ref. S2 = start_q latched while the window is shut
+*   keeps sel released, releases the counter (reset 0000 until then) and enables pd_en. start_n low overrides
+*   inj_en (sel_p high). The first counted fb_p edge is T after the start edge, so the N-th fb_p edge after the
+*   start edge gets the first window.
+* - en low: all receivers off, counter clock low, start flop, S2 and counter in reset (every dynamic node
+*   driven), sel_p high, sel_n low, pd_en low, divout low; leakage only (7 nA tt, 48 nA ss 105 C).
+*
+* Sizes: logic gates from the inverter delay table (table inv, tt: FO4 67 ps at Wn = 0.84, pfet twice the nfet);
+* L = 0.15 um everywhere (speed: counts /6 /7 /8 at 2 GHz at ff, 1.5 GHz tt, 1.1 GHz ss). Series stacks are widened by
+* their depth. Receiver trip points from an own DC sweep (tables.py has no NAND).
+* Assumed loads (say so if yours differ): sel_p, sel_n 10 fF each (injmux select), pd_en 5 fF, divout 10 fF.
+
+* ---------------------------------------------------------------------------------------- leaf gates
+.subckt selcnt_inv a y VDD VSS wn=0.42 wp=0.84
+XMN y a VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15          $ wn per instance (delay table: pfet 2x nfet)
+XMP y a VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15          $ wp = 2 wn for equal rise and fall
+.ends selcnt_inv
+
+.subckt selcnt_nand2 a b y VDD VSS wn=0.84 wp=0.84
+XMNa y a s VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15           $ two in series: 2x the inverter nfet
+XMNb s b VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15         $ same
+XMPa y a VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15         $ one pfet pulls up: as in the inverter
+XMPb y b VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15         $ same
+.ends selcnt_nand2
+
+* ring-wire receiver: NAND2 with en; a (ring level) on the bottom nfet (full Vgs, no body effect), en on top.
+* Trip point 0.87 V at tt, ss and ff (own DC sweep; ring crossing 0.9-1.2 V, low 0.3-0.7 V); input load 1.5 + 3.0 um
+* of gate, about 4 fF (interface: at most 5 fF a pin). Each drives about 5 fF (FO2).
+.subckt selcnt_rx a en y VDD VSS
+XMNa s a VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15           $ input nfet: as wide as the 5 fF pin load allows with the pfet
+XMNen y en s VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15           $ en low opens the stack: no current at any input level
+XMPa y a VDD VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15           $ input pfet 2x the stack: trip 0.87 V tt/ss/ff (own DC sweep); wider buys little
+XMPen y en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15        $ en low holds y high; minimum, off in operation
+.ends selcnt_rx
+
+.subckt selcnt_nand3 a b c y VDD VSS
+XMNa y a s1 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15          $ three in series: 3x the 0.42 inverter nfet
+XMNb s1 b s2 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15         $ same
+XMNc s2 c VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15        $ same
+XMPa y a VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15         $ one pfet pulls up: as the 0.42 inverter
+XMPb y b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15         $ same
+XMPc y c VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15         $ same
+.ends selcnt_nand3
+
+.subckt selcnt_nor2 a b y VDD VSS wn=0.42 wp=1.68
+XMPa s a VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15         $ two pfets in series: 2x the inverter pfet
+XMPb y b s VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15           $ same
+XMNa y a VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15         $ one nfet pulls down: as the inverter
+XMNb y b VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15         $ same
+.ends selcnt_nor2
+
+* sel_p gate: y = !(a.(l + sb) + c), a = ap (high while mx_p is low: the window), l = Li, sb = !S2, c = !start_q.
+* The window edges come through a alone (stack of two with l or sb); drives the output inverter (about 4 fF).
+.subckt selcnt_selp a l sb c y VDD VSS
+XMNa y a n1 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15          $ timed (window opens): stack of two at 2x the 0.84 inverter nfet
+XMNl n1 l VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15        $ same
+XMNs n1 sb VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15       $ same
+XMNc y c VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15         $ start hold: single nfet as the inverter
+XMPc p1 c VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15        $ timed (window close): stack of two at 1.5x the 1.68 pfet
+XMPa y a p1 VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15          $ same
+XMPl p1 l p2 VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15         $ untimed branch (l and sb change while the window is shut)
+XMPs p2 sb y VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15         $ same
+.ends selcnt_selp
+
+* sel_n gate: y = !((a + lb.s).c), a = an (high while mx_n is low), lb = !Li, s = S2, c = start_q: the dual of
+* selcnt_selp, so sel_n is timed by mx_n through the same depth as sel_p by mx_p
+.subckt selcnt_seln a lb s c y VDD VSS
+XMNc y c n1 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15          $ timed: stack of two at 2x the 0.84 inverter nfet
+XMNa n1 a VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15        $ same
+XMNl n1 lb n2 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15        $ untimed branch
+XMNs n2 s VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15        $ same
+XMPc y c VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15         $ start hold: single pfet as the inverter
+XMPa p1 a VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15        $ timed: stack of two at 1.5x the 1.68 pfet
+XMPl y lb p1 VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15         $ same
+XMPs y s p1 VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15          $ same
+.ends selcnt_seln
+
+* pd_en gate: y = !(s.(a.l + an.m + l.m)), s = S2, a = ap (high in the window), an (high from T/8 to 5T/8 after
+* fb), l = L, m = M (L held from the window into the second half). Opens with the window through a, closes when an
+* falls as the next window opens (5T/8 after fb plus the gate delay); the term l.m bridges the hand-over from a to
+* an at T/8, where a falls and an rises on two different wires. Written as s.(l.(a + m) + an.m).
+.subckt selcnt_pdg s a an l m y VDD VSS
+XMNs y s n1 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15          $ timed (pd_en opens here): stack of three at 2x the 0.84 nfet
+XMNl n1 l n2 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15         $ same
+XMNa n2 a VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15        $ same
+XMNm2 n2 m VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15       $ bridge l.m: untimed, minimum x2
+XMNan n1 an n3 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15       $ second half an.m: stack of three, 1.5x the 0.84 nfet
+XMNm n3 m VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15        $ same
+XMPs y s VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15         $ untimed (start): minimum x2
+XMPan p1 an VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15      $ timed (pd_en closes through an): stack of three, 1.5x the 1.68 pfet
+XMPm p1 m VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15        $ same
+XMPl y l p1 VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15          $ same
+XMPa y a p2 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15          $ branch a.m (untimed): minimum x2, keeps ap's load small
+XMPm3 p2 m p1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15        $ same
+.ends selcnt_pdg
+
+* y = !(a1.a2 + b1.b2 + c): D0 of the counter (c = Q3, a = Q2 & m7, b = Q1 & m6); one gate before the flop keeps
+* the loop Q -> D0 within 500 ps at 2 GHz
+.subckt selcnt_aoi221 a1 a2 b1 b2 c y VDD VSS
+XMNa1 y a1 sa VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15        $ stacks of two: 2x the 0.42 inverter nfet
+XMNa2 sa a2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15      $ same
+XMNb1 y b1 sb VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15        $ same
+XMNb2 sb b2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15      $ same
+XMNc y c VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15         $ single: as the inverter
+XMPc p1 c VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15        $ stack of three pfets: 3x the 0.84 inverter pfet
+XMPa1 p2 a1 p1 VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15       $ same
+XMPa2 p2 a2 p1 VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15       $ same
+XMPb1 y b1 p2 VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15        $ same
+XMPb2 y b2 p2 VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15        $ same
+.ends selcnt_aoi221
+
+* static latch, transparent while g is high (gb low): d -> transmission gate -> x -> qb (= !d) -> q (= d);
+* a clocked inverter closes the loop while g is low (no fight when transparent)
+.subckt selcnt_lat d g gb q qb VDD VSS wi=0.84 wo=0.42
+XMNt d g x VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15           $ pass gate: 2x minimum, x settles in one FO1 delay
+XMPt d gb x VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15          $ same, pfet half of the pass gate
+XMNi qb x VSS VSS sky130_fd_pr__nfet_01v8 w={wi} l=0.15       $ wi per instance: FO2 on its load
+XMPi qb x VDD VDD sky130_fd_pr__pfet_01v8 w={2*wi} l=0.15      $ pfet 2x nfet
+XMNo q qb VSS VSS sky130_fd_pr__nfet_01v8 w={wo} l=0.15        $ wo per instance: FO2 on its load
+XMPo q qb VDD VDD sky130_fd_pr__pfet_01v8 w={2*wo} l=0.15      $ pfet 2x nfet
+XMPk1 k1 qb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15      $ keeper: minimum, only holds x while opaque
+XMPk2 x g k1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15         $ keeper on while g low
+XMNk2 x gb k2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15        $ keeper on while gb high
+XMNk1 k2 qb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15      $ keeper: minimum
+.ends selcnt_lat
+
+* TSPC positive-edge flop (Yuan-Svensson) with active-low reset rsb: q = 0 (qb = 1) while rsb is low, and x is
+* forced high so that the flop keeps q = 0 when rsb rises while ck is high. qb is dynamic while ck is low.
+.subckt selcnt_tspc d ck rsb q qb VDD VSS
+* stage 1: x = !d while ck is low
+XMP1 s1 d VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15        $ two pfets in series: 1.5x the 0.84 pfet (setup, not on the ck->q path)
+XMP2 x ck s1 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15         $ same
+XMN1 x d s2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15          $ two nfets in series: 2x the 0.42 inverter nfet
+XMN1r s2 rsb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15     $ reset cuts the pull-down of x
+XMP1r x rsb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15      $ reset pulls x high (minimum: not timed)
+* stage 2: y precharged high while ck is low, discharged at the ck rise if x is high (must beat stage 3: qb glitch)
+XMP3 y ck VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15        $ precharge in half a period: minimum pfet x2
+XMN2 y x s3 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15          $ fast discharge: 1.5x the stage-3 stack width
+XMN3 s3 ck VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15       $ same
+* stage 3: qb = !y while ck is high, held while ck is low; reset pulls qb high and cuts its pull-down
+XMP4 qb y VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15        $ drives the output inverter and the decode gates
+XMN4 qb ck s4 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15        $ three nfets in series: 2x the 0.42 nfet (weaker than stage 2: small qb glitch)
+XMN5 s4 y s5 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15         $ same
+XMN6 s5 rsb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15      $ same (reset)
+XMP5 qb rsb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15      $ reset pulls qb high (minimum: not timed)
+* output
+XMNq q qb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15        $ drives next flop, decode and D0 gate (about 6 fF): FO3
+XMPq q qb VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15        $ pfet 2x nfet
+.ends selcnt_tspc
+
+* ---------------------------------------------------------------------------------------- the block
+.subckt selcnt ck_p ck_n ph_p ph_n ref n1 n0 en inj_en start_n sel_p sel_n pd_en divout VDD VSS
+* receivers (ph = the ring's mx); an and ap see equal loads (about 6.3 um of gate each) so that they keep step
+Xrxr ph_n en an VDD VSS selcnt_rx                         $ an low while mx_n is high (window); times sel_n
+Xrxb ph_p en ap VDD VSS selcnt_rx                         $ ap low while mx_p is high, so high in the window; times sel_p, pd_en
+Xirl an rl VDD VSS selcnt_inv wn=0.42 wp=0.84             $ latch clocks (S2, Li, L, M: ~5 fF), off the edge path: minimum
+Xial rl anl VDD VSS selcnt_inv wn=0.42 wp=0.84            $ complement of rl for the same latches
+Xand an and VDD VSS selcnt_inv wn=0.42 wp=0.84            $ dummy: an loaded near ap (an: sel_n and pd gates + rl; ap: sel_p and pd gates)
+Xrxc ck_p en ckb VDD VSS selcnt_rx                        $ ckb low while fb_p is high
+Xrxd ck_n en ckd VDD VSS selcnt_rx                        $ dummy on fb_n: both ring wires loaded alike
+Xick ckb ckc VDD VSS selcnt_inv wn=1.68 wp=3.36           $ counter clock: 4 flops x 4 clock gates (~15 fF): FO3 at 1.68
+* start: TSPC flop on ref, reset by start_n low or en low; start_q goes straight to the sel gates, whose window
+* input (high: mux on ref until mx shuts the window) then times the release; S2 = start_q latched while the
+* window is shut keeps sel released, releases the counter and enables pd_en
+Xnst start_n en rstb VDD VSS selcnt_nand2 wn=0.84 wp=0.84 $ not timed: minimum stack x2
+Xist rstb rst_s VDD VSS selcnt_inv                        $ not timed: minimum
+Xfst VDD ref rst_s stq stqx VDD VSS selcnt_tspc           $ D = 1: q rises at the first ref rising edge after reset ends
+Xistq stq stqb VDD VSS selcnt_inv                         $ !start_q for the sel_p gate (static; the flop's qb is dynamic)
+XlS2 stq anl rl s2 s2b VDD VSS selcnt_lat                 $ S2 = start_q, taken while the window is shut
+Xis2c s2 s2c VDD VSS selcnt_inv                           $ !S2 to the reset buffer: minimum
+Xis2r s2c s2r VDD VSS selcnt_inv wn=1.26 wp=2.52          $ counter reset, active low: 4 flops x 2.5 um of gate (~9 fF): FO2
+* counter: mode taps m7 = !n1.n0 (/7 taps Q2), m6 = !n1.!n0 (/6 taps Q1); 11 acts as /8
+Xin0 n0 n0b VDD VSS selcnt_inv                            $ static mode input: minimum
+Xm6 n1 n0 m6 VDD VSS selcnt_nor2                          $ static: minimum
+Xm7 n1 n0b m7 VDD VSS selcnt_nor2                         $ static: minimum
+Xd0 q2 m7 q1 m6 q3 d0 VDD VSS selcnt_aoi221               $ D0 = NOR(Q3, m7.Q2, m6.Q1)
+Xf0 d0 ckc s2r q0 q0b VDD VSS selcnt_tspc
+Xf1 q0 ckc s2r q1 q1b VDD VSS selcnt_tspc
+Xf2 q1 ckc s2r q2 q2b VDD VSS selcnt_tspc
+Xf3 q2 ckc s2r q3 q3b VDD VSS selcnt_tspc
+* decode: state after the (N-1)-th edge = Q3.!Q2 in every mode
+Xdsel q3 q2b inj_en decsb VDD VSS selcnt_nand3            $ for sel: decode and inj_en
+Xdpd q3 q2b VDD decpb VDD VSS selcnt_nand3                $ for pd_en: decode alone (third input tied high: same gate, same delay)
+XlLi decsb anl rl lib li VDD VSS selcnt_lat                 $ Li: transparent while the window is shut, held while open
+XlL decpb anl rl lb l VDD VSS selcnt_lat                    $ L: same, for pd_en
+XlM l rl anl m mb VDD VSS selcnt_lat                         $ M: transparent while the window is open, holds L until the next one
+* sel_p = ap.(Li + !S2) + !start_q, sel_n its complement; two gates after the ring wire each
+Xgsp ap li s2b stqb selpb VDD VSS selcnt_selp
+Xgsn an lib s2 stq selnb VDD VSS selcnt_seln
+Xosp selpb sel_p VDD VSS selcnt_inv wn=1.68 wp=3.36       $ 10 fF load: FO2-3 at 1.68 (window opens 250 ps before fb at ss)
+Xosn selnb sel_n VDD VSS selcnt_inv wn=1.68 wp=3.36       $ same
+* pd_en = S2.(ap.L + an.M + L.M)
+Xgpd s2 ap an l m pdb VDD VSS selcnt_pdg
+Xopd pdb pd_en VDD VSS selcnt_inv wn=0.84 wp=1.68         $ 5 fF load: FO2-3 at 0.84
+* divout = Q3, buffered
+Xdv1 q3 dvb VDD VSS selcnt_inv                            $ minimum on Q3 (keeps the flop's load small)
+Xdv2 dvb divout VDD VSS selcnt_inv wn=0.84 wp=1.68        $ 10 fF load: FO4 from the minimum stage
+.ends selcnt

@@ -1,0 +1,47 @@
+loop bench, closed loop: the whole transistor MDLL at N = 8, started on a reference edge from preset codes
+* Filled in by model/run.py: the corner's models, the leaf cells and the levels above, the reference
+* edges (100 MHz, 0.3 ns edges, a phase step late in the run), the band and code bits, the times.
+* Controls are sources (the logic comes with the next issue), in the PRESET order of the plan: hold_mid high and
+* start_n, inj_en, loop_en low from the operating point; hold_mid and start_n released first, then inj_en,
+* then loop_en, all before the first reference rising edge, where the ring starts.
+@HEADER@
+@NETLIST@
+.option method=trap
+Vdd vdd 0 {vdd}
+Vcore vddcore 0 {vdd}
+Vrefin refsrc 0 pwl(@REFPWL@)
+Rsrc refsrc refin 50
+Cpad refin 0 1p
+Ven en 0 {vdd}
+Vn1 n1 0 @N1@
+Vn0 n0 0 @N0@
+Vp2 p2 0 @P2@
+Vp1 p1 0 @P1@
+Vp0 p0 0 @P0@
+Vc6 c6 0 @C6@
+Vc5 c5 0 @C5@
+Vc4 c4 0 @C4@
+Vc3 c3 0 @C3@
+Vc2 c2 0 @C2@
+Vc1 c1 0 @C1@
+Vc0 c0 0 @C0@
+Vhold hold_mid 0 pwl(0 {vdd} @T_REL@ {vdd} @T_REL_E@ 0)
+Vstart start_n 0 pwl(0 0 @T_REL@ 0 @T_REL_E@ {vdd})
+Vinj inj_en 0 pwl(0 0 @T_INJ@ 0 @T_INJ_E@ {vdd})
+Vloop loop_en 0 pwl(0 0 @T_LOOP@ 0 @T_LOOP_E@ {vdd})
+Xcore refin en n1 n0 p2 p1 p0 c6 c5 c4 c3 c2 c1 c0 inj_en start_n loop_en hold_mid
++ clkout refclk divout pd_wide bias_ok vctrl vddcore 0 mdll_core
+* the forwarding driver and its wire, on their own supply (not the core's power)
+Xdrv clkout 0 0 vdd vdd drvout sky130_fd_sc_hd__inv_16
+Cdrv drvout 0 20f
+Crefclk refclk 0 35f
+.tran @TSTEP@ @TSTOP@ 0 @TMAX@
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+run
+wrdata @WRFILE@ v(xcore.ref_p) v(xcore.ref_n) v(xcore.fb_p) v(xcore.fb_n) v(clkout) v(xcore.up) v(xcore.dn) v(xcore.pd_en) v(vctrl) i(vcore)
+.endc
+.end

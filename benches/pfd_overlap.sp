@@ -1,0 +1,140 @@
+pfd_overlap: overlap t_ov at zero error, correction widths at +-20 and +-100 ps, pd_wide at +-30 and +-100 ps
+* The driver adds the corner header (.param vdd) and the pfd netlist with its kit cells. One PFD for each phase
+* error (ring late is positive: fb_p rises err after ref_p), each with its own ideal ring-level sources (interfaces.md:
+* low 0.4 V, high 1.7 V, 100 ps 10-90 %): ref at 100 MHz, fb at 800 MHz, pd_en from 312 ps before the compared
+* fb_p edge to 900 ps after it (CMOS). Figures from the second comparison (reference edge at 15 ns); pd_wide is read at
+* 20 ns, refclk's falling edge. Instance 0 has its own supply for the PFD's current.
+.param vlo=0.4 vhi=1.7 ter=125p tref=10n tfb=1.25n t0=5n
+Vdd VDD 0 {vdd}
+Vdd0 VDD0 0 {vdd}
+Vss VSS 0 0
+Ven en VSS {vdd}
+* error 0 ps
+Vrp_0 rp_0 VSS PULSE({vlo} {vhi} {t0} {ter} {ter} {tref/2-ter} {tref})
+Vrn_0 rn_0 VSS PULSE({vhi} {vlo} {t0} {ter} {ter} {tref/2-ter} {tref})
+Vfp_0 fp_0 VSS PULSE({vlo} {vhi} {t0+0p} {ter} {ter} {tfb/2-ter} {tfb})
+Vfn_0 fn_0 VSS PULSE({vhi} {vlo} {t0+0p} {ter} {ter} {tfb/2-ter} {tfb})
+Vpe_0 pe_0 VSS PULSE(0 {vdd} {t0+0p+ter/2-312p} 30p 30p {1212p-30p} {tref})
+X_0 rp_0 rn_0 fp_0 fn_0 pe_0 en en up_0 upb_0 dn_0 dnb_0 pw_0 VDD0 VSS pfd
+Cl_0a up_0 VSS 5f
+Cl_0b upb_0 VSS 5f
+Cl_0c dn_0 VSS 5f
+Cl_0d dnb_0 VSS 5f
+Cl_0e pw_0 VSS 5f
+* error 20 ps
+Vrp_p20 rp_p20 VSS PULSE({vlo} {vhi} {t0} {ter} {ter} {tref/2-ter} {tref})
+Vrn_p20 rn_p20 VSS PULSE({vhi} {vlo} {t0} {ter} {ter} {tref/2-ter} {tref})
+Vfp_p20 fp_p20 VSS PULSE({vlo} {vhi} {t0+20p} {ter} {ter} {tfb/2-ter} {tfb})
+Vfn_p20 fn_p20 VSS PULSE({vhi} {vlo} {t0+20p} {ter} {ter} {tfb/2-ter} {tfb})
+Vpe_p20 pe_p20 VSS PULSE(0 {vdd} {t0+20p+ter/2-312p} 30p 30p {1212p-30p} {tref})
+X_p20 rp_p20 rn_p20 fp_p20 fn_p20 pe_p20 en en up_p20 upb_p20 dn_p20 dnb_p20 pw_p20 VDD VSS pfd
+Cl_p20a up_p20 VSS 5f
+Cl_p20b upb_p20 VSS 5f
+Cl_p20c dn_p20 VSS 5f
+Cl_p20d dnb_p20 VSS 5f
+Cl_p20e pw_p20 VSS 5f
+* error -20 ps
+Vrp_m20 rp_m20 VSS PULSE({vlo} {vhi} {t0} {ter} {ter} {tref/2-ter} {tref})
+Vrn_m20 rn_m20 VSS PULSE({vhi} {vlo} {t0} {ter} {ter} {tref/2-ter} {tref})
+Vfp_m20 fp_m20 VSS PULSE({vlo} {vhi} {t0+-20p} {ter} {ter} {tfb/2-ter} {tfb})
+Vfn_m20 fn_m20 VSS PULSE({vhi} {vlo} {t0+-20p} {ter} {ter} {tfb/2-ter} {tfb})
+Vpe_m20 pe_m20 VSS PULSE(0 {vdd} {t0+-20p+ter/2-312p} 30p 30p {1212p-30p} {tref})
+X_m20 rp_m20 rn_m20 fp_m20 fn_m20 pe_m20 en en up_m20 upb_m20 dn_m20 dnb_m20 pw_m20 VDD VSS pfd
+Cl_m20a up_m20 VSS 5f
+Cl_m20b upb_m20 VSS 5f
+Cl_m20c dn_m20 VSS 5f
+Cl_m20d dnb_m20 VSS 5f
+Cl_m20e pw_m20 VSS 5f
+* error 100 ps
+Vrp_p100 rp_p100 VSS PULSE({vlo} {vhi} {t0} {ter} {ter} {tref/2-ter} {tref})
+Vrn_p100 rn_p100 VSS PULSE({vhi} {vlo} {t0} {ter} {ter} {tref/2-ter} {tref})
+Vfp_p100 fp_p100 VSS PULSE({vlo} {vhi} {t0+100p} {ter} {ter} {tfb/2-ter} {tfb})
+Vfn_p100 fn_p100 VSS PULSE({vhi} {vlo} {t0+100p} {ter} {ter} {tfb/2-ter} {tfb})
+Vpe_p100 pe_p100 VSS PULSE(0 {vdd} {t0+100p+ter/2-312p} 30p 30p {1212p-30p} {tref})
+X_p100 rp_p100 rn_p100 fp_p100 fn_p100 pe_p100 en en up_p100 upb_p100 dn_p100 dnb_p100 pw_p100 VDD VSS pfd
+Cl_p100a up_p100 VSS 5f
+Cl_p100b upb_p100 VSS 5f
+Cl_p100c dn_p100 VSS 5f
+Cl_p100d dnb_p100 VSS 5f
+Cl_p100e pw_p100 VSS 5f
+* error -100 ps
+Vrp_m100 rp_m100 VSS PULSE({vlo} {vhi} {t0} {ter} {ter} {tref/2-ter} {tref})
+Vrn_m100 rn_m100 VSS PULSE({vhi} {vlo} {t0} {ter} {ter} {tref/2-ter} {tref})
+Vfp_m100 fp_m100 VSS PULSE({vlo} {vhi} {t0+-100p} {ter} {ter} {tfb/2-ter} {tfb})
+Vfn_m100 fn_m100 VSS PULSE({vhi} {vlo} {t0+-100p} {ter} {ter} {tfb/2-ter} {tfb})
+Vpe_m100 pe_m100 VSS PULSE(0 {vdd} {t0+-100p+ter/2-312p} 30p 30p {1212p-30p} {tref})
+X_m100 rp_m100 rn_m100 fp_m100 fn_m100 pe_m100 en en up_m100 upb_m100 dn_m100 dnb_m100 pw_m100 VDD VSS pfd
+Cl_m100a up_m100 VSS 5f
+Cl_m100b upb_m100 VSS 5f
+Cl_m100c dn_m100 VSS 5f
+Cl_m100d dnb_m100 VSS 5f
+Cl_m100e pw_m100 VSS 5f
+* error 30 ps
+Vrp_p30 rp_p30 VSS PULSE({vlo} {vhi} {t0} {ter} {ter} {tref/2-ter} {tref})
+Vrn_p30 rn_p30 VSS PULSE({vhi} {vlo} {t0} {ter} {ter} {tref/2-ter} {tref})
+Vfp_p30 fp_p30 VSS PULSE({vlo} {vhi} {t0+30p} {ter} {ter} {tfb/2-ter} {tfb})
+Vfn_p30 fn_p30 VSS PULSE({vhi} {vlo} {t0+30p} {ter} {ter} {tfb/2-ter} {tfb})
+Vpe_p30 pe_p30 VSS PULSE(0 {vdd} {t0+30p+ter/2-312p} 30p 30p {1212p-30p} {tref})
+X_p30 rp_p30 rn_p30 fp_p30 fn_p30 pe_p30 en en up_p30 upb_p30 dn_p30 dnb_p30 pw_p30 VDD VSS pfd
+Cl_p30a up_p30 VSS 5f
+Cl_p30b upb_p30 VSS 5f
+Cl_p30c dn_p30 VSS 5f
+Cl_p30d dnb_p30 VSS 5f
+Cl_p30e pw_p30 VSS 5f
+* error -30 ps
+Vrp_m30 rp_m30 VSS PULSE({vlo} {vhi} {t0} {ter} {ter} {tref/2-ter} {tref})
+Vrn_m30 rn_m30 VSS PULSE({vhi} {vlo} {t0} {ter} {ter} {tref/2-ter} {tref})
+Vfp_m30 fp_m30 VSS PULSE({vlo} {vhi} {t0+-30p} {ter} {ter} {tfb/2-ter} {tfb})
+Vfn_m30 fn_m30 VSS PULSE({vhi} {vlo} {t0+-30p} {ter} {ter} {tfb/2-ter} {tfb})
+Vpe_m30 pe_m30 VSS PULSE(0 {vdd} {t0+-30p+ter/2-312p} 30p 30p {1212p-30p} {tref})
+X_m30 rp_m30 rn_m30 fp_m30 fn_m30 pe_m30 en en up_m30 upb_m30 dn_m30 dnb_m30 pw_m30 VDD VSS pfd
+Cl_m30a up_m30 VSS 5f
+Cl_m30b upb_m30 VSS 5f
+Cl_m30c dn_m30 VSS 5f
+Cl_m30d dnb_m30 VSS 5f
+Cl_m30e pw_m30 VSS 5f
+.option num_threads=1 method=trap
+.tran 2p 21n 0 10p
+.meas tran ru_0 when v(up_0)='vdd/2' rise=2
+.meas tran fu_0 when v(up_0)='vdd/2' fall=2
+.meas tran rd_0 when v(dn_0)='vdd/2' rise=2
+.meas tran fd_0 when v(dn_0)='vdd/2' fall=2
+.meas tran ru_p20 when v(up_p20)='vdd/2' rise=2
+.meas tran fu_p20 when v(up_p20)='vdd/2' fall=2
+.meas tran rd_p20 when v(dn_p20)='vdd/2' rise=2
+.meas tran fd_p20 when v(dn_p20)='vdd/2' fall=2
+.meas tran ru_m20 when v(up_m20)='vdd/2' rise=2
+.meas tran fu_m20 when v(up_m20)='vdd/2' fall=2
+.meas tran rd_m20 when v(dn_m20)='vdd/2' rise=2
+.meas tran fd_m20 when v(dn_m20)='vdd/2' fall=2
+.meas tran ru_p100 when v(up_p100)='vdd/2' rise=2
+.meas tran fu_p100 when v(up_p100)='vdd/2' fall=2
+.meas tran rd_p100 when v(dn_p100)='vdd/2' rise=2
+.meas tran fd_p100 when v(dn_p100)='vdd/2' fall=2
+.meas tran ru_m100 when v(up_m100)='vdd/2' rise=2
+.meas tran fu_m100 when v(up_m100)='vdd/2' fall=2
+.meas tran rd_m100 when v(dn_m100)='vdd/2' rise=2
+.meas tran fd_m100 when v(dn_m100)='vdd/2' fall=2
+.meas tran ru_p30 when v(up_p30)='vdd/2' rise=2
+.meas tran fu_p30 when v(up_p30)='vdd/2' fall=2
+.meas tran rd_p30 when v(dn_p30)='vdd/2' rise=2
+.meas tran fd_p30 when v(dn_p30)='vdd/2' fall=2
+.meas tran ru_m30 when v(up_m30)='vdd/2' rise=2
+.meas tran fu_m30 when v(up_m30)='vdd/2' fall=2
+.meas tran rd_m30 when v(dn_m30)='vdd/2' rise=2
+.meas tran fd_m30 when v(dn_m30)='vdd/2' fall=2
+.meas tran t_ov_ns param='1e9 * (min(fu_0, fd_0) - max(ru_0, rd_0))'
+.meas tran corr_0_ps param='1e12 * ((fu_0 - ru_0) - (fd_0 - rd_0))'
+.meas tran corr_p20_ps param='1e12 * ((fu_p20 - ru_p20) - (fd_p20 - rd_p20))'
+.meas tran corr_m20_ps param='1e12 * ((fu_m20 - ru_m20) - (fd_m20 - rd_m20))'
+.meas tran corr_p100_ps param='1e12 * ((fu_p100 - ru_p100) - (fd_p100 - rd_p100))'
+.meas tran corr_m100_ps param='1e12 * ((fu_m100 - ru_m100) - (fd_m100 - rd_m100))'
+.meas tran upb_f when v(upb_0)='vdd/2' fall=2
+.meas tran up_upb_skew_ps param='1e12 * (upb_f - ru_0)'
+.meas tran pd_wide_p100 find v(pw_p100) at=20n
+.meas tran pd_wide_m100 find v(pw_m100) at=20n
+.meas tran pd_wide_p30 find v(pw_p30) at=20n
+.meas tran pd_wide_m30 find v(pw_m30) at=20n
+.meas tran iavg avg i(Vdd0) from=10n to=20n
+.meas tran idd_ua param='-1e6 * iavg'
+.end

@@ -1,0 +1,136 @@
+"""ngspice runs for the project's own scripts: corner headers, the cell netlist, running a deck, reading figures.
+
+Inside `signoff run` a command bench gets its header and netlist from signoff ($SIGNOFF_HEADER, $SIGNOFF_NETLIST);
+outside it (`make tables`, design runs) the same text is made here from the kit under $PDK_ROOT, for the three
+corners of the specification.
+"""
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# The specification's corners: supply 1.8 V +-5 %, -40 to 105 C; slow and fast carry their passive corners.
+CORNERS = {
+    "tt": dict(process="tt", vdd=1.8, temp=27, res="typical", cap="typical", rp="nom", cp="nom"),
+    "ss": dict(process="ss", vdd=1.71, temp=105, res="high", cap="high", rp="high", cp="high"),
+    "ff": dict(process="ff", vdd=1.89, temp=-40, res="low", cap="low", rp="low", cp="low"),
+}
+
+LEAVES = ["refbuf", "injmux", "dcell", "selcnt", "pfd", "cp", "loopcap", "dac", "vi", "bias", "outbuf"]
+
+
+def pdk():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set: the sky130A kit is needed")
+    return Path(root) / os.environ.get("PDK", "sky130A")
+
+
+def header(corner="tt"):
+    """The model includes, temperature and vdd of one corner (what signoff writes into $SIGNOFF_HEADER)."""
+    if "SIGNOFF_HEADER" in os.environ and os.environ.get("SIGNOFF_CORNER") == corner:
+        return Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    c = CORNERS[corner]
+    comb = pdk() / "libs.tech" / "combined"
+    cont = comb / "continuous"
+    lines = [f"* {corner}", ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+             ".param process_mc_factor=1", ".param mismatch_factor=1",
+             f".include {cont}/parameters_fet_{c['process']}.spice",
+             f".include {cont}/parameters_res_{c['rp']}.spice",
+             f".include {cont}/parameters_cap_{c['cp']}.spice"]
+    for m in ["global", "fet", "bjt", "diodes", "resistors", "capacitors"]:
+        lines.append(f".include {cont}/models_{m}.spice")
+    lines += [f".include {comb}/corners/{c['process']}.spice",
+              f".include {comb}/corners/{c['process']}/specialized_cells.spice",
+              f".include {comb}/rescap/res_{c['res']}__cap_{c['cap']}.spice",
+              f".include {comb}/rescap/res_{c['res']}__cap_{c['cap']}__lin.spice",
+              f".temp {c['temp']}", f".param vdd={c['vdd']}"]
+    return "\n".join(lines) + "\n"
+
+
+def vdd(corner="tt"):
+    if os.environ.get("SIGNOFF_CORNER") == corner and os.environ.get("SIGNOFF_VDD"):
+        return float(os.environ["SIGNOFF_VDD"])
+    return CORNERS[corner]["vdd"]
+
+
+_KIT_CELL = re.compile(r"\b(sky130_fd_sc_hd__\w+)")
+
+
+def kit_cells(names):
+    """Subcircuits of the kit's standard cells that the text names (sky130_fd_sc_hd)."""
+    lib = pdk() / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+    text = lib.read_text()
+    out = []
+    for n in sorted(names):
+        m = re.search(rf"^\.subckt {n}\b.*?^\.ends", text, re.S | re.M | re.I)
+        if not m:
+            raise RuntimeError(f"kit cell {n} not found in {lib}")
+        out.append(m.group(0))
+    return "\n".join(out) + "\n"
+
+
+def netlist(cells=None, overrides=None, levels=("ring", "mdll_core")):
+    """The leaf cells as signoff gives them ($SIGNOFF_NETLIST inside a run), else read from analog/, then the levels
+    above (analog/ring.spice, analog/mdll_core.spice) and the kit standard cells that any of it names.
+
+    overrides maps a leaf name to another file (design runs only: a stand-in of a block not yet built)."""
+    if "SIGNOFF_NETLIST" in os.environ and not overrides:
+        text = Path(os.environ["SIGNOFF_NETLIST"]).read_text() + "\n"
+    else:
+        overrides = overrides or {}
+        text = ""
+        for c in cells or LEAVES:
+            text += Path(overrides.get(c, ROOT / "analog" / f"{c}.spice")).read_text() + "\n"
+    for lv in levels:
+        text += (ROOT / "analog" / f"{lv}.spice").read_text() + "\n"
+    return text + missing_kit_cells(text)
+
+
+def missing_kit_cells(text, extra=()):
+    """Kit standard cells named in text (or in extra) and not defined there."""
+    defined = {m.lower() for m in re.findall(r"^\.subckt\s+(\S+)", text, re.M | re.I)}
+    used = {c for c in set(_KIT_CELL.findall(text)) | set(extra) if c.lower() not in defined}
+    return kit_cells(used) if used else ""
+
+
+# The kit's own ngspice initialisation (libs.tech/ngspice/spinit): BSIM compatibility of nf against W, and no model
+# check on loading, which cuts the loading of the kit's binned models about fourfold. signoff gets the same lines
+# from [spice] init in signoff/mdll.toml.
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
+
+_FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+
+
+class SimError(RuntimeError):
+    pass
+
+
+def run(deck, folder, name="run", timeout_steps=None):
+    """Run one deck in batch mode in its own folder, one thread; return {name: value} of 'name = value' lines.
+
+    A non-zero exit, an ngspice error line or a failed measure raises SimError: a run that failed is never
+    read as figures."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    sp = folder / f"{name}.sp"
+    sp.write_text(deck)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    log = folder / f"{name}.log"
+    with open(log, "w") as fh:
+        r = subprocess.run(["ngspice", "-b", sp.name], cwd=folder, stdout=fh, stderr=subprocess.STDOUT,
+                           env={**os.environ, "OMP_NUM_THREADS": "1"})
+    text = log.read_text(errors="replace")
+    bad = [l for l in text.splitlines()
+           if re.search(r"^\s*(Error|ERROR)\b|measure .* failed|meas.*: failed|no such vector|Timestep too small|"
+                        r"doAnalyses: |simulation\(s\) aborted", l)]
+    if r.returncode != 0 or bad:
+        raise SimError(f"ngspice failed in {sp} (exit {r.returncode}): {'; '.join(bad[:5]) or 'see ' + str(log)}")
+    figs = {}
+    for line in text.splitlines():
+        m = _FIGURE.match(line)
+        if m:
+            figs[m.group(1)] = float(m.group(2))
+    return figs

@@ -1,0 +1,121 @@
+# Design failures
+
+Each failure met while designing: what failed, its cause, its fix, and the run that showed it. Newest last.
+
+## vi: an nfet_01v8 input pair can't take vctrl down to 0.5 V
+- Failed: the planned source-degenerated pair had no headroom: at vctrl = 0.5 V its source would sit at -0.05 to 0.15 V, leaving nothing for the tail (and a pfet pair would need its source 0.9 V above vctrl = 1.3 V, over VDD).
+- Cause: nfet_01v8 (and _lvt) Vgs is 0.44-0.59 V even at 0.1 uA/um at tt/ss/ff; pfet_01v8 |Vgs| is 0.75-1.0 V (own sweeps, /tmp/work/tuning sweep.py, sweep2.py).
+- Fix: native nfet_03v3_nvt pair, L = 0.8 (Vgs 0.02-0.08 V at 1 uA/um), vmid side folded into a pfet current source; gain flat within 2.8 % over 0.5-1.3 V at tt/ss/ff (benches/vi_gain.sp).
+
+## bias: bias_ok came before the currents had settled
+- Failed: bias_ok rose 30 ns after en while the outputs needed 38 ns to come within 5 % (benches/bias_start.sp, tt).
+- Cause: the timer's pfet mirrored pb, which the start-up kick pulls to VSS, so Ct charged at many times 1 uA during the kick.
+- Fix: the timer current is mirrored from the nfet side (n1), which the kick does not overdrive, and turned round by its own pfet diode; the timer's end (mirror into triode) then no longer disturbs n1 (it had dipped the outputs 0.3 % at 250 ns). bias_ok now 74-143 ns after en at ff/tt/ss, after the 5 % settling.
+
+## dac: a 0.45 LSB step error at the MSB, nominal devices
+- Failed: dnl_min_lsb = -0.45 at tt (benches/dac_transfer.sp).
+- Cause: one switch per bit, so the MSB switch ran at 64x the LSB switch's current density: a larger |Vgs| raised d6 and cut the MSB units' Vsd (channel-length modulation); the base current went straight to iout at yet another Vsd.
+- Fix: one minimum switch per unit (m = 2^k) and an always-on switch per base unit: DNL within +-0.006 LSB at tt/ss/ff.
+
+## tuning chain: vc noise, and a noise filter in the DAC that broke settling
+- Failed: tail current noise of 1.3 ppm/rtHz at 1 MHz and 4000 ppm rms over 4-50 MHz (benches/vi_noise.sp, tt), enough for tens of ps of accumulated jitter between injections (estimate). A 1 MOhm / 0.9 pF low-pass between the DAC's diode and its array then made code steps settle in 70 ns and wake in 390-1700 ns.
+- Cause: flicker noise of small devices: the bias core (two thirds at 1 MHz), vi's 1:3 pfet reference branch (half at 10 MHz), the one-unit vc diode. In the DAC, drain steps kick the array's gate node through Cgd, and behind 1 MOhm it recovers in a microsecond.
+- Fix: the low-pass moved to the bias outputs' gates (3 MOhm with their own gate capacitance, bypassed on wake until bias_ok, release charge cancelled by a half-size dummy), vi's mirrors 4x the area and its pfet mirror 1:1: 0.88 ppm/rtHz at 1 MHz, 2100 ppm over 4-50 MHz; the one-unit vc diode (the interface) is now the largest term.
+
+## selcnt: start release of sel came too late (513 ps after the ref edge at tt, T/2 = 625 ps)
+- Failed: after start_n rose, sel_p fell 513 ps after the start ref edge at tt, 800 MHz (run: benches/selcnt_window.sp, tt, N = 8, first cut); ss would have passed T/2, where fb first disagrees with ref, and the ring would have lost the start edge.
+- Cause: the release went start flop -> latch (transparent while the window is shut) -> sel gate, behind a slow single-ended receiver and a minimum latch output inverter loaded by the counter reset; seven gates after mx fell.
+- Fix: start_q goes straight into the sel gates (sel_p = ap.(Li + !S2) + !start_q); the window input, still high until mx shuts it one mux delay after the ref edge, times the release; the latched S2 only keeps it released and drives the counter reset through its own buffer. Now 290 ps at tt, 336 ps at ss (same bench).
+
+## selcnt: pd_en closed 33 ps before the next fb edge at ss
+- Failed: pd_en = S2.(ap.L + M) with M a latch taking the next decode at the next window start closed 1217 ps after the fb edge at ss, 800 MHz (T = 1250 ps; run: benches/selcnt_window.sp, ss, N = 8), so the PFD would have seen the next, non-injected fb edge.
+- Cause: the close went through the latch (clock buffer, pass gate, two inverters) after the next window's start at 5T/8, about 340 ps of gates.
+- Fix: pd_en = S2.(ap.L + an.M + L.M): the second half is gated by an (high from T/8 to 5T/8), so pd_en shuts on the ring edge at 5T/8 plus two gates; L.M bridges the hand-over at T/8. Now 940 ps tt, 986 ps ss after fb.
+
+## selcnt: single-ended mx receiver shifted the window late with slow ring edges
+- Failed: with the ring's first-cut edges (about 480 ps 10-90 %, /tmp/work/ring/READY) stood in by ideal pulses, sel opened only 150 ps (tt) and 114 ps (ss) before the fb edge, against 306/271 ps with 100 ps edges (run: benches/selcnt_window.sp with tedge = 600 ps, vlo = 0.48 V).
+- Cause: a NAND receiver on each mx wire trips at 0.87 V; the window opened on a FALLING wire crossing the trip below the crossing and shut on a RISING one, so the whole window moved late by (crossing - trip)/slope, about 120 ps.
+- Fix (partial): a cross-coupled (DCVS) receiver flips on the rising wire for both window edges, so edge shape no longer moves the window relative to itself: 212 ps tt, 135 ps ss with the slow edges; the ss figure still misses 250 ps and waits for the ring's sharpened edges (interface: 80-120 ps), with which it meets it.
+
+## selcnt: the cross-coupled mx receiver (note above) was slower with the interface's edges; reverted
+- Failed: with the DCVS receiver and 100 ps ring edges sel opened only 199 ps before fb at ss, 800 MHz (250 needed; the NAND receivers gave 271 ps); timing sel_p from the receiver's first-falling node instead closed it 538 ps after fb at ss (run: benches/selcnt_window.sp, ss, N = 8, tedge 125 ps).
+- Cause: each DCVS output rises only through the weak cross-coupled pfet after the other output has fallen, so one of the two window edges always waits for a slow rising node.
+- Fix: back to one NAND receiver per wire (meets every window target with the interface's 80-120 ps edges, all corners, /6 /7 /8). Open: with the ring's present 480 ps edges sel opens 114 ps before fb at ss; it needs the sharpened ring edges, or a truly differential receiver (comparator with a bias current) in a later cut.
+
+## refbuf: a ring-style output stage driven from CMOS had no defined low and slow edges
+- Failed: the dcell's load style (cross-coupled pfets plus gate-grounded pfet loads) on a fixed 76-100 uA tail gave a ref_p low of 0.06 V, 1.08 V or 1.46 V as the load pfet went from 1 to 3 um, and 10-90 % edges of 300 to 800 ps (design runs of benches/refbuf_delay.sp, tt).
+- Cause: a gate-grounded pfet dropping 1.4 V is in saturation, so the low level is the ratio of two current sources (tail against load), which a ring never settles into but a 100 MHz stage does; the fall was limited by the tail current (I/C) and the rise by the cross-coupled pfets, which wait for the other side to fall. (A first try at a tail reservoir did nothing: the moscap was wired gate-to-VDD, so it was only a junction.)
+- Fix: poly loads (low = VDD - I_tail R_L, 0.42-0.46 V at tt/ss/ff, tracking the poly bias resistor), a 0.55 pF pfet moscap on the tail node (gate on the node) for the fall, and input-driven pull-up pfets for the rise: edges 91/60 ps at tt, 115/86 ps at ss (benches/refbuf_delay.sp).
+
+## outbuf: a self-biased differential amplifier front end bent the duty with the input's shape
+- Failed: Bazes amplifier + inverters + inv_16 gave 49.9 % at tt with the nominal input, but 51.1 % with a 0.2 V input low, 49.0 % with 0.6 V, 52.1 % with a 1.4 V high, 50.8 / 48.7 % with 80 / 200 ps edges (design runs of benches/outbuf_duty.sp, tt).
+- Cause: at the ring's common mode (about 1.05 V) the pfet pair is nearly off (7.6 uA in the whole amplifier at the crossing), so the output node is slow and its duty depends on where each edge crosses the next stage's threshold, which moves with the input's levels and slope.
+- Fix: two matched inverter paths (one per pin) tied at each stage by cross-coupled inverters, which switch every node at the differential crossing: 50.13 to 50.26 % over the same input cases (same bench).
+
+## outbuf: the cross-coupled pairs drew 180 to 390 uA with en low
+- Failed: idd_stby_ua = 277 (tt), 183 (ss), 392 (ff) with en low (benches/outbuf_duty.sp).
+- Cause: in standby both enable NANDs force x3 and x3n high, and a stopped ring leaves both inputs high (pa = na = 0), so each cross-coupled pair fought its own drivers.
+- Fix: the cross-coupled inverters are tri-state, cut off while en is low: 0.04 uA at tt, 0.07 uA at ss (same bench).
+
+## ring: tail legs carried one unit whatever their count
+- Failed: band legs written as `mult=12` gave one tail unit's current; the ring ran pfet-limited at 0.4 GHz with tails in triode.
+- Cause: in the kit's nfet_01v8 subcircuit `mult` only scales the mismatch term; device multiplicity is ngspice's `m`.
+- Fix: legs use `m=`; checked by an op run (m=4 gives 4x the diode's current, `mult=4` 1x; /tmp/work/ring/m.sp).
+
+## ring: frequency read 3 % high from a start with every node at 0 V
+- Failed: first ring sweeps (tran ... uic) gave 798 MHz at a 5 ps step and 776 MHz at 2 ps for the same ring.
+- Cause: with `uic` vc started at 0 V and its 0.3 pF of tail gates was still charging from the 10 uA I_vc in the measured cycles.
+- Fix: `.ic` on two ring nodes only (no `uic`), so the operating point sets vc; 5 ps and 2 ps then agree within 0.01 % (ring_freq, tt, band 3).
+
+## dcell: fixed diode load gave a band 0 low level above 0.7 V and a flat top
+- Failed: with one diode-load width for all bands, band 0 at the lowest I_vc sat low at 0.74..0.82 V (receivers need 0.7 V or less) and band 7 saturated near 1.3 GHz (4-stage design sweep, tt).
+- Cause: the load that lets band 7 pull up was 4.5x too strong for band 0's current, so the swing shrank with the band.
+- Fix: the diode load is split like the tail (0.9 um a band unit, slices switched by the band bits), so the swing is the same in every band (band 0 low 0.65 V at 6.5 uA, tt, ring_freq).
+
+## dcell: narrow diode slices made the tuning curve flat
+- Failed: at 0.5 um a band unit, d ln f / d ln I_vc was 0.36 (band 0 and 3, 7 -> 14 uA), so codes 8..119 covered under one band step.
+- Cause: the low level fell to the tail node (0.25 V) as I_vc rose; the tail and pair went into triode and the extra current mostly widened the swing.
+- Fix: 0.9 um a band unit keeps the low level 0.36..0.65 V over 6.5..16 uA; d ln f / d ln I_vc 0.5..0.6 at the low end of the range (ring_freq, tt).
+
+## cp: pump drew 576 uA with en low, and 362 uA idle
+- Failed: cp_mismatch at tt gave idd_ua = 362 (budget 300) and idd_off_na = 5.8e5 (en low should leave leakage only).
+- Cause: the dump switch's gate net was named `gnd`, which ngspice reads as node 0: the sink never reached dump and a
+  NAND output drove ground. After the rename, A2's input pair (inputs still at 0.8-0.9 V with its tail off) carried
+  current from its cut mirror load into the nb pull-down: 16-34 uA at tt and ff.
+- Fix: no net is named gnd; with en low vrep is pulled to VSS and both mirror loads of each amplifier are cut.
+  Run: benches/cp_mismatch.sp, tt/ss/ff: idd_ua 237.8 / 238.2 / 236.8, idd_off_na 0.58 / 4.6 / 0.16.
+
+## cp: replica amplifier loop oscillated at about 20 MHz
+- Failed: with up and dn pulsing (300 ps every 10 ns) dump swung 70 mV and nb 20 mV at 18 MHz and vctrl wandered
+  +-3 mV (design run of cp_transient's X3 case, ff).
+- Cause: A2 (high-impedance output nb) and the replica branch (high-impedance vrep) are two integrating stages in one
+  loop; a capacitor from nb to ground left the crossing far above the vrep pole.
+- Fix: Miller capacitor (1 pF MIM) from vrep to nb: crossing Gm/Cc = 14 MHz, second pole and zero above it. dump
+  ripple 1.8 mV, nb kick 11 mV; cp_transient pump_offset_ps tt +0.7, ss -1.5, ff -0.3.
+
+## cp: replica matched the sink to 0.5 %, not 0.03 %
+- Failed: cp_mismatch at tt: mismatch 0.5 % flat over 0.5-1.3 V (ss: 1.07 % over vmid +-0.1 V, over the 1 % limit).
+- Cause: the replica's switches (w = 1 and 0.5 um) were a quarter of the main ones (4 and 2 um) by width, but in
+  other model bins (narrow-width effect): the replica's sink sat 12 mV lower than the main one's.
+- Fix: main switches are four fingers of the replica's (w=1 m=4, w=0.5 m=4): mismatch 0.03 % mid, under 0.28 %
+  wide at tt, ss, ff (cp_mismatch).
+
+## pfd: receivers with a self-biased pair skewed ref against fb by 11 ps
+- Failed: pfd_overlap at tt: corr_0_ps = -9.8 (dn 10 ps wider than up at zero error), which the loop would have
+  locked in as static phase error (budget 5 ps for all skew).
+- Cause: the self-biased complementary pair (Bazes) lets its bias node creep for nanoseconds after an edge, so its
+  delay depends on the time since the last edge: fb toggles every 625 ps, ref every 5 ns (11-13 ps apart).
+- Fix: pseudo-differential receiver (input inverters, cross-coupled pair): 0.0 ps of history effect, 0.7 ps for a
+  150 mV common-mode shift; corr_0_ps 0.8 at tt, 0.02 at ss.
+
+## pfd: pd_wide never set, then set on 30 ps
+- Failed: pd_wide stayed 0 at 100 ps of error (first cut: a 50 ps pulse from a NAND3 clocked a kit flop, too short),
+  then (flop-sampled lead, and up | dn read as pd_en closes for the one-edge case) read 1 at 30 ps at ss.
+- Cause: at ss the reset ends about 1 ns after the edge, after pd_en had closed, so up | dn was still high.
+- Fix: the one-edge case is up xor dn, sampled as arm falls; pd_wide's flop samples 0.5 ns after pd_en falls.
+  pfd_overlap: pd_wide 0 at +-30 ps and 1 at +-100 ps at tt and ss (threshold 50-60 ps at tt, 70-100 ps at ss).
+
+## ring bench: injection run stopped with "timestep too small" at 26 ns
+- Failed: ring_inject at a 2 ps step (tt, band 3, 8.5 uA) aborted at 26.0 ns once injmux's select switches went from 12 to 24 um.
+- Cause: a corner of the ideal ref PULSE source while the deselected ref pair's source node floats (select switch off); a numerical failure, not a circuit one (rshunt 1e12 did not help).
+- Fix: the bench runs at a 1 ps step (72 ns, about 1 minute); the run then completes (/tmp/work/ring/runs/inj/inj_1p).

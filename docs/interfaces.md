@@ -1,0 +1,77 @@
+# snoozelock: block interfaces
+
+What each leaf block may assume of its neighbours. The plan is the architecture (blocks, ports, budgets, the window
+rule); this page fixes what the plan leaves open. A block that changes an interface says so here and in its file.
+
+## Common
+- Supply 1.8 V (1.71 to 1.89), temperature -40 to 105 C. Ports: as the architecture lists them, then `VDD VSS`.
+- Devices: `sky130_fd_pr__nfet_01v8`, `sky130_fd_pr__pfet_01v8` (1.8 V), `sky130_fd_pr__cap_mim_m3_1`,
+  resistors `sky130_fd_pr__res_xhigh_po_0p35` / `res_high_po_0p35`; kit standard cells `sky130_fd_sc_hd__*` (port
+  order as in the kit: e.g. `A VGND VNB VPB VPWR Y`) where the plan allows them (flip-flops of the PFD, logic gates
+  of the counter's decode). Bulk of every nfet at VSS, every pfet at VDD unless the file says why.
+- Digital controls are 1.8 V CMOS from the logic (in this issue: sources in the benches). `en` low = standby: the
+  block draws leakage only and its outputs go to the level its file states.
+- Every size carries its reason in a comment (gm/ID, delay or mismatch, from `make tables`: model/tables.py).
+
+## Ring-level signals (ring nodes, ref_p/ref_n, fb, ph)
+Differential pairs `x_p x_n` from the delay-cell stage; near rail to rail (the stage's output low sits at its tail
+node). A four-stage ring at 800 MHz has stage delays of T/8 = 156 ps, so its nodes are nearly sinusoidal: first cut
+at tt (ring helper's run, 776 MHz): high 1.78 V, low 0.48 V, crossing of x_p and x_n at 0.88 V, 10-90 % edges of
+370 to 510 ps. Receivers (selcnt, pfd, outbuf) therefore time the differential crossing of x_p and x_n (a
+differential stage or cross-coupled pair on both wires), not a single-ended threshold, work for a high of 1.4 V to
+VDD and a low of 0.1 to 0.7 V with edges up to 600 ps, and load each pin with at most 5 fF.
+ref_p/ref_n from refbuf have the same format (its last stage is a ring stage at a fixed
+current), so the mux sees ref and fb alike.
+
+## Ring (analog/ring.spice: injmux + 3 dcell, wire-load caps)
+Order: injmux -> dcell1 -> dcell2 -> dcell3; dcell3's `out_n` is the net `fb_p` and its `out_p` is `fb_n` (the twist
+that makes four non-inverting stages oscillate). injmux passes `ref` when `sel_p` is high, else `fb`, without
+inversion. With stage delay d = T/8, rising edges relative to a rising edge of fb_p at time 0:
+mux out_n at -3d, dcell1 out_n (= ph_n) at -2d, dcell2 out_n at -d, fb_p at 0, mux out_p at +d, ph_p at +2d.
+So ph_n is high from -T/4 to +T/4 around each fb_p rising edge: the select window of the plan. The mux output
+`mx` is one stage earlier (-3T/8 to +T/8); selcnt may take its window from mx so that its own gate delay (about one
+stage) centres the window (second review, case 1).
+
+Ring ports: `ref_p ref_n sel_p sel_n vc p2 p1 p0 en fb_p fb_n mx_p mx_n ph_p ph_n VDD VSS`.
+injmux gets `vc p2 p1 p0 en` beyond the plan's ports: it is the ring's fourth stage, and its tail follows the same
+control and band legs so that all four stage delays track.
+
+## Tuning chain: dac -> vi -> vc -> tail legs
+- `vc` is the gate of an nfet_01v8 diode in vi, W = 1 um, L = 0.5 um (the *tail unit*); every tail leg of injmux
+  and dcell is made of the same unit at the gate vc, so a leg of m units carries m * I_vc.
+- Band legs: tail = (B0 + 1*p0 + 2*p1 + 4*p2) units times the stage's multiplier (ring's file says B0).
+- I_vc = I_dac(code) + G (vctrl - vmid), with I_dac = I_lsb (code + K0): the base K0 sets the code span of a band
+  (codes 8..119 span about 1.5 band steps). G scales with I_dac (G = 0.3 /V x I_dac at code 64, the design point
+  |K_T|/T = 0.3 /V), so the relative gain is the same in every band. vctrl 0.5 to 1.3 V stays linear within 10 %.
+- en low: vc pulled to VSS (ring stops, tails off); I_vc about 0.
+- Built (benches/dac_transfer.sp, vi_gain.sp at tt): I_lsb = 126.5 nA, K0 = 270, I_dac(8..119) = 35.2..49.2 uA;
+  I_vc per tail unit 15.8 / 18.7 / 21.5 uA at codes 8 / 64 / 119 with vctrl at vmid, G = 6.1 uA/V at code 64.
+- vi's input pair is the native sky130_fd_pr__nfet_03v3_nvt (thick oxide, run at 1.8 V): with vmid = 0.9 V and
+  vctrl down to 0.5 V no 1.8 V nfet leaves headroom for a tail, and a pfet pair would need its source above VDD at
+  1.3 V. It is the one device of the core that is not a 1.8 V device.
+
+## Bias
+- `ibias_cp`, `ibias_dac`: the bias block sinks 10 uA (an nfet mirror output in bias) from the consumer's pin; the
+  consumer has a diode-connected pfet at its `ibias` pin and mirrors from it. Within 5 % of their settled value
+  150 ns after en rises; under 1 uA in all when en is low.
+- `vmid`: mid-supply from 10 kOhm or less (the plan, DR-4); `bias_ok` high (CMOS) once the currents are settled.
+
+## selcnt
+`ck_p ck_n` = fb, `ph_p ph_n` = the ring phase it times the window from (mx or ph), `ref` = refclk (CMOS).
+`sel_p sel_n` drive the injmux select (CMOS levels, complementary). start_n low overrides inj_en: the counter is
+held in reset and the mux on ref (second review, case 2); a flop on ref releases it at the next reference rising edge.
+`pd_en` is the PFD's window (CMOS), open at least 250 ps before the fb_p edge and closed after the PFD's reset ends.
+`divout` is the counter's output (one pulse a division) for the logic's frequency sampler.
+
+## pfd
+Ports changed from `ref fb` to `ref_p ref_n fb_p fb_n`: two identical receivers inside compare ref and fb at the mux
+inputs with matched delay (path-skew budget 5 ps). Compares only while `pd_en`, `loop_en` and `en` are high.
+`up upb dn dnb` CMOS to the pump; `pd_wide` is held from one comparison to the next (second review, case 4): high
+when the last correction was over 50 ps.
+
+## cp, loopcap
+Icp 160 uA up and down; `hold_mid` high ties vctrl to vmid and turns the pump off. loopcap: 2 pF of
+cap_mim_m3_1 between vctrl and VSS.
+
+## outbuf
+`in_p in_n` from the ring (fb), `out` CMOS into sky130_fd_sc_hd__inv_16 with 20 fF; `out` low when en is low.

@@ -78,16 +78,20 @@ Xfb pe5 qa en VSS VSS VDD VDD pd_wide sky130_fd_sc_hd__dfrtp_1        $ flip-flo
 * pair's delay at 800 MHz (fb) and at 100 MHz (ref) differed by 11 ps at tt; this one's by 0.0 ps, and by 0.7 ps
 * when ref's low level sits 150 mV above fb's (helper's receiver runs, tt). Draws current only while switching.
 .subckt pfd_rcv in_p in_n en enb out VDD VSS
-XMap xb in_p hd VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15            $ input inverter: n and p gates about 2.5 fF a pin (estimate; limit 5 fF)
-XMan xb in_p ft VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15            $ n narrower than p: trip point near the ring's crossing (0.9-1.2 V)
-XMbp x in_n hd VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15             $ matches XMap
-XMbn x in_n ft VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15             $ matches XMan
+XMap xb in_p hda VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15           $ input inverter: n and p gates about 2.5 fF a pin (estimate; limit 5 fF)
+XMan xb in_p fta VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15           $ n narrower than p: trip point near the ring's crossing (0.9-1.2 V)
+XMbp x in_n hdb VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15            $ matches XMap
+XMbn x in_n ftb VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15            $ matches XMan
 XMcp xb x VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15              $ cross-coupled pair: as strong as the input nfet, so the
 XMcn xb x VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15              $ outputs switch at the inputs' crossing (0.7 ps for 150 mV of
 XMdp x xb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15              $ common-mode shift; 5 ps with half this width)
 XMdn x xb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15               $ as the device above (matched pair or same gate)
-XMhd hd enb VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15               $ en header, shared: wide, under 5 % of the delay
-XMft ft en VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15                $ en footer, shared
+* en header and footer, one for each side: a shared one joined xb and x through the input nfets, and with xb forced
+* high and x low in standby that path drew 125 uA a receiver (lead's standby run, tt; docs/failures.md)
+XMhda hda enb VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15             $ en header, side a: wide, under 5 % of the delay
+XMhdb hdb enb VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15             $ as XMhda, side b
+XMfta fta en VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15            $ en footer, side a
+XMftb ftb en VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15            $ as XMfta, side b
 XMxo xb en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15             $ en low: xb high, x low, out low; no input level draws current
 XMyo x enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15              $ as the device above (matched pair or same gate)
 Xo xb out VDD VSS pfd_inv wp=1.26 wn=0.64                             $ drives one flip-flop clock (about 3 fF); smaller than 1.68/0.84 to keep the PFD within 0.1 mA

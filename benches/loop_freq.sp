@@ -7,7 +7,7 @@ loop bench, ring frequency: mdll_core free-running at a list of bands, codes and
 * and Rforce connects the source Vforce.
 @HEADER@
 @NETLIST@
-.option method=trap
+.option method=trap klu
 Vdd vdd 0 {vdd}
 Vrefin refsrc 0 pwl(0 0 2n 0 2.3n {vdd})
 Rsrc refsrc refin 50

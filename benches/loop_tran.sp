@@ -6,7 +6,7 @@ loop bench, closed loop: the whole transistor MDLL at N = 8, started on a refere
 * then loop_en, all before the first reference rising edge, where the ring starts.
 @HEADER@
 @NETLIST@
-.option method=trap
+.option method=trap klu
 Vdd vdd 0 {vdd}
 Vcore vddcore 0 {vdd}
 Vrefin refsrc 0 pwl(@REFPWL@)

@@ -1,19 +1,22 @@
 outbuf bench: the ring preset near 800 MHz, outbuf, and the forwarding driver sky130_fd_sc_hd__inv_16 with 20 fF
-* The preset is found as calibration would: bands at code 64 from band 0 up until one reaches 800 MHz (the nearer
-* of it and the band below), then a line through codes 16 and 112 of that band gives the code. The last run writes
-* the driver's output (outbuf.dat); model/post.py duty reads it and prints duty_pct over 20 periods.
+* The ring with its own tuning chain (bias, dac, vi at vctrl = vmid, as hold_mid leaves it), injection off, fb loaded
+* as in mdll_core (the PFD and select-counter receivers, 2.5 and 4 fF a pin by their files); the other blocks of
+* mdll_core don't touch this path, and leaving them out makes the 20 mismatch samples affordable. The ring starts
+* from the reference level: sel_p is high for the first nanosecond with ref static, then the ring runs free.
+* The preset is found as calibration would, in short runs: band 2 at code 64, then the band whose code-64 frequency
+* is nearest 800 MHz (one step from band 2 per 18 % off, the plan's band step near 800 MHz), then the code from the
+* ring's relative slope (f about proportional to the square root of I_vc = I_lsb (code + 61), ring_freq table).
+* The last run writes the driver's output (outbuf.dat); model/post.py duty prints duty_pct over 20 periods.
 .include $ROOT/analog/ring.spice
-.include $ROOT/analog/mdll_core.spice
-.option method=trap
+.option method=trap klu
 Vdd vdd 0 {vdd}
-Vrefin refsrc 0 pwl(0 0 2n 0 2.375n {vdd})
-Rsrc refsrc refin 50
-Cpad refin 0 1p
 Ven en 0 {vdd}
-Vn1 n1 0 {vdd}
-Vn0 n0 0 0
+Vrp ref_p 0 0.4
+Vrn ref_n 0 1.7
+Vselp sel_p 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
+Vseln sel_n 0 pwl(0 0 1n 0 1.05n {vdd})
 Vp2 p2 0 0
-Vp1 p1 0 0
+Vp1 p1 0 {vdd}
 Vp0 p0 0 0
 Vc6 c6 0 {vdd}
 Vc5 c5 0 0
@@ -22,73 +25,61 @@ Vc3 c3 0 0
 Vc2 c2 0 0
 Vc1 c1 0 0
 Vc0 c0 0 0
-Vinj inj_en 0 0
-Vstart start_n 0 pwl(0 0 1n 0 1.1n {vdd})
-Vloop loop_en 0 0
-Vhold hold_mid 0 {vdd}
-Xcore refin en n1 n0 p2 p1 p0 c6 c5 c4 c3 c2 c1 c0 inj_en start_n loop_en hold_mid
-+ clkout refclk divout pd_wide bias_ok vctrl vdd 0 mdll_core
-Crefclk refclk 0 35f
+Xbias en ibias_cp ibias_dac vmid bias_ok vdd 0 bias
+Xdac c6 c5 c4 c3 c2 c1 c0 ibias_dac en idac vdd 0 dac
+Xvi vmid vmid idac en vc vdd 0 vi
+Rcp ibias_cp vdd 100k
+Xring ref_p ref_n sel_p sel_n vc p2 p1 p0 en fb_p fb_n mx_p mx_n ph_p ph_n vdd 0 ring
+Cfbp fb_p 0 6.5f
+Cfbn fb_n 0 6.5f
+Cmxp mx_p 0 4f
+Cmxn mx_n 0 4f
+Xout fb_p fb_n en clkout vdd 0 outbuf
 Xdrv clkout 0 0 vdd vdd drvout sky130_fd_sc_hd__inv_16
 Cdrv drvout 0 20f
-.tran 10p 40n 0 12p
+.tran 10p 14n 0 15p
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
 let vdd_v = @vdd[dc]
-let target = 800
-let fprev = 0
+* results kept in the constants plot (made before the first run), so later runs' plots still see them
+let f2 = 0
 let band = 0
 let fb64 = 0
-dowhile band < 8
-  alter vp2 dc = floor(band/4)*vdd_v
-  alter vp1 dc = (floor(band/2)-2*floor(band/4))*vdd_v
-  alter vp0 dc = (band-2*floor(band/2))*vdd_v
-  tran 10p 40n 0 12p
-  let vd = v(xcore.fb_p) - v(xcore.fb_n)
-  meas tran ta when vd=0 rise=4
-  meas tran tb when vd=0 rise=16
-  let fb64 = 12 / (tb - ta) / 1e6
-  if fb64 >= target
-    break
-  end
-  let fprev = fb64
-  let band = band + 1
+let code = 0
+let preset_mhz = 0
+let idd_ma = 0
+run
+let vd = v(fb_p) - v(fb_n)
+meas tran ta when vd=0 rise=3
+meas tran tb when vd=0 rise=9
+let f2[0] = 6 / (tb - ta) / 1e6
+let band[0] = 2 + floor(ln(800 / f2) / ln(1.18) + 0.5)
+if band < 0
+  let band[0] = 0
 end
 if band > 7
-  let band = 7
-end
-if band > 0
-  if abs(fprev - target) < abs(fb64 - target)
-    let band = band - 1
-  end
+  let band[0] = 7
 end
 alter vp2 dc = floor(band/4)*vdd_v
 alter vp1 dc = (floor(band/2)-2*floor(band/4))*vdd_v
 alter vp0 dc = (band-2*floor(band/2))*vdd_v
-* code 16 = 0010000, code 112 = 1110000
-alter vc6 dc = 0
-alter vc4 dc = vdd_v
-tran 10p 40n 0 12p
-let vd = v(xcore.fb_p) - v(xcore.fb_n)
-meas tran ta when vd=0 rise=4
-meas tran tb when vd=0 rise=16
-let f16 = 12 / (tb - ta) / 1e6
-alter vc6 dc = vdd_v
-alter vc5 dc = vdd_v
-tran 10p 40n 0 12p
-let vd = v(xcore.fb_p) - v(xcore.fb_n)
-meas tran ta when vd=0 rise=4
-meas tran tb when vd=0 rise=16
-let f112 = 12 / (tb - ta) / 1e6
-let code = floor(16 + (target - f16) * 96 / (f112 - f16) + 0.5)
+let fb64[0] = f2
+if band <> 2
+  tran 10p 16n 0 15p
+  let vd = v(fb_p) - v(fb_n)
+  meas tran ta when vd=0 rise=3
+  meas tran tb when vd=0 rise=9
+  let fb64[0] = 6 / (tb - ta) / 1e6
+end
+let code[0] = floor(125 * (800 / fb64) ^ 2 - 61 + 0.5)
 if code < 8
-  let code = 8
+  let code[0] = 8
 end
 if code > 119
-  let code = 119
+  let code[0] = 119
 end
 alter vc6 dc = (floor(code/64)-2*floor(code/128))*vdd_v
 alter vc5 dc = (floor(code/32)-2*floor(code/64))*vdd_v
@@ -97,12 +88,15 @@ alter vc3 dc = (floor(code/8)-2*floor(code/16))*vdd_v
 alter vc2 dc = (floor(code/4)-2*floor(code/8))*vdd_v
 alter vc1 dc = (floor(code/2)-2*floor(code/4))*vdd_v
 alter vc0 dc = (code-2*floor(code/2))*vdd_v
-tran 10p 45n 0 10p
-let vd = v(xcore.fb_p) - v(xcore.fb_n)
-meas tran ta when vd=0 rise=10
-meas tran tb when vd=0 rise=30
-let preset_mhz = 20 / (tb - ta) / 1e6
+tran 10p 36n 0 10p
+let vd = v(fb_p) - v(fb_n)
+meas tran ta when vd=0 rise=6
+meas tran tb when vd=0 rise=26
+let preset_mhz[0] = 20 / (tb - ta) / 1e6
 print band code preset_mhz
+meas tran iavg avg i(vdd) from=ta to=tb
+let idd_ma[0] = abs(iavg) * 1e3
+print idd_ma
 wrdata outbuf.dat v(drvout)
 .endc
 .end

@@ -4,7 +4,7 @@ standby bench: mdll_core asleep (en low), codes held, refin running at 100 MHz t
 * mean supply current over 30 reference cycles after 100 ns of settling.
 .include $ROOT/analog/ring.spice
 .include $ROOT/analog/mdll_core.spice
-.option method=trap
+.option method=trap klu
 Vcore vddcore 0 {vdd}
 Vrefin refsrc 0 pulse(0 {vdd} 5n 0.375n 0.375n 4.625n 10n)
 Rsrc refsrc refin 50

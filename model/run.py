@@ -30,8 +30,8 @@ N_LOOP = 8                     # the loop bench runs at N = 8 (800 MHz)
 CAL_CODES = (16, 48, 80, 112)  # the calibration's sample codes (architecture: Calibration)
 CODE_MIN, CODE_MAX = 8, 119    # codes that calibration may choose
 FIRST_ERR_PS = 120             # preset offset: first error at least 100 ps (specification: the check), with margin
-CYCLES = 76                    # reference cycles in the closed-loop run (at most 150)
-STEP_AT = 50                   # reference cycle at which the 100 ps reference phase step comes
+CYCLES = 53                    # reference cycles in the closed-loop run (at most 150)
+STEP_AT = 32                   # reference cycle at which the 100 ps reference phase step comes
 STEP_PS = 100
 SETTLE_TOL_PS = 10             # lock: within 10 ps of the settled phase error
 NSEL = {6: (0, 0), 7: (0, 1), 8: (1, 0)}
@@ -79,8 +79,8 @@ class Bench:
     # --- loop inputs ---------------------------------------------------------------------------------------
     def sweep(self, name, points, f_first_mhz=350.0):
         """Free-running ring frequency (MHz) at each point (band, code, vctrl or None for vmid), in one ngspice
-        session. Each transient runs to 10 periods and steps at 1/80 of a period of the previous point's frequency
-        times 1.6 (points are listed with frequency rising), f_first_mhz standing in before the first."""
+        session. Each transient runs to 10 periods of 0.7 times the previous point's frequency (the next point may
+        be up to 30 % slower) and steps at 1/80 of its period, f_first_mhz standing in before the first point."""
         lines = [f"let fprev = {f_first_mhz}"]
         for i, (band, code, vctrl) in enumerate(points):
             for j, bit in enumerate(bits(band, 3)):
@@ -90,7 +90,7 @@ class Bench:
             lines += [f"alter vhold dc = {'vdd_v' if vctrl is None else '0'}",
                       f"alter rforce r = {'1e12' if vctrl is None else '1'}",
                       f"alter vforce dc = {0.9 if vctrl is None else vctrl}",
-                      "let tst = 2.3e-9 + 10 / (fprev * 1e6)",
+                      "let tst = 2.3e-9 + 10 / (0.7 * fprev * 1e6)",
                       "let tmx = 1 / (80 * fprev * 1e6)",
                       "tran 10p $&tst 0 $&tmx",
                       "let vd = v(xcore.fb_p) - v(xcore.fb_n)",
@@ -107,25 +107,34 @@ class Bench:
     def calibrate(self, target_mhz):
         """The calibration's choice on measured frequencies: per band a least-squares line through the sample
         codes, and the band whose line reaches the target nearest code 64 within 8..119 (architecture: Calibration).
-        To save runs only the two bands whose code-64 frequencies bracket the target get the four sample codes."""
-        f64 = dict(enumerate(self.sweep("freq_bands", [(b, 64, None) for b in range(8)])))
-        above = [b for b in f64 if f64[b] >= target_mhz]
-        first = above[0] if above else 7
-        near = [b for b in (first - 1, first) if 0 <= b <= 7]
-        fits = self.sweep("freq_codes", [(b, c, None) for b in near for c in CAL_CODES],
-                          f_first_mhz=0.8 * min(f64[b] for b in near))
-        best = None
-        for i, b in enumerate(near):
-            f = fits[4 * i:4 * i + 4]
+        To save runs, bands are measured at code 64 from band 2 towards the target until their frequencies
+        bracket it, and only the band whose code-64 frequency lies nearest the target gets the four sample codes
+        (with frequency rising with code, that is the band whose line reaches the target nearest code 64); if its
+        line misses codes 8..119, the next band towards the target is tried."""
+        f64 = {2: self.sweep("freq_b2_c64", [(2, 64, None)], f_first_mhz=0.7 * target_mhz)[0]}
+        step = -1 if f64[2] > target_mhz else 1
+        b = 2
+        while 0 <= b + step <= 7:
+            f64[b + step] = self.sweep(f"freq_b{b + step}_c64", [(b + step, 64, None)],
+                                       f_first_mhz=min(f64[b], target_mhz) * 0.8)[0]
+            b += step
+            if (f64[b] - target_mhz) * (f64[b - step] - target_mhz) <= 0:
+                break
+        band = min(f64, key=lambda k: abs(f64[k] - target_mhz))
+        tried = []
+        while 0 <= band <= 7 and band not in tried:
+            tried.append(band)
+            f = self.sweep(f"freq_codes_b{band}", [(band, c, None) for c in CAL_CODES],
+                           f_first_mhz=0.7 * f64.get(band, target_mhz))
             slope, icpt = np.polyfit(CAL_CODES, f, 1)
-            if slope <= 0:
-                continue  # counts that don't rise with code: the band is discarded
-            code = (target_mhz - icpt) / slope
-            if CODE_MIN <= code <= CODE_MAX and (best is None or abs(code - 64) < abs(best[1] - 64)):
-                best = (b, code, slope, icpt)
-        if best is None:
-            raise RuntimeError(f"no band reaches {target_mhz} MHz within codes {CODE_MIN}..{CODE_MAX}: {f64}")
-        return best, f64
+            if slope > 0:  # counts that don't rise with code: the band is discarded
+                code = (target_mhz - icpt) / slope
+                if CODE_MIN <= code <= CODE_MAX:
+                    return (band, code, slope, icpt), f64
+                band += 1 if code > CODE_MAX else -1
+            else:
+                break
+        raise RuntimeError(f"no band reaches {target_mhz} MHz within codes {CODE_MIN}..{CODE_MAX}: {f64}")
 
     def gain_per_volt(self, band, code, dv=0.05):
         """Relative ring gain (1/f) df/dvctrl around vmid = VDD/2, from two forced control voltages."""
@@ -185,13 +194,16 @@ def analyse_loop(datfile, t_edge1, vdd, n=N_LOOP, step_at=STEP_AT):
     k1 = step_at - 1                                  # index in t_ref of the step's reference edge
     k0 = k1 - 21
     window = (t_out > t_ref[k0]) & (t_out < t_ref[k1])
+    padded = (t_out > t_ref[k0] - TREF) & (t_out < t_ref[k1] + TREF)   # whole groups at both ends, whatever the lag
     try:
-        figs["spe_ps"] = measure.static_phase_error(t_out[window], n, t_ref[k0:k1 + 1], last=20)
+        figs["spe_ps"] = measure.static_phase_error(t_out[padded], n, t_ref[k0:k1 + 1], last=20)
         figs["spur_dbc"] = measure.ref_spur_dbc(t_out[window], n, n * FREF)
     except measure.MeasureError as e:
         print(f"static phase error and spur: {e}")
     e1 = len(t_ref) - 1
     e0 = e1 - 20
+    if e0 < step_at:
+        raise measure.MeasureError(f"the count's 20 reference cycles reach back over the step (cycle {step_at})")
     off = TREF / n / 2
     count = int(np.sum((t_out > t_ref[e0] + off) & (t_out <= t_ref[e1] + off)))
     figs["fout_mhz"] = count / (t_ref[e1] - t_ref[e0]) / 1e6
@@ -234,7 +246,7 @@ def loop(args):
     out = {}
     # loop inputs: pump and PFD (the blocks' own decks), ring against band, code and vctrl
     out.update(spice.run(b.block_deck("cp_mismatch.sp"), folder / "cp", "cp"))
-    out.update(spice.run(b.block_deck("pfd_overlap.sp"), folder / "pfd", "pfd"))
+    out.update(spice.run(b.block_deck("loop_pfd.sp"), folder / "pfd", "pfd"))
     target = N_LOOP * FREF / 1e6
     (band, code800, slope, icpt), f64 = b.calibrate(target)
     out["preset_band"] = band

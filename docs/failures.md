@@ -119,3 +119,8 @@ Each failure met while designing: what failed, its cause, its fix, and the run t
 - Failed: ring_inject at a 2 ps step (tt, band 3, 8.5 uA) aborted at 26.0 ns once injmux's select switches went from 12 to 24 um.
 - Cause: a corner of the ideal ref PULSE source while the deselected ref pair's source node floats (select switch off); a numerical failure, not a circuit one (rshunt 1e12 did not help).
 - Fix: the bench runs at a 1 ps step (72 ns, about 1 minute); the run then completes (/tmp/work/ring/runs/inj/inj_1p).
+
+## pfd: 250 uA in standby from the receivers' shared en footer
+- Failed: the standby bench (signoff sim standby, tt) read 250 uA against the 20 uA row; an operating point with every block on its own supply put 249.9 uA in the PFD.
+- Cause: each receiver's two input inverters shared one en header and one en footer; in standby the footer node joined xb (forced high) and x (forced low) through the two input nfets, whose gates sat at the ring's standby level (VDD), and the forcing devices fought (125 uA a receiver).
+- Fix: a header and a footer for each side, of half the width each; the PFD then draws 5.4 to 5.7 nA with en low for inputs high, low or mixed (operating points, tt).

@@ -3,6 +3,9 @@
 * Serves the window rule (ref and fb matched within 3 ps) and the ring budget (1.6 mA at 800 MHz with 3 dcells).
 * Ports beyond the plan's: vc p2 p1 p0 en, because its tail follows the same control and band legs so that all four
 * stage delays track (interfaces.md). en low: as dcell (both outputs at VDD).
+* Select: ref pair on while sel_p is high; fb pair on while sel_n is high OR sel_p is low (a small fallback switch),
+* so the tail is never off: with both selects low at start-up (selcnt times sel_n from mx_n crossing 0.87 V, which a
+* slow band 0 edge may not reach before sel_p falls) the ring otherwise stopped at band 0 code 8 (failures.md).
 .subckt injmux fb_p fb_n ref_p ref_n sel_p sel_n out_p out_n vc p2 p1 p0 en VDD VSS
 * fb pair and ref pair: each = dcell's pair (L = 0.3, twice minimum, flicker)
 XMF1 out_n fb_p csf VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3      $ = dcell XMN1: gm/ID = 8 at 800 MHz (table nfet L=0.3)
@@ -11,9 +14,16 @@ XMR1 out_n ref_p csr VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3     $ = XMF1: the ref
 XMR2 out_p ref_n csr VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3     $ as XMR1
 * select switches: the whole tail goes through one of them; W = 24 (4x dcell's widest leg switch): the mux is then
 * 4.0 ps slower than a dcell on the same drive and load (W = 12: 5.8 ps), the rest being the idle pair's drain
-* capacitance (ring_stage, tt, band 3, 8.5 uA); ref and fb paths match to 0.0 ps there (mirror image)
+* capacitance (ring_stage, tt, band 3, 8.5 uA); ref and fb paths match to 0.3 ps there (fb 116.2, ref 116.0 ps
+* with the fallback switch and its dummy: ring2 stage run)
 XMSF csf sel_n ct VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15      $ fb select (sel_n high)
 XMSR csr sel_p ct VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15      $ = XMSF: ref select (sel_p high)
+* fb is the default path: a small second fb switch at !sel_p keeps the tail on the fb pair whenever sel_p is low, so
+* the mux never leaves both pairs off (sel_p and sel_n both low at start-up stopped the ring at band 0: failures.md);
+* its twin on the ref side is held off and only matches the capacitance on csr to csf
+XISP sel_p selpb VDD VSS injmux_inv
+XMSF2 csf selpb ct VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15      $ fallback: 90 uA at band 0 with 13 mV (estimate); 1/8 of XMSF
+XMSR2 csr VSS ct VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15        $ dummy (off): csr sees csf's junctions
 * cross-coupled latch: regenerates the edge and pulls the high side to VDD; L minimum because a pfet at L = 0.3
 * loses 45 % of the top frequency (sweep: 1.27 GHz -> 0.68 GHz at band 7); W = 4: wider slows band 0, narrower the top
 XMPX1 out_p out_n VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15   $ gm/ID = 3 at 50 uA/um (table pfet L=0.15): speed over noise

@@ -1,45 +1,56 @@
-* selcnt: select counter; TSPC divide-by-6/7/8 of fb with the injection window sel (T/2 wide, timed from the mux
-* phase mx) and the PFD window pd_en (architecture: window rule DR-1/DR-2, selcnt 0.5 mA at tt 800 MHz).
+* selcnt: select counter; TSPC divide-by-6/7/8 of fb with the injection window sel (T/2 wide, timed from the ring
+* phases mx and fb) and the PFD window pd_en (architecture: window rule DR-1/DR-2, selcnt 0.5 mA at tt 800 MHz).
 *
 * Ports: ck_p ck_n = fb (ring level), ph_p ph_n = the ring's mx (mux output), ref = refclk (CMOS), n1 n0 (00 = /6,
 * 01 = /7, 10 = /8, 11 = /8), en, inj_en, start_n; out sel_p sel_n (CMOS, complementary, to the injmux select),
 * pd_en (CMOS, to the PFD), divout (CMOS square wave, one period per division, to the frequency sampler).
+* Ports unchanged from the first cut; what changed inside (second cut): fb now takes part in the window timing, see
+* "Receivers" below.
 *
-* Why mx and not ph (dcell1): mx_n is high from -3T/8 to +T/8 around each fb_p rising edge, so the window is
-* centred when the gate delay is about T/8, and at ss (800 MHz) it opens 469 ps minus the gate delay before fb;
-* from ph (-T/4..+T/4) the gate delay would have to stay under 62 ps at ss to open 250 ps before fb (second
-* review, case 1). Every sel edge stays T/8 from every fb edge for any gate delay from 0 to T/4.
+* Why mx (and fb) and not ph (dcell1): the window must open 250 ps before the fb_p edge at ss, gate delays included
+* (second review, case 1). With the first-cut ring's slow edges (450 ps 10-90 %) a receiver on the mx wires alone
+* plus the sel gate and the driver of the injmux select (about 35 fF) took 235-262 ps from the mx crossing (-3T/8 =
+* -438 ps), so sel opened only 207 ps before fb at ss (benches/selcnt_ring.sp, first cut; docs/failures.md). Each
+* window receiver now joins an inverter on the mx wire with one on the fb wire of the same sense, whose crossing
+* comes T/8 earlier (T/2 before fb): between the two crossings the halves fight, so the output is already part-way
+* when the mx wire crosses and switches sooner; it completes on the mx wire, so the window stays T/2 wide and timed
+* from mx (the fb half only leads it; with the ring's low at 0.72 V at ff the nfets of a low wire still conduct,
+* so it is no midpoint interpolator). With the real ring sel now opens 270 ps before fb at ss and every sel edge
+* stays 180 ps or more from every fb edge at tt, ss, ff (benches/selcnt_ring.sp, windows after the first).
 *
 * How it works.
-* - Receivers: one NAND2 with en on each ring wire (4 pins, each loaded alike, about 4 fF); en low forces them and
-*   cuts every path, so ring levels in standby draw no current. ap (high while mx_n is high: the window) and an
-*   (its complement) come from the two mx wires at equal depth; ckc (high while fb_p is high) clocks the counter.
-*   Single-ended trip (0.87 V): with slow ring edges the window moves late by (crossing - trip)/slope (see
-*   docs/failures.md); the targets below hold with the interface's 80-120 ps edges.
+* - Receivers: ap (high in the window) = !mx_p joined with !fb_p, an (its complement) = !mx_n joined with !fb_n,
+*   one inverter on each ring wire (3.0 or 3.6 um of gate, under 5 fF a pin), outputs joined (selcnt_ipl). Their
+*   fb halves are off until S2 is set (start: the ring is a static delay line of ref, with fb and mx disagreeing),
+*   so during the start the window follows mx alone as in the first cut. No en in the receivers: in standby every
+*   ring wire sits at VDD (interfaces.md: dcell and injmux outputs rise to VDD), so each inverter only leaks.
+*   The counter clock ckc is taken from an (through the latch clock inverters): it rises as the window opens,
+*   after the latches have shut, once a period as fb_p did in the first cut.
 * - Counter: four TSPC flops in a shift register (Q0 -> Q1 -> Q2 -> Q3) with D0 = NOR(Q3, m7.Q2, m6.Q1):
 *   /8 (Johnson) 0000 1000 1100 1110 1111 0111 0011 0001; /7 0000 1000 1100 1110 0111 0011 0001;
 *   /6 0000 1000 1100 0110 0011 0001. In every mode the reset state is 0000 and the state after the (N-1)-th edge
 *   is the only one with Q3.!Q2, so one decode serves all three divisions; divout = Q3.
-* - Window: the decode (with inj_en for sel) is held by latches transparent only while the window is shut (T/8 ..
-*   5T/8 after each fb_p rising edge), so it settles within T/2 and never times an edge: sel_p = ap.(Li + !S2)
-*   + !start_q, sel_n its complement from an; both two gates after their ring wire. pd_en = S2.(ap.L + an.M +
-*   L.M), where M is a latch transparent while the window is open: it opens with the window and shuts when an
-*   falls as the next window opens (5T/8 after fb plus two gates: 0.9-1.25 ns after the fb edge at 600 to 800
-*   MHz, before the next fb edge); L.M bridges the hand-over at T/8. pd_en ignores inj_en.
+* - Window: the decode (with inj_en for sel) is held by latches transparent only while the window is shut (about
+*   T/16 .. 9T/16 after each fb_p rising edge, plus the receiver delay), so it settles within T/2 and never times an
+*   edge: sel_p = ap.(Li + !S2) + !start_q, sel_n its complement from an; both two gates after their receiver.
+*   pd_en = S2.(ap.L + an.M + L.M), where M is a latch transparent while the window is open: it opens with the
+*   window and shuts when an falls as the next window opens (before the next fb edge); L.M bridges the hand-over
+*   as the window closes. pd_en ignores inj_en.
 * - Start: start_n low (or en low) resets the TSPC start flop on ref; it sets at the first ref rising edge after
-*   start_n rises. start_q goes straight into the sel gates: with the mux on ref, mx_n stays high (window input
+*   start_n rises. start_q goes straight into the sel gates: with the mux on ref, mx_p stays low (window input
 *   high) until one mux delay after that ref edge, so sel falls one stage delay plus two gates after the ref
 *   edge, well before T/2, when fb would first disagree with ref. S2 = start_q latched while the window is shut
-*   keeps sel released, releases the counter (reset 0000 until then) and enables pd_en. start_n low overrides
-*   inj_en (sel_p high). The first counted fb_p edge is T after the start edge, so the N-th fb_p edge after the
-*   start edge gets the first window.
-* - en low: all receivers off, counter clock low, start flop, S2 and counter in reset (every dynamic node
-*   driven), sel_p high, sel_n low, pd_en low, divout low; leakage only (7 nA tt, 48 nA ss 105 C).
+*   keeps sel released, releases the counter (reset 0000 until then), turns on the fb halves of the receivers and
+*   enables pd_en. start_n low overrides inj_en (sel_p high). The first counted edge is the window opening before
+*   the fb_p edge T after the start edge, so the N-th fb_p edge after the start edge gets the first window.
+* - en low: start flop, S2 and counter in reset (every dynamic node driven), receivers see VDD on every wire,
+*   sel_p high, sel_n low, pd_en low, divout low; leakage only.
 *
-* Sizes: logic gates from the inverter delay table (table inv, tt: FO4 67 ps at Wn = 0.84, pfet twice the nfet);
-* L = 0.15 um everywhere (speed: counts /6 /7 /8 at 2 GHz at ff, 1.5 GHz tt, 1.1 GHz ss). Series stacks are widened by
-* their depth. Receiver trip points from an own DC sweep (tables.py has no NAND).
-* Assumed loads (say so if yours differ): sel_p, sel_n 10 fF each (injmux select), pd_en 5 fF, divout 10 fF.
+* Sizes: logic gates from the inverter delay table (build/tables/inv_delay_*.csv, model/tables.py: FO4 67 ps at
+* Wn = 0.84 tt, pfet twice the nfet); L = 0.15 um everywhere (speed: counts /6 /7 /8 at 2 GHz at ff). Series stacks
+* are widened by their depth. Receiver sizes from interpolation runs on the real ring's mx and fb waveforms.
+* Assumed loads (say so if yours differ): sel_p, sel_n the injmux select (W = 24 um gate, about 35 fF each),
+* pd_en 5 fF, divout 10 fF.
 
 * ---------------------------------------------------------------------------------------- leaf gates
 .subckt selcnt_inv a y VDD VSS wn=0.42 wp=0.84
@@ -54,15 +65,20 @@ XMPa y a VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15         $ one pfet pulls 
 XMPb y b VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15         $ same
 .ends selcnt_nand2
 
-* ring-wire receiver: NAND2 with en; a (ring level) on the bottom nfet (full Vgs, no body effect), en on top.
-* Trip point 0.87 V at tt, ss and ff (own DC sweep; ring crossing 0.9-1.2 V, low 0.3-0.7 V); input load 1.5 + 3.0 um
-* of gate, about 4 fF (interface: at most 5 fF a pin). Each drives about 5 fF (FO2).
-.subckt selcnt_rx a en y VDD VSS
-XMNa s a VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15           $ input nfet: as wide as the 5 fF pin load allows with the pfet
-XMNen y en s VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15           $ en low opens the stack: no current at any input level
-XMPa y a VDD VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15           $ input pfet 2x the stack: trip 0.87 V tt/ss/ff (own DC sweep); wider buys little
-XMPen y en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15        $ en low holds y high; minimum, off in operation
-.ends selcnt_rx
+* window receiver: y = !a joined with !b, a an mx wire (crossing 3T/8 before fb), b the fb wire of the same sense
+* (crossing T/2 before fb). After b crosses, the halves fight and y sits part-way; when a crosses it completes the
+* edge sooner than a lone inverter would (second review, case 1). The fight (T/8 twice a period) is in the supply
+* current. The b half is cut off (header, footer) until S2 is set, because during the start the ring is a static
+* delay line of ref with fb and mx disagreeing: y then follows a alone, as in the first cut. Each pin sees one
+* inverter: 3.0 or 3.6 um of gate (under 5 fF).
+.subckt selcnt_ipl a b s sb y VDD VSS
+XMNa y a VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15           $ mx half: n 1.0, p 2.0 (pfet 2x nfet); 3 um of gate a pin
+XMPa y a VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15           $ sizes from runs on the real ring's mx/fb waveforms (ss: sel 288 ps before fb)
+XMNb y b nb VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15            $ fb half: 1.2x the mx half (header, footer); a 0.42 um fb nfet opened sel 30 ps later at ss
+XMPb y b pb VDD sky130_fd_pr__pfet_01v8 w=2.4 l=0.15            $ same
+XMNs nb s VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.15          $ footer: 2x its input nfet (small drop), on once S2 is set
+XMPs pb sb VDD VDD sky130_fd_pr__pfet_01v8 w=4.8 l=0.15         $ header: 2x its input pfet
+.ends selcnt_ipl
 
 .subckt selcnt_nand3 a b c y VDD VSS
 XMNa y a s1 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15          $ three in series: 3x the 0.42 inverter nfet
@@ -182,14 +198,12 @@ XMPq q qb VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15        $ pfet 2x nfet
 * ---------------------------------------------------------------------------------------- the block
 .subckt selcnt ck_p ck_n ph_p ph_n ref n1 n0 en inj_en start_n sel_p sel_n pd_en divout VDD VSS
 * receivers (ph = the ring's mx); an and ap see equal loads (about 6.3 um of gate each) so that they keep step
-Xrxr ph_n en an VDD VSS selcnt_rx                         $ an low while mx_n is high (window); times sel_n
-Xrxb ph_p en ap VDD VSS selcnt_rx                         $ ap low while mx_p is high, so high in the window; times sel_p, pd_en
+Xrxr ph_n ck_n s2r s2c an VDD VSS selcnt_ipl             $ an low in the window (mx_n and fb_n high); times sel_n
+Xrxb ph_p ck_p s2r s2c ap VDD VSS selcnt_ipl             $ ap high in the window (mx_p and fb_p low); times sel_p, pd_en
 Xirl an rl VDD VSS selcnt_inv wn=0.42 wp=0.84             $ latch clocks (S2, Li, L, M: ~5 fF), off the edge path: minimum
-Xial rl anl VDD VSS selcnt_inv wn=0.42 wp=0.84            $ complement of rl for the same latches
+Xial rl anl VDD VSS selcnt_inv wn=0.84 wp=1.68            $ complement of rl: the latches and the clock inverter (~12 fF): 2x minimum
 Xand an and VDD VSS selcnt_inv wn=0.42 wp=0.84            $ dummy: an loaded near ap (an: sel_n and pd gates + rl; ap: sel_p and pd gates)
-Xrxc ck_p en ckb VDD VSS selcnt_rx                        $ ckb low while fb_p is high
-Xrxd ck_n en ckd VDD VSS selcnt_rx                        $ dummy on fb_n: both ring wires loaded alike
-Xick ckb ckc VDD VSS selcnt_inv wn=1.68 wp=3.36           $ counter clock: 4 flops x 4 clock gates (~15 fF): FO3 at 1.68
+Xick anl ckc VDD VSS selcnt_inv wn=1.68 wp=3.36           $ counter clock, rises as the window opens (after the latches shut): 4 flops x 4 clock gates (~15 fF), FO3
 * start: TSPC flop on ref, reset by start_n low or en low; start_q goes straight to the sel gates, whose window
 * input (high: mux on ref until mx shuts the window) then times the release; S2 = start_q latched while the
 * window is shut keeps sel released, releases the counter and enables pd_en
@@ -218,7 +232,7 @@ XlM l rl anl m mb VDD VSS selcnt_lat                         $ M: transparent wh
 * sel_p = ap.(Li + !S2) + !start_q, sel_n its complement; two gates after the ring wire each
 Xgsp ap li s2b stqb selpb VDD VSS selcnt_selp
 Xgsn an lib s2 stq selnb VDD VSS selcnt_seln
-Xosp selpb sel_p VDD VSS selcnt_inv wn=1.68 wp=3.36       $ 10 fF load: FO2-3 at 1.68 (window opens 250 ps before fb at ss)
+Xosp selpb sel_p VDD VSS selcnt_inv wn=1.68 wp=3.36       $ injmux select (~35 fF): FO3 at 1.68; a 2x driver loads the gate before it and gains 1 ps (pwl runs on ring edges)
 Xosn selnb sel_n VDD VSS selcnt_inv wn=1.68 wp=3.36       $ same
 * pd_en = S2.(ap.L + an.M + L.M)
 Xgpd s2 ap an l m pdb VDD VSS selcnt_pdg

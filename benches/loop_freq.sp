@@ -8,6 +8,9 @@ loop bench, ring frequency: mdll_core free-running at a list of bands, codes and
 @HEADER@
 @NETLIST@
 .option method=trap klu
+* guide the operating point: without it the kit models let the DC solution land on vmid = -6.55 V at some codes
+* (band 0 code 32, tt: docs/failures.md, "loop_freq bench")
+.nodeset v(xcore.vmid)=0.9
 Vdd vdd 0 {vdd}
 Vrefin refsrc 0 pwl(0 0 2n 0 2.3n {vdd})
 Rsrc refsrc refin 50

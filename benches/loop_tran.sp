@@ -7,6 +7,9 @@ loop bench, closed loop: the whole transistor MDLL at N = 8, started on a refere
 @HEADER@
 @NETLIST@
 .option method=trap klu
+* guide the operating point: without it the kit models let the DC solution land on vmid = -6.55 V at some codes
+* (band 0 code 32, tt: docs/failures.md, "loop_freq bench")
+.nodeset v(xcore.vmid)=0.9
 Vdd vdd 0 {vdd}
 Vcore vddcore 0 {vdd}
 Vrefin refsrc 0 pwl(@REFPWL@)

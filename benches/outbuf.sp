@@ -5,10 +5,12 @@ outbuf bench: the ring preset near 800 MHz, outbuf, and the forwarding driver sk
 * from the reference level: sel_p is high for the first nanosecond with ref static, then the ring runs free.
 * The preset is found as calibration would, in short runs: band 2 at code 64, then the band whose code-64 frequency
 * is nearest 800 MHz (one step from band 2 per 18 % off, the plan's band step near 800 MHz), then the code from the
-* ring's relative slope (f about proportional to the square root of I_vc = I_lsb (code + 61), ring_freq table).
+* ring's relative slope (f about proportional to the square root of I_vc = I_lsb (code + 55), ring_freq table).
 * The last run writes the driver's output (outbuf.dat); model/post.py duty prints duty_pct over 20 periods.
 .include $ROOT/analog/ring.spice
 .option method=trap klu
+* guide the operating point (see benches/ring.sp)
+.nodeset v(vmid)=0.9
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 Vrp ref_p 0 0.4
@@ -74,7 +76,7 @@ if band <> 2
   meas tran tb when vd=0 rise=9
   let fb64[0] = 6 / (tb - ta) / 1e6
 end
-let code[0] = floor(125 * (800 / fb64) ^ 2 - 61 + 0.5)
+let code[0] = floor(119 * (800 / fb64) ^ 2 - 55 + 0.5)
 if code < 8
   let code[0] = 8
 end

@@ -8,6 +8,9 @@ ring bench: mdll_core with injection off and the loop open; 8 bands at codes 8 a
 .include $ROOT/analog/ring.spice
 .include $ROOT/analog/mdll_core.spice
 .option method=trap klu
+* guide the operating point: without it the kit models let the DC solution land on vmid = -6.55 V at some codes
+* (band 0 code 32, tt: docs/failures.md, "loop_freq bench")
+.nodeset v(xcore.vmid)=0.9
 Vdd vdd 0 {vdd}
 Vrefin refsrc 0 pwl(0 0 2n 0 2.375n {vdd})
 Rsrc refsrc refin 50

@@ -1,15 +1,19 @@
 selcnt window bench: start on a ref edge, then three windows; sel and pd_en edges against fb edges, division
-* Ideal ring: fb and mx as ring-level differential pulses (high vdd-0.1 V, low 0.4 V, 100 ps 10-90 % edges), in
-* the phase order of docs/interfaces.md: mx_n rises 3T/8 before fb_p. The start ref edge at tst is a virtual
+* Ideal ring: fb and mx as ring-level differential pulses shaped as the first-cut ring's (high vdd-0.1 V, low 0.5 V;
+* every wire rises slowly and falls fast: ramps of trs = 560 ps and trf = 190 ps, 450 and 150 ps 10-90 %, so each
+* differential crossing comes tx = trs trf / (trs + trf) after both wires start to move), in the phase order of
+* docs/interfaces.md: mx_n rises 3T/8 before fb_p. sel loads: 35 fF each, an estimate of the injmux select switch
+* (W = 24 um nfet gate with overlaps). The start ref edge at tst is a virtual
 * fb_p rising edge (the injected one), so fb_p rises at tst + k T. ndiv and tper are set by the driver, with n1 n0.
 * Prints: sel_open_ps (least time sel_p opens before the fb_p edge it surrounds), sel_close_ps (least time it
 * closes after), sel_margin_ps (least distance of any sel_p edge from any fb crossing), pd_open_ps, pd_close_ps,
 * start_sel_ps (sel_p fall after the start ref edge), first_win_edges (fb_p edges from start to the first window),
 * div_ratio (fb periods between two divout rises), idd_ua (mean supply current over the three windows).
 .param ndiv=8 tper=1.25n nsel1=1 nsel0=0 injen=1
-.param tst=30n tedge=125p vlo=0.4 vhi={vdd-0.1}
-.param tdfb={tst - tedge/2 - floor((tst - tedge/2)/tper)*tper}
-.param tdmx={tst - 3*tper/8 - tedge/2 - floor((tst - 3*tper/8 - tedge/2)/tper)*tper}
+.param tst=30n trs=560p trf=190p vlo=0.5 vhi={vdd-0.1}
+.param tx={trs*trf/(trs+trf)}
+.param tdfb={tst - tx - floor((tst - tx)/tper)*tper}
+.param tdmx={tst - 3*tper/8 - tx - floor((tst - 3*tper/8 - tx)/tper)*tper}
 .param tstop={tst + 3*ndiv*tper + tper}
 .csparam tper={tper}
 .csparam ndiv={ndiv}
@@ -18,10 +22,10 @@ selcnt window bench: start on a ref edge, then three windows; sel and pd_en edge
 .csparam tstop={tstop}
 .option method=trap
 Vdd vdd 0 {vdd}
-Vfbp ck_p 0 pulse({vlo} {vhi} {tdfb} {tedge} {tedge} {tper/2-tedge} {tper})
-Vfbn ck_n 0 pulse({vhi} {vlo} {tdfb} {tedge} {tedge} {tper/2-tedge} {tper})
-Vmxn ph_n 0 pulse({vlo} {vhi} {tdmx} {tedge} {tedge} {tper/2-tedge} {tper})
-Vmxp ph_p 0 pulse({vhi} {vlo} {tdmx} {tedge} {tedge} {tper/2-tedge} {tper})
+Vfbp ck_p 0 pulse({vlo} {vhi} {tdfb} {trs} {trf} {tper/2-trs} {tper})
+Vfbn ck_n 0 pulse({vhi} {vlo} {tdfb} {trf} {trs} {tper/2-trf} {tper})
+Vmxn ph_n 0 pulse({vlo} {vhi} {tdmx} {trs} {trf} {tper/2-trs} {tper})
+Vmxp ph_p 0 pulse({vhi} {vlo} {tdmx} {trf} {trs} {tper/2-trf} {tper})
 Vref ref 0 pulse(0 {vdd} {10n-25p} 50p 50p {5n-50p} 10n)
 Vn1 n1 0 {nsel1*vdd}
 Vn0 n0 0 {nsel0*vdd}
@@ -29,8 +33,8 @@ Ven en 0 {vdd}
 Vinj inj_en 0 {injen*vdd}
 Vstart start_n 0 pwl(0 0 20.5n 0 20.6n {vdd})
 Xdut ck_p ck_n ph_p ph_n ref n1 n0 en inj_en start_n sel_p sel_n pd_en divout vdd 0 selcnt
-Csp sel_p 0 10f
-Csn sel_n 0 10f
+Csp sel_p 0 35f
+Csn sel_n 0 35f
 Cpd pd_en 0 5f
 Cdv divout 0 10f
 .tran 5p {tstop} 0 5p
@@ -75,24 +79,25 @@ repeat 3
     let pc = tpc - tfb
   end
 * distance of each sel edge from the nearest fb crossing (the one after it and the one before that)
+* (the later of the two crossings after t - 0.75 T that precede t, and the first one after t)
   meas tran ta when v(ck_p)=v(ck_n) cross=1 td=$&tso
-  let tb0 = ta - 0.75*tper
-  meas tran tb when v(ck_p)=v(ck_n) cross=1 td=$&tb0
-  if ta - tso < mg
-    let mg = ta - tso
+  let tb0 = tso - 0.75*tper
+  meas tran tb1 when v(ck_p)=v(ck_n) cross=1 td=$&tb0
+  meas tran tb2 when v(ck_p)=v(ck_n) cross=2 td=$&tb0
+  let tb = tb1
+  if tb2 < tso
+    let tb = tb2
   end
-  if tso - tb < mg
-    let mg = tso - tb
-  end
+  let mg = min(mg, min(ta - tso, tso - tb))
   meas tran ta when v(ck_p)=v(ck_n) cross=1 td=$&tsc
-  let tb0 = ta - 0.75*tper
-  meas tran tb when v(ck_p)=v(ck_n) cross=1 td=$&tb0
-  if ta - tsc < mg
-    let mg = ta - tsc
+  let tb0 = tsc - 0.75*tper
+  meas tran tb1 when v(ck_p)=v(ck_n) cross=1 td=$&tb0
+  meas tran tb2 when v(ck_p)=v(ck_n) cross=2 td=$&tb0
+  let tb = tb1
+  if tb2 < tsc
+    let tb = tb2
   end
-  if tsc - tb < mg
-    let mg = tsc - tb
-  end
+  let mg = min(mg, min(ta - tsc, tsc - tb))
   let k = k + 1
 end
 let sel_open_ps = so*1e12

@@ -130,7 +130,7 @@ class Bench:
             if slope > 0:  # counts that don't rise with code: the band is discarded
                 code = (target_mhz - icpt) / slope
                 if CODE_MIN <= code <= CODE_MAX:
-                    return (band, code, slope, icpt), f64
+                    return (band, code, f), f64
                 band += 1 if code > CODE_MAX else -1
             else:
                 break
@@ -248,16 +248,20 @@ def loop(args):
     out.update(spice.run(b.block_deck("cp_mismatch.sp"), folder / "cp", "cp"))
     out.update(spice.run(b.block_deck("loop_pfd.sp"), folder / "pfd", "pfd"))
     target = N_LOOP * FREF / 1e6
-    (band, code800, slope, icpt), f64 = b.calibrate(target)
+    (band, code800, f_cal), f64 = b.calibrate(target)
     out["preset_band"] = band
     out["preset_code"] = code800
     out["kvco_rel_per_v"] = b.gain_per_volt(band, int(round(code800)))
-    # preset offset: the ring slow enough that the first error N T - Tref is at least FIRST_ERR_PS
+    # preset offset: the ring slow enough that the first error N T - Tref is at least FIRST_ERR_PS; the code comes
+    # from the measured points of the calibration (piecewise linear: the ring's curve is concave in code, and the
+    # straight line that calibration fits would put the start on the wrong side of the target)
     f_start = N_LOOP / (TREF + FIRST_ERR_PS * 1e-12) / 1e6
-    code = int(math.floor((f_start - icpt) / slope))
+    if np.any(np.diff(f_cal) <= 0):
+        raise RuntimeError(f"band {band}: frequency does not rise with code at {CAL_CODES}: {f_cal}")
+    code = int(math.floor(np.interp(f_start, f_cal, CAL_CODES)))
     code = max(CODE_MIN, min(CODE_MAX, code))
     out["start_code"] = code
-    out["start_err_pred_ps"] = (N_LOOP / ((icpt + slope * code) * 1e6) - TREF) * 1e12
+    out["start_err_pred_ps"] = (N_LOOP / (np.interp(code, CAL_CODES, f_cal) * 1e6) - TREF) * 1e12
     dat, t_edge1 = b.loop_run(band, code)
     figs, trace = analyse_loop(dat, t_edge1, b.vdd)
     out.update(figs)

@@ -124,3 +124,13 @@ Each failure met while designing: what failed, its cause, its fix, and the run t
 - Failed: the standby bench (signoff sim standby, tt) read 250 uA against the 20 uA row; an operating point with every block on its own supply put 249.9 uA in the PFD.
 - Cause: each receiver's two input inverters shared one en header and one en footer; in standby the footer node joined xb (forced high) and x (forced low) through the two input nfets, whose gates sat at the ring's standby level (VDD), and the forcing devices fought (125 uA a receiver).
 - Fix: a header and a footer for each side, of half the width each; the PFD then draws 5.4 to 5.7 nA with en low for inputs high, low or mixed (operating points, tt).
+
+## injmux: ring stopped at band 0, code 8, in mdll_core (both mux tails off after the start)
+- Failed: free-running core at tt, band 0, code 8 sat with fb_p 0.61 V, fb_n 1.80 V, mx_p 1.78 V, mx_n drifting 1.0 -> 1.31 V after the start edge (lead's loop_freq sweep; reproduced in /tmp/work/ring2/x/base, wrdata of the ring nodes and sel_p).
+- Cause: selcnt drops sel_p when mx_p rises through its 0.87 V receiver trip, but raises sel_n only while mx_n is below it; at band 0's lowest current the mux pulled mx_n to 0.78 V for under 0.2 ns and, with the ref tail already off, mx_n floated back above 0.87 V, so sel_n fell too: both select switches off, the mux's tail off, and the ring held by nothing (its outputs creep up through the diode loads) with no edge left to time sel_n again.
+- Fix: the fb pair also has a small switch (W = 3) at !sel_p from an inverter in injmux (fb selected whenever sel_p is low), with an off dummy on the ref side to match csr to csf; the tail can no longer be off. Band 0 code 8 now runs at 386 MHz (tt), 380 (ss), 400 (ff) in the core; ref/fb delays match to 0.3 ps (ring_stage, tt); ring_inject and ring_standby unchanged.
+
+## loop_freq bench: band 0 code 32 read 597 MHz above code 64's 517 MHz (not the ring)
+- Failed: band 0 frequency not monotonic in code (412 / 597 / 517 MHz at codes 16 / 32 / 64, tt).
+- Cause: at code 32 (tt) the deck's operating point lands on an unphysical solution (vmid = -6.55 V, vctrl = -1.45 V, vc = 0.924 V, i.e. about 20 uA a tail unit instead of 9.7); the transient starts there and the ring is measured while bias and vi recover. Codes 8, 16, 48, 64, 96, 119 give the expected vc (op runs in /tmp/work/ring2/x/op*, tt, ss, ff).
+- Fix (mine, design runs only): `.nodeset v(xcore.vmid)=0.9` before the transient gives 454 MHz at code 32, so band 0 reads 386 / 411 / 454 / 518 / 586 MHz at codes 8 / 16 / 32 / 64 / 119 (tt). The bench itself (benches/loop_freq.sp, model/run.py) is the lead's: it needs such a nodeset or an op check.

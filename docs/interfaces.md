@@ -44,8 +44,10 @@ control and band legs so that all four stage delays track.
   (codes 8..119 span about 1.5 band steps). G scales with I_dac (G = 0.3 /V x I_dac at code 64, the design point
   |K_T|/T = 0.3 /V), so the relative gain is the same in every band. vctrl 0.5 to 1.3 V stays linear within 10 %.
 - en low: vc pulled to VSS (ring stops, tails off); I_vc about 0.
-- Built (benches/dac_transfer.sp, vi_gain.sp at tt): I_lsb = 126.5 nA, K0 = 270, I_dac(8..119) = 35.2..49.2 uA;
-  I_vc per tail unit 15.8 / 18.7 / 21.5 uA at codes 8 / 64 / 119 with vctrl at vmid, G = 6.1 uA/V at code 64.
+- Built: I_dac = 0.217 uA (code + 55) (dac.spice: m(Mref) = 46, K0 = 55), codes 8..119 span 2.76; I_vc = 0.5 I_dac
+  + G (vctrl - vmid) per tail unit (legs with drains at 0.4 V), 6.5 / 11.8 / 16.8 uA at codes 8 / 64 / 119 with
+  vctrl at vmid, G = 10.1 uA/V at code 64 (benches/vi_gain.sp, tt). The span follows the ring's measured
+  f(I_vc) (ring helper's ring_freq table, tt) and the ss overlap of bands 0 and 1 (ring helper's core runs).
 - vi's input pair is the native sky130_fd_pr__nfet_03v3_nvt (thick oxide, run at 1.8 V): with vmid = 0.9 V and
   vctrl down to 0.5 V no 1.8 V nfet leaves headroom for a tail, and a pfet pair would need its source above VDD at
   1.3 V. It is the one device of the core that is not a 1.8 V device.
@@ -60,14 +62,17 @@ control and band legs so that all four stage delays track.
 `ck_p ck_n` = fb, `ph_p ph_n` = the ring phase it times the window from (mx or ph), `ref` = refclk (CMOS).
 `sel_p sel_n` drive the injmux select (CMOS levels, complementary). start_n low overrides inj_en: the counter is
 held in reset and the mux on ref (second review, case 2); a flop on ref releases it at the next reference rising edge.
-`pd_en` is the PFD's window (CMOS), open at least 250 ps before the fb_p edge and closed after the PFD's reset ends.
+`pd_en` is the PFD's window (CMOS), open at least 250 ps before the fb_p edge and closed after the PFD's reset ends:
+the PFD asks it high until at least 0.5 ns after the later of the two edges, and low again before the next fb_p
+rising edge (closing it while the PFD is resetting is allowed).
 `divout` is the counter's output (one pulse a division) for the logic's frequency sampler.
 
 ## pfd
 Ports changed from `ref fb` to `ref_p ref_n fb_p fb_n`: two identical receivers inside compare ref and fb at the mux
 inputs with matched delay (path-skew budget 5 ps). Compares only while `pd_en`, `loop_en` and `en` are high.
 `up upb dn dnb` CMOS to the pump; `pd_wide` is held from one comparison to the next (second review, case 4): high
-when the last correction was over 50 ps.
+when the last correction was over 50 ps (first cut: the threshold is 50 to 60 ps at tt but 70 to 100 ps at ss,
+a buffer delay racing a flip-flop's setup; pfd helper's runs).
 
 ## cp, loopcap
 Icp 160 uA up and down; `hold_mid` high ties vctrl to vmid and turns the pump off. loopcap: 2 pF of

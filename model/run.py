@@ -228,7 +228,7 @@ def plot_lock(trace, png, corner):
     tk, err, t, vctrl = trace
     fig, ax = plt.subplots(2, 1, figsize=(6, 4), sharex=True)
     ax[0].plot(tk * 1e9, err * 1e12, ".-", ms=3)
-    ax[0].set_ylabel("phase error (ps)")
+    ax[0].set_ylabel("error at mux inputs (ps)")
     ax[0].grid(True)
     ax[1].plot(t * 1e9, vctrl)
     ax[1].set_ylabel("vctrl (V)")

@@ -134,3 +134,8 @@ Each failure met while designing: what failed, its cause, its fix, and the run t
 - Failed: band 0 frequency not monotonic in code (412 / 597 / 517 MHz at codes 16 / 32 / 64, tt).
 - Cause: at code 32 (tt) the deck's operating point lands on an unphysical solution (vmid = -6.55 V, vctrl = -1.45 V, vc = 0.924 V, i.e. about 20 uA a tail unit instead of 9.7); the transient starts there and the ring is measured while bias and vi recover. Codes 8, 16, 48, 64, 96, 119 give the expected vc (op runs in /tmp/work/ring2/x/op*, tt, ss, ff).
 - Fix (mine, design runs only): `.nodeset v(xcore.vmid)=0.9` before the transient gives 454 MHz at code 32, so band 0 reads 386 / 411 / 454 / 518 / 586 MHz at codes 8 / 16 / 32 / 64 / 119 (tt). The bench itself (benches/loop_freq.sp, model/run.py) is the lead's: it needs such a nodeset or an op check.
+
+## selcnt: window opened too late behind the real ring's slow edges (sel 207 ps before fb at ss, 250 needed)
+- Failed: with the real ring (analog/ring.spice, band 3, 800 MHz, refbuf from 50 ohm) the first-cut selcnt opened sel_p 221 ps (tt) and 207 ps (ss) before the fb_p edge and pd_en 251/241 ps; sel_n fell only 117 ps before fb at ss (run: benches/selcnt_ring.sp, tt and ss, N = 8, first-cut selcnt).
+- Cause: one single-ended NAND receiver on each mx wire (trip 0.87 V, the en nfet in its stack) behind the sel gate and the driver of the injmux select (W = 24 um, about 35 fF, not the 10 fF assumed): 235-262 ps from the mx crossing (438 ps before fb); at ss the ring's crossing (about 0.80 V) sits below the trip, so the slowly rising mx_n reached it 113 ps after the crossing.
+- Fix: each window receiver joins an inverter on the mx wire with one on the fb wire of the same sense (its crossing T/8 earlier; that half is off until S2 is set, i.e. during the start), so the output is part-way before mx crosses; no en device in the stack (in standby every ring wire is at VDD); the counter clock comes from the window receiver. Now sel opens 274/270/308 ps and pd_en 304/310/337 ps before fb at tt/ss/ff, every sel edge 183 ps or more from any fb edge (same bench, windows after the first). A pure midpoint interpolator it is not: at ff (ring low 0.72 V) the low wire's nfet still conducts.

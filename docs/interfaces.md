@@ -25,7 +25,7 @@ current), so the mux sees ref and fb alike.
 
 ## Ring (analog/ring.spice: injmux + 3 dcell, wire-load caps)
 Order: injmux -> dcell1 -> dcell2 -> dcell3; dcell3's `out_n` is the net `fb_p` and its `out_p` is `fb_n` (the twist
-that makes four non-inverting stages oscillate). injmux passes `ref` when `sel_p` is high, else `fb`, without
+that makes four non-inverting stages oscillate). injmux passes `ref` when `sel_p` is high, else `fb` (also when neither select is high), without
 inversion. With stage delay d = T/8, rising edges relative to a rising edge of fb_p at time 0:
 mux out_n at -3d, dcell1 out_n (= ph_n) at -2d, dcell2 out_n at -d, fb_p at 0, mux out_p at +d, ph_p at +2d.
 So ph_n is high from -T/4 to +T/4 around each fb_p rising edge: the select window of the plan. The mux output
@@ -66,6 +66,11 @@ held in reset and the mux on ref (second review, case 2); a flop on ref releases
 the PFD asks it high until at least 0.5 ns after the later of the two edges, and low again before the next fb_p
 rising edge (closing it while the PFD is resetting is allowed).
 `divout` is the counter's output (one pulse a division) for the logic's frequency sampler.
+Second cut (selcnt helper's runs of benches/selcnt_ring.sp with the real ring): each window receiver joins an
+inverter on an mx wire with one on the fb wire of the same sense (whose crossing comes T/8 earlier), so the window
+opens 270 to 308 ps before the fb_p edge at tt, ss and ff (800 MHz) and still ends on mx; the counter is clocked
+from the window receiver; the receivers carry no en, so standby is leakage only while every ring wire sits at VDD
+(which the ring guarantees); sel_p/sel_n drive about 35 fF each (the mux's select switches).
 
 ## pfd
 Ports changed from `ref fb` to `ref_p ref_n fb_p fb_n`: two identical receivers inside compare ref and fb at the mux
@@ -80,3 +85,13 @@ cap_mim_m3_1 between vctrl and VSS.
 
 ## outbuf
 `in_p in_n` from the ring (fb), `out` CMOS into sky130_fd_sc_hd__inv_16 with 20 fF; `out` low when en is low.
+
+## Logic (next issue): rules it must keep, from the second review of the plan
+- PRESET order: start_n low overrides inj_en in selcnt (the mux stays on ref); inj_en is released no later than the
+  reference edge that starts the ring (case 2). The transistor loop bench already releases start_n, then inj_en,
+  then loop_en, before the first reference edge.
+- Lock and loss of lock accept a sampler count within one of the expected value (case 3): the window's edges cross
+  from the refclk domain into the divout domain and may each land one divout cycle early or late.
+- pd_wide is sampled on refclk's falling edge (case 4): the PFD holds it from one comparison to the next.
+- The failed-calibration state is a named state and honours sleep: en falls; when sleep falls, calibration runs
+  again (case 5).

@@ -90,7 +90,7 @@ alter vc3 dc = (floor(code/8)-2*floor(code/16))*vdd_v
 alter vc2 dc = (floor(code/4)-2*floor(code/8))*vdd_v
 alter vc1 dc = (floor(code/2)-2*floor(code/4))*vdd_v
 alter vc0 dc = (code-2*floor(code/2))*vdd_v
-tran 10p 36n 0 10p
+tran 10p 48n 0 10p
 let vd = v(fb_p) - v(fb_n)
 meas tran ta when vd=0 rise=6
 meas tran tb when vd=0 rise=26

@@ -61,6 +61,12 @@ class Bench:
         left = sorted(set(re.findall(r"@[A-Z0-9_]+@", text)))
         if left:
             raise RuntimeError(f"{template}: fields not filled: {left}")
+        # kit cells that the deck itself instantiates (the forwarding driver): signoff's netlist holds only the
+        # cells that the leaves use
+        extra = spice.missing_kit_cells(text)
+        if extra:
+            head, sep, tail = text.rpartition("\n.end")
+            text = head + "\n" + extra + sep + tail
         return text
 
     def block_deck(self, template):
@@ -169,7 +175,7 @@ def analyse_loop(datfile, t_edge1, vdd, n=N_LOOP, step_at=STEP_AT):
     """Figures of the closed-loop run from its waveforms (model/measure.py does the counting and the definitions).
 
     Phase error e[k] per reference cycle at the mux inputs: the fb_p rising edge nearest each reference edge, ring
-    late positive (architecture: loop equations). Lock: e within 10 ps of its settled value (the mean of the 10
+    late positive (architecture: loop equations); the first error is e[1] less the settled error. Lock: e within 10 ps of its settled value (the mean of the 10
     cycles before the step). Static phase error and spur: the last 20 reference cycles before the step. Count: the
     last 20 reference cycles of the run. Power: the core's supply over the locked window. g: the decay of e after
     the 100 ps reference step, the step's own cycle left out (DR-7)."""
@@ -186,7 +192,10 @@ def analyse_loop(datfile, t_edge1, vdd, n=N_LOOP, step_at=STEP_AT):
     tk = t_ref[1:]
     pre = slice(0, step_at - 1)                       # cycles before the reference step
     settled = float(np.mean(err[pre][-10:]))
-    figs = dict(settled_err_ps=settled * 1e12, first_err_ps=err[0] * 1e12)
+    # the first error is counted from the settled phase error, where the loop ends (with a path skew the two differ);
+    # the raw figure is the first cycle's error at the mux inputs
+    figs = dict(settled_err_ps=settled * 1e12, first_err_ps=(err[0] - settled) * 1e12,
+                first_err_raw_ps=err[0] * 1e12)
     try:
         figs["lock_ns"] = measure.settle_time(tk[pre] - t_edge1, err[pre], SETTLE_TOL_PS * 1e-12, settled) * 1e9
     except measure.MeasureError as e:

@@ -86,8 +86,10 @@ def analysed(tmp_path_factory):
 
 def test_first_and_settled_error(analysed):
     figs, e = analysed
-    assert figs["first_err_ps"] == pytest.approx(E0 * 1e12, abs=0.5)
-    assert figs["settled_err_ps"] == pytest.approx(np.mean(e[STEP_AT - 10:STEP_AT]) * 1e12, abs=0.5)
+    settled = np.mean(e[STEP_AT - 10:STEP_AT])
+    assert figs["first_err_raw_ps"] == pytest.approx(E0 * 1e12, abs=0.5)
+    assert figs["settled_err_ps"] == pytest.approx(settled * 1e12, abs=0.5)
+    assert figs["first_err_ps"] == pytest.approx((E0 - settled) * 1e12, abs=0.5)
 
 
 def test_lock_time_is_the_cycle_where_the_error_stays_within_10_ps(analysed):

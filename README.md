@@ -29,7 +29,29 @@ What each block may assume of its neighbours: docs/interfaces.md.
 
 ## Results
 
-RESULTS_TABLE
+Each figure names the run that made it. "CI" is `signoff run signoff/mdll.toml` as `.ci/run` runs it (the three
+corners of the specification: tt 1.8 V 27 C, ss 1.71 V 105 C, ff 1.89 V -40 C, schematics with first-cut wire
+loads; no layout yet). Figures marked "design run" come from `python3 model/run.py loop --corner tt` run by hand.
+The specification's limits stand beside them; a miss is listed, with its reason, in signoff/pending.
+
+| Requirement (row) | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| Lowest usable frequency, band 0 code 8 (range_low) | at most 600 MHz | 382 | 379 | 395 | CI, bench ring |
+| Highest usable frequency, band 7 code 119 (range_high) | at least 800 MHz | 1305 | 1106 | 1604 | CI, bench ring |
+| Least band overlap (band_overlap) | at least 10 MHz | 74.6 | -117.7 (missed) | 137 | CI, bench ring |
+| Loop reach from mid-supply (loop_range) | at least 4 % | not measured (missed) | not measured | not measured | CI, bench ring |
+| Output duty cycle (duty) | 45 to 55 % | 49.4 | 49.7 | 49.4 | CI, bench outbuf |
+| Duty under mismatch, 20 seeds (duty_mismatch) | 45 to 55 % | 46.3 to 50.9 | - | - | signoff sim, bench outbuf, tt |
+| Standby current (standby) | at most 20 uA | 0.025 | - | - | CI, bench standby |
+LOOP_ROWS
+
+The lock transient at tt (design run of `make loop`, the same code as the loop bench; phase error at the mux
+inputs, then the 100 ps reference step at 320 ns): docs/plots/lock_tt.png, drawn by model/run.py's plot_lock.
+
+What is built and what is not: every block is first-cut transistors and the loop closes at every corner that the
+loop bench runs, with its controls driven by sources (the logic comes with the next issue). Not built yet, and
+listed in signoff/pending: the loop model and its bench (bandwidth, jitter, relock, preset error, the model's
+match on the step), the logic and its flow, the drawn cells, the four faults.
 
 ## On a fresh machine
 

@@ -139,3 +139,18 @@ Each failure met while designing: what failed, its cause, its fix, and the run t
 - Failed: with the real ring (analog/ring.spice, band 3, 800 MHz, refbuf from 50 ohm) the first-cut selcnt opened sel_p 221 ps (tt) and 207 ps (ss) before the fb_p edge and pd_en 251/241 ps; sel_n fell only 117 ps before fb at ss (run: benches/selcnt_ring.sp, tt and ss, N = 8, first-cut selcnt).
 - Cause: one single-ended NAND receiver on each mx wire (trip 0.87 V, the en nfet in its stack) behind the sel gate and the driver of the injmux select (W = 24 um, about 35 fF, not the 10 fF assumed): 235-262 ps from the mx crossing (438 ps before fb); at ss the ring's crossing (about 0.80 V) sits below the trip, so the slowly rising mx_n reached it 113 ps after the crossing.
 - Fix: each window receiver joins an inverter on the mx wire with one on the fb wire of the same sense (its crossing T/8 earlier; that half is off until S2 is set, i.e. during the start), so the output is part-way before mx crosses; no en device in the stack (in standby every ring wire is at VDD); the counter clock comes from the window receiver. Now sel opens 274/270/308 ps and pd_en 304/310/337 ps before fb at tt/ss/ff, every sel edge 183 ps or more from any fb edge (same bench, windows after the first). A pure midpoint interpolator it is not: at ff (ring low 0.72 V) the low wire's nfet still conducts.
+
+## loop: locks with fb 118 ps ahead of ref at the mux inputs (static phase error, attempt 1)
+- Failed: the transistor loop at tt locks in 90 ns but settles with fb 118 ps ahead of ref at the mux inputs; static phase error 86 ps (row: 25) and reference spur -21.7 dBc (row: -32) (model/run.py loop --corner tt, design run; docs/plots/lock_tt.png).
+- Cause: the ref and fb paths are not alike: refbuf's output stage gives ref_p/ref_n 50 to 100 ps edges crossing at 1.13 V, the ring's fb has 170 to 470 ps edges crossing near 0.9 V, and the PFD's receivers (inverters with a cross-coupled pair) are slower on the slow edge, so the loop aligns the receivers' outputs, not the mux's own switching of ref against fb; the injected edge then lands late by the difference.
+- Fix (not made yet): make ref look like fb where both are compared, as the plan asks (refbuf's last stage a true ring stage at a fixed current, or receivers whose delay doesn't depend on the edge rate); recorded as the first of three attempts on the static_phase_error and ref_spur rows.
+
+## ring bench: band 4 and band 6 below the band under them at ss, code 8
+- Failed: at ss, code 8, bands 3 / 4 read 871 / 789 MHz and bands 5 / 6 read 990 / 900 MHz, so band_overlap read -118 MHz (signoff run, bench ring, ss; repeated in a design run of the loop bench's sweep: 870 / 789 MHz).
+- Cause: not found yet: only the bands with p2 set and p0 clear are slow, at ss only (tt is monotonic); suspects are the p2 leg's switch or the p2 slice of the band-split diode load at 1.71 V and 105 C.
+- Fix: open; band_overlap stays in signoff/pending.
+
+## ring bench: loop_range not measured, band 0 code 8 stops at vctrl = 0.5 V
+- Failed: with vctrl forced to 0.5 V, band 0 at code 8 does not oscillate (tt), so loop_range has no figure; at band 7 code 119 the reach is 3.7 % down and 2.0 % up (signoff run, bench ring, tt), under the 4 % row.
+- Cause: at the bottom end I_vc falls to about 2.5 uA a tail unit at vctrl = 0.5 V, below what keeps the ring running; at the top end the ring saturates (d ln f / d ln I_vc about 0.2) so the loop's reach shrinks.
+- Fix: open; needs a minimum tail current independent of vctrl at the bottom and more G (or a gain that scales with the band current, as the plan asks) at the top.

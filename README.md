@@ -7,8 +7,9 @@ place of the ring's own, so the ring's jitter never accumulates past one referen
 the ring's period so that the replaced edge and the reference edge coincide; bands and a 7-bit preset DAC put the
 ring near its target before the loop closes. Between bursts it sleeps and keeps its codes.
 
-Status: first-cut transistors of every block, the loop closed at the typical corner with its controls driven by
-sources (the logic, the model, the corners, the layout and the flow come in later issues; see signoff/pending).
+Status: first-cut transistors of every block; the whole transistor loop locks at tt, ss and ff in the loop bench,
+with its controls driven by sources; static phase error and spur are not met yet (a ref/fb path skew), and the
+logic, the loop model, the layout and the flow come in later issues (see signoff/pending).
 
 ## Block diagram
 
@@ -41,12 +42,27 @@ The specification's limits stand beside them; a miss is listed, with its reason,
 | Least band overlap (band_overlap) | at least 10 MHz | 74.6 | -117.7 (missed) | 137 | CI, bench ring |
 | Loop reach from mid-supply (loop_range) | at least 4 % | not measured (missed) | not measured | not measured | CI, bench ring |
 | Output duty cycle (duty) | 45 to 55 % | 49.4 | 49.7 | 49.4 | CI, bench outbuf |
-| Duty under mismatch, 20 seeds (duty_mismatch) | 45 to 55 % | 46.3 to 50.9 | - | - | signoff sim, bench outbuf, tt |
+| Duty under mismatch, 20 seeds (duty_mismatch) | 45 to 55 % | 46.3 to 50.9 | - | - | CI, bench outbuf |
 | Standby current (standby) | at most 20 uA | 0.025 | - | - | CI, bench standby |
-LOOP_ROWS
+| Transistor loop settles within 10 ps (lock_typical, lock) | at most 1000 ns | 90.5 | 20.6 (start too small, see below) | 70.4 | CI, bench loop |
+| Locked output frequency, last 20 reference cycles (count) | 799.92 to 800.08 MHz | 799.999 | 800.000 | 800.002 | CI, bench loop |
+| Static phase error (static_phase_error) | at most 25 ps | 86.0 (missed) | 48.6 (missed) | 82.9 (missed) | CI, bench loop |
+| Reference spur at 800 MHz (ref_spur) | at most -32 dBc | -21.7 (missed) | -25.5 (missed) | -22.6 (missed) | CI, bench loop |
+| Power in lock at 800 MHz (power) | at most 12 mW | 3.74 | - | - | CI, bench loop |
+| Model against transistors on the step (step_match), bandwidth, jitter, relock, preset error | see the specification | not built (the model, next issue) | | | - |
+| Logic bench, reset test, the logic's flow | see the specification | not built (next issues) | | | - |
 
-The lock transient at tt (design run of `make loop`, the same code as the loop bench; phase error at the mux
-inputs, then the 100 ps reference step at 320 ns): docs/plots/lock_tt.png, drawn by model/run.py's plot_lock.
+Loop inputs that the same runs printed (CI, bench loop, tt): pump current 158.5 uA with 0.026 % up/down mismatch
+over vmid +-0.1 V; PFD reset overlap t_ov 0.306 ns (0.423 at ss); preset band 2, code 50.5 by the calibration's
+line fit; ring gain (1/f) df/dvctrl 0.36 /V; the loop settles with fb 118 ps ahead of ref at the mux inputs (the
+path skew behind the static phase error, docs/failures.md); per-cycle loop gain after the 100 ps step g = 0.22
+(4.0 MHz). At ss the calibration put 800 MHz at band 2 code 8, the slow-side start code was clamped at 16, and the
+run started only 28 ps from its settled error, under the 100 ps that the check asks: listed in signoff/pending.
+CI's whole `signoff run` took 1703 s on 8 cores (.ci/run on a clean clone).
+
+The lock transient at tt (design run of `python3 model/run.py loop --corner tt`, the code and the figures of the CI
+run above; error at the mux inputs, then the 100 ps reference step at 320 ns): docs/plots/lock_tt.png, drawn by
+model/run.py's plot_lock.
 
 What is built and what is not: every block is first-cut transistors and the loop closes at every corner that the
 loop bench runs, with its controls driven by sources (the logic comes with the next issue). Not built yet, and

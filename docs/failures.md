@@ -141,7 +141,7 @@ Each failure met while designing: what failed, its cause, its fix, and the run t
 - Fix: each window receiver joins an inverter on the mx wire with one on the fb wire of the same sense (its crossing T/8 earlier; that half is off until S2 is set, i.e. during the start), so the output is part-way before mx crosses; no en device in the stack (in standby every ring wire is at VDD); the counter clock comes from the window receiver. Now sel opens 274/270/308 ps and pd_en 304/310/337 ps before fb at tt/ss/ff, every sel edge 183 ps or more from any fb edge (same bench, windows after the first). A pure midpoint interpolator it is not: at ff (ring low 0.72 V) the low wire's nfet still conducts.
 
 ## loop: locks with fb 118 ps ahead of ref at the mux inputs (static phase error, attempt 1)
-- Failed: the transistor loop at tt locks in 90 ns but settles with fb 118 ps ahead of ref at the mux inputs; static phase error 86 ps (row: 25) and reference spur -21.7 dBc (row: -32) (model/run.py loop --corner tt, design run; docs/plots/lock_tt.png).
+- Failed: the transistor loop at tt locks in 90 ns but settles with fb 118 ps ahead of ref at the mux inputs; static phase error 86 ps (row: 25) and reference spur -21.7 dBc (row: -32) (model/run.py loop --corner tt, design run, docs/plots/lock_tt.png; the same figures in the signoff run, bench loop, tt).
 - Cause: the ref and fb paths are not alike: refbuf's output stage gives ref_p/ref_n 50 to 100 ps edges crossing at 1.13 V, the ring's fb has 170 to 470 ps edges crossing near 0.9 V, and the PFD's receivers (inverters with a cross-coupled pair) are slower on the slow edge, so the loop aligns the receivers' outputs, not the mux's own switching of ref against fb; the injected edge then lands late by the difference.
 - Fix (not made yet): make ref look like fb where both are compared, as the plan asks (refbuf's last stage a true ring stage at a fixed current, or receivers whose delay doesn't depend on the edge rate); recorded as the first of three attempts on the static_phase_error and ref_spur rows.
 
@@ -154,3 +154,8 @@ Each failure met while designing: what failed, its cause, its fix, and the run t
 - Failed: with vctrl forced to 0.5 V, band 0 at code 8 does not oscillate (tt), so loop_range has no figure; at band 7 code 119 the reach is 3.7 % down and 2.0 % up (signoff run, bench ring, tt), under the 4 % row.
 - Cause: at the bottom end I_vc falls to about 2.5 uA a tail unit at vctrl = 0.5 V, below what keeps the ring running; at the top end the ring saturates (d ln f / d ln I_vc about 0.2) so the loop's reach shrinks.
 - Fix: open; needs a minimum tail current independent of vctrl at the bottom and more G (or a gain that scales with the band current, as the plan asks) at the top.
+
+## loop bench: the start at ss came only 28 ps from the settled error
+- Failed: at ss the loop started 28 ps from its settled phase error (first error raw -48.8 ps, settled -76.3 ps), under the 100 ps that the specification's check asks of the start (signoff run, bench loop, ss); lock_ns (20.6 ns) passes on that small start.
+- Cause: the calibration put 800 MHz at band 2 code 8.2 at ss, the low end of the band; the start code for a slow ring is found by interpolating the measured codes 16..112, so it clamped at 16, which is faster than the target.
+- Fix (not made yet): take the start on the fast side when the slow side leaves the band's measured codes (a first error of the other sign), or measure code 8 as well; listed in signoff/pending (loop-start-ss).

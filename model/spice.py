@@ -108,7 +108,7 @@ class SimError(RuntimeError):
     pass
 
 
-def run(deck, folder, name="run", timeout_steps=None):
+def run(deck, folder, name="run"):
     """Run one deck in batch mode in its own folder, one thread; return {name: value} of 'name = value' lines.
 
     A non-zero exit, an ngspice error line or a failed measure raises SimError: a run that failed is never

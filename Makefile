@@ -1,25 +1,36 @@
 # snoozelock MDLL: every job of the project. `make loop` is the main job, `make test` runs the tests.
-PY      ?= python3
+# Python runs in a venv of the checkout (build/venv) with the packages of requirements.txt; the sign-off's command
+# benches find it first on PATH.
+VENV    := build/venv
+PY      := $(VENV)/bin/python
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: help tables loop pytest signoff test lock clean
+.PHONY: help venv tables loop pytest signoff test lock clean
 
 help:
 	@echo "make loop     the whole transistor loop at tt on the embedded defaults (figures, build/run/loop_tt/lock.png)"
 	@echo "make test     pytest, then 'signoff run' whole on each configuration in signoff/"
 	@echo "make tables   gm/ID and delay tables of the kit's devices (build/tables)"
 
-tables:
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(PY) -m pip install -q --disable-pip-version-check --no-cache-dir -r requirements.txt
+	touch $@
+
+tables: venv
 	$(PY) model/tables.py
 
-loop:
+loop: venv
 	$(PY) model/run.py loop --corner tt --plot build/run/loop_tt/lock.png
 
-pytest:
+pytest: venv
 	$(PY) -m pytest -q tests
 
 # Each configuration in signoff/, whole; the last line of each is the verdict (only SIGNOFF PASS is signed off).
-signoff:
+signoff: venv
 	@for c in $(CONFIGS); do \
 	  start=$$(date +%s); \
 	  signoff run $$c; rc=$$?; \

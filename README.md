@@ -61,7 +61,7 @@ run started only 28 ps from its settled error, under the 100 ps that the check a
 CI's whole `signoff run` took 1703 s on 8 cores (.ci/run on a clean clone).
 
 The lock transient at tt (design run of `python3 model/run.py loop --corner tt`, the code and the figures of the CI
-run above; error at the mux inputs, then the 100 ps reference step at 320 ns): docs/plots/lock_tt.png, drawn by
+run above; error at the mux inputs, then the 100 ps reference step at 330 ns): docs/plots/lock_tt.png, drawn by
 model/run.py's plot_lock.
 
 What is built and what is not: every block is first-cut transistors and the loop closes at every corner that the
@@ -77,7 +77,9 @@ kind); Python packages are in requirements.txt.
     make loop    # the main job: the whole transistor loop at tt, N = 8, on the embedded defaults
     make test    # the tests: pytest, then `signoff run` whole on each configuration in signoff/
 
-`make loop` prints the loop's inputs and figures and writes the lock transient to build/run/loop_tt/lock.png.
+`make loop` makes a venv of the checkout with requirements.txt (build/venv), prints the loop's inputs and figures
+and writes the lock transient to build/run/loop_tt/lock.png (the loop bench took 20 to 30 minutes a corner in the CI
+runs above).
 `make test` ends, for each configuration, with the sign-off's verdict line: only SIGNOFF PASS is signed off;
 SIGNOFF OPEN means that everything that failed stands in signoff/pending, the list of what is not met or not
 built yet, which CI prints. `.ci/run` installs what the project uses and runs `make test`.

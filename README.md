@@ -58,7 +58,8 @@ line fit; ring gain (1/f) df/dvctrl 0.36 /V; the loop settles with fb 118 ps ahe
 path skew behind the static phase error, docs/failures.md); per-cycle loop gain after the 100 ps step g = 0.22
 (4.0 MHz). At ss the calibration put 800 MHz at band 2 code 8, the slow-side start code was clamped at 16, and the
 run started only 28 ps from its settled error, under the 100 ps that the check asks: listed in signoff/pending.
-CI's whole `signoff run` took 1703 s on 8 cores (.ci/run on a clean clone).
+CI's whole `signoff run` took 1703 s, and 1492 s in a second run with the same figures, on 8 cores (.ci/run on a
+clean clone of commits ed8dc5d and d48fbc6).
 
 The lock transient at tt (design run of `python3 model/run.py loop --corner tt`, the code and the figures of the CI
 run above; error at the mux inputs, then the 100 ps reference step at 330 ns): docs/plots/lock_tt.png, drawn by
@@ -78,8 +79,8 @@ kind); Python packages are in requirements.txt.
     make test    # the tests: pytest, then `signoff run` whole on each configuration in signoff/
 
 `make loop` makes a venv of the checkout with requirements.txt (build/venv), prints the loop's inputs and figures
-and writes the lock transient to build/run/loop_tt/lock.png (the loop bench took 20 to 30 minutes a corner in the CI
-runs above).
+and writes the lock transient to build/run/loop_tt/lock.png (the loop bench took 18 to 21 minutes a corner in the CI
+run of commit d48fbc6).
 `make test` ends, for each configuration, with the sign-off's verdict line: only SIGNOFF PASS is signed off;
 SIGNOFF OPEN means that everything that failed stands in signoff/pending, the list of what is not met or not
 built yet, which CI prints. `.ci/run` installs what the project uses and runs `make test`.

@@ -21,10 +21,10 @@ $(VENV)/.installed: requirements.txt
 	touch $@
 
 tables: venv
-	$(PY) model/tables.py
+	$(PY) benches/tables.py
 
 loop: venv
-	$(PY) model/run.py loop --corner tt --plot build/run/loop_tt/lock.png
+	$(PY) benches/run.py loop --corner tt --plot build/run/loop_tt/lock.png
 
 pytest: venv
 	$(PY) -m pytest -q tests

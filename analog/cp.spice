@@ -12,7 +12,7 @@
 * vctrl only while act = en & !hold_mid: the switch drivers are NAND/NOR gates with act, so hold_mid high or en low
 * sends both currents to dump (pump output off); hold_mid ties vctrl to vmid through a strong transmission gate.
 * en low: bias gates forced off (ibias to VDD; nb, nbias, vrep to VSS; amplifier loads cut), switches to dump, hold gate open, no static current.
-* Sizes from the helper's own gm/ID sweep (model/tables.py not yet written): pfet L=0.5: 3.4 uA/um at gm/ID = 8,
+* Sizes from the helper's own gm/ID sweep (benches/tables.py not yet written): pfet L=0.5: 3.4 uA/um at gm/ID = 8,
 * |Vgs| 1.16 V; pfet L=0.15: |Vgs| 0.62 V at gm/ID = 15; nfet L=1: 5 uA/um at gm/ID = 9, Vgs 0.79 V.
 .subckt cp up upb dn dnb vctrl ibias en hold_mid vmid VDD VSS
 * --- control: enb, act = en & !hold_mid (output gate), hold = en & hold_mid (tie to vmid)
@@ -23,18 +23,18 @@ Xiact actb act VDD VSS cp_inv                                         $ minimum:
 Xnhld en hold_mid holdb VDD VSS cp_nand2                              $ minimum
 Xihld holdb hold VDD VSS cp_inv                                       $ minimum: drives the hold nfet (4 um)
 * --- bias: 10 uA diode at ibias, nfet reference for the amplifier tails
-XMPdio ibias ibias VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=0.5 m=1    $ 10 uA at gm/ID = 8 (sweep pfet L=0.5); 2.8 um against 3 um units makes up the units' lower Vsd (-6 % by CLM)
-XMPoff ibias en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15        $ en low: unit gates to VDD, every pfet source off
-XMPnbr nbias ibias VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=1      $ one unit, 10 uA into the nfet reference diode
-XMNnbd nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=1        $ nfet unit: 10 uA at gm/ID = 9 (sweep nfet L=1)
-XMNnbo nbias enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15        $ en low: amplifier tails off
+XMPdio ibias ibias VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=0.5 m=1 ad=0.812 as=0.812 pd=6.18 ps=6.18    $ 10 uA at gm/ID = 8 (sweep pfet L=0.5); 2.8 um against 3 um units makes up the units' lower Vsd (-6 % by CLM)
+XMPoff ibias en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ en low: unit gates to VDD, every pfet source off
+XMPnbr nbias ibias VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=1 ad=0.87 as=0.87 pd=6.58 ps=6.58      $ one unit, 10 uA into the nfet reference diode
+XMNnbd nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58        $ nfet unit: 10 uA at gm/ID = 9 (sweep nfet L=1)
+XMNnbo nbias enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ en low: amplifier tails off
 * --- main branch: source, steering switches, sink
-XMPsrc psrc ibias VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=16      $ 16 units: 158.5 uA at tt (cp_mismatch); Vsd,sat about 0.25 V: vctrl up to 1.3 V at ss (141 uA there, matched by the replica)
-XMPout vctrl gupo psrc VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=4   $ up switch: 4 fingers of the replica's (same drop, same model bin); min L for speed
-XMPdmp dump gupd psrc VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=4    $ steers the source to dump while not pumping up; same as XMPout
-XMNout vctrl gdno nsnk VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=4 $ dn switch: 4 fingers of the replica's (same drop, same model bin); min L for speed
-XMNdmp dump gdnd nsnk VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=4  $ steers the sink to dump while not pumping down; same as XMNout
-XMNsnk nsnk nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=16           $ 16 nfet units, as the source; gate nb from A2, L=1 for ro and matching
+XMPsrc psrc ibias VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=16 ad=0.87 as=0.87 pd=6.58 ps=6.58      $ 16 units: 158.5 uA at tt (cp_mismatch); Vsd,sat about 0.25 V: vctrl up to 1.3 V at ss (141 uA there, matched by the replica)
+XMPout vctrl gupo psrc VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ up switch: 4 fingers of the replica's (same drop, same model bin); min L for speed
+XMPdmp dump gupd psrc VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ steers the source to dump while not pumping up; same as XMPout
+XMNout vctrl gdno nsnk VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ dn switch: 4 fingers of the replica's (same drop, same model bin); min L for speed
+XMNdmp dump gdnd nsnk VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ steers the sink to dump while not pumping down; same as XMNout
+XMNsnk nsnk nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58           $ 16 nfet units, as the source; gate nb from A2, L=1 for ro and matching
 * --- switch drivers: one gate each, gated by act (hold_mid high or en low: both currents to dump, output off).
 * Make before break: a pair's switch that turns on must do so before its partner turns off, or the source (sink)
 * node jumps and kicks nb through the sink's Cgd. So the pfet switches' drivers pull down strongly and up weakly, the
@@ -45,10 +45,10 @@ Xgpd upb actb gupd VDD VSS cp_nor2d wp=4 wn=1                         $ series p
 Xgno dnb actb gdno VDD VSS cp_nor2d wp=4 wn=0.42                      $ nfet switch on: strong rise, weak fall
 Xgnd dn act gdnd VDD VSS cp_nand2d wp=1.5 wn=1.2                      $ parallel pfets: strong rise already; series nfets 1.2 um from the charge sweep
 * --- replica branch at a quarter of the current, switches always on
-XMPrep prep ibias VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=4       $ 4 units = 40 uA, 1/4 of the source
-XMPrsw vrep VSS prep VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15          $ 1/4 of XMPout, always on: same drop as the up switch
-XMNrsw vrep VDD nrep VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15        $ 1/4 of XMNout, always on
-XMNrep nrep nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=4            $ 4 nfet units, 1/4 of the sink
+XMPrep prep ibias VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=4 ad=0.87 as=0.87 pd=6.58 ps=6.58       $ 4 units = 40 uA, 1/4 of the source
+XMPrsw vrep VSS prep VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ 1/4 of XMPout, always on: same drop as the up switch
+XMNrsw vrep VDD nrep VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58        $ 1/4 of XMNout, always on
+XMNrep nrep nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58            $ 4 nfet units, 1/4 of the sink
 * --- A2: replica amplifier, vrep = vctrl by moving nb
 XA2 vrep vctrl nb ibias nbias en enb VDD VSS cp_ota
 * A2 and the replica sink are a two-stage amplifier in a loop (high-impedance nb, then high-impedance vrep): Miller
@@ -56,15 +56,15 @@ XA2 vrep vctrl nb ibias nbias en enb VDD VSS cp_ota
 * second pole gm(replica sink) / C(vrep) and the zero gm / Cc (57 MHz) lie above it (estimate: about 70 degrees);
 * the pulsed run shows no ringing (cp_transient X3: dump 1.8 mV peak to peak at tt).
 XCc nb vrep sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2                  $ 1 pF Miller capacitor (a loopcap plate): sets the 14 MHz crossing
-XMNnbf nb enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15          $ en low: sinks off
-XMNvrf vrep enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15        $ en low: A2's input pair off, so nothing flows from its cut load into nb
+XMNnbf nb enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42          $ en low: sinks off
+XMNvrf vrep enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ en low: A2's input pair off, so nothing flows from its cut load into nb
 * --- A1: unity-gain buffer, dump follows vctrl
 XA1 vctrl dump dump ibias nbias en enb VDD VSS cp_ota
 XCdmp dump VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15                  $ 0.46 pF: a 100 ps steered pulse moves dump 35 mV
 * --- hold: vctrl to vmid, 2 pF from a rail to 5 mV in 100 ns needs R*C under 19 ns; measured 20 ns tt, 27 ns ss
 * from vdd (cp_transient hold_from_vdd_ns), so R*C is about 4 ns
-XMHn vctrl hold vmid VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15          $ carries the restore from VDD down to vmid; 4 um keeps the off leakage at pA
-XMHp vctrl holdb vmid VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15         $ carries the restore from 0 V up to vmid, where the nfet is weak near vmid
+XMHn vctrl hold vmid VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ carries the restore from VDD down to vmid; 4 um keeps the off leakage at pA
+XMHp vctrl holdb vmid VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58         $ carries the restore from 0 V up to vmid, where the nfet is weak near vmid
 .ends cp
 
 * cp_ota: wide-input transconductance amplifier, out = +A (inp - inm). An nfet pair (alive for a common mode above
@@ -72,41 +72,41 @@ XMHp vctrl holdb vmid VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15         $ carries t
 * 5 uA each half; the replica loop needs a gain of only about 10 (an input error of 10 mV costs 0.1 % of match).
 .subckt cp_ota inp inm out pb nbias en enb VDD VSS
 * en low: both mirror loads cut (an to VDD, ap to VSS), so a pair left on by its inputs carries no current
-XMPoff an en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15           $ minimum: holds a static node
-XMNoff ap enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15          $ minimum: holds a static node
-XMNt tn nbias VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1                $ half an nfet unit: 5 uA tail
-XMN1 an inp tn VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5                 $ gm/ID about 18 at 2.5 uA (sweep nfet L=0.5): low Vgs, wide range
-XMN2 out inm tn VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5                $ matches XMN1
-XMP3 an an VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.5               $ mirror load, a half pfet unit
-XMP4 out an VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.5              $ matches XMP3
-XMPt tp pb VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.5               $ half a pfet unit: 5 uA tail
-XMP1 ap inp tp VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15                $ L=0.15: |Vgs| about 0.65 V (1 V at L=0.5) keeps the pair alive at 1 V
-XMP2 out inm tp VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15               $ matches XMP1
-XMN3 ap ap VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1                   $ mirror load, half an nfet unit
-XMN4 out ap VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1                  $ matches XMN3
+XMPoff an en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ minimum: holds a static node
+XMNoff ap enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42          $ minimum: holds a static node
+XMNt tn nbias VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58                $ half an nfet unit: 5 uA tail
+XMN1 an inp tn VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58                 $ gm/ID about 18 at 2.5 uA (sweep nfet L=0.5): low Vgs, wide range
+XMN2 out inm tn VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58                $ matches XMN1
+XMP3 an an VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58               $ mirror load, a half pfet unit
+XMP4 out an VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58              $ matches XMP3
+XMPt tp pb VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58               $ half a pfet unit: 5 uA tail
+XMP1 ap inp tp VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58                $ L=0.15: |Vgs| about 0.65 V (1 V at L=0.5) keeps the pair alive at 1 V
+XMP2 out inm tp VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58               $ matches XMP1
+XMN3 ap ap VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58                   $ mirror load, half an nfet unit
+XMN4 out ap VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58                  $ matches XMN3
 .ends cp_ota
 
 * cp_inv, cp_nand2: control gates (static levels only)
 .subckt cp_inv a y VDD VSS
-XMP y a VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15                $ minimum gate, static control
-XMN y a VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15                $ minimum gate
+XMP y a VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26                $ minimum gate, static control
+XMN y a VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                $ minimum gate
 .ends cp_inv
 * cp_nand2d, cp_nor2d: switch drivers (about 10 fF of switch gate each); widths set per instance
 .subckt cp_nand2d a b y VDD VSS wp=1.5 wn=2
-XMPa y a VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15               $ widths from the instance: see the switch drivers
-XMPb y b VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15                $ width from the instance (gate sized per use)
-XMNa y a x VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15                 $ input a is the fast (switching) input, next to the output
-XMNb x b VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15                $ width from the instance (gate sized per use)
+XMPa y a VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}               $ widths from the instance: see the switch drivers
+XMPb y b VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}                $ width from the instance (gate sized per use)
+XMNa y a x VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}                 $ input a is the fast (switching) input, next to the output
+XMNb x b VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}                $ width from the instance (gate sized per use)
 .ends cp_nand2d
 .subckt cp_nor2d a b y VDD VSS wp=4 wn=1
-XMPb x b VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15               $ widths from the instance: see the switch drivers
-XMPa y a x VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15                 $ input a is the fast (switching) input, next to the output
-XMNa y a VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15                $ width from the instance (gate sized per use)
-XMNb y b VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15                $ width from the instance (gate sized per use)
+XMPb x b VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}               $ widths from the instance: see the switch drivers
+XMPa y a x VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}                 $ input a is the fast (switching) input, next to the output
+XMNa y a VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}                $ width from the instance (gate sized per use)
+XMNb y b VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}                $ width from the instance (gate sized per use)
 .ends cp_nor2d
 .subckt cp_nand2 a b y VDD VSS
-XMPa y a VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15               $ minimum gate, static control
-XMPb y b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15                $ as the device above (matched pair or same gate)
-XMNa y a x VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15                 $ twice minimum: two in series
-XMNb x b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15                $ as the device above (matched pair or same gate)
+XMPa y a VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26               $ minimum gate, static control
+XMPb y b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26                $ as the device above (matched pair or same gate)
+XMNa y a x VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26                 $ twice minimum: two in series
+XMNb x b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26                $ as the device above (matched pair or same gate)
 .ends cp_nand2

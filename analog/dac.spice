@@ -19,34 +19,34 @@
 * about 1.4 LSB, under 1 % of I_dac, inside the loop's +-4 % range).
 .subckt dac c6 c5 c4 c3 c2 c1 c0 ibias en iout VDD VSS
 * --- reference diode and base
-XMref ibias ibias VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=46   $ 46 units take the 10 uA from bias: I_lsb = 10 uA / 46 = 0.217 uA
-XMen  ibias en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15          $ standby: unit gates to VDD, array off
-XMk0  dk ibias VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=55         $ K0 = 55 units, always on: code span ratio (119+55)/(8+55) = 2.76
-XMok  dk VSS iout VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=55      $ always-on switch a unit: the base units see the same drain as the bits
+XMref ibias ibias VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=46 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ 46 units take the 10 uA from bias: I_lsb = 10 uA / 46 = 0.217 uA
+XMen  ibias en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42          $ standby: unit gates to VDD, array off
+XMk0  dk ibias VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=55 ad=0.1218 as=0.1218 pd=1.42 ps=1.42         $ K0 = 55 units, always on: code span ratio (119+55)/(8+55) = 2.76
+XMok  dk VSS iout VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=55 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ always-on switch a unit: the base units see the same drain as the bits
 * --- binary units, bit k = 2^k units
-XMu6  d6 ibias VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=64      $ bit 6: 64 units
-XMu5  d5 ibias VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=32      $ bit 5: 32 units
-XMu4  d4 ibias VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=16      $ bit 4: 16 units
-XMu3  d3 ibias VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=8       $ bit 3: 8 units
-XMu2  d2 ibias VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=4       $ bit 2: 4 units
-XMu1  d1 ibias VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=2       $ bit 1: 2 units
-XMu0  d0 ibias VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=1       $ bit 0: 1 unit
+XMu6  d6 ibias VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ bit 6: 64 units
+XMu5  d5 ibias VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ bit 5: 32 units
+XMu4  d4 ibias VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ bit 4: 16 units
+XMu3  d3 ibias VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ bit 3: 8 units
+XMu2  d2 ibias VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ bit 2: 4 units
+XMu1  d1 ibias VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ bit 1: 2 units
+XMu0  d0 ibias VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ bit 0: 1 unit
 * --- steering switches: to iout when ck = 1 (gate ckb low), to VSS when ck = 0 (gate ck low); one minimum switch a
 * unit (m = 2^k), so every unit's drain sits at the same switch |Vgs| and the bits add without a step error
-XMo6  d6 c6b iout VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=64     $ bit 6: 64 minimum switches, same current density as every other unit
-XMz6  d6 c6 VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=64      $ twin to VSS: dk stays put when the bit flips
-XMo5  d5 c5b iout VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=32     $ bit 5: 32 minimum switches, same current density as every other unit
-XMz5  d5 c5 VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=32      $ twin to VSS: dk stays put when the bit flips
-XMo4  d4 c4b iout VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=16     $ bit 4: 16 minimum switches, same current density as every other unit
-XMz4  d4 c4 VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=16      $ twin to VSS: dk stays put when the bit flips
-XMo3  d3 c3b iout VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=8      $ bit 3: 8 minimum switches, same current density as every other unit
-XMz3  d3 c3 VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=8       $ twin to VSS: dk stays put when the bit flips
-XMo2  d2 c2b iout VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=4      $ bit 2: 4 minimum switches, same current density as every other unit
-XMz2  d2 c2 VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=4       $ twin to VSS: dk stays put when the bit flips
-XMo1  d1 c1b iout VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=2      $ bit 1: 2 minimum switches, same current density as every other unit
-XMz1  d1 c1 VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=2       $ twin to VSS: dk stays put when the bit flips
-XMo0  d0 c0b iout VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1      $ bit 0: 1 minimum switches, same current density as every other unit
-XMz0  d0 c0 VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1       $ twin to VSS: dk stays put when the bit flips
+XMo6  d6 c6b iout VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ bit 6: 64 minimum switches, same current density as every other unit
+XMz6  d6 c6 VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ twin to VSS: dk stays put when the bit flips
+XMo5  d5 c5b iout VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ bit 5: 32 minimum switches, same current density as every other unit
+XMz5  d5 c5 VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ twin to VSS: dk stays put when the bit flips
+XMo4  d4 c4b iout VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ bit 4: 16 minimum switches, same current density as every other unit
+XMz4  d4 c4 VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ twin to VSS: dk stays put when the bit flips
+XMo3  d3 c3b iout VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ bit 3: 8 minimum switches, same current density as every other unit
+XMz3  d3 c3 VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ twin to VSS: dk stays put when the bit flips
+XMo2  d2 c2b iout VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ bit 2: 4 minimum switches, same current density as every other unit
+XMz2  d2 c2 VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ twin to VSS: dk stays put when the bit flips
+XMo1  d1 c1b iout VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ bit 1: 2 minimum switches, same current density as every other unit
+XMz1  d1 c1 VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ twin to VSS: dk stays put when the bit flips
+XMo0  d0 c0b iout VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ bit 0: 1 minimum switches, same current density as every other unit
+XMz0  d0 c0 VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ twin to VSS: dk stays put when the bit flips
 * --- code inverters (ckb for the iout switches)
 Xi6 c6 c6b VDD VSS dac_inv
 Xi5 c5 c5b VDD VSS dac_inv
@@ -59,6 +59,6 @@ Xi0 c0 c0b VDD VSS dac_inv
 
 * dac_inv: code inverter, drives one switch gate (under 2 fF); a code change settles in tens of ps
 .subckt dac_inv a y VDD VSS
-XMn y a VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15                 $ minimum nfet: the load is one switch gate
-XMp y a VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15                 $ 2x nfet width, balanced edges
+XMn y a VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                 $ minimum nfet: the load is one switch gate
+XMp y a VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26                 $ 2x nfet width, balanced edges
 .ends dac_inv

@@ -1,5 +1,5 @@
 * mdll_core: the whole MDLL analog core (every leaf block), the level that the loop, ring, outbuf and standby
-* benches instantiate. Defines only the parent: the leaves come from the sign-off netlist (or model/spice.py).
+* benches instantiate. Defines only the parent: the leaves come from the sign-off netlist (or benches/spice.py).
 * Ports: refin (reference through its pad), en (low = standby), n1 n0 (00 = /6, 01 = /7, 10 = /8), p2..p0 (band),
 * c6..c0 (preset code), inj_en, start_n, loop_en, hold_mid (controls from the logic), clkout (to the forwarding
 * driver), refclk (logic clock), divout (to the frequency sampler), pd_wide (to the lock detector), bias_ok,

@@ -20,24 +20,24 @@
 * Tri-state inverter for the cross-coupled pairs: on while en is high. Enable devices at the rails, as wide as the
 * data devices (the stack halves the pull; the sizes below are of the stack).
 .subckt outbuf_tinv a y en enb VDD VSS wn=0.42 wp=0.84
-XMN y a xn VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15      $ width from the instance
-XMNE xn en VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15  $ as XMN
-XMP y a xp VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15      $ width from the instance
-XMPE xp enb VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 $ as XMP
+XMN y a xn VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}      $ width from the instance
+XMNE xn en VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}  $ as XMN
+XMP y a xp VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}      $ width from the instance
+XMPE xp enb VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ as XMP
 .ends outbuf_tinv
 
 * CMOS inverter, L = 0.15 um.
 .subckt outbuf_inv a y VDD VSS wn=0.42 wp=0.84
-XMN y a VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15   $ width from the instance
-XMP y a VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15   $ width from the instance
+XMN y a VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}   $ width from the instance
+XMP y a VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}   $ width from the instance
 .ends outbuf_inv
 
 * NAND2, signal a on top of the stack, enable b at the bottom.
 .subckt outbuf_nand a b y VDD VSS wn=0.84 wp=0.84
-XMN1 y a x VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15     $ width from the instance
-XMN2 x b VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15   $ width from the instance
-XMPA y a VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15   $ width from the instance
-XMPB y b VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15   $ width from the instance
+XMN1 y a x VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}     $ width from the instance
+XMN2 x b VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}   $ width from the instance
+XMPA y a VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}   $ width from the instance
+XMPB y b VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}   $ width from the instance
 .ends outbuf_nand
 
 .subckt outbuf in_p in_n en out VDD VSS

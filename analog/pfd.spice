@@ -19,7 +19,7 @@
 * pd_wide is the result of the last comparison, held until the next one (one reference period), so the logic reads it
 * on refclk's falling edge; lu, ld, os are then cleared.
 * en low: receivers off (no static current), flip-flops reset, up = dn = 0, pd_wide = 0.
-* Sizes: the helper's own gm/ID sweep (model/tables.py not yet written): nfet L=0.15 Vgs 0.73 V at gm/ID = 15;
+* Sizes: the helper's own gm/ID sweep (benches/tables.py not yet written): nfet L=0.15 Vgs 0.73 V at gm/ID = 15;
 * pfet L=0.15 |Vgs| 0.62 V at gm/ID = 15. Gate delays from this file's bench (benches/pfd_overlap.sp).
 .subckt pfd ref_p ref_n fb_p fb_n pd_en loop_en en up upb dn dnb pd_wide VDD VSS
 Xien en enb VDD VSS pfd_inv wp=0.84 wn=0.42                           $ static control
@@ -78,58 +78,58 @@ Xfb pe5 qa en VSS VSS VDD VDD pd_wide sky130_fd_sc_hd__dfrtp_1        $ flip-flo
 * pair's delay at 800 MHz (fb) and at 100 MHz (ref) differed by 11 ps at tt; this one's by 0.0 ps, and by 0.7 ps
 * when ref's low level sits 150 mV above fb's (helper's receiver runs, tt). Draws current only while switching.
 .subckt pfd_rcv in_p in_n en enb out VDD VSS
-XMap xb in_p hda VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15           $ input inverter: n and p gates about 2.5 fF a pin (estimate; limit 5 fF)
-XMan xb in_p fta VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15           $ n narrower than p: trip point near the ring's crossing (0.9-1.2 V)
-XMbp x in_n hdb VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15            $ matches XMap
-XMbn x in_n ftb VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15            $ matches XMan
-XMcp xb x VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15              $ cross-coupled pair: as strong as the input nfet, so the
-XMcn xb x VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15              $ outputs switch at the inputs' crossing (0.7 ps for 150 mV of
-XMdp x xb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15              $ common-mode shift; 5 ps with half this width)
-XMdn x xb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15               $ as the device above (matched pair or same gate)
+XMap xb in_p hda VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1           $ input inverter: n and p gates about 2.5 fF a pin (estimate; limit 5 fF)
+XMan xb in_p fta VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86           $ n narrower than p: trip point near the ring's crossing (0.9-1.2 V)
+XMbp x in_n hdb VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1            $ matches XMap
+XMbn x in_n ftb VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86            $ matches XMan
+XMcp xb x VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26              $ cross-coupled pair: as strong as the input nfet, so the
+XMcn xb x VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26              $ outputs switch at the inputs' crossing (0.7 ps for 150 mV of
+XMdp x xb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26              $ common-mode shift; 5 ps with half this width)
+XMdn x xb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26               $ as the device above (matched pair or same gate)
 * en header and footer, one for each side: a shared one joined xb and x through the input nfets, and with xb forced
 * high and x low in standby that path drew 125 uA a receiver (lead's standby run, tt; docs/failures.md)
-XMhda hda enb VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15             $ en header, side a: wide, under 5 % of the delay
-XMhdb hdb enb VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15             $ as XMhda, side b
-XMfta fta en VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15            $ en footer, side a
-XMftb ftb en VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15            $ as XMfta, side b
-XMxo xb en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15             $ en low: xb high, x low, out low; no input level draws current
-XMyo x enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15              $ as the device above (matched pair or same gate)
+XMhda hda enb VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58             $ en header, side a: wide, under 5 % of the delay
+XMhdb hdb enb VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58             $ as XMhda, side b
+XMfta fta en VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58            $ en footer, side a
+XMftb ftb en VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58            $ as XMfta, side b
+XMxo xb en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42             $ en low: xb high, x low, out low; no input level draws current
+XMyo x enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42              $ as the device above (matched pair or same gate)
 Xo xb out VDD VSS pfd_inv wp=1.26 wn=0.64                             $ drives one flip-flop clock (about 3 fF); smaller than 1.68/0.84 to keep the PFD within 0.1 mA
 Xd x xd VDD VSS pfd_inv wp=1.26 wn=0.64                               $ dummy: x carries the same load as xb
 .ends pfd_rcv
 
 * pfd_inv, pfd_nand2, pfd_nand3, pfd_nor2, pfd_buf, pfd_tg: gates, widths per instance
 .subckt pfd_inv a y VDD VSS wp=0.84 wn=0.42 l=0.15
-XMP y a VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={l}                  $ width from the instance (gate sized per use)
-XMN y a VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={l}                  $ width from the instance (gate sized per use)
+XMP y a VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}                  $ width from the instance (gate sized per use)
+XMN y a VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}                  $ width from the instance (gate sized per use)
 .ends pfd_inv
 .subckt pfd_nand2 a b y VDD VSS wp=0.84 wn=0.84
-XMPa y a VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15                $ width from the instance (gate sized per use)
-XMPb y b VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15                $ width from the instance (gate sized per use)
-XMNa y a x VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15                  $ width from the instance (gate sized per use)
-XMNb x b VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15                $ width from the instance (gate sized per use)
+XMPa y a VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}                $ width from the instance (gate sized per use)
+XMPb y b VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}                $ width from the instance (gate sized per use)
+XMNa y a x VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}                  $ width from the instance (gate sized per use)
+XMNb x b VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}                $ width from the instance (gate sized per use)
 .ends pfd_nand2
 .subckt pfd_nand3 a b c y VDD VSS wp=0.84 wn=1.26
-XMPa y a VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15                $ width from the instance (gate sized per use)
-XMPb y b VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15                $ width from the instance (gate sized per use)
-XMPc y c VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15                $ width from the instance (gate sized per use)
-XMNa y a x1 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15                 $ width from the instance (gate sized per use)
-XMNb x1 b x2 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15                $ width from the instance (gate sized per use)
-XMNc x2 c VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15               $ width from the instance (gate sized per use)
+XMPa y a VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}                $ width from the instance (gate sized per use)
+XMPb y b VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}                $ width from the instance (gate sized per use)
+XMPc y c VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}                $ width from the instance (gate sized per use)
+XMNa y a x1 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}                 $ width from the instance (gate sized per use)
+XMNb x1 b x2 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}                $ width from the instance (gate sized per use)
+XMNc x2 c VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}               $ width from the instance (gate sized per use)
 .ends pfd_nand3
 .subckt pfd_nor2 a b y VDD VSS wp=1.68 wn=0.42
-XMPa y a x VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15                  $ width from the instance (gate sized per use)
-XMPb x b VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15                $ width from the instance (gate sized per use)
-XMNa y a VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15                $ width from the instance (gate sized per use)
-XMNb y b VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15                $ width from the instance (gate sized per use)
+XMPa y a x VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}                  $ width from the instance (gate sized per use)
+XMPb x b VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}                $ width from the instance (gate sized per use)
+XMNa y a VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}                $ width from the instance (gate sized per use)
+XMNb y b VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}                $ width from the instance (gate sized per use)
 .ends pfd_nor2
 .subckt pfd_buf a y VDD VSS wp=0.84 wn=0.42 l=0.15
-XMP1 x a VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={l}                 $ width from the instance (gate sized per use)
-XMN1 x a VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={l}                 $ width from the instance (gate sized per use)
-XMP2 y x VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={l}                 $ width from the instance (gate sized per use)
-XMN2 y x VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={l}                 $ width from the instance (gate sized per use)
+XMP1 x a VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}                 $ width from the instance (gate sized per use)
+XMN1 x a VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}                 $ width from the instance (gate sized per use)
+XMP2 y x VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}                 $ width from the instance (gate sized per use)
+XMN2 y x VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}                 $ width from the instance (gate sized per use)
 .ends pfd_buf
 .subckt pfd_tg a y VDD VSS
-XMN a VDD y VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15               $ always-on pass gate; 0.55 um matches it to Xou1 (up/upb skew)
-XMP a VSS y VDD sky130_fd_pr__pfet_01v8 w=0.55 l=0.15               $ as the nfet: a symmetric pass gate
+XMN a VDD y VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68               $ always-on pass gate; 0.55 um matches it to Xou1 (up/upb skew)
+XMP a VSS y VDD sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68               $ as the nfet: a symmetric pass gate
 .ends pfd_tg

@@ -46,7 +46,7 @@
 * - en low: start flop, S2 and counter in reset (every dynamic node driven), receivers see VDD on every wire,
 *   sel_p high, sel_n low, pd_en low, divout low; leakage only.
 *
-* Sizes: logic gates from the inverter delay table (build/tables/inv_delay_*.csv, model/tables.py: FO4 67 ps at
+* Sizes: logic gates from the inverter delay table (build/tables/inv_delay_*.csv, benches/tables.py: FO4 67 ps at
 * Wn = 0.84 tt, pfet twice the nfet); L = 0.15 um everywhere (speed: counts /6 /7 /8 at 2 GHz at ff). Series stacks
 * are widened by their depth. Receiver sizes from interpolation runs on the real ring's mx and fb waveforms.
 * Assumed loads (say so if yours differ): sel_p, sel_n the injmux select (W = 24 um gate, about 35 fF each),
@@ -54,15 +54,15 @@
 
 * ---------------------------------------------------------------------------------------- leaf gates
 .subckt selcnt_inv a y VDD VSS wn=0.42 wp=0.84
-XMN y a VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15          $ wn per instance (delay table: pfet 2x nfet)
-XMP y a VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15          $ wp = 2 wn for equal rise and fall
+XMN y a VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}          $ wn per instance (delay table: pfet 2x nfet)
+XMP y a VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}          $ wp = 2 wn for equal rise and fall
 .ends selcnt_inv
 
 .subckt selcnt_nand2 a b y VDD VSS wn=0.84 wp=0.84
-XMNa y a s VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15           $ two in series: 2x the inverter nfet
-XMNb s b VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15         $ same
-XMPa y a VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15         $ one pfet pulls up: as in the inverter
-XMPb y b VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15         $ same
+XMNa y a s VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}           $ two in series: 2x the inverter nfet
+XMNb s b VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}         $ same
+XMPa y a VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}         $ one pfet pulls up: as in the inverter
+XMPb y b VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}         $ same
 .ends selcnt_nand2
 
 * window receiver: y = !a joined with !b, a an mx wire (crossing 3T/8 before fb), b the fb wire of the same sense
@@ -72,54 +72,54 @@ XMPb y b VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15         $ same
 * delay line of ref with fb and mx disagreeing: y then follows a alone, as in the first cut. Each pin sees one
 * inverter: 3.0 or 3.6 um of gate (under 5 fF).
 .subckt selcnt_ipl a b s sb y VDD VSS
-XMNa y a VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15           $ mx half: n 1.0, p 2.0 (pfet 2x nfet); 3 um of gate a pin
-XMPa y a VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15           $ sizes from runs on the real ring's mx/fb waveforms (ss: sel 288 ps before fb)
-XMNb y b nb VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15            $ fb half: 1.2x the mx half (header, footer); a 0.42 um fb nfet opened sel 30 ps later at ss
-XMPb y b pb VDD sky130_fd_pr__pfet_01v8 w=2.4 l=0.15            $ same
-XMNs nb s VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.15          $ footer: 2x its input nfet (small drop), on once S2 is set
-XMPs pb sb VDD VDD sky130_fd_pr__pfet_01v8 w=4.8 l=0.15         $ header: 2x its input pfet
+XMNa y a VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ mx half: n 1.0, p 2.0 (pfet 2x nfet); 3 um of gate a pin
+XMPa y a VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58           $ sizes from runs on the real ring's mx/fb waveforms (ss: sel 288 ps before fb)
+XMNb y b nb VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98            $ fb half: 1.2x the mx half (header, footer); a 0.42 um fb nfet opened sel 30 ps later at ss
+XMPb y b pb VDD sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38            $ same
+XMNs nb s VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38          $ footer: 2x its input nfet (small drop), on once S2 is set
+XMPs pb sb VDD VDD sky130_fd_pr__pfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18         $ header: 2x its input pfet
 .ends selcnt_ipl
 
 .subckt selcnt_nand3 a b c y VDD VSS
-XMNa y a s1 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15          $ three in series: 3x the 0.42 inverter nfet
-XMNb s1 b s2 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15         $ same
-XMNc s2 c VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15        $ same
-XMPa y a VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15         $ one pfet pulls up: as the 0.42 inverter
-XMPb y b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15         $ same
-XMPc y c VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15         $ same
+XMNa y a s1 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1          $ three in series: 3x the 0.42 inverter nfet
+XMNb s1 b s2 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1         $ same
+XMNc s2 c VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1        $ same
+XMPa y a VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26         $ one pfet pulls up: as the 0.42 inverter
+XMPb y b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26         $ same
+XMPc y c VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26         $ same
 .ends selcnt_nand3
 
 .subckt selcnt_nor2 a b y VDD VSS wn=0.42 wp=1.68
-XMPa s a VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15         $ two pfets in series: 2x the inverter pfet
-XMPb y b s VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15           $ same
-XMNa y a VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15         $ one nfet pulls down: as the inverter
-XMNb y b VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15         $ same
+XMPa s a VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}         $ two pfets in series: 2x the inverter pfet
+XMPb y b s VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}           $ same
+XMNa y a VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}         $ one nfet pulls down: as the inverter
+XMNb y b VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}         $ same
 .ends selcnt_nor2
 
 * sel_p gate: y = !(a.(l + sb) + c), a = ap (high while mx_p is low: the window), l = Li, sb = !S2, c = !start_q.
 * The window edges come through a alone (stack of two with l or sb); drives the output inverter (about 4 fF).
 .subckt selcnt_selp a l sb c y VDD VSS
-XMNa y a n1 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15          $ timed (window opens): stack of two at 2x the 0.84 inverter nfet
-XMNl n1 l VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15        $ same
-XMNs n1 sb VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15       $ same
-XMNc y c VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15         $ start hold: single nfet as the inverter
-XMPc p1 c VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15        $ timed (window close): stack of two at 1.5x the 1.68 pfet
-XMPa y a p1 VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15          $ same
-XMPl p1 l p2 VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15         $ untimed branch (l and sb change while the window is shut)
-XMPs p2 sb y VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15         $ same
+XMNa y a n1 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94          $ timed (window opens): stack of two at 2x the 0.84 inverter nfet
+XMNl n1 l VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94        $ same
+XMNs n1 sb VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94       $ same
+XMNc y c VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26         $ start hold: single nfet as the inverter
+XMPc p1 c VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62        $ timed (window close): stack of two at 1.5x the 1.68 pfet
+XMPa y a p1 VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62          $ same
+XMPl p1 l p2 VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62         $ untimed branch (l and sb change while the window is shut)
+XMPs p2 sb y VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62         $ same
 .ends selcnt_selp
 
 * sel_n gate: y = !((a + lb.s).c), a = an (high while mx_n is low), lb = !Li, s = S2, c = start_q: the dual of
 * selcnt_selp, so sel_n is timed by mx_n through the same depth as sel_p by mx_p
 .subckt selcnt_seln a lb s c y VDD VSS
-XMNc y c n1 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15          $ timed: stack of two at 2x the 0.84 inverter nfet
-XMNa n1 a VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15        $ same
-XMNl n1 lb n2 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15        $ untimed branch
-XMNs n2 s VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15        $ same
-XMPc y c VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15         $ start hold: single pfet as the inverter
-XMPa p1 a VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15        $ timed: stack of two at 1.5x the 1.68 pfet
-XMPl y lb p1 VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15         $ same
-XMPs y s p1 VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15          $ same
+XMNc y c n1 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94          $ timed: stack of two at 2x the 0.84 inverter nfet
+XMNa n1 a VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94        $ same
+XMNl n1 lb n2 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1        $ untimed branch
+XMNs n2 s VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1        $ same
+XMPc y c VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94         $ start hold: single pfet as the inverter
+XMPa p1 a VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62        $ timed: stack of two at 1.5x the 1.68 pfet
+XMPl y lb p1 VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62         $ same
+XMPs y s p1 VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62          $ same
 .ends selcnt_seln
 
 * pd_en gate: y = !(s.(a.l + an.m + l.m)), s = S2, a = ap (high in the window), an (high from T/8 to 5T/8 after
@@ -127,72 +127,72 @@ XMPs y s p1 VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15          $ same
 * falls as the next window opens (5T/8 after fb plus the gate delay); the term l.m bridges the hand-over from a to
 * an at T/8, where a falls and an rises on two different wires. Written as s.(l.(a + m) + an.m).
 .subckt selcnt_pdg s a an l m y VDD VSS
-XMNs y s n1 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15          $ timed (pd_en opens here): stack of three at 2x the 0.84 nfet
-XMNl n1 l n2 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15         $ same
-XMNa n2 a VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15        $ same
-XMNm2 n2 m VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15       $ bridge l.m: untimed, minimum x2
-XMNan n1 an n3 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15       $ second half an.m: stack of three, 1.5x the 0.84 nfet
-XMNm n3 m VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15        $ same
-XMPs y s VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15         $ untimed (start): minimum x2
-XMPan p1 an VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15      $ timed (pd_en closes through an): stack of three, 1.5x the 1.68 pfet
-XMPm p1 m VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15        $ same
-XMPl y l p1 VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15          $ same
-XMPa y a p2 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15          $ branch a.m (untimed): minimum x2, keeps ap's load small
-XMPm3 p2 m p1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15        $ same
+XMNs y s n1 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94          $ timed (pd_en opens here): stack of three at 2x the 0.84 nfet
+XMNl n1 l n2 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94         $ same
+XMNa n2 a VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94        $ same
+XMNm2 n2 m VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26       $ bridge l.m: untimed, minimum x2
+XMNan n1 an n3 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1       $ second half an.m: stack of three, 1.5x the 0.84 nfet
+XMNm n3 m VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1        $ same
+XMPs y s VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26         $ untimed (start): minimum x2
+XMPan p1 an VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62      $ timed (pd_en closes through an): stack of three, 1.5x the 1.68 pfet
+XMPm p1 m VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62        $ same
+XMPl y l p1 VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62          $ same
+XMPa y a p2 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26          $ branch a.m (untimed): minimum x2, keeps ap's load small
+XMPm3 p2 m p1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26        $ same
 .ends selcnt_pdg
 
 * y = !(a1.a2 + b1.b2 + c): D0 of the counter (c = Q3, a = Q2 & m7, b = Q1 & m6); one gate before the flop keeps
 * the loop Q -> D0 within 500 ps at 2 GHz
 .subckt selcnt_aoi221 a1 a2 b1 b2 c y VDD VSS
-XMNa1 y a1 sa VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15        $ stacks of two: 2x the 0.42 inverter nfet
-XMNa2 sa a2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15      $ same
-XMNb1 y b1 sb VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15        $ same
-XMNb2 sb b2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15      $ same
-XMNc y c VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15         $ single: as the inverter
-XMPc p1 c VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15        $ stack of three pfets: 3x the 0.84 inverter pfet
-XMPa1 p2 a1 p1 VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15       $ same
-XMPa2 p2 a2 p1 VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15       $ same
-XMPb1 y b1 p2 VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15        $ same
-XMPb2 y b2 p2 VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15        $ same
+XMNa1 y a1 sa VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26        $ stacks of two: 2x the 0.42 inverter nfet
+XMNa2 sa a2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26      $ same
+XMNb1 y b1 sb VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26        $ same
+XMNb2 sb b2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26      $ same
+XMNc y c VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42         $ single: as the inverter
+XMPc p1 c VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62        $ stack of three pfets: 3x the 0.84 inverter pfet
+XMPa1 p2 a1 p1 VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62       $ same
+XMPa2 p2 a2 p1 VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62       $ same
+XMPb1 y b1 p2 VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62        $ same
+XMPb2 y b2 p2 VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62        $ same
 .ends selcnt_aoi221
 
 * static latch, transparent while g is high (gb low): d -> transmission gate -> x -> qb (= !d) -> q (= d);
 * a clocked inverter closes the loop while g is low (no fight when transparent)
 .subckt selcnt_lat d g gb q qb VDD VSS wi=0.84 wo=0.42
-XMNt d g x VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15           $ pass gate: 2x minimum, x settles in one FO1 delay
-XMPt d gb x VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15          $ same, pfet half of the pass gate
-XMNi qb x VSS VSS sky130_fd_pr__nfet_01v8 w={wi} l=0.15       $ wi per instance: FO2 on its load
-XMPi qb x VDD VDD sky130_fd_pr__pfet_01v8 w={2*wi} l=0.15      $ pfet 2x nfet
-XMNo q qb VSS VSS sky130_fd_pr__nfet_01v8 w={wo} l=0.15        $ wo per instance: FO2 on its load
-XMPo q qb VDD VDD sky130_fd_pr__pfet_01v8 w={2*wo} l=0.15      $ pfet 2x nfet
-XMPk1 k1 qb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15      $ keeper: minimum, only holds x while opaque
-XMPk2 x g k1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15         $ keeper on while g low
-XMNk2 x gb k2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15        $ keeper on while gb high
-XMNk1 k2 qb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15      $ keeper: minimum
+XMNt d g x VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26           $ pass gate: 2x minimum, x settles in one FO1 delay
+XMPt d gb x VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26          $ same, pfet half of the pass gate
+XMNi qb x VSS VSS sky130_fd_pr__nfet_01v8 w={wi} l=0.15 ad={0.29*wi} as={0.29*wi} pd={2*(wi+0.29)} ps={2*(wi+0.29)}       $ wi per instance: FO2 on its load
+XMPi qb x VDD VDD sky130_fd_pr__pfet_01v8 w={2*wi} l=0.15 ad={0.29*2*wi} as={0.29*2*wi} pd={2*(2*wi+0.29)} ps={2*(2*wi+0.29)}      $ pfet 2x nfet
+XMNo q qb VSS VSS sky130_fd_pr__nfet_01v8 w={wo} l=0.15 ad={0.29*wo} as={0.29*wo} pd={2*(wo+0.29)} ps={2*(wo+0.29)}        $ wo per instance: FO2 on its load
+XMPo q qb VDD VDD sky130_fd_pr__pfet_01v8 w={2*wo} l=0.15 ad={0.29*2*wo} as={0.29*2*wo} pd={2*(2*wo+0.29)} ps={2*(2*wo+0.29)}      $ pfet 2x nfet
+XMPk1 k1 qb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ keeper: minimum, only holds x while opaque
+XMPk2 x g k1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42         $ keeper on while g low
+XMNk2 x gb k2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ keeper on while gb high
+XMNk1 k2 qb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ keeper: minimum
 .ends selcnt_lat
 
 * TSPC positive-edge flop (Yuan-Svensson) with active-low reset rsb: q = 0 (qb = 1) while rsb is low, and x is
 * forced high so that the flop keeps q = 0 when rsb rises while ck is high. qb is dynamic while ck is low.
 .subckt selcnt_tspc d ck rsb q qb VDD VSS
 * stage 1: x = !d while ck is low
-XMP1 s1 d VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15        $ two pfets in series: 1.5x the 0.84 pfet (setup, not on the ck->q path)
-XMP2 x ck s1 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15         $ same
-XMN1 x d s2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15          $ two nfets in series: 2x the 0.42 inverter nfet
-XMN1r s2 rsb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15     $ reset cuts the pull-down of x
-XMP1r x rsb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15      $ reset pulls x high (minimum: not timed)
+XMP1 s1 d VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1        $ two pfets in series: 1.5x the 0.84 pfet (setup, not on the ck->q path)
+XMP2 x ck s1 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1         $ same
+XMN1 x d s2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26          $ two nfets in series: 2x the 0.42 inverter nfet
+XMN1r s2 rsb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26     $ reset cuts the pull-down of x
+XMP1r x rsb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ reset pulls x high (minimum: not timed)
 * stage 2: y precharged high while ck is low, discharged at the ck rise if x is high (must beat stage 3: qb glitch)
-XMP3 y ck VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15        $ precharge in half a period: minimum pfet x2
-XMN2 y x s3 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15          $ fast discharge: 1.5x the stage-3 stack width
-XMN3 s3 ck VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15       $ same
+XMP3 y ck VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26        $ precharge in half a period: minimum pfet x2
+XMN2 y x s3 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1          $ fast discharge: 1.5x the stage-3 stack width
+XMN3 s3 ck VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1       $ same
 * stage 3: qb = !y while ck is high, held while ck is low; reset pulls qb high and cuts its pull-down
-XMP4 qb y VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15        $ drives the output inverter and the decode gates
-XMN4 qb ck s4 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15        $ three nfets in series: 2x the 0.42 nfet (weaker than stage 2: small qb glitch)
-XMN5 s4 y s5 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15         $ same
-XMN6 s5 rsb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15      $ same (reset)
-XMP5 qb rsb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15      $ reset pulls qb high (minimum: not timed)
+XMP4 qb y VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1        $ drives the output inverter and the decode gates
+XMN4 qb ck s4 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26        $ three nfets in series: 2x the 0.42 nfet (weaker than stage 2: small qb glitch)
+XMN5 s4 y s5 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26         $ same
+XMN6 s5 rsb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26      $ same (reset)
+XMP5 qb rsb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ reset pulls qb high (minimum: not timed)
 * output
-XMNq q qb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15        $ drives next flop, decode and D0 gate (about 6 fF): FO3
-XMPq q qb VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15        $ pfet 2x nfet
+XMNq q qb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26        $ drives next flop, decode and D0 gate (about 6 fF): FO3
+XMPq q qb VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94        $ pfet 2x nfet
 .ends selcnt_tspc
 
 * ---------------------------------------------------------------------------------------- the block

@@ -1,5 +1,5 @@
 loop bench, ring frequency: mdll_core free-running at a list of bands, codes and control voltages (loop open)
-* Filled in by model/run.py: the corner's models, the leaf cells and the levels above, and the sweep: for each
+* Filled in by benches/run.py: the corner's models, the leaf cells and the levels above, and the sweep: for each
 * point the band and code sources are altered, vctrl held at vmid or forced, and one transient measures the
 * frequency over cycles 3 to 9 of the fb crossings (one ngspice session: the netlist is read once).
 * The ring starts on one reference edge (start_n released by the flop on ref), then runs free: inj_en and loop_en

@@ -6,7 +6,7 @@ outbuf bench: the ring preset near 800 MHz, outbuf, and the forwarding driver sk
 * The preset is found as calibration would, in short runs: band 2 at code 64, then the band whose code-64 frequency
 * is nearest 800 MHz (one step from band 2 per 18 % off, the plan's band step near 800 MHz), then the code from the
 * ring's relative slope (f about proportional to the square root of I_vc = I_lsb (code + 55), ring_freq table).
-* The last run writes the driver's output (outbuf.dat); model/post.py duty prints duty_pct over 20 periods.
+* The last run writes the driver's output (outbuf.dat); benches/post.py duty prints duty_pct over 20 periods.
 .include $ROOT/analog/ring.spice
 .option method=trap klu
 * guide the operating point (see benches/ring.sp)

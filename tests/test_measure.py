@@ -1,4 +1,4 @@
-"""Known answers and garbled inputs for model/measure.py, on the cases that tests/cases/make_cases.py writes."""
+"""Known answers and garbled inputs for benches/measure.py, on the cases that tests/cases/make_cases.py writes."""
 import math
 
 import numpy as np

@@ -1,4 +1,4 @@
-"""The loop bench's analysis (model/run.py analyse_loop) on a synthetic run of known answer.
+"""The loop bench's analysis (benches/run.py analyse_loop) on a synthetic run of known answer.
 
 The waveforms are made here, in the layout of the loop deck's wrdata file: a 100 MHz reference with a 100 ps phase
 step, a ring whose injected-cycle error decays as e[k+1] = (1 - g) e[k] towards a settled error, the output one

@@ -1,6 +1,6 @@
 """Figures that a plain deck's run leaves in its folder, printed as `name = value` (signoff's `post` scripts).
 
-    python3 model/post.py duty FILE     duty_pct of the single vector in FILE (wrdata), over its last 20 periods
+    python3 benches/post.py duty FILE     duty_pct of the single vector in FILE (wrdata), over its last 20 periods
 """
 import os
 import sys

@@ -1,6 +1,6 @@
 """Command benches of the sign-off configuration, and the README's main job.
 
-    python3 model/run.py loop [--corner tt] [--dir DIR] [--plot PNG]
+    python3 benches/run.py loop [--corner tt] [--dir DIR] [--plot PNG]
 
 `loop` measures the loop's inputs at the corner on transistors (ring frequency against band, code and control
 voltage near the N = 8 target; pump current up and down against vctrl; PFD reset overlap), picks the band and code
@@ -172,7 +172,7 @@ class Bench:
 
 
 def analyse_loop(datfile, t_edge1, vdd, n=N_LOOP, step_at=STEP_AT):
-    """Figures of the closed-loop run from its waveforms (model/measure.py does the counting and the definitions).
+    """Figures of the closed-loop run from its waveforms (benches/measure.py does the counting and the definitions).
 
     Phase error e[k] per reference cycle at the mux inputs: the fb_p rising edge nearest each reference edge, ring
     late positive (architecture: loop equations); the first error is e[1] less the settled error. Lock: e within 10 ps of its settled value (the mean of the 10
@@ -243,7 +243,7 @@ def plot_lock(trace, png, corner):
     ax[1].set_ylabel("vctrl (V)")
     ax[1].set_xlabel("time (ns)")
     ax[1].grid(True)
-    ax[0].set_title(f"MDLL lock at N = 8, {corner}: model/run.py loop (transistors)")
+    ax[0].set_title(f"MDLL lock at N = 8, {corner}: benches/run.py loop (transistors)")
     fig.tight_layout()
     fig.savefig(png, dpi=80)
 

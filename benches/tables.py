@@ -1,7 +1,7 @@
 """gm/ID and delay tables of the SKY130 devices that every block is sized from (`make tables`).
 
-    python3 model/tables.py            # tt
-    python3 model/tables.py tt ss ff   # the specification's three corners
+    python3 benches/tables.py            # tt
+    python3 benches/tables.py tt ss ff   # the specification's three corners
 
 For nfet_01v8 and pfet_01v8 at W = 1 um, L = 0.15 ... 2 um, Vds = VDD/2, source on bulk, against Vgs (|Vgs| for the
 pfet): ID/W, gm/ID, gm, gds, cgg, fT = gm / (2 pi cgg), intrinsic gain gm/gds. And the delay of a CMOS inverter

@@ -1,0 +1,41 @@
+"""Netlist rules over analog/ (design review of the first loop, LR-6): every kit fet line sets its junction areas
+and perimeters (ad, as, pd, ps), since the kit's device subcircuits default them to zero (no junction at all)."""
+import re
+from pathlib import Path
+
+ANALOG = Path(__file__).resolve().parent.parent / "analog"
+FET = re.compile(r"^\s*x\S*\s.*\bsky130_fd_pr__[np]fet_\w+", re.I)
+
+
+def fet_lines(text):
+    """(line number, code) of each kit fet instance; '+' continuation lines are joined to their instance."""
+    out = []
+    for n, line in enumerate(text.splitlines(), 1):
+        code = line.split("$")[0]
+        if code.lstrip().startswith("+") and out and out[-1][2]:
+            out[-1] = (out[-1][0], out[-1][1] + " " + code.lstrip()[1:], True)
+        elif not code.lstrip().startswith("*"):
+            out.append((n, code, bool(FET.match(code))))
+    return [(n, c) for n, c, is_fet in out if is_fet]
+
+
+def missing_junctions(text):
+    """Line numbers of kit fet lines that lack any of ad, as, pd, ps."""
+    return [n for n, code in fet_lines(text)
+            if not all(re.search(rf"\b{k}\s*=", code, re.I) for k in ("ad", "as", "pd", "ps"))]
+
+
+def test_every_fet_sets_junctions():
+    files = sorted(ANALOG.glob("*.spice"))
+    assert files, "no netlists in analog/"
+    bad = {p.name: missing_junctions(p.read_text()) for p in files}
+    bad = {k: v for k, v in bad.items() if v}
+    assert not bad, f"kit fet lines without ad/as/pd/ps: {bad}"
+
+
+def test_rule_catches_a_bare_fet():
+    text = "XM1 d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58\n"
+    assert missing_junctions(text) == [1]
+    text += "XM2 d g s b sky130_fd_pr__pfet_01v8 w=1 l=0.15\n+ ad=0.29 as=0.29 pd=2.58 ps=2.58\n"
+    assert missing_junctions(text) == [1]
+    assert missing_junctions("* XM3 d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.15\n") == []

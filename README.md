@@ -32,7 +32,7 @@ What each block may assume of its neighbours: docs/interfaces.md.
 
 Each figure names the run that made it. "CI" is `signoff run signoff/mdll.toml` as `.ci/run` runs it (the three
 corners of the specification: tt 1.8 V 27 C, ss 1.71 V 105 C, ff 1.89 V -40 C, schematics with first-cut wire
-loads; no layout yet). Figures marked "design run" come from `python3 model/run.py loop --corner tt` run by hand.
+loads; no layout yet). Figures marked "design run" come from `python3 benches/run.py loop --corner tt` run by hand.
 The specification's limits stand beside them; a miss is listed, with its reason, in signoff/pending.
 
 | Requirement (row) | Limit | tt | ss | ff | Run |
@@ -61,9 +61,9 @@ run started only 28 ps from its settled error, under the 100 ps that the check a
 CI's whole `signoff run` took 1703 s, and 1492 s in a second run with the same figures, on 8 cores (.ci/run on a
 clean clone of commits ed8dc5d and d48fbc6).
 
-The lock transient at tt (design run of `python3 model/run.py loop --corner tt`, the code and the figures of the CI
+The lock transient at tt (design run of `python3 benches/run.py loop --corner tt`, the code and the figures of the CI
 run above; error at the mux inputs, then the 100 ps reference step at 330 ns): docs/plots/lock_tt.png, drawn by
-model/run.py's plot_lock.
+benches/run.py's plot_lock.
 
 What is built and what is not: every block is first-cut transistors and the loop closes at every corner that the
 loop bench runs, with its controls driven by sources (the logic comes with the next issue). Not built yet, and

@@ -11,7 +11,7 @@ rule); this page fixes what the plan leaves open. A block that changes an interf
   of the counter's decode). Bulk of every nfet at VSS, every pfet at VDD unless the file says why.
 - Digital controls are 1.8 V CMOS from the logic (in this issue: sources in the benches). `en` low = standby: the
   block draws leakage only and its outputs go to the level its file states.
-- Every size carries its reason in a comment (gm/ID, delay or mismatch, from `make tables`: model/tables.py).
+- Every size carries its reason in a comment (gm/ID, delay or mismatch, from `make tables`: benches/tables.py).
 
 ## Ring-level signals (ring nodes, ref_p/ref_n, fb, ph)
 Differential pairs `x_p x_n` from the delay-cell stage; near rail to rail (the stage's output low sits at its tail

@@ -8,13 +8,13 @@ names the part it waits for, and stands in signoff/pending too.
 
 | Finding | Test or run | Status |
 |---|---|---|
-| DR-1 injection and loop can't be switched; ring doesn't start on a reference edge | selcnt takes inj_en and start_n (start_n overrides inj_en), pfd takes loop_en: benches/selcnt_window.sp; the loop bench starts the ring from start_n on a reference edge with the controls in the PRESET order (model/run.py loop); the ring and outbuf benches start the ring the same way | built for the transistor loop at every corner of the loop bench; the logic bench's calibration case with injection on, and the start from a random counter state, wait for the logic (next issue) |
+| DR-1 injection and loop can't be switched; ring doesn't start on a reference edge | selcnt takes inj_en and start_n (start_n overrides inj_en), pfd takes loop_en: benches/selcnt_window.sp; the loop bench starts the ring from start_n on a reference edge with the controls in the PRESET order (benches/run.py loop); the ring and outbuf benches start the ring the same way | built for the transistor loop at every corner of the loop bench; the logic bench's calibration case with injection on, and the start from a random counter state, wait for the logic (next issue) |
 | DR-2 select window one cycle wide, timed by the counter's delay | benches/selcnt_window.sp: every sel edge at least T/8 from any fb edge, at /6, /7, /8 (ideal inputs: least margin 264 ps at ff, 800 MHz, against T/8 = 156 ps; selcnt helper's runs); pytest of the phase-error code with a delayed falling edge of known answer (tests/test_measure.py) | built; the bench is a block bench run by hand, not a sign-off row |
 | DR-3 standby stopped the logic's only clock | standby bench with refin running at 100 MHz through 50 ohm and refclk loaded by 35 fF (benches/standby.sp); refclk held low until bias_ok (refbuf) | standby bench built; the logic bench's clock-stopping wake cases wait for the logic (next issue) |
 | DR-4 vctrl leaks in standby, restore not budgeted | cp's hold_mid switch and the bias block's 10 kOhm vmid; the transistor wake run from vctrl at 0 V and VDD inside the model bench | pending: the model bench (next issue) |
 | DR-5 sequencer transitions without conditions | one logic bench case per transition, a 100 ps reference step that must not trip lol | pending: the logic (next issue) |
 | DR-6 frequency plan missed both range ends | ring bench rows range_low, range_high, band_overlap at codes 8 and 119 (benches/ring.sp); a logic case with a band that saturates the counter | ring bench built; the logic case waits for the logic |
-| DR-7 phase-step comparison measured injection, not the loop | g fitted from the decay of the per-cycle correction (model/measure.py fit_loop_gain, pytest on a known decay); the loop bench prints the transistor loop's g after a 100 ps reference step | fit and the transistor half built; step_match needs the model (next issue) |
+| DR-7 phase-step comparison measured injection, not the loop | g fitted from the decay of the per-cycle correction (benches/measure.py fit_loop_gain, pytest on a known decay); the loop bench prints the transistor loop's g after a 100 ps reference step | fit and the transistor half built; step_match needs the model (next issue) |
 | DR-8 phase-error budget charged pump mismatch over 150 ps | benches/cp_mismatch.sp (mismatch against vctrl) and benches/loop_pfd.sp (t_ov at zero error), both run by the loop bench at every corner; benches/pfd_overlap.sp is the PFD's full bench (t_ov 0.306 / 0.423 / 0.232 ns at tt / ss / ff, pfd helper's runs) | built; the figures feed the model with the next issue |
 | DR-9 CI budget | .ci/run prints the time of each configuration | built |
 

@@ -86,7 +86,7 @@ cap_mim_m3_1 between vctrl and VSS.
 ## outbuf
 `in_p in_n` from the ring (fb), `out` CMOS into sky130_fd_sc_hd__inv_16 with 20 fF; `out` low when en is low.
 
-## Logic (next issue): rules it must keep, from the second review of the plan
+## Logic (rtl/mdll_ctrl.sv): rules it keeps, from the second review of the plan
 - PRESET order: start_n low overrides inj_en in selcnt (the mux stays on ref); inj_en is released no later than the
   reference edge that starts the ring (case 2). The transistor loop bench already releases start_n, then inj_en,
   then loop_en, before the first reference edge.
@@ -95,3 +95,11 @@ cap_mim_m3_1 between vctrl and VSS.
 - pd_wide is sampled on refclk's falling edge (case 4): the PFD holds it from one comparison to the next.
 - The failed-calibration state is a named state and honours sleep: en falls; when sleep falls, calibration runs
   again (case 5).
+- Choices the plan left open, as the RTL makes them (rtl/mdll_ctrl.sv; each has a case in tb/test_mdll_ctrl.py):
+  CTRL's N select 0, 1, 2 is N = 6, 7, 8 (3 reads as 8; N = 8 after reset). A preset fails when it sees no 64 quiet
+  cycles within 2 us (200 reference cycles), reads a wrong count, or has not locked within 10 us; the second failed
+  preset in a row goes to CAL. The lock flag waits for a full 256-cycle count, so it lags the loop by up to about
+  2.7 us: the relock row is judged on the loop's phase error (the model), not on the flag. cal_done is 0 after a
+  failed calibration; an N write in FAILED goes to PRESET if that N has stored codes, a recalibrate request to CAL.
+- For the flow: the standby flop's asynchronous clear comes through a gate from pins (rst_n & sleep, DR-3); the
+  wake synchroniser's preset is rst_n & !stby_on; inj_en and pd_wide's sampling flops run on clk_ref's falling edge.

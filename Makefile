@@ -6,11 +6,13 @@ PY      := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: help venv tables loop pytest signoff test lock clean
+.PHONY: help venv tables loop model logic pytest signoff test lock clean
 
 help:
 	@echo "make loop     the whole transistor loop at tt on the embedded defaults (figures, build/run/loop_tt/lock.png)"
+	@echo "make model    the model bench at tt: blocks measured, the loop model run (figures; build/run/model_tt/noise.json)"
 	@echo "make test     pytest, then 'signoff run' whole on each configuration in signoff/"
+	@echo "make logic    the logic bench: cocotb cases of rtl/ around the model, and the reset test"
 	@echo "make tables   gm/ID and delay tables of the kit's devices (build/tables)"
 
 venv: $(VENV)/.installed
@@ -25,6 +27,14 @@ tables: venv
 
 loop: venv
 	$(PY) benches/run.py loop --corner tt --plot build/run/loop_tt/lock.png
+
+model: venv
+	$(PY) benches/model_bench.py --corner tt
+
+# the logic bench: cocotb cases of rtl/ on Icarus around the model, and the reset test (figures failures,
+# unknown_outputs; signoff's bench logic runs the same script)
+logic: venv
+	$(PY) tb/run_logic.py
 
 pytest: venv
 	$(PY) -m pytest -q tests

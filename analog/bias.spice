@@ -2,7 +2,7 @@
 * 10 kOhm or less, and a timed bias_ok (architecture: bias 0.1 mA; relock budget: bias 150 ns; DR-4).
 * Ports: en (low = standby: every branch off, vmid divider open, bias_ok low; leakage only), ibias_cp and ibias_dac
 * (each an nfet mirror output that SINKS 10 uA from the consumer's diode-connected pfet; keep the pin above about
-* 0.3 V), vmid (VDD/2, source resistance 8.4 kOhm at tt, 9.7 at ss; floats in standby), bias_ok (CMOS: low while en
+* 0.3 V), vmid (VDD/2 from two matched pfet diodes: 0.4992 VDD at tt, source resistance 5.3 / 6.5 / 4.0 kOhm at tt / ss / ff, bias_start; floats in standby), bias_ok (CMOS: low while en
 * is low; rises 105 ns after en at tt, 143 at ss, 74 at ff, after the currents are within 5 % (35-38 ns); bias_start).
 * Core: Mn2 (4 units) with Rs against Mn1 (1 unit), pfet mirror Mp1/Mp2: I = dVgs / Rs = 5 uA a branch.
 * Start-up: while n1 is low, Mpsu pulls x high and Mnst pulls pb down, which starts the pfet mirror; once n1 is up,
@@ -36,11 +36,16 @@ XMnsx x enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 * --- standby clamps
 XMsn1 n1 enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42            $ standby: n1 to VSS, every nfet of the core and outputs off
 XMspb pb en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42             $ standby: pb to VDD, pfets off
-* --- vmid: switched divider, 2 x 16.5 kOhm (8.3 kOhm source at tt, under 10 at ss), 54 uA at tt
-XMvp  vt enb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58               $ top switch, about 100 Ohm: under 1 % of the divider, matched by Mvn
-XRvt  vt vmid VSS sky130_fd_pr__res_xhigh_po_1p41 l=11                 $ 16.5 kOhm at tt (19 at ss): source resistance 10 kOhm or less at every corner; 1.41 um wide for matching
-XRvb  vmid vb VSS sky130_fd_pr__res_xhigh_po_1p41 l=11                 $ twin of Rvt
-XMvn  vb en VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58              $ bottom switch, sized to match Mvp's on-resistance
+* --- vmid: two matched pfet diodes in series, each in its own n-well with its body on its source, so that both
+* carry one current at one |Vgs| = |Vds|: vmid = VDD/2 whatever the process and temperature (the switches drop about
+* 2 mV). Its equations have one solution over the rails: each element is a monotonic diode, no node can sit outside
+* them (LR-7: the xhigh_po divider it replaces had a false solution at vmid = -6 V with 63 V across it). Source
+* resistance 1/(gm_upper + gm_lower): 5 kOhm or less (DR-4); the diodes' own noise reaches vi through vmid, hence
+* their area (vi_noise).
+XMvp  vt enb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58               $ top switch, about 100 Ohm: 2 mV at 20 uA
+XMdu  vmid vmid vt vt sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58            $ upper diode, body on source: lvt so that |Vgs| = 0.9 V is 0.35 V over threshold (pfet_01v8 is in weak inversion there: 0.09 uA, own sweep); L = 2 and 16 um2 for flicker
+XMdl  vb vb vmid vmid sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58            $ lower diode: the twin of XMdu in its own n-well at vmid
+XMvn  vb en VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58              $ bottom switch, matched to Mvp's on-resistance
 * --- bias_ok: 1 uA mirrored from n1 (the nfet side, which the start-up does not kick) is turned round by the pfet
 * diode pt and charges Ct from 0; two inverters square the slow ramp up. Mnt's drain sits at the fixed pt, so the
 * timer's end (Mpt2 going into triode) disturbs pt only, never n1 and the output currents.

@@ -1,28 +1,28 @@
-* dac: 7-bit current-steering preset DAC, I_dac = I_lsb (code + K0) with I_lsb = 0.217 uA and K0 = 55, so codes
-* 8..119 span a ratio of 2.76, the I_vc span the ring needs (6.5 to 17 uA a tail unit: ring_freq table at tt) for
-* band 0 at code 8 under 400 MHz, band 7 at code 119 near 1.25 GHz, and bands 0 and 1 overlapping by 19 MHz at ss
-* (ring helper's core runs; K0 = 61 gave 6.5 MHz there) (architecture: preset, frequency plan DR-6);
-* budget 0.15 mA (40 uA at code 127).
-* Ports: c6..c0 (code, 1.8 V CMOS, c6 = MSB), ibias (diode-connected pfet here; bias SINKS 10 uA from it), en (low =
-* standby: the unit gates are pulled to VDD, every source off), iout (SOURCES I_dac into vi's iin, an nfet diode at
-* about 0.75 V; iout must stay below VDD - 0.8 V).
-* Knobs (device multipliers, unit pfet W=0.42 L=0.5): I_lsb = 10 uA / m(Mref) (m = 46); K0 = m(Mk0) = m(Mok) (55);
-* bit k is m = 2^k units and switches. Once the ring's f(I_vc) is measured: m(Mk0), m(Mok) for the code span, m(Mref)
-* for the level.
+* dac: 7-bit current-steering preset DAC, I_dac = I_lsb (code + K0) with I_lsb = I_x / 108 and K0 = 130, so codes
+* 8..119 span a ratio of 1.80 (LR-2 redesign: the first cut's 2.76 ran the top of every band into the flat part of the
+* ring's curve, where the loop's reach fell under 4 % at band 7 code 119 at ss; ring bench design runs of this change),
+* with bands 0 and 1 still overlapping (ring bench: band_overlap) (architecture: preset, frequency plan DR-6).
+* Its reference I_x comes from vi (I_x = I_0 (1 + a (vctrl - vmid)), 20 uA at vmid), so I_dac carries the loop's
+* correction as a factor: the tuning is multiplicative (LR-2). Budget 0.15 mA (47 uA at code 127, vctrl = vmid).
+* Ports: c6..c0 (code, 1.8 V CMOS, c6 = MSB), ibias (diode-connected pfet here; vi's iref SINKS I_x from it), en (low =
+* standby: the unit gates are pulled to VDD, every source off), iout (SOURCES I_dac into vi's iin, an nfet diode of
+* 4 tail units at about 0.8 V; iout must stay below VDD - 0.8 V).
+* Knobs (device multipliers, unit pfet W=0.42 L=0.5): I_lsb = I_x / m(Mref) (m = 108); K0 = m(Mk0) = m(Mok) (130);
+* bit k is m = 2^k units and switches.
 * Steering: each bit's units feed node dk, which a pair of pfet switches sends to iout (code bit 1) or to VSS (0).
 * Both switches sit in the same place (gate at VSS, source dk), so dk barely moves when a bit flips.
-* Sizes: the unit is small so that the whole array (228 units, about 0.5 pF of gate on ibias) lets the bias's 10 uA
-* slew the node on wake (vi_step, first cut with 477 units: vc within 0.2 % 76 ns after en, ideal 10 uA); it runs at
-* 0.5 uA/um, gm/ID about 15
-* (table pfet L=0.5), so unit mismatch is large (estimate: sigma about 15 % a unit from Avt 5 mV um). The nominal
-* transfer is monotonic (dac_transfer); a mismatch sample may not be at the MSB (estimate: sigma of the 63 -> 64 step
-* about 1.4 LSB, under 1 % of I_dac, inside the loop's +-4 % range).
+* Sizes: the unit is small so that the whole array (365 units, about 0.5 pF of gate on ibias) settles fast on wake and
+* after a step of vctrl (it is inside the loop now: ring bench design run, tt, vc settled in about 15 ns after a 0.4 V
+* step of vctrl); it runs at 0.44 uA/um, gm/ID about 15 (table pfet L=0.5), so unit mismatch is large (estimate:
+* sigma about 15 % a unit from Avt 5 mV um). The nominal transfer is monotonic (dac_transfer, first cut); a mismatch
+* sample may not be at the MSB (estimate: sigma of the 63 -> 64 step about 1.4 LSB, under 1 % of I_dac, inside the
+* loop's +-4 % range).
 .subckt dac c6 c5 c4 c3 c2 c1 c0 ibias en iout VDD VSS
 * --- reference diode and base
-XMref ibias ibias VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=46 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ 46 units take the 10 uA from bias: I_lsb = 10 uA / 46 = 0.217 uA
+XMref ibias ibias VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=108 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ 108 units take I_x = 20 uA from vi: I_lsb = I_x / 108 = 0.185 uA
 XMen  ibias en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42          $ standby: unit gates to VDD, array off
-XMk0  dk ibias VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=55 ad=0.1218 as=0.1218 pd=1.42 ps=1.42         $ K0 = 55 units, always on: code span ratio (119+55)/(8+55) = 2.76
-XMok  dk VSS iout VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=55 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ always-on switch a unit: the base units see the same drain as the bits
+XMk0  dk ibias VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=130 ad=0.1218 as=0.1218 pd=1.42 ps=1.42         $ K0 = 130 units, always on: code span ratio (119+130)/(8+130) = 1.80
+XMok  dk VSS iout VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=130 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ always-on switch a unit: the base units see the same drain as the bits
 * --- binary units, bit k = 2^k units
 XMu6  d6 ibias VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ bit 6: 64 units
 XMu5  d5 ibias VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ bit 5: 32 units

@@ -1,7 +1,7 @@
 * dcell: differential delay cell of the MDLL ring (x3): nfet pair into a cross-coupled pfet latch in parallel with a
 * band-scaled pfet diode load; tail = (B0 + p0 + 2 p1 + 4 p2) x M tail units at vc, B0 = 2, M = 6.
-* Serves the ring budget (1.6 mA at 800 MHz for 4 stages: 0.92 mA measured, ring_freq tt band 3 at 8.5 uA) and DR-6's
-* frequency plan (I_vc 6.5..17 uA: band 0 345 MHz, band 7 1254 MHz at tt).
+* Serves the ring budget (1.6 mA at 800 MHz for 4 stages) and DR-6's frequency plan (I_vc 5.9..12.7 uA at codes 8..119:
+* figures of the ring bench in the ring helper's report).
 * Outputs: high near VDD, low 0.33..0.65 V at tt (0.72 V at ff, band 0, 6.5 uA), on the tail node side.
 * en low opens the B0 legs and the band legs carry nothing because vi holds vc at VSS (interfaces.md, tuning chain):
 * both outputs then rise to VDD through the loads (ring_standby, tt: 0.5 nA, outputs 1.75 V).
@@ -9,42 +9,49 @@
 * so the swing and the latch-to-load ratio stay the same in every band: band steps are clean and band 0 keeps a
 * low level under 0.7 V (a fixed diode load gave 0.74..0.82 V there, sweep in the ring design runs).
 .subckt dcell in_p in_n out_p out_n vc p2 p1 p0 en VDD VSS
-* input pair: L = 0.3 (twice minimum, flicker); W = 6 keeps its source above the tail's saturation at band 7, 17 uA
-XMN1 out_n in_p cs VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58       $ gm/ID = 8 at balance, 21 uA/um at 800 MHz (table nfet L=0.3)
-XMN2 out_p in_n cs VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58       $ as XMN1 (matched pair)
+* input pair: W = 8, L = 0.15. The first cut's W = 6, L = 0.3 (twice minimum, for flicker) pulled the tail node to
+* 0.04 V at band 7 above 12 uA a tail unit, so the tails left saturation and the top of every band went flat (d ln f /
+* d ln I_vc 0.09 at band 7, 17.7 to 23 uA: loop_range under 4 %); at W = 8, L = 0.15 (2.7 times the W/L, two thirds
+* of the gate area) band 7 runs 1.40 / 1.54 / 1.60 GHz at 12.4 / 17.7 / 23 uA against 1.06 / 1.12 / 1.15 (ring alone,
+* ideal I_vc, tt, design runs of this change). Speed over flicker here: the pair's flicker noise is 1.5 times the
+* first cut's in power (gate area), an input to the model's jitter by source.
+XMN1 out_n in_p cs VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58       $ gm/ID = 11 at balance, 17.5 uA/um at 800 MHz (table nfet L=0.15)
+XMN2 out_p in_n cs VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58       $ as XMN1 (matched pair)
 * cross-coupled latch: regenerates the edge and pulls the high side to VDD; L minimum because a pfet at L = 0.3
 * loses 45 % of the top frequency (sweep: 1.27 GHz -> 0.68 GHz at band 7); W = 4: wider slows band 0, narrower the top
 XMPX1 out_p out_n VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ gm/ID = 3 at 50 uA/um (table pfet L=0.15): speed over noise
 XMPX2 out_n out_p VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ as XMPX1
 * diode load, B0 slice (always on): 2 units x 0.9 um; 0.9 um a unit sets the low level (0.5 um: lo 0.25 V and a
 * flat tuning curve, d ln f / d ln I 0.36; 0.9 um: 0.55; 1.2 um: lo above 0.7 V at band 0)
-XMPL1 out_p out_p VDD VDD sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18   $ B0 slice: keeps the latch from holding
-XMPL2 out_n out_n VDD VDD sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18   $ as XMPL1
-* band slices of the diode load, each behind a pfet switch at the inverted band bit
+XMPL1 out_p out_p VDD VDD sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 m=2 ad=0.261 as=0.261 pd=2.38 ps=2.38   $ B0 slice, 2 load units: keeps the latch from holding
+XMPL2 out_n out_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 m=2 ad=0.261 as=0.261 pd=2.38 ps=2.38   $ as XMPL1
+* band slices of the diode load, each load unit (pfet W=0.9) behind its own switch unit (pfet W=1.8) at the inverted
+* band bit: m copies a slice, as the tail legs
 XIN0 p0 pb0 VDD VSS dcell_inv
 XIN1 p1 pb1 VDD VSS dcell_inv
 XIN2 p2 pb2 VDD VSS dcell_inv
-XMPS0p sp0 pb0 VDD VDD sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18     $ switch twice its slice: small drop at the slice current
-XMPL0p out_p out_p sp0 VDD sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ p0 slice: 1 unit x 0.9 um
-XMPS0n sn0 pb0 VDD VDD sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18     $ as XMPS0p
-XMPL0n out_n out_n sn0 VDD sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ as XMPL0p
-XMPS1p sp1 pb1 VDD VDD sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78     $ switch twice its slice
-XMPL1p out_p out_p sp1 VDD sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ p1 slice: 2 units x 0.9 um
-XMPS1n sn1 pb1 VDD VDD sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78     $ as XMPS1p
-XMPL1n out_n out_n sn1 VDD sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ as XMPL1p
-XMPS2p sp2 pb2 VDD VDD sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 ad=2.088 as=2.088 pd=14.98 ps=14.98     $ switch twice its slice
-XMPL2p out_p out_p sp2 VDD sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78 $ p2 slice: 4 units x 0.9 um
-XMPS2n sn2 pb2 VDD VDD sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 ad=2.088 as=2.088 pd=14.98 ps=14.98     $ as XMPS2p
-XMPL2n out_n out_n sn2 VDD sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78 $ as XMPL2p
-* tail: legs of the tail unit (nfet W=1 L=0.5 at vc, interfaces.md), M = 6 units a band unit, each leg behind a
-* series switch of 0.5 um a unit (estimate: about 20 mV at 16 uA a unit)
-XMSB cs en tb VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58           $ B0 leg switch (en)
-XMTB tb vc VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=12 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ B0 x M = 12 units; gm/ID = 11..7 at 6.5..17 uA (table nfet L=0.5)
-XMS0 cs p0 t0 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58           $ p0 leg switch
+XMPS0p sp0 pb0 VDD VDD sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 m=1 ad=0.522 as=0.522 pd=4.18 ps=4.18     $ one switch unit (twice the load unit) a load unit: small drop at the slice current
+XMPL0p out_p out_p sp0 VDD sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 m=1 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ p0 slice: 1 unit x 0.9 um
+XMPS0n sn0 pb0 VDD VDD sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 m=1 ad=0.522 as=0.522 pd=4.18 ps=4.18     $ as XMPS0p
+XMPL0n out_n out_n sn0 VDD sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 m=1 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ as XMPL0p
+XMPS1p sp1 pb1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 m=2 ad=0.522 as=0.522 pd=4.18 ps=4.18     $ one switch unit (twice the load unit) a load unit: small drop at the slice current
+XMPL1p out_p out_p sp1 VDD sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 m=2 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ p1 slice: 2 units x 0.9 um
+XMPS1n sn1 pb1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 m=2 ad=0.522 as=0.522 pd=4.18 ps=4.18     $ as XMPS1p
+XMPL1n out_n out_n sn1 VDD sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 m=2 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ as XMPL1p
+XMPS2p sp2 pb2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 m=4 ad=0.522 as=0.522 pd=4.18 ps=4.18     $ one switch unit (twice the load unit) a load unit: small drop at the slice current
+XMPL2p out_p out_p sp2 VDD sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 m=4 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ p2 slice: 4 units x 0.9 um
+XMPS2n sn2 pb2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 m=4 ad=0.522 as=0.522 pd=4.18 ps=4.18     $ as XMPS2p
+XMPL2n out_n out_n sn2 VDD sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 m=4 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ as XMPL2p
+* tail: legs of the tail unit (nfet W=1 L=0.5 at vc, interfaces.md), M = 6 units a band unit, each band unit behind
+* one switch unit (nfet W=3, 0.5 um a tail unit; estimate: about 20 mV at 16 uA a unit). Every band weight (tail legs,
+* their switches, load slices and their switches) is m copies of one unit, so the bands scale by count (LR-3).
+XMSB cs en tb VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 m=2 ad=0.87 as=0.87 pd=6.58 ps=6.58           $ B0 leg switch (en)
+XMTB tb vc VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=12 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ B0 x M = 12 units; gm/ID = 11..7 at 6..17 uA (table nfet L=0.5)
+XMS0 cs p0 t0 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 m=1 ad=0.87 as=0.87 pd=6.58 ps=6.58           $ p0 leg switch
 XMT0 t0 vc VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=6 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ 1 x M units
-XMS1 cs p1 t1 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58           $ p1 leg switch
+XMS1 cs p1 t1 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 m=2 ad=0.87 as=0.87 pd=6.58 ps=6.58           $ p1 leg switch
 XMT1 t1 vc VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=12 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ 2 x M units
-XMS2 cs p2 t2 VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58          $ p2 leg switch
+XMS2 cs p2 t2 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 m=4 ad=0.87 as=0.87 pd=6.58 ps=6.58          $ p2 leg switch
 XMT2 t2 vc VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=24 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ 4 x M units
 .ends dcell
 

@@ -7,56 +7,59 @@
 * so the tail is never off: with both selects low at start-up (selcnt times sel_n from mx_n crossing 0.87 V, which a
 * slow band 0 edge may not reach before sel_p falls) the ring otherwise stopped at band 0 code 8 (failures.md).
 .subckt injmux fb_p fb_n ref_p ref_n sel_p sel_n out_p out_n vc p2 p1 p0 en VDD VSS
-* fb pair and ref pair: each = dcell's pair (L = 0.3, twice minimum, flicker)
-XMF1 out_n fb_p csf VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58      $ = dcell XMN1: gm/ID = 8 at 800 MHz (table nfet L=0.3)
-XMF2 out_p fb_n csf VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58      $ as XMF1
-XMR1 out_n ref_p csr VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58     $ = XMF1: the ref path is the fb path's mirror image
-XMR2 out_p ref_n csr VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58     $ as XMR1
-* select switches: the whole tail goes through one of them; W = 24 (4x dcell's widest leg switch): the mux is then
-* 4.0 ps slower than a dcell on the same drive and load (W = 12: 5.8 ps), the rest being the idle pair's drain
-* capacitance (ring_stage, tt, band 3, 8.5 uA); ref and fb paths match to 0.3 ps there (fb 116.2, ref 116.0 ps
-* with the fallback switch and its dummy: ring2 stage run)
+* fb pair and ref pair: each = dcell's pair (W = 8, L = 0.15: the tail node's headroom at band 7, dcell's file)
+XMF1 out_n fb_p csf VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58      $ = dcell XMN1: gm/ID = 11 at 800 MHz (table nfet L=0.15)
+XMF2 out_p fb_n csf VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58      $ as XMF1
+XMR1 out_n ref_p csr VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58     $ = XMF1: the ref path is the fb path's mirror image
+XMR2 out_p ref_n csr VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58     $ as XMR1
+* select switches: the whole tail goes through one of them; W = 24 (as the first cut's 4x dcell's widest leg switch):
+* the first cut's mux was then 4.0 ps slower than a dcell on the same drive and load (W = 12: 5.8 ps; ring_stage, tt,
+* band 3, 8.5 uA, with the W = 6 L = 0.3 pairs). Not measured again after this change (pairs W = 8 L = 0.15, select
+* switches 24 + 3 um on both sides): the ref/fb match is the layout issue's mux_skew row with the real edges (LR-1).
 XMSF csf sel_n ct VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58      $ fb select (sel_n high)
 XMSR csr sel_p ct VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58      $ = XMSF: ref select (sel_p high)
 * fb is the default path: a small second fb switch at !sel_p keeps the tail on the fb pair whenever sel_p is low, so
 * the mux never leaves both pairs off (sel_p and sel_n both low at start-up stopped the ring at band 0: failures.md);
-* its twin on the ref side is held off and only matches the capacitance on csr to csf
+* its twin on the ref side is on with sel_p, so whichever pair passes its edge has 24 + 3 um of select switch
+* (LR-8: with the twin held off the fb side had 27 um against 24) and csr sees csf's junctions
 XISP sel_p selpb VDD VSS injmux_inv
 XMSF2 csf selpb ct VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58      $ fallback: 90 uA at band 0 with 13 mV (estimate); 1/8 of XMSF
-XMSR2 csr VSS ct VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58        $ dummy (off): csr sees csf's junctions
+XMSR2 csr sel_p ct VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58      $ twin of XMSF2 on the ref side, on with sel_p: both sides switch 27 um
 * cross-coupled latch: regenerates the edge and pulls the high side to VDD; L minimum because a pfet at L = 0.3
 * loses 45 % of the top frequency (sweep: 1.27 GHz -> 0.68 GHz at band 7); W = 4: wider slows band 0, narrower the top
 XMPX1 out_p out_n VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ gm/ID = 3 at 50 uA/um (table pfet L=0.15): speed over noise
 XMPX2 out_n out_p VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ as XMPX1
 * diode load, B0 slice (always on): 2 units x 0.9 um; 0.9 um a unit sets the low level (0.5 um: lo 0.25 V and a
 * flat tuning curve, d ln f / d ln I 0.36; 0.9 um: 0.55; 1.2 um: lo above 0.7 V at band 0)
-XMPL1 out_p out_p VDD VDD sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18   $ B0 slice: keeps the latch from holding
-XMPL2 out_n out_n VDD VDD sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18   $ as XMPL1
-* band slices of the diode load, each behind a pfet switch at the inverted band bit
+XMPL1 out_p out_p VDD VDD sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 m=2 ad=0.261 as=0.261 pd=2.38 ps=2.38   $ B0 slice, 2 load units: keeps the latch from holding
+XMPL2 out_n out_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 m=2 ad=0.261 as=0.261 pd=2.38 ps=2.38   $ as XMPL1
+* band slices of the diode load, each load unit (pfet W=0.9) behind its own switch unit (pfet W=1.8) at the inverted
+* band bit: m copies a slice, as the tail legs
 XIN0 p0 pb0 VDD VSS injmux_inv
 XIN1 p1 pb1 VDD VSS injmux_inv
 XIN2 p2 pb2 VDD VSS injmux_inv
-XMPS0p sp0 pb0 VDD VDD sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18     $ switch twice its slice: small drop at the slice current
-XMPL0p out_p out_p sp0 VDD sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ p0 slice: 1 unit x 0.9 um
-XMPS0n sn0 pb0 VDD VDD sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18     $ as XMPS0p
-XMPL0n out_n out_n sn0 VDD sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ as XMPL0p
-XMPS1p sp1 pb1 VDD VDD sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78     $ switch twice its slice
-XMPL1p out_p out_p sp1 VDD sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ p1 slice: 2 units x 0.9 um
-XMPS1n sn1 pb1 VDD VDD sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78     $ as XMPS1p
-XMPL1n out_n out_n sn1 VDD sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ as XMPL1p
-XMPS2p sp2 pb2 VDD VDD sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 ad=2.088 as=2.088 pd=14.98 ps=14.98     $ switch twice its slice
-XMPL2p out_p out_p sp2 VDD sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78 $ p2 slice: 4 units x 0.9 um
-XMPS2n sn2 pb2 VDD VDD sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 ad=2.088 as=2.088 pd=14.98 ps=14.98     $ as XMPS2p
-XMPL2n out_n out_n sn2 VDD sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78 $ as XMPL2p
-* tail: legs of the tail unit (nfet W=1 L=0.5 at vc, interfaces.md), M = 6 units a band unit, each leg behind a
-* series switch of 0.5 um a unit (estimate: about 20 mV at 16 uA a unit)
-XMSB ct en tb VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58           $ B0 leg switch (en)
-XMTB tb vc VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=12 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ B0 x M = 12 units; gm/ID = 11..7 at 6.5..16 uA (table nfet L=0.5)
-XMS0 ct p0 t0 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58           $ p0 leg switch
+XMPS0p sp0 pb0 VDD VDD sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 m=1 ad=0.522 as=0.522 pd=4.18 ps=4.18     $ one switch unit (twice the load unit) a load unit: small drop at the slice current
+XMPL0p out_p out_p sp0 VDD sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 m=1 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ p0 slice: 1 unit x 0.9 um
+XMPS0n sn0 pb0 VDD VDD sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 m=1 ad=0.522 as=0.522 pd=4.18 ps=4.18     $ as XMPS0p
+XMPL0n out_n out_n sn0 VDD sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 m=1 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ as XMPL0p
+XMPS1p sp1 pb1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 m=2 ad=0.522 as=0.522 pd=4.18 ps=4.18     $ one switch unit (twice the load unit) a load unit: small drop at the slice current
+XMPL1p out_p out_p sp1 VDD sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 m=2 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ p1 slice: 2 units x 0.9 um
+XMPS1n sn1 pb1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 m=2 ad=0.522 as=0.522 pd=4.18 ps=4.18     $ as XMPS1p
+XMPL1n out_n out_n sn1 VDD sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 m=2 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ as XMPL1p
+XMPS2p sp2 pb2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 m=4 ad=0.522 as=0.522 pd=4.18 ps=4.18     $ one switch unit (twice the load unit) a load unit: small drop at the slice current
+XMPL2p out_p out_p sp2 VDD sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 m=4 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ p2 slice: 4 units x 0.9 um
+XMPS2n sn2 pb2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 m=4 ad=0.522 as=0.522 pd=4.18 ps=4.18     $ as XMPS2p
+XMPL2n out_n out_n sn2 VDD sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 m=4 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ as XMPL2p
+* tail: legs of the tail unit (nfet W=1 L=0.5 at vc, interfaces.md), M = 6 units a band unit, each band unit behind
+* one switch unit (nfet W=3, 0.5 um a tail unit; estimate: about 20 mV at 16 uA a unit). Every band weight (tail legs,
+* their switches, load slices and their switches) is m copies of one unit, so the bands scale by count (LR-3).
+XMSB ct en tb VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 m=2 ad=0.87 as=0.87 pd=6.58 ps=6.58           $ B0 leg switch (en)
+XMTB tb vc VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=12 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ B0 x M = 12 units; gm/ID = 11..7 at 6..17 uA (table nfet L=0.5)
+XMS0 ct p0 t0 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 m=1 ad=0.87 as=0.87 pd=6.58 ps=6.58           $ p0 leg switch
 XMT0 t0 vc VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=6 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ 1 x M units
-XMS1 ct p1 t1 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58           $ p1 leg switch
+XMS1 ct p1 t1 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 m=2 ad=0.87 as=0.87 pd=6.58 ps=6.58           $ p1 leg switch
 XMT1 t1 vc VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=12 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ 2 x M units
-XMS2 ct p2 t2 VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58          $ p2 leg switch
+XMS2 ct p2 t2 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 m=4 ad=0.87 as=0.87 pd=6.58 ps=6.58          $ p2 leg switch
 XMT2 t2 vc VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=24 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ 4 x M units
 .ends injmux
 

@@ -10,10 +10,38 @@ Xbias   en ibias_cp ibias_dac vmid bias_ok VDD VSS bias
 Xrefbuf refin en bias_ok ref_p ref_n refclk VDD VSS refbuf
 Xring   ref_p ref_n sel_p sel_n vc p2 p1 p0 en fb_p fb_n mx_p mx_n ph_p ph_n VDD VSS ring
 Xsel    fb_p fb_n mx_p mx_n refclk n1 n0 en inj_en start_n sel_p sel_n pd_en divout VDD VSS selcnt
-Xpfd    ref_p ref_n fb_p fb_n pd_en loop_en en up upb dn dnb pd_wide VDD VSS pfd
+* The PFD compares the injected edge with the ring's own edge one stage after the mux (design review LR-1): its
+* ref input is dcell1's output ph (the injected reference edge, as the ring itself takes it up), its fb input the
+* same stage of a replica held on fb: a replica mux (select tied to fb, ref inputs held low) into a
+* replica dcell1, whose output repd is the ring's own edge as ph would have carried it with no injection. Each
+* replica node carries its ring node's loads: rep (as mx) the replica dcell1, the selcnt receivers' mx halves (one
+* inverter n 1.0 / p 2.0 um a wire) and a 5 fF wire; repd (as ph) a replica dcell2, the PFD's receiver and a 5 fF
+* wire. Compared one stage on, both inputs have a ring stage's edges whatever the mux passed (the injected edge
+* leaves the mux with one sharp side from refbuf: compared at the mux output the receivers read the two edges 70 ps
+* apart, benches/mux_match.py). At lock the loop puts the injected edge where the ring's own edge would have been,
+* whatever the mux's ref and fb paths, over band, code and corner. The replica's ref inputs are held (ref_p low,
+* ref_n high, as ref idles): with ref on them its idle ref pair coupled the reference's rising edge into the
+* replica and moved its edge by 16 ps in exactly the compared cycle, a state the real mux never has (its ref pair
+* is on then) (mux_match, tt).
+Xrep    fb_p fb_n VSS VDD VSS VDD rep_p rep_n vc p2 p1 p0 en VDD VSS injmux
+Xrepd   rep_p rep_n repd_p repd_n vc p2 p1 p0 en VDD VSS dcell
+Xrepe   repd_p repd_n repe_p repe_n vc p2 p1 p0 en VDD VSS dcell
+XMrsnp  rsp rep_p VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ = selcnt_ipl's mx-half nfet on mx_p
+XMrspp  rsp rep_p VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ = selcnt_ipl's mx-half pfet on mx_p
+XMrsnn  rsn rep_n VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ as XMrsnp, on rep_n
+XMrspn  rsn rep_n VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ as XMrspp, on rep_n
+CWrep_p  rep_p VSS 5f     $ wire load, as the ring's on mx
+CWrep_n  rep_n VSS 5f     $ wire load
+CWrsp    rsp VSS 5f       $ the receiver's output load in selcnt (latch clock gates, estimate)
+CWrsn    rsn VSS 5f       $ as CWrsp
+CWrepd_p repd_p VSS 5f    $ wire load, as the ring's on ph
+CWrepd_n repd_n VSS 5f    $ wire load
+CWrepe_p repe_p VSS 15f   $ the replica dcell2's output load: dcell3's input pair (about 10 fF, estimate) and a 5 fF wire
+CWrepe_n repe_n VSS 15f   $ as CWrepe_p
+Xpfd    ph_p ph_n repd_p repd_n pd_en loop_en en up upb dn dnb pd_wide VDD VSS pfd
 Xcp     up upb dn dnb vctrl ibias_cp en hold_mid vmid VDD VSS cp
 Xcap    vctrl VSS loopcap
-Xdac    c6 c5 c4 c3 c2 c1 c0 ibias_dac en idac VDD VSS dac
-Xvi     vctrl vmid idac en vc VDD VSS vi
+Xdac    c6 c5 c4 c3 c2 c1 c0 iref en idac VDD VSS dac
+Xvi     vctrl vmid ibias_dac iref idac en vc VDD VSS vi
 Xout    fb_p fb_n en clkout VDD VSS outbuf
 .ends mdll_core

@@ -1,50 +1,60 @@
-* vi: V-to-I of the tuning chain, I_vc = I_dac x 0.5 + G (vctrl - vmid) into a tail-unit diode at vc, with
-* G = 9.8 uA/V: at the 800 MHz point (band 2, I_vc about 12 uA at code 64) the ring's d ln f / d ln I_vc is 0.36
-* (ring_freq table at tt), so G / I_vc = 0.83 /V gives |K_T|/T = 0.3 /V (architecture: loop equations); budget 0.15 mA.
-* Ports: vctrl (loop-capacitor node: gate input, no DC current), vmid (mid-supply reference from bias), iin (the
-* DAC current: dac SOURCES I_dac out of its iout into this pin, which is an nfet diode to VSS), en (low = standby:
-* vc pulled to VSS, every branch off, leakage only), vc (gate of the tail unit, nfet_01v8 W=1 L=0.5; every ring tail
-* leg is m copies of it).
-* How: the native pair Mna/Mnb, each with its own tail Mta/Mtb and Rdeg between their sources, turns
+* vi: V-to-I of the tuning chain, multiplicative (LR-2): it makes the DAC's reference current
+* I_x = I_0 (1 + a (vctrl - vmid)), and the DAC's output, I_dac = I_x (code + K0) / m(Mref), goes straight into the
+* tail-unit diode at iin, whose gate voltage reaches the ring's tails at vc. So I_vc = I_dac(code) x (1 + a (vctrl - vmid)) at every band and code: the loop's relative
+* reach and the loop gain (|K_T|/T = a x d ln f / d ln I_vc) no longer depend on the code or the band.
+* a = G / I_0 = 0.75 /V (design): with the ring's d ln f / d ln I_vc of 0.3 to 0.55 this gives |K_T|/T = 0.22 to
+* 0.41 /V, the loop's g = 0.18 to 0.33 (architecture: loop equations, 0.12 to 0.47 allowed), and I_vc moves -30 / +30 %
+* between vmid and the pump's compliance ends (0.5 and 1.3 V).
+* Floor and ceiling: I_x stays between I_F - 2 I_t = 0.2 I_0 and I_F = 1.8 I_0 whatever vctrl does (the pair can
+* only steer its two tails), and inside 0.5..1.3 V it stays above 0.7 I_0, where the ring still runs (ring bench,
+* loop_range at codes 8 and 119 of every band).
+* Ports: vctrl (loop-capacitor node: gate input, no DC current), vmid (mid-supply reference from bias: gate input),
+* ibias (a pfet diode here; bias SINKS 10 uA from it), iref (SINKS I_x = 20 uA at vctrl = vmid from the DAC's ibias
+* pin, a pfet diode; keep it above about 0.4 V), en (low = standby: every branch off, vc pulled to VSS; leakage only),
+* iin (the tail-unit diode, nfet_01v8 W=1 L=0.5, m = 4 copies: the DAC's iout SOURCES I_dac into it), vc (the
+* diode's gate voltage behind Mrvc: the gate of every ring tail leg, each leg m copies of the unit, no DC current).
+* How: the native pair Mna/Mnb, each with its own tail (I_t) and Rdeg between their sources, turns
 * (vctrl - vmid) into i2 = I_t - G (vctrl - vmid) in the vmid-side drain; that drain is folded at node f, where Mpf
-* supplies I_F, so Mpc passes I_F - i2 = (I_F - I_t) + G (vctrl - vmid) into the vc diode. I_F and I_t are
-* mirrored from iin (I_F = I_dac, I_t = 0.5 I_dac), so I_vc = 0.5 I_dac + G (vctrl - vmid); I_t (7 uA at code 8)
-* stays above the 3.9 uA swing of G x 0.4 V.
-* G is set by Rdeg (G = 1 / (Rdeg + 2/gm_native)), not by the code: G / I_vc runs from about 1.5 /V at code 8 to
-* 0.57 /V at code 119 (the bands scale G and I_vc together, so the band does not change G / I_vc); G follows the
-* xhigh_po corner (first cut, vi_gain: 6.1 uA/V at tt, 5.0 at ss, 7.4 at ff). Knobs: G by Rdeg's length; I_vc / I_dac
-* by the unit counts of Mpf/Mbr/Mpd (8) against Mta/Mtb (4), over Mdin (8): (8 - 4) / 8 = 0.5.
-* Noise: vc is one tail unit at 12 uA, common to every ring leg, so its own flicker noise reaches all legs at once;
-* with the other sources it gives 0.9 ppm/rtHz of the tail current at 1 MHz and 2100 ppm rms over 4-50 MHz
-* (vi_noise, tt, bias + dac + vi, first cut at 20 uA). Mvc itself is the largest term at 1 and 10 MHz; see the report for the cost.
-* Interface change (stated in docs/interfaces.md terms): the input pair is sky130_fd_pr__nfet_03v3_nvt (native,
-* L 0.5 to 0.9 um only), not nfet_01v8. Reason: with vmid = 0.9 V the pair must work for vctrl 0.5 to 1.3 V; an
-* nfet_01v8 (or _lvt) source follows 0.44 to 0.59 V below its gate even at 0.1 uA/um (own sweep, tt/ss/ff), which
-* leaves no headroom for a tail at vctrl = 0.5 V, and a pfet pair needs its source 0.9 V above vctrl = 1.3 V, over
-* VDD. The native device at 1 uA/um, L = 0.8 sits at Vgs = 0.02 to 0.08 V at tt, ss and ff (own sweep), so its
-* source follows vctrl and the tails keep 0.4 V or more. Its gate oxide is the 3.3 V one: 1.89 V on it is safe.
-.subckt vi vctrl vmid iin en vc VDD VSS
+* supplies I_F, so Mpc passes I_F - i2 = (I_F - I_t) + G (vctrl - vmid) = I_0 (1 + a dv) into the diode Mnx, which
+* Mxo mirrors (5:4) out of iref. I_F = 9 and I_t = 4 units of 5 uA from bias's current: I_0 = 25 uA, I_x = 20 uA.
+* a = G / I_0 with G = 1 / (Rdeg + 2/gm): Rdeg (xhigh_po) against bias's current (set by an xhigh_po resistor, Rs):
+* a resistor ratio, so a follows the process little; the beta multiplier's current rises with temperature, so a
+* falls at 105 C (vi_gain: tt, ss, ff figures in the report of this change).
+* Noise (LR-4): the vc diode is 4 units (the first cut had 1) and carries 4 x I_vc, so its own flicker noise, common
+* to every leg, is 4 times lower in power; Mrvc with the tail gates low-passes the whole chain's noise at about 16 MHz
+* (inside the 4-50 MHz band that counts, a pole well above the loop's 4.4 MHz); every mirror device is the nfet or pfet unit W=4 L=2 (8 um2); the bias
+* current is already low-pass filtered in bias (400 kHz). vi_noise gives the chain's relative tail-current noise.
+* The input pair is sky130_fd_pr__nfet_03v3_nvt (native, L 0.5 to 0.9 um only): with vmid = 0.9 V the pair must
+* work for vctrl 0.5 to 1.3 V; an nfet_01v8 source follows 0.44 to 0.59 V below its gate, which leaves no headroom for
+* a tail at vctrl = 0.5 V, and a pfet pair needs its source 0.9 V above vctrl = 1.3 V, over VDD. The native device
+* at 1 uA/um, L = 0.8 sits at Vgs = 0.02 to 0.08 V at tt, ss and ff, so its source follows vctrl and the tails keep
+* 0.4 V or more. Its gate oxide is the 3.3 V one: 1.89 V on it is safe.
+.subckt vi vctrl vmid ibias iref iin en vc VDD VSS
 * --- enable: enb high in standby
-XMie  enb en VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42          $ logic inverter, minimum size: drives 4 gates
+XMie  enb en VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42          $ logic inverter, minimum size: drives 3 gates
 XMiep enb en VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26          $ 2x nfet width for a balanced inverter
-* --- input: iin is the diode of the nfet mirror family (unit W=4 L=2, 5.2 uA a unit at code 64: 1.3 uA/um,
-*     gm/ID = 13 (table nfet L=2)) at the first cut's 5.2 uA, about 15 at 3 uA; the unit's area is for flicker noise, which sets vc's noise (vi_noise)
-XMdin iin iin VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58           $ 8 units carry I_dac = 26 uA at code 64; Vgs about 0.7 V leaves the DAC 0.9 V
-XMsin iin enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42         $ standby: holds iin (and every mirror gate) at VSS
+* --- input: pfet diode of the pfet unit family (W=4 L=2 at 1.25 uA/um: gm/ID = 8, table pfet L=2; area for flicker)
+XMpb  ibias ibias VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ 2 units take bias's 10 uA: 5 uA a unit
+XMspb ibias en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42         $ standby: pfet gates to VDD
+* --- tails: pfet copy into the nfet diode of the tail mirror
+XMpt  nd ibias VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58           $ 4 units = 20 uA into Mnd
+XMnd  nd nd VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58              $ nfet unit W=4 L=2 at 1.25 uA/um: gm/ID = 12 (table nfet L=2)
+XMsnd nd enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42          $ standby: tail gates to VSS
+XMta  sa nd VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58              $ I_t = 20 uA; Vds >= 0.4 V at vctrl = 0.5 V
+XMtb  sb nd VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58              $ matched to Mta; its noise goes straight to I_x
 * --- degenerated native pair: vctrl side dumps into VDD, vmid side is folded into f
-XMna  VDD vctrl sa VSS sky130_fd_pr__nfet_03v3_nvt w=10 l=0.8 ad=2.9 as=2.9 pd=20.58 ps=20.58        $ 1 uA/um at I_t: Vgs 0.02-0.08 V (own sweep nvt L=0.8), gm/ID = 17 -> 2/gm = 11 kOhm << Rdeg (linearity); gate only on vctrl
-XMnb  f vmid sb VSS sky130_fd_pr__nfet_03v3_nvt w=10 l=0.8 ad=2.9 as=2.9 pd=20.58 ps=20.58           $ matched to Mna; its drain current i2 = I_t - G (vctrl - vmid) is the output
-XRdeg sa sb VSS sky130_fd_pr__res_xhigh_po_0p35 l=9.2                $ about 92 kOhm at tt (xhigh_po 0.35 wide, about 10 kOhm/um): G = 1/(Rdeg + 2/gm) = 9.8 uA/V
-XMta  sa iin VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58             $ I_t = 4 units = 0.5 I_dac, 7 uA at code 8 against the 3.9 uA swing at +-0.4 V; Vds >= 0.4 V at vctrl = 0.5 V
-XMtb  sb iin VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58             $ matched to Mta; its noise goes straight to vc
-* --- fold: pfet reference from iin at the full I_F (a 1:1 pfet mirror: a smaller reference branch would multiply
-*     its own noise into vc; it was half of vc's noise at 10 MHz at 1:3, vi_noise tt), Mpc level-shifts f to vc
-XMbr  pd iin VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58             $ 8 units = I_dac into the pfet reference diode
-XMpd  pd pd VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58              $ pfet unit W=4 L=2 at 1.3 uA/um: gm/ID = 8 (table pfet L=2), large for flicker noise
-XMspd pd en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42            $ standby: pfet gates to VDD
-XMpf  f pd VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58               $ 1:1 with Mpd: I_F = I_dac = 26 uA at code 64; Vsd = VDD - f >= 0.4 V at ss
-XMpc  vc enb f VDD sky130_fd_pr__pfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58                   $ gate at VSS when on: f = |Vgs| = 1.2-1.33 V at 3 uA/um (own sweep pfet L=1) keeps Mnb 0.3 V in saturation and Mpf 0.5 V; off in standby
-* --- output: the tail unit
-XMvc  vc vc VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58                $ the tail unit itself (interface): I_vc = 12 uA at code 64, vctrl = vmid
+XMna  VDD vctrl sa VSS sky130_fd_pr__nfet_03v3_nvt w=20 l=0.8 ad=5.8 as=5.8 pd=40.58 ps=40.58       $ 1 uA/um at I_t: Vgs about 0.13 V (operating point, tt), gm/ID about 17 -> 2/gm = 6 kOhm, small against Rdeg (linearity)
+XMnb  f vmid sb VSS sky130_fd_pr__nfet_03v3_nvt w=20 l=0.8 ad=5.8 as=5.8 pd=40.58 ps=40.58          $ matched to Mna; its drain current i2 = I_t - G (vctrl - vmid) is the output
+XRdeg sa sb VSS sky130_fd_pr__res_xhigh_po_0p35 l=6.5                  $ G = 1/(Rdeg + 2/gm) = a I_0 = 19 uA/V (length set by vi_gain at tt)
+* --- fold: Mpf supplies I_F, Mpc level-shifts f into the I_x diode
+XMpf  f ibias VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 m=9 ad=1.16 as=1.16 pd=8.58 ps=8.58            $ I_F = 9 units = 45 uA = 2.25 I_t: floor I_F - 2 I_t = 0.2 I_0; Vsd >= 0.35 V at ss
+XMpc  x enb f VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58                   $ gate at VSS when on: f = |Vgs| = 1.2-1.3 V at 3 uA/um (pfet L=1) keeps Mnb 0.3 V in saturation and Mpf 0.4 V; off in standby
+XMnx  x x VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58                $ I_0 = 25 uA = 5 units at 5 uA; W=2 L=4 (2.5 uA/um, past the tables' 2 um: further into strong inversion than the W=4 L=2 unit at gm/ID = 12, same area), for less thermal noise (vi_noise)
+XMsnx x enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42          $ standby: I_x mirror off
+XMxo  iref x VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58              $ 4 of 5 units: I_x = 20 uA into the DAC's reference
+* --- output: the tail-unit diode, 4 units
+XMvc  iin iin VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ the tail unit (interface), 4 copies: I_dac = 4 I_vc (41 uA at code 64)
+XMrvc iin en vc VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42            $ noise low-pass: about 12 kOhm in triode (gate at en, |Vgs| 0.9 V) with the ring's 0.8 pF of tail gates at vc, about 16 MHz; no DC current. A MOSFET, not poly: an xhigh_po here let the operating point land on vc = 11912 V at ss (ring bench design run, LR-7)
+XMsin iin enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ standby: diode node to VSS
 XMsvc vc enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ standby: vc to VSS, ring tails off
 .ends vi

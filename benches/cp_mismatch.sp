@@ -1,4 +1,4 @@
-cp_mismatch: up and down current of the pump against vctrl (0.5 to 1.3 V), mismatch over vmid +-0.1 V and 0.5-1.3 V
+cp_mismatch: up and down current of the pump against vctrl (0.5 to 1.3 V), mismatch over vmid +-0.1 V and 0.5-1.3 V, Icp at the ends
 * The driver adds the corner header (.param vdd) and the cp netlist. vctrl is forced; the bias block is an ideal
 * 10 uA sink at ibias; vmid = vdd/2. Run 1 holds up on, run 2 dn on (static levels, as the PFD drives them), run 3 both off
 * (leakage into vctrl and idle supply current), run 4 en low (standby current).
@@ -37,6 +37,18 @@ let icp_ua = 1e6 * vecmax(icp * (abs(vc - vm) lt 0.005))
 let iup_min_ua = 1e6 * vecmin(dc1.iup)
 let idn_min_ua = 1e6 * vecmin(idn)
 print mismatch_mid_pct mismatch_wide_pct icp_ua iup_min_ua idn_min_ua
+* the current at the compliance ends (0.5 and 1.3 V), and against icp_ua in percent (LR-8: the source's headroom)
+let lo = abs(vc - 0.5) lt 0.005
+let hi = abs(vc - 1.3) lt 0.005
+let iup_lo_ua = 1e6 * vecmax(dc1.iup * lo)
+let idn_lo_ua = 1e6 * vecmax(idn * lo)
+let iup_hi_ua = 1e6 * vecmax(dc1.iup * hi)
+let idn_hi_ua = 1e6 * vecmax(idn * hi)
+let icp_lo_ua = (iup_lo_ua + idn_lo_ua) / 2
+let icp_hi_ua = (iup_hi_ua + idn_hi_ua) / 2
+let icp_lo_pct = 100 * (icp_lo_ua / icp_ua - 1)
+let icp_hi_pct = 100 * (icp_hi_ua / icp_ua - 1)
+print iup_lo_ua idn_lo_ua iup_hi_ua idn_hi_ua icp_lo_ua icp_hi_ua icp_lo_pct icp_hi_pct
 wrdata cp_mismatch.txt dc1.iup idn mm
 * run 3: up and dn off: leakage into vctrl (off switches, hold gate to vmid); supply current while idle
 alter Vdn dc=0

@@ -4,13 +4,14 @@ loop bench, ring frequency: mdll_core free-running at a list of bands, codes and
 * frequency over cycles 3 to 9 of the fb crossings (one ngspice session: the netlist is read once).
 * The ring starts on one reference edge (start_n released by the flop on ref), then runs free: inj_en and loop_en
 * low, as in calibration. With hold_mid high the pump ties vctrl to vmid; for a forced point hold_mid goes low
-* and Rforce connects the source Vforce.
+* and Rforce connects the source Vforce. The start point's session also runs a 1 MHz AC analysis with vctrl forced
+* through Rforce = 1 ohm and hold_mid low: the capacitance at vctrl (Vforce's AC magnitude 1 acts in AC only).
 @HEADER@
 @NETLIST@
 .option method=trap klu
-* guide the operating point: without it the kit models let the DC solution land on vmid = -6.55 V at some codes
-* (band 0 code 32, tt: docs/failures.md, "loop_freq bench")
-.nodeset v(xcore.vmid)=0.9
+* No .nodeset (LR-7): bias's vmid now has one solution over the rails (analog/bias.spice, two pfet diodes). Each
+* point prints vmid and vctrl at its operating point (the transient's first point); benches/run.py fails the
+* session when vmid lies outside 0.4-0.6 VDD or vctrl outside 0.5-1.3 V.
 Vdd vdd 0 {vdd}
 Vrefin refsrc 0 pwl(0 0 2n 0 2.3n {vdd})
 Rsrc refsrc refin 50
@@ -32,7 +33,7 @@ Vinj inj_en 0 0
 Vstart start_n 0 pwl(0 0 1n 0 1.1n {vdd})
 Vloop loop_en 0 0
 Vhold hold_mid 0 {vdd}
-Vforce vforce 0 0.9
+Vforce vforce 0 dc 0.9 ac 1
 Rforce vforce vctrl 1e12
 Xcore refin en n1 n0 p2 p1 p0 c6 c5 c4 c3 c2 c1 c0 inj_en start_n loop_en hold_mid
 + clkout refclk divout pd_wide bias_ok vctrl vdd 0 mdll_core

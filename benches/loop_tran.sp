@@ -3,13 +3,14 @@ loop bench, closed loop: the whole transistor MDLL at N = 8, started on a refere
 * edges (100 MHz, 0.3 ns edges, a phase step late in the run), the band and code bits, the times.
 * Controls are sources (the logic comes with the next issue), in the PRESET order of the plan: hold_mid high and
 * start_n, inj_en, loop_en low from the operating point; hold_mid and start_n released first, then inj_en,
-* then loop_en, all before the first reference rising edge, where the ring starts.
+* then loop_en, all before the first reference rising edge, where the ring starts. The operating point is written to
+* op.raw first (run.py prints its extreme node voltages, vmid and vctrl, and fails a false one: LR-7).
 @HEADER@
 @NETLIST@
 .option method=trap klu
-* guide the operating point: without it the kit models let the DC solution land on vmid = -6.55 V at some codes
-* (band 0 code 32, tt: docs/failures.md, "loop_freq bench")
-.nodeset v(xcore.vmid)=0.9
+* No .nodeset (LR-7): bias's vmid now has one solution over the rails (analog/bias.spice, two pfet diodes). The
+* operating point is written to op.raw; benches/run.py prints its extreme node voltages, vmid and vctrl, and fails
+* the run on a node over 0.3 V outside the rails, vmid outside 0.4-0.6 VDD or vctrl outside 0.5-1.3 V.
 Vdd vdd 0 {vdd}
 Vcore vddcore 0 {vdd}
 Vrefin refsrc 0 pwl(@REFPWL@)
@@ -41,6 +42,10 @@ Crefclk refclk 0 35f
 .tran @TSTEP@ @TSTOP@ 0 @TMAX@
 .control
 set num_threads=1
+* the operating point that the run starts from, every node voltage (benches/run.py checks it: LR-7)
+set filetype=ascii
+op
+write op.raw
 set wr_singlescale
 set wr_vecnames
 option numdgt=12

@@ -115,6 +115,56 @@ def _is_number(s):
         return False
 
 
+def read_op_raw(path):
+    """Node voltages of an operating point that ngspice wrote as an ASCII raw file (`set filetype=ascii`, `op`,
+    `write FILE`): {node: volts}, lower-case node names without v() (xcore.vmid, vctrl). Currents are left out.
+    A file with no voltage, a value missing, not a number or not finite raises MeasureError."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as e:
+        raise MeasureError(f"{path}: can't read ({e.strerror})")
+    nvar, names, kinds, values = None, [], [], []
+    i = 0
+    while i < len(lines):
+        s = lines[i].strip()
+        if s.lower().startswith("no. variables:"):
+            nvar = int(s.split(":", 1)[1])
+        elif s.lower().startswith("variables:"):
+            if nvar is None:
+                raise MeasureError(f"{path}: 'Variables:' before 'No. Variables:'")
+            for j in range(nvar):
+                f = lines[i + 1 + j].split()
+                if len(f) < 3:
+                    raise MeasureError(f"{path}:{i + 2 + j}: variable line '{lines[i + 1 + j].strip()}' cut")
+                name = f[1].lower()
+                names.append(name[2:-1] if name.startswith("v(") and name.endswith(")") else name)
+                kinds.append(f[2].lower())
+            i += nvar
+        elif s.lower().startswith("values:"):
+            words = " ".join(lines[i + 1:]).split()
+            if not words:
+                raise MeasureError(f"{path}: no values")
+            words = words[1:]                                  # the point's index
+            if len(words) < nvar:
+                raise MeasureError(f"{path}: {len(words)} values for {nvar} variables (cut file?)")
+            for w in words[:nvar]:
+                if not _is_number(w.split(",")[0]):
+                    raise MeasureError(f"{path}: value '{w}' is not a number")
+                values.append(float(w.split(",")[0]))
+            break
+        i += 1
+    if not values:
+        raise MeasureError(f"{path}: no operating point (no 'Values:' section)")
+    out = {n: v for n, k, v in zip(names, kinds, values) if k == "voltage"}
+    if not out:
+        raise MeasureError(f"{path}: no node voltage")
+    bad = [n for n, v in out.items() if not math.isfinite(v)]
+    if bad:
+        raise MeasureError(f"{path}: {bad[0]} is not finite")
+    return out
+
+
 def crossings(t, v, level, edge="rise"):
     """Times at which v crosses level going up ("rise") or down ("fall"), linearly interpolated."""
     t = _times(t, "t", min_len=2, strict=False)
@@ -257,9 +307,11 @@ def _pulses(rise, fall, name):
     return r, f - r
 
 
-def pfd_corrections(up_rise, up_fall, dn_rise, dn_fall):
-    """Per reference cycle: up width minus dn width (s). A tri-state PFD gives one up and one dn pulse a cycle
-    (the shorter one is the reset overlap t_ov); pulses pair up when their rises are within half a cycle."""
+def pfd_pulses(up_rise, up_fall, dn_rise, dn_fall):
+    """The PFD's pulses paired by cycle: (start, up width, dn width) as arrays, one row a comparison.
+
+    A tri-state PFD gives one up and one dn pulse a comparison (the shorter one is the reset overlap t_ov); an up
+    pulse and a dn pulse pair up when their rises are within half a cycle; the start is the earlier rise."""
     ur, uw = _pulses(up_rise, up_fall, "up")
     dr, dw = _pulses(dn_rise, dn_fall, "dn")
     if len(ur) != len(dr):
@@ -268,6 +320,13 @@ def pfd_corrections(up_rise, up_fall, dn_rise, dn_fall):
         half = np.median(np.diff(ur)) / 2
         if np.any(np.abs(ur - dr) >= half):
             raise MeasureError("an up pulse and its dn pulse are more than half a cycle apart")
+    return np.minimum(ur, dr), uw, dw
+
+
+def pfd_corrections(up_rise, up_fall, dn_rise, dn_fall):
+    """Per reference cycle: up width minus dn width (s). A tri-state PFD gives one up and one dn pulse a cycle
+    (the shorter one is the reset overlap t_ov); pulses pair up when their rises are within half a cycle."""
+    _, uw, dw = pfd_pulses(up_rise, up_fall, dn_rise, dn_fall)
     return uw - dw
 
 

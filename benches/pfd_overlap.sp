@@ -1,9 +1,12 @@
-pfd_overlap: overlap t_ov at zero error, correction widths at +-20 and +-100 ps, pd_wide at +-30 and +-100 ps
+pfd_overlap: overlap t_ov at zero error, correction widths at +-20 and +-100 ps, pd_wide at +-30 and +-100 ps, reset recovery
 * The driver adds the corner header (.param vdd) and the pfd netlist with its kit cells. One PFD for each phase
 * error (ring late is positive: fb_p rises err after ref_p), each with its own ideal ring-level sources (interfaces.md:
 * low 0.4 V, high 1.7 V, 100 ps 10-90 %): ref at 100 MHz, fb at 800 MHz, pd_en from 312 ps before the compared
 * fb_p edge to 900 ps after it (CMOS). Figures from the second comparison (reference edge at 15 ns); pd_wide is read at
 * 20 ns, refclk's falling edge. Instance 0 has its own supply for the PFD's current.
+* Instances l200, l150, l100 (error 0) open pd_en only 200, 150, 100 ps before the compared edges: the flops' reset
+* recovery (LR-8). rec_*_ps is the time from rstb's release to the dn flop's clock (fbc); dup/ddn_*_ps how much
+* later up and dn rise than in instance 0 (312 ps), corr_*_ps the verdict there (a late clock shows in all three).
 .param vlo=0.4 vhi=1.7 ter=125p tref=10n tfb=1.25n t0=5n
 Vdd VDD 0 {vdd}
 Vdd0 VDD0 0 {vdd}
@@ -93,6 +96,42 @@ Cl_m30b upb_m30 VSS 5f
 Cl_m30c dn_m30 VSS 5f
 Cl_m30d dnb_m30 VSS 5f
 Cl_m30e pw_m30 VSS 5f
+* error 0 ps, pd_en (the flops' reset release) only 200 ps before the compared edges: reset recovery (LR-8)
+Vrp_l200 rp_l200 VSS PULSE({vlo} {vhi} {t0} {ter} {ter} {tref/2-ter} {tref})
+Vrn_l200 rn_l200 VSS PULSE({vhi} {vlo} {t0} {ter} {ter} {tref/2-ter} {tref})
+Vfp_l200 fp_l200 VSS PULSE({vlo} {vhi} {t0} {ter} {ter} {tfb/2-ter} {tfb})
+Vfn_l200 fn_l200 VSS PULSE({vhi} {vlo} {t0} {ter} {ter} {tfb/2-ter} {tfb})
+Vpe_l200 pe_l200 VSS PULSE(0 {vdd} {t0+ter/2-200p} 30p 30p {1100p-30p} {tref})
+X_l200 rp_l200 rn_l200 fp_l200 fn_l200 pe_l200 en en up_l200 upb_l200 dn_l200 dnb_l200 pw_l200 VDD VSS pfd
+Cl_l200a up_l200 VSS 5f
+Cl_l200b upb_l200 VSS 5f
+Cl_l200c dn_l200 VSS 5f
+Cl_l200d dnb_l200 VSS 5f
+Cl_l200e pw_l200 VSS 5f
+* error 0 ps, pd_en (the flops' reset release) only 150 ps before the compared edges: reset recovery (LR-8)
+Vrp_l150 rp_l150 VSS PULSE({vlo} {vhi} {t0} {ter} {ter} {tref/2-ter} {tref})
+Vrn_l150 rn_l150 VSS PULSE({vhi} {vlo} {t0} {ter} {ter} {tref/2-ter} {tref})
+Vfp_l150 fp_l150 VSS PULSE({vlo} {vhi} {t0} {ter} {ter} {tfb/2-ter} {tfb})
+Vfn_l150 fn_l150 VSS PULSE({vhi} {vlo} {t0} {ter} {ter} {tfb/2-ter} {tfb})
+Vpe_l150 pe_l150 VSS PULSE(0 {vdd} {t0+ter/2-150p} 30p 30p {1050p-30p} {tref})
+X_l150 rp_l150 rn_l150 fp_l150 fn_l150 pe_l150 en en up_l150 upb_l150 dn_l150 dnb_l150 pw_l150 VDD VSS pfd
+Cl_l150a up_l150 VSS 5f
+Cl_l150b upb_l150 VSS 5f
+Cl_l150c dn_l150 VSS 5f
+Cl_l150d dnb_l150 VSS 5f
+Cl_l150e pw_l150 VSS 5f
+* error 0 ps, pd_en (the flops' reset release) only 100 ps before the compared edges: reset recovery (LR-8)
+Vrp_l100 rp_l100 VSS PULSE({vlo} {vhi} {t0} {ter} {ter} {tref/2-ter} {tref})
+Vrn_l100 rn_l100 VSS PULSE({vhi} {vlo} {t0} {ter} {ter} {tref/2-ter} {tref})
+Vfp_l100 fp_l100 VSS PULSE({vlo} {vhi} {t0} {ter} {ter} {tfb/2-ter} {tfb})
+Vfn_l100 fn_l100 VSS PULSE({vhi} {vlo} {t0} {ter} {ter} {tfb/2-ter} {tfb})
+Vpe_l100 pe_l100 VSS PULSE(0 {vdd} {t0+ter/2-100p} 30p 30p {1000p-30p} {tref})
+X_l100 rp_l100 rn_l100 fp_l100 fn_l100 pe_l100 en en up_l100 upb_l100 dn_l100 dnb_l100 pw_l100 VDD VSS pfd
+Cl_l100a up_l100 VSS 5f
+Cl_l100b upb_l100 VSS 5f
+Cl_l100c dn_l100 VSS 5f
+Cl_l100d dnb_l100 VSS 5f
+Cl_l100e pw_l100 VSS 5f
 .option num_threads=1 method=trap
 .tran 2p 21n 0 10p
 .meas tran ru_0 when v(up_0)='vdd/2' rise=2
@@ -137,4 +176,38 @@ Cl_m30e pw_m30 VSS 5f
 .meas tran pd_wide_m30 find v(pw_m30) at=20n
 .meas tran iavg avg i(Vdd0) from=10n to=20n
 .meas tran idd_ua param='-1e6 * iavg'
+* reset recovery: the flops' rise against instance 0's (pd_en 312 ps ahead), rstb's release before the clock
+.meas tran rb_0 when v(x_0.rstb)='vdd/2' rise=1 td=14n
+.meas tran ck_0 when v(x_0.fbc)='vdd/2' rise=1 td=14n
+.meas tran rec_0_ps param='1e12 * (ck_0 - rb_0)'
+.meas tran ru_l200 when v(up_l200)='vdd/2' rise=2
+.meas tran rd_l200 when v(dn_l200)='vdd/2' rise=2
+.meas tran fu_l200 when v(up_l200)='vdd/2' fall=2
+.meas tran fd_l200 when v(dn_l200)='vdd/2' fall=2
+.meas tran rb_l200 when v(x_l200.rstb)='vdd/2' rise=1 td=14n
+.meas tran ck_l200 when v(x_l200.fbc)='vdd/2' rise=1 td=14n
+.meas tran rec_l200_ps param='1e12 * (ck_l200 - rb_l200)'
+.meas tran dup_l200_ps param='1e12 * (ru_l200 - ru_0)'
+.meas tran ddn_l200_ps param='1e12 * (rd_l200 - rd_0)'
+.meas tran corr_l200_ps param='1e12 * ((fu_l200 - ru_l200) - (fd_l200 - rd_l200))'
+.meas tran ru_l150 when v(up_l150)='vdd/2' rise=2
+.meas tran rd_l150 when v(dn_l150)='vdd/2' rise=2
+.meas tran fu_l150 when v(up_l150)='vdd/2' fall=2
+.meas tran fd_l150 when v(dn_l150)='vdd/2' fall=2
+.meas tran rb_l150 when v(x_l150.rstb)='vdd/2' rise=1 td=14n
+.meas tran ck_l150 when v(x_l150.fbc)='vdd/2' rise=1 td=14n
+.meas tran rec_l150_ps param='1e12 * (ck_l150 - rb_l150)'
+.meas tran dup_l150_ps param='1e12 * (ru_l150 - ru_0)'
+.meas tran ddn_l150_ps param='1e12 * (rd_l150 - rd_0)'
+.meas tran corr_l150_ps param='1e12 * ((fu_l150 - ru_l150) - (fd_l150 - rd_l150))'
+.meas tran ru_l100 when v(up_l100)='vdd/2' rise=2
+.meas tran rd_l100 when v(dn_l100)='vdd/2' rise=2
+.meas tran fu_l100 when v(up_l100)='vdd/2' fall=2
+.meas tran fd_l100 when v(dn_l100)='vdd/2' fall=2
+.meas tran rb_l100 when v(x_l100.rstb)='vdd/2' rise=1 td=14n
+.meas tran ck_l100 when v(x_l100.fbc)='vdd/2' rise=1 td=14n
+.meas tran rec_l100_ps param='1e12 * (ck_l100 - rb_l100)'
+.meas tran dup_l100_ps param='1e12 * (ru_l100 - ru_0)'
+.meas tran ddn_l100_ps param='1e12 * (rd_l100 - rd_0)'
+.meas tran corr_l100_ps param='1e12 * ((fu_l100 - ru_l100) - (fd_l100 - rd_l100))'
 .end

@@ -1,18 +1,26 @@
-ring bench: mdll_core with injection off and the loop open; 8 bands at codes 8 and 119, control at mid-supply
-* Rows range_low (band 0 code 8), range_high (band 7 code 119), band_overlap (least of f(k, 119) - f(k+1, 8)) and
-* loop_range (least change from mid-supply to either compliance end of the pump, 0.5 and 1.3 V, at both range ends).
-* The ring starts on one reference edge (start_n released by the flop on ref), then runs free as in calibration:
-* inj_en and loop_en low, hold_mid high (vctrl at vmid) or, for loop_range, vctrl forced through Rforce.
-* A point's measures may fail (a ring that does not oscillate there): signoff's may_fail lists ta and tb, and the
-* deck then reads that point as 0 MHz and prints no figure that rests on it.
+ring bench: mdll_core with injection off and the loop open; 8 bands at codes 8 and 119, at mid-supply and the pump's ends
+* Rows range_low (band 0 code 8), range_high (band 7 code 119), band_overlap (least of f(k, 119) - f(k+1, 8)), all
+* with vctrl at vmid, and loop_range: the least change from vmid to either compliance end of the pump (0.5 and
+* 1.3 V), at codes 8 and 119 of every band (LR-2), signed (the wrong way reads negative).
+* Three transients a band and code, each from its own operating point: A, hold_mid high (vctrl at vmid through the
+* pump's hold switch); B and C, hold_mid low and vctrl forced to 0.5 V and 1.3 V through Rforce. In each the ring
+* starts on one reference edge (start_n released by the flop on ref) and runs free as in calibration (inj_en and
+* loop_en low); the frequency is 3 periods of fb, from its 2nd to its 5th rising crossing. Each run lasts 6 periods
+* of a frequency below the one expected (fLB) and steps at 1/50 of a period of one above it (fUB), so every run has
+* at least 50 steps a cycle: A at code 8 of band k from A at code 8 of band k-1 (band 0: 200 to 500 MHz), A at code
+* 119 from A at code 119 of band k-1 (band 0: 1.2 to 2.2 times its code 8), B from 0.6 to 1 times A, C from 1 to 1.3
+* times A. A run shorter than its ring needs fails its measure: the row then fails, never passes.
+* Operating point (LR-7): no .nodeset. The first point of every transient is its operating point; the deck prints
+* its highest and lowest node voltage over the nodes listed in opnodes (every internal node of bias, vi and dac, the
+* core's nets, the ring's tail nodes), vmid and vctrl, and withholds every row figure when a node is outside the
+* rails by more than 0.3 V, vmid outside 0.4 to 0.6 VDD, or vctrl outside 0.5 to 1.3 V: the rows then fail.
+* A phase's measures may fail (a ring that does not oscillate there): signoff's may_fail lists them, the deck reads
+* that phase as 0 MHz and prints no figure that rests on it.
 .include $ROOT/analog/ring.spice
 .include $ROOT/analog/mdll_core.spice
 .option method=trap klu
-* guide the operating point: without it the kit models let the DC solution land on vmid = -6.55 V at some codes
-* (band 0 code 32, tt: docs/failures.md, "loop_freq bench")
-.nodeset v(xcore.vmid)=0.9
 Vdd vdd 0 {vdd}
-Vrefin refsrc 0 pwl(0 0 2n 0 2.375n {vdd})
+Vrefin refsrc 0 pwl(0 0 0.8n 0 1.175n {vdd})
 Rsrc refsrc refin 50
 Cpad refin 0 1p
 Ven en 0 {vdd}
@@ -29,7 +37,7 @@ Vc2 c2 0 0
 Vc1 c1 0 0
 Vc0 c0 0 0
 Vinj inj_en 0 0
-Vstart start_n 0 pwl(0 0 1n 0 1.1n {vdd})
+Vstart start_n 0 pwl(0 0 0.1n 0 0.2n {vdd})
 Vloop loop_en 0 0
 Vhold hold_mid 0 {vdd}
 Vforce vforce 0 0.9
@@ -38,163 +46,213 @@ Xcore refin en n1 n0 p2 p1 p0 c6 c5 c4 c3 c2 c1 c0 inj_en start_n loop_en hold_m
 + clkout refclk divout pd_wide bias_ok vctrl vdd 0 mdll_core
 Crefclk refclk 0 35f
 Cload clkout 0 20f
-.tran 10p 20n 0 12p
 .control
 set num_threads=1
+set opnodes = ( xcore.xbias.enb xcore.xbias.n1 xcore.xbias.ng xcore.xbias.ns xcore.xbias.pb xcore.xbias.pt xcore.xbias.t xcore.xbias.tb xcore.xbias.vb xcore.xbias.vt xcore.xbias.x xcore.xvi.enb xcore.xvi.f xcore.xvi.nd xcore.xvi.sa xcore.xvi.sb xcore.xvi.x xcore.xdac.c0b xcore.xdac.c1b xcore.xdac.c2b xcore.xdac.c3b xcore.xdac.c4b xcore.xdac.c5b xcore.xdac.c6b xcore.xdac.d0 xcore.xdac.d1 xcore.xdac.d2 xcore.xdac.d3 xcore.xdac.d4 xcore.xdac.d5 xcore.xdac.d6 xcore.xdac.dk xcore.fb_n xcore.fb_p xcore.ibias_cp xcore.ibias_dac xcore.iref xcore.mx_n xcore.mx_p xcore.ph_n xcore.ph_p xcore.ref_n xcore.ref_p xcore.sel_n xcore.sel_p xcore.vc xcore.vmid vctrl xcore.xring.d2_p xcore.xring.d2_n xcore.xring.xmux.csf xcore.xring.xmux.csr xcore.xring.xmux.ct xcore.xring.xmux.t0 xcore.xring.xmux.t1 xcore.xring.xmux.t2 xcore.xring.xmux.tb xcore.xring.xd1.cs xcore.xring.xd1.t0 xcore.xring.xd1.t1 xcore.xring.xd1.t2 xcore.xring.xd1.tb xcore.xring.xd2.cs xcore.xring.xd2.t0 xcore.xring.xd2.t1 xcore.xring.xd2.t2 xcore.xring.xd2.tb xcore.xring.xd3.cs xcore.xring.xd3.t0 xcore.xring.xd3.t1 xcore.xring.xd3.t2 xcore.xring.xd3.tb )
 let fl = vector(8)
 let fh = vector(8)
-let fr = vector(4)
+let rdn = vector(16)
+let rup = vector(16)
 let vdd_v = @vdd[dc]
-* code 8 = 0001000, code 119 = 1110111. Each run lasts 10 periods of a frequency below the one expected (code 8 of
-* the band below, or 300 MHz; code 8 of the same band) and steps at 1/80 of a period of 1.6 times it: at least 50
-* steps a cycle (known traps); cycles 3 to 9 of the fb crossings give the frequency.
-let flo = 300
+let op_vmax_v = -100
+let op_vmin_v = 100
+let vmid_min_frac = 100
+let vmid_max_frac = -100
+let vctrl_min_v = 100
+let vctrl_max_v = -100
+let npt = 0
+let f8prev = 0
+let f119prev = 0
+* code 8 = 0001000, code 119 = 1110111
 foreach b 0 1 2 3 4 5 6 7
-  let bb = $b
-  alter vp2 dc = floor(bb/4)*vdd_v
-  alter vp1 dc = (floor(bb/2)-2*floor(bb/4))*vdd_v
-  alter vp0 dc = (bb-2*floor(bb/2))*vdd_v
-  alter vc6 dc = 0
-  alter vc5 dc = 0
-  alter vc4 dc = 0
-  alter vc3 dc = vdd_v
-  alter vc2 dc = 0
-  alter vc1 dc = 0
-  alter vc0 dc = 0
-  let tst = 2.3e-9 + 10 / (0.9 * flo * 1e6)
-  let tmx = 1 / (80 * flo * 1e6)
-  tran 10p $&tst 0 $&tmx
-  let vd = v(xcore.fb_p) - v(xcore.fb_n)
-  let ta = 0
-  let tb = 0
-  meas tran ta when vd=0 rise=3
-  meas tran tb when vd=0 rise=9
-  if tb > ta
-    let fl[$b] = 6 / (tb - ta) / 1e6
-    let flo[0] = fl[$b]
-  else
-    let fl[$b] = 0
-  end
-  alter vc6 dc = vdd_v
-  alter vc5 dc = vdd_v
-  alter vc4 dc = vdd_v
-  alter vc3 dc = 0
-  alter vc2 dc = vdd_v
-  alter vc1 dc = vdd_v
-  alter vc0 dc = vdd_v
-  let tst = 2.3e-9 + 10 / (flo * 1e6)
-  let tmx = 1 / (100 * flo * 1e6)
-  tran 10p $&tst 0 $&tmx
-  let vd = v(xcore.fb_p) - v(xcore.fb_n)
-  let ta = 0
-  let tb = 0
-  meas tran ta when vd=0 rise=3
-  meas tran tb when vd=0 rise=9
-  if tb > ta
-    let fh[$b] = 6 / (tb - ta) / 1e6
-  else
-    let fh[$b] = 0
-  end
-end
-* loop reach at band 7 code 119 (codes still set) and band 0 code 8: vctrl forced to 0.5 and 1.3 V
-alter vhold dc = 0
-alter rforce r = 1
-alter vforce dc = 0.5
-let fref7 = vecmax(fh)
-let tst = 2.3e-9 + 10 / (0.8 * fref7 * 1e6)
-let tmx = 1 / (65 * fref7 * 1e6)
-tran 10p $&tst 0 $&tmx
-let vd = v(xcore.fb_p) - v(xcore.fb_n)
-let ta = 0
-let tb = 0
-meas tran ta when vd=0 rise=3
-meas tran tb when vd=0 rise=9
-if tb > ta
-  let fr[0] = 6 / (tb - ta) / 1e6
-else
-  let fr[0] = 0
-end
-alter vforce dc = 1.3
-tran 10p $&tst 0 $&tmx
-let vd = v(xcore.fb_p) - v(xcore.fb_n)
-let ta = 0
-let tb = 0
-meas tran ta when vd=0 rise=3
-meas tran tb when vd=0 rise=9
-if tb > ta
-  let fr[1] = 6 / (tb - ta) / 1e6
-else
-  let fr[1] = 0
-end
-alter vp2 dc = 0
-alter vp1 dc = 0
-alter vp0 dc = 0
-alter vc6 dc = 0
-alter vc5 dc = 0
-alter vc4 dc = 0
-alter vc3 dc = vdd_v
-alter vc2 dc = 0
-alter vc1 dc = 0
-alter vc0 dc = 0
-alter vforce dc = 0.5
-let fref0 = 300
-if fl[0] > 0
-  let fref0 = fl[0]
-end
-let tst = 2.3e-9 + 10 / (0.8 * fref0 * 1e6)
-let tmx = 1 / (65 * fref0 * 1e6)
-tran 10p $&tst 0 $&tmx
-let vd = v(xcore.fb_p) - v(xcore.fb_n)
-let ta = 0
-let tb = 0
-meas tran ta when vd=0 rise=3
-meas tran tb when vd=0 rise=9
-if tb > ta
-  let fr[2] = 6 / (tb - ta) / 1e6
-else
-  let fr[2] = 0
-end
-alter vforce dc = 1.3
-tran 10p $&tst 0 $&tmx
-let vd = v(xcore.fb_p) - v(xcore.fb_n)
-let ta = 0
-let tb = 0
-meas tran ta when vd=0 rise=3
-meas tran tb when vd=0 rise=9
-if tb > ta
-  let fr[3] = 6 / (tb - ta) / 1e6
-else
-  let fr[3] = 0
-end
-* A point where the ring did not oscillate reads 0 in fl, fh or fr (printed); a figure that rests on such a point is
-* not printed, so its row reads "not measured" and fails: a ring that doesn't oscillate meets no row.
-print fl fh fr
-if fl[0] > 0
-  let fmin_mhz = fl[0]
-  print fmin_mhz
-end
-if fh[7] > 0
-  let fmax_mhz = fh[7]
-  print fmax_mhz
-end
-if vecmin(fl[1,7]) > 0
-  if vecmin(fh[0,6]) > 0
-    let ov = fh[0,6] - fl[1,7]
-    let overlap_mhz = vecmin(ov)
-    print overlap_mhz
-  end
-end
-if vecmin(fr) > 0
-  if fl[0] > 0
-    if fh[7] > 0
-      let r7 = vecmin(abs(fr[0,1] - fh[7])) / fh[7] * 100
-      let r0 = vecmin(abs(fr[2,3] - fl[0])) / fl[0] * 100
-      let loop_range_pct = r0
-      if r7 < r0
-        let loop_range_pct = r7
+  foreach k 8 119
+    let bb = $b
+    let kk = $k
+    alter vp2 dc = floor(bb/4)*vdd_v
+    alter vp1 dc = (floor(bb/2)-2*floor(bb/4))*vdd_v
+    alter vp0 dc = (bb-2*floor(bb/2))*vdd_v
+    alter vc6 dc = floor(kk/64)*vdd_v
+    alter vc5 dc = (floor(kk/32)-2*floor(kk/64))*vdd_v
+    alter vc4 dc = (floor(kk/16)-2*floor(kk/32))*vdd_v
+    alter vc3 dc = (floor(kk/8)-2*floor(kk/16))*vdd_v
+    alter vc2 dc = (floor(kk/4)-2*floor(kk/8))*vdd_v
+    alter vc1 dc = (floor(kk/2)-2*floor(kk/4))*vdd_v
+    alter vc0 dc = (kk-2*floor(kk/2))*vdd_v
+    let fa = 0
+    let f05 = 0
+    let f13 = 0
+    foreach ph 0 1 2
+      let pp = $ph
+      * bounds of the expected frequency (MHz)
+      if pp = 0
+        alter vhold dc = vdd_v
+        alter rforce r = 1e12
+        if kk < 64
+          let flb = 200
+          let fub = 500
+          if bb > 0
+            let flb = f8prev
+            let fub = 1.5 * f8prev
+          end
+        else
+          let flb = 1.2 * f8prev
+          let fub = 2.2 * f8prev
+          if bb > 0
+            let flb = f119prev
+            let fub = 1.5 * f119prev
+          end
+        end
       end
-      print loop_range_pct
+      if pp = 1
+        alter vhold dc = 0
+        alter rforce r = 1
+        alter vforce dc = 0.5
+        let flb = 0.6 * fa
+        let fub = fa
+      end
+      if pp = 2
+        alter vforce dc = 1.3
+        let flb = fa
+        let fub = 1.3 * fa
+      end
+      let tst = 1.2e-9 + 6 / (flb * 1e6)
+      let tmx = 1 / (50 * fub * 1e6)
+      tran 10p $&tst 0 $&tmx
+      * operating point: the transient's first point
+      let vlo = 100
+      let vhi = -100
+      foreach nn $opnodes
+        let x = v($nn)[0]
+        if x > vhi
+          let vhi = x
+        end
+        if x < vlo
+          let vlo = x
+        end
+      end
+      let vm0 = v(xcore.vmid)[0]
+      let vc0 = v(vctrl)[0]
+      let vmf = vm0 / vdd_v
+      echo "op band $b code $k run $ph: highest node $&vhi V, lowest $&vlo V, vmid $&vm0 V = $&vmf VDD, vctrl $&vc0 V"
+      if vhi > op_vmax_v
+        let op_vmax_v = vhi
+      end
+      if vlo < op_vmin_v
+        let op_vmin_v = vlo
+      end
+      if vmf < vmid_min_frac
+        let vmid_min_frac = vmf
+      end
+      if vmf > vmid_max_frac
+        let vmid_max_frac = vmf
+      end
+      if vc0 < vctrl_min_v
+        let vctrl_min_v = vc0
+      end
+      if vc0 > vctrl_max_v
+        let vctrl_max_v = vc0
+      end
+      let vd = v(xcore.fb_p) - v(xcore.fb_n)
+      let ta = 0
+      let tz = 0
+      meas tran ta when vd=0 rise=2
+      meas tran tz when vd=0 rise=5
+      let f = 0
+      if tz > ta
+        let f = 3 / (tz - ta) / 1e6
+      end
+      if pp = 0
+        let fa = f
+      end
+      if pp = 1
+        let f05 = f
+      end
+      if pp = 2
+        let f13 = f
+      end
+      * a stopped ring ends this band and code: later runs have no bounds
+      if f = 0
+        break
+      end
     end
+    echo "band $b code $k: f at vmid $&fa MHz, at 0.5 V $&f05 MHz, at 1.3 V $&f13 MHz"
+    if kk < 64
+      let fl[bb] = fa
+      let f8prev = fa
+    else
+      let fh[bb] = fa
+      let f119prev = fa
+    end
+    * reach, signed: down at 0.5 V, up at 1.3 V; a stopped ring reads -100 %
+    let rdn[npt] = -100
+    let rup[npt] = -100
+    if fa > 0
+      if f05 > 0
+        let rdn[npt] = (fa - f05) / fa * 100
+      end
+      if f13 > 0
+        let rup[npt] = (f13 - fa) / fa * 100
+      end
+    end
+    let npt = npt + 1
+    * a band whose ring stopped at vmid leaves the next runs without bounds: the deck ends, every row unmeasured
+    if fa = 0
+      break
+    end
+  end
+  if fa = 0
+    break
+  end
+end
+print fl fh rdn rup
+print op_vmax_v op_vmin_v vmid_min_frac vmid_max_frac vctrl_min_v vctrl_max_v
+* operating point check (LR-7): every row figure rests on the operating points above
+let op_ok = 1
+if op_vmax_v > vdd_v + 0.3
+  let op_ok = 0
+end
+if op_vmin_v < -0.3
+  let op_ok = 0
+end
+if vmid_min_frac < 0.4
+  let op_ok = 0
+end
+if vmid_max_frac > 0.6
+  let op_ok = 0
+end
+* (runs B and C force vctrl onto the ends themselves through 1 ohm: 1 mV of tolerance)
+if vctrl_min_v < 0.499
+  let op_ok = 0
+end
+if vctrl_max_v > 1.301
+  let op_ok = 0
+end
+print op_ok
+* A point where the ring did not oscillate reads 0 in fl or fh (printed); a figure that rests on such a point is
+* not printed, so its row reads "not measured" and fails: a ring that doesn't oscillate meets no row.
+if op_ok > 0
+  if fl[0] > 0
+    let fmin_mhz = fl[0]
+    print fmin_mhz
+  end
+  if fh[7] > 0
+    let fmax_mhz = fh[7]
+    print fmax_mhz
+  end
+  if vecmin(fl[1,7]) > 0
+    if vecmin(fh[0,6]) > 0
+      let ov = fh[0,6] - fl[1,7]
+      let overlap_mhz = vecmin(ov)
+      print overlap_mhz
+    end
+  end
+  let rmin = vecmin(rdn)
+  if vecmin(rup) < rmin
+    let rmin = vecmin(rup)
+  end
+  if rmin > -100
+    let loop_range_pct = rmin
+    print loop_range_pct
   end
 end
 .endc

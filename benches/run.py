@@ -2,11 +2,19 @@
 
     python3 benches/run.py loop [--corner tt] [--dir DIR] [--plot PNG]
 
-`loop` measures the loop's inputs at the corner on transistors (ring frequency against band, code and control
-voltage near the N = 8 target; pump current up and down against vctrl; PFD reset overlap), picks the band and code
-for N = 8 by the calibration's line fit on measured frequencies, then runs the whole transistor loop (mdll_core,
-reference from a 50 ohm source with 0.3 ns edges and 1 pF of pad) from a preset that is offset so the first error is
-at least 100 ps, with a 100 ps reference phase step late in the run, and prints its figures as `name = value`.
+`loop` measures the loop's inputs at the corner on transistors (pump current up and down against vctrl; the PFD's
+reset overlap and offset from benches/loop_pfd.sp; the ring's frequency at the calibration's sample codes), picks
+the band and code for N = 8 by the calibration's algorithm (model/calibration.py, the RTL's arithmetic) on the
+sampler counts of the measured ring, then chooses a start about 150 ps slow and measures it open loop (frequency at
+vmid, gain (1/f) df/dvctrl, the capacitance at vctrl). It then runs the whole transistor loop (mdll_core, reference
+from a 50 ohm source with 0.3 ns edges and 1 pF of pad) from that start, with a reference step of 110 ps the other
+way late in the run, and prints its figures as `name = value`, then `note:` lines, then a `FAIL:` line for each
+failed condition (design review of the first loop, LR-5 and LR-7): a first error under +100 ps or a step error
+under 100 ps the other way, a loop that does not settle after either, the pump's net charge a cycle off zero, vctrl
+outside the pump's compliance range (0.5 to 1.3 V) at any time, a false operating point at the start. A failed
+run does not print lock_ns and exits 1. Static phase error and spur are the worse of rising and falling clkout
+edges; g comes from the PFD's up and dn widths (DR-7); the loop model (model/mdll.py) fitted to the same inputs runs
+the same start and step, and step_err_pct compares its g with the transistors'.
 Inside `signoff run` it takes the corner, header, netlist and folder from $SIGNOFF_*; it exits non-zero when a
 simulation fails. The controls are sources here: the logic comes with the next issue.
 """
@@ -29,11 +37,20 @@ TREF = 1.0 / FREF
 N_LOOP = 8                     # the loop bench runs at N = 8 (800 MHz)
 CAL_CODES = (16, 48, 80, 112)  # the calibration's sample codes (architecture: Calibration)
 CODE_MIN, CODE_MAX = 8, 119    # codes that calibration may choose
-FIRST_ERR_PS = 120             # preset offset: first error at least 100 ps (specification: the check), with margin
+CAL_FIRST_BAND = 4             # the bench's calibration walk starts here: 800 MHz lies between bands 3 and 4 at tt
+                               # (design run of this bench, tt, build/run/h3/v1_tt: band 3 code 48 759 MHz, band 4
+                               # code 48 823 MHz); any band gives the same pick, a nearer one in fewer runs
+MIN_ERR_PS = 100               # least first error of each sign, from the settled error (specification: the check; LR-5)
+FIRST_ERR_PS = 150             # the slow start aimed at (N T - Tref at vmid): margin for the settled error's offset
+START_MIN_PS = 130             # the start point's measured N T - Tref must reach this, else a slower code is taken
 CYCLES = 53                    # reference cycles in the closed-loop run (at most 150)
-STEP_AT = 32                   # reference cycle at which the 100 ps reference phase step comes
-STEP_PS = 100
+STEP_AT = 32                   # reference edge (counted from the ring's start edge, 0) where the reference step comes
+STEP_PS = 110                  # reference later by 110 ps: an error of the other sign of at least 100 ps at the PFD
 SETTLE_TOL_PS = 10             # lock: within 10 ps of the settled phase error
+VCTRL_LO, VCTRL_HI = 0.5, 1.3  # the pump's compliance range (cp: mismatch 3 % over 0.5-1.3 V; ring bench's ends)
+VQ_BEFORE_S = 1e-9             # vctrl is read this long before each reference edge (the pump off) for its charge
+OP_RAIL_V = 0.3                # LR-7: an operating-point node more than this outside the rails fails the run
+VMID_FRAC = (0.4, 0.6)         # LR-7: vmid inside 0.4 to 0.6 VDD at the operating point
 NSEL = {6: (0, 0), 7: (0, 1), 8: (1, 0)}
 
 
@@ -83,64 +100,118 @@ class Bench:
         return f
 
     # --- loop inputs ---------------------------------------------------------------------------------------
-    def sweep(self, name, points, f_first_mhz=350.0):
+    @staticmethod
+    def _point_lines(i, band, code, vctrl, slower=0.7):
+        """One free-running point: band and code sources altered, vctrl held at vmid (None) or forced; the
+        transient runs 2.3 ns (the start on the reference edge) and 8 periods of `slower` times the previous
+        point's frequency (the point may be that much slower than the previous one) at 50 steps a period of that
+        frequency (the rule for frequency), and the frequency comes from rising crossings 3 to 7 of fb (4 periods:
+        a crossing's time to about 0.1 ps, the frequency to 1e-4, against a count's 0.4 %)."""
+        lines = [f"alter vp{2 - j} dc = {bit}*vdd_v" for j, bit in enumerate(bits(band, 3))]
+        lines += [f"alter vc{6 - j} dc = {bit}*vdd_v" for j, bit in enumerate(bits(code, 7))]
+        return lines + [f"alter vhold dc = {'vdd_v' if vctrl is None else '0'}",
+                        f"alter rforce r = {'1e12' if vctrl is None else '1'}",
+                        f"alter vforce dc = {0.9 if vctrl is None else vctrl}",
+                        f"let tst = 2.3e-9 + 8 / ({slower} * fprev * 1e6)",
+                        "let tmx = 1 / (50 * fprev * 1e6)",
+                        "tran $&tmx $&tst 0 $&tmx",
+                        "let vd = v(xcore.fb_p) - v(xcore.fb_n)",
+                        "meas tran ta when vd=0 rise=3",
+                        "meas tran tb when vd=0 rise=7",
+                        f"let f_{i} = 4 / (tb - ta) / 1e6",
+                        f"let vmid0_{i} = v(xcore.vmid)[0]",
+                        f"let vctrl0_{i} = v(vctrl)[0]",
+                        f"print f_{i} vmid0_{i} vctrl0_{i}",
+                        f"let fprev = f_{i}"]
+
+    def session(self, name, lines, n=N_LOOP):
+        """One ngspice session of loop_freq.sp (the netlist read once) running the given control lines."""
+        fields = self.controls(n, 0, 0)
+        fields.update(SWEEP="\n".join(lines))
+        return spice.run(self.fill("loop_freq.sp", **fields), self.folder / name, name)
+
+    def sweep(self, name, points, f_first_mhz=350.0, n=N_LOOP, rising=False):
         """Free-running ring frequency (MHz) at each point (band, code, vctrl or None for vmid), in one ngspice
-        session. Each transient runs to 10 periods of 0.7 times the previous point's frequency (the next point may
-        be up to 30 % slower) and steps at 1/80 of its period, f_first_mhz standing in before the first point."""
+        session; f_first_mhz stands in for the previous point's frequency before the first point (which may be
+        30 % slower than it). n sets the counter's division (the ring runs free: injection and loop are off).
+        rising: each point after the first is known to be faster than the one before (codes rising in a band), so
+        its transient is sized for 0.95 of the previous frequency, not 0.7."""
         lines = [f"let fprev = {f_first_mhz}"]
         for i, (band, code, vctrl) in enumerate(points):
-            for j, bit in enumerate(bits(band, 3)):
-                lines.append(f"alter vp{2 - j} dc = {bit}*vdd_v")
-            for j, bit in enumerate(bits(code, 7)):
-                lines.append(f"alter vc{6 - j} dc = {bit}*vdd_v")
-            lines += [f"alter vhold dc = {'vdd_v' if vctrl is None else '0'}",
-                      f"alter rforce r = {'1e12' if vctrl is None else '1'}",
-                      f"alter vforce dc = {0.9 if vctrl is None else vctrl}",
-                      "let tst = 2.3e-9 + 10 / (0.7 * fprev * 1e6)",
-                      "let tmx = 1 / (80 * fprev * 1e6)",
-                      "tran 10p $&tst 0 $&tmx",
-                      "let vd = v(xcore.fb_p) - v(xcore.fb_n)",
-                      "meas tran ta when vd=0 rise=3",
-                      "meas tran tb when vd=0 rise=9",
-                      f"let f_{i} = 6 / (tb - ta) / 1e6",
-                      f"print f_{i}",
-                      f"let fprev = f_{i}"]
-        fields = self.controls(N_LOOP, 0, 0)
-        fields.update(SWEEP="\n".join(lines))
-        figs = spice.run(self.fill("loop_freq.sp", **fields), self.folder / name, name)
+            lines += self._point_lines(i, band, code, vctrl, 0.95 if rising and i else 0.7)
+        figs = self.session(name, lines, n)
+        self.check_points(name, figs, len(points))
         return [figs[f"f_{i}"] for i in range(len(points))]
 
-    def calibrate(self, target_mhz):
-        """The calibration's choice on measured frequencies: per band a least-squares line through the sample
-        codes, and the band whose line reaches the target nearest code 64 within 8..119 (architecture: Calibration).
-        To save runs, bands are measured at code 64 from band 2 towards the target until their frequencies
-        bracket it, and only the band whose code-64 frequency lies nearest the target gets the four sample codes
-        (with frequency rising with code, that is the band whose line reaches the target nearest code 64); if its
-        line misses codes 8..119, the next band towards the target is tried."""
-        f64 = {2: self.sweep("freq_b2_c64", [(2, 64, None)], f_first_mhz=0.7 * target_mhz)[0]}
-        step = -1 if f64[2] > target_mhz else 1
-        b = 2
-        while 0 <= b + step <= 7:
-            f64[b + step] = self.sweep(f"freq_b{b + step}_c64", [(b + step, 64, None)],
-                                       f_first_mhz=min(f64[b], target_mhz) * 0.8)[0]
-            b += step
-            if (f64[b] - target_mhz) * (f64[b - step] - target_mhz) <= 0:
+    def check_points(self, name, figs, count):
+        """Every point printed its frequency, and its operating point has vmid inside 0.4 to 0.6 VDD and vctrl
+        inside the pump's compliance range (LR-7); else the session fails."""
+        missing = [i for i in range(count) if any(f"{k}_{i}" not in figs for k in ("f", "vmid0", "vctrl0"))]
+        if missing:
+            raise spice.SimError(f"{name}: no frequency or operating point printed for points {missing}")
+        for i in range(count):
+            vm, vc = figs[f"vmid0_{i}"], figs[f"vctrl0_{i}"]
+            if not (VMID_FRAC[0] * self.vdd <= vm <= VMID_FRAC[1] * self.vdd and VCTRL_LO <= vc <= VCTRL_HI):
+                raise spice.SimError(f"{name}: point {i}: false operating point (vmid {vm:.4g} V, vctrl {vc:.4g} V; "
+                                     f"vmid must lie within {VMID_FRAC[0]}-{VMID_FRAC[1]} VDD, vctrl within "
+                                     f"{VCTRL_LO}-{VCTRL_HI} V: LR-7)")
+
+    def calibrate(self, n=N_LOOP):
+        """The band and code that the calibration's algorithm (model/calibration.py, the RTL's arithmetic) picks for
+        N on this corner's transistor ring: the four sample codes of a band measured free-running at /6 (loop open,
+        injection off, vctrl at vmid), turned into the sampler's counts by count_of.
+
+        To save runs not every band is measured: from CAL_FIRST_BAND the bands are measured one at a time towards the
+        target until two neighbours' lines reach it on opposite sides of code 64 (or band 0 or 7 is reached). With
+        frequency rising with band at each code (the ring bench's band_overlap row), the band whose line reaches the
+        target nearest code 64 is one of that pair, so the algorithm on the measured bands picks what it would pick
+        on all eight. Returns (band, code), {band: frequencies at CAL_CODES in MHz}, {band: counts}."""
+        cal = import_model("calibration")
+        target = n * FREF / 1e6
+        f_meas, counts = {}, {}
+
+        def side(b):
+            """+1 where band b's line reaches the target above code 64 (ring slow at 64), -1 below."""
+            y_sum, _ = cal.line_sums(counts[b])
+            return 1 if 512 * n - 3 * y_sum > 0 else -1
+
+        b, prev = CAL_FIRST_BAND, None
+        while True:
+            f_prev = 0.9 * f_meas[prev][0] if prev is not None else 0.75 * target
+            f_meas[b] = self.sweep(f"cal_b{b}", [(b, c, None) for c in CAL_CODES], f_first_mhz=f_prev, n=6,
+                                   rising=True)
+            counts[b] = tuple(cal.count_of(f * 1e6, FREF) for f in f_meas[b])
+            s = side(b)
+            if prev is not None and s != side(prev):
                 break
-        band = min(f64, key=lambda k: abs(f64[k] - target_mhz))
-        tried = []
-        while 0 <= band <= 7 and band not in tried:
-            tried.append(band)
-            f = self.sweep(f"freq_codes_b{band}", [(band, c, None) for c in CAL_CODES],
-                           f_first_mhz=0.7 * f64.get(band, target_mhz))
-            slope, icpt = np.polyfit(CAL_CODES, f, 1)
-            if slope > 0:  # counts that don't rise with code: the band is discarded
-                code = (target_mhz - icpt) / slope
-                if CODE_MIN <= code <= CODE_MAX:
-                    return (band, code, f), f64
-                band += 1 if code > CODE_MAX else -1
-            else:
+            if not 0 <= b + s <= 7:
                 break
-        raise RuntimeError(f"no band reaches {target_mhz} MHz within codes {CODE_MIN}..{CODE_MAX}: {f64}")
+            prev, b = b, b + s
+        pick = cal.calibrate(counts)[n]
+        if pick is None:
+            raise RuntimeError(f"calibration: no band reaches {target} MHz within codes {CODE_MIN}..{CODE_MAX} "
+                               f"(cal_fail; counts {counts})")
+        return pick, f_meas, counts
+
+    def start_point(self, band, code, dv=0.05):
+        """The closed-loop run's start codes measured open loop, in one session: the ring's frequency at vmid
+        (f0), its relative gain (1/f) df/dvctrl from vctrl forced to vmid -+ dv, and the capacitance at vctrl (the
+        loop's C: loopcap, the pump's output, vi's input) from a 1 MHz AC run with vctrl forced and hold_mid low."""
+        vm = round(self.vdd / 2, 4)
+        lines = [f"let fprev = {0.9 * N_LOOP * FREF / 1e6}"]
+        for i, vc in enumerate([None, round(vm - dv, 4), round(vm + dv, 4)]):
+            lines += self._point_lines(i, band, code, vc, 0.9 if i else 0.7)
+        lines += ["alter vhold dc = 0", "alter rforce r = 1", f"alter vforce dc = {vm}",
+                  "ac lin 1 1e6 1e6",
+                  "let c_vctrl_f = imag(-i(vforce)) / (2 * pi * 1e6)",
+                  "print c_vctrl_f"]
+        figs = self.session(f"start_b{band}_c{code}", lines)
+        self.check_points(f"start_b{band}_c{code}", figs, 3)
+        if "c_vctrl_f" not in figs:
+            raise spice.SimError("start point: c_vctrl_f not printed")
+        lo, hi = figs["f_1"], figs["f_2"]
+        return dict(f0_mhz=figs["f_0"], kt_rel_per_v=(hi - lo) / (2 * dv) / ((hi + lo) / 2),
+                    c_loop_f=figs["c_vctrl_f"])
 
     def gain_per_volt(self, band, code, dv=0.05):
         """Relative ring gain (1/f) df/dvctrl around vmid = VDD/2, from two forced control voltages."""
@@ -158,76 +229,265 @@ class Bench:
             pts += [(t, 0.0), (t + edge, "{vdd}"), (t + TREF / 2, "{vdd}"), (t + TREF / 2 + edge, 0.0)]
         return " ".join(f"{t:.6e} {v}" for t, v in pts)
 
-    def loop_run(self, band, code, cycles=CYCLES, step_at=STEP_AT):
+    def loop_run(self, band, code, cycles=CYCLES, step_at=STEP_AT, step_ps=STEP_PS):
+        """The closed-loop transient; returns the waveform file, the first reference edge's time and the folder
+        (which holds op.raw, the operating point at the start)."""
         t_edge1 = 10e-9
         tper = TREF / N_LOOP
         fields = self.controls(N_LOOP, band, code)
-        fields.update(N=N_LOOP, REFPWL=self.ref_pwl(t_edge1, cycles, step_at, STEP_PS * 1e-12),
+        fields.update(N=N_LOOP, REFPWL=self.ref_pwl(t_edge1, cycles, step_at, step_ps * 1e-12),
                       T_REL="3n", T_REL_E="3.1n", T_INJ="4n", T_INJ_E="4.1n", T_LOOP="5n", T_LOOP_E="5.1n",
                       TSTEP=f"{tper / 50:.4g}", TMAX=f"{tper / 50:.4g}",
                       TSTOP=f"{t_edge1 + (cycles - 0.5) * TREF:.6g}", WRFILE="loop.dat")
         folder = self.folder / "loop"
         spice.run(self.fill("loop_tran.sp", **fields), folder, "loop")
-        return folder / "loop.dat", t_edge1
+        return folder / "loop.dat", t_edge1, folder
 
 
-def analyse_loop(datfile, t_edge1, vdd, n=N_LOOP, step_at=STEP_AT):
-    """Figures of the closed-loop run from its waveforms (benches/measure.py does the counting and the definitions).
+def import_model(name):
+    """A module of model/ (the loop model, the calibration)."""
+    sys.path.insert(0, str(ROOT / "model"))
+    import importlib
+    return importlib.import_module(name)
 
-    Phase error e[k] per reference cycle at the mux inputs: the fb_p rising edge nearest each reference edge, ring
-    late positive (architecture: loop equations); the first error is e[1] less the settled error. Lock: e within 10 ps of its settled value (the mean of the 10
-    cycles before the step). Static phase error and spur: the last 20 reference cycles before the step. Count: the
-    last 20 reference cycles of the run. Power: the core's supply over the locked window. g: the decay of e after
-    the 100 ps reference step, the step's own cycle left out (DR-7)."""
+
+# --- the operating point at the start (LR-7) ---------------------------------------------------------------------
+
+def check_op(volts, vdd, vctrl_range=(VCTRL_LO, VCTRL_HI), vmid="xcore.vmid", vctrl="vctrl"):
+    """Figures and failures of the operating point that the closed-loop run starts from: its extreme node voltages,
+    vmid and vctrl. A node more than 0.3 V outside the rails, vmid outside 0.4 to 0.6 VDD, or vctrl outside the
+    pump's compliance range fails (LR-7). Returns (figures, notes, failures)."""
+    if vmid not in volts or vctrl not in volts:
+        raise measure.MeasureError(f"operating point: {vmid} or {vctrl} missing")
+    hi = max(volts, key=volts.get)
+    lo = min(volts, key=volts.get)
+    figs = dict(op_vmax_v=volts[hi], op_vmin_v=volts[lo], op_vmid_v=volts[vmid], op_vctrl_v=volts[vctrl])
+    notes = [f"operating point: highest node {hi} at {volts[hi]:.4g} V, lowest {lo} at {volts[lo]:.4g} V, "
+             f"{len(volts)} nodes"]
+    fails = []
+    out = {k: v for k, v in volts.items() if v > vdd + OP_RAIL_V or v < -OP_RAIL_V}
+    if out:
+        worst = max(out, key=lambda k: max(out[k] - vdd, -out[k]))
+        fails.append(f"operating point: {len(out)} nodes more than {OP_RAIL_V} V outside the rails "
+                     f"(worst {worst} at {out[worst]:.4g} V)")
+    if not VMID_FRAC[0] * vdd <= volts[vmid] <= VMID_FRAC[1] * vdd:
+        fails.append(f"operating point: vmid {volts[vmid]:.4g} V outside {VMID_FRAC[0]} to {VMID_FRAC[1]} VDD "
+                     f"({VMID_FRAC[0] * vdd:.3g} to {VMID_FRAC[1] * vdd:.3g} V)")
+    if not vctrl_range[0] <= volts[vctrl] <= vctrl_range[1]:
+        fails.append(f"operating point: vctrl {volts[vctrl]:.4g} V outside the pump's compliance range "
+                     f"{vctrl_range[0]} to {vctrl_range[1]} V")
+    return figs, notes, fails
+
+
+# --- the closed-loop run's analysis (LR-5) -----------------------------------------------------------------------
+
+EDGE_NAMES = ("ref_rise", "fb_rise", "out_rise", "out_fall", "up_rise", "up_fall", "dn_rise", "dn_fall",
+              "vctrl_t", "vctrl_v", "icore_t", "icore_a")
+
+
+def loop_edges(datfile, vdd):
+    """The closed-loop run's waveforms reduced to what the analysis reads: reference and fb rising crossings at the
+    mux inputs (differential), clkout's rising and falling crossings at VDD/2, the PFD's up and dn pulse edges at
+    VDD/2, vctrl (its least and greatest value in each 1 ns, and its value 1 ns before each reference edge, in time
+    order), and the core's mean supply current in each reference cycle (icore_t: the cycle's start at the reference
+    edge)."""
     t, d = measure.read_wrdata(datfile)
-    ref = d["v(xcore.ref_p)"] - d["v(xcore.ref_n)"]
-    fb = d["v(xcore.fb_p)"] - d["v(xcore.fb_n)"]
-    t_ref = measure.crossings(t, ref, 0.0, "rise")
-    t_fb = measure.crossings(t, fb, 0.0, "rise")
-    t_out = measure.crossings(t, d["v(clkout)"], vdd / 2, "rise")
+    need = ["v(xcore.ref_p)", "v(xcore.ref_n)", "v(xcore.fb_p)", "v(xcore.fb_n)", "v(clkout)", "v(xcore.up)",
+            "v(xcore.dn)", "v(vctrl)", "i(vcore)"]
+    miss = [k for k in need if k not in d]
+    if miss:
+        raise measure.MeasureError(f"{datfile}: vectors missing: {miss}")
+    e = dict(ref_rise=measure.crossings(t, d["v(xcore.ref_p)"] - d["v(xcore.ref_n)"], 0.0, "rise"),
+             fb_rise=measure.crossings(t, d["v(xcore.fb_p)"] - d["v(xcore.fb_n)"], 0.0, "rise"),
+             out_rise=measure.crossings(t, d["v(clkout)"], vdd / 2, "rise"),
+             out_fall=measure.crossings(t, d["v(clkout)"], vdd / 2, "fall"),
+             up_rise=measure.crossings(t, d["v(xcore.up)"], vdd / 2, "rise"),
+             up_fall=measure.crossings(t, d["v(xcore.up)"], vdd / 2, "fall"),
+             dn_rise=measure.crossings(t, d["v(xcore.dn)"], vdd / 2, "rise"),
+             dn_fall=measure.crossings(t, d["v(xcore.dn)"], vdd / 2, "fall"))
+    v = d["v(vctrl)"]
+    keep = {0, len(t) - 1}
+    cuts = np.searchsorted(t, np.arange(0.0, t[-1] + 1e-9, 1e-9))       # t never goes backwards
+    for a, b in zip(cuts[:-1], cuts[1:]):
+        if b > a:
+            keep.update((int(a + np.argmin(v[a:b])), int(a + np.argmax(v[a:b]))))
+    keep = np.array(sorted(keep))
+    r = e["ref_rise"]
+    tq = r - VQ_BEFORE_S                                   # vctrl's quiet samples, before each reference edge
+    tq = tq[(tq > t[0]) & (tq < t[-1])]
+    vt = np.concatenate([t[keep], tq])
+    order = np.argsort(vt, kind="stable")
+    e["vctrl_t"], e["vctrl_v"] = vt[order], np.concatenate([v[keep], np.interp(tq, t, v)])[order]
+    q = np.concatenate([[0.0], np.cumsum(0.5 * (d["i(vcore)"][1:] + d["i(vcore)"][:-1]) * np.diff(t))])
+    qr = np.interp(r, t, q)                                               # charge at each reference edge
+    e["icore_t"], e["icore_a"] = r[:-1], -np.diff(qr) / np.diff(r) if len(r) > 1 else np.array([])
+    return e
+
+
+def analyse_edges(e, t_edge1, n=N_LOOP, step_at=STEP_AT, icp_a=(160e-6, 160e-6),
+                  vctrl_range=(VCTRL_LO, VCTRL_HI), vdd=1.8, c_loop_f=2e-12):
+    """Figures and failures of a closed-loop run from its edges (loop_edges), by the definitions of the
+    specification and the design review (LR-5, DR-2, DR-7).
+
+    Phase error e[k] per reference cycle at the mux inputs: the fb rising edge nearest each reference edge after
+    the first (where the ring starts), ring late positive. Settled error: the mean of the 10 cycles before the step;
+    final error: the mean of the last 10. First error: e[0] less the settled error, at least +100 ps (a slow start);
+    step error: the error at the step's reference edge less the settled error, at most -100 ps (the other sign).
+    Lock: within 10 ps of the settled error from the slow start, and of the final error after the step, each
+    counted from the start of the cycle whose comparison shows it; lock_ns is the longer, printed only when nothing
+    fails. The pump's net charge per cycle, C times vctrl's change from one cycle to the next (read 1 ns before
+    each reference edge), over the 10 cycles before the step and the last 10, must lie within Icp x 10 ps (the
+    lock tolerance) of zero. The PFD's up and dn pulses are paired to the reference cycles: g is fitted from the
+    decay of w_up - w_dn after the step, the step's own cycle left out (DR-7); their mean over the same windows is
+    printed (the PFD's verdict at lock: with the pump's own offset it need not be zero). vctrl must stay inside the pump's compliance range for the whole run. Static phase error and spur: the
+    last 20 reference cycles before the step, on rising and on falling clkout edges, the worse of the two. Count:
+    the last 20 reference cycles of the run. Power: the core's mean supply current over the locked cycles times
+    VDD. Returns (figures, failures, trace)."""
+    figs, fails = {}, []
+    t_ref = measure._times(e["ref_rise"], "ref_rise", min_len=2)
     t_ref = t_ref[t_ref > t_edge1 - 1e-9]
-    if len(t_ref) < step_at + 10:
-        raise measure.MeasureError(f"{len(t_ref)} reference edges in the run, {step_at + 10} needed")
-    err = np.array([t_fb[np.argmin(np.abs(t_fb - tr))] - tr for tr in t_ref[1:]])
+    if len(t_ref) < step_at + 21:
+        raise measure.MeasureError(f"{len(t_ref)} reference edges in the run, {step_at + 21} needed")
+    if abs(t_ref[0] - t_edge1) > 2e-9:
+        raise measure.MeasureError(f"the first reference edge at the mux is at {t_ref[0]:.4g} s, not within 2 ns "
+                                   f"of the source's ({t_edge1:.4g} s)")
+    t_fb = measure._times(e["fb_rise"], "fb_rise", min_len=2)
     tk = t_ref[1:]
-    pre = slice(0, step_at - 1)                       # cycles before the reference step
-    settled = float(np.mean(err[pre][-10:]))
-    # the first error is counted from the settled phase error, where the loop ends (with a path skew the two differ);
-    # the raw figure is the first cycle's error at the mux inputs
-    figs = dict(settled_err_ps=settled * 1e12, first_err_ps=(err[0] - settled) * 1e12,
-                first_err_raw_ps=err[0] * 1e12)
+    near = np.clip(np.searchsorted(t_fb, tk), 1, len(t_fb) - 1)
+    near = np.where(np.abs(t_fb[near - 1] - tk) < np.abs(t_fb[near] - tk), near - 1, near)
+    err = t_fb[near] - tk
+    tper = TREF / n
+    if np.any(np.abs(err) > tper / 2):
+        k = int(np.flatnonzero(np.abs(err) > tper / 2)[0])
+        raise measure.MeasureError(f"no fb edge within half a period of reference edge {k + 1} ({tk[k]:.6g} s): "
+                                   "the ring is not running")
+    js = step_at - 1                                   # index in err of the step's reference edge (t_ref[step_at])
+    settled = float(np.mean(err[js - 10:js]))
+    final = float(np.mean(err[-10:]))
+    figs.update(settled_err_ps=settled * 1e12, final_err_ps=final * 1e12, first_err_raw_ps=err[0] * 1e12,
+                first_err_ps=(err[0] - settled) * 1e12, step_err_ps=(err[js] - settled) * 1e12)
+    if figs["first_err_ps"] < MIN_ERR_PS:
+        fails.append(f"start: first error {figs['first_err_ps']:.1f} ps from the settled error, not a slow start "
+                     f"of at least +{MIN_ERR_PS} ps")
+    if figs["step_err_ps"] > -MIN_ERR_PS:
+        fails.append(f"step: error {figs['step_err_ps']:.1f} ps at the reference step, not at least "
+                     f"{MIN_ERR_PS} ps of the other sign")
+    tol = SETTLE_TOL_PS * 1e-12
+    lock = {}
+    for key, times, errs, ref in (("lock_slow_ns", tk[:js] - t_ref[0], err[:js], settled),
+                                  ("lock_fast_ns", tk[js:] - tk[js - 1], err[js:], final)):
+        try:
+            lock[key] = measure.settle_time(times, errs, tol, ref) * 1e9
+            figs[key] = lock[key]
+        except measure.MeasureError as ex:
+            fails.append(f"{key[:-3]}: {ex}")
+    # the pump: pulses paired to the reference cycles
+    start, wu, wd = measure.pfd_pulses(e["up_rise"], e["up_fall"], e["dn_rise"], e["dn_fall"])
+    k = np.clip(np.searchsorted(tk, start), 1, len(tk) - 1)
+    k = np.where(np.abs(tk[k - 1] - start) < np.abs(tk[k] - start), k - 1, k)
+    mine = np.abs(tk[k] - start) < TREF / 2
+    if len(np.unique(k[mine])) != np.sum(mine):
+        raise measure.MeasureError("two PFD comparisons in one reference cycle")
+    w_up = np.full(len(tk), np.nan)
+    w_dn = np.full(len(tk), np.nan)
+    w_up[k[mine]], w_dn[k[mine]] = wu[mine], wd[mine]
+    corr = w_up - w_dn
+    for key, sl in (("pfd_verdict_ps", slice(js - 10, js)), ("pfd_verdict_end_ps", slice(len(tk) - 10, len(tk)))):
+        if np.any(np.isnan(corr[sl])):
+            fails.append(f"pump: a reference cycle with no PFD comparison in the window of {key}")
+        else:
+            figs[key] = float(np.mean(corr[sl])) * 1e12
+    # the pump's net charge a cycle, as it lands on C: vctrl read at the same quiet point of each cycle
+    vt, vv = e["vctrl_t"], e["vctrl_v"]
+    vq = np.interp(t_ref - VQ_BEFORE_S, vt, vv)          # vq[m]: before reference edge m
+    q_tol = 0.5 * sum(icp_a) * tol
+    figs["q_tol_fc"] = q_tol * 1e15
+    last = len(t_ref) - 1
+    for key, (m0, m1) in (("q_net_fc", (step_at - 10, step_at)), ("q_net_end_fc", (last - 10, last))):
+        figs[key] = c_loop_f * (vq[m1] - vq[m0]) / (m1 - m0) * 1e15
+        if abs(figs[key]) > q_tol * 1e15:
+            fails.append(f"pump: net charge {figs[key]:.3g} fC a cycle on C ({key}), outside +-{q_tol * 1e15:.3g} "
+                         f"fC (Icp x {SETTLE_TOL_PS} ps): not locked")
     try:
-        figs["lock_ns"] = measure.settle_time(tk[pre] - t_edge1, err[pre], SETTLE_TOL_PS * 1e-12, settled) * 1e9
-    except measure.MeasureError as e:
-        print(f"lock: {e}")
-    k1 = step_at - 1                                  # index in t_ref of the step's reference edge
+        g = measure.fit_loop_gain(corr[js:], skip_first=1)
+        figs["step_g"] = g
+        figs["step_bw_mhz"] = measure.bandwidth_mhz(g, FREF)
+    except measure.MeasureError as ex:
+        fails.append(f"step response: {ex}")
+    figs["t_ov_loop_ns"] = float(np.nanmedian(np.minimum(w_up, w_dn))) * 1e9
+    # vctrl inside the pump's compliance range
+    figs.update(vctrl_min_v=float(np.min(vv)), vctrl_max_v=float(np.max(vv)), vctrl_lo_v=vctrl_range[0],
+                vctrl_hi_v=vctrl_range[1], vctrl_end_v=float(vv[-1]),
+                vctrl_settled_v=float(np.mean(np.interp(tk[js - 10:js], vt, vv))))
+    if figs["vctrl_min_v"] < vctrl_range[0] or figs["vctrl_max_v"] > vctrl_range[1]:
+        fails.append(f"vctrl: {figs['vctrl_min_v']:.4g} to {figs['vctrl_max_v']:.4g} V in the run, outside the "
+                     f"pump's compliance range {vctrl_range[0]} to {vctrl_range[1]} V")
+    # static phase error and spur, rising and falling clkout edges
+    k1 = step_at - 1
     k0 = k1 - 21
-    window = (t_out > t_ref[k0]) & (t_out < t_ref[k1])
-    padded = (t_out > t_ref[k0] - TREF) & (t_out < t_ref[k1] + TREF)   # whole groups at both ends, whatever the lag
-    try:
-        figs["spe_ps"] = measure.static_phase_error(t_out[padded], n, t_ref[k0:k1 + 1], last=20)
-        figs["spur_dbc"] = measure.ref_spur_dbc(t_out[window], n, n * FREF)
-    except measure.MeasureError as e:
-        print(f"static phase error and spur: {e}")
+    for edge in ("rise", "fall"):
+        t_out = measure._times(e[f"out_{edge}"], f"out_{edge}", min_len=2)
+        window = (t_out > t_ref[k0]) & (t_out < t_ref[k1])
+        padded = (t_out > t_ref[k0] - TREF) & (t_out < t_ref[k1] + TREF)  # whole groups at both ends
+        try:
+            figs[f"spe_{edge}_ps"] = measure.static_phase_error(t_out[padded], n, t_ref[k0:k1 + 1], last=20)
+            figs[f"spur_{edge}_dbc"] = measure.ref_spur_dbc(t_out[window], n, n * FREF)
+        except measure.MeasureError as ex:
+            fails.append(f"static phase error and spur ({edge}): {ex}")
+    if "spe_rise_ps" in figs and "spe_fall_ps" in figs:
+        figs["spe_ps"] = max(figs["spe_rise_ps"], figs["spe_fall_ps"])
+        figs["spur_dbc"] = max(figs["spur_rise_dbc"], figs["spur_fall_dbc"])
+    # count: the last 20 reference cycles of the run
     e1 = len(t_ref) - 1
     e0 = e1 - 20
     if e0 < step_at:
-        raise measure.MeasureError(f"the count's 20 reference cycles reach back over the step (cycle {step_at})")
-    off = TREF / n / 2
+        raise measure.MeasureError(f"the count's 20 reference cycles reach back over the step (edge {step_at})")
+    t_out = e["out_rise"]
+    off = tper / 2
     count = int(np.sum((t_out > t_ref[e0] + off) & (t_out <= t_ref[e1] + off)))
     figs["fout_mhz"] = count / (t_ref[e1] - t_ref[e0]) / 1e6
-    w = (t >= t_ref[k0 + 1]) & (t <= t_ref[k1 - 1])
-    i_core = -np.trapezoid(d["i(vcore)"][w], t[w]) / (t[w][-1] - t[w][0])
-    figs["power_mw"] = i_core * vdd * 1e3
-    after = err[step_at - 1:] - np.mean(err[-10:])
-    try:
-        g = measure.fit_loop_gain(after, skip_first=1)
-        figs["step_g"] = g
-        figs["step_bw_mhz"] = measure.bandwidth_mhz(g, FREF)
-    except measure.MeasureError as e:
-        print(f"step response: {e}")
-    figs["vctrl_end_v"] = float(d["v(vctrl)"][-1])
-    return figs, (tk, err, t, d["v(vctrl)"])
+    # power over the locked cycles before the step
+    ct, ca = e["icore_t"], e["icore_a"]
+    w = (ct >= t_ref[k0 + 1] - 1e-12) & (ct < t_ref[k1 - 1] - 1e-12)
+    if not np.any(w):
+        raise measure.MeasureError("no core current in the locked window")
+    figs["power_mw"] = float(np.mean(ca[w])) * vdd * 1e3
+    if not fails and len(lock) == 2:
+        figs["lock_ns"] = max(lock.values())
+    return figs, fails, (tk, err, vt, vv)
+
+
+def analyse_loop(datfile, t_edge1, vdd, n=N_LOOP, step_at=STEP_AT, icp_a=(160e-6, 160e-6),
+                 vctrl_range=(VCTRL_LO, VCTRL_HI), c_loop_f=2e-12):
+    """analyse_edges on a closed-loop run's waveform file (the loop deck's wrdata layout)."""
+    return analyse_edges(loop_edges(datfile, vdd), t_edge1, n=n, step_at=step_at, icp_a=icp_a,
+                         vctrl_range=vctrl_range, vdd=vdd, c_loop_f=c_loop_f)
+
+
+# --- the model on the same start and step (step_match) -----------------------------------------------------------
+
+def model_step(inputs, first_err_s, cycles=CYCLES - 1, step_at=STEP_AT - 1, step_s=STEP_PS * 1e-12):
+    """The loop model (model/mdll.py) with the loop inputs that this bench measured at the corner, run from the
+    transistor run's first error with the same reference step, and g fitted from its up and dn widths as on the
+    transistors. The model's cycle k is the comparison at reference edge k + 1 (its cycle 0 is the first
+    comparison), so the step's cycle is STEP_AT - 1. Returns (g_model, params)."""
+    mdll = import_model("mdll")
+    p = mdll.LoopParams(n=N_LOOP, fref_hz=FREF, f0_hz=inputs["f0_mhz"] * 1e6,
+                        kt_rel_per_v=inputs["kt_rel_per_v"], icp_up_a=inputs["icp_up_a"],
+                        icp_dn_a=inputs["icp_dn_a"], c_loop_f=inputs["c_loop_f"], t_ov_s=inputs["t_ov_s"],
+                        offset_s=inputs["offset_s"], vmid_v=inputs["vmid_v"], vctrl_lo_v=VCTRL_LO,
+                        vctrl_hi_v=VCTRL_HI, vdd_v=inputs["vdd_v"])
+    r = mdll.run_loop(p, cycles, first_err_s, step_at=step_at, step_s=step_s, seed=1)
+    g = measure.fit_loop_gain((r.up_s - r.dn_s)[step_at:], skip_first=1)
+    return g, p
+
+
+def pump_at_vmid(folder, vdd):
+    """The pump's up and dn currents at vmid (VDD/2) from cp_mismatch's sweep file (cp_mismatch.txt: iup, idn and
+    the mismatch against vctrl 0.5 to 1.3 V)."""
+    t, cols = measure.read_wrdata(Path(folder) / "cp_mismatch.txt")
+    iup, idn = cols[0], cols[1]
+    return float(np.interp(vdd / 2, t, iup)), float(np.interp(vdd / 2, t, idn))
 
 
 def plot_lock(trace, png, corner):
@@ -248,36 +508,133 @@ def plot_lock(trace, png, corner):
     fig.savefig(png, dpi=80)
 
 
+def code_curve(f_codes):
+    """The ring's frequency against code at vmid from the four sample codes: the cubic through them inside
+    16..112 (the curve is concave: a straight line between two samples reads low), their end segments' lines
+    outside. Returns f(code)."""
+    c = np.asarray(CAL_CODES, dtype=float)
+    f = np.asarray(f_codes, dtype=float)
+    poly = np.polyfit(c, f, 3)
+
+    def f_of(x):
+        if x < c[0]:
+            return float(f[0] + (x - c[0]) * (f[1] - f[0]) / (c[1] - c[0]))
+        if x > c[-1]:
+            return float(f[-1] + (x - c[-1]) * (f[-1] - f[-2]) / (c[-1] - c[-2]))
+        return float(np.polyval(poly, x))
+    return f_of
+
+
+def code_for(f_codes, f_want):
+    """The greatest code (0..127) whose frequency on code_curve is at most f_want, or None if even code 0 is faster
+    (or the curve does not rise with code)."""
+    f_of = code_curve(f_codes)
+    fs = np.array([f_of(x) for x in range(128)])
+    if np.any(np.diff(fs) <= 0):
+        return None
+    below = np.flatnonzero(fs <= f_want)
+    return int(below[-1]) if len(below) else None
+
+
+def choose_start(band, code, f_meas, n=N_LOOP, first_err_ps=FIRST_ERR_PS):
+    """The start codes: a ring slow enough that N T - Tref at vmid is at least first_err_ps, from the measured
+    frequencies of the calibration (code_curve). On the calibration's band where such a code lies within 0..127
+    (and not above the preset code), else on the next band down. Returns (band, code), None when the band below
+    is needed and not measured, or raises."""
+    f_start = n / (TREF + first_err_ps * 1e-12) / 1e6
+    for b in (band, band - 1):
+        if b < 0:
+            break
+        if b not in f_meas:
+            return None
+        x = code_for(f_meas[b], f_start)
+        if x is not None:
+            return b, min(x, code) if b == band else x
+    raise RuntimeError(f"bands {band} and {band - 1} don't reach {f_start:.1f} MHz (the start) at codes 0..127")
+
+
 def loop(args):
     corner = os.environ.get("SIGNOFF_CORNER", args.corner)
     folder = Path(os.environ.get("SIGNOFF_DIR", args.dir or ROOT / "build" / "run" / f"loop_{corner}"))
     b = Bench(corner, folder)
-    out = {}
+    out, notes, fails = {}, [], []
     # loop inputs: pump and PFD (the blocks' own decks), ring against band, code and vctrl
     out.update(spice.run(b.block_deck("cp_mismatch.sp"), folder / "cp", "cp"))
     out.update(spice.run(b.block_deck("loop_pfd.sp"), folder / "pfd", "pfd"))
-    target = N_LOOP * FREF / 1e6
-    (band, code800, f_cal), f64 = b.calibrate(target)
-    out["preset_band"] = band
-    out["preset_code"] = code800
-    out["kvco_rel_per_v"] = b.gain_per_volt(band, int(round(code800)))
-    # preset offset: the ring slow enough that the first error N T - Tref is at least FIRST_ERR_PS; the code comes
-    # from the measured points of the calibration (piecewise linear: the ring's curve is concave in code, and the
-    # straight line that calibration fits would put the start on the wrong side of the target)
-    f_start = N_LOOP / (TREF + FIRST_ERR_PS * 1e-12) / 1e6
-    if np.any(np.diff(f_cal) <= 0):
-        raise RuntimeError(f"band {band}: frequency does not rise with code at {CAL_CODES}: {f_cal}")
-    code = int(math.floor(np.interp(f_start, f_cal, CAL_CODES)))
-    code = max(CODE_MIN, min(CODE_MAX, code))
-    out["start_code"] = code
-    out["start_err_pred_ps"] = (N_LOOP / (np.interp(code, CAL_CODES, f_cal) * 1e6) - TREF) * 1e12
-    dat, t_edge1 = b.loop_run(band, code)
-    figs, trace = analyse_loop(dat, t_edge1, b.vdd)
+    for k in ("icp_ua", "t_ov_ns", "pfd_offset_ps"):
+        if k not in out:
+            raise spice.SimError(f"loop inputs: {k} not printed by the pump or PFD bench")
+    iup, idn = pump_at_vmid(folder / "cp", b.vdd)
+    out["icp_up_ua"], out["icp_dn_ua"] = iup * 1e6, idn * 1e6
+    # the preset for N = 8 by the calibration's algorithm on the transistor ring
+    (band, code800), f_meas, counts = b.calibrate(N_LOOP)
+    out["preset_band"], out["preset_code"] = band, code800
+    for bb in sorted(counts):
+        notes.append(f"calibration band {bb}: counts {counts[bb]} at codes {CAL_CODES} "
+                     f"({', '.join(f'{f:.1f}' for f in f_meas[bb])} MHz)")
+    # the start: slow by about FIRST_ERR_PS, checked on the ring itself; a code further down while it is short
+    start = choose_start(band, code800, f_meas)
+    if start is None:                                  # the start lies on the band below, not yet measured
+        f_meas[band - 1] = b.sweep(f"cal_b{band - 1}", [(band - 1, c, None) for c in CAL_CODES],
+                                   f_first_mhz=0.8 * f_meas[band][0], n=6, rising=True)
+        notes.append(f"start: band {band - 1} measured at codes {CAL_CODES} "
+                     f"({', '.join(f'{f:.1f}' for f in f_meas[band - 1])} MHz)")
+        start = choose_start(band, code800, f_meas)
+    sband, scode = start
+    for _ in range(3):
+        sp = b.start_point(sband, scode)
+        pred = (N_LOOP / (sp["f0_mhz"] * 1e6) - TREF) * 1e12
+        notes.append(f"start band {sband} code {scode}: {sp['f0_mhz']:.2f} MHz at vmid, N T - Tref {pred:.1f} ps")
+        if pred >= START_MIN_PS:
+            break
+        # the curve read low here: shift it by what it missed and take the code again
+        f_want = N_LOOP / (TREF + FIRST_ERR_PS * 1e-12) / 1e6
+        miss = sp["f0_mhz"] - code_curve(f_meas[sband])(scode)
+        x = code_for(f_meas[sband], f_want - miss)
+        if x is None or x < 0:
+            raise RuntimeError(f"start: band {sband} runs faster than {f_want:.1f} MHz at code 0")
+        scode = min(x, scode - 1)
+    else:
+        raise RuntimeError(f"start: no code found with N T - Tref of at least {START_MIN_PS} ps")
+    out.update(start_band=sband, start_code=scode, start_f0_mhz=sp["f0_mhz"], start_err_pred_ps=pred,
+               kvco_rel_per_v=sp["kt_rel_per_v"], c_loop_pf=sp["c_loop_f"] * 1e12)
+    # the closed loop
+    dat, t_edge1, run_dir = b.loop_run(sband, scode)
+    op_figs, op_notes, op_fails = check_op(measure.read_op_raw(run_dir / "op.raw"), b.vdd)
+    out.update(op_figs)
+    notes += op_notes
+    fails += op_fails
+    log = (run_dir / "loop.log").read_text(errors="replace")
+    # how the operating point converged: 0 Newton directly, 1 gmin stepping, 2 source stepping, 3 the transient
+    # fallback (LR-7: a guide-free, unique solution should need none of them); printed, not judged here
+    out["op_homotopy"] = next((lvl for lvl, pat in ((3, r"transient op"), (2, r"source stepping"),
+                                                    (1, r"gmin stepping")) if re.search(pat, log, re.I)), 0)
+    figs, run_fails, trace = analyse_loop(dat, t_edge1, b.vdd, icp_a=(iup, idn), c_loop_f=sp["c_loop_f"])
     out.update(figs)
+    fails += run_fails
+    # the model on the same start and step (step_match); no model: step_err_pct stays unprinted
+    inputs = dict(f0_mhz=sp["f0_mhz"], kt_rel_per_v=sp["kt_rel_per_v"], icp_up_a=iup, icp_dn_a=idn,
+                  c_loop_f=sp["c_loop_f"], t_ov_s=out["t_ov_ns"] * 1e-9, offset_s=out["pfd_offset_ps"] * 1e-12,
+                  vmid_v=out["op_vmid_v"], vdd_v=b.vdd)
+    try:
+        g_model, _ = model_step(inputs, figs["first_err_raw_ps"] * 1e-12)
+        out["g_model"] = g_model
+        out["g_tran"] = figs["step_g"]
+        out["step_err_pct"] = 100 * abs(g_model - figs["step_g"]) / figs["step_g"]
+    except (ImportError, KeyError, ValueError, ZeroDivisionError, measure.MeasureError) as ex:
+        notes.append(f"step_match: not computed ({type(ex).__name__}: {ex})")
     for k, v in out.items():
         print(f"{k} = {v:.6g}")
+    for line in notes:
+        print(f"note: {line}")
     if args.plot:
         plot_lock(trace, args.plot, corner)
+    if fails:
+        for line in fails:
+            print(f"FAIL: {line}")
+            print(f"FAIL: {line}", file=sys.stderr)
+        print("lock_ns not met: the run fails (reasons above)")
+        return 1
     return 0
 
 
@@ -292,6 +649,9 @@ def main(argv=None):
         return {"loop": loop}[args.bench](args)
     except spice.SimError as e:
         print(f"simulation failed: {e}", file=sys.stderr)
+        return 1
+    except (measure.MeasureError, RuntimeError) as e:
+        print(f"loop bench failed: {e}", file=sys.stderr)
         return 1
 
 

@@ -3,7 +3,7 @@ selcnt ring bench: the real ring (injmux + 3 dcell) with selcnt on fb and mx, se
 * (50 ohm, 0.3 ns edges, 1 pF pad) with period tref = ndiv x tper (tper = the ring's free-run period at ivc, from
 * benches/ring_freq.sp, set by the driver; a slower ring, e.g. the 2 % slow preset of the second review's case 1,
 * is run with tper kept and ivc lowered). start_n rises at 5 ns; the start edge is the refin edge at 2 ns + tref.
-* Loads: fb wires 10 fF more (pfd and outbuf receivers), ref wires 5 fF (pfd receiver), pd_en 5 fF, divout 10 fF.
+* Loads: as in mdll_core (outbuf on fb; the replica mux on fb and ref; the PFD on ph and the replica), divout 10 fF.
 * selcnt has its own supply (idd_ua). The first window after the start sees the ring's start transient (its first
 * periods differ from the settled ones, so ref and fb disagree there by up to 180 ps): it gets its own figures,
 * first_err_ps and first_close_ps; every other figure is the worst of windows 2 to 4:
@@ -27,11 +27,32 @@ selcnt ring bench: the real ring (injmux + 3 dcell) with selcnt on fb and mx, se
 XR ref_p ref_n sel_p sel_n vc p2 p1 p0 en fb_p fb_n mx_p mx_n ph_p ph_n VDD VSS ring
 XS fb_p fb_n mx_p mx_n refclk n1 n0 en inj_en start_n sel_p sel_n pd_en divout VDDS VSS selcnt
 XB refin en bias_ok ref_p ref_n refclk VDD VSS refbuf
-CLfb_p fb_p 0 10f
-CLfb_n fb_n 0 10f
-CLref_p ref_p 0 5f
-CLref_n ref_n 0 5f
-CLpd pd_en 0 5f
+* the loads of mdll_core on fb, ref and ph: outbuf, and the PFD's input path (replica mux and dcell1 held on fb, the
+* PFD on ph against the replica), as analog/mdll_core.spice wires them (LR-1)
+Xout fb_p fb_n en clkout VDD VSS outbuf
+CLout clkout 0 40f
+Xrep fb_p fb_n VSS VDD VSS VDD rep_p rep_n vc p2 p1 p0 en VDD VSS injmux
+Xrepd rep_p rep_n repd_p repd_n vc p2 p1 p0 en VDD VSS dcell
+Xrepe repd_p repd_n repe_p repe_n vc p2 p1 p0 en VDD VSS dcell
+XMrsnp rsp rep_p VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMrspp rsp rep_p VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMrsnn rsn rep_n VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMrspn rsn rep_n VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+CWrep_p rep_p VSS 5f
+CWrep_n rep_n VSS 5f
+CWrsp rsp VSS 5f
+CWrsn rsn VSS 5f
+CWrepd_p repd_p VSS 5f
+CWrepd_n repd_n VSS 5f
+CWrepe_p repe_p VSS 15f
+CWrepe_n repe_n VSS 15f
+Vlp loop_en 0 {vdd}
+Xpfd ph_p ph_n repd_p repd_n pd_en loop_en en up upb dn dnb pd_wide VDD VSS pfd
+Cup up 0 10f
+Cupb upb 0 10f
+Cdn dn 0 10f
+Cdnb dnb 0 10f
+Cpw pd_wide 0 5f
 CLdv divout 0 10f
 VDD VDD 0 {vdd}
 VDDS VDDS 0 {vdd}

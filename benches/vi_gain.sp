@@ -1,14 +1,16 @@
-* vi_gain: I_vc against vctrl (0.5 to 1.3 V, vmid = VDD/2) at codes 8, 64 and 119; G and its linearity, at one corner
-* dac + vi, ibias from an ideal 10 uA sink (bias's output); vc loaded by 100 tail units (drains at 0.4 V, the ring's
-* tail node), whose current over 100 is what a ring leg of one unit carries. lin*_pct: largest deviation of the
+* vi_gain: I_vc against vctrl (0.5 to 1.3 V, vmid = VDD/2) at codes 8, 64 and 119; G, the relative gain
+* grel = (dI_vc/dvctrl) / I_vc at vmid (the design's a, the same at every code: LR-2), and the linearity, at one corner
+* vi + dac (vi makes the DAC's reference, the DAC feeds vi's diode), ibias from an ideal 10 uA sink (bias's output);
+* vc loaded by 100 tail units (drains at 0.4 V, the ring's tail node), whose current over 100 is what a ring leg of
+* one unit carries. lin*_pct: largest deviation of the
 * incremental gain dI/dvctrl from its value at vmid, over 0.51 to 1.29 V (deriv is one-sided at the sweep ends).
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 Vmid vmid 0 {vdd/2}
 Vctrl vctrl 0 {vdd/2}
 Iref ibias 0 10u
-Xdac c6 c5 c4 c3 c2 c1 c0 ibias en idac vdd 0 dac
-Xvi vctrl vmid idac en vc vdd 0 vi
+Xvi vctrl vmid ibias iref idac en vc vdd 0 vi
+Xdac c6 c5 c4 c3 c2 c1 c0 iref en idac vdd 0 dac
 Vtl tl 0 0.4
 XMload tl vc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=100
 * the vc diode's own current: vi's output, read through the load replica (100 units, same gate)
@@ -21,7 +23,6 @@ Vc1 c1 0 0
 Vc0 c0 0 0
 .control
 set num_threads=1
-save all @m.xvi.xmvc.msky130_fd_pr__nfet_01v8[id]
 * code 8
 dc Vctrl 0.5 1.3 0.01
 let ivc = -i(Vtl)/100
@@ -31,7 +32,8 @@ let ivc8_v1p3_ua = ivc[80]*1e6
 let g = deriv(ivc)
 let g8_uapv = g[40]*1e6
 let lin8_pct = 100*max(abs(vecmax(g[1,79])/g[40] - 1), abs(vecmin(g[1,79])/g[40] - 1))
-print ivc8_v0p5_ua ivc8_vmid_ua ivc8_v1p3_ua g8_uapv lin8_pct
+let grel8_pv = g[40]/ivc[40]
+print ivc8_v0p5_ua ivc8_vmid_ua ivc8_v1p3_ua g8_uapv lin8_pct grel8_pv
 * code 64
 alter Vc6 dc = {vdd}
 alter Vc3 dc = 0
@@ -40,8 +42,6 @@ let ivc = -i(Vtl)/100
 let ivc64_v0p5_ua = ivc[0]*1e6
 let ivc64_vmid_ua = ivc[40]*1e6
 let ivc64_v1p3_ua = ivc[80]*1e6
-let idiode64_vmid_ua = @m.xvi.xmvc.msky130_fd_pr__nfet_01v8[id][40]*1e6
-print idiode64_vmid_ua
 let g = deriv(ivc)
 let g64_uapv = g[40]*1e6
 let lin64_pct = 100*max(abs(vecmax(g[1,79])/g[40] - 1), abs(vecmin(g[1,79])/g[40] - 1))
@@ -65,6 +65,7 @@ let ivc119_v1p3_ua = ivc[80]*1e6
 let g = deriv(ivc)
 let g119_uapv = g[40]*1e6
 let lin119_pct = 100*max(abs(vecmax(g[1,79])/g[40] - 1), abs(vecmin(g[1,79])/g[40] - 1))
-print ivc119_v0p5_ua ivc119_vmid_ua ivc119_v1p3_ua g119_uapv lin119_pct
+let grel119_pv = g[40]/ivc[40]
+print ivc119_v0p5_ua ivc119_vmid_ua ivc119_v1p3_ua g119_uapv lin119_pct grel119_pv
 .endc
 .end

@@ -1,15 +1,16 @@
 * vi_noise: noise of the tuning chain (bias + dac + vi, code 64, vctrl = vmid) at one corner
-* Two views of the same noise: the tail current of 100 units (what the ring's legs carry) relative to its mean, in
+* Two views of the same noise: the tail current of 216 units (every tail leg of the ring, whose gates load vc) relative to its mean, in
 * ppm/rtHz and integrated over 4-50 MHz (above the loop bandwidth); and the voltage at vctrl that would make the same
 * noise (how it compares with the loop's own noise). Bias, DAC and vi devices all count; vmid comes from bias.
+* The chain as built for LR-2: bias -> vi (I_x from vctrl - vmid) -> the DAC's reference -> the DAC -> vc.
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 Xbias en ibcp ibdac vmid bias_ok vdd 0 bias
 Vcpo ibcp 0 0.9
-Xdac c6 c5 c4 c3 c2 c1 c0 ibdac en idac vdd 0 dac
-Xvi vctrl vmid idac en vc vdd 0 vi
+Xvi vctrl vmid ibdac iref idac en vc vdd 0 vi
+Xdac c6 c5 c4 c3 c2 c1 c0 iref en idac vdd 0 dac
 Vtl tl 0 0.4
-XMload tl vc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=100
+XMload tl vc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=216 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * the load's current as a voltage (1 V per A) for .noise
 Htl itl 0 Vtl 1
 Vctrl vctrl 0 DC {vdd/2} AC 1

@@ -7,8 +7,8 @@ Vdd vdd 0 {vdd}
 Vmid vmid 0 {vdd/2}
 Vctrl vctrl 0 {vdd/2}
 Iref ibias 0 PWL(0 10u 800n 10u 800.05n 0 1000n 0 1000.05n 10u)
-Xdac c6 c5 c4 c3 c2 c1 c0 ibias en idac vdd 0 dac
-Xvi vctrl vmid idac en vc vdd 0 vi
+Xvi vctrl vmid ibias iref idac en vc vdd 0 vi
+Xdac c6 c5 c4 c3 c2 c1 c0 iref en idac vdd 0 dac
 Vtl tl 0 0.4
 XMload tl vc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=100
 Ven en 0 PWL(0 {vdd} 800n {vdd} 800.05n 0 1000n 0 1000.05n {vdd})

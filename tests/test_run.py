@@ -1,33 +1,198 @@
-"""The loop bench's analysis (benches/run.py analyse_loop) on a synthetic run of known answer.
+"""The loop bench's analysis (benches/run.py) on synthetic runs of known answer, and the runs it must reject (LR-5).
 
-The waveforms are made here, in the layout of the loop deck's wrdata file: a 100 MHz reference with a 100 ps phase
-step, a ring whose injected-cycle error decays as e[k+1] = (1 - g) e[k] towards a settled error, the output one
-fixed delay behind the ring, a constant core current. Nothing is simulated.
+The edge lists are tests/cases/loop_*.edges, written by tests/cases/make_cases.py (loop_case): a 100 MHz reference
+with a reference step, a ring restarted on each reference edge whose error at the PFD decays as
+c[k+1] = (1 - g) c[k], clkout one fixed delay behind the ring, the PFD's up and dn pulses, vctrl, a constant core
+current. One test turns the good run into waveforms in the loop deck's wrdata layout (in a temporary folder) to test
+the reduction of waveforms to edges. Nothing is simulated.
 """
 import math
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
-import measure  # noqa: E402
-import run  # noqa: E402
+import make_cases as mc
+import measure
+import run
+from conftest import load_edges
 
-N = 8
-TREF = 10e-9
-T_EDGE1 = 10e-9
-CYCLES = 50
-STEP_AT = 26
-G = 0.24
-E0 = 150e-12          # first error
-E_SETTLED = 4e-12     # settled phase error at the mux inputs
-I_CORE = 2e-3         # A
+N = mc.N
 VDD = 1.8
 RAMP = 40e-12
 DT = 10e-12
+ICP = (mc.LOOP_ICP, mc.LOOP_ICP)
 
+
+def analyse(edges, **kw):
+    kw = {"n": N, "step_at": mc.LOOP_STEP_AT, "icp_a": ICP, "vdd": VDD, **kw}
+    return run.analyse_edges(edges, mc.LOOP_T_EDGE1, **kw)
+
+
+def pfd_sequence(e0=mc.LOOP_E0, step=mc.LOOP_STEP):
+    """The correction c[k] at each comparison (index k = reference edge), as loop_case makes it."""
+    c = np.zeros(mc.LOOP_CYCLES)
+    c[1] = e0
+    for i in range(2, mc.LOOP_CYCLES):
+        c[i] = (1 - mc.LOOP_G) * c[i - 1] - (step if i == mc.LOOP_STEP_AT else 0.0)
+    return c
+
+
+@pytest.fixture(scope="module")
+def good():
+    return analyse(load_edges("loop_good.edges"))
+
+
+# ------------------------------------------------------------------------------------------- a good run
+
+def test_good_run_passes(good):
+    figs, fails, _ = good
+    assert fails == []
+    assert "lock_ns" in figs
+
+
+def test_first_settled_and_step_error(good):
+    figs, _, _ = good
+    c = pfd_sequence()
+    settled = np.mean(c[mc.LOOP_STEP_AT - 10:mc.LOOP_STEP_AT]) + mc.LOOP_SKEW
+    assert figs["first_err_raw_ps"] == pytest.approx((mc.LOOP_E0 + mc.LOOP_SKEW) * 1e12, abs=1e-3)
+    assert figs["settled_err_ps"] == pytest.approx(settled * 1e12, abs=1e-3)
+    assert figs["first_err_ps"] == pytest.approx((mc.LOOP_E0 + mc.LOOP_SKEW - settled) * 1e12, abs=1e-3)
+    step_err = c[mc.LOOP_STEP_AT] + mc.LOOP_SKEW - settled
+    assert figs["step_err_ps"] == pytest.approx(step_err * 1e12, abs=1e-3)
+    assert figs["step_err_ps"] <= -100
+
+
+def test_lock_times_count_from_the_cycle_that_shows_the_error(good):
+    figs, _, _ = good
+    c = pfd_sequence()
+    js = mc.LOOP_STEP_AT
+    settled = np.mean(c[js - 10:js])
+    k = next(i for i in range(1, js) if np.all(np.abs(c[i:js] - settled) <= 10e-12))
+    assert figs["lock_slow_ns"] == pytest.approx(k / mc.FREF * 1e9, abs=1e-3)     # from the ring's start edge
+    final = np.mean(c[-10:])
+    j = next(i for i in range(js, mc.LOOP_CYCLES) if np.all(np.abs(c[i:] - final) <= 10e-12))
+    # from the reference edge before the step's (the edges from the step's on are mc.LOOP_STEP later)
+    assert figs["lock_fast_ns"] == pytest.approx(((j - js + 1) / mc.FREF + mc.LOOP_STEP) * 1e9, abs=1e-3)
+    assert figs["lock_ns"] == max(figs["lock_slow_ns"], figs["lock_fast_ns"])
+
+
+def test_g_comes_from_the_pump_pulses(good):
+    figs, _, _ = good
+    assert figs["step_g"] == pytest.approx(mc.LOOP_G, abs=1e-6)
+    assert figs["step_bw_mhz"] == pytest.approx(-math.log(1 - mc.LOOP_G) * 100 / (2 * math.pi), abs=1e-4)
+    assert figs["t_ov_loop_ns"] == pytest.approx(mc.LOOP_T_OV * 1e9, abs=1e-6)
+    assert abs(figs["q_net_fc"]) < figs["q_tol_fc"]
+    assert figs["pfd_verdict_ps"] == pytest.approx(np.mean(pfd_sequence()[mc.LOOP_STEP_AT - 10:mc.LOOP_STEP_AT])
+                                                   * 1e12, abs=1e-6)
+    assert figs["q_tol_fc"] == pytest.approx(mc.LOOP_ICP * 10e-12 * 1e15)
+
+
+def test_count_power_vctrl_and_static_error(good):
+    figs, _, _ = good
+    assert figs["fout_mhz"] == pytest.approx(800.0, abs=1e-6)
+    assert figs["power_mw"] == pytest.approx(mc.LOOP_I_CORE * VDD * 1e3, rel=1e-9)
+    assert figs["vctrl_lo_v"] == run.VCTRL_LO and figs["vctrl_hi_v"] == run.VCTRL_HI
+    assert run.VCTRL_LO <= figs["vctrl_min_v"] <= figs["vctrl_max_v"] <= run.VCTRL_HI
+    # each cycle's injected period is short by the ring's error at the mux inputs, on both edges: the mean of
+    # that error's size over the 20 comparisons before the step's edge (edges 12 to 31)
+    js = mc.LOOP_STEP_AT
+    want = np.mean(np.abs(mc.LOOP_SKEW + pfd_sequence()[js - 20:js])) * 1e12
+    assert figs["spe_rise_ps"] == pytest.approx(want, abs=1e-3)
+    # falls: their groups are cut one comparison earlier (edges 11 to 30) and the period across a cycle boundary
+    # carries half the change of period between the cycles
+    assert figs["spe_fall_ps"] == pytest.approx(want, abs=0.5)
+    assert figs["spe_ps"] == max(figs["spe_rise_ps"], figs["spe_fall_ps"])
+    assert figs["spur_dbc"] == max(figs["spur_rise_dbc"], figs["spur_fall_dbc"])
+
+
+# ------------------------------------------------------------------------------------------- runs to reject
+
+def test_falling_edge_only_error_is_seen():
+    figs, _, _ = analyse(load_edges("loop_fall_only.edges"))
+    assert figs["spe_rise_ps"] < 25                              # rising edges alone would pass the row
+    assert figs["spe_fall_ps"] > N / (N - 1) * mc.LOOP_FALL_D * 1e12 - 10
+    assert figs["spe_ps"] == figs["spe_fall_ps"] > 25            # the row fails on it
+    assert figs["spur_dbc"] == figs["spur_fall_dbc"] > -32
+
+
+def test_a_28_ps_start_fails_the_run():
+    figs, fails, _ = analyse(load_edges("loop_start28.edges"))
+    assert figs["first_err_ps"] == pytest.approx(mc.LOOP_START_SMALL * 1e12, abs=0.1)
+    assert any(f.startswith("start:") for f in fails)
+    assert "lock_ns" not in figs
+
+
+def test_a_railed_vctrl_fails_the_run():
+    figs, fails, _ = analyse(load_edges("loop_vctrl_railed.edges"))
+    assert figs["vctrl_min_v"] == pytest.approx(mc.LOOP_RAIL_V)
+    assert any(f.startswith("vctrl:") for f in fails)
+    assert "lock_ns" not in figs
+
+
+def test_a_drifting_vctrl_fails_the_run():
+    figs, fails, _ = analyse(load_edges("loop_vctrl_drift.edges"))
+    assert figs["q_net_fc"] == pytest.approx(mc.LOOP_C * mc.LOOP_DRIFT_V * 1e15, abs=0.05)   # C dv a cycle
+    assert any(f.startswith("pump:") for f in fails)
+    assert "lock_ns" not in figs
+
+
+def test_a_step_under_100_ps_fails_the_run():
+    figs, fails, _ = analyse(load_edges("loop_step50.edges"))
+    assert figs["step_err_ps"] == pytest.approx(-mc.LOOP_STEP_SMALL * 1e12, abs=1)
+    assert any(f.startswith("step:") for f in fails)
+    assert "lock_ns" not in figs
+
+
+def test_no_ring_is_an_error():
+    e = load_edges("loop_good.edges")
+    e["fb_rise"] = e["fb_rise"][:40]                             # the ring stops after 5 cycles
+    with pytest.raises(measure.MeasureError, match="not running"):
+        analyse(e)
+
+
+def test_no_pfd_comparison_fails_the_run():
+    e = load_edges("loop_good.edges")
+    for k in ("up_rise", "up_fall", "dn_rise", "dn_fall"):
+        e[k] = e[k][:20]                                          # the PFD stops comparing
+    _, fails, _ = analyse(e)
+    assert any(f.startswith("pump:") for f in fails)
+
+
+def test_a_run_too_short_is_an_error():
+    e = load_edges("loop_good.edges")
+    e["ref_rise"] = e["ref_rise"][:40]
+    with pytest.raises(measure.MeasureError, match="reference edges"):
+        analyse(e)
+
+
+# ------------------------------------------------------------------------------------------- the operating point
+
+def test_the_false_operating_point_of_lr7_fails():
+    volts = {"vdd": 1.71, "xcore.vmid": -6.06, "vctrl": -1.58, "xcore.xbias.vb": 57.4, "clkout": 0.0}
+    figs, _, fails = run.check_op(volts, 1.71)
+    assert figs["op_vmax_v"] == 57.4 and figs["op_vmin_v"] == -6.06
+    assert len(fails) == 3                                        # rails, vmid, vctrl
+
+
+def test_a_true_operating_point_passes():
+    volts = {"vdd": 1.8, "xcore.vmid": 0.9, "vctrl": 0.9, "xcore.x": 1.95, "xcore.y": -0.2}
+    figs, _, fails = run.check_op(volts, 1.8)
+    assert fails == []
+    assert figs["op_vmid_v"] == 0.9 and figs["op_vctrl_v"] == 0.9
+
+
+def test_the_op_file_reader(tmp_path):
+    raw = tmp_path / "op.raw"
+    raw.write_text("Title: t\nPlotname: Operating Point\nFlags: real\nNo. Variables: 3\nNo. Points: 1\n"
+                   "Variables:\n\t0\tv(vctrl)\tvoltage\n\t1\ti(vdd)\tcurrent\n\t2\tv(xcore.vmid)\tvoltage\n"
+                   "Values:\n 0\t9.0e-01\n\t-1.0e-03\n\t8.9e-01\n")
+    assert measure.read_op_raw(raw) == {"vctrl": 0.9, "xcore.vmid": 0.89}
+    raw.write_text(raw.read_text().rsplit("\n", 2)[0] + "\n")      # the last value cut
+    with pytest.raises(measure.MeasureError, match="cut"):
+        measure.read_op_raw(raw)
+
+
+# ------------------------------------------------------------------------------------------- waveforms to edges
 
 def square(t, rises, falls, lo, hi):
     """Piecewise-linear square wave through the given edges (each a RAMP wide, centred on its time)."""
@@ -44,85 +209,81 @@ def square(t, rises, falls, lo, hi):
     return np.interp(t, xs, ys)
 
 
-def synthetic_run(path):
-    t_ref = np.array([T_EDGE1 + k * TREF + (100e-12 if k >= STEP_AT else 0.0) for k in range(CYCLES + 1)])
-    # injected-cycle error: e[1] = E0, decaying towards E_SETTLED; the step moves the reference 100 ps late, which
-    # makes the ring 100 ps early against it (e drops by 100 ps) and the loop pulls it back
-    e = np.zeros(CYCLES + 1)
-    e[0] = 0.0                      # the ring starts on the first reference edge
-    e[1] = E0
-    for k in range(2, CYCLES + 1):
-        prev = e[k - 1] - (100e-12 if k == STEP_AT else 0.0)
-        e[k] = E_SETTLED + (1 - G) * (prev - E_SETTLED)
-    inj = t_ref + e                 # fb's injected edges (where the ring's own edge would be)
-    fb_rise = []
-    for k in range(CYCLES):
-        fb_rise += list(inj[k] + np.arange(N) * (inj[k + 1] - inj[k]) / N)
-    fb_rise = np.array(fb_rise)
-    fb_fall = fb_rise + TREF / N / 2
-    t = np.arange(0.0, t_ref[-1] - TREF / 2, DT)
-    ref = square(t, t_ref, t_ref + TREF / 2, 0.4, 1.8)
-    refn = 2.2 - ref
-    fb = square(t, fb_rise, fb_fall, 0.4, 1.8)
-    fbn = 2.2 - fb
-    out = square(t, fb_rise + 300e-12, fb_fall + 300e-12, 0.0, VDD)
-    zeros = np.zeros_like(t)
-    cols = {"v(xcore.ref_p)": ref, "v(xcore.ref_n)": refn, "v(xcore.fb_p)": fb, "v(xcore.fb_n)": fbn,
-            "v(clkout)": out, "v(xcore.up)": zeros, "v(xcore.dn)": zeros, "v(xcore.pd_en)": zeros,
-            "v(vctrl)": zeros + 0.9, "i(vcore)": zeros - I_CORE}
+def test_waveforms_reduce_to_the_same_figures(tmp_path):
+    e = mc.loop_case()
+    t_end = e["ref_rise"][-1] + 4e-9
+    t = np.arange(0.0, t_end, DT)
+    ref = square(t, e["ref_rise"], e["ref_rise"] + 5e-9, 0.4, 1.8)
+    fb = square(t, e["fb_rise"], e["fb_rise"] + 0.625e-9, 0.4, 1.8)
+    cols = {"v(xcore.ref_p)": ref, "v(xcore.ref_n)": 2.2 - ref, "v(xcore.fb_p)": fb, "v(xcore.fb_n)": 2.2 - fb,
+            "v(clkout)": square(t, e["out_rise"], e["out_fall"], 0.0, VDD),
+            "v(xcore.up)": square(t, e["up_rise"], e["up_fall"], 0.0, VDD),
+            "v(xcore.dn)": square(t, e["dn_rise"], e["dn_fall"], 0.0, VDD),
+            "v(xcore.pd_en)": np.zeros_like(t), "v(vctrl)": np.interp(t, e["vctrl_t"], e["vctrl_v"]),
+            "i(vcore)": np.full_like(t, -mc.LOOP_I_CORE)}
+    path = tmp_path / "loop.dat"
     with open(path, "w") as fh:
         fh.write("time " + " ".join(cols) + "\n")
-        np.savetxt(fh, np.column_stack([t] + list(cols.values())), fmt="%.6e")
-    return e
+        np.savetxt(fh, np.column_stack([t] + list(cols.values())), fmt="%.9e")
+    figs, fails, _ = run.analyse_loop(path, mc.LOOP_T_EDGE1, VDD, n=N, step_at=mc.LOOP_STEP_AT, icp_a=ICP)
+    want, _, _ = analyse(e)
+    assert fails == []
+    for k in ("first_err_ps", "settled_err_ps", "step_err_ps", "spe_rise_ps", "spe_fall_ps", "q_net_fc"):
+        assert figs[k] == pytest.approx(want[k], abs=0.05), k
+    for k in ("lock_ns", "fout_mhz", "vctrl_min_v", "vctrl_max_v"):
+        assert figs[k] == pytest.approx(want[k], abs=1e-3), k
+    assert figs["step_g"] == pytest.approx(want["step_g"], abs=0.002)
+    assert figs["power_mw"] == pytest.approx(want["power_mw"], rel=1e-3)
 
 
-@pytest.fixture(scope="module")
-def analysed(tmp_path_factory):
-    path = tmp_path_factory.mktemp("loop") / "loop.dat"
-    e = synthetic_run(path)
-    figs, _ = run.analyse_loop(path, T_EDGE1, VDD, n=N, step_at=STEP_AT)
-    return figs, e
+# ------------------------------------------------------------------------------------------- the model's step
+
+def test_model_step_on_the_bench_inputs():
+    """g of the loop model on the bench's start and step, fitted as on the transistors, against the linear
+    g = Tref kt Icp / C (architecture: loop equations)."""
+    kt, icp, c = 0.36, 160e-6, 2e-12
+    inputs = dict(f0_mhz=800 / (1 + 150e-12 * mc.FREF), kt_rel_per_v=kt, icp_up_a=icp, icp_dn_a=icp, c_loop_f=c,
+                  t_ov_s=0.3e-9, offset_s=0.0, vmid_v=0.9, vdd_v=1.8)
+    g, p = run.model_step(inputs, 150e-12)
+    assert g == pytest.approx(kt * icp / (c * mc.FREF), rel=0.05)
+    assert p.n == 8 and p.vctrl_lo_v == run.VCTRL_LO and p.vctrl_hi_v == run.VCTRL_HI
 
 
-def test_first_and_settled_error(analysed):
-    figs, e = analysed
-    settled = np.mean(e[STEP_AT - 10:STEP_AT])
-    assert figs["first_err_raw_ps"] == pytest.approx(E0 * 1e12, abs=0.5)
-    assert figs["settled_err_ps"] == pytest.approx(settled * 1e12, abs=0.5)
-    assert figs["first_err_ps"] == pytest.approx((E0 - settled) * 1e12, abs=0.5)
+# ------------------------------------------------------------------------------------------- the start codes
+
+F_B4_TT = [685.06, 822.85, 889.33, 924.97]     # band 4 at codes 16, 48, 80, 112 (design run, tt, MHz)
 
 
-def test_lock_time_is_the_cycle_where_the_error_stays_within_10_ps(analysed):
-    figs, e = analysed
-    settled = np.mean(e[STEP_AT - 10:STEP_AT])
-    k = next(i for i in range(1, STEP_AT) if np.all(np.abs(e[i:STEP_AT] - settled) <= 10e-12))
-    # reference edge k, counted from the first one, is where the error first stays inside 10 ps
-    assert figs["lock_ns"] == pytest.approx(k * TREF * 1e9, abs=0.1)
+def test_the_start_is_slow_by_at_least_the_aim():
+    band, code = run.choose_start(4, 52, {4: F_B4_TT})
+    f = run.code_curve(F_B4_TT)
+    assert band == 4
+    assert (8 / (f(code) * 1e6) - 10e-9) * 1e12 >= run.FIRST_ERR_PS           # slow by the aim or more
+    assert (8 / (f(code + 1) * 1e6) - 10e-9) * 1e12 < run.FIRST_ERR_PS        # the fastest such code
 
 
-def test_count_power_and_step_gain(analysed):
-    figs, _ = analysed
-    assert figs["fout_mhz"] == pytest.approx(800.0, abs=1e-6)
-    assert figs["power_mw"] == pytest.approx(I_CORE * VDD * 1e3, rel=1e-6)
-    assert figs["step_g"] == pytest.approx(G, abs=0.01)
-    assert figs["step_bw_mhz"] == pytest.approx(-math.log(1 - G) * 100 / (2 * math.pi), abs=0.2)
+def test_a_start_below_code_0_goes_to_the_band_below():
+    fast = [850.0, 950.0, 1000.0, 1030.0]                                      # code 0 is at 800 MHz
+    assert run.choose_start(3, 8, {3: fast}) is None                          # band 2 not measured yet
+    band, code = run.choose_start(3, 8, {3: fast, 2: F_B4_TT})
+    assert band == 2 and 0 <= code <= 127
 
 
-def test_static_phase_error_of_the_settled_ring(analysed):
-    figs, _ = analysed
-    # the settled injected cycle is short by the settled error's change per cycle, which is nearly zero once
-    # locked; what the definition gives back is the residual of the decay over the last 20 cycles before the step
-    assert 0 <= figs["spe_ps"] < 2.0
+def test_the_ss_start_is_not_clamped():
+    # the first CI run at ss: 800 MHz at band 2 code 8; the start was clamped at code 16 and came 28 ps off
+    f = [810.0, 880.0, 930.0, 960.0]
+    band, code = run.choose_start(2, 8, {2: f})
+    assert band == 2 and code < 8
+    assert (8 / (run.code_curve(f)(code) * 1e6) - 10e-9) * 1e12 >= run.FIRST_ERR_PS
 
 
-def test_a_run_too_short_is_an_error(tmp_path):
-    path = tmp_path / "short.dat"
-    t = np.arange(0, 50e-9, DT)
-    sq = square(t, [10e-9, 20e-9], [15e-9, 25e-9], 0, 1.8)
-    with open(path, "w") as fh:
-        names = ["v(xcore.ref_p)", "v(xcore.ref_n)", "v(xcore.fb_p)", "v(xcore.fb_n)", "v(clkout)", "v(vctrl)",
-                 "i(vcore)"]
-        fh.write("time " + " ".join(names) + "\n")
-        np.savetxt(fh, np.column_stack([t] + [sq] * len(names)), fmt="%.6e")
-    with pytest.raises(measure.MeasureError):
-        run.analyse_loop(path, T_EDGE1, VDD, n=N, step_at=STEP_AT)
+def test_a_sweep_point_on_a_false_operating_point_fails():
+    class Corner:
+        vdd = 1.8
+    good = {"f_0": 790.0, "vmid0_0": 0.9, "vctrl0_0": 0.9, "f_1": 800.0, "vmid0_1": 0.9, "vctrl0_1": 0.95}
+    run.Bench.check_points(Corner(), "sweep", good, 2)
+    bad = dict(good, vmid0_1=-6.06, vctrl0_1=-1.58)                # LR-7's ss solution
+    with pytest.raises(run.spice.SimError, match="false operating point"):
+        run.Bench.check_points(Corner(), "sweep", bad, 2)
+    with pytest.raises(run.spice.SimError, match="not printed|no frequency"):
+        run.Bench.check_points(Corner(), "sweep", {"f_0": 790.0}, 1)

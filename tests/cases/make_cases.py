@@ -1,8 +1,9 @@
 """Writes the measurement test inputs in tests/cases/ (python3 tests/cases/make_cases.py).
 
 Each file's first line says it is generated here. Waveforms are in ngspice `wrdata` layout; edge lists (.edges)
-are one line per vector: its name, then its times in seconds. tests/test_measure.py imports the constants below,
-so the known answers and the inputs come from one place.
+are one line per vector: its name, then its values (times in seconds; vctrl_v in volts, icore_a in amperes).
+tests/test_measure.py and tests/test_run.py import the constants below, so the known answers and the inputs come
+from one place.
 """
 import math
 from pathlib import Path
@@ -29,6 +30,89 @@ DECAY_E0 = 100e-12             # first correction after the left-out one
 DECAY_FIRST = 250e-12          # the left-out (injected) cycle's correction, off the decay on purpose
 DECAY_CYCLES = 40
 T_OV = 0.5e-9                  # PFD reset overlap: both pulses carry it
+
+
+# synthetic closed-loop runs for benches/run.py analyse_edges (the loop bench's analysis), in its edge layout
+LOOP_T_EDGE1 = 10e-9           # the ring starts on the reference edge here (edge 0)
+LOOP_CYCLES = 53               # reference edges 0..52, as the loop bench runs
+LOOP_STEP_AT = 32              # the reference step's edge
+LOOP_STEP = 110e-12            # reference later by this: an error of the other sign
+LOOP_G = 0.24                  # e[k+1] = (1 - g) e[k] at the PFD
+LOOP_E0 = 150e-12              # first error (a slow start)
+LOOP_SKEW = 4e-12              # settled error at the mux inputs, where the PFD sees zero (a small path skew)
+LOOP_LAG = 300e-12             # clkout behind the ring
+LOOP_T_OV = 0.3e-9             # PFD reset overlap
+LOOP_PFD_DLY = 0.2e-9          # PFD delay from an edge to its pulse
+LOOP_ICP = 160e-6              # pump current up and down
+LOOP_I_CORE = 2e-3             # core supply current
+LOOP_VCTRL = 0.95              # settled vctrl
+LOOP_C = 2e-12                 # loop capacitance
+LOOP_FALL_D = 150e-12          # loop_fall_only: the fall after each injected rise this late
+LOOP_START_SMALL = 28e-12      # loop_start28: the ss start of the first CI run
+LOOP_RAIL_V = -1.5             # loop_vctrl_railed: vctrl where the ss run of the first CI run sat (LR-7)
+LOOP_DRIFT_V = 2e-3            # loop_vctrl_drift: vctrl climbs this much a cycle (the pump one-sided, the ring deaf)
+LOOP_STEP_SMALL = 50e-12       # loop_step50: a reference step under 100 ps
+
+
+def loop_case(e0=LOOP_E0, step=LOOP_STEP, fall_d=0.0, vctrl_rail=None, drift=0.0):
+    """Edges of a closed-loop run: reference edges (with a step), the ring's fb rising edges at the mux inputs,
+    clkout's edges, the PFD's pulses, vctrl samples and the core current per cycle.
+
+    At comparison k (reference edge k, k >= 1) the PFD sees c[k], c[1] = e0, c[k+1] = (1 - g) c[k] towards zero,
+    the step taking `step` off at its edge; the ring's own edge at the mux inputs is c[k] + LOOP_SKEW
+    late. The ring restarts on each reference edge and runs N equal periods up to its own edge; clkout follows the
+    ring LOOP_LAG later (its first edge a cycle is the injected one, at the reference edge), each fall half a
+    period after its rise, the fall after the injected rise fall_d later still."""
+    k = np.arange(LOOP_CYCLES)
+    t_ref = LOOP_T_EDGE1 + k / FREF + np.where(k >= LOOP_STEP_AT, step, 0.0)
+    c = np.zeros(LOOP_CYCLES)
+    c[1] = e0
+    for i in range(2, LOOP_CYCLES):
+        c[i] = (1 - LOOP_G) * c[i - 1] - (step if i == LOOP_STEP_AT else 0.0)
+    err = c + LOOP_SKEW
+    fb, out_r, out_f = [], [], []
+    for i in range(1, LOOP_CYCLES):
+        per = (t_ref[i] + err[i] - t_ref[i - 1]) / N
+        fb += list(t_ref[i - 1] + per * np.arange(1, N)) + [t_ref[i] + err[i]]
+        r = t_ref[i - 1] + LOOP_LAG + per * np.arange(N)
+        out_r += list(r)
+        out_f += list(r + per / 2 + np.where(np.arange(N) == 0, fall_d, 0.0))
+    # the run ends half a reference cycle after its last reference edge, as the loop bench's run does
+    r = t_ref[-1] + LOOP_LAG + T * np.arange(N // 2)
+    out_r += list(r)
+    out_f += list(r + T / 2 + np.where(np.arange(N // 2) == 0, fall_d, 0.0))
+    up_r = t_ref[1:] + LOOP_PFD_DLY
+    dn_r = t_ref[1:] + c[1:] + LOOP_PFD_DLY
+    ends = np.maximum(up_r, dn_r) + LOOP_T_OV
+    # vctrl: each comparison's charge Icp c[k] lands on C during its pulse (0.2 to 0.5 ns after the edge)
+    level = LOOP_VCTRL + LOOP_ICP / LOOP_C * np.cumsum(c)
+    vt = np.r_[0.0, t_ref + 0.2e-9, t_ref + 0.5e-9]
+    vv = np.r_[LOOP_VCTRL, np.r_[LOOP_VCTRL, level[:-1]], level]
+    order = np.argsort(vt, kind="stable")
+    vt, vv = vt[order], vv[order]
+    if vctrl_rail is not None:
+        vv = np.full(len(vt), vctrl_rail)
+    vv = vv + drift * np.maximum(vt - LOOP_T_EDGE1, 0.0) * FREF
+    vt, vv = np.r_[vt, t_ref - 1e-9], np.r_[vv, np.interp(t_ref - 1e-9, vt, vv)]  # quiet samples, as loop_edges
+    order = np.argsort(vt, kind="stable")
+    vt, vv = vt[order], vv[order]
+    return {"ref_rise": t_ref, "fb_rise": np.array(fb), "out_rise": np.array(out_r), "out_fall": np.array(out_f),
+            "up_rise": up_r, "up_fall": ends, "dn_rise": dn_r, "dn_fall": ends, "vctrl_t": vt, "vctrl_v": vv,
+            "icore_t": t_ref[:-1], "icore_a": np.full(LOOP_CYCLES - 1, LOOP_I_CORE)}
+
+
+LOOP_CASES = {
+    "loop_good.edges": ("a good run: slow start of 150 ps, a 110 ps step, vctrl in range", {}),
+    "loop_fall_only.edges": (f"the fall after each injected rise {LOOP_FALL_D * 1e12:g} ps late, rising edges clean",
+                             {"fall_d": LOOP_FALL_D}),
+    "loop_start28.edges": (f"a start only {LOOP_START_SMALL * 1e12:g} ps from the settled error",
+                           {"e0": LOOP_START_SMALL}),
+    "loop_vctrl_railed.edges": (f"vctrl at {LOOP_RAIL_V} V the whole run, the error settling by injection",
+                                {"vctrl_rail": LOOP_RAIL_V}),
+    "loop_vctrl_drift.edges": (f"vctrl climbing {LOOP_DRIFT_V * 1e3:g} mV a cycle inside the compliance range",
+                               {"drift": LOOP_DRIFT_V}),
+    "loop_step50.edges": (f"a reference step of {LOOP_STEP_SMALL * 1e12:g} ps", {"step": LOOP_STEP_SMALL}),
+}
 
 
 def fmt(x):
@@ -98,6 +182,10 @@ def main():
     dn_rise = up_rise + np.maximum(e, 0)         # ring late: up starts first
     write_edges("decay.edges", f"PFD pulses, correction {DECAY_E0 * 1e12:g} ps decaying with g = {DECAY_G}",
                 {"up_rise": up_rise, "up_fall": dn_rise + T_OV, "dn_rise": dn_rise, "dn_fall": dn_rise + T_OV})
+
+    # synthetic closed-loop runs
+    for name, (what, kw) in LOOP_CASES.items():
+        write_edges(name, "closed-loop run, N = 8: " + what, loop_case(**kw))
 
     # garbled inputs
     good = [f"{k * 1e-11:.8e} {0.18 * k:.6g}" for k in range(10)]

@@ -159,3 +159,13 @@ Each failure met while designing: what failed, its cause, its fix, and the run t
 - Failed: at ss the loop started 28 ps from its settled phase error (first error raw -48.8 ps, settled -76.3 ps), under the 100 ps that the specification's check asks of the start (signoff run, bench loop, ss); lock_ns (20.6 ns) passes on that small start.
 - Cause: the calibration put 800 MHz at band 2 code 8.2 at ss, the low end of the band; the start code for a slow ring is found by interpolating the measured codes 16..112, so it clamped at 16, which is faster than the target.
 - Fix (not made yet): take the start on the fast side when the slow side leaves the band's measured codes (a first error of the other sign), or measure code 8 as well; listed in signoff/pending (loop-start-ss).
+
+## logic reset test: en unknown before the first clock (mdll_ctrl, first cut)
+- Failed: the reset test (tb/reset_test.sv, Icarus) found en unknown 1 ns after rst_n fell with no clock yet; every other output was known (unknown_outputs = 1; run of `python3 tb/run_logic.py` by the logic helper).
+- Cause: en was the inverse of the standby flop, whose asynchronous clear is rst_n AND sleep; with sleep low from power-up that clear never sees an edge before the first clock, so the flop, and en with it, stays unknown in simulation (in silicon its state before the first clock is arbitrary too).
+- Fix: en = NOT (standby flop AND sleep AND rst_n): sleep or rst_n low gives en high from the pins alone, with no clock, and the wake synchroniser takes the same gated signal; unknown_outputs = 0 since.
+
+## logic bench: the window-edge case never read a count of 257
+- Failed: the case window_edges_moved read only 255 and 256 (first full run of the logic bench): its check that the dithering reaches both 255 and 257 failed.
+- Cause: a bench error: the plant added its extra divout edge at the first divout edge after the window closed, when the synchroniser in the divout domain had already seen the window low, so that edge was never counted.
+- Fix: the plant adds the extra edge inside the window's last two reference cycles (late closing: one count more) and drops the first edge after the window opens (late opening: one count fewer); the case reads 255, 256 and 257 and the lock holds.

@@ -20,8 +20,10 @@ at tt (ring helper's run, 776 MHz): high 1.78 V, low 0.48 V, crossing of x_p and
 370 to 510 ps. Receivers (selcnt, pfd, outbuf) therefore time the differential crossing of x_p and x_n (a
 differential stage or cross-coupled pair on both wires), not a single-ended threshold, work for a high of 1.4 V to
 VDD and a low of 0.1 to 0.7 V with edges up to 600 ps, and load each pin with at most 5 fF.
-ref_p/ref_n from refbuf have the same format (its last stage is a ring stage at a fixed
-current), so the mux sees ref and fb alike.
+ref_p/ref_n from refbuf share the ring's levels (high VDD, low 0.42 V at tt) but not its edges (53 to 102 ps against
+the ring's 170 to 470 ps): refbuf's last stage is a CMOS-driven differential pair with poly loads, not a ring stage
+(refbuf's file). So nothing compares ref with fb directly: the PFD compares the injected edge with the ring's own edge
+one stage after the mux (pfd, below).
 
 ## Ring (analog/ring.spice: injmux + 3 dcell, wire-load caps)
 Order: injmux -> dcell1 -> dcell2 -> dcell3; dcell3's `out_n` is the net `fb_p` and its `out_p` is `fb_n` (the twist
@@ -73,11 +75,20 @@ from the window receiver; the receivers carry no en, so standby is leakage only 
 (which the ring guarantees); sel_p/sel_n drive about 35 fF each (the mux's select switches).
 
 ## pfd
-Ports changed from `ref fb` to `ref_p ref_n fb_p fb_n`: two identical receivers inside compare ref and fb at the mux
-inputs with matched delay (path-skew budget 5 ps). Compares only while `pd_en`, `loop_en` and `en` are high.
+Ports `ref_p ref_n fb_p fb_n` (ring-level differential), unchanged; what drives them changed (design review LR-1):
+mdll_core wires `ref_p ref_n` to dcell1's output ph and `fb_p fb_n` to repd, the output of a replica held on fb (a
+replica injmux with its select tied to fb and its ref inputs on ref, into a replica dcell1 loaded by a replica
+dcell2). In the window ph carries the injected reference edge as the ring takes it up; repd carries the ring's own
+edge as ph would have had it with no injection; both are ring-stage edges, so the PFD's two identical receivers
+read them alike and the loop locks where the injected edge replaces the ring's own, whatever the mux's ref and fb
+paths or the edges of refbuf and the ring (benches/mux_match.py). The compared edges come one stage (T/8) after mx,
+T/4 after the fb_p edge. Compares only while `pd_en`, `loop_en` and `en` are high.
 `up upb dn dnb` CMOS to the pump; `pd_wide` is held from one comparison to the next (second review, case 4): high
 when the last correction was over 50 ps (first cut: the threshold is 50 to 60 ps at tt but 70 to 100 ps at ss,
 a buffer delay racing a flip-flop's setup; pfd helper's runs).
+Loads this adds in the core: ph one PFD receiver (about 2.5 fF a pin); fb and ref each one more mux input pair (the
+replica's); the ring (ring.spice) and the replica mux carry neutralization twins of the mux's input pairs, so an
+idle pair's input edges no longer couple into the mux output.
 
 ## cp, loopcap
 Icp 160 uA up and down; `hold_mid` high ties vctrl to vmid and turns the pump off. loopcap: 2 pF of

@@ -22,7 +22,8 @@ Xsel    fb_p fb_n mx_p mx_n refclk n1 n0 en inj_en start_n sel_p sel_n pd_en div
 * whatever the mux's ref and fb paths, over band, code and corner. The replica's ref inputs are held (ref_p low,
 * ref_n high, as ref idles): with ref on them its idle ref pair coupled the reference's rising edge into the
 * replica and moved its edge by 16 ps in exactly the compared cycle, a state the real mux never has (its ref pair
-* is on then) (mux_match, tt).
+* is on then) (mux_match, tt). The replica's tails share vc with the ring (75 % more tail gates on vi's 16 MHz
+* filter); fed from vi's unfiltered diode node instead, the loop rang no less (loop bench design run, tt).
 Xrep    fb_p fb_n VSS VDD VSS VDD rep_p rep_n vc p2 p1 p0 en VDD VSS injmux
 Xrepd   rep_p rep_n repd_p repd_n vc p2 p1 p0 en VDD VSS dcell
 Xrepe   repd_p repd_n repe_p repe_n vc p2 p1 p0 en VDD VSS dcell

@@ -2,13 +2,14 @@
 * wire load on every ring node until the drawn cells are extracted (architecture: first-cut wire loads).
 * Defines only the ring; injmux and dcell come from their own files (signoff's leaves).
 * Tail of every stage: (B0 + p0 + 2 p1 + 4 p2) x M tail units with B0 = 2, M = 6 (interfaces.md, tuning chain).
-* Frequency plan at tt, ideal I_vc, real loads (benches/ring_freq.sp): I_vc 6.5 uA (code 8) .. 17 uA (code 119):
-* band 0 345 MHz .. band 7 1254 MHz; 800 MHz at band 3, 8.5 uA with 0.92 mA. en low: 0.5 nA, all outputs high.
+* Frequency plan, in mdll_core at vmid (signoff sim ring, after LR-2/LR-3): I_vc 5.9 uA (code 8) .. 10.6 uA (code 119):
+* band 0 code 8 292 / 292 / 306 MHz, band 7 code 119 1209 / 1064 / 1412 MHz at tt / ss / ff (DR-6 asks 1.25 GHz at
+* tt: missed by 3 %); 800 MHz near band 4 code 64 at tt. en low: 0.5 nA, all outputs high (first cut).
 .subckt ring ref_p ref_n sel_p sel_n vc p2 p1 p0 en fb_p fb_n mx_p mx_n ph_p ph_n VDD VSS
 XMUX fb_p fb_n ref_p ref_n sel_p sel_n mx_p mx_n vc p2 p1 p0 en VDD VSS injmux
 * Neutralization of the mux's idle ref pair (design review LR-1): an input pair that is switched off still couples
 * its gates' edges into the mux output through its gate-drain capacitance, 1.6 fF a side (charge run of the ref
-* pair, tt, outputs held). refbuf's falling edge lands mid-cycle while the mux is on fb and moved a ring period by
+* pair, then W = 6 L = 0.3, tt, outputs held; the twins follow injmux's pair). refbuf's falling edge lands mid-cycle while the mux is on fb and moved a ring period by
 * 25 to 50 ps (benches/mux_match.py, tt, before this). The ref pair gets a twin of the same device with its gates
 * crossed (ref_n drives the device on out_n, as ref_p drives injmux's XMR1) and its sources on their own floating
 * node, so it carries no current and cancels the coupling (residual 0.01 fF in the charge run). That node carries

@@ -2,12 +2,14 @@
 * I_x = I_0 (1 + a (vctrl - vmid)), and the DAC's output, I_dac = I_x (code + K0) / m(Mref), goes straight into the
 * tail-unit diode at iin, whose gate voltage reaches the ring's tails at vc. So I_vc = I_dac(code) x (1 + a (vctrl - vmid)) at every band and code: the loop's relative
 * reach and the loop gain (|K_T|/T = a x d ln f / d ln I_vc) no longer depend on the code or the band.
-* a = G / I_0 = 0.75 /V (design): with the ring's d ln f / d ln I_vc of 0.3 to 0.55 this gives |K_T|/T = 0.22 to
-* 0.41 /V, the loop's g = 0.18 to 0.33 (architecture: loop equations, 0.12 to 0.47 allowed), and I_vc moves -30 / +30 %
-* between vmid and the pump's compliance ends (0.5 and 1.3 V).
+* a = G / I_0 = 0.62 / 0.51 / 0.77 /V at tt / ss / ff, the same at codes 8, 64 and 119 within 1 % (vi_gain, this
+* change); I_vc moves -25 / +25 % between vmid and the pump's compliance ends (0.5 and 1.3 V) at tt. With the ring's
+* secant gain (ring bench, tt) this is |K_T|/T of about 0.35 to 0.5 /V where calibration puts 600 to 800 MHz, g about
+* 0.3 to 0.4 (estimate; architecture: loop equations, 0.12 to 0.47 allowed; the model bench measures it). a falls
+* with temperature (bias's current is not 1 / R): the spread is what the loop_range row at ss and g at ff bound.
 * Floor and ceiling: I_x stays between I_F - 2 I_t = 0.2 I_0 and I_F = 1.8 I_0 whatever vctrl does (the pair can
-* only steer its two tails), and inside 0.5..1.3 V it stays above 0.7 I_0, where the ring still runs (ring bench,
-* loop_range at codes 8 and 119 of every band).
+* only steer its two tails), and inside 0.5..1.3 V it stays above 0.69 I_0 (ff), where the ring still runs (ring
+* bench: codes 8 and 119 of every band at 0.5 and 1.3 V, tt, ss, ff).
 * Ports: vctrl (loop-capacitor node: gate input, no DC current), vmid (mid-supply reference from bias: gate input),
 * ibias (a pfet diode here; bias SINKS 10 uA from it), iref (SINKS I_x = 20 uA at vctrl = vmid from the DAC's ibias
 * pin, a pfet diode; keep it above about 0.4 V), en (low = standby: every branch off, vc pulled to VSS; leakage only),
@@ -17,18 +19,19 @@
 * (vctrl - vmid) into i2 = I_t - G (vctrl - vmid) in the vmid-side drain; that drain is folded at node f, where Mpf
 * supplies I_F, so Mpc passes I_F - i2 = (I_F - I_t) + G (vctrl - vmid) = I_0 (1 + a dv) into the diode Mnx, which
 * Mxo mirrors (5:4) out of iref. I_F = 9 and I_t = 4 units of 5 uA from bias's current: I_0 = 25 uA, I_x = 20 uA.
-* a = G / I_0 with G = 1 / (Rdeg + 2/gm): Rdeg (xhigh_po) against bias's current (set by an xhigh_po resistor, Rs):
-* a resistor ratio, so a follows the process little; the beta multiplier's current rises with temperature, so a
-* falls at 105 C (vi_gain: tt, ss, ff figures in the report of this change).
-* Noise (LR-4): the vc diode is 4 units (the first cut had 1) and carries 4 x I_vc, so its own flicker noise, common
-* to every leg, is 4 times lower in power; Mrvc with the tail gates low-passes the whole chain's noise at about 16 MHz
-* (inside the 4-50 MHz band that counts, a pole well above the loop's 4.4 MHz); every mirror device is the nfet or pfet unit W=4 L=2 (8 um2); the bias
+* a = G / I_0 with G = 1 / (Rdeg + 2/gm): not a pure resistor ratio, since bias's current stays near 10 uA at every
+* corner (bias_start: 10.2 / 10.4 uA at tt / ss) while Rdeg follows the poly corner and temperature: a spans 0.51 (ss)
+* to 0.77 (ff) (vi_gain).
+* Noise (LR-4): vi_noise (tt, code 64): 0.85 ppm/rtHz of the tail current at 1 MHz, 0.22 at 10 MHz, 960 ppm rms over
+* 4-50 MHz (first cut: 0.9, -, 2100). The vc diode is 4 units (the first cut had 1) and carries 4 x I_vc, so its own
+* flicker noise, common to every leg, is 4 times lower in power; Mrvc with the tail gates low-passes the whole chain's noise at about 16 MHz
+* (inside the 4-50 MHz band that counts, a pole well above the loop's 4.4 MHz); every mirror device is an 8 um2 unit (W=4 L=2, or W=2 L=4 in the I_x mirror); the bias
 * current is already low-pass filtered in bias (400 kHz). vi_noise gives the chain's relative tail-current noise.
 * The input pair is sky130_fd_pr__nfet_03v3_nvt (native, L 0.5 to 0.9 um only): with vmid = 0.9 V the pair must
 * work for vctrl 0.5 to 1.3 V; an nfet_01v8 source follows 0.44 to 0.59 V below its gate, which leaves no headroom for
 * a tail at vctrl = 0.5 V, and a pfet pair needs its source 0.9 V above vctrl = 1.3 V, over VDD. The native device
-* at 1 uA/um, L = 0.8 sits at Vgs = 0.02 to 0.08 V at tt, ss and ff, so its source follows vctrl and the tails keep
-* 0.4 V or more. Its gate oxide is the 3.3 V one: 1.89 V on it is safe.
+* at 1 uA/um, L = 0.8 sits at Vgs of about 0.13 V (operating point, tt), so its source follows vctrl and the tails
+* keep 0.35 V or more. Its gate oxide is the 3.3 V one: 1.89 V on it is safe.
 .subckt vi vctrl vmid ibias iref iin en vc VDD VSS
 * --- enable: enb high in standby
 XMie  enb en VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42          $ logic inverter, minimum size: drives 3 gates
@@ -45,7 +48,12 @@ XMtb  sb nd VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 m=4 ad=1.16 as=1.16 pd=8.58 
 * --- degenerated native pair: vctrl side dumps into VDD, vmid side is folded into f
 XMna  VDD vctrl sa VSS sky130_fd_pr__nfet_03v3_nvt w=20 l=0.8 ad=5.8 as=5.8 pd=40.58 ps=40.58       $ 1 uA/um at I_t: Vgs about 0.13 V (operating point, tt), gm/ID about 17 -> 2/gm = 6 kOhm, small against Rdeg (linearity)
 XMnb  f vmid sb VSS sky130_fd_pr__nfet_03v3_nvt w=20 l=0.8 ad=5.8 as=5.8 pd=40.58 ps=40.58          $ matched to Mna; its drain current i2 = I_t - G (vctrl - vmid) is the output
-XRdeg sa sb VSS sky130_fd_pr__res_xhigh_po_0p35 l=6.5                  $ G = 1/(Rdeg + 2/gm) = a I_0 = 19 uA/V (length set by vi_gain at tt)
+XRdeg sa sb VSS sky130_fd_pr__res_xhigh_po_0p35 l=6.5                  $ G = 1/(Rdeg + 2/gm) = a I_0 = 15.5 uA/V at tt (length set by the ring bench: loop_range at ss against g at ff)
+* junction clamps on the pair's source nodes: each an off pfet (gate, source, body at VDD) whose drain junction to the
+* n-well forbids a node above VDD + 0.6 V. The xhigh_po model let the operating point land on sb = 104.6 V (tt, band 4
+* code 119 of the ring fault's copy, vctrl at vmid: LR-7); in operation both junctions sit 0.5 V or more reverse-biased
+XMcla sa VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ clamp of sa (off; drain junction only)
+XMclb sb VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ clamp of sb (off; drain junction only)
 * --- fold: Mpf supplies I_F, Mpc level-shifts f into the I_x diode
 XMpf  f ibias VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 m=9 ad=1.16 as=1.16 pd=8.58 ps=8.58            $ I_F = 9 units = 45 uA = 2.25 I_t: floor I_F - 2 I_t = 0.2 I_0; Vsd >= 0.35 V at ss
 XMpc  x enb f VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58                   $ gate at VSS when on: f = |Vgs| = 1.2-1.3 V at 3 uA/um (pfet L=1) keeps Mnb 0.3 V in saturation and Mpf 0.4 V; off in standby
@@ -53,7 +61,7 @@ XMnx  x x VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 m=5 ad=0.58 as=0.58 pd=4.58 ps
 XMsnx x enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42          $ standby: I_x mirror off
 XMxo  iref x VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58              $ 4 of 5 units: I_x = 20 uA into the DAC's reference
 * --- output: the tail-unit diode, 4 units
-XMvc  iin iin VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ the tail unit (interface), 4 copies: I_dac = 4 I_vc (41 uA at code 64)
+XMvc  iin iin VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ the tail unit (interface), 4 copies: I_dac = 4 I_vc (33 uA at code 64)
 XMrvc iin en vc VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42            $ noise low-pass: about 12 kOhm in triode (gate at en, |Vgs| 0.9 V) with the ring's 0.8 pF of tail gates at vc, about 16 MHz; no DC current. A MOSFET, not poly: an xhigh_po here let the operating point land on vc = 11912 V at ss (ring bench design run, LR-7)
 XMsin iin enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ standby: diode node to VSS
 XMsvc vc enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ standby: vc to VSS, ring tails off

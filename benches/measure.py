@@ -307,6 +307,12 @@ def _pulses(rise, fall, name):
     return r, f - r
 
 
+def pulse_widths(rise, fall, name="pulse"):
+    """(start, width) of each whole pulse of a signal from its rising and falling edges; a pulse cut by the record's
+    start or end is left out."""
+    return _pulses(rise, fall, name)
+
+
 def pfd_pulses(up_rise, up_fall, dn_rise, dn_fall):
     """The PFD's pulses paired by cycle: (start, up width, dn width) as arrays, one row a comparison.
 

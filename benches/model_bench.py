@@ -13,7 +13,8 @@ $SIGNOFF_NETLIST inside `signoff run`, else from benches/spice.py):
   pick      the same deck at the band and code that the calibration (model/calibration.py) chose for each N, at
             vmid and at VDD/2 +-50 mV (the ring's gain), then the ISF run at N = 8: charge kicks into fb_p
   ringn     benches/model_dcell_noise.sp: the noise current into fb_p at 16 bias points of the ISF run's cycle
-  chain     benches/model_chain_noise.sp: bias + dac + vi noise referred to vctrl
+  chain     benches/model_chain_noise.sp: bias + dac + vi noise referred to vctrl, and the chain's lag (its -3 dB
+            point from vctrl to vc, as one pole)
   refn      benches/model_refbuf_noise.sp: the reference receiver's timing noise per edge
   wake      benches/model_wake.sp: mdll_core from standby with vctrl at 0 V and at VDD (DR-4)
 Then the model, for N = 6, 7 and 8: the 100 ps reference step (g fitted from the decay of up minus dn, the step's
@@ -206,6 +207,29 @@ def with_kicks(netlist, times):
     return netlist[:marker.start()] + kick_source(times) + "\n" + netlist[marker.start():]
 
 
+CHAIN_BLOCKS = ("bias", "dac", "vi")
+
+
+def core_instances(netlist, blocks):
+    """The instance lines of mdll_core's subcircuit whose subcircuit is one of blocks, as mdll_core wires them (its
+    port names become nets of the deck); a block not found stops the bench."""
+    m = re.search(r"^\.subckt\s+mdll_core\b.*?^\.ends", netlist, re.S | re.M | re.I)
+    if not m:
+        raise RuntimeError("no mdll_core subcircuit in the netlist")
+    text = re.sub(r"\n\+", " ", m.group(0))
+    found = {}
+    for line in text.splitlines():
+        tok = line.split()
+        if tok and tok[0][0] in "xX":
+            names = [t for t in tok[1:] if "=" not in t]
+            if names and names[-1] in blocks:
+                found[names[-1]] = line.split("$")[0].strip()
+    missing = [b for b in blocks if b not in found]
+    if missing:
+        raise RuntimeError(f"mdll_core instantiates no {missing}")
+    return "\n".join(found[b] for b in blocks)
+
+
 def read_columns(path, count):
     """wrdata text: pairs of (x, y) columns; returns x and the count y columns."""
     path = Path(path)
@@ -272,6 +296,19 @@ def ring_noise_lines(points):
                   "noise v(isense) vip dec 10 1k 1G", f"setplot noise{2 * j + 1}",
                   f"wrdata ringn_{j}.txt onoise_spectrum"]
     return lines
+
+
+def chain_lag_s(f, gain):
+    """The tuning chain's lag as one pole: tau = 1 / (2 pi f3), f3 where the gain from vctrl to vc has fallen to
+    1/sqrt(2) of its value at the lowest frequency (log-interpolated)."""
+    rel = np.asarray(gain) / gain[0]
+    below = np.flatnonzero(rel < 1 / math.sqrt(2))
+    if len(below) == 0 or below[0] == 0:
+        raise spice.SimError("tuning chain: the gain from vctrl to vc has no -3 dB point in the .noise run")
+    i = below[0]
+    x = np.interp(math.log(1 / math.sqrt(2)), [math.log(rel[i]), math.log(rel[i - 1])],
+                  [math.log(f[i]), math.log(f[i - 1])])
+    return 1.0 / (2 * math.pi * math.exp(x))
 
 
 def psd_at(f, s, f0):
@@ -481,10 +518,12 @@ def bench(corner, folder, noise_out=None):
                ring_flicker_1mhz_ppb_rthz=math.sqrt(rn["ring_flicker_h"] / 1e6) * 1e9,
                isf_h_rms_ps_per_fc=rn["isf_h_rms"] * 1e12 * 1e-15)
     units = 24 * (2 + b8)
-    c.run(c.fill("model_chain_noise.sp", UNITS=units,
+    c.run(c.fill("model_chain_noise.sp", UNITS=units, CHAIN=core_instances(c.netlist, CHAIN_BLOCKS),
                  **{k: v for k, v in c.codes(b8, c8).items() if k.startswith("C")}), "chain")
     fch, (son, sin) = read_columns(folder / "chain" / "chain_noise.txt", 2)
     sch = son / (son[0] / sin[0])          # the noise at vc over the DC gain from vctrl to vc
+    tau_chain = chain_lag_s(fch, son / sin)
+    out["chain_pole_mhz"] = 1e-6 / (2 * math.pi * tau_chain)
     out["chain_vn_1mhz_nv_rthz"] = psd_at(fch, sch ** 2, 1e6) ** 0.5 * 1e9
     rb = c.run(c.block_deck("model_refbuf_noise.sp"), "refn")
     refbuf_s = rb["vin_noise_uv"] * 1e-6 / (rb["slope_v_per_ns"] * 1e9)
@@ -517,7 +556,7 @@ def bench(corner, folder, noise_out=None):
     m = dict(vdd=vdd, f_pick=f_pick, kt=kt, iup=iup, idn=idn, c_loop_f=cpn["c_loop_pf"] * 1e-12,
              t_ov_s=pfd["t_ov_ns"] * 1e-9, offset_s=pfd["pfd_offset_ps"] * 1e-12, leak_a=cp["leak_na"] * 1e-9,
              ring_period_s=rn["ring_period_s"], ring_flicker_h=rn["ring_flicker_h"], chain_psd=(fch, sch ** 2),
-             pump_i2hz=pump_i2hz, refbuf_s=refbuf_s, t_bias_ok=t_bias_ok, t_vctrl=t_vctrl)
+             pump_i2hz=pump_i2hz, refbuf_s=refbuf_s, t_bias_ok=t_bias_ok, t_vctrl=t_vctrl, tau_chain_s=tau_chain)
     out.update(model_figures(m, corner, noise_out))
     out["bench_s"] = time.time() - t_begin
     return out
@@ -535,7 +574,8 @@ def model_figures(m, corner, noise_out=None):
     for n in mdll.NS:
         p = mdll.LoopParams(n=n, fref_hz=FREF, f0_hz=f_pick[n], kt_rel_per_v=kt[n], icp_up_a=m["iup"],
                             icp_dn_a=m["idn"], c_loop_f=m["c_loop_f"], t_ov_s=m["t_ov_s"], offset_s=m["offset_s"],
-                            leak_a=m["leak_a"], vmid_v=vdd / 2, vctrl_lo_v=VCTRL_LO, vctrl_hi_v=VCTRL_HI, vdd_v=vdd)
+                            leak_a=m["leak_a"], vmid_v=vdd / 2, vctrl_lo_v=VCTRL_LO, vctrl_hi_v=VCTRL_HI, vdd_v=vdd,
+                            tau_chain_s=m.get("tau_chain_s", 0.0))
         p.validate()
         out[f"g{n}_formula"] = mdll.loop_gain(p)
         # bandwidth: start at the settled error, a 100 ps reference step, g from the decay of up minus dn

@@ -1,6 +1,7 @@
 model bench, tuning chain noise: bias + dac + vi at the preset code, noise at vc referred to vctrl (.noise)
-* Filled in by benches/model_bench.py: the corner's models and cells, the code, and the number of tail units that vc
-* drives (the ring's tail legs at the preset band: they load vc, and their own noise belongs to the ring's run).
+* Filled in by benches/model_bench.py: the corner's models and cells, the bias, dac and vi instances as mdll_core
+* wires them, the code, and the number of tail units that vc drives (the ring's tail legs at the preset band: they
+* load vc, and their own noise belongs to the ring's run).
 * Written: onoise_spectrum (the noise at vc) and inoise_spectrum (divided by the gain from vctrl to vc); the driver
 * divides the noise at vc by the gain at the lowest frequency, so the vc node's own pole stays in the spectrum: the
 * vctrl noise that would move the ring as the chain's own noise does (bias, DAC and vi devices all count). vmid comes
@@ -8,12 +9,13 @@ model bench, tuning chain noise: bias + dac + vi at the preset code, noise at vc
 * Default sparse solver: KLU breaks .noise.
 @HEADER@
 @NETLIST@
-Vdd vdd 0 {vdd}
+Vdd VDD 0 {vdd}
+Vss VSS 0 0
 Ven en 0 {vdd}
-Xbias en ibcp ibdac vmid bias_ok vdd 0 bias
-Vcpo ibcp 0 {vdd/2}
-Xdac c6 c5 c4 c3 c2 c1 c0 ibdac en idac vdd 0 dac
-Xvi vctrl vmid idac en vc vdd 0 vi
+* the tuning chain's instances as mdll_core wires them (copied from its subcircuit by the driver)
+@CHAIN@
+* the pump's bias input: a stand-in for the pump's diode, so the bias block's pump output has its compliance
+Vcpo ibias_cp 0 {vdd/2}
 Vtl tl 0 {vdd/2}
 XMload tl vc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=@UNITS@ ad=0.29 as=0.29 pd=2.58 ps=2.58
 * vctrl = vmid (Ectrl) plus the ac input of Vctrl (through Eac), .noise's input

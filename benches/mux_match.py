@@ -150,7 +150,7 @@ def analyse(datfile, ref_times, t_ring, vdd):
         th = first_after("ph", ti)                          # the injected edge at the PFD's ref input
         row["in_ps"] = (near("repd", th, 0.3 * T) - th) * 1e12
         row["rcv_ps"] = (near("fbc", th + 0.15e-9, 0.4 * T) - near("refc", th + 0.15e-9, 0.4 * T)) * 1e12
-        ur, dr = near("up_r", th + 0.2e-9, 0.4 * T), near("dn_r", th + 0.2e-9, 0.4 * T)
+        ur, dr = near("up_r", th + 0.35e-9, 0.45 * T), near("dn_r", th + 0.35e-9, 0.45 * T)
         w_up = first_after("up_f", ur) - ur
         w_dn = first_after("dn_f", dr) - dr
         row["pfd_ps"] = (w_up - w_dn) * 1e12

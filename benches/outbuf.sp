@@ -44,7 +44,7 @@ Cmxn mx_n 0 4f
 Xout fb_p fb_n en clkout vdd 0 outbuf
 Xdrv clkout 0 0 vdd vdd drvout sky130_fd_sc_hd__inv_16
 Cdrv drvout 0 20f
-.tran 10p 14n 0 15p
+.tran 10p 20n 0 15p
 .control
 set num_threads=1
 set wr_singlescale
@@ -58,6 +58,7 @@ let fb64 = 0
 let code = 0
 let preset_mhz = 0
 let idd_ma = 0
+let op_ok = 1
 run
 set opnodes = ( xbias.enb xbias.n1 xbias.ng xbias.ns xbias.pb xbias.pt xbias.t xbias.tb xbias.vb xbias.vt xbias.x xvi.enb xvi.f xvi.nd xvi.sa xvi.sb xvi.x xdac.c0b xdac.c1b xdac.c2b xdac.c3b xdac.c4b xdac.c5b xdac.c6b xdac.d0 xdac.d1 xdac.d2 xdac.d3 xdac.d4 xdac.d5 xdac.d6 xdac.dk ibias_cp ibias_dac iref idac vc vmid fb_p fb_n mx_p mx_n ph_p ph_n xring.d2_p xring.d2_n xring.xmux.csf xring.xmux.csr xring.xmux.ct xring.xd1.cs xring.xd2.cs xring.xd3.cs )
 let op_vmax_v = -100
@@ -75,18 +76,17 @@ let vmid_v = v(vmid)[0]
 let vctrl_v = vmid_v
 let vmid_frac = vmid_v / vdd_v
 print op_vmax_v op_vmin_v vmid_v vmid_frac vctrl_v
-let op_ok = 1
 if op_vmax_v > vdd_v + 0.3
-  let op_ok = 0
+  let op_ok[0] = 0
 end
 if op_vmin_v < -0.3
-  let op_ok = 0
+  let op_ok[0] = 0
 end
 if vmid_frac < 0.4
-  let op_ok = 0
+  let op_ok[0] = 0
 end
 if vmid_frac > 0.6
-  let op_ok = 0
+  let op_ok[0] = 0
 end
 let vd = v(fb_p) - v(fb_n)
 meas tran ta when vd=0 rise=3
@@ -104,7 +104,7 @@ alter vp1 dc = (floor(band/2)-2*floor(band/4))*vdd_v
 alter vp0 dc = (band-2*floor(band/2))*vdd_v
 let fb64[0] = f2
 if band <> 2
-  tran 10p 16n 0 15p
+  tran 10p 20n 0 15p
   let vd = v(fb_p) - v(fb_n)
   meas tran ta when vd=0 rise=3
   meas tran tb when vd=0 rise=9

@@ -9,7 +9,8 @@ ring bench: mdll_core with injection off and the loop open; 8 bands at codes 8 a
 * of a frequency below the one expected (fLB) and steps at 1/50 of a period of one above it (fUB), so every run has
 * at least 50 steps a cycle: A at code 8 of band k from A at code 8 of band k-1 (band 0: 200 to 500 MHz), A at code
 * 119 from A at code 119 of band k-1 (band 0: 1.2 to 2.2 times its code 8), B from 0.6 to 1 times A, C from 1 to 1.3
-* times A. A run shorter than its ring needs fails its measure: the row then fails, never passes.
+* times A. A run whose ring is slower than fLB (no 5th crossing) runs once more, 4 times as long; a ring that still
+* gives none reads 0 MHz (stopped), and the rows that rest on it are not printed: they fail, never pass.
 * Operating point (LR-7): no .nodeset. The first point of every transient is its operating point; the deck prints
 * its highest and lowest node voltage over the nodes listed in opnodes (every internal node of bias, vi and dac, the
 * core's nets, the ring's tail nodes), vmid and vctrl, and withholds every row figure when a node is outside the
@@ -49,10 +50,11 @@ Cload clkout 0 20f
 .control
 set num_threads=1
 set opnodes = ( xcore.xbias.enb xcore.xbias.n1 xcore.xbias.ng xcore.xbias.ns xcore.xbias.pb xcore.xbias.pt xcore.xbias.t xcore.xbias.tb xcore.xbias.vb xcore.xbias.vt xcore.xbias.x xcore.xvi.enb xcore.xvi.f xcore.xvi.nd xcore.xvi.sa xcore.xvi.sb xcore.xvi.x xcore.xdac.c0b xcore.xdac.c1b xcore.xdac.c2b xcore.xdac.c3b xcore.xdac.c4b xcore.xdac.c5b xcore.xdac.c6b xcore.xdac.d0 xcore.xdac.d1 xcore.xdac.d2 xcore.xdac.d3 xcore.xdac.d4 xcore.xdac.d5 xcore.xdac.d6 xcore.xdac.dk xcore.fb_n xcore.fb_p xcore.ibias_cp xcore.ibias_dac xcore.iref xcore.mx_n xcore.mx_p xcore.ph_n xcore.ph_p xcore.ref_n xcore.ref_p xcore.sel_n xcore.sel_p xcore.vc xcore.vmid vctrl xcore.xring.d2_p xcore.xring.d2_n xcore.xring.xmux.csf xcore.xring.xmux.csr xcore.xring.xmux.ct xcore.xring.xmux.t0 xcore.xring.xmux.t1 xcore.xring.xmux.t2 xcore.xring.xmux.tb xcore.xring.xd1.cs xcore.xring.xd1.t0 xcore.xring.xd1.t1 xcore.xring.xd1.t2 xcore.xring.xd1.tb xcore.xring.xd2.cs xcore.xring.xd2.t0 xcore.xring.xd2.t1 xcore.xring.xd2.t2 xcore.xring.xd2.tb xcore.xring.xd3.cs xcore.xring.xd3.t0 xcore.xring.xd3.t1 xcore.xring.xd3.t2 xcore.xring.xd3.tb )
-let fl = vector(8)
-let fh = vector(8)
-let rdn = vector(16)
-let rup = vector(16)
+* (vector(n) holds 0 .. n-1: zeroed so that a point never measured reads 0, and a reach never measured -100)
+let fl = 0 * vector(8)
+let fh = 0 * vector(8)
+let rdn = 0 * vector(16) - 100
+let rup = 0 * vector(16) - 100
 let vdd_v = @vdd[dc]
 let op_vmax_v = -100
 let op_vmin_v = 100
@@ -115,51 +117,61 @@ foreach b 0 1 2 3 4 5 6 7
         let flb = fa
         let fub = 1.3 * fa
       end
-      let tst = 1.2e-9 + 6 / (flb * 1e6)
-      let tmx = 1 / (50 * fub * 1e6)
-      tran 10p $&tst 0 $&tmx
-      * operating point: the transient's first point
-      let vlo = 100
-      let vhi = -100
-      foreach nn $opnodes
-        let x = v($nn)[0]
-        if x > vhi
-          let vhi = x
-        end
-        if x < vlo
-          let vlo = x
-        end
-      end
-      let vm0 = v(xcore.vmid)[0]
-      let vc0 = v(vctrl)[0]
-      let vmf = vm0 / vdd_v
-      echo "op band $b code $k run $ph: highest node $&vhi V, lowest $&vlo V, vmid $&vm0 V = $&vmf VDD, vctrl $&vc0 V"
-      if vhi > op_vmax_v
-        let op_vmax_v = vhi
-      end
-      if vlo < op_vmin_v
-        let op_vmin_v = vlo
-      end
-      if vmf < vmid_min_frac
-        let vmid_min_frac = vmf
-      end
-      if vmf > vmid_max_frac
-        let vmid_max_frac = vmf
-      end
-      if vc0 < vctrl_min_v
-        let vctrl_min_v = vc0
-      end
-      if vc0 > vctrl_max_v
-        let vctrl_max_v = vc0
-      end
-      let vd = v(xcore.fb_p) - v(xcore.fb_n)
-      let ta = 0
-      let tz = 0
-      meas tran ta when vd=0 rise=2
-      meas tran tz when vd=0 rise=5
+      * a run too short for its ring (no 5th crossing) is run once more, 4 times as long; then the ring is stopped
+      let ntry = 0
       let f = 0
-      if tz > ta
-        let f = 3 / (tz - ta) / 1e6
+      while ntry < 2
+        let tst = 1.2e-9 + 6 / (flb * 1e6)
+        let tmx = 1 / (50 * fub * 1e6)
+        tran 10p $&tst 0 $&tmx
+        * operating point: the transient's first point
+        let vlo = 100
+        let vhi = -100
+        foreach nn $opnodes
+          let x = v($nn)[0]
+          if x > vhi
+            let vhi = x
+          end
+          if x < vlo
+            let vlo = x
+          end
+        end
+        let vm0 = v(xcore.vmid)[0]
+        let vc0 = v(vctrl)[0]
+        let vmf = vm0 / vdd_v
+        echo "op band $b code $k run $ph: highest node $&vhi V, lowest $&vlo V, vmid $&vm0 V = $&vmf VDD, vctrl $&vc0 V"
+        if vhi > op_vmax_v
+          let op_vmax_v = vhi
+        end
+        if vlo < op_vmin_v
+          let op_vmin_v = vlo
+        end
+        if vmf < vmid_min_frac
+          let vmid_min_frac = vmf
+        end
+        if vmf > vmid_max_frac
+          let vmid_max_frac = vmf
+        end
+        if vc0 < vctrl_min_v
+          let vctrl_min_v = vc0
+        end
+        if vc0 > vctrl_max_v
+          let vctrl_max_v = vc0
+        end
+        let vd = v(xcore.fb_p) - v(xcore.fb_n)
+        let ta = 0
+        let tz = 0
+        meas tran ta when vd=0 rise=2
+        meas tran tz when vd=0 rise=5
+        let f = 0
+        if tz > ta
+          let f = 3 / (tz - ta) / 1e6
+        end
+        let ntry = ntry + 1
+        if f > 0
+          let ntry = 2
+        end
+        let flb = flb / 4
       end
       if pp = 0
         let fa = f

@@ -5,7 +5,7 @@
 `loop` measures the loop's inputs at the corner on transistors (pump current up and down against vctrl; the PFD's
 reset overlap and offset from benches/loop_pfd.sp; the ring's frequency at the calibration's sample codes), picks
 the band and code for N = 8 by the calibration's algorithm (model/calibration.py, the RTL's arithmetic) on the
-sampler counts of the measured ring, then chooses a start about 150 ps slow and measures it open loop (frequency at
+sampler counts of the measured ring, then chooses a start about 270 ps slow (N T - Tref at vmid) and measures it open loop (frequency at
 vmid, gain (1/f) df/dvctrl, the capacitance at vctrl). It then runs the whole transistor loop (mdll_core, reference
 from a 50 ohm source with 0.3 ns edges and 1 pF of pad) from that start, with a reference step of 110 ps the other
 way late in the run, and prints its figures as `name = value`, then `note:` lines, then a `FAIL:` line for each
@@ -41,8 +41,12 @@ CAL_FIRST_BAND = 4             # the bench's calibration walk starts here: 800 M
                                # (design run of this bench, tt, build/run/h3/v1_tt: band 3 code 48 759 MHz, band 4
                                # code 48 823 MHz); any band gives the same pick, a nearer one in fewer runs
 MIN_ERR_PS = 100               # least first error of each sign, from the settled error (specification: the check; LR-5)
-FIRST_ERR_PS = 150             # the slow start aimed at (N T - Tref at vmid): margin for the settled error's offset
-START_MIN_PS = 130             # the start point's measured N T - Tref must reach this, else a slower code is taken
+FIRST_ERR_PS = 270             # the slow start aimed at, N T - Tref at vmid; the first comparison's error comes 75 to
+                               # 146 ps below it (the ring's first trip from rest is quicker than a period) and is
+                               # counted from a settled error of -60 to -118 ps (design runs of this bench, h3 v1 tt,
+                               # v3 ss, v5 tt, v5 ss): 270 leaves over 100 ps if the settled error were zero, and
+                               # keeps the first error inside the select window (T/4 = 312 ps)
+START_MIN_PS = 250             # the start point's measured N T - Tref must reach this, else a slower code is taken
 CYCLES = 53                    # reference cycles in the closed-loop run (at most 150)
 STEP_AT = 32                   # reference edge (counted from the ring's start edge, 0) where the reference step comes
 STEP_PS = 110                  # reference later by 110 ps: an error of the other sign of at least 100 ps at the PFD
@@ -381,16 +385,22 @@ def analyse_edges(e, t_edge1, n=N_LOOP, step_at=STEP_AT, icp_a=(160e-6, 160e-6),
             figs[key] = lock[key]
         except measure.MeasureError as ex:
             fails.append(f"{key[:-3]}: {ex}")
-    # the pump: pulses paired to the reference cycles
-    start, wu, wd = measure.pfd_pulses(e["up_rise"], e["up_fall"], e["dn_rise"], e["dn_fall"])
-    k = np.clip(np.searchsorted(tk, start), 1, len(tk) - 1)
-    k = np.where(np.abs(tk[k - 1] - start) < np.abs(tk[k] - start), k - 1, k)
-    mine = np.abs(tk[k] - start) < TREF / 2
-    if len(np.unique(k[mine])) != np.sum(mine):
-        raise measure.MeasureError("two PFD comparisons in one reference cycle")
-    w_up = np.full(len(tk), np.nan)
-    w_dn = np.full(len(tk), np.nan)
-    w_up[k[mine]], w_dn[k[mine]] = wu[mine], wd[mine]
+    # the pump: up and dn pulses each assigned to the comparison at the nearest reference edge; a comparison that
+    # saw one edge only (a wide error: the other flop never set) has a pulse of one sign, the other width is zero
+    w = {}
+    for sig in ("up", "dn"):
+        start, width = measure.pulse_widths(e[f"{sig}_rise"], e[f"{sig}_fall"], sig)
+        k = np.clip(np.searchsorted(tk, start), 1, len(tk) - 1)
+        k = np.where(np.abs(tk[k - 1] - start) < np.abs(tk[k] - start), k - 1, k)
+        mine = np.abs(tk[k] - start) < TREF / 2
+        if len(np.unique(k[mine])) != np.sum(mine):
+            raise measure.MeasureError(f"two {sig} pulses in one reference cycle")
+        w[sig] = np.full(len(tk), np.nan)
+        w[sig][k[mine]] = width[mine]
+    seen = ~np.isnan(w["up"]) | ~np.isnan(w["dn"])
+    w_up = np.where(seen, np.nan_to_num(w["up"]), np.nan)
+    w_dn = np.where(seen, np.nan_to_num(w["dn"]), np.nan)
+    figs["one_sided"] = int(np.sum(seen & (np.isnan(w["up"]) | np.isnan(w["dn"]))))
     corr = w_up - w_dn
     for key, sl in (("pfd_verdict_ps", slice(js - 10, js)), ("pfd_verdict_end_ps", slice(len(tk) - 10, len(tk)))):
         if np.any(np.isnan(corr[sl])):
@@ -414,7 +424,8 @@ def analyse_edges(e, t_edge1, n=N_LOOP, step_at=STEP_AT, icp_a=(160e-6, 160e-6),
         figs["step_bw_mhz"] = measure.bandwidth_mhz(g, FREF)
     except measure.MeasureError as ex:
         fails.append(f"step response: {ex}")
-    figs["t_ov_loop_ns"] = float(np.nanmedian(np.minimum(w_up, w_dn))) * 1e9
+    both = ~np.isnan(w["up"]) & ~np.isnan(w["dn"])
+    figs["t_ov_loop_ns"] = float(np.median(np.minimum(w_up, w_dn)[both])) * 1e9 if np.any(both) else math.nan
     # vctrl inside the pump's compliance range
     figs.update(vctrl_min_v=float(np.min(vv)), vctrl_max_v=float(np.max(vv)), vctrl_lo_v=vctrl_range[0],
                 vctrl_hi_v=vctrl_range[1], vctrl_end_v=float(vv[-1]),
@@ -609,7 +620,10 @@ def loop(args):
     # fallback (LR-7: a guide-free, unique solution should need none of them); printed, not judged here
     out["op_homotopy"] = next((lvl for lvl, pat in ((3, r"transient op"), (2, r"source stepping"),
                                                     (1, r"gmin stepping")) if re.search(pat, log, re.I)), 0)
-    figs, run_fails, trace = analyse_loop(dat, t_edge1, b.vdd, icp_a=(iup, idn), c_loop_f=sp["c_loop_f"])
+    try:
+        figs, run_fails, trace = analyse_loop(dat, t_edge1, b.vdd, icp_a=(iup, idn), c_loop_f=sp["c_loop_f"])
+    except measure.MeasureError as ex:                 # the run can't be read as a loop: the figures so far, then fail
+        figs, run_fails, trace = {}, [f"analysis: {ex}"], None
     out.update(figs)
     fails += run_fails
     # the model on the same start and step (step_match); no model: step_err_pct stays unprinted
@@ -627,7 +641,7 @@ def loop(args):
         print(f"{k} = {v:.6g}")
     for line in notes:
         print(f"note: {line}")
-    if args.plot:
+    if args.plot and trace is not None:
         plot_lock(trace, args.plot, corner)
     if fails:
         for line in fails:

@@ -10,6 +10,10 @@ charge lands on the loop capacitor:
 
     vctrl[k+1] = vctrl[k] + (Iup(vctrl) * up - Idn(vctrl) * dn - I_leak * Tref) / C
 
+With a tuning-chain lag tau (tau_chain_s, from the chain's own .noise run) the ring follows v_eff, which approaches
+vctrl edge by edge: v_eff[i] = vctrl + (v_eff[i-1] - vctrl) exp(-T / tau); the loop is then second order and the
+decay of its corrections is no longer geometric.
+
 If the reference edge falls inside the select window (+-T/4 around the ring's N-th edge) the mux takes it in place of
 the ring's own edge, and the next cycle starts from it; if not, the ring runs on from its own edge. Linearised, with
 K_T = dT/dvctrl = -T kt (kt = (1/f) df/dvctrl) and N T = Tref:
@@ -106,6 +110,8 @@ class LoopParams:
     kt_curve      optional (vctrl_v array, f/f0 array): the ring's measured relative frequency against vctrl, in place
                   of the line 1 + kt (vctrl - vmid)
     noise         Noise (default: noiseless)
+    tau_chain_s   first-order lag of the tuning chain (vctrl -> vi -> vc -> the tails): the ring follows v_eff,
+                  dv_eff/dt = (vctrl - v_eff) / tau; 0: the ring follows vctrl at once
     """
     n: int
     fref_hz: float = 100e6
@@ -125,6 +131,7 @@ class LoopParams:
     window_frac: float = 0.25
     kt_curve: tuple | None = None
     noise: Noise = field(default_factory=Noise)
+    tau_chain_s: float = 0.0
 
     def validate(self):
         """Raise ValueError on a garbled parameter: a model fed nonsense must not run."""
@@ -139,6 +146,9 @@ class LoopParams:
             val = getattr(self, name)
             if not (isinstance(val, (int, float)) and math.isfinite(val)):
                 raise ValueError(f"{name} must be a finite number, not {val!r}")
+        if not (isinstance(self.tau_chain_s, (int, float)) and math.isfinite(self.tau_chain_s)
+                and self.tau_chain_s >= 0):
+            raise ValueError(f"tau_chain_s must be a finite number >= 0, not {self.tau_chain_s!r}")
         if self.t_ov_s < 0:
             raise ValueError(f"t_ov_s must be >= 0, not {self.t_ov_s!r}")
         if not (0 < self.vctrl_lo_v < self.vmid_v < self.vctrl_hi_v < self.vdd_v):
@@ -326,11 +336,19 @@ def run_loop(p, cycles, first_err_s, step_at=None, step_s=0.0, seed=None):
     t_ref = np.zeros(cycles)
     edges = np.zeros(edges_total)
     t_start = w_ref[0]                      # the ring starts on the reference edge of cycle 0
+    v_eff = v                               # the control the ring sees (the tuning chain's lag)
+    steps = np.arange(1, n + 1)
     for k in range(cycles):
         t_ref[k] = (k + 1) * tref + w_ref[k + 1] + (step_s if step_at is not None and k >= step_at else 0.0)
         sl = slice(k * n, (k + 1) * n)
         # N ring periods from the start edge, each at vctrl (plus the tuning chain's noise) with the ring's noise
-        periods = ring_period_s(p, v + v_chain[sl]) * (1.0 - y_ring[sl]) + w_ring[sl]
+        if p.tau_chain_s > 0:
+            # edge by edge the ring's control approaches vctrl: v_eff[i] = v + (v_eff - v) exp(-i T / tau)
+            v_edges = v + (v_eff - v) * np.exp(-steps * ring_period_s(p, v) / p.tau_chain_s)
+            v_eff = v_edges[-1]
+        else:
+            v_edges = np.full(n, v)
+        periods = ring_period_s(p, v_edges + v_chain[sl]) * (1.0 - y_ring[sl]) + w_ring[sl]
         t_edges = t_start + np.cumsum(periods)
         t_fb = t_edges[-1]
         window = p.window_frac * periods[-1]

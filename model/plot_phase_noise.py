@@ -33,8 +33,9 @@ def main(src, png, run):
     ax.set_ylabel("L(f) (dBc/Hz)")
     ax.grid(True, which="both", lw=0.3)
     ax.legend(fontsize=7, loc="lower left")
-    ax.set_title(f"Phase noise by source at {data['fout_hz'] / 1e6:.0f} MHz, {data['corner']} (model estimate)\n{run}",
-                 fontsize=8)
+    import textwrap
+    ax.set_title(f"Phase noise by source at {data['fout_hz'] / 1e6:.0f} MHz, {data['corner']} (model estimate)\n"
+                 + "\n".join(textwrap.wrap(run, 90)), fontsize=7)
     fig.tight_layout()
     fig.savefig(png, dpi=80)
 

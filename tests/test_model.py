@@ -138,3 +138,15 @@ def test_jitter_integration_on_a_white_reference():
     r.edges_s = r.edges_s - quiet.edges_s + np.arange(1, len(r.edges_s) + 1) / 800e6
     f, psd = mb.tie_psd(r, 8, 100e6)
     assert mb.band_rms(f, psd) == pytest.approx(sigma, rel=0.1)
+
+
+def test_chain_lag_slows_the_ring_response():
+    """With a tuning-chain lag the ring follows vctrl late: the first cycle after a step in vctrl moves the period by
+    less than without it, and a lag of zero is the instantaneous model exactly."""
+    p0 = params()
+    assert np.array_equal(mdll.run_loop(p0, 20, 30e-12).e_s, mdll.run_loop(params(tau_chain_s=0.0), 20, 30e-12).e_s)
+    r0 = mdll.run_loop(p0, 20, 30e-12)
+    r1 = mdll.run_loop(params(tau_chain_s=20e-9), 20, 30e-12)
+    assert abs(r1.e_s[1] - r1.e_s[0]) < 0.5 * abs(r0.e_s[1] - r0.e_s[0])
+    with pytest.raises(ValueError):
+        mdll.run_loop(params(tau_chain_s=-1e-9), 10, 0.0)

@@ -287,3 +287,13 @@ def test_a_sweep_point_on_a_false_operating_point_fails():
         run.Bench.check_points(Corner(), "sweep", bad, 2)
     with pytest.raises(run.spice.SimError, match="not printed|no frequency"):
         run.Bench.check_points(Corner(), "sweep", {"f_0": 790.0}, 1)
+
+
+def test_a_one_sided_comparison_counts_with_a_zero_width():
+    """A wide first error: the window saw the reference edge only, so dn never rose in that cycle."""
+    e = load_edges("loop_good.edges")
+    e["dn_rise"], e["dn_fall"] = e["dn_rise"][1:], e["dn_fall"][1:]
+    figs, fails, _ = analyse(e)
+    assert figs["one_sided"] == 1
+    assert fails == []
+    assert figs["step_g"] == pytest.approx(mc.LOOP_G, abs=1e-6)

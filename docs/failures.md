@@ -169,3 +169,132 @@ Each failure met while designing: what failed, its cause, its fix, and the run t
 - Failed: the case window_edges_moved read only 255 and 256 (first full run of the logic bench): its check that the dithering reaches both 255 and 257 failed.
 - Cause: a bench error: the plant added its extra divout edge at the first divout edge after the window closed, when the synchroniser in the divout domain had already seen the window low, so that edge was never counted.
 - Fix: the plant adds the extra edge inside the window's last two reference cycles (late closing: one count more) and drops the first edge after the window opens (late opening: one count fewer); the case reads 255, 256 and 257 and the lock holds.
+
+## pfd: compared at the mux output, the receivers read the injected and the own edge 70 ps apart (LR-1, attempt 2)
+- Failed: with the PFD on the mux output (mx against a replica mux held on fb), its receivers put the injected edge 65 to 70 ps later than the crossings did (benches/mux_match.py, tt, band 2 code 8: rep - mx -37 ps, after the receivers -105 ps, same injection).
+- Cause: the injected edge leaves the mux with one wire pulled down by refbuf's sharp edge and the other rising on the load; the receivers switch on each wire's level, and the ring's own edge has both wires slow.
+- Fix: compare one stage on: dcell1's output ph against a replica dcell1 behind the replica mux (repd); both are ring-stage edges and the receivers then agree with the crossings within 1 to 2 ps (mux_match, tt, band 2 codes 8 and 119).
+
+## mux: the idle ref pair couples refbuf's falling edge into the ring mid-cycle
+- Failed: in lock one period of the eight, where refbuf's edge falls 5 ns after its rise, is 36 to 39 ps short (loop bench design run, tt, build/run/h5/loop_tt; mux_match shows it at the period where ref falls).
+- Cause: the mux's idle ref pair (select off, sources floating) couples ref's edges into mx: gate-drain capacitance (1.6 fF a side) and, while ref_p and ref_n cross, both devices conduct into their floating source node and bridge mx_p and mx_n; a 50 % reference always falls on a ring crossing.
+- Fix (part): crossed twins of the ref pair in ring.spice, on their own floating node with the select switches' junctions, halve it (A/B run with the mux on fb, tt: -27 to -17 ps at ref's rising edge, -13 to -6 ps at its falling edge; loop, tt: -27 ps) for about 6 % of the ring's frequency. Open: inside injmux, tie the idle pair's sources high while it is idle (ring helper's file).
+
+## replica: its ref inputs on ref moved its edge in the compared cycle only
+- Failed: with the replica mux's ref inputs on ref, the replica's edge came 12 to 16 ps early at rep and 32 to 38 ps early at repd in the injection cycle only (mux_match, tt, band 2 code 119).
+- Cause: ref's rising edge reaches the replica's idle ref pair while the replica carries the ring's own edge, a state the real mux never has (its ref pair is on then).
+- Fix: the replica's ref inputs are held (ref_p low, ref_n high).
+
+## loop: static phase error 41 to 49 ps after the comparison moved (LR-1, attempt 2)
+- Failed: loop bench design runs at tt: PFD on ph/repd without twins spe 41.0 (rising) / 19.3 (falling) ps, spur -28.1 dBc, settled (build/run/h5/loop_tt); with the twins, the replica's ref held and the ring helper's same-hour changes spe 43.6 / 49.1 ps, spur -45.5 / -44.5 dBc, and the run fails: the loop still swings at the end (corrections +-90 ps, a period of about 25 reference cycles) (build/run/h5/loop3_tt).
+- Cause: the mid-cycle coupling above; the comparison one stage after the mux misses what the injected edge does to the later stages (PFD offset against the injected period at fb: -35 / -33 / -31 ps at tt / ss / ff, benches/loop_pfd.sp); the loop's ringing (g fitted 0.08 to 0.12 against the model's 0.38) is in the loop-bench helper's runs before this change too, and the replica's three stages add 75 % to the tail legs on vc.
+- Fix: open (see the helper's report): the idle-pair fix inside injmux, the comparison further on, the loop's damping.
+
+## bias: false operating point at vmid = -6.06 V from the xhigh_po divider (LR-7)
+- Failed: the ss runs of the first loop and the ring bench (bands 1, 2, 3, 5) started from vmid = -6.06 V and vctrl
+  = -1.58 V (design review LR-7); the benches hid it behind `.nodeset v(xcore.vmid)=0.9`.
+- Cause: a node held only by xhigh_po poly can land tens of volts outside the rails in the kit's model (voltage-
+  dependent body resistance, ngspice's tolerance relative to the node voltage). The same happened in this change with
+  a first poly noise resistor in vi on a gate-only node: vc = 11912 V at ss, band 7 code 8, vctrl forced to 1.3 V after
+  a run at 0.5 V (ring bench design run, /tmp/h4/runs/r3_ss), caught by the bench's new operating-point check.
+- Fix: vmid from two matched pfet_01v8_lvt diodes in series, each in its own n-well (one solution over the rails;
+  0.4992 / 0.4995 / 0.4990 VDD at tt / ss / ff, 5.3 / 6.5 / 4.0 kOhm, vctrl restored to 5 mV 46 to 70 ns after bias_ok:
+  bias_start); vi's noise resistor is an nfet in triode. No .nodeset in ring, outbuf and standby; they print each
+  operating point's extreme node voltages, vmid and vctrl and withhold their figures off the rails by 0.3 V, vmid off
+  0.4 to 0.6 VDD or vctrl off 0.5 to 1.3 V (signoff sim ring/outbuf/standby, tt, ss, ff: every operating point true).
+
+## vi: the loop's reach and gain depended on the code, and the ring stopped at 0.5 V (LR-2)
+- Failed: loop_range not measured (band 0 code 8 stopped at vctrl = 0.5 V), +2.0 / -3.7 % at band 7 code 119 (CI,
+  ring bench, tt).
+- Cause: vi added a fixed G (vctrl - vmid) to a tail current set by the code.
+- Fix: vi makes the DAC's reference, I_x = I_0 (1 + a (vctrl - vmid)), and the DAC feeds the tail diode, so a is the
+  same at every code (0.62 / 0.51 / 0.77 /V at tt / ss / ff, within 1 % over codes 8 to 119: vi_gain) and I_x stays
+  within 0.2 to 1.8 I_0 (no ring stops). loop_range 9.10 / 4.38 / 15.95 % at tt / ss / ff (signoff sim ring).
+
+## ring: the top of every band went flat, so the loop's reach at band 7 code 119 fell under 4 % (LR-2, attempt 1)
+- Failed: with the multiplicative chain on the first cut's ring, band 7 code 119 moved -2.6 / +1.6 % between vmid and
+  0.5 / 1.3 V (tt), and after the input-pair fix still +3.25 % up at ss (design runs, /tmp/h4/runs/rtest_tt, r1_ss).
+- Cause: at band 7 the input pair (W = 6, L = 0.3) and the diode loads pulled the tail node to 0.04 to 0.1 V at each
+  crossing, so the tails left saturation: d ln f / d ln I_vc fell to 0.09 above 12 uA a unit (ring alone, ideal
+  I_vc, tt); at ss the flat part starts at lower current.
+- Fix: input pairs W = 8, L = 0.15 (band 7: 1.40 GHz at 12.4 uA against 1.06), the DAC's span cut from 2.76 to 1.80
+  (K0 = 130) so that code 119 sits below the flat part, and a = 0.62 at tt. The margin at ss is small (4.38 %), and a's
+  spread over corners (it falls with temperature) sets g near its upper bound at ff (estimate from the ring bench's
+  secant gain, about 0.45): a reference current for vi that follows 1/R rather than bias's would narrow both.
+
+## ring bench: 16 points at three vctrl values take about 20 minutes a corner
+- Failed: the first three-phase deck (one transient a point, vctrl stepped inside it) needed 15 ns to settle the
+  tuning chain after each step and took 23 minutes at tt for 16 points (design run, /tmp/h4/runs/rfull_tt).
+- Cause: the chain's poles (vi's I_x mirror, the DAC's reference, the tails' gates) give a 4 ns time constant.
+- Fix: three transients a point, each from its own operating point (vctrl forced before the run), 3 periods each,
+  steps from bounds of the expected frequency: 20 / 20 / 28 minutes at tt / ss / ff with the core's replica loads on a
+  loaded machine (signoff sim ring); the bench asks 40 minutes of signoff (minutes = 40), over DR-9's 20-minute job.
+
+## loop bench: its analysis could pass a dead loop (design review LR-5, LR-7)
+- Failed: phase error and spur read rising clkout edges only; the first error was printed, not enforced (ss started 28 ps from its settled error and passed lock); only slow starts ran; g came from the error at the mux inputs; lock passed with vctrl at -1.5 V (CI's ss run, LR-7). Injection re-aligns the ring every N cycles, so a settled error and the right count follow from a dead loop too.
+- Cause: lock was judged on the error's settling and the count alone; the ss start code was interpolated inside codes 16..112 and clamped at 16.
+- Fix: benches/run.py judges the error, the pump and vctrl: spe_ps and spur_dbc are the worse of rising and falling edges; a first error under +100 ps or a step error under 100 ps the other way (reference 110 ps late at edge 32) fails; lock_ns is the later of the settling from the start and after the step; the pump's net charge a cycle (C x vctrl's change, read 1 ns before each reference edge) must lie within Icp x 10 ps over the 10 cycles before the step and the last 10; vctrl stays within 0.5-1.3 V; the operating point (no .nodeset since bias's two-diode vmid) fails with a node 0.3 V outside the rails, vmid outside 0.4-0.6 VDD or vctrl outside the range; g from up minus dn widths. A failed run prints FAIL lines and no lock_ns, and exits 1. The preset comes from model/calibration.py on the ring's counts, the start from a cubic through the sample codes (extended below code 16 and to the band below), checked open loop. pytest cases: tests/cases/loop_*.edges. Design run h3 v5_ss (committed PFD deck): the error sat within 10 ps of its mean by 190 ns, yet vctrl still moved 3 mV a cycle (net charge -7.1 fC against 1.6): the old analysis would have passed it.
+- The first comparison errs 75 to 146 ps less than N T - Tref at vmid predicts (the ring's first trip from rest; design runs h3 v1_tt, v3_ss, v5_tt, v5_ss); a 150 ps aim gave 93 ps from the settled error in h3 v5_tt, so the start now aims at 270 ps (150 to 179 ps raw in h3 v6_tt and v6_ss).
+
+## loop: the ring follows vctrl cycles late, so the loop rings and the model's g is 2 to 4 times the transistors'
+- Failed: step_err_pct 288 % at tt (g from up/dn widths 0.098 on transistors, 0.378 in the model; design run h3 v1_tt) and 200 % (0.120 against 0.359, h3 v5_tt); 5.8 % at ss in h3 v3_ss (0.146 against 0.137). On the circuits of 22:30 (h3 v5, v6) the loop does not settle in 53 cycles at tt or ss: net charge 4.4 to 16.6 fC a cycle against 1.6, vctrl swinging with a period of about 250 ns (tt) to 400 ns (ss).
+- Cause (estimate from the runs' waveforms, no block bench): after the step vctrl falls 10 to 11 mV within the pump pulse, but the ring's period follows over cycles (h3 v1_tt: +1 ps in the step's cycle, +4.4 ps at its peak two cycles later, against +6.3 ps static). A first-order lag fitted to the cycles' period against vctrl gives 32 ns (v1 tt) and 40 ns (v3 ss), 70 to 200 ns in v5 (poor fits): a pole in the tuning chain (vctrl, vi, vc's diode driving every tail gate) at or below the loop's rate makes the loop second order, which the first-order model (architecture: loop equations) can't match.
+- Fix: open: a tuning chain fast against Tref, or the pole in the model and the loop designed around it.
+
+## Model bench: the pump's .noise run aborted (model bench's test run of benches/model_cp.sp, tt, 20 Dec)
+- What failed: `noise` stopped with "Too many iterations without convergence", then "ac input not found", though
+  `op` and `ac` on the same circuit ran.
+- Cause: the noise analysis's input source had no AC value, and the operating point with up and dn both on needs
+  more than the default 100 DC iterations.
+- Fix: `ac 1` on the input source and `.option itl1=10000` in benches/model_cp.sp.
+
+## Model bench: a false operating point of mdll_core under gmin stepping (model bench runs tt4 to tt6, 20 Dec, tt)
+- What failed: the calibration's points landed on vmid = 3.915 V at one band and code (band 7 code 16 with the
+  netlist of 21:33, band 4 code 112 with that of 22:14); the ring still ran (895 MHz against 869 MHz on the true
+  operating point), so only the bench's vmid check (LR-7) caught it. A .nodeset of vmid and a `reset` before the
+  point did not help; the point alone lands there too.
+- Cause: mdll_core's DC equations still have a second solution with vmid above VDD, and ngspice's gmin stepping
+  finds it (design review LR-7 is not closed by the pfet-diode vmid).
+- Fix in the bench: `.option gminsteps=0` (source stepping: the supplies ramped from zero, as at power-up) in
+  benches/model_ring.sp gives vmid = 0.9037 V and 868.9 MHz at that point; the vmid check stays. The circuit's
+  second solution is open (bias).
+
+## Model bench: ISF kicks landing on the same phase (model bench's test of its ISF run, tt, 20 Dec)
+- What failed: kicks spaced 4 + 1/24 periods of mdll_core's ring fell in pairs on one phase, since the ring alone
+  ran 1 % faster; half the cycle had no sample.
+- Cause: a phase step of T/24 is smaller than the drift of a 1 % period error over 4 periods.
+- Fix: a golden-ratio step (4.382 periods from kick to kick) spreads the phases whatever the period error.
+
+## Model bench: the first plan of its circuit fault would not have moved the bandwidth row (by reading, not run)
+- What failed: the fault first planned (the pump's up source XMPsrc at m = 4 in place of 16).
+- Cause: the sink follows the replica branch's own quarter-size source (XMPrep), not XMPsrc, so only the up current
+  falls: 40 against 160 uA, a static error near 0.9 ns, outside the select window, not a narrower loop.
+- Fix: the fault quarters the mirror's input diode (XMPdio m = 1 -> 4) instead, which scales source, replica and
+  sink together (tests/faults/model_cp_mirror_quarter.patch).
+
+## Preset error over 2 % with the additive tuning chain (model bench's test of its calibration stage, tt, 20 Dec)
+- What failed: the calibration's line fit (model/calibration.py) on the ring of the 21:33 netlist chose band 1 code
+  75, band 2 code 72, band 4 code 52; mdll_core's ring ran there at 618.0, 724.4 and 834.8 MHz: 3.0, 3.5, 4.3 %.
+- Cause: frequency was strongly concave in code (band 1: 455, 562, 626, 664 MHz at codes 16, 48, 80, 112), and the
+  straight line through four codes lies under the curve in mid-band, so the chosen code runs fast.
+- Fix: the multiplicative tuning chain of LR-2 (vi and dac, another helper's) made the curve straighter: 0.84, 1.00,
+  1.19 % at tt (signoff sim signoff/mdll.toml model --corner tt, 20 Dec 23:05).
+
+## Model: the first-order loop model missed the tuning chain's lag (model bench, tt, 20 Dec)
+- What failed: the model's g (0.36 to 0.37 at tt, signoff sim of 23:05) was three to four times the transistors'
+  (the loop bench's note above), and the model showed none of the transistor loop's ringing.
+- Cause: the gain from vctrl to vc (bias + dac + vi, benches/model_chain_noise.sp) falls 3 dB at 8.7 MHz at tt: a
+  lag of 18 ns, about two reference cycles, between the pump's charge and the ring's period.
+- Fix: the model carries the lag (LoopParams.tau_chain_s, measured by the model bench from that run). Re-analysed
+  offline on the inputs of the same signoff sim run (a design run, not the bench): g fitted from the corrections'
+  decay 0.077 (1.27 MHz, under the bandwidth row's 2 MHz), the step response now rings with a period of about 20
+  cycles, as the transistor loop does; relock 640 ns, jitter 5.4 ps (estimate). The row's cure is in the circuit:
+  a chain fast against Tref, or the loop designed around the pole.
+
+## vi: false operating point at sb = 104.6 V through the degeneration poly (LR-7, second node)
+- Failed: in the ring fault's patched copy (tt, band 4 code 119, vctrl at vmid) the operating point had vi's sb at
+  104.6 V and a node at -0.96 V; the ring bench's check withheld every row (signoff sim ring in /tmp/h4/copy).
+- Cause: Rdeg (xhigh_po) between the pair's source nodes, the same model behaviour as the vmid divider's.
+- Fix: an off pfet on each of sa and sb whose drain junction to VDD's n-well forbids a node above VDD + 0.6 V; the same
+  point then lands at 1.8 V highest, 583 MHz (design run, /tmp/h4/runs/r8_tt). In operation both junctions sit
+  reverse-biased. The ring bench at tt was run again with it (signoff sim ring, tt); its ss and ff runs predate it.

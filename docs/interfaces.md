@@ -5,7 +5,7 @@ rule); this page fixes what the plan leaves open. A block that changes an interf
 
 ## Common
 - Supply 1.8 V (1.71 to 1.89), temperature -40 to 105 C. Ports: as the architecture lists them, then `VDD VSS`.
-- Devices: `sky130_fd_pr__nfet_01v8`, `sky130_fd_pr__pfet_01v8` (1.8 V), `sky130_fd_pr__cap_mim_m3_1`,
+- Devices: `sky130_fd_pr__nfet_01v8`, `sky130_fd_pr__pfet_01v8` (1.8 V; `pfet_01v8_lvt` for bias's vmid diodes), `sky130_fd_pr__cap_mim_m3_1`,
   resistors `sky130_fd_pr__res_xhigh_po_0p35` / `res_high_po_0p35`; kit standard cells `sky130_fd_sc_hd__*` (port
   order as in the kit: e.g. `A VGND VNB VPB VPWR Y`) where the plan allows them (flip-flops of the PFD, logic gates
   of the counter's decode). Bulk of every nfet at VSS, every pfet at VDD unless the file says why.
@@ -38,18 +38,23 @@ Ring ports: `ref_p ref_n sel_p sel_n vc p2 p1 p0 en fb_p fb_n mx_p mx_n ph_p ph_
 injmux gets `vc p2 p1 p0 en` beyond the plan's ports: it is the ring's fourth stage, and its tail follows the same
 control and band legs so that all four stage delays track.
 
-## Tuning chain: dac -> vi -> vc -> tail legs
-- `vc` is the gate of an nfet_01v8 diode in vi, W = 1 um, L = 0.5 um (the *tail unit*); every tail leg of injmux
-  and dcell is made of the same unit at the gate vc, so a leg of m units carries m * I_vc.
-- Band legs: tail = (B0 + 1*p0 + 2*p1 + 4*p2) units times the stage's multiplier (ring's file says B0).
-- I_vc = I_dac(code) + G (vctrl - vmid), with I_dac = I_lsb (code + K0): the base K0 sets the code span of a band
-  (codes 8..119 span about 1.5 band steps). G scales with I_dac (G = 0.3 /V x I_dac at code 64, the design point
-  |K_T|/T = 0.3 /V), so the relative gain is the same in every band. vctrl 0.5 to 1.3 V stays linear within 10 %.
-- en low: vc pulled to VSS (ring stops, tails off); I_vc about 0.
-- Built: I_dac = 0.217 uA (code + 55) (dac.spice: m(Mref) = 46, K0 = 55), codes 8..119 span 2.76; I_vc = 0.5 I_dac
-  + G (vctrl - vmid) per tail unit (legs with drains at 0.4 V), 6.5 / 11.8 / 16.8 uA at codes 8 / 64 / 119 with
-  vctrl at vmid, G = 10.1 uA/V at code 64 (benches/vi_gain.sp, tt). The span follows the ring's measured
-  f(I_vc) (ring helper's ring_freq table, tt) and the ss overlap of bands 0 and 1 (ring helper's core runs).
+## Tuning chain: bias -> vi (I_x) -> dac -> vi's diode -> vc -> tail legs (multiplicative, LR-2)
+- `vc` is the gate voltage of an nfet_01v8 diode in vi of 4 tail units (the *tail unit*: W = 1 um, L = 0.5 um),
+  behind vi's Mrvc (an nfet in triode: a noise low-pass with the tails' gates); every tail leg of injmux and dcell is made of the same unit
+  at the gate vc, so a leg of m units carries m * I_vc.
+- Band legs: tail = (B0 + 1*p0 + 2*p1 + 4*p2) band units times the stage's multiplier M (ring's file says B0 and M);
+  every band weight (legs, leg switches, load slices and their switches) is m copies of one unit (LR-3).
+- I_vc = I_dac(code) x (1 + a (vctrl - vmid)): vi makes the DAC's reference current I_x = I_0 (1 + a (vctrl - vmid))
+  from bias's ibias_dac and sinks it from the DAC's `ibias` pin (vi's `iref`); the DAC sources
+  I_dac = I_x (code + K0) / m(Mref) into vi's diode (`iin`). The relative gain a, and so the loop gain, is the same
+  at every band and code; I_x stays between 0.2 and 1.8 I_0 whatever vctrl does (a floor: no ring stops).
+- vi ports: `vctrl vmid ibias iref iin en vc` (ibias: a pfet diode that bias sinks 10 uA from; iref: sinks I_x
+  = 20 uA at vmid; iin: the diode the DAC feeds; vc: the tails' gate). dac ports unchanged (its `ibias` now takes
+  I_x from vi's iref, its `iout` feeds vi's iin). mdll_core: `Xdac ... iref en idac`, `Xvi vctrl vmid ibias_dac iref
+  idac en vc`.
+- en low: vc and the diode pulled to VSS (ring stops, tails off); I_vc about 0.
+- Built: I_dac = I_x (code + 130) / 108 (dac.spice), codes 8..119 span 1.80; I_vc 5.90 / 8.25 / 10.55 uA at codes
+  8 / 64 / 119 with vctrl at vmid; relative gain a = 0.62 /V at every code within 1 % (0.51 ss, 0.77 ff; benches/vi_gain.sp).
 - vi's input pair is the native sky130_fd_pr__nfet_03v3_nvt (thick oxide, run at 1.8 V): with vmid = 0.9 V and
   vctrl down to 0.5 V no 1.8 V nfet leaves headroom for a tail, and a pfet pair would need its source above VDD at
   1.3 V. It is the one device of the core that is not a 1.8 V device.
@@ -58,7 +63,9 @@ control and band legs so that all four stage delays track.
 - `ibias_cp`, `ibias_dac`: the bias block sinks 10 uA (an nfet mirror output in bias) from the consumer's pin; the
   consumer has a diode-connected pfet at its `ibias` pin and mirrors from it. Within 5 % of their settled value
   150 ns after en rises; under 1 uA in all when en is low.
-- `vmid`: mid-supply from 10 kOhm or less (the plan, DR-4); `bias_ok` high (CMOS) once the currents are settled.
+- `vmid`: mid-supply from 10 kOhm or less (the plan, DR-4), from two matched pfet_01v8_lvt diodes in series, each in
+  its own n-well (LR-7: one solution over the rails); `bias_ok` high (CMOS) once the currents are settled.
+- `ibias_dac` now feeds vi's `ibias` (vi makes the DAC's reference from it).
 
 ## selcnt
 `ck_p ck_n` = fb, `ph_p ph_n` = the ring phase it times the window from (mx or ph), `ref` = refclk (CMOS).
@@ -80,9 +87,11 @@ mdll_core wires `ref_p ref_n` to dcell1's output ph and `fb_p fb_n` to repd, the
 replica injmux with its select tied to fb and its ref inputs on ref, into a replica dcell1 loaded by a replica
 dcell2). In the window ph carries the injected reference edge as the ring takes it up; repd carries the ring's own
 edge as ph would have had it with no injection; both are ring-stage edges, so the PFD's two identical receivers
-read them alike and the loop locks where the injected edge replaces the ring's own, whatever the mux's ref and fb
-paths or the edges of refbuf and the ring (benches/mux_match.py). The compared edges come one stage (T/8) after mx,
-T/4 after the fb_p edge. Compares only while `pd_en`, `loop_en` and `en` are high.
+read them alike (within 3 ps of the crossings, benches/mux_match.py, tt and ss) whatever the mux's ref and fb paths
+or the edges of refbuf and the ring. Not yet enough: the injected edge still moves the later stages, so the PFD's
+zero sits 31 to 35 ps off the ring's own edge measured at fb (benches/loop_pfd.sp: pfd_offset_ps at tt, ss, ff).
+The compared edges come one stage (T/8) after mx, T/4 after the fb_p edge; pd_en stays open at least 0.6 ns after
+them (benches/selcnt_ring.sp, tt). Compares only while `pd_en`, `loop_en` and `en` are high.
 `up upb dn dnb` CMOS to the pump; `pd_wide` is held from one comparison to the next (second review, case 4): high
 when the last correction was over 50 ps (first cut: the threshold is 50 to 60 ps at tt but 70 to 100 ps at ss,
 a buffer delay racing a flip-flop's setup; pfd helper's runs).

@@ -526,6 +526,11 @@ def bench(corner, folder, noise_out=None):
     out["chain_pole_mhz"] = 1e-6 / (2 * math.pi * tau_chain)
     out["chain_vn_1mhz_nv_rthz"] = psd_at(fch, sch ** 2, 1e6) ** 0.5 * 1e9
     rb = c.run(c.block_deck("model_refbuf_noise.sp"), "refn")
+    if not rb["vin_noise_uv"] < 0.01 * vdd * 1e6:
+        # at ff (model bench run main_ff2, 20 Dec) the receiver's gain at the DC crossing point was so small that the
+        # noise referred to refin came out at kilovolts: not a figure to build jitter on
+        raise spice.SimError(f"refbuf noise run: {rb['vin_noise_uv']:.3g} uV referred to refin, over 1 % of VDD: the "
+                             "receiver's gain at its DC crossing point is too small to refer its noise to the input")
     refbuf_s = rb["vin_noise_uv"] * 1e-6 / (rb["slope_v_per_ns"] * 1e9)
     out["refbuf_jitter_fs"] = refbuf_s * 1e15
 

@@ -298,3 +298,22 @@ Each failure met while designing: what failed, its cause, its fix, and the run t
 - Fix: an off pfet on each of sa and sb whose drain junction to VDD's n-well forbids a node above VDD + 0.6 V; the same
   point then lands at 1.8 V highest, 583 MHz (design run, /tmp/h4/runs/r8_tt). In operation both junctions sit
   reverse-biased. The ring bench at tt was run again with it (signoff sim ring, tt); its ss and ff runs predate it.
+
+## Model bench at ss: the operating point by source stepping fails (model bench run /tmp/h2/runs/main_ss2, 20 Dec)
+- What failed: at ss (1.71 V, 105 C) ngspice's source stepping failed at each calibration point and fell back to
+  its transient operating point; the first point (band 0 code 16, 303 MHz, vmid 0.854 V) took about 20 minutes and
+  the run was stopped after 27 minutes with one point of 32.
+- Cause: benches/model_ring.sp sets gminsteps=0 (source stepping only) to avoid the false operating point that gmin
+  stepping finds at tt (the note above); at ss source stepping does not converge on mdll_core.
+- Fix: open. The circuit's second DC solution (bias, LR-7) is the root; until it goes, the bench needs an operating
+  point that converges at every corner without landing on it (e.g. source stepping with gmin stepping as its
+  fallback, which ngspice's order of methods does not offer by option).
+
+## Model bench at ff: refbuf's noise referred to refin came out at kilovolts (run /tmp/h2/runs/main_ff2, 20 Dec)
+- What failed: benches/model_refbuf_noise.sp printed vin_noise_uv = 2.7e9 at ff (447 at tt), so the reference edge
+  got 0.55 us of jitter and rj_ps read 3510 ps; every other source read sensibly (chain 7.0, ring 0.90, pump 0.61,
+  reference 0.48 ps).
+- Cause: the receiver's small-signal gain at its DC crossing point (the .noise bias) was nearly zero at ff, so the
+  noise divided by it blew up: a DC bias point does not stand for a switching edge.
+- Fix: the bench now fails a refbuf figure over 1 % of VDD instead of printing it; the estimate itself needs a
+  better method (open: e.g. each stage's output noise over its own slope at the crossing, from the transient).

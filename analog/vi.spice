@@ -24,8 +24,11 @@
 * to 0.77 (ff) (vi_gain).
 * Noise (LR-4): vi_noise (tt, code 64): 0.85 ppm/rtHz of the tail current at 1 MHz, 0.22 at 10 MHz, 960 ppm rms over
 * 4-50 MHz (first cut: 0.9, -, 2100). The vc diode is 4 units (the first cut had 1) and carries 4 x I_vc, so its own
-* flicker noise, common to every leg, is 4 times lower in power; Mrvc with the tail gates low-passes the whole chain's noise at about 16 MHz
-* (inside the 4-50 MHz band that counts, a pole well above the loop's 4.4 MHz); every mirror device is an 8 um2 unit (W=4 L=2, or W=2 L=4 in the I_x mirror); the bias
+* flicker noise, common to every leg, is 4 times lower in power; the chain's own poles (about 24 MHz, AC run of dac + vi
+* into 400 tail units at tt) low-pass its noise only from there up: a filter at vc (Mrvc at 12 kOhm, a
+* 3 to 9 MHz pole) cut the noise but lagged the loop's correction by two reference cycles and the loop rang, so the
+* noise figures below are of the filtered chain and read low now (LR-4 stays open: coarse current filtered, the loop's
+* correction through a fast fine leg); every mirror device is an 8 um2 unit (W=4 L=2, or W=2 L=4 in the I_x mirror); the bias
 * current is already low-pass filtered in bias (400 kHz). vi_noise gives the chain's relative tail-current noise.
 * The input pair is sky130_fd_pr__nfet_03v3_nvt (native, L 0.5 to 0.9 um only): with vmid = 0.9 V the pair must
 * work for vctrl 0.5 to 1.3 V; an nfet_01v8 source follows 0.44 to 0.59 V below its gate, which leaves no headroom for
@@ -62,7 +65,7 @@ XMsnx x enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 XMxo  iref x VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58              $ 4 of 5 units: I_x = 20 uA into the DAC's reference
 * --- output: the tail-unit diode, 4 units
 XMvc  iin iin VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ the tail unit (interface), 4 copies: I_dac = 4 I_vc (33 uA at code 64)
-XMrvc iin en vc VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42            $ noise low-pass: about 12 kOhm in triode (gate at en, |Vgs| 0.9 V) with the ring's 0.8 pF of tail gates at vc, about 16 MHz; no DC current. A MOSFET, not poly: an xhigh_po here let the operating point land on vc = 11912 V at ss (ring bench design run, LR-7)
+XMrvc iin en vc VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58            $ series switch, wide: about 1 kOhm in triode (gate at en). At w=0.42 l=0.7 (12 kOhm) it low-passed vc at 3 to 9 MHz and the loop rang (loop bench, tt and ss); wide, the chain's pole is about 24 MHz (AC run of dac + vi into 400 tail units, tt). A MOSFET, not poly: an xhigh_po here let the operating point land on vc = 11912 V at ss (ring bench design run, LR-7)
 XMsin iin enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ standby: diode node to VSS
 XMsvc vc enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ standby: vc to VSS, ring tails off
 .ends vi

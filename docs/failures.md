@@ -317,3 +317,8 @@ Each failure met while designing: what failed, its cause, its fix, and the run t
   noise divided by it blew up: a DC bias point does not stand for a switching edge.
 - Fix: the bench now fails a refbuf figure over 1 % of VDD instead of printing it; the estimate itself needs a
   better method (open: e.g. each stage's output noise over its own slope at the crossing, from the transient).
+
+## vi: the low-pass at vc was the tuning chain's lag that made the loop ring
+- Failed: the transistor loop did not settle in 53 reference cycles at tt or ss after the tuning chain's redesign (loop bench design runs h3 loop_tt2, loop_ss2: net charge 9.6 / -16.6 fC a cycle against 1.6; step_g 0.075 / 0.043 against the model's 0.36 / 0.18).
+- Cause: vi's series device at vc (nfet W = 0.42 L = 0.7 in triode, about 12 kOhm), put there to low-pass the chain's noise (LR-4), makes a pole with the ring's tail gates: an AC run of dac + vi into 400 tail units at tt (vctrl to the tail current) put the chain's -3 dB point at 3.2 MHz, -92 degrees at 10 MHz; the model bench measured 8.7 MHz with the real ring's load. A lag of one or two reference cycles turns the period loop into a second-order loop that rings.
+- Fix: the series device widened to W = 4 L = 0.15 (about 1 kOhm): the same AC run gives 23.9 MHz and -38 degrees at 10 MHz (a short in its place, 26.8 MHz: the DAC's reference node and vi's mirror set the rest). The noise filter is gone with it, so the chain's jitter share rises (LR-4 stays open: the coarse current filtered, the loop's correction through a fast fine leg). The loop figures after the fix are this landing's CI run (README).

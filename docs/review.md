@@ -8,13 +8,13 @@ names the part it waits for, and stands in signoff/pending too.
 
 | Finding | Test or run | Status |
 |---|---|---|
-| DR-1 injection and loop can't be switched; ring doesn't start on a reference edge | selcnt takes inj_en and start_n (start_n overrides inj_en), pfd takes loop_en: benches/selcnt_window.sp; the loop bench starts the ring from start_n on a reference edge with the controls in the PRESET order (benches/run.py loop); the ring and outbuf benches start the ring the same way | built for the transistor loop at every corner of the loop bench; the logic bench's calibration case with injection on, and the start from a random counter state, wait for the logic (next issue) |
+| DR-1 injection and loop can't be switched; ring doesn't start on a reference edge | selcnt takes inj_en and start_n (start_n overrides inj_en), pfd takes loop_en: benches/selcnt_window.sp; the loop bench starts the ring from start_n on a reference edge with the controls in the PRESET order (benches/run.py loop); the ring and outbuf benches start the ring the same way | built: the logic bench's calibration case with injection left on fails as it must (tb/test_mdll_ctrl.py); the start from a random counter state is not run yet |
 | DR-2 select window one cycle wide, timed by the counter's delay | benches/selcnt_window.sp: every sel edge at least T/8 from any fb edge, at /6, /7, /8 (ideal inputs: least margin 264 ps at ff, 800 MHz, against T/8 = 156 ps; selcnt helper's runs); pytest of the phase-error code with a delayed falling edge of known answer (tests/test_measure.py) | built; the bench is a block bench run by hand, not a sign-off row |
-| DR-3 standby stopped the logic's only clock | standby bench with refin running at 100 MHz through 50 ohm and refclk loaded by 35 fF (benches/standby.sp); refclk held low until bias_ok (refbuf) | standby bench built; the logic bench's clock-stopping wake cases wait for the logic (next issue) |
-| DR-4 vctrl leaks in standby, restore not budgeted | cp's hold_mid switch and the bias block's 10 kOhm vmid; the transistor wake run from vctrl at 0 V and VDD inside the model bench | pending: the model bench (next issue) |
-| DR-5 sequencer transitions without conditions | one logic bench case per transition, a 100 ps reference step that must not trip lol | pending: the logic (next issue) |
-| DR-6 frequency plan missed both range ends | ring bench rows range_low, range_high, band_overlap at codes 8 and 119 (benches/ring.sp); a logic case with a band that saturates the counter | ring bench built; the logic case waits for the logic |
-| DR-7 phase-step comparison measured injection, not the loop | g fitted from the decay of the per-cycle correction (benches/measure.py fit_loop_gain, pytest on a known decay); the loop bench prints the transistor loop's g after a 100 ps reference step | fit and the transistor half built; step_match needs the model (next issue) |
+| DR-3 standby stopped the logic's only clock | standby bench with refin running at 100 MHz through 50 ohm and refclk loaded by 35 fF (benches/standby.sp); refclk held low until bias_ok (refbuf) | built: the logic bench stops clk_ref within a cycle of en falling and restarts it 200 ns after en rises (wake cases by pin) |
+| DR-4 vctrl leaks in standby, restore not budgeted | cp's hold_mid switch and the bias block's 10 kOhm vmid; the transistor wake run from vctrl at 0 V and VDD inside the model bench | built: benches/model_wake.sp, a transistor wake run of mdll_core from vctrl at 0 V and at VDD inside the model bench (vctrl within 5 mV of vmid 46 / 57 ns after bias_ok at tt); the model's relock starts from it |
+| DR-5 sequencer transitions without conditions | one logic bench case per transition, a 100 ps reference step that must not trip lol (tb/test_mdll_ctrl.py) | built (bench logic) |
+| DR-6 frequency plan missed both range ends | ring bench rows range_low, range_high, band_overlap at codes 8 and 119 (benches/ring.sp); a logic case with a band that saturates the counter | built: ring bench rows and the logic bench's saturating-band case |
+| DR-7 phase-step comparison measured injection, not the loop | g fitted from the decay of the per-cycle correction (benches/measure.py fit_loop_gain, pytest on a known decay); the loop bench prints the transistor loop's g after a 100 ps reference step | built: step_match compares the model's g with the transistors' (loop bench); not met yet, listed |
 | DR-8 phase-error budget charged pump mismatch over 150 ps | benches/cp_mismatch.sp (mismatch against vctrl) and benches/loop_pfd.sp (t_ov at zero error), both run by the loop bench at every corner; benches/pfd_overlap.sp is the PFD's full bench (t_ov 0.306 / 0.423 / 0.232 ns at tt / ss / ff, pfd helper's runs) | built; the figures feed the model with the next issue |
 | DR-9 CI budget | .ci/run prints the time of each configuration | built |
 
@@ -23,7 +23,21 @@ names the part it waits for, and stands in signoff/pending too.
 | Case | What was done | Status |
 |---|---|---|
 | 1 gate delay in the select window | selcnt times its window from the mux output mx (3T/8 ahead of fb, one stage earlier than the plan's ph), and its receivers join an mx inverter with an fb inverter of the same sense so that the slow ring edges don't delay the opening (analog/selcnt.spice header; docs/interfaces.md, selcnt). benches/selcnt_ring.sp with the real ring at N = 8, 800 MHz: sel opens 274 / 270 / 308 ps and pd_en 304 / 310 / 337 ps before the fb_p edge at tt / ss / ff (selcnt helper's runs; the first cut opened sel 221 and 207 ps before it at tt and ss); with the ring 1.3 % slow at ss, pd_en opens 175 ps before the reference edge | steady windows fixed; still open, listed (review2-case1): the first window after the start closes only 100 ps after fb at ff, the full 2 % slow case at ss was not run, and the loop bench does not yet start with 200 ps errors of each sign |
-| 2 inj_en and start_n demand opposite mux positions | start_n low overrides inj_en: the counter is held in reset and sel_p high (mux on ref) whatever inj_en is (analog/selcnt.spice; docs/interfaces.md, selcnt); the loop bench releases start_n with inj_en low and the ring starts on the next reference edge | fixed in the circuit; the check with the RTL's own control sequence waits for the logic (review2-case2-rtl, listed) |
-| 3 an exact count across two clock domains | the rule goes into the logic's description: a count within one of the expected value is accepted for lock and for loss of lock, with a logic case that moves each window edge by one divout cycle | not built yet (the logic, next issue), listed (review2-case3) |
-| 4 pd_wide without duration or timing | the PFD holds pd_wide from one comparison to the next (analog/pfd.spice; benches/pfd_overlap.sp: 0 at +-30 ps, 1 at +-100 ps, read at refclk's falling edge, tt/ss/ff); the logic samples it on refclk's falling edge | PFD part fixed; its threshold is 50 to 60 ps at tt but 70 to 100 ps at ss (pfd helper's runs); the logic part and the loop-bench check of the sampled value wait for the logic, listed (review2-case4-logic) |
-| 5 sleep ignored after a failed calibration | the rule goes into the logic's description: the failed state is named and honours sleep; a logic case: calibration fails, sleep rises, en must fall; sleep falls, calibration runs again | not built yet (the logic, next issue), listed (review2-case5) |
+| 2 inj_en and start_n demand opposite mux positions | start_n low overrides inj_en: the counter is held in reset and sel_p high (mux on ref) whatever inj_en is (analog/selcnt.spice; docs/interfaces.md, selcnt); the loop bench releases start_n with inj_en low and the ring starts on the next reference edge | fixed in the circuit and in the RTL's PRESET order (logic bench); the transistor loop driven by the RTL itself is a later issue, listed (loop-rtl) |
+| 3 an exact count across two clock domains | the rule goes into the logic's description: a count within one of the expected value is accepted for lock and for loss of lock, with a logic case that moves each window edge by one divout cycle | built: the RTL accepts a count within one; the logic bench's window_edges_moved case (255, 256, 257) holds lock |
+| 4 pd_wide without duration or timing | the PFD holds pd_wide from one comparison to the next (analog/pfd.spice; benches/pfd_overlap.sp: 0 at +-30 ps, 1 at +-100 ps, read at refclk's falling edge, tt/ss/ff); the logic samples it on refclk's falling edge | PFD part fixed; its threshold is 50 to 60 ps at tt but 70 to 100 ps at ss (pfd helper's runs); the RTL samples pd_wide on refclk's falling edge (built); pd_wide misses -100 ps at ss, listed (pfd-wide-ss) |
+| 5 sleep ignored after a failed calibration | the rule goes into the logic's description: the failed state is named and honours sleep; a logic case: calibration fails, sleep rises, en must fall; sleep falls, calibration runs again | built: the FAILED state honours sleep and wake recalibrates (logic bench case) |
+
+## Review of the first transistor loop (LR-1 to LR-9; status after issue 6's work, figures in the README and docs/failures.md)
+
+| Finding | Test or run | Status |
+|---|---|---|
+| LR-1 PFD compares ref and fb where they look nothing alike | The PFD compares dcell1's output ph (the injected edge one stage after the mux) with a replica chain held on fb (replica injmux with its ref inputs held, replica dcell1, replica dcell2 as load; analog/mdll_core.spice); crossed twins of the mux's idle ref pair (analog/ring.spice). benches/mux_match.sp with its driver benches/mux_match.py: refbuf's real edges, the ring's real edges, selcnt's own window, at codes 8 and 119 (tt, ss; ff lost injection at band 3 code 8); spe_ps and spur_dbc on rising and falling clkout edges in the loop bench | built; static phase error still missed after three recorded attempts (41 to 73 ps at tt, docs/failures.md), listed; ref_spur met at tt, missed at ss; next: the idle ref pair's sources tied high inside injmux (lr1-idle-pair) |
+| LR-2 correction added, not scaled | vi makes the DAC's reference current I_x = I_0 (1 + a (vctrl - vmid)), so I_vc scales with the code and band (analog/vi.spice, analog/dac.spice); benches/vi_gain.sp (a within 1 % at codes 8, 64, 119); ring bench loop_range at codes 8 and 119 of every band at 0.5 and 1.3 V, failing where a ring stops | built; loop_range met at tt, ss, ff in the ring helper's runs (9.1 / 4.4 / 16.0 %); the CI figures are in the README |
+| LR-3 band overlap at ss; band weights by width | every band weight m copies of one unit (analog/dcell.spice, analog/injmux.spice); ring bench band_overlap at every corner | built; met at tt, ss, ff in the ring helper's runs (40.2 / 18.1 / 55.9 MHz) |
+| LR-4 tuning-chain noise | model bench's jitter by source (benches/model_bench.py; docs/plots/phase_noise_tt.png) | decided: the chain dominates (3.8 of 4.0 ps at tt, 7.0 ps at ff, estimates, with a filter at vc); that filter lagged the loop and is gone; the redesign (coarse filtered, fine fast) is open, listed (lr4-tuning-noise) |
+| LR-5 the loop bench can pass while the loop is wrong | benches/run.py: both clkout edges, first error and step each at least 100 ps (of opposite signs), g from up and down widths, vctrl inside 0.5 to 1.3 V, the pump's net charge a cycle near zero (from C and vctrl), exit 1 on any of them; tests/test_run.py on generated runs it must reject (falling-edge-only error, a 28 ps start, railed and drifting vctrl, a 50 ps step) | built; it caught the ringing loop of the first tuning-chain redesign |
+| LR-6 no junction capacitance | ad, as, pd, ps on every kit fet in analog/; tests/test_analog.py | built |
+| LR-7 false operating point | vmid from two matched pfet diodes (analog/bias.spice); vi's pair sources clamped by junctions; no .nodeset in the ring, outbuf, standby and loop decks; each of them prints the extreme node voltages, vmid and vctrl, and fails off their ranges | built for those benches; the model bench's ring sweep still lands on a false point under gmin stepping at tt and needs the transient fallback at ss, listed (lr7-model-ring) |
+| LR-8 smaller points | pump current at the compliance ends (cp_mismatch: -11.5 % at 1.3 V at ss, no cascode: the loop locks near vmid); the dn flop's reset recovery at ss (pfd_overlap: sound down to 24 ps of release); the select switches balanced (injmux: 24 + 3 um each side); one value of G (vi's header) | built; pd_wide misses -100 ps at ss, listed (pfd-wide-ss) |
+| LR-9 calibration lived in the bench's Python | rtl/mdll_ctrl.sv calibrates in fixed point; model/calibration.py is the same algorithm; tb/test_mdll_fit.py checks them equal on 150 count sets; the loop and model benches start from its codes on the transistor ring | built |

@@ -321,4 +321,4 @@ Each failure met while designing: what failed, its cause, its fix, and the run t
 ## vi: the low-pass at vc was the tuning chain's lag that made the loop ring
 - Failed: the transistor loop did not settle in 53 reference cycles at tt or ss after the tuning chain's redesign (loop bench design runs h3 loop_tt2, loop_ss2: net charge 9.6 / -16.6 fC a cycle against 1.6; step_g 0.075 / 0.043 against the model's 0.36 / 0.18).
 - Cause: vi's series device at vc (nfet W = 0.42 L = 0.7 in triode, about 12 kOhm), put there to low-pass the chain's noise (LR-4), makes a pole with the ring's tail gates: an AC run of dac + vi into 400 tail units at tt (vctrl to the tail current) put the chain's -3 dB point at 3.2 MHz, -92 degrees at 10 MHz; the model bench measured 8.7 MHz with the real ring's load. A lag of one or two reference cycles turns the period loop into a second-order loop that rings.
-- Fix: the series device widened to W = 4 L = 0.15 (about 1 kOhm): the same AC run gives 23.9 MHz and -38 degrees at 10 MHz (a short in its place, 26.8 MHz: the DAC's reference node and vi's mirror set the rest). The noise filter is gone with it, so the chain's jitter share rises (LR-4 stays open: the coarse current filtered, the loop's correction through a fast fine leg). The loop figures after the fix are this landing's CI run (README).
+- Fix: the series device widened to W = 4 L = 0.15 (about 1 kOhm): the same AC run gives 23.9 MHz and -38 degrees at 10 MHz (a short in its place, 26.8 MHz: the DAC's reference node and vi's mirror set the rest). The noise filter is gone with it, so the chain's jitter share rises (LR-4 stays open: the coarse current filtered, the loop's correction through a fast fine leg). After the fix the loop at tt settles (design run of `benches/run.py loop --corner tt`, build/run/lead/loop_tt: lock 100 ns, net charge 0.02 / -0.21 fC a cycle, vctrl 0.898 to 0.946 V, step_g 0.141 (2.4 MHz), static phase error 22.1 / 36.9 ps rising / falling, spur -42.0 / -40.3 dBc, 5.97 mW); the model, still without the chain's remaining lag, gives g 0.354 (step_err_pct 151). The CI figures are in the README.

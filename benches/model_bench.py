@@ -39,13 +39,13 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(HERE.parent / "model"))
 import spice  # noqa: E402
+import run  # noqa: E402
 import mdll  # noqa: E402
 import calibration  # noqa: E402
 
 ROOT = spice.ROOT
 FREF = 100e6
 TREF = 1.0 / FREF
-NSEL = {6: (0, 0), 7: (0, 1), 8: (1, 0)}
 DV_GAIN = 0.05                 # the ring's gain from vctrl = VDD/2 -+ 50 mV
 STEP_S = 100e-12               # the reference phase step of the bandwidth run
 STEP_AT = 40                   # its cycle; the run starts at the settled error
@@ -89,51 +89,14 @@ SOURCES = {                    # jitter by source: the model's Noise fields of e
 }
 
 
-def bits(value, width):
-    """MSB first."""
-    return [(value >> i) & 1 for i in reversed(range(width))]
-
-
-class Corner:
-    """One corner's models, cells and run folders."""
-
-    def __init__(self, corner, folder):
-        self.corner = corner
-        self.folder = Path(folder)
-        self.folder.mkdir(parents=True, exist_ok=True)
-        self.header = spice.header(corner)
-        self.netlist = spice.netlist()
-        self.vdd = spice.vdd(corner)
-
-    def fill(self, template, netlist=None, **fields):
-        text = (HERE / template).read_text()
-        fields = {"HEADER": self.header, "NETLIST": netlist or self.netlist, **fields}
-        for key, val in fields.items():
-            text = text.replace(f"@{key}@", str(val))
-        left = sorted(set(re.findall(r"@[A-Z0-9_]+@", text)))
-        if left:
-            raise RuntimeError(f"{template}: fields not filled: {left}")
-        extra = spice.missing_kit_cells(text)
-        if extra:
-            head, sep, tail = text.rpartition("\n.end")
-            text = head + "\n" + extra + sep + tail
-        return text
-
-    def block_deck(self, template):
-        """A block's own plain deck with this corner's models and cells after its title line."""
-        lines = (HERE / template).read_text().splitlines(keepends=True)
-        return lines[0] + self.header + self.netlist + "".join(lines[1:])
+class Corner(run.Bench):
+    """One corner's models, cells and run folders: the loop bench's (benches/run.py), with a run by name."""
 
     def run(self, deck, name):
         return spice.run(deck, self.folder / name, name)
 
     def codes(self, band, code, n=8):
-        v = lambda b: "{vdd}" if b else "0"  # noqa: E731
-        n1, n0 = NSEL[n]
-        f = {"N1": v(n1), "N0": v(n0)}
-        f.update({f"P{2 - i}": v(b) for i, b in enumerate(bits(band, 3))})
-        f.update({f"C{6 - i}": v(b) for i, b in enumerate(bits(code, 7))})
-        return f
+        return self.controls(n, band, code)
 
 
 # --- the ring: frequency points and the ISF run --------------------------------------------------------------------
@@ -149,9 +112,9 @@ def sweep_lines(points, fexp):
     lines = ["save v(xcore.fb_p) v(xcore.fb_n) v(xcore.vmid) v(xcore.vc)"]
     for i, (band, code, vctrl) in enumerate(points):
         expr, slow, fast = fexp[i]
-        for j, bit in enumerate(bits(band, 3)):
+        for j, bit in enumerate(run.bits(band, 3)):
             lines.append(f"alter vp{2 - j} dc = {bit}*vdd_v")
-        for j, bit in enumerate(bits(code, 7)):
+        for j, bit in enumerate(run.bits(code, 7)):
             lines.append(f"alter vc{6 - j} dc = {bit}*vdd_v")
         lines += [f"alter vhold dc = {'vdd_v' if vctrl is None else '0'}",
                   f"alter rforce r = {'1e12' if vctrl is None else '1'}",

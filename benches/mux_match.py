@@ -36,26 +36,17 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import spice  # noqa: E402
+import run  # noqa: E402
 
 ROOT = spice.ROOT
 N = 8
 FREF = 100e6
-NSEL = {6: (0, 0), 7: (0, 1), 8: (1, 0)}
 OFFSETS_PS = [0, 0, 0, 60, 60, -60, -60, -120, -120, 0]   # reference period minus N T, per reference cycle after the start
 T_EDGE1 = 10e-9
 
 
-def bits(value, width):
-    return [(value >> i) & 1 for i in reversed(range(width))]
-
-
 def controls(band, code):
-    v = lambda b: "{vdd}" if b else "0"  # noqa: E731
-    n1, n0 = NSEL[N]
-    f = {"N1": v(n1), "N0": v(n0)}
-    f.update({f"P{2 - i}": v(b) for i, b in enumerate(bits(band, 3))})
-    f.update({f"C{6 - i}": v(b) for i, b in enumerate(bits(code, 7))})
-    return f
+    return run.controls(N, band, code)
 
 
 def fill(template, header, netlist, **fields):
@@ -73,8 +64,8 @@ def freq_sweep(header, netlist, folder, name, points, f_first_mhz):
     """Free-running frequency (MHz) at each (band, code), vctrl at vmid: the loop bench's sweep deck."""
     lines = [f"let fprev = {f_first_mhz}"]
     for i, (band, code) in enumerate(points):
-        lines += [f"alter vp{2 - j} dc = {b}*vdd_v" for j, b in enumerate(bits(band, 3))]
-        lines += [f"alter vc{6 - j} dc = {b}*vdd_v" for j, b in enumerate(bits(code, 7))]
+        lines += [f"alter vp{2 - j} dc = {b}*vdd_v" for j, b in enumerate(run.bits(band, 3))]
+        lines += [f"alter vc{6 - j} dc = {b}*vdd_v" for j, b in enumerate(run.bits(code, 7))]
         lines += ["let tst = 2.3e-9 + 14 / (0.7 * fprev * 1e6)",
                   "let tmx = 1 / (100 * fprev * 1e6)",
                   "tran 10p $&tst 0 $&tmx",

@@ -63,6 +63,16 @@ def bits(value, width):
     return [(value >> i) & 1 for i in reversed(range(width))]
 
 
+def controls(n, band, code):
+    """Deck fields N1 N0, P2..P0, C6..C0 of mdll_core's static controls: {vdd} for a 1, 0 for a 0."""
+    v = lambda b: "{vdd}" if b else "0"  # noqa: E731
+    n1, n0 = NSEL[n]
+    f = {"N1": v(n1), "N0": v(n0)}
+    f.update({f"P{2 - i}": v(b) for i, b in enumerate(bits(band, 3))})
+    f.update({f"C{6 - i}": v(b) for i, b in enumerate(bits(code, 7))})
+    return f
+
+
 class Bench:
     """One corner's decks, each run in its own folder under the bench's folder."""
 
@@ -74,9 +84,9 @@ class Bench:
         self.netlist = spice.netlist()
         self.vdd = spice.vdd(corner)
 
-    def fill(self, template, **fields):
+    def fill(self, template, netlist=None, **fields):
         text = (ROOT / "benches" / template).read_text()
-        fields = {"HEADER": self.header, "NETLIST": self.netlist, **fields}
+        fields = {"HEADER": self.header, "NETLIST": netlist or self.netlist, **fields}
         for key, val in fields.items():
             text = text.replace(f"@{key}@", str(val))
         left = sorted(set(re.findall(r"@[A-Z0-9_]+@", text)))
@@ -96,12 +106,7 @@ class Bench:
         return lines[0] + self.header + self.netlist + "".join(lines[1:])
 
     def controls(self, n, band, code):
-        v = lambda b: "{vdd}" if b else "0"  # noqa: E731
-        n1, n0 = NSEL[n]
-        f = {"N1": v(n1), "N0": v(n0)}
-        f.update({f"P{2 - i}": v(b) for i, b in enumerate(bits(band, 3))})
-        f.update({f"C{6 - i}": v(b) for i, b in enumerate(bits(code, 7))})
-        return f
+        return controls(n, band, code)
 
     # --- loop inputs ---------------------------------------------------------------------------------------
     @staticmethod

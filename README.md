@@ -8,10 +8,10 @@ the ring's period so that the replaced edge and the reference edge coincide; ban
 ring near its target before the loop closes. Between bursts it sleeps and keeps its codes.
 
 Status: every block is transistors (schematics with junction areas and first-cut wire loads; no layout yet). The
-transistor loop locks at tt and ss from a start about 250 ps slow and after a 110 ps reference step the other way;
+transistor loop locks at tt, ss and ff from a start about 250 ps slow and after a 110 ps reference step the other way;
 the logic calibrates, presets, locks, sleeps and wakes around the loop model; the loop model measures its blocks at
-each corner. Not met yet: the static phase error (30 to 37 ps against 25), the model's match on the step, and some
-model rows at some corners; not built yet: the drawn cells, the logic's flow, the RTL inside the transistor loop.
+each corner. Not met yet: the static phase error (30 to 53 ps against 25), the model's match on the step, and the
+model rows in CI (its bench is too slow and stops on a void noise term); not built yet: the drawn cells, the logic's flow, the RTL inside the transistor loop.
 Every miss and gap is listed, with its figure and reason, in signoff/pending.
 
 ## Block diagram
@@ -43,7 +43,35 @@ clone (commit 0c6245f; the three corners of the specification: tt 1.8 V 27 C, ss
 build/run/lead/). Estimates are marked. The specification's limits stand beside them; a miss is listed in
 signoff/pending.
 
-@TABLE@
+| Requirement (row) | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| Lowest usable frequency, band 0 code 8 (range_low) | at most 600 MHz | 292.1 | 291.7 | 306.9 | CI, bench ring |
+| Highest usable frequency, band 7 code 119 (range_high) | at least 800 MHz | 1217.9 | 1065.8 | 1431.3 | CI, bench ring |
+| Least band overlap (band_overlap) | at least 10 MHz | 38.6 | 17.2 | 53.1 | CI, bench ring |
+| Loop reach from mid-supply, codes 8 and 119 of every band (loop_range) | at least 4 % | 8.64 | 4.26 | 15.8 | CI, bench ring |
+| Output duty cycle (duty) | 45 to 55 % | 50.03 | 50.40 | 49.72 | CI, bench outbuf |
+| Duty under mismatch, 20 seeds (duty_mismatch) | 45 to 55 % | 48.5 to 53.2 | - | - | CI, bench outbuf |
+| Standby current (standby) | at most 20 uA | 0.39 | - | - | CI, bench standby |
+| Transistor loop settles within 10 ps, start and step each at least 100 ps (lock_typical, lock) | at most 1000 ns | 100.0 | 140.0 | 180.1 | tt, ff: design runs; ss: CI, bench loop |
+| Locked output frequency, last 20 reference cycles (count) | 799.92 to 800.08 MHz | 800.000 | 800.000 | 800.005 | as lock |
+| Static phase error, worse of rising and falling clkout edges (static_phase_error) | at most 25 ps | 36.9 (missed) | 29.9 (missed) | 53.2 (missed) | as lock |
+| Reference spur at 800 MHz, worse edge (ref_spur) | at most -32 dBc | -40.3 | -44.1 | -35.0 | as lock |
+| Power in lock at 800 MHz (power) | at most 12 mW | 5.97 | - | - | design run |
+| Model against transistors on the step (step_match) | at most 20 % | 151 (missed) | 26.8 (missed) | 61 (missed) | as lock |
+| Loop bandwidth, N = 6, 7, 8 (bandwidth) | 2 to 10 MHz | 7.42 (before the vc fix) | no figure | 3.17 (before the vc fix) | model bench design runs; no figure in CI (pending) |
+| Random jitter 100 kHz to 50 MHz, estimate (jitter) | at most 8 ps | 4.0 (with the old filter at vc) | no figure | void (refbuf term) | as bandwidth |
+| Relock from the sleep pin (relock) | at most 1000 ns | 590 | no figure | 560 | as bandwidth |
+| Preset error before the loop closes (preset_error) | at most 2 % | 1.19 | no figure | 0.67 | as bandwidth |
+| Cold start, estimate (cold_start, stretch) | at most 150 us | 87.6 | - | 87.6 | as bandwidth |
+| Logic bench, failed cases (logic) and unknown outputs after reset (reset_unknowns) | 0 and 0 | 0 and 0 | - | - | CI, bench logic (16 cases) |
+| The logic's OpenROAD flow (route_violations, setup_slack, hold_slack) | 0, 0, 0 | not built | | | - |
+
+Design runs: `benches/run.py loop --corner tt` (started on commit 0dc307b) and `--corner ff` (commit 422d7a5, the
+same circuits), build/run/lead/; the CI run's tt and ff loop runs were stopped at the bench's 25 minutes under CI's
+load (now 45). The model bench's figures are the model helper's design runs of 20 Dec (tt: `signoff sim
+signoff/mdll.toml model`, ff: `benches/model_bench.py`), made before the vc fix of commit 0dc307b; in CI the model
+bench gave no figure (tt and ss passed its 45 minutes, ff stopped on its refbuf noise guard), so every model row is
+listed in signoff/pending. The CI run took about 55 minutes to the end of its benches on 8 cores, then the faults.
 
 Loop inputs (design run at tt): pump 158.5 uA up and down (0.026 % mismatch over vmid +-0.1 V, -3.7 % at 1.3 V;
 -11.5 % there at ss), PFD reset overlap 0.329 ns (0.454 at ss), PFD offset against the injected period -35 ps,

@@ -68,7 +68,7 @@ signoff/pending.
 
 Design runs: `benches/run.py loop --corner tt` (started on commit 0dc307b) and `--corner ff` (commit 422d7a5, the
 same circuits), build/run/lead/; the CI run's tt and ff loop runs were stopped at the bench's 25 minutes under CI's
-load (now 45). The model bench's figures are the model helper's design runs of 20 Dec (tt: `signoff sim
+load (now 60). The model bench's figures are its design runs of 20 Dec (tt: `signoff sim
 signoff/mdll.toml model`, ff: `benches/model_bench.py`), made before the vc fix of commit 0dc307b; in CI the model
 bench gave no figure (tt and ss passed its 45 minutes, ff stopped on its refbuf noise guard), so every model row is
 listed in signoff/pending. The CI run took about 55 minutes to the end of its benches on 8 cores, then the faults.

@@ -32,7 +32,7 @@ names the part it waits for, and stands in signoff/pending too.
 
 | Finding | Test or run | Status |
 |---|---|---|
-| LR-1 PFD compares ref and fb where they look nothing alike | The PFD compares dcell1's output ph (the injected edge one stage after the mux) with a replica chain held on fb (replica injmux with its ref inputs held, replica dcell1, replica dcell2 as load; analog/mdll_core.spice); crossed twins of the mux's idle ref pair (analog/ring.spice). benches/mux_match.sp with its driver benches/mux_match.py: refbuf's real edges, the ring's real edges, selcnt's own window, at codes 8 and 119 (tt, ss; ff lost injection at band 3 code 8); spe_ps and spur_dbc on rising and falling clkout edges in the loop bench | built; static phase error still missed after three recorded attempts (41 to 73 ps at tt, docs/failures.md), listed; ref_spur met at tt, missed at ss; next: the idle ref pair's sources tied high inside injmux (lr1-idle-pair) |
+| LR-1 PFD compares ref and fb where they look nothing alike | The PFD compares dcell1's output ph (the injected edge one stage after the mux) with a replica chain held on fb (replica injmux with its ref inputs held, replica dcell1, replica dcell2 as load; analog/mdll_core.spice); crossed twins of the mux's idle ref pair (analog/ring.spice). benches/mux_match.sp with its driver benches/mux_match.py: refbuf's real edges, the ring's real edges, selcnt's own window, at codes 8 and 119 (tt, ss; ff lost injection at band 3 code 8); spe_ps and spur_dbc on rising and falling clkout edges in the loop bench | built; static phase error still missed after three recorded attempts (36.9 / 29.9 / 53.2 ps at tt / ss / ff, the falling edges; README's runs), listed; ref_spur met at every corner (-40.3 / -44.1 / -35.0 dBc); next: the idle ref pair's sources tied high inside injmux (lr1-idle-pair) |
 | LR-2 correction added, not scaled | vi makes the DAC's reference current I_x = I_0 (1 + a (vctrl - vmid)), so I_vc scales with the code and band (analog/vi.spice, analog/dac.spice); benches/vi_gain.sp (a within 1 % at codes 8, 64, 119); ring bench loop_range at codes 8 and 119 of every band at 0.5 and 1.3 V, failing where a ring stops | built; loop_range met at tt, ss, ff in design runs (9.1 / 4.4 / 16.0 %) and in CI (8.6 / 4.3 / 15.8 %) |
 | LR-3 band overlap at ss; band weights by width | every band weight m copies of one unit (analog/dcell.spice, analog/injmux.spice); ring bench band_overlap at every corner | built; met at tt, ss, ff in CI (38.6 / 17.2 / 53.1 MHz) |
 | LR-4 tuning-chain noise | model bench's jitter by source (benches/model_bench.py; docs/plots/phase_noise_tt.png) | decided: the chain dominates (3.8 of 4.0 ps at tt, 7.0 ps at ff, estimates, with a filter at vc); that filter lagged the loop and is gone; the redesign (coarse filtered, fine fast) is open, listed (lr4-tuning-noise) |

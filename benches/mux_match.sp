@@ -10,8 +10,8 @@ mux match bench: the injected edge against the ring's own edge, at the mux outpu
 @HEADER@
 @NETLIST@
 .option method=trap klu
-* operating-point guide, as in the loop bench's decks (LR-7 is the ring helper's and the loop bench's)
-.nodeset v(xcore.vmid)=0.9
+* no operating-point guide: vmid comes from two matched pfet diodes (LR-7), and the loop deck, with the same core, finds
+* vmid = 0.899 V at tt and 0.854 V at ss without one (loop bench runs of this landing)
 Vdd vdd 0 {vdd}
 Vcore vddcore 0 {vdd}
 Vrefin refsrc 0 pwl(@REFPWL@)

@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 help:
 	@echo "make loop     the whole transistor loop at tt on the embedded defaults (figures, build/run/loop_tt/lock.png)"
-	@echo "make model    the model bench at tt: blocks measured, the loop model run (figures; build/run/model_tt/noise.json)"
+	@echo "make model    the model bench at tt: blocks measured, the loop model run (figures)"
 	@echo "make test     pytest, then 'signoff run' whole on each configuration in signoff/"
 	@echo "make logic    the logic bench: cocotb cases of rtl/ around the model, and the reset test"
 	@echo "make tables   gm/ID and delay tables of the kit's devices (build/tables)"

@@ -42,6 +42,7 @@ import spice  # noqa: E402
 import run  # noqa: E402
 import mdll  # noqa: E402
 import calibration  # noqa: E402
+from run import chain_lag_s, read_columns  # noqa: E402
 
 ROOT = spice.ROOT
 FREF = 100e6
@@ -170,49 +171,6 @@ def with_kicks(netlist, times):
     return netlist[:marker.start()] + kick_source(times) + "\n" + netlist[marker.start():]
 
 
-CHAIN_BLOCKS = ("bias", "dac", "vi")
-
-
-def core_instances(netlist, blocks):
-    """The instance lines of mdll_core's subcircuit whose subcircuit is one of blocks, as mdll_core wires them (its
-    port names become nets of the deck); a block not found stops the bench."""
-    m = re.search(r"^\.subckt\s+mdll_core\b.*?^\.ends", netlist, re.S | re.M | re.I)
-    if not m:
-        raise RuntimeError("no mdll_core subcircuit in the netlist")
-    text = re.sub(r"\n\+", " ", m.group(0))
-    found = {}
-    for line in text.splitlines():
-        tok = line.split()
-        if tok and tok[0][0] in "xX":
-            names = [t for t in tok[1:] if "=" not in t]
-            if names and names[-1] in blocks:
-                found[names[-1]] = line.split("$")[0].strip()
-    missing = [b for b in blocks if b not in found]
-    if missing:
-        raise RuntimeError(f"mdll_core instantiates no {missing}")
-    return "\n".join(found[b] for b in blocks)
-
-
-def read_columns(path, count):
-    """wrdata text: pairs of (x, y) columns; returns x and the count y columns."""
-    path = Path(path)
-    if not path.exists():
-        raise spice.SimError(f"{path} missing: the run wrote no data")
-    rows = []
-    for line in path.read_text().splitlines():
-        parts = line.split()
-        if not parts:
-            continue
-        try:
-            rows.append([float(v) for v in parts])
-        except ValueError:
-            continue                     # a header line
-    a = np.array(rows)
-    if a.ndim != 2 or a.shape[1] != 2 * count or len(a) < 3:
-        raise spice.SimError(f"{path}: expected {2 * count} columns of data, got {a.shape}")
-    return a[:, 0], [a[:, 2 * i + 1] for i in range(count)]
-
-
 def rising_crossings(t, v):
     i = np.flatnonzero((v[:-1] < 0) & (v[1:] >= 0))
     return t[i] - v[i] * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
@@ -259,19 +217,6 @@ def ring_noise_lines(points):
                   "noise v(isense) vip dec 10 1k 1G", f"setplot noise{2 * j + 1}",
                   f"wrdata ringn_{j}.txt onoise_spectrum"]
     return lines
-
-
-def chain_lag_s(f, gain):
-    """The tuning chain's lag as one pole: tau = 1 / (2 pi f3), f3 where the gain from vctrl to vc has fallen to
-    1/sqrt(2) of its value at the lowest frequency (log-interpolated)."""
-    rel = np.asarray(gain) / gain[0]
-    below = np.flatnonzero(rel < 1 / math.sqrt(2))
-    if len(below) == 0 or below[0] == 0:
-        raise spice.SimError("tuning chain: the gain from vctrl to vc has no -3 dB point in the .noise run")
-    i = below[0]
-    x = np.interp(math.log(1 / math.sqrt(2)), [math.log(rel[i]), math.log(rel[i - 1])],
-                  [math.log(f[i]), math.log(f[i - 1])])
-    return 1.0 / (2 * math.pi * math.exp(x))
 
 
 def psd_at(f, s, f0):
@@ -480,10 +425,7 @@ def bench(corner, folder, noise_out=None):
     out.update(ring_jitter_per_period_fs=rn["ring_period_s"] * 1e15,
                ring_flicker_1mhz_ppb_rthz=math.sqrt(rn["ring_flicker_h"] / 1e6) * 1e9,
                isf_h_rms_ps_per_fc=rn["isf_h_rms"] * 1e12 * 1e-15)
-    units = 24 * (2 + b8)
-    c.run(c.fill("model_chain_noise.sp", UNITS=units, CHAIN=core_instances(c.netlist, CHAIN_BLOCKS),
-                 **{k: v for k, v in c.codes(b8, c8).items() if k.startswith("C")}), "chain")
-    fch, (son, sin) = read_columns(folder / "chain" / "chain_noise.txt", 2)
+    fch, son, sin = c.chain_run(b8, c8)
     sch = son / (son[0] / sin[0])          # the noise at vc over the DC gain from vctrl to vc
     tau_chain = chain_lag_s(fch, son / sin)
     out["chain_pole_mhz"] = 1e-6 / (2 * math.pi * tau_chain)

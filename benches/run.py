@@ -13,8 +13,9 @@ failed condition (design review of the first loop, LR-5 and LR-7): a first error
 under 100 ps the other way, a loop that does not settle after either, the pump's net charge a cycle off zero, vctrl
 outside the pump's compliance range (0.5 to 1.3 V) at any time, a false operating point at the start. A failed
 run does not print lock_ns and exits 1. Static phase error and spur are the worse of rising and falling clkout
-edges; g comes from the PFD's up and dn widths (DR-7); the loop model (model/mdll.py) fitted to the same inputs runs
-the same start and step, and step_err_pct compares its g with the transistors'.
+edges; g comes from the PFD's up and dn widths (DR-7); the loop model (model/mdll.py) fitted to the same inputs (the
+tuning chain's lag from the chain's own .noise run at the start's code among them) runs the same start and step, and
+step_err_pct compares its g with the transistors'.
 Inside `signoff run` it takes the corner, header, netlist and folder from $SIGNOFF_*; it exits non-zero when a
 simulation fails. The controls are sources here: the logic comes with the next issue.
 """
@@ -253,6 +254,77 @@ class Bench:
         return folder / "loop.dat", t_edge1, folder
 
 
+    # --- the tuning chain ----------------------------------------------------------------------------------
+    def chain_run(self, band, code, name="chain"):
+        """The tuning chain (bias, dac and vi as mdll_core wires them, vc loaded by the tail units of the band) at
+        the code, .noise from vctrl to vc (benches/model_chain_noise.sp). Returns (f, noise at vc, the same noise
+        referred to vctrl), one-sided V/rtHz; their ratio is the chain's gain from vctrl to vc."""
+        units = 24 * (2 + band)
+        codes = {k: v for k, v in self.controls(N_LOOP, band, code).items() if k.startswith("C")}
+        spice.run(self.fill("model_chain_noise.sp", UNITS=units, CHAIN=core_instances(self.netlist, CHAIN_BLOCKS),
+                            **codes), self.folder / name, name)
+        f, (son, sin) = read_columns(self.folder / name / "chain_noise.txt", 2)
+        return f, son, sin
+
+
+# --- the tuning chain's deck and lag (shared with benches/model_bench.py) ------------------------------------------
+
+CHAIN_BLOCKS = ("bias", "dac", "vi")
+
+
+def core_instances(netlist, blocks):
+    """The instance lines of mdll_core's subcircuit whose subcircuit is one of blocks, as mdll_core wires them (its
+    port names become nets of the deck); a block not found stops the bench."""
+    m = re.search(r"^\.subckt\s+mdll_core\b.*?^\.ends", netlist, re.S | re.M | re.I)
+    if not m:
+        raise RuntimeError("no mdll_core subcircuit in the netlist")
+    text = re.sub(r"\n\+", " ", m.group(0))
+    found = {}
+    for line in text.splitlines():
+        tok = line.split()
+        if tok and tok[0][0] in "xX":
+            names = [t for t in tok[1:] if "=" not in t]
+            if names and names[-1] in blocks:
+                found[names[-1]] = line.split("$")[0].strip()
+    missing = [b for b in blocks if b not in found]
+    if missing:
+        raise RuntimeError(f"mdll_core instantiates no {missing}")
+    return "\n".join(found[b] for b in blocks)
+
+
+def read_columns(path, count):
+    """wrdata text: pairs of (x, y) columns; returns x and the count y columns."""
+    path = Path(path)
+    if not path.exists():
+        raise spice.SimError(f"{path} missing: the run wrote no data")
+    rows = []
+    for line in path.read_text().splitlines():
+        parts = line.split()
+        if not parts:
+            continue
+        try:
+            rows.append([float(v) for v in parts])
+        except ValueError:
+            continue                     # a header line
+    a = np.array(rows)
+    if a.ndim != 2 or a.shape[1] != 2 * count or len(a) < 3:
+        raise spice.SimError(f"{path}: expected {2 * count} columns of data, got {a.shape}")
+    return a[:, 0], [a[:, 2 * i + 1] for i in range(count)]
+
+
+def chain_lag_s(f, gain):
+    """The tuning chain's lag as one pole: tau = 1 / (2 pi f3), f3 where the gain from vctrl to vc has fallen to
+    1/sqrt(2) of its value at the lowest frequency (log-interpolated)."""
+    rel = np.asarray(gain) / gain[0]
+    below = np.flatnonzero(rel < 1 / math.sqrt(2))
+    if len(below) == 0 or below[0] == 0:
+        raise spice.SimError("tuning chain: the gain from vctrl to vc has no -3 dB point in the .noise run")
+    i = below[0]
+    x = np.interp(math.log(1 / math.sqrt(2)), [math.log(rel[i]), math.log(rel[i - 1])],
+                  [math.log(f[i]), math.log(f[i - 1])])
+    return 1.0 / (2 * math.pi * math.exp(x))
+
+
 def import_model(name):
     """A module of model/ (the loop model, the calibration)."""
     sys.path.insert(0, str(ROOT / "model"))
@@ -483,16 +555,16 @@ def analyse_loop(datfile, t_edge1, vdd, n=N_LOOP, step_at=STEP_AT, icp_a=(160e-6
 # --- the model on the same start and step (step_match) -----------------------------------------------------------
 
 def model_step(inputs, first_err_s, cycles=CYCLES - 1, step_at=STEP_AT - 1, step_s=STEP_PS * 1e-12):
-    """The loop model (model/mdll.py) with the loop inputs that this bench measured at the corner, run from the
-    transistor run's first error with the same reference step, and g fitted from its up and dn widths as on the
-    transistors. The model's cycle k is the comparison at reference edge k + 1 (its cycle 0 is the first
+    """The loop model (model/mdll.py) with the loop inputs that this bench measured at the corner (the tuning
+    chain's lag from its own .noise run among them), run from the transistor run's first error with the same
+    reference step, and g fitted from its up and dn widths as on the transistors. The model's cycle k is the comparison at reference edge k + 1 (its cycle 0 is the first
     comparison), so the step's cycle is STEP_AT - 1. Returns (g_model, params)."""
     mdll = import_model("mdll")
     p = mdll.LoopParams(n=N_LOOP, fref_hz=FREF, f0_hz=inputs["f0_mhz"] * 1e6,
                         kt_rel_per_v=inputs["kt_rel_per_v"], icp_up_a=inputs["icp_up_a"],
                         icp_dn_a=inputs["icp_dn_a"], c_loop_f=inputs["c_loop_f"], t_ov_s=inputs["t_ov_s"],
                         offset_s=inputs["offset_s"], vmid_v=inputs["vmid_v"], vctrl_lo_v=VCTRL_LO,
-                        vctrl_hi_v=VCTRL_HI, vdd_v=inputs["vdd_v"])
+                        vctrl_hi_v=VCTRL_HI, vdd_v=inputs["vdd_v"], tau_chain_s=inputs["tau_chain_s"])
     r = mdll.run_loop(p, cycles, first_err_s, step_at=step_at, step_s=step_s, seed=1)
     g = measure.fit_loop_gain((r.up_s - r.dn_s)[step_at:], skip_first=1)
     return g, p
@@ -614,6 +686,11 @@ def loop(args):
         raise RuntimeError(f"start: no code found with N T - Tref of at least {START_MIN_PS} ps")
     out.update(start_band=sband, start_code=scode, start_f0_mhz=sp["f0_mhz"], start_err_pred_ps=pred,
                kvco_rel_per_v=sp["kt_rel_per_v"], c_loop_pf=sp["c_loop_f"] * 1e12)
+    # the tuning chain's lag at the start's code (its own .noise run, as the model bench measures it): the model of
+    # step_match follows vctrl through it
+    fch, son, sin = b.chain_run(sband, scode)
+    tau_chain = chain_lag_s(fch, son / sin)
+    out["chain_pole_mhz"] = 1e-6 / (2 * math.pi * tau_chain)
     # the closed loop
     dat, t_edge1, run_dir = b.loop_run(sband, scode)
     op_figs, op_notes, op_fails = check_op(measure.read_op_raw(run_dir / "op.raw"), b.vdd)
@@ -634,7 +711,7 @@ def loop(args):
     # the model on the same start and step (step_match); no model: step_err_pct stays unprinted
     inputs = dict(f0_mhz=sp["f0_mhz"], kt_rel_per_v=sp["kt_rel_per_v"], icp_up_a=iup, icp_dn_a=idn,
                   c_loop_f=sp["c_loop_f"], t_ov_s=out["t_ov_ns"] * 1e-9, offset_s=out["pfd_offset_ps"] * 1e-12,
-                  vmid_v=out["op_vmid_v"], vdd_v=b.vdd)
+                  vmid_v=out["op_vmid_v"], vdd_v=b.vdd, tau_chain_s=tau_chain)
     try:
         g_model, _ = model_step(inputs, figs["first_err_raw_ps"] * 1e-12)
         out["g_model"] = g_model

@@ -243,10 +243,36 @@ def test_model_step_on_the_bench_inputs():
     g = Tref kt Icp / C (architecture: loop equations)."""
     kt, icp, c = 0.36, 160e-6, 2e-12
     inputs = dict(f0_mhz=800 / (1 + 150e-12 * mc.FREF), kt_rel_per_v=kt, icp_up_a=icp, icp_dn_a=icp, c_loop_f=c,
-                  t_ov_s=0.3e-9, offset_s=0.0, vmid_v=0.9, vdd_v=1.8)
+                  t_ov_s=0.3e-9, offset_s=0.0, vmid_v=0.9, vdd_v=1.8, tau_chain_s=0.0)
     g, p = run.model_step(inputs, 150e-12)
     assert g == pytest.approx(kt * icp / (c * mc.FREF), rel=0.05)
     assert p.n == 8 and p.vctrl_lo_v == run.VCTRL_LO and p.vctrl_hi_v == run.VCTRL_HI
+
+
+def test_the_chains_lag_slows_the_fitted_decay():
+    """With the tuning chain's lag the model's correction decays more slowly than the linear g: the loop bench's
+    model takes the lag so that it is compared with the transistors on the same terms."""
+    kt, icp, c = 0.46, 158e-6, 2.03e-12
+    base = dict(f0_mhz=800.0, kt_rel_per_v=kt, icp_up_a=icp, icp_dn_a=icp, c_loop_f=c, t_ov_s=0.33e-9,
+                offset_s=0.0, vmid_v=0.9, vdd_v=1.8)
+    g0, _ = run.model_step({**base, "tau_chain_s": 0.0}, 150e-12)
+    g1, p = run.model_step({**base, "tau_chain_s": 6.6e-9}, 150e-12)
+    assert p.tau_chain_s == 6.6e-9
+    assert g1 < 0.6 * g0
+
+
+def test_chain_lag_of_one_pole():
+    """The lag read from a one-pole gain curve is that pole's time constant."""
+    f = np.logspace(3, 9, 61)
+    tau = 5e-9
+    gain = 0.8 / np.sqrt(1 + (2 * np.pi * f * tau) ** 2)
+    assert run.chain_lag_s(f, gain) == pytest.approx(tau, rel=0.02)
+
+
+def test_chain_lag_without_a_corner_fails():
+    f = np.logspace(3, 6, 31)
+    with pytest.raises(run.spice.SimError):
+        run.chain_lag_s(f, np.ones_like(f))
 
 
 # ------------------------------------------------------------------------------------------- the start codes

@@ -14,8 +14,8 @@ under 100 ps the other way, a loop that does not settle after either, the pump's
 outside the pump's compliance range (0.5 to 1.3 V) at any time, a false operating point at the start. A failed
 run does not print lock_ns and exits 1. Static phase error and spur are the worse of rising and falling clkout
 edges; g comes from the PFD's up and dn widths (DR-7); the loop model (model/mdll.py) fitted to the same inputs (the
-tuning chain's lag from the chain's own .noise run at the start's code among them) runs the same start and step, and
-step_err_pct compares its g with the transistors'.
+tuning chain's lag from the start point's AC run among them) runs the same start and step, and step_err_pct compares
+its g with the transistors'.
 Inside `signoff run` it takes the corner, header, netlist and folder from $SIGNOFF_*; it exits non-zero when a
 simulation fails. The controls are sources here: the logic comes with the next issue.
 """
@@ -52,6 +52,8 @@ CYCLES = 53                    # reference cycles in the closed-loop run (at mos
 STEP_AT = 32                   # reference edge (counted from the ring's start edge, 0) where the reference step comes
 STEP_PS = 110                  # reference later by 110 ps: an error of the other sign of at least 100 ps at the PFD
 SETTLE_TOL_PS = 10             # lock: within 10 ps of the settled phase error
+AC_F0, AC_PER_DEC = 1e5, 20   # the start point's AC run: from 100 kHz, 20 points a decade (1 MHz is point 20)
+AC_AT_1MHZ = 20
 VCTRL_LO, VCTRL_HI = 0.5, 1.3  # the pump's compliance range (cp: mismatch 3 % over 0.5-1.3 V; ring bench's ends)
 VQ_BEFORE_S = 1e-9             # vctrl is read this long before each reference edge (the pump off) for its charge
 OP_RAIL_V = 0.3                # LR-7: an operating-point node more than this outside the rails fails the run
@@ -205,23 +207,30 @@ class Bench:
 
     def start_point(self, band, code, dv=0.05):
         """The closed-loop run's start codes measured open loop, in one session: the ring's frequency at vmid
-        (f0), its relative gain (1/f) df/dvctrl from vctrl forced to vmid -+ dv, and the capacitance at vctrl (the
-        loop's C: loopcap, the pump's output, vi's input) from a 1 MHz AC run with vctrl forced and hold_mid low."""
+        (f0), its relative gain (1/f) df/dvctrl from vctrl forced to vmid -+ dv, and from an AC run with vctrl
+        forced and hold_mid low (mdll_core at its operating point, every tail on vc in place) the capacitance at
+        vctrl at 1 MHz (the loop's C: loopcap, the pump's output, vi's input) and the tuning chain's lag, the -3 dB
+        point of the gain from vctrl to vc taken as one pole (tau_chain_s)."""
         vm = round(self.vdd / 2, 4)
         lines = [f"let fprev = {0.9 * N_LOOP * FREF / 1e6}"]
         for i, vc in enumerate([None, round(vm - dv, 4), round(vm + dv, 4)]):
             lines += self._point_lines(i, band, code, vc, 0.9 if i else 0.7)
         lines += ["alter vhold dc = 0", "alter rforce r = 1", f"alter vforce dc = {vm}",
-                  "ac lin 1 1e6 1e6",
-                  "let c_vctrl_f = imag(-i(vforce)) / (2 * pi * 1e6)",
+                  f"ac dec {AC_PER_DEC} {AC_F0:g} 1e9",
+                  "let cv = imag(-i(vforce)) / (2 * pi * real(frequency))",
+                  f"let c_vctrl_f = cv[{AC_AT_1MHZ}]",
+                  "let gvc = mag(v(xcore.vc))",
+                  "wrdata vc_gain.txt gvc",
                   "print c_vctrl_f"]
-        figs = self.session(f"start_b{band}_c{code}", lines)
-        self.check_points(f"start_b{band}_c{code}", figs, 3)
+        name = f"start_b{band}_c{code}"
+        figs = self.session(name, lines)
+        self.check_points(name, figs, 3)
         if "c_vctrl_f" not in figs:
             raise spice.SimError("start point: c_vctrl_f not printed")
+        f, (gvc,) = read_columns(self.folder / name / "vc_gain.txt", 1)
         lo, hi = figs["f_1"], figs["f_2"]
         return dict(f0_mhz=figs["f_0"], kt_rel_per_v=(hi - lo) / (2 * dv) / ((hi + lo) / 2),
-                    c_loop_f=figs["c_vctrl_f"])
+                    c_loop_f=figs["c_vctrl_f"], tau_chain_s=chain_lag_s(f, gvc))
 
     def gain_per_volt(self, band, code, dv=0.05):
         """Relative ring gain (1/f) df/dvctrl around vmid = VDD/2, from two forced control voltages."""
@@ -556,7 +565,7 @@ def analyse_loop(datfile, t_edge1, vdd, n=N_LOOP, step_at=STEP_AT, icp_a=(160e-6
 
 def model_step(inputs, first_err_s, cycles=CYCLES - 1, step_at=STEP_AT - 1, step_s=STEP_PS * 1e-12):
     """The loop model (model/mdll.py) with the loop inputs that this bench measured at the corner (the tuning
-    chain's lag from its own .noise run among them), run from the transistor run's first error with the same
+    chain's lag from the start point's AC run among them), run from the transistor run's first error with the same
     reference step, and g fitted from its up and dn widths as on the transistors. The model's cycle k is the comparison at reference edge k + 1 (its cycle 0 is the first
     comparison), so the step's cycle is STEP_AT - 1. Returns (g_model, params)."""
     mdll = import_model("mdll")
@@ -686,10 +695,9 @@ def loop(args):
         raise RuntimeError(f"start: no code found with N T - Tref of at least {START_MIN_PS} ps")
     out.update(start_band=sband, start_code=scode, start_f0_mhz=sp["f0_mhz"], start_err_pred_ps=pred,
                kvco_rel_per_v=sp["kt_rel_per_v"], c_loop_pf=sp["c_loop_f"] * 1e12)
-    # the tuning chain's lag at the start's code (its own .noise run, as the model bench measures it): the model of
-    # step_match follows vctrl through it
-    fch, son, sin = b.chain_run(sband, scode)
-    tau_chain = chain_lag_s(fch, son / sin)
+    # the tuning chain's lag at the start's code, from the start point's AC run: the model of step_match follows
+    # vctrl through it
+    tau_chain = sp["tau_chain_s"]
     out["chain_pole_mhz"] = 1e-6 / (2 * math.pi * tau_chain)
     # the closed loop
     dat, t_edge1, run_dir = b.loop_run(sband, scode)

@@ -5,12 +5,13 @@ ring bench: mdll_core with injection off and the loop open; 8 bands at codes 8 a
 * Three transients a band and code, each from its own operating point: A, hold_mid high (vctrl at vmid through the
 * pump's hold switch); B and C, hold_mid low and vctrl forced to 0.5 V and 1.3 V through Rforce. In each the ring
 * starts on one reference edge (start_n released by the flop on ref) and runs free as in calibration (inj_en and
-* loop_en low); the frequency is 3 periods of fb, from its 2nd to its 5th rising crossing. Each run lasts 6 periods
-* of a frequency below the one expected (fLB) and steps at 1/50 of a period of one above it (fUB), so every run has
-* at least 50 steps a cycle: A at code 8 of band k from A at code 8 of band k-1 (band 0: 200 to 500 MHz), A at code
-* 119 from A at code 119 of band k-1 (band 0: 1.2 to 2.2 times its code 8), B from 0.6 to 1 times A, C from 1 to 1.3
-* times A. A run whose ring is slower than fLB (no 5th crossing) runs once more, 4 times as long; a ring that still
-* gives none reads 0 MHz (stopped), and the rows that rest on it are not printed: they fail, never pass.
+* loop_en low); the frequency is 3 periods of fb, from its 2nd to its 5th rising crossing. Each run steps at 1/50 of
+* a period of a frequency above the one expected (fUB), so every run has at least 50 steps a cycle, and ends at fb's
+* 5th rising crossing (it pauses every quarter period of fUB to count them), or at the latest after 24 periods of a
+* frequency below the one expected (fLB): A at code 8 of band k from A at code 8 of band k-1 (band 0: 200 to 500
+* MHz), A at code 119 from A at code 119 of band k-1 (band 0: 1.2 to 2.2 times its code 8), B from 0.6 to 1 times
+* A, C from 1 to 1.3 times A. A ring with no 5th crossing by then (4 times slower than fLB) reads 0 MHz (stopped),
+* and the rows that rest on it are not printed: they fail, never pass.
 * Operating point (LR-7): no .nodeset. The first point of every transient is its operating point; the deck prints
 * its highest and lowest node voltage over the nodes listed in opnodes (every internal node of bias, vi and dac, the
 * core's nets, the ring's tail nodes), vmid and vctrl, and withholds every row figure when a node is outside the
@@ -117,61 +118,83 @@ foreach b 0 1 2 3 4 5 6 7
         let flb = fa
         let fub = 1.3 * fa
       end
-      * a run too short for its ring (no 5th crossing) is run once more, 4 times as long; then the ring is stopped
-      let ntry = 0
-      let f = 0
-      while ntry < 2
-        let tst = 1.2e-9 + 6 / (flb * 1e6)
-        let tmx = 1 / (50 * fub * 1e6)
-        tran 10p $&tst 0 $&tmx
-        * operating point: the transient's first point
-        let vlo = 100
-        let vhi = -100
-        foreach nn $opnodes
-          let x = v($nn)[0]
-          if x > vhi
-            let vhi = x
-          end
-          if x < vlo
-            let vlo = x
-          end
-        end
-        let vm0 = v(xcore.vmid)[0]
-        let vc0 = v(vctrl)[0]
-        let vmf = vm0 / vdd_v
-        echo "op band $b code $k run $ph: highest node $&vhi V, lowest $&vlo V, vmid $&vm0 V = $&vmf VDD, vctrl $&vc0 V"
-        if vhi > op_vmax_v
-          let op_vmax_v = vhi
-        end
-        if vlo < op_vmin_v
-          let op_vmin_v = vlo
-        end
-        if vmf < vmid_min_frac
-          let vmid_min_frac = vmf
-        end
-        if vmf > vmid_max_frac
-          let vmid_max_frac = vmf
-        end
-        if vc0 < vctrl_min_v
-          let vctrl_min_v = vc0
-        end
-        if vc0 > vctrl_max_v
-          let vctrl_max_v = vc0
-        end
+      * One transient from the operating point, long enough for a ring 4 times slower than fLB (24 periods of fLB),
+      * stepped at 1/50 of a period of fUB. It pauses (stop when) at 1.2 ns + 5 periods of fUB (the earliest that the
+      * 5th crossing can come) and every quarter period of fUB after it, and ends as soon as fb has made its 5th
+      * rising crossing: the same step limit and breakpoints as a run to the full length. A resumed run's steps
+      * differ slightly from an unpaused one's: 0.06 % at most in any of the 48 frequencies at tt, against the
+      * step's own 0.12 % between 20 and 10 ps at band 3 code 8 (runs build/run/hR/ring_before_tt, ring_after1_tt,
+      * e_base, e_t10). A ring with no 5th crossing by the end reads 0 MHz (stopped).
+      let tst = 1.2e-9 + 24 / (flb * 1e6)
+      let tmx = 1 / (50 * fub * 1e6)
+      let tchk = 1.2e-9 + 5 / (fub * 1e6)
+      let dchk = 0.25 / (fub * 1e6)
+      stop when time > $&tchk
+      tran 10p $&tst 0 $&tmx
+      let nrise = 0
+      let tend = 0
+      while nrise < 5
+        * rising crossings of fb so far (vd from at most 0 to above 0, as meas counts them), and the time reached
         let vd = v(xcore.fb_p) - v(xcore.fb_n)
-        let ta = 0
-        let tz = 0
+        let sd = vd gt 0
+        let np = length(sd)
+        let nrise = mean(sd[1,np-1] - sd[0,np-2] gt 0.5) * (np - 1)
+        let tend = time[np-1]
+        if tend > 0.999999 * tst
+          break
+        end
+        if nrise < 5
+          delete all
+          let tchk = tchk + dchk
+          stop when time > $&tchk
+          resume
+        end
+      end
+      delete all
+      * operating point: the transient's first point
+      let vlo = 100
+      let vhi = -100
+      foreach nn $opnodes
+        let x = v($nn)[0]
+        if x > vhi
+          let vhi = x
+        end
+        if x < vlo
+          let vlo = x
+        end
+      end
+      let vm0 = v(xcore.vmid)[0]
+      let vc0 = v(vctrl)[0]
+      let vmf = vm0 / vdd_v
+      echo "op band $b code $k run $ph: highest node $&vhi V, lowest $&vlo V, vmid $&vm0 V = $&vmf VDD, vctrl $&vc0 V"
+      if vhi > op_vmax_v
+        let op_vmax_v = vhi
+      end
+      if vlo < op_vmin_v
+        let op_vmin_v = vlo
+      end
+      if vmf < vmid_min_frac
+        let vmid_min_frac = vmf
+      end
+      if vmf > vmid_max_frac
+        let vmid_max_frac = vmf
+      end
+      if vc0 < vctrl_min_v
+        let vctrl_min_v = vc0
+      end
+      if vc0 > vctrl_max_v
+        let vctrl_max_v = vc0
+      end
+      let vd = v(xcore.fb_p) - v(xcore.fb_n)
+      let ta = 0
+      let tz = 0
+      let f = 0
+      if nrise > 4
         meas tran ta when vd=0 rise=2
         meas tran tz when vd=0 rise=5
-        let f = 0
         if tz > ta
           let f = 3 / (tz - ta) / 1e6
         end
-        let ntry = ntry + 1
-        if f > 0
-          let ntry = 2
-        end
-        let flb = flb / 4
       end
       if pp = 0
         let fa = f

@@ -3,33 +3,44 @@
 
     python3 benches/model_bench.py [--corner tt] [--dir DIR] [--noise-out FILE]
 
-Transistor runs at the corner (each in its own folder, one thread, the models and cells from $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST inside `signoff run`, else from benches/spice.py):
+Transistor runs at the corner (each in its own folder, one thread, at most two at once, the models and cells from
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST inside `signoff run`, else from benches/spice.py):
   cp        benches/cp_mismatch.sp: pump current up and down against vctrl, leakage (the pump's own block bench)
   pfd       benches/loop_pfd.sp: the PFD's reset overlap t_ov and its offset
   cpn       benches/model_cp.sp: the pump's current noise while it conducts, and the loop capacitor C
-  cal       benches/model_ring.sp: mdll_core's free-running ring at the calibration's 32 points (8 bands, codes 16,
-            48, 80, 112, vctrl at vmid), counted as the sampler counts them (model/calibration.py's count_of)
-  pick      the same deck at the band and code that the calibration (model/calibration.py) chose for each N, at
-            vmid and at VDD/2 +-50 mV (the ring's gain), then the ISF run at N = 8: charge kicks into fb_p
+  cal       benches/model_ring.sp: mdll_core's free-running ring at the calibration's four codes (16, 48, 80, 112,
+            vctrl at vmid) of the bands that decide N = 6, 7 and 8 (a walk from bands 2 and 4 towards each target,
+            as benches/run.py's Bench.calibrate walks for one N: the same pick as all eight bands), counted as the
+            sampler counts them (model/calibration.py's count_of); model/calibration.py then chooses band and code
+  pick      the same deck at the chosen band and code of each N, at vmid and at VDD/2 +-50 mV (the ring's gain)
+  isf       benches/model_isf.sp: the ring alone at N = 8's band and vc, charge kicks into fb_p (its ISF)
   ringn     benches/model_dcell_noise.sp: the noise current into fb_p at 16 bias points of the ISF run's cycle
-  chain     benches/model_chain_noise.sp: bias + dac + vi noise referred to vctrl, and the chain's lag (its -3 dB
-            point from vctrl to vc, as one pole)
-  refn      benches/model_refbuf_noise.sp: the reference receiver's timing noise per edge
+  chain     benches/model_chain_noise.sp: bias + dac + vi noise referred to vctrl at the N = 8 code
+  lag       benches/loop_freq.sp (benches/run.py's Bench.chain_lags): AC runs of mdll_core at the code of each N with
+            vctrl forced, the tuning chain's lag as one pole (the -3 dB point of the gain from vctrl to vc, every
+            tail on vc in place), as the loop bench measures it at its start
+  refn      benches/model_refbuf_noise.sp: the reference receiver's timing noise per rising edge, from each node's
+            impulse sensitivity (charge kicks along the edge) and .noise with every node held at its bias on the edge
   wake      benches/model_wake.sp: mdll_core from standby with vctrl at 0 V and at VDD (DR-4)
 Then the model, for N = 6, 7 and 8: the 100 ps reference step (g fitted from the decay of up minus dn, the step's
 cycle left out, f_bw = -ln(1 - g) fref / 2 pi), relock from the wake run, jitter by source (N = 8), cold start.
 
 Figures (name = value): bw_mhz (the N farthest from the 2..10 MHz band's centre) and bw6_mhz, bw7_mhz, bw8_mhz;
 rj_ps (estimate) and rj_<source>_ps; relock_ns; preset_err_pct; coldstart_us (estimate); and the measured inputs.
-Any failed simulation, missing figure or unparsed file exits non-zero.
+A run that fails (a simulation, a missing measure, an unparsed file, a false operating point) voids its term: the
+rows that rest on it (ROWS) are not printed, and a `void:` line and a `withheld:` line say which and why; the other
+rows are printed. Any void term makes the bench exit non-zero (a simulation failed), as a command bench must.
 """
 import argparse
+import concurrent.futures
+import itertools
 import json
 import math
 import os
+import queue
 import re
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -69,6 +80,8 @@ def rtl_param(name, path=RTL_CTRL):
     if not m:
         raise RuntimeError(f"{path}: no localparam int {name}: the model can't follow the logic's sequence")
     return int(m.group(1))
+
+
 # Noise: the ISF run's kicks and the phase-noise integration
 KICKS = 24                     # charge kicks in the ISF run (20 to 50)
 KICK_EVERY = 4                 # ring cycles between kicks, plus GOLDEN_STEP
@@ -90,6 +103,40 @@ SOURCES = {                    # jitter by source: the model's Noise fields of e
 }
 
 
+# --- two ngspice runs at once ----------------------------------------------------------------------------------------
+
+class Pool:
+    """At most two ngspice runs at once, each on one thread (the bench's share of the machine); waiting jobs start
+    in order of priority (0: the ring's chain of runs, which the later runs wait for), then of submission."""
+
+    def __init__(self, workers=2):
+        self.queue = queue.PriorityQueue()
+        self.order = itertools.count()
+        self.threads = [threading.Thread(target=self._work, daemon=True) for _ in range(workers)]
+        for t in self.threads:
+            t.start()
+
+    def submit(self, prio, fn, *args, **kw):
+        fut = concurrent.futures.Future()
+        self.queue.put((prio, next(self.order), fut, fn, args, kw))
+        return fut
+
+    def _work(self):
+        while True:
+            _, _, fut, fn, args, kw = self.queue.get()
+            if fut is None:
+                return
+            if fut.set_running_or_notify_cancel():
+                try:
+                    fut.set_result(fn(*args, **kw))
+                except BaseException as e:  # noqa: BLE001 (handed to the waiting caller)
+                    fut.set_exception(e)
+
+    def close(self):
+        for _ in self.threads:
+            self.queue.put((math.inf, next(self.order), None, None, None, None))
+
+
 class Corner(run.Bench):
     """One corner's models, cells and run folders: the loop bench's (benches/run.py), with a run by name."""
 
@@ -104,11 +151,13 @@ class Corner(run.Bench):
 
 def sweep_lines(points, fexp):
     """Control lines: per point (band, code, vctrl or None for vmid) alter the sources, run a transient and measure
-    the frequency over fb cycles 3 to 6; vmid and vc at the point's end are printed (LR-7: the operating point).
+    the frequency over fb's rising crossings 2 to 4 (two periods: the ring's period is settled to 0.03 % from its
+    second crossing on, design run build/run/hM/q_tt, tt band 3 code 48: 1431.3, 1427.1, 1426.5, 1426.4 ps); vmid at
+    the operating point and vmid and vc at the transient's end are printed (LR-7).
     fexp[i] = (expression in MHz, slow, fast): the point's expected frequency (an ngspice expression: it may use the
     frequencies measured before it as the variables $fv_j, which outlive each transient's plot) and how far off it
-    may be; the run covers 7.5 periods at slow x fexp after
-    the 0.9 ns start (the reference edge that starts the ring) and steps at 50 a period of fast x fexp (50 steps a
+    may be; the run covers 4.8 periods at slow x fexp after the 0.9 ns start (the reference edge that starts the ring;
+    its fourth rising crossing comes about 4 periods after it) and steps at 50 a period of fast x fexp (50 steps a
     cycle)."""
     lines = ["save v(xcore.fb_p) v(xcore.fb_n) v(xcore.vmid) v(xcore.vc)"]
     for i, (band, code, vctrl) in enumerate(points):
@@ -121,29 +170,136 @@ def sweep_lines(points, fexp):
                   f"alter rforce r = {'1e12' if vctrl is None else '1'}",
                   f"alter vforce dc = {'vdd_v/2' if vctrl is None else vctrl}",
                   f"let fexp = {expr}",
-                  f"let tst = 0.9e-9 + 7.5 / ({slow} * fexp * 1e6)",
+                  f"let tst = 0.9e-9 + 4.8 / ({slow} * fexp * 1e6)",
                   f"let tmx = 1 / (50 * {fast} * fexp * 1e6)",
                   "tran $&tmx $&tst 0 $&tmx",
                   "let vd = v(xcore.fb_p) - v(xcore.fb_n)",
-                  "meas tran ta when vd=0 rise=3",
-                  "meas tran tb when vd=0 rise=6",
+                  "meas tran ta when vd=0 rise=2",
+                  "meas tran tb when vd=0 rise=4",
                   "let tv = tst - 0.1n",
                   "meas tran vm find v(xcore.vmid) at=$&tv",
                   "meas tran vcx find v(xcore.vc) at=$&tv",
-                  f"let f_{i} = 3 / (tb - ta) / 1e6",
+                  f"let f_{i} = 2 / (tb - ta) / 1e6",
+                  f"let vmid0_{i} = v(xcore.vmid)[0]",
                   f"let vmid_{i} = vm",
                   f"let vc_{i} = vcx",
-                  f"print f_{i} vmid_{i} vc_{i}",
+                  f"print f_{i} vmid0_{i} vmid_{i} vc_{i}",
                   f"set fv_{i} = \"$&f_{i}\""]
     return lines
 
 
-def check_vmid(figs, count, vdd):
-    """LR-7: vmid inside 0.4..0.6 VDD at every point, else the run failed (a false operating point)."""
+def false_points(figs, count, vdd):
+    """LR-7: the points whose vmid (at the operating point or at the transient's end) lies outside 0.4..0.6 VDD, or
+    that printed no frequency."""
+    bad = []
     for i in range(count):
-        vm = figs[f"vmid_{i}"]
-        if not 0.4 * vdd <= vm <= 0.6 * vdd:
-            raise spice.SimError(f"vmid = {vm:.3f} V at point {i}: outside 0.4..0.6 VDD (a false operating point)")
+        vals = [figs.get(f"{k}_{i}") for k in ("f", "vmid0", "vmid", "vc")]
+        if any(v is None for v in vals) or not all(0.4 * vdd <= v <= 0.6 * vdd for v in vals[1:3]):
+            bad.append(i)
+    return bad
+
+
+def ring_session(c, name, points, fexp):
+    """One ngspice session of model_ring.sp over the points; a point on a false operating point (LR-7) is run
+    once more alone with source stepping (gminsteps=0) and checked again; any point still false fails the run.
+    Returns [(f_hz, vmid_v, vc_v)] by point."""
+    figs = c.run(c.fill("model_ring.sp", SWEEP="\n".join(sweep_lines(points, fexp)), N1="0", N0="0", OPTIONS=""),
+                 name)
+    out = {}
+    for i in range(len(points)):
+        if i not in false_points(figs, len(points), c.vdd):
+            out[i] = (figs[f"f_{i}"] * 1e6, figs[f"vmid_{i}"], figs[f"vc_{i}"])
+    for i in sorted(set(range(len(points))) - set(out)):
+        # the expected frequency of a lone point: its own expression can name earlier points' $fv_j, so it is
+        # given as the number that the first session computed (or the curve's, if it printed none)
+        expr, slow, fast = fexp[i]
+        f_known = figs.get(f"f_{i}")
+        fx = (f"{f_known:.3f}", 0.9, 1.1) if f_known else (expr if "$" not in expr else "300", 0.6, 1.8)
+        alone = c.run(c.fill("model_ring.sp", SWEEP="\n".join(sweep_lines([points[i]], [fx])), N1="0", N0="0",
+                             OPTIONS=".option gminsteps=0"), f"{name}_p{i}")
+        if false_points(alone, 1, c.vdd):
+            vm = (alone.get("vmid0_0"), alone.get("vmid_0"))
+            raise spice.SimError(f"{name}: point {points[i]}: vmid {vm} V outside 0.4..0.6 VDD with gmin and with "
+                                 "source stepping (a false operating point, LR-7)")
+        out[i] = (alone["f_0"] * 1e6, alone["vmid_0"], alone["vc_0"])
+        print(f"note: {name}: point {points[i]} left the vmid range with gmin stepping; source stepping gave vmid "
+              f"{alone['vmid_0']:.4f} V", file=sys.stderr)
+    return [out[i] for i in range(len(points))]
+
+
+def band_guess_mhz(f16, b):
+    """Expected frequency of band b at code 16 from the bands measured so far (log-linear in band), or a first
+    guess (slow, fast) wide enough for any corner when none is measured."""
+    if not f16:
+        return 330.0 * 1.2 ** b, 0.6, 1.6
+    bs = sorted(f16)
+    if len(bs) == 1:
+        return f16[bs[0]] * 1.2 ** (b - bs[0]) / 1e6, 0.75, 1.35
+    k, c0 = np.polyfit(bs, np.log(np.array([f16[x] for x in bs])), 1)
+    return float(np.exp(c0 + k * b)) / 1e6, 0.8, 1.25
+
+
+def band_points(b, guess):
+    """A band's four calibration codes (vctrl at vmid), each expected a little above the code before it."""
+    pts = [(b, code, None) for code in calibration.CODES]
+    fexp = [(f"{guess[0]:.2f}", guess[1], guess[2])] + [(f"1.1 * $fv_{i}", 0.85, 1.2) for i in range(3)]
+    return pts, fexp
+
+
+def walk_next(counts):
+    """The bands still to measure so that the calibration's algorithm on the measured bands picks what it would pick
+    on all eight (benches/run.py, Bench.calibrate), for each N: each N's line sides, from the band where the band's
+    line reaches N x 100 MHz above code 64 (+1: slow at 64) to where it does so below (-1); with frequency rising with
+    band (the ring bench's band_overlap row) the pick lies on the pair of neighbours where the side turns, or at
+    band 0 or 7."""
+    need = set()
+    for n in mdll.NS:
+        side = {b: (1 if 512 * n - 3 * calibration.line_sums(cs)[0] > 0 else -1) for b, cs in counts.items()}
+        up = [b for b in side if side[b] > 0]
+        down = [b for b in side if side[b] < 0]
+        lo = max(up) if up else None          # the fastest band still slow at 64
+        hi = min(down) if down else None      # the slowest band already fast at 64
+        if lo is not None and hi is not None and hi < lo:
+            raise RuntimeError(f"calibration walk, N = {n}: band {hi} is fast and band {lo} slow at code 64: the "
+                               "bands' frequencies do not rise with band")
+        if lo is not None and lo < 7 and (hi is None or hi > lo + 1):
+            need.add(lo + 1)
+        if hi is not None and hi > 0 and (lo is None or lo < hi - 1):
+            need.add(hi - 1)
+    return sorted(need)
+
+
+def calibrate_walk(c, pool, first=(2, 4), ready=None):
+    """The calibration on the transistor ring over only the bands that decide N = 6, 7 and 8 (walk_next), each band
+    in one session of its four codes, up to two sessions at once. Returns {band: [f at CODES]}, {band: counts},
+    {N: (band, code)}."""
+    try:
+        return _walk(c, pool, first, ready)
+    finally:
+        if ready is not None:
+            ready.set()
+
+
+def _walk(c, pool, first, ready):
+    f_cal, counts = {}, {}
+    todo = list(first)
+    while todo:
+        f16 = {b: f[0] for b, f in f_cal.items()}
+        futs = {}
+        for b in todo:
+            pts, fexp = band_points(b, band_guess_mhz(f16, b))
+            futs[b] = pool.submit(0, ring_session, c, f"cal_b{b}", pts, fexp)
+        if ready is not None:
+            ready.set()
+        for b, fut in futs.items():
+            f_cal[b] = [p[0] for p in fut.result()]
+            counts[b] = tuple(calibration.count_of(f, FREF) for f in f_cal[b])
+        todo = [b for b in walk_next(counts) if b not in f_cal]
+    chosen = calibration.calibrate(counts)
+    for n in mdll.NS:
+        if chosen[n] is None:
+            raise RuntimeError(f"calibration found no band for N = {n}: counts {counts}")
+    return f_cal, counts, chosen
 
 
 def kick_times(t_per_s):
@@ -259,6 +415,168 @@ def pump_at_vmid(folder, vmid):
     return float(np.interp(vmid, t, iup)), float(np.interp(vmid, t, idn))
 
 
+
+# --- refbuf: the reference edge's timing noise from its nodes' impulse sensitivity and .noise along the edge -------
+
+REF_T0 = 2e-9                  # the first refin edge of model_refbuf_noise.sp (its source's delay)
+REF_WARM = 4                   # clean reference cycles before the first kick
+REF_KICK_Q = 1e-15             # charge of a kick: 10 ps of 100 uA
+REF_KICK_W = 10e-12
+REF_FINE_S = 15e-12            # phase step along the edge
+REF_COARSE_S = (8.5e-9, 6e-9, 3.5e-9, 2e-9, 1.2e-9, 0.8e-9, 0.55e-9)   # earlier phases (slow nodes: tail, bias)
+REF_WHITE_HZ = 100e6           # the white part of the noise is read here
+
+
+def subckt_text(netlist, name):
+    m = re.search(rf"^\.subckt\s+{name}\b.*?^\.ends\b[^\n]*", netlist, re.S | re.M | re.I)
+    if not m:
+        raise RuntimeError(f"no subcircuit {name} in the netlist")
+    return m.group(0)
+
+
+def element_nodes(line):
+    """The nodes of one element line of a subcircuit (X: all names before the subcircuit or model; R, C, L, V, I:
+    two; M, E, G: four)."""
+    tok = [t for t in line.split("$")[0].split() if "=" not in t]
+    if not tok or tok[0][0] in "*.":
+        return []
+    kind = tok[0][0].lower()
+    if kind == "x":
+        return tok[1:-1]
+    if kind in "rclvi":
+        return tok[1:3]
+    if kind in "meg":
+        return tok[1:5]
+    return []
+
+
+def subckt_nodes(sub):
+    """(ports, inner nodes) of a subcircuit's text, the inner nodes in order of first use."""
+    lines = re.sub(r"\n\+", " ", sub).splitlines()
+    ports = lines[0].split()[2:]
+    inner = []
+    for line in lines[1:]:
+        for n in element_nodes(line):
+            if n not in ports and n != "0" and n not in inner:
+                inner.append(n)
+    return ports, inner
+
+
+def crossings_up(t, v):
+    i = np.flatnonzero((v[:-1] < 0) & (v[1:] >= 0))
+    return t[i] - v[i] * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+
+
+def refbuf_deck(c, netlist, held="", control=()):
+    return c.fill("model_refbuf_noise.sp", netlist=netlist, T0=f"{REF_T0:.4g}", HELD=held,
+                  CONTROL="\n".join(control))
+
+
+def refbuf_timing(c):
+    """White timing noise (s rms) that refbuf adds to each rising reference edge (model_refbuf_noise.sp: clean,
+    kick and noise runs), and its figures. sigma^2 = int S(tau) / 2 dtau, S(tau) the one-sided white density of
+    sum_k h_k(tau) i_k(tau) at the edge's bias at phase tau (i_k: the noise current into node k with every node held,
+    h_k: the crossing's shift per charge at node k, measured by kicks)."""
+    tref = TREF
+    sub = subckt_text(c.netlist, "refbuf")
+    ports, inner = subckt_nodes(sub)
+    kick_nodes = inner + [p for p in ("ref_p", "ref_n") if p in ports]
+    # clean run: every node over REF_WARM cycles
+    probe = ["refin"] + [f"xr.{n}" for n in inner] + ["ref_p", "ref_n", "refclk"]
+    t_clean = REF_T0 + (REF_WARM - 0.2) * tref
+    c.run(refbuf_deck(c, c.netlist, control=[f"tran 1p {t_clean:.4e} 0 5p",
+                                             "wrdata clean.txt " + " ".join(f"v({n})" for n in probe)]), "refn_clean")
+    t, cols = read_columns(c.folder / "refn_clean" / "clean.txt", len(probe))
+    tc = crossings_up(t, cols[-3] - cols[-2])
+    if len(tc) < REF_WARM:
+        raise spice.SimError(f"refbuf clean run: {len(tc)} rising ref_p - ref_n crossings in {REF_WARM} cycles")
+    tc_rel = tc[-1] - (REF_T0 + (len(tc) - 1) * tref)        # the crossing after its refin source edge
+    half = c.vdd / 2
+    t_in = crossings_up(t, cols[0] - half)
+    lead = tc[-1] - t_in[t_in < tc[-1]][-1]                  # refin's mid-level crossing to the output's
+    fine = np.arange(-(lead + 0.1e-9), 0.03e-9 + 1e-15, REF_FINE_S)
+    coarse = -np.array([x for x in REF_COARSE_S if x > -fine[0] + 0.1e-9])
+    taus = np.concatenate([coarse, fine])
+    # the bias of every node at each phase, from the last clean cycle
+    bias = {n: np.interp(tc[-1] + taus, t, col) for n, col in zip(["refin"] + inner + ["ref_p", "ref_n", "refclk"],
+                                                                   cols)}
+    # kick run: node by node, one kick a cycle, a clean cycle after each node's block; a null source too
+    sched, m = [], REF_WARM
+    for k in kick_nodes + ["null"]:
+        for j, tau in enumerate(taus):
+            sched.append((m, k, j))
+            m += 1
+        m += 1
+    cycles = m + 1
+    srcs = []
+    amp = REF_KICK_Q / REF_KICK_W
+    for k in kick_nodes + ["null"]:
+        a = 0.0 if k == "null" else amp
+        pts = ["0 0"]
+        for cyc, kk, j in sched:
+            if kk == k:
+                tk = REF_T0 + cyc * tref + tc_rel + taus[j] - REF_KICK_W / 2
+                pts += [f"{tk:.10e} 0", f"{tk + 1e-12:.10e} {a:.4e}", f"{tk + REF_KICK_W:.10e} {a:.4e}",
+                        f"{tk + REF_KICK_W + 1e-12:.10e} 0"]
+        node = "nullnode" if k == "null" else k
+        srcs.append(f"Ikick_{k} VSS {node} pwl(" + " ".join(pts) + ")")
+    srcs.append("Rnull nullnode VSS 1k")
+    mk = re.search(r"^\.ends\s+refbuf\b", c.netlist, re.M | re.I)
+    kicked = c.netlist[:mk.start()] + "\n".join(srcs) + "\n" + c.netlist[mk.start():]
+    c.run(refbuf_deck(c, kicked, control=[f"tran 1p {REF_T0 + cycles * tref:.6e} 0 20p",
+                                          "wrdata kick.txt v(ref_p)-v(ref_n)"]), "refn_kick")
+    tk_, (vd,) = read_columns(c.folder / "refn_kick" / "kick.txt", 1)
+    tcb = crossings_up(tk_, vd)
+    cyc = np.round((tcb - REF_T0 - tc_rel) / tref).astype(int)
+    shift = dict(zip(cyc, tcb - (REF_T0 + cyc * tref + tc_rel)))
+    kicked_cycles = {s[0] for s in sched}
+    quiet = [shift[x] for x in range(REF_WARM, cycles - 1) if x not in kicked_cycles and x in shift]
+    if len(quiet) < 3 or any(s[0] not in shift for s in sched):
+        raise spice.SimError("refbuf kick run: a reference edge without its ref_p - ref_n crossing")
+    base = float(np.median(quiet))
+    raw = {k: np.zeros(len(taus)) for k in kick_nodes + ["null"]}
+    for cyc_, k, j in sched:
+        raw[k][j] = shift[cyc_]
+    h = {k: (raw[k] - raw["null"]) / REF_KICK_Q for k in kick_nodes}
+    # noise run: one open copy of refbuf (its inner nodes made ports), every node held by a source; for each phase the
+    # sources are set to that phase's bias and the CCVS chain's gains to h(node, phase), then .noise of the sum
+    body = sub.splitlines()[1:-1]
+    held = [f".subckt refbuf_open {' '.join(ports)} {' '.join(inner)}"] + body + [".ends refbuf_open",
+                                                                                 "Vnin nin 0 dc 0 ac 1", "Rnin nin 0 1k"]
+    rail = {p: ("vdd" if p.upper() == "VDD" else "0") for p in ports if p.upper() in ("VDD", "VSS")}
+    held.append("XO " + " ".join(rail.get(p, f"o_{p}") for p in ports + inner) + " refbuf_open")
+    fixed = {"en": c.vdd, "bias_ok": c.vdd}
+    free = [p for p in ports + inner if p not in rail]
+    missing = [p for p in free if p not in fixed and p not in bias]
+    if missing:
+        raise RuntimeError(f"refbuf noise run: no bias for nodes {missing}")
+    held += [f"Vh_{p} o_{p} 0 dc {fixed.get(p, bias[p][0] if p in bias else 0):.6f}" for p in free]
+    prev = "0"
+    for i, k in enumerate(kick_nodes):
+        held.append(f"Hs_{i} s_{i} {prev} Vh_{k} 0")
+        prev = f"s_{i}"
+    held.append(f"Rs_out {prev} 0 1meg")
+    ctl = []
+    for j in range(len(taus)):
+        ctl += [f"alter Vh_{p} dc = {bias[p][j]:.6f}" for p in free if p not in fixed]
+        ctl += [f"alter Hs_{i} gain = {h[k][j]:.6e}" for i, k in enumerate(kick_nodes)]
+        ctl += [f"noise v({prev}) Vnin lin 1 {REF_WHITE_HZ:.4g} {REF_WHITE_HZ:.4g}",
+                f"let sref_{j} = onoise_spectrum", f"print sref_{j}", "destroy all"]
+    # the open copy sits in the clean deck beside the receiver, which idles at its operating point
+    figs = c.run(refbuf_deck(c, c.netlist, held="\n".join(held), control=ctl), "refn_noise")
+    s = np.array([figs[f"sref_{j}"] ** 2 for j in range(len(taus))])   # one-sided, s^2/Hz per s of phase
+    var = float(np.trapezoid(s / 2, taus))
+    (c.folder / "refn_noise" / "refbuf_isf.json").write_text(json.dumps(dict(
+        tau_s=list(taus), density_per_rthz=[figs[f"sref_{j}"] for j in range(len(taus))],
+        null_s=list(raw["null"] - base), h_s_per_c={k: list(v) for k, v in h.items()})))
+    return dict(_refbuf_s=math.sqrt(var), refbuf_jitter_fs=math.sqrt(var) * 1e15, refbuf_phases=len(taus),
+                refbuf_nodes=len(kick_nodes),
+                refbuf_h_null_ps_per_fc=float(np.max(np.abs(raw["null"] - base))) / REF_KICK_Q * 1e-3,
+                refbuf_h_peak_ps_per_fc=max(float(np.max(np.abs(v))) for v in h.values()) * 1e-3,
+                refbuf_h_edge_ps_per_fc=max(abs(v[0]) for v in h.values()) * 1e-3,
+                refbuf_quiet_spread_ps=float(np.ptp(quiet)) * 1e12, refbuf_lead_ps=lead * 1e12)
+
+
 # --- jitter by source ----------------------------------------------------------------------------------------------
 
 def tie_psd(run, n, fref):
@@ -299,8 +617,17 @@ def jitter_by_source(p, seed=NOISE_SEED):
     return out, spectra
 
 
+
 # --- the bench -----------------------------------------------------------------------------------------------------
 
+# what each row rests on: a block run that failed withholds only the rows that need it
+ROWS = {
+    "preset_err_pct": ("cal", "pick"),
+    "bw_mhz": ("cp", "pfd", "cpn", "cal", "pick", "lag"),
+    "relock_ns": ("cp", "pfd", "cpn", "cal", "pick", "lag", "wake"),
+    "coldstart_us": ("cp", "pfd", "cpn", "cal", "pick", "lag", "wake"),
+    "rj_ps": ("cp", "pfd", "cpn", "cal", "pick", "lag", "chain", "isf", "ringn", "refn"),
+}
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
     ap.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
@@ -310,136 +637,133 @@ def main(argv=None):
     args = ap.parse_args(argv)
     corner = os.environ.get("SIGNOFF_CORNER", args.corner)
     folder = Path(os.environ.get("SIGNOFF_DIR", args.dir or ROOT / "build" / "run" / f"model_{corner}"))
-    try:
-        figs = bench(corner, folder, args.noise_out or folder / "noise.json")
-    except (spice.SimError, KeyError, ValueError, RuntimeError) as e:
-        print(f"model bench failed: {type(e).__name__}: {e}", file=sys.stderr)
-        return 1
+    figs, void = bench(corner, folder, args.noise_out or folder / "noise.json")
     print("estimates: rj_ps (the model's jitter from the ring's ISF and .noise of the blocks, a stated reference "
           "oscillator) and coldstart_us (the logic's sequence read from rtl/mdll_ctrl.sv, FIT not counted)")
     for k, v in figs.items():
         print(f"{k} = {v:.6g}")
-    return 0
+    for term, why in void.items():
+        print(f"void: {term}: {why}")
+        print(f"void: {term}: {why}", file=sys.stderr)
+    missing = [row for row in ROWS if row not in figs]
+    for row in missing:
+        print(f"withheld: {row} (rests on {', '.join(t for t in ROWS[row] if t in void) or 'the model'})")
+    # a failed block run withholds the rows that rest on it, and the others are still printed for a design run; but
+    # a simulation that failed fails the bench (signoff's rule for a command bench: exit non-zero), so sign-off then
+    # judges no row of this corner from it
+    return 1 if void else 0
 
 
 def bench(corner, folder, noise_out=None):
+    """The blocks measured at the corner, up to two runs at once, and the model's figures from them. Returns
+    (figures, {term: why it failed})."""
     t_begin = time.time()
+    folder = Path(folder)
     c = Corner(corner, folder)
     vdd = c.vdd
-    out = {}
-    # --- pump, PFD, loop capacitor, pump noise
+    pool = Pool(2)
+    out, void, got = {}, {}, {}
+
+    def take(term, fut):
+        try:
+            got[term] = fut.result()
+            return got[term]
+        except (spice.SimError, KeyError, ValueError, RuntimeError, IndexError, ZeroDivisionError) as e:
+            void[term] = f"{type(e).__name__}: {e}"
+            return None
+
+    def call(fn, *args):
+        """fn run here (it hands its own ngspice runs to the pool), as a finished future."""
+        fut = concurrent.futures.Future()
+        try:
+            fut.set_result(fn(*args))
+        except BaseException as e:  # noqa: BLE001 (take sorts it)
+            fut.set_exception(e)
+        return fut
+
+    try:
+        # the ring's chain first (calibration, the chosen points, ISF, ring noise); the block runs fill the gaps
+        ready = threading.Event()
+        walker = concurrent.futures.ThreadPoolExecutor(1)
+        walk = walker.submit(calibrate_walk, c, pool, ready=ready)
+        walker.shutdown(wait=False)
+        ready.wait()                       # the walk's first sessions are in line before the block runs
+        # the longest block runs first (PFD 5.6 minutes, refbuf 2.8 at tt under load: design run build/run/hM/tt1)
+        futs = {"pfd": pool.submit(1, block_pfd, c), "refn": pool.submit(1, refbuf_timing, c),
+                "cp": pool.submit(1, block_cp, c), "cpn": pool.submit(1, block_cpn, c)}
+        cal = take("cal", walk)
+        pick = isf = None
+        if cal is not None:
+            f_cal, counts, chosen = cal
+            for n in mdll.NS:
+                out[f"band{n}"], out[f"code{n}"] = chosen[n]
+            out["cal_bands"] = len(f_cal)
+            b8, c8 = chosen[8]
+            futs["chain"] = pool.submit(1, block_chain, c, b8, c8)
+            futs["lag"] = pool.submit(1, block_lag, c, chosen)
+            futs["wake"] = pool.submit(1, block_wake, c, b8, c8)
+            pick = take("pick", call(pick_points, c, pool, f_cal, chosen))
+        if pick is not None:
+            isf = take("isf", pool.submit(0, isf_run, c, chosen[8], pick))
+        if isf is not None:
+            take("ringn", pool.submit(0, ring_noise_run, c, chosen[8], isf))
+        for term, fut in futs.items():
+            take(term, fut)
+    finally:
+        pool.close()
+    for term in ROWS["rj_ps"] + ("wake",):
+        if term not in got and term not in void:
+            void[term] = "not run: a run that it needs failed"
+    for term, figs in got.items():
+        if term not in ("cal",):
+            out.update({k: v for k, v in figs.items() if isinstance(v, (int, float)) and not k.startswith("_")})
+    try:
+        out.update(model_figures(got, vdd, corner, noise_out, void))
+    except (ValueError, RuntimeError, ZeroDivisionError) as e:
+        void["model"] = f"{type(e).__name__}: {e}"
+    out["bench_s"] = time.time() - t_begin
+    return out, void
+
+
+# --- the block runs (each returns its figures; keys starting with _ are inputs, not printed) ------------------------
+
+def block_cp(c):
     cp = c.run(c.block_deck("cp_mismatch.sp"), "cp")
-    iup, idn = pump_at_vmid(folder / "cp", vdd / 2)
-    out.update(icp_up_ua=iup * 1e6, icp_dn_ua=idn * 1e6, leak_na=cp["leak_na"])
+    iup, idn = pump_at_vmid(c.folder / "cp", c.vdd / 2)
+    return dict(icp_up_ua=iup * 1e6, icp_dn_ua=idn * 1e6, leak_na=cp["leak_na"])
+
+
+def block_pfd(c):
     pfd = c.run(c.block_deck("loop_pfd.sp"), "pfd")
-    out.update(t_ov_ns=pfd["t_ov_ns"], pfd_offset_ps=pfd["pfd_offset_ps"])
+    return dict(t_ov_ns=pfd["t_ov_ns"], pfd_offset_ps=pfd["pfd_offset_ps"])
+
+
+def block_cpn(c):
     cpn = c.run(c.block_deck("model_cp.sp"), "cpn")
-    out["c_loop_pf"] = cpn["c_loop_pf"]
-    f, (s,) = read_columns(folder / "cpn" / "cp_noise.txt", 1)
+    f, (s,) = read_columns(c.folder / "cpn" / "cp_noise.txt", 1)
     pump_i2hz = psd_at(f, s ** 2, 10e6)
-    out["pump_noise_pa_rthz"] = math.sqrt(pump_i2hz) * 1e12
+    return dict(c_loop_pf=cpn["c_loop_pf"], pump_noise_pa_rthz=math.sqrt(pump_i2hz) * 1e12)
 
-    # --- calibration on the transistor ring, counted as the sampler counts (model/calibration.py's count_of).
-    # Run 1: codes 16 and 112 of every band. Run 2: codes 48 and 80 of every band whose line could reach a target
-    # (N x 100 MHz within a tenth of its 16..112 span beyond either end: codes 8..119 lie 8/96 and 7/96 of it beyond);
-    # a band that can't is left out of the calibration's input, which then can't choose it.
-    # points (b, 16), (b, 112) band by band; each one's expected frequency from those before it: code 112 at the
-    # ratio of the band before (the first band: 1.5 with a wide margin), code 16 of a band at the ratio of the two
-    # bands before (the second band: 1.3 with a wide margin)
-    ends, fexp = [], []
-    for b in range(8):
-        ends += [(b, 16, None), (b, 112, None)]
-        if b == 0:
-            fexp.append(("300", 0.6, 1.8))
-        elif b == 1:
-            fexp.append(("1.3 * $fv_0", 0.7, 1.5))
-        else:
-            fexp.append((f"$fv_{2 * b - 2} * $fv_{2 * b - 2} / $fv_{2 * b - 4}", 0.75, 1.3))
-        fexp.append(("1.5 * $fv_0", 0.7, 1.5) if b == 0 else
-                    (f"$fv_{2 * b} * $fv_{2 * b - 1} / $fv_{2 * b - 2}", 0.8, 1.25))
-    figs = c.run(c.fill("model_ring.sp", SWEEP="\n".join(sweep_lines(ends, fexp)), N1="0", N0="0"), "cal1")
-    check_vmid(figs, len(ends), vdd)
-    f16 = {b: figs[f"f_{2 * b}"] * 1e6 for b in range(8)}
-    f112 = {b: figs[f"f_{2 * b + 1}"] * 1e6 for b in range(8)}
-    targets = [n * FREF for n in mdll.NS]
-    cand = [b for b in range(8) if f112[b] > f16[b] and any(
-        f16[b] - 0.1 * (f112[b] - f16[b]) <= t <= f112[b] + 0.1 * (f112[b] - f16[b]) for t in targets)]
-    if not cand:
-        raise RuntimeError(f"no band's codes 16..112 come near {[t / 1e6 for t in targets]} MHz: {f16} {f112}")
-    mids = [(b, code, None) for b in cand for code in (48, 80)]
-    fexp = [(f"{(f16[b] + (f112[b] - f16[b]) * (code - 16) / 96) / 1e6:.2f}", 0.85, 1.2) for b, code, _ in mids]
-    figs = c.run(c.fill("model_ring.sp", SWEEP="\n".join(sweep_lines(mids, fexp)), N1="0", N0="0"), "cal2")
-    check_vmid(figs, len(mids), vdd)
-    f_cal = {b: [f16[b], figs[f"f_{2 * i}"] * 1e6, figs[f"f_{2 * i + 1}"] * 1e6, f112[b]]
-             for i, b in enumerate(cand)}
-    counts = {b: tuple(calibration.count_of(f, FREF) for f in f_cal[b]) for b in cand}
-    chosen = calibration.calibrate(counts)
-    for n in mdll.NS:
-        if chosen[n] is None:
-            raise RuntimeError(f"calibration found no band for N = {n}: counts {counts}")
-        out[f"band{n}"], out[f"code{n}"] = chosen[n]
-    curve = dict(vmid_v=vdd / 2, codes=list(calibration.CODES), f_hz={str(b): f_cal[b] for b in cand},
-                 kt_rel_per_v=0.0)
 
-    # --- the chosen points: frequency with vctrl held at vmid (hold_mid), and forced to VDD/2 -+ 50 mV (the gain)
-    pick, fexp = [], []
-    for n in mdll.NS:
-        b, code = chosen[n]
-        f_line = mdll.ring_freq_hz(curve, b, code, vdd / 2) / 1e6
-        pick += [(b, code, None), (b, code, round(vdd / 2 - DV_GAIN, 4)), (b, code, round(vdd / 2 + DV_GAIN, 4))]
-        fexp += [(f"{f_line:.2f}", 0.9, 1.1)] * 3
-    figs = c.run(c.fill("model_ring.sp", SWEEP="\n".join(sweep_lines(pick, fexp)), N1="0", N0="0"), "pick")
-    check_vmid(figs, len(pick), vdd)
-    f_pick, kt = {}, {}
-    for i, n in enumerate(mdll.NS):
-        f0, flo, fhi = (figs[f"f_{3 * i + k}"] * 1e6 for k in range(3))
-        f_pick[n] = f0
-        kt[n] = (fhi - flo) / (2 * DV_GAIN) / ((fhi + flo) / 2)
-        out[f"f{n}_mhz"] = f0 / 1e6
-        out[f"kt{n}_rel_per_v"] = kt[n]
-        out[f"preset_err{n}_pct"] = 100 * (f0 - n * FREF) / (n * FREF)
-    out["preset_err_pct"] = max(abs(out[f"preset_err{n}_pct"]) for n in mdll.NS)
-    out["vmid_v"] = figs["vmid_6"]
-    vc8 = figs["vc_6"]
-    curve["kt_rel_per_v"] = {str(chosen[n][0]): kt[n] for n in mdll.NS}
-    (folder / "ring_curve.json").write_text(json.dumps(curve, indent=1))
-
-    # --- the ISF: the ring alone at the N = 8 band, its tail gate at mdll_core's vc, charge kicks into fb_p
-    b8, c8 = chosen[8]
-    t_per8 = 1.0 / f_pick[8]
-    kicks = kick_times(t_per8)
-    t_stop = kicks[-1] + 5 * t_per8
-    fields = dict(VC=f"{vc8:.5f}", TSTEP=f"{t_per8 / 200:.4e}", TSTOP=f"{t_stop:.6e}",
-                  **{k: v for k, v in c.codes(b8, c8).items() if k.startswith("P")})
-    c.run(c.fill("model_isf.sp", netlist=with_kicks(c.netlist, kicks), **fields), "isf")
-    isf = analyse_isf(folder / "isf" / "isf.txt", kicks)
-    out["isf_period_ps"] = isf["t_per"] * 1e12
-    out["core_period_ps"] = t_per8 * 1e12
-
-    # --- ring noise at the ISF run's bias points, the tuning chain, refbuf
-    bias = isf["bias"]
-    fields = dict(POINTS="\n".join(ring_noise_lines(bias)), VC=f"{isf['vc']:.5f}",
-                  **{k: v for k, v in c.codes(b8, c8).items() if k.startswith("P")})
-    c.run(c.fill("model_dcell_noise.sp", **fields), "ringn")
-    rn = ring_noise(isf, folder / "ringn")
-    out.update(ring_jitter_per_period_fs=rn["ring_period_s"] * 1e15,
-               ring_flicker_1mhz_ppb_rthz=math.sqrt(rn["ring_flicker_h"] / 1e6) * 1e9,
-               isf_h_rms_ps_per_fc=rn["isf_h_rms"] * 1e12 * 1e-15)
-    fch, son, sin = c.chain_run(b8, c8)
+def block_chain(c, band, code):
+    """The tuning chain's noise at the N = 8 code (its own .noise deck), and its lag at the code of each N from AC
+    runs of mdll_core (every tail on vc in place, as the loop bench measures it at its start)."""
+    fch, son, sin = c.chain_run(band, code)
     sch = son / (son[0] / sin[0])          # the noise at vc over the DC gain from vctrl to vc
-    tau_chain = chain_lag_s(fch, son / sin)
-    out["chain_pole_mhz"] = 1e-6 / (2 * math.pi * tau_chain)
-    out["chain_vn_1mhz_nv_rthz"] = psd_at(fch, sch ** 2, 1e6) ** 0.5 * 1e9
-    rb = c.run(c.block_deck("model_refbuf_noise.sp"), "refn")
-    if not rb["vin_noise_uv"] < 0.01 * vdd * 1e6:
-        # at ff (model bench run main_ff2, 20 Dec) the receiver's gain at the DC crossing point was so small that the
-        # noise referred to refin came out at kilovolts: not a figure to build jitter on
-        raise spice.SimError(f"refbuf noise run: {rb['vin_noise_uv']:.3g} uV referred to refin, over 1 % of VDD: the "
-                             "receiver's gain at its DC crossing point is too small to refer its noise to the input")
-    refbuf_s = rb["vin_noise_uv"] * 1e-6 / (rb["slope_v_per_ns"] * 1e9)
-    out["refbuf_jitter_fs"] = refbuf_s * 1e15
+    out = dict(chain_vn_1mhz_nv_rthz=psd_at(fch, sch ** 2, 1e6) ** 0.5 * 1e9, _psd=(fch, sch ** 2))
+    return out
 
-    # --- wake from standby, vctrl at 0 V and at VDD
+
+def block_lag(c, chosen):
+    lags = c.chain_lags([chosen[n] for n in mdll.NS])
+    out = {"_tau": {}}
+    for n, (tau, _c_vctrl) in zip(mdll.NS, lags):
+        out["_tau"][n] = tau
+        out[f"chain_pole{n}_mhz"] = 1e-6 / (2 * math.pi * tau)
+    return out
+
+
+def block_wake(c, band, code):
     runs = []
     for tag, v0 in (("lo", "0"), ("hi", "vdd_v")):
         runs += [f"alter vforce dc = {v0}", "tran 0.1n 320n 0 0.5n",
@@ -451,42 +775,96 @@ def bench(corner, folder, noise_out=None):
                  f"let vctrl_ok_ns_{tag} = (tv - {T_WAKE_S}) * 1e9",
                  f"let dv_end_mv_{tag} = dvend * 1e3",
                  f"print bias_ok_ns_{tag} vctrl_ok_ns_{tag} dv_end_mv_{tag}", "destroy all"]
-    wk = c.run(c.fill("model_wake.sp", RUNS="\n".join(runs), **c.codes(b8, c8, 8)), "wake")
+    wk = c.run(c.fill("model_wake.sp", RUNS="\n".join(runs), **c.codes(band, code, 8)), "wake")
+    out = {}
     for tag in ("lo", "hi"):
         if wk[f"dv_end_mv_{tag}"] > 1e3 * WAKE_TOL_V:
             raise spice.SimError(f"wake from vctrl {tag}: vctrl still {wk[f'dv_end_mv_{tag}']:.1f} mV from vmid")
         out[f"wake_bias_ok_{tag}_ns"] = wk[f"bias_ok_ns_{tag}"]
         out[f"wake_vctrl_{tag}_ns"] = wk[f"vctrl_ok_ns_{tag}"]
-    t_bias_ok = max(wk["bias_ok_ns_lo"], wk["bias_ok_ns_hi"]) * 1e-9
-    t_vctrl = max(wk["vctrl_ok_ns_lo"], wk["vctrl_ok_ns_hi"]) * 1e-9
-    t_wake = max(t_bias_ok, t_vctrl)
-    out["wake_ns"] = t_wake * 1e9
-
-    # --- the model
-    m = dict(vdd=vdd, f_pick=f_pick, kt=kt, iup=iup, idn=idn, c_loop_f=cpn["c_loop_pf"] * 1e-12,
-             t_ov_s=pfd["t_ov_ns"] * 1e-9, offset_s=pfd["pfd_offset_ps"] * 1e-12, leak_a=cp["leak_na"] * 1e-9,
-             ring_period_s=rn["ring_period_s"], ring_flicker_h=rn["ring_flicker_h"], chain_psd=(fch, sch ** 2),
-             pump_i2hz=pump_i2hz, refbuf_s=refbuf_s, t_bias_ok=t_bias_ok, t_vctrl=t_vctrl, tau_chain_s=tau_chain)
-    out.update(model_figures(m, corner, noise_out))
-    out["bench_s"] = time.time() - t_begin
+    out["_t_bias_ok"] = max(wk["bias_ok_ns_lo"], wk["bias_ok_ns_hi"]) * 1e-9
+    out["_t_vctrl"] = max(wk["vctrl_ok_ns_lo"], wk["vctrl_ok_ns_hi"]) * 1e-9
+    out["wake_ns"] = max(out["_t_bias_ok"], out["_t_vctrl"]) * 1e9
     return out
 
 
-def model_figures(m, corner, noise_out=None):
-    """The model's figures from the measured inputs m (bandwidth, relock, cold start, jitter by source)."""
-    out = {}
-    f_pick, kt, vdd = m["f_pick"], m["kt"], m["vdd"]
-    t_bias_ok, t_vctrl = m["t_bias_ok"], m["t_vctrl"]
-    noise = mdll.Noise(ring_period_s=m["ring_period_s"], ring_flicker_h=m["ring_flicker_h"],
-                       vctrl_psd=m["chain_psd"], pump_i2hz=m["pump_i2hz"], ref_edge_s=m["refbuf_s"],
-                       xo_edge_s=xo_edge_s(XO_FLOOR_DBC, FREF))
-    bws, relock = {}, {}
+def pick_points(c, pool, f_cal, chosen):
+    """The chosen band and code of each N: frequency with vctrl held at vmid (hold_mid), and forced to VDD/2 -+
+    50 mV (the ring's gain), in two sessions at once."""
+    vdd = c.vdd
+    curve = dict(vmid_v=vdd / 2, codes=list(calibration.CODES), f_hz={str(b): f for b, f in f_cal.items()},
+                 kt_rel_per_v=0.0)
+    pts, fexp = [], []
     for n in mdll.NS:
-        p = mdll.LoopParams(n=n, fref_hz=FREF, f0_hz=f_pick[n], kt_rel_per_v=kt[n], icp_up_a=m["iup"],
-                            icp_dn_a=m["idn"], c_loop_f=m["c_loop_f"], t_ov_s=m["t_ov_s"], offset_s=m["offset_s"],
-                            leak_a=m["leak_a"], vmid_v=vdd / 2, vctrl_lo_v=VCTRL_LO, vctrl_hi_v=VCTRL_HI, vdd_v=vdd,
-                            tau_chain_s=m.get("tau_chain_s", 0.0))
+        b, code = chosen[n]
+        f_line = mdll.ring_freq_hz(curve, b, code, vdd / 2) / 1e6
+        pts += [(b, code, None), (b, code, round(vdd / 2 - DV_GAIN, 4)), (b, code, round(vdd / 2 + DV_GAIN, 4))]
+        fexp += [(f"{f_line:.2f}", 0.9, 1.1)] * 3
+    half = (len(pts) + 1) // 2
+    parts = [pool.submit(0, ring_session, c, "pick_a", pts[:half], fexp[:half]),
+             pool.submit(0, ring_session, c, "pick_b", pts[half:], fexp[half:])]
+    res = parts[0].result() + parts[1].result()
+    out, f_pick, kt = {}, {}, {}
+    for i, n in enumerate(mdll.NS):
+        (f0, vm0, vc0), (flo, _, _), (fhi, _, _) = res[3 * i:3 * i + 3]
+        f_pick[n] = f0
+        kt[n] = (fhi - flo) / (2 * DV_GAIN) / ((fhi + flo) / 2)
+        out[f"f{n}_mhz"] = f0 / 1e6
+        out[f"kt{n}_rel_per_v"] = kt[n]
+        out[f"preset_err{n}_pct"] = 100 * (f0 - n * FREF) / (n * FREF)
+        if n == 8:
+            out["vmid_v"], out["_vc8"] = vm0, vc0
+    curve["kt_rel_per_v"] = {str(chosen[n][0]): kt[n] for n in mdll.NS}
+    (c.folder / "ring_curve.json").write_text(json.dumps(curve, indent=1))
+    out["_f_pick"], out["_kt"] = f_pick, kt
+    return out
+
+
+def isf_run(c, pick8, pick):
+    """The ring alone at the N = 8 band, its tail gate at mdll_core's vc, charge kicks into fb_p."""
+    b8, c8 = pick8
+    t_per8 = 1.0 / pick["_f_pick"][8]
+    kicks = kick_times(t_per8)
+    t_stop = kicks[-1] + 5 * t_per8
+    fields = dict(VC=f"{pick['_vc8']:.5f}", TSTEP=f"{t_per8 / 200:.4e}", TSTOP=f"{t_stop:.6e}",
+                  **{k: v for k, v in c.codes(b8, c8).items() if k.startswith("P")})
+    c.run(c.fill("model_isf.sp", netlist=with_kicks(c.netlist, kicks), **fields), "isf")
+    isf = analyse_isf(c.folder / "isf" / "isf.txt", kicks)
+    return dict(isf_period_ps=isf["t_per"] * 1e12, core_period_ps=t_per8 * 1e12, _isf=isf)
+
+
+def ring_noise_run(c, pick8, isf_figs):
+    b8, c8 = pick8
+    isf = isf_figs["_isf"]
+    fields = dict(POINTS="\n".join(ring_noise_lines(isf["bias"])), VC=f"{isf['vc']:.5f}",
+                  **{k: v for k, v in c.codes(b8, c8).items() if k.startswith("P")})
+    c.run(c.fill("model_dcell_noise.sp", **fields), "ringn")
+    rn = ring_noise(isf, c.folder / "ringn")
+    return dict(ring_jitter_per_period_fs=rn["ring_period_s"] * 1e15,
+                ring_flicker_1mhz_ppb_rthz=math.sqrt(rn["ring_flicker_h"] / 1e6) * 1e9,
+                isf_h_rms_ps_per_fc=rn["isf_h_rms"] * 1e12 * 1e-15, _rn=rn)
+
+
+def model_figures(got, vdd, corner, noise_out, void):
+    """The model's figures from the measured inputs (bandwidth, relock, cold start, jitter by source); a row whose
+    inputs are missing is left out (its runs are in void)."""
+    out = {}
+    if all(t in got for t in ("cal", "pick")):
+        pk = got["pick"]
+        out["preset_err_pct"] = max(abs(pk[f"preset_err{n}_pct"]) for n in mdll.NS)
+    if not all(t in got for t in ROWS["bw_mhz"]):
+        return out
+    pk, cp, pfd, cpn, lag = got["pick"], got["cp"], got["pfd"], got["cpn"], got["lag"]
+    f_pick, kt = pk["_f_pick"], pk["_kt"]
+    bws, relock, params = {}, {}, {}
+    for n in mdll.NS:
+        p = mdll.LoopParams(n=n, fref_hz=FREF, f0_hz=f_pick[n], kt_rel_per_v=kt[n], icp_up_a=cp["icp_up_ua"] * 1e-6,
+                            icp_dn_a=cp["icp_dn_ua"] * 1e-6, c_loop_f=cpn["c_loop_pf"] * 1e-12,
+                            t_ov_s=pfd["t_ov_ns"] * 1e-9, offset_s=pfd["pfd_offset_ps"] * 1e-12,
+                            leak_a=cp["leak_na"] * 1e-9, vmid_v=vdd / 2, vctrl_lo_v=VCTRL_LO, vctrl_hi_v=VCTRL_HI,
+                            vdd_v=vdd, tau_chain_s=lag["_tau"][n])
         p.validate()
+        params[n] = p
         out[f"g{n}_formula"] = mdll.loop_gain(p)
         # bandwidth: start at the settled error, a 100 ps reference step, g from the decay of up minus dn
         e_set = mdll.static_error_s(p)
@@ -509,33 +887,45 @@ def model_figures(m, corner, noise_out=None):
             worst = max(worst, ts)
         relock[n] = worst
         out[f"relock_loop{n}_ns"] = worst * 1e9
-        if n == 8:
-            p8 = mdll.LoopParams(**{**vars(p), "noise": noise})
     # bandwidth: the N farthest from the band's centre
     centre = 6.0
     out["bw_mhz"] = max(bws.values(), key=lambda b: abs(b - centre))
-    # relock: sleep pin low -> bias_ok and vctrl restored (the transistor wake run) -> the logic's synchroniser and
-    # WAIT from bias_ok (refclk starts there) and PRESET -> the ring starts on the next reference edge -> the model's
-    # loop settles. relock_analog_ns leaves the logic's wait out (the wake run's time, then the loop).
-    wake_edges, preset_hold = rtl_param("WAKE_EDGES"), rtl_param("PRESET_HOLD")
-    t_start = max(t_bias_ok + (SYNC_EDGES + wake_edges) * TREF, t_vctrl) + preset_hold * TREF
-    t_start = math.ceil(t_start / TREF) * TREF + TREF
-    out["relock_start_ns"] = t_start * 1e9
-    out["relock_ns"] = (t_start + max(relock.values())) * 1e9
-    out["relock_analog_ns"] = (max(t_bias_ok, t_vctrl) + max(relock.values())) * 1e9
-    # cold start (estimate): reset with the part awake, the synchroniser and WAIT, the logic's calibration (8 bands x
-    # 4 codes x (SETTLE + WINDOW) reference cycles), PRESET, the slowest N's lock; FIT's few cycles are not counted
-    t_cal = 8 * len(calibration.CODES) * (rtl_param("SETTLE") + calibration.WINDOW) * TREF
-    t_cold = (SYNC_EDGES + wake_edges) * TREF + t_cal + (preset_hold + 1) * TREF
-    out["coldstart_us"] = (max(t_bias_ok, t_vctrl) + t_cold + max(relock.values())) * 1e6
+    if "wake" in got:
+        # relock: sleep pin low -> bias_ok and vctrl restored (the transistor wake run) -> the logic's synchroniser
+        # and WAIT from bias_ok (refclk starts there) and PRESET -> the ring starts on the next reference edge -> the
+        # model's loop settles. relock_analog_ns leaves the logic's wait out (the wake run's time, then the loop).
+        t_bias_ok, t_vctrl = got["wake"]["_t_bias_ok"], got["wake"]["_t_vctrl"]
+        wake_edges, preset_hold = rtl_param("WAKE_EDGES"), rtl_param("PRESET_HOLD")
+        t_start = max(t_bias_ok + (SYNC_EDGES + wake_edges) * TREF, t_vctrl) + preset_hold * TREF
+        t_start = math.ceil(t_start / TREF) * TREF + TREF
+        out["relock_start_ns"] = t_start * 1e9
+        out["relock_ns"] = (t_start + max(relock.values())) * 1e9
+        out["relock_analog_ns"] = (max(t_bias_ok, t_vctrl) + max(relock.values())) * 1e9
+        # cold start (estimate): reset with the part awake, the synchroniser and WAIT, the logic's calibration (8
+        # bands x 4 codes x (SETTLE + WINDOW) reference cycles), PRESET, the slowest N's lock; FIT's few cycles are
+        # not counted
+        t_cal = 8 * len(calibration.CODES) * (rtl_param("SETTLE") + calibration.WINDOW) * TREF
+        t_cold = (SYNC_EDGES + wake_edges) * TREF + t_cal + (preset_hold + 1) * TREF
+        out["coldstart_us"] = (max(t_bias_ok, t_vctrl) + t_cold + max(relock.values())) * 1e6
     # jitter by source at N = 8
+    noise_terms = {"ring": "ringn", "chain": "chain", "pump": "cpn", "refbuf": "refn", "xo": None}
+    rn = got.get("ringn", {}).get("_rn")
+    noise = mdll.Noise(ring_period_s=rn["ring_period_s"] if rn else 0.0,
+                       ring_flicker_h=rn["ring_flicker_h"] if rn else 0.0,
+                       vctrl_psd=got["chain"]["_psd"] if "chain" in got else mdll.Noise().vctrl_psd, pump_i2hz=(cpn["pump_noise_pa_rthz"] * 1e-12) ** 2,
+                       ref_edge_s=got["refn"]["_refbuf_s"] if "refn" in got else 0.0,
+                       xo_edge_s=xo_edge_s(XO_FLOOR_DBC, FREF))
+    p8 = mdll.LoopParams(**{**vars(params[8]), "noise": noise})
     rj, spectra = jitter_by_source(p8)
     for name, val in rj.items():
-        out[f"rj_{name}_ps"] = val * 1e12
-    out["rj_ps"] = rj["total"] * 1e12
-    print(f"jitter by source (N = 8, 100 kHz to 50 MHz, estimate): dominant source {max(SOURCES, key=rj.get)}")
-    if noise_out:
-        write_noise(noise_out, spectra, corner, p8)
+        if name == "total" or noise_terms.get(name) is None or noise_terms[name] in got:
+            out[f"rj_{name}_ps"] = val * 1e12
+    if all(t in got for t in ROWS["rj_ps"]):
+        out["rj_ps"] = rj["total"] * 1e12
+        print(f"jitter by source (N = 8, 100 kHz to 50 MHz, estimate): dominant source {max(SOURCES, key=rj.get)}")
+        if noise_out:
+            write_noise(noise_out, spectra, corner, p8)
+    out.pop("rj_total_ps", None)
     return out
 
 

@@ -8,11 +8,13 @@ model bench, ring: mdll_core free-running at a list of bands, codes and control 
 @HEADER@
 @NETLIST@
 .option method=trap klu
-* Operating point by source stepping (the supplies ramped up from zero, as at power-up) in place of gmin stepping:
-* with gmin stepping the operating point at band 4 code 112 lands on vmid = 3.9 V at tt, with or without a .nodeset
-* of vmid (design review LR-7; model bench runs of 20 Dec, /tmp/h2/runs/tt6 and /tmp/h2/t_op). The driver still
-* fails any point whose vmid leaves 0.4..0.6 VDD.
-.option gminsteps=0
+* Operating point: ngspice's default order (Newton, gmin stepping, source stepping), as the loop bench's ring
+* sessions (benches/loop_freq.sp), with no .nodeset. Source stepping alone (gminsteps=0) failed on mdll_core at ss
+* and ff and fell back to a transient operating point of about 20 minutes a point (model bench runs main_ss2 and
+* main_ff2, 20 Dec). The driver fails any point whose vmid leaves 0.4..0.6 VDD, at its operating point or at the end
+* of its transient (LR-7), and runs such a point once more with source stepping (the driver's options line below
+* then holds `.option gminsteps=0`), checked the same way.
+@OPTIONS@
 Vdd vdd 0 {vdd}
 Vrefin refsrc 0 pwl(0 0 0.6n 0 0.9n {vdd})
 Rsrc refsrc refin 50

@@ -215,22 +215,43 @@ class Bench:
         lines = [f"let fprev = {0.9 * N_LOOP * FREF / 1e6}"]
         for i, vc in enumerate([None, round(vm - dv, 4), round(vm + dv, 4)]):
             lines += self._point_lines(i, band, code, vc, 0.9 if i else 0.7)
-        lines += ["alter vhold dc = 0", "alter rforce r = 1", f"alter vforce dc = {vm}",
-                  f"ac dec {AC_PER_DEC} {AC_F0:g} 1e9",
-                  "let cv = imag(-i(vforce)) / (2 * pi * real(frequency))",
-                  f"let c_vctrl_f = cv[{AC_AT_1MHZ}]",
-                  "let gvc = mag(v(xcore.vc))",
-                  "wrdata vc_gain.txt gvc",
-                  "print c_vctrl_f"]
+        lines += self._ac_lines(0)
         name = f"start_b{band}_c{code}"
         figs = self.session(name, lines)
         self.check_points(name, figs, 3)
-        if "c_vctrl_f" not in figs:
-            raise spice.SimError("start point: c_vctrl_f not printed")
-        f, (gvc,) = read_columns(self.folder / name / "vc_gain.txt", 1)
+        c_loop, tau = self._ac_figures(figs, name, 0)
         lo, hi = figs["f_1"], figs["f_2"]
         return dict(f0_mhz=figs["f_0"], kt_rel_per_v=(hi - lo) / (2 * dv) / ((hi + lo) / 2),
-                    c_loop_f=figs["c_vctrl_f"], tau_chain_s=chain_lag_s(f, gvc))
+                    c_loop_f=c_loop, tau_chain_s=tau)
+
+    def _ac_lines(self, i):
+        """An AC run of mdll_core at its operating point with vctrl forced to VDD/2 (hold_mid low, Rforce 1 ohm,
+        Vforce's AC magnitude 1): the capacitance at vctrl at 1 MHz and the gain from vctrl to vc (vc_gain_i.txt)."""
+        return ["alter vhold dc = 0", "alter rforce r = 1", f"alter vforce dc = {round(self.vdd / 2, 4)}",
+                f"ac dec {AC_PER_DEC} {AC_F0:g} 1e9",
+                "let cv = imag(-i(vforce)) / (2 * pi * real(frequency))",
+                f"let c_vctrl_{i} = cv[{AC_AT_1MHZ}]",
+                "let gvc = mag(v(xcore.vc))",
+                f"wrdata vc_gain_{i}.txt gvc",
+                f"print c_vctrl_{i}"]
+
+    def _ac_figures(self, figs, name, i):
+        """(capacitance at vctrl, the tuning chain's lag as one pole) of the AC run i of session name."""
+        if f"c_vctrl_{i}" not in figs:
+            raise spice.SimError(f"{name}: c_vctrl_{i} not printed")
+        f, (gvc,) = read_columns(self.folder / name / f"vc_gain_{i}.txt", 1)
+        return figs[f"c_vctrl_{i}"], chain_lag_s(f, gvc)
+
+    def chain_lags(self, points, name="chain_lag"):
+        """The tuning chain's lag (s) and the capacitance at vctrl (F) at each (band, code), from AC runs of mdll_core
+        in one session (every tail on vc in place, as in the loop)."""
+        lines = []
+        for i, (band, code) in enumerate(points):
+            lines += [f"alter vp{2 - j} dc = {bit}*vdd_v" for j, bit in enumerate(bits(band, 3))]
+            lines += [f"alter vc{6 - j} dc = {bit}*vdd_v" for j, bit in enumerate(bits(code, 7))]
+            lines += self._ac_lines(i)
+        figs = self.session(name, lines)
+        return [self._ac_figures(figs, name, i)[::-1] for i in range(len(points))]
 
     def gain_per_volt(self, band, code, dv=0.05):
         """Relative ring gain (1/f) df/dvctrl around vmid = VDD/2, from two forced control voltages."""

@@ -150,3 +150,45 @@ def test_chain_lag_slows_the_ring_response():
     assert abs(r1.e_s[1] - r1.e_s[0]) < 0.5 * abs(r0.e_s[1] - r0.e_s[0])
     with pytest.raises(ValueError):
         mdll.run_loop(params(tau_chain_s=-1e-9), 10, 0.0)
+
+
+def _counts_of(f16_mhz, ratio=1.45):
+    """Sampler counts at codes 16..112 of a band whose ring runs f16 at code 16 and ratio times that at 112."""
+    import calibration
+    return tuple(calibration.count_of(f16_mhz * 1e6 * (1 + (ratio - 1) * k / 3)) for k in range(4))
+
+
+@pytest.mark.parametrize("scale", [0.8, 1.0, 1.25])
+def test_calibration_walk_picks_what_all_bands_pick(scale):
+    """The model bench's walk over the bands that decide N = 6, 7, 8 ends with the pick that the calibration makes
+    on all eight bands, whatever the corner's speed (a ring a band ratio of 1.17 apart, scaled)."""
+    import calibration
+    import model_bench as mb
+    every = {b: _counts_of(scale * 420 * 1.17 ** b) for b in range(8)}
+    measured = {b: every[b] for b in (2, 4)}
+    while True:
+        need = [b for b in mb.walk_next(measured) if b not in measured]
+        if not need:
+            break
+        measured.update({b: every[b] for b in need})
+    assert len(measured) < 8
+    assert calibration.calibrate(measured) == calibration.calibrate(every)
+
+
+def test_refbuf_subcircuit_nodes():
+    """The refbuf noise run finds the receiver's inner nodes in its subcircuit (instances, devices, R and C)."""
+    import model_bench as mb
+    sub = (".subckt rx a y VDD VSS\nXI1 a n1 VDD VSS inv wn=1\nXM1 y n1 cs VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
+           "XR VDD y VSS sky130_fd_pr__res_xhigh_po_0p35 l=2\nCw n1 VSS 2f $ wire\n.ends rx")
+    ports, inner = mb.subckt_nodes(sub)
+    assert ports == ["a", "y", "VDD", "VSS"]
+    assert inner == ["n1", "cs"]
+
+
+def test_a_void_term_withholds_only_its_rows():
+    """A failed refbuf run withholds rj_ps and nothing else that the bench prints; a failed calibration withholds
+    every row."""
+    import model_bench as mb
+    assert "refn" in mb.ROWS["rj_ps"]
+    assert all("refn" not in mb.ROWS[r] for r in ("bw_mhz", "relock_ns", "preset_err_pct", "coldstart_us"))
+    assert all("cal" in terms for terms in mb.ROWS.values())

@@ -2,16 +2,22 @@
 * 8..119 span a ratio of 1.80 (LR-2 redesign: the first cut's 2.76 ran the top of every band into the flat part of the
 * ring's curve, where the loop's reach fell under 4 % at band 7 code 119 at ss; ring bench design runs of this change),
 * with bands 0 and 1 still overlapping (ring bench: band_overlap) (architecture: preset, frequency plan DR-6).
-* Its reference I_x comes from vi (I_x = I_0 (1 + a (vctrl - vmid)), 20 uA at vmid), so I_dac carries the loop's
-* correction as a factor: the tuning is multiplicative (LR-2). Budget 0.15 mA (47 uA at code 127, vctrl = vmid).
+* Its reference I_x comes from vi (I_x = I_0 (1 + a (vctrl - vmid)), 160 uA at vmid), so I_dac carries the loop's
+* correction as a factor: the tuning is multiplicative (LR-2). 376 uA at code 127, vctrl = vmid (the budget's 0.15 mA
+* is exceeded by design: every current of the tuning chain is 8 times the first cut's for its noise, LR-4; the
+* power row of 12 mW has the room).
 * Ports: c6..c0 (code, 1.8 V CMOS, c6 = MSB), ibias (diode-connected pfet here; vi's iref SINKS I_x from it), en (low =
 * standby: the unit gates are pulled to VDD, every source off), iout (SOURCES I_dac into vi's iin, an nfet diode of
-* 4 tail units at about 0.8 V; iout must stay below VDD - 0.8 V).
-* Knobs (device multipliers, unit pfet W=0.42 L=0.5): I_lsb = I_x / m(Mref) (m = 108); K0 = m(Mk0) = m(Mok) (130);
-* bit k is m = 2^k units and switches.
+* 32 tail units at about 0.8 V; iout must stay below VDD - 0.8 V).
+* Knobs (device multipliers, unit pfet W=0.42 L=0.5, 8 units a LSB): I_lsb = 8 I_x / m(Mref) (m = 864); K0 =
+* m(Mk0) / 8 = m(Mok) / 8 (130); bit k is m = 8 x 2^k units and switches.
 * Steering: each bit's units feed node dk, which a pair of pfet switches sends to iout (code bit 1) or to VSS (0).
 * Both switches sit in the same place (gate at VSS, source dk), so dk barely moves when a bit flips.
-* Sizes: the unit is small so that the whole array (365 units, about 0.5 pF of gate on ibias) settles fast on wake and
+* Noise (LR-4): relative current noise falls as 1 / (units) at a fixed unit and current density, so the array has 8
+* units a LSB (the first cut had 1): the DAC's units and reference were 11 % of the chain's noise over 1-50 MHz at tt
+* (chain .noise run, band 4 code 50, build/run/hC/base_tt) and are 8 times lower in power now, with vi's.
+* Sizes: the unit is small so that the whole array (2920 units, about 4 pF of gate on ibias, against vi's 8 times
+* larger I_x mirror: the node's pole is the first cut's) settles fast on wake and
 * after a step of vctrl (it is inside the loop now: ring bench design run, tt, vc settled in about 15 ns after a 0.4 V
 * step of vctrl); it runs at 0.44 uA/um, gm/ID about 15 (table pfet L=0.5), so unit mismatch is large (estimate:
 * sigma about 15 % a unit from Avt 5 mV um). The nominal transfer is monotonic (dac_transfer, first cut); a mismatch
@@ -19,34 +25,34 @@
 * loop's +-4 % range).
 .subckt dac c6 c5 c4 c3 c2 c1 c0 ibias en iout VDD VSS
 * --- reference diode and base
-XMref ibias ibias VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=108 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ 108 units take I_x = 20 uA from vi: I_lsb = I_x / 108 = 0.185 uA
+XMref ibias ibias VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=864 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ 108 x 8 units take I_x = 160 uA from vi: I_lsb = I_x / 108 = 1.48 uA (8 units a LSB at 0.185 uA a unit)
 XMen  ibias en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42          $ standby: unit gates to VDD, array off
-XMk0  dk ibias VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=130 ad=0.1218 as=0.1218 pd=1.42 ps=1.42         $ K0 = 130 units, always on: code span ratio (119+130)/(8+130) = 1.80
-XMok  dk VSS iout VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=130 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ always-on switch a unit: the base units see the same drain as the bits
+XMk0  dk ibias VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=1040 ad=0.1218 as=0.1218 pd=1.42 ps=1.42         $ K0 = 130 LSB (1040 units), always on: code span ratio (119+130)/(8+130) = 1.80
+XMok  dk VSS iout VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1040 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ always-on switch a unit: the base units see the same drain as the bits
 * --- binary units, bit k = 2^k units
-XMu6  d6 ibias VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ bit 6: 64 units
-XMu5  d5 ibias VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ bit 5: 32 units
-XMu4  d4 ibias VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ bit 4: 16 units
-XMu3  d3 ibias VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ bit 3: 8 units
-XMu2  d2 ibias VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ bit 2: 4 units
-XMu1  d1 ibias VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ bit 1: 2 units
-XMu0  d0 ibias VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ bit 0: 1 unit
+XMu6  d6 ibias VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=512 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ bit 6: 64 LSB = 512 units
+XMu5  d5 ibias VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=256 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ bit 5: 32 LSB = 256 units
+XMu4  d4 ibias VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=128 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ bit 4: 16 LSB = 128 units
+XMu3  d3 ibias VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ bit 3: 8 LSB = 64 units
+XMu2  d2 ibias VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ bit 2: 4 LSB = 32 units
+XMu1  d1 ibias VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ bit 1: 2 LSB = 16 units
+XMu0  d0 ibias VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ bit 0: 1 LSB = 8 units
 * --- steering switches: to iout when ck = 1 (gate ckb low), to VSS when ck = 0 (gate ck low); one minimum switch a
 * unit (m = 2^k), so every unit's drain sits at the same switch |Vgs| and the bits add without a step error
-XMo6  d6 c6b iout VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ bit 6: 64 minimum switches, same current density as every other unit
-XMz6  d6 c6 VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ twin to VSS: dk stays put when the bit flips
-XMo5  d5 c5b iout VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ bit 5: 32 minimum switches, same current density as every other unit
-XMz5  d5 c5 VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ twin to VSS: dk stays put when the bit flips
-XMo4  d4 c4b iout VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ bit 4: 16 minimum switches, same current density as every other unit
-XMz4  d4 c4 VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ twin to VSS: dk stays put when the bit flips
-XMo3  d3 c3b iout VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ bit 3: 8 minimum switches, same current density as every other unit
-XMz3  d3 c3 VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ twin to VSS: dk stays put when the bit flips
-XMo2  d2 c2b iout VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ bit 2: 4 minimum switches, same current density as every other unit
-XMz2  d2 c2 VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ twin to VSS: dk stays put when the bit flips
-XMo1  d1 c1b iout VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ bit 1: 2 minimum switches, same current density as every other unit
-XMz1  d1 c1 VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ twin to VSS: dk stays put when the bit flips
-XMo0  d0 c0b iout VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ bit 0: 1 minimum switches, same current density as every other unit
-XMz0  d0 c0 VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ twin to VSS: dk stays put when the bit flips
+XMo6  d6 c6b iout VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=512 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ bit 6: 512 minimum switches (one a unit), same current density as every other unit
+XMz6  d6 c6 VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=512 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ twin to VSS: dk stays put when the bit flips
+XMo5  d5 c5b iout VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=256 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ bit 5: 256 minimum switches (one a unit), same current density as every other unit
+XMz5  d5 c5 VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=256 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ twin to VSS: dk stays put when the bit flips
+XMo4  d4 c4b iout VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=128 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ bit 4: 128 minimum switches (one a unit), same current density as every other unit
+XMz4  d4 c4 VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=128 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ twin to VSS: dk stays put when the bit flips
+XMo3  d3 c3b iout VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ bit 3: 64 minimum switches (one a unit), same current density as every other unit
+XMz3  d3 c3 VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ twin to VSS: dk stays put when the bit flips
+XMo2  d2 c2b iout VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ bit 2: 32 minimum switches (one a unit), same current density as every other unit
+XMz2  d2 c2 VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ twin to VSS: dk stays put when the bit flips
+XMo1  d1 c1b iout VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ bit 1: 16 minimum switches (one a unit), same current density as every other unit
+XMz1  d1 c1 VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ twin to VSS: dk stays put when the bit flips
+XMo0  d0 c0b iout VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ bit 0: 8 minimum switches (one a unit), same current density as every other unit
+XMz0  d0 c0 VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ twin to VSS: dk stays put when the bit flips
 * --- code inverters (ckb for the iout switches)
 Xi6 c6 c6b VDD VSS dac_inv
 Xi5 c5 c5b VDD VSS dac_inv
@@ -57,8 +63,9 @@ Xi1 c1 c1b VDD VSS dac_inv
 Xi0 c0 c0b VDD VSS dac_inv
 .ends dac
 
-* dac_inv: code inverter, drives one switch gate (under 2 fF); a code change settles in tens of ps
+* dac_inv: code inverter, drives one bit's iout switches (8 to 512 unit gates, up to about 0.4 pF at bit 6: 4x minimum
+* for edges of about 1 ns; a preset changes only while the loop is held)
 .subckt dac_inv a y VDD VSS
-XMn y a VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                 $ minimum nfet: the load is one switch gate
-XMp y a VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26                 $ 2x nfet width, balanced edges
+XMn y a VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94                 $ 4x minimum: the load is up to 512 switch gates
+XMp y a VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3                   $ 2x nfet width, balanced edges
 .ends dac_inv

@@ -5,13 +5,33 @@
 * stage delays track (interfaces.md). en low: as dcell (both outputs at VDD).
 * Select: ref pair on while sel_p is high; fb pair on while sel_n is high OR sel_p is low (a small fallback switch),
 * so the tail is never off: with both selects low at start-up (selcnt times sel_n from mx_n crossing 0.87 V, which a
-* slow band 0 edge may not reach before sel_p falls) the ring otherwise stopped at band 0 code 8 (failures.md).
+* slow band 0 edge may not reach before sel_p falls) the ring otherwise stopped at band 0 code 8 (design failures: injmux, ring stopped at band 0).
+* The ref pair's gates take ref_p/ref_n through switches closed by sel_p, and are held low while it is low
+* (design review LR-1): an idle pair whose gates still followed ref coupled refbuf's falling edge, which lands on a
+* ring crossing mid-cycle, into out_p/out_n through its gate-drain capacitance and its floating source node csr, and
+* one ring period of the N came out 12 to 27 ps short (benches/mux_match.py, tt, band 4 code 56: -12.5 ps before,
+* -0.6 ps after; run folders build/run/hS/mmA_base_tt, mmB_tg_tt). The fb pair keeps its gates on fb: the
+* switches' delay on ref is absorbed by the loop, which compares the injected edge with a replica held on fb.
+* csr tied high while idle (the plan before this) would not do: the idle device whose gate is high (ref at VDD) then
+* conducts from csr into the low output (0.5 V). Loop bench with this mux, spe rising / falling: tt 18.8 / 15.6 ps,
+* ff 30.0 / 19.1 ps, ss 63.0 / 45.8 ps, not yet settled at ss (design runs, build/run/hS/loop_tt1, loop_ff1, loop_ss1).
 .subckt injmux fb_p fb_n ref_p ref_n sel_p sel_n out_p out_n vc p2 p1 p0 en VDD VSS
 * fb pair and ref pair: each = dcell's pair (W = 8, L = 0.15: the tail node's headroom at band 7, dcell's file)
 XMF1 out_n fb_p csf VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58      $ = dcell XMN1: gm/ID = 11 at 800 MHz (table nfet L=0.15)
 XMF2 out_p fb_n csf VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58      $ as XMF1
-XMR1 out_n ref_p csr VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58     $ = XMF1: the ref path is the fb path's mirror image
-XMR2 out_p ref_n csr VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58     $ as XMR1
+XMR1 out_n grp csr VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58     $ = XMF1: the ref path is the fb path's mirror image
+XMR2 out_p grn csr VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58     $ as XMR1
+* ref gate switches (design review LR-1): the ref pair's gates follow ref_p/ref_n only while sel_p is high; while the
+* pair is idle they are cut from ref and held low, so refbuf's falling edge (mid-cycle, on a ring crossing) reaches
+* neither the pair's gate-drain capacitance nor its floating source node csr. Each a transmission gate (nfet at
+* sel_p, pfet at selpg) and a pull-down at selpg.
+XTGNp ref_p sel_p grp VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ with XTGPp into the pair's gate: ref to the injected mx edge 143 ps against 97 ps without them and with the ring's twins (mux_match, tt): the loop absorbs it
+XTGPp ref_p selpg grp VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ twice the nfet: passes ref's high level
+XTGNn ref_n sel_p grn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ as XTGNp
+XTGPn ref_n selpg grn VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ as XTGPp
+XPDp grp selpg VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ idle: holds the gate low; weak, so the gate falls over about 0.3 ns (estimate) after the window
+XPDn grn selpg VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ as XPDp
+XISG sel_p selpg VDD VSS injmux_invg
 * select switches: the whole tail goes through one of them; W = 24 (as the first cut's 4x dcell's widest leg switch):
 * the first cut's mux was then 4.0 ps slower than a dcell on the same drive and load (W = 12: 5.8 ps; ring_stage, tt,
 * band 3, 8.5 uA, with the W = 6 L = 0.3 pairs). Not measured again after this change (pairs W = 8 L = 0.15, select
@@ -19,7 +39,7 @@ XMR2 out_p ref_n csr VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=1
 XMSF csf sel_n ct VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58      $ fb select (sel_n high)
 XMSR csr sel_p ct VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58      $ = XMSF: ref select (sel_p high)
 * fb is the default path: a small second fb switch at !sel_p keeps the tail on the fb pair whenever sel_p is low, so
-* the mux never leaves both pairs off (sel_p and sel_n both low at start-up stopped the ring at band 0: failures.md);
+* the mux never leaves both pairs off (sel_p and sel_n both low at start-up stopped the ring at band 0: design failures, same note);
 * its twin on the ref side is on with sel_p, so whichever pair passes its edge has 24 + 3 um of select switch
 * (LR-8: with the twin held off the fb side had 27 um against 24) and csr sees csf's junctions
 XISP sel_p selpb VDD VSS injmux_inv
@@ -68,3 +88,9 @@ XMT2 t2 vc VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=24 ad=0.29 as=0.29 pd=2.5
 XMN y a VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42          $ minimum width: static
 XMP y a VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42          $ minimum width: static
 .ends injmux_inv
+
+* injmux_invg: select inverter for the ref gate switches (two pfet gates of 2 um, two pull-down gates): 3 x minimum
+.subckt injmux_invg a y VDD VSS
+XMN y a VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58            $ about 8 fF of gates to switch within the window's slope
+XMP y a VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58            $ twice the nfet
+.ends injmux_invg

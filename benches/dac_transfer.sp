@@ -1,8 +1,8 @@
 * dac_transfer: I_dac against code (every 8th code, 8 and 119), the smallest and largest step (DNL sign), at one corner
-* dac alone: ibias from an ideal 10 uA sink (the bias block's output), iout into 0.75 V (vi's iin diode level).
+* dac alone: ibias from an ideal 160 uA sink (I_x, what vi sinks from it at vctrl = vmid), iout into 0.75 V (vi's iin diode level).
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
-Iref ibias 0 10u
+Iref ibias 0 160u
 Vout iout 0 0.75
 Xdac c6 c5 c4 c3 c2 c1 c0 ibias en iout vdd 0 dac
 * code bits from the swept code (bench stand-in for the logic; DC only, so no delay applies)

@@ -48,7 +48,8 @@ FIRST_ERR_PS = 270             # the slow start aimed at, N T - Tref at vmid; th
                                # v3 ss, v5 tt, v5 ss): 270 leaves over 100 ps if the settled error were zero, and
                                # keeps the first error inside the select window (T/4 = 312 ps)
 START_MIN_PS = 250             # the start point's measured N T - Tref must reach this, else a slower code is taken
-CYCLES = 53                    # reference cycles in the closed-loop run (at most 150)
+CYCLES = 54                    # reference cycles in the closed-loop run (at most 150): the count's 20 cycles start
+                               # one edge after the step's (edges 33 to 53)
 STEP_AT = 32                   # reference edge (counted from the ring's start edge, 0) where the reference step comes
 STEP_PS = 110                  # reference later by 110 ps: an error of the other sign of at least 100 ps at the PFD
 SETTLE_TOL_PS = 10             # lock: within 10 ps of the settled phase error
@@ -558,8 +559,10 @@ def analyse_edges(e, t_edge1, n=N_LOOP, step_at=STEP_AT, icp_a=(160e-6, 160e-6),
     # count: the last 20 reference cycles of the run
     e1 = len(t_ref) - 1
     e0 = e1 - 20
-    if e0 < step_at:
-        raise measure.MeasureError(f"the count's 20 reference cycles reach back over the step (edge {step_at})")
+    if e0 <= step_at:
+        # the step's own edge can't bound the count: ref has moved there and the ring's edges not yet, so the window
+        # would start 110 ps off the phase at which it ends (a missed edge at ss, design run build/run/int/loop_ss)
+        raise measure.MeasureError(f"the count's 20 reference cycles reach back to the step (edge {step_at})")
     t_out = e["out_rise"]
     off = tper / 2
     count = int(np.sum((t_out > t_ref[e0] + off) & (t_out <= t_ref[e1] + off)))

@@ -1,6 +1,6 @@
 * vi_gain: I_vc against vctrl (0.5 to 1.3 V, vmid = VDD/2) at codes 8, 64 and 119; G, the relative gain
 * grel = (dI_vc/dvctrl) / I_vc at vmid (the design's a, the same at every code: LR-2), and the linearity, at one corner
-* vi + dac (vi makes the DAC's reference, the DAC feeds vi's diode), ibias from an ideal 10 uA sink (bias's output);
+* vi + dac (vi makes the DAC's reference, the DAC feeds vi's diode), ibias from an ideal 80 uA sink (bias's output to vi);
 * vc loaded by 100 tail units (drains at 0.4 V, the ring's tail node), whose current over 100 is what a ring leg of
 * one unit carries. lin*_pct: largest deviation of the
 * incremental gain dI/dvctrl from its value at vmid, over 0.51 to 1.29 V (deriv is one-sided at the sweep ends).
@@ -8,7 +8,7 @@ Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 Vmid vmid 0 {vdd/2}
 Vctrl vctrl 0 {vdd/2}
-Iref ibias 0 10u
+Iref ibias 0 80u
 Xvi vctrl vmid ibias iref idac en vc vdd 0 vi
 Xdac c6 c5 c4 c3 c2 c1 c0 iref en idac vdd 0 dac
 Vtl tl 0 0.4

@@ -1,12 +1,12 @@
 * vi_step: settling of the tuning chain (dac + vi into 100 tail units) after code steps and after wake, at one corner
-* ibias from an ideal 10 uA sink that follows en (bias's output); codes and en from the logic with 50 ps edges; vctrl = vmid.
+* ibias from an ideal 80 uA sink that follows en (bias's output to vi); codes and en from the logic with 50 ps edges; vctrl = vmid.
 * A settling time is from the step to the last moment the tail current is more than 0.2 % (about 0.6 LSB) off its
 * final value. Steps: 8 -> 119 at 200 ns, 119 -> 8 at 400 ns, 63 -> 64 (all bits flip) at 600 ns; en falls at 800 ns
 * and rises at 1000 ns (code 64).
 Vdd vdd 0 {vdd}
 Vmid vmid 0 {vdd/2}
 Vctrl vctrl 0 {vdd/2}
-Iref ibias 0 PWL(0 10u 800n 10u 800.05n 0 1000n 0 1000.05n 10u)
+Iref ibias 0 PWL(0 80u 800n 80u 800.05n 0 1000n 0 1000.05n 80u)
 Xvi vctrl vmid ibias iref idac en vc vdd 0 vi
 Xdac c6 c5 c4 c3 c2 c1 c0 iref en idac vdd 0 dac
 Vtl tl 0 0.4

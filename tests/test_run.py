@@ -323,3 +323,11 @@ def test_a_one_sided_comparison_counts_with_a_zero_width():
     assert figs["one_sided"] == 1
     assert fails == []
     assert figs["step_g"] == pytest.approx(mc.LOOP_G, abs=1e-6)
+
+
+def test_the_count_window_may_not_start_at_the_steps_edge():
+    """The count's 20 cycles bounded by the step's own reference edge start 110 ps off the phase where they end: an
+    edge near the boundary is missed or counted twice, so the analysis refuses such a run."""
+    e = load_edges("loop_good.edges")
+    with pytest.raises(measure.MeasureError, match="reach back to the step"):
+        analyse(e, step_at=mc.LOOP_CYCLES - 21)

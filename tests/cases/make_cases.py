@@ -34,7 +34,7 @@ T_OV = 0.5e-9                  # PFD reset overlap: both pulses carry it
 
 # synthetic closed-loop runs for benches/run.py analyse_edges (the loop bench's analysis), in its edge layout
 LOOP_T_EDGE1 = 10e-9           # the ring starts on the reference edge here (edge 0)
-LOOP_CYCLES = 53               # reference edges 0..52, as the loop bench runs
+LOOP_CYCLES = 54               # reference edges 0..53, as the loop bench runs
 LOOP_STEP_AT = 32              # the reference step's edge
 LOOP_STEP = 110e-12            # reference later by this: an error of the other sign
 LOOP_G = 0.24                  # e[k+1] = (1 - g) e[k] at the PFD

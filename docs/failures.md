@@ -322,3 +322,119 @@ Each failure met while designing: what failed, its cause, its fix, and the run t
 - Failed: the transistor loop did not settle in 53 reference cycles at tt or ss after the tuning chain's redesign (loop bench design runs h3 loop_tt2, loop_ss2: net charge 9.6 / -16.6 fC a cycle against 1.6; step_g 0.075 / 0.043 against the model's 0.36 / 0.18).
 - Cause: vi's series device at vc (nfet W = 0.42 L = 0.7 in triode, about 12 kOhm), put there to low-pass the chain's noise (LR-4), makes a pole with the ring's tail gates: an AC run of dac + vi into 400 tail units at tt (vctrl to the tail current) put the chain's -3 dB point at 3.2 MHz, -92 degrees at 10 MHz; the model bench measured 8.7 MHz with the real ring's load. A lag of one or two reference cycles turns the period loop into a second-order loop that rings.
 - Fix: the series device widened to W = 4 L = 0.15 (about 1 kOhm): the same AC run gives 23.9 MHz and -38 degrees at 10 MHz (a short in its place, 26.8 MHz: the DAC's reference node and vi's mirror set the rest). The noise filter is gone with it, so the chain's jitter share rises (LR-4 stays open: the coarse current filtered, the loop's correction through a fast fine leg). After the fix the loop at tt settles (design run of `benches/run.py loop --corner tt`, build/run/lead/loop_tt: lock 100 ns, net charge 0.02 / -0.21 fC a cycle, vctrl 0.898 to 0.946 V, step_g 0.141 (2.4 MHz), static phase error 22.1 / 36.9 ps rising / falling, spur -42.0 / -40.3 dBc, 5.97 mW); the model, still without the chain's remaining lag, gives g 0.354 (step_err_pct 151). The CI figures are in the README.
+
+## Loop bench: step_match from the tuning chain's own deck missed by 26 % (step_match, attempt 2)
+- Failed: with the lag of benches/model_chain_noise.sp at the start's code (-3 dB at 39.6 MHz, 4.0 ns) in the loop
+  bench's model, the model's g was 0.177 against 0.141 on transistors: step_err_pct 25.8 (design run of
+  `benches/run.py loop --corner tt`, build/run/lead2/loop_tt, commit 68f74a2).
+- Cause: that deck loads vc with the four ring stages' tail units at a fixed drain voltage; in mdll_core the replica
+  injmux, the replica dcell1 and the dcell2 load hang on vc too.
+- Fix: the lag from an AC run of mdll_core itself at the start point (vctrl forced through 1 ohm, the gain from
+  vctrl to vc): 21.0 MHz (7.57 ns) at the same band and code at tt (the start point's session alone, run on the
+  circuits of 68f74a2 in a scratch worktree); the model on that run's inputs then gives g 0.125 against 0.141, 11.4 %
+  (offline, the bench's own model_step on the same inputs; the whole bench runs in CI). The model bench takes its lag
+  the same way, at the code of each N.
+
+## Ring bench: device bypass gave a false operating point (CI time, DR-9)
+- Failed: `.option bypass=1` put vmid at 0.826 V and vctrl at 0.876 V (the circuit's own point: 0.8986 V), and fb made
+  no fifth crossing (design run build/run/hR/e_byp, tt, band 3 code 8).
+- Cause: bypass keeps a device's last evaluation while its terminals move less than the tolerances; dynamic gmin
+  stepping failed and true gmin stepping stopped on a point that had not converged.
+- Fix: no bypass (ngspice's default). What did cut the time: each transient ends at fb's fifth rising crossing
+  (`stop when` pauses, every quarter period after the earliest possible crossing): 18.6 % less analysis time at tt,
+  every frequency within 0.06 % (build/run/hR/full_before_tt, full_after1_tt).
+
+## Ring bench: the operating point's logic state is not unique (LR-7, logic nodes)
+- Failed: the default, `noopiter` and `gminfactor=100` operating points agree on every analog node to the last printed
+  digit but differ in the state of selcnt's latch and of the PFD's pd_wide flop (build/run/hR/o_base, o_noop, o_gf, tt).
+- Cause: these storage loops have two stable DC states and nothing at DC defines which; the solver's path picks it.
+  LR-7's checks look at analog nodes only.
+- Fix: open (a reset that defines these states at power-up, or a check that covers them); the decks keep ngspice's
+  default operating-point path. The ring's frequency does not depend on them (injection and loop off).
+
+## Loop transient at T/25 moved the static phase error by 5 ps (CI time, DR-9)
+- Failed: the loop bench's own deck (build/run/lead2/loop_tt/loop/loop.sp) at a step of T/25 in place of T/50 moved
+  the static phase error 22.1 / 36.9 to 27.0 / 32.2 ps (rising / falling), lock 100 to 290 ns, g 0.141 to 0.500
+  (build/run/hR/loop_ref/t50, tt).
+- Cause: at 25 steps a cycle the ring's frequency carries its step error, and the loop holds it off with another vctrl
+  (0.954 against 0.931 V).
+- Fix: the step stays at T/50.
+
+## Model bench at ss: the operating point by source stepping fell back to a transient one (LR-7, model deck)
+- Failed: as the note "Model bench at ss: the operating point by source stepping fails" above (20 minutes a point).
+- Cause: `gminsteps=0` in benches/model_ring.sp (source stepping only, to avoid the false point that gmin stepping
+  found at tt on the netlist of 20 Dec).
+- Fix: ngspice's default order (gmin stepping first) as the loop bench's ring runs use, vmid checked at the operating
+  point and at the transient's end, one retry of a failing point alone with source stepping; every point of the
+  design runs converged by dynamic gmin stepping (vmid 0.854 V at ss, 0.943 V at ff: build/run/hM/ss2, ff1).
+
+## Model bench at ff: refbuf's noise referred through a DC gain near zero (the refbuf term)
+- Failed: as the note "Model bench at ff: refbuf's noise referred to refin came out at kilovolts" above.
+- Cause: a DC bias point does not stand for a switching edge.
+- Fix: each refbuf node's sensitivity from 1 fC charge kicks at 30 to 39 phases along the rising edge (a zero-charge
+  source with the same breakpoints takes out the breakpoints' own shift), and .noise of an open copy of refbuf with
+  every node held at its bias at each phase, the held sources' currents summed through their sensitivities (so
+  correlated device noise counts once): 229 / 300 / 199 fs at tt / ss / ff (design runs build/run/hM/tt2, ss2, ff1).
+  On the way: kicks landed between time steps while the PWL times were printed to 7 digits (1 ps at 1 us: pairs of
+  zero shift, build/run/hM/proto/tt); 10 digits fixed it. A one-point .noise gives a scalar, which `[0]` can't index
+  (build/run/hM/refn_ff): the vector is used as it is.
+
+## Model fault patch refused by `git apply`
+- Failed: tests/faults/model_cp_mirror_quarter.patch, a zero-context diff, was refused by `git apply` (signoff's
+  `patch -p1` took it).
+- Fix: regenerated with three lines of context; it applies both ways. On a patched copy of the committed circuits the
+  pump gives 40.5 uA and the model's bandwidth 0.69 MHz at tt (design run build/run/hM/fault_tt).
+
+## mux: the idle ref pair's gates cut from ref (LR-1, static phase error attempt 4)
+- Failed: one ring period in eight was 12 to 27 ps short where refbuf falls mid-cycle (loop at tt, per-period
+  deviations -19.0 and -17.6 ps on rising edges); static phase error 36.9 / 29.9 / 53.2 ps at tt / ss / ff.
+- Cause: the idle ref pair's gates followed ref; its gate-drain capacitance and its floating source node csr coupled
+  ref's falling edge, which lands on a ring crossing, into mx. Tying csr high (the plan of the last attempt) can't
+  help: the device whose gate is high then conducts from csr into the low output (about 0.5 V).
+- Fix: the ref pair's gates reach ref_p/ref_n through transmission gates closed by sel_p, with weak pull-downs while
+  idle (analog/injmux.spice); the ring-level twins removed (they cost 8 % of the ring's frequency). Mux bench, tt,
+  band 4 code 56: mid-cycle period -12.5 -> -0.6 ps, static phase error where the PFD reads zero 25.4 / 40.2 ->
+  9.8 / 14.8 ps (build/run/hS/mmA_base_tt, mmB_tg_tt). Loop bench (a tuning chain of that hour): tt 18.8 / 15.6 ps
+  (met), ff 30.0 / 19.1 ps, ss 63.0 / 45.8 ps with the loop not settled in the measured cycles and spur -31.7 dBc
+  (build/run/hS/loop_tt1, loop_ff1, loop_ss1).
+- Open: the ref path now has the gates' delay (ring_stage through a mux-skew script: ref minus fb path 39 / 54 ps at
+  band 0 / 7, tt, build/run/hS/skew_tt), which the layout issue's mux_skew row (at most 3 ps) judges; switches on
+  the fb pair's gates too keep the paths alike but cost 13 % of the frequency (build/run/hS/mm_v3_tt, wip2).
+
+## mux: at ff the fb select switch moves the ring's own edge before each injection (static phase error, open)
+- Failed: at ff ph came 23 ps early against repd; static phase error at the PFD's zero 33.9 / 42.7 ps (mux bench, ff,
+  band 3 code 40, build/run/hS/mmx_vO_ff); the same kick is in the files before the gating (mm_v0_ff: ph -21.5 ps).
+- Cause: selcnt drops sel_n about 120 ps before it raises sel_p; the 24 um fb select switch's channel charge pulls the
+  tail node ct from 0.39 to 0.31 V and csf down while mx falls; the replica follows that early fb edge.
+- Tried, not adopted: half-size dummy switches at !sel_n (5.4 / 5.9 ps at ss, 28.1 / 27.4 ps at ff: mmx_v6_ss,
+  mmx_v6_ff; no loop run); the fb switch timed by sel_p alone (a tail gap as the window closes, the period after the
+  injection 29 ps long at ss: mmx_v5_ss); switches in the pairs' drains (the idle fb pair stays on the outputs:
+  10.8 / 22.3 ps at tt, injection lost at ff: mm_v2_tt, mm_v2_ff).
+
+## Tuning chain at eight times the current (LR-4)
+- Failed: the chain dominated the jitter estimate (model bench: 7.08 of 7.25 ps at tt, 8.22 of 8.41 ps at ff, over
+  the 8 ps row at ff: build/run/hM/tt2, ff1).
+- Cause: the signal path's own devices (the vc diode, vi's I_x mirror, the DAC's reference) at 25 uA-class currents,
+  with no filter since the vc filter lagged the loop.
+- Fix: vi, the DAC's reference and bias's DAC output at eight times the current with the same unit sizes and current
+  densities (Rdeg as 8 poly strips in parallel: the kit's xhigh_po ignores m=, which cut the gain 3.7 times in a first
+  try), and the pfet bias line of vi's tails and fold filtered by two W=0.5 L=20 nfets in triode (about 0.35 MOhm,
+  near 100 kHz, estimate) with a wake bypass that shorts it for about 180 ns after en. The chain's noise at vc
+  referred to vctrl, 0.1 to 50 MHz: 4.12 -> 1.22 mV at tt, 3.61 -> 1.05 mV at ff, 4.62 -> 1.44 mV at ss; its pole in
+  the chain's deck 39.7 -> 51.8 MHz at tt (build/run/hC/base_*, fin_*); model bench rj 2.83 / 3.00 ps at tt / ff
+  (build/run/hC/model_tt, model_ff, estimates); power 7.72 mW at tt (loop bench, build/run/hC/loop_tt1).
+- On the way: a filter on the tails' nfet line let vctrl's swing at the pair's source couple through Cgs into both
+  tails (gain 17 % lower above 100 kHz), and its resistor's noise reached I_x through Mtb (1.41 -> 1.76 mV): that
+  line stays unfiltered. A pfet resistor on the 0.52 V line was off (gate at VSS); an nfet with its gate at VDD
+  works. A W=0.42 L=20 nfet gave a singular matrix at ss (W=0.5 works); the kit has no L=40 (two L=20 in series). The
+  16-unit ibias_dac output slowed bias's wake (chain current within 0.2 % at 1367 ns, bias_start tt): bias's core at
+  20 uA a branch and a smaller Ct bring it to 129 ns, bias_ok 108 ns. A weak bypass (W=1) left the filtered line
+  3.5 mV off at release: W=4 and a later release.
+- Not built as LR-4 words it: a separate coarse and fine leg; the filter's charge is not kept in standby (the bypass
+  makes it cost no wake time instead).
+
+## bias: false operating point at ns = 785 kV through Rs (LR-7, third node)
+- Failed: ring bench at ss, band 0 code 119, vctrl forced to 1.3 V: bias's ns at 785 kV, op_ok = 0 (build/run/hC/ring_ss,
+  op_ss).
+- Cause: Rs's xhigh_po strips, as the vmid divider and vi's Rdeg before.
+- Fix: an off-pfet junction clamp on ns: no node outside the rails (op_ss2); the ss ring bench op_ok 1 (ring_ss2).

@@ -438,3 +438,23 @@ Each failure met while designing: what failed, its cause, its fix, and the run t
   op_ss).
 - Cause: Rs's xhigh_po strips, as the vmid divider and vi's Rdeg before.
 - Fix: an off-pfet junction clamp on ns: no node outside the rails (op_ss2); the ss ring bench op_ok 1 (ring_ss2).
+
+## Loop bench: the count's window started at the step's own edge (count at ss)
+- Failed: count 795.04 MHz at ss (159 clkout edges in 20 reference cycles; design run of `benches/run.py loop
+  --corner ss`, build/run/int/loop_ss, 53 cycles), a row that the same loop had met before.
+- Cause: the count's 20 cycles ran from reference edge 32, the step's own, to edge 52, each bound half a ring period
+  after its reference edge; at edge 32 ref had moved 110 ps and the ring's edges not yet, so the window opened 110 ps
+  off the phase at which it closed, and a clkout edge 103 ps before the opening bound was left out (the bench's
+  `e0 < step_at` check let e0 = step_at through). It passed before by where clkout's edges happened to fall.
+- Fix: the loop run has 54 reference cycles, the count runs from edge 33, and the analysis refuses a window that
+  reaches back to the step's edge (pytest case in tests/test_run.py). Counted from edge 33, the same ss run's edges
+  give 152 in 19 cycles, 799.995 MHz.
+
+## Loop at ff: the settled error wanders by about 8 ps (lock, step_match)
+- Failed: at ff the 53-cycle run's last cycle fell 13 ps off the mean of the last ten (-60.1 against -47.2 ps), so
+  lock after the step was not reached and the bench failed (build/run/int/loop_ff); the same deck run to 54 cycles
+  settles in 220 ns (loop_ff54). The settled error at ff moves between -37 and -52 ps with a period of about ten
+  reference cycles, before and after the step, in every version of the circuits (build/run/lead/loop_ff, hS/loop_ff1).
+- Cause: not found (a pattern of about ten cycles, not noise: the runs are noiseless).
+- Effect: the loop gain fitted from the correction's decay at ff moves from 0.33 to 0.44 with one more cycle, so the
+  step_match figure there is ill-conditioned. Open.

@@ -39,41 +39,41 @@ loss of lock, standby by pin, registers). What each block may assume of its neig
 
 ## Results
 
-Each figure names the run that made it. "Design run" is a bench's own driver run outside sign-off on the committed
-circuits (`benches/run.py loop --corner C`, `benches/model_bench.py --corner C`, the ring deck with the corner's
-header), in build/run/int/ (commit c7d67a0's circuits); "CI" is `signoff run signoff/mdll.toml` as `.ci/run` runs it
-on a clean clone. Corners: tt 1.8 V 27 C, ss 1.71 V 105 C, ff 1.89 V -40 C. Estimates are marked. The
-specification's limits stand beside them; a miss is listed in signoff/pending.
+Each figure names the run that made it. "CI" is `signoff run signoff/mdll.toml` as `.ci/run` runs it on a clean
+clone of commit 22ca897 (the circuits of c7d67a0): its spec stage ended in errors only for the ring bench at ff, which
+passed its 40 minutes at 44 of 48 points under CI's full load and was stopped (the bench now has 60); every other row
+passed or failed on the pending list, with the figures below. "Design run" is a bench's own driver run outside
+sign-off on the same circuits, in build/run/int/ (`benches/run.py loop --corner C`, `benches/model_bench.py --corner
+C`, the ring deck with the corner's header), or where named in build/run/hC/. Corners: tt 1.8 V 27 C, ss 1.71 V 105
+C, ff 1.89 V -40 C. Estimates are marked. The specification's limits stand beside them; a miss is listed in
+signoff/pending.
 
 | Requirement (row) | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Lowest usable frequency, band 0 code 8 (range_low) | at most 600 MHz | 314 | 315 | 328 | design runs: tt, ss build/run/hC/ring_tt2, ring_ss2; ff build/run/int/ring_ff |
+| Lowest usable frequency, band 0 code 8 (range_low) | at most 600 MHz | 314 | 315 | 328 | tt, ss: CI; ff: design run build/run/int/ring_ff |
 | Highest usable frequency, band 7 code 119 (range_high) | at least 800 MHz | 1363 | 1193 | 1586 | as range_low |
 | Least band overlap (band_overlap) | at least 10 MHz | 49.3 | 28.4 | 63.8 | as range_low |
 | Loop reach from mid-supply, codes 8 and 119 of every band (loop_range) | at least 4 % | 9.27 | 4.63 | 16.85 | as range_low |
-| Output duty cycle (duty) | 45 to 55 % | 50.03 | 50.40 | 49.72 | CI of 0c6245f (before the chain and mux changes) |
-| Duty under mismatch, 20 seeds (duty_mismatch) | 45 to 55 % | 48.5 to 53.2 | - | - | CI of 0c6245f |
-| Standby current (standby) | at most 20 uA | 0.73 | - | - | design run build/run/hC/standby_tt |
-| Transistor loop settles within 10 ps (lock_typical, lock) | at most 1000 ns | 110 | 210 | 220 | design runs build/run/int/loop_tt, loop_ss, loop_ff54 |
-| Locked output frequency, last 20 reference cycles (count) | 799.92 to 800.08 MHz | 799.996 | 799.995 (19 cycles, see below) | 800.003 | as lock |
+| Output duty cycle (duty) | 45 to 55 % | 50.01 | 50.37 | 49.70 | CI, bench outbuf |
+| Duty under mismatch, 20 seeds (duty_mismatch) | 45 to 55 % | 47.7 to 53.5 | - | - | CI, bench outbuf |
+| Standby current (standby) | at most 20 uA | 0.73 | - | - | CI, bench standby |
+| Transistor loop settles within 10 ps (lock_typical, lock) | at most 1000 ns | 110 | 210 | 220 | CI, bench loop (the same figures as design runs build/run/int/loop_tt and, on 54 cycles, loop_ff54) |
+| Locked output frequency, last 20 reference cycles (count) | 799.92 to 800.08 MHz | 799.996 | 799.995 | 800.004 | as lock |
 | Static phase error, worse of rising and falling clkout edges (static_phase_error) | at most 25 ps | 18.3 | 63.1 (missed) | 29.9 (missed) | as lock |
 | Reference spur at 800 MHz, worse edge (ref_spur) | at most -32 dBc | -37.9 | -31.65 (missed) | -35.1 | as lock |
 | Power in lock at 800 MHz (power) | at most 12 mW | 7.72 | - | - | as lock |
-| Model against transistors on the step (step_match) | at most 20 % | 37.7 (missed) | 8.75 | 8.0 (53 cycles) | as lock; ff on 53 cycles (build/run/int/loop_ff): the 54-cycle run fits g 0.441 on transistors, about 31 % off |
-| Loop bandwidth, N = 6, 7, 8 (bandwidth) | 2 to 10 MHz | 3.84 | 1.66 (missed) | 7.19 | design runs build/run/int/model_tt, model_ss, model_ff |
+| Model against transistors on the step (step_match) | at most 20 % | 37.7 (missed) | 9.36 | 31.1 (missed) | as lock (at ff the fit is ill-conditioned: 8.0 % on the 53-cycle design run build/run/int/loop_ff) |
+| Loop bandwidth, N = 6, 7, 8 (bandwidth) | 2 to 10 MHz | 3.84 | 1.66 (missed) | 7.19 | CI, bench model (the same as design runs build/run/int/model_*) |
 | Random jitter 100 kHz to 50 MHz, estimate (jitter) | at most 8 ps | 2.84 | 2.08 | 3.01 | as bandwidth |
 | Relock from the sleep pin (relock) | at most 1000 ns | 580 | 690 | 520 | as bandwidth |
 | Preset error before the loop closes (preset_error) | at most 2 % | 1.19 | 1.54 | 0.85 | as bandwidth |
 | Cold start, estimate (cold_start, stretch) | at most 150 us | 87.6 | 87.7 | 87.6 | as bandwidth |
-| Logic bench, failed cases (logic) and unknown outputs after reset (reset_unknowns) | 0 and 0 | 0 and 0 | - | - | CI of 0c6245f (logic unchanged since) |
+| Logic bench, failed cases (logic) and unknown outputs after reset (reset_unknowns) | 0 and 0 | 0 and 0 | - | - | CI |
 | The logic's OpenROAD flow (route_violations, setup_slack, hold_slack) | 0, 0, 0 | not built | | | - |
 
-The loop's ss and ff runs (build/run/int/loop_ss, loop_ff) were made with the loop bench before its count window moved
-one edge past the step (53 cycles, commit 39bf3a5's driver): at ss that window's start on the step's edge missed one
-clkout edge (795.04 MHz); counted from edge 33, as the 54-cycle bench counts, the same run's edges give 152 in 19
-reference cycles, 799.995 MHz; at ff the
-53-cycle run's last cycle fell 13 ps off the final mean (not settled), the 54-cycle run of the same deck
-(build/run/int/loop_ff54) settles in 220 ns. The ss figures above are the 53-cycle run's. Jitter by source (estimates, N = 8): the tuning chain 2.56 / 1.71 / 2.70 ps, the ring 0.82
+The 53-cycle design runs before the loop bench's count window moved one edge past the step (build/run/int/loop_ss,
+loop_ff) missed one clkout edge at ss (795.04 MHz: the window opened on the step's own edge) and, at ff, ended with a
+last cycle 13 ps off the final mean (docs/failures.md); the 54-cycle bench in CI gives the figures above. Jitter by source (estimates, N = 8): the tuning chain 2.56 / 1.71 / 2.70 ps, the ring 0.82
 / 0.88 / 0.95 ps at tt / ss / ff; the chain still dominates. The CI run of this change gives the sign-off's own
 figures; what it printed is in the closing note of this work.
 

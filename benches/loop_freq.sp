@@ -4,8 +4,9 @@ loop bench, ring frequency: mdll_core free-running at a list of bands, codes and
 * frequency over cycles 3 to 9 of the fb crossings (one ngspice session: the netlist is read once).
 * The ring starts on one reference edge (start_n released by the flop on ref), then runs free: inj_en and loop_en
 * low, as in calibration. With hold_mid high the pump ties vctrl to vmid; for a forced point hold_mid goes low
-* and Rforce connects the source Vforce. The start point's session also runs a 1 MHz AC analysis with vctrl forced
-* through Rforce = 1 ohm and hold_mid low: the capacitance at vctrl (Vforce's AC magnitude 1 acts in AC only).
+* and Rforce connects the source Vforce. The start point's session (and the model bench's chain_lag session) also
+* runs an AC analysis, 100 kHz to 1 GHz, with vctrl forced through Rforce = 1 ohm and hold_mid low: the capacitance at
+* vctrl at 1 MHz and the gain from vctrl to vc (Vforce's AC magnitude 1 acts in AC only).
 @HEADER@
 @NETLIST@
 .option method=trap klu

@@ -254,7 +254,7 @@ def walk_next(counts):
     band 0 or 7."""
     need = set()
     for n in mdll.NS:
-        side = {b: (1 if 512 * n - 3 * calibration.line_sums(cs)[0] > 0 else -1) for b, cs in counts.items()}
+        side = {b: calibration.side_of_mid(cs, n) for b, cs in counts.items()}
         up = [b for b in side if side[b] > 0]
         down = [b for b in side if side[b] < 0]
         lo = max(up) if up else None          # the fastest band still slow at 64

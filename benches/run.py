@@ -184,9 +184,7 @@ class Bench:
         f_meas, counts = {}, {}
 
         def side(b):
-            """+1 where band b's line reaches the target above code 64 (ring slow at 64), -1 below."""
-            y_sum, _ = cal.line_sums(counts[b])
-            return 1 if 512 * n - 3 * y_sum > 0 else -1
+            return cal.side_of_mid(counts[b], n)
 
         b, prev = CAL_FIRST_BAND, None
         while True:
@@ -252,7 +250,11 @@ class Bench:
             lines += [f"alter vc{6 - j} dc = {bit}*vdd_v" for j, bit in enumerate(bits(code, 7))]
             lines += self._ac_lines(i)
         figs = self.session(name, lines)
-        return [self._ac_figures(figs, name, i)[::-1] for i in range(len(points))]
+        out = []
+        for i in range(len(points)):
+            c_vctrl, tau = self._ac_figures(figs, name, i)
+            out.append((tau, c_vctrl))
+        return out
 
     def gain_per_volt(self, band, code, dv=0.05):
         """Relative ring gain (1/f) df/dvctrl around vmid = VDD/2, from two forced control voltages."""

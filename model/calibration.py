@@ -67,6 +67,12 @@ def line_sums(cs):
     return y0 + y1 + y2 + y3, -3 * y0 - y1 + y2 + 3 * y3
 
 
+def side_of_mid(cs, n):
+    """+1 where the band's line reaches N x 100 MHz above code 64 (the ring slow at 64), -1 at or below it: the sign
+    of code_offset's numerator (the benches' calibration walks step bands by it)."""
+    return 1 if 512 * n - 3 * line_sums(cs)[0] > 0 else -1
+
+
 def code_offset(cs, n):
     """The rounded offset d from code 64 where the band's line reaches N x 100 MHz, or None past 64 codes."""
     y_sum, s_sum = line_sums(cs)

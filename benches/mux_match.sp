@@ -46,6 +46,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 run
-wrdata @WRFILE@ v(xcore.ref_p) v(xcore.ref_n) v(xcore.fb_p) v(xcore.fb_n) v(xcore.mx_p) v(xcore.mx_n) v(xcore.rep_p) v(xcore.rep_n) v(xcore.ph_p) v(xcore.ph_n) v(xcore.repd_p) v(xcore.repd_n) v(xcore.xpfd.refc) v(xcore.xpfd.fbc) v(xcore.up) v(xcore.dn) v(xcore.pd_en) v(xcore.sel_p) v(xcore.vc) v(clkout)
+wrdata @WRFILE@ v(xcore.ref_p) v(xcore.ref_n) v(xcore.fb_p) v(xcore.fb_n) v(xcore.mx_p) v(xcore.mx_n) v(xcore.rep_p) v(xcore.rep_n) v(xcore.ph_p) v(xcore.ph_n) v(xcore.repd_p) v(xcore.repd_n) v(xcore.xpfd.refc) v(xcore.xpfd.fbc) v(xcore.up) v(xcore.dn) v(xcore.pd_en) v(xcore.sel_p) v(xcore.vc) v(clkout) v(xcore.sel_n) v(xcore.xring.xmux.ct) v(xcore.xring.xmux.csr) v(xcore.xring.xmux.csf) v(xcore.xring.xmux.grp) v(xcore.xring.xmux.grn)
 .endc
 .end

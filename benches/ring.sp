@@ -18,6 +18,9 @@ ring bench: mdll_core with injection off and the loop open; 8 bands at codes 8 a
 * rails by more than 0.3 V, vmid outside 0.4 to 0.6 VDD, or vctrl outside 0.5 to 1.3 V: the rows then fail.
 * A phase's measures may fail (a ring that does not oscillate there): signoff's may_fail lists them, the deck reads
 * that phase as 0 MHz and prints no figure that rests on it.
+* benches/ring_bench.py reads this deck's circuit (every line before .control) and its opnodes, and makes the same
+* runs with the same bounds, pauses and checks over three ngspice instances (`ring`), or only the A runs (`bands`, the
+* band-order test): a change to the runs here is made there too.
 .include $ROOT/analog/ring.spice
 .include $ROOT/analog/mdll_core.spice
 .option method=trap klu

@@ -5,17 +5,20 @@
 `loop` measures the loop's inputs at the corner on transistors (pump current up and down against vctrl; the PFD's
 reset overlap and offset from benches/loop_pfd.sp; the ring's frequency at the calibration's sample codes), picks
 the band and code for N = 8 by the calibration's algorithm (model/calibration.py, the RTL's arithmetic) on the
-sampler counts of the measured ring, then chooses a start about 270 ps slow (N T - Tref at vmid) and measures it open loop (frequency at
-vmid, gain (1/f) df/dvctrl, the capacitance at vctrl). It then runs the whole transistor loop (mdll_core, reference
-from a 50 ohm source with 0.3 ns edges and 1 pF of pad) from that start, with a reference step of 110 ps the other
-way late in the run, and prints its figures as `name = value`, then `note:` lines, then a `FAIL:` line for each
-failed condition (design review of the first loop, LR-5 and LR-7): a first error under +100 ps or a step error
-under 100 ps the other way, a loop that does not settle after either, the pump's net charge a cycle off zero, vctrl
-outside the pump's compliance range (0.5 to 1.3 V) at any time, a false operating point at the start. A failed
-run does not print lock_ns and exits 1. Static phase error and spur are the worse of rising and falling clkout
-edges; g comes from the PFD's up and dn widths (DR-7); the loop model (model/mdll.py) fitted to the same inputs (the
-tuning chain's lag from the start point's AC run among them) runs the same start and step, and step_err_pct compares
-its g with the transistors'.
+sampler counts of the measured ring, then chooses a start about 120 ps slow (N T - Tref at vmid: 1.2 %, inside the
+preset's 2 %) and measures it open loop (frequency at vmid, gain (1/f) df/dvctrl, the capacitance at vctrl). It then
+runs the whole transistor loop (mdll_core, reference from a 50 ohm source with 0.3 ns edges and 1 pF of pad) from
+that start, with a reference step of 110 ps the other way late in the run (edge 40 of 62), and prints its figures
+as `name = value`, then `note:` lines, then a `FAIL:` line for each failed condition (design review of the first
+loop, LR-5 and LR-7): a first error under +100 ps or a step error under 100 ps the other way, a loop that does not
+settle after either, the pump's net charge a cycle off zero, vctrl outside the pump's compliance range (0.5 to
+1.3 V) at any time, a false operating point at the start, a lock after the first edge of the window of static phase
+error and spur. A failed run does not print lock_ns and exits 1. Static phase error and spur are the worse of
+rising and falling clkout edges over the 20 reference cycles before the step; g comes from the PFD's up and dn
+widths (DR-7); the loop model (model/mdll.py) fitted to the same inputs (among them the tuning chain's step
+response, where the pump's charge lands, the charge per unit of error and the mux's pull on the reference, all
+measured in the start point's session) runs the same start and step, and step_err_pct compares its g with the
+transistors'.
 Inside `signoff run` it takes the corner, header, netlist and folder from $SIGNOFF_*; it exits non-zero when a
 simulation fails. The controls are sources here: the logic comes with the next issue.
 """
@@ -42,15 +45,25 @@ CAL_FIRST_BAND = 4             # the bench's calibration walk starts here: 800 M
                                # (design run of this bench, tt, build/run/h3/v1_tt: band 3 code 48 759 MHz, band 4
                                # code 48 823 MHz); any band gives the same pick, a nearer one in fewer runs
 MIN_ERR_PS = 100               # least first error of each sign, from the settled error (specification: the check; LR-5)
-FIRST_ERR_PS = 270             # the slow start aimed at, N T - Tref at vmid; the first comparison's error comes 75 to
-                               # 146 ps below it (the ring's first trip from rest is quicker than a period) and is
-                               # counted from a settled error of -60 to -118 ps (design runs of this bench, h3 v1 tt,
-                               # v3 ss, v5 tt, v5 ss): 270 leaves over 100 ps if the settled error were zero, and
-                               # keeps the first error inside the select window (T/4 = 312 ps)
-START_MIN_PS = 250             # the start point's measured N T - Tref must reach this, else a slower code is taken
-CYCLES = 54                    # reference cycles in the closed-loop run (at most 150): the count's 20 cycles start
-                               # one edge after the step's (edges 33 to 53)
-STEP_AT = 32                   # reference edge (counted from the ring's start edge, 0) where the reference step comes
+FIRST_ERR_PS = 120             # the slow start aimed at, N T - Tref at vmid (1.2 %: inside the preset's 2 %,
+                               # architecture and budgets, opening). With the circuits of commit 088d6d6 the first
+                               # comparison's error comes 84 / 23 / 19 ps above N T - Tref at ss / tt / ff (first trip
+                               # from rest slower than a period) and the settled error is -20 / -32 / -45 ps
+                               # (design runs build/run/int/loop_ss, loop_tt, loop_ff), so 120 leaves about 150 ps or
+                               # more of first error. It was 270: at ss the injection then pulled the ring's edge by
+                               # only about 125 ps a cycle (the reference edge came before the select window opened)
+                               # against 268 ps of slowness a cycle, the error grew to 586 ps and slipped cycles, and
+                               # lock came at 210 ns, inside the window of the static phase error (int/loop_ss)
+START_MIN_PS = 105             # the start point's measured N T - Tref must reach this, else a slower code is taken
+START_MAX_PS = 165             # ... and stay under this, else a faster code is taken (a code at band 3 moves N T -
+                               # Tref by about 30 ps: int/loop_ss's calibration, 2.3 MHz a code)
+CYCLES = 62                    # reference cycles in the closed-loop run (at most 150): the count's 20 cycles start
+                               # one edge after the step's (edges 41 to 61); 8 more than the 54 before, about 15 %
+                               # more run time (ss alone: 19 s a cycle, int/loop_ss)
+STEP_AT = 40                   # reference edge (counted from the ring's start edge, 0) where the reference step comes:
+                               # static phase error and spur read edges 18 to 39, from 180 ns, after lock (at 32 they
+                               # read from 100 ns; ss locked at 210 ns, int/loop_ss, and a start inside the select
+                               # window settles at the loop's rate, g about 0.11 at ss, not the injection's)
 STEP_PS = 110                  # reference later by 110 ps: an error of the other sign of at least 100 ps at the PFD
 SETTLE_TOL_PS = 10             # lock: within 10 ps of the settled phase error
 AC_F0, AC_PER_DEC = 1e5, 20   # the start point's AC run: from 100 kHz, 20 points a decade (1 MHz is point 20)
@@ -208,8 +221,9 @@ class Bench:
         """The closed-loop run's start codes measured open loop, in one session: the ring's frequency at vmid
         (f0), its relative gain (1/f) df/dvctrl from vctrl forced to vmid -+ dv, and from an AC run with vctrl
         forced and hold_mid low (mdll_core at its operating point, every tail on vc in place) the capacitance at
-        vctrl at 1 MHz (the loop's C: loopcap, the pump's output, vi's input) and the tuning chain's lag, the -3 dB
-        point of the gain from vctrl to vc taken as one pole (tau_chain_s)."""
+        vctrl at 1 MHz (the loop's C: loopcap, the pump's output, vi's input), then the two transients of
+        chain_step_lines: the tuning chain's measured step response and the loop's charge figures (tau_chain_s, a
+        ChainLag)."""
         vm = round(self.vdd / 2, 4)
         lines = [f"let fprev = {0.9 * N_LOOP * FREF / 1e6}"]
         for i, vc in enumerate([None, round(vm - dv, 4), round(vm + dv, 4)]):
@@ -223,36 +237,46 @@ class Bench:
         return dict(f0_mhz=figs["f_0"], kt_rel_per_v=(hi - lo) / (2 * dv) / ((hi + lo) / 2),
                     c_loop_f=c_loop, tau_chain_s=tau)
 
-    def _ac_lines(self, i):
+    def _ac_lines(self, i, step=True):
         """An AC run of mdll_core at its operating point with vctrl forced to VDD/2 (hold_mid low, Rforce 1 ohm,
-        Vforce's AC magnitude 1): the capacitance at vctrl at 1 MHz and the gain from vctrl to vc (vc_gain_i.txt)."""
-        return ["alter vhold dc = 0", "alter rforce r = 1", f"alter vforce dc = {round(self.vdd / 2, 4)}",
+        Vforce's AC magnitude 1): the capacitance at vctrl at 1 MHz and the gain from vctrl to vc (vc_gain_i.txt).
+        With step (the start point's session: it reads the session's forced points), then the loop's response
+        where it acts: two transients with vctrl stepped, the ring free, then injected with the loop on
+        (chain_step_lines: chain_free_i.txt, chain_step_i.txt)."""
+        return (["alter vhold dc = 0", "alter rforce r = 1", f"alter vforce dc = {round(self.vdd / 2, 4)}",
                 f"ac dec {AC_PER_DEC} {AC_F0:g} 1e9",
                 "let cv = imag(-i(vforce)) / (2 * pi * real(frequency))",
                 f"let c_vctrl_{i} = cv[{AC_AT_1MHZ}]",
                 "let gvc = mag(v(xcore.vc))",
                 f"wrdata vc_gain_{i}.txt gvc",
-                f"print c_vctrl_{i}"]
+                f"print c_vctrl_{i}"] + (chain_step_lines(i, self.vdd) if step else []))
 
-    def _ac_figures(self, figs, name, i):
-        """(capacitance at vctrl, the tuning chain's lag as one pole) of the AC run i of session name."""
+    def _ac_figures(self, figs, name, i, step=True):
+        """(capacitance at vctrl, the tuning chain's lag) of the AC run i of session name: with step, the ChainLag
+        of the transients after it (the ring's measured response, the charge's landing time, the charge per unit of
+        error and the mux's pull on the reference, chain_step_figures); without, one pole at the -3 dB point of the
+        gain from vctrl to vc."""
         if f"c_vctrl_{i}" not in figs:
             raise spice.SimError(f"{name}: c_vctrl_{i} not printed")
+        if step:
+            return figs[f"c_vctrl_{i}"], chain_step_figures(self.folder / name / f"chain_free_{i}.txt",
+                                                            self.folder / name / f"chain_step_{i}.txt")
         f, (gvc,) = read_columns(self.folder / name / f"vc_gain_{i}.txt", 1)
         return figs[f"c_vctrl_{i}"], chain_lag_s(f, gvc)
 
     def chain_lags(self, points, name="chain_lag"):
-        """The tuning chain's lag (s) and the capacitance at vctrl (F) at each (band, code), from AC runs of mdll_core
-        in one session (every tail on vc in place, as in the loop)."""
+        """The tuning chain's lag (s) as one pole and the capacitance at vctrl (F) at each (band, code), from AC runs
+        of mdll_core in one session (every tail on vc in place, as in the loop); no step transient (the model bench's
+        model carries the one pole)."""
         lines = []
         for i, (band, code) in enumerate(points):
             lines += [f"alter vp{2 - j} dc = {bit}*vdd_v" for j, bit in enumerate(bits(band, 3))]
             lines += [f"alter vc{6 - j} dc = {bit}*vdd_v" for j, bit in enumerate(bits(code, 7))]
-            lines += self._ac_lines(i)
+            lines += self._ac_lines(i, step=False)
         figs = self.session(name, lines)
         out = []
         for i in range(len(points)):
-            c_vctrl, tau = self._ac_figures(figs, name, i)
+            c_vctrl, tau = self._ac_figures(figs, name, i, step=False)
             out.append((tau, c_vctrl))
         return out
 
@@ -453,8 +477,10 @@ def analyse_edges(e, t_edge1, n=N_LOOP, step_at=STEP_AT, icp_a=(160e-6, 160e-6),
     each reference edge), over the 10 cycles before the step and the last 10, must lie within Icp x 10 ps (the
     lock tolerance) of zero. The PFD's up and dn pulses are paired to the reference cycles: g is fitted from the
     decay of w_up - w_dn after the step, the step's own cycle left out (DR-7); their mean over the same windows is
-    printed (the PFD's verdict at lock: with the pump's own offset it need not be zero). vctrl must stay inside the pump's compliance range for the whole run. Static phase error and spur: the
-    last 20 reference cycles before the step, on rising and on falling clkout edges, the worse of the two. Count:
+    printed (the PFD's verdict at lock: with the pump's own offset it need not be zero). vctrl must stay inside the
+    pump's compliance range for the whole run. Static phase error and spur: the last 20 reference cycles before the
+    step, on rising and on falling clkout edges, the worse of the two; the run fails when lock_slow comes after the
+    window's first reference edge (spe_from_ns): such a window holds the acquisition, not the static error. Count:
     the last 20 reference cycles of the run. Power: the core's mean supply current over the locked cycles times
     VDD. Returns (figures, failures, trace)."""
     figs, fails = {}, []
@@ -558,6 +584,13 @@ def analyse_edges(e, t_edge1, n=N_LOOP, step_at=STEP_AT, icp_a=(160e-6, 160e-6),
     if "spe_rise_ps" in figs and "spe_fall_ps" in figs:
         figs["spe_ps"] = max(figs["spe_rise_ps"], figs["spe_fall_ps"])
         figs["spur_dbc"] = max(figs["spur_rise_dbc"], figs["spur_fall_dbc"])
+    # the rows ask for the static (locked) error: every comparison from the window's first reference edge on must
+    # already be within the lock tolerance (lock_slow counts to the first comparison that stays there), else the
+    # window holds the end of the acquisition (int/loop_ss: lock at 210 ns, the window from 100 ns, 63 ps)
+    figs["spe_from_ns"] = (t_ref[k0] - t_ref[0]) * 1e9
+    if "lock_slow_ns" in lock and lock["lock_slow_ns"] > figs["spe_from_ns"] + 1e-3:
+        fails.append(f"static phase error and spur: read from {figs['spe_from_ns']:.1f} ns (reference edge {k0}), "
+                     f"before lock ({lock['lock_slow_ns']:.1f} ns): not the static error")
     # count: the last 20 reference cycles of the run
     e1 = len(t_ref) - 1
     e0 = e1 - 20
@@ -589,17 +622,145 @@ def analyse_loop(datfile, t_edge1, vdd, n=N_LOOP, step_at=STEP_AT, icp_a=(160e-6
 
 # --- the model on the same start and step (step_match) -----------------------------------------------------------
 
+def _area(y, x):
+    """The trapezoid rule."""
+    return float(np.sum(0.5 * (y[1:] + y[:-1]) * np.diff(x)))
+
+
+class ChainLag(float):
+    """The tuning chain's lag (s) from the start point's session, with the loop's response measured where it acts
+    (chain_step_figures). The float is the delay of the measured step response, the area of 1 - s from the step on
+    (the lag one pole would need to lose as much of the first cycle's correction), so the bench's chain_pole_mhz
+    stays comparable; the attributes carry the response itself, when the pump's charge lands after the reference
+    edge, the charge per unit of error, and the mux's pull on the reference edge. The loop bench passes it to
+    model_step as tau_chain_s."""
+
+    def __new__(cls, step_t_s, step_s, t_charge_s, i_eff_a, ref_kick, e_levels_s):
+        t, s = np.asarray(step_t_s, dtype=float), np.asarray(step_s, dtype=float)
+        obj = super().__new__(cls, _area(1.0 - s, t))
+        obj.step_t_s, obj.step_s, obj.t_charge_s, obj.i_eff_a = t, s, t_charge_s, i_eff_a
+        obj.ref_kick, obj.e_levels_s = ref_kick, e_levels_s
+        return obj
+
+
+def chain_step_lines(i, vdd, e_free_s=(45e-12, -45e-12), t_first=2e-9, cycles=8, step_in=4.5, ramp=1e-10,
+                     edge=0.375e-9, t_free=27e-9, free_after=30e-9):
+    """Two transients of mdll_core with vctrl forced through Rforce = 1 ohm (hold_mid low) that step vctrl from v_a
+    to v_b, where the free ring's N T - Tref is e_free_s (+-45 ps: a correction of about 90 ps around the loop's
+    settled point), v_a and v_b on the line through the start point's forced points 1 and 2 (vctrl = VDD/2 -+ dv:
+    ngspice's plots tran2 and tran3 of the start point's session).
+    1. The ring free (injection and loop off, as the points), started by the deck's reference edge; vctrl steps at
+       t_free (the ring's start-up over by then) and the run goes on free_after: chain_free_i.txt, fb at the mux
+       input (differential).
+    2. Injection and the loop on from the operating point (no enable transient inside the run): the reference (a
+       pulse with the loop bench's 0.375 ns edges) starts the ring at t_first and injects every 10 ns after it;
+       vctrl steps in the quiet middle of reference cycle step_in, and the pump's current flows into the forcing
+       source: chain_step_i.txt, ref and fb at the mux inputs (differential) and i(vforce). At a fixed vctrl the
+       injected ring's error still settles slowly at ss (142, 89, 60, 45, 39 ps at the first five comparisons,
+       design run build/run/hG/old_ss63; cause not found), so chain_step_figures reads its levels from the third
+       cycle on, and the level before the step is not fully settled there.
+    chain_step_figures reads both."""
+    t_step = t_first + step_in * TREF
+    tstop = t_first + cycles * TREF + 4e-9
+    lines = ["let kv_s = (tran3.f_2 - tran2.f_1) / (tran3.vctrl0_2 - tran2.vctrl0_1)"]
+    for name, e in zip(("va_s", "vb_s"), e_free_s):
+        lines.append(f"let {name} = tran3.vctrl0_2 + ({N_LOOP} / ({TREF:g} + {e:g}) / 1e6 - tran3.f_2) / kv_s")
+    lines += ["print kv_s va_s vb_s", "set va_v = $&va_s", "set vb_v = $&vb_s",      # variables outlive the plot
+              "alter vhold dc = 0", "alter rforce r = 1", "alter vforce dc = $va_v",
+              f"alter @vforce[pulse] = [ $va_v $vb_v {t_free:g} {ramp:g} {ramp:g} 1 2 ]",
+              f"tran 2.5e-11 {t_free + free_after:g} 0 2.5e-11",
+              "let fbd = v(xcore.fb_p) - v(xcore.fb_n)",
+              f"wrdata chain_free_{i}.txt fbd",
+              f"alter @vrefin[pulse] = [ 0 {vdd} {t_first:g} {edge:g} {edge:g} {TREF / 2 - edge:g} {TREF:g} ]",
+              f"alter vinj dc = {vdd}", f"alter vloop dc = {vdd}",
+              f"alter @vforce[pulse] = [ $va_v $vb_v {t_step:g} {ramp:g} {ramp:g} 1 2 ]",
+              f"tran 2.5e-11 {tstop:g} 0 2.5e-11",
+              "let refd = v(xcore.ref_p) - v(xcore.ref_n)",
+              "let fbd = v(xcore.fb_p) - v(xcore.fb_n)",
+              "let ivf = i(vforce)",
+              f"wrdata chain_step_{i}.txt refd fbd ivf"]
+    return lines
+
+
+def chain_step_figures(free_path, step_path, n=N_LOOP, base=(2, 3), final=(6, 7), t_free=27e-9, ramp=1e-10,
+                       before=(-10e-9, -0.5e-9), settled_from=20e-9):
+    """From chain_step_lines' runs (same defaults): the ring's response to the step of vctrl, when the pump's
+    charge lands after the reference edge, and the charge per unit of error.
+
+    Step response (run 1, the free ring): each period between rising fb edges less the mean of those whose middle
+    lies `before` the step, over the mean change of those from settled_from on: s at each period's middle, in time
+    from the middle of the source's step, from (0, 0).
+    Charge (run 2): reference edges k = 0 (the ring's start), 1, 2, ... at the mux; cycle k runs from edge k to the
+    comparison at edge k + 1. i(vforce) (the pump's current, which the forcing source takes) from 1 ns before to
+    4 ns after each reference edge (the step lies 5 ns off every window); i_eff = (Q_a - Q_b) / (e_a - e_b) between
+    the comparisons that close the cycles `base` (before the step) and `final` (settled after it), e at the mux
+    inputs (ring late positive); the landing time is the centroid of the difference of the two levels' current
+    pulses from the reference edge (what the two share, the pump's switching, cancels). The mux's pull on the
+    reference: kappa = -(d_b - d_a) / (e_b - e_a), d the reference edge at the mux less k Tref (the source's edges
+    are periodic), averaged over the same comparisons. Returns ChainLag."""
+    t, (fbd,) = read_columns(free_path, 1)
+    edges = measure.crossings(t, fbd, 0.0, "rise")
+    per, mid = np.diff(edges), 0.5 * (edges[1:] + edges[:-1]) - (t_free + ramp / 2)
+    pre, post = (mid > before[0]) & (mid < before[1]), mid >= settled_from
+    if np.sum(pre) < 4 or np.sum(post) < 4:
+        raise spice.SimError(f"{free_path}: {np.sum(pre)} periods before the step and {np.sum(post)} settled, "
+                             "4 of each needed")
+    p0, d_inf = float(np.mean(per[pre])), float(np.mean(per[post]) - np.mean(per[pre]))
+    if not d_inf < 0:
+        raise spice.SimError(f"{free_path}: the ring's period did not fall with vctrl's step ({d_inf * 1e12:.3g} ps)")
+    keep = mid > 0
+    ts = np.concatenate([[0.0], mid[keep]])
+    ss = np.concatenate([[0.0], (per[keep] - p0) / d_inf])
+    t, (refd, fbd, ivf) = read_columns(step_path, 3)
+    t_ref = measure.crossings(t, refd, 0.0, "rise")
+    t_fb = measure.crossings(t, fbd, 0.0, "rise")
+    ka, kb = [k + 1 for k in base], [k + 1 for k in final]
+    if len(t_ref) < max(kb) + 1 or len(t_fb) < 2:
+        raise spice.SimError(f"{step_path}: {len(t_ref)} reference edges, {max(kb) + 1} needed")
+    e = np.array([t_fb[np.argmin(np.abs(t_fb - t_ref[k]))] - t_ref[k] for k in ka + kb])
+    if np.any(np.abs(e) > 0.25 * TREF / n):
+        raise spice.SimError(f"{step_path}: a comparison outside the select window (errors {e * 1e12} ps)")
+    # the charge and its first moment about the reference edge in each window, on the run's own time points
+    cq = np.concatenate([[0.0], np.cumsum(0.5 * (ivf[1:] + ivf[:-1]) * np.diff(t))])
+    ti = t * ivf
+    cm = np.concatenate([[0.0], np.cumsum(0.5 * (ti[1:] + ti[:-1]) * np.diff(t))])
+
+    def window(k):
+        lo, hi = t_ref[k] - 1e-9, t_ref[k] + 4e-9
+        q = np.interp(hi, t, cq) - np.interp(lo, t, cq)
+        return q, np.interp(hi, t, cm) - np.interp(lo, t, cm) - t_ref[k] * q
+    qa, ma = np.mean([window(k) for k in ka], axis=0)
+    qb, mb = np.mean([window(k) for k in kb], axis=0)
+    ea, eb = float(np.mean(e[:len(ka)])), float(np.mean(e[len(ka):]))
+    dq = float(qa - qb)
+    if not (ea - eb > 0 and dq > 0):
+        raise spice.SimError(f"{step_path}: no charge against the error (errors {ea * 1e12:.4g} and {eb * 1e12:.4g} "
+                             f"ps, charge difference {dq * 1e15:.4g} fC)")
+    d = t_ref - np.arange(len(t_ref)) * TREF
+    kappa = float(np.mean(d[kb]) - np.mean(d[ka])) / (ea - eb)
+    return ChainLag(ts, ss, float(ma - mb) / dq, dq / (ea - eb), kappa, (ea, eb))
+
+
 def model_step(inputs, first_err_s, cycles=CYCLES - 1, step_at=STEP_AT - 1, step_s=STEP_PS * 1e-12):
-    """The loop model (model/mdll.py) with the loop inputs that this bench measured at the corner (the tuning
-    chain's lag from the start point's AC run among them), run from the transistor run's first error with the same
-    reference step, and g fitted from its up and dn widths as on the transistors. The model's cycle k is the comparison at reference edge k + 1 (its cycle 0 is the first
-    comparison), so the step's cycle is STEP_AT - 1. Returns (g_model, params)."""
+    """The loop model (model/mdll.py) with the loop inputs that this bench measured at the corner, run from the
+    transistor run's first error with the same reference step, and g fitted from its up and dn widths as on the
+    transistors. The tuning chain comes as the start point's ChainLag (tau_chain_s): the ring's measured step
+    response to vctrl, the time the pump's charge lands after the reference edge, the PFD's gain G = i_eff / Icp
+    (the measured charge per unit of error over the pump's mean current at vmid) and the mux's pull on the
+    reference edge; a plain number is one pole. The model's cycle k is the comparison at reference edge k + 1
+    (its cycle 0 is the first comparison), so the step's cycle is STEP_AT - 1. Returns (g_model, params)."""
     mdll = import_model("mdll")
+    lag = inputs["tau_chain_s"]
+    if getattr(lag, "step_t_s", None) is not None:
+        chain = dict(chain_step=(lag.step_t_s, lag.step_s), t_charge_s=lag.t_charge_s, ref_kick=lag.ref_kick,
+                     pfd_gain=lag.i_eff_a / (0.5 * (inputs["icp_up_a"] + inputs["icp_dn_a"])))
+    else:
+        chain = dict(tau_chain_s=float(lag))
     p = mdll.LoopParams(n=N_LOOP, fref_hz=FREF, f0_hz=inputs["f0_mhz"] * 1e6,
                         kt_rel_per_v=inputs["kt_rel_per_v"], icp_up_a=inputs["icp_up_a"],
                         icp_dn_a=inputs["icp_dn_a"], c_loop_f=inputs["c_loop_f"], t_ov_s=inputs["t_ov_s"],
                         offset_s=inputs["offset_s"], vmid_v=inputs["vmid_v"], vctrl_lo_v=VCTRL_LO,
-                        vctrl_hi_v=VCTRL_HI, vdd_v=inputs["vdd_v"], tau_chain_s=inputs["tau_chain_s"])
+                        vctrl_hi_v=VCTRL_HI, vdd_v=inputs["vdd_v"], **chain)
     r = mdll.run_loop(p, cycles, first_err_s, step_at=step_at, step_s=step_s, seed=1)
     g = measure.fit_loop_gain((r.up_s - r.dn_s)[step_at:], skip_first=1)
     return g, p
@@ -708,23 +869,28 @@ def loop(args):
         sp = b.start_point(sband, scode)
         pred = (N_LOOP / (sp["f0_mhz"] * 1e6) - TREF) * 1e12
         notes.append(f"start band {sband} code {scode}: {sp['f0_mhz']:.2f} MHz at vmid, N T - Tref {pred:.1f} ps")
-        if pred >= START_MIN_PS:
+        if START_MIN_PS <= pred <= START_MAX_PS:
             break
-        # the curve read low here: shift it by what it missed and take the code again
+        # the curve missed here: shift it by what it missed and take the code again, one code at least further
         f_want = N_LOOP / (TREF + FIRST_ERR_PS * 1e-12) / 1e6
         miss = sp["f0_mhz"] - code_curve(f_meas[sband])(scode)
         x = code_for(f_meas[sband], f_want - miss)
         if x is None or x < 0:
             raise RuntimeError(f"start: band {sband} runs faster than {f_want:.1f} MHz at code 0")
-        scode = min(x, scode - 1)
+        scode = min(x, scode - 1) if pred < START_MIN_PS else min(max(x, scode + 1), 127)
     else:
-        raise RuntimeError(f"start: no code found with N T - Tref of at least {START_MIN_PS} ps")
+        raise RuntimeError(f"start: no code found with N T - Tref within {START_MIN_PS} to {START_MAX_PS} ps")
     out.update(start_band=sband, start_code=scode, start_f0_mhz=sp["f0_mhz"], start_err_pred_ps=pred,
                kvco_rel_per_v=sp["kt_rel_per_v"], c_loop_pf=sp["c_loop_f"] * 1e12)
-    # the tuning chain's lag at the start's code, from the start point's AC run: the model of step_match follows
-    # vctrl through it
+    # the tuning chain's step response at the start's code and the loop's charge figures, from the start point's
+    # session: the model of step_match follows vctrl through them
     tau_chain = sp["tau_chain_s"]
-    out["chain_pole_mhz"] = 1e-6 / (2 * math.pi * tau_chain)
+    out["chain_pole_mhz"] = 1e-6 / (2 * math.pi * tau_chain)   # the one pole of the same delay, for comparison
+    out["chain_delay_ns"] = float(tau_chain) * 1e9
+    for key, attr, scale in (("t_charge_ns", "t_charge_s", 1e9), ("i_eff_ua", "i_eff_a", 1e6),
+                             ("ref_kick", "ref_kick", 1.0)):
+        if hasattr(tau_chain, attr):
+            out[key] = float(getattr(tau_chain, attr)) * scale
     # the closed loop
     dat, t_edge1, run_dir = b.loop_run(sband, scode)
     op_figs, op_notes, op_fails = check_op(measure.read_op_raw(run_dir / "op.raw"), b.vdd)

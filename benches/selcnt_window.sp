@@ -6,7 +6,8 @@ selcnt window bench: start on a ref edge, then three windows; sel and pd_en edge
 * (W = 24 um nfet gate with overlaps). The start ref edge at tst is a virtual
 * fb_p rising edge (the injected one), so fb_p rises at tst + k T. ndiv and tper are set by the driver, with n1 n0.
 * Prints: sel_open_ps (least time sel_p opens before the fb_p edge it surrounds), sel_close_ps (least time it
-* closes after), sel_margin_ps (least distance of any sel_p edge from any fb crossing), pd_open_ps, pd_close_ps,
+* closes after), sel_margin_ps (least distance of any sel_p or sel_n edge from any fb crossing), seln_lag_ps (the
+* largest time between a sel_p edge and the sel_n edge of the same window end), pd_open_ps, pd_close_ps,
 * start_sel_ps (sel_p fall after the start ref edge), first_win_edges (fb_p edges from start to the first window),
 * div_ratio (fb periods between two divout rises), idd_ua (mean supply current over the three windows).
 .param ndiv=8 tper=1.25n nsel1=1 nsel0=0 injen=1
@@ -54,6 +55,7 @@ let sc = 1
 let po = 1
 let pc = 1
 let mg = 1
+let lg = 0
 let k = 1
 repeat 3
   let kf = k + 1
@@ -98,8 +100,33 @@ repeat 3
     let tb = tb2
   end
   let mg = min(mg, min(ta - tsc, tsc - tb))
+* sel_n's edges (its fall as the window opens, its rise as it closes): the same distance from fb, and their lag
+* behind sel_p's (injmux hands the tail over between the two select switches in that lag)
+  meas tran tno when v(sel_n)=$&vh fall=$&k
+  meas tran tnc when v(sel_n)=$&vh rise=$&kf
+  let lg = max(lg, max(abs(tno - tso), abs(tnc - tsc)))
+  meas tran ta when v(ck_p)=v(ck_n) cross=1 td=$&tno
+  let tb0 = tno - 0.75*tper
+  meas tran tb1 when v(ck_p)=v(ck_n) cross=1 td=$&tb0
+  meas tran tb2 when v(ck_p)=v(ck_n) cross=2 td=$&tb0
+  let tb = tb1
+  if tb2 < tno
+    let tb = tb2
+  end
+  let mg = min(mg, min(ta - tno, tno - tb))
+  meas tran ta when v(ck_p)=v(ck_n) cross=1 td=$&tnc
+  let tb0 = tnc - 0.75*tper
+  meas tran tb1 when v(ck_p)=v(ck_n) cross=1 td=$&tb0
+  meas tran tb2 when v(ck_p)=v(ck_n) cross=2 td=$&tb0
+  let tb = tb1
+  if tb2 < tnc
+    let tb = tb2
+  end
+  let mg = min(mg, min(ta - tnc, tnc - tb))
   let k = k + 1
 end
+let seln_lag_ps = lg*1e12
+print seln_lag_ps
 let sel_open_ps = so*1e12
 let sel_close_ps = sc*1e12
 let sel_margin_ps = mg*1e12

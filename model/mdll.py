@@ -10,17 +10,31 @@ charge lands on the loop capacitor:
 
     vctrl[k+1] = vctrl[k] + (Iup(vctrl) * up - Idn(vctrl) * dn - I_leak * Tref) / C
 
-With a tuning-chain lag tau (tau_chain_s, from the chain's own .noise run) the ring follows v_eff, which approaches
-vctrl edge by edge: v_eff[i] = vctrl + (v_eff[i-1] - vctrl) exp(-T / tau); the loop is then second order and the
-decay of its corrections is no longer geometric.
+The pulses are the PFD's verdict on e: up - dn = G e (G = pfd_gain, the charge per unit of error over Icp, as
+measured on mdll_core; 1 for an ideal PFD). The mux pulls on the reference: its reference edge moves by -kappa e
+(kappa = ref_kick: the ring's edge early, the reference edge at the mux late), so with the reference source's edge
+t_ref the error there is e = (t_fb - t_ref) / (1 - kappa) (+ offset), and the mux injects the moved edge
+t_ref - kappa e: a part kappa of each error comes back, of the other sign, in the next cycle.
+
+The ring does not follow vctrl at once: the charge of comparison k lands at t_c[k] = t_ref[k] + t_charge, and the
+tuning chain (vctrl -> vi -> vc -> the tails -> the ring's delay) passes it on with its measured step response s(t)
+(0 before the charge, 1 once settled). Each ring period runs at the control it sees at its middle, t_mid:
+
+    v_eff(t_mid) = vctrl[0] + sum_j dvctrl[j] s(t_mid - t_c[j])
+
+Where only one pole is known (tau_chain_s) s(t) = 1 - exp(-t / tau), applied edge by edge from the cycle's start.
+A lag that settles within a cycle leaves a part a of the correction in the next cycle and the rest in the one after,
+so the loop is second order: u[k+1] = u[k] - g e[k], e[k] = a u[k] + (1 - a) u[k-1] (u: the error that vctrl alone
+would give). The decay of its corrections is then not geometric, and g fitted to it depends on a.
 
 If the reference edge falls inside the select window (+-T/4 around the ring's N-th edge) the mux takes it in place of
 the ring's own edge, and the next cycle starts from it; if not, the ring runs on from its own edge. Linearised, with
 K_T = dT/dvctrl = -T kt (kt = (1/f) df/dvctrl) and N T = Tref:
 
-    e[k+1] = (1 - g) e[k],      g = N |K_T| Icp / C = Tref kt Icp / C,      f_bw = -ln(1 - g) fref / (2 pi)
+    e[k+1] = (1 - g) e[k],      g = N |K_T| G Icp / C = Tref kt G Icp / C,      f_bw = -ln(1 - g) fref / (2 pi)
 
-Every parameter comes from block benches at the corner (benches/model_bench.py); none is typed in here. Noise is
+Every parameter comes from block benches at the corner (benches/model_bench.py; chain_step, t_charge_s, pfd_gain
+and ref_kick from the loop bench's start point, benches/run.py chain_step_figures); none is typed in here. Noise is
 added per edge (Noise below): white and flicker frequency noise of the ring, the tuning chain's noise referred to
 vctrl, the pump's current noise while it conducts, and white timing noise of the reference edge (source and refbuf).
 
@@ -111,7 +125,12 @@ class LoopParams:
                   of the line 1 + kt (vctrl - vmid)
     noise         Noise (default: noiseless)
     tau_chain_s   first-order lag of the tuning chain (vctrl -> vi -> vc -> the tails): the ring follows v_eff,
-                  dv_eff/dt = (vctrl - v_eff) / tau; 0: the ring follows vctrl at once
+                  dv_eff/dt = (vctrl - v_eff) / tau; 0: the ring follows vctrl at once. Not used with chain_step
+    chain_step    optional (t_s array, s array): the ring's measured response to a step of vctrl, s from 0 (t = 0, the
+                  step) rising to 1, interpolated linearly, 1 beyond the table; in place of tau_chain_s
+    t_charge_s    when the pump's charge lands on vctrl, after the comparison's reference edge (with chain_step)
+    pfd_gain      G = d(up - dn) / de, the PFD's pulses against the error at the mux inputs (1: ideal)
+    ref_kick      kappa: the reference edge at the mux moves by -kappa e with the error e there (0: no pull)
     """
     n: int
     fref_hz: float = 100e6
@@ -132,17 +151,22 @@ class LoopParams:
     kt_curve: tuple | None = None
     noise: Noise = field(default_factory=Noise)
     tau_chain_s: float = 0.0
+    chain_step: tuple | None = None
+    t_charge_s: float = 0.0
+    pfd_gain: float = 1.0
+    ref_kick: float = 0.0
 
     def validate(self):
         """Raise ValueError on a garbled parameter: a model fed nonsense must not run."""
         if self.n not in NS:
             raise ValueError(f"n must be 6, 7 or 8, not {self.n!r}")
-        pos = ["fref_hz", "f0_hz", "kt_rel_per_v", "icp_up_a", "icp_dn_a", "c_loop_f", "vdd_v", "window_frac"]
+        pos = ["fref_hz", "f0_hz", "kt_rel_per_v", "icp_up_a", "icp_dn_a", "c_loop_f", "vdd_v", "window_frac",
+               "pfd_gain"]
         for name in pos:
             val = getattr(self, name)
             if not (isinstance(val, (int, float)) and math.isfinite(val) and val > 0):
                 raise ValueError(f"{name} must be a finite positive number, not {val!r}")
-        for name in ["t_ov_s", "offset_s", "leak_a", "vmid_v", "vctrl_lo_v", "vctrl_hi_v"]:
+        for name in ["t_ov_s", "offset_s", "leak_a", "vmid_v", "vctrl_lo_v", "vctrl_hi_v", "t_charge_s"]:
             val = getattr(self, name)
             if not (isinstance(val, (int, float)) and math.isfinite(val)):
                 raise ValueError(f"{name} must be a finite number, not {val!r}")
@@ -151,6 +175,8 @@ class LoopParams:
             raise ValueError(f"tau_chain_s must be a finite number >= 0, not {self.tau_chain_s!r}")
         if self.t_ov_s < 0:
             raise ValueError(f"t_ov_s must be >= 0, not {self.t_ov_s!r}")
+        if not (isinstance(self.ref_kick, (int, float)) and math.isfinite(self.ref_kick) and abs(self.ref_kick) < 0.5):
+            raise ValueError(f"ref_kick must be a finite number within +-0.5, not {self.ref_kick!r}")
         if not (0 < self.vctrl_lo_v < self.vmid_v < self.vctrl_hi_v < self.vdd_v):
             raise ValueError(f"need 0 < vctrl_lo {self.vctrl_lo_v} < vmid {self.vmid_v} < vctrl_hi "
                              f"{self.vctrl_hi_v} < vdd {self.vdd_v}")
@@ -163,6 +189,14 @@ class LoopParams:
             if v.ndim != 1 or v.shape != r.shape or len(v) < 2 or np.any(np.diff(v) <= 0) or np.any(r <= 0) \
                     or not np.all(np.isfinite(r)):
                 raise ValueError("kt_curve must be (rising vctrl, positive f/f0) arrays of one length >= 2")
+        if self.chain_step is not None:
+            try:
+                t, s = (np.asarray(x, dtype=float) for x in self.chain_step)
+            except (TypeError, ValueError) as exc:
+                raise ValueError("chain_step must be (t_s, s) arrays") from exc
+            if t.ndim != 1 or t.shape != s.shape or len(t) < 2 or t[0] < 0 or np.any(np.diff(t) <= 0) \
+                    or not np.all(np.isfinite(s)):
+                raise ValueError("chain_step must be rising times from 0 and finite s, of one length >= 2")
         if not isinstance(self.noise, Noise):
             raise ValueError("noise must be a Noise")
         self.noise.validate()
@@ -220,8 +254,9 @@ def pump_currents_a(p, vctrl_v):
 
 
 def pfd_pulses_s(p, e_s):
-    """Tri-state PFD with reset overlap: up = max(e, 0) + t_ov, dn = max(-e, 0) + t_ov."""
-    return max(e_s, 0.0) + p.t_ov_s, max(-e_s, 0.0) + p.t_ov_s
+    """Tri-state PFD with reset overlap and gain G: up = max(G e, 0) + t_ov, dn = max(-G e, 0) + t_ov."""
+    v = p.pfd_gain * e_s
+    return max(v, 0.0) + p.t_ov_s, max(-v, 0.0) + p.t_ov_s
 
 
 def charge_v(p, vctrl_v, up_s, dn_s, q_noise_c=0.0):
@@ -230,9 +265,21 @@ def charge_v(p, vctrl_v, up_s, dn_s, q_noise_c=0.0):
     return (iup * up_s - idn * dn_s - p.leak_a / p.fref_hz + q_noise_c) / p.c_loop_f
 
 
+def chain_response(p, t_s):
+    """s(t): the ring's measured response to a step of vctrl at t = 0 (chain_step), 0 before it, 1 after the table;
+    one pole, 1 - exp(-t / tau), where only tau_chain_s is known; a step where neither is."""
+    t = np.asarray(t_s, dtype=float)
+    if p.chain_step is not None:
+        ts, ss = (np.asarray(x, dtype=float) for x in p.chain_step)
+        return np.where(t < ts[0], 0.0, np.interp(t, ts, ss, right=1.0))
+    if p.tau_chain_s > 0:
+        return np.where(t < 0, 0.0, 1.0 - np.exp(-np.maximum(t, 0.0) / p.tau_chain_s))
+    return np.where(t < 0, 0.0, 1.0)
+
+
 def loop_gain(p):
-    """g = Tref kt Icp / C (= N |K_T| Icp / C with N T = Tref), Icp the mean of up and down."""
-    return p.kt_rel_per_v * 0.5 * (p.icp_up_a + p.icp_dn_a) / (p.c_loop_f * p.fref_hz)
+    """g = Tref kt G Icp / C (= N |K_T| G Icp / C with N T = Tref), Icp the mean of up and down."""
+    return p.kt_rel_per_v * p.pfd_gain * 0.5 * (p.icp_up_a + p.icp_dn_a) / (p.c_loop_f * p.fref_hz)
 
 
 def bandwidth_hz(g, fref_hz):
@@ -243,8 +290,8 @@ def bandwidth_hz(g, fref_hz):
 
 
 def static_error_s(p):
-    """Settled error at the PFD (linear): net charge zero, Iup (e + t_ov) - Idn t_ov = I_leak Tref (e > 0)."""
-    return ((p.icp_dn_a - p.icp_up_a) * p.t_ov_s + p.leak_a / p.fref_hz) / p.icp_up_a
+    """Settled error at the PFD (linear): net charge zero, Iup (G e + t_ov) - Idn t_ov = I_leak Tref (e > 0)."""
+    return ((p.icp_dn_a - p.icp_up_a) * p.t_ov_s + p.leak_a / p.fref_hz) / (p.icp_up_a * p.pfd_gain)
 
 
 def fit_loop_gain(corrections, skip_first=1):
@@ -302,7 +349,8 @@ def run_loop(p, cycles, first_err_s, step_at=None, step_s=0.0, seed=None):
 
     first_err_s: the first comparison's error (vctrl is set so that N T - Tref equals it); None starts at
     p.vctrl0_v (vmid if None), the error then following from f0. A reference phase step of step_s (positive:
-    reference later): e[step_at] is the first comparison against the stepped reference. seed: the noise generator's seed (required when any noise is on)."""
+    reference later): e[step_at] is the first comparison against the stepped reference. seed: the noise generator's
+    seed (required when any noise is on)."""
     p.validate()
     if step_at is not None and not (isinstance(step_at, int) and 0 <= step_at < cycles):
         raise ValueError(f"step_at must be a cycle index within the run, not {step_at!r}")
@@ -338,11 +386,19 @@ def run_loop(p, cycles, first_err_s, step_at=None, step_s=0.0, seed=None):
     t_start = w_ref[0]                      # the ring starts on the reference edge of cycle 0
     v_eff = v                               # the control the ring sees (the tuning chain's lag)
     steps = np.arange(1, n + 1)
+    v_settled = v                           # chain_step: vctrl less the charges still passing the chain,
+    passing = []                            # which are kept as (t_c, dvctrl)
     for k in range(cycles):
         t_ref[k] = (k + 1) * tref + w_ref[k + 1] + (step_s if step_at is not None and k >= step_at else 0.0)
         sl = slice(k * n, (k + 1) * n)
         # N ring periods from the start edge, each at vctrl (plus the tuning chain's noise) with the ring's noise
-        if p.tau_chain_s > 0:
+        if p.chain_step is not None:
+            # each period at the control it sees at its middle: every charge through the chain's step response
+            while passing and t_start - passing[0][0] >= p.chain_step[0][-1]:
+                v_settled += passing.pop(0)[1]
+            t_mid = t_start + (steps - 0.5) * ring_period_s(p, v)
+            v_edges = v_settled + sum(dv * chain_response(p, t_mid - tc) for tc, dv in passing)
+        elif p.tau_chain_s > 0:
             # edge by edge the ring's control approaches vctrl: v_eff[i] = v + (v_eff - v) exp(-i T / tau)
             v_edges = v + (v_eff - v) * np.exp(-steps * ring_period_s(p, v) / p.tau_chain_s)
             v_eff = v_edges[-1]
@@ -355,8 +411,10 @@ def run_loop(p, cycles, first_err_s, step_at=None, step_s=0.0, seed=None):
         e[k] = t_fb - t_ref[k] + p.offset_s
         if abs(t_fb - t_ref[k]) <= window:
             inj[k] = True
+            e_mux = (t_fb - t_ref[k]) / (1.0 - p.ref_kick)   # the mux's reference edge moved by -kappa e_mux
+            e[k] = e_mux + p.offset_s
             up[k], dn[k] = pfd_pulses_s(p, e[k])
-            t_edges[-1] = t_ref[k]           # the mux takes the reference edge in place of the ring's own
+            t_edges[-1] = t_ref[k] - p.ref_kick * e_mux     # the mux takes that edge in place of the ring's own
         else:
             # outside the window the PFD (enabled by pd_en, the same window) sees the ring's edge only: its dn flop
             # is set and held until the window closes (approximation: T/4 plus the reset overlap). That slows the
@@ -366,8 +424,10 @@ def run_loop(p, cycles, first_err_s, step_at=None, step_s=0.0, seed=None):
         edges[sl] = t_edges
         t_start = t_edges[-1]
         q_noise = w_pump[k] * math.sqrt(0.5 * nz.pump_i2hz * (up[k] + dn[k])) if nz.pump_i2hz else 0.0
-        v = min(p.vdd_v, max(0.0, v + charge_v(p, v, up[k], dn[k], q_noise)))
-        vc[k] = v
+        v_new = min(p.vdd_v, max(0.0, v + charge_v(p, v, up[k], dn[k], q_noise)))
+        if p.chain_step is not None:
+            passing.append((t_ref[k] + p.t_charge_s, v_new - v))
+        v = vc[k] = v_new
     return LoopRun(e_s=e, up_s=up, dn_s=dn, vctrl_v=vc, injected=inj, t_ref_s=t_ref, edges_s=edges)
 
 

@@ -152,6 +152,82 @@ def test_chain_lag_slows_the_ring_response():
         mdll.run_loop(params(tau_chain_s=-1e-9), 10, 0.0)
 
 
+def _second_order(g, a, u0, cycles):
+    """The loop with a lag that settles within a cycle: u[k+1] = u[k] - g e[k], e[k] = a u[k] + (1 - a) u[k-1]."""
+    u_prev, u, e = u0, u0, []
+    for _ in range(cycles):
+        e.append(a * u + (1 - a) * u_prev)
+        u_prev, u = u, u - g * e[-1]
+    return np.array(e)
+
+
+def _delay(d_s):
+    """A measured step response that is a pure delay d: 0 until d, then 1."""
+    if d_s == 0:
+        return (np.array([0.0, 1e-15, 1e-9]), np.array([0.0, 1.0, 1.0]))
+    return (np.array([0.0, d_s, d_s + 1e-15, d_s + 1e-9]), np.array([0.0, 0.0, 1.0, 1.0]))
+
+
+@pytest.mark.parametrize("d_s, t_charge_s, a", [(5e-9, 0.0, 0.5), (2.5e-9, 0.0, 0.75), (2.5e-9, 2.5e-9, 0.5),
+                                                 (0.0, 0.0, 1.0)])
+def test_chain_step_delay_is_the_second_order_loop(d_s, t_charge_s, a):
+    """A step response that is a delay d, with the charge landing t_charge after the reference edge: of the 8
+    periods of 1.25 ns (middles at 0.625, 1.875, ... ns) the part a = (8 - (d + t_charge) / 1.25) / 8 sees a
+    charge within its cycle, the rest in the next; the errors follow the second-order recursion with g = 0.24
+    (small errors: the periods stay within 0.2 % of 1.25 ns)."""
+    p = params(chain_step=_delay(d_s), t_charge_s=t_charge_s)
+    r = mdll.run_loop(p, 30, 2e-12)
+    want = _second_order(mdll.loop_gain(p), a, r.e_s[0], 30)
+    assert np.allclose(r.e_s, want, rtol=0, atol=0.01 * abs(r.e_s[0]))
+
+
+def test_chain_step_one_pole_table_is_the_one_pole_lag():
+    """The one pole given as a table (1 - exp(-t / tau), finely sampled) and as tau_chain_s agree within 2 % of the
+    first error (the table evaluates each period at its middle, tau_chain_s at its end: a small difference)."""
+    tau = 3e-9
+    t = np.linspace(0, 40e-9, 4001)
+    r1 = mdll.run_loop(params(chain_step=(t, 1 - np.exp(-t / tau))), 30, 20e-12)
+    r0 = mdll.run_loop(params(tau_chain_s=tau), 30, 20e-12)
+    assert np.allclose(r1.e_s, r0.e_s, rtol=0, atol=0.06 * 20e-12)
+    assert not np.allclose(r1.e_s, mdll.run_loop(params(), 30, 20e-12).e_s, rtol=0, atol=0.06 * 20e-12)
+
+
+def test_pfd_gain_scales_the_loop_gain():
+    """G multiplies g: the noiseless decay ratio is 1 - G g, and the settled error is divided by G."""
+    p = params(pfd_gain=1.25)
+    assert mdll.loop_gain(p) == pytest.approx(0.30, rel=1e-12)
+    r = mdll.run_loop(p, 30, 5e-12)
+    assert np.allclose(r.e_s[1:12] / r.e_s[:11], 0.70, rtol=0.02)
+    q = params(icp_dn_a=170e-6, pfd_gain=2.0)
+    assert mdll.static_error_s(q) == pytest.approx(10e-6 * 0.3e-9 / (160e-6 * 2.0), rel=1e-12)
+
+
+def test_ref_kick_feeds_part_of_the_error_back():
+    """With the mux's pull kappa (no lag) the errors follow e[k+1] = (u[k+1] - kappa e[k]) / (1 - kappa),
+    u[k+1] = u[k] - g e[k] (u: N T - Tref of the cycle), g = 0.24, from e[0] = u[0] / (1 - kappa)."""
+    kappa = 0.06
+    p = params(ref_kick=kappa)
+    r = mdll.run_loop(p, 30, 5e-12)
+    g = mdll.loop_gain(p)
+    u = 5e-12
+    e = [u / (1 - kappa)]
+    for _ in range(29):
+        u = u - g * e[-1]
+        e.append((u - kappa * e[-1]) / (1 - kappa))
+    assert np.allclose(r.e_s, e, rtol=0, atol=0.02 * 5e-12)
+
+
+@pytest.mark.parametrize("bad", [dict(pfd_gain=0.0), dict(pfd_gain=-1.0), dict(pfd_gain=math.nan),
+                                 dict(ref_kick=0.5), dict(ref_kick=math.nan),
+                                 dict(t_charge_s=math.inf), dict(chain_step=([0.0], [0.0])),
+                                 dict(chain_step=([0.0, 1e-9, 1e-9], [0.0, 0.5, 1.0])),
+                                 dict(chain_step=([-1e-9, 1e-9], [0.0, 1.0])),
+                                 dict(chain_step=([0.0, 1e-9], [0.0, math.nan])), dict(chain_step="step")])
+def test_garbled_chain_parameters_raise(bad):
+    with pytest.raises(ValueError):
+        mdll.run_loop(params(**bad), 10, 0.0)
+
+
 def _counts_of(f16_mhz, ratio=1.45):
     """Sampler counts at codes 16..112 of a band whose ring runs f16 at code 16 and ratio times that at 112."""
     import calibration
@@ -192,3 +268,95 @@ def test_a_void_term_withholds_only_its_rows():
     assert "refn" in mb.ROWS["rj_ps"]
     assert all("refn" not in mb.ROWS[r] for r in ("bw_mhz", "relock_ns", "preset_err_pct", "coldstart_us"))
     assert all("cal" in terms for terms in mb.ROWS.values())
+
+
+# --- the loop bench's measurement of the chain (benches/run.py: chain_step_figures, ChainLag, model_step) ---------
+
+def _write_pairs(path, t, cols):
+    """A wrdata file: an (x, y) pair of columns for each vector."""
+    rows = np.column_stack([c for col in cols for c in (t, col)])
+    np.savetxt(path, rows, fmt="%.12e")
+
+
+def _signal_with_rises(t, rises):
+    """A signal that rises through 0 at the given times and nowhere else (phase linear between them)."""
+    return np.sin(2 * np.pi * np.interp(t, rises, np.arange(len(rises)), left=-0.5, right=len(rises) - 0.75) + 1e-9)
+
+
+def _free_run(path, tau, t_free=27e-9, f0=790e6, df=8e6):
+    """A free ring whose frequency steps by df through one pole tau at the middle of the step (t_free + 50 ps)."""
+    t = np.arange(0, t_free + 30e-9, 2e-12)
+    ts = t_free + 0.5e-10
+    f = f0 + df * np.where(t > ts, 1 - np.exp(-np.maximum(t - ts, 0) / tau), 0.0)
+    phase = np.concatenate([[0.0], np.cumsum(0.5 * (f[1:] + f[:-1]) * np.diff(t))])
+    _write_pairs(path, t, [np.sin(2 * np.pi * phase - 0.3)])
+
+
+def _injected_run(path, errs, q0, i_eff, t_c, n=8, t_first=2e-9, tref=10e-9, kappa=0.0):
+    """Reference edges at the mux at t_first + k Tref - kappa errs[k]; the ring's n edges of cycle k end at the next
+    reference edge + errs[k+1];
+    the forcing source takes at each comparison a pulse of q0 + i_eff e (50 ps rms, centred t_c after the edge)
+    and a switching spike of no net charge (Gaussian pulses)."""
+    def gauss(x, sigma):
+        return np.exp(-0.5 * (x / sigma) ** 2) / (sigma * np.sqrt(2 * np.pi))
+    k_all = np.arange(len(errs))
+    t_ref = t_first + k_all * tref - kappa * np.asarray(errs)
+    t = np.arange(0, t_ref[-1] + 4.5e-9, 2e-12)
+    fb = [t_ref[0]]
+    for k in range(len(errs) - 1):
+        span = t_ref[k + 1] + errs[k + 1] - t_ref[k]
+        fb += list(t_ref[k] + span * np.arange(1, n + 1) / n)
+    ivf = np.zeros_like(t)
+    for k in range(1, len(errs)):
+        q = q0 + i_eff * errs[k]
+        ivf += q * gauss(t - t_ref[k] - t_c, 50e-12)
+        ivf += 2e-3 * 20e-12 * (gauss(t - t_ref[k] - 0.15e-9, 10e-12) - gauss(t - t_ref[k] - 0.3e-9, 10e-12))
+    refs = np.append(t_ref, t_ref[-1] + tref)              # one more rise past the end of each: the last stays sharp
+    fbs = np.append(fb, fb[-1] + tref / n)
+    _write_pairs(path, t, [_signal_with_rises(t, refs), _signal_with_rises(t, fbs), ivf])
+
+
+def test_chain_step_figures_known_answers(tmp_path):
+    """The measured response of a one-pole ring has that pole's area (its delay) and rises 0 -> 1; the charge per
+    unit of error and the landing time come back from pulses of known size and place, the switching spike that the
+    two levels share cancelling."""
+    import run
+    tau = 3e-9
+    _free_run(tmp_path / "free.txt", tau)
+    errs = [0.0, 20e-12, 20e-12, 20e-12, 20e-12, 0.0, -60e-12, -60e-12, -60e-12]
+    _injected_run(tmp_path / "step.txt", errs, q0=2e-15, i_eff=230e-6, t_c=0.9e-9, kappa=0.05)
+    lag = run.chain_step_figures(tmp_path / "free.txt", tmp_path / "step.txt")
+    assert float(lag) == pytest.approx(tau, rel=0.08)
+    assert lag.ref_kick == pytest.approx(0.05, abs=1e-4)
+    assert lag.step_t_s[0] == 0 and lag.step_s[0] == 0
+    assert np.all(np.abs(lag.step_s[lag.step_t_s > 6 * tau] - 1) < 0.01)
+    assert lag.i_eff_a == pytest.approx(230e-6, rel=1e-3)
+    assert lag.t_charge_s == pytest.approx(0.9e-9, abs=5e-12)
+    assert lag.e_levels_s == pytest.approx((20e-12, -60e-12), abs=0.1e-12)
+
+
+def test_chain_step_figures_refuses_a_charge_against_the_error(tmp_path):
+    import run
+    _free_run(tmp_path / "free.txt", 3e-9)
+    errs = [0.0, 20e-12, 20e-12, 20e-12, 20e-12, 0.0, -60e-12, -60e-12, -60e-12]
+    _injected_run(tmp_path / "step.txt", errs, q0=2e-15, i_eff=-230e-6, t_c=0.9e-9)
+    with pytest.raises(run.spice.SimError):
+        run.chain_step_figures(tmp_path / "free.txt", tmp_path / "step.txt")
+
+
+def test_model_step_takes_the_measured_chain():
+    """model_step passes the ChainLag's response and landing time on, and G = i_eff / Icp; a plain number stays
+    one pole."""
+    import run
+    t = np.linspace(0, 20e-9, 81)
+    lag = run.ChainLag(t, 1 - np.exp(-t / 3e-9), 0.9e-9, 240e-6, 0.05, (0.0, -80e-12))
+    assert float(lag) == pytest.approx(3e-9, rel=0.01)
+    base = dict(f0_mhz=790.0, kt_rel_per_v=0.46, icp_up_a=160e-6, icp_dn_a=160e-6, c_loop_f=2.1e-12,
+                t_ov_s=0.33e-9, offset_s=0.0, vmid_v=0.9, vdd_v=1.8)
+    g, p = run.model_step({**base, "tau_chain_s": lag}, 150e-12)
+    assert p.pfd_gain == pytest.approx(1.5) and p.t_charge_s == 0.9e-9 and p.ref_kick == 0.05
+    assert np.array_equal(p.chain_step[0], t) and p.tau_chain_s == 0.0
+    g1, p1 = run.model_step({**base, "tau_chain_s": 3e-9}, 150e-12)
+    assert p1.chain_step is None and p1.pfd_gain == 1.0 and p1.ref_kick == 0.0 and p1.tau_chain_s == 3e-9
+    assert 0 < g < 1 and 0 < g1 < 1
+

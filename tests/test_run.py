@@ -48,6 +48,7 @@ def test_good_run_passes(good):
     figs, fails, _ = good
     assert fails == []
     assert "lock_ns" in figs
+    assert figs["lock_slow_ns"] <= figs["spe_from_ns"]                # the static error is read after lock
 
 
 def test_first_settled_and_step_error(good):
@@ -94,11 +95,11 @@ def test_count_power_vctrl_and_static_error(good):
     assert figs["vctrl_lo_v"] == run.VCTRL_LO and figs["vctrl_hi_v"] == run.VCTRL_HI
     assert run.VCTRL_LO <= figs["vctrl_min_v"] <= figs["vctrl_max_v"] <= run.VCTRL_HI
     # each cycle's injected period is short by the ring's error at the mux inputs, on both edges: the mean of
-    # that error's size over the 20 comparisons before the step's edge (edges 12 to 31)
+    # that error's size over the 20 comparisons before the step's edge (edges 20 to 39)
     js = mc.LOOP_STEP_AT
     want = np.mean(np.abs(mc.LOOP_SKEW + pfd_sequence()[js - 20:js])) * 1e12
     assert figs["spe_rise_ps"] == pytest.approx(want, abs=1e-3)
-    # falls: their groups are cut one comparison earlier (edges 11 to 30) and the period across a cycle boundary
+    # falls: their groups are cut one comparison earlier (edges 19 to 38) and the period across a cycle boundary
     # carries half the change of period between the cycles
     assert figs["spe_fall_ps"] == pytest.approx(want, abs=0.5)
     assert figs["spe_ps"] == max(figs["spe_rise_ps"], figs["spe_fall_ps"])
@@ -133,6 +134,16 @@ def test_a_drifting_vctrl_fails_the_run():
     figs, fails, _ = analyse(load_edges("loop_vctrl_drift.edges"))
     assert figs["q_net_fc"] == pytest.approx(mc.LOOP_C * mc.LOOP_DRIFT_V * 1e15, abs=0.05)   # C dv a cycle
     assert any(f.startswith("pump:") for f in fails)
+    assert "lock_ns" not in figs
+
+
+def test_a_lock_after_the_windows_start_fails_the_run():
+    """Static phase error and spur read on cycles still acquiring are not the static error (the ss run of commit
+    088d6d6 read from 100 ns and locked at 210 ns): the run fails, its figures printed."""
+    figs, fails, _ = analyse(load_edges("loop_slow_lock.edges"))
+    assert figs["lock_slow_ns"] > figs["spe_from_ns"] == pytest.approx((mc.LOOP_STEP_AT - 22) / mc.FREF * 1e9)
+    assert "spe_ps" in figs and "spur_dbc" in figs
+    assert any(f.startswith("static phase error and spur:") and "before lock" in f for f in fails)
     assert "lock_ns" not in figs
 
 

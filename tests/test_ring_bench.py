@@ -1,0 +1,231 @@
+"""The ring bench's pure parts (benches/ring_bench.py): the bounds and times of a run as ring.sp sets them, crossing
+counts, the operating-point check (LR-7), the row figures (a stopped ring withholds its rows), the band-order
+decision on known frequencies, and the scheduler with a stand-in worker that answers from a table (no ngspice):
+a failed run withholds the rows that rest on it and fails the bench; a garbled or missing figure never passes.
+"""
+import json
+import math
+from pathlib import Path
+
+import pytest
+
+import ring_bench as rb
+
+VDD = 1.8
+# A frequencies (MHz) at vmid of a design run of the band-order test (tt, build/run/hK/bands_tt): ordered bands
+F8 = [314.17, 431.99, 533.67, 621.98, 700.0, 770.0, 830.0, 880.0]
+F119 = [481.30, 668.37, 828.36, 965.67, 1080.0, 1180.0, 1260.0, 1330.0]
+GOOD_OP = dict(vhi=1.8, vlo=1e-9, vmid=0.8986, vctrl=0.8986)
+
+
+def table(f8=F8, f119=F119, down=0.8, up=1.1):
+    """f(band, code, phase) for every run: B at `down`, C at `up` times A."""
+    t = {}
+    for b in range(8):
+        for k, fs in ((8, f8), (119, f119)):
+            t[(b, k, "A")] = fs[b]
+            t[(b, k, "B")] = None if fs[b] is None else fs[b] * down
+            t[(b, k, "C")] = None if fs[b] is None else fs[b] * up
+    return t
+
+
+# --- bounds and times ----------------------------------------------------------------------------------------------
+
+def test_bounds_follow_ring_sp():
+    assert rb.bounds("A", 0, 8) == (200.0, 500.0)
+    assert rb.bounds("A", 0, 119, f8_band0=300.0) == pytest.approx((360.0, 660.0))
+    assert rb.bounds("A", 3, 8, f_prev=600.0) == (600.0, 900.0)
+    assert rb.bounds("B", 3, 8, f_a=600.0) == pytest.approx((360.0, 600.0))
+    assert rb.bounds("C", 3, 8, f_a=600.0) == pytest.approx((600.0, 780.0))
+
+
+def test_run_times():
+    tst, tmx, tchk, dchk = rb.run_times(500.0, 1000.0)
+    assert tst == pytest.approx(1.2e-9 + 24 / 500e6)
+    assert tmx == pytest.approx(1 / (50 * 1000e6))       # 50 steps a period of fUB
+    assert tchk == pytest.approx(1.2e-9 + 5 / 1000e6)    # the earliest 5th crossing
+    assert dchk == pytest.approx(0.25 / 1000e6)
+
+
+def test_rising_count_as_meas():
+    assert rb.rising_count([-1, 1, -1, 1, 1, -1, 0.5]) == 3
+    assert rb.rising_count([0, 1]) == 1                  # from 0 to above 0 counts
+    assert rb.rising_count([-1, 0, -1]) == 0             # touching 0 does not
+    assert rb.rising_count([1, 1, 1]) == 0
+
+
+def test_code_bits_and_commands():
+    assert rb.code_bits(119, 7) == [1, 1, 1, 0, 1, 1, 1]
+    cmds = rb.run_commands(5, 8, "B")
+    assert "alter vp2 dc = vdd_v" in cmds and "alter vp1 dc = 0" in cmds and "alter vp0 dc = vdd_v" in cmds
+    assert "alter vc3 dc = vdd_v" in cmds and "alter vc0 dc = 0" in cmds
+    assert cmds[-3:] == ["alter vhold dc = 0", "alter rforce r = 1", "alter vforce dc = 0.5"]
+    assert rb.run_commands(0, 8, "A")[-3] == "alter vhold dc = vdd_v"
+
+
+# --- operating point (LR-7) ----------------------------------------------------------------------------------------
+
+def test_check_op():
+    assert rb.check_op(GOOD_OP, VDD, "A") == []
+    assert rb.check_op({**GOOD_OP, "vmid": -6.06}, VDD, "A")            # the false point once met at ss
+    assert rb.check_op({**GOOD_OP, "vhi": VDD + 0.31}, VDD, "A")
+    assert rb.check_op({**GOOD_OP, "vlo": -0.31}, VDD, "A")
+    assert rb.check_op({**GOOD_OP, "vctrl": 0.4985}, VDD, "B")
+    assert rb.check_op({**GOOD_OP, "vctrl": 0.4995}, VDD, "B") == []    # B forces 0.5 V: 1 mV of tolerance
+
+
+def test_op_figures():
+    res = [dict(op=GOOD_OP), dict(op={**GOOD_OP, "vctrl": 0.5}), dict(op={**GOOD_OP, "vctrl": 1.3})]
+    figs, fails = rb.op_figures(res, VDD)
+    assert figs["op_ok"] == 1 and not fails
+    assert figs["vctrl_min_v"] == 0.5 and figs["vctrl_max_v"] == 1.3
+    figs, fails = rb.op_figures(res + [dict(op={**GOOD_OP, "vmid": 1.2})], VDD)
+    assert figs["op_ok"] == 0 and fails
+    assert rb.op_figures([], VDD)[1]                                    # no run: no figure, a failure
+
+
+# --- row figures ---------------------------------------------------------------------------------------------------
+
+def test_row_figures_all_measured():
+    t = table()
+    rows = rb.row_figures(lambda b, k, p: t[(b, k, p)], 1)
+    assert rows["fmin_mhz"] == F8[0] and rows["fmax_mhz"] == F119[7]
+    assert rows["overlap_mhz"] == pytest.approx(min(h - l for h, l in zip(F119[:7], F8[1:])))
+    assert rows["loop_range_pct"] == pytest.approx(10.0)                # up 10 %, down 20 %: the least
+
+
+def test_stopped_ring_withholds_its_rows():
+    t = table()
+    t[(0, 8, "A")] = 0.0                                                  # band 0 code 8 stopped
+    rows = rb.row_figures(lambda b, k, p: t[(b, k, p)], 1)
+    assert "fmin_mhz" not in rows and "loop_range_pct" not in rows
+    assert "fmax_mhz" in rows and "overlap_mhz" in rows                  # they rest on other points
+    t = table()
+    t[(7, 119, "B")] = 0.0                                                # stopped at 0.5 V
+    rows = rb.row_figures(lambda b, k, p: t[(b, k, p)], 1)
+    assert "loop_range_pct" not in rows and "fmax_mhz" in rows
+
+
+def test_missing_or_garbled_point_withholds_rows():
+    for bad in (None, math.nan, -1.0):
+        t = table()
+        t[(4, 8, "A")] = bad
+        rows = rb.row_figures(lambda b, k, p: t[(b, k, p)], 1)
+        assert "overlap_mhz" not in rows and "loop_range_pct" not in rows
+
+
+def test_false_operating_point_withholds_every_row():
+    t = table()
+    assert rb.row_figures(lambda b, k, p: t[(b, k, p)], 0) == {}
+
+
+# --- band order ----------------------------------------------------------------------------------------------------
+
+def test_band_order_ordered():
+    assert rb.band_order(list(enumerate(F8))) == []
+    assert rb.band_order(list(enumerate(F119))) == []
+
+
+def test_band_order_broken_by_the_band_bit_fault():
+    # the fault ring_band_bit: bands 2 and 3 take the p2 leg, bands 4 and 5 lose it
+    f = [314.0, 432.0, 717.0, 790.0, 450.0, 540.0, 830.0, 880.0]
+    fails = rb.band_order(list(enumerate(f)))
+    assert len(fails) == 1 and "band order broken" in fails[0]
+    assert "band 4 450.00 MHz not above band 3 790.00 MHz" in fails[0]
+
+
+def test_band_order_equal_or_stopped_or_missing_fails():
+    f = list(F8)
+    f[5] = f[4]                                                           # not strictly rising
+    assert "band order broken" in rb.band_order(list(enumerate(f)))[0]
+    f = list(F8)
+    f[6] = 0.0                                                            # a stopped ring
+    assert "band order broken" in rb.band_order(list(enumerate(f)))[0]
+    f = list(F8)
+    f[2] = math.nan                                                       # an unreadable figure
+    assert "band order broken" in " ".join(rb.band_order(list(enumerate(f))))
+    f = list(F8)
+    f[7] = None                                                           # not measured
+    assert rb.band_order(list(enumerate(f)))
+
+
+def test_parse_figures_skips_garbled_lines():
+    figs = rb.parse_figures("fmin_mhz = 3.141658e+02\nfmax_mhz = 1.2e3x\noverlap_mhz =\nnote: a = 1\n"
+                            "loop_range_pct = nan\n")
+    assert figs["fmin_mhz"] == pytest.approx(314.1658)
+    assert "fmax_mhz" not in figs and "overlap_mhz" not in figs
+    assert math.isnan(figs["loop_range_pct"])
+
+
+# --- the scheduler, with a stand-in worker (no ngspice) -----------------------------------------------------------
+
+def fake_worker(conn, folder, deck_path, nodes):
+    """Answers each job from the table in the circuit file: {"b,k,p": MHz or "fail"}; checks the job's bounds."""
+    t = json.loads(Path(deck_path).read_text())
+    conn.send(("ready", VDD))
+    while True:
+        job = conn.recv()
+        if job is None:
+            return
+        v = t[f"{job['band']},{job['code']},{job['phase']}"]
+        if v == "fail":
+            conn.send(("done", dict(ok=False, key=job["key"], error="SimError: Timestep too small", seconds=0.0)))
+            continue
+        op = dict(GOOD_OP)
+        if job["phase"] != "A":
+            op["vctrl"] = rb.FORCE_V[job["phase"]]
+        conn.send(("done", dict(ok=True, key=job["key"], f=float(v), op=op, nrise=5, pauses=0, tend=0.0,
+                                vdd=VDD, seconds=0.0, flb=job["flb"], fub=job["fub"])))
+
+
+def run_fake(tmp_path, t, phases=rb.PHASES, **kw):
+    text = json.dumps({f"{b},{k},{p}": ("fail" if v == "fail" else (0.0 if v is None else v))
+                       for (b, k, p), v in t.items()})
+    r = rb.Ring("tt", tmp_path / "run", phases=phases, target=fake_worker, say=lambda s: None, **kw)
+    return r.run(text=text, nodes=[])
+
+
+def test_scheduler_good_run_prints_the_rows(tmp_path, capsys):
+    r = run_fake(tmp_path, table())
+    assert len(r.res) == 48 and not r.failed and not r.unrun
+    # bounds as ring.sp: A of band 3 code 8 from band 2's A, A of band 0 code 119 from band 0 code 8
+    assert (r.res[(3, 8, "A")]["flb"], r.res[(3, 8, "A")]["fub"]) == (F8[2], 1.5 * F8[2])
+    assert r.res[(0, 119, "A")]["flb"] == pytest.approx(1.2 * F8[0])
+    assert rb.ring_report(r, "tt") == 0
+    figs = rb.parse_figures(capsys.readouterr().out)
+    assert {"fmin_mhz", "fmax_mhz", "overlap_mhz", "loop_range_pct", "op_ok"} <= set(figs)
+
+
+def test_scheduler_failed_run_withholds_and_fails(tmp_path, capsys):
+    t = table()
+    t[(5, 119, "A")] = "fail"
+    r = run_fake(tmp_path, t)
+    assert (5, 119, "A") in r.failed
+    assert (6, 119, "A") in r.unrun and (5, 119, "B") in r.unrun       # their bounds rest on it
+    assert rb.ring_report(r, "tt") == 1
+    figs = rb.parse_figures(capsys.readouterr().out)
+    assert "fmax_mhz" not in figs and "overlap_mhz" not in figs and "loop_range_pct" not in figs
+    assert "fmin_mhz" in figs
+
+
+def test_scheduler_stopped_ring_is_not_a_failed_simulation(tmp_path, capsys):
+    t = table()
+    t[(0, 8, "B")] = None                                                 # reads 0 MHz: stopped at 0.5 V
+    r = run_fake(tmp_path, t)
+    assert rb.ring_report(r, "tt") == 0
+    figs = rb.parse_figures(capsys.readouterr().out)
+    assert "loop_range_pct" not in figs and "fmin_mhz" in figs
+
+
+def test_bands_pass_and_fail(tmp_path, capsys):
+    r = run_fake(tmp_path / "good", table(), phases=("A",), workers=2, stop_on=rb.order_broken)
+    assert rb.bands_report(r, "tt") == 0
+    f = [314.0, 432.0, 717.0, 790.0, 450.0, 540.0, 830.0, 880.0]
+    r = run_fake(tmp_path / "bad", table(f8=f), phases=("A",), workers=2, stop_on=rb.order_broken)
+    assert rb.bands_report(r, "tt") == 1
+    assert "band order broken" in capsys.readouterr().out
+    t = table()
+    t[(2, 8, "A")] = "fail"
+    r = run_fake(tmp_path / "fail", t, phases=("A",), workers=2, stop_on=rb.order_broken)
+    assert rb.bands_report(r, "tt") == 1
+    assert "simulation failed" in capsys.readouterr().out

@@ -458,3 +458,81 @@ Each failure met while designing: what failed, its cause, its fix, and the run t
 - Cause: not found (a pattern of about ten cycles, not noise: the runs are noiseless).
 - Effect: the loop gain fitted from the correction's decay at ff moves from 0.33 to 0.44 with one more cycle, so the
   step_match figure there is ill-conditioned. Open.
+
+## CI of commit 088d6d6: a fault that fails without its patch, and 112 minutes (faults, DR-9)
+- Failed: the project's CI of the landing of commit 088d6d6 exited 2 after 6746 s: the faults stage (3439 s) failed
+  model_cp_mirror_quarter with "spec:bandwidth fails without the fault too, so it can catch nothing"; the spec stage
+  (about 3245 s) was open, every failure on the pending list.
+- Cause: the bandwidth row is missed at ss (1.66 MHz, design run build/run/int/model_ss), so the row the fault aims
+  at fails on the clean copy too; a fault counts only where it turns a passing item into a failing one. The time: the
+  faults stage reran the whole ring bench at three corners for ring_band_bit (the ff ring alone near 50 minutes under
+  load), beside the model bench at three corners for the model fault.
+- Fix: the fault stays entered and is listed pending (mdll:faults:model_cp_mirror_quarter) until the bandwidth row
+  passes at every corner; the ring fault is caught by a short own test (the bands' order at tt) in place of the
+  ring bench at three corners.
+
+## Pump: the loop gain spread 2.8 times over corners (bandwidth at ss, attempt 3)
+- Failed: the model's bandwidth 1.66 MHz at ss against at least 2 (N = 8; design run build/run/int/model_ss), met at
+  tt (3.84) and ff (7.19): the ring's gain kt falls at ss (0.19 to 0.30 /V against 0.45 at tt) while the pump's
+  current, copied from bias's constant 10 uA, stays at 158.5 uA at every corner.
+- Cause: g = Tref kt Icp / C follows kt alone over corners.
+- Fix: the pump makes its own current with a beta multiplier in strong inversion (I proportional to 1 / (mu R^2)),
+  which rises where the mobility falls (hot, slow), and runs 20 units in place of 16: 192 / 223 / 170 uA at tt / ss /
+  ff (build/run/hB/v3_tt, v3_ss, v3_ff), bandwidth 4.80 / 2.40 / 7.96 MHz (worst N; build/run/hB/model_tt, model_ss,
+  model_ff). Met on the way: a first reference at L = 8 took 660 to 920 ns to settle after en (hB/cpw_*), at L = 4
+  150 to 180 ns (hB/wake2); with the switches at 4 fingers the current at vctrl 1.3 V at ss fell 23 % (hB/v1_ss), at 5
+  fingers 15.3 % (hB/v3_ss); K = 3 or a narrow pfet mirror left the resistor-side nfet too little Vds at ss and the
+  current fell there instead of rising (hB/g1, bm2). The wake bench read i(Vc) alternating by 1 % a point at ff under
+  trap integration (hB/wake1_ff): gear in benches/hB_cp_wake.sp.
+
+## Ring bench: 50 minutes at ff in one ngspice (CI time, DR-9)
+- Failed: the ring bench took 28.4 / 27.3 / 50.7 minutes at tt / ss / ff under a load of 8.5 to 10.4 (design runs
+  build/run/hK/old_tt, old_ss, old_ff), the spec stage's straggler.
+- Cause: at ff direct Newton fails at each of the 48 operating points and dynamic gmin stepping takes 2346 iterations
+  against 532 at tt (a third of an ff run; build/run/hK/prof_ff, prof_tt); noopiter, itl1 = 1000 and gminfactor = 100
+  gave no gain and source stepping alone lands on another point (build/run/hK/op_ff_*).
+- Fix: benches/ring_bench.py makes ring.sp's 48 runs over three ngspice instances (its shared library), each as soon
+  as the run its bounds rest on is done: 9.8 / 8.9 / 10.5 to 20.0 minutes (hK/new_tt, new_ss, new2_ff, new_ff), the
+  48 frequencies within 0.021 % of ring.sp's (a run's bounds are written with six digits, so a 1 ppm difference in an
+  earlier run moves its pauses). Its first run started no worker: each worker moves into its own folder and the
+  folder was relative (hK/bands_tt, first attempt); the folder is now absolute.
+
+## Loop bench: the model's g fell with the tuning chain's lag (step_match, attempt 3)
+- Failed: 37.7 % at tt (build/run/int/loop_tt); the 8.75 % at ss (int/loop_ss) was no match: the model's first
+  comparison (368 ps with the PFD's offset) fell outside its select window, so it never locked and its g of 0.117 was
+  a fit to a flat sequence.
+- Cause: a lag that ends within a cycle splits each correction over two cycles, so the loop is second order and the
+  corrections rise for one cycle after the step; the single-exponential fit (DR-7) leans on that first pair. The one
+  pole at -3 dB also understated the chain (about three poles near 96 MHz: the ring's period against a vctrl step
+  lags 5.5 to 5.9 ns at tt, 8.1 at ss, 4.0 at ff against one pole's 3.3, 4.1, 2.7; build/run/hG/old_tt53, old_ss63,
+  old_ff73), and the model left out where the pump's charge lands (0.91 / 1.14 / 0.76 ns after the reference edge), the
+  charge per unit of error (G = 1.15 / 1.22 / 1.06 times Icp) and the mux's pull on the reference edge (kappa 0.060 /
+  0.046 / 0.010).
+- Fix: the start point's session measures the chain's step response and those three figures (two transients with
+  vctrl stepped: the free ring, then the injected ring with the loop on); the model runs each ring period at the
+  control its middle sees. tt 6.25 % (build/run/hG/loop_tt), ss 29.1 % (hG/loop_ss): at ss the model's first
+  correction after the step is smaller than the transistors' (16 against 24 ps from settled); the step's reference
+  edge reaches the mux about 10 ps later than kappa predicts, then recovers (refbuf's memory of the previous
+  interval, or a PFD gain that varies with the error: not measured). Open at ss.
+- Met on the way: with the loop enabled at 1.8 ns and its levels read in cycles 1 and 2 G came out 1.47 at tt, the
+  levels still moving (hG/step_tt53); loop and injection on from the operating point, levels read in cycles 2-3 and
+  6-7: 1.15 (old_tt53). Feeding the model the transistor run's own reference edges at the mux counts the mux's pull
+  twice (g 0.129 at tt, 57 % off): not used.
+
+## selcnt: sel_n fell 104 ps before sel_p rose at ff (static phase error, attempt 5)
+- Failed: static phase error 29.9 / 19.3 ps at ff (rising / falling; build/run/int/loop_ff54); in the mux bench at ff
+  ph's falling edge came 20 ps early and fb's rising edge 16 ps early one period before each injection
+  (build/run/hE/mm_v0_ff).
+- Cause: sel_p and sel_n came from separate single-ended receivers on opposite mx wires, each tripping below the
+  ring's crossing: at ff sel_n fell 104 ps before sel_p rose (58 ps at tt) and rose 74 to 178 ps after sel_p fell, so
+  at both window edges the tail sat on the 3 um fallback alone; turning the 24 um fb switch off pulled mx_p to 0.43 V
+  against its 0.63 V low.
+- Fix: sel_n = !sel_p, one inverter behind it (a dummy keeps the old gate's load on an). Mux bench at ff 15.5 / 18.9
+  ps; loop bench 24.93 / 15.90 ps at ff and 23.57 / 15.92 ps at tt (build/run/hE/loop_ff, loop_tt, on the pump with
+  its own reference: the two changes are not separated). At tt it costs about 3.5 ps on rising edges (mux bench at
+  the loop's verdict). Tried and not kept (mux bench at ff): sel_n from an inverted ap (sel_n lagged 78 ps,
+  mm_s1_ff); each select waiting for the other (sel_n 98 ps from fb, inside T/8, mm_s2_ff); only sel_p waiting at
+  the close (tt's falling error 26 ps, mm_s3_tt); the ref gate switches twice as wide (no change, mm_s4_ff).
+- Left: the rising error grows by about 0.9 ps per ps of the PFD's verdict at lock (-13.5 ps at ff, -7.9 ps at tt with
+  the new pump, -5.6 before), so the margins are thin; while sel_n is low the fb pair loads fb less and clkout's edge
+  before each injection comes 8 to 11 ps early.

@@ -4,10 +4,8 @@
 * Ports beyond the plan's: vc p2 p1 p0 en, because its tail follows the same control and band legs so that all four
 * stage delays track (interfaces.md). en low: as dcell (both outputs at VDD).
 * Select: ref pair on while sel_p is high; fb pair on while sel_n is high OR sel_p is low (a small fallback switch),
-* so the tail is never off: with both selects low at start-up (selcnt then timed sel_n from mx_n crossing 0.87 V, which
-* a slow band 0 edge may not reach before sel_p falls) the ring otherwise stopped at band 0 code 8 (design failures:
-* injmux, ring stopped at band 0). selcnt now makes sel_n = !sel_p, one inverter behind it (26 to 36 ps), so both
-* selects change together; the fallback still holds the tail in that lag as the window closes.
+* so the tail is never off: with both selects low at start-up (selcnt times sel_n from mx_n crossing 0.87 V, which a
+* slow band 0 edge may not reach before sel_p falls) the ring otherwise stopped at band 0 code 8 (design failures: injmux, ring stopped at band 0).
 * The ref pair's gates take ref_p/ref_n through switches closed by sel_p, and are held low while it is low
 * (design review LR-1): an idle pair whose gates still followed ref coupled refbuf's falling edge, which lands on a
 * ring crossing mid-cycle, into out_p/out_n through its gate-drain capacitance and its floating source node csr, and

@@ -32,22 +32,7 @@
 *   is the only one with Q3.!Q2, so one decode serves all three divisions; divout = Q3.
 * - Window: the decode (with inj_en for sel) is held by latches transparent only while the window is shut (about
 *   T/16 .. 9T/16 after each fb_p rising edge, plus the receiver delay), so it settles within T/2 and never times an
-*   edge: sel_p = ap.(Li + !S2) + !start_q, two gates after its receiver; sel_n = !sel_p, taken from sel_p's gate
-*   through one more inverter, so both selects change together, sel_n 26 to 36 ps after sel_p at each window
-*   edge (fb select off just after the ref select is on as the window opens, on just after it goes off as it
-*   closes). Until the fifth attempt on the static phase error sel_n had its own gate on an, the receiver of the
-*   other mx wire: each single-ended receiver trips below the ring's crossing, so an led ap as the window opened
-*   and lagged it as it closed, and at ff sel_n fell 104 ps before sel_p rose (both select switches off for that
-*   long, the 24 um fb switch's charge pulled mx_p 0.2 V below its low level and the ring's own edge before each
-*   injection came 16 ps early at fb) and rose 74 to 178 ps after sel_p fell (design failures: select timing at
-*   ff). Mux bench (benches/mux_match.py, ff, band 2 code 73, the loop's point): static phase error where the
-*   PFD reads zero 28.8 / 37.6 -> 15.5 / 18.9 ps, rising / falling clkout edges; tt (band 3 code 53): 11.5 / 17.0
-*   -> 14.7 / 18.0 ps (build/run/hE/mm_v0_ff, mm_s5_ff, mm_v0_tt, mm_s5_tt). Every sel edge 234 ps (ff) and 192 ps
-*   (tt) or more from any fb crossing (T/8 = 160 ps), the same runs. Loop bench with this selcnt (and the pump of
-*   that hour, 192 / 170 uA at tt / ff), spe rising / falling: ff 24.9 / 15.9 ps, tt 23.6 / 15.9 ps, spur -35.3 dBc
-*   at both (design runs started 11:31 UTC, build/run/hE/loop_ff, loop_tt). The cost: the extra inverter on sel_p's
-*   gate opens the window 7 ps later (mux bench, tt and ff) and 14 ps later at ss with the ideal ring edges
-*   (benches/selcnt_window.sp: sel_open_ps 261 -> 247, build/run/hE/win_v0_ss, win_ss).
+*   edge: sel_p = ap.(Li + !S2) + !start_q, sel_n its complement from an; both two gates after their receiver.
 *   pd_en = S2.(ap.L + an.M + L.M), where M is a latch transparent while the window is open: it opens with the
 *   window and shuts when an falls as the next window opens (before the next fb edge); L.M bridges the hand-over
 *   as the window closes. pd_en ignores inj_en.
@@ -112,8 +97,7 @@ XMNb y b VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn}
 .ends selcnt_nor2
 
 * sel_p gate: y = !(a.(l + sb) + c), a = ap (high while mx_p is low: the window), l = Li, sb = !S2, c = !start_q.
-* The window edges come through a alone (stack of two with l or sb); drives the output inverter and sel_n's
-* inverter Xisn (about 6 fF).
+* The window edges come through a alone (stack of two with l or sb); drives the output inverter (about 4 fF).
 .subckt selcnt_selp a l sb c y VDD VSS
 XMNa y a n1 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94          $ timed (window opens): stack of two at 2x the 0.84 inverter nfet
 XMNl n1 l VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94        $ same
@@ -124,6 +108,19 @@ XMPa y a p1 VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.6
 XMPl p1 l p2 VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62         $ untimed branch (l and sb change while the window is shut)
 XMPs p2 sb y VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62         $ same
 .ends selcnt_selp
+
+* sel_n gate: y = !((a + lb.s).c), a = an (high while mx_n is low), lb = !Li, s = S2, c = start_q: the dual of
+* selcnt_selp, so sel_n is timed by mx_n through the same depth as sel_p by mx_p
+.subckt selcnt_seln a lb s c y VDD VSS
+XMNc y c n1 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94          $ timed: stack of two at 2x the 0.84 inverter nfet
+XMNa n1 a VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94        $ same
+XMNl n1 lb n2 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1        $ untimed branch
+XMNs n2 s VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1        $ same
+XMPc y c VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94         $ start hold: single pfet as the inverter
+XMPa p1 a VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62        $ timed: stack of two at 1.5x the 1.68 pfet
+XMPl y lb p1 VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62         $ same
+XMPs y s p1 VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62          $ same
+.ends selcnt_seln
 
 * pd_en gate: y = !(s.(a.l + an.m + l.m)), s = S2, a = ap (high in the window), an (high from T/8 to 5T/8 after
 * fb), l = L, m = M (L held from the window into the second half). Opens with the window through a, closes when an
@@ -201,11 +198,11 @@ XMPq q qb VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3
 * ---------------------------------------------------------------------------------------- the block
 .subckt selcnt ck_p ck_n ph_p ph_n ref n1 n0 en inj_en start_n sel_p sel_n pd_en divout VDD VSS
 * receivers (ph = the ring's mx); an and ap see equal loads (about 6.3 um of gate each) so that they keep step
-Xrxr ph_n ck_n s2r s2c an VDD VSS selcnt_ipl             $ an low in the window (mx_n and fb_n high); times the latch clocks, ckc and pd_en's close
+Xrxr ph_n ck_n s2r s2c an VDD VSS selcnt_ipl             $ an low in the window (mx_n and fb_n high); times sel_n
 Xrxb ph_p ck_p s2r s2c ap VDD VSS selcnt_ipl             $ ap high in the window (mx_p and fb_p low); times sel_p, pd_en
 Xirl an rl VDD VSS selcnt_inv wn=0.42 wp=0.84             $ latch clocks (S2, Li, L, M: ~5 fF), off the edge path: minimum
 Xial rl anl VDD VSS selcnt_inv wn=0.84 wp=1.68            $ complement of rl: the latches and the clock inverter (~12 fF): 2x minimum
-Xand an and VDD VSS selcnt_inv wn=0.42 wp=0.84            $ dummy: an loaded near ap (an: pd gate, rl and Xdan; ap: sel_p and pd gates)
+Xand an and VDD VSS selcnt_inv wn=0.42 wp=0.84            $ dummy: an loaded near ap (an: sel_n and pd gates + rl; ap: sel_p and pd gates)
 Xick anl ckc VDD VSS selcnt_inv wn=1.68 wp=3.36           $ counter clock, rises as the window opens (after the latches shut): 4 flops x 4 clock gates (~15 fF), FO3
 * start: TSPC flop on ref, reset by start_n low or en low; start_q goes straight to the sel gates, whose window
 * input (high: mux on ref until mx shuts the window) then times the release; S2 = start_q latched while the
@@ -232,12 +229,11 @@ Xdpd q3 q2b VDD decpb VDD VSS selcnt_nand3                $ for pd_en: decode al
 XlLi decsb anl rl lib li VDD VSS selcnt_lat                 $ Li: transparent while the window is shut, held while open
 XlL decpb anl rl lb l VDD VSS selcnt_lat                    $ L: same, for pd_en
 XlM l rl anl m mb VDD VSS selcnt_lat                         $ M: transparent while the window is open, holds L until the next one
-* sel_p = ap.(Li + !S2) + !start_q, two gates after the ring wire; sel_n = !sel_p, one inverter later
+* sel_p = ap.(Li + !S2) + !start_q, sel_n its complement; two gates after the ring wire each
 Xgsp ap li s2b stqb selpb VDD VSS selcnt_selp
-Xisn selpb selnb VDD VSS selcnt_inv wn=0.84 wp=1.68          $ sel_n = !sel_p, one inverter behind it (36 ps at tt, 26 ps at ff: mux_match); 0.84 drives Xosn (5 um) at FO2
-Xdan an dan VDD VSS selcnt_inv wn=1.68 wp=2.52            $ dummy: the load that the sel_n gate put on an (1.68 n, 2.52 p), so an (latch clocks, pd_en) keeps its timing
+Xgsn an lib s2 stq selnb VDD VSS selcnt_seln
 Xosp selpb sel_p VDD VSS selcnt_inv wn=1.68 wp=3.36       $ injmux select (~35 fF): FO3 at 1.68; a 2x driver loads the gate before it and gains 1 ps (pwl runs on ring edges)
-Xosn selnb sel_n VDD VSS selcnt_inv wn=1.68 wp=3.36       $ as Xosp
+Xosn selnb sel_n VDD VSS selcnt_inv wn=1.68 wp=3.36       $ same
 * pd_en = S2.(ap.L + an.M + L.M)
 Xgpd s2 ap an l m pdb VDD VSS selcnt_pdg
 Xopd pdb pd_en VDD VSS selcnt_inv wn=0.84 wp=1.68         $ 5 fF load: FO2-3 at 0.84

@@ -12,8 +12,8 @@ that start, with a reference step of 110 ps the other way late in the run (edge 
 as `name = value`, then `note:` lines, then a `FAIL:` line for each failed condition (design review of the first
 loop, LR-5 and LR-7): a first error under +100 ps or a step error under 100 ps the other way, a loop that does not
 settle after either, the pump's net charge a cycle off zero, vctrl outside the pump's compliance range (0.5 to
-1.3 V) at any time, a false operating point at the start, a lock after the first edge of the window of static phase
-error and spur. A failed run does not print lock_ns and exits 1. Static phase error and spur are the worse of
+1.3 V) at any time, a false operating point at the start. A failed run does not print lock_ns and exits 1. A lock
+after the first edge of the window of static phase error and spur withholds those two figures (their rows fail). Static phase error and spur are the worse of
 rising and falling clkout edges over the 20 reference cycles before the step; g comes from the PFD's up and dn
 widths (DR-7); the loop model (model/mdll.py) fitted to the same inputs (among them the tuning chain's step
 response, where the pump's charge lands, the charge per unit of error and the mux's pull on the reference, all
@@ -479,8 +479,9 @@ def analyse_edges(e, t_edge1, n=N_LOOP, step_at=STEP_AT, icp_a=(160e-6, 160e-6),
     decay of w_up - w_dn after the step, the step's own cycle left out (DR-7); their mean over the same windows is
     printed (the PFD's verdict at lock: with the pump's own offset it need not be zero). vctrl must stay inside the
     pump's compliance range for the whole run. Static phase error and spur: the last 20 reference cycles before the
-    step, on rising and on falling clkout edges, the worse of the two; the run fails when lock_slow comes after the
-    window's first reference edge (spe_from_ns): such a window holds the acquisition, not the static error. Count:
+    step, on rising and on falling clkout edges, the worse of the two; when lock_slow comes after the window's first
+    reference edge (spe_from_ns) the window holds the acquisition, not the static error, and spe_ps and spur_dbc
+    are withheld (spe_withheld = 1: their rows fail for want of a figure; the per-edge figures stay printed). Count:
     the last 20 reference cycles of the run. Power: the core's mean supply current over the locked cycles times
     VDD. Returns (figures, failures, trace)."""
     figs, fails = {}, []
@@ -588,9 +589,12 @@ def analyse_edges(e, t_edge1, n=N_LOOP, step_at=STEP_AT, icp_a=(160e-6, 160e-6),
     # already be within the lock tolerance (lock_slow counts to the first comparison that stays there), else the
     # window holds the end of the acquisition (int/loop_ss: lock at 210 ns, the window from 100 ns, 63 ps)
     figs["spe_from_ns"] = (t_ref[k0] - t_ref[0]) * 1e9
+    # (lock not reached at all fails the run below); a window that opens before lock withholds spe_ps and spur_dbc,
+    # so that their rows fail for want of a figure while the run's other figures stand
     if "lock_slow_ns" in lock and lock["lock_slow_ns"] > figs["spe_from_ns"] + 1e-3:
-        fails.append(f"static phase error and spur: read from {figs['spe_from_ns']:.1f} ns (reference edge {k0}), "
-                     f"before lock ({lock['lock_slow_ns']:.1f} ns): not the static error")
+        figs.pop("spe_ps", None)
+        figs.pop("spur_dbc", None)
+        figs["spe_withheld"] = 1.0
     # count: the last 20 reference cycles of the run
     e1 = len(t_ref) - 1
     e0 = e1 - 20
@@ -921,6 +925,10 @@ def loop(args):
         notes.append(f"step_match: not computed ({type(ex).__name__}: {ex})")
     for k, v in out.items():
         print(f"{k} = {v:.6g}")
+    if out.get("spe_withheld"):
+        notes.append(f"static phase error and spur withheld: lock_slow {out.get('lock_slow_ns', float('nan')):.1f} ns "
+                     f"comes after their window's start ({out.get('spe_from_ns', float('nan')):.1f} ns), so the "
+                     "window holds the acquisition, not the static error")
     for line in notes:
         print(f"note: {line}")
     if args.plot and trace is not None:

@@ -137,14 +137,16 @@ def test_a_drifting_vctrl_fails_the_run():
     assert "lock_ns" not in figs
 
 
-def test_a_lock_after_the_windows_start_fails_the_run():
+def test_a_lock_after_the_windows_start_withholds_the_static_error():
     """Static phase error and spur read on cycles still acquiring are not the static error (the ss run of commit
-    088d6d6 read from 100 ns and locked at 210 ns): the run fails, its figures printed."""
+    088d6d6 read from 100 ns and locked at 210 ns): spe_ps and spur_dbc are withheld, so their rows fail; the
+    per-edge figures stay for the record."""
     figs, fails, _ = analyse(load_edges("loop_slow_lock.edges"))
     assert figs["lock_slow_ns"] > figs["spe_from_ns"] == pytest.approx((mc.LOOP_STEP_AT - 22) / mc.FREF * 1e9)
-    assert "spe_ps" in figs and "spur_dbc" in figs
-    assert any(f.startswith("static phase error and spur:") and "before lock" in f for f in fails)
-    assert "lock_ns" not in figs
+    assert "spe_ps" not in figs and "spur_dbc" not in figs
+    assert figs["spe_withheld"] == 1.0
+    assert "spe_rise_ps" in figs and "spur_rise_dbc" in figs
+    assert not any(f.startswith("static phase error and spur:") for f in fails)
 
 
 def test_a_step_under_100_ps_fails_the_run():

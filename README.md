@@ -8,13 +8,13 @@ the ring's period so that the replaced edge and the reference edge coincide; ban
 ring near its target before the loop closes. Between bursts it sleeps and keeps its codes.
 
 Status: every block is transistors (schematics with junction areas and first-cut wire loads; no layout yet). The
-transistor loop locks at tt, ss and ff from a start about 270 ps slow and after a 110 ps reference step the other
-way (at ff its settled error wanders by about 8 ps, inside the 10 ps lock band). The logic
-calibrates, presets, locks, sleeps and wakes around the loop model; the model bench measures its blocks at each
-corner and gives every model row. Not met yet: the static phase error at ss and ff, the reference spur at ss (by
-0.35 dB), the model's match on the step, and the bandwidth at ss; not built yet: the drawn
-cells, the logic's flow, the RTL inside the transistor loop. Every miss and gap is listed, with its figure and
-reason, in signoff/pending.
+transistor loop locks at tt, ss and ff from a start about 120 ps slow (inside the select window at every corner) and
+after a 110 ps reference step the other way; the pump makes its own current, which rises at the slow corner where
+the ring's gain falls. The logic calibrates, presets, locks, sleeps and wakes around the loop model; the model bench
+measures its blocks at each corner and gives every model row. Not met yet: the static phase error at ss (27.6 ps)
+and at ff (where the settled error wanders and the lock comes after the measuring window, so the phase error and
+spur are withheld), the model's match on the step at ss; not built yet: the drawn cells, the logic's flow, the RTL
+inside the transistor loop. Every miss and gap is listed, with its figure and reason, in signoff/pending.
 
 ## Block diagram
 
@@ -39,48 +39,49 @@ loss of lock, standby by pin, registers). What each block may assume of its neig
 
 ## Results
 
-Each figure names the run that made it. "CI" is `signoff run signoff/mdll.toml` as `.ci/run` runs it on a clean
-clone of commit 22ca897 (the circuits of c7d67a0): its spec stage ended in errors only for the ring bench at ff, which
-passed its 40 minutes at 44 of 48 points under CI's full load and was stopped (the bench now has 60); every other row
-passed or failed on the pending list, with the figures below. "Design run" is a bench's own driver run outside
-sign-off on the same circuits, in build/run/int/ (`benches/run.py loop --corner C`, `benches/model_bench.py --corner
-C`, the ring deck with the corner's header), or where named in build/run/hC/. Corners: tt 1.8 V 27 C, ss 1.71 V 105
-C, ff 1.89 V -40 C. Estimates are marked. The specification's limits stand beside them; a miss is listed in
-signoff/pending.
+Each figure names the run that made it. No whole CI run of the last commit fitted in the session that made it, so
+the figures are design runs: a bench's own driver run outside sign-off on the committed circuits, in build/run/fin/
+(`benches/run.py loop --corner C`, `benches/model_bench.py --corner C`, `benches/ring_bench.py ring --corner C`),
+which are the same files that CI runs (the runs are noiseless and deterministic: the model bench's bandwidth of the
+clean-clone CI run of commit 5879586 equals its design run to the printed digit). Where named, a figure comes from
+that CI run (stopped in its loop bench when its ring rows showed a selcnt fault, since reverted; the outbuf deck has
+no selcnt in it) or from build/run/hK/ (the ring bench on commit 088d6d6's circuits, whose ring frequencies the pump's
+change does not move: band 0 code 8 at tt to the printed digit, build/run/lead3). Corners: tt 1.8 V 27 C, ss 1.71 V
+105 C, ff 1.89 V -40 C. Estimates are marked. A miss is listed in signoff/pending.
 
 | Requirement (row) | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Lowest usable frequency, band 0 code 8 (range_low) | at most 600 MHz | 314 | 315 | 328 | tt, ss: CI; ff: design run build/run/int/ring_ff |
+| Lowest usable frequency, band 0 code 8 (range_low) | at most 600 MHz | 314 | 315 | 328 | ring bench, fin/ring_tt, hK/new_ss, fin/ring_ff |
 | Highest usable frequency, band 7 code 119 (range_high) | at least 800 MHz | 1363 | 1193 | 1586 | as range_low |
 | Least band overlap (band_overlap) | at least 10 MHz | 49.3 | 28.4 | 63.8 | as range_low |
-| Loop reach from mid-supply, codes 8 and 119 of every band (loop_range) | at least 4 % | 9.27 | 4.63 | 16.85 | as range_low |
-| Output duty cycle (duty) | 45 to 55 % | 50.01 | 50.37 | 49.70 | CI, bench outbuf |
-| Duty under mismatch, 20 seeds (duty_mismatch) | 45 to 55 % | 47.7 to 53.5 | - | - | CI, bench outbuf |
-| Standby current (standby) | at most 20 uA | 0.73 | - | - | CI, bench standby |
-| Transistor loop settles within 10 ps (lock_typical, lock) | at most 1000 ns | 110 | 210 | 220 | CI, bench loop (the same figures as design runs build/run/int/loop_tt and, on 54 cycles, loop_ff54) |
-| Locked output frequency, last 20 reference cycles (count) | 799.92 to 800.08 MHz | 799.996 | 799.995 | 800.004 | as lock |
-| Static phase error, worse of rising and falling clkout edges (static_phase_error) | at most 25 ps | 18.3 | 63.1 (missed) | 29.9 (missed) | as lock |
-| Reference spur at 800 MHz, worse edge (ref_spur) | at most -32 dBc | -37.9 | -31.65 (missed) | -35.1 | as lock |
-| Power in lock at 800 MHz (power) | at most 12 mW | 7.72 | - | - | as lock |
-| Model against transistors on the step (step_match) | at most 20 % | 37.7 (missed) | 9.36 | 31.1 (missed) | as lock (at ff the fit is ill-conditioned: 8.0 % on the 53-cycle design run build/run/int/loop_ff) |
-| Loop bandwidth, N = 6, 7, 8 (bandwidth) | 2 to 10 MHz | 3.84 | 1.66 (missed) | 7.19 | CI, bench model (the same as design runs build/run/int/model_*) |
-| Random jitter 100 kHz to 50 MHz, estimate (jitter) | at most 8 ps | 2.84 | 2.08 | 3.01 | as bandwidth |
-| Relock from the sleep pin (relock) | at most 1000 ns | 580 | 690 | 520 | as bandwidth |
-| Preset error before the loop closes (preset_error) | at most 2 % | 1.19 | 1.54 | 0.85 | as bandwidth |
+| Loop reach from mid-supply, codes 8 and 119 of every band (loop_range) | at least 4 % | 9.27 | 4.65 | 16.85 | as range_low |
+| Output duty cycle (duty) | 45 to 55 % | 50.01 | 50.37 | 49.70 | CI of 5879586, bench outbuf |
+| Duty under mismatch, 20 seeds (duty_mismatch) | 45 to 55 % | 47.7 to 53.5 | - | - | as duty |
+| Standby current (standby) | at most 20 uA | 0.73 | - | - | CI of 5879586, bench standby |
+| Transistor loop settles within 10 ps (lock_typical, lock) | at most 1000 ns | 70 | 100 | 370 | loop bench, fin/loop_tt, loop_ss, loop_ff |
+| Locked output frequency, last 20 reference cycles (count) | 799.92 to 800.08 MHz | 799.995 | 799.995 | 800.001 | as lock |
+| Static phase error, worse of rising and falling clkout edges (static_phase_error) | at most 25 ps | 19.5 | 27.6 (missed) | withheld (30.9 read before lock) | as lock |
+| Reference spur at 800 MHz, worse edge (ref_spur) | at most -32 dBc | -37.2 | -33.9 | withheld (-35.0 read before lock) | as lock |
+| Power in lock at 800 MHz (power) | at most 12 mW | 7.78 | - | - | as lock |
+| Model against transistors on the step (step_match) | at most 20 % | 6.25 | 29.1 (missed) | 3.89 | as lock |
+| Loop bandwidth, N = 6, 7, 8 (bandwidth) | 2 to 10 MHz | 4.80 | 2.40 | 7.96 | model bench, fin/model_tt, model_ss, model_ff |
+| Random jitter 100 kHz to 50 MHz, estimate (jitter) | at most 8 ps | 2.91 | 2.13 | 3.07 | as bandwidth |
+| Relock from the sleep pin (relock) | at most 1000 ns | 560 | 640 | 520 | as bandwidth |
+| Preset error before the loop closes (preset_error) | at most 2 % | 1.18 | 1.54 | 0.85 | as bandwidth |
 | Cold start, estimate (cold_start, stretch) | at most 150 us | 87.6 | 87.7 | 87.6 | as bandwidth |
-| Logic bench, failed cases (logic) and unknown outputs after reset (reset_unknowns) | 0 and 0 | 0 and 0 | - | - | CI |
+| Logic bench, failed cases (logic) and unknown outputs after reset (reset_unknowns) | 0 and 0 | 0 and 0 | - | - | CI of 22ca897 (the logic is unchanged since) |
 | The logic's OpenROAD flow (route_violations, setup_slack, hold_slack) | 0, 0, 0 | not built | | | - |
 
-The 53-cycle design runs before the loop bench's count window moved one edge past the step (build/run/int/loop_ss,
-loop_ff) missed one clkout edge at ss (795.04 MHz: the window opened on the step's own edge) and, at ff, ended with a
-last cycle 13 ps off the final mean (docs/failures.md); the 54-cycle bench in CI gives the figures above. Jitter by source (estimates, N = 8): the tuning chain 2.56 / 1.71 / 2.70 ps, the ring 0.82
-/ 0.88 / 0.95 ps at tt / ss / ff; the chain still dominates. The CI run of this change gives the sign-off's own
-figures; what it printed is in the closing note of this work.
+The loop run has 62 reference cycles: the start, the static phase error and spur on the 20 cycles before the step at
+edge 40 (from 180 ns), the count on the last 20. At ff the settled error wanders by about 12 ps with a pattern of about
+ten cycles, so the loop counts as settled only at 370 ns, after that window's start, and the bench withholds the two
+figures rather than read an acquisition as the static error. Jitter by source at tt (estimates, N = 8): the tuning
+chain still dominates (docs/plots/phase_noise_tt.png, model bench design run build/run/fin/model_tt).
 
-Plots: the model's phase noise by source at tt (an estimate; model bench design run build/run/int/model_tt) is
-docs/plots/phase_noise_tt.png; the lock transient at tt, docs/plots/lock_tt.png, is of an earlier design run
-(commit 0dc307b's circuits, before the tuning chain and mux changes: error at the mux inputs, then the 110 ps
-reference step at 330 ns).
+Plots: the model's phase noise by source at tt (an estimate; model/plot_phase_noise.py from the model bench design
+run build/run/fin/model_tt) is docs/plots/phase_noise_tt.png; the lock transient at tt (benches/run.py's plot_lock,
+as `benches/run.py loop --plot` draws it, from the loop bench design run build/run/fin/loop_tt: the error at the mux
+inputs from the 120 ps slow start, then the 110 ps reference step at edge 40) is docs/plots/lock_tt.png.
 
 ## On a fresh machine
 
@@ -91,8 +92,8 @@ kind); Python packages are in requirements.txt.
     make test    # the tests: pytest, then `signoff run` whole on each configuration in signoff/
 
 `make loop` makes a venv of the checkout with requirements.txt (build/venv), prints the loop's inputs and figures
-and writes the lock transient to build/run/loop_tt/lock.png (about 25 minutes at tt on a loaded machine, design
-run build/run/int/loop_tt). `make model` and `make logic` run the model bench at tt and the logic bench.
+and writes the lock transient to build/run/loop_tt/lock.png (about 39 minutes at tt on a loaded machine, design
+run build/run/fin/loop_tt). `make model` and `make logic` run the model bench at tt and the logic bench.
 `make test` ends, for each configuration, with the sign-off's verdict line: only SIGNOFF PASS is signed off;
 SIGNOFF OPEN means that everything that failed stands in signoff/pending, the list of what is not met or not
 built yet, which CI prints. `.ci/run` installs what the project uses and runs `make test`.

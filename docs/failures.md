@@ -519,7 +519,7 @@ Each failure met while designing: what failed, its cause, its fix, and the run t
   6-7: 1.15 (old_tt53). Feeding the model the transistor run's own reference edges at the mux counts the mux's pull
   twice (g 0.129 at tt, 57 % off): not used.
 
-## selcnt: sel_n fell 104 ps before sel_p rose at ff (static phase error, attempt 5)
+## selcnt: sel_n fell 104 ps before sel_p rose at ff (static phase error, attempt 5, reverted)
 - Failed: static phase error 29.9 / 19.3 ps at ff (rising / falling; build/run/int/loop_ff54); in the mux bench at ff
   ph's falling edge came 20 ps early and fb's rising edge 16 ps early one period before each injection
   (build/run/hE/mm_v0_ff).
@@ -527,12 +527,32 @@ Each failure met while designing: what failed, its cause, its fix, and the run t
   ring's crossing: at ff sel_n fell 104 ps before sel_p rose (58 ps at tt) and rose 74 to 178 ps after sel_p fell, so
   at both window edges the tail sat on the 3 um fallback alone; turning the 24 um fb switch off pulled mx_p to 0.43 V
   against its 0.63 V low.
-- Fix: sel_n = !sel_p, one inverter behind it (a dummy keeps the old gate's load on an). Mux bench at ff 15.5 / 18.9
-  ps; loop bench 24.93 / 15.90 ps at ff and 23.57 / 15.92 ps at tt (build/run/hE/loop_ff, loop_tt, on the pump with
-  its own reference: the two changes are not separated). At tt it costs about 3.5 ps on rising edges (mux bench at
-  the loop's verdict). Tried and not kept (mux bench at ff): sel_n from an inverted ap (sel_n lagged 78 ps,
-  mm_s1_ff); each select waiting for the other (sel_n 98 ps from fb, inside T/8, mm_s2_ff); only sel_p waiting at
-  the close (tt's falling error 26 ps, mm_s3_tt); the ref gate switches twice as wide (no change, mm_s4_ff).
-- Left: the rising error grows by about 0.9 ps per ps of the PFD's verdict at lock (-13.5 ps at ff, -7.9 ps at tt with
-  the new pump, -5.6 before), so the margins are thin; while sel_n is low the fb pair loads fb less and clkout's edge
-  before each injection comes 8 to 11 ps early.
+- Tried: sel_n = !sel_p, one inverter behind it. Mux bench at ff 15.5 / 18.9 ps; loop bench 24.93 / 15.90 ps at ff
+  and 23.57 / 15.92 ps at tt (build/run/hE/loop_ff, loop_tt). Also tried and not kept (mux bench at ff): sel_n from an
+  inverted ap (sel_n lagged 78 ps, mm_s1_ff); each select waiting for the other (sel_n 98 ps from fb, inside T/8,
+  mm_s2_ff); only sel_p waiting at the close (tt's falling error 26 ps, mm_s3_tt); the ref gate switches twice as
+  wide (no change, mm_s4_ff).
+- Failed with it: the ring bench in the clean-clone CI run of commit 5879586 read band 0 code 8 at vctrl 0.5 V at
+  349.7 MHz at tt (250 before) and band 0 code 8 at vmid at 492 MHz at ff (328), so loop_range came out -11.3 % and
+  -19.4 %. In the free-running start the fb pair took the mux 30 ps after the ref pair let go, while mx was still
+  half-way; mx was pulled back, the receiver an never reached the latch clock, S2 was never set, and the window went
+  on following mx at every cycle of a ring that should have run free (build/run/lead3/new against oldsel: sel_p
+  high again at 5 and 8 ns). The first cut's sel_n gate waited for an during the start. A gate with sel_n = !sel_p
+  once S2 is set and waiting for an before (build/run/lead3/F_*) started band 0 at tt and ff right but not band 1
+  code 8 at 0.5 V at ff (527 MHz against 322, S2 still never set: F_ff_B1).
+- Fix: none yet: selcnt is back to the first cut's sel_n gate; the ff error stays listed. Next: the select handover at
+  the start timed from the latch (S2) rather than from the receivers, then sel_n = !sel_p in steady windows.
+
+## Loop at ss: the slow start outran the injection, and the static error was read during acquisition
+- Failed: at ss (build/run/int/loop_ss) the first error was 352 ps, then 485 and 586 ps and cycle slips, lock at 210
+  ns; static phase error 63.1 / 45.9 ps and spur -31.65 / -32.1 dBc, read from 100 ns.
+- Cause: the start, 268 ps slow a cycle plus a first trip from rest 84 ps longer than a period, put the reference
+  edge before the select window, which opens only 226 ps before fb at ss; the ref pair's gates charge through their
+  sel_p switches once the window opens (129 ps), so injection pulled a fixed 152 ps a cycle (4-cycle diagnostic of
+  the same deck, build/run/hA/diag_ss); and the window of the figures began at 100 ns, before lock (tt too, 110 ns).
+- Fix: the start aims at 120 ps (105 to 165 accepted, at least 100 ps from the settled error as LR-5 asks): at ss the
+  first comparison lies inside the window, no slip, lock at 60 ns (hA/ss1); the step moves to edge 40 of 62, so the
+  window opens at 180 ns; a lock after the window's start withholds the static phase error and spur (pytest case
+  loop_slow_lock). About 15 % more loop run time. On the circuits of commit 088d6d6 ss then read 25.07 / 23.54 ps and
+  -34.42 dBc (hA/ss1); in the locked cycles the period after the injected edge is about 22 ps long and the last free
+  one about 5 ps short.

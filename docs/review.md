@@ -16,7 +16,7 @@ names the part it waits for, and stands in signoff/pending too.
 | DR-6 frequency plan missed both range ends | ring bench rows range_low, range_high, band_overlap at codes 8 and 119 (benches/ring.sp); a logic case with a band that saturates the counter | built: ring bench rows and the logic bench's saturating-band case |
 | DR-7 phase-step comparison measured injection, not the loop | g fitted from the decay of the per-cycle correction (benches/measure.py fit_loop_gain, pytest on a known decay); the loop bench prints the transistor loop's g after a 100 ps reference step | built: step_match compares the model's g with the transistors' (loop bench); not met yet, listed |
 | DR-8 phase-error budget charged pump mismatch over 150 ps | benches/cp_mismatch.sp (mismatch against vctrl) and benches/loop_pfd.sp (t_ov at zero error), both run by the loop bench at every corner; benches/pfd_overlap.sp is the PFD's full bench (t_ov 0.306 / 0.423 / 0.232 ns at tt / ss / ff, pfd helper's runs) | built; the figures feed the model with the next issue |
-| DR-9 CI budget | .ci/run prints the time of each configuration | built |
+| DR-9 CI budget | .ci/run prints the time of each configuration; signoff prints each stage's time | built; over the plan's 30 minutes (listed, dr9-ci-time): the ring bench now runs over three ngspice workers and the ring fault is caught by a short band-order test |
 
 ## Second review of the plan (cases found by reading; status after the first transistor loop)
 
@@ -32,12 +32,12 @@ names the part it waits for, and stands in signoff/pending too.
 
 | Finding | Test or run | Status |
 |---|---|---|
-| LR-1 PFD compares ref and fb where they look nothing alike | The PFD compares dcell1's output ph (the injected edge one stage after the mux) with a replica chain held on fb (replica injmux, replica dcell1, replica dcell2 as load; analog/mdll_core.spice); injmux cuts the idle ref pair's gates from ref (transmission gates closed by sel_p, pull-downs while idle; analog/injmux.spice), in place of the ring-level twins. benches/mux_match.sp with its driver benches/mux_match.py: refbuf's real edges, the ring's real edges, selcnt's own window (mid-cycle period -12.5 -> -0.6 ps at tt); spe_ps and spur_dbc on rising and falling clkout edges in the loop bench | built; static phase error met at tt (18.3 ps, design run build/run/int/loop_tt), missed at ss (63.1 ps, the measured cycles still in acquisition) and ff (29.9 ps, loop_ff54) after four recorded attempts, listed; ref_spur -31.65 dBc at ss (listed), met at tt and ff; the gate switches' delay on the ref path is for the layout issue's mux_skew row, listed (mux-skew-gates) |
+| LR-1 PFD compares ref and fb where they look nothing alike | The PFD compares dcell1's output ph (the injected edge one stage after the mux) with a replica chain held on fb (replica injmux, replica dcell1, replica dcell2 as load; analog/mdll_core.spice); injmux cuts the idle ref pair's gates from ref (transmission gates closed by sel_p, pull-downs while idle; analog/injmux.spice), in place of the ring-level twins. benches/mux_match.sp with its driver benches/mux_match.py: refbuf's real edges, the ring's real edges, selcnt's own window (mid-cycle period -12.5 -> -0.6 ps at tt); spe_ps and spur_dbc on rising and falling clkout edges in the loop bench | built; static phase error met at tt (19.53 ps), missed at ss (27.63 ps) and withheld at ff, where the lock (370 ns) comes after the window's start (design runs build/run/fin/loop_*), after six recorded attempts (one, sel_n = !sel_p in selcnt, met ff and tt but broke the free-running start and was reverted: design failures); ref_spur met at tt and ss, withheld at ff with the phase error; the gate switches' delay on the ref path is for the layout issue's mux_skew row, listed (mux-skew-gates) |
 | LR-2 correction added, not scaled | vi makes the DAC's reference current I_x = I_0 (1 + a (vctrl - vmid)), so I_vc scales with the code and band (analog/vi.spice, analog/dac.spice); benches/vi_gain.sp (a within 1 % at codes 8, 64, 119); ring bench loop_range at codes 8 and 119 of every band at 0.5 and 1.3 V, failing where a ring stops | built; loop_range met at tt, ss, ff in design runs (9.1 / 4.4 / 16.0 %) and in CI (8.6 / 4.3 / 15.8 %) |
 | LR-3 band overlap at ss; band weights by width | every band weight m copies of one unit (analog/dcell.spice, analog/injmux.spice); ring bench band_overlap at every corner | built; met at tt, ss, ff in CI (38.6 / 17.2 / 53.1 MHz) |
 | LR-4 tuning-chain noise | model bench's jitter by source (benches/model_bench.py; docs/plots/phase_noise_tt.png) | decided: the chain dominated (7.08 of 7.25 ps at tt, 8.22 of 8.41 ps at ff over the row, estimates, build/run/hM/tt2, ff1); built: the chain at eight times the current with vi's pfet bias line filtered (wake bypass), 2.84 / 2.08 / 3.01 ps at tt / ss / ff (chain 2.56 / 1.71 / 2.70; build/run/int, estimates), jitter met; the separate coarse and fine legs not built, listed (lr4-tuning-noise) |
-| LR-5 the loop bench can pass while the loop is wrong | benches/run.py: both clkout edges, first error and step each at least 100 ps (of opposite signs), g from up and down widths, vctrl inside 0.5 to 1.3 V, the pump's net charge a cycle near zero (from C and vctrl), exit 1 on any of them; the count's 20 cycles start one edge after the step's; tests/test_run.py on generated runs it must reject (falling-edge-only error, a 28 ps start, railed and drifting vctrl, a 50 ps step, a count bounded by the step's edge) | built; it caught the ringing loop of the first tuning-chain redesign; the step's model compares on the chain's lag from mdll_core's AC run (step_match still missed, listed) |
+| LR-5 the loop bench can pass while the loop is wrong | benches/run.py: both clkout edges, first error and step each at least 100 ps (of opposite signs), g from up and down widths, vctrl inside 0.5 to 1.3 V, the pump's net charge a cycle near zero (from C and vctrl), exit 1 on any of them; the count's 20 cycles start one edge after the step's; the start aims at 120 ps (105 to 165) so that the first comparison lies inside the select window at every corner, and the run fails when the lock comes after the first edge of the window of static phase error and spur (20 cycles before the step at edge 40 of 62); tests/test_run.py on generated runs it must reject (falling-edge-only error, a 28 ps start, railed and drifting vctrl, a 50 ps step, a count bounded by the step's edge, a lock after the window) | built; it caught the ringing loop of the first tuning-chain redesign, and a ff run whose settled error wandered past the window's start (build/run/hA/ff1); the step's model follows the chain's measured step response (step_match met at tt and ff, missed at ss, listed) |
 | LR-6 no junction capacitance | ad, as, pd, ps on every kit fet in analog/; tests/test_analog.py | built |
 | LR-7 false operating point | vmid from two matched pfet diodes (analog/bias.spice); junction clamps on vi's pair sources and on bias's ns; no .nodeset in any deck; the ring, standby and loop decks print the extreme node voltages (every internal node of bias, vi and dac), vmid and vctrl, and fail off their ranges; the model bench checks vmid at every point and retries a failing one with source stepping | built; its design runs at tt, ss, ff converged on true points (build/run/int); logic storage nodes take either state at DC, listed (lr7-model-ring) |
-| LR-8 smaller points | pump current at the compliance ends (cp_mismatch: -11.5 % at 1.3 V at ss, no cascode: the loop locks near vmid); the dn flop's reset recovery at ss (pfd_overlap: sound down to 24 ps of release); the select switches balanced (injmux: 24 + 3 um each side); one value of G (vi's header) | built; pd_wide misses -100 ps at ss, listed (pfd-wide-ss) |
+| LR-8 smaller points | pump current at the compliance ends (cp_mismatch: -15.3 % at 1.3 V at ss with the pump's own reference, 189 uA against 141 before, build/run/hB/v3_ss; no cascode: the loop locks near vmid); the pump's current from its own strong-inversion reference, rising at ss where the ring's gain falls (bandwidth 4.80 / 2.40 / 7.96 MHz, build/run/hB/model_*); the dn flop's reset recovery at ss (pfd_overlap: sound down to 24 ps of release); the select switches balanced (injmux: 24 + 3 um each side); one value of G (vi's header) | built; pd_wide misses -100 ps at ss, listed (pfd-wide-ss) |
 | LR-9 calibration lived in the bench's Python | rtl/mdll_ctrl.sv calibrates in fixed point; model/calibration.py is the same algorithm; tb/test_mdll_fit.py checks them equal on 150 count sets; the loop and model benches start from its codes on the transistor ring | built |

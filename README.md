@@ -45,16 +45,16 @@ the figures are design runs: a bench's own driver run outside sign-off on the co
 which are the same files that CI runs (the runs are noiseless and deterministic: the model bench's bandwidth of the
 clean-clone CI run of commit 5879586 equals its design run to the printed digit). Where named, a figure comes from
 that CI run (stopped in its loop bench when its ring rows showed a selcnt fault, since reverted; the outbuf deck has
-no selcnt in it) or from build/run/hK/ (the ring bench on commit 088d6d6's circuits, whose ring frequencies the pump's
-change does not move: band 0 code 8 at tt to the printed digit, build/run/lead3). Corners: tt 1.8 V 27 C, ss 1.71 V
+no selcnt in it) or from the clean-clone CI run of commit 761e1ec, whose ring bench had finished at tt and ss when this table was
+written. Corners: tt 1.8 V 27 C, ss 1.71 V
 105 C, ff 1.89 V -40 C. Estimates are marked. A miss is listed in signoff/pending.
 
 | Requirement (row) | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Lowest usable frequency, band 0 code 8 (range_low) | at most 600 MHz | 314 | 315 | 328 | ring bench, fin/ring_tt, hK/new_ss, fin/ring_ff |
+| Lowest usable frequency, band 0 code 8 (range_low) | at most 600 MHz | 314 | 315 | 328 | ring bench, fin/ring_tt, ss from the clean-clone CI run of 761e1ec (its ring bench; tt there equals fin/ring_tt), fin/ring_ff |
 | Highest usable frequency, band 7 code 119 (range_high) | at least 800 MHz | 1363 | 1193 | 1586 | as range_low |
 | Least band overlap (band_overlap) | at least 10 MHz | 49.3 | 28.4 | 63.8 | as range_low |
-| Loop reach from mid-supply, codes 8 and 119 of every band (loop_range) | at least 4 % | 9.27 | 4.65 | 16.85 | as range_low |
+| Loop reach from mid-supply, codes 8 and 119 of every band (loop_range) | at least 4 % | 9.27 | 4.63 | 16.85 | as range_low |
 | Output duty cycle (duty) | 45 to 55 % | 50.01 | 50.37 | 49.70 | CI of 5879586, bench outbuf |
 | Duty under mismatch, 20 seeds (duty_mismatch) | 45 to 55 % | 47.7 to 53.5 | - | - | as duty |
 | Standby current (standby) | at most 20 uA | 0.73 | - | - | CI of 5879586, bench standby |

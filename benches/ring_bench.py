@@ -54,6 +54,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spice  # noqa: E402
+from run import OP_RAIL_V, VCTRL_HI, VCTRL_LO, VMID_FRAC, bits  # noqa: E402  (the loop bench's LR-7 limits)
 
 ROOT = spice.ROOT
 DECK = "ring.sp"
@@ -62,9 +63,7 @@ CODES = (8, 119)
 PHASES = ("A", "B", "C")        # vctrl at vmid (hold), forced to 0.5 V, forced to 1.3 V
 FORCE_V = {"B": 0.5, "C": 1.3}
 WORKERS = 3                     # ngspice instances at once: at most three runs of one bench (8 cores, shared)
-OP_RAIL_V = 0.3                 # LR-7: a node more than this outside the rails is a false operating point
-VMID_FRAC = (0.4, 0.6)          # LR-7: vmid within 0.4 to 0.6 VDD
-VCTRL_RANGE = (0.499, 1.301)    # the pump's compliance range 0.5 to 1.3 V, 1 mV of tolerance (B and C force the ends)
+VCTRL_RANGE = (VCTRL_LO - 0.001, VCTRL_HI + 0.001)  # the pump's compliance range, 1 mV of tolerance (B, C force the ends)
 NRISE = 5                       # a run ends at fb's 5th rising crossing; f from the 2nd to the 5th (3 periods)
 
 
@@ -107,9 +106,7 @@ def rising_count(vd):
     return n
 
 
-def code_bits(value, width):
-    """MSB first."""
-    return [(value >> i) & 1 for i in reversed(range(width))]
+code_bits = bits                # MSB first (the loop bench's)
 
 
 def run_commands(band, code, phase):

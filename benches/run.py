@@ -13,8 +13,9 @@ as `name = value`, then `note:` lines, then a `FAIL:` line for each failed condi
 loop, LR-5 and LR-7): a first error under +100 ps or a step error under 100 ps the other way, a loop that does not
 settle after either, the pump's net charge a cycle off zero, vctrl outside the pump's compliance range (0.5 to
 1.3 V) at any time, a false operating point at the start. A failed run does not print lock_ns and exits 1. A lock
-after the first edge of the window of static phase error and spur withholds those two figures (their rows fail). Static phase error and spur are the worse of
-rising and falling clkout edges over the 20 reference cycles before the step; g comes from the PFD's up and dn
+after the first edge of the window of static phase error and spur withholds those two figures (their rows fail).
+Static phase error and spur are the worse of rising and falling clkout edges over the 20 reference cycles before the
+step; g comes from the PFD's up and dn
 widths (DR-7); the loop model (model/mdll.py) fitted to the same inputs (among them the tuning chain's step
 response, where the pump's charge lands, the charge per unit of error and the mux's pull on the reference, all
 measured in the start point's session) runs the same start and step, and step_err_pct compares its g with the

@@ -42,8 +42,9 @@ loss of lock, standby by pin, registers). What each block may assume of its neig
 Each figure names the run that made it. No whole CI run of the last commit fitted in the session that made it, so
 the figures are design runs: a bench's own driver run outside sign-off on the committed circuits, in build/run/fin/
 (`benches/run.py loop --corner C`, `benches/model_bench.py --corner C`, `benches/ring_bench.py ring --corner C`),
-which are the same files that CI runs (the runs are noiseless and deterministic: the model bench's bandwidth of the
-clean-clone CI run of commit 5879586 equals its design run to the printed digit). Where named, a figure comes from
+which are the same files that CI runs (the runs are noiseless and deterministic: the model bench's bandwidth at tt in the
+clean-clone CI run of commit 5879586 equals its design run to the printed digit; at ss that run, on the since
+reverted selcnt, gave 2.40066 against 2.40295). Where named, a figure comes from
 that CI run (stopped in its loop bench when its ring rows showed a selcnt fault, since reverted; the outbuf deck has
 no selcnt in it) or from the clean-clone CI run of commit 761e1ec, whose ring bench had finished at tt and ss when this table was
 written. Corners: tt 1.8 V 27 C, ss 1.71 V

@@ -6,13 +6,14 @@ PY      := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: help venv tables loop model logic pytest signoff test lock clean
+.PHONY: help venv tables loop model logic pfd pytest signoff test lock clean
 
 help:
 	@echo "make loop     the whole transistor loop at tt on the embedded defaults (figures, build/run/loop_tt/lock.png)"
 	@echo "make model    the model bench at tt: blocks measured, the loop model run (figures)"
 	@echo "make test     pytest, then 'signoff run' whole on each configuration in signoff/"
 	@echo "make logic    the logic bench: cocotb cases of rtl/ around the model, and the reset test"
+	@echo "make pfd      the PFD bench at tt, ss, ff at once (pd_wide at +-30 and +-100 ps; about 30 minutes)"
 	@echo "make tables   gm/ID and delay tables of the kit's devices (build/tables)"
 
 venv: $(VENV)/.installed
@@ -35,6 +36,15 @@ model: venv
 # unknown_outputs; signoff's bench logic runs the same script)
 logic: venv
 	$(PY) tb/run_logic.py
+
+# the PFD bench (benches/pfd_overlap.sp through benches/pfd_bench.py) at the three corners at once, each in
+# build/run/pfd_<corner>: pd_wide 0 at +-30 ps and 1 at +-100 ps, every flop at reset with loop_en low; exits non-zero
+# when any corner fails. About 30 minutes (three decks of twelve PFDs), so it is a make target, not a pytest case.
+pfd: venv
+	@mkdir -p build/run; rc=0; pids=""; \
+	for c in tt ss ff; do $(PY) benches/pfd_bench.py --corner $$c > build/run/pfd_$$c.log 2>&1 & pids="$$pids $$!"; done; \
+	for p in $$pids; do wait $$p || rc=1; done; \
+	for c in tt ss ff; do echo "== $$c"; grep -E '^(wide_|thr_|FAIL)' build/run/pfd_$$c.log; done; exit $$rc
 
 pytest: venv
 	$(PY) -m pytest -q tests

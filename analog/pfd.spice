@@ -13,11 +13,30 @@
 * Timing asked of pd_en (selcnt): high from at least 250 ps before the compared fb_p edge until at least 0.5 ns after
 * the later of the two edges (both flops set at ss), low again before the next fb_p rising edge; closing it during
 * the reset is allowed (arm low resets too).
-* pd_wide (second review, case 4): a flip-flop clocked by dn samples up delayed (lu: up led by over 50 ps, the delay
-* plus the flop's setup), another the reverse (ld); a third, clocked as the window closes, records up xor dn (os: the
-* window saw one edge only, the widest error of all). About 0.5 ns after pd_en falls flip-flop B takes lu | ld | os:
-* pd_wide is the result of the last comparison, held until the next one (one reference period), so the logic reads it
-* on refclk's falling edge; lu, ld, os are then cleared.
+* pd_wide (second review, case 4): high when the comparison's lead, either sign, was over the threshold (with the
+* first choice of resistor, xhigh poly, 48-51 ps ff, 57-63 ps tt, 66-73 ps ss: design sweeps build/run/sP/sw_ff4,
+* sw_tt5, sw_ss5; now high poly, see the resistor; benches/pfd_overlap.sp checks 0 at +-30 ps and 1 at +-100 ps,
+* `make pfd`). Each of up and dn gets a prompt copy (two
+* inverters) and a late copy (an inverter, then an 18 kohm poly resistor into the next inverter's gate). Kit
+* flip-flops with D high catch the first rise of each copy (requests, held until pec clears them); two arbiters
+* (cross-coupled NAND2 pairs) tell which request came first: up's late copy against dn's prompt copy (mu1 low: up
+* led by over the threshold), and the reverse (md1 low). The
+* threshold is the late copy's lag, an RC delay, and no flop's setup enters it; the requests' flops and the arbiters are alike on both sides and add no
+* offset of their own. A third flip-flop, clocked as the window closes, records up xor dn (os: the window saw one edge
+* only, the widest error of all). About 0.5 ns after pd_en falls flip-flop B takes (mu1 low) | (md1 low) | os:
+* pd_wide is the result of the last comparison, held until the next one (one reference period), so the logic reads
+* it on refclk's falling edge; the requests and os are then cleared (pec low). While loop_en or en is low, B is held
+* reset and pd_en is kept from the pec chain (pec low: requests and os reset, the chain idle in standby), so pd_wide
+* is 0 with the loop open and every flop has its reset state at the operating point, whatever pd_en does.
+* Changed from the first cut, whose pd_wide raced a two-inverter buffer of up against dn at a kit flop's D and clock
+* pins (threshold: the buffer's delay plus the flop's setup, 50 to 60 ps at tt but 70 to 100 ps at ss, so -100 ps
+* was missed at ss) and whose B was reset by en only (bistable at DC): the RC lag and the arbiters replace the buffer
+* and its two flops, and B's reset and the pec chain's input take run = loop_en & en. The up/dn path (receivers,
+* Xfu/Xfd, the reset path, the output drivers) is unchanged, and so is its load: Xwu1/Xwd1 are the first cut's buffer
+* input, Xdu/Xdd stand in for the removed flops' clock pins (pfd_overlap, run build/run/sP/final against the first
+* cut's build/run/sP/ref_tt, ref_ss, ref_ff: t_ov within 0.1 ps, corrections within 0.14 ps, up/upb skew within
+* 0.33 ps). Its current rose 14 to 15 uA (idd 124 uA at tt; the first cut's 110 uA was over the 0.1 mA budget
+* already; open).
 * en low: receivers off (no static current), flip-flops reset, up = dn = 0, pd_wide = 0.
 * Sizes: the helper's own gm/ID sweep (benches/tables.py not yet written): nfet L=0.15 Vgs 0.73 V at gm/ID = 15;
 * pfet L=0.15 |Vgs| 0.62 V at gm/ID = 15. Gate delays from this file's bench (benches/pfd_overlap.sp).
@@ -47,29 +66,55 @@ Xod1 dnq dnqb VDD VSS pfd_inv wp=1.26 wn=0.64                         $ as Xou1
 Xod2 dnqb dn VDD VSS pfd_inv wp=2.1 wn=1.05                          $ as Xou2
 Xod3 dnq dnt VDD VSS pfd_tg                                           $ as Xou3
 Xod4 dnt dnb VDD VSS pfd_inv wp=1.68 wn=0.84                          $ as Xou4
-* --- pd_wide: leads over 50 ps
-Xwu up upd VDD VSS pfd_buf wp=2.5 wn=2.5                               $ up delayed: with the flop's setup, flags 60 ps not 50 ps at tt, 100 ps not 70 ps at ss (both signs)
-Xwd dn dnd VDD VSS pfd_buf wp=2.5 wn=2.5                               $ as Xwu
-Xfw1 dn upd pec VSS VSS VDD VDD lu sky130_fd_sc_hd__dfrtp_1           $ at dn's edge: had up risen over the threshold before?
-Xfw2 up dnd pec VSS VSS VDD VDD ld sky130_fd_sc_hd__dfrtp_1           $ at up's edge: had dn?
+* --- pd_wide: leads over the threshold, read by arbiters
+Xwu1 up ub VDD VSS pfd_inv wp=2.5 wn=2.5                               $ same input as the first cut's buffer: up's load unchanged
+Xwu2 ub upc VDD VSS pfd_inv wp=1.68 wn=0.84                            $ up's prompt copy (two gates); sized as Xwu3 so both edges match
+XRwu ub ur VSS sky130_fd_pr__res_high_po_0p35 l=17.6                   $ about 18 kohm (high poly, 0.35 um: 320 ohm/sq, heads 0.7 kohm) into Xwu3's gate, as the 2.5 um xhigh strip it replaces (see below)
+Xwu3 ur upd VDD VSS pfd_inv wp=1.68 wn=0.84                            $ up's late copy; its gate is most of the RC's C (about 4 fF)
+* The RC's resistor is high poly, not xhigh poly: the kit's xhigh model makes its body's value a function of its
+* node voltages, and on this gate-only node it broke the ring deck's operating point (a singular matrix, then an
+* overflow of that function in dynamic gmin stepping: build/run/lg/op, tt); high poly's model is linear. Its
+* tempco is +0.5e-3/K where xhigh's was -1.5e-3/K, so the threshold tracks the gates more than the xhigh
+* design sweeps showed (57-63 ps tt, 66-73 ss, 48-51 ff with xhigh); make pfd gives the threshold now.
+Xwd1 dn db VDD VSS pfd_inv wp=2.5 wn=2.5                               $ as Xwu1
+Xwd2 db dnc VDD VSS pfd_inv wp=1.68 wn=0.84                            $ as Xwu2
+XRwd db dr VSS sky130_fd_pr__res_high_po_0p35 l=17.6                   $ as XRwu
+Xwd3 dr dnd VDD VSS pfd_inv wp=1.68 wn=0.84                            $ as Xwu3
+Xdu up xdu VDD VSS pfd_inv wp=0.64 wn=0.42                             $ dummy: the first cut's flop clock pin on up (kit dfrtp_1 CLK: n 0.42, p 0.64)
+Xdd dn xdd VDD VSS pfd_inv wp=0.64 wn=0.42                             $ as Xdu, on dn
+* requests: each copy's first rise, held until pec clears it (kit flops, D high: identical clock-to-output delays)
+Xqu upd VDD pec VSS VSS VDD VDD rqu sky130_fd_sc_hd__dfrtp_1          $ up's late copy arrived
+Xqd dnc VDD pec VSS VSS VDD VDD rqd sky130_fd_sc_hd__dfrtp_1          $ dn's prompt copy arrived
+Xpd dnd VDD pec VSS VSS VDD VDD rpd sky130_fd_sc_hd__dfrtp_1          $ dn's late copy arrived
+Xpu upc VDD pec VSS VSS VDD VDD rpu sky130_fd_sc_hd__dfrtp_1          $ up's prompt copy arrived
+* arbiters (cross-coupled NAND2 pairs): the first request wins and holds while both are held
+Xmu1 rqu mu2 mu1 VDD VSS pfd_nand2 wp=0.84 wn=0.84                     $ mu1 low: up's late copy first, up led by over the threshold
+Xmu2 rqd mu1 mu2 VDD VSS pfd_nand2 wp=0.84 wn=0.84                     $ identical to Xmu1: no offset of its own
+Xmd1 rpd md2 md1 VDD VSS pfd_nand2 wp=0.84 wn=0.84                     $ md1 low: dn led by over the threshold
+Xmd2 rpu md1 md2 VDD VSS pfd_nand2 wp=0.84 wn=0.84                     $ identical to Xmd1
+Xmu3 mu2 xmu VDD VSS pfd_inv wp=0.84 wn=0.84                           $ dummy: mu2 carries mu1's load (one NAND3 input)
+Xmd3 md2 xmd VDD VSS pfd_inv wp=0.84 wn=0.84                           $ dummy: md2 carries md1's load
 Xx1 up dnb a1 VDD VSS pfd_nand2 wp=0.84 wn=0.84                        $ a1 low: up alone
 Xx2 dn upb a2 VDD VSS pfd_nand2 wp=0.84 wn=0.84                        $ a2 low: dn alone
 Xx3 a1 a2 xo VDD VSS pfd_nand2 wp=0.84 wn=0.84                         $ xo = up xor dn
 Xfos armb xo pec VSS VSS VDD VDD os sky130_fd_sc_hd__dfrtp_1          $ as the window closes (arm falls, before the reset acts): one edge only?
-Xo1 lu ld nl VDD VSS pfd_nor2 wp=1.68 wn=0.42                          $ nl low: a lead over the threshold
 Xo2 os osb VDD VSS pfd_inv wp=0.84 wn=0.42                             $ osb low: the window saw one edge only
-Xo3 nl osb qa VDD VSS pfd_nand2 wp=0.84 wn=0.84                        $ qa = lu | ld | os, sampled by flip-flop B
-* --- B samples qa about 0.5 ns after pd_en falls (lu and ld come a flop delay after the later edge); lu, ld, os are
-* cleared (pec low) about 0.2 ns after that, and released as soon as pd_en rises again
-Xpe1 pd_en pe1 VDD VSS pfd_inv wp=0.42 wn=0.42 l=0.5                   $ delay chain, L=0.5 for about 0.1 ns a stage at tt
+Xo3 mu1 md1 osb qa VDD VSS pfd_nand3 wp=0.84 wn=0.84                   $ qa = lead up | lead dn | one edge, sampled by flip-flop B
+* --- B samples qa about 0.5 ns after pd_en falls (the arbiters settle a flop delay after the later late copy);
+* the requests and os are cleared (pec low) about 0.2 ns after that, and released as soon as pd_en rises again
+Xrn loop_en en runb VDD VSS pfd_nand2 wp=0.42 wn=0.42                  $ static: run = loop_en & en
+Xri runb run VDD VSS pfd_inv wp=0.42 wn=0.42                           $ static; drives B's reset pin and one NAND input
+Xpg1 pd_en run pgb VDD VSS pfd_nand2 wp=0.84 wn=0.84                   $ pd_en gated by loop_en & en: pec held low (requests and os reset) and
+Xpg2 pgb pg VDD VSS pfd_inv wp=0.84 wn=0.42                            $ the chain idle with the loop open or in standby, whatever pd_en does
+Xpe1 pg pe1 VDD VSS pfd_inv wp=0.42 wn=0.42 l=0.5                      $ delay chain, L=0.5 for about 0.1 ns a stage at tt
 Xpe2 pe1 pe2 VDD VSS pfd_inv wp=0.42 wn=0.42 l=0.5                     $ delay
 Xpe3 pe2 pe3 VDD VSS pfd_inv wp=0.42 wn=0.42 l=0.5                     $ delay
 Xpe4 pe3 pe4 VDD VSS pfd_inv wp=0.42 wn=0.42 l=0.5                     $ delay
 Xpe5 pe4 pe5 VDD VSS pfd_inv wp=0.42 wn=0.42 l=0.5                     $ pe5 rises about 0.5 ns after pd_en falls: clocks B
 Xpe6 pe5 pe6 VDD VSS pfd_inv wp=0.42 wn=0.42 l=0.5                     $ pe6 = pd_en delayed about 0.6 ns
-Xpe8 pd_en pe6 pecb VDD VSS pfd_nor2 wp=1.68 wn=0.42                   $ pecb = !(pd_en | pe6)
-Xpe9 pecb pec VDD VSS pfd_inv wp=0.84 wn=0.42                          $ pec = pd_en | pd_en delayed: rises at once, falls late
-Xfb pe5 qa en VSS VSS VDD VDD pd_wide sky130_fd_sc_hd__dfrtp_1        $ flip-flop B: holds pd_wide until the next comparison
+Xpe8 pg pe6 pecb VDD VSS pfd_nor2 wp=1.68 wn=0.42                      $ pecb = !(pg | pe6)
+Xpe9 pecb pec VDD VSS pfd_inv wp=0.84 wn=0.42                          $ pec = pg | pg delayed: rises at once, falls late
+Xfb pe5 qa run VSS VSS VDD VDD pd_wide sky130_fd_sc_hd__dfrtp_1       $ flip-flop B: holds pd_wide until the next comparison; reset while loop_en or en is low
 .ends pfd
 
 * pfd_rcv: ring-level differential to CMOS, out follows in_p. Pseudo-differential: an inverter on each input, the
@@ -98,7 +143,7 @@ Xo xb out VDD VSS pfd_inv wp=1.26 wn=0.64                             $ drives o
 Xd x xd VDD VSS pfd_inv wp=1.26 wn=0.64                               $ dummy: x carries the same load as xb
 .ends pfd_rcv
 
-* pfd_inv, pfd_nand2, pfd_nand3, pfd_nor2, pfd_buf, pfd_tg: gates, widths per instance
+* pfd_inv, pfd_nand2, pfd_nand3, pfd_nor2, pfd_tg: gates, widths per instance
 .subckt pfd_inv a y VDD VSS wp=0.84 wn=0.42 l=0.15
 XMP y a VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}                  $ width from the instance (gate sized per use)
 XMN y a VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}                  $ width from the instance (gate sized per use)
@@ -123,12 +168,6 @@ XMPb x b VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp}
 XMNa y a VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}                $ width from the instance (gate sized per use)
 XMNb y b VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}                $ width from the instance (gate sized per use)
 .ends pfd_nor2
-.subckt pfd_buf a y VDD VSS wp=0.84 wn=0.42 l=0.15
-XMP1 x a VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}                 $ width from the instance (gate sized per use)
-XMN1 x a VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}                 $ width from the instance (gate sized per use)
-XMP2 y x VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}                 $ width from the instance (gate sized per use)
-XMN2 y x VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}                 $ width from the instance (gate sized per use)
-.ends pfd_buf
 .subckt pfd_tg a y VDD VSS
 XMN a VDD y VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68               $ always-on pass gate; 0.55 um matches it to Xou1 (up/upb skew)
 XMP a VSS y VDD sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68               $ as the nfet: a symmetric pass gate

@@ -43,8 +43,17 @@
 *   keeps sel released, releases the counter (reset 0000 until then), turns on the fb halves of the receivers and
 *   enables pd_en. start_n low overrides inj_en (sel_p high). The first counted edge is the window opening before
 *   the fb_p edge T after the start edge, so the N-th fb_p edge after the start edge gets the first window.
-* - en low: start flop, S2 and counter in reset (every dynamic node driven), receivers see VDD on every wire,
-*   sel_p high, sel_n low, pd_en low, divout low; leakage only.
+* - Reset (start_n low or en low: rstb high, rst_s low): the start flop, and the four latches through a reset device
+*   on each storage node (S2 = 0, and Li = L = M = 0, the states that the reset counter 0000 gives them), whatever
+*   the latch clocks do; S2 = 0 holds the counter at 0000 (in each TSPC flop x and qb driven by the reset, y by its
+*   clock). So every storage node has one DC state in reset, and the
+*   operating point of every bench (each starts with start_n low) no longer depends on the solver's path (LR-7;
+*   before, a latch held while opaque took either state). The reset devices are off once start_n has risen; the
+*   timed paths (ap, an, the sel and pd gates, ckc) carry none of them. Every figure of benches/selcnt_ring.sp,
+*   selcnt_window.sp and selcnt_speed.sp at tt, ss, ff stayed within 1 ps of the latches without reset (design
+*   runs build/run/sS, b_* against a_*).
+* - en low: as reset, and the receivers see VDD on every wire: sel_p high, sel_n low, pd_en low, divout low; leakage
+*   only.
 *
 * Sizes: logic gates from the inverter delay table (build/tables/inv_delay_*.csv, benches/tables.py: FO4 67 ps at
 * Wn = 0.84 tt, pfet twice the nfet); L = 0.15 um everywhere (speed: counts /6 /7 /8 at 2 GHz at ff). Series stacks
@@ -156,9 +165,17 @@ XMPb1 y b1 p2 VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5
 XMPb2 y b2 p2 VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62        $ same
 .ends selcnt_aoi221
 
-* static latch, transparent while g is high (gb low): d -> transmission gate -> x -> qb (= !d) -> q (= d);
-* a clocked inverter closes the loop while g is low (no fight when transparent)
-.subckt selcnt_lat d g gb q qb VDD VSS wi=0.84 wo=0.42
+* static latch with reset, transparent while g is high (gb low): d -> transmission gate -> x -> qb (= !d) -> q (= d);
+* a clocked inverter closes the loop while g is low (no fight when transparent). The reset device on the storage node
+* x gives the latch one DC state while the block is in reset, whatever its clock does (LR-7: before, a latch held
+* while opaque took either state at the operating point, by the solver's path). In reset its d already sits at the
+* same value once the start flop and counter are in reset, so the pass gate agrees and only the minimum keeper, two
+* devices in series, is overdriven until it flips; after the reset the device is off and adds one junction to x
+* (0.3 fF for the nfet, 0.6 fF for the pfet, estimates). S2 is taken in a short window: at ss with fb at 1.5 GHz,
+* above the ring's top, the latch clock is a runt (anl peaks at 1.36 V, about 150 ps) and x has little margin, so
+* S2's and M's reset nfet is a minimum one; a 0.84 um one there took S2 eight windows late (docs/failures.md).
+* selcnt_latr0: r high forces x low (q = 0, qb = 1)
+.subckt selcnt_latr0 d g gb r q qb VDD VSS wi=0.84 wo=0.42
 XMNt d g x VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26           $ pass gate: 2x minimum, x settles in one FO1 delay
 XMPt d gb x VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26          $ same, pfet half of the pass gate
 XMNi qb x VSS VSS sky130_fd_pr__nfet_01v8 w={wi} l=0.15 ad={0.29*wi} as={0.29*wi} pd={2*(wi+0.29)} ps={2*(wi+0.29)}       $ wi per instance: FO2 on its load
@@ -169,7 +186,23 @@ XMPk1 k1 qb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 XMPk2 x g k1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42         $ keeper on while g low
 XMNk2 x gb k2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ keeper on while gb high
 XMNk1 k2 qb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ keeper: minimum
-.ends selcnt_lat
+XMNr x r VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42         $ reset: minimum nfet (least load on x: S2 is taken in a short window at the top speed) against the keeper's two minimum pfets in series (about 5x stronger)
+.ends selcnt_latr0
+
+* selcnt_latr1: the same latch, rb low forces x high (q = 1, qb = 0)
+.subckt selcnt_latr1 d g gb rb q qb VDD VSS wi=0.84 wo=0.42
+XMNt d g x VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26           $ as in selcnt_latr0
+XMPt d gb x VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26          $ as in selcnt_latr0
+XMNi qb x VSS VSS sky130_fd_pr__nfet_01v8 w={wi} l=0.15 ad={0.29*wi} as={0.29*wi} pd={2*(wi+0.29)} ps={2*(wi+0.29)}       $ as in selcnt_latr0
+XMPi qb x VDD VDD sky130_fd_pr__pfet_01v8 w={2*wi} l=0.15 ad={0.29*2*wi} as={0.29*2*wi} pd={2*(2*wi+0.29)} ps={2*(2*wi+0.29)}      $ as in selcnt_latr0
+XMNo q qb VSS VSS sky130_fd_pr__nfet_01v8 w={wo} l=0.15 ad={0.29*wo} as={0.29*wo} pd={2*(wo+0.29)} ps={2*(wo+0.29)}        $ as in selcnt_latr0
+XMPo q qb VDD VDD sky130_fd_pr__pfet_01v8 w={2*wo} l=0.15 ad={0.29*2*wo} as={0.29*2*wo} pd={2*(2*wo+0.29)} ps={2*(2*wo+0.29)}      $ as in selcnt_latr0
+XMPk1 k1 qb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ as in selcnt_latr0
+XMPk2 x g k1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42         $ as in selcnt_latr0
+XMNk2 x gb k2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ as in selcnt_latr0
+XMNk1 k2 qb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ as in selcnt_latr0
+XMPr x rb VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1          $ reset: 3x minimum pfet against the keeper's two minimum nfets in series (pfet about 2.5x weaker a um)
+.ends selcnt_latr1
 
 * TSPC positive-edge flop (Yuan-Svensson) with active-low reset rsb: q = 0 (qb = 1) while rsb is low, and x is
 * forced high so that the flop keeps q = 0 when rsb rises while ck is high. qb is dynamic while ck is low.
@@ -211,7 +244,7 @@ Xnst start_n en rstb VDD VSS selcnt_nand2 wn=0.84 wp=0.84 $ not timed: minimum s
 Xist rstb rst_s VDD VSS selcnt_inv                        $ not timed: minimum
 Xfst VDD ref rst_s stq stqx VDD VSS selcnt_tspc           $ D = 1: q rises at the first ref rising edge after reset ends
 Xistq stq stqb VDD VSS selcnt_inv                         $ !start_q for the sel_p gate (static; the flop's qb is dynamic)
-XlS2 stq anl rl s2 s2b VDD VSS selcnt_lat                 $ S2 = start_q, taken while the window is shut
+XlS2 stq anl rl rstb s2 s2b VDD VSS selcnt_latr0          $ S2 = start_q, taken while the window is shut; 0 in reset
 Xis2c s2 s2c VDD VSS selcnt_inv                           $ !S2 to the reset buffer: minimum
 Xis2r s2c s2r VDD VSS selcnt_inv wn=1.26 wp=2.52          $ counter reset, active low: 4 flops x 2.5 um of gate (~9 fF): FO2
 * counter: mode taps m7 = !n1.n0 (/7 taps Q2), m6 = !n1.!n0 (/6 taps Q1); 11 acts as /8
@@ -226,9 +259,9 @@ Xf3 q2 ckc s2r q3 q3b VDD VSS selcnt_tspc
 * decode: state after the (N-1)-th edge = Q3.!Q2 in every mode
 Xdsel q3 q2b inj_en decsb VDD VSS selcnt_nand3            $ for sel: decode and inj_en
 Xdpd q3 q2b VDD decpb VDD VSS selcnt_nand3                $ for pd_en: decode alone (third input tied high: same gate, same delay)
-XlLi decsb anl rl lib li VDD VSS selcnt_lat                 $ Li: transparent while the window is shut, held while open
-XlL decpb anl rl lb l VDD VSS selcnt_lat                    $ L: same, for pd_en
-XlM l rl anl m mb VDD VSS selcnt_lat                         $ M: transparent while the window is open, holds L until the next one
+XlLi decsb anl rl rst_s lib li VDD VSS selcnt_latr1         $ Li: transparent while the window is shut, held while open; li = 0 in reset
+XlL decpb anl rl rst_s lb l VDD VSS selcnt_latr1            $ L: same, for pd_en; l = 0 in reset
+XlM l rl anl rstb m mb VDD VSS selcnt_latr0                  $ M: transparent while the window is open, holds L until the next one; 0 in reset
 * sel_p = ap.(Li + !S2) + !start_q, sel_n its complement; two gates after the ring wire each
 Xgsp ap li s2b stqb selpb VDD VSS selcnt_selp
 Xgsn an lib s2 stq selnb VDD VSS selcnt_seln

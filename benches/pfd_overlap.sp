@@ -1,12 +1,16 @@
-pfd_overlap: overlap t_ov at zero error, correction widths at +-20 and +-100 ps, pd_wide at +-30 and +-100 ps, reset recovery
-* The driver adds the corner header (.param vdd) and the pfd netlist with its kit cells. One PFD for each phase
-* error (ring late is positive: fb_p rises err after ref_p), each with its own ideal ring-level sources (interfaces.md:
+pfd_overlap: t_ov at zero error, corrections at +-20 and +-100 ps, pd_wide at +-30 and +-100 ps, reset recovery, loop_en low, standby
+* benches/pfd_bench.py adds the corner header (.param vdd) and the pfd netlist with its kit cells, runs it and checks
+* pd_wide (0 at +-30 ps, 1 at +-100 ps). One PFD for each phase error (ring late
+* is positive: fb_p rises err after ref_p), each with its own ideal ring-level sources (block interfaces, ring levels:
 * low 0.4 V, high 1.7 V, 100 ps 10-90 %): ref at 100 MHz, fb at 800 MHz, pd_en from 312 ps before the compared
 * fb_p edge to 900 ps after it (CMOS). Figures from the second comparison (reference edge at 15 ns); pd_wide is read at
 * 20 ns, refclk's falling edge. Instance 0 has its own supply for the PFD's current.
 * Instances l200, l150, l100 (error 0) open pd_en only 200, 150, 100 ps before the compared edges: the flops' reset
 * recovery (LR-8). rec_*_ps is the time from rstb's release to the dn flop's clock (fbc); dup/ddn_*_ps how much
 * later up and dn rise than in instance 0 (312 ps), corr_*_ps the verdict there (a late clock shows in all three).
+* Instance op (loop_en low) reads each flop's output at the operating point (t = 0: all at reset, LR-7 for logic
+* nodes) and up, dn, pd_wide over the run; instance sb (en and loop_en low, own supply) the standby current. Both
+* take instance 0's sources. Only the vectors that the measures read are saved.
 .param vlo=0.4 vhi=1.7 ter=125p tref=10n tfb=1.25n t0=5n
 Vdd VDD 0 {vdd}
 Vdd0 VDD0 0 {vdd}
@@ -96,6 +100,22 @@ Cl_m30b upb_m30 VSS 5f
 Cl_m30c dn_m30 VSS 5f
 Cl_m30d dnb_m30 VSS 5f
 Cl_m30e pw_m30 VSS 5f
+* loop_en low (en high), on instance 0's sources: every flop at its reset state at the operating point (LR-7, logic
+* nodes), and up, dn, pd_wide quiet while the loop is open
+X_op rp_0 rn_0 fp_0 fn_0 pe_0 VSS en up_op upb_op dn_op dnb_op pw_op VDD VSS pfd
+Cl_opa up_op VSS 5f
+Cl_opb upb_op VSS 5f
+Cl_opc dn_op VSS 5f
+Cl_opd dnb_op VSS 5f
+Cl_ope pw_op VSS 5f
+* standby: en and loop_en low, on instance 0's sources, its own supply
+Vdds VDDS 0 {vdd}
+X_sb rp_0 rn_0 fp_0 fn_0 pe_0 VSS VSS up_sb upb_sb dn_sb dnb_sb pw_sb VDDS VSS pfd
+Cl_sba up_sb VSS 5f
+Cl_sbb upb_sb VSS 5f
+Cl_sbc dn_sb VSS 5f
+Cl_sbd dnb_sb VSS 5f
+Cl_sbe pw_sb VSS 5f
 * error 0 ps, pd_en (the flops' reset release) only 200 ps before the compared edges: reset recovery (LR-8)
 Vrp_l200 rp_l200 VSS PULSE({vlo} {vhi} {t0} {ter} {ter} {tref/2-ter} {tref})
 Vrn_l200 rn_l200 VSS PULSE({vhi} {vlo} {t0} {ter} {ter} {tref/2-ter} {tref})
@@ -133,6 +153,12 @@ Cl_l100c dn_l100 VSS 5f
 Cl_l100d dnb_l100 VSS 5f
 Cl_l100e pw_l100 VSS 5f
 .option num_threads=1 method=trap
+.save i(Vdd0) i(Vdds) v(dn_0) v(dn_l100) v(dn_l150) v(dn_l200) v(dn_m100) v(dn_m20) v(dn_m30) v(dn_op)
++ v(dn_p100) v(dn_p20) v(dn_p30) v(pw_m100) v(pw_m30) v(pw_op) v(pw_p100) v(pw_p30)
++ v(up_0) v(up_l100) v(up_l150) v(up_l200) v(up_m100) v(up_m20) v(up_m30) v(up_op)
++ v(up_p100) v(up_p20) v(up_p30) v(upb_0) v(x_0.fbc) v(x_0.rstb) v(x_l100.fbc) v(x_l100.rstb) v(x_l150.fbc)
++ v(x_l150.rstb) v(x_l200.fbc) v(x_l200.rstb) v(x_op.dnq) v(x_op.os) v(x_op.rpd) v(x_op.rpu) v(x_op.rqd)
++ v(x_op.rqu) v(x_op.upq)
 .tran 2p 21n 0 10p
 .meas tran ru_0 when v(up_0)='vdd/2' rise=2
 .meas tran fu_0 when v(up_0)='vdd/2' fall=2
@@ -174,6 +200,25 @@ Cl_l100e pw_l100 VSS 5f
 .meas tran pd_wide_m100 find v(pw_m100) at=20n
 .meas tran pd_wide_p30 find v(pw_p30) at=20n
 .meas tran pd_wide_m30 find v(pw_m30) at=20n
+* loop_en low: each flop's output at the operating point (t = 0), and the outputs' highest level over the run (a
+* max measure prints its time on the same line, so a param repeats it as a plain figure)
+.meas tran op_upq find v(x_op.upq) at=0
+.meas tran op_dnq find v(x_op.dnq) at=0
+.meas tran op_rqu find v(x_op.rqu) at=0
+.meas tran op_rqd find v(x_op.rqd) at=0
+.meas tran op_rpu find v(x_op.rpu) at=0
+.meas tran op_rpd find v(x_op.rpd) at=0
+.meas tran op_os find v(x_op.os) at=0
+.meas tran op_pd_wide find v(pw_op) at=0
+.meas tran op_up_top max v(up_op) from=0 to=21n
+.meas tran op_up_max param='op_up_top'
+.meas tran op_dn_top max v(dn_op) from=0 to=21n
+.meas tran op_dn_max param='op_dn_top'
+.meas tran op_pw_top max v(pw_op) from=0 to=21n
+.meas tran op_pw_max param='op_pw_top'
+* standby current (en low), nA, averaged over one reference period
+.meas tran isb avg i(Vdds) from=10n to=20n
+.meas tran idd_stby_na param='-1e9 * isb'
 .meas tran iavg avg i(Vdd0) from=10n to=20n
 .meas tran idd_ua param='-1e6 * iavg'
 * reset recovery: the flops' rise against instance 0's (pd_en 312 ps ahead), rstb's release before the clock

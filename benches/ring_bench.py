@@ -3,18 +3,22 @@
     python3 benches/ring_bench.py ring  [--corner tt] [--dir DIR]
     python3 benches/ring_bench.py bands [--corner tt] [--dir DIR]
 
-Both run the circuit of benches/ring.sp (mdll_core with injection off and the loop open; everything before its
-.control, with its sources and loads) and the runs that ring.sp makes, each run as ring.sp makes it: band and code
-set by the sources, then A (hold_mid high, vctrl at vmid through the pump's hold switch), B or C (hold_mid low,
-vctrl forced to 0.5 V or 1.3 V through Rforce = 1 ohm); one transient from its own operating point (no .nodeset),
-stepped at 1/50 of a period of fUB, paused at 1.2 ns + 5 periods of fUB and every quarter period of fUB after it,
-ended at fb's 5th rising crossing or at 1.2 ns + 24 periods of fLB; the frequency is 3 periods of fb, from its 2nd to
-its 5th rising crossing (ngspice's meas); a ring with no 5th crossing reads 0 MHz (stopped). The bounds are ring.sp's:
-A at code 8 of band k from A at code 8 of band k-1 (fLB = f, fUB = 1.5 f; band 0: 200 to 500 MHz), A at code 119
-from A at code 119 of band k-1 (band 0: 1.2 to 2.2 times A at band 0 code 8), B from 0.6 to 1 times A, C from 1 to
-1.3 times A. Each run's operating point is the transient's first point: its highest and lowest node voltage over
-ring.sp's opnodes, vmid and vctrl are checked as ring.sp checks them (LR-7): no node more than 0.3 V outside the
-rails, vmid within 0.4 to 0.6 VDD, vctrl within 0.5 to 1.3 V (1 mV of tolerance where B and C force it).
+The one source of the ring bench's runs, bounds, pauses, measures, operating-point check and rows. The circuit is
+benches/ring.sp's (mdll_core with injection off and the loop open; every line before its .control, with its sources
+and loads), and the nodes whose operating point is checked are its `set opnodes` list; ring.sp runs nothing.
+
+Each run: band and code set by the sources (alter), then A (hold_mid high, vctrl at vmid through the pump's hold
+switch), B or C (hold_mid low, vctrl forced to 0.5 V or 1.3 V through Rforce = 1 ohm); one transient from its own
+operating point (no .nodeset), stepped at 1/50 of a period of fUB (a frequency above the one expected), paused at
+1.2 ns + 5 periods of fUB (the earliest that fb's 5th rising crossing can come) and every quarter period of fUB after
+it, ended at fb's 5th rising crossing or at 1.2 ns + 24 periods of fLB (a frequency below the one expected: long
+enough for a ring 4 times slower); the frequency is 3 periods of fb, from its 2nd to its 5th rising crossing
+(ngspice's meas); a ring with no 5th crossing reads 0 MHz (stopped). The bounds: A at code 8 of band k from A at code
+8 of band k-1 (fLB = f, fUB = 1.5 f; band 0: 200 to 500 MHz), A at code 119 from A at code 119 of band k-1 (band 0:
+1.2 to 2.2 times A at band 0 code 8), B from 0.6 to 1 times A, C from 1 to 1.3 times A. Each run's operating point is
+the transient's first point, checked with the loop bench's rule (benches/run.py check_op, LR-7) over ring.sp's
+opnodes: no node more than 0.3 V outside the rails, vmid within 0.4 to 0.6 VDD, vctrl within the pump's compliance
+range 0.5 to 1.3 V (1 mV of tolerance in B and C, which force vctrl onto its ends through 1 ohm).
 
 The runs are spread over at most three ngspice instances (workers), each a process of its own with ngspice's shared
 library, one thread, the netlist read once; a run starts as soon as the run whose frequency sets its bounds is done.
@@ -23,15 +27,15 @@ Inside `signoff run` the corner, header, netlist and folder come from $SIGNOFF_*
 
 `ring`: the 48 runs (8 bands x codes 8 and 119 x A, B, C). Prints per point `band b code k: ...` lines, the
 operating-point figures (op_vmax_v, op_vmin_v, vmid_min_frac, vmid_max_frac, vctrl_min_v, vctrl_max_v, op_ok) and
-the row figures as `name = value`, as ring.sp prints them: fmin_mhz (band 0 code 8), fmax_mhz (band 7 code 119),
-overlap_mhz (least of f(k, 119) - f(k+1, 8)), loop_range_pct (the least reach from vmid to 0.5 V (down) or to 1.3 V
-(up) over all 16 points, signed). A row figure is printed only when every point it rests on was measured with a ring
-running, and every operating point is true (op_ok = 1); a stopped ring withholds those rows (they fail) and is not a
-failed simulation (ring.sp's may_fail). A failed simulation (an ngspice error, a run that did not reach its pause or
-its end, a measure that failed where fb made five crossings, a worker that died) withholds the rows that rest on it,
-leaves the runs that take their bounds from it unrun, and makes the bench exit 1. Where ring.sp ends at the first
-ring stopped at vmid, here only the runs that take their bounds from it are left out: a figure whose points were all
-measured is printed (ring.sp would leave out fmax_mhz when a ring stopped at code 8, say).
+the row figures as `name = value`: fmin_mhz (row range_low: band 0 code 8), fmax_mhz (range_high: band 7 code 119),
+overlap_mhz (band_overlap: least of f(k, 119) - f(k+1, 8)), loop_range_pct (loop_range, LR-2: the least reach from
+vmid to 0.5 V (down) or to 1.3 V (up) over all 16 points, signed: the wrong way reads negative), all at vmid but the
+reach. A row figure is printed only when every point it rests on was measured with a ring running, and every
+operating point is true (op_ok = 1); a stopped ring withholds those rows (they fail) and is not a failed simulation.
+A failed simulation (an ngspice error, a run that did not reach its pause or its end, a measure that failed where fb
+made five crossings, a worker that died) withholds the rows that rest on it, leaves the runs that take their bounds
+from it unrun, and makes the bench exit 1. Only the runs that take their bounds from a stopped or failed run are left
+out: a figure whose points were all measured is printed.
 
 `bands` (design intent: the bands are ordered): only the A runs at codes 8 and 119 of every band; exits 0 only if each
 run's operating point is true and the frequency rises strictly with the band at each code; else it prints a line
@@ -54,16 +58,16 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spice  # noqa: E402
-from run import OP_RAIL_V, VCTRL_HI, VCTRL_LO, VMID_FRAC, bits  # noqa: E402  (the loop bench's LR-7 limits)
+from run import VCTRL_HI, VCTRL_LO, bits, check_op  # noqa: E402  (the loop bench's LR-7 rule and range)
 
 ROOT = spice.ROOT
 DECK = "ring.sp"
 BANDS = range(8)
 CODES = (8, 119)
 PHASES = ("A", "B", "C")        # vctrl at vmid (hold), forced to 0.5 V, forced to 1.3 V
-FORCE_V = {"B": 0.5, "C": 1.3}
+FORCE_V = {"B": VCTRL_LO, "C": VCTRL_HI}  # B and C force vctrl onto the ends of the pump's compliance range
 WORKERS = 3                     # ngspice instances at once: at most three runs of one bench (8 cores, shared)
-VCTRL_RANGE = (VCTRL_LO - 0.001, VCTRL_HI + 0.001)  # the pump's compliance range, 1 mV of tolerance (B, C force the ends)
+FORCE_TOL_V = 0.001             # B and C force vctrl through Rforce = 1 ohm: 1 mV of tolerance on the range's ends
 NRISE = 5                       # a run ends at fb's 5th rising crossing; f from the 2nd to the 5th (3 periods)
 
 
@@ -71,11 +75,11 @@ class SimError(RuntimeError):
     """A run that failed as a simulation (not a ring that stopped)."""
 
 
-# --- the runs and their bounds (ring.sp's rules) -------------------------------------------------------------------
+# --- the runs and their bounds --------------------------------------------------------------------------------------
 
 def bounds(phase, band, code, f_a=None, f_prev=None, f8_band0=None):
-    """(fLB, fUB) in MHz of a run, as ring.sp sets them: A from the same code's A one band down (band 0: code 8 from
-    200 to 500 MHz, code 119 from 1.2 to 2.2 times band 0's code 8), B and C from this point's A."""
+    """(fLB, fUB) in MHz of a run: A from the same code's A one band down (band 0: code 8 from 200 to 500 MHz, code
+    119 from 1.2 to 2.2 times band 0's code 8), B and C from this point's A."""
     if phase == "A":
         if band > 0:
             return f_prev, 1.5 * f_prev
@@ -88,8 +92,11 @@ def bounds(phase, band, code, f_a=None, f_prev=None, f8_band0=None):
 
 
 def run_times(flb, fub):
-    """(tstop, tmax, first pause, pause interval) in seconds of a run, ring.sp's arithmetic: 24 periods of fLB after
-    the 1.2 ns start, 50 steps a period of fUB, the first pause at the earliest that the 5th crossing can come."""
+    """(tstop, tmax, first pause, pause interval) in seconds of a run: 24 periods of fLB after the 1.2 ns start, 50
+    steps a period of fUB, the first pause at the earliest that the 5th crossing can come, then one every quarter
+    period of fUB. A run resumed from its pauses steps slightly differently from an unpaused one: 0.06 % at most in
+    any of the 48 frequencies at tt, against the step's own 0.12 % between 20 and 10 ps at band 3 code 8 (design runs
+    build/run/hR/ring_before_tt, ring_after1_tt, e_base, e_t10, made with the deck's own control section then)."""
     tst = 1.2e-9 + 24 / (flb * 1e6)
     tmx = 1 / (50 * fub * 1e6)
     tchk = 1.2e-9 + 5 / (fub * 1e6)
@@ -98,7 +105,7 @@ def run_times(flb, fub):
 
 
 def rising_count(vd):
-    """Rising crossings of vd through 0 (from at most 0 to above 0, as meas and ring.sp count them)."""
+    """Rising crossings of vd through 0 (from at most 0 to above 0, as meas counts them)."""
     n = 0
     for a, b in zip(vd[:-1], vd[1:]):
         if a <= 0 < b:
@@ -110,7 +117,7 @@ code_bits = bits                # MSB first (the loop bench's)
 
 
 def run_commands(band, code, phase):
-    """The ngspice commands that set one run's sources (ring.sp's alters)."""
+    """The ngspice commands that set one run's sources (ring.sp's V lines by name)."""
     cmds = [f"alter vp{2 - j} dc = {'vdd_v' if b else '0'}" for j, b in enumerate(code_bits(band, 3))]
     cmds += [f"alter vc{6 - j} dc = {'vdd_v' if b else '0'}" for j, b in enumerate(code_bits(code, 7))]
     if phase == "A":
@@ -121,20 +128,20 @@ def run_commands(band, code, phase):
     return cmds
 
 
-def check_op(op, vdd, phase):
-    """Failures of one run's operating point (LR-7, ring.sp's limits, the same for every phase): op holds vhi, vlo
-    (over opnodes), vmid, vctrl."""
-    fails = []
-    if op["vhi"] > vdd + OP_RAIL_V:
-        fails.append(f"a node at {op['vhi']:.4g} V, more than {OP_RAIL_V} V above VDD")
-    if op["vlo"] < -OP_RAIL_V:
-        fails.append(f"a node at {op['vlo']:.4g} V, more than {OP_RAIL_V} V below VSS")
-    frac = op["vmid"] / vdd
-    if not VMID_FRAC[0] <= frac <= VMID_FRAC[1]:
-        fails.append(f"vmid {op['vmid']:.4g} V = {frac:.4g} VDD, outside {VMID_FRAC[0]} to {VMID_FRAC[1]} VDD")
-    if not VCTRL_RANGE[0] <= op["vctrl"] <= VCTRL_RANGE[1]:
-        fails.append(f"vctrl {op['vctrl']:.4g} V outside 0.5 to 1.3 V")
-    return fails
+def vctrl_range(phase):
+    """The range of vctrl that a run's operating point must hold (LR-7): the pump's compliance range, 0.5 to 1.3 V,
+    at vmid (A); B and C force vctrl onto its ends through 1 ohm, so 1 mV of tolerance there."""
+    if phase == "A":
+        return VCTRL_LO, VCTRL_HI
+    return VCTRL_LO - FORCE_TOL_V, VCTRL_HI + FORCE_TOL_V
+
+
+def op_check(volts, vdd, phase):
+    """LR-7 on one run's operating point, by the loop bench's rule (run.check_op) with the phase's vctrl range: volts
+    holds every node of ring.sp's opnodes (among them xcore.vmid and vctrl) at the transient's first point. Returns
+    (figures op_vmax_v, op_vmin_v, op_vmid_v, op_vctrl_v; failures, each without check_op's `operating point: `)."""
+    figs, _, fails = check_op(volts, vdd, vctrl_range(phase))
+    return figs, [f.removeprefix("operating point: ") for f in fails]
 
 
 # --- one ngspice instance (shared library) ------------------------------------------------------------------------
@@ -251,7 +258,8 @@ class Runner:
 
     def run(self, job):
         """One run: job holds band, code, phase, flb, fub (MHz). Returns f (MHz, 0 for a stopped ring), the
-        operating point and the crossing count; raises SimError for a failed simulation."""
+        operating point (volts: every opnode at the transient's first point) and the crossing count; raises SimError
+        for a failed simulation."""
         ng = self.ng
         band, code, phase = job["band"], job["code"], job["phase"]
         ng.log.write(f"\n*** run band {band} code {code} {phase}: fLB {job['flb']!r} MHz, fUB {job['fub']!r} MHz\n")
@@ -299,9 +307,7 @@ class Runner:
             if not v:
                 raise SimError(f"band {band} code {code} {phase}: operating point: no vector {n}")
             vals[n] = v[0]
-        op = dict(vhi=max(vals.values()), vlo=min(vals.values()), vmid=vals.get("xcore.vmid"),
-                  vctrl=vals.get("vctrl"))
-        if op["vmid"] is None or op["vctrl"] is None:
+        if "xcore.vmid" not in vals or "vctrl" not in vals:
             raise SimError("opnodes lack xcore.vmid or vctrl")
         f = 0.0
         if nrise >= NRISE:
@@ -318,7 +324,7 @@ class Runner:
                 raise SimError(f"band {band} code {code} {phase}: crossings out of order (ta {ta!r}, tz {tz!r})")
             f = 3 / (tz - ta) / 1e6
         ng.cmd("destroy all")
-        return dict(f=f, op=op, nrise=nrise, pauses=pauses, tend=tend, vdd=self.vdd)
+        return dict(f=f, volts=vals, nrise=nrise, pauses=pauses, tend=tend, vdd=self.vdd)
 
 
 def _worker(conn, folder, deck_path, nodes):
@@ -456,6 +462,11 @@ class Ring:
                     continue
                 key = busy.pop(c)
                 if kind == "done" and msg["ok"]:
+                    try:                                # LR-7 on the run's operating point (a missing node: failed)
+                        msg["op"], msg["op_fails"] = op_check(msg["volts"], msg["vdd"], key[2])
+                    except (KeyError, ValueError) as e:
+                        msg.update(ok=False, error=f"operating point not read: {type(e).__name__}: {e}")
+                if kind == "done" and msg["ok"]:
                     self.res[key] = msg
                     self._report(key, msg)
                     idle.append(c)
@@ -495,9 +506,11 @@ class Ring:
     def _report(self, key, r):
         band, code, phase = key
         op = r["op"]
-        self.say(f"op band {band} code {code} run {PHASES.index(phase)}: highest node {op['vhi']:.6g} V, lowest "
-                 f"{op['vlo']:.6g} V, vmid {op['vmid']:.6g} V = {op['vmid'] / r['vdd']:.6g} VDD, vctrl "
-                 f"{op['vctrl']:.6g} V; f {r['f']:.6f} MHz ({r['seconds']:.0f} s)")
+        self.say(f"op band {band} code {code} run {PHASES.index(phase)}: highest node {op['op_vmax_v']:.6g} V, "
+                 f"lowest {op['op_vmin_v']:.6g} V, vmid {op['op_vmid_v']:.6g} V = {op['op_vmid_v'] / r['vdd']:.6g} "
+                 f"VDD, vctrl {op['op_vctrl_v']:.6g} V; f {r['f']:.6f} MHz ({r['seconds']:.0f} s)")
+        for why in r["op_fails"]:
+            self.say(f"note: false operating point at band {band} code {code} run {phase}: {why} (LR-7)")
 
     def f(self, band, code, phase="A"):
         """The measured frequency (MHz; 0 for a stopped ring), or None when the run failed or was not made."""
@@ -507,29 +520,26 @@ class Ring:
 
 # --- figures -------------------------------------------------------------------------------------------------------
 
-def op_figures(results, vdd):
-    """ring.sp's operating-point figures over every run made, and op_ok (LR-7)."""
-    ops = [r["op"] for r in results]
-    if not ops:
+def op_figures(res, vdd):
+    """The bench's operating-point figures over every run made (res: (band, code, phase) -> result, each with the
+    figures and failures of op_check), op_ok (1 when no run's operating point failed, LR-7), and the failures, one a
+    false run."""
+    if not res:
         return {}, ["no run was made"]
-    figs = dict(op_vmax_v=max(o["vhi"] for o in ops), op_vmin_v=min(o["vlo"] for o in ops),
-                vmid_min_frac=min(o["vmid"] for o in ops) / vdd, vmid_max_frac=max(o["vmid"] for o in ops) / vdd,
-                vctrl_min_v=min(o["vctrl"] for o in ops), vctrl_max_v=max(o["vctrl"] for o in ops))
-    fails = []
-    if figs["op_vmax_v"] > vdd + OP_RAIL_V or figs["op_vmin_v"] < -OP_RAIL_V:
-        fails.append(f"a node outside the rails by more than {OP_RAIL_V} V")
-    if figs["vmid_min_frac"] < VMID_FRAC[0] or figs["vmid_max_frac"] > VMID_FRAC[1]:
-        fails.append(f"vmid outside {VMID_FRAC[0]} to {VMID_FRAC[1]} VDD")
-    if figs["vctrl_min_v"] < VCTRL_RANGE[0] or figs["vctrl_max_v"] > VCTRL_RANGE[1]:
-        fails.append("vctrl outside 0.5 to 1.3 V")
+    ops = [r["op"] for r in res.values()]
+    figs = dict(op_vmax_v=max(o["op_vmax_v"] for o in ops), op_vmin_v=min(o["op_vmin_v"] for o in ops),
+                vmid_min_frac=min(o["op_vmid_v"] for o in ops) / vdd,
+                vmid_max_frac=max(o["op_vmid_v"] for o in ops) / vdd,
+                vctrl_min_v=min(o["op_vctrl_v"] for o in ops), vctrl_max_v=max(o["op_vctrl_v"] for o in ops))
+    fails = [f"band {k[0]} code {k[1]} run {k[2]}: {why}" for k, r in sorted(res.items()) for why in r["op_fails"]]
     figs["op_ok"] = 0 if fails else 1
     return figs, fails
 
 
 def row_figures(f, op_ok):
     """The ring bench's four row figures from f(band, code, phase) (MHz, 0 for a stopped ring, None for a run not
-    made or failed), as ring.sp computes them; a figure that rests on a point without a running ring, or any false
-    operating point, is left out (its row fails)."""
+    made or failed); a figure that rests on a point without a running ring, or any false operating point, is left
+    out (its row fails)."""
     out = {}
     if not op_ok:
         return out
@@ -601,7 +611,7 @@ def ring_report(r, corner):
             fs = [r.f(b, k, p) for p in PHASES]
             txt = ", ".join("not run" if x is None else f"{x:.6g} MHz" for x in fs)
             print(f"band {b} code {k}: f at vmid, at 0.5 V, at 1.3 V: {txt}")
-    figs, op_fails = op_figures(list(r.res.values()), r.vdd or spice.vdd(corner))
+    figs, op_fails = op_figures(r.res, r.vdd or spice.vdd(corner))
     rows = row_figures(r.f, figs.get("op_ok", 0))
     for k, v in {**figs, **rows}.items():
         print(f"{k} = {v:.6e}")
@@ -644,7 +654,7 @@ def bands_report(r, corner):
     for key, why in r.failed.items():
         fails.append(f"simulation failed: band {key[0]} code {key[1]} run {key[2]}: {why}")
     for key, x in sorted(r.res.items()):
-        for why in check_op(x["op"], x["vdd"], key[2]):
+        for why in x["op_fails"]:
             fails.append(f"false operating point at band {key[0]} code {key[1]}: {why} (LR-7)")
     order = []
     for k in CODES:

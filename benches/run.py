@@ -28,6 +28,7 @@ import math
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -74,6 +75,12 @@ VQ_BEFORE_S = 1e-9             # vctrl is read this long before each reference e
 OP_RAIL_V = 0.3                # LR-7: an operating-point node more than this outside the rails fails the run
 VMID_FRAC = (0.4, 0.6)         # LR-7: vmid inside 0.4 to 0.6 VDD at the operating point
 NSEL = {6: (0, 0), 7: (0, 1), 8: (1, 0)}
+# LR-7 for the logic: every storage node of selcnt and the PFD has one state at an operating point taken with start_n
+# and loop_en low (every bench's): selcnt's latches and counter held by start_n (analog/selcnt.spice, Reset), the
+# PFD's flops by loop_en (analog/pfd.spice). 0 = VSS, 1 = VDD; off by more than LOGIC_TOL of VDD fails.
+RESET_STATE = {"xcore.xsel.s2": 0, "xcore.xsel.li": 0, "xcore.xsel.l": 0, "xcore.xsel.m": 0, "xcore.xsel.stq": 0,
+               "xcore.xsel.q0": 0, "xcore.xsel.q1": 0, "xcore.xsel.q2": 0, "xcore.xsel.q3": 0, "pd_wide": 0}
+LOGIC_TOL = 0.1
 
 
 def bits(value, width):
@@ -392,10 +399,13 @@ def import_model(name):
 
 # --- the operating point at the start (LR-7) ---------------------------------------------------------------------
 
-def check_op(volts, vdd, vctrl_range=(VCTRL_LO, VCTRL_HI), vmid="xcore.vmid", vctrl="vctrl"):
-    """Figures and failures of the operating point that the closed-loop run starts from: its extreme node voltages,
-    vmid and vctrl. A node more than 0.3 V outside the rails, vmid outside 0.4 to 0.6 VDD, or vctrl outside the
-    pump's compliance range fails (LR-7). Returns (figures, notes, failures)."""
+def check_op(volts, vdd, vctrl_range=(VCTRL_LO, VCTRL_HI), vmid="xcore.vmid", vctrl="vctrl", logic=RESET_STATE):
+    """Figures and failures of an operating point (LR-7): the one that the closed-loop run starts from, and each of
+    the ring bench's runs (benches/ring_bench.py, with vctrl_range 1 mV wider where it forces vctrl onto the range's
+    ends): its extreme node voltages, vmid and vctrl. A node more than 0.3 V outside the rails, vmid outside 0.4 to
+    0.6 VDD, vctrl outside vctrl_range (the pump's compliance range), or a storage node of the logic off its reset
+    state (logic: node -> 0 or 1; a node missing from volts can't be checked and fails too) fails. Returns (figures,
+    notes, failures)."""
     if vmid not in volts or vctrl not in volts:
         raise measure.MeasureError(f"operating point: {vmid} or {vctrl} missing")
     hi = max(volts, key=volts.get)
@@ -415,6 +425,15 @@ def check_op(volts, vdd, vctrl_range=(VCTRL_LO, VCTRL_HI), vmid="xcore.vmid", vc
     if not vctrl_range[0] <= volts[vctrl] <= vctrl_range[1]:
         fails.append(f"operating point: vctrl {volts[vctrl]:.4g} V outside the pump's compliance range "
                      f"{vctrl_range[0]} to {vctrl_range[1]} V")
+    missing = sorted(k for k in logic if k not in volts)
+    if missing:
+        fails.append(f"operating point: logic storage nodes not in the operating point, so not checked: "
+                     f"{', '.join(missing)}")
+    wrong = [k for k in sorted(logic) if k in volts and abs(volts[k] - logic[k] * vdd) > LOGIC_TOL * vdd]
+    if wrong:
+        fails.append("operating point: logic storage nodes off their reset state (LR-7): "
+                     + ", ".join(f"{k} at {volts[k]:.3g} V (reset {logic[k]})" for k in wrong))
+    figs["op_logic_ok"] = int(not missing and not wrong)
     return figs, notes, fails
 
 
@@ -847,16 +866,20 @@ def loop(args):
     folder = Path(os.environ.get("SIGNOFF_DIR", args.dir or ROOT / "build" / "run" / f"loop_{corner}"))
     b = Bench(corner, folder)
     out, notes, fails = {}, [], []
-    # loop inputs: pump and PFD (the blocks' own decks), ring against band, code and vctrl
-    out.update(spice.run(b.block_deck("cp_mismatch.sp"), folder / "cp", "cp"))
-    out.update(spice.run(b.block_deck("loop_pfd.sp"), folder / "pfd", "pfd"))
+    # loop inputs: pump and PFD (the blocks' own decks) in two threads of their own while the calibration's ring
+    # sweeps run (each an ngspice process of one thread; the PFD deck took 6 minutes at ff, build/run/fin/loop_ff)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        blocks = [pool.submit(spice.run, b.block_deck(deck), folder / name, name)
+                  for deck, name in (("cp_mismatch.sp", "cp"), ("loop_pfd.sp", "pfd"))]
+        # the preset for N = 8 by the calibration's algorithm on the transistor ring
+        (band, code800), f_meas, counts = b.calibrate(N_LOOP)
+        for job in blocks:
+            out.update(job.result())                   # a failed block run raises its SimError here
     for k in ("icp_ua", "t_ov_ns", "pfd_offset_ps"):
         if k not in out:
             raise spice.SimError(f"loop inputs: {k} not printed by the pump or PFD bench")
     iup, idn = pump_at_vmid(folder / "cp", b.vdd)
     out["icp_up_ua"], out["icp_dn_ua"] = iup * 1e6, idn * 1e6
-    # the preset for N = 8 by the calibration's algorithm on the transistor ring
-    (band, code800), f_meas, counts = b.calibrate(N_LOOP)
     out["preset_band"], out["preset_code"] = band, code800
     for bb in sorted(counts):
         notes.append(f"calibration band {bb}: counts {counts[bb]} at codes {CAL_CODES} "

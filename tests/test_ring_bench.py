@@ -1,7 +1,8 @@
-"""The ring bench's pure parts (benches/ring_bench.py): the bounds and times of a run as ring.sp sets them, crossing
-counts, the operating-point check (LR-7), the row figures (a stopped ring withholds its rows), the band-order
-decision on known frequencies, and the scheduler with a stand-in worker that answers from a table (no ngspice):
-a failed run withholds the rows that rest on it and fails the bench; a garbled or missing figure never passes.
+"""The ring bench's pure parts (benches/ring_bench.py): the bounds and times of a run, crossing counts, the
+operating-point check (LR-7, the loop bench's check_op with each phase's vctrl range), the row figures (a stopped
+ring withholds its rows), the band-order decision on known frequencies, and the scheduler with a stand-in worker
+that answers from a table (no ngspice): a failed run withholds the rows that rest on it and fails the bench; a false
+operating point withholds every row; a garbled or missing figure never passes.
 """
 import json
 import math
@@ -10,12 +11,15 @@ from pathlib import Path
 import pytest
 
 import ring_bench as rb
+import run
 
 VDD = 1.8
 # A frequencies (MHz) at vmid of a design run of the band-order test (tt, build/run/hK/bands_tt): ordered bands
 F8 = [314.17, 431.99, 533.67, 621.98, 700.0, 770.0, 830.0, 880.0]
 F119 = [481.30, 668.37, 828.36, 965.67, 1080.0, 1180.0, 1260.0, 1330.0]
-GOOD_OP = dict(vhi=1.8, vlo=1e-9, vmid=0.8986, vctrl=0.8986)
+# a run's operating point as a worker returns it: every opnode at the transient's first point (a few of them here)
+GOOD_OP = {"xcore.xbias.vb": 1.8, "xcore.xring.xd1.cs": 1e-9, "xcore.vmid": 0.8986, "vctrl": 0.8986,
+           **{k: v * 1.8 for k, v in run.RESET_STATE.items()}}
 
 
 def table(f8=F8, f119=F119, down=0.8, up=1.1):
@@ -31,7 +35,7 @@ def table(f8=F8, f119=F119, down=0.8, up=1.1):
 
 # --- bounds and times ----------------------------------------------------------------------------------------------
 
-def test_bounds_follow_ring_sp():
+def test_bounds():
     assert rb.bounds("A", 0, 8) == (200.0, 500.0)
     assert rb.bounds("A", 0, 119, f8_band0=300.0) == pytest.approx((360.0, 660.0))
     assert rb.bounds("A", 3, 8, f_prev=600.0) == (600.0, 900.0)
@@ -65,23 +69,50 @@ def test_code_bits_and_commands():
 
 # --- operating point (LR-7) ----------------------------------------------------------------------------------------
 
-def test_check_op():
-    assert rb.check_op(GOOD_OP, VDD, "A") == []
-    assert rb.check_op({**GOOD_OP, "vmid": -6.06}, VDD, "A")            # the false point once met at ss
-    assert rb.check_op({**GOOD_OP, "vhi": VDD + 0.31}, VDD, "A")
-    assert rb.check_op({**GOOD_OP, "vlo": -0.31}, VDD, "A")
-    assert rb.check_op({**GOOD_OP, "vctrl": 0.4985}, VDD, "B")
-    assert rb.check_op({**GOOD_OP, "vctrl": 0.4995}, VDD, "B") == []    # B forces 0.5 V: 1 mV of tolerance
+def fails(volts, phase="A"):
+    return rb.op_check(volts, VDD, phase)[1]
+
+
+def test_op_check():
+    figs, f = rb.op_check(GOOD_OP, VDD, "A")
+    assert f == []
+    assert figs == dict(op_vmax_v=1.8, op_vmin_v=0.0, op_vmid_v=0.8986, op_vctrl_v=0.8986, op_logic_ok=1)
+    assert fails({**GOOD_OP, "xcore.xsel.li": 1.8})                      # a latch in its other state (LR-7, logic)
+    assert fails({**GOOD_OP, "xcore.vmid": -6.06})                       # the false point once met at ss
+    assert fails({**GOOD_OP, "xcore.xbias.vb": VDD + 0.31})
+    assert fails({**GOOD_OP, "xcore.xring.xd1.cs": -0.31})
+    assert fails({**GOOD_OP, "vctrl": 0.4985}, "B")
+    assert fails({**GOOD_OP, "vctrl": 0.4995}, "B") == []               # B forces 0.5 V: 1 mV of tolerance
+    assert fails({**GOOD_OP, "vctrl": 1.3005}, "C") == []               # C forces 1.3 V
+    assert fails({**GOOD_OP, "vctrl": 0.4995}, "A")                     # at vmid: the range itself
+    assert fails({**GOOD_OP, "vctrl": 1.3015}, "C")
+
+
+def test_op_check_is_the_loop_benchs_rule():
+    # one rule (run.check_op): the messages name the node and the limits, less check_op's "operating point: "
+    f = fails({**GOOD_OP, "xcore.xbias.vb": 57.4, "xcore.vmid": 1.2})
+    assert len(f) == 2
+    assert "outside the rails" in f[0] and "xcore.xbias.vb" in f[0]
+    assert f[1].startswith("vmid 1.2 V outside 0.4 to 0.6 VDD")
+    assert "outside the pump's compliance range 0.5 to 1.3 V" in fails({**GOOD_OP, "vctrl": 0.2})[0]
+
+
+def result(volts, phase="A"):
+    op, f = rb.op_check(volts, VDD, phase)
+    return dict(op=op, op_fails=f)
 
 
 def test_op_figures():
-    res = [dict(op=GOOD_OP), dict(op={**GOOD_OP, "vctrl": 0.5}), dict(op={**GOOD_OP, "vctrl": 1.3})]
-    figs, fails = rb.op_figures(res, VDD)
-    assert figs["op_ok"] == 1 and not fails
+    res = {(0, 8, "A"): result(GOOD_OP), (0, 8, "B"): result({**GOOD_OP, "vctrl": 0.5}, "B"),
+           (0, 8, "C"): result({**GOOD_OP, "vctrl": 1.3}, "C")}
+    figs, f = rb.op_figures(res, VDD)
+    assert figs["op_ok"] == 1 and not f
     assert figs["vctrl_min_v"] == 0.5 and figs["vctrl_max_v"] == 1.3
-    figs, fails = rb.op_figures(res + [dict(op={**GOOD_OP, "vmid": 1.2})], VDD)
-    assert figs["op_ok"] == 0 and fails
-    assert rb.op_figures([], VDD)[1]                                    # no run: no figure, a failure
+    assert figs["op_vmax_v"] == 1.8 and figs["vmid_min_frac"] == pytest.approx(0.8986 / VDD)
+    figs, f = rb.op_figures({**res, (1, 8, "A"): result({**GOOD_OP, "xcore.vmid": 1.2})}, VDD)
+    assert figs["op_ok"] == 0 and len(f) == 1 and f[0].startswith("band 1 code 8 run A: vmid 1.2 V")
+    assert figs["vmid_max_frac"] == pytest.approx(1.2 / VDD)
+    assert rb.op_figures({}, VDD)[1]                                    # no run: no figure, a failure
 
 
 # --- row figures ---------------------------------------------------------------------------------------------------
@@ -171,16 +202,19 @@ def fake_worker(conn, folder, deck_path, nodes):
         if v == "fail":
             conn.send(("done", dict(ok=False, key=job["key"], error="SimError: Timestep too small", seconds=0.0)))
             continue
-        op = dict(GOOD_OP)
+        volts = dict(GOOD_OP)
         if job["phase"] != "A":
-            op["vctrl"] = rb.FORCE_V[job["phase"]]
-        conn.send(("done", dict(ok=True, key=job["key"], f=float(v), op=op, nrise=5, pauses=0, tend=0.0,
+            volts["vctrl"] = rb.FORCE_V[job["phase"]]
+        if (job["band"], job["code"], job["phase"]) == tuple(t.get("false_op", ())):
+            volts["xcore.vmid"] = -6.06
+        conn.send(("done", dict(ok=True, key=job["key"], f=float(v), volts=volts, nrise=5, pauses=0, tend=0.0,
                                 vdd=VDD, seconds=0.0, flb=job["flb"], fub=job["fub"])))
 
 
-def run_fake(tmp_path, t, phases=rb.PHASES, **kw):
-    text = json.dumps({f"{b},{k},{p}": ("fail" if v == "fail" else (0.0 if v is None else v))
-                       for (b, k, p), v in t.items()})
+def run_fake(tmp_path, t, phases=rb.PHASES, false_op=None, **kw):
+    """The runs from table t; false_op: the (band, code, phase) whose operating point has vmid at -6.06 V."""
+    cells = {f"{b},{k},{p}": ("fail" if v == "fail" else (0.0 if v is None else v)) for (b, k, p), v in t.items()}
+    text = json.dumps({**cells, "false_op": list(false_op or ())})
     r = rb.Ring("tt", tmp_path / "run", phases=phases, target=fake_worker, say=lambda s: None, **kw)
     return r.run(text=text, nodes=[])
 
@@ -188,7 +222,7 @@ def run_fake(tmp_path, t, phases=rb.PHASES, **kw):
 def test_scheduler_good_run_prints_the_rows(tmp_path, capsys):
     r = run_fake(tmp_path, table())
     assert len(r.res) == 48 and not r.failed and not r.unrun
-    # bounds as ring.sp: A of band 3 code 8 from band 2's A, A of band 0 code 119 from band 0 code 8
+    # bounds: A of band 3 code 8 from band 2's A, A of band 0 code 119 from band 0 code 8
     assert (r.res[(3, 8, "A")]["flb"], r.res[(3, 8, "A")]["fub"]) == (F8[2], 1.5 * F8[2])
     assert r.res[(0, 119, "A")]["flb"] == pytest.approx(1.2 * F8[0])
     assert rb.ring_report(r, "tt") == 0
@@ -229,3 +263,19 @@ def test_bands_pass_and_fail(tmp_path, capsys):
     r = run_fake(tmp_path / "fail", t, phases=("A",), workers=2, stop_on=rb.order_broken)
     assert rb.bands_report(r, "tt") == 1
     assert "simulation failed" in capsys.readouterr().out
+
+
+def test_scheduler_false_operating_point_withholds_every_row(tmp_path, capsys):
+    r = run_fake(tmp_path, table(), false_op=(3, 119, "C"))
+    assert rb.ring_report(r, "tt") == 0                                   # no failed simulation: the rows fail
+    out = capsys.readouterr().out
+    figs = rb.parse_figures(out)
+    assert figs["op_ok"] == 0 and figs["vmid_min_frac"] == pytest.approx(-6.06 / VDD)
+    assert not {"fmin_mhz", "fmax_mhz", "overlap_mhz", "loop_range_pct"} & set(figs)
+    assert "note: false operating point: band 3 code 119 run C: vmid -6.06 V outside 0.4 to 0.6 VDD" in out
+
+
+def test_bands_false_operating_point_fails(tmp_path, capsys):
+    r = run_fake(tmp_path, table(), phases=("A",), workers=2, stop_on=rb.order_broken, false_op=(2, 8, "A"))
+    assert rb.bands_report(r, "tt") == 1
+    assert "false operating point at band 2 code 8: vmid -6.06 V outside 0.4 to 0.6 VDD" in capsys.readouterr().out

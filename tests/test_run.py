@@ -184,14 +184,41 @@ def test_the_false_operating_point_of_lr7_fails():
     volts = {"vdd": 1.71, "xcore.vmid": -6.06, "vctrl": -1.58, "xcore.xbias.vb": 57.4, "clkout": 0.0}
     figs, _, fails = run.check_op(volts, 1.71)
     assert figs["op_vmax_v"] == 57.4 and figs["op_vmin_v"] == -6.06
-    assert len(fails) == 3                                        # rails, vmid, vctrl
+    assert len(fails) == 4                                        # rails, vmid, vctrl, logic nodes missing
+
+
+def reset_logic(vdd):
+    return {k: v * vdd for k, v in run.RESET_STATE.items()}
 
 
 def test_a_true_operating_point_passes():
-    volts = {"vdd": 1.8, "xcore.vmid": 0.9, "vctrl": 0.9, "xcore.x": 1.95, "xcore.y": -0.2}
+    volts = {"vdd": 1.8, "xcore.vmid": 0.9, "vctrl": 0.9, "xcore.x": 1.95, "xcore.y": -0.2, **reset_logic(1.8)}
     figs, _, fails = run.check_op(volts, 1.8)
     assert fails == []
-    assert figs["op_vmid_v"] == 0.9 and figs["op_vctrl_v"] == 0.9
+    assert figs["op_vmid_v"] == 0.9 and figs["op_vctrl_v"] == 0.9 and figs["op_logic_ok"] == 1
+
+
+def test_a_latch_in_its_other_state_fails():
+    """LR-7 for the logic: selcnt's S2 latch set at the operating point (the state that gmin stepping once chose)."""
+    volts = {"xcore.vmid": 0.9, "vctrl": 0.9, **reset_logic(1.8), "xcore.xsel.s2": 1.79}
+    figs, _, fails = run.check_op(volts, 1.8)
+    assert figs["op_logic_ok"] == 0
+    assert len(fails) == 1 and "xcore.xsel.s2" in fails[0] and "reset state" in fails[0]
+
+
+def test_a_logic_node_between_the_rails_fails():
+    volts = {"xcore.vmid": 0.9, "vctrl": 0.9, **reset_logic(1.8), "pd_wide": 0.9}
+    _, _, fails = run.check_op(volts, 1.8)
+    assert len(fails) == 1 and "pd_wide" in fails[0]
+
+
+def test_a_logic_node_missing_fails():
+    """A storage node that the operating point does not hold can't be checked: a failure, not a pass."""
+    volts = {"xcore.vmid": 0.9, "vctrl": 0.9, **reset_logic(1.8)}
+    del volts["xcore.xsel.m"]
+    figs, _, fails = run.check_op(volts, 1.8)
+    assert figs["op_logic_ok"] == 0
+    assert len(fails) == 1 and "not checked" in fails[0] and "xcore.xsel.m" in fails[0]
 
 
 def test_the_op_file_reader(tmp_path):

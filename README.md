@@ -104,7 +104,7 @@ built yet, which CI prints. `.ci/run` installs what the project uses and runs `m
 | Folder | What |
 |---|---|
 | analog/ | one block a file, hand-written SPICE; ring and mdll_core above the leaves |
-| benches/ | plain ngspice decks (the sign-off benches ring, outbuf, standby and each block's own) and the Python that drives and measures them: run.py (the loop bench), ring_bench.py (the ring bench and the band-order test), model_bench.py (the model bench), mux_match.py, measure.py (counting, duty, phase error, spur, loop gain), spice.py (corners, netlist, runs), post.py, tables.py (`make tables`: gm/ID and delay tables) |
+| benches/ | plain ngspice decks (the sign-off benches outbuf and standby, the ring bench's circuit ring.sp, and each block's own) and the Python that drives and measures them: run.py (the loop bench), ring_bench.py (the ring bench and the band-order test), model_bench.py (the model bench), mux_match.py, measure.py (counting, duty, phase error, spur, loop gain), spice.py (corners, netlist, runs), post.py, tables.py (`make tables`: gm/ID and delay tables) |
 | model/ | mdll.py (the edge-by-edge loop model), calibration.py (the calibration's algorithm, as the RTL runs it), plot_phase_noise.py |
 | rtl/, tb/ | the logic (SystemVerilog) and its cocotb bench on Icarus, the reset test, the bench driver tb/run_logic.py |
 | signoff/ | mdll.toml (the configuration), mdll.limits.toml and ringcells.limits.toml (the locked specification), pending |

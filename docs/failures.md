@@ -556,3 +556,73 @@ Each failure met while designing: what failed, its cause, its fix, and the run t
   loop_slow_lock). About 15 % more loop run time. On the circuits of commit 088d6d6 ss then read 25.07 / 23.54 ps and
   -34.42 dBc (hA/ss1); in the locked cycles the period after the injected edge is about 22 ps long and the last free
   one about 5 ps short.
+
+## pfd: pd_wide missed -100 ps at ss (second review, case 4)
+- Failed: benches/pfd_overlap.sp at ss read pd_wide 0 at -100 ps (threshold 70 to 100 ps at ss, 50 to 60 at tt).
+- Cause: the threshold was a buffer delay plus a kit flop's setup, both gate delays: the kit's Liberty setup of
+  dfrtp_1 is 57 ps at tt, 128 ps at its ss_100C_1v60 corner and 33 ps at ff.
+- Fix (analog/pfd.spice, second cut of the pd_wide part; the up/dn path unchanged): each of up and dn gets a quick
+  copy (two inverters) and a late one (an inverter, then about 18 kOhm of xhigh poly into the next gate; high poly
+  since, see the next note); four kit
+  flops latch the first rise of each copy, and two cross-coupled NAND pairs decide which came first (up's late copy
+  against dn's quick one, and the reverse). The threshold is the RC lag alone; the resistor's value falls as it
+  heats while the gates slow, so it moves little: 57 to 63 ps at tt, 66 to 73 at ss, 48 to 51 at ff (design sweeps
+  build/run/sP/sw_tt5, sw_ss5, sw_ff4). t_ov, corr_0 and the corrections at +-20 and +-100 ps moved under 0.33 ps at
+  every corner (build/run/sP/ref_* against build/run/sP/final). The active current rose 14 to 15 uA (124 uA at tt).
+
+## pfd: the xhigh poly resistor of pd_wide's RC broke the ring deck's operating point
+- Failed: with the second cut's pd_wide (xhigh poly, 2.5 um) the ring bench's band-order test stopped at its first
+  run: "Warning: singular matrix: check node xcore.xpfd.mu1" in dynamic gmin stepping; with the resistor's ends
+  swapped, "Error: 3.24322e+170, 2 out of range for ^" (build/run/lg/bands_tt, tt). ngspice then finished the point
+  by true gmin stepping, but the bench counts such lines as a failed run. The PFD's own deck had not shown it.
+- Cause: the kit's xhigh poly model computes its body's value from its node voltages (a square root of a square and
+  a tanh of v(sub, r1)); on a node that only gates load, the failing gmin steps drove it to huge voltages. With an
+  ideal 18 kOhm, or with the kit's high poly (a linear model), dynamic gmin stepping completed (build/run/lg/op:
+  va.sp, vd.sp).
+- Fix: high poly, 0.35 um by 17.6 um (about 18 kOhm at tt, like the strip it replaces). Its tempco is positive, so
+  the threshold follows the gates more than the xhigh sweeps showed; `make pfd` on this circuit gives it.
+
+## pfd: 7.6 uA in standby with pd_en running
+- Failed: the PFD deck's standby instance (en and loop_en low, pd_en still toggling) drew 7.6 / 8.3 / 7.8 uA at tt /
+  ss / ff (build/run/sP/sb_orig_*).
+- Cause: with en low, pd_en still drove the pec delay chain and the flops' reset pins.
+- Fix: pd_en is gated by run = loop_en & en before the chain: 47 / 104 / 32 nA (sb_fin_*). The static leakage with
+  every input still rose 1.6 / 13 / 0.3 nA at tt / ss / ff (the two more kit flops and gates).
+
+## PFD bench: 30 minutes and 3.4 GB a corner, too long for pytest (CI time)
+- Failed: tests/test_pfd.py ran benches/pfd_bench.py at three corners inside pytest: 30.5 minutes on a machine at
+  load 6 to 8 (build/run/sP/final), and other workers' plain pytest runs started its ngspice processes too.
+- Cause: the deck simulates twelve PFDs with kit flops over 21 ns at a 2 ps step; each run takes minutes before its
+  first step and holds about 3.4 GB (the first cut's deck took 12 to 13 minutes a corner).
+- Fix: the three-corner run is `make pfd` (results recorded below and in the review table); tests/test_pfd.py keeps
+  the bench's analysis on synthetic figures (no ngspice). Also met on the way: a `max` measure prints `at=` on its
+  line, which spice.run's figure pattern rejects, so the deck repeats each as a `param` measure.
+
+## selcnt: a 0.84 um reset nfet on S2's latch took S2 eight windows late at ss (LR-7, logic nodes)
+- Failed: selcnt_speed at ss with the ring at 1.5 GHz (above the ring's top at ss, 1193 MHz) gave the first divout
+  at 38.96 ns against 34.29 ns before; S2 rose at 36.18 ns against 30.70 ns (build/run/sS/v1/a_speed_ss, a_diag_ss).
+- Cause: at that speed the latch clock is a runt (anl peaks at 1.36 V for about 150 ps); S2's storage node reached
+  only 1.1 V before the latch shut and the keeper pulled it back each window. The reset device's junction tipped a
+  capture that the latch without it makes with little margin.
+- Fix: a minimum (0.42 um) reset nfet on S2 and M: first divout at 34.29 ns as before (build/run/sS/a_speed_ss).
+  Open: S2's capture at ss above the ring's top has little margin with or without the reset.
+
+## Operating point: the logic's state was not unique (LR-7, logic nodes): fixed
+- Failed: see "Ring bench: the operating point's logic state is not unique" above; on the circuits of the last
+  landing, the loop bench's operating point at tt had selcnt's Li, L and M latches at 1 (build/run/fin/loop_tt), the
+  gminfactor=100 path at 0.
+- Fix: selcnt's latches S2, Li, L, M get reset devices on their storage nodes while start_n or en is low
+  (selcnt_latr0, selcnt_latr1; every selcnt figure within 0.43 ps of before at tt, ss, ff: build/run/sS/b_* against
+  a_*); the PFD's flops are reset while loop_en or en is low. The default, noopiter, gminfactor=100 and a
+  wrong-state .nodeset start then agree on every node of selcnt at tt; the default and the wrong-state start agree at
+  ss and ff, the PFD included (build/run/sS/a_op_*; on the ring deck's circuit, band 3 code 8). The loop and ring
+  benches now check selcnt's latches and counter, the start flop and pd_wide at their reset state in every operating
+  point (benches/run.py RESET_STATE; a node missing from the point fails too).
+
+## selcnt window bench at ss: sel_n opens 127 ps before fb, under T/8 (DR-2, re-run)
+- Failed: benches/selcnt_window.sp, which now counts sel_n's edges too, read sel_margin 126.8 ps at ss against T/8 =
+  156 ps (sel_n opens 134 ps after sel_p); tt 215.8 and ff 281.6 ps meet it (build/run/sS/a_win_*, equal before
+  the reset change, b_win_*).
+- Cause: the first cut's sel_n gate is timed by its own receiver (an), whose edge lags ap's at ss.
+- Fix: none yet; listed (dr2-seln-ss). It belongs with the select handover work of the static phase error (sel_n =
+  !sel_p in steady windows).

@@ -93,8 +93,11 @@ zero sits 31 to 35 ps off the ring's own edge measured at fb (benches/loop_pfd.s
 The compared edges come one stage (T/8) after mx, T/4 after the fb_p edge; pd_en stays open at least 0.6 ns after
 them (benches/selcnt_ring.sp, tt). Compares only while `pd_en`, `loop_en` and `en` are high.
 `up upb dn dnb` CMOS to the pump; `pd_wide` is held from one comparison to the next (second review, case 4): high
-when the last correction was over 50 ps (first cut: the threshold is 50 to 60 ps at tt but 70 to 100 ps at ss,
-a buffer delay racing a flip-flop's setup; pfd helper's runs).
+when the last comparison's lead, of either sign, was over the threshold, an RC lag on a poly resistor read by
+arbiters, so no flop's setup enters it (with xhigh poly 57 to 63 ps at tt, 66 to 73 at ss, 48 to 51 at ff: the PFD's
+design sweeps build/run/sP/sw_tt5, sw_ss5, sw_ff4; now high poly, checked 0 at +-30 ps and 1 at +-100 ps by
+`make pfd`); 0 while loop_en or en is low (every flop of the PFD is then at reset, so the
+operating point's state is defined). The logic bench's plant takes 50 ps (tb/plant.py).
 Loads this adds in the core: ph one PFD receiver (about 2.5 fF a pin); fb and ref each one more mux input pair (the
 replica's); the ring (ring.spice) and the replica mux carry neutralization twins of the mux's input pairs, so an
 idle pair's input edges no longer couple into the mux output.

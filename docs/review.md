@@ -9,11 +9,11 @@ names the part it waits for, and stands in signoff/pending too.
 | Finding | Test or run | Status |
 |---|---|---|
 | DR-1 injection and loop can't be switched; ring doesn't start on a reference edge | selcnt takes inj_en and start_n (start_n overrides inj_en), pfd takes loop_en: benches/selcnt_window.sp; the loop bench starts the ring from start_n on a reference edge with the controls in the PRESET order (benches/run.py loop); the ring and outbuf benches start the ring the same way | built: the logic bench's calibration case with injection left on fails as it must (tb/test_mdll_ctrl.py); the start from a random counter state is not run yet |
-| DR-2 select window one cycle wide, timed by the counter's delay | benches/selcnt_window.sp: every sel edge at least T/8 from any fb edge, at /6, /7, /8 (ideal inputs: least margin 264 ps at ff, 800 MHz, against T/8 = 156 ps; selcnt helper's runs); pytest of the phase-error code with a delayed falling edge of known answer (tests/test_measure.py) | built; the bench is a block bench run by hand, not a sign-off row |
+| DR-2 select window one cycle wide, timed by the counter's delay | benches/selcnt_window.sp: every sel edge at least T/8 from any fb edge, at /6, /7, /8 (ideal inputs: least margin 264 ps at ff, 800 MHz, against T/8 = 156 ps; selcnt helper's runs); pytest of the phase-error code with a delayed falling edge of known answer (tests/test_measure.py) | built; the bench is a block bench run by hand, not a sign-off row; its re-run on the current selcnt, which counts sel_n's edges too, reads 215.8 / 126.8 / 281.6 ps of margin at tt / ss / ff: at ss sel_n opens 134 ps after sel_p, under T/8 (build/run/sS/a_win_*), listed (dr2-seln-ss) |
 | DR-3 standby stopped the logic's only clock | standby bench with refin running at 100 MHz through 50 ohm and refclk loaded by 35 fF (benches/standby.sp); refclk held low until bias_ok (refbuf) | built: the logic bench stops clk_ref within a cycle of en falling and restarts it 200 ns after en rises (wake cases by pin) |
 | DR-4 vctrl leaks in standby, restore not budgeted | cp's hold_mid switch and the bias block's 10 kOhm vmid; the transistor wake run from vctrl at 0 V and VDD inside the model bench | built: benches/model_wake.sp, a transistor wake run of mdll_core from vctrl at 0 V and at VDD inside the model bench (vctrl within 5 mV of vmid 46 / 57 ns after bias_ok at tt); the model's relock starts from it |
 | DR-5 sequencer transitions without conditions | one logic bench case per transition, a 100 ps reference step that must not trip lol (tb/test_mdll_ctrl.py) | built (bench logic) |
-| DR-6 frequency plan missed both range ends | ring bench rows range_low, range_high, band_overlap at codes 8 and 119 (benches/ring.sp); a logic case with a band that saturates the counter | built: ring bench rows and the logic bench's saturating-band case |
+| DR-6 frequency plan missed both range ends | ring bench rows range_low, range_high, band_overlap at codes 8 and 119 (benches/ring_bench.py on benches/ring.sp's circuit); a logic case with a band that saturates the counter | built: ring bench rows and the logic bench's saturating-band case |
 | DR-7 phase-step comparison measured injection, not the loop | g fitted from the decay of the per-cycle correction (benches/measure.py fit_loop_gain, pytest on a known decay); the loop bench prints the transistor loop's g after a 100 ps reference step | built: step_match compares the model's g with the transistors' (loop bench); not met yet, listed |
 | DR-8 phase-error budget charged pump mismatch over 150 ps | benches/cp_mismatch.sp (mismatch against vctrl) and benches/loop_pfd.sp (t_ov at zero error), both run by the loop bench at every corner; benches/pfd_overlap.sp is the PFD's full bench (t_ov 0.306 / 0.423 / 0.232 ns at tt / ss / ff, pfd helper's runs) | built; the figures feed the model with the next issue |
 | DR-9 CI budget | .ci/run prints the time of each configuration; signoff prints each stage's time | built; over the plan's 30 minutes (listed, dr9-ci-time): the ring bench now runs over three ngspice workers and the ring fault is caught by a short band-order test |
@@ -38,6 +38,6 @@ names the part it waits for, and stands in signoff/pending too.
 | LR-4 tuning-chain noise | model bench's jitter by source (benches/model_bench.py; docs/plots/phase_noise_tt.png) | decided: the chain dominated (7.08 of 7.25 ps at tt, 8.22 of 8.41 ps at ff over the row, estimates, build/run/hM/tt2, ff1); built: the chain at eight times the current with vi's pfet bias line filtered (wake bypass), 2.84 / 2.08 / 3.01 ps at tt / ss / ff (chain 2.56 / 1.71 / 2.70; build/run/int, estimates), jitter met; the separate coarse and fine legs not built, listed (lr4-tuning-noise) |
 | LR-5 the loop bench can pass while the loop is wrong | benches/run.py: both clkout edges, first error and step each at least 100 ps (of opposite signs), g from up and down widths, vctrl inside 0.5 to 1.3 V, the pump's net charge a cycle near zero (from C and vctrl), exit 1 on any of them; the count's 20 cycles start one edge after the step's; the start aims at 120 ps (105 to 165) so that the first comparison lies inside the select window at every corner, and the run fails when the lock comes after the first edge of the window of static phase error and spur (20 cycles before the step at edge 40 of 62); tests/test_run.py on generated runs it must reject (falling-edge-only error, a 28 ps start, railed and drifting vctrl, a 50 ps step, a count bounded by the step's edge, a lock after the window) | built; it caught the ringing loop of the first tuning-chain redesign, and a ff run whose settled error wandered past the window's start (build/run/hA/ff1); the step's model follows the chain's measured step response (step_match met at tt and ff, missed at ss, listed) |
 | LR-6 no junction capacitance | ad, as, pd, ps on every kit fet in analog/; tests/test_analog.py | built |
-| LR-7 false operating point | vmid from two matched pfet diodes (analog/bias.spice); junction clamps on vi's pair sources and on bias's ns; no .nodeset in any deck; the ring, standby and loop decks print the extreme node voltages (every internal node of bias, vi and dac), vmid and vctrl, and fail off their ranges; the model bench checks vmid at every point and retries a failing one with source stepping | built; its design runs at tt, ss, ff converged on true points (build/run/int); logic storage nodes take either state at DC, listed (lr7-model-ring) |
+| LR-7 false operating point | vmid from two matched pfet diodes (analog/bias.spice); junction clamps on vi's pair sources and on bias's ns; no .nodeset in any deck; the ring, standby and loop decks print the extreme node voltages (every internal node of bias, vi and dac), vmid and vctrl, and fail off their ranges; the model bench checks vmid at every point and retries a failing one with source stepping | built; its design runs at tt, ss, ff converged on true points (build/run/int). Logic nodes: selcnt's latches reset while start_n or en is low and the PFD's flops while loop_en or en is low, so every operating-point path agrees on them (build/run/sS/a_op_*); the loop and ring benches fail when a storage node of selcnt or pd_wide is off its reset state at the operating point (benches/run.py check_op, RESET_STATE; tests/test_run.py). Open: the second DC solution once found by gmin stepping is not shown gone (lr7-model-ring) |
 | LR-8 smaller points | pump current at the compliance ends (cp_mismatch: -15.3 % at 1.3 V at ss with the pump's own reference, 189 uA against 141 before, build/run/hB/v3_ss; no cascode: the loop locks near vmid); the pump's current from its own strong-inversion reference, rising at ss where the ring's gain falls (bandwidth 4.80 / 2.40 / 7.96 MHz, build/run/hB/model_*); the dn flop's reset recovery at ss (pfd_overlap: sound down to 24 ps of release); the select switches balanced (injmux: 24 + 3 um each side); one value of G (vi's header) | built; pd_wide misses -100 ps at ss, listed (pfd-wide-ss) |
 | LR-9 calibration lived in the bench's Python | rtl/mdll_ctrl.sv calibrates in fixed point; model/calibration.py is the same algorithm; tb/test_mdll_fit.py checks them equal on 150 count sets; the loop and model benches start from its codes on the transistor ring | built |

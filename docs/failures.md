@@ -580,7 +580,11 @@ Each failure met while designing: what failed, its cause, its fix, and the run t
   ideal 18 kOhm, or with the kit's high poly (a linear model), dynamic gmin stepping completed (build/run/lg/op:
   va.sp, vd.sp).
 - Fix: high poly, 0.35 um by 17.6 um (about 18 kOhm at tt, like the strip it replaces). Its tempco is positive, so
-  the threshold follows the gates more than the xhigh sweeps showed; `make pfd` on this circuit gives it.
+  the threshold follows the gates more than the xhigh sweeps showed. The band-order test then passed (build/run/lg/
+  bands_tt, every operating point's logic nodes at reset), and `make pfd` on this circuit read pd_wide 0 at +-30 ps
+  and 1 at +-100 ps at tt, ss and ff, t_ov and the corrections within 0.33 ps of the first cut, standby 47 / 104 /
+  32 nA, active 124.5 / 118.2 / 130.1 uA (build/run/pfdA, 30 minutes a corner at a load of about 17). The
+  threshold itself with high poly was not swept (the bench reads only +-30 and +-100 ps).
 
 ## pfd: 7.6 uA in standby with pd_en running
 - Failed: the PFD deck's standby instance (en and loop_en low, pd_en still toggling) drew 7.6 / 8.3 / 7.8 uA at tt /
@@ -626,3 +630,16 @@ Each failure met while designing: what failed, its cause, its fix, and the run t
 - Cause: the first cut's sel_n gate is timed by its own receiver (an), whose edge lags ap's at ss.
 - Fix: none yet; listed (dr2-seln-ss). It belongs with the select handover work of the static phase error (sel_n =
   !sel_p in steady windows).
+
+## Loop bench: the transistors' g moved 17 % at tt and 45 % at ff with small changes elsewhere (step_match)
+- Seen: in the clean-clone CI run of commit 542b4d7 step_match at tt read 19.96 % (met by a hair), against 6.25 % in
+  the design run of the last landing's circuits (build/run/fin/loop_tt): the transistors' g after the step went from
+  0.269 to 0.316, the model's stayed at 0.253; at ss 29.1 % became 22.95 % (g 0.120 to 0.122, model 0.154 to 0.150);
+  at ff 3.89 % became 26.97 % (g 0.390 against the model's 0.285; the design run's figures in build/run/fin/loop_ff).
+  The start was the same band and code (tt: band 3 code 57, 789.64 against 789.79 MHz at vmid), t_ov within 0.3 ps.
+- Cause (by reading, not yet run apart): g is fitted to the decay of the per-cycle correction after the step, a few
+  cycles of a sequence that carries the settled error's cycle-to-cycle pattern; a small change anywhere in the loop
+  moves that pattern's phase against the step, and with it the fit. The changes were selcnt's latch resets (their
+  state at the start) and the PFD's pd_wide part (loads on up and dn within 0.33 ps of before).
+- Fix: none yet; the row stays listed (ss and ff). A fit over more cycles after the step, or two steps at different phases
+  of the pattern, would tell the fit's spread.

@@ -16,7 +16,7 @@ names the part it waits for, and stands in signoff/pending too.
 | DR-6 frequency plan missed both range ends | ring bench rows range_low, range_high, band_overlap at codes 8 and 119 (benches/ring_bench.py on benches/ring.sp's circuit); a logic case with a band that saturates the counter | built: ring bench rows and the logic bench's saturating-band case |
 | DR-7 phase-step comparison measured injection, not the loop | g fitted from the decay of the per-cycle correction (benches/measure.py fit_loop_gain, pytest on a known decay); the loop bench prints the transistor loop's g after a 100 ps reference step | built: step_match compares the model's g with the transistors' (loop bench); not met yet, listed |
 | DR-8 phase-error budget charged pump mismatch over 150 ps | benches/cp_mismatch.sp (mismatch against vctrl) and benches/loop_pfd.sp (t_ov at zero error), both run by the loop bench at every corner; benches/pfd_overlap.sp is the PFD's full bench (t_ov 0.306 / 0.423 / 0.232 ns at tt / ss / ff, pfd helper's runs) | built; the figures feed the model with the next issue |
-| DR-9 CI budget | .ci/run prints the time of each configuration; signoff prints each stage's time | built; over the plan's 30 minutes (listed, dr9-ci-time): the ring bench now runs over three ngspice workers and the ring fault is caught by a short band-order test |
+| DR-9 CI budget | .ci/run prints the time of each configuration; signoff prints each stage's time | built; over the plan's 30 minutes (listed, dr9-ci-time: 121 minutes in the clean-clone CI run of commit 542b4d7, 94 in the landing CI of b966d09): the ring bench runs over three ngspice workers, the ring fault is caught by a short band-order test, the loop bench runs its pump and PFD decks beside the calibration, and the benches are listed longest first |
 
 ## Second review of the plan (cases found by reading; status after the first transistor loop)
 
@@ -25,7 +25,7 @@ names the part it waits for, and stands in signoff/pending too.
 | 1 gate delay in the select window | selcnt times its window from the mux output mx (3T/8 ahead of fb, one stage earlier than the plan's ph), and its receivers join an mx inverter with an fb inverter of the same sense so that the slow ring edges don't delay the opening (analog/selcnt.spice header; docs/interfaces.md, selcnt). benches/selcnt_ring.sp with the real ring at N = 8, 800 MHz: sel opens 274 / 270 / 308 ps and pd_en 304 / 310 / 337 ps before the fb_p edge at tt / ss / ff (selcnt helper's runs; the first cut opened sel 221 and 207 ps before it at tt and ss); with the ring 1.3 % slow at ss, pd_en opens 175 ps before the reference edge | steady windows fixed; still open, listed (review2-case1): the first window after the start closes only 100 ps after fb at ff, the full 2 % slow case at ss was not run, and the loop bench does not yet start with 200 ps errors of each sign |
 | 2 inj_en and start_n demand opposite mux positions | start_n low overrides inj_en: the counter is held in reset and sel_p high (mux on ref) whatever inj_en is (analog/selcnt.spice; docs/interfaces.md, selcnt); the loop bench releases start_n with inj_en low and the ring starts on the next reference edge | fixed in the circuit and in the RTL's PRESET order (logic bench); the transistor loop driven by the RTL itself is a later issue, listed (loop-rtl) |
 | 3 an exact count across two clock domains | the rule goes into the logic's description: a count within one of the expected value is accepted for lock and for loss of lock, with a logic case that moves each window edge by one divout cycle | built: the RTL accepts a count within one; the logic bench's window_edges_moved case (255, 256, 257) holds lock |
-| 4 pd_wide without duration or timing | the PFD holds pd_wide from one comparison to the next (analog/pfd.spice; benches/pfd_overlap.sp: 0 at +-30 ps, 1 at +-100 ps, read at refclk's falling edge, tt/ss/ff); the logic samples it on refclk's falling edge | PFD part fixed; its threshold is 50 to 60 ps at tt but 70 to 100 ps at ss (pfd helper's runs); the RTL samples pd_wide on refclk's falling edge (built); pd_wide misses -100 ps at ss, listed (pfd-wide-ss) |
+| 4 pd_wide without duration or timing | the PFD holds pd_wide from one comparison to the next (analog/pfd.spice; benches/pfd_overlap.sp: 0 at +-30 ps, 1 at +-100 ps, read at refclk's falling edge, tt/ss/ff); the logic samples it on refclk's falling edge | built: the threshold is an RC lag on high poly read by arbiters, so no flop's setup enters it; `make pfd` (benches/pfd_bench.py) reads pd_wide 0 at +-30 ps and 1 at +-100 ps at tt, ss and ff, with the up/dn path within 0.33 ps of before (build/run/pfdA); pd_wide is 0 with loop_en or en low; the RTL samples pd_wide on refclk's falling edge. The bench takes about 30 minutes, so CI runs only its analysis (tests/test_pfd.py) |
 | 5 sleep ignored after a failed calibration | the rule goes into the logic's description: the failed state is named and honours sleep; a logic case: calibration fails, sleep rises, en must fall; sleep falls, calibration runs again | built: the FAILED state honours sleep and wake recalibrates (logic bench case) |
 
 ## Review of the first transistor loop (LR-1 to LR-9; status after issue 6's work, figures in the README and docs/failures.md)
@@ -39,5 +39,5 @@ names the part it waits for, and stands in signoff/pending too.
 | LR-5 the loop bench can pass while the loop is wrong | benches/run.py: both clkout edges, first error and step each at least 100 ps (of opposite signs), g from up and down widths, vctrl inside 0.5 to 1.3 V, the pump's net charge a cycle near zero (from C and vctrl), exit 1 on any of them; the count's 20 cycles start one edge after the step's; the start aims at 120 ps (105 to 165) so that the first comparison lies inside the select window at every corner, and the run fails when the lock comes after the first edge of the window of static phase error and spur (20 cycles before the step at edge 40 of 62); tests/test_run.py on generated runs it must reject (falling-edge-only error, a 28 ps start, railed and drifting vctrl, a 50 ps step, a count bounded by the step's edge, a lock after the window) | built; it caught the ringing loop of the first tuning-chain redesign, and a ff run whose settled error wandered past the window's start (build/run/hA/ff1); the step's model follows the chain's measured step response (step_match met at tt and ff, missed at ss, listed) |
 | LR-6 no junction capacitance | ad, as, pd, ps on every kit fet in analog/; tests/test_analog.py | built |
 | LR-7 false operating point | vmid from two matched pfet diodes (analog/bias.spice); junction clamps on vi's pair sources and on bias's ns; no .nodeset in any deck; the ring, standby and loop decks print the extreme node voltages (every internal node of bias, vi and dac), vmid and vctrl, and fail off their ranges; the model bench checks vmid at every point and retries a failing one with source stepping | built; its design runs at tt, ss, ff converged on true points (build/run/int). Logic nodes: selcnt's latches reset while start_n or en is low and the PFD's flops while loop_en or en is low, so every operating-point path agrees on them (build/run/sS/a_op_*); the loop and ring benches fail when a storage node of selcnt or pd_wide is off its reset state at the operating point (benches/run.py check_op, RESET_STATE; tests/test_run.py). Open: the second DC solution once found by gmin stepping is not shown gone (lr7-model-ring) |
-| LR-8 smaller points | pump current at the compliance ends (cp_mismatch: -15.3 % at 1.3 V at ss with the pump's own reference, 189 uA against 141 before, build/run/hB/v3_ss; no cascode: the loop locks near vmid); the pump's current from its own strong-inversion reference, rising at ss where the ring's gain falls (bandwidth 4.80 / 2.40 / 7.96 MHz, build/run/hB/model_*); the dn flop's reset recovery at ss (pfd_overlap: sound down to 24 ps of release); the select switches balanced (injmux: 24 + 3 um each side); one value of G (vi's header) | built; pd_wide misses -100 ps at ss, listed (pfd-wide-ss) |
+| LR-8 smaller points | pump current at the compliance ends (cp_mismatch: -15.3 % at 1.3 V at ss with the pump's own reference, 189 uA against 141 before, build/run/hB/v3_ss; no cascode: the loop locks near vmid); the pump's current from its own strong-inversion reference, rising at ss where the ring's gain falls (bandwidth 4.80 / 2.40 / 7.96 MHz, build/run/hB/model_*); the dn flop's reset recovery at ss (pfd_overlap: sound down to 24 ps of release); the select switches balanced (injmux: 24 + 3 um each side); one value of G (vi's header) | built; pd_wide flags +-100 ps and not +-30 ps at every corner (make pfd, build/run/pfdA) |
 | LR-9 calibration lived in the bench's Python | rtl/mdll_ctrl.sv calibrates in fixed point; model/calibration.py is the same algorithm; tb/test_mdll_fit.py checks them equal on 150 count sets; the loop and model benches start from its codes on the transistor ring | built |

@@ -75,7 +75,8 @@ Xwu3 ur upd VDD VSS pfd_inv wp=1.68 wn=0.84                            $ up's la
 * node voltages, and on this gate-only node it broke the ring deck's operating point (a singular matrix, then an
 * overflow of that function in dynamic gmin stepping: build/run/lg/op, tt); high poly's model is linear. Its
 * tempco is +0.5e-3/K where xhigh's was -1.5e-3/K, so the threshold tracks the gates more than the xhigh
-* design sweeps showed (57-63 ps tt, 66-73 ss, 48-51 ff with xhigh); make pfd gives the threshold now.
+* design sweeps showed (57-63 ps tt, 66-73 ss, 48-51 ff with xhigh); with high poly `make pfd` reads 0 at +-30 ps
+* and 1 at +-100 ps at tt, ss and ff (build/run/pfdA); the threshold between them was not swept again.
 Xwd1 dn db VDD VSS pfd_inv wp=2.5 wn=2.5                               $ as Xwu1
 Xwd2 db dnc VDD VSS pfd_inv wp=1.68 wn=0.84                            $ as Xwu2
 XRwd db dr VSS sky130_fd_pr__res_high_po_0p35 l=17.6                   $ as XRwu

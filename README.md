@@ -43,8 +43,8 @@ loss of lock, standby by pin, registers). What each block may assume of its neig
 
 Each figure names the run that made it. Unless a row says otherwise, every figure comes from the clean-clone CI run
 of commit 542b4d7 (`.ci/run` on a fresh clone with an empty HOME; its `signoff run signoff/mdll.toml`, in that
-clone's build/signoff/mdll/spec/BENCH/CORNER). Later commits change only documents and the order in which
-signoff/mdll.toml lists its benches. Corners: tt 1.8 V 27 C, ss 1.71 V
+clone's build/signoff/mdll/spec/BENCH/CORNER). Later commits change only documents, a comment in analog/pfd.spice
+and the order in which signoff/mdll.toml lists its benches. Corners: tt 1.8 V 27 C, ss 1.71 V
 105 C, ff 1.89 V -40 C. Estimates are marked. A miss is listed in signoff/pending.
 
 | Requirement (row) | Limit | tt | ss | ff | Run |

@@ -16,22 +16,22 @@
 XMie  enb en VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ logic inverter, minimum: drives 5 gates
 XMiep enb en VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26           $ 2x nfet width, balanced
 * --- beta multiplier core (nfet unit W=2 L=2 at 2.5 uA/um: gm/ID = 10 (table nfet L=2), L for output resistance)
-XMn1  n1 n1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58              $ 4 units, diode: 20 uA (5 uA a unit), Vgs about 0.75 V
-XMn2  pb n1 ns VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58              $ 16 units (4 x Mn1): dVgs about 0.1 V across Rs
+XMn1  n1 n1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ 4 units, diode: 20 uA (5 uA a unit), Vgs about 0.75 V
+XMn2  pb n1 ns VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=16 mult=16 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ 16 units (4 x Mn1): dVgs about 0.1 V across Rs
 XRs1  ns VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=2.4                $ Rs is 4 matched strips in parallel: I = dVgs / Rs = 20 uA (about 6 kOhm); poly sets the corner spread
 XRs2  ns VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=2.4                $ strip 2 of 4, as XRs1
 XRs3  ns VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=2.4                $ strip 3 of 4, as XRs1
 XRs4  ns VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=2.4                $ strip 4 of 4, as XRs1
 XMcls ns VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ junction clamp of ns (off pfet, gate, source, body at VDD): its drain junction forbids ns above VDD + 0.6 V. Without it the ring bench's operating point at ss (band 0 code 119, vctrl forced to 1.3 V) put ns at 785 kV through the xhigh_po strips (LR-7; design run build/run/hC/ring_ss, op_ss); in operation ns sits near 0.1 V, the junction 1.6 V reverse-biased
-XMp1  pb pb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58              $ diode, 4 units: 1.25 uA/um, |Vgs| 1.1 V (table pfet L=1) leaves Mn2 0.3 V at ss
-XMp2  n1 pb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58              $ mirror of Mp1 into Mn1, 1:1
+XMp1  pb pb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ diode, 4 units: 1.25 uA/um, |Vgs| 1.1 V (table pfet L=1) leaves Mn2 0.3 V at ss
+XMp2  n1 pb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ mirror of Mp1 into Mn1, 1:1
 * --- outputs: sinks of 2 and 16 units, matched to Mn1, their gates ng behind a low-pass (Rf with the output gates'
 * 0.14 pF: 400 kHz at the first cut's 2 + 2 units; about 0.6 pF and 100 kHz with 2 + 16, estimate from gate area). The core's flicker noise was two thirds of vc's noise at 1 MHz without it (vi_noise tt): all
 * downstream currents are proportional to these. On wake Mbyp ties ng to n1 until the bias_ok timer's first inverter
 * falls (tb), so the low-pass costs no settling; Mdum (gate bias_ok, the complement of tb) takes back Mbyp's release
 * charge, which alone moved ng by 1.5 mV (1.5 % of the current, decaying over 0.4 us).
-XMocp ibias_cp ng VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58        $ 2 units = 10 uA to the pump; Vdsat about 0.15 V
-XModc ibias_dac ng VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ 16 units = 80 uA to vi (the tuning chain at 8 times the first cut's currents: its own noise 8 times lower in power, LR-4)
+XMocp ibias_cp ng VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 units = 10 uA to the pump; Vdsat about 0.15 V
+XModc ibias_dac ng VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=16 mult=16 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ 16 units = 80 uA to vi (the tuning chain at 8 times the first cut's currents: its own noise 8 times lower in power, LR-4)
 XRf   n1 ng VSS sky130_fd_pr__res_xhigh_po_0p35 l=300                $ about 3 MOhm: 100 kHz with the output gates (estimate; no added cap: n1 carries ng on wake)
 XMbyp n1 tb ng VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26             $ wake bypass, a few kOhm: ng follows n1 until bias_ok
 XMdum ng bias_ok ng VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ half of Mbyp, source and drain on ng: cancels its release charge

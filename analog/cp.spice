@@ -28,10 +28,10 @@ Xiact actb act VDD VSS cp_inv                                         $ minimum:
 Xnhld en hold_mid holdb VDD VSS cp_nand2                              $ minimum
 Xihld holdb hold VDD VSS cp_inv                                       $ minimum: drives the hold nfet (4 um)
 * --- amplifier bias: bias's 10 uA at ibias into a pfet diode; the nfet reference and the amplifiers' pfet tails copy it
-XMPdia ibias ibias VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=0.5 m=1 ad=0.812 as=0.812 pd=6.18 ps=6.18    $ 10 uA at gm/ID = 8 (sweep pfet L=0.5); 2.8 um against 3 um units makes up the units' lower Vsd (-6 % by CLM)
+XMPdia ibias ibias VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=0.5 m=1 mult=1 ad=0.812 as=0.812 pd=6.18 ps=6.18    $ 10 uA at gm/ID = 8 (sweep pfet L=0.5); 2.8 um against 3 um units makes up the units' lower Vsd (-6 % by CLM)
 XMPoff ibias en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ en low: amplifier tail gates to VDD
-XMPnbr nbias ibias VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=1 ad=0.87 as=0.87 pd=6.58 ps=6.58      $ one unit, 10 uA into the nfet reference diode
-XMNnbd nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58        $ nfet unit: 10 uA at gm/ID = 9 (sweep nfet L=1)
+XMPnbr nbias ibias VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58      $ one unit, 10 uA into the nfet reference diode
+XMNnbd nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nfet unit: 10 uA at gm/ID = 9 (sweep nfet L=1)
 XMNnbo nbias enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ en low: amplifier tails off
 * --- pump reference: a beta multiplier in strong inversion sets the pump's current, I = 2 (1 - 1/sqrt(K))^2 /
 * (mu Cox (W/L) R^2) with K = 2, so the current rises where the mobility falls (hot, slow), as the ring's gain kt
@@ -43,13 +43,13 @@ XMNnbo nbias enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 * at ss (VDD 1.71 V) and the current fell there.
 * L = 4: at L = 8 (W = 0.5) the reference took 660 ns to settle within 1 % from standby (its gn1 node 0.5 pF, loop
 * gain near 0.8); at L = 4 it takes 150 to 180 ns (benches/hB_cp_wake.sp, build/run/hB/wake2), before the loop starts.
-XMGn1 gn1 gn1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ diode, 2 units W/L = 0.105: strong inversion, Vgs 0.94 / 1.03 / 0.88 V at tt / ss / ff (g3 case 0), 1.6 uA a unit
-XMGn2 gpb gn1 gns VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ K = 2 (4 units): Vds 0.59 V at ss against Vov about 0.35 V (K = 3 ran out of headroom at ss: g1 case 6)
+XMGn1 gn1 gn1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ diode, 2 units W/L = 0.105: strong inversion, Vgs 0.94 / 1.03 / 0.88 V at tt / ss / ff (g3 case 0), 1.6 uA a unit
+XMGn2 gpb gn1 gns VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ K = 2 (4 units): Vds 0.59 V at ss against Vov about 0.35 V (K = 3 ran out of headroom at ss: g1 case 6)
 XRG gns VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=4                    $ about 29 kOhm (estimate from 17.5 kOhm at l = 2.4, b0): 3.2 uA a branch (l = 5 and 6 gave less current and less tracking, 1.12 and 1.09 at ss: g3)
 XMGcl gns VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42          $ junction clamp of gns (off pfet): no false point with gns above VDD through the xhigh_po strip (as bias's ns, LR-7)
-XMGp1 gpb gpb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58              $ mirror diode, 0.4 uA/um: low |Vgs| leaves XMGn2 its Vds at ss (W=4 L=2 m=1: Vds 0.43 V at ss, the tracking fell: g2 case 0)
-XMGp2 gn1 gpb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58              $ mirror of XMGp1 into the diode XMGn1, 1:1
-XMGo ipg gn1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ output, 6 units = 3 x XMGn1: 9.6 uA at tt into XMPdio, so 20 source units give 192 uA
+XMGp1 gpb gpb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ mirror diode, 0.4 uA/um: low |Vgs| leaves XMGn2 its Vds at ss (W=4 L=2 m=1: Vds 0.43 V at ss, the tracking fell: g2 case 0)
+XMGp2 gn1 gpb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ mirror of XMGp1 into the diode XMGn1, 1:1
+XMGo ipg gn1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=6 mult=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ output, 6 units = 3 x XMGn1: 9.6 uA at tt into XMPdio, so 20 source units give 192 uA
 * start-up (as bias's): while gn1 is low, XMGsu pulls gx high and XMGst pulls gpb down; once gn1 is up XMGsd holds gx low
 XMGsu gx enb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                $ weak pull-up (about 0.3 uA): XMGsd wins once gn1 is up
 XMGsd gx gn1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58                    $ strong against XMGsu at gn1 = 0.88 V (ff): gx near VSS in operation
@@ -58,15 +58,15 @@ XMGsx gx enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 XMGs1 gn1 enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42             $ standby: gn1 to VSS, every nfet of the reference off
 XMGs2 gpb en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42              $ standby: gpb to VDD, its pfets off
 * --- the pump's source diode: the reference's current; the up source and the replica copy it
-XMPdio ipg ipg VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=0.5 m=1 ad=0.812 as=0.812 pd=6.18 ps=6.18    $ 9.6 uA at tt from the reference; 2.8 um against 3 um units makes up the units' lower Vsd (-6 % by CLM)
+XMPdio ipg ipg VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=0.5 m=1 mult=1 ad=0.812 as=0.812 pd=6.18 ps=6.18    $ 9.6 uA at tt from the reference; 2.8 um against 3 um units makes up the units' lower Vsd (-6 % by CLM)
 XMPofg ipg en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ en low: source gates to VDD, every pump source off
 * --- main branch: source, steering switches, sink
-XMPsrc psrc ipg VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=20 ad=0.87 as=0.87 pd=6.58 ps=6.58      $ 20 units: 192 / 223 / 170 uA at tt / ss / ff (cp_mismatch, hB/v3; 16 units on bias's 10 uA gave 158.5 at each); Vsd,sat about 0.25 V: at vctrl 1.3 V, ss, 189 uA (-15 %, hB/v3; -11.5 % before), matched by the replica
-XMPout vctrl gupo psrc VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ up switch: 5 fingers of the replica's, as the source is 5 times the replica's (same drop, same model bin); min L for speed
-XMPdmp dump gupd psrc VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=5 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ steers the source to dump while not pumping up; same as XMPout
-XMNout vctrl gdno nsnk VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ dn switch: 5 fingers of the replica's, as the sink is 5 times the replica's (same drop, same model bin); min L for speed
-XMNdmp dump gdnd nsnk VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ steers the sink to dump while not pumping down; same as XMNout
-XMNsnk nsnk nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58           $ 20 nfet units, as the source; gate nb from A2, L=1 for ro and matching
+XMPsrc psrc ipg VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=20 mult=20 ad=0.87 as=0.87 pd=6.58 ps=6.58      $ 20 units: 192 / 223 / 170 uA at tt / ss / ff (cp_mismatch, hB/v3; 16 units on bias's 10 uA gave 158.5 at each); Vsd,sat about 0.25 V: at vctrl 1.3 V, ss, 189 uA (-15 %, hB/v3; -11.5 % before), matched by the replica
+XMPout vctrl gupo psrc VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=5 mult=5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ up switch: 5 fingers of the replica's, as the source is 5 times the replica's (same drop, same model bin); min L for speed
+XMPdmp dump gupd psrc VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=5 mult=5 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ steers the source to dump while not pumping up; same as XMPout
+XMNout vctrl gdno nsnk VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=5 mult=5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ dn switch: 5 fingers of the replica's, as the sink is 5 times the replica's (same drop, same model bin); min L for speed
+XMNdmp dump gdnd nsnk VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=5 mult=5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ steers the sink to dump while not pumping down; same as XMNout
+XMNsnk nsnk nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=20 mult=20 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 20 nfet units, as the source; gate nb from A2, L=1 for ro and matching
 * --- switch drivers: one gate each, gated by act (hold_mid high or en low: both currents to dump, output off).
 * Make before break: a pair's switch that turns on must do so before its partner turns off, or the source (sink)
 * node jumps and kicks nb through the sink's Cgd. So the pfet switches' drivers pull down strongly and up weakly, the
@@ -77,10 +77,10 @@ Xgpd upb actb gupd VDD VSS cp_nor2d wp=4 wn=1                         $ series p
 Xgno dnb actb gdno VDD VSS cp_nor2d wp=4 wn=0.42                      $ nfet switch on: strong rise, weak fall
 Xgnd dn act gdnd VDD VSS cp_nand2d wp=1.5 wn=1.2                      $ parallel pfets: strong rise already; series nfets 1.2 um from the charge sweep
 * --- replica branch at a fifth of the current, switches always on
-XMPrep prep ipg VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=4 ad=0.87 as=0.87 pd=6.58 ps=6.58       $ 4 units = 38 uA at tt, 1/5 of the source
+XMPrep prep ipg VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=4 mult=4 ad=0.87 as=0.87 pd=6.58 ps=6.58       $ 4 units = 38 uA at tt, 1/5 of the source
 XMPrsw vrep VSS prep VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ 1/5 of XMPout, always on: same drop as the up switch
 XMNrsw vrep VDD nrep VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58        $ 1/5 of XMNout, always on
-XMNrep nrep nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58            $ 4 nfet units, 1/5 of the sink
+XMNrep nrep nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ 4 nfet units, 1/5 of the sink
 * --- A2: replica amplifier, vrep = vctrl by moving nb
 XA2 vrep vctrl nb ibias nbias en enb VDD VSS cp_ota
 * A2 and the replica sink are a two-stage amplifier in a loop (high-impedance nb, then high-impedance vrep): Miller

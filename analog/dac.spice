@@ -25,34 +25,34 @@
 * loop's +-4 % range).
 .subckt dac c6 c5 c4 c3 c2 c1 c0 ibias en iout VDD VSS
 * --- reference diode and base
-XMref ibias ibias VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=864 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ 108 x 8 units take I_x = 160 uA from vi: I_lsb = I_x / 108 = 1.48 uA (8 units a LSB at 0.185 uA a unit)
+XMref ibias ibias VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=864 mult=864 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ 108 x 8 units take I_x = 160 uA from vi: I_lsb = I_x / 108 = 1.48 uA (8 units a LSB at 0.185 uA a unit)
 XMen  ibias en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42          $ standby: unit gates to VDD, array off
-XMk0  dk ibias VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=1040 ad=0.1218 as=0.1218 pd=1.42 ps=1.42         $ K0 = 130 LSB (1040 units), always on: code span ratio (119+130)/(8+130) = 1.80
-XMok  dk VSS iout VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1040 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ always-on switch a unit: the base units see the same drain as the bits
+XMk0  dk ibias VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=1040 mult=1040 ad=0.1218 as=0.1218 pd=1.42 ps=1.42         $ K0 = 130 LSB (1040 units), always on: code span ratio (119+130)/(8+130) = 1.80
+XMok  dk VSS iout VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1040 mult=1040 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ always-on switch a unit: the base units see the same drain as the bits
 * --- binary units, bit k = 2^k units
-XMu6  d6 ibias VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=512 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ bit 6: 64 LSB = 512 units
-XMu5  d5 ibias VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=256 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ bit 5: 32 LSB = 256 units
-XMu4  d4 ibias VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=128 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ bit 4: 16 LSB = 128 units
-XMu3  d3 ibias VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ bit 3: 8 LSB = 64 units
-XMu2  d2 ibias VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ bit 2: 4 LSB = 32 units
-XMu1  d1 ibias VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ bit 1: 2 LSB = 16 units
-XMu0  d0 ibias VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ bit 0: 1 LSB = 8 units
+XMu6  d6 ibias VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=512 mult=512 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ bit 6: 64 LSB = 512 units
+XMu5  d5 ibias VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=256 mult=256 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ bit 5: 32 LSB = 256 units
+XMu4  d4 ibias VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=128 mult=128 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ bit 4: 16 LSB = 128 units
+XMu3  d3 ibias VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=64 mult=64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ bit 3: 8 LSB = 64 units
+XMu2  d2 ibias VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=32 mult=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ bit 2: 4 LSB = 32 units
+XMu1  d1 ibias VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ bit 1: 2 LSB = 16 units
+XMu0  d0 ibias VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ bit 0: 1 LSB = 8 units
 * --- steering switches: to iout when ck = 1 (gate ckb low), to VSS when ck = 0 (gate ck low); one minimum switch a
 * unit (m = 2^k), so every unit's drain sits at the same switch |Vgs| and the bits add without a step error
-XMo6  d6 c6b iout VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=512 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ bit 6: 512 minimum switches (one a unit), same current density as every other unit
-XMz6  d6 c6 VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=512 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ twin to VSS: dk stays put when the bit flips
-XMo5  d5 c5b iout VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=256 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ bit 5: 256 minimum switches (one a unit), same current density as every other unit
-XMz5  d5 c5 VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=256 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ twin to VSS: dk stays put when the bit flips
-XMo4  d4 c4b iout VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=128 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ bit 4: 128 minimum switches (one a unit), same current density as every other unit
-XMz4  d4 c4 VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=128 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ twin to VSS: dk stays put when the bit flips
-XMo3  d3 c3b iout VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ bit 3: 64 minimum switches (one a unit), same current density as every other unit
-XMz3  d3 c3 VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ twin to VSS: dk stays put when the bit flips
-XMo2  d2 c2b iout VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ bit 2: 32 minimum switches (one a unit), same current density as every other unit
-XMz2  d2 c2 VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ twin to VSS: dk stays put when the bit flips
-XMo1  d1 c1b iout VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ bit 1: 16 minimum switches (one a unit), same current density as every other unit
-XMz1  d1 c1 VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ twin to VSS: dk stays put when the bit flips
-XMo0  d0 c0b iout VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ bit 0: 8 minimum switches (one a unit), same current density as every other unit
-XMz0  d0 c0 VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ twin to VSS: dk stays put when the bit flips
+XMo6  d6 c6b iout VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=512 mult=512 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ bit 6: 512 minimum switches (one a unit), same current density as every other unit
+XMz6  d6 c6 VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=512 mult=512 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ twin to VSS: dk stays put when the bit flips
+XMo5  d5 c5b iout VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=256 mult=256 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ bit 5: 256 minimum switches (one a unit), same current density as every other unit
+XMz5  d5 c5 VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=256 mult=256 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ twin to VSS: dk stays put when the bit flips
+XMo4  d4 c4b iout VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=128 mult=128 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ bit 4: 128 minimum switches (one a unit), same current density as every other unit
+XMz4  d4 c4 VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=128 mult=128 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ twin to VSS: dk stays put when the bit flips
+XMo3  d3 c3b iout VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=64 mult=64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ bit 3: 64 minimum switches (one a unit), same current density as every other unit
+XMz3  d3 c3 VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=64 mult=64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ twin to VSS: dk stays put when the bit flips
+XMo2  d2 c2b iout VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=32 mult=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ bit 2: 32 minimum switches (one a unit), same current density as every other unit
+XMz2  d2 c2 VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=32 mult=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ twin to VSS: dk stays put when the bit flips
+XMo1  d1 c1b iout VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ bit 1: 16 minimum switches (one a unit), same current density as every other unit
+XMz1  d1 c1 VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ twin to VSS: dk stays put when the bit flips
+XMo0  d0 c0b iout VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ bit 0: 8 minimum switches (one a unit), same current density as every other unit
+XMz0  d0 c0 VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ twin to VSS: dk stays put when the bit flips
 * --- code inverters (ckb for the iout switches)
 Xi6 c6 c6b VDD VSS dac_inv
 Xi5 c5 c5b VDD VSS dac_inv

@@ -23,36 +23,36 @@ XMPX1 out_p out_n VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=
 XMPX2 out_n out_p VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ as XMPX1
 * diode load, B0 slice (always on): 2 units x 0.9 um; 0.9 um a unit sets the low level (0.5 um: lo 0.25 V and a
 * flat tuning curve, d ln f / d ln I 0.36; 0.9 um: 0.55; 1.2 um: lo above 0.7 V at band 0)
-XMPL1 out_p out_p VDD VDD sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 m=2 ad=0.261 as=0.261 pd=2.38 ps=2.38   $ B0 slice, 2 load units: keeps the latch from holding
-XMPL2 out_n out_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 m=2 ad=0.261 as=0.261 pd=2.38 ps=2.38   $ as XMPL1
+XMPL1 out_p out_p VDD VDD sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 m=2 mult=2 ad=0.261 as=0.261 pd=2.38 ps=2.38   $ B0 slice, 2 load units: keeps the latch from holding
+XMPL2 out_n out_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 m=2 mult=2 ad=0.261 as=0.261 pd=2.38 ps=2.38   $ as XMPL1
 * band slices of the diode load, each load unit (pfet W=0.9) behind its own switch unit (pfet W=1.8) at the inverted
 * band bit: m copies a slice, as the tail legs
 XIN0 p0 pb0 VDD VSS dcell_inv
 XIN1 p1 pb1 VDD VSS dcell_inv
 XIN2 p2 pb2 VDD VSS dcell_inv
-XMPS0p sp0 pb0 VDD VDD sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 m=1 ad=0.522 as=0.522 pd=4.18 ps=4.18     $ one switch unit (twice the load unit) a load unit: small drop at the slice current
-XMPL0p out_p out_p sp0 VDD sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 m=1 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ p0 slice: 1 unit x 0.9 um
-XMPS0n sn0 pb0 VDD VDD sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 m=1 ad=0.522 as=0.522 pd=4.18 ps=4.18     $ as XMPS0p
-XMPL0n out_n out_n sn0 VDD sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 m=1 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ as XMPL0p
-XMPS1p sp1 pb1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 m=2 ad=0.522 as=0.522 pd=4.18 ps=4.18     $ one switch unit (twice the load unit) a load unit: small drop at the slice current
-XMPL1p out_p out_p sp1 VDD sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 m=2 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ p1 slice: 2 units x 0.9 um
-XMPS1n sn1 pb1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 m=2 ad=0.522 as=0.522 pd=4.18 ps=4.18     $ as XMPS1p
-XMPL1n out_n out_n sn1 VDD sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 m=2 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ as XMPL1p
-XMPS2p sp2 pb2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 m=4 ad=0.522 as=0.522 pd=4.18 ps=4.18     $ one switch unit (twice the load unit) a load unit: small drop at the slice current
-XMPL2p out_p out_p sp2 VDD sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 m=4 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ p2 slice: 4 units x 0.9 um
-XMPS2n sn2 pb2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 m=4 ad=0.522 as=0.522 pd=4.18 ps=4.18     $ as XMPS2p
-XMPL2n out_n out_n sn2 VDD sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 m=4 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ as XMPL2p
+XMPS0p sp0 pb0 VDD VDD sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 m=1 mult=1 ad=0.522 as=0.522 pd=4.18 ps=4.18     $ one switch unit (twice the load unit) a load unit: small drop at the slice current
+XMPL0p out_p out_p sp0 VDD sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 m=1 mult=1 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ p0 slice: 1 unit x 0.9 um
+XMPS0n sn0 pb0 VDD VDD sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 m=1 mult=1 ad=0.522 as=0.522 pd=4.18 ps=4.18     $ as XMPS0p
+XMPL0n out_n out_n sn0 VDD sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 m=1 mult=1 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ as XMPL0p
+XMPS1p sp1 pb1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 m=2 mult=2 ad=0.522 as=0.522 pd=4.18 ps=4.18     $ one switch unit (twice the load unit) a load unit: small drop at the slice current
+XMPL1p out_p out_p sp1 VDD sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 m=2 mult=2 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ p1 slice: 2 units x 0.9 um
+XMPS1n sn1 pb1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 m=2 mult=2 ad=0.522 as=0.522 pd=4.18 ps=4.18     $ as XMPS1p
+XMPL1n out_n out_n sn1 VDD sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 m=2 mult=2 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ as XMPL1p
+XMPS2p sp2 pb2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 m=4 mult=4 ad=0.522 as=0.522 pd=4.18 ps=4.18     $ one switch unit (twice the load unit) a load unit: small drop at the slice current
+XMPL2p out_p out_p sp2 VDD sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 m=4 mult=4 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ p2 slice: 4 units x 0.9 um
+XMPS2n sn2 pb2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 m=4 mult=4 ad=0.522 as=0.522 pd=4.18 ps=4.18     $ as XMPS2p
+XMPL2n out_n out_n sn2 VDD sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 m=4 mult=4 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ as XMPL2p
 * tail: legs of the tail unit (nfet W=1 L=0.5 at vc, interfaces.md), M = 6 units a band unit, each band unit behind
 * one switch unit (nfet W=3, 0.5 um a tail unit; estimate: about 20 mV at 16 uA a unit). Every band weight (tail legs,
 * their switches, load slices and their switches) is m copies of one unit, so the bands scale by count (LR-3).
-XMSB cs en tb VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 m=2 ad=0.87 as=0.87 pd=6.58 ps=6.58           $ B0 leg switch (en)
-XMTB tb vc VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=12 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ B0 x M = 12 units; gm/ID = 11..7 at 6..17 uA (table nfet L=0.5)
-XMS0 cs p0 t0 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 m=1 ad=0.87 as=0.87 pd=6.58 ps=6.58           $ p0 leg switch
-XMT0 t0 vc VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=6 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ 1 x M units
-XMS1 cs p1 t1 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 m=2 ad=0.87 as=0.87 pd=6.58 ps=6.58           $ p1 leg switch
-XMT1 t1 vc VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=12 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ 2 x M units
-XMS2 cs p2 t2 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 m=4 ad=0.87 as=0.87 pd=6.58 ps=6.58          $ p2 leg switch
-XMT2 t2 vc VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=24 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ 4 x M units
+XMSB cs en tb VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 m=2 mult=2 ad=0.87 as=0.87 pd=6.58 ps=6.58    $ B0 leg switch (en)
+XMTB tb vc VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=12 mult=12 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ B0 x M = 12 units; gm/ID = 11..7 at 6..17 uA (table nfet L=0.5)
+XMS0 cs p0 t0 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 m=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58    $ p0 leg switch
+XMT0 t0 vc VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ 1 x M units
+XMS1 cs p1 t1 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 m=2 mult=2 ad=0.87 as=0.87 pd=6.58 ps=6.58    $ p1 leg switch
+XMT1 t1 vc VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=12 mult=12 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ 2 x M units
+XMS2 cs p2 t2 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 m=4 mult=4 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ p2 leg switch
+XMT2 t2 vc VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=24 mult=24 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ 4 x M units
 .ends dcell
 
 * dcell_inv: band-bit inverter for the load slices' pfet switches (static control, smallest widths)

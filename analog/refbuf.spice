@@ -54,7 +54,7 @@ XMU1 ref_p sb VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=
 XMU2 ref_n s VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ as XMU1
 XRL1 VDD ref_p VSS sky130_fd_pr__res_xhigh_po_0p35 l=2.5    $ 18 kOhm: low = VDD - I_tail R_L = 0.42 V at 76 uA (static, refin low)
 XRL2 VDD ref_n VSS sky130_fd_pr__res_xhigh_po_0p35 l=2.5    $ as XRL1
-XMT cs vbn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=10 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 10 ring tail units: 76 uA, gm/ID = 9.9, Vdsat 0.16 V below the 0.39 V tail node (table nfet L=0.5)
+XMT cs vbn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=10 mult=10 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 10 ring tail units: 76 uA, gm/ID = 9.9, Vdsat 0.16 V below the 0.39 V tail node (table nfet L=0.5)
 XMC VDD cs VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58          $ 0.55 pF moscap (inverted, Vsg 1.4 V): takes each edge's ~35 fC with ~60 mV of tail bump (sweep: 4x4 um, 130 fF, gave a 204 ps fall; 8x4 um 82 ps)
 Cw6 ref_p VSS 5f                                           $ first-cut wire load (architecture: 5 fF on every ring-level node)
 Cw7 ref_n VSS 5f                                           $ as Cw6

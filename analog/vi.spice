@@ -45,14 +45,14 @@
 XMie  enb en VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94          $ enable inverter, 4x minimum: its load is Mpc's gate (64 um2, about 0.6 pF), switched in about 2 ns on wake
 XMiep enb en VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3           $ 2x nfet width for a balanced inverter
 * --- input: pfet diode of the pfet unit family (W=4 L=2 at 1.25 uA/um: gm/ID = 8, table pfet L=2; area for flicker)
-XMpb  ibias ibias VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 m=16 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ 16 units take bias's 80 uA: 5 uA a unit
+XMpb  ibias ibias VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 m=16 mult=16 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ 16 units take bias's 80 uA: 5 uA a unit
 XMspb ibias en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42         $ standby: pfet gates to VDD
 * --- tails: pfet copy into the nfet diode of the tail mirror
-XMpt  nd pg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 m=32 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ 32 units = 160 uA into Mnd
-XMnd  nd nd VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 m=32 ad=1.16 as=1.16 pd=8.58 ps=8.58              $ nfet unit W=4 L=2 at 1.25 uA/um: gm/ID = 12 (table nfet L=2)
+XMpt  nd pg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 m=32 mult=32 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 32 units = 160 uA into Mnd
+XMnd  nd nd VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 m=32 mult=32 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ nfet unit W=4 L=2 at 1.25 uA/um: gm/ID = 12 (table nfet L=2)
 XMsnd nd enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42          $ standby: tail gates to VSS
-XMta  sa nd VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 m=32 ad=1.16 as=1.16 pd=8.58 ps=8.58             $ I_t = 160 uA; Vds >= 0.4 V at vctrl = 0.5 V
-XMtb  sb nd VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 m=32 ad=1.16 as=1.16 pd=8.58 ps=8.58             $ matched to Mta; its noise goes straight to I_x
+XMta  sa nd VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 m=32 mult=32 ad=1.16 as=1.16 pd=8.58 ps=8.58     $ I_t = 160 uA; Vds >= 0.4 V at vctrl = 0.5 V
+XMtb  sb nd VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 m=32 mult=32 ad=1.16 as=1.16 pd=8.58 ps=8.58     $ matched to Mta; its noise goes straight to I_x
 * --- the pfet line behind a low-pass (LR-4): Mpt and Mpf take their gate from pg, Mpb's diode node through XRp1-2.
 * The line carries only bias current, so bias's output, its core and Mpb (together 21 % of the chain's noise over
 * 1-50 MHz referred to vctrl at tt, band 4 code 50: chain .noise run build/run/hC/new2_tt) are cut above the pole;
@@ -84,8 +84,8 @@ XMw2p bypb wb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 XMw3n byp bypb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42         $ byp: high while bypassing; drives the bypass gate
 XMw3p byp bypb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26         $ 2x nfet width
 * --- degenerated native pair: vctrl side dumps into VDD, vmid side is folded into f
-XMna  VDD vctrl sa VSS sky130_fd_pr__nfet_03v3_nvt w=20 l=0.8 m=8 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ 8 x 20 um, 1 uA/um at I_t: Vgs about 0.13 V (operating point, tt), gm/ID about 17 -> 2/gm = 6 kOhm a copy (0.75 kOhm for the 8), small against Rdeg (linearity)
-XMnb  f vmid sb VSS sky130_fd_pr__nfet_03v3_nvt w=20 l=0.8 m=8 ad=5.8 as=5.8 pd=40.58 ps=40.58      $ matched to Mna; its drain current i2 = I_t - G (vctrl - vmid) is the output
+XMna  VDD vctrl sa VSS sky130_fd_pr__nfet_03v3_nvt w=20 l=0.8 m=8 mult=8 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ 8 x 20 um, 1 uA/um at I_t: Vgs about 0.13 V (operating point, tt), gm/ID about 17 -> 2/gm = 6 kOhm a copy (0.75 kOhm for the 8), small against Rdeg (linearity)
+XMnb  f vmid sb VSS sky130_fd_pr__nfet_03v3_nvt w=20 l=0.8 m=8 mult=8 ad=5.8 as=5.8 pd=40.58 ps=40.58      $ matched to Mna; its drain current i2 = I_t - G (vctrl - vmid) is the output
 XRdeg1 sa sb VSS sky130_fd_pr__res_xhigh_po_0p35 l=6.5                 $ Rdeg is 8 matched strips in parallel (R/8 for 8 times I_t): G = 1/(Rdeg + 2/gm) = a I_0 = 124 uA/V at tt (length set by the ring bench: loop_range at ss against g at ff)
 XRdeg2 sa sb VSS sky130_fd_pr__res_xhigh_po_0p35 l=6.5                 $ strip 2 of 8, as XRdeg1
 XRdeg3 sa sb VSS sky130_fd_pr__res_xhigh_po_0p35 l=6.5                 $ strip 3 of 8, as XRdeg1
@@ -100,14 +100,14 @@ XRdeg8 sa sb VSS sky130_fd_pr__res_xhigh_po_0p35 l=6.5                 $ strip 8
 XMcla sa VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ clamp of sa (off; drain junction only)
 XMclb sb VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ clamp of sb (off; drain junction only)
 * --- fold: Mpf supplies I_F, Mpc level-shifts f into the I_x diode
-XMpf  f pg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 m=72 ad=1.16 as=1.16 pd=8.58 ps=8.58           $ I_F = 72 units = 360 uA = 2.25 I_t: floor I_F - 2 I_t = 0.2 I_0; Vsd >= 0.35 V at ss
-XMpc  x enb f VDD sky130_fd_pr__pfet_01v8 w=8 l=1 m=8 ad=2.32 as=2.32 pd=16.58 ps=16.58                   $ gate at VSS when on: f = |Vgs| = 1.2-1.3 V at 3 uA/um (pfet L=1) keeps Mnb 0.3 V in saturation and Mpf 0.4 V; off in standby
-XMnx  x x VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 m=40 ad=0.58 as=0.58 pd=4.58 ps=4.58               $ I_0 = 200 uA = 40 units at 5 uA; W=2 L=4 (2.5 uA/um, past the tables' 2 um: further into strong inversion than the W=4 L=2 unit at gm/ID = 12, same area), for less thermal noise (vi_noise)
+XMpf  f pg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 m=72 mult=72 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ I_F = 72 units = 360 uA = 2.25 I_t: floor I_F - 2 I_t = 0.2 I_0; Vsd >= 0.35 V at ss
+XMpc  x enb f VDD sky130_fd_pr__pfet_01v8 w=8 l=1 m=8 mult=8 ad=2.32 as=2.32 pd=16.58 ps=16.58            $ gate at VSS when on: f = |Vgs| = 1.2-1.3 V at 3 uA/um (pfet L=1) keeps Mnb 0.3 V in saturation and Mpf 0.4 V; off in standby
+XMnx  x x VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 m=40 mult=40 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ I_0 = 200 uA = 40 units at 5 uA; W=2 L=4 (2.5 uA/um, past the tables' 2 um: further into strong inversion than the W=4 L=2 unit at gm/ID = 12, same area), for less thermal noise (vi_noise)
 XMsnx x enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42          $ standby: I_x mirror off
-XMxo  iref x VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 m=32 ad=0.58 as=0.58 pd=4.58 ps=4.58             $ 32 of 40 units: I_x = 160 uA into the DAC's reference
+XMxo  iref x VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 m=32 mult=32 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ 32 of 40 units: I_x = 160 uA into the DAC's reference
 * --- output: the tail-unit diode, 32 units
-XMvc  iin iin VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ the tail unit (interface), 32 copies: I_dac = 32 I_vc (about 270 uA at code 64); the mirror diode's own noise, common to every tail leg, is 32 times lower in power than one unit's
-XMrvc iin en vc VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ series switch, 8 x 4 um: about 130 Ohm in triode (gate at en), under the diode's 1/gm. At w=0.42 l=0.7 (12 kOhm) it low-passed vc at 3 to 9 MHz and the loop rang (loop bench, tt and ss); wide, the chain's pole is about 24 MHz (AC run of dac + vi into 400 tail units, tt). A MOSFET, not poly: an xhigh_po here let the operating point land on vc = 11912 V at ss (ring bench design run, LR-7)
+XMvc  iin iin VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ the tail unit (interface), 32 copies: I_dac = 32 I_vc (about 270 uA at code 64); the mirror diode's own noise, common to every tail leg, is 32 times lower in power than one unit's
+XMrvc iin en vc VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series switch, 8 x 4 um: about 130 Ohm in triode (gate at en), under the diode's 1/gm. At w=0.42 l=0.7 (12 kOhm) it low-passed vc at 3 to 9 MHz and the loop rang (loop bench, tt and ss); wide, the chain's pole is about 24 MHz (AC run of dac + vi into 400 tail units, tt). A MOSFET, not poly: an xhigh_po here let the operating point land on vc = 11912 V at ss (ring bench design run, LR-7)
 XMsin iin enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ standby: diode node to VSS
 XMsvc vc enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ standby: vc to VSS, ring tails off
 .ends vi

@@ -13,7 +13,7 @@ Xbias en ibcp ibdac vmid bias_ok vddb 0 bias
 * pump stand-in
 Vmcp ibcp pcp 0
 XMcpd pcp pcp vddc vddc sky130_fd_pr__pfet_01v8 w=2.8 l=0.5
-XMcpu cpo pcp vddc vddc sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=21
+XMcpu cpo pcp vddc vddc sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=21 mult=21
 Vcpo cpo 0 0.9
 * vi and DAC (vi takes bias's ibias_dac and makes the DAC's reference)
 Vmdac ibdac pdac 0
@@ -28,7 +28,7 @@ Vc0 c0 0 0
 Vctrl vctrl 0 0.9
 Xvi vctrl vmid pdac iref idac en vc vddc 0 vi
 Vtl tl 0 0.4
-XMload tl vc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=100
+XMload tl vc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=100 mult=100
 Cbok bias_ok 0 20f
 Itest 0 vmid PWL(0 0 1900n 0 1900.05n 10u)
 * DR-4: vctrl restore from 0 V and from VDD through copies of the pump's hold gate, closed by bias_ok

@@ -17,7 +17,7 @@ Ven en 0 {vdd}
 * the pump's bias input: a stand-in for the pump's diode, so the bias block's pump output has its compliance
 Vcpo ibias_cp 0 {vdd/2}
 Vtl tl 0 {vdd/2}
-XMload tl vc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=@UNITS@ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMload tl vc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=@UNITS@ mult=@UNITS@ ad=0.29 as=0.29 pd=2.58 ps=2.58
 * vctrl = vmid (Ectrl) plus the ac input of Vctrl (through Eac), .noise's input
 Ectrl vx 0 vmid 0 1
 Vctrl vin 0 dc 0 ac 1

@@ -12,7 +12,7 @@ Iref ibias 0 80u
 Xvi vctrl vmid ibias iref idac en vc vdd 0 vi
 Xdac c6 c5 c4 c3 c2 c1 c0 iref en idac vdd 0 dac
 Vtl tl 0 0.4
-XMload tl vc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=100
+XMload tl vc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=100 mult=100
 * the vc diode's own current: vi's output, read through the load replica (100 units, same gate)
 Vc6 c6 0 0
 Vc5 c5 0 0

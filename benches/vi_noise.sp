@@ -10,7 +10,7 @@ Vcpo ibcp 0 0.9
 Xvi vctrl vmid ibdac iref idac en vc vdd 0 vi
 Xdac c6 c5 c4 c3 c2 c1 c0 iref en idac vdd 0 dac
 Vtl tl 0 0.4
-XMload tl vc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=216 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMload tl vc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=216 mult=216 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * the load's current as a voltage (1 V per A) for .noise
 Htl itl 0 Vtl 1
 Vctrl vctrl 0 DC {vdd/2} AC 1

@@ -10,7 +10,7 @@ Iref ibias 0 PWL(0 80u 800n 80u 800.05n 0 1000n 0 1000.05n 80u)
 Xvi vctrl vmid ibias iref idac en vc vdd 0 vi
 Xdac c6 c5 c4 c3 c2 c1 c0 iref en idac vdd 0 dac
 Vtl tl 0 0.4
-XMload tl vc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=100
+XMload tl vc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=100 mult=100
 Ven en 0 PWL(0 {vdd} 800n {vdd} 800.05n 0 1000n 0 1000.05n {vdd})
 * code 8 = 0001000, 119 = 1110111, 63 = 0111111, 64 = 1000000
 Vc6 c6 0 PWL(0 0 200n 0 200.05n {vdd} 400n {vdd} 400.05n 0 600n 0 600.05n {vdd})

@@ -39,3 +39,52 @@ def test_rule_catches_a_bare_fet():
     text += "XM2 d g s b sky130_fd_pr__pfet_01v8 w=1 l=0.15\n+ ad=0.29 as=0.29 pd=2.58 ps=2.58\n"
     assert missing_junctions(text) == [1]
     assert missing_junctions("* XM3 d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.15\n") == []
+
+
+# --- mismatch scaling (review of the calibrated loop, CR-1) ------------------------------------------------------
+# The kit's device subcircuits scale their mismatch by 1/sqrt(l w mult), and ngspice's m on an X line multiplies the
+# device without setting mult: a K-unit device written with m = K alone gets one unit's sigma under MC_MM_SWITCH.
+# Every kit device line that sets m sets mult to the same value (as xschem's sky130 symbols write both).
+KIT = re.compile(r"^\s*x\S*\s.*\bsky130_fd_pr__\w+", re.I)
+
+
+def kit_lines(text):
+    """(line number, code) of each kit device instance, '+' continuation lines joined to their instance."""
+    out = []
+    for n, line in enumerate(text.splitlines(), 1):
+        code = line.split("$")[0]
+        if code.lstrip().startswith("+") and out and out[-1][2]:
+            out[-1] = (out[-1][0], out[-1][1] + " " + code.lstrip()[1:], True)
+        elif not code.lstrip().startswith("*"):
+            out.append((n, code, bool(KIT.match(code))))
+    return [(n, c) for n, c, is_kit in out if is_kit]
+
+
+def unscaled_multipliers(text):
+    """Line numbers of kit device lines whose m = K has no mult = K beside it."""
+    bad = []
+    for n, code in kit_lines(text):
+        m = re.search(r"\bm\s*=\s*([^\s]+)", code, re.I)
+        mult = re.search(r"\bmult\s*=\s*([^\s]+)", code, re.I)
+        if m and (not mult or mult.group(1) != m.group(1)):
+            bad.append(n)
+    return bad
+
+
+def test_every_multiplied_device_sets_mult():
+    files = sorted(ANALOG.glob("*.spice")) + sorted((ANALOG.parent / "benches").glob("*.sp"))
+    assert files
+    bad = {p.name: unscaled_multipliers(p.read_text()) for p in files}
+    bad = {k: v for k, v in bad.items() if v}
+    assert not bad, f"kit device lines with m = K and no mult = K (mismatch would be one unit's): {bad}"
+
+
+def test_rule_catches_m_without_mult():
+    text = "XM1 d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58\n"
+    assert unscaled_multipliers(text) == [1]
+    assert unscaled_multipliers(text.replace("m=4", "m=4 mult=2")) == [1]
+    assert unscaled_multipliers(text.replace("m=4", "m=4 mult=4")) == []
+    text2 = "XM2 d g s b sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=3\n+ mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58\n"
+    assert unscaled_multipliers(text2) == []
+    assert unscaled_multipliers("XM3 d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.5 $ m=4 in a comment\n") == []
+    assert unscaled_multipliers("* XM4 d g s b sky130_fd_pr__nfet_01v8 m=4\n") == []

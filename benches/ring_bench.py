@@ -37,11 +37,12 @@ made five crossings, a worker that died) withholds the rows that rest on it, lea
 from it unrun, and makes the bench exit 1. Only the runs that take their bounds from a stopped or failed run are left
 out: a figure whose points were all measured is printed.
 
-`bands` (design intent: the bands are ordered): only the A runs at codes 8 and 119 of every band; exits 0 only if each
-run's operating point is true and the frequency rises strictly with the band at each code; else it prints a line
-with `band order broken` (the bands and frequencies) and exits 1. A failed simulation exits 1 with its reason; a
-false operating point exits 1. It makes its runs in two workers (the two codes' chains) and stops making runs once
-the order is broken.
+`bands` (design intent: the bands are ordered): only the A runs at codes 8 and 119 of every band, each ended at fb's
+3rd rising crossing with its frequency over one period (from the 2nd crossing to the 3rd: the order needs no more);
+exits 0 only if each run's operating point is true and the frequency rises strictly with the band at each code; else
+it prints a line with `band order broken` (the bands and frequencies) and exits 1. A failed simulation exits 1 with
+its reason; a false operating point exits 1. It makes its runs in two workers (the two codes' chains) and stops
+making runs once the order is broken.
 """
 import argparse
 import ctypes
@@ -69,6 +70,7 @@ FORCE_V = {"B": VCTRL_LO, "C": VCTRL_HI}  # B and C force vctrl onto the ends of
 WORKERS = 3                     # ngspice instances at once: at most three runs of one bench (8 cores, shared)
 FORCE_TOL_V = 0.001             # B and C force vctrl through Rforce = 1 ohm: 1 mV of tolerance on the range's ends
 NRISE = 5                       # a run ends at fb's 5th rising crossing; f from the 2nd to the 5th (3 periods)
+NRISE_BANDS = 3                 # the band-order test: f over one period, from the 2nd to the 3rd (see bands())
 
 
 class SimError(RuntimeError):
@@ -91,15 +93,16 @@ def bounds(phase, band, code, f_a=None, f_prev=None, f8_band0=None):
     return f_a, 1.3 * f_a
 
 
-def run_times(flb, fub):
-    """(tstop, tmax, first pause, pause interval) in seconds of a run: 24 periods of fLB after the 1.2 ns start, 50
-    steps a period of fUB, the first pause at the earliest that the 5th crossing can come, then one every quarter
-    period of fUB. A run resumed from its pauses steps slightly differently from an unpaused one: 0.06 % at most in
-    any of the 48 frequencies at tt, against the step's own 0.12 % between 20 and 10 ps at band 3 code 8 (design runs
-    build/run/hR/ring_before_tt, ring_after1_tt, e_base, e_t10, made with the deck's own control section then)."""
+def run_times(flb, fub, nrise=NRISE):
+    """(tstop, tmax, first pause, pause interval) in seconds of a run that ends at fb's nrise-th rising crossing: 24
+    periods of fLB after the 1.2 ns start, 50 steps a period of fUB, the first pause at the earliest that that crossing
+    can come, then one every quarter period of fUB. A run resumed from its pauses steps slightly differently from an
+    unpaused one: 0.06 % at most in any of the 48 frequencies at tt, against the step's own 0.12 % between 20 and 10
+    ps at band 3 code 8 (design runs build/run/hR/ring_before_tt, ring_after1_tt, e_base, e_t10, made with the deck's
+    own control section then)."""
     tst = 1.2e-9 + 24 / (flb * 1e6)
     tmx = 1 / (50 * fub * 1e6)
-    tchk = 1.2e-9 + 5 / (fub * 1e6)
+    tchk = 1.2e-9 + nrise / (fub * 1e6)
     dchk = 0.25 / (fub * 1e6)
     return tst, tmx, tchk, dchk
 
@@ -268,7 +271,8 @@ class Runner:
         ng.cmd("let vdd_v = @vdd[dc]")
         for c in run_commands(band, code, phase):
             ng.cmd(c)
-        tst, tmx, tchk, dchk = run_times(job["flb"], job["fub"])
+        nr = job.get("nrise", NRISE)     # the crossing that ends the run; f from the 2nd to it
+        tst, tmx, tchk, dchk = run_times(job["flb"], job["fub"], nr)
         mark = len(ng.lines)
         ng.cmd(f"let tst = {tst!r}")
         ng.cmd(f"let tmx = {tmx!r}")
@@ -288,7 +292,7 @@ class Runner:
             if tend < tchk * (1 - 1e-4):    # (the pause's time as ngspice expands it: a few digits)
                 raise SimError(f"band {band} code {code} {phase}: the transient stopped at {tend:.4g} s, before its "
                                f"pause at {tchk:.4g} s ({'; '.join(ng.errors(mark)[:3]) or 'see ngspice.log'})")
-            if nrise >= NRISE:
+            if nrise >= nr:
                 break
             tchk = tchk + dchk
             pauses += 1
@@ -310,11 +314,11 @@ class Runner:
         if "xcore.vmid" not in vals or "vctrl" not in vals:
             raise SimError("opnodes lack xcore.vmid or vctrl")
         f = 0.0
-        if nrise >= NRISE:
+        if nrise >= nr:
             ng.cmd("let vd = v(xcore.fb_p) - v(xcore.fb_n)")
             m2 = len(ng.lines)
             ng.cmd("meas tran ta when vd=0 rise=2")
-            ng.cmd("meas tran tz when vd=0 rise=5")
+            ng.cmd(f"meas tran tz when vd=0 rise={nr}")
             failed = [l for l in ng.lines[m2:] if "fail" in l.lower()]
             if failed:
                 raise SimError(f"band {band} code {code} {phase}: {nrise} rising crossings counted, yet "
@@ -322,7 +326,7 @@ class Runner:
             ta, tz = ng.scalar("ta"), ng.scalar("tz")
             if not tz > ta:
                 raise SimError(f"band {band} code {code} {phase}: crossings out of order (ta {ta!r}, tz {tz!r})")
-            f = 3 / (tz - ta) / 1e6
+            f = (nr - 2) / (tz - ta) / 1e6
         ng.cmd("destroy all")
         return dict(f=f, volts=vals, nrise=nrise, pauses=pauses, tend=tend, vdd=self.vdd)
 
@@ -360,8 +364,12 @@ def _worker(conn, folder, deck_path, nodes):
 class Ring:
     """The runs of one corner over at most WORKERS ngspice instances. phases: ("A",) for the band-order test."""
 
-    def __init__(self, corner, folder, phases=PHASES, workers=WORKERS, stop_on=None, say=print, target=None):
+    def __init__(self, corner, folder, phases=PHASES, workers=WORKERS, stop_on=None, say=print, target=None,
+                 nrise=NRISE):
         self.corner, self.folder, self.phases = corner, Path(folder).resolve(), phases
+        if nrise < 3:
+            raise ValueError(f"nrise {nrise}: f is read from fb's 2nd rising crossing to a later one")
+        self.nrise = nrise              # each run ends at fb's nrise-th rising crossing, f from the 2nd to it
         self.target = target or _worker  # the worker process's function (tests give one without ngspice)
         self.folder.mkdir(parents=True, exist_ok=True)
         self.workers_n = workers
@@ -393,7 +401,7 @@ class Ring:
             if not fa:
                 return None
             flb, fub = bounds(phase, band, code, f_a=fa)
-        return dict(key=key, band=band, code=code, phase=phase, flb=flb, fub=fub)
+        return dict(key=key, band=band, code=code, phase=phase, flb=flb, fub=fub, nrise=self.nrise)
 
     def _priority(self, key):
         band, code, phase = key
@@ -642,10 +650,18 @@ def order_broken(ring_):
     return bool(ring_.failed)
 
 
+def bands_ring(corner, folder, **kw):
+    """The band-order test's runs: the A runs only, in two workers (they form two chains, codes 8 and 119, each run's
+    bounds from the band under it), stopped once the order is broken, each ended at fb's 3rd rising crossing with f
+    over one period (NRISE_BANDS): the order needs far less than the rows' 1e-4, since adjacent bands differ by 6 % or
+    more at codes 8 and 119 (6.4 % at tt between bands 6 and 7 at code 119, band-order design run
+    build/run/E/base_bands_tt; 6.9 % at ff, ring bench design run build/run/E/base_ring_ff)."""
+    return Ring(corner, folder, phases=("A",), workers=2, stop_on=order_broken, nrise=NRISE_BANDS, **kw)
+
+
 def bands(args):
     corner, folder = _setup(args, "ring_bands")
-    # two workers: the A runs form two chains (codes 8 and 119), each run's bounds from the band under it
-    return bands_report(Ring(corner, folder, phases=("A",), workers=2, stop_on=order_broken).run(), corner)
+    return bands_report(bands_ring(corner, folder).run(), corner)
 
 
 def bands_report(r, corner):

@@ -49,6 +49,11 @@ def test_run_times():
     assert tmx == pytest.approx(1 / (50 * 1000e6))       # 50 steps a period of fUB
     assert tchk == pytest.approx(1.2e-9 + 5 / 1000e6)    # the earliest 5th crossing
     assert dchk == pytest.approx(0.25 / 1000e6)
+    # a run that ends at the 3rd crossing (the band-order test) pauses first at the earliest 3rd crossing; its stop
+    # and step are the same
+    tst3, tmx3, tchk3, dchk3 = rb.run_times(500.0, 1000.0, nrise=3)
+    assert (tst3, tmx3, dchk3) == (tst, tmx, dchk)
+    assert tchk3 == pytest.approx(1.2e-9 + 3 / 1000e6)
 
 
 def test_rising_count_as_meas():
@@ -207,21 +212,23 @@ def fake_worker(conn, folder, deck_path, nodes):
             volts["vctrl"] = rb.FORCE_V[job["phase"]]
         if (job["band"], job["code"], job["phase"]) == tuple(t.get("false_op", ())):
             volts["xcore.vmid"] = -6.06
-        conn.send(("done", dict(ok=True, key=job["key"], f=float(v), volts=volts, nrise=5, pauses=0, tend=0.0,
-                                vdd=VDD, seconds=0.0, flb=job["flb"], fub=job["fub"])))
+        conn.send(("done", dict(ok=True, key=job["key"], f=float(v), volts=volts, nrise=job["nrise"], pauses=0,
+                                tend=0.0, vdd=VDD, seconds=0.0, flb=job["flb"], fub=job["fub"])))
 
 
 def run_fake(tmp_path, t, phases=rb.PHASES, false_op=None, **kw):
     """The runs from table t; false_op: the (band, code, phase) whose operating point has vmid at -6.06 V."""
     cells = {f"{b},{k},{p}": ("fail" if v == "fail" else (0.0 if v is None else v)) for (b, k, p), v in t.items()}
     text = json.dumps({**cells, "false_op": list(false_op or ())})
-    r = rb.Ring("tt", tmp_path / "run", phases=phases, target=fake_worker, say=lambda s: None, **kw)
+    make = kw.pop("make", rb.Ring)
+    r = make("tt", tmp_path / "run", phases=phases, target=fake_worker, say=lambda s: None, **kw)
     return r.run(text=text, nodes=[])
 
 
 def test_scheduler_good_run_prints_the_rows(tmp_path, capsys):
     r = run_fake(tmp_path, table())
     assert len(r.res) == 48 and not r.failed and not r.unrun
+    assert {x["nrise"] for x in r.res.values()} == {rb.NRISE}            # every run of the bench: 3 periods
     # bounds: A of band 3 code 8 from band 2's A, A of band 0 code 119 from band 0 code 8
     assert (r.res[(3, 8, "A")]["flb"], r.res[(3, 8, "A")]["fub"]) == (F8[2], 1.5 * F8[2])
     assert r.res[(0, 119, "A")]["flb"] == pytest.approx(1.2 * F8[0])
@@ -273,6 +280,20 @@ def test_scheduler_false_operating_point_withholds_every_row(tmp_path, capsys):
     assert figs["op_ok"] == 0 and figs["vmid_min_frac"] == pytest.approx(-6.06 / VDD)
     assert not {"fmin_mhz", "fmax_mhz", "overlap_mhz", "loop_range_pct"} & set(figs)
     assert "note: false operating point: band 3 code 119 run C: vmid -6.06 V outside 0.4 to 0.6 VDD" in out
+
+
+def test_bands_runs_as_the_command_makes_them(tmp_path, capsys):
+    # bands_ring, as `bands` makes it: the 16 A runs only, two workers, each ended at the 3rd crossing
+    r = run_fake(tmp_path, table(), phases=("A",), make=lambda c, f, **kw: rb.bands_ring(c, f, **{
+        k: v for k, v in kw.items() if k != "phases"}))
+    assert sorted(r.res) == sorted((b, k, "A") for b in range(8) for k in (8, 119))
+    assert r.workers_n == 2 and {x["nrise"] for x in r.res.values()} == {rb.NRISE_BANDS} and rb.NRISE_BANDS == 3
+    assert rb.bands_report(r, "tt") == 0
+    f = [314.0, 432.0, 717.0, 790.0, 450.0, 540.0, 830.0, 880.0]
+    r = run_fake(tmp_path / "bad", table(f8=f), phases=("A",), make=lambda c, f, **kw: rb.bands_ring(c, f, **{
+        k: v for k, v in kw.items() if k != "phases"}))
+    assert len(r.res) < 16                                                # it stops once the order is broken
+    assert rb.bands_report(r, "tt") == 1 and "band order broken" in capsys.readouterr().out
 
 
 def test_bands_false_operating_point_fails(tmp_path, capsys):

@@ -643,3 +643,38 @@ Each failure met while designing: what failed, its cause, its fix, and the run t
   state at the start) and the PFD's pd_wide part (loads on up and dn within 0.33 ps of before).
 - Fix: none yet; the row stays listed (ss and ff). A fit over more cycles after the step, or two steps at different phases
   of the pattern, would tell the fit's spread.
+
+## Ring, standby and band-order benches: CI's minutes (CR-3)
+- Measured first, on a share of the machine that was quiet when each started (load 0.1 rising to about 8 as the
+  session's other work started): the ring bench at ff took 4.5 minutes (48 runs in 271 s over three workers, 769 s
+  of processor time; design run build/run/E/base_ring_ff), the standby bench 1.7 minutes (`signoff sim` at tt, one
+  core, build/run/E/base_standby_tt), the band-order test on a clean copy 1.6 minutes (97 s, 139 s of processor
+  time, build/run/E/base_bands_tt). In the clean-clone CI run of commit 542b4d7 they took 35, 11 and 7 minutes beside
+  every other bench: the minutes there are the load, and what CI can save is processor time.
+- Failed: a cheaper operating point for the ring bench's runs. At ff every run's operating point takes ngspice's
+  dynamic gmin stepping, 1100 to 2800 Newton iterations a point (about half the bench's iterations; at tt about 620).
+  Tried on four points of the bench at ff (band 0 code 8 A, band 5 code 8 B, band 7 code 119 C, band 3 code 119 A;
+  design runs build/run/E/prof/op_*): noopiter; itl1 = 20, 400 and 2000 (the direct Newton never converges at ff);
+  itl2 = 20 and 200; gminfactor = 3 and 100; gminsteps = 10 (spice3 gmin stepping, which fails to source stepping);
+  gminsteps = 0 (source stepping: 25 % fewer iterations on three of the four points, 83 % more on the fourth, and over
+  the whole bench at ff 2527 iterations a point, no fewer than the default; build/run/E/exp/src_ff, every figure equal
+  to the default's); gshunt = 1e-12 and 1e-9, rshunt = 1e12; none cut the work. bypass = 1 lands on a false point
+  (vmid 0.860 V against 0.943, band 0 code 8 at 641.6 MHz against 328.5; build/run/E/prof/byp). A save list of only
+  the read vectors saved nothing measurable. A .nodeset from the previous point is what the review's LR-7 fix rules
+  out.
+- Cause: the ring's own point and the bias loops at -40 C, fast devices; not a bench setting.
+- Fix: none; the ring bench keeps ngspice's default operating point and its runs as they were.
+- Failed: fewer periods in the ring bench's runs. At ff, band 7 code 119, the ring's period still shrinks over its
+  first seven periods (638.9, 631.9, 630.3, 629.5, 629.0, 628.7, 628.7 ps; build/run/E/prof/tr_a): f over two
+  periods (2nd to 4th crossing) reads 9e-4 under the bench's three (2nd to 5th), beyond the 1e-4 that the rows need;
+  the bench's own figure reads 2.8e-3 under the frequency after eight periods (at band 0 code 8, 1e-4).
+- Fix: the ring bench keeps three periods. The band-order test, which needs only the order (adjacent bands 6.4 % or
+  more apart), now ends each run at the 3rd crossing and reads one period: 62 s in place of 97 on a clean copy, 101 s
+  of processor time in place of 139 (build/run/E/new_bands_tt against base_bands_tt, both at a load of about 8), every
+  frequency within 0.27 % of the three-period one; the planted band-bit fault still breaks the order (band 4 code 8
+  at 404.50 MHz under band 3's 849.72; build/run/E/fault_bands_tt, exit 1).
+- Failed: a coarser step in the standby bench. Its mean current falls through the whole window (1.62 uA in the first
+  reference cycle from 120 ns, 0.40 uA in the last; build/run/E/sb_an), so the window is the figure and only the step
+  can go: 50 against 25 ps moves idd_ua by 3e-5 (0.73631 against 0.73633 uA), 100 ps by -4e-4 for 29 % fewer
+  iterations, 200 ps by -2.6e-3 for 48 % fewer, 500 ps by -5.9e-3 (build/run/E/sb_t*).
+- Fix: none; the standby bench keeps its 50 ps step (1.7 minutes on a quiet share).

@@ -675,10 +675,10 @@ Each failure met while designing: what failed, its cause, its fix, and the run t
   at 404.50 MHz under band 3's 849.72; build/run/E/fault_bands_tt, exit 1).
 - Failed: a coarser step in the standby bench. Its mean current falls through the whole window (1.62 uA in the first
   reference cycle from 120 ns, 0.40 uA in the last; build/run/E/sb_an): nodes that the power-down leaves on leakage
-  still move by 0.07 to 0.11 V between 120 and 420 ns (the ring's outputs near 1.44 V rising, the bias's vb, vi's pg and
-  pgm, the DAC's d nodes falling from 0.45 V; build/run/E/sb_nodes). The figure is therefore the window's mean, above
-  the settled current since the current falls through it; a shorter window reads higher (1.34 uA over the 5 cycles from 120
-  ns) and a settled one would need microseconds. So the window stays and only the step could go: 50 against 25 ps moves
-  idd_ua by 3e-5 (0.73631 against 0.73633 uA), 100 ps by -4e-4 for 29 % fewer iterations, 200 ps by -2.6e-3 for 48 %
-  fewer, 500 ps by -5.9e-3 (build/run/E/sb_t*).
+  still move by 0.07 to 0.11 V between 120 and 420 ns (the ring's outputs near 1.44 V rising, the bias's vb, vi's pg
+  and pgm, the DAC's d nodes falling from 0.45 V; build/run/E/sb_nodes). The figure is therefore the window's mean,
+  above the settled current since the current falls through it; a shorter window reads higher (1.34 uA over the 5
+  cycles from 120 ns) and a settled one would need microseconds. So the window stays and only the step could go: 50
+  against 25 ps moves idd_ua by 3e-5 (0.73631 against 0.73633 uA), 100 ps by -4e-4 for 29 % fewer iterations, 200 ps
+  by -2.6e-3 for 48 % fewer, 500 ps by -5.9e-3 (build/run/E/sb_t*).
 - Fix: none; the standby bench keeps its 50 ps step (1.7 minutes on a quiet share).

@@ -1,29 +1,38 @@
 """Model bench (signoff bench `model`): the loop's blocks measured on transistors at one corner, the loop model
 (model/mdll.py) fitted to them and run.
 
-    python3 benches/model_bench.py [--corner tt] [--dir DIR] [--noise-out FILE]
+    python3 benches/model_bench.py [bench] [--corner tt] [--dir DIR] [--noise-out FILE]
 
 Transistor runs at the corner (each in its own folder, one thread, at most two at once, the models and cells from
 $SIGNOFF_HEADER and $SIGNOFF_NETLIST inside `signoff run`, else from benches/spice.py):
   cp        benches/cp_mismatch.sp: pump current up and down against vctrl, leakage (the pump's own block bench)
   pfd       benches/loop_pfd.sp: the PFD's reset overlap t_ov and its offset
-  cpn       benches/model_cp.sp: the pump's current noise while it conducts, and the loop capacitor C
+  cpn       benches/model_cp.sp: the pump's current noise while it conducts (and loopcap's own C, printed only)
   cal       benches/model_ring.sp: mdll_core's free-running ring at the calibration's four codes (16, 48, 80, 112,
             vctrl at vmid) of the bands that decide N = 6, 7 and 8 (a walk from bands 2 and 4 towards each target,
             as benches/run.py's Bench.calibrate walks for one N: the same pick as all eight bands), counted as the
             sampler counts them (model/calibration.py's count_of); model/calibration.py then chooses band and code
   pick      the same deck at the chosen band and code of each N, at vmid and at VDD/2 +-50 mV (the ring's gain)
+  det       benches/detector.sp (benches/detector.py, the detector bench) at the band and code of each N, on pick's
+            forced points: the capacitance at vctrl (AC), the tuning chain's step response (the ring free, vctrl
+            stepped), and with injection and the loop on, vctrl forced at two levels, the PFD's charge per unit of
+            error (G), the mux's pull on the reference (kappa) and the charge's landing time
   isf       benches/model_isf.sp: the ring alone at N = 8's band and vc, charge kicks into fb_p (its ISF)
   ringn     benches/model_dcell_noise.sp: the noise current into fb_p at 16 bias points of the ISF run's cycle
   chain     benches/model_chain_noise.sp: bias + dac + vi noise referred to vctrl at the N = 8 code
-  lag       benches/loop_freq.sp (benches/run.py's Bench.chain_lags): AC runs of mdll_core at the code of each N with
-            vctrl forced, the tuning chain's lag as one pole (the -3 dB point of the gain from vctrl to vc, every
-            tail on vc in place), as the loop bench measures it at its start
   refn      benches/model_refbuf_noise.sp: the reference receiver's timing noise per rising edge, from each node's
             impulse sensitivity (charge kicks along the edge) and .noise with every node held at its bias on the edge
   wake      benches/model_wake.sp: mdll_core from standby with vctrl at 0 V and at VDD (DR-4)
-Then the model, for N = 6, 7 and 8: the 100 ps reference step (g fitted from the decay of up minus dn, the step's
-cycle left out, f_bw = -ln(1 - g) fref / 2 pi), relock from the wake run, jitter by source (N = 8), cold start.
+Then the model, for N = 6, 7 and 8, each built by model/params.py's loop_params (the builder of the loop bench's
+step_match: the same measured quantities give the same model): the 100 ps reference step (g fitted from the decay
+of up minus dn, the step's cycle left out, f_bw = -ln(1 - g) fref / 2 pi), relock from the wake run, jitter by
+source (N = 8), cold start.
+
+    python3 benches/model_bench.py bandwidth [--corner tt] [--dir DIR]
+
+runs only what the bandwidth row rests on (cp, pfd, cal, pick, det) and prints each N's bandwidth, then
+"bandwidth outside 2 to 10 MHz" and exit 1 when one lies outside the row's range (signoff/mdll.limits.toml): the
+model fault's own test.
 
 Figures (name = value): bw_mhz (the N farthest from the 2..10 MHz band's centre) and bw6_mhz, bw7_mhz, bw8_mhz;
 rj_ps (estimate) and rj_<source>_ps; relock_ns; preset_err_pct; coldstart_us (estimate); and the measured inputs.
@@ -53,7 +62,9 @@ import spice  # noqa: E402
 import run  # noqa: E402
 import mdll  # noqa: E402
 import calibration  # noqa: E402
-from run import chain_lag_s, read_columns  # noqa: E402
+import params  # noqa: E402
+import detector  # noqa: E402
+from run import read_columns  # noqa: E402
 
 ROOT = spice.ROOT
 FREF = 100e6
@@ -623,19 +634,62 @@ def jitter_by_source(p, seed=NOISE_SEED):
 # what each row rests on: a block run that failed withholds only the rows that need it
 ROWS = {
     "preset_err_pct": ("cal", "pick"),
-    "bw_mhz": ("cp", "pfd", "cpn", "cal", "pick", "lag"),
-    "relock_ns": ("cp", "pfd", "cpn", "cal", "pick", "lag", "wake"),
-    "coldstart_us": ("cp", "pfd", "cpn", "cal", "pick", "lag", "wake"),
-    "rj_ps": ("cp", "pfd", "cpn", "cal", "pick", "lag", "chain", "isf", "ringn", "refn"),
+    "bw_mhz": ("cp", "pfd", "cal", "pick", "det"),
+    "relock_ns": ("cp", "pfd", "cal", "pick", "det", "wake"),
+    "coldstart_us": ("cp", "pfd", "cal", "pick", "det", "wake"),
+    "rj_ps": ("cp", "pfd", "cpn", "cal", "pick", "det", "chain", "isf", "ringn", "refn"),
 }
+BW_SAYS = "bandwidth outside 2 to 10 MHz"
+LIMITS = ROOT / "signoff" / "mdll.limits.toml"
+
+
+def bandwidth_limits(path=LIMITS):
+    """(min, max) of the specification's bandwidth row, MHz, from the locked limits file; a missing row or bound
+    stops the check."""
+    import tomllib
+    rows = [r for r in tomllib.loads(Path(path).read_text()).get("spec", []) if r.get("name") == "bandwidth"]
+    if len(rows) != 1 or not all(isinstance(rows[0].get(k), (int, float)) for k in ("min", "max")):
+        raise RuntimeError(f"{path}: no bandwidth row with min and max")
+    return float(rows[0]["min"]), float(rows[0]["max"])
+
+
+def bandwidth(corner, folder):
+    """The bandwidth check (the model fault's own test): only the runs that the bandwidth row rests on (calibration,
+    the chosen codes, pump, PFD, the detector bench at each N's code), the model built as the bench builds it, and
+    each N's bandwidth printed; BW_SAYS and exit 1 when one lies outside the row's range, exit 1 when a run fails."""
+    lo, hi = bandwidth_limits()
+    figs, void = bench(corner, folder, short=True)
+    for k, v in figs.items():
+        print(f"{k} = {v:.6g}")
+    for term, why in void.items():
+        print(f"void: {term}: {why}")
+        print(f"void: {term}: {why}", file=sys.stderr)
+    bws = {n: figs.get(f"bw{n}_mhz") for n in mdll.NS}
+    if void or any(b is None for b in bws.values()):
+        print("bandwidth not measured: a run failed (reasons above)", file=sys.stderr)
+        return 1
+    out = {n: b for n, b in bws.items() if not lo <= b <= hi}
+    if out:
+        print(f"{BW_SAYS}: " + ", ".join(f"N = {n} {b:.3f} MHz" for n, b in out.items()))
+        return 1
+    print(f"bandwidth inside {lo:g} to {hi:g} MHz at N = 6, 7, 8 ({corner})")
+    return 0
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    ap.add_argument("what", nargs="?", default="bench", choices=["bench", "bandwidth"],
+                    help="bench: every row (the signoff bench); bandwidth: the bandwidth check alone (the model "
+                         "fault's own test)")
     ap.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
     ap.add_argument("--dir", help="run folder (default build/run/model_CORNER)")
     ap.add_argument("--noise-out", help="write the phase noise by source (JSON) here, for docs/plots (default: "
                                         "noise.json in the run folder)")
     args = ap.parse_args(argv)
     corner = os.environ.get("SIGNOFF_CORNER", args.corner)
+    if args.what == "bandwidth":
+        folder = Path(os.environ.get("SIGNOFF_DIR", args.dir or ROOT / "build" / "run" / f"model_bw_{corner}"))
+        return bandwidth(corner, folder)
     folder = Path(os.environ.get("SIGNOFF_DIR", args.dir or ROOT / "build" / "run" / f"model_{corner}"))
     figs, void = bench(corner, folder, args.noise_out or folder / "noise.json")
     print("estimates: rj_ps (the model's jitter from the ring's ISF and .noise of the blocks, a stated reference "
@@ -654,9 +708,10 @@ def main(argv=None):
     return 1 if void else 0
 
 
-def bench(corner, folder, noise_out=None):
+def bench(corner, folder, noise_out=None, short=False):
     """The blocks measured at the corner, up to two runs at once, and the model's figures from them. Returns
-    (figures, {term: why it failed})."""
+    (figures, {term: why it failed}). short: only what the bandwidth row rests on (ROWS["bw_mhz"]) and the
+    bandwidth (and preset error) from it."""
     t_begin = time.time()
     folder = Path(folder)
     c = Corner(corner, folder)
@@ -689,8 +744,9 @@ def bench(corner, folder, noise_out=None):
         walker.shutdown(wait=False)
         ready.wait()                       # the walk's first sessions are in line before the block runs
         # the longest block runs first (PFD 5.6 minutes, refbuf 2.8 at tt under load: design run build/run/hM/tt1)
-        futs = {"pfd": pool.submit(1, block_pfd, c), "refn": pool.submit(1, refbuf_timing, c),
-                "cp": pool.submit(1, block_cp, c), "cpn": pool.submit(1, block_cpn, c)}
+        futs = {"pfd": pool.submit(1, block_pfd, c), "cp": pool.submit(1, block_cp, c)}
+        if not short:
+            futs.update(refn=pool.submit(1, refbuf_timing, c), cpn=pool.submit(1, block_cpn, c))
         cal = take("cal", walk)
         pick = isf = None
         if cal is not None:
@@ -699,26 +755,37 @@ def bench(corner, folder, noise_out=None):
                 out[f"band{n}"], out[f"code{n}"] = chosen[n]
             out["cal_bands"] = len(f_cal)
             b8, c8 = chosen[8]
-            futs["chain"] = pool.submit(1, block_chain, c, b8, c8)
-            futs["lag"] = pool.submit(1, block_lag, c, chosen)
-            futs["wake"] = pool.submit(1, block_wake, c, b8, c8)
+            if not short:
+                futs["chain"] = pool.submit(1, block_chain, c, b8, c8)
+                futs["wake"] = pool.submit(1, block_wake, c, b8, c8)
             pick = take("pick", call(pick_points, c, pool, f_cal, chosen))
         if pick is not None:
-            isf = take("isf", pool.submit(0, isf_run, c, chosen[8], pick))
+            # the detector bench at the code of each N (the forced points from pick), ahead of the noise runs
+            for n in mdll.NS:
+                futs[f"det{n}"] = pool.submit(0, block_det, c, chosen, pick, n)
+            if not short:
+                isf = take("isf", pool.submit(0, isf_run, c, chosen[8], pick))
         if isf is not None:
             take("ringn", pool.submit(0, ring_noise_run, c, chosen[8], isf))
         for term, fut in futs.items():
             take(term, fut)
     finally:
         pool.close()
-    for term in ROWS["rj_ps"] + ("wake",):
+    # the detector's three sessions are one term: any of them failed voids it
+    dets = [f"det{n}" for n in mdll.NS]
+    if all(t in got for t in dets):
+        got["det"] = dict(_det={n: got[f"det{n}"]["_det"] for n in mdll.NS})
+    elif pick is not None:
+        void["det"] = "; ".join(f"{t}: {void.get(t, 'not run')}" for t in dets if t not in got)
+    terms = ROWS["bw_mhz"] if short else ROWS["rj_ps"] + ("wake",)
+    for term in terms:
         if term not in got and term not in void:
             void[term] = "not run: a run that it needs failed"
     for term, figs in got.items():
         if term not in ("cal",):
             out.update({k: v for k, v in figs.items() if isinstance(v, (int, float)) and not k.startswith("_")})
     try:
-        out.update(model_figures(got, vdd, corner, noise_out, void))
+        out.update(model_figures(got, vdd, corner, noise_out, void, short))
     except (ValueError, RuntimeError, ZeroDivisionError) as e:
         void["model"] = f"{type(e).__name__}: {e}"
     out["bench_s"] = time.time() - t_begin
@@ -730,12 +797,14 @@ def bench(corner, folder, noise_out=None):
 def block_cp(c):
     cp = c.run(c.block_deck("cp_mismatch.sp"), "cp")
     iup, idn = pump_at_vmid(c.folder / "cp", c.vdd / 2)
-    return dict(icp_up_ua=iup * 1e6, icp_dn_ua=idn * 1e6, leak_na=cp["leak_na"])
+    return dict(icp_up_ua=iup * 1e6, icp_dn_ua=idn * 1e6, leak_na=cp["leak_na"], _icp_a=(iup, idn),
+                _leak_a=cp["leak_na"] * 1e-9)
 
 
 def block_pfd(c):
     pfd = c.run(c.block_deck("loop_pfd.sp"), "pfd")
-    return dict(t_ov_ns=pfd["t_ov_ns"], pfd_offset_ps=pfd["pfd_offset_ps"])
+    return dict(t_ov_ns=pfd["t_ov_ns"], pfd_offset_ps=pfd["pfd_offset_ps"], _t_ov_s=pfd["t_ov_ns"] * 1e-9,
+                _offset_s=pfd["pfd_offset_ps"] * 1e-12)
 
 
 def block_cpn(c):
@@ -754,13 +823,16 @@ def block_chain(c, band, code):
     return out
 
 
-def block_lag(c, chosen):
-    lags = c.chain_lags([chosen[n] for n in mdll.NS])
-    out = {"_tau": {}}
-    for n, (tau, _c_vctrl) in zip(mdll.NS, lags):
-        out["_tau"][n] = tau
-        out[f"chain_pole{n}_mhz"] = 1e-6 / (2 * math.pi * tau)
-    return out
+def block_det(c, chosen, pick, n):
+    """The detector bench (benches/detector.py) at the band and code of N, on the ring's forced points of pick: the
+    PFD's charge per unit of error, the mux's pull, the charge's landing time, the chain's step response and the
+    capacitance at vctrl."""
+    b, code = chosen[n]
+    det = detector.measure_detector(c, b, code, n, points=pick["_points"][n], name=f"det{n}")
+    return {f"det{n}_i_eff_ua": det["i_eff_a"] * 1e6, f"det{n}_ref_kick": det["ref_kick"],
+            f"det{n}_t_charge_ns": det["t_charge_s"] * 1e9, f"det{n}_chain_delay_ns": det["chain_delay_ns"],
+            f"det{n}_c_loop_pf": det["c_loop_f"] * 1e12, f"det{n}_e_a_ps": det["e_a_ps"],
+            f"det{n}_e_b_ps": det["e_b_ps"], "_det": det}
 
 
 def block_wake(c, band, code):
@@ -804,11 +876,13 @@ def pick_points(c, pool, f_cal, chosen):
     parts = [pool.submit(0, ring_session, c, "pick_a", pts[:half], fexp[:half]),
              pool.submit(0, ring_session, c, "pick_b", pts[half:], fexp[half:])]
     res = parts[0].result() + parts[1].result()
-    out, f_pick, kt = {}, {}, {}
+    out, f_pick, kt, points, vmid = {}, {}, {}, {}, {}
     for i, n in enumerate(mdll.NS):
         (f0, vm0, vc0), (flo, _, _), (fhi, _, _) = res[3 * i:3 * i + 3]
         f_pick[n] = f0
         kt[n] = (fhi - flo) / (2 * DV_GAIN) / ((fhi + flo) / 2)
+        points[n] = ((pts[3 * i + 1][2], flo), (pts[3 * i + 2][2], fhi))
+        vmid[n] = vm0
         out[f"f{n}_mhz"] = f0 / 1e6
         out[f"kt{n}_rel_per_v"] = kt[n]
         out[f"preset_err{n}_pct"] = 100 * (f0 - n * FREF) / (n * FREF)
@@ -816,7 +890,7 @@ def pick_points(c, pool, f_cal, chosen):
             out["vmid_v"], out["_vc8"] = vm0, vc0
     curve["kt_rel_per_v"] = {str(chosen[n][0]): kt[n] for n in mdll.NS}
     (c.folder / "ring_curve.json").write_text(json.dumps(curve, indent=1))
-    out["_f_pick"], out["_kt"] = f_pick, kt
+    out["_f_pick"], out["_kt"], out["_points"], out["_vmid"] = f_pick, kt, points, vmid
     return out
 
 
@@ -845,34 +919,49 @@ def ring_noise_run(c, pick8, isf_figs):
                 isf_h_rms_ps_per_fc=rn["isf_h_rms"] * 1e12 * 1e-15, _rn=rn)
 
 
-def model_figures(got, vdd, corner, noise_out, void):
+def loop_meas(got, n):
+    """The model's measured quantities for N (model/params.py's meas) from this bench's block runs: the ring at N's
+    band and code (pick: frequency with vctrl held at vmid, the gain from the forced points, vmid), the pump at vmid
+    and its leakage (cp), the PFD's overlap and offset (pfd), and the detector bench at N's code (det: G, kappa, the
+    charge's landing time, the chain's step response, the capacitance at vctrl)."""
+    pk, cp, pfd, det = got["pick"], got["cp"], got["pfd"], got["det"]["_det"][n]
+    iup, idn = cp["_icp_a"]
+    return params.measured(f0_hz=pk["_f_pick"][n], kt_rel_per_v=pk["_kt"][n], vmid_v=pk["_vmid"][n], icp_up_a=iup,
+                           icp_dn_a=idn, leak_a=cp["_leak_a"], c_loop_f=det["c_loop_f"], t_ov_s=pfd["_t_ov_s"],
+                           offset_s=pfd["_offset_s"], det=det)
+
+
+def step_gain(p):
+    """g of the model p from its response to the 100 ps reference step: the run starts at the settled error and g
+    comes from the decay of up minus dn after the step (its own cycle left out)."""
+    r = mdll.run_loop(p, STEP_CYCLES, mdll.static_error_s(p), step_at=STEP_AT, step_s=STEP_S)
+    return mdll.fit_loop_gain(r.correction_s[STEP_AT:], skip_first=1)
+
+
+def model_figures(got, vdd, corner, noise_out, void, short=False):
     """The model's figures from the measured inputs (bandwidth, relock, cold start, jitter by source); a row whose
-    inputs are missing is left out (its runs are in void)."""
+    inputs are missing is left out (its runs are in void). Each N's model is built by model/params.py's loop_params,
+    the builder of the loop bench's step_match. short: the bandwidth (and preset error) only."""
     out = {}
     if all(t in got for t in ("cal", "pick")):
         pk = got["pick"]
         out["preset_err_pct"] = max(abs(pk[f"preset_err{n}_pct"]) for n in mdll.NS)
     if not all(t in got for t in ROWS["bw_mhz"]):
         return out
-    pk, cp, pfd, cpn, lag = got["pick"], got["cp"], got["pfd"], got["cpn"], got["lag"]
-    f_pick, kt = pk["_f_pick"], pk["_kt"]
-    bws, relock, params = {}, {}, {}
+    bws, relock, loop = {}, {}, {}
     for n in mdll.NS:
-        p = mdll.LoopParams(n=n, fref_hz=FREF, f0_hz=f_pick[n], kt_rel_per_v=kt[n], icp_up_a=cp["icp_up_ua"] * 1e-6,
-                            icp_dn_a=cp["icp_dn_ua"] * 1e-6, c_loop_f=cpn["c_loop_pf"] * 1e-12,
-                            t_ov_s=pfd["t_ov_ns"] * 1e-9, offset_s=pfd["pfd_offset_ps"] * 1e-12,
-                            leak_a=cp["leak_na"] * 1e-9, vmid_v=vdd / 2, vctrl_lo_v=VCTRL_LO, vctrl_hi_v=VCTRL_HI,
-                            vdd_v=vdd, tau_chain_s=lag["_tau"][n])
-        p.validate()
-        params[n] = p
+        p = loop[n] = params.loop_params(n, loop_meas(got, n), vdd)
         out[f"g{n}_formula"] = mdll.loop_gain(p)
-        # bandwidth: start at the settled error, a 100 ps reference step, g from the decay of up minus dn
-        e_set = mdll.static_error_s(p)
-        r = mdll.run_loop(p, STEP_CYCLES, e_set, step_at=STEP_AT, step_s=STEP_S)
-        g = mdll.fit_loop_gain(r.correction_s[STEP_AT:], skip_first=1)
+        g = step_gain(p)
         out[f"g{n}"] = g
         bws[n] = mdll.bandwidth_hz(g, FREF) / 1e6
         out[f"bw{n}_mhz"] = bws[n]
+    # bandwidth: the N farthest from the band's centre
+    out["bw_mhz"] = max(bws.values(), key=lambda b: abs(b - 6.0))
+    if short:
+        return out
+    for n in mdll.NS:
+        p = loop[n]
         # relock: the ring starts on a reference edge at the preset (vctrl within 5 mV of vmid, either side)
         worst = 0.0
         for dv in (-WAKE_TOL_V, WAKE_TOL_V):
@@ -887,9 +976,6 @@ def model_figures(got, vdd, corner, noise_out, void):
             worst = max(worst, ts)
         relock[n] = worst
         out[f"relock_loop{n}_ns"] = worst * 1e9
-    # bandwidth: the N farthest from the band's centre
-    centre = 6.0
-    out["bw_mhz"] = max(bws.values(), key=lambda b: abs(b - centre))
     if "wake" in got:
         # relock: sleep pin low -> bias_ok and vctrl restored (the transistor wake run) -> the logic's synchroniser
         # and WAIT from bias_ok (refclk starts there) and PRESET -> the ring starts on the next reference edge -> the
@@ -912,10 +998,11 @@ def model_figures(got, vdd, corner, noise_out, void):
     rn = got.get("ringn", {}).get("_rn")
     noise = mdll.Noise(ring_period_s=rn["ring_period_s"] if rn else 0.0,
                        ring_flicker_h=rn["ring_flicker_h"] if rn else 0.0,
-                       vctrl_psd=got["chain"]["_psd"] if "chain" in got else mdll.Noise().vctrl_psd, pump_i2hz=(cpn["pump_noise_pa_rthz"] * 1e-12) ** 2,
+                       vctrl_psd=got["chain"]["_psd"] if "chain" in got else mdll.Noise().vctrl_psd,
+                       pump_i2hz=(got["cpn"]["pump_noise_pa_rthz"] * 1e-12) ** 2 if "cpn" in got else 0.0,
                        ref_edge_s=got["refn"]["_refbuf_s"] if "refn" in got else 0.0,
                        xo_edge_s=xo_edge_s(XO_FLOOR_DBC, FREF))
-    p8 = mdll.LoopParams(**{**vars(params[8]), "noise": noise})
+    p8 = mdll.LoopParams(**{**vars(loop[8]), "noise": noise})
     rj, spectra = jitter_by_source(p8)
     for name, val in rj.items():
         if name == "total" or noise_terms.get(name) is None or noise_terms[name] in got:

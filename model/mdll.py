@@ -33,8 +33,9 @@ K_T = dT/dvctrl = -T kt (kt = (1/f) df/dvctrl) and N T = Tref:
 
     e[k+1] = (1 - g) e[k],      g = N |K_T| G Icp / C = Tref kt G Icp / C,      f_bw = -ln(1 - g) fref / (2 pi)
 
-Every parameter comes from block benches at the corner (benches/model_bench.py; chain_step, t_charge_s, pfd_gain
-and ref_kick from the loop bench's start point, benches/run.py chain_step_figures); none is typed in here. Noise is
+Every parameter comes from block benches at the corner (chain_step, t_charge_s, pfd_gain and ref_kick from the
+detector bench, benches/detector.py), gathered by the one builder, model/params.py loop_params, which the model and
+loop benches both call; none is typed in here. Noise is
 added per edge (Noise below): white and flicker frequency noise of the ring, the tuning chain's noise referred to
 vctrl, the pump's current noise while it conducts, and white timing noise of the reference edge (source and refbuf).
 

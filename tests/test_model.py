@@ -270,7 +270,7 @@ def test_a_void_term_withholds_only_its_rows():
     assert all("cal" in terms for terms in mb.ROWS.values())
 
 
-# --- the loop bench's measurement of the chain (benches/run.py: chain_step_figures, ChainLag, model_step) ---------
+# --- the detector bench's reading of its two runs (benches/detector.py: figures) ------------------------------------
 
 def _write_pairs(path, t, cols):
     """A wrdata file: an (x, y) pair of columns for each vector."""
@@ -283,9 +283,11 @@ def _signal_with_rises(t, rises):
     return np.sin(2 * np.pi * np.interp(t, rises, np.arange(len(rises)), left=-0.5, right=len(rises) - 0.75) + 1e-9)
 
 
-def _free_run(path, tau, t_free=27e-9, f0=790e6, df=8e6):
+def _free_run(path, tau, t_free=None, f0=790e6, df=8e6):
     """A free ring whose frequency steps by df through one pole tau at the middle of the step (t_free + 50 ps)."""
-    t = np.arange(0, t_free + 30e-9, 2e-12)
+    import detector
+    t_free = detector.T_FREE if t_free is None else t_free
+    t = np.arange(0, t_free + detector.FREE_AFTER, 2e-12)
     ts = t_free + 0.5e-10
     f = f0 + df * np.where(t > ts, 1 - np.exp(-np.maximum(t - ts, 0) / tau), 0.0)
     phase = np.concatenate([[0.0], np.cumsum(0.5 * (f[1:] + f[:-1]) * np.diff(t))])
@@ -316,47 +318,62 @@ def _injected_run(path, errs, q0, i_eff, t_c, n=8, t_first=2e-9, tref=10e-9, kap
     _write_pairs(path, t, [_signal_with_rises(t, refs), _signal_with_rises(t, fbs), ivf])
 
 
-def test_chain_step_figures_known_answers(tmp_path):
+ERRS = [0.0, 20e-12, 20e-12, 20e-12, 20e-12, 0.0, -60e-12, -60e-12, -60e-12]
+
+
+def test_detector_figures_known_answers(tmp_path):
     """The measured response of a one-pole ring has that pole's area (its delay) and rises 0 -> 1; the charge per
     unit of error and the landing time come back from pulses of known size and place, the switching spike that the
     two levels share cancelling."""
-    import run
+    import detector
     tau = 3e-9
     _free_run(tmp_path / "free.txt", tau)
-    errs = [0.0, 20e-12, 20e-12, 20e-12, 20e-12, 0.0, -60e-12, -60e-12, -60e-12]
-    _injected_run(tmp_path / "step.txt", errs, q0=2e-15, i_eff=230e-6, t_c=0.9e-9, kappa=0.05)
-    lag = run.chain_step_figures(tmp_path / "free.txt", tmp_path / "step.txt")
-    assert float(lag) == pytest.approx(tau, rel=0.08)
-    assert lag.ref_kick == pytest.approx(0.05, abs=1e-4)
-    assert lag.step_t_s[0] == 0 and lag.step_s[0] == 0
-    assert np.all(np.abs(lag.step_s[lag.step_t_s > 6 * tau] - 1) < 0.01)
-    assert lag.i_eff_a == pytest.approx(230e-6, rel=1e-3)
-    assert lag.t_charge_s == pytest.approx(0.9e-9, abs=5e-12)
-    assert lag.e_levels_s == pytest.approx((20e-12, -60e-12), abs=0.1e-12)
+    _injected_run(tmp_path / "step.txt", ERRS, q0=2e-15, i_eff=230e-6, t_c=0.9e-9, kappa=0.05)
+    d = detector.figures(tmp_path / "free.txt", tmp_path / "step.txt")
+    t, s = d["chain_step"]
+    assert d["chain_delay_ns"] == pytest.approx(tau * 1e9, rel=0.08)
+    assert d["ref_kick"] == pytest.approx(0.05, abs=1e-4)
+    assert t[0] == 0 and s[0] == 0
+    assert np.all(np.abs(s[t > 6 * tau] - 1) < 0.01)
+    assert d["i_eff_a"] == pytest.approx(230e-6, rel=1e-3)
+    assert d["t_charge_s"] == pytest.approx(0.9e-9, abs=5e-12)
+    assert (d["e_a_ps"], d["e_b_ps"]) == pytest.approx((20.0, -60.0), abs=0.1)
 
 
-def test_chain_step_figures_refuses_a_charge_against_the_error(tmp_path):
-    import run
+def test_detector_refuses_a_charge_against_the_error(tmp_path):
+    import detector
     _free_run(tmp_path / "free.txt", 3e-9)
-    errs = [0.0, 20e-12, 20e-12, 20e-12, 20e-12, 0.0, -60e-12, -60e-12, -60e-12]
-    _injected_run(tmp_path / "step.txt", errs, q0=2e-15, i_eff=-230e-6, t_c=0.9e-9)
-    with pytest.raises(run.spice.SimError):
-        run.chain_step_figures(tmp_path / "free.txt", tmp_path / "step.txt")
+    _injected_run(tmp_path / "step.txt", ERRS, q0=2e-15, i_eff=-230e-6, t_c=0.9e-9)
+    with pytest.raises(detector.spice.SimError):
+        detector.figures(tmp_path / "free.txt", tmp_path / "step.txt")
 
 
-def test_model_step_takes_the_measured_chain():
-    """model_step passes the ChainLag's response and landing time on, and G = i_eff / Icp; a plain number stays
-    one pole."""
-    import run
-    t = np.linspace(0, 20e-9, 81)
-    lag = run.ChainLag(t, 1 - np.exp(-t / 3e-9), 0.9e-9, 240e-6, 0.05, (0.0, -80e-12))
-    assert float(lag) == pytest.approx(3e-9, rel=0.01)
-    base = dict(f0_mhz=790.0, kt_rel_per_v=0.46, icp_up_a=160e-6, icp_dn_a=160e-6, c_loop_f=2.1e-12,
-                t_ov_s=0.33e-9, offset_s=0.0, vmid_v=0.9, vdd_v=1.8)
-    g, p = run.model_step({**base, "tau_chain_s": lag}, 150e-12)
-    assert p.pfd_gain == pytest.approx(1.5) and p.t_charge_s == 0.9e-9 and p.ref_kick == 0.05
-    assert np.array_equal(p.chain_step[0], t) and p.tau_chain_s == 0.0
-    g1, p1 = run.model_step({**base, "tau_chain_s": 3e-9}, 150e-12)
-    assert p1.chain_step is None and p1.pfd_gain == 1.0 and p1.ref_kick == 0.0 and p1.tau_chain_s == 3e-9
-    assert 0 < g < 1 and 0 < g1 < 1
+@pytest.mark.parametrize("garble", ["missing", "short", "nan"])
+def test_detector_refuses_a_garbled_file(tmp_path, garble):
+    import detector
+    _free_run(tmp_path / "free.txt", 3e-9)
+    _injected_run(tmp_path / "step.txt", ERRS, q0=2e-15, i_eff=230e-6, t_c=0.9e-9)
+    if garble == "missing":
+        (tmp_path / "step.txt").unlink()
+    elif garble == "short":
+        (tmp_path / "step.txt").write_text("\n".join((tmp_path / "step.txt").read_text().splitlines()[:2]))
+    else:
+        lines = (tmp_path / "free.txt").read_text().splitlines()
+        lines[100] = "1e-9 nan"
+        (tmp_path / "free.txt").write_text("\n".join(lines))
+    with pytest.raises(detector.spice.SimError):
+        detector.figures(tmp_path / "free.txt", tmp_path / "step.txt")
 
+
+def test_detector_step_levels():
+    """v_a and v_b put the free ring's N T - Tref at +45 and -45 ps on the line through the forced points."""
+    import detector
+    pts = ((0.85, 780e6), (0.95, 820e6))
+    va, vb = detector.step_levels(8, pts)
+    f = lambda v: 780e6 + (v - 0.85) * 400e6  # noqa: E731
+    assert 8 / f(va) - 10e-9 == pytest.approx(45e-12, rel=1e-6)
+    assert 8 / f(vb) - 10e-9 == pytest.approx(-45e-12, rel=1e-6)
+    for bad in (((0.95, 820e6), (0.85, 780e6)), ((0.85, 820e6), (0.95, 780e6)), ((0.85, math.nan), (0.95, 8e8)),
+                "points"):
+        with pytest.raises(ValueError):
+            detector.step_levels(8, bad)

@@ -1,0 +1,117 @@
+"""The one builder of the loop model's parameters (design review of the calibrated loop, CR-2).
+
+The model bench (bandwidth, relock and jitter rows), the loop bench (step_match) and the mismatch bench build the
+model they run with loop_params(n, meas, vdd_v): the same measured quantities give the same mdll.LoopParams, so the
+rows come from the model that step_match compares with the transistors.
+
+`meas` is a plain dict of measured quantities in SI units, with exactly these keys:
+    f0_hz, kt_rel_per_v, vmid_v   the ring at the band and code of this N: frequency at vmid, (1/f) df/dvctrl there,
+                                  and vmid at the operating point
+    icp_up_a, icp_dn_a, leak_a    the pump at vmid (its own block bench), and the leakage out of vctrl
+    c_loop_f                      the capacitance at vctrl (loopcap, the pump's output, vi's input)
+    t_ov_s, offset_s              the PFD's reset overlap and its static offset (ring late positive)
+    pfd_gain                      G, the charge per unit of error over the pump's mean current (detector bench)
+    ref_kick                      kappa, the mux's pull on the reference edge (detector bench)
+    t_charge_s                    when the charge lands on vctrl after the reference edge (detector bench)
+    chain_step or tau_chain_s     the tuning chain: its measured step response (t_s array, s array) from the
+                                  detector bench, or one pole (s); exactly one of the two
+A missing, unknown or garbled key raises ValueError: nothing defaults.
+
+detector_terms(det, icp_up_a, icp_dn_a) turns the detector bench's figures (benches/detector.py) into the four
+detector keys; measured(...) gathers every key from the block figures by name, so that each bench builds meas the
+same way.
+"""
+from __future__ import annotations
+
+import math
+
+import numpy as np
+
+try:
+    import mdll
+except ImportError:                      # imported as model.params
+    from . import mdll
+
+FREF_HZ = 100e6                # the reference (specification)
+VCTRL_LO_V, VCTRL_HI_V = 0.5, 1.3   # the pump's compliance range (architecture: cp; the ring bench's ends)
+
+SCALARS = ("f0_hz", "kt_rel_per_v", "vmid_v", "icp_up_a", "icp_dn_a", "leak_a", "c_loop_f", "t_ov_s", "offset_s",
+           "pfd_gain", "ref_kick", "t_charge_s")
+CHAIN = ("chain_step", "tau_chain_s")
+DETECTOR_KEYS = ("chain_step", "t_charge_s", "i_eff_a", "ref_kick")
+
+
+def _number(key, val):
+    if isinstance(val, bool) or not isinstance(val, (int, float, np.floating, np.integer)):
+        raise ValueError(f"meas[{key!r}] must be a number, not {val!r}")
+    val = float(val)
+    if not math.isfinite(val):
+        raise ValueError(f"meas[{key!r}] must be finite, not {val!r}")
+    return val
+
+
+def _chain_step(val):
+    try:
+        t, s = val
+        t, s = np.asarray(t, dtype=float), np.asarray(s, dtype=float)
+    except (TypeError, ValueError) as exc:
+        raise ValueError(f"meas['chain_step'] must be (t_s, s) arrays, not {val!r}") from exc
+    if t.ndim != 1 or t.shape != s.shape or len(t) < 2 or not (np.all(np.isfinite(t)) and np.all(np.isfinite(s))):
+        raise ValueError("meas['chain_step'] must be two finite arrays of one length >= 2")
+    return t, s
+
+
+def check_meas(meas):
+    """The dict's keys and values checked (ValueError on a missing, unknown or garbled one); returns a clean copy:
+    floats, and chain_step as two float arrays."""
+    if not isinstance(meas, dict):
+        raise ValueError(f"meas must be a dict, not {type(meas).__name__}")
+    missing = [k for k in SCALARS if k not in meas]
+    chain = [k for k in CHAIN if k in meas]
+    unknown = sorted(set(meas) - set(SCALARS) - set(CHAIN))
+    if missing or unknown or len(chain) != 1:
+        raise ValueError(f"meas: missing {missing}, unknown {unknown}, tuning chain {chain} (need exactly one of "
+                         f"{list(CHAIN)})")
+    out = {k: _number(k, meas[k]) for k in SCALARS}
+    if chain == ["chain_step"]:
+        out["chain_step"] = _chain_step(meas["chain_step"])
+    else:
+        out["tau_chain_s"] = _number("tau_chain_s", meas["tau_chain_s"])
+    return out
+
+
+def loop_params(n, meas, vdd_v, noise=None):
+    """mdll.LoopParams for division ratio n from the measured quantities `meas` (keys above) at supply vdd_v, with
+    the reference at 100 MHz, the pump's compliance range 0.5 to 1.3 V, the select window T/4 and `noise` (an
+    mdll.Noise; None: noiseless). Validated: a garbled parameter raises ValueError."""
+    m = check_meas(meas)
+    vdd_v = _number("vdd_v", vdd_v)
+    chain = dict(chain_step=m["chain_step"]) if "chain_step" in m else dict(tau_chain_s=m["tau_chain_s"])
+    p = mdll.LoopParams(n=n, fref_hz=FREF_HZ, f0_hz=m["f0_hz"], kt_rel_per_v=m["kt_rel_per_v"],
+                        icp_up_a=m["icp_up_a"], icp_dn_a=m["icp_dn_a"], c_loop_f=m["c_loop_f"], t_ov_s=m["t_ov_s"],
+                        offset_s=m["offset_s"], leak_a=m["leak_a"], vmid_v=m["vmid_v"], vctrl_lo_v=VCTRL_LO_V,
+                        vctrl_hi_v=VCTRL_HI_V, vdd_v=vdd_v, t_charge_s=m["t_charge_s"], pfd_gain=m["pfd_gain"],
+                        ref_kick=m["ref_kick"], noise=mdll.Noise() if noise is None else noise, **chain)
+    return p.validate()
+
+
+def detector_terms(det, icp_up_a, icp_dn_a):
+    """The detector bench's figures (benches/detector.py: chain_step, t_charge_s, i_eff_a, ref_kick) as meas keys:
+    G = i_eff / Icp, Icp the mean of the pump's up and down currents at vmid."""
+    try:
+        vals = {k: det[k] for k in DETECTOR_KEYS}
+    except (KeyError, TypeError) as exc:
+        raise ValueError(f"detector figures lack {exc}") from exc
+    icp = 0.5 * (_number("icp_up_a", icp_up_a) + _number("icp_dn_a", icp_dn_a))
+    if not icp > 0:
+        raise ValueError(f"the pump's mean current {icp!r} A is not positive")
+    return dict(pfd_gain=_number("i_eff_a", vals["i_eff_a"]) / icp, ref_kick=_number("ref_kick", vals["ref_kick"]),
+                t_charge_s=_number("t_charge_s", vals["t_charge_s"]), chain_step=_chain_step(vals["chain_step"]))
+
+
+def measured(*, f0_hz, kt_rel_per_v, vmid_v, icp_up_a, icp_dn_a, leak_a, c_loop_f, t_ov_s, offset_s, det):
+    """meas from the block figures by name (SI units) and the detector bench's dict `det`."""
+    meas = dict(f0_hz=f0_hz, kt_rel_per_v=kt_rel_per_v, vmid_v=vmid_v, icp_up_a=icp_up_a, icp_dn_a=icp_dn_a,
+                leak_a=leak_a, c_loop_f=c_loop_f, t_ov_s=t_ov_s, offset_s=offset_s)
+    meas.update(detector_terms(det, icp_up_a, icp_dn_a))
+    return check_meas(meas)

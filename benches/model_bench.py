@@ -653,6 +653,12 @@ def bandwidth_limits(path=LIMITS):
     return float(rows[0]["min"]), float(rows[0]["max"])
 
 
+def outside_band(bws, lo, hi):
+    """The N whose bandwidth (MHz) lies outside lo..hi; a missing or non-finite one counts as outside."""
+    return {n: b for n, b in bws.items()
+            if not (isinstance(b, (int, float)) and math.isfinite(b) and lo <= b <= hi)}
+
+
 def bandwidth(corner, folder):
     """The bandwidth check (the model fault's own test): only the runs that the bandwidth row rests on (calibration,
     the chosen codes, pump, PFD, the detector bench at each N's code), the model built as the bench builds it, and
@@ -668,7 +674,7 @@ def bandwidth(corner, folder):
     if void or any(b is None for b in bws.values()):
         print("bandwidth not measured: a run failed (reasons above)", file=sys.stderr)
         return 1
-    out = {n: b for n, b in bws.items() if not lo <= b <= hi}
+    out = outside_band(bws, lo, hi)
     if out:
         print(f"{BW_SAYS}: " + ", ".join(f"N = {n} {b:.3f} MHz" for n, b in out.items()))
         return 1

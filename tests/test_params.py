@@ -164,3 +164,17 @@ def test_builder_rejects_a_garbled_supply_or_n():
     with pytest.raises(ValueError):
         params.loop_params(9, meas_of(raw, 8), raw["vdd_v"])
     assert isinstance(params.loop_params(8, meas_of(raw, 8), raw["vdd_v"]), mdll.LoopParams)
+
+
+def test_bandwidth_check_reads_the_locked_row(tmp_path):
+    """The model fault's own test judges by the specification's bandwidth row (2 to 10 MHz), and a limits file
+    without that row stops it."""
+    import model_bench as mb
+    assert mb.bandwidth_limits() == (2.0, 10.0)
+    bad = tmp_path / "limits.toml"
+    bad.write_text('[[spec]]\nname = "jitter"\nmax = 8\n')
+    with pytest.raises(RuntimeError):
+        mb.bandwidth_limits(bad)
+    assert mb.outside_band({6: 4.2, 7: 4.3, 8: 4.7}, 2.0, 10.0) == {}
+    assert set(mb.outside_band({6: 1.2, 7: 4.3, 8: 10.5}, 2.0, 10.0)) == {6, 8}
+    assert set(mb.outside_band({6: math.nan, 7: None, 8: 2.0}, 2.0, 10.0)) == {6, 7}

@@ -643,3 +643,31 @@ Each failure met while designing: what failed, its cause, its fix, and the run t
   state at the start) and the PFD's pd_wide part (loads on up and dn within 0.33 ps of before).
 - Fix: none yet; the row stays listed (ss and ff). A fit over more cycles after the step, or two steps at different phases
   of the pattern, would tell the fit's spread.
+
+# Model bench and the shared parameter builder (CR-2, CR-3)
+
+## Detector bench: its first sessions failed on the bench's own lines
+- Failed: the first detector sessions at ff (design runs build/run/det_ff8, det_ff6) stopped three times before a
+  figure: the step's control voltages were refused as outside the rails (0.9253 and 0.9406 V, inside them); ngspice
+  refused `imag(-i(vforce))[0]` after the one-point AC run (indexing a scalar); vmid of the free run's operating
+  point was read as missing.
+- Cause: the check compared v_b < v_a, but v_a (the ring 45 ps slow) lies below v_b; a one-point AC run gives a
+  scalar, not a vector; a vector made in one transient's plot is out of sight once the next transient's plot is
+  current, so a print at the session's end missed it.
+- Fix: 0 < v_a < v_b < VDD; the AC figure taken without an index; each operating point's vmid printed in its own
+  plot. The waveforms of the last failed session were read by detector.figures afterwards and gave its figures.
+
+## The model's rows without the PFD's gain, the mux's pull, the chain's step and the landing time (CR-2)
+- Failed (review CR-2, read): the model bench built its models with G = 1, kappa = 0, one pole and loopcap's C
+  alone, while step_match checked a model with all four measured inside the closed loop, and the capacitance at
+  vctrl from mdll_core's AC run.
+- Cause: two builders, each bench its own, and the four figures measured only in the loop bench's start point.
+- Fix: model/params.py loop_params, the one builder; the detector bench (benches/detector.py) measures G, kappa, the
+  landing time, the chain's step response and the capacitance at vctrl with vctrl forced, at the code of each N; the
+  model bench builds every N's model with them. Its bandwidth at tt moved from 4.80 MHz (clean-clone CI of 542b4d7)
+  to 4.16 MHz (design run build/run/new_tt, N = 6 the lowest); the figures of ss and ff are in the model bench's
+  entry of signoff/mdll.toml.
+- Seen on the way: the chain's step response is read per ring period of the free ring, and at N = 6 (600 MHz) the
+  periods after the step scatter by about 3 ps against a 12 ps step (s jumps 0.73, 0.77, 1.07, 0.82, 1.34; design
+  run build/run/det_ff6), at N = 8 by about 2 ps against 15 ps. A larger step of the free run, or the mean of two
+  periods, would smooth it; not done.

@@ -377,3 +377,43 @@ def test_detector_step_levels():
                 "points"):
         with pytest.raises(ValueError):
             detector.step_levels(8, bad)
+
+
+class _FakeBench:
+    """A corner object for the detector's driver: fill returns the template's name, no kit needed."""
+    vdd = 1.8
+
+    def __init__(self, folder):
+        self.folder = folder
+
+    def fill(self, template, **fields):
+        assert template == "detector.sp" and {"VA", "VB", "T_FREE", "RUNS", "P2", "C0", "N1"} <= set(fields)
+        return f"* {template}\n.end\n"
+
+
+def test_detector_fails_a_false_or_missing_operating_point(tmp_path, monkeypatch):
+    """A session whose vmid is missing or off 0.4..0.6 VDD fails (LR-7), as does one with no capacitance printed;
+    the waveforms are never read then."""
+    import detector
+    b = _FakeBench(tmp_path)
+    pts = ((0.85, 780e6), (0.95, 820e6))
+    for figs in ({"vmid_step": 0.9, "c_loop_f": 2e-12}, {"vmid_free": 0.3, "vmid_step": 0.9, "c_loop_f": 2e-12},
+                 {"vmid_free": 0.9, "vmid_step": 0.9}):
+        monkeypatch.setattr(detector.spice, "run", lambda deck, folder, name, f=figs: dict(f))
+        with pytest.raises(detector.spice.SimError):
+            detector.measure_detector(b, 3, 60, 8, points=pts)
+
+
+def test_detector_reads_its_session(tmp_path, monkeypatch):
+    """With a good session the driver returns the figures of its two waveform files and the printed C."""
+    import detector
+    b = _FakeBench(tmp_path)
+    folder = tmp_path / "detector"
+    folder.mkdir()
+    _free_run(folder / "detector_free.txt", 3e-9)
+    _injected_run(folder / "detector_step.txt", ERRS, q0=2e-15, i_eff=230e-6, t_c=0.9e-9, kappa=0.05)
+    monkeypatch.setattr(detector.spice, "run",
+                        lambda deck, folder, name: {"vmid_free": 0.9, "vmid_step": 0.9, "c_loop_f": 2.1e-12})
+    d = detector.measure_detector(b, 3, 60, 8, points=((0.85, 780e6), (0.95, 820e6)))
+    assert d["c_loop_f"] == 2.1e-12 and d["i_eff_a"] == pytest.approx(230e-6, rel=1e-3)
+    assert d["v_a_v"] < d["v_b_v"]

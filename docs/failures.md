@@ -671,3 +671,18 @@ Each failure met while designing: what failed, its cause, its fix, and the run t
   periods after the step scatter by about 3 ps against a 12 ps step (s jumps 0.73, 0.77, 1.07, 0.82, 1.34; design
   run build/run/det_ff6), at N = 8 by about 2 ps against 15 ps. A larger step of the free run, or the mean of two
   periods, would smooth it; not done.
+
+## Detector bench: its figures move with where the two errors lie
+- Seen: at ff, band 2 code 81 (N = 8), two detector sessions whose step levels differed by 3.5 mV (v_a 0.9253 V in
+  the bench's own run build/run/det_ff8, from its forced points read over fb's crossings 3 to 7; 0.9289 V in the
+  model bench's run build/run/new_ff det8, from the model bench's points, crossings 2 to 4) read the injected errors
+  at +31 / -67 ps against +0.9 / -82.6 ps, and with them i_eff 172.6 against 182.3 uA, kappa 0.037 against 0.008,
+  the chain's delay (area of 1 - s) 3.61 against 4.59 ns; the model's bandwidth at N = 8 5.91 against 5.55 MHz.
+- Cause (by reading, not yet run apart): the PFD's charge per unit of error is not linear over -80 to +30 ps, and
+  the injected ring's error at a fixed vctrl is not settled by the comparisons read as the level before the step
+  (the loop bench's start-point session saw the same at ss: 142, 89, 60, 45, 39 ps at the first five comparisons);
+  the chain's delay rests on the settled level read from 20 ns after the step, whose scatter of about 2 ps a period
+  against a 15 ps step moves the area.
+- Fix: none yet. Both benches now take the same figures from the same deck and code, so step_match and the rows see
+  one model; the spread above is the measurement's own. Next: the two levels placed about the settled error with
+  more cycles before the step, and the free run's step larger or its settled level read over more periods.

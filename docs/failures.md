@@ -682,3 +682,46 @@ Each failure met while designing: what failed, its cause, its fix, and the run t
   against 25 ps moves idd_ua by 3e-5 (0.73631 against 0.73633 uA), 100 ps by -4e-4 for 29 % fewer iterations, 200 ps
   by -2.6e-3 for 48 % fewer, 500 ps by -5.9e-3 (build/run/E/sb_t*).
 - Fix: none; the standby bench keeps its 50 ps step (1.7 minutes on a quiet share).
+
+# Model bench and the shared parameter builder (CR-2, CR-3)
+
+## Detector bench: its first sessions failed on the bench's own lines
+- Failed: the first detector sessions at ff (design runs build/run/det_ff8, det_ff6) stopped three times before a
+  figure: the step's control voltages were refused as outside the rails (0.9253 and 0.9406 V, inside them); ngspice
+  refused `imag(-i(vforce))[0]` after the one-point AC run (indexing a scalar); vmid of the free run's operating
+  point was read as missing.
+- Cause: the check compared v_b < v_a, but v_a (the ring 45 ps slow) lies below v_b; a one-point AC run gives a
+  scalar, not a vector; a vector made in one transient's plot is out of sight once the next transient's plot is
+  current, so a print at the session's end missed it.
+- Fix: 0 < v_a < v_b < VDD; the AC figure taken without an index; each operating point's vmid printed in its own
+  plot. The waveforms of the last failed session were read by detector.figures afterwards and gave its figures.
+
+## The model's rows without the PFD's gain, the mux's pull, the chain's step and the landing time (CR-2)
+- Failed (review CR-2, read): the model bench built its models with G = 1, kappa = 0, one pole and loopcap's C
+  alone, while step_match checked a model with all four measured inside the closed loop, and the capacitance at
+  vctrl from mdll_core's AC run.
+- Cause: two builders, each bench its own, and the four figures measured only in the loop bench's start point.
+- Fix: model/params.py loop_params, the one builder; the detector bench (benches/detector.py) measures G, kappa, the
+  landing time, the chain's step response and the capacitance at vctrl with vctrl forced, at the code of each N; the
+  model bench builds every N's model with them. Its bandwidth at tt moved from 4.80 MHz (clean-clone CI of 542b4d7)
+  to 4.16 MHz (design run build/run/new_tt, N = 6 the lowest); the figures of ss and ff are in the model bench's
+  entry of signoff/mdll.toml.
+- Seen on the way: the chain's step response is read per ring period of the free ring, and at N = 6 (600 MHz) the
+  periods after the step scatter by about 3 ps against a 12 ps step (s jumps 0.73, 0.77, 1.07, 0.82, 1.34; design
+  run build/run/det_ff6), at N = 8 by about 2 ps against 15 ps. A larger step of the free run, or the mean of two
+  periods, would smooth it; not done.
+
+## Detector bench: its figures move with where the two errors lie
+- Seen: at ff, band 2 code 81 (N = 8), two detector sessions whose step levels differed by 3.5 mV (v_a 0.9253 V in
+  the bench's own run build/run/det_ff8, from its forced points read over fb's crossings 3 to 7; 0.9289 V in the
+  model bench's run build/run/new_ff det8, from the model bench's points, crossings 2 to 4) read the injected errors
+  at +31 / -67 ps against +0.9 / -82.6 ps, and with them i_eff 172.6 against 182.3 uA, kappa 0.037 against 0.008,
+  the chain's delay (area of 1 - s) 3.61 against 4.59 ns; the model's bandwidth at N = 8 5.91 against 5.55 MHz.
+- Cause (by reading, not yet run apart): the PFD's charge per unit of error is not linear over -80 to +30 ps, and
+  the injected ring's error at a fixed vctrl is not settled by the comparisons read as the level before the step
+  (the loop bench's start-point session saw the same at ss: 142, 89, 60, 45, 39 ps at the first five comparisons);
+  the chain's delay rests on the settled level read from 20 ns after the step, whose scatter of about 2 ps a period
+  against a 15 ps step moves the area.
+- Fix: none yet. Both benches now take the same figures from the same deck and code, so step_match and the rows see
+  one model; the spread above is the measurement's own. Next: the two levels placed about the settled error with
+  more cycles before the step, and the free run's step larger or its settled level read over more periods.

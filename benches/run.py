@@ -2,24 +2,26 @@
 
     python3 benches/run.py loop [--corner tt] [--dir DIR] [--plot PNG]
 
-`loop` measures the loop's inputs at the corner on transistors (pump current up and down against vctrl; the PFD's
-reset overlap and offset from benches/loop_pfd.sp; the ring's frequency at the calibration's sample codes), picks
-the band and code for N = 8 by the calibration's algorithm (model/calibration.py, the RTL's arithmetic) on the
-sampler counts of the measured ring, then chooses a start about 120 ps slow (N T - Tref at vmid: 1.2 %, inside the
-preset's 2 %) and measures it open loop (frequency at vmid, gain (1/f) df/dvctrl, the capacitance at vctrl). It then
-runs the whole transistor loop (mdll_core, reference from a 50 ohm source with 0.3 ns edges and 1 pF of pad) from
-that start, with a reference step of 110 ps the other way late in the run (edge 40 of 62), and prints its figures
-as `name = value`, then `note:` lines, then a `FAIL:` line for each failed condition (design review of the first
-loop, LR-5 and LR-7): a first error under +100 ps or a step error under 100 ps the other way, a loop that does not
-settle after either, the pump's net charge a cycle off zero, vctrl outside the pump's compliance range (0.5 to
-1.3 V) at any time, a false operating point at the start. A failed run does not print lock_ns and exits 1. A lock
-after the first edge of the window of static phase error and spur withholds those two figures (their rows fail).
-Static phase error and spur are the worse of rising and falling clkout edges over the 20 reference cycles before the
-step; g comes from the PFD's up and dn
-widths (DR-7); the loop model (model/mdll.py) fitted to the same inputs (among them the tuning chain's step
-response, where the pump's charge lands, the charge per unit of error and the mux's pull on the reference, all
-measured in the start point's session) runs the same start and step, and step_err_pct compares its g with the
-transistors'.
+`loop` picks the band and code for N = 8 by the calibration's algorithm (model/calibration.py, the RTL's
+arithmetic) on the sampler counts of the transistor ring (the four sample codes of three bands at once, then one
+band at a time until two neighbours' lines reach 800 MHz on opposite sides of code 64), takes a start about 120 ps
+slow (N T - Tref at vmid: 1.2 %, inside the preset's 2 %) from the sample codes' curve and checks it on the ring
+(105 to 165 ps, else the curve shifted by the miss, then the secant). It then runs the whole transistor loop
+(mdll_core, reference from a 50 ohm source with 0.3 ns edges and 1 pF of pad) from that start over 46 reference
+cycles, with a reference step of 110 ps the other way at edge 14 and the settled window on the last 20 cycles
+(edges 25 to 45), while two more workers measure the loop inputs that only the analysis and the model need: the
+pump's current up and down against vctrl (cp_mismatch.sp), the PFD's reset overlap and offset (loop_pfd.sp), the
+start codes' frequency at vmid, gain (1/f) df/dvctrl and the capacitance at vctrl. It prints its figures as
+`name = value`, then `note:` lines (the minutes of each part among them), then a `FAIL:` line for each failed
+condition (design review of the first loop, LR-5 and LR-7): a first error under +100 ps or a step error under
+100 ps the other way, a loop that does not settle after either, the pump's net charge a cycle off zero, vctrl
+outside the pump's compliance range (0.5 to 1.3 V) at any time, a false operating point at the start or at any
+free-running point. A failed run does not print lock_ns and exits 1. Settled error, static phase error, spur,
+count and power come from the settled window; a lock after the step that comes after the window's first edge
+withholds the static phase error and spur (their rows fail). Static phase error and spur are the worse of rising
+and falling clkout edges; g comes from the PFD's up and dn widths after the step (DR-7); the loop model
+(model/mdll.py) on the same inputs runs the same start and step, and step_err_pct compares its g, fitted the same
+way, with the transistors'.
 Inside `signoff run` it takes the corner, header, netlist and folder from $SIGNOFF_*; it exits non-zero when a
 simulation fails. The controls are sources here: the logic comes with the next issue.
 """
@@ -28,6 +30,7 @@ import math
 import os
 import re
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -43,9 +46,10 @@ TREF = 1.0 / FREF
 N_LOOP = 8                     # the loop bench runs at N = 8 (800 MHz)
 CAL_CODES = (16, 48, 80, 112)  # the calibration's sample codes (architecture: Calibration)
 CODE_MIN, CODE_MAX = 8, 119    # codes that calibration may choose
-CAL_FIRST_BAND = 4             # the bench's calibration walk starts here: 800 MHz lies between bands 3 and 4 at tt
-                               # (design run of this bench, tt, build/run/h3/v1_tt: band 3 code 48 759 MHz, band 4
-                               # code 48 823 MHz); any band gives the same pick, a nearer one in fewer runs
+CAL_FIRST_BANDS = (2, 3, 4)    # bands measured at once first (one session each): 800 MHz lies between bands 3 and 4
+                               # at tt (design run build/run/h3/v1_tt: band 3 code 48 759 MHz, band 4 code 48 823
+                               # MHz) and the ring is faster at ff, slower at ss; any band gives the same pick, a
+                               # nearer one in fewer sessions
 MIN_ERR_PS = 100               # least first error of each sign, from the settled error (specification: the check; LR-5)
 FIRST_ERR_PS = 120             # the slow start aimed at, N T - Tref at vmid (1.2 %: inside the preset's 2 %,
                                # architecture and budgets, opening). With the circuits of commit 088d6d6 the first
@@ -59,13 +63,14 @@ FIRST_ERR_PS = 120             # the slow start aimed at, N T - Tref at vmid (1.
 START_MIN_PS = 105             # the start point's measured N T - Tref must reach this, else a slower code is taken
 START_MAX_PS = 165             # ... and stay under this, else a faster code is taken (a code at band 3 moves N T -
                                # Tref by about 30 ps: int/loop_ss's calibration, 2.3 MHz a code)
-CYCLES = 62                    # reference cycles in the closed-loop run (at most 150): the count's 20 cycles start
-                               # one edge after the step's (edges 41 to 61); 8 more than the 54 before, about 15 %
-                               # more run time (ss alone: 19 s a cycle, int/loop_ss)
-STEP_AT = 40                   # reference edge (counted from the ring's start edge, 0) where the reference step comes:
-                               # static phase error and spur read edges 18 to 39, from 180 ns, after lock (at 32 they
-                               # read from 100 ns; ss locked at 210 ns, int/loop_ss, and a start inside the select
-                               # window settles at the loop's rate, g about 0.11 at ss, not the injection's)
+CYCLES = 46                    # reference cycles in the closed-loop run (edges 0 to 45; at most 150)
+STEP_AT = 14                   # reference edge (counted from the ring's start edge, 0) where the reference step comes:
+                               # the slow start's lock has the 13 comparisons before it (70 / 100 ns at tt / ss in the
+                               # CI run of commit 542b4d7)
+SETTLED = 20                   # the last 20 reference cycles (edges 25 to 45) are the settled window: the settled
+                               # error, static phase error, spur, count, power and the pump's net charge are read
+                               # there, 11 cycles after the step (a lock after the step later than the window's
+                               # first edge withholds the static phase error and spur)
 STEP_PS = 110                  # reference later by 110 ps: an error of the other sign of at least 100 ps at the PFD
 SETTLE_TOL_PS = 10             # lock: within 10 ps of the settled phase error
 AC_F0, AC_PER_DEC = 1e5, 20   # the start point's AC run: from 100 kHz, 20 points a decade (1 MHz is point 20)
@@ -75,6 +80,8 @@ VQ_BEFORE_S = 1e-9             # vctrl is read this long before each reference e
 OP_RAIL_V = 0.3                # LR-7: an operating-point node more than this outside the rails fails the run
 VMID_FRAC = (0.4, 0.6)         # LR-7: vmid inside 0.4 to 0.6 VDD at the operating point
 NSEL = {6: (0, 0), 7: (0, 1), 8: (1, 0)}
+WORKERS = 3                    # ngspice processes of the bench at once (one thread each): the band pick's three
+                               # sessions, then the closed loop beside two workers for the loop inputs
 # LR-7 for the logic: every storage node of selcnt and the PFD has one state at an operating point taken with start_n
 # and loop_en low (every bench's): selcnt's latches and counter held by start_n (analog/selcnt.spice, Reset), the
 # PFD's flops by loop_en (analog/pfd.spice). 0 = VSS, 1 = VDD; off by more than LOGIC_TOL of VDD fails.
@@ -190,60 +197,74 @@ class Bench:
                                      f"vmid must lie within {VMID_FRAC[0]}-{VMID_FRAC[1]} VDD, vctrl within "
                                      f"{VCTRL_LO}-{VCTRL_HI} V: LR-7)")
 
-    def calibrate(self, n=N_LOOP):
+    def band_sessions(self, bands, pool):
+        """The four sample codes of each band, measured free-running at /6 (loop open, injection off, vctrl at
+        vmid), one ngspice session a band, the sessions on the pool's workers at once. Returns {band: frequencies
+        at CAL_CODES in MHz}."""
+        target = N_LOOP * FREF / 1e6
+        # the first point of a session (code 16) may be 30 % slower than f_first: lower bands start lower
+        jobs = {b: pool.submit(self.sweep, f"cal_b{b}", [(b, c, None) for c in CAL_CODES],
+                               f_first_mhz=0.75 * target * 0.85 ** max(0, CAL_FIRST_BANDS[-1] - b), n=6,
+                               rising=True)
+                for b in bands}
+        return {b: job.result() for b, job in jobs.items()}           # a failed session raises its SimError here
+
+    def pick_band(self, pool, n=N_LOOP):
         """The band and code that the calibration's algorithm (model/calibration.py, the RTL's arithmetic) picks for
-        N on this corner's transistor ring: the four sample codes of a band measured free-running at /6 (loop open,
-        injection off, vctrl at vmid), turned into the sampler's counts by count_of.
+        N on this corner's transistor ring, from the sampler counts (count_of) of the four sample codes of each band
+        measured.
 
-        To save runs not every band is measured: from CAL_FIRST_BAND the bands are measured one at a time towards the
-        target until two neighbours' lines reach it on opposite sides of code 64 (or band 0 or 7 is reached). With
-        frequency rising with band at each code (the ring bench's band_overlap row), the band whose line reaches the
-        target nearest code 64 is one of that pair, so the algorithm on the measured bands picks what it would pick
-        on all eight. Returns (band, code), {band: frequencies at CAL_CODES in MHz}, {band: counts}."""
+        Not every band is measured: CAL_FIRST_BANDS at once (one session each), then one band at a time beyond the
+        measured ones towards the target, until two neighbouring bands' lines reach the target on opposite sides of
+        code 64 (side_of_mid), or band 0 or 7 is reached. With frequency rising with band at each code (the ring
+        bench's band_overlap row), the band whose line reaches the target nearest code 64 is one of that pair, so
+        the algorithm on the measured bands picks what it would pick on all eight. Returns (band, code),
+        {band: frequencies at CAL_CODES in MHz}, {band: counts}."""
         cal = import_model("calibration")
-        target = n * FREF / 1e6
-        f_meas, counts = {}, {}
-
-        def side(b):
-            return cal.side_of_mid(counts[b], n)
-
-        b, prev = CAL_FIRST_BAND, None
+        f_meas = self.band_sessions(CAL_FIRST_BANDS, pool)
+        counts = {}
         while True:
-            f_prev = 0.9 * f_meas[prev][0] if prev is not None else 0.75 * target
-            f_meas[b] = self.sweep(f"cal_b{b}", [(b, c, None) for c in CAL_CODES], f_first_mhz=f_prev, n=6,
-                                   rising=True)
-            counts[b] = tuple(cal.count_of(f * 1e6, FREF) for f in f_meas[b])
-            s = side(b)
-            if prev is not None and s != side(prev):
+            counts = {b: tuple(cal.count_of(f * 1e6, FREF) for f in fs) for b, fs in f_meas.items()}
+            side = {b: cal.side_of_mid(cs, n) for b, cs in counts.items()}
+            if any(side[b] > 0 and side.get(b + 1, 1) < 0 for b in side):
                 break
-            if not 0 <= b + s <= 7:
+            nxt = max(side) + 1 if all(s > 0 for s in side.values()) else min(side) - 1
+            if not 0 <= nxt <= 7 or nxt in side:
                 break
-            prev, b = b, b + s
+            f_meas.update(self.band_sessions([nxt], pool))
         pick = cal.calibrate(counts)[n]
         if pick is None:
-            raise RuntimeError(f"calibration: no band reaches {target} MHz within codes {CODE_MIN}..{CODE_MAX} "
-                               f"(cal_fail; counts {counts})")
+            raise RuntimeError(f"calibration: no band reaches {N_LOOP * FREF / 1e6} MHz within codes "
+                               f"{CODE_MIN}..{CODE_MAX} (cal_fail; counts {counts})")
         return pick, f_meas, counts
 
+    def start_check(self, band, code, i):
+        """The start codes' frequency at vmid, one point in its own session (the check of N T - Tref before the
+        closed loop runs, with the point's operating point checked: LR-7). Returns MHz."""
+        name = f"start{i}_b{band}_c{code}"
+        lines = [f"let fprev = {0.9 * N_LOOP * FREF / 1e6}"] + self._point_lines(0, band, code, None)
+        figs = self.session(name, lines)
+        self.check_points(name, figs, 1)
+        return figs["f_0"]
+
     def start_point(self, band, code, dv=0.05):
-        """The closed-loop run's start codes measured open loop, in one session: the ring's frequency at vmid
-        (f0), its relative gain (1/f) df/dvctrl from vctrl forced to vmid -+ dv, and from an AC run with vctrl
-        forced and hold_mid low (mdll_core at its operating point, every tail on vc in place) the capacitance at
-        vctrl at 1 MHz (the loop's C: loopcap, the pump's output, vi's input), then the two transients of
-        chain_step_lines: the tuning chain's measured step response and the loop's charge figures (tau_chain_s, a
-        ChainLag)."""
+        """The start codes' loop inputs, in one session beside the closed loop: the ring's frequency at vmid (f0),
+        its relative gain (1/f) df/dvctrl from vctrl forced to vmid -+ dv, and from an AC run with vctrl forced and
+        hold_mid low (mdll_core at its operating point, every tail on vc in place) the capacitance at vctrl at
+        1 MHz (the loop's C: loopcap, the pump's output, vi's input)."""
         vm = round(self.vdd / 2, 4)
         lines = [f"let fprev = {0.9 * N_LOOP * FREF / 1e6}"]
         for i, vc in enumerate([None, round(vm - dv, 4), round(vm + dv, 4)]):
             lines += self._point_lines(i, band, code, vc, 0.9 if i else 0.7)
-        lines += self._ac_lines(0)
+        lines += self._ac_lines(0, step=False)
         name = f"start_b{band}_c{code}"
         figs = self.session(name, lines)
         self.check_points(name, figs, 3)
-        c_loop, tau = self._ac_figures(figs, name, 0)
+        if "c_vctrl_0" not in figs:
+            raise spice.SimError(f"{name}: c_vctrl_0 not printed")
         lo, hi = figs["f_1"], figs["f_2"]
         return dict(f0_mhz=figs["f_0"], kt_rel_per_v=(hi - lo) / (2 * dv) / ((hi + lo) / 2),
-                    c_loop_f=c_loop, tau_chain_s=tau)
+                    c_loop_f=figs["c_vctrl_0"])
 
     def _ac_lines(self, i, step=True):
         """An AC run of mdll_core at its operating point with vctrl forced to VDD/2 (hold_mid low, Rforce 1 ohm,
@@ -483,32 +504,41 @@ def loop_edges(datfile, vdd):
 
 
 def analyse_edges(e, t_edge1, n=N_LOOP, step_at=STEP_AT, icp_a=(160e-6, 160e-6),
-                  vctrl_range=(VCTRL_LO, VCTRL_HI), vdd=1.8, c_loop_f=2e-12):
+                  vctrl_range=(VCTRL_LO, VCTRL_HI), vdd=1.8, c_loop_f=2e-12, settled_cycles=SETTLED):
     """Figures and failures of a closed-loop run from its edges (loop_edges), by the definitions of the
     specification and the design review (LR-5, DR-2, DR-7).
 
+    Reference edges 0 (where the ring starts) to the run's last, `last`; the settled window is the last
+    settled_cycles (20) reference cycles, edges last - 20 to last, which must begin after the step's edge.
     Phase error e[k] per reference cycle at the mux inputs: the fb rising edge nearest each reference edge after
-    the first (where the ring starts), ring late positive. Settled error: the mean of the 10 cycles before the step;
-    final error: the mean of the last 10. First error: e[0] less the settled error, at least +100 ps (a slow start);
-    step error: the error at the step's reference edge less the settled error, at most -100 ps (the other sign).
-    Lock: within 10 ps of the settled error from the slow start, and of the final error after the step, each
-    counted from the start of the cycle whose comparison shows it; lock_ns is the longer, printed only when nothing
-    fails. The pump's net charge per cycle, C times vctrl's change from one cycle to the next (read 1 ns before
-    each reference edge), over the 10 cycles before the step and the last 10, must lie within Icp x 10 ps (the
-    lock tolerance) of zero. The PFD's up and dn pulses are paired to the reference cycles: g is fitted from the
-    decay of w_up - w_dn after the step, the step's own cycle left out (DR-7); their mean over the same windows is
-    printed (the PFD's verdict at lock: with the pump's own offset it need not be zero). vctrl must stay inside the
-    pump's compliance range for the whole run. Static phase error and spur: the last 20 reference cycles before the
-    step, on rising and on falling clkout edges, the worse of the two; when lock_slow comes after the window's first
-    reference edge (spe_from_ns) the window holds the acquisition, not the static error, and spe_ps and spur_dbc
-    are withheld (spe_withheld = 1: their rows fail for want of a figure; the per-edge figures stay printed). Count:
-    the last 20 reference cycles of the run. Power: the core's mean supply current over the locked cycles times
-    VDD. Returns (figures, failures, trace)."""
+    the first, ring late positive. Settled error: the mean of the window's 20 comparisons (edges last - 19 to last).
+    First error: e[0] less the settled error, at least +100 ps (a slow start); step error: the error at the step's
+    reference edge less the settled error, at most -100 ps (the other sign). Lock: within 10 ps of the settled error
+    from the slow start (before the step) and after the step (to the run's end), each counted from the start of the
+    cycle whose comparison shows it (lock_fast from the reference edge before the step's); lock_ns is the longer,
+    printed only when nothing fails. The pump's net charge per cycle, C times vctrl's change from one cycle to the
+    next (read 1 ns before each reference edge), over the window and over its last 10 cycles, must lie within Icp x
+    10 ps (the lock tolerance) of zero. The PFD's up and dn pulses are paired to the reference cycles: g is fitted
+    from w_up - w_dn after the step (step_gain, the step's own cycle left out: DR-7); their mean over the same
+    windows is printed (the PFD's verdict at lock: with the pump's own offset it need not be zero). vctrl must stay
+    inside the pump's compliance range for the whole run. Static phase error and spur: the window's 20 reference
+    cycles, on rising and on falling clkout edges, the worse of the two; when the lock after the step comes after
+    the window's first reference edge (spe_from_ns, from the ring's start edge) the window holds the acquisition,
+    not the static error, and spe_ps and spur_dbc are withheld (spe_withheld = 1: their rows fail for want of a
+    figure; the per-edge figures stay printed). Count: the window's 20 reference cycles, the run's last. Power: the
+    core's mean supply current over the window times VDD. Returns (figures, failures, trace)."""
     figs, fails = {}, []
     t_ref = measure._times(e["ref_rise"], "ref_rise", min_len=2)
     t_ref = t_ref[t_ref > t_edge1 - 1e-9]
-    if len(t_ref) < step_at + 21:
-        raise measure.MeasureError(f"{len(t_ref)} reference edges in the run, {step_at + 21} needed")
+    last = len(t_ref) - 1
+    w0 = last - settled_cycles                         # the settled window's first reference edge
+    if w0 <= step_at:
+        # the step's own edge can't bound the window: ref has moved there and the ring's edges not yet, so the count
+        # would start 110 ps off the phase at which it ends (a missed edge at ss, design run build/run/int/loop_ss)
+        raise measure.MeasureError(f"{len(t_ref)} reference edges in the run: the settled window's "
+                                   f"{settled_cycles} reference cycles reach back to the step (edge {step_at})")
+    if step_at < 12:
+        raise measure.MeasureError(f"the step at edge {step_at}: the slow start needs 10 comparisons before it")
     if abs(t_ref[0] - t_edge1) > 2e-9:
         raise measure.MeasureError(f"the first reference edge at the mux is at {t_ref[0]:.4g} s, not within 2 ns "
                                    f"of the source's ({t_edge1:.4g} s)")
@@ -523,10 +553,11 @@ def analyse_edges(e, t_edge1, n=N_LOOP, step_at=STEP_AT, icp_a=(160e-6, 160e-6),
         raise measure.MeasureError(f"no fb edge within half a period of reference edge {k + 1} ({tk[k]:.6g} s): "
                                    "the ring is not running")
     js = step_at - 1                                   # index in err of the step's reference edge (t_ref[step_at])
-    settled = float(np.mean(err[js - 10:js]))
-    final = float(np.mean(err[-10:]))
-    figs.update(settled_err_ps=settled * 1e12, final_err_ps=final * 1e12, first_err_raw_ps=err[0] * 1e12,
-                first_err_ps=(err[0] - settled) * 1e12, step_err_ps=(err[js] - settled) * 1e12)
+    win = slice(len(err) - settled_cycles, len(err))   # the window's comparisons, edges w0 + 1 to last
+    settled = float(np.mean(err[win]))
+    figs.update(settled_err_ps=settled * 1e12, settled_pp_ps=float(np.ptp(err[win])) * 1e12,
+                first_err_raw_ps=err[0] * 1e12, first_err_ps=(err[0] - settled) * 1e12,
+                step_err_ps=(err[js] - settled) * 1e12, step_before_ps=float(np.mean(err[js - 3:js])) * 1e12)
     if figs["first_err_ps"] < MIN_ERR_PS:
         fails.append(f"start: first error {figs['first_err_ps']:.1f} ps from the settled error, not a slow start "
                      f"of at least +{MIN_ERR_PS} ps")
@@ -535,10 +566,10 @@ def analyse_edges(e, t_edge1, n=N_LOOP, step_at=STEP_AT, icp_a=(160e-6, 160e-6),
                      f"{MIN_ERR_PS} ps of the other sign")
     tol = SETTLE_TOL_PS * 1e-12
     lock = {}
-    for key, times, errs, ref in (("lock_slow_ns", tk[:js] - t_ref[0], err[:js], settled),
-                                  ("lock_fast_ns", tk[js:] - tk[js - 1], err[js:], final)):
+    for key, times, errs in (("lock_slow_ns", tk[:js] - t_ref[0], err[:js]),
+                             ("lock_fast_ns", tk[js:] - tk[js - 1], err[js:])):
         try:
-            lock[key] = measure.settle_time(times, errs, tol, ref) * 1e9
+            lock[key] = measure.settle_time(times, errs, tol, settled) * 1e9
             figs[key] = lock[key]
         except measure.MeasureError as ex:
             fails.append(f"{key[:-3]}: {ex}")
@@ -559,7 +590,7 @@ def analyse_edges(e, t_edge1, n=N_LOOP, step_at=STEP_AT, icp_a=(160e-6, 160e-6),
     w_dn = np.where(seen, np.nan_to_num(w["dn"]), np.nan)
     figs["one_sided"] = int(np.sum(seen & (np.isnan(w["up"]) | np.isnan(w["dn"]))))
     corr = w_up - w_dn
-    for key, sl in (("pfd_verdict_ps", slice(js - 10, js)), ("pfd_verdict_end_ps", slice(len(tk) - 10, len(tk)))):
+    for key, sl in (("pfd_verdict_ps", win), ("pfd_verdict_end_ps", slice(len(tk) - 10, len(tk)))):
         if np.any(np.isnan(corr[sl])):
             fails.append(f"pump: a reference cycle with no PFD comparison in the window of {key}")
         else:
@@ -569,14 +600,13 @@ def analyse_edges(e, t_edge1, n=N_LOOP, step_at=STEP_AT, icp_a=(160e-6, 160e-6),
     vq = np.interp(t_ref - VQ_BEFORE_S, vt, vv)          # vq[m]: before reference edge m
     q_tol = 0.5 * sum(icp_a) * tol
     figs["q_tol_fc"] = q_tol * 1e15
-    last = len(t_ref) - 1
-    for key, (m0, m1) in (("q_net_fc", (step_at - 10, step_at)), ("q_net_end_fc", (last - 10, last))):
+    for key, (m0, m1) in (("q_net_fc", (w0, last)), ("q_net_end_fc", (last - 10, last))):
         figs[key] = c_loop_f * (vq[m1] - vq[m0]) / (m1 - m0) * 1e15
         if abs(figs[key]) > q_tol * 1e15:
             fails.append(f"pump: net charge {figs[key]:.3g} fC a cycle on C ({key}), outside +-{q_tol * 1e15:.3g} "
                          f"fC (Icp x {SETTLE_TOL_PS} ps): not locked")
     try:
-        g = measure.fit_loop_gain(corr[js:], skip_first=1)
+        g = step_gain(corr[js:])
         figs["step_g"] = g
         figs["step_bw_mhz"] = measure.bandwidth_mhz(g, FREF)
     except measure.MeasureError as ex:
@@ -586,19 +616,18 @@ def analyse_edges(e, t_edge1, n=N_LOOP, step_at=STEP_AT, icp_a=(160e-6, 160e-6),
     # vctrl inside the pump's compliance range
     figs.update(vctrl_min_v=float(np.min(vv)), vctrl_max_v=float(np.max(vv)), vctrl_lo_v=vctrl_range[0],
                 vctrl_hi_v=vctrl_range[1], vctrl_end_v=float(vv[-1]),
-                vctrl_settled_v=float(np.mean(np.interp(tk[js - 10:js], vt, vv))))
+                vctrl_settled_v=float(np.mean(np.interp(tk[win], vt, vv))))
     if figs["vctrl_min_v"] < vctrl_range[0] or figs["vctrl_max_v"] > vctrl_range[1]:
         fails.append(f"vctrl: {figs['vctrl_min_v']:.4g} to {figs['vctrl_max_v']:.4g} V in the run, outside the "
                      f"pump's compliance range {vctrl_range[0]} to {vctrl_range[1]} V")
-    # static phase error and spur, rising and falling clkout edges
-    k1 = step_at - 1
-    k0 = k1 - 21
+    # static phase error and spur, rising and falling clkout edges, over the window's 20 reference cycles
     for edge in ("rise", "fall"):
         t_out = measure._times(e[f"out_{edge}"], f"out_{edge}", min_len=2)
-        window = (t_out > t_ref[k0]) & (t_out < t_ref[k1])
-        padded = (t_out > t_ref[k0] - TREF) & (t_out < t_ref[k1] + TREF)  # whole groups at both ends
+        window = (t_out > t_ref[w0]) & (t_out < t_ref[last])
+        padded = t_out > t_ref[w0] - TREF                 # whole groups at both ends (the run ends after `last`)
         try:
-            figs[f"spe_{edge}_ps"] = measure.static_phase_error(t_out[padded], n, t_ref[k0:k1 + 1], last=20)
+            figs[f"spe_{edge}_ps"] = measure.static_phase_error(t_out[padded], n, t_ref[w0 - 1:],
+                                                                last=settled_cycles)
             figs[f"spur_{edge}_dbc"] = measure.ref_spur_dbc(t_out[window], n, n * FREF)
         except measure.MeasureError as ex:
             fails.append(f"static phase error and spur ({edge}): {ex}")
@@ -606,35 +635,37 @@ def analyse_edges(e, t_edge1, n=N_LOOP, step_at=STEP_AT, icp_a=(160e-6, 160e-6),
         figs["spe_ps"] = max(figs["spe_rise_ps"], figs["spe_fall_ps"])
         figs["spur_dbc"] = max(figs["spur_rise_dbc"], figs["spur_fall_dbc"])
     # the rows ask for the static (locked) error: every comparison from the window's first reference edge on must
-    # already be within the lock tolerance (lock_slow counts to the first comparison that stays there), else the
+    # already be within the lock tolerance (lock_fast counts to the first comparison that stays there), else the
     # window holds the end of the acquisition (int/loop_ss: lock at 210 ns, the window from 100 ns, 63 ps)
-    figs["spe_from_ns"] = (t_ref[k0] - t_ref[0]) * 1e9
+    figs["spe_from_ns"] = (t_ref[w0] - t_ref[0]) * 1e9
     # (lock not reached at all fails the run below); a window that opens before lock withholds spe_ps and spur_dbc,
     # so that their rows fail for want of a figure while the run's other figures stand
-    if "lock_slow_ns" in lock and lock["lock_slow_ns"] > figs["spe_from_ns"] + 1e-3:
-        figs.pop("spe_ps", None)
-        figs.pop("spur_dbc", None)
-        figs["spe_withheld"] = 1.0
-    # count: the last 20 reference cycles of the run
-    e1 = len(t_ref) - 1
-    e0 = e1 - 20
-    if e0 <= step_at:
-        # the step's own edge can't bound the count: ref has moved there and the ring's edges not yet, so the window
-        # would start 110 ps off the phase at which it ends (a missed edge at ss, design run build/run/int/loop_ss)
-        raise measure.MeasureError(f"the count's 20 reference cycles reach back to the step (edge {step_at})")
+    if "lock_fast_ns" in lock:
+        figs["lock_fast_at_ns"] = lock["lock_fast_ns"] + (tk[js - 1] - t_ref[0]) * 1e9
+        if figs["lock_fast_at_ns"] > figs["spe_from_ns"] + 1e-3:
+            figs.pop("spe_ps", None)
+            figs.pop("spur_dbc", None)
+            figs["spe_withheld"] = 1.0
+    # count: the window's 20 reference cycles, each bound half a ring period after its reference edge
     t_out = e["out_rise"]
     off = tper / 2
-    count = int(np.sum((t_out > t_ref[e0] + off) & (t_out <= t_ref[e1] + off)))
-    figs["fout_mhz"] = count / (t_ref[e1] - t_ref[e0]) / 1e6
-    # power over the locked cycles before the step
+    count = int(np.sum((t_out > t_ref[w0] + off) & (t_out <= t_ref[last] + off)))
+    figs["fout_mhz"] = count / (t_ref[last] - t_ref[w0]) / 1e6
+    # power over the window
     ct, ca = e["icore_t"], e["icore_a"]
-    w = (ct >= t_ref[k0 + 1] - 1e-12) & (ct < t_ref[k1 - 1] - 1e-12)
-    if not np.any(w):
-        raise measure.MeasureError("no core current in the locked window")
-    figs["power_mw"] = float(np.mean(ca[w])) * vdd * 1e3
+    wp = (ct >= t_ref[w0] - 1e-12) & (ct < t_ref[last] - 1e-12)
+    if not np.any(wp):
+        raise measure.MeasureError("no core current in the settled window")
+    figs["power_mw"] = float(np.mean(ca[wp])) * vdd * 1e3
     if not fails and len(lock) == 2:
         figs["lock_ns"] = max(lock.values())
     return figs, fails, (tk, err, vt, vv)
+
+
+def step_gain(corr):
+    """The loop gain g from the per-cycle pump correction w_up - w_dn from the step's comparison to the run's end
+    (the transistors' and the model's alike), the step's own comparison left out (measure.fit_loop_gain)."""
+    return measure.fit_loop_gain(corr, skip_first=1)
 
 
 def analyse_loop(datfile, t_edge1, vdd, n=N_LOOP, step_at=STEP_AT, icp_a=(160e-6, 160e-6),
@@ -786,7 +817,7 @@ def model_step(inputs, first_err_s, cycles=CYCLES - 1, step_at=STEP_AT - 1, step
                         offset_s=inputs["offset_s"], vmid_v=inputs["vmid_v"], vctrl_lo_v=VCTRL_LO,
                         vctrl_hi_v=VCTRL_HI, vdd_v=inputs["vdd_v"], **chain)
     r = mdll.run_loop(p, cycles, first_err_s, step_at=step_at, step_s=step_s, seed=1)
-    g = measure.fit_loop_gain((r.up_s - r.dn_s)[step_at:], skip_first=1)
+    g = step_gain((r.up_s - r.dn_s)[step_at:])
     return g, p
 
 
@@ -861,66 +892,92 @@ def choose_start(band, code, f_meas, n=N_LOOP, first_err_ps=FIRST_ERR_PS):
     raise RuntimeError(f"bands {band} and {band - 1} don't reach {f_start:.1f} MHz (the start) at codes 0..127")
 
 
+def timed(fn, *a, **kw):
+    """fn's result and the minutes it took."""
+    t0 = time.monotonic()
+    return fn(*a, **kw), (time.monotonic() - t0) / 60
+
+
+def find_start(b, pool, notes):
+    """The closed-loop run's start: the band and code for N = 8 by the calibration's algorithm (Bench.pick_band),
+    then a code about FIRST_ERR_PS slow (choose_start on the sample codes' curve), checked on the ring at vmid
+    (Bench.start_check); while its N T - Tref lies outside START_MIN_PS to START_MAX_PS the next code comes from the
+    curve shifted by the first miss, then from the secant through the last two checked codes. Returns
+    ((preset band, code), (start band, code), f0 in MHz, N T - Tref in ps, minutes of the band pick and of the
+    check)."""
+    t0 = time.monotonic()
+    (band, code800), f_meas, counts = b.pick_band(pool)
+    for bb in sorted(counts):
+        notes.append(f"calibration band {bb}: counts {counts[bb]} at codes {CAL_CODES} "
+                     f"({', '.join(f'{f:.1f}' for f in f_meas[bb])} MHz)")
+    start = choose_start(band, code800, f_meas)
+    if start is None:                                  # the start lies on the band below, not yet measured
+        f_meas.update(b.band_sessions([band - 1], pool))
+        notes.append(f"start: band {band - 1} measured at codes {CAL_CODES} "
+                     f"({', '.join(f'{f:.1f}' for f in f_meas[band - 1])} MHz)")
+        start = choose_start(band, code800, f_meas)
+    t1 = time.monotonic()
+    sband, scode = start
+    f_want = N_LOOP / (TREF + FIRST_ERR_PS * 1e-12) / 1e6
+    tried = []                                         # (code, MHz at vmid)
+    for i in range(3):
+        f0 = b.start_check(sband, scode, i)
+        pred = (N_LOOP / (f0 * 1e6) - TREF) * 1e12
+        notes.append(f"start band {sband} code {scode}: {f0:.2f} MHz at vmid, N T - Tref {pred:.1f} ps")
+        if START_MIN_PS <= pred <= START_MAX_PS:
+            break
+        tried.append((scode, f0))
+        if len(tried) == 1:                            # the curve missed here: shift it by what it missed
+            x = code_for(f_meas[sband], f_want - (f0 - code_curve(f_meas[sband])(scode)))
+            if x is None or x < 0:
+                raise RuntimeError(f"start: band {sband} runs faster than {f_want:.1f} MHz at code 0")
+        else:                                          # the secant through the last two checked codes
+            (c_a, f_a), (c_b, f_b) = tried[-2:]
+            if f_b == f_a:
+                raise RuntimeError(f"start: codes {c_a} and {c_b} of band {sband} run at the same frequency")
+            x = int(round(c_b + (f_want - f_b) * (c_b - c_a) / (f_b - f_a)))
+        # one code at least further, within the DAC's codes
+        scode = max(min(x, scode - 1), 0) if pred < START_MIN_PS else min(max(x, scode + 1), 127)
+    else:
+        raise RuntimeError(f"start: no code found with N T - Tref within {START_MIN_PS} to {START_MAX_PS} ps")
+    return (band, code800), (sband, scode), f0, pred, (t1 - t0) / 60, (time.monotonic() - t1) / 60
+
+
 def loop(args):
     corner = os.environ.get("SIGNOFF_CORNER", args.corner)
     folder = Path(os.environ.get("SIGNOFF_DIR", args.dir or ROOT / "build" / "run" / f"loop_{corner}"))
     b = Bench(corner, folder)
     out, notes, fails = {}, [], []
-    # loop inputs: pump and PFD (the blocks' own decks) in two threads of their own while the calibration's ring
-    # sweeps run (each an ngspice process of one thread; the PFD deck took 6 minutes at ff, build/run/fin/loop_ff)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        blocks = [pool.submit(spice.run, b.block_deck(deck), folder / name, name)
-                  for deck, name in (("cp_mismatch.sp", "cp"), ("loop_pfd.sp", "pfd"))]
-        # the preset for N = 8 by the calibration's algorithm on the transistor ring
-        (band, code800), f_meas, counts = b.calibrate(N_LOOP)
-        for job in blocks:
-            out.update(job.result())                   # a failed block run raises its SimError here
+    t_start = time.monotonic()
+    # three ngspice processes at most, each of one thread: the band pick's sessions, then the closed loop on one
+    # worker while the others run the loop inputs that only the analysis and the model need
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        (band, code800), (sband, scode), f0_check, pred, min_pick, min_check = find_start(b, pool, notes)
+        out.update(preset_band=band, preset_code=code800, start_band=sband, start_code=scode,
+                   start_f0_check_mhz=f0_check, start_err_pred_ps=pred)
+        t_loop = time.monotonic()
+        loop_job = pool.submit(b.loop_run, sband, scode)
+        side = {name: pool.submit(timed, spice.run, b.block_deck(deck), folder / name, name)
+                for deck, name in (("cp_mismatch.sp", "cp"), ("loop_pfd.sp", "pfd"))}
+        side["start"] = pool.submit(timed, b.start_point, sband, scode)
+        side_min = {}
+        for name, job in side.items():
+            res, side_min[name] = job.result()         # a failed run raises its SimError here
+            if name == "start":
+                sp = res
+            else:
+                out.update(res)
+        dat, t_edge1, run_dir = loop_job.result()
+        min_loop = (time.monotonic() - t_loop) / 60
+    notes.append(f"minutes: band pick {min_pick:.1f}, start check {min_check:.1f}, closed loop {min_loop:.1f}; "
+                 "beside it: " + ", ".join(f"{k} {v:.1f}" for k, v in side_min.items())
+                 + f"; whole bench {(time.monotonic() - t_start) / 60:.1f}")
     for k in ("icp_ua", "t_ov_ns", "pfd_offset_ps"):
         if k not in out:
             raise spice.SimError(f"loop inputs: {k} not printed by the pump or PFD bench")
     iup, idn = pump_at_vmid(folder / "cp", b.vdd)
     out["icp_up_ua"], out["icp_dn_ua"] = iup * 1e6, idn * 1e6
-    out["preset_band"], out["preset_code"] = band, code800
-    for bb in sorted(counts):
-        notes.append(f"calibration band {bb}: counts {counts[bb]} at codes {CAL_CODES} "
-                     f"({', '.join(f'{f:.1f}' for f in f_meas[bb])} MHz)")
-    # the start: slow by about FIRST_ERR_PS, checked on the ring itself; a code further down while it is short
-    start = choose_start(band, code800, f_meas)
-    if start is None:                                  # the start lies on the band below, not yet measured
-        f_meas[band - 1] = b.sweep(f"cal_b{band - 1}", [(band - 1, c, None) for c in CAL_CODES],
-                                   f_first_mhz=0.8 * f_meas[band][0], n=6, rising=True)
-        notes.append(f"start: band {band - 1} measured at codes {CAL_CODES} "
-                     f"({', '.join(f'{f:.1f}' for f in f_meas[band - 1])} MHz)")
-        start = choose_start(band, code800, f_meas)
-    sband, scode = start
-    for _ in range(3):
-        sp = b.start_point(sband, scode)
-        pred = (N_LOOP / (sp["f0_mhz"] * 1e6) - TREF) * 1e12
-        notes.append(f"start band {sband} code {scode}: {sp['f0_mhz']:.2f} MHz at vmid, N T - Tref {pred:.1f} ps")
-        if START_MIN_PS <= pred <= START_MAX_PS:
-            break
-        # the curve missed here: shift it by what it missed and take the code again, one code at least further
-        f_want = N_LOOP / (TREF + FIRST_ERR_PS * 1e-12) / 1e6
-        miss = sp["f0_mhz"] - code_curve(f_meas[sband])(scode)
-        x = code_for(f_meas[sband], f_want - miss)
-        if x is None or x < 0:
-            raise RuntimeError(f"start: band {sband} runs faster than {f_want:.1f} MHz at code 0")
-        scode = min(x, scode - 1) if pred < START_MIN_PS else min(max(x, scode + 1), 127)
-    else:
-        raise RuntimeError(f"start: no code found with N T - Tref within {START_MIN_PS} to {START_MAX_PS} ps")
-    out.update(start_band=sband, start_code=scode, start_f0_mhz=sp["f0_mhz"], start_err_pred_ps=pred,
-               kvco_rel_per_v=sp["kt_rel_per_v"], c_loop_pf=sp["c_loop_f"] * 1e12)
-    # the tuning chain's step response at the start's code and the loop's charge figures, from the start point's
-    # session: the model of step_match follows vctrl through them
-    tau_chain = sp["tau_chain_s"]
-    out["chain_pole_mhz"] = 1e-6 / (2 * math.pi * tau_chain)   # the one pole of the same delay, for comparison
-    out["chain_delay_ns"] = float(tau_chain) * 1e9
-    for key, attr, scale in (("t_charge_ns", "t_charge_s", 1e9), ("i_eff_ua", "i_eff_a", 1e6),
-                             ("ref_kick", "ref_kick", 1.0)):
-        if hasattr(tau_chain, attr):
-            out[key] = float(getattr(tau_chain, attr)) * scale
-    # the closed loop
-    dat, t_edge1, run_dir = b.loop_run(sband, scode)
+    out.update(start_f0_mhz=sp["f0_mhz"], kvco_rel_per_v=sp["kt_rel_per_v"], c_loop_pf=sp["c_loop_f"] * 1e12)
     op_figs, op_notes, op_fails = check_op(measure.read_op_raw(run_dir / "op.raw"), b.vdd)
     out.update(op_figs)
     notes += op_notes
@@ -936,23 +993,17 @@ def loop(args):
         figs, run_fails, trace = {}, [f"analysis: {ex}"], None
     out.update(figs)
     fails += run_fails
-    # the model on the same start and step (step_match); no model: step_err_pct stays unprinted
-    inputs = dict(f0_mhz=sp["f0_mhz"], kt_rel_per_v=sp["kt_rel_per_v"], icp_up_a=iup, icp_dn_a=idn,
-                  c_loop_f=sp["c_loop_f"], t_ov_s=out["t_ov_ns"] * 1e-9, offset_s=out["pfd_offset_ps"] * 1e-12,
-                  vmid_v=out["op_vmid_v"], vdd_v=b.vdd, tau_chain_s=tau_chain)
-    try:
-        g_model, _ = model_step(inputs, figs["first_err_raw_ps"] * 1e-12)
-        out["g_model"] = g_model
-        out["g_tran"] = figs["step_g"]
-        out["step_err_pct"] = 100 * abs(g_model - figs["step_g"]) / figs["step_g"]
-    except (ImportError, KeyError, ValueError, ZeroDivisionError, measure.MeasureError) as ex:
-        notes.append(f"step_match: not computed ({type(ex).__name__}: {ex})")
+    # the model on the same start and step (step_match): its parameters come from the shared builder and the
+    # detector block bench, not merged into this branch yet, so step_err_pct stays unprinted and its row fails
+    notes.append("step_match: not computed (the detector block bench and the shared parameter builder are not in "
+                 "this tree yet)")
     for k, v in out.items():
         print(f"{k} = {v:.6g}")
     if out.get("spe_withheld"):
-        notes.append(f"static phase error and spur withheld: lock_slow {out.get('lock_slow_ns', float('nan')):.1f} ns "
-                     f"comes after their window's start ({out.get('spe_from_ns', float('nan')):.1f} ns), so the "
-                     "window holds the acquisition, not the static error")
+        notes.append(f"static phase error and spur withheld: the lock after the step, at "
+                     f"{out.get('lock_fast_at_ns', float('nan')):.1f} ns from the start, comes after their window's "
+                     f"start ({out.get('spe_from_ns', float('nan')):.1f} ns), so the window is not all within "
+                     f"{SETTLE_TOL_PS} ps of the settled error")
     for line in notes:
         print(f"note: {line}")
     if args.plot and trace is not None:

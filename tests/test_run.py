@@ -48,13 +48,14 @@ def test_good_run_passes(good):
     figs, fails, _ = good
     assert fails == []
     assert "lock_ns" in figs
-    assert figs["lock_slow_ns"] <= figs["spe_from_ns"]                # the static error is read after lock
+    assert figs["lock_fast_at_ns"] <= figs["spe_from_ns"]             # the static error is read after lock
+    assert figs["spe_from_ns"] == pytest.approx(((mc.LOOP_CYCLES - 21) / mc.FREF + mc.LOOP_STEP) * 1e9)  # last 20
 
 
 def test_first_settled_and_step_error(good):
     figs, _, _ = good
     c = pfd_sequence()
-    settled = np.mean(c[mc.LOOP_STEP_AT - 10:mc.LOOP_STEP_AT]) + mc.LOOP_SKEW
+    settled = np.mean(c[-20:]) + mc.LOOP_SKEW                           # the window's 20 comparisons
     assert figs["first_err_raw_ps"] == pytest.approx((mc.LOOP_E0 + mc.LOOP_SKEW) * 1e12, abs=1e-3)
     assert figs["settled_err_ps"] == pytest.approx(settled * 1e12, abs=1e-3)
     assert figs["first_err_ps"] == pytest.approx((mc.LOOP_E0 + mc.LOOP_SKEW - settled) * 1e12, abs=1e-3)
@@ -67,11 +68,10 @@ def test_lock_times_count_from_the_cycle_that_shows_the_error(good):
     figs, _, _ = good
     c = pfd_sequence()
     js = mc.LOOP_STEP_AT
-    settled = np.mean(c[js - 10:js])
+    settled = np.mean(c[-20:])                                          # one settled error for both locks
     k = next(i for i in range(1, js) if np.all(np.abs(c[i:js] - settled) <= 10e-12))
     assert figs["lock_slow_ns"] == pytest.approx(k / mc.FREF * 1e9, abs=1e-3)     # from the ring's start edge
-    final = np.mean(c[-10:])
-    j = next(i for i in range(js, mc.LOOP_CYCLES) if np.all(np.abs(c[i:] - final) <= 10e-12))
+    j = next(i for i in range(js, mc.LOOP_CYCLES) if np.all(np.abs(c[i:] - settled) <= 10e-12))
     # from the reference edge before the step's (the edges from the step's on are mc.LOOP_STEP later)
     assert figs["lock_fast_ns"] == pytest.approx(((j - js + 1) / mc.FREF + mc.LOOP_STEP) * 1e9, abs=1e-3)
     assert figs["lock_ns"] == max(figs["lock_slow_ns"], figs["lock_fast_ns"])
@@ -83,8 +83,8 @@ def test_g_comes_from_the_pump_pulses(good):
     assert figs["step_bw_mhz"] == pytest.approx(-math.log(1 - mc.LOOP_G) * 100 / (2 * math.pi), abs=1e-4)
     assert figs["t_ov_loop_ns"] == pytest.approx(mc.LOOP_T_OV * 1e9, abs=1e-6)
     assert abs(figs["q_net_fc"]) < figs["q_tol_fc"]
-    assert figs["pfd_verdict_ps"] == pytest.approx(np.mean(pfd_sequence()[mc.LOOP_STEP_AT - 10:mc.LOOP_STEP_AT])
-                                                   * 1e12, abs=1e-6)
+    assert figs["pfd_verdict_ps"] == pytest.approx(np.mean(pfd_sequence()[-20:]) * 1e12, abs=1e-6)
+    assert figs["pfd_verdict_end_ps"] == pytest.approx(np.mean(pfd_sequence()[-10:]) * 1e12, abs=1e-6)
     assert figs["q_tol_fc"] == pytest.approx(mc.LOOP_ICP * 10e-12 * 1e15)
 
 
@@ -95,11 +95,10 @@ def test_count_power_vctrl_and_static_error(good):
     assert figs["vctrl_lo_v"] == run.VCTRL_LO and figs["vctrl_hi_v"] == run.VCTRL_HI
     assert run.VCTRL_LO <= figs["vctrl_min_v"] <= figs["vctrl_max_v"] <= run.VCTRL_HI
     # each cycle's injected period is short by the ring's error at the mux inputs, on both edges: the mean of
-    # that error's size over the 20 comparisons before the step's edge (edges 20 to 39)
-    js = mc.LOOP_STEP_AT
-    want = np.mean(np.abs(mc.LOOP_SKEW + pfd_sequence()[js - 20:js])) * 1e12
+    # that error's size over the window's 20 comparisons (edges 26 to 45, the cycles from edges 25 to 44)
+    want = np.mean(np.abs(mc.LOOP_SKEW + pfd_sequence()[-20:])) * 1e12
     assert figs["spe_rise_ps"] == pytest.approx(want, abs=1e-3)
-    # falls: their groups are cut one comparison earlier (edges 19 to 38) and the period across a cycle boundary
+    # falls: their groups are cut one comparison earlier (edges 24 to 43) and the period across a cycle boundary
     # carries half the change of period between the cycles
     assert figs["spe_fall_ps"] == pytest.approx(want, abs=0.5)
     assert figs["spe_ps"] == max(figs["spe_rise_ps"], figs["spe_fall_ps"])
@@ -118,7 +117,9 @@ def test_falling_edge_only_error_is_seen():
 
 def test_a_28_ps_start_fails_the_run():
     figs, fails, _ = analyse(load_edges("loop_start28.edges"))
-    assert figs["first_err_ps"] == pytest.approx(mc.LOOP_START_SMALL * 1e12, abs=0.1)
+    c = pfd_sequence(e0=mc.LOOP_START_SMALL)
+    assert figs["first_err_ps"] == pytest.approx((c[1] - np.mean(c[-20:])) * 1e12, abs=1e-3)
+    assert figs["first_err_ps"] < 35
     assert any(f.startswith("start:") for f in fails)
     assert "lock_ns" not in figs
 
@@ -132,7 +133,10 @@ def test_a_railed_vctrl_fails_the_run():
 
 def test_a_drifting_vctrl_fails_the_run():
     figs, fails, _ = analyse(load_edges("loop_vctrl_drift.edges"))
-    assert figs["q_net_fc"] == pytest.approx(mc.LOOP_C * mc.LOOP_DRIFT_V * 1e15, abs=0.05)   # C dv a cycle
+    # C dv a cycle, with the pump's charge of the step's tail in the window (edges 25 to 45)
+    c = pfd_sequence()
+    want = mc.LOOP_C * mc.LOOP_DRIFT_V + mc.LOOP_ICP * np.mean(c[mc.LOOP_CYCLES - 21:mc.LOOP_CYCLES - 1])
+    assert figs["q_net_fc"] == pytest.approx(want * 1e15, abs=0.01)
     assert any(f.startswith("pump:") for f in fails)
     assert "lock_ns" not in figs
 
@@ -140,9 +144,11 @@ def test_a_drifting_vctrl_fails_the_run():
 def test_a_lock_after_the_windows_start_withholds_the_static_error():
     """Static phase error and spur read on cycles still acquiring are not the static error (the ss run of commit
     088d6d6 read from 100 ns and locked at 210 ns): spe_ps and spur_dbc are withheld, so their rows fail; the
-    per-edge figures stay for the record."""
+    per-edge figures stay for the record. Here the loop is slow after the step."""
     figs, fails, _ = analyse(load_edges("loop_slow_lock.edges"))
-    assert figs["lock_slow_ns"] > figs["spe_from_ns"] == pytest.approx((mc.LOOP_STEP_AT - 22) / mc.FREF * 1e9)
+    assert figs["lock_fast_at_ns"] > figs["spe_from_ns"] == pytest.approx(((mc.LOOP_CYCLES - 21) / mc.FREF
+                                                                           + mc.LOOP_STEP_WIDE) * 1e9)
+    assert figs["lock_slow_ns"] < mc.LOOP_STEP_AT / mc.FREF * 1e9
     assert "spe_ps" not in figs and "spur_dbc" not in figs
     assert figs["spe_withheld"] == 1.0
     assert "spe_rise_ps" in figs and "spur_rise_dbc" in figs
@@ -151,7 +157,9 @@ def test_a_lock_after_the_windows_start_withholds_the_static_error():
 
 def test_a_step_under_100_ps_fails_the_run():
     figs, fails, _ = analyse(load_edges("loop_step50.edges"))
-    assert figs["step_err_ps"] == pytest.approx(-mc.LOOP_STEP_SMALL * 1e12, abs=1)
+    c = pfd_sequence(step=mc.LOOP_STEP_SMALL)
+    assert figs["step_err_ps"] == pytest.approx((c[mc.LOOP_STEP_AT] - np.mean(c[-20:])) * 1e12, abs=1e-3)
+    assert figs["step_err_ps"] > -mc.LOOP_STEP_SMALL * 1e12 - 5
     assert any(f.startswith("step:") for f in fails)
     assert "lock_ns" not in figs
 
@@ -173,7 +181,7 @@ def test_no_pfd_comparison_fails_the_run():
 
 def test_a_run_too_short_is_an_error():
     e = load_edges("loop_good.edges")
-    e["ref_rise"] = e["ref_rise"][:40]
+    e["ref_rise"] = e["ref_rise"][:mc.LOOP_STEP_AT + 20]             # the window would reach back to the step
     with pytest.raises(measure.MeasureError, match="reference edges"):
         analyse(e)
 
@@ -371,3 +379,83 @@ def test_the_count_window_may_not_start_at_the_steps_edge():
     e = load_edges("loop_good.edges")
     with pytest.raises(measure.MeasureError, match="reach back to the step"):
         analyse(e, step_at=mc.LOOP_CYCLES - 21)
+
+
+# ------------------------------------------------------------------------------------------- band pick and start check
+
+def ring_f(band, code, shift=0.0):
+    """A synthetic ring (MHz): bands 60 MHz apart at every code, concave in code, shift added everywhere."""
+    return 560.0 + 75.0 * band + 3.4 * code - 0.011 * code ** 2 + shift
+
+
+class FakeBands:
+    """Bench.pick_band's and find_start's view of a corner: sessions that return the synthetic ring, a record of
+    the bands and codes measured."""
+
+    def __init__(self, shift=0.0, check_shift=0.0):
+        self.shift, self.check_shift, self.bands, self.checks = shift, check_shift, [], []
+
+    def band_sessions(self, bands, pool):
+        self.bands.append(tuple(bands))
+        return {b: [ring_f(b, c, self.shift) for c in run.CAL_CODES] for b in bands}
+
+    def pick_band(self, pool, n=run.N_LOOP):
+        return run.Bench.pick_band(self, pool, n)
+
+    def start_check(self, band, code, i):
+        self.checks.append(code)
+        return ring_f(band, code, self.shift + self.check_shift)
+
+
+def all_bands_pick(shift):
+    cal = run.import_model("calibration")
+    counts = {b: tuple(cal.count_of(ring_f(b, c, shift) * 1e6) for c in run.CAL_CODES) for b in range(8)}
+    return cal.calibrate(counts)[8]
+
+
+@pytest.mark.parametrize("shift", [-300.0, -150.0, 0.0, 40.0, 160.0])
+def test_the_band_pick_is_the_calibrations_on_all_eight_bands(shift):
+    """The bands measured at once, then the walk towards the target, give the pick of the algorithm on all eight."""
+    fake = FakeBands(shift)
+    pick, f_meas, counts = fake.pick_band(None)
+    assert pick == all_bands_pick(shift)
+    assert fake.bands[0] == run.CAL_FIRST_BANDS
+    assert pick[0] in counts and set(counts) == set(f_meas)
+    cal = run.import_model("calibration")
+    sides = {b: cal.side_of_mid(counts[b], 8) for b in counts}
+    # a pair on opposite sides of code 64, or the walk at band 0 or 7
+    assert any(sides[b] > 0 and sides.get(b + 1, 1) < 0 for b in sides) or {0, 7} & set(sides)
+
+
+def test_a_ring_slower_than_every_first_band_walks_up():
+    fake = FakeBands(-300.0)
+    fake.pick_band(None)
+    assert fake.bands[1:] and all(len(b) == 1 and b[0] > max(run.CAL_FIRST_BANDS) for b in fake.bands[1:])
+
+
+def test_no_band_reaching_the_target_is_an_error():
+    with pytest.raises(RuntimeError, match="cal_fail"):
+        FakeBands(-600.0).pick_band(None)
+
+
+@pytest.mark.parametrize("check_shift", [0.0, 3.0, -4.0])
+def test_the_start_check_lands_inside_the_window(check_shift):
+    """The ring at the start's code runs off the sample codes' curve by check_shift MHz: the curve shifted by the
+    miss, then the secant, bring N T - Tref inside 105 to 165 ps."""
+    fake = FakeBands(0.0, check_shift)
+    notes = []
+    preset, (band, code), f0, pred, _, _ = run.find_start(fake, None, notes)
+    assert run.START_MIN_PS <= pred <= run.START_MAX_PS
+    assert f0 == pytest.approx(ring_f(band, code, check_shift))
+    assert pred == pytest.approx((8 / (f0 * 1e6) - 1e-8) * 1e12)
+    assert len(fake.checks) <= 3 and fake.checks[-1] == code
+    assert any(n.startswith("calibration band") for n in notes)
+
+
+def test_a_start_that_never_lands_is_an_error():
+    class Stuck(FakeBands):
+        def start_check(self, band, code, i):
+            self.checks.append(code)
+            return 800.0                                             # the ring deaf to its code
+    with pytest.raises(RuntimeError, match="start"):
+        run.find_start(Stuck(), None, [])

@@ -34,8 +34,8 @@ T_OV = 0.5e-9                  # PFD reset overlap: both pulses carry it
 
 # synthetic closed-loop runs for benches/run.py analyse_edges (the loop bench's analysis), in its edge layout
 LOOP_T_EDGE1 = 10e-9           # the ring starts on the reference edge here (edge 0)
-LOOP_CYCLES = 62               # reference edges 0..61, as the loop bench runs (benches/run.py CYCLES)
-LOOP_STEP_AT = 40              # the reference step's edge (benches/run.py STEP_AT)
+LOOP_CYCLES = 46               # reference edges 0..45, as the loop bench runs (benches/run.py CYCLES)
+LOOP_STEP_AT = 14              # the reference step's edge (benches/run.py STEP_AT)
 LOOP_STEP = 110e-12            # reference later by this: an error of the other sign
 LOOP_G = 0.24                  # e[k+1] = (1 - g) e[k] at the PFD
 LOOP_E0 = 150e-12              # first error (a slow start)
@@ -52,8 +52,8 @@ LOOP_START_SMALL = 28e-12      # loop_start28: the ss start of the first CI run
 LOOP_RAIL_V = -1.5             # loop_vctrl_railed: vctrl where the ss run of the first CI run sat (LR-7)
 LOOP_DRIFT_V = 2e-3            # loop_vctrl_drift: vctrl climbs this much a cycle (the pump one-sided, the ring deaf)
 LOOP_STEP_SMALL = 50e-12       # loop_step50: a reference step under 100 ps
-LOOP_G_SLOW = 0.08             # loop_slow_lock: a loop this slow locks after the window of the static phase error
-                               # opens (edge 18): 150 ps decays to 10 ps in about 33 cycles
+LOOP_STEP_WIDE = 300e-12       # loop_slow_lock: a step this wide settles to 10 ps 12 cycles after it (g = 0.24),
+                               # after the window of the static phase error opens (edge 25, 11 cycles after it)
 
 
 def loop_case(e0=LOOP_E0, step=LOOP_STEP, fall_d=0.0, vctrl_rail=None, drift=0.0, g=LOOP_G):
@@ -114,8 +114,8 @@ LOOP_CASES = {
     "loop_vctrl_drift.edges": (f"vctrl climbing {LOOP_DRIFT_V * 1e3:g} mV a cycle inside the compliance range",
                                {"drift": LOOP_DRIFT_V}),
     "loop_step50.edges": (f"a reference step of {LOOP_STEP_SMALL * 1e12:g} ps", {"step": LOOP_STEP_SMALL}),
-    "loop_slow_lock.edges": (f"g = {LOOP_G_SLOW:g}: lock after the window of the static phase error opens",
-                             {"g": LOOP_G_SLOW}),
+    "loop_slow_lock.edges": (f"a step of {LOOP_STEP_WIDE * 1e12:g} ps: lock after the window of the static phase "
+                             "error opens", {"step": LOOP_STEP_WIDE}),
 }
 
 

@@ -1,12 +1,11 @@
 loop bench, ring frequency: mdll_core free-running at a list of bands, codes and control voltages (loop open)
 * Filled in by benches/run.py: the corner's models, the leaf cells and the levels above, and the sweep: for each
 * point the band and code sources are altered, vctrl held at vmid or forced, and one transient measures the
-* frequency over cycles 3 to 9 of the fb crossings (one ngspice session: the netlist is read once).
+* frequency over rising fb crossings 3 to 7 (one ngspice session: the netlist is read once). The loop bench's band
+* pick, start check and start point (and benches/mux_match.py's ring point) are such sessions.
 * The ring starts on one reference edge (start_n released by the flop on ref), then runs free: inj_en and loop_en
 * low, as in calibration. With hold_mid high the pump ties vctrl to vmid; for a forced point hold_mid goes low
-* and Rforce connects the source Vforce. The start point's session (and the model bench's chain_lag session) also
-* runs an AC analysis, 100 kHz to 1 GHz, with vctrl forced through Rforce = 1 ohm and hold_mid low: the capacitance at
-* vctrl at 1 MHz and the gain from vctrl to vc (Vforce's AC magnitude 1 acts in AC only).
+* and Rforce connects the source Vforce (its AC magnitude 1 acts only in an AC analysis, which no session runs now).
 @HEADER@
 @NETLIST@
 .option method=trap klu

@@ -37,6 +37,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import detector  # noqa: E402
 import measure  # noqa: E402
 import spice  # noqa: E402
 
@@ -73,8 +74,6 @@ SETTLED = 20                   # the last 20 reference cycles (edges 25 to 45) a
                                # first edge withholds the static phase error and spur)
 STEP_PS = 110                  # reference later by 110 ps: an error of the other sign of at least 100 ps at the PFD
 SETTLE_TOL_PS = 10             # lock: within 10 ps of the settled phase error
-AC_F0, AC_PER_DEC = 1e5, 20   # the start point's AC run: from 100 kHz, 20 points a decade (1 MHz is point 20)
-AC_AT_1MHZ = 20
 VCTRL_LO, VCTRL_HI = 0.5, 1.3  # the pump's compliance range (cp: mismatch 3 % over 0.5-1.3 V; ring bench's ends)
 VQ_BEFORE_S = 1e-9             # vctrl is read this long before each reference edge (the pump off) for its charge
 OP_RAIL_V = 0.3                # LR-7: an operating-point node more than this outside the rails fails the run
@@ -248,73 +247,19 @@ class Bench:
         return figs["f_0"]
 
     def start_point(self, band, code, dv=0.05):
-        """The start codes' loop inputs, in one session beside the closed loop: the ring's frequency at vmid (f0),
-        its relative gain (1/f) df/dvctrl from vctrl forced to vmid -+ dv, and from an AC run with vctrl forced and
-        hold_mid low (mdll_core at its operating point, every tail on vc in place) the capacitance at vctrl at
-        1 MHz (the loop's C: loopcap, the pump's output, vi's input)."""
+        """The start codes' ring, in one session beside the closed loop: the frequency at vmid (f0) and vmid at that
+        point's operating point, and the relative gain (1/f) df/dvctrl from vctrl forced to vmid -+ dv; the two
+        forced points ((v, f in Hz), as the detector bench takes them) are returned too."""
         vm = round(self.vdd / 2, 4)
         lines = [f"let fprev = {0.9 * N_LOOP * FREF / 1e6}"]
         for i, vc in enumerate([None, round(vm - dv, 4), round(vm + dv, 4)]):
             lines += self._point_lines(i, band, code, vc, 0.9 if i else 0.7)
-        lines += self._ac_lines(0, step=False)
         name = f"start_b{band}_c{code}"
         figs = self.session(name, lines)
         self.check_points(name, figs, 3)
-        if "c_vctrl_0" not in figs:
-            raise spice.SimError(f"{name}: c_vctrl_0 not printed")
         lo, hi = figs["f_1"], figs["f_2"]
-        return dict(f0_mhz=figs["f_0"], kt_rel_per_v=(hi - lo) / (2 * dv) / ((hi + lo) / 2),
-                    c_loop_f=figs["c_vctrl_0"])
-
-    def _ac_lines(self, i, step=True):
-        """An AC run of mdll_core at its operating point with vctrl forced to VDD/2 (hold_mid low, Rforce 1 ohm,
-        Vforce's AC magnitude 1): the capacitance at vctrl at 1 MHz and the gain from vctrl to vc (vc_gain_i.txt).
-        With step (the start point's session: it reads the session's forced points), then the loop's response
-        where it acts: two transients with vctrl stepped, the ring free, then injected with the loop on
-        (chain_step_lines: chain_free_i.txt, chain_step_i.txt)."""
-        return (["alter vhold dc = 0", "alter rforce r = 1", f"alter vforce dc = {round(self.vdd / 2, 4)}",
-                f"ac dec {AC_PER_DEC} {AC_F0:g} 1e9",
-                "let cv = imag(-i(vforce)) / (2 * pi * real(frequency))",
-                f"let c_vctrl_{i} = cv[{AC_AT_1MHZ}]",
-                "let gvc = mag(v(xcore.vc))",
-                f"wrdata vc_gain_{i}.txt gvc",
-                f"print c_vctrl_{i}"] + (chain_step_lines(i, self.vdd) if step else []))
-
-    def _ac_figures(self, figs, name, i, step=True):
-        """(capacitance at vctrl, the tuning chain's lag) of the AC run i of session name: with step, the ChainLag
-        of the transients after it (the ring's measured response, the charge's landing time, the charge per unit of
-        error and the mux's pull on the reference, chain_step_figures); without, one pole at the -3 dB point of the
-        gain from vctrl to vc."""
-        if f"c_vctrl_{i}" not in figs:
-            raise spice.SimError(f"{name}: c_vctrl_{i} not printed")
-        if step:
-            return figs[f"c_vctrl_{i}"], chain_step_figures(self.folder / name / f"chain_free_{i}.txt",
-                                                            self.folder / name / f"chain_step_{i}.txt")
-        f, (gvc,) = read_columns(self.folder / name / f"vc_gain_{i}.txt", 1)
-        return figs[f"c_vctrl_{i}"], chain_lag_s(f, gvc)
-
-    def chain_lags(self, points, name="chain_lag"):
-        """The tuning chain's lag (s) as one pole and the capacitance at vctrl (F) at each (band, code), from AC runs
-        of mdll_core in one session (every tail on vc in place, as in the loop); no step transient (the model bench's
-        model carries the one pole)."""
-        lines = []
-        for i, (band, code) in enumerate(points):
-            lines += [f"alter vp{2 - j} dc = {bit}*vdd_v" for j, bit in enumerate(bits(band, 3))]
-            lines += [f"alter vc{6 - j} dc = {bit}*vdd_v" for j, bit in enumerate(bits(code, 7))]
-            lines += self._ac_lines(i, step=False)
-        figs = self.session(name, lines)
-        out = []
-        for i in range(len(points)):
-            c_vctrl, tau = self._ac_figures(figs, name, i, step=False)
-            out.append((tau, c_vctrl))
-        return out
-
-    def gain_per_volt(self, band, code, dv=0.05):
-        """Relative ring gain (1/f) df/dvctrl around vmid = VDD/2, from two forced control voltages."""
-        vm = self.vdd / 2
-        lo, hi = self.sweep("freq_gain", [(band, code, round(vm - dv, 4)), (band, code, round(vm + dv, 4))],
-                            f_first_mhz=0.9 * N_LOOP * FREF / 1e6)
-        return (hi - lo) / (2 * dv) / ((hi + lo) / 2)
+        return dict(f0_mhz=figs["f_0"], vmid_v=figs["vmid0_0"], kt_rel_per_v=(hi - lo) / (2 * dv) / ((hi + lo) / 2),
+                    points=((round(vm - dv, 4), lo * 1e6), (round(vm + dv, 4), hi * 1e6)))
 
     # --- closed loop ---------------------------------------------------------------------------------------
     def ref_pwl(self, t_edge1, cycles, step_at, step_s, edge=0.375e-9):
@@ -396,19 +341,6 @@ def read_columns(path, count):
     if a.ndim != 2 or a.shape[1] != 2 * count or len(a) < 3:
         raise spice.SimError(f"{path}: expected {2 * count} columns of data, got {a.shape}")
     return a[:, 0], [a[:, 2 * i + 1] for i in range(count)]
-
-
-def chain_lag_s(f, gain):
-    """The tuning chain's lag as one pole: tau = 1 / (2 pi f3), f3 where the gain from vctrl to vc has fallen to
-    1/sqrt(2) of its value at the lowest frequency (log-interpolated)."""
-    rel = np.asarray(gain) / gain[0]
-    below = np.flatnonzero(rel < 1 / math.sqrt(2))
-    if len(below) == 0 or below[0] == 0:
-        raise spice.SimError("tuning chain: the gain from vctrl to vc has no -3 dB point in the .noise run")
-    i = below[0]
-    x = np.interp(math.log(1 / math.sqrt(2)), [math.log(rel[i]), math.log(rel[i - 1])],
-                  [math.log(f[i]), math.log(f[i - 1])])
-    return 1.0 / (2 * math.pi * math.exp(x))
 
 
 def import_model(name):
@@ -677,145 +609,26 @@ def analyse_loop(datfile, t_edge1, vdd, n=N_LOOP, step_at=STEP_AT, icp_a=(160e-6
 
 # --- the model on the same start and step (step_match) -----------------------------------------------------------
 
-def _area(y, x):
-    """The trapezoid rule."""
-    return float(np.sum(0.5 * (y[1:] + y[:-1]) * np.diff(x)))
+def loop_meas(start, pump, pfd, det):
+    """The loop model's measured quantities (model/params.py's meas, SI units) from this bench's block figures by
+    name: the start codes' ring (start_point: f0_mhz, kt_rel_per_v, vmid_v), the pump at vmid (icp_up_a, icp_dn_a,
+    and cp_mismatch's leak_na), the PFD (loop_pfd's t_ov_ns, pfd_offset_ps) and the detector bench's dict (G, kappa,
+    the charge's landing time, the chain's step response, the capacitance at vctrl), through params.measured, the
+    model bench's builder too."""
+    params = import_model("params")
+    return params.measured(f0_hz=start["f0_mhz"] * 1e6, kt_rel_per_v=start["kt_rel_per_v"], vmid_v=start["vmid_v"],
+                           icp_up_a=pump["icp_up_a"], icp_dn_a=pump["icp_dn_a"], leak_a=pump["leak_na"] * 1e-9,
+                           c_loop_f=det["c_loop_f"], t_ov_s=pfd["t_ov_ns"] * 1e-9,
+                           offset_s=pfd["pfd_offset_ps"] * 1e-12, det=det)
 
 
-class ChainLag(float):
-    """The tuning chain's lag (s) from the start point's session, with the loop's response measured where it acts
-    (chain_step_figures). The float is the delay of the measured step response, the area of 1 - s from the step on
-    (the lag one pole would need to lose as much of the first cycle's correction), so the bench's chain_pole_mhz
-    stays comparable; the attributes carry the response itself, when the pump's charge lands after the reference
-    edge, the charge per unit of error, and the mux's pull on the reference edge. The loop bench passes it to
-    model_step as tau_chain_s."""
-
-    def __new__(cls, step_t_s, step_s, t_charge_s, i_eff_a, ref_kick, e_levels_s):
-        t, s = np.asarray(step_t_s, dtype=float), np.asarray(step_s, dtype=float)
-        obj = super().__new__(cls, _area(1.0 - s, t))
-        obj.step_t_s, obj.step_s, obj.t_charge_s, obj.i_eff_a = t, s, t_charge_s, i_eff_a
-        obj.ref_kick, obj.e_levels_s = ref_kick, e_levels_s
-        return obj
-
-
-def chain_step_lines(i, vdd, e_free_s=(45e-12, -45e-12), t_first=2e-9, cycles=8, step_in=4.5, ramp=1e-10,
-                     edge=0.375e-9, t_free=27e-9, free_after=30e-9):
-    """Two transients of mdll_core with vctrl forced through Rforce = 1 ohm (hold_mid low) that step vctrl from v_a
-    to v_b, where the free ring's N T - Tref is e_free_s (+-45 ps: a correction of about 90 ps around the loop's
-    settled point), v_a and v_b on the line through the start point's forced points 1 and 2 (vctrl = VDD/2 -+ dv:
-    ngspice's plots tran2 and tran3 of the start point's session).
-    1. The ring free (injection and loop off, as the points), started by the deck's reference edge; vctrl steps at
-       t_free (the ring's start-up over by then) and the run goes on free_after: chain_free_i.txt, fb at the mux
-       input (differential).
-    2. Injection and the loop on from the operating point (no enable transient inside the run): the reference (a
-       pulse with the loop bench's 0.375 ns edges) starts the ring at t_first and injects every 10 ns after it;
-       vctrl steps in the quiet middle of reference cycle step_in, and the pump's current flows into the forcing
-       source: chain_step_i.txt, ref and fb at the mux inputs (differential) and i(vforce). At a fixed vctrl the
-       injected ring's error still settles slowly at ss (142, 89, 60, 45, 39 ps at the first five comparisons,
-       design run build/run/hG/old_ss63; cause not found), so chain_step_figures reads its levels from the third
-       cycle on, and the level before the step is not fully settled there.
-    chain_step_figures reads both."""
-    t_step = t_first + step_in * TREF
-    tstop = t_first + cycles * TREF + 4e-9
-    lines = ["let kv_s = (tran3.f_2 - tran2.f_1) / (tran3.vctrl0_2 - tran2.vctrl0_1)"]
-    for name, e in zip(("va_s", "vb_s"), e_free_s):
-        lines.append(f"let {name} = tran3.vctrl0_2 + ({N_LOOP} / ({TREF:g} + {e:g}) / 1e6 - tran3.f_2) / kv_s")
-    lines += ["print kv_s va_s vb_s", "set va_v = $&va_s", "set vb_v = $&vb_s",      # variables outlive the plot
-              "alter vhold dc = 0", "alter rforce r = 1", "alter vforce dc = $va_v",
-              f"alter @vforce[pulse] = [ $va_v $vb_v {t_free:g} {ramp:g} {ramp:g} 1 2 ]",
-              f"tran 2.5e-11 {t_free + free_after:g} 0 2.5e-11",
-              "let fbd = v(xcore.fb_p) - v(xcore.fb_n)",
-              f"wrdata chain_free_{i}.txt fbd",
-              f"alter @vrefin[pulse] = [ 0 {vdd} {t_first:g} {edge:g} {edge:g} {TREF / 2 - edge:g} {TREF:g} ]",
-              f"alter vinj dc = {vdd}", f"alter vloop dc = {vdd}",
-              f"alter @vforce[pulse] = [ $va_v $vb_v {t_step:g} {ramp:g} {ramp:g} 1 2 ]",
-              f"tran 2.5e-11 {tstop:g} 0 2.5e-11",
-              "let refd = v(xcore.ref_p) - v(xcore.ref_n)",
-              "let fbd = v(xcore.fb_p) - v(xcore.fb_n)",
-              "let ivf = i(vforce)",
-              f"wrdata chain_step_{i}.txt refd fbd ivf"]
-    return lines
-
-
-def chain_step_figures(free_path, step_path, n=N_LOOP, base=(2, 3), final=(6, 7), t_free=27e-9, ramp=1e-10,
-                       before=(-10e-9, -0.5e-9), settled_from=20e-9):
-    """From chain_step_lines' runs (same defaults): the ring's response to the step of vctrl, when the pump's
-    charge lands after the reference edge, and the charge per unit of error.
-
-    Step response (run 1, the free ring): each period between rising fb edges less the mean of those whose middle
-    lies `before` the step, over the mean change of those from settled_from on: s at each period's middle, in time
-    from the middle of the source's step, from (0, 0).
-    Charge (run 2): reference edges k = 0 (the ring's start), 1, 2, ... at the mux; cycle k runs from edge k to the
-    comparison at edge k + 1. i(vforce) (the pump's current, which the forcing source takes) from 1 ns before to
-    4 ns after each reference edge (the step lies 5 ns off every window); i_eff = (Q_a - Q_b) / (e_a - e_b) between
-    the comparisons that close the cycles `base` (before the step) and `final` (settled after it), e at the mux
-    inputs (ring late positive); the landing time is the centroid of the difference of the two levels' current
-    pulses from the reference edge (what the two share, the pump's switching, cancels). The mux's pull on the
-    reference: kappa = -(d_b - d_a) / (e_b - e_a), d the reference edge at the mux less k Tref (the source's edges
-    are periodic), averaged over the same comparisons. Returns ChainLag."""
-    t, (fbd,) = read_columns(free_path, 1)
-    edges = measure.crossings(t, fbd, 0.0, "rise")
-    per, mid = np.diff(edges), 0.5 * (edges[1:] + edges[:-1]) - (t_free + ramp / 2)
-    pre, post = (mid > before[0]) & (mid < before[1]), mid >= settled_from
-    if np.sum(pre) < 4 or np.sum(post) < 4:
-        raise spice.SimError(f"{free_path}: {np.sum(pre)} periods before the step and {np.sum(post)} settled, "
-                             "4 of each needed")
-    p0, d_inf = float(np.mean(per[pre])), float(np.mean(per[post]) - np.mean(per[pre]))
-    if not d_inf < 0:
-        raise spice.SimError(f"{free_path}: the ring's period did not fall with vctrl's step ({d_inf * 1e12:.3g} ps)")
-    keep = mid > 0
-    ts = np.concatenate([[0.0], mid[keep]])
-    ss = np.concatenate([[0.0], (per[keep] - p0) / d_inf])
-    t, (refd, fbd, ivf) = read_columns(step_path, 3)
-    t_ref = measure.crossings(t, refd, 0.0, "rise")
-    t_fb = measure.crossings(t, fbd, 0.0, "rise")
-    ka, kb = [k + 1 for k in base], [k + 1 for k in final]
-    if len(t_ref) < max(kb) + 1 or len(t_fb) < 2:
-        raise spice.SimError(f"{step_path}: {len(t_ref)} reference edges, {max(kb) + 1} needed")
-    e = np.array([t_fb[np.argmin(np.abs(t_fb - t_ref[k]))] - t_ref[k] for k in ka + kb])
-    if np.any(np.abs(e) > 0.25 * TREF / n):
-        raise spice.SimError(f"{step_path}: a comparison outside the select window (errors {e * 1e12} ps)")
-    # the charge and its first moment about the reference edge in each window, on the run's own time points
-    cq = np.concatenate([[0.0], np.cumsum(0.5 * (ivf[1:] + ivf[:-1]) * np.diff(t))])
-    ti = t * ivf
-    cm = np.concatenate([[0.0], np.cumsum(0.5 * (ti[1:] + ti[:-1]) * np.diff(t))])
-
-    def window(k):
-        lo, hi = t_ref[k] - 1e-9, t_ref[k] + 4e-9
-        q = np.interp(hi, t, cq) - np.interp(lo, t, cq)
-        return q, np.interp(hi, t, cm) - np.interp(lo, t, cm) - t_ref[k] * q
-    qa, ma = np.mean([window(k) for k in ka], axis=0)
-    qb, mb = np.mean([window(k) for k in kb], axis=0)
-    ea, eb = float(np.mean(e[:len(ka)])), float(np.mean(e[len(ka):]))
-    dq = float(qa - qb)
-    if not (ea - eb > 0 and dq > 0):
-        raise spice.SimError(f"{step_path}: no charge against the error (errors {ea * 1e12:.4g} and {eb * 1e12:.4g} "
-                             f"ps, charge difference {dq * 1e15:.4g} fC)")
-    d = t_ref - np.arange(len(t_ref)) * TREF
-    kappa = float(np.mean(d[kb]) - np.mean(d[ka])) / (ea - eb)
-    return ChainLag(ts, ss, float(ma - mb) / dq, dq / (ea - eb), kappa, (ea, eb))
-
-
-def model_step(inputs, first_err_s, cycles=CYCLES - 1, step_at=STEP_AT - 1, step_s=STEP_PS * 1e-12):
-    """The loop model (model/mdll.py) with the loop inputs that this bench measured at the corner, run from the
-    transistor run's first error with the same reference step, and g fitted from its up and dn widths as on the
-    transistors. The tuning chain comes as the start point's ChainLag (tau_chain_s): the ring's measured step
-    response to vctrl, the time the pump's charge lands after the reference edge, the PFD's gain G = i_eff / Icp
-    (the measured charge per unit of error over the pump's mean current at vmid) and the mux's pull on the
-    reference edge; a plain number is one pole. The model's cycle k is the comparison at reference edge k + 1
-    (its cycle 0 is the first comparison), so the step's cycle is STEP_AT - 1. Returns (g_model, params)."""
+def model_step(meas, vdd_v, first_err_s, cycles=CYCLES - 1, step_at=STEP_AT - 1, step_s=STEP_PS * 1e-12):
+    """The loop model (model/mdll.py) built by the shared builder (model/params.py loop_params) from meas, run from
+    the transistor run's first error with the same reference step, and g fitted from its up and dn widths as on the
+    transistors (step_gain). The model's cycle k is the comparison at reference edge k + 1 (its cycle 0 is the first
+    comparison), so the step's cycle is STEP_AT - 1. Returns (g_model, params)."""
     mdll = import_model("mdll")
-    lag = inputs["tau_chain_s"]
-    if getattr(lag, "step_t_s", None) is not None:
-        chain = dict(chain_step=(lag.step_t_s, lag.step_s), t_charge_s=lag.t_charge_s, ref_kick=lag.ref_kick,
-                     pfd_gain=lag.i_eff_a / (0.5 * (inputs["icp_up_a"] + inputs["icp_dn_a"])))
-    else:
-        chain = dict(tau_chain_s=float(lag))
-    p = mdll.LoopParams(n=N_LOOP, fref_hz=FREF, f0_hz=inputs["f0_mhz"] * 1e6,
-                        kt_rel_per_v=inputs["kt_rel_per_v"], icp_up_a=inputs["icp_up_a"],
-                        icp_dn_a=inputs["icp_dn_a"], c_loop_f=inputs["c_loop_f"], t_ov_s=inputs["t_ov_s"],
-                        offset_s=inputs["offset_s"], vmid_v=inputs["vmid_v"], vctrl_lo_v=VCTRL_LO,
-                        vctrl_hi_v=VCTRL_HI, vdd_v=inputs["vdd_v"], **chain)
+    p = import_model("params").loop_params(N_LOOP, meas, vdd_v)
     r = mdll.run_loop(p, cycles, first_err_s, step_at=step_at, step_s=step_s, seed=1)
     g = step_gain((r.up_s - r.dn_s)[step_at:])
     return g, p
@@ -898,6 +711,25 @@ def timed(fn, *a, **kw):
     return fn(*a, **kw), (time.monotonic() - t0) / 60
 
 
+def start_and_detector(b, band, code):
+    """One worker beside the closed loop: the start codes' ring (Bench.start_point), then the detector block bench
+    at the same codes on its forced points (benches/detector.py: G, kappa, the charge's landing time, the chain's step
+    response, the capacitance at vctrl, with vctrl forced). Returns ((start figures, detector dict), minutes)."""
+    sp, m_start = timed(b.start_point, band, code)
+    det, m_det = timed(detector.measure_detector, b, band, code, N_LOOP, points=sp["points"])
+    return (sp, det), {"start": m_start, "detector": m_det}
+
+
+def pump_and_pfd(b):
+    """One worker beside the closed loop: the pump's and the PFD's own decks (cp_mismatch.sp, loop_pfd.sp). Returns
+    (their figures, minutes)."""
+    figs, mins = {}, {}
+    for deck, name in (("cp_mismatch.sp", "cp"), ("loop_pfd.sp", "pfd")):
+        res, mins[name] = timed(spice.run, b.block_deck(deck), b.folder / name, name)
+        figs.update(res)
+    return figs, mins
+
+
 def find_start(b, pool, notes):
     """The closed-loop run's start: the band and code for N = 8 by the calibration's algorithm (Bench.pick_band),
     then a code about FIRST_ERR_PS slow (choose_start on the sample codes' curve), checked on the ring at vmid
@@ -957,27 +789,26 @@ def loop(args):
                    start_f0_check_mhz=f0_check, start_err_pred_ps=pred)
         t_loop = time.monotonic()
         loop_job = pool.submit(b.loop_run, sband, scode)
-        side = {name: pool.submit(timed, spice.run, b.block_deck(deck), folder / name, name)
-                for deck, name in (("cp_mismatch.sp", "cp"), ("loop_pfd.sp", "pfd"))}
-        side["start"] = pool.submit(timed, b.start_point, sband, scode)
-        side_min = {}
-        for name, job in side.items():
-            res, side_min[name] = job.result()         # a failed run raises its SimError here
-            if name == "start":
-                sp = res
-            else:
-                out.update(res)
+        ring_job = pool.submit(start_and_detector, b, sband, scode)
+        block_job = pool.submit(pump_and_pfd, b)
+        (sp, det), side_min = ring_job.result()        # a failed run raises its SimError here
+        blocks, more = block_job.result()
+        side_min.update(more)
         dat, t_edge1, run_dir = loop_job.result()
         min_loop = (time.monotonic() - t_loop) / 60
     notes.append(f"minutes: band pick {min_pick:.1f}, start check {min_check:.1f}, closed loop {min_loop:.1f}; "
                  "beside it: " + ", ".join(f"{k} {v:.1f}" for k, v in side_min.items())
                  + f"; whole bench {(time.monotonic() - t_start) / 60:.1f}")
-    for k in ("icp_ua", "t_ov_ns", "pfd_offset_ps"):
+    out.update(blocks)
+    for k in ("icp_ua", "leak_na", "t_ov_ns", "pfd_offset_ps"):
         if k not in out:
             raise spice.SimError(f"loop inputs: {k} not printed by the pump or PFD bench")
     iup, idn = pump_at_vmid(folder / "cp", b.vdd)
     out["icp_up_ua"], out["icp_dn_ua"] = iup * 1e6, idn * 1e6
-    out.update(start_f0_mhz=sp["f0_mhz"], kvco_rel_per_v=sp["kt_rel_per_v"], c_loop_pf=sp["c_loop_f"] * 1e12)
+    out.update(start_f0_mhz=sp["f0_mhz"], start_vmid_v=sp["vmid_v"], kvco_rel_per_v=sp["kt_rel_per_v"],
+               c_loop_pf=det["c_loop_f"] * 1e12, i_eff_ua=det["i_eff_a"] * 1e6, ref_kick=det["ref_kick"],
+               t_charge_ns=det["t_charge_s"] * 1e9, chain_delay_ns=det["chain_delay_ns"],
+               det_e_a_ps=det["e_a_ps"], det_e_b_ps=det["e_b_ps"])
     op_figs, op_notes, op_fails = check_op(measure.read_op_raw(run_dir / "op.raw"), b.vdd)
     out.update(op_figs)
     notes += op_notes
@@ -988,15 +819,22 @@ def loop(args):
     out["op_homotopy"] = next((lvl for lvl, pat in ((3, r"transient op"), (2, r"source stepping"),
                                                     (1, r"gmin stepping")) if re.search(pat, log, re.I)), 0)
     try:
-        figs, run_fails, trace = analyse_loop(dat, t_edge1, b.vdd, icp_a=(iup, idn), c_loop_f=sp["c_loop_f"])
+        figs, run_fails, trace = analyse_loop(dat, t_edge1, b.vdd, icp_a=(iup, idn), c_loop_f=det["c_loop_f"])
     except measure.MeasureError as ex:                 # the run can't be read as a loop: the figures so far, then fail
         figs, run_fails, trace = {}, [f"analysis: {ex}"], None
     out.update(figs)
     fails += run_fails
-    # the model on the same start and step (step_match): its parameters come from the shared builder and the
-    # detector block bench, not merged into this branch yet, so step_err_pct stays unprinted and its row fails
-    notes.append("step_match: not computed (the detector block bench and the shared parameter builder are not in "
-                 "this tree yet)")
+    # the model on the same start and step (step_match), built by the shared builder from the block figures and the
+    # detector bench; no model (a garbled measurement): step_err_pct stays unprinted and its row fails
+    try:
+        meas = loop_meas(sp, dict(icp_up_a=iup, icp_dn_a=idn, leak_na=out["leak_na"]), out, det)
+        out["pfd_gain"] = meas["pfd_gain"]
+        g_model, _ = model_step(meas, b.vdd, figs["first_err_raw_ps"] * 1e-12)
+        out["g_model"] = g_model
+        out["g_tran"] = figs["step_g"]
+        out["step_err_pct"] = 100 * abs(g_model - figs["step_g"]) / figs["step_g"]
+    except (ImportError, KeyError, ValueError, ZeroDivisionError, measure.MeasureError) as ex:
+        notes.append(f"step_match: not computed ({type(ex).__name__}: {ex})")
     for k, v in out.items():
         print(f"{k} = {v:.6g}")
     if out.get("spe_withheld"):

@@ -286,41 +286,66 @@ def test_waveforms_reduce_to_the_same_figures(tmp_path):
 
 # ------------------------------------------------------------------------------------------- the model's step
 
+def bench_meas(**kw):
+    """meas for the shared builder (model/params.py) as the loop bench makes it, the tuning chain as one pole."""
+    m = dict(f0_hz=800e6 / (1 + 150e-12 * mc.FREF), kt_rel_per_v=0.36, vmid_v=0.9, icp_up_a=160e-6, icp_dn_a=160e-6,
+             leak_a=0.0, c_loop_f=2e-12, t_ov_s=0.3e-9, offset_s=0.0, pfd_gain=1.0, ref_kick=0.0, t_charge_s=0.0,
+             tau_chain_s=0.0)
+    m.update(kw)
+    return m
+
+
 def test_model_step_on_the_bench_inputs():
     """g of the loop model on the bench's start and step, fitted as on the transistors, against the linear
     g = Tref kt Icp / C (architecture: loop equations)."""
-    kt, icp, c = 0.36, 160e-6, 2e-12
-    inputs = dict(f0_mhz=800 / (1 + 150e-12 * mc.FREF), kt_rel_per_v=kt, icp_up_a=icp, icp_dn_a=icp, c_loop_f=c,
-                  t_ov_s=0.3e-9, offset_s=0.0, vmid_v=0.9, vdd_v=1.8, tau_chain_s=0.0)
-    g, p = run.model_step(inputs, 150e-12)
-    assert g == pytest.approx(kt * icp / (c * mc.FREF), rel=0.05)
+    m = bench_meas()
+    g, p = run.model_step(m, 1.8, 150e-12)
+    assert g == pytest.approx(m["kt_rel_per_v"] * m["icp_up_a"] / (m["c_loop_f"] * mc.FREF), rel=0.05)
     assert p.n == 8 and p.vctrl_lo_v == run.VCTRL_LO and p.vctrl_hi_v == run.VCTRL_HI
 
 
 def test_the_chains_lag_slows_the_fitted_decay():
     """With the tuning chain's lag the model's correction decays more slowly than the linear g: the loop bench's
     model takes the lag so that it is compared with the transistors on the same terms."""
-    kt, icp, c = 0.46, 158e-6, 2.03e-12
-    base = dict(f0_mhz=800.0, kt_rel_per_v=kt, icp_up_a=icp, icp_dn_a=icp, c_loop_f=c, t_ov_s=0.33e-9,
-                offset_s=0.0, vmid_v=0.9, vdd_v=1.8)
-    g0, _ = run.model_step({**base, "tau_chain_s": 0.0}, 150e-12)
-    g1, p = run.model_step({**base, "tau_chain_s": 6.6e-9}, 150e-12)
+    base = dict(f0_hz=800e6, kt_rel_per_v=0.46, icp_up_a=158e-6, icp_dn_a=158e-6, c_loop_f=2.03e-12,
+                t_ov_s=0.33e-9)
+    g0, _ = run.model_step(bench_meas(**base), 1.8, 150e-12)
+    g1, p = run.model_step(bench_meas(**base, tau_chain_s=6.6e-9), 1.8, 150e-12)
     assert p.tau_chain_s == 6.6e-9
     assert g1 < 0.6 * g0
 
 
-def test_chain_lag_of_one_pole():
-    """The lag read from a one-pole gain curve is that pole's time constant."""
-    f = np.logspace(3, 9, 61)
-    tau = 5e-9
-    gain = 0.8 / np.sqrt(1 + (2 * np.pi * f * tau) ** 2)
-    assert run.chain_lag_s(f, gain) == pytest.approx(tau, rel=0.02)
+def test_a_garbled_measurement_builds_no_model():
+    with pytest.raises(ValueError):
+        run.model_step(bench_meas(c_loop_f=float("nan")), 1.8, 150e-12)
+    m = bench_meas()
+    del m["leak_a"]
+    with pytest.raises(ValueError):
+        run.model_step(m, 1.8, 150e-12)
 
 
-def test_chain_lag_without_a_corner_fails():
-    f = np.logspace(3, 6, 31)
-    with pytest.raises(run.spice.SimError):
-        run.chain_lag_s(f, np.ones_like(f))
+def test_the_loop_bench_builds_the_model_benchs_parameters():
+    """CR-2: from the same measurements (tests/cases/params_case.json, N = 8) the loop bench's builder (loop_meas
+    on its block figures by name) gives the parameters that the shared builder gives on the measurements written
+    out key by key (tests/test_params.py's meas_of, the model bench's)."""
+    import params
+    import test_params as tp
+    raw, _ = tp.case()
+    d = dict(raw["det"]["8"], chain_step=tuple(np.asarray(x) for x in raw["det"]["8"]["chain_step"]))
+    start = dict(f0_mhz=raw["pick"]["f_hz"]["8"] / 1e6, kt_rel_per_v=raw["pick"]["kt_rel_per_v"]["8"],
+                 vmid_v=raw["pick"]["vmid_v"]["8"])
+    pump = dict(icp_up_a=raw["cp"]["icp_a"][0], icp_dn_a=raw["cp"]["icp_a"][1], leak_na=raw["cp"]["leak_a"] * 1e9)
+    pfd = dict(t_ov_ns=raw["pfd"]["t_ov_s"] * 1e9, pfd_offset_ps=raw["pfd"]["offset_s"] * 1e12)
+    mine = params.loop_params(8, run.loop_meas(start, pump, pfd, d), raw["vdd_v"])
+    want = params.loop_params(8, tp.meas_of(raw, 8), raw["vdd_v"])
+    for k, v in vars(want).items():
+        w = getattr(mine, k)
+        if isinstance(v, tuple):
+            assert all(np.array_equal(a, b) for a, b in zip(v, w)), k
+        elif isinstance(v, float):
+            assert w == pytest.approx(v, rel=1e-12, abs=1e-30), k       # the unit changes of the figures by name
+        else:
+            assert w == v, k
 
 
 # ------------------------------------------------------------------------------------------- the start codes

@@ -488,6 +488,7 @@ def analyse_edges(e, t_edge1, n=N_LOOP, step_at=STEP_AT, icp_a=(160e-6, 160e-6),
     win = slice(len(err) - settled_cycles, len(err))   # the window's comparisons, edges w0 + 1 to last
     settled = float(np.mean(err[win]))
     figs.update(settled_err_ps=settled * 1e12, settled_pp_ps=float(np.ptp(err[win])) * 1e12,
+                settled_dev_ps=float(np.max(np.abs(err[win] - settled))) * 1e12,
                 first_err_raw_ps=err[0] * 1e12, first_err_ps=(err[0] - settled) * 1e12,
                 step_err_ps=(err[js] - settled) * 1e12, step_before_ps=float(np.mean(err[js - 3:js])) * 1e12)
     if figs["first_err_ps"] < MIN_ERR_PS:
@@ -543,6 +544,11 @@ def analyse_edges(e, t_edge1, n=N_LOOP, step_at=STEP_AT, icp_a=(160e-6, 160e-6),
         figs["step_bw_mhz"] = measure.bandwidth_mhz(g, FREF)
     except measure.MeasureError as ex:
         fails.append(f"step response: {ex}")
+    try:
+        figs["step_g_decay"] = fit_decay(corr[js:])
+    except measure.MeasureError as ex:
+        figs.pop("step_g_decay", None)
+        fails.append(f"step response (decay fit): {ex}")
     both = ~np.isnan(w["up"]) & ~np.isnan(w["dn"])
     figs["t_ov_loop_ns"] = float(np.median(np.minimum(w_up, w_dn)[both])) * 1e9 if np.any(both) else math.nan
     # vctrl inside the pump's compliance range
@@ -594,6 +600,34 @@ def analyse_edges(e, t_edge1, n=N_LOOP, step_at=STEP_AT, icp_a=(160e-6, 160e-6),
     return figs, fails, (tk, err, vt, vv)
 
 
+def fit_decay(corr, skip_first=1):
+    """g of c[k] = A (1 - g)^k + b, fitted by least squares over every correction given (the first skip_first, the
+    step's own cycle, left out; A and b free, 1 - g on a grid of 0.001 refined to 1e-6): printed beside step_g, not a
+    row's figure. Every cycle weighs the same, so the settled cycles' pattern, on which A (1 - g)^k is near zero,
+    hardly moves it; on a response that rings (the chain's lag) it follows the envelope, which the lag sets more than
+    the loop's gain. A fit that does not decay (1 - g at the grid's ends, A zero) raises MeasureError."""
+    c = np.asarray(corr, dtype=float)[skip_first:]
+    if len(c) < 4 or not np.all(np.isfinite(c)):
+        raise measure.MeasureError(f"{len(c)} corrections after the step (4 finite ones needed)")
+    if np.ptp(c) <= 1e-6 * np.max(np.abs(c)):
+        raise measure.MeasureError("corrections don't decay: nothing to fit a loop gain to")
+    k = np.arange(len(c))
+
+    def best(rs):
+        x = rs[:, None] ** k[None, :]                    # one row a trial ratio
+        xm, cm = x.mean(axis=1, keepdims=True), c.mean()
+        sxx = np.sum((x - xm) ** 2, axis=1)
+        a = np.sum((x - xm) * (c - cm), axis=1) / np.where(sxx > 0, sxx, np.inf)
+        res = np.sum((c - cm - a[:, None] * (x - xm)) ** 2, axis=1)
+        i = int(np.argmin(res))
+        return rs[i], a[i], i
+    r, a, i = best(np.linspace(0.001, 0.999, 999))
+    if i in (0, 998) or a == 0:
+        raise measure.MeasureError("corrections don't decay: nothing to fit a loop gain to")
+    r, a, _ = best(np.linspace(r - 0.001, r + 0.001, 2001))
+    return float(1.0 - r)
+
+
 def step_gain(corr):
     """The loop gain g from the per-cycle pump correction w_up - w_dn from the step's comparison to the run's end
     (the transistors' and the model's alike), the step's own comparison left out (measure.fit_loop_gain)."""
@@ -626,12 +660,13 @@ def model_step(meas, vdd_v, first_err_s, cycles=CYCLES - 1, step_at=STEP_AT - 1,
     """The loop model (model/mdll.py) built by the shared builder (model/params.py loop_params) from meas, run from
     the transistor run's first error with the same reference step, and g fitted from its up and dn widths as on the
     transistors (step_gain). The model's cycle k is the comparison at reference edge k + 1 (its cycle 0 is the first
-    comparison), so the step's cycle is STEP_AT - 1. Returns (g_model, params)."""
+    comparison), so the step's cycle is STEP_AT - 1. Returns (g_model, params, the model's corrections from the
+    step's cycle on)."""
     mdll = import_model("mdll")
     p = import_model("params").loop_params(N_LOOP, meas, vdd_v)
     r = mdll.run_loop(p, cycles, first_err_s, step_at=step_at, step_s=step_s, seed=1)
-    g = step_gain((r.up_s - r.dn_s)[step_at:])
-    return g, p
+    corr = (r.up_s - r.dn_s)[step_at:]
+    return step_gain(corr), p, corr
 
 
 def pump_at_vmid(folder, vdd):
@@ -829,10 +864,13 @@ def loop(args):
     try:
         meas = loop_meas(sp, dict(icp_up_a=iup, icp_dn_a=idn, leak_na=out["leak_na"]), out, det)
         out["pfd_gain"] = meas["pfd_gain"]
-        g_model, _ = model_step(meas, b.vdd, figs["first_err_raw_ps"] * 1e-12)
+        g_model, _, corr_model = model_step(meas, b.vdd, figs["first_err_raw_ps"] * 1e-12)
         out["g_model"] = g_model
         out["g_tran"] = figs["step_g"]
         out["step_err_pct"] = 100 * abs(g_model - figs["step_g"]) / figs["step_g"]
+        # the same comparison on the decay fit (fit_decay: printed, not the row's figure)
+        out["g_model_decay"] = fit_decay(corr_model)
+        out["step_decay_pct"] = 100 * abs(out["g_model_decay"] - figs["step_g_decay"]) / figs["step_g_decay"]
     except (ImportError, KeyError, ValueError, ZeroDivisionError, measure.MeasureError) as ex:
         notes.append(f"step_match: not computed ({type(ex).__name__}: {ex})")
     for k, v in out.items():

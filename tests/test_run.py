@@ -58,6 +58,8 @@ def test_first_settled_and_step_error(good):
     settled = np.mean(c[-20:]) + mc.LOOP_SKEW                           # the window's 20 comparisons
     assert figs["first_err_raw_ps"] == pytest.approx((mc.LOOP_E0 + mc.LOOP_SKEW) * 1e12, abs=1e-3)
     assert figs["settled_err_ps"] == pytest.approx(settled * 1e12, abs=1e-3)
+    dev = np.max(np.abs(c[-20:] + mc.LOOP_SKEW - settled))              # the window's widest comparison
+    assert figs["settled_dev_ps"] == pytest.approx(dev * 1e12, abs=1e-3)
     assert figs["first_err_ps"] == pytest.approx((mc.LOOP_E0 + mc.LOOP_SKEW - settled) * 1e12, abs=1e-3)
     step_err = c[mc.LOOP_STEP_AT] + mc.LOOP_SKEW - settled
     assert figs["step_err_ps"] == pytest.approx(step_err * 1e12, abs=1e-3)
@@ -80,6 +82,7 @@ def test_lock_times_count_from_the_cycle_that_shows_the_error(good):
 def test_g_comes_from_the_pump_pulses(good):
     figs, _, _ = good
     assert figs["step_g"] == pytest.approx(mc.LOOP_G, abs=1e-6)
+    assert figs["step_g_decay"] == pytest.approx(mc.LOOP_G, abs=1e-5)      # the decay fit of a geometric decay
     assert figs["step_bw_mhz"] == pytest.approx(-math.log(1 - mc.LOOP_G) * 100 / (2 * math.pi), abs=1e-4)
     assert figs["t_ov_loop_ns"] == pytest.approx(mc.LOOP_T_OV * 1e9, abs=1e-6)
     assert abs(figs["q_net_fc"]) < figs["q_tol_fc"]
@@ -299,7 +302,7 @@ def test_model_step_on_the_bench_inputs():
     """g of the loop model on the bench's start and step, fitted as on the transistors, against the linear
     g = Tref kt Icp / C (architecture: loop equations)."""
     m = bench_meas()
-    g, p = run.model_step(m, 1.8, 150e-12)
+    g, p, _ = run.model_step(m, 1.8, 150e-12)
     assert g == pytest.approx(m["kt_rel_per_v"] * m["icp_up_a"] / (m["c_loop_f"] * mc.FREF), rel=0.05)
     assert p.n == 8 and p.vctrl_lo_v == run.VCTRL_LO and p.vctrl_hi_v == run.VCTRL_HI
 
@@ -309,10 +312,23 @@ def test_the_chains_lag_slows_the_fitted_decay():
     model takes the lag so that it is compared with the transistors on the same terms."""
     base = dict(f0_hz=800e6, kt_rel_per_v=0.46, icp_up_a=158e-6, icp_dn_a=158e-6, c_loop_f=2.03e-12,
                 t_ov_s=0.33e-9)
-    g0, _ = run.model_step(bench_meas(**base), 1.8, 150e-12)
-    g1, p = run.model_step(bench_meas(**base, tau_chain_s=6.6e-9), 1.8, 150e-12)
+    g0, _, _ = run.model_step(bench_meas(**base), 1.8, 150e-12)
+    g1, p, _ = run.model_step(bench_meas(**base, tau_chain_s=6.6e-9), 1.8, 150e-12)
     assert p.tau_chain_s == 6.6e-9
     assert g1 < 0.6 * g0
+
+
+def test_the_decay_fit_of_known_decays():
+    """fit_decay: g of A (1 - g)^k + b, whatever the level b; a settled pattern on the tail hardly moves it; a
+    sequence that does not decay, or too short or with a NaN, is refused."""
+    k = np.arange(31)
+    for g in (0.12, 0.3, 0.45):
+        assert run.fit_decay(np.r_[-120e-12, 40e-12 * (1 - g) ** k - 15e-12]) == pytest.approx(g, abs=1e-5)
+    pattern = 2e-12 * np.sin(2 * np.pi * k / 10)
+    assert run.fit_decay(np.r_[-120e-12, 40e-12 * 0.7 ** k + pattern]) == pytest.approx(0.3, abs=0.03)
+    for bad in (np.full(20, 5e-12), np.r_[1e-12, 2e-12, 3e-12], np.r_[-1e-10, 4e-11, np.nan, 1e-11, 5e-12]):
+        with pytest.raises(measure.MeasureError):
+            run.fit_decay(bad)
 
 
 def test_a_garbled_measurement_builds_no_model():

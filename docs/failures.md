@@ -643,3 +643,32 @@ Each failure met while designing: what failed, its cause, its fix, and the run t
   state at the start) and the PFD's pd_wide part (loads on up and dn within 0.33 ps of before).
 - Fix: none yet; the row stays listed (ss and ff). A fit over more cycles after the step, or two steps at different phases
   of the pattern, would tell the fit's spread.
+
+## Loop bench inside 20 minutes (CR-3, CR-5): at ff the lock after the step waits on one settled cycle 10.2 ps off
+- Failed: with the new layout (46 reference cycles, the step at edge 14, the settled window on the last 20 cycles,
+  edges 25 to 45) the ff run still withholds the static phase error and spur: lock_fast 300.1 ns, at 430.1 ns from the
+  start, after the window's first edge at 250.1 ns (design run of `benches/run.py loop --corner ff`, build/run/a2/loop_ff;
+  the same transient in build/run/a1/loop_ff, 54 cycles, read cut at 40 to 54 cycles). tt and ss read on settled
+  windows: lock 70.0 / 100.0 ns, the lock after the step 190.1 / 200.1 ns from the start (build/run/a1/loop_tt,
+  loop_ss, cut at 46 cycles).
+- Cause: the settled error's wander at ff (the entry "Loop at ff: the settled error wanders by about 8 ps" above): over
+  the window the error runs from -56.8 to -39.1 ps about its mean of -46.6 ps (17.0 ps peak to peak), and the comparison
+  at edge 42 lies 10.2 ps off the mean, 0.2 ps outside the lock tolerance. The acquisition itself is over within five
+  cycles of the step: where the cut leaves that comparison out or moves the mean by 0.3 ps (40, 42 or 50 cycles),
+  lock_fast reads 50.1 ns and the window opens after it. The same wander is at tt (11.1 ps peak to peak, largest
+  deviation under 10 ps).
+- Fix: none in the bench: the lock is counted as the row says (within 10 ps of the settled error) and a window that
+  holds a comparison outside it withholds the two figures; a run length chosen to leave the edge-42 cycle out would
+  pass on 0.2 ps. The wander is in the loop's circuit (selcnt's select timing, the static_phase_error row's work).
+  The figures read anyway at ff: static phase error 30.1 ps (rising), spur -34.8 dBc.
+
+## Loop bench: g after the step fitted over the 31 comparisons after it (step_match)
+- Seen: the fit of g to the correction's decay after the step moved 0.33 to 0.44 with one more cycle at ff in the
+  53-cycle layout (entry above). In the new layout the same fit (measure.fit_loop_gain, the step's own comparison
+  left out) runs over every comparison from the step to the run's end, 31 of them; on the a1 design runs cut at 44 to
+  54 cycles it reads 0.388 to 0.420 at ff, 0.286 to 0.302 at tt and 0.126 to 0.130 at ss (build/run/a1).
+- Cause of what is left: the correction after the step is not a geometric decay (it overshoots: at ss +17.5, +27.3,
+  +24.8 ps in the three cycles after the step's -136.5 ps), and at ff the wander's pattern is about a third of the
+  correction by the fourth cycle. An exponential fit with a free level read steadier against the cut (ff 0.332 to
+  0.341, tt 0.282 to 0.289) but a different g at ss (0.211 to 0.217 against 0.126), so it would change what g means
+  for the bandwidth from the model bench; the regression was kept, the model's g fitted the same way.

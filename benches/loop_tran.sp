@@ -1,6 +1,6 @@
 loop bench, closed loop: the whole transistor MDLL at N = 8, started on a reference edge from preset codes
 * Filled in by benches/run.py: the corner's models, the leaf cells and the levels above, the reference
-* edges (100 MHz, 0.3 ns edges, a phase step late in the run), the band and code bits, the times.
+* edges (100 MHz, 0.3 ns edges, a phase step at edge 14 of a 46-cycle run), the band and code bits, the times.
 * Controls are sources (the logic comes with the next issue), in the PRESET order of the plan: hold_mid high and
 * start_n, inj_en, loop_en low from the operating point; hold_mid and start_n released first, then inj_en,
 * then loop_en, all before the first reference rising edge, where the ring starts. The operating point is written to

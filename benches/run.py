@@ -11,7 +11,9 @@ slow (N T - Tref at vmid: 1.2 %, inside the preset's 2 %) from the sample codes'
 cycles, with a reference step of 110 ps the other way at edge 14 and the settled window on the last 20 cycles
 (edges 25 to 45), while two more workers measure the loop inputs that only the analysis and the model need: the
 pump's current up and down against vctrl (cp_mismatch.sp), the PFD's reset overlap and offset (loop_pfd.sp), the
-start codes' frequency at vmid, gain (1/f) df/dvctrl and the capacitance at vctrl. It prints its figures as
+start codes' frequency at vmid and gain (1/f) df/dvctrl, then the detector block bench at those codes
+(benches/detector.py: the PFD's gain, the mux's pull on the reference, the charge's landing time, the chain's step
+response and the capacitance at vctrl, with vctrl forced). It prints its figures as
 `name = value`, then `note:` lines (the minutes of each part among them), then a `FAIL:` line for each failed
 condition (design review of the first loop, LR-5 and LR-7): a first error under +100 ps or a step error under
 100 ps the other way, a loop that does not settle after either, the pump's net charge a cycle off zero, vctrl
@@ -20,8 +22,8 @@ free-running point. A failed run does not print lock_ns and exits 1. Settled err
 count and power come from the settled window; a lock after the step that comes after the window's first edge
 withholds the static phase error and spur (their rows fail). Static phase error and spur are the worse of rising
 and falling clkout edges; g comes from the PFD's up and dn widths after the step (DR-7); the loop model
-(model/mdll.py) on the same inputs runs the same start and step, and step_err_pct compares its g, fitted the same
-way, with the transistors'.
+(model/mdll.py), built by model/params.py (the model bench's builder) from those inputs, runs the same start and
+step, and step_err_pct compares its g, fitted the same way, with the transistors'.
 Inside `signoff run` it takes the corner, header, netlist and folder from $SIGNOFF_*; it exits non-zero when a
 simulation fails. The controls are sources here: the logic comes with the next issue.
 """
@@ -66,8 +68,8 @@ START_MAX_PS = 165             # ... and stay under this, else a faster code is 
                                # Tref by about 30 ps: int/loop_ss's calibration, 2.3 MHz a code)
 CYCLES = 46                    # reference cycles in the closed-loop run (edges 0 to 45; at most 150)
 STEP_AT = 14                   # reference edge (counted from the ring's start edge, 0) where the reference step comes:
-                               # the slow start's lock has the 13 comparisons before it (70 / 100 ns at tt / ss in the
-                               # CI run of commit 542b4d7)
+                               # the slow start's lock has the 13 comparisons before it (lock_slow 70.0 / 100.0 /
+                               # 60.0 ns at tt / ss / ff in the design runs build/run/a1, a5)
 SETTLED = 20                   # the last 20 reference cycles (edges 25 to 45) are the settled window: the settled
                                # error, static phase error, spur, count, power and the pump's net charge are read
                                # there, 11 cycles after the step (a lock after the step later than the window's

@@ -674,11 +674,13 @@ Each failure met while designing: what failed, its cause, its fix, and the run t
   for the bandwidth from the model bench; the regression was kept, the model's g fitted the same way.
 - step_match with the shared builder and the detector block bench (model/params.py, benches/detector.py) on that
   regression: 11.1 % at tt (g 0.289 on transistors, 0.257 in the model; design run build/run/a5/loop_tt) and 33.7 % at
-  ff (0.402 against 0.267; build/run/a3/loop_ff), missed at ff; at ss 16.7 % (0.126 against 0.147) read offline from
-  the a1 transient and the a4 block runs at the same codes (build/run/a1/loop_ss, a4/loop_ss), not a bench run. The
+  ff (0.402 against 0.267; build/run/a3/loop_ff and `signoff sim signoff/mdll.toml loop --corner ff`), missed at ff;
+  16.7 % at ss (0.126 against 0.147; `signoff sim signoff/mdll.toml loop --corner ss`, copied to
+  build/run/a5/signoff_loop_ss). The
   model's corrections after the step follow the transistors' over the first five cycles at ff (+32.9, +56.5, +33.5,
   +8.6 ps against +27.2, +55.0, +22.9, +9.5 ps about the settled level); after that the transistors carry the wander
   and the model does not, and the regression reads the tail. The decay fit, printed beside it (step_g_decay,
   g_model_decay, step_decay_pct), reads 3.8 / 4.1 / 2.4 % at tt / ss / ff on the same runs, but it is a weaker test:
-  with the model's kt scaled by 0.75 it reads 14.2 % at tt and 21.1 % at ss (the regression 34.4 and 18.5 %), since it
+  with the model's kt scaled by 0.75 it reads 14.2 % at tt and 21.1 % at ss (the regression 34.4 and 18.5 %; offline,
+  the a1 transients against the model on the a4 block runs at the same codes, build/run/a1, a4), since it
   follows the envelope that the chain's lag sets. Open: which figure the row should read is the review's to settle.

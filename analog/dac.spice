@@ -1,18 +1,27 @@
-* dac: 7-bit current-steering preset DAC, I_dac = I_lsb (code + K0) with I_lsb = I_x / 108 and K0 = 130, so codes
+* dac: 7-bit current-switching preset DAC, I_dac = I_lsb (code + K0) with I_lsb = I_x / 108 and K0 = 130, so codes
 * 8..119 span a ratio of 1.80 (LR-2 redesign: the first cut's 2.76 ran the top of every band into the flat part of the
 * ring's curve, where the loop's reach fell under 4 % at band 7 code 119 at ss; ring bench design runs of this change),
 * with bands 0 and 1 still overlapping (ring bench: band_overlap) (architecture: preset, frequency plan DR-6).
 * Its reference I_x comes from vi (I_x = I_0 (1 + a (vctrl - vmid)), 160 uA at vmid), so I_dac carries the loop's
-* correction as a factor: the tuning is multiplicative (LR-2). 376 uA at code 127, vctrl = vmid (the budget's 0.15 mA
-* is exceeded by design: every current of the tuning chain is 8 times the first cut's for its noise, LR-4; the
-* power row of 12 mW has the room).
+* correction as a factor: the tuning is multiplicative (LR-2). 376 uA at code 127, vctrl = vmid, and only the used
+* bits' current at a lower code (the budget's 0.15 mA is exceeded by design: every current of the tuning chain is 8
+* times the first cut's for its noise, LR-4; the power row of 12 mW has the room).
 * Ports: c6..c0 (code, 1.8 V CMOS, c6 = MSB), ibias (diode-connected pfet here; vi's iref SINKS I_x from it), en (low =
 * standby: the unit gates are pulled to VDD, every source off), iout (SOURCES I_dac into vi's iin, an nfet diode of
 * 32 tail units at about 0.8 V; iout must stay below VDD - 0.8 V).
 * Knobs (device multipliers, unit pfet W=0.42 L=0.5, 8 units a LSB): I_lsb = 8 I_x / m(Mref) (m = 864); K0 =
 * m(Mk0) / 8 = m(Mok) / 8 (130); bit k is m = 8 x 2^k units and switches.
-* Steering: each bit's units feed node dk, which a pair of pfet switches sends to iout (code bit 1) or to VSS (0).
-* Both switches sit in the same place (gate at VSS, source dk), so dk barely moves when a bit flips.
+* Switching (CR-4): each bit's units feed node dk, which a pfet switch passes to iout while the code bit is 1; while it
+* is 0 the switch is off and the bit's units carry nothing (dk rises to VDD, the units sit at Vsd = 0), so an unused
+* bit costs no current while the code is static. The first cut steered an unused bit's current to VSS through a twin
+* switch, so the array drew its full 376 uA at every code (0.53 mA with its reference at band 4 code 30, tt: design
+* review, CR-4); now only I_dac = (code + K0) I_lsb and its reference: supply 544 -> 399 uA at code 30, 544 -> 366 uA
+* at code 8 (dac_transfer at tt, the DAC alone from an ideal 160 uA I_x; design runs build/run/dac0/tt, dac1/tt),
+* I_dac within 0.006 uA of the first cut's at every code, still monotonic. A bit that turns on moves its dk by about
+* 1 V, whose charge (and the units' Cgd onto ibias) the array takes up within 12 ns at 63 <-> 64 (every bit flips);
+* after the calibration's span 63 -> 8 and 8 -> 119 I_dac is within 0.49 and 0.32 LSB of its DC level 50 ns after
+* the step (the first cut: 0.61 and 0.11 LSB; both still creep by a fraction of an LSB for about 100 ns, the code
+* inverters' outputs settling onto the rails by mV); a preset changes only while the loop is held.
 * Noise (LR-4): relative current noise falls as 1 / (units) at a fixed unit and current density, so the array has 8
 * units a LSB (the first cut had 1): the DAC's units and reference were 11 % of the chain's noise over 1-50 MHz at tt
 * (chain .noise run, band 4 code 50, build/run/hC/base_tt) and are 8 times lower in power now, with vi's.
@@ -37,22 +46,15 @@ XMu3  d3 ibias VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=64 mult=64 ad=0.12
 XMu2  d2 ibias VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=32 mult=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ bit 2: 4 LSB = 32 units
 XMu1  d1 ibias VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ bit 1: 2 LSB = 16 units
 XMu0  d0 ibias VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ bit 0: 1 LSB = 8 units
-* --- steering switches: to iout when ck = 1 (gate ckb low), to VSS when ck = 0 (gate ck low); one minimum switch a
-* unit (m = 2^k), so every unit's drain sits at the same switch |Vgs| and the bits add without a step error
+* --- switches: to iout when ck = 1 (gate ckb low), off when ck = 0; one minimum switch a unit (m = 2^k), so every
+* unit's drain sits at the same switch |Vgs| and the bits add without a step error
 XMo6  d6 c6b iout VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=512 mult=512 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ bit 6: 512 minimum switches (one a unit), same current density as every other unit
-XMz6  d6 c6 VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=512 mult=512 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ twin to VSS: dk stays put when the bit flips
 XMo5  d5 c5b iout VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=256 mult=256 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ bit 5: 256 minimum switches (one a unit), same current density as every other unit
-XMz5  d5 c5 VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=256 mult=256 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ twin to VSS: dk stays put when the bit flips
 XMo4  d4 c4b iout VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=128 mult=128 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ bit 4: 128 minimum switches (one a unit), same current density as every other unit
-XMz4  d4 c4 VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=128 mult=128 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ twin to VSS: dk stays put when the bit flips
 XMo3  d3 c3b iout VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=64 mult=64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ bit 3: 64 minimum switches (one a unit), same current density as every other unit
-XMz3  d3 c3 VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=64 mult=64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ twin to VSS: dk stays put when the bit flips
 XMo2  d2 c2b iout VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=32 mult=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ bit 2: 32 minimum switches (one a unit), same current density as every other unit
-XMz2  d2 c2 VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=32 mult=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ twin to VSS: dk stays put when the bit flips
 XMo1  d1 c1b iout VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ bit 1: 16 minimum switches (one a unit), same current density as every other unit
-XMz1  d1 c1 VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ twin to VSS: dk stays put when the bit flips
 XMo0  d0 c0b iout VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ bit 0: 8 minimum switches (one a unit), same current density as every other unit
-XMz0  d0 c0 VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ twin to VSS: dk stays put when the bit flips
 * --- code inverters (ckb for the iout switches)
 Xi6 c6 c6b VDD VSS dac_inv
 Xi5 c5 c5b VDD VSS dac_inv

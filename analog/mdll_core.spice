@@ -26,7 +26,16 @@ Xsel    fb_p fb_n mx_p mx_n refclk n1 n0 en inj_en start_n sel_p sel_n pd_en div
 * filter); fed from vi's unfiltered diode node instead, the loop rang no less (loop bench design run, tt).
 Xrep    fb_p fb_n VSS VDD VSS VDD rep_p rep_n vc p2 p1 p0 en VDD VSS injmux
 Xrepd   rep_p rep_n repd_p repd_n vc p2 p1 p0 en VDD VSS dcell
-Xrepe   repd_p repd_n repe_p repe_n vc p2 p1 p0 en VDD VSS dcell
+* repd's load as ph's (dcell2's input pair), without dcell2's current (CR-4: a whole replica dcell2 drew 0.25 mA at
+* band 4 code 30, tt, as a load only): the pair itself (W = 8, L = 0.15, the same gates, so the same mismatch area),
+* drains at VDD, sources joined on a tail of two tail units at vc (about 14 uA), so that the on device's source
+* follows its gate as in the real pair (bootstrapped Cgs); the Miller charge of the real pair's swinging drains is
+* made up by 3 fF a wire on repd. Design runs of mdll_core, band 4 code 30 (free-running, fb to repd, rising /
+* falling): 340.22 / 339.93 ps with the dcell at tt, 340.55 / 340.35 ps with this load; 317.25 / 317.34 against
+* 317.85 / 317.94 ps at ff; supply 4.238 -> 3.984 mA at tt, 4.421 -> 4.033 mA at ff (build/run/c0_*, c1_*_pair3).
+XMrepe1 VDD repd_p repe VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58     $ = dcell XMN1 on ph_p: the gate that repd_p must see
+XMrepe2 VDD repd_n repe VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58     $ = dcell XMN2 on ph_n
+XMrepet repe vc VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ two tail units (the ring's unit at vc): keeps the on device in inversion with its source following
 XMrsnp  rsp rep_p VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ = selcnt_ipl's mx-half nfet on mx_p
 XMrspp  rsp rep_p VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ = selcnt_ipl's mx-half pfet on mx_p
 XMrsnn  rsn rep_n VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ as XMrsnp, on rep_n
@@ -35,10 +44,8 @@ CWrep_p  rep_p VSS 5f     $ wire load, as the ring's on mx
 CWrep_n  rep_n VSS 5f     $ wire load
 CWrsp    rsp VSS 5f       $ the receiver's output load in selcnt (latch clock gates, estimate)
 CWrsn    rsn VSS 5f       $ as CWrsp
-CWrepd_p repd_p VSS 5f    $ wire load, as the ring's on ph
-CWrepd_n repd_n VSS 5f    $ wire load
-CWrepe_p repe_p VSS 15f   $ the replica dcell2's output load: dcell3's input pair (about 10 fF, estimate) and a 5 fF wire
-CWrepe_n repe_n VSS 15f   $ as CWrepe_p
+CWrepd_p repd_p VSS 8f    $ wire load, as the ring's on ph (5 fF), and 3 fF for dcell2's Miller charge (see XMrepe1)
+CWrepd_n repd_n VSS 8f    $ as CWrepd_p
 Xpfd    ph_p ph_n repd_p repd_n pd_en loop_en en up upb dn dnb pd_wide VDD VSS pfd
 Xcp     up upb dn dnb vctrl ibias_cp en hold_mid vmid VDD VSS cp
 Xcap    vctrl VSS loopcap

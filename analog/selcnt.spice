@@ -32,7 +32,10 @@
 *   is the only one with Q3.!Q2, so one decode serves all three divisions; divout = Q3.
 * - Window: the decode (with inj_en for sel) is held by latches transparent only while the window is shut (about
 *   T/16 .. 9T/16 after each fb_p rising edge, plus the receiver delay), so it settles within T/2 and never times an
-*   edge: sel_p = ap.(Li + !S2) + !start_q, sel_n its complement from an; both two gates after their receiver.
+*   edge: sel_p = ap.(Li + !S2) + !start_q, two gates after its receiver. The select handover is timed from the start
+*   latch: before S2 is set sel_n = an.start_q (its own receiver, as in the first cut: the free-running start needs
+*   the fb pair to take the mux only once mx_n has crossed), once S2 is set sel_n = !sel_p, taken from the sel_p
+*   gate's output, so the two selects switch within a gate delay of each other at both window ends.
 *   pd_en = S2.(ap.L + an.M + L.M), where M is a latch transparent while the window is open: it opens with the
 *   window and shuts when an falls as the next window opens (before the next fb edge); L.M bridges the hand-over
 *   as the window closes. pd_en ignores inj_en.
@@ -109,26 +112,34 @@ XMNb y b VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn}
 * The window edges come through a alone (stack of two with l or sb); drives the output inverter (about 4 fF).
 .subckt selcnt_selp a l sb c y VDD VSS
 XMNa y a n1 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94          $ timed (window opens): stack of two at 2x the 0.84 inverter nfet
-XMNl n1 l VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94        $ same
+XMNl n1 l VSS VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3          $ Li, static while the window is open: 2x XMNa, so the stack is quicker with the sel_n gate on this output (no load on ap)
 XMNs n1 sb VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94       $ same
 XMNc y c VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26         $ start hold: single nfet as the inverter
-XMPc p1 c VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62        $ timed (window close): stack of two at 1.5x the 1.68 pfet
+XMPc p1 c VDD VDD sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66        $ start_q's, static after the start: 2x XMPa, so the window's close is quicker with the sel_n gate on this output (no load on ap)
 XMPa y a p1 VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62          $ same
 XMPl p1 l p2 VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62         $ untimed branch (l and sb change while the window is shut)
 XMPs p2 sb y VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62         $ same
 .ends selcnt_selp
 
-* sel_n gate: y = !((a + lb.s).c), a = an (high while mx_n is low), lb = !Li, s = S2, c = start_q: the dual of
-* selcnt_selp, so sel_n is timed by mx_n through the same depth as sel_p by mx_p
-.subckt selcnt_seln a lb s c y VDD VSS
-XMNc y c n1 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94          $ timed: stack of two at 2x the 0.84 inverter nfet
-XMNa n1 a VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94        $ same
-XMNl n1 lb n2 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1        $ untimed branch
-XMNs n2 s VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1        $ same
-XMPc y c VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94         $ start hold: single pfet as the inverter
-XMPa p1 a VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62        $ timed: stack of two at 1.5x the 1.68 pfet
-XMPl y lb p1 VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62         $ same
-XMPs y s p1 VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62          $ same
+* sel_n gate: y = !(s.pb + sb.a.c), s = S2, sb = !S2, pb = the sel_p gate's output (!sel_p), a = an (high while
+* mx_n is low), c = start_q. Once S2 is set (steady windows) sel_n = !sel_p, one gate behind sel_p's own output
+* inverter: the fb select switch turns off just after the ref switch turns on and back on just after it turns off, so
+* the tail never sits on the 3 um fallback alone while a 24 um switch moves (docs/failures.md: sel_n fell 104 ps
+* before sel_p rose at ff when an timed it). Before S2 (the start: the ring a static delay line of ref, then its
+* first edge) sel_n = an.start_q as in the first cut: the fb pair takes the mux only when mx_n has crossed, which the
+* free-running start at bands 0 and 1 needs (a handover timed by sel_p there left S2 unset, docs/failures.md). S2
+* changes only while the window is shut (sel_p low, an high), where both terms give sel_n = 1: no glitch.
+.subckt selcnt_seln pb s sb a c y VDD VSS
+XMNp y pb n1 VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62        $ timed in steady windows (sel_n rises as the window closes, right after sel_p falls): next to y, 3x the 0.84 nfet
+XMNs n1 s VSS VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3          $ S2, static in steady windows: next to VSS, so n1 sits at VSS when pb rises; wider than XMNp (no load on the timed input)
+XMNsb y sb n2 VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62        $ start term sb.a.c: stack of three at 3x the 0.84 nfet
+XMNa n2 a n3 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94         $ timed in the start; 1.68 as the first cut's, so an keeps its load (and ckc its timing)
+XMNc n3 c VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62        $ as XMNsb
+XMPsb p1 sb VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62      $ pull-up (!sb + !a + !c).(!s + !pb), stacks of two at 1.5x the 1.68 pfet; on once S2 is set, next to VDD (p1 high when pb falls)
+XMPa p1 a VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62        $ timed in the start; 2.52 as the first cut's (an's load unchanged)
+XMPc p1 c VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62        $ start hold (start_q low: sel_n low)
+XMPp y pb p1 VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62         $ timed in steady windows (sel_n falls as the window opens, after sel_p rises: both selects on, no gap)
+XMPs y s p1 VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62          $ off in steady windows
 .ends selcnt_seln
 
 * pd_en gate: y = !(s.(a.l + an.m + l.m)), s = S2, a = ap (high in the window), an (high from T/8 to 5T/8 after
@@ -262,9 +273,9 @@ Xdpd q3 q2b VDD decpb VDD VSS selcnt_nand3                $ for pd_en: decode al
 XlLi decsb anl rl rst_s lib li VDD VSS selcnt_latr1         $ Li: transparent while the window is shut, held while open; li = 0 in reset
 XlL decpb anl rl rst_s lb l VDD VSS selcnt_latr1            $ L: same, for pd_en; l = 0 in reset
 XlM l rl anl rstb m mb VDD VSS selcnt_latr0                  $ M: transparent while the window is open, holds L until the next one; 0 in reset
-* sel_p = ap.(Li + !S2) + !start_q, sel_n its complement; two gates after the ring wire each
+* sel_p = ap.(Li + !S2) + !start_q, two gates after the ring wire; sel_n = S2.!sel_p + !S2.an.start_q
 Xgsp ap li s2b stqb selpb VDD VSS selcnt_selp
-Xgsn an lib s2 stq selnb VDD VSS selcnt_seln
+Xgsn selpb s2 s2c an stq selnb VDD VSS selcnt_seln                $ sb from !S2 (s2c), not the S2 latch's own qb: no load on its keeper loop (S2's capture at the top speed, docs/failures.md)
 Xosp selpb sel_p VDD VSS selcnt_inv wn=1.68 wp=3.36       $ injmux select (~35 fF): FO3 at 1.68; a 2x driver loads the gate before it and gains 1 ps (pwl runs on ring edges)
 Xosn selnb sel_n VDD VSS selcnt_inv wn=1.68 wp=3.36       $ same
 * pd_en = S2.(ap.L + an.M + L.M)

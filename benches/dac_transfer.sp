@@ -1,4 +1,9 @@
 * dac_transfer: I_dac against code (every 8th code, 8 and 119), the smallest and largest step (DNL sign), at one corner
+* Then code steps in time (preset changes: 63 -> 64 and 64 -> 63, every bit flipping; 63 -> 8 and 8 -> 119, the
+* calibration's span), each at 20 ns, 100 ns, 180 ns, 260 ns with 0.2 ns edges: settle_*_ns is the time from the step
+* to the last moment that I_dac is more than 0.5 LSB off its DC level at the new code (the sweep's; the level the
+* calibration's counts rest on), off50_*_lsb its offset 50 ns after the step (LSB, signed); idd_*_ua the
+* array's supply current at the static codes (its unused bits carry nothing, CR-4).
 * dac alone: ibias from an ideal 160 uA sink (I_x, what vi sinks from it at vctrl = vmid), iout into 0.75 V (vi's iin diode level).
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
@@ -6,7 +11,7 @@ Iref ibias 0 160u
 Vout iout 0 0.75
 Xdac c6 c5 c4 c3 c2 c1 c0 ibias en iout vdd 0 dac
 * code bits from the swept code (bench stand-in for the logic; DC only, so no delay applies)
-Vcode code 0 0
+Vcode code 0 dc 0 pwl(0 63 20n 63 20.2n 64 100n 64 100.2n 63 180n 63 180.2n 8 260n 8 260.2n 119 340n 119)
 Bc0 c0 0 V={vdd}*(floor((v(code)+0.25)/1) - 2*floor((v(code)+0.25)/2))
 Bc1 c1 0 V={vdd}*(floor((v(code)+0.25)/2) - 2*floor((v(code)+0.25)/4))
 Bc2 c2 0 V={vdd}*(floor((v(code)+0.25)/4) - 2*floor((v(code)+0.25)/8))
@@ -49,5 +54,63 @@ let monotonic = vecmin(step) gt 0
 print monotonic
 let idd_c64_ua = -i(Vdd)[64]*1e6
 print idd_c64_ua
+let idd_c8_ua = -i(Vdd)[8]*1e6
+let idd_c30_ua = -i(Vdd)[30]*1e6
+let idd_c119_ua = -i(Vdd)[119]*1e6
+print idd_c8_ua idd_c30_ua idd_c119_ua
+let tol = 0.5*lsb
+set tolv = $&tol
+let ifa = idac[64]
+let ifb = idac[63]
+let ifc = idac[8]
+let ifd = idac[119]
+set ifav = $&ifa
+set ifbv = $&ifb
+set ifcv = $&ifc
+set ifdv = $&ifd
+tran 10p 340n 0 50p
+let id = i(Vout)
+let k = 1
+repeat 4
+  let ts = 20n + (k - 1)*80n
+  let t2 = ts + 80n - 1n
+  if k = 1
+    let ifin = $ifav
+  end
+  if k = 2
+    let ifin = $ifbv
+  end
+  if k = 3
+    let ifin = $ifcv
+  end
+  if k = 4
+    let ifin = $ifdv
+  end
+  let dev = abs(id - ifin)*(time gt ts)*(time lt t2)
+  meas tran tl when dev=$tolv cross=LAST
+  let st = (tl - ts)*1e9
+  let t50 = ts + 50n
+  meas tran i50 find id at=$&t50
+  let o50 = (i50 - ifin)/$tolv/2
+  if k = 1
+    let settle_63_64_ns = st
+    let off50_63_64_lsb = o50
+  end
+  if k = 2
+    let settle_64_63_ns = st
+    let off50_64_63_lsb = o50
+  end
+  if k = 3
+    let settle_63_8_ns = st
+    let off50_63_8_lsb = o50
+  end
+  if k = 4
+    let settle_8_119_ns = st
+    let off50_8_119_lsb = o50
+  end
+  let k = k + 1
+end
+print settle_63_64_ns settle_64_63_ns settle_63_8_ns settle_8_119_ns
+print off50_63_64_lsb off50_64_63_lsb off50_63_8_lsb off50_8_119_lsb
 .endc
 .end

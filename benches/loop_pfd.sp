@@ -47,7 +47,9 @@ XS fb_p fb_n mx_p mx_n refclk n1 n0 en inj_en start_n sel_p sel_n pd_en divout V
 * the PFD's input path as in mdll_core: ph (dcell1's output) against the replica mux and replica dcell1 held on fb
 Xrep fb_p fb_n VSS VDD VSS VDD rep_p rep_n vc p2 p1 p0 en VDD VSS injmux
 Xrepd rep_p rep_n repd_p repd_n vc p2 p1 p0 en VDD VSS dcell
-Xrepe repd_p repd_n repe_p repe_n vc p2 p1 p0 en VDD VSS dcell
+XMrepe1 VDD repd_p repe VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMrepe2 VDD repd_n repe VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMrepet repe vc VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMrsnp rsp rep_p VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMrspp rsp rep_p VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMrsnn rsn rep_n VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -56,10 +58,8 @@ CWrep_p rep_p VSS 5f
 CWrep_n rep_n VSS 5f
 CWrsp rsp VSS 5f
 CWrsn rsn VSS 5f
-CWrepd_p repd_p VSS 5f
-CWrepd_n repd_n VSS 5f
-CWrepe_p repe_p VSS 15f
-CWrepe_n repe_n VSS 15f
+CWrepd_p repd_p VSS 8f
+CWrepd_n repd_n VSS 8f
 Xpfd ph_p ph_n repd_p repd_n pd_en loop_en en up upb dn dnb pd_wide VDD VSS pfd
 * loads: the pump (held, its switch drivers load up/dn as in the core), outbuf on fb
 Iib ibias VSS 10u

@@ -20,8 +20,8 @@
 * I_dac within 0.006 uA of the first cut's at every code, still monotonic. A bit that turns on moves its dk by about
 * 1 V, whose charge (and the units' Cgd onto ibias) the array takes up within 12 ns at 63 <-> 64 (every bit flips);
 * after the calibration's span 63 -> 8 and 8 -> 119 I_dac is within 0.49 and 0.32 LSB of its DC level 50 ns after
-* the step (the first cut: 0.61 and 0.11 LSB; both still creep by a fraction of an LSB for about 100 ns, the code
-* inverters' outputs settling onto the rails by mV); a preset changes only while the loop is held.
+* the step (the first cut: 0.61 and 0.11 LSB; both still creep by a fraction of an LSB for about 100 ns, a slow
+* tail whose cause was not run apart); a preset changes only while the loop is held.
 * Noise (LR-4): relative current noise falls as 1 / (units) at a fixed unit and current density, so the array has 8
 * units a LSB (the first cut had 1): the DAC's units and reference were 11 % of the chain's noise over 1-50 MHz at tt
 * (chain .noise run, band 4 code 50, build/run/hC/base_tt) and are 8 times lower in power now, with vi's.

@@ -16,7 +16,11 @@
 * when the mx wire crosses and switches sooner; it completes on the mx wire, so the window stays T/2 wide and timed
 * from mx (the fb half only leads it; with the ring's low at 0.72 V at ff the nfets of a low wire still conduct,
 * so it is no midpoint interpolator). With the real ring sel now opens 270 ps before fb at ss and every sel edge
-* stays 180 ps or more from every fb edge at tt, ss, ff (benches/selcnt_ring.sp, windows after the first).
+* stays 180 ps or more from every fb edge at tt, ss, ff (benches/selcnt_ring.sp, windows after the first; the
+* second cut's runs at 800 MHz). With the select handover of the third cut (sel_n below), on the same bench with
+* the ring at 8.8 uA a tail unit (822 / 784 / 885 MHz at tt / ss / ff): sel_p opens 235 / 228 / 222 ps before fb,
+* the least sel edge distance from fb 152 / 134 / 172 ps (design runs build/run/s4/ring_*; the second cut on the
+* same runs 238 / 231 / 229 and 160 / 134 / 155 ps, build/run/s0/ring_*).
 *
 * How it works.
 * - Receivers: ap (high in the window) = !mx_p joined with !fb_p, an (its complement) = !mx_n joined with !fb_n,
@@ -133,10 +137,10 @@ XMPs p2 sb y VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.
 XMNp y pb n1 VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62        $ timed in steady windows (sel_n rises as the window closes, right after sel_p falls): next to y, 3x the 0.84 nfet
 XMNs n1 s VSS VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3          $ S2, static in steady windows: next to VSS, so n1 sits at VSS when pb rises; wider than XMNp (no load on the timed input)
 XMNsb y sb n2 VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62        $ start term sb.a.c: stack of three at 3x the 0.84 nfet
-XMNa n2 a n3 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94         $ timed in the start; 1.68 as the first cut's, so an keeps its load (and ckc its timing)
+XMNa n2 a n3 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1           $ timed in the start only: 3/4 of the first cut's 1.68, so an (the latch clock's source) carries less than the first cut's load (S2's capture at the top speed, selcnt_speed at ss)
 XMNc n3 c VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62        $ as XMNsb
 XMPsb p1 sb VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62      $ pull-up (!sb + !a + !c).(!s + !pb), stacks of two at 1.5x the 1.68 pfet; on once S2 is set, next to VDD (p1 high when pb falls)
-XMPa p1 a VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62        $ timed in the start; 2.52 as the first cut's (an's load unchanged)
+XMPa p1 a VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94        $ timed in the start only: 2/3 of the first cut's 2.52 (an's load, as XMNa)
 XMPc p1 c VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62        $ start hold (start_q low: sel_n low)
 XMPp y pb p1 VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62         $ timed in steady windows (sel_n falls as the window opens, after sel_p rises: both selects on, no gap)
 XMPs y s p1 VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62          $ off in steady windows

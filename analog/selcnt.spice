@@ -19,8 +19,9 @@
 * stays 180 ps or more from every fb edge at tt, ss, ff (benches/selcnt_ring.sp, windows after the first; the
 * second cut's runs at 800 MHz). With the select handover of the third cut (sel_n below), on the same bench with
 * the ring at 8.8 uA a tail unit (822 / 784 / 885 MHz at tt / ss / ff): sel_p opens 235 / 228 / 222 ps before fb,
-* the least sel edge distance from fb 152 / 134 / 172 ps (design runs build/run/s4/ring_*; the second cut on the
-* same runs 238 / 231 / 229 and 160 / 134 / 155 ps, build/run/s0/ring_*).
+* the least sel edge distance from fb 152 / 134 / 171 ps (design runs build/run/s4/ring_tt, ring_ss, s6/ring_ff;
+* s4 with sel_n's start devices on an at the first cut's widths, which moved ff's figures by under 1.1 ps); the
+* second cut on the same runs 238 / 231 / 229 and 160 / 134 / 155 ps (build/run/s0/ring_*).
 *
 * How it works.
 * - Receivers: ap (high in the window) = !mx_p joined with !fb_p, an (its complement) = !mx_n joined with !fb_n,

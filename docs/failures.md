@@ -696,12 +696,18 @@ Each failure met while designing: what failed, its cause, its fix, and the run t
   --corner ff --dir build/run/loop_ff`, 18 minutes): lock at 150 ns (before 340), static phase error 26.43 / 17.28 ps
   (rising / falling, against 25), spur -34.88 / -36.76 dBc, step_match 14.2 % (g 0.345 against the model's 0.296),
   count 799.996 MHz, power 7.56 mW; the settled error sits at -50 +-1 ps with single-cycle excursions of 6 to 11 ps
-  (edges 25, 37, 53), no longer a ten-cycle pattern.
+  (edges 25, 37, 53), no longer a ten-cycle pattern. The same bench on the circuits of commit e5607da (sel_n's start
+  devices lighter on an; build/run/loop6_ff, 15 minutes): lock at 60 ns, static phase error 27.52 / 17.26 ps, spur
+  -34.50 / -36.22 dBc, step_match 11.0 % (g 0.322 against 0.286), count 799.994 MHz, power 7.56 mW, the error over
+  edges 18 to 39 within -53.9 to -46.0 ps; the PFD's verdict at lock (mean up minus dn width) -18.3 ps (-16.0 in
+  loop_ff).
 - Met on the way: with the new gate's start devices on an as large as the first cut's, selcnt_speed at ss with fb at
   1.5 GHz (above the ring's top) took S2 one window late (first divout 34.96 against 34.29 ns: the latch clock's runt
   from an lower, 1.21 against 1.33 V); 3/4 and 2/3 of those widths give 34.29 ns again (build/run/s4, s6/speed_ss).
   Tried and not kept: the same gate with 3.36 um timed devices and the sel_p gate as it was (sel_p's close 58 ps
   later at ss, least distance 116.9 ps: build/run/s2); sel_n's gate driving the select itself from sel_p (sel_n 128 ps
   behind sel_p at ss, least distance 41.9 ps: build/run/s3).
-- Open: the static phase error at ff, 1.4 ps over the row (attempt 5's sel_n = !sel_p read 24.93 ps); the window's
-  distance at ss under T/8.
+- Open: the static phase error at ff, 1.4 and 2.5 ps over the row in the two runs (attempt 5's sel_n = !sel_p read
+  24.93 ps): a small change of an's load moved it by 1.1 ps; the PFD's verdict of -16 to -18 ps at lock (the pump's
+  and PFD's own offset, which the loop settles against) may be the larger part (not run apart); the window's
+  distance at ss under T/8 (145.6 against 156 ps).

@@ -32,7 +32,8 @@ Xrepd   rep_p rep_n repd_p repd_n vc p2 p1 p0 en VDD VSS dcell
 * follows its gate as in the real pair (bootstrapped Cgs); the Miller charge of the real pair's swinging drains is
 * made up by 3 fF a wire on repd. Design runs of mdll_core, band 4 code 30 (free-running, fb to repd, rising /
 * falling): 340.22 / 339.94 ps with the dcell at tt, 340.55 / 340.35 ps with this load; 317.25 / 317.34 against
-* 317.85 / 317.94 ps at ff; at band 3 code 57, tt, 337.82 / 337.49 against 338.18 / 337.94 ps; supply 4.222 ->
+* 317.85 / 317.94 ps at ff; at band 3 code 57, tt, 337.82 / 337.49 against 338.18 / 337.94 ps; at band 2 code 77,
+* ff, 334.21 / 334.13 against 334.94 / 334.88 ps (c0_ff_b2c77, c2_ff_b2c77); supply 4.222 ->
 * 3.984 mA at tt, 4.421 -> 4.033 mA at ff (build/run/c0b_tt_b4c30, c0_ff_b4c30, c1_*_pair3, c0_tt_b3c57,
 * c2_tt_b3c57).
 XMrepe1 VDD repd_p repe VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58     $ = dcell XMN1 on ph_p: the gate that repd_p must see

@@ -668,7 +668,8 @@ Each failure met while designing: what failed, its cause, its fix, and the run t
   3.841 mA (7.60 -> 6.91 mW), 792.57 -> 792.66 MHz (c0b_tt_b4c30 against c2_tt_b4c30); at band 3 code 57, the N = 8
   code of the CI run at tt, 4.156 -> 3.826 mA (7.48 -> 6.89 mW), 794.44 -> 794.47 MHz, the replica path 337.82 /
   337.49 -> 338.18 / 337.94 ps (c0_tt_b3c57, c2_tt_b3c57); at ff, band 4 code 30, 4.421 -> 4.033 mA
-  (c0_ff_b4c30, c2_ff_b4c30); the ring bench's own runs at
+  (c0_ff_b4c30, c2_ff_b4c30); at ff, band 2 code 77 (the loop bench's start there), 4.102 -> 3.825 mA, 795.84 ->
+  795.87 MHz, the replica path 334.21 / 334.13 -> 334.94 / 334.88 ps (c0_ff_b2c77, c2_ff_b2c77); the ring bench's own runs at
   bands 0 and 1, code 8, vmid and 0.5 V: within 0.08 % of before at ff and 0.03 % at tt (build/run/rb0_ff, rb0_tt
   on the committed circuits of 5fbb6f2 against rb4_ff, rb4_tt).
 

@@ -664,7 +664,10 @@ Each failure met while designing: what failed, its cause, its fix, and the run t
   544 -> 399 uA at code 30, 544 -> 366 uA at code 8, I_dac within 0.006 uA of before at every code, monotonic;
   63 <-> 64 settles within 0.5 LSB in 8.8 / 11.8 ns (before 1.6 / 11.5); after 63 -> 8 and 8 -> 119 the current is
   0.49 and 0.32 LSB off its DC level 50 ns after the step (before 0.61 and 0.11: both creep for about 100 ns, cause
-  not run apart) (build/run/dac0/tt, dac1/tt). Both together: mdll_core free-running at band 4 code 30, tt, 4.222 ->
+  not run apart) (build/run/dac0/tt, dac1/tt); at ss every step within 0.5 LSB by 11.5 ns (before 3.9 to 16.9 ns);
+  at ff 0.26 and 0.24 LSB off 50 ns after 63 -> 8 and 8 -> 119 (before 0.03 and 0.43), each creeping past 0.5 LSB
+  again later in its 80 ns as the first cut's does (dac0/ss, ff, dac1/ss, ff); monotonic, DNL under 1e-5 LSB at
+  every corner, supply at code 30 547 -> 400 uA at ss, 543 -> 398 uA at ff. Both together: mdll_core free-running at band 4 code 30, tt, 4.222 ->
   3.841 mA (7.60 -> 6.91 mW), 792.57 -> 792.66 MHz (c0b_tt_b4c30 against c2_tt_b4c30); at band 3 code 57, the N = 8
   code of the CI run at tt, 4.156 -> 3.826 mA (7.48 -> 6.89 mW), 794.44 -> 794.47 MHz, the replica path 337.82 /
   337.49 -> 338.18 / 337.94 ps (c0_tt_b3c57, c2_tt_b3c57); at ff, band 4 code 30, 4.421 -> 4.033 mA

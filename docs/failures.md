@@ -700,7 +700,7 @@ Each failure met while designing: what failed, its cause, its fix, and the run t
   --corner ff --dir build/run/loop_ff`, 18 minutes): lock at 150 ns (before 340), static phase error 26.43 / 17.28 ps
   (rising / falling, against 25), spur -34.88 / -36.76 dBc, step_match 14.2 % (g 0.345 against the model's 0.296),
   count 799.996 MHz, power 7.56 mW; the settled error sits at -50 +-1 ps with single-cycle excursions of 6 to 11 ps
-  (edges 25, 37, 53), no longer a ten-cycle pattern. The same bench on the circuits of commit e5607da (sel_n's start
+  (edges 25, 37, 53), no longer a ten-cycle pattern. The same bench on the circuits of commit 87a7a15 (sel_n's start
   devices lighter on an; build/run/loop6_ff, 15 minutes): lock at 60 ns, static phase error 27.52 / 17.26 ps, spur
   -34.50 / -36.22 dBc, step_match 11.0 % (g 0.322 against 0.286), count 799.994 MHz, power 7.56 mW, the error over
   edges 18 to 39 within -53.9 to -46.0 ps; the PFD's verdict at lock (mean up minus dn width) -18.3 ps (-16.0 in

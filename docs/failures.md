@@ -674,7 +674,8 @@ Each failure met while designing: what failed, its cause, its fix, and the run t
   (c0_ff_b4c30, c2_ff_b4c30); at ff, band 2 code 77 (the loop bench's start there), 4.102 -> 3.825 mA, 795.84 ->
   795.87 MHz, the replica path 334.21 / 334.13 -> 334.94 / 334.88 ps (c0_ff_b2c77, c2_ff_b2c77); the ring bench's own runs at
   bands 0 and 1, code 8, vmid and 0.5 V: within 0.08 % of before at ff and 0.03 % at tt (build/run/rb0_ff, rb0_tt
-  on the committed circuits of 5fbb6f2 against rb4_ff, rb4_tt).
+  on the committed circuits of 5fbb6f2 against rb4_ff, rb4_tt). Power in lock, the loop bench at tt on the circuits
+  of commit 87a7a15 (build/run/loop6_tt, 12 minutes): 7.20 mW (CI of 542b4d7: 7.80).
 
 ## selcnt: the select handover timed from the start latch, sel_n = !sel_p in steady windows (static phase error at ff, attempt 7)
 - Failed: at ff the settled error wandered by about 12 ps with a pattern of about ten cycles, so lock came at 340 ns,
@@ -704,7 +705,9 @@ Each failure met while designing: what failed, its cause, its fix, and the run t
   devices lighter on an; build/run/loop6_ff, 15 minutes): lock at 60 ns, static phase error 27.52 / 17.26 ps, spur
   -34.50 / -36.22 dBc, step_match 11.0 % (g 0.322 against 0.286), count 799.994 MHz, power 7.56 mW, the error over
   edges 18 to 39 within -53.9 to -46.0 ps; the PFD's verdict at lock (mean up minus dn width) -18.3 ps (-16.0 in
-  loop_ff).
+  loop_ff). At tt on the same circuits (build/run/loop6_tt): lock at 70 ns, static phase error 19.80 / 16.00 ps
+  (CI of 542b4d7: 20.34 / 15.24), spur -37.40 / -38.38 dBc, step_match 10.4 % (g 0.272 against 0.244), count
+  799.994 MHz.
 - Met on the way: with the new gate's start devices on an as large as the first cut's, selcnt_speed at ss with fb at
   1.5 GHz (above the ring's top) took S2 one window late (first divout 34.96 against 34.29 ns: the latch clock's runt
   from an lower, 1.21 against 1.33 V); 3/4 and 2/3 of those widths give 34.29 ns again (build/run/s4, s6/speed_ss).

@@ -707,14 +707,16 @@ Each failure met while designing: what failed, its cause, its fix, and the run t
   edges 18 to 39 within -53.9 to -46.0 ps; the PFD's verdict at lock (mean up minus dn width) -18.3 ps (-16.0 in
   loop_ff). At tt on the same circuits (build/run/loop6_tt): lock at 70 ns, static phase error 19.80 / 16.00 ps
   (CI of 542b4d7: 20.34 / 15.24), spur -37.40 / -38.38 dBc, step_match 10.4 % (g 0.272 against 0.244), count
-  799.994 MHz.
+  799.994 MHz. At ss (build/run/loop6_ss, 11 minutes): lock at 110 ns, static phase error 26.54 / 24.96 ps (CI:
+  28.88 / 21.96), spur -34.19 / -34.35 dBc (CI -33.51), step_match 5.2 % (g 0.134 against 0.141), count 799.995 MHz,
+  power 6.94 mW; the error over edges 18 to 39 within 1.0 ps.
 - Met on the way: with the new gate's start devices on an as large as the first cut's, selcnt_speed at ss with fb at
   1.5 GHz (above the ring's top) took S2 one window late (first divout 34.96 against 34.29 ns: the latch clock's runt
   from an lower, 1.21 against 1.33 V); 3/4 and 2/3 of those widths give 34.29 ns again (build/run/s4, s6/speed_ss).
   Tried and not kept: the same gate with 3.36 um timed devices and the sel_p gate as it was (sel_p's close 58 ps
   later at ss, least distance 116.9 ps: build/run/s2); sel_n's gate driving the select itself from sel_p (sel_n 128 ps
   behind sel_p at ss, least distance 41.9 ps: build/run/s3).
-- Open: the static phase error at ff, 1.4 and 2.5 ps over the row in the two runs (attempt 5's sel_n = !sel_p read
+- Open: the static phase error at ss (26.54 ps) and at ff, 1.4 and 2.5 ps over the row in the two runs (attempt 5's sel_n = !sel_p read
   24.93 ps): a small change of an's load moved it by 1.1 ps; the PFD's verdict of -16 to -18 ps at lock (the pump's
   and PFD's own offset, which the loop settles against) may be the larger part (not run apart); the window's
   distance at ss under T/8 (145.6 against 156 ps).

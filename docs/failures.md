@@ -646,77 +646,77 @@ Each failure met while designing: what failed, its cause, its fix, and the run t
 
 ## CR-4 power (replica's third cell, DAC's unused bits): 7.60 -> 6.91 mW free-running at tt, band 4 code 30
 - Failed: power in lock 7.80 mW at tt (clean-clone CI run of commit 542b4d7) against the plan's design target of 7 mW
-  (design review, CR-4: the replica's third cell 0.25 mA as a load only, the DAC 0.53 mA with its unused bits
-  steered to VSS). Design run before the change: mdll_core free-running at band 4 code 30, tt, 4.222 mA, 792.57 MHz
-  (a 30 ns transient read over its second half, build/run/c0b_tt_b4c30; the same run to 40 ns, c0_tt_b4c30, 4.238
-  mA, 792.59 MHz, gave the replica's delays below).
+  (design review, CR-4: the replica's third cell 0.25 mA as a load only, the DAC 0.53 mA with its unused bits steered
+  to VSS). Design run before the change: mdll_core free-running at band 4 code 30, tt, 4.222 mA, 792.57 MHz (a 30 ns
+  transient read over its second half, build/run/c0b_tt_b4c30; the same run to 40 ns, c0_tt_b4c30, 4.238 mA, 792.59
+  MHz, gave the replica's delays below).
 - Cause: Xrepe, a whole dcell with its band-scaled tail, was there only so that repd saw ph's load (dcell2's input
   pair); the DAC's twin switches sent every unused bit's current to VSS, so the array drew its full current at every
   code.
-- Fix: Xrepe as the input pair alone (W = 8, L = 0.15, drains at VDD, sources on two tail units at vc so that the
-  on device's source follows its gate as in the real pair) and 3 fF more on each repd wire for the Miller charge of
-  the real pair's swinging drains; the replica mux and dcell1 keep their area (CR-1). The replica path fb -> repd,
-  rising / falling, free-running mdll_core at band 4 code 30: 340.22 / 339.93 -> 340.55 / 340.35 ps at tt,
-  317.25 / 317.34 -> 317.85 / 317.94 ps at ff (build/run/c0_tt_b4c30, c0_ff_b4c30 against c1_tt_pair3,
-  c1_ff_pair3). Tried on the way: a dcell at band 0 as the load (336.25 / 335.96 ps at tt, 0.18 mA saved:
-  c1_tt_b0); the pair without the 3 fF (334.87 / 334.58 ps: c1_tt_pair). DAC: the twin switches to VSS removed, an
-  unused bit's units carry nothing (dk rises to VDD): DAC alone at tt (benches/dac_transfer.sp, ideal 160 uA I_x)
-  544 -> 399 uA at code 30, 544 -> 366 uA at code 8, I_dac within 0.006 uA of before at every code, monotonic;
-  63 <-> 64 settles within 0.5 LSB in 8.8 / 11.8 ns (before 1.6 / 11.5); after 63 -> 8 and 8 -> 119 the current is
-  0.49 and 0.32 LSB off its DC level 50 ns after the step (before 0.61 and 0.11: both creep for about 100 ns, cause
-  not run apart) (build/run/dac0/tt, dac1/tt); at ss every step within 0.5 LSB by 11.5 ns (before 3.9 to 16.9 ns);
-  at ff 0.26 and 0.24 LSB off 50 ns after 63 -> 8 and 8 -> 119 (before 0.03 and 0.43), each creeping past 0.5 LSB
-  again later in its 80 ns as the first cut's does (dac0/ss, ff, dac1/ss, ff); monotonic, DNL under 1e-5 LSB at
-  every corner, supply at code 30 547 -> 400 uA at ss, 543 -> 398 uA at ff. Both together: mdll_core free-running at band 4 code 30, tt, 4.222 ->
-  3.841 mA (7.60 -> 6.91 mW), 792.57 -> 792.66 MHz (c0b_tt_b4c30 against c2_tt_b4c30); at band 3 code 57, the N = 8
-  code of the CI run at tt, 4.156 -> 3.826 mA (7.48 -> 6.89 mW), 794.44 -> 794.47 MHz, the replica path 337.82 /
-  337.49 -> 338.18 / 337.94 ps (c0_tt_b3c57, c2_tt_b3c57); at ff, band 4 code 30, 4.421 -> 4.033 mA
-  (c0_ff_b4c30, c2_ff_b4c30); at ff, band 2 code 77 (the loop bench's start there), 4.102 -> 3.825 mA, 795.84 ->
-  795.87 MHz, the replica path 334.21 / 334.13 -> 334.94 / 334.88 ps (c0_ff_b2c77, c2_ff_b2c77); the ring bench's own runs at
-  bands 0 and 1, code 8, vmid and 0.5 V: within 0.08 % of before at ff and 0.03 % at tt (build/run/rb0_ff, rb0_tt
-  on the committed circuits of 5fbb6f2 against rb4_ff, rb4_tt). Power in lock, the loop bench at tt on the circuits
-  of commit 87a7a15 (build/run/loop6_tt, 12 minutes): 7.20 mW (CI of 542b4d7: 7.80).
+- Fix: Xrepe as the input pair alone (W = 8, L = 0.15, drains at VDD, sources on two tail units at vc so that the on
+  device's source follows its gate as in the real pair) and 3 fF more on each repd wire for the Miller charge of the
+  real pair's swinging drains; the replica mux and dcell1 keep their area (CR-1). The replica path fb -> repd, rising
+  / falling, free-running mdll_core at band 4 code 30: 340.22 / 339.93 -> 340.55 / 340.35 ps at tt, 317.25 / 317.34 ->
+  317.85 / 317.94 ps at ff (build/run/c0_tt_b4c30, c0_ff_b4c30 against c1_tt_pair3, c1_ff_pair3). Tried on the way: a
+  dcell at band 0 as the load (336.25 / 335.96 ps at tt, 0.18 mA saved: c1_tt_b0); the pair without the 3 fF (334.87 /
+  334.58 ps: c1_tt_pair). DAC: the twin switches to VSS removed, an unused bit's units carry nothing (dk rises to
+  VDD): DAC alone at tt (benches/dac_transfer.sp, ideal 160 uA I_x) 544 -> 399 uA at code 30, 544 -> 366 uA at code 8,
+  I_dac within 0.006 uA of before at every code, monotonic; 63 <-> 64 settles within 0.5 LSB in 8.8 / 11.8 ns (before
+  1.6 / 11.5); after 63 -> 8 and 8 -> 119 the current is 0.49 and 0.32 LSB off its DC level 50 ns after the step
+  (before 0.61 and 0.11: both creep for about 100 ns, cause not run apart) (build/run/dac0/tt, dac1/tt); at ss every
+  step within 0.5 LSB by 11.5 ns (before 3.9 to 16.9 ns); at ff 0.26 and 0.24 LSB off 50 ns after 63 -> 8 and 8 -> 119
+  (before 0.03 and 0.43), each creeping past 0.5 LSB again later in its 80 ns as the first cut's does (dac0/ss, ff,
+  dac1/ss, ff); monotonic, DNL under 1e-5 LSB at every corner, supply at code 30 547 -> 400 uA at ss, 543 -> 398 uA at
+  ff. Both together: mdll_core free-running at band 4 code 30, tt, 4.222 -> 3.841 mA (7.60 -> 6.91 mW), 792.57 ->
+  792.66 MHz (c0b_tt_b4c30 against c2_tt_b4c30); at band 3 code 57, the N = 8 code of the CI run at tt, 4.156 -> 3.826
+  mA (7.48 -> 6.89 mW), 794.44 -> 794.47 MHz, the replica path 337.82 / 337.49 -> 338.18 / 337.94 ps (c0_tt_b3c57,
+  c2_tt_b3c57); at ff, band 4 code 30, 4.421 -> 4.033 mA (c0_ff_b4c30, c2_ff_b4c30); at ff, band 2 code 77 (the loop
+  bench's start there), 4.102 -> 3.825 mA, 795.84 -> 795.87 MHz, the replica path 334.21 / 334.13 -> 334.94 / 334.88
+  ps (c0_ff_b2c77, c2_ff_b2c77); the ring bench's own runs at bands 0 and 1, code 8, vmid and 0.5 V: within 0.08 % of
+  before at ff and 0.03 % at tt (build/run/rb0_ff, rb0_tt on the committed circuits of 5fbb6f2 against rb4_ff,
+  rb4_tt). Power in lock, the loop bench at tt on the circuits of commit 87a7a15 (build/run/loop6_tt, 12 minutes):
+  7.20 mW (CI of 542b4d7: 7.80).
 
 ## selcnt: the select handover timed from the start latch, sel_n = !sel_p in steady windows (static phase error at ff, attempt 7)
 - Failed: at ff the settled error wandered by about 12 ps with a pattern of about ten cycles, so lock came at 340 ns,
   after the window of static phase error (from 180 ns), and the figures were withheld (read anyway 29.90 / 18.31 ps,
   -34.74 dBc; clean-clone CI run of commit 542b4d7, bench loop). In benches/selcnt_ring.sp at ff (the ring at 8.8 uA a
   tail unit, 885 MHz) the first cut's sel_n fell 94 ps before sel_p rose and rose 57 ps after sel_p fell; in
-  benches/selcnt_window.sp at ss sel_n opened 134 ps after sel_p, 126.9 ps before fb against T/8 = 156 ps
-  (design runs build/run/s0/ring_ff, win_ss_8, on the circuits of commit 5fbb6f2).
+  benches/selcnt_window.sp at ss sel_n opened 134 ps after sel_p, 126.9 ps before fb against T/8 = 156 ps (design runs
+  build/run/s0/ring_ff, win_ss_8, on the circuits of commit 5fbb6f2).
 - Cause: sel_n was timed by its own receiver (an), whose edges move against ap's by tens of ps with the corner, so at
-  the window ends the mux's tail sat on the 3 um fallback alone (attempt 5 above); sel_n = !sel_p everywhere broke
-  the free-running start (same entry).
+  the window ends the mux's tail sat on the 3 um fallback alone (attempt 5 above); sel_n = !sel_p everywhere broke the
+  free-running start (same entry).
 - Fix: sel_n = S2.!sel_p + !S2.an.start_q (selcnt_seln, from the sel_p gate's output): the first cut's an-timed sel_n
   until S2 is set, !sel_p once it is; S2 changes only while the window is shut, where both terms give sel_n = 1. The
   sel_p gate's Li and start_q devices twice as wide, so that its output is as quick with the new gate on it. Window
-  bench (ideal ring, N = 8, 800 MHz) at tt / ss / ff: least sel edge distance from fb 215.8 / 126.9 / 281.6 ->
-  229.8 / 145.6 / 287.9 ps (T/8 = 156: ss still under it, dr2-seln-ss), sel_n 63 / 90 / 44 ps after sel_p as the
-  window opens (both selects on) and 27 / 29 / 24 ps after it as it closes, sel_p's start release 17 to 19 ps later
+  bench (ideal ring, N = 8, 800 MHz) at tt / ss / ff: least sel edge distance from fb 215.8 / 126.9 / 281.6 -> 229.8 /
+  145.6 / 287.9 ps (T/8 = 156: ss still under it, dr2-seln-ss), sel_n 63 / 90 / 44 ps after sel_p as the window opens
+  (both selects on) and 27 / 29 / 24 ps after it as it closes, sel_p's start release 17 to 19 ps later
   (build/run/s0/win_*, s6/win_*). Real ring at ff: sel_n 51.3 ps after sel_p at the opening, 0.2 ps before it at the
-  close, least distance 154.7 -> 170.9 ps (s0/ring_ff, s6/ring_ff). The free-running start, the ring bench's own
-  runs at bands 0 and 1, code 8, vmid and 0.5 V: 328.49 / 234.15 / 454.12 / 322.20 MHz at ff (before 328.50 /
-  233.99 / 453.87 / 322.09), 314.18 / 249.96 / 432.03 / 342.70 at tt (before 314.17 / 249.94 / 431.94 / 342.69),
-  S2 set (build/run/rb0_*, rb6_*). Loop bench at ff on the circuits of commit d284ab8 (`python3 benches/run.py loop
-  --corner ff --dir build/run/loop_ff`, 18 minutes): lock at 150 ns (before 340), static phase error 26.43 / 17.28 ps
-  (rising / falling, against 25), spur -34.88 / -36.76 dBc, step_match 14.2 % (g 0.345 against the model's 0.296),
-  count 799.996 MHz, power 7.56 mW; the settled error sits at -50 +-1 ps with single-cycle excursions of 6 to 11 ps
-  (edges 25, 37, 53), no longer a ten-cycle pattern. The same bench on the circuits of commit 87a7a15 (sel_n's start
-  devices lighter on an; build/run/loop6_ff, 15 minutes): lock at 60 ns, static phase error 27.52 / 17.26 ps, spur
-  -34.50 / -36.22 dBc, step_match 11.0 % (g 0.322 against 0.286), count 799.994 MHz, power 7.56 mW, the error over
-  edges 18 to 39 within -53.9 to -46.0 ps; the PFD's verdict at lock (mean up minus dn width) -18.3 ps (-16.0 in
-  loop_ff). At tt on the same circuits (build/run/loop6_tt): lock at 70 ns, static phase error 19.80 / 16.00 ps
-  (CI of 542b4d7: 20.34 / 15.24), spur -37.40 / -38.38 dBc, step_match 10.4 % (g 0.272 against 0.244), count
-  799.994 MHz. At ss (build/run/loop6_ss, 11 minutes): lock at 110 ns, static phase error 26.54 / 24.96 ps (CI:
-  28.88 / 21.96), spur -34.19 / -34.35 dBc (CI -33.51), step_match 5.2 % (g 0.134 against 0.141), count 799.995 MHz,
-  power 6.94 mW; the error over edges 18 to 39 within 1.0 ps.
+  close, least distance 154.7 -> 170.9 ps (s0/ring_ff, s6/ring_ff). The free-running start, the ring bench's own runs
+  at bands 0 and 1, code 8, vmid and 0.5 V: 328.49 / 234.15 / 454.12 / 322.20 MHz at ff (before 328.50 / 233.99 /
+  453.87 / 322.09), 314.18 / 249.96 / 432.03 / 342.70 at tt (before 314.17 / 249.94 / 431.94 / 342.69), S2 set
+  (build/run/rb0_*, rb6_*). Loop bench at ff on the circuits of commit d284ab8 (`python3 benches/run.py loop --corner
+  ff --dir build/run/loop_ff`, 18 minutes): lock at 150 ns (before 340), static phase error 26.43 / 17.28 ps (rising /
+  falling, against 25), spur -34.88 / -36.76 dBc, step_match 14.2 % (g 0.345 against the model's 0.296), count 799.996
+  MHz, power 7.56 mW; the settled error sits at -50 +-1 ps with single-cycle excursions of 6 to 11 ps (edges 25, 37,
+  53), no longer a ten-cycle pattern. The same bench on the circuits of commit 87a7a15 (sel_n's start devices lighter
+  on an; build/run/loop6_ff, 15 minutes): lock at 60 ns, static phase error 27.52 / 17.26 ps, spur -34.50 / -36.22
+  dBc, step_match 11.0 % (g 0.322 against 0.286), count 799.994 MHz, power 7.56 mW, the error over edges 18 to 39
+  within -53.9 to -46.0 ps; the PFD's verdict at lock (mean up minus dn width) -18.3 ps (-16.0 in loop_ff). At tt on
+  the same circuits (build/run/loop6_tt): lock at 70 ns, static phase error 19.80 / 16.00 ps (CI of 542b4d7: 20.34 /
+  15.24), spur -37.40 / -38.38 dBc, step_match 10.4 % (g 0.272 against 0.244), count 799.994 MHz. At ss
+  (build/run/loop6_ss, 11 minutes): lock at 110 ns, static phase error 26.54 / 24.96 ps (CI: 28.88 / 21.96), spur
+  -34.19 / -34.35 dBc (CI -33.51), step_match 5.2 % (g 0.134 against 0.141), count 799.995 MHz, power 6.94 mW; the
+  error over edges 18 to 39 within 1.0 ps.
 - Met on the way: with the new gate's start devices on an as large as the first cut's, selcnt_speed at ss with fb at
   1.5 GHz (above the ring's top) took S2 one window late (first divout 34.96 against 34.29 ns: the latch clock's runt
   from an lower, 1.21 against 1.33 V); 3/4 and 2/3 of those widths give 34.29 ns again (build/run/s4, s6/speed_ss).
-  Tried and not kept: the same gate with 3.36 um timed devices and the sel_p gate as it was (sel_p's close 58 ps
-  later at ss, least distance 116.9 ps: build/run/s2); sel_n's gate driving the select itself from sel_p (sel_n 128 ps
+  Tried and not kept: the same gate with 3.36 um timed devices and the sel_p gate as it was (sel_p's close 58 ps later
+  at ss, least distance 116.9 ps: build/run/s2); sel_n's gate driving the select itself from sel_p (sel_n 128 ps
   behind sel_p at ss, least distance 41.9 ps: build/run/s3).
-- Open: the static phase error at ss (26.54 ps) and at ff, 1.4 and 2.5 ps over the row in the two runs (attempt 5's sel_n = !sel_p read
-  24.93 ps): a small change of an's load moved it by 1.1 ps; the PFD's verdict of -16 to -18 ps at lock (the pump's
-  and PFD's own offset, which the loop settles against) may be the larger part (not run apart); the window's
-  distance at ss under T/8 (145.6 against 156 ps).
+- Open: the static phase error at ss (26.54 ps) and at ff, 1.4 and 2.5 ps over the row in the two runs (attempt 5's
+  sel_n = !sel_p read 24.93 ps): a small change of an's load moved it by 1.1 ps; the PFD's verdict of -16 to -18 ps at
+  lock (the pump's and PFD's own offset, which the loop settles against) may be the larger part (not run apart); the
+  window's distance at ss under T/8 (145.6 against 156 ps).

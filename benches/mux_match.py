@@ -92,7 +92,10 @@ def ref_pwl(t_ring, edge=0.375e-9):
     return " ".join(f"{t:.6e} {v}" for t, v in pts), times
 
 
-def analyse(datfile, ref_times, t_ring, vdd):
+def analyse(datfile, ref_times, t_ring, vdd, offsets=None):
+    """Per injection (the start's window and the closing cycle left out) the figures of the module's docstring;
+    offsets: the reference offsets of the run (default OFFSETS_PS), for the rows' labels only."""
+    offsets = OFFSETS_PS if offsets is None else offsets
     t, d = measure.read_wrdata(datfile)
     diff = lambda a: d[f"v(xcore.{a}_p)"] - d[f"v(xcore.{a}_n)"]  # noqa: E731
     rise = lambda v, lvl=0.0: measure.crossings(t, v, lvl, "rise")  # noqa: E731
@@ -136,7 +139,7 @@ def analyse(datfile, ref_times, t_ring, vdd):
            "out_r": 3 * T / 8 + d_ob["out_r"], "out_f": 3 * T / 8 + d_ob["out_f"]}
     rows = []
     for k in range(2, len(t_inj) - 1):      # k = 1 is the start's window; the last cycle only closes the run
-        row = {"offset_ps": OFFSETS_PS[k - 1]}
+        row = {"offset_ps": offsets[k - 1]}
         ti = t_inj[k]
         th = first_after("ph", ti)                          # the injected edge at the PFD's ref input
         row["in_ps"] = (near("repd", th, 0.3 * T) - th) * 1e12
@@ -145,6 +148,7 @@ def analyse(datfile, ref_times, t_ring, vdd):
         w_up = first_after("up_f", ur) - ur
         w_dn = first_after("dn_f", dr) - dr
         row["pfd_ps"] = (w_up - w_dn) * 1e12
+        row["w_up_ps"], row["w_dn_ps"] = w_up * 1e12, w_dn * 1e12
         row["mxrep_ps"] = (near("rep", ti, 0.3 * T) - ti) * 1e12
         row["old_ps"] = (near("fb", t_ref[k], 0.4 * T) - t_ref[k]) * 1e12
         for s in ("mx", "ph", "fb", "fb_f", "out_r", "out_f"):

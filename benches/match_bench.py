@@ -1,0 +1,356 @@
+"""Match bench `match` (design review of the calibrated loop, CR-1): the pump and the detector's two paths under the
+kit's fixed-seed device mismatch, and through the loop model each seed's static phase error and bandwidth.
+
+    python3 benches/match_bench.py [--corner tt] [--seeds 1 2 ...] [--jobs 2] [--dir DIR]
+
+Inside `signoff run` (a command bench, once a corner) the corner, header, netlist and folder come from signoff's
+SIGNOFF_* variables. Mismatch: the corner's models with the kit's switch MC_MM_SWITCH = 1 (as the kit's tt_mm, ss_mm
+and ff_mm sections set it: every device subcircuit draws its parameters from AGAUSS, sigma scaled by
+1/sqrt(l w mult)), and `.option seed = N` for seeds N = 1 to 20, as signoff draws a row's mismatch samples; seed 0
+is the nominal devices (the switch left at 0). Per seed, in its own run folders:
+1. the pump (benches/match_cp.sp, analog/cp.spice alone, vctrl forced, bias's 10 uA ideal): up and down currents
+   over vmid +-0.1 V (vmid = vdd/2): Icp at vmid, the up/dn mismatch 100 (Iup - Idn) / Icp and its worst point over
+   that window, the leakage out of vctrl with both off;
+2. the detector's two paths (benches/match_det.sp, mux_match's circuit: mdll_core from refbuf's 50 ohm input, the
+   ring's own edges, selcnt's window, the replica mux and dcell, the PFD; vctrl held at vmid): the ring's free
+   period at this seed, then a short injected run whose reference periods are N T plus OFFSETS_PS, read as
+   benches/mux_match.py reads them (analyse): per injection the PFD's verdict (up width minus dn width), the
+   injected edge against the ring's own at dcell1's output (ph) and clkout's N period deviations; lines through the
+   injections against the verdict give the path offset (ph at a zero verdict, ring late positive), t_ov (up and dn
+   both on at a zero verdict), the PFD's gain G (verdict per ps at ph) and clkout's period deviations at any verdict.
+Per corner, on nominal devices: the band whose code-64 frequency lies nearest N x 100 MHz (mux_match's shortcut for
+calibration) at code 64, the ring's relative gain kt there and the capacitance at vctrl (run.Bench's forced-vctrl
+and AC sessions).
+Through the loop model (model/mdll.py; parameters from one builder, model_params): each seed's settled error
+e = ((Idn - Iup) t_ov + I_leak Tref) / (Iup G) (static_error_s, the currents at the window's worst point), its
+static phase error spe = spe_nom + |(e - e_nom) + (offset - offset_nom)| (nominal plus the seed's offsets:
+t_ov x mismatch and the path offset, each against the nominal run's, spe_nom read on the nominal run's clkout at its
+own settled verdict), and its bandwidth from g = Tref kt G Icp / C with the seed's Icp and G (kt and C nominal).
+Prints per corner: icp_sigma_pct (sample sigma over mean of Icp at vmid), mismatch_max_pct (the worst seed's worst
+mismatch over the window), spe_worst_ps, bw_min_mhz, bw_max_mhz, and beside them the nominal figures and, as a
+cross-check, spe_direct_worst_ps (each seed's clkout deviations read at its own settled verdict). Exits 1 when a
+run fails or a figure can't be made.
+"""
+import argparse
+import concurrent.futures as cf
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+import mux_match  # noqa: E402
+import run  # noqa: E402
+import spice  # noqa: E402
+
+ROOT = spice.ROOT
+N = 8
+FREF = 100e6
+SEEDS = tuple(range(1, 21))        # ngspice's .option seed = N, N = 1 to 20 (signoff's samples 1 to 20 at seed 0)
+OFFSETS_PS = [0, 60, -60, 0, 0]    # reference period minus N T per cycle: the start's window, three read, closing
+TE1_S = 6e-9                       # the injected run's first reference edge (start_n 1 ns, inj_en 4 ns, loop_en 5 ns)
+WINDOW_V = 0.1                     # the pump's mismatch window: vmid +-0.1 V
+CODE = 64
+STEPS = 50                         # time steps a ring period in the injected run (the rule for frequency: 50)
+BANDS_FIRST = (3, 4)            # 800 MHz lies between bands 3 and 4 at tt (run.py: CAL_FIRST_BAND)
+
+
+# --- arithmetic (tests/test_match.py) --------------------------------------------------------------------------
+
+def _finite(x, what):
+    a = np.asarray(x, dtype=float)
+    if a.size == 0 or not np.all(np.isfinite(a)):
+        raise ValueError(f"{what}: empty or not finite: {x!r}")
+    return a
+
+
+def mismatch_header(header, seed):
+    """The corner's header with the kit's mismatch on and ngspice's seed set; seed 0: nominal devices (the header
+    as it is, its switch checked to be 0). Raises ValueError when the header has no MC_MM_SWITCH line."""
+    pat = re.compile(r"(?im)^\s*\.param\s+MC_MM_SWITCH\s*=\s*(\S+)\s*$")
+    found = pat.findall(header)
+    if len(found) != 1:
+        raise ValueError(f"the corner's header sets MC_MM_SWITCH {len(found)} times, once expected")
+    if not isinstance(seed, int) or seed < 0:
+        raise ValueError(f"seed must be an integer >= 0, not {seed!r}")
+    text = re.sub(r"(?im)^(\s*\.option[s]?\b.*?)\bseed\s*=\s*\S+[ \t]*", r"\1", header)
+    text = re.sub(r"(?im)^\s*\.option[s]?\s*$\n?", "", text)        # an option line left empty
+    if seed == 0:
+        return pat.sub(".param MC_MM_SWITCH=0", text)
+    return pat.sub(".param MC_MM_SWITCH=1", text).rstrip("\n") + f"\n.option seed={seed}\n"
+
+
+def pump_figures(v, iup, idn, vmid, window=WINDOW_V):
+    """From the up and down currents against vctrl: Icp, Iup, Idn at vmid (interpolated), the mismatch
+    100 (Iup - Idn) / ((Iup + Idn) / 2) at every point within vmid +-window, and its worst point (largest magnitude):
+    mismatch_max_pct (magnitude), and the currents there (iup_w_a, idn_w_a)."""
+    v, iup, idn = (_finite(x, n) for x, n in ((v, "vctrl"), (iup, "iup"), (idn, "idn")))
+    if not (v.ndim == 1 and v.shape == iup.shape == idn.shape and len(v) >= 3):
+        raise ValueError("vctrl, iup and idn must be 1-D arrays of one length, at least 3")
+    if np.any(np.diff(v) <= 0):
+        raise ValueError("vctrl must rise")
+    if np.any(iup <= 0) or np.any(idn <= 0):
+        raise ValueError("the pump's currents must be positive (up sourced, down sunk)")
+    if not (v[0] <= vmid - window + 1e-6 and v[-1] >= vmid + window - 1e-6):
+        raise ValueError(f"the sweep {v[0]:.3f}-{v[-1]:.3f} V does not cover vmid {vmid:.3f} +-{window} V")
+    inside = np.abs(v - vmid) <= window + 1e-6
+    icp = (iup + idn) / 2
+    mm = 100 * (iup - idn) / icp
+    k = np.flatnonzero(inside)[np.argmax(np.abs(mm[inside]))]
+    iu0, id0 = float(np.interp(vmid, v, iup)), float(np.interp(vmid, v, idn))
+    return dict(icp_a=(iu0 + id0) / 2, iup_a=iu0, idn_a=id0, mismatch_max_pct=float(abs(mm[k])),
+                mismatch_worst_pct=float(mm[k]), v_worst_v=float(v[k]), iup_w_a=float(iup[k]),
+                idn_w_a=float(idn[k]))
+
+
+def sigma_pct(values):
+    """Sample standard deviation over the mean, in percent (at least two values, positive mean)."""
+    a = _finite(values, "values")
+    if a.ndim != 1 or len(a) < 2:
+        raise ValueError("sigma needs at least two values")
+    if a.mean() <= 0:
+        raise ValueError("sigma over the mean needs a positive mean")
+    return float(100 * a.std(ddof=1) / a.mean())
+
+
+def line_at(x, y, at):
+    """y read at x = at on the least-squares line through (x, y); x must span at least 20 (ps)."""
+    x, y = _finite(x, "x"), _finite(y, "y")
+    if x.shape != y.shape or len(x) < 2:
+        raise ValueError("a line needs two or more (x, y) pairs of one length")
+    if np.ptp(x) < 20:
+        raise ValueError(f"the verdicts span only {np.ptp(x):.1f} ps")
+    slope, icpt = np.polyfit(x, y, 1)
+    return float(icpt + slope * at), float(slope)
+
+
+def spe_at(verdict_ps, devs_ps, at_ps, n=N):
+    """Static phase error read at a verdict: each of the N period deviations (columns of devs_ps, one row an
+    injection) on its line against the verdict, read at at_ps; N / (N - 1) times the largest magnitude
+    (architecture: loop equations, as mux_match's spe_at_zero)."""
+    d = _finite(devs_ps, "deviations")
+    if d.ndim != 2 or d.shape[0] != len(verdict_ps) or d.shape[1] != n:
+        raise ValueError(f"deviations must be (injections, {n})")
+    dev = [line_at(verdict_ps, d[:, j], at_ps)[0] for j in range(n)]
+    return float(np.max(np.abs(dev))) * n / (n - 1)
+
+
+def spe_sum_ps(spe_nom_ps, e_ps, e_nom_ps, offset_ps, offset_nom_ps):
+    """A seed's static phase error: the nominal one plus the magnitude of the seed's shift of the lock point,
+    the pump's (settled error, t_ov x mismatch) and the path offset's, each against the nominal run's."""
+    for name, val in (("spe_nom_ps", spe_nom_ps), ("e_ps", e_ps), ("e_nom_ps", e_nom_ps),
+                      ("offset_ps", offset_ps), ("offset_nom_ps", offset_nom_ps)):
+        if not (isinstance(val, (int, float)) and math.isfinite(val)):
+            raise ValueError(f"{name} must be a finite number, not {val!r}")
+    if spe_nom_ps < 0:
+        raise ValueError("a static phase error is a magnitude (>= 0)")
+    return spe_nom_ps + abs((e_ps - e_nom_ps) + (offset_ps - offset_nom_ps))
+
+
+def detector_figures(rows):
+    """From mux_match's rows of one run: the path offset (ph at a zero verdict), t_ov (the lesser width at a zero
+    verdict), G (d verdict / d error at ph, ring late positive) and the lines of clkout's deviations."""
+    if len(rows) < 3:
+        raise ValueError(f"{len(rows)} injections read, at least 3 needed")
+    x = [r["pfd_ps"] for r in rows]
+    offset_ps, slope = line_at(x, [r["ph_ps"] for r in rows], 0.0)
+    t_ov_ps = line_at(x, [min(r["w_up_ps"], r["w_dn_ps"]) for r in rows], 0.0)[0]
+    if slope <= 0:
+        raise ValueError(f"the verdict does not rise as the ring's own edge comes later (slope {slope:.3f})")
+    return dict(offset_ps=offset_ps, t_ov_ps=t_ov_ps, pfd_gain=1.0 / slope, verdict_ps=np.array(x),
+                dev_r=np.array([r["dev_out_r"] for r in rows]), dev_f=np.array([r["dev_out_f"] for r in rows]))
+
+
+# --- the loop model ------------------------------------------------------------------------------------------------
+
+def model_params(meas, vdd_v):
+    """The loop model's parameters from measured quantities (SI units). Stand-in for the shared builder
+    (model/params.py, CR-2) until it lands."""
+    mdll = run.import_model("mdll")
+    keys = ("f0_hz", "kt_rel_per_v", "vmid_v", "icp_up_a", "icp_dn_a", "c_loop_f", "t_ov_s", "offset_s", "leak_a",
+            "pfd_gain")
+    missing = [k for k in keys if k not in meas]
+    if missing:
+        raise ValueError(f"measurements missing: {missing}")
+    p = mdll.LoopParams(n=N, fref_hz=FREF, f0_hz=meas["f0_hz"], kt_rel_per_v=meas["kt_rel_per_v"],
+                        icp_up_a=meas["icp_up_a"], icp_dn_a=meas["icp_dn_a"], c_loop_f=meas["c_loop_f"],
+                        t_ov_s=meas["t_ov_s"], offset_s=meas["offset_s"], leak_a=meas["leak_a"],
+                        vmid_v=meas["vmid_v"], vctrl_lo_v=run.VCTRL_LO, vctrl_hi_v=run.VCTRL_HI, vdd_v=vdd_v,
+                        pfd_gain=meas["pfd_gain"])
+    return p.validate()
+
+
+def loop_figures(meas, vdd_v):
+    """(settled error e at the PFD in ps, bandwidth in MHz) through the loop model."""
+    mdll = run.import_model("mdll")
+    p = model_params(meas, vdd_v)
+    return mdll.static_error_s(p) * 1e12, mdll.bandwidth_hz(mdll.loop_gain(p), p.fref_hz) / 1e6
+
+
+# --- runs ----------------------------------------------------------------------------------------------------------
+
+class Corner:
+    def __init__(self, corner, folder):
+        self.corner, self.folder = corner, Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.header = spice.header(corner)
+        self.vdd = spice.vdd(corner)
+        self.cp_netlist = spice.netlist(cells=["cp"], levels=())
+        self.netlist = spice.netlist()
+
+    def pump(self, seed):
+        name = f"cp_s{seed}"
+        text = (ROOT / "benches" / "match_cp.sp").read_text()
+        vlo, vhi = round(self.vdd / 2 - WINDOW_V, 4), round(self.vdd / 2 + WINDOW_V, 4)
+        for k, val in (("HEADER", mismatch_header(self.header, seed)), ("NETLIST", self.cp_netlist),
+                       ("VLO", vlo), ("VHI", vhi)):
+            text = text.replace(f"@{k}@", str(val))
+        figs = spice.run(text, self.folder / name, "match_cp")
+        if "leak_na" not in figs:
+            raise spice.SimError(f"{name}: leak_na not printed")
+        t, d = measure.read_wrdata(self.folder / name / "match_cp.txt")
+        out = pump_figures(t, d["iupv"], d["idn"], self.vdd / 2)
+        out["leak_a"] = figs["leak_na"] * 1e-9
+        return out
+
+    def setup(self):
+        """On nominal devices: the band nearest N x 100 MHz at code 64, kt there, the capacitance at vctrl."""
+        b = run.Bench(self.corner, self.folder / "nominal")
+        target = N * FREF / 1e6
+        f64 = dict(zip(BANDS_FIRST, b.sweep("bands_c64", [(bd, CODE, None) for bd in BANDS_FIRST],
+                                              f_first_mhz=0.75 * target, rising=True)))
+        # frequency rises with band at each code (the ring bench's band_overlap row): walk on until the target lies
+        # between two measured neighbours, or band 0 or 7 is reached
+        while True:
+            lo, hi = min(f64), max(f64)
+            if f64[lo] > target and lo > 0:
+                bd = lo - 1
+            elif f64[hi] < target and hi < 7:
+                bd = hi + 1
+            else:
+                break
+            f64[bd], = b.sweep(f"bands_c64_b{bd}", [(bd, CODE, None)], f_first_mhz=f64[lo if bd < lo else hi])
+        band = min(f64, key=lambda bd: abs(f64[bd] - target))
+        kt = b.gain_per_volt(band, CODE)
+        (_, c_loop), = b.chain_lags([(band, CODE)])
+        return dict(band=band, f64_mhz=f64, kt_rel_per_v=kt, c_loop_f=c_loop)
+
+    def detector(self, seed, band, f_guess_mhz):
+        name = f"det_s{seed}"
+        fields = mux_match.controls(band, CODE)
+        pts, cum = ["0 0"], 0.0
+        for k in range(len(OFFSETS_PS) + 1):
+            t0 = f"te1+{k}*tper+{cum:.4g}e-12"
+            pts += [f"{{{t0}}} 0", f"{{{t0}+0.375n}} {{vdd}}", f"{{{t0}+tper/2}} {{vdd}}",
+                    f"{{{t0}+tper/2+0.375n}} 0"]
+            if k < len(OFFSETS_PS):
+                cum += OFFSETS_PS[k]
+        fields.update(HEADER=mismatch_header(self.header, seed), NETLIST=self.netlist, REFPWL=" ".join(pts),
+                      OFFSETS=" ".join(str(o) for o in OFFSETS_PS), FGUESS=f"{f_guess_mhz:.4g}", TE1=f"{TE1_S:g}", STEPS=STEPS,
+                      NCYC=len(OFFSETS_PS), OFFSUM=f"{cum:g}e-12")
+        text = (ROOT / "benches" / "match_det.sp").read_text()
+        for k, val in fields.items():
+            text = text.replace(f"@{k}@", str(val))
+        left = sorted(set(re.findall(r"@[A-Z0-9_]+@", text)))
+        if left:
+            raise RuntimeError(f"match_det.sp: fields not filled: {left}")
+        extra = spice.missing_kit_cells(text)
+        if extra:
+            head, sep, tail = text.rpartition("\n.end")
+            text = head + "\n" + extra + sep + tail
+        figs = spice.run(text, self.folder / name, name)
+        if "f_free_mhz" not in figs:
+            raise spice.SimError(f"{name}: f_free_mhz not printed")
+        t_ring = 1e-6 / figs["f_free_mhz"]
+        times, tt = [TE1_S], TE1_S
+        for off in OFFSETS_PS:
+            tt += N * t_ring + off * 1e-12
+            times.append(tt)
+        rows = mux_match.analyse(self.folder / name / "match_det.dat", times, t_ring, self.vdd, OFFSETS_PS)
+        out = detector_figures(rows)
+        out["f_free_mhz"] = figs["f_free_mhz"]
+        out["rows"] = rows
+        return out
+
+
+def seed_result(pump, det, nominal, vdd):
+    """One seed through the loop model: settled error, bandwidth, and the spe read directly at its verdict."""
+    meas = dict(f0_hz=det["f_free_mhz"] * 1e6, kt_rel_per_v=nominal["kt_rel_per_v"], vmid_v=vdd / 2,
+                icp_up_a=pump["iup_w_a"], icp_dn_a=pump["idn_w_a"], c_loop_f=nominal["c_loop_f"],
+                t_ov_s=det["t_ov_ps"] * 1e-12, offset_s=det["offset_ps"] * 1e-12, leak_a=pump["leak_a"],
+                pfd_gain=det["pfd_gain"])
+    e_ps, _ = loop_figures(meas, vdd)
+    meas_bw = dict(meas, icp_up_a=pump["iup_a"], icp_dn_a=pump["idn_a"])
+    _, bw = loop_figures(meas_bw, vdd)
+    v_lock = det["pfd_gain"] * e_ps
+    direct = max(spe_at(det["verdict_ps"], det["dev_r"], v_lock), spe_at(det["verdict_ps"], det["dev_f"], v_lock))
+    return dict(e_ps=e_ps, bw_mhz=bw, spe_direct_ps=direct)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"), choices=sorted(spice.CORNERS))
+    ap.add_argument("--seeds", type=int, nargs="+", default=list(SEEDS))
+    ap.add_argument("--jobs", type=int, default=2, help="ngspice processes at once (one thread each)")
+    ap.add_argument("--dir")
+    a = ap.parse_args(argv)
+    folder = Path(a.dir or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "run" / f"match_{a.corner}")
+    c = Corner(a.corner, folder)
+    print(f"corner = {a.corner}  (run folder {folder}; seeds {' '.join(map(str, a.seeds))}; nominal seed 0)")
+    seeds = [0] + [s for s in a.seeds if s != 0]
+    try:
+        with cf.ThreadPoolExecutor(max_workers=max(1, a.jobs)) as pool:
+            f_setup = pool.submit(c.setup)
+            f_pump = {s: pool.submit(c.pump, s) for s in seeds}
+            nominal = f_setup.result()
+            f_guess = nominal["f64_mhz"][nominal["band"]]
+            f_det = {s: pool.submit(c.detector, s, nominal["band"], f_guess) for s in seeds}
+            pumps = {s: f.result() for s, f in f_pump.items()}
+            dets = {s: f.result() for s, f in f_det.items()}
+        print(f"# band {nominal['band']} code {CODE}; code-64 frequencies: "
+              + " ".join(f"band {bd} {f:.1f} MHz" for bd, f in sorted(nominal["f64_mhz"].items())))
+        res = {s: seed_result(pumps[s], dets[s], nominal, c.vdd) for s in seeds}
+        n0, d0 = res[0], dets[0]
+        spe_nom = max(spe_at(d0["verdict_ps"], d0["dev_r"], d0["pfd_gain"] * n0["e_ps"]),
+                      spe_at(d0["verdict_ps"], d0["dev_f"], d0["pfd_gain"] * n0["e_ps"]))
+        for s in seeds:
+            res[s]["spe_ps"] = spe_sum_ps(spe_nom, res[s]["e_ps"], n0["e_ps"], dets[s]["offset_ps"],
+                                          d0["offset_ps"])
+    except (spice.SimError, measure.MeasureError, ValueError, RuntimeError, OSError) as e:
+        print(f"FAIL: {type(e).__name__}: {e}")
+        return 1
+    print("# seed  icp_ua  iup_ua  idn_ua  mm_max_pct  mm_at_v  t_ov_ps  offset_ps  G  f_free_mhz  e_ps  spe_ps  "
+          "spe_direct_ps  bw_mhz")
+    for s in seeds:
+        p, d, r = pumps[s], dets[s], res[s]
+        print(f"# {s:4d} {p['icp_a'] * 1e6:7.1f} {p['iup_a'] * 1e6:7.1f} {p['idn_a'] * 1e6:7.1f} "
+              f"{p['mismatch_worst_pct']:+7.2f} {p['v_worst_v']:6.3f} {d['t_ov_ps']:7.1f} {d['offset_ps']:+7.2f} "
+              f"{d['pfd_gain']:5.3f} {d['f_free_mhz']:8.2f} {r['e_ps']:+6.2f} {r['spe_ps']:6.2f} "
+              f"{r['spe_direct_ps']:6.2f} {r['bw_mhz']:6.3f}")
+    sd = [s for s in seeds if s != 0]
+    if len(sd) < 2:
+        print("FAIL: at least two mismatch seeds are needed for a sigma")
+        return 1
+    icp = [pumps[s]["icp_a"] for s in sd]
+    figs = dict(icp_sigma_pct=sigma_pct(icp), mismatch_max_pct=max(pumps[s]["mismatch_max_pct"] for s in sd),
+                spe_worst_ps=max(res[s]["spe_ps"] for s in sd), bw_min_mhz=min(res[s]["bw_mhz"] for s in sd),
+                bw_max_mhz=max(res[s]["bw_mhz"] for s in sd),
+                icp_nom_ua=pumps[0]["icp_a"] * 1e6, icp_min_ua=min(icp) * 1e6, icp_max_ua=max(icp) * 1e6,
+                mismatch_mean_pct=float(np.mean([pumps[s]["mismatch_max_pct"] for s in sd])),
+                mismatch_nom_pct=pumps[0]["mismatch_max_pct"], t_ov_nom_ns=d0["t_ov_ps"] / 1e3,
+                offset_nom_ps=d0["offset_ps"], offset_sigma_ps=float(np.std([dets[s]["offset_ps"] for s in sd],
+                                                                             ddof=1)),
+                pfd_gain_nom=d0["pfd_gain"], spe_nom_ps=spe_nom, bw_nom_mhz=n0["bw_mhz"],
+                spe_direct_worst_ps=max(res[s]["spe_direct_ps"] for s in sd),
+                kt_rel_per_v=nominal["kt_rel_per_v"], c_loop_pf=nominal["c_loop_f"] * 1e12)
+    for k, v in figs.items():
+        print(f"{k} = {v:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

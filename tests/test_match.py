@@ -1,0 +1,152 @@
+"""The match bench's arithmetic (benches/match_bench.py): known answers and garbled inputs."""
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import match_bench as mb  # noqa: E402
+
+HEADER = "* tt\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.include x.spice\n.option seed=1\n.temp 27\n"
+
+
+def test_mismatch_header_seeds():
+    h = mb.mismatch_header(HEADER, 7)
+    assert ".param MC_MM_SWITCH=1" in h and "MC_MM_SWITCH=0" not in h
+    assert h.count("seed=") == 1 and h.rstrip().endswith(".option seed=7")
+    h0 = mb.mismatch_header(HEADER, 0)
+    assert ".param MC_MM_SWITCH=0" in h0 and "seed=" not in h0 and ".option" not in h0
+    h2 = mb.mismatch_header(HEADER.replace(".option seed=1", ".option seed=1 reltol=1e-4"), 3)
+    assert ".option reltol=1e-4" in h2 and h2.count("seed=") == 1
+
+
+@pytest.mark.parametrize("bad", ["* no switch\n.temp 27\n",
+                                 ".param MC_MM_SWITCH=0\n.param MC_MM_SWITCH=0\n"])
+def test_mismatch_header_garbled(bad):
+    with pytest.raises(ValueError):
+        mb.mismatch_header(bad, 3)
+
+
+@pytest.mark.parametrize("seed", [-1, 2.5, "3"])
+def test_mismatch_header_bad_seed(seed):
+    with pytest.raises(ValueError):
+        mb.mismatch_header(HEADER, seed)
+
+
+def test_pump_worst_point_in_window():
+    v = np.round(np.arange(0.8, 1.0001, 0.01), 4)
+    iup = np.full_like(v, 200e-6)
+    idn = np.full_like(v, 200e-6)
+    idn[3] = 196e-6                                  # 2.02 % at 0.83 V
+    idn[15] = 205e-6                                 # -2.47 % at 0.95 V: the worst
+    f = mb.pump_figures(v, iup, idn, 0.9)
+    assert f["mismatch_max_pct"] == pytest.approx(100 * 5 / 202.5)
+    assert f["mismatch_worst_pct"] == pytest.approx(-100 * 5 / 202.5)
+    assert f["v_worst_v"] == pytest.approx(0.95)
+    assert f["icp_a"] == pytest.approx(200e-6)
+    assert (f["iup_w_a"], f["idn_w_a"]) == (200e-6, 205e-6)
+
+
+def test_pump_ignores_points_outside_window():
+    v = np.round(np.arange(0.7, 1.1001, 0.01), 4)
+    iup = np.full_like(v, 100e-6)
+    idn = iup.copy()
+    idn[0] = 50e-6                                   # 0.7 V: outside 0.9 +-0.1
+    idn[20] = 101e-6                                 # 0.9 V
+    f = mb.pump_figures(v, iup, idn, 0.9)
+    assert f["mismatch_max_pct"] == pytest.approx(100 * 1 / 100.5)
+    assert f["icp_a"] == pytest.approx(100.5e-6)
+
+
+@pytest.mark.parametrize("case", ["nan", "short", "backwards", "negative", "narrow", "shape"])
+def test_pump_garbled(case):
+    v = np.round(np.arange(0.8, 1.0001, 0.01), 4)
+    iup, idn = np.full_like(v, 1e-4), np.full_like(v, 1e-4)
+    if case == "nan":
+        idn[4] = np.nan
+    elif case == "short":
+        v, iup, idn = v[:2], iup[:2], idn[:2]
+    elif case == "backwards":
+        v = v[::-1]
+    elif case == "negative":
+        idn = -idn
+    elif case == "narrow":
+        v = np.round(np.arange(0.85, 0.95001, 0.01), 4)
+        iup, idn = iup[:len(v)], idn[:len(v)]
+    elif case == "shape":
+        idn = idn[:-1]
+    with pytest.raises(ValueError):
+        mb.pump_figures(v, iup, idn, 0.9)
+
+
+def test_sigma_known():
+    assert mb.sigma_pct([90, 110]) == pytest.approx(100 * math.sqrt(200) / 100)
+    assert mb.sigma_pct([5, 5, 5]) == 0.0
+
+
+@pytest.mark.parametrize("bad", [[1.0], [], [1.0, float("nan")], [-1.0, -2.0], [[1.0, 2.0], [3.0, 4.0]]])
+def test_sigma_garbled(bad):
+    with pytest.raises(ValueError):
+        mb.sigma_pct(bad)
+
+
+def test_line_and_spe_at_verdict():
+    x = np.array([-60.0, 0.0, 60.0])
+    assert mb.line_at(x, 2 * x + 3, 10)[0] == pytest.approx(23.0)
+    devs = np.zeros((3, 8))
+    devs[:, 7] = 7.0 + 0.5 * x                       # the injected period: 7 ps at a zero verdict, +0.5 ps a ps
+    devs[:, 0] = -1.0
+    assert mb.spe_at(x, devs, 0.0) == pytest.approx(7.0 * 8 / 7)
+    assert mb.spe_at(x, devs, -20.0) == pytest.approx(3.0 * 8 / 7)
+
+
+@pytest.mark.parametrize("case", ["narrow", "one", "nan", "columns"])
+def test_spe_garbled(case):
+    x = np.array([-60.0, 0.0, 60.0])
+    devs = np.zeros((3, 8))
+    if case == "narrow":
+        x = np.array([0.0, 5.0, 10.0])
+    elif case == "one":
+        x, devs = x[:1], devs[:1]
+    elif case == "nan":
+        devs[1, 2] = np.nan
+    elif case == "columns":
+        devs = devs[:, :7]
+    with pytest.raises(ValueError):
+        mb.spe_at(x, devs, 0.0)
+
+
+def test_spe_sum():
+    # nominal 20 ps; the seed's pump shifts the lock by +3 ps against the nominal's +1, its path by -6 against -2:
+    # the shift is (3 - 1) + (-6 + 2) = -2 ps, so 22 ps
+    assert mb.spe_sum_ps(20.0, 3.0, 1.0, -6.0, -2.0) == pytest.approx(22.0)
+    assert mb.spe_sum_ps(20.0, 1.0, 1.0, -2.0, -2.0) == pytest.approx(20.0)
+
+
+@pytest.mark.parametrize("args", [(-1.0, 0, 0, 0, 0), (20.0, float("nan"), 0, 0, 0), (20.0, 0, 0, "1", 0),
+                                  (float("inf"), 0, 0, 0, 0)])
+def test_spe_sum_garbled(args):
+    with pytest.raises(ValueError):
+        mb.spe_sum_ps(*args)
+
+
+def test_detector_figures_known():
+    rows = []
+    for v in (-60.0, 0.0, 60.0):
+        rows.append(dict(pfd_ps=v, ph_ps=2.0 + 0.8 * v, w_up_ps=300.0 + max(v, 0), w_dn_ps=300.0 + max(-v, 0),
+                         dev_out_r=np.zeros(8), dev_out_f=np.zeros(8)))
+    f = mb.detector_figures(rows)
+    assert f["offset_ps"] == pytest.approx(2.0)
+    assert f["pfd_gain"] == pytest.approx(1.25)
+    assert f["t_ov_ps"] == pytest.approx(300.0)
+
+
+def test_detector_figures_garbled():
+    row = dict(pfd_ps=0.0, ph_ps=0.0, w_up_ps=300.0, w_dn_ps=300.0, dev_out_r=np.zeros(8), dev_out_f=np.zeros(8))
+    with pytest.raises(ValueError):
+        mb.detector_figures([row, row])                   # too few injections
+    rows = [dict(row, pfd_ps=v, ph_ps=-v) for v in (-60.0, 0.0, 60.0)]
+    with pytest.raises(ValueError):
+        mb.detector_figures(rows)                         # the verdict against the error's sign

@@ -19,13 +19,16 @@ is the nominal devices (the switch left at 0). Per seed, in its own run folders:
    injections against the verdict give the path offset (ph at a zero verdict, ring late positive), t_ov (up and dn
    both on at a zero verdict), the PFD's gain G (verdict per ps at ph) and clkout's period deviations at any verdict.
 Per corner, on nominal devices: the band whose code-64 frequency lies nearest N x 100 MHz (mux_match's shortcut for
-calibration) at code 64, the ring's relative gain kt there and the capacitance at vctrl (run.Bench's forced-vctrl
-and AC sessions).
-Through the loop model (model/mdll.py; parameters from one builder, model_params): each seed's settled error
-e = ((Idn - Iup) t_ov + I_leak Tref) / (Iup G) (static_error_s, the currents at the window's worst point), its
-static phase error spe = spe_nom + |(e - e_nom) + (offset - offset_nom)| (nominal plus the seed's offsets:
-t_ov x mismatch and the path offset, each against the nominal run's, spe_nom read on the nominal run's clkout at its
-own settled verdict), and its bandwidth from g = Tref kt G Icp / C with the seed's Icp and G (kt and C nominal).
+calibration) at code 64, the ring's relative gain kt there (vctrl forced to vdd/2 -+ 50 mV, as the model bench), and
+the detector block bench there (benches/detector.py: the capacitance at vctrl, the charge per unit of error, the
+mux's pull on the reference, the charge's landing time, the tuning chain's step response).
+Through the loop model (model/mdll.py, its parameters from the shared builder model/params.py; seed_meas): each
+seed's settled error e = ((Idn - Iup) t_ov + I_leak Tref) / (Iup G) (static_error_s, the pump's currents at the
+window's worst point), its static phase error spe = spe_nom + |(e - e_nom) + (offset - offset_nom)| (nominal plus
+the seed's offsets: t_ov x mismatch and the path offset, each against the nominal run's; spe_nom read on the nominal
+run's clkout at its own settled verdict), and its bandwidth as the model bench takes it (a 100 ps reference step from
+the settled error, g fitted to the decay of the corrections) with the seed's Icp, t_ov and G (G scaled from the
+detector bench's by the seed's verdict gain over the nominal run's); kt and the chain from the nominal devices.
 Prints per corner: icp_sigma_pct (sample sigma over mean of Icp at vmid), mismatch_max_pct (the worst seed's worst
 mismatch over the window), spe_worst_ps, bw_min_mhz, bw_max_mhz, and beside them the nominal figures and, as a
 cross-check, spe_direct_worst_ps (each seed's clkout deviations read at its own settled verdict). Exits 1 when a
@@ -42,8 +45,13 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import detector  # noqa: E402
+import mdll  # noqa: E402
 import measure  # noqa: E402
+import model_bench  # noqa: E402
 import mux_match  # noqa: E402
+import params  # noqa: E402
 import run  # noqa: E402
 import spice  # noqa: E402
 
@@ -165,30 +173,33 @@ def detector_figures(rows):
                 dev_r=np.array([r["dev_out_r"] for r in rows]), dev_f=np.array([r["dev_out_f"] for r in rows]))
 
 
-# --- the loop model ------------------------------------------------------------------------------------------------
+# --- the loop model ---------------------------------------------------------------------------------------------
 
-def model_params(meas, vdd_v):
-    """The loop model's parameters from measured quantities (SI units). Stand-in for the shared builder
-    (model/params.py, CR-2) until it lands."""
-    mdll = run.import_model("mdll")
-    keys = ("f0_hz", "kt_rel_per_v", "vmid_v", "icp_up_a", "icp_dn_a", "c_loop_f", "t_ov_s", "offset_s", "leak_a",
-            "pfd_gain")
-    missing = [k for k in keys if k not in meas]
-    if missing:
-        raise ValueError(f"measurements missing: {missing}")
-    p = mdll.LoopParams(n=N, fref_hz=FREF, f0_hz=meas["f0_hz"], kt_rel_per_v=meas["kt_rel_per_v"],
-                        icp_up_a=meas["icp_up_a"], icp_dn_a=meas["icp_dn_a"], c_loop_f=meas["c_loop_f"],
-                        t_ov_s=meas["t_ov_s"], offset_s=meas["offset_s"], leak_a=meas["leak_a"],
-                        vmid_v=meas["vmid_v"], vctrl_lo_v=run.VCTRL_LO, vctrl_hi_v=run.VCTRL_HI, vdd_v=vdd_v,
-                        pfd_gain=meas["pfd_gain"])
-    return p.validate()
+def seed_meas(pump, det, nominal, vdd):
+    """The loop model's measured quantities (model/params.py, the shared builder) for one seed: the seed's pump
+    (currents at vmid, leakage), its detector figures (t_ov, path offset, and G through the detector bench's
+    effective current, scaled by the seed's Icp and by its verdict gain against the nominal run's), the ring at the
+    seed's free frequency; kt, the capacitance at vctrl, the mux's pull, the charge's landing time and the chain's
+    step response from the nominal devices (nominal['det'], benches/detector.py)."""
+    d0 = nominal["det"]
+    scale = (pump["icp_a"] / nominal["icp_a"]) * (det["pfd_gain"] / nominal["pfd_gain_match"])
+    return params.measured(f0_hz=det["f_free_mhz"] * 1e6, kt_rel_per_v=nominal["kt_rel_per_v"], vmid_v=vdd / 2,
+                           icp_up_a=pump["iup_a"], icp_dn_a=pump["idn_a"], leak_a=pump["leak_a"],
+                           c_loop_f=d0["c_loop_f"], t_ov_s=det["t_ov_ps"] * 1e-12,
+                           offset_s=det["offset_ps"] * 1e-12, det=dict(d0, i_eff_a=d0["i_eff_a"] * scale))
 
 
-def loop_figures(meas, vdd_v):
-    """(settled error e at the PFD in ps, bandwidth in MHz) through the loop model."""
-    mdll = run.import_model("mdll")
-    p = model_params(meas, vdd_v)
-    return mdll.static_error_s(p) * 1e12, mdll.bandwidth_hz(mdll.loop_gain(p), p.fref_hz) / 1e6
+def loop_figures(meas, vdd, iup_w_a, idn_w_a):
+    """Through the loop model: the settled error at the PFD (ps; static_error_s with the pump's currents at the
+    window's worst point) and the bandwidth (MHz) as the model bench takes it: from the settled error a 100 ps
+    reference step, g fitted to the decay of up minus dn, f_bw = -ln(1 - g) fref / (2 pi)."""
+    p = params.loop_params(N, meas, vdd)
+    pw = params.loop_params(N, dict(meas, icp_up_a=iup_w_a, icp_dn_a=idn_w_a), vdd)
+    e_ps = mdll.static_error_s(pw) * 1e12
+    r = mdll.run_loop(p, model_bench.STEP_CYCLES, mdll.static_error_s(p), step_at=model_bench.STEP_AT,
+                      step_s=model_bench.STEP_S)
+    g = mdll.fit_loop_gain(r.correction_s[model_bench.STEP_AT:], skip_first=1)
+    return e_ps, mdll.bandwidth_hz(g, p.fref_hz) / 1e6, g
 
 
 # --- runs ----------------------------------------------------------------------------------------------------------
@@ -218,7 +229,8 @@ class Corner:
         return out
 
     def setup(self):
-        """On nominal devices: the band nearest N x 100 MHz at code 64, kt there, the capacitance at vctrl."""
+        """On nominal devices: the band nearest N x 100 MHz at code 64, the ring's gain kt there (vctrl forced to
+        vdd/2 -+ 50 mV), and the detector bench (benches/detector.py) at that band and code."""
         b = run.Bench(self.corner, self.folder / "nominal")
         target = N * FREF / 1e6
         f64 = dict(zip(BANDS_FIRST, b.sweep("bands_c64", [(bd, CODE, None) for bd in BANDS_FIRST],
@@ -235,9 +247,12 @@ class Corner:
                 break
             f64[bd], = b.sweep(f"bands_c64_b{bd}", [(bd, CODE, None)], f_first_mhz=f64[lo if bd < lo else hi])
         band = min(f64, key=lambda bd: abs(f64[bd] - target))
-        kt = b.gain_per_volt(band, CODE)
-        (_, c_loop), = b.chain_lags([(band, CODE)])
-        return dict(band=band, f64_mhz=f64, kt_rel_per_v=kt, c_loop_f=c_loop)
+        vm, dv = round(self.vdd / 2, 4), model_bench.DV_GAIN
+        flo, fhi = b.sweep("gain", [(band, CODE, round(vm - dv, 4)), (band, CODE, round(vm + dv, 4))],
+                           f_first_mhz=0.9 * f64[band])
+        kt = (fhi - flo) / (2 * dv) / ((fhi + flo) / 2)
+        det = detector.measure_detector(b, band, CODE, n=N, points=((vm - dv, flo * 1e6), (vm + dv, fhi * 1e6)))
+        return dict(band=band, f64_mhz=f64, kt_rel_per_v=kt, det=det)
 
     def detector(self, seed, band, f_guess_mhz):
         name = f"det_s{seed}"
@@ -278,17 +293,12 @@ class Corner:
 
 
 def seed_result(pump, det, nominal, vdd):
-    """One seed through the loop model: settled error, bandwidth, and the spe read directly at its verdict."""
-    meas = dict(f0_hz=det["f_free_mhz"] * 1e6, kt_rel_per_v=nominal["kt_rel_per_v"], vmid_v=vdd / 2,
-                icp_up_a=pump["iup_w_a"], icp_dn_a=pump["idn_w_a"], c_loop_f=nominal["c_loop_f"],
-                t_ov_s=det["t_ov_ps"] * 1e-12, offset_s=det["offset_ps"] * 1e-12, leak_a=pump["leak_a"],
-                pfd_gain=det["pfd_gain"])
-    e_ps, _ = loop_figures(meas, vdd)
-    meas_bw = dict(meas, icp_up_a=pump["iup_a"], icp_dn_a=pump["idn_a"])
-    _, bw = loop_figures(meas_bw, vdd)
+    """One seed through the loop model: settled error, bandwidth, g, and the spe read directly at its verdict."""
+    meas = seed_meas(pump, det, nominal, vdd)
+    e_ps, bw, g = loop_figures(meas, vdd, pump["iup_w_a"], pump["idn_w_a"])
     v_lock = det["pfd_gain"] * e_ps
     direct = max(spe_at(det["verdict_ps"], det["dev_r"], v_lock), spe_at(det["verdict_ps"], det["dev_f"], v_lock))
-    return dict(e_ps=e_ps, bw_mhz=bw, spe_direct_ps=direct)
+    return dict(e_ps=e_ps, bw_mhz=bw, g=g, spe_direct_ps=direct, pfd_gain_model=meas["pfd_gain"])
 
 
 def main(argv=None):
@@ -311,6 +321,7 @@ def main(argv=None):
             f_det = {s: pool.submit(c.detector, s, nominal["band"], f_guess) for s in seeds}
             pumps = {s: f.result() for s, f in f_pump.items()}
             dets = {s: f.result() for s, f in f_det.items()}
+        nominal.update(icp_a=pumps[0]["icp_a"], pfd_gain_match=dets[0]["pfd_gain"])
         print(f"# band {nominal['band']} code {CODE}; code-64 frequencies: "
               + " ".join(f"band {bd} {f:.1f} MHz" for bd, f in sorted(nominal["f64_mhz"].items())))
         res = {s: seed_result(pumps[s], dets[s], nominal, c.vdd) for s in seeds}
@@ -324,13 +335,13 @@ def main(argv=None):
         print(f"FAIL: {type(e).__name__}: {e}")
         return 1
     print("# seed  icp_ua  iup_ua  idn_ua  mm_max_pct  mm_at_v  t_ov_ps  offset_ps  G  f_free_mhz  e_ps  spe_ps  "
-          "spe_direct_ps  bw_mhz")
+          "spe_direct_ps  bw_mhz  g")
     for s in seeds:
         p, d, r = pumps[s], dets[s], res[s]
         print(f"# {s:4d} {p['icp_a'] * 1e6:7.1f} {p['iup_a'] * 1e6:7.1f} {p['idn_a'] * 1e6:7.1f} "
               f"{p['mismatch_worst_pct']:+7.2f} {p['v_worst_v']:6.3f} {d['t_ov_ps']:7.1f} {d['offset_ps']:+7.2f} "
               f"{d['pfd_gain']:5.3f} {d['f_free_mhz']:8.2f} {r['e_ps']:+6.2f} {r['spe_ps']:6.2f} "
-              f"{r['spe_direct_ps']:6.2f} {r['bw_mhz']:6.3f}")
+              f"{r['spe_direct_ps']:6.2f} {r['bw_mhz']:6.3f} {r['g']:.4f}")
     sd = [s for s in seeds if s != 0]
     if len(sd) < 2:
         print("FAIL: at least two mismatch seeds are needed for a sigma")
@@ -346,7 +357,9 @@ def main(argv=None):
                                                                              ddof=1)),
                 pfd_gain_nom=d0["pfd_gain"], spe_nom_ps=spe_nom, bw_nom_mhz=n0["bw_mhz"],
                 spe_direct_worst_ps=max(res[s]["spe_direct_ps"] for s in sd),
-                kt_rel_per_v=nominal["kt_rel_per_v"], c_loop_pf=nominal["c_loop_f"] * 1e12)
+                kt_rel_per_v=nominal["kt_rel_per_v"], c_loop_pf=nominal["det"]["c_loop_f"] * 1e12,
+                pfd_gain_model_nom=n0["pfd_gain_model"], ref_kick=nominal["det"]["ref_kick"],
+                t_charge_ns=nominal["det"]["t_charge_s"] * 1e9, g_nom=n0["g"])
     for k, v in figs.items():
         print(f"{k} = {v:.4f}")
     return 0

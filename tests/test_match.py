@@ -150,3 +150,34 @@ def test_detector_figures_garbled():
     rows = [dict(row, pfd_ps=v, ph_ps=-v) for v in (-60.0, 0.0, 60.0)]
     with pytest.raises(ValueError):
         mb.detector_figures(rows)                         # the verdict against the error's sign
+
+
+def test_seed_meas_is_the_shared_builders(tmp_path):
+    """On the shared case (tests/cases/params_case.json, N = 8), the nominal seed's measurements through the match
+    bench's seed_meas equal params.measured's, and give the same loop parameters (CR-2: one builder)."""
+    import json
+    import params
+    case = json.loads((Path(__file__).resolve().parent / "cases" / "params_case.json").read_text())
+    vdd, det = case["vdd_v"], case["det"]["8"]
+    iup, idn = case["cp"]["icp_a"]
+    pump = dict(icp_a=(iup + idn) / 2, iup_a=iup, idn_a=idn, leak_a=case["cp"]["leak_a"])
+    d = dict(f_free_mhz=case["pick"]["f_hz"]["8"] / 1e6, t_ov_ps=case["pfd"]["t_ov_s"] * 1e12,
+             offset_ps=case["pfd"]["offset_s"] * 1e12, pfd_gain=1.1)
+    nominal = dict(det=det, kt_rel_per_v=case["pick"]["kt_rel_per_v"]["8"], icp_a=pump["icp_a"], pfd_gain_match=1.1)
+    got = mb.seed_meas(pump, d, nominal, vdd)
+    want = params.measured(f0_hz=case["pick"]["f_hz"]["8"], kt_rel_per_v=case["pick"]["kt_rel_per_v"]["8"],
+                           vmid_v=vdd / 2, icp_up_a=iup, icp_dn_a=idn, leak_a=case["cp"]["leak_a"],
+                           c_loop_f=det["c_loop_f"], t_ov_s=case["pfd"]["t_ov_s"], offset_s=case["pfd"]["offset_s"],
+                           det=det)
+    assert set(got) == set(want)
+    for k in want:
+        if k == "chain_step":
+            assert all(np.array_equal(a, b) for a, b in zip(got[k], want[k]))
+        else:
+            assert got[k] == pytest.approx(want[k], rel=1e-12)
+    assert vars(params.loop_params(8, got, vdd)).keys() == vars(params.loop_params(8, want, vdd)).keys()
+    # a seed with 10 % more current and a 5 % larger verdict gain: G scales by 1.05, the currents are the seed's
+    seed = dict(pump, icp_a=1.1 * pump["icp_a"], iup_a=1.1 * iup, idn_a=1.1 * idn)
+    g = mb.seed_meas(seed, dict(d, pfd_gain=1.155), nominal, vdd)
+    assert g["pfd_gain"] == pytest.approx(1.05 * want["pfd_gain"])
+    assert g["icp_up_a"] == pytest.approx(1.1 * iup)

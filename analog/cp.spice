@@ -1,10 +1,17 @@
-* cp: current-steering charge pump, Icp = 192 / 223 / 170 uA up and down at tt / ss / ff (cp_mismatch, design run
-* build/run/hB/v3), replica-matched sink and a unity-gain buffer on the dump node. Icp rises where the ring's gain
+* cp: current-steering charge pump, Icp = 194.4 / 220.0 / 176.8 uA up and down at tt / ss / ff (cp_mismatch, design
+* run build/design/a4), replica-matched sink and a unity-gain buffer on the dump node. Icp rises where the ring's gain
 * falls (hot, slow), so that the loop gain g = Tref kt Icp / C (architecture: loop equations) spreads less over corners
 * than kt / C does (2.8 times from ss to ff): its own strong-inversion reference (below) sets it, not bias's constant
 * 10 uA. Mismatch 1 % over vmid +-0.1 V and 3 % over 0.5-1.3 V, leakage under 10 nA (static phase error budget: pump
-* 5 ps, leakage 0.6 ps); 0.3 mA budget (idle supply 288 / 327 / 261 uA at tt / ss / ff, cp_mismatch, hB/v3: over it at
-* ss). Its current noise with up and dn on, 37 pA/rtHz at 10 MHz at tt (25.5 before; model bench, build/run/hB/model_tt).
+* 5 ps, leakage 0.6 ps); 0.3 mA budget (idle supply 293.9 / 326.5 / 273.0 uA at tt / ss / ff, cp_mismatch, a4: over it
+* at ss).
+* Sized for match under the kit's mismatch (design review of the calibrated loop, CR-1; match bench, 20 seeds, and
+* benches/match_cp.sp alone in design runs build/design/old, a1 to a4): the first cut's current spread with a sigma
+* of 16.7 % at tt and its up/dn mismatch over vmid +-0.1 V reached 5.5 %; now 4.1 % and 2.5 % at tt, 3.5 %
+* and 3.0 % at ss (a4). The spread came from the reference's resistor (an xhigh strip 0.35 um wide: 5.7 % of
+* sigma at K = 4) and its core (5.8 %), the mismatch from the source and sink against their fifth-size replica (runs
+* with a group's mismatch switched off by mult = 1e6: a1kres, a1kref, a1kpump). The first cut's current noise with up and dn on: 37 pA/rtHz
+* at 10 MHz at tt (model bench, build/run/hB/model_tt); not run again on these sizes.
 *
 * How it works. The up source (20 pfet units mirrored from the diode XMPdio, which the pump's reference sinks) and
 * the dn sink (20 nfet units) run all the time; up/upb and dn/dnb only steer them between vctrl and the dump
@@ -18,7 +25,9 @@
 * en low: bias gates forced off (ibias and ipg to VDD; nb, nbias, vrep, the reference's gn1 to VSS; amplifier loads cut),
 * switches to dump, hold gate open, no static current.
 * Sizes from the helper's own gm/ID sweep (benches/tables.py not yet written): pfet L=0.5: 3.4 uA/um at gm/ID = 8,
-* |Vgs| 1.16 V; pfet L=0.15: |Vgs| 0.62 V at gm/ID = 15; nfet L=1: 5 uA/um at gm/ID = 9, Vgs 0.79 V.
+* |Vgs| 1.16 V; pfet L=0.15: |Vgs| 0.62 V at gm/ID = 15; nfet L=1: 5 uA/um at gm/ID = 9, Vgs 0.79 V. The pump's own
+* units keep those W/L at three (pfet, L = 1.5) and two (nfet, L = 2) times the length, for area: the kit's mismatch
+* is a threshold shift of sigma 5.86 mV (pfet) and 3.36 mV (nfet) over sqrt(W L / um2).
 .subckt cp up upb dn dnb vctrl ibias en hold_mid vmid VDD VSS
 * --- control: enb, act = en & !hold_mid (output gate), hold = en & hold_mid (tie to vmid)
 Xienb en enb VDD VSS cp_inv                                           $ minimum gates: static control levels
@@ -30,26 +39,32 @@ Xihld holdb hold VDD VSS cp_inv                                       $ minimum:
 * --- amplifier bias: bias's 10 uA at ibias into a pfet diode; the nfet reference and the amplifiers' pfet tails copy it
 XMPdia ibias ibias VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=0.5 m=1 mult=1 ad=0.812 as=0.812 pd=6.18 ps=6.18    $ 10 uA at gm/ID = 8 (sweep pfet L=0.5); 2.8 um against 3 um units makes up the units' lower Vsd (-6 % by CLM)
 XMPoff ibias en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ en low: amplifier tail gates to VDD
-XMPnbr nbias ibias VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58      $ one unit, 10 uA into the nfet reference diode
-XMNnbd nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nfet unit: 10 uA at gm/ID = 9 (sweep nfet L=1)
+XMPnbr nbias ibias VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 m=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ half a first-cut unit: 5 uA into the nfet reference diode (5 uA saved for the core's doubled current)
+XMNnbd nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ half an nfet unit: 5 uA at gm/ID = 9 (sweep nfet L=1); the amplifiers' tails XMNt copy it 1:1
 XMNnbo nbias enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ en low: amplifier tails off
 * --- pump reference: a beta multiplier in strong inversion sets the pump's current, I = 2 (1 - 1/sqrt(K))^2 /
-* (mu Cox (W/L) R^2) with K = 2, so the current rises where the mobility falls (hot, slow), as the ring's gain kt
-* falls, and g = Tref kt Icp / C spreads less over corners. Its output into XMPdio: the pump's current 192 / 223 / 170
-* uA at tt / ss / ff (cp_mismatch, design run build/run/hB/v3), 1.16 / 0.885 of tt, where bias's constant 10 uA gave
-* 158.5 uA at every corner. Sizes from corner sweeps of the cell (design runs build/run/hB/bm3, g1, g2, g3): W/L
+* (mu Cox (W/L) R^2) with K = 4 (the first cut's K = 2, see below), so the current rises where the mobility falls (hot, slow), as the ring's gain kt
+* falls, and g = Tref kt Icp / C spreads less over corners. Its output into XMPdio: the pump's current 194.4 / 220.0 /
+* 176.8 uA at tt / ss / ff (cp_mismatch, a4), 1.13 / 0.91 of tt (the first cut 192 / 223 / 170, 1.16 / 0.885: design
+* run build/run/hB/v3), where bias's constant 10 uA gave 158.5 uA at every corner. For match (CR-1): K = 4 puts about
+* 0.17 V on the resistor (0.09 V at K = 2), which halves the current's sensitivity to the pair's offset and makes it
+* 2.4 times less sensitive to the pfet mirror's ratio; the core runs at twice the first cut's current on twice the
+* widths (the same current density, gate capacitance over gm and start-up time) and the resistor is a 2.85 um wide
+* strip of 102 um2 (mismatch 4.64 % over sqrt(W L / um2) in the kit). Sizes from corner sweeps of the cell (design runs build/run/hB/bm3, g1, g2, g3): W/L
 * small and R large keep Vov near 0.35 V (square law); in moderate inversion (W/L = 0.2 to 0.25 at about 1 uA) the
 * current tracked by 1.02 to 1.03 only (bm3 cases 1 and 3); K = 3, or a larger current, left XMGn2 too little Vds
 * at ss (VDD 1.71 V) and the current fell there.
 * L = 4: at L = 8 (W = 0.5) the reference took 660 ns to settle within 1 % from standby (its gn1 node 0.5 pF, loop
-* gain near 0.8); at L = 4 it takes 150 to 180 ns (benches/hB_cp_wake.sp, build/run/hB/wake2), before the loop starts.
-XMGn1 gn1 gn1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ diode, 2 units W/L = 0.105: strong inversion, Vgs 0.94 / 1.03 / 0.88 V at tt / ss / ff (g3 case 0), 1.6 uA a unit
-XMGn2 gpb gn1 gns VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ K = 2 (4 units): Vds 0.59 V at ss against Vov about 0.35 V (K = 3 ran out of headroom at ss: g1 case 6)
-XRG gns VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=4                    $ about 29 kOhm (estimate from 17.5 kOhm at l = 2.4, b0): 3.2 uA a branch (l = 5 and 6 gave less current and less tracking, 1.12 and 1.09 at ss: g3)
+* gain near 0.8); at L = 4 it takes 150 to 180 ns (benches/hB_cp_wake.sp, build/run/hB/wake2), before the loop starts;
+* with the core at twice the current on twice the widths, 162 / 179 ns to 1 % at tt / ss (hB_cp_wake, design runs
+* build/design/a4/wake_tt, wake_ss; the first cut 152 / 177 ns, build/design/old).
+XMGn1 gn1 gn1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ diode, 4 units W/L = 0.105: strong inversion, 1.6 uA a unit as the first cut (2 units: Vgs 0.94 / 1.03 / 0.88 V at tt / ss / ff, g3 case 0); twice the units for match
+XMGn2 gpb gn1 gns VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ K = 4 (16 units): about 0.17 V on XRG; Vds at ss still above its Vov of about 0.17 V (icp_hi at ss -12.4 %, a4, -15.3 % before)
+XRG gns VSS VSS sky130_fd_pr__res_xhigh_po_2p85 l=35.8   $ about 25.5 kOhm (estimate: 2 kOhm/sq over 12.8 squares): 6.4 uA a branch; the wide strip for match (0.35 um wide l = 4 before: 5.7 % of the current's sigma, a1kres)
 XMGcl gns VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42          $ junction clamp of gns (off pfet): no false point with gns above VDD through the xhigh_po strip (as bias's ns, LR-7)
-XMGp1 gpb gpb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ mirror diode, 0.4 uA/um: low |Vgs| leaves XMGn2 its Vds at ss (W=4 L=2 m=1: Vds 0.43 V at ss, the tracking fell: g2 case 0)
-XMGp2 gn1 gpb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ mirror of XMGp1 into the diode XMGn1, 1:1
-XMGo ipg gn1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=6 mult=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ output, 6 units = 3 x XMGn1: 9.6 uA at tt into XMPdio, so 20 source units give 192 uA
+XMGp1 gpb gpb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ mirror diode, 0.2 uA/um at L = 2: W/L and |Vgs| a unit as the first cut's (W=4 L=1 m=2), four times its area, twice the units for twice the current
+XMGp2 gn1 gpb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ mirror of XMGp1 into the diode XMGn1, 1:1
+XMGo ipg gn1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=6 mult=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ output, 6 units at 1.6 uA a unit: 9.6 uA into XMPdio, so 20 source units give 194 uA at tt
 * start-up (as bias's): while gn1 is low, XMGsu pulls gx high and XMGst pulls gpb down; once gn1 is up XMGsd holds gx low
 XMGsu gx enb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                $ weak pull-up (about 0.3 uA): XMGsd wins once gn1 is up
 XMGsd gx gn1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58                    $ strong against XMGsu at gn1 = 0.88 V (ff): gx near VSS in operation
@@ -58,15 +73,15 @@ XMGsx gx enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 XMGs1 gn1 enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42             $ standby: gn1 to VSS, every nfet of the reference off
 XMGs2 gpb en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42              $ standby: gpb to VDD, its pfets off
 * --- the pump's source diode: the reference's current; the up source and the replica copy it
-XMPdio ipg ipg VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=0.5 m=1 mult=1 ad=0.812 as=0.812 pd=6.18 ps=6.18    $ 9.6 uA at tt from the reference; 2.8 um against 3 um units makes up the units' lower Vsd (-6 % by CLM)
+XMPdio ipg ipg VDD VDD sky130_fd_pr__pfet_01v8 w=8.4 l=1.5 m=1 mult=1 ad=2.436 as=2.436 pd=17.38 ps=17.38   $ 9.6 uA at tt from the reference: the pump's mirror diode (one unit); 8.4 um against 9 um units makes up the units' lower Vsd (-6 % by CLM)
 XMPofg ipg en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ en low: source gates to VDD, every pump source off
 * --- main branch: source, steering switches, sink
-XMPsrc psrc ipg VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=20 mult=20 ad=0.87 as=0.87 pd=6.58 ps=6.58      $ 20 units: 192 / 223 / 170 uA at tt / ss / ff (cp_mismatch, hB/v3; 16 units on bias's 10 uA gave 158.5 at each); Vsd,sat about 0.25 V: at vctrl 1.3 V, ss, 189 uA (-15 %, hB/v3; -11.5 % before), matched by the replica
+XMPsrc psrc ipg VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=1.5 m=20 mult=20 ad=2.61 as=2.61 pd=18.58 ps=18.58   $ 20 units W/L = 6 at L = 1.5 (13.5 um2 a unit, for match: 5.86 mV / sqrt(13.5) against 3 um x 0.5 um's 1.5 um2): 194.4 / 220.0 / 176.8 uA at tt / ss / ff (cp_mismatch, a4); at vctrl 1.3 V, ss, 192.7 uA (-12.4 %), matched by the replica
 XMPout vctrl gupo psrc VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=5 mult=5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ up switch: 5 fingers of the replica's, as the source is 5 times the replica's (same drop, same model bin); min L for speed
 XMPdmp dump gupd psrc VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=5 mult=5 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ steers the source to dump while not pumping up; same as XMPout
 XMNout vctrl gdno nsnk VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=5 mult=5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ dn switch: 5 fingers of the replica's, as the sink is 5 times the replica's (same drop, same model bin); min L for speed
 XMNdmp dump gdnd nsnk VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=5 mult=5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ steers the sink to dump while not pumping down; same as XMNout
-XMNsnk nsnk nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=20 mult=20 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 20 nfet units, as the source; gate nb from A2, L=1 for ro and matching
+XMNsnk nsnk nb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 m=20 mult=20 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 20 nfet units W/L = 2 at L = 2 (8 um2 a unit, for match), as the source; gate nb from A2
 * --- switch drivers: one gate each, gated by act (hold_mid high or en low: both currents to dump, output off).
 * Make before break: a pair's switch that turns on must do so before its partner turns off, or the source (sink)
 * node jumps and kicks nb through the sink's Cgd. So the pfet switches' drivers pull down strongly and up weakly, the
@@ -77,10 +92,10 @@ Xgpd upb actb gupd VDD VSS cp_nor2d wp=4 wn=1                         $ series p
 Xgno dnb actb gdno VDD VSS cp_nor2d wp=4 wn=0.42                      $ nfet switch on: strong rise, weak fall
 Xgnd dn act gdnd VDD VSS cp_nand2d wp=1.5 wn=1.2                      $ parallel pfets: strong rise already; series nfets 1.2 um from the charge sweep
 * --- replica branch at a fifth of the current, switches always on
-XMPrep prep ipg VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=4 mult=4 ad=0.87 as=0.87 pd=6.58 ps=6.58       $ 4 units = 38 uA at tt, 1/5 of the source
+XMPrep prep ipg VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=1.5 m=4 mult=4 ad=2.61 as=2.61 pd=18.58 ps=18.58   $ 4 units = 39 uA at tt, 1/5 of the source: the replica's area sets most of the up/dn match
 XMPrsw vrep VSS prep VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ 1/5 of XMPout, always on: same drop as the up switch
 XMNrsw vrep VDD nrep VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58        $ 1/5 of XMNout, always on
-XMNrep nrep nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ 4 nfet units, 1/5 of the sink
+XMNrep nrep nb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 4 nfet units, 1/5 of the sink
 * --- A2: replica amplifier, vrep = vctrl by moving nb
 XA2 vrep vctrl nb ibias nbias en enb VDD VSS cp_ota
 * A2 and the replica sink are a two-stage amplifier in a loop (high-impedance nb, then high-impedance vrep): Miller
@@ -107,7 +122,7 @@ XMHp vctrl holdb vmid VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=
 * en low: both mirror loads cut (an to VDD, ap to VSS), so a pair left on by its inputs carries no current
 XMPoff an en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ minimum: holds a static node
 XMNoff ap enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42          $ minimum: holds a static node
-XMNt tn nbias VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58                $ half an nfet unit: 5 uA tail
+XMNt tn nbias VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ as XMNnbd: 5 uA tail
 XMN1 an inp tn VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58                 $ gm/ID about 18 at 2.5 uA (sweep nfet L=0.5): low Vgs, wide range
 XMN2 out inm tn VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58                $ matches XMN1
 XMP3 an an VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58               $ mirror load, a half pfet unit

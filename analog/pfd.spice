@@ -6,9 +6,13 @@
 * pd_en, loop_en, en CMOS; up upb dn dnb CMOS to the pump's switch drivers; pd_wide CMOS to the logic.
 * How it works. Two identical receivers (pfd_rcv) turn ref and fb into CMOS clocks with the same delay. Two kit
 * flip-flops (D high) set up on a ref rising edge and dn on an fb_p rising edge; their reset is
-* rstb = arm & !(up & dn delayed), arm = pd_en & loop_en & en. The delay (two inverters after the NAND) lets both
-* outputs reach the rail before the reset, so there is no dead zone; it also sets t_ov, the overlap of up and dn at
-* zero error. While arm is low both flops are held reset: an edge outside pd_en is ignored, and a comparison that
+* rstb = !(upq & dnq | armb), armb = !(pd_en & loop_en & en), one AOI21 gate (CR-1). The flops' own reset-to-output
+* delay keeps the later output rising to the rail before the reset takes it (no dead zone: corrections at +-20 ps read
+* 26.3 / -25.9 ps at tt, 26.4 / -24.1 at ss, pfd_overlap, design runs build/design/pa2_tt, pa2_ss); that delay and
+* the gate's set t_ov, the overlap of up and dn at zero error: 0.205 / 0.296 / 0.149 ns at tt / ss / ff (pfd_overlap,
+* pa2_tt, pa2_ss, pa2_ff), where the first cut's NAND, two delay inverters, NAND and inverter gave 0.31 / 0.42 / 0.23.
+* Every percent of the pump's up/dn mismatch costs t_ov of static phase error (design review of the calibrated loop,
+* CR-1). While arm is low both flops are held reset: an edge outside pd_en is ignored, and a comparison that
 * saw one edge only is cleared when pd_en closes.
 * Timing asked of pd_en (selcnt): high from at least 250 ps before the compared fb_p edge until at least 0.5 ns after
 * the later of the two edges (both flops set at ss), low again before the next fb_p rising edge; closing it during
@@ -31,12 +35,12 @@
 * Changed from the first cut, whose pd_wide raced a two-inverter buffer of up against dn at a kit flop's D and clock
 * pins (threshold: the buffer's delay plus the flop's setup, 50 to 60 ps at tt but 70 to 100 ps at ss, so -100 ps
 * was missed at ss) and whose B was reset by en only (bistable at DC): the RC lag and the arbiters replace the buffer
-* and its two flops, and B's reset and the pec chain's input take run = loop_en & en. The up/dn path (receivers,
-* Xfu/Xfd, the reset path, the output drivers) is unchanged, and so is its load: Xwu1/Xwd1 are the first cut's buffer
+* and its two flops, and B's reset and the pec chain's input take run = loop_en & en. That change left the up/dn path (receivers,
+* Xfu/Xfd, the reset path, the output drivers) as it was, and its load: Xwu1/Xwd1 are the first cut's buffer
 * input, Xdu/Xdd stand in for the removed flops' clock pins (pfd_overlap, run build/run/sP/final against the first
 * cut's build/run/sP/ref_tt, ref_ss, ref_ff: t_ov within 0.1 ps, corrections within 0.14 ps, up/upb skew within
-* 0.33 ps). Its current rose 14 to 15 uA (idd 124 uA at tt; the first cut's 110 uA was over the 0.1 mA budget
-* already; open).
+* 0.33 ps); its current rose 14 to 15 uA (idd 124 uA at tt). The receivers sized for match and the AOI21 reset
+* (CR-1) took it to 107.4 / 104.2 / 112.5 uA at tt / ss / ff (pa2_tt, pa2_ss, pa2_ff), still over the 0.1 mA budget.
 * en low: receivers off (no static current), flip-flops reset, up = dn = 0, pd_wide = 0.
 * Sizes: the helper's own gm/ID sweep (benches/tables.py not yet written): nfet L=0.15 Vgs 0.73 V at gm/ID = 15;
 * pfet L=0.15 |Vgs| 0.62 V at gm/ID = 15. Gate delays from this file's bench (benches/pfd_overlap.sp).
@@ -47,16 +51,11 @@ Xrr ref_p ref_n en enb refc VDD VSS pfd_rcv
 Xrf fb_p fb_n en enb fbc VDD VSS pfd_rcv
 * --- arm = pd_en & loop_en & en
 Xna pd_en loop_en en armb VDD VSS pfd_nand3 wp=0.84 wn=0.84           $ pd_en edges reach rstb within about 100 ps
-Xia armb arm VDD VSS pfd_inv wp=0.84 wn=0.42                          $ drives one NAND input
 * --- the two flip-flops (kit), D tied high
-Xfu refc VDD rstb VSS VSS VDD VDD upq sky130_fd_sc_hd__dfrtp_1        $ kit flop (plan); size 1: t_ov 0.42 ns at ss with this fan-out (pfd_overlap)
+Xfu refc VDD rstb VSS VSS VDD VDD upq sky130_fd_sc_hd__dfrtp_1        $ kit flop (plan); size 1: its reset-to-Q is most of t_ov (0.296 ns at ss, pa2_ss). Its 0.36-0.42 um devices carry most of the PFD's offset under mismatch (match bench)
 Xfd fbc VDD rstb VSS VSS VDD VDD dnq sky130_fd_sc_hd__dfrtp_1         $ identical to Xfu: same clock-to-output delay
-* --- reset: rstb = arm & !(upq & dnq delayed)
-Xnr upq dnq bothb VDD VSS pfd_nand2 wp=0.84 wn=0.84                   $ first gate of the reset path
-Xd1 bothb bd1 VDD VSS pfd_inv wp=0.84 wn=0.42                         $ reset delay: two inverters give t_ov 0.31 ns tt, 0.42 ns ss, 0.23 ns ff
-Xd2 bd1 bd2 VDD VSS pfd_inv wp=0.84 wn=0.42                           $ second delay inverter: up and dn reach the rail first (no dead zone)
-Xnr2 bd2 arm rst VDD VSS pfd_nand2 wp=0.84 wn=0.84                    $ reset = both up, or arm low
-Xir rst rstb VDD VSS pfd_inv wp=1.68 wn=0.84                          $ drives four flip-flop reset pins
+* --- reset: rstb = !(upq & dnq | armb): both flops up, or arm low
+Xrs upq dnq armb rstb VDD VSS pfd_aoi21 wpa=2.5 wna=1.68 wpc=2.5 wnc=0.84   $ one gate from both flops up to their two reset pins; series nfets 1.68 um so rstb falls fast, pfets 2.5 um for its release
 * --- outputs: up through two inverters, upb through a pass gate and one inverter (same delay, complementary)
 Xou1 upq upqb VDD VSS pfd_inv wp=1.26 wn=0.64                         $ sized with the pass gate below: upb falls 3 ps (tt), 13 ps (ss) after up rises
 Xou2 upqb up VDD VSS pfd_inv wp=2.1 wn=1.05                          $ drives the pump's NAND input and wire (about 5 fF)
@@ -123,21 +122,28 @@ Xfb pe5 qa run VSS VSS VDD VDD pd_wide sky130_fd_sc_hd__dfrtp_1       $ flip-flo
 * Chosen over a self-biased complementary pair (Bazes), whose bias node creeps for nanoseconds after an edge: that
 * pair's delay at 800 MHz (fb) and at 100 MHz (ref) differed by 11 ps at tt; this one's by 0.0 ps, and by 0.7 ps
 * when ref's low level sits 150 mV above fb's (helper's receiver runs, tt). Draws current only while switching.
+* Sized for match (CR-1): with the first cut's pair as strong as the input nfet, the pair fought the inputs and the
+* receiver's delay spread with a sigma of 5.9 ps under the kit's mismatch (40 receivers on one ideal 125 ps ring-level
+* edge, tt, design run build/design/rcv/old_tt), and in the loop's detector the two receivers' offset reached 26 ps at
+* one seed (match bench's detector deck, seed 20, tt, with and without the receivers' mismatch: build/run/C/old_tt,
+* build/design/krcv_tt). A minimum pair and input devices 1.5 times wider: sigma 2.2 ps, delay 80 ps against 131
+* (build/design/rcv/R6_tt); both inputs of the PFD are now ring stages (ph and repd), so the common-mode shift that
+* the strong pair was for does not arise between them.
 .subckt pfd_rcv in_p in_n en enb out VDD VSS
-XMap xb in_p hda VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1           $ input inverter: n and p gates about 2.5 fF a pin (estimate; limit 5 fF)
-XMan xb in_p fta VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86           $ n narrower than p: trip point near the ring's crossing (0.9-1.2 V)
-XMbp x in_n hdb VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1            $ matches XMap
-XMbn x in_n ftb VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86            $ matches XMan
-XMcp xb x VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26              $ cross-coupled pair: as strong as the input nfet, so the
-XMcn xb x VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26              $ outputs switch at the inputs' crossing (0.7 ps for 150 mV of
-XMdp x xb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26              $ common-mode shift; 5 ps with half this width)
-XMdn x xb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26               $ as the device above (matched pair or same gate)
+XMap xb in_p hda VDD sky130_fd_pr__pfet_01v8 w=1.89 l=0.15 ad=0.5481 as=0.5481 pd=4.36 ps=4.36           $ input inverter, 1.5 times the first cut's for its match (see below): n and p gates about 3.7 fF a pin (estimate; limit 5 fF)
+XMan xb in_p fta VSS sky130_fd_pr__nfet_01v8 w=0.96 l=0.15 ad=0.2784 as=0.2784 pd=2.5 ps=2.5           $ n narrower than p: trip point near the ring's crossing (0.9-1.2 V)
+XMbp x in_n hdb VDD sky130_fd_pr__pfet_01v8 w=1.89 l=0.15 ad=0.5481 as=0.5481 pd=4.36 ps=4.36            $ matches XMap
+XMbn x in_n ftb VSS sky130_fd_pr__nfet_01v8 w=0.96 l=0.15 ad=0.2784 as=0.2784 pd=2.5 ps=2.5            $ matches XMan
+XMcp xb x VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42              $ cross-coupled pair, minimum: it only sharpens the input inverters' edge (see below)
+XMcn xb x VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42              $ as XMcp
+XMdp x xb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42              $ as XMcp
+XMdn x xb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42               $ as the device above (matched pair or same gate)
 * en header and footer, one for each side: a shared one joined xb and x through the input nfets, and with xb forced
 * high and x low in standby that path drew 125 uA a receiver (lead's standby run, tt; docs/failures.md)
-XMhda hda enb VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58             $ en header, side a: wide, under 5 % of the delay
-XMhdb hdb enb VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58             $ as XMhda, side b
-XMfta fta en VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58            $ en footer, side a
-XMftb ftb en VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58            $ as XMfta, side b
+XMhda hda enb VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58             $ en header, side a: wide, under 5 % of the delay
+XMhdb hdb enb VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58             $ as XMhda, side b
+XMfta fta en VSS VSS sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08            $ en footer, side a
+XMftb ftb en VSS VSS sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08            $ as XMfta, side b
 XMxo xb en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42             $ en low: xb high, x low, out low; no input level draws current
 XMyo x enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42              $ as the device above (matched pair or same gate)
 Xo xb out VDD VSS pfd_inv wp=1.26 wn=0.64                             $ drives one flip-flop clock (about 3 fF); smaller than 1.68/0.84 to keep the PFD within 0.1 mA
@@ -169,6 +175,15 @@ XMPb x b VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp}
 XMNa y a VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}                $ width from the instance (gate sized per use)
 XMNb y b VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}                $ width from the instance (gate sized per use)
 .ends pfd_nor2
+.subckt pfd_aoi21 a b c y VDD VSS wpa=2.5 wna=1.68 wpc=2.5 wnc=0.84
+* y = !((a & b) | c): nfets a, b in series beside nfet c; pfets a, b in parallel in series with pfet c
+XMNa y a xn VSS sky130_fd_pr__nfet_01v8 w={wna} l=0.15 ad={0.29*wna} as={0.29*wna} pd={2*(wna+0.29)} ps={2*(wna+0.29)}            $ width from the instance: the series pair pulls y low as the later flop rises
+XMNb xn b VSS VSS sky130_fd_pr__nfet_01v8 w={wna} l=0.15 ad={0.29*wna} as={0.29*wna} pd={2*(wna+0.29)} ps={2*(wna+0.29)}          $ as XMNa
+XMNc y c VSS VSS sky130_fd_pr__nfet_01v8 w={wnc} l=0.15 ad={0.29*wnc} as={0.29*wnc} pd={2*(wnc+0.29)} ps={2*(wnc+0.29)}           $ width from the instance: c high holds y low
+XMPc xp c VDD VDD sky130_fd_pr__pfet_01v8 w={wpc} l=0.15 ad={0.29*wpc} as={0.29*wpc} pd={2*(wpc+0.29)} ps={2*(wpc+0.29)}          $ width from the instance: in series with either of a, b
+XMPa y a xp VDD sky130_fd_pr__pfet_01v8 w={wpa} l=0.15 ad={0.29*wpa} as={0.29*wpa} pd={2*(wpa+0.29)} ps={2*(wpa+0.29)}            $ width from the instance: releases y as the first flop falls
+XMPb y b xp VDD sky130_fd_pr__pfet_01v8 w={wpa} l=0.15 ad={0.29*wpa} as={0.29*wpa} pd={2*(wpa+0.29)} ps={2*(wpa+0.29)}            $ as XMPa
+.ends pfd_aoi21
 .subckt pfd_tg a y VDD VSS
 XMN a VDD y VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68               $ always-on pass gate; 0.55 um matches it to Xou1 (up/upb skew)
 XMP a VSS y VDD sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68               $ as the nfet: a symmetric pass gate

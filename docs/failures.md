@@ -671,3 +671,65 @@ Each failure met while designing: what failed, its cause, its fix, and the run t
   periods after the step scatter by about 3 ps against a 12 ps step (s jumps 0.73, 0.77, 1.07, 0.82, 1.34; design
   run build/run/det_ff6), at N = 8 by about 2 ps against 15 ps. A larger step of the free run, or the mean of two
   periods, would smooth it; not done.
+
+# The loop under mismatch: the match bench, the pump and the PFD (CR-1)
+
+## Match bench: the detector's offset under mismatch is the PFD's, and it dwarfs the pump's (CR-1)
+- Failed (no row gates it yet): the match bench (benches/match_bench.py, 20 seeds of the kit's mismatch, tt, on the
+  circuits of commit 5fbb6f2; design run build/run/C/old_tt, 25 minutes with one ngspice run at a time) read Icp
+  sigma 16.7 % (138 to 236 uA), up/dn mismatch up to 5.55 % over vmid +-0.1 V (as the review's 16.9 % and 5.8 %), and
+  a path offset (the injected edge against the ring's own at dcell1's output where the PFD reads zero) with a sigma
+  of 20.7 ps (-26.5 to +44.8 ps, nominal +1.2 ps): the worst seed's static phase error 60.9 ps (nominal 17.6 ps plus
+  its offsets), against the pump's t_ov x mismatch of at most 18 ps.
+- Cause: most of the offset is the PFD's own, not the ring's against its replica: at a zero verdict the inputs' time
+  difference (repd - ph) follows the offset within about +-6 ps. The receivers' first-cut cross-coupled pair, as
+  strong as the input nfet, fought the inputs (40 receivers on one ideal edge: delay sigma 5.9 ps, tt, build/design/
+  rcv/old_tt); with the receivers' mismatch switched off (mult = 1e6 on their devices) seed 20 read -0.6 ps against
+  -26.5 and seed 2 32.8 against 44.8 (build/design/krcv_tt). The rest sits in the kit flops (dfrtp_1, 0.36 to 0.42 um
+  devices: seed 2 read 41.7 ps with every pfd_inv's mismatch off, build/design/kinv_tt).
+- Fix (attempt 1 of the PFD): receivers with a minimum cross-coupled pair and 1.5 times wider input inverters (delay
+  sigma 2.2 ps, 80 ps against 131; build/design/rcv/R6_tt). The flops stay the kit's; a flop of sized devices, or the
+  logic's static-offset calibration (the review's next step), is what is left. Figures after: see the last entry.
+
+## The pump's current and match under mismatch (CR-1): three attempts
+- Failed: Icp sigma 16.7 %, mismatch up to 5.55 % at tt (benches/match_cp.sp alone, seeds 1 to 20, build/design/old).
+- Attempt 1 (build/design/a1): the reference's K from 2 to 4 (XMGn2 8 units, XRG l = 6.8 for the same current), its
+  pfet mirror at L = 2 (four times the area), the source, replica and XMPdio at W/L kept and L = 1, the sink units at
+  L = 2: sigma 7.96 %, mismatch mean 0.92 %, worst 2.87 % at tt; Icp 201.6 / 229.2 / 182.4 uA at tt / ss / ff.
+  Runs with a group's mismatch off (mult = 1e6): the resistor 5.7 % of sigma (a1kres: 5.55 % without it), the core
+  5.8 % (a1kref), the pump's own devices the mismatch (a1kpump: worst 0.78 %).
+- Attempt 2 (a2): the resistor a 2.85 um wide strip (102 um2), the core's units doubled at twice the current:
+  sigma 4.18 %, mismatch unchanged (2.87 % worst).
+- Attempt 3 (a3, a4): source, replica and XMPdio at L = 1.5 (13.5 um2 a unit), the amplifiers' nfet reference at
+  half its current (5 uA saved), XRG l = 35.8 for 194 uA at tt: sigma 4.08 % (178 to 202 uA), mismatch mean 0.76 %,
+  worst 2.51 % at tt; sigma 3.48 %, worst 2.96 % at ss; Icp 194.4 / 220.0 / 176.8 uA, idle supply 293.9 / 326.5 /
+  273.0 uA at tt / ss / ff (ss over the 0.3 mA budget, as before), compliance at 1.3 V, ss, -12.4 % (-15.3 before),
+  wake to 1 % in 162 / 179 ns at tt / ss (hB_cp_wake; 152 / 177 before). Committed.
+- Left: a worst mismatch of 2.5 to 3 % (the fifth-size replica's area and the amplifiers' offsets); the replica at a
+  larger share costs current the budget lacks.
+
+## PFD: t_ov cut from 0.31 to 0.205 ns at tt (CR-1)
+- Failed: t_ov 0.31 / 0.42 / 0.23 ns at tt / ss / ff; every percent of the pump's mismatch costs t_ov of static phase
+  error.
+- Fix: the reset path (NAND, two delay inverters, NAND with arm, inverter) is one AOI21 gate, rstb = !(upq & dnq |
+  armb); the flops' own reset-to-output delay keeps the later output rising to the rail (no dead zone). With the
+  receivers above: t_ov 0.205 / 0.296 / 0.149 ns, corrections at +-20 ps 26.3 / -25.9 (tt), 26.4 / -24.1 (ss),
+  26.9 / -26.1 ps (ff), pd_wide 0 at +-30 ps and 1 at +-100 ps at every corner, every flop at its reset state at the
+  operating point, idd 107.4 / 104.2 / 112.5 uA (124.5 / 118.2 / 130.1 before) (benches/pfd_overlap.sp through
+  pfd_bench's checks, design runs build/design/pa2_tt, pa2_ss, pa2_ff: no failure). 0.15 ns is reached at ff only:
+  the kit flop's reset-to-Q is most of what is left.
+
+## Match bench on the pump and PFD sized for match: the aim missed on the PFD's offset (CR-1)
+- Run: the match bench on commit f459a01 (design runs build/run/C/new_tt, new_ss, new_ff; one ngspice run at a
+  time), against the first cut's circuits (build/run/C/old_tt, old_ss: the same bench on the tree of commit 1ba5539).
+- tt: Icp sigma 16.7 -> 4.08 %, worst mismatch 5.55 -> 2.51 %, path offset sigma 20.7 -> 12.5 ps, t_ov 0.327 ->
+  0.193 ns, nominal static phase error (the detector run's clkout at its settled verdict) 17.6 -> 17.0 ps, worst seed
+  60.9 -> 43.8 ps (aim 25: missed), bandwidth 5.08 to 6.68 MHz (nominal 6.17; inside 2 to 10).
+- ss: Icp sigma 14.3 -> 3.48 %, worst mismatch 5.91 -> 2.96 %, path offset sigma 29.6 -> 18.8 ps, t_ov 0.442 ->
+  0.279 ns, nominal static phase error 30.0 -> 28.7 ps, worst seed 92.4 -> 62.3 ps (aim 25: missed, the nominal
+  already over it), bandwidth 1.63 to 3.30 -> 2.47 to 3.23 MHz (nominal 2.62 -> 2.90): every seed inside 2 to 10.
+- ff: @FF@
+- Cause of the miss: the PFD's offset under mismatch (the kit flops' 0.36-0.42 um devices and what is left of the
+  receivers') at 12.5 ps sigma, where the pump's part (t_ov x mismatch over G) is now at most 3.6 ps at tt (seed 1;
+  16.4 ps before). Next: a PFD flop of sized devices in place of dfrtp_1 (with pd_wide and the reset states checked
+  again), or the logic's static-offset calibration that the review names as the step after.

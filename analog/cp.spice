@@ -1,14 +1,14 @@
 * cp: current-steering charge pump, Icp = 194.4 / 220.0 / 176.8 uA up and down at tt / ss / ff (cp_mismatch, design
-* run build/design/a4), replica-matched sink and a unity-gain buffer on the dump node. Icp rises where the ring's gain
+* run build/design/a5), replica-matched sink and a unity-gain buffer on the dump node. Icp rises where the ring's gain
 * falls (hot, slow), so that the loop gain g = Tref kt Icp / C (architecture: loop equations) spreads less over corners
 * than kt / C does (2.8 times from ss to ff): its own strong-inversion reference (below) sets it, not bias's constant
 * 10 uA. Mismatch 1 % over vmid +-0.1 V and 3 % over 0.5-1.3 V, leakage under 10 nA (static phase error budget: pump
-* 5 ps, leakage 0.6 ps); 0.3 mA budget (idle supply 293.9 / 326.5 / 273.0 uA at tt / ss / ff, cp_mismatch, a4: over it
+* 5 ps, leakage 0.6 ps); 0.3 mA budget (idle supply 293.9 / 326.5 / 273.0 uA at tt / ss / ff, cp_mismatch, a5: over it
 * at ss).
 * Sized for match under the kit's mismatch (design review of the calibrated loop, CR-1; match bench, 20 seeds, and
-* benches/match_cp.sp alone in design runs build/design/old, a1 to a4): the first cut's current spread with a sigma
-* of 16.7 % at tt and its up/dn mismatch over vmid +-0.1 V reached 5.5 %; now 4.1 % and 2.5 % at tt, 3.5 %
-* and 3.0 % at ss (a4). The spread came from the reference's resistor (an xhigh strip 0.35 um wide: 5.7 % of
+* benches/match_cp.sp alone in design runs build/design/old, a1 to a5): the first cut's current spread with a sigma
+* of 16.7 % at tt and its up/dn mismatch over vmid +-0.1 V reached 5.5 %; now 4.0 % and 4.1 % at tt, 3.5 %
+* and 4.8 % at ss (a5). The spread came from the reference's resistor (an xhigh strip 0.35 um wide: 5.7 % of
 * sigma at K = 4) and its core (5.8 %), the mismatch from the source and sink against their fifth-size replica (runs
 * with a group's mismatch switched off by mult = 1e6: a1kres, a1kref, a1kpump). The first cut's current noise with up and dn on: 37 pA/rtHz
 * at 10 MHz at tt (model bench, build/run/hB/model_tt); not run again on these sizes.
@@ -45,7 +45,7 @@ XMNnbo nbias enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 * --- pump reference: a beta multiplier in strong inversion sets the pump's current, I = 2 (1 - 1/sqrt(K))^2 /
 * (mu Cox (W/L) R^2) with K = 4 (the first cut's K = 2, see below), so the current rises where the mobility falls (hot, slow), as the ring's gain kt
 * falls, and g = Tref kt Icp / C spreads less over corners. Its output into XMPdio: the pump's current 194.4 / 220.0 /
-* 176.8 uA at tt / ss / ff (cp_mismatch, a4), 1.13 / 0.91 of tt (the first cut 192 / 223 / 170, 1.16 / 0.885: design
+* 176.8 uA at tt / ss / ff (cp_mismatch, a5), 1.13 / 0.91 of tt (the first cut 192 / 223 / 170, 1.16 / 0.885: design
 * run build/run/hB/v3), where bias's constant 10 uA gave 158.5 uA at every corner. For match (CR-1): K = 4 puts about
 * 0.17 V on the resistor (0.09 V at K = 2), which halves the current's sensitivity to the pair's offset and makes it
 * 2.4 times less sensitive to the pfet mirror's ratio; the core runs at twice the first cut's current on twice the
@@ -76,12 +76,12 @@ XMGs2 gpb en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 XMPdio ipg ipg VDD VDD sky130_fd_pr__pfet_01v8 w=8.4 l=1.5 m=1 mult=1 ad=2.436 as=2.436 pd=17.38 ps=17.38   $ 9.6 uA at tt from the reference: the pump's mirror diode (one unit); 8.4 um against 9 um units makes up the units' lower Vsd (-6 % by CLM)
 XMPofg ipg en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ en low: source gates to VDD, every pump source off
 * --- main branch: source, steering switches, sink
-XMPsrc psrc ipg VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=1.5 m=20 mult=20 ad=2.61 as=2.61 pd=18.58 ps=18.58   $ 20 units W/L = 6 at L = 1.5 (13.5 um2 a unit, for match: 5.86 mV / sqrt(13.5) against 3 um x 0.5 um's 1.5 um2): 194.4 / 220.0 / 176.8 uA at tt / ss / ff (cp_mismatch, a4); at vctrl 1.3 V, ss, 192.7 uA (-12.4 %), matched by the replica
+XMPsrc psrc ipg VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=1.5 m=20 mult=20 ad=2.61 as=2.61 pd=18.58 ps=18.58   $ 20 units W/L = 6 at L = 1.5 (13.5 um2 a unit, for match: 5.86 mV / sqrt(13.5) against 3 um x 0.5 um's 1.5 um2): 194.4 / 220.0 / 176.8 uA at tt / ss / ff (cp_mismatch, a5); at vctrl 1.3 V, ss, 192.7 uA (-12.4 %), matched by the replica
 XMPout vctrl gupo psrc VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=5 mult=5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ up switch: 5 fingers of the replica's, as the source is 5 times the replica's (same drop, same model bin); min L for speed
 XMPdmp dump gupd psrc VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=5 mult=5 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ steers the source to dump while not pumping up; same as XMPout
 XMNout vctrl gdno nsnk VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=5 mult=5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ dn switch: 5 fingers of the replica's, as the sink is 5 times the replica's (same drop, same model bin); min L for speed
 XMNdmp dump gdnd nsnk VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=5 mult=5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ steers the sink to dump while not pumping down; same as XMNout
-XMNsnk nsnk nb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 m=20 mult=20 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 20 nfet units W/L = 2 at L = 2 (8 um2 a unit, for match), as the source; gate nb from A2
+XMNsnk nsnk nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=20 mult=20 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 20 nfet units, as the source; gate nb from A2, L=1 for ro and matching. At L = 2 (8 um2 a unit) the worst mismatch fell from 4.1 to 2.5 % at tt (a4) but the larger nsnk node took the pump's charge offset to -58 ps (cp_transient pump_offset_ps, tt, build/design/cptnew; 1.3 ps now, cpta5)
 * --- switch drivers: one gate each, gated by act (hold_mid high or en low: both currents to dump, output off).
 * Make before break: a pair's switch that turns on must do so before its partner turns off, or the source (sink)
 * node jumps and kicks nb through the sink's Cgd. So the pfet switches' drivers pull down strongly and up weakly, the
@@ -95,7 +95,7 @@ Xgnd dn act gdnd VDD VSS cp_nand2d wp=1.5 wn=1.2                      $ parallel
 XMPrep prep ipg VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=1.5 m=4 mult=4 ad=2.61 as=2.61 pd=18.58 ps=18.58   $ 4 units = 39 uA at tt, 1/5 of the source: the replica's area sets most of the up/dn match
 XMPrsw vrep VSS prep VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ 1/5 of XMPout, always on: same drop as the up switch
 XMNrsw vrep VDD nrep VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58        $ 1/5 of XMNout, always on
-XMNrep nrep nb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 4 nfet units, 1/5 of the sink
+XMNrep nrep nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 4 nfet units, 1/5 of the sink
 * --- A2: replica amplifier, vrep = vctrl by moving nb
 XA2 vrep vctrl nb ibias nbias en enb VDD VSS cp_ota
 * A2 and the replica sink are a two-stage amplifier in a loop (high-impedance nb, then high-impedance vrep): Miller

@@ -81,7 +81,7 @@ XMPout vctrl gupo psrc VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=5 mult=5 ad=0.29
 XMPdmp dump gupd psrc VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=5 mult=5 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ steers the source to dump while not pumping up; same as XMPout
 XMNout vctrl gdno nsnk VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=5 mult=5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ dn switch: 5 fingers of the replica's, as the sink is 5 times the replica's (same drop, same model bin); min L for speed
 XMNdmp dump gdnd nsnk VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=5 mult=5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ steers the sink to dump while not pumping down; same as XMNout
-XMNsnk nsnk nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=20 mult=20 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 20 nfet units, as the source; gate nb from A2, L=1 for ro and matching. At L = 2 (8 um2 a unit) the worst mismatch fell from 4.1 to 2.5 % at tt (a4) but the larger nsnk node took the pump's charge offset to -58 ps (cp_transient pump_offset_ps, tt, build/design/cptnew; 1.3 ps now, cpta5)
+XMNsnk nsnk nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=20 mult=20 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 20 nfet units, as the source; gate nb from A2, L=1 for ro and matching. At L = 2 (8 um2 a unit) the worst mismatch fell from 4.1 to 2.5 % at tt (a4) but the larger nsnk node took the pump's charge offset to -58 ps (cp_transient pump_offset_ps, tt, build/design/cptnew; +1.26 / -2.76 / +1.32 ps at tt / ss / ff now, build/design/cpta5)
 * --- switch drivers: one gate each, gated by act (hold_mid high or en low: both currents to dump, output off).
 * Make before break: a pair's switch that turns on must do so before its partner turns off, or the source (sink)
 * node jumps and kicks nb through the sink's Cgd. So the pfet switches' drivers pull down strongly and up weakly, the

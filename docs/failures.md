@@ -704,9 +704,18 @@ Each failure met while designing: what failed, its cause, its fix, and the run t
   half its current (5 uA saved), XRG l = 35.8 for 194 uA at tt: sigma 4.08 % (178 to 202 uA), mismatch mean 0.76 %,
   worst 2.51 % at tt; sigma 3.48 %, worst 2.96 % at ss; Icp 194.4 / 220.0 / 176.8 uA, idle supply 293.9 / 326.5 /
   273.0 uA at tt / ss / ff (ss over the 0.3 mA budget, as before), compliance at 1.3 V, ss, -12.4 % (-15.3 before),
-  wake to 1 % in 162 / 179 ns at tt / ss (hB_cp_wake; 152 / 177 before). Committed.
-- Left: a worst mismatch of 2.5 to 3 % (the fifth-size replica's area and the amplifiers' offsets); the replica at a
-  larger share costs current the budget lacks.
+  wake to 1 % in 162 / 179 ns at tt / ss (hB_cp_wake; 152 / 177 before). Committed in f459a01, and then failed:
+  the pump's own transient bench (benches/cp_transient.sp, tt, build/design/cptnew) read pump_offset_ps -58.1 (the
+  first cut -0.25, cptold) and the charge of a 100 ps pulse as 320.5 uA up, 390.2 uA down (307.2 / 313.8 before):
+  the L = 2 sink's larger nsnk node gives its charge to each dn pulse. The match bench reads DC currents only and did
+  not see it.
+- Fix (a5, commit 0c9f4a4): the sink and its replica back to the first cut's units (W = 2, L = 1): pump_offset_ps
+  +1.26 / -2.76 / +1.32 at tt / ss / ff (-0.25 / -2.76 / -0.07 before), 324.4 / 316.8 uA at tt (cpta5); sigma 4.02 %
+  at tt and 3.49 % at ss, worst mismatch 4.07 % (mean 1.43 %) and 4.79 % (mean 1.27 %) (build/design/a5); Icp, supply,
+  compliance as a4.
+- Left: a worst mismatch of 4 to 5 %, from the sink against its fifth-size replica (a4's L = 2 units took it to
+  2.5 to 3 % but cost the charge offset); the sink's area with its node charge kept (a cascode, or the switch
+  drivers timed again) is the next attempt, not made.
 
 ## PFD: t_ov cut from 0.31 to 0.205 ns at tt (CR-1)
 - Failed: t_ov 0.31 / 0.42 / 0.23 ns at tt / ss / ff; every percent of the pump's mismatch costs t_ov of static phase
@@ -721,14 +730,25 @@ Each failure met while designing: what failed, its cause, its fix, and the run t
 
 ## Match bench on the pump and PFD sized for match: the aim missed on the PFD's offset (CR-1)
 - Run: the match bench on commit f459a01 (design runs build/run/C/new_tt, new_ss, new_ff; one ngspice run at a
-  time), against the first cut's circuits (build/run/C/old_tt, old_ss: the same bench on the tree of commit 1ba5539).
+  time; 22.7 / about 24 / 37.8 minutes), against the first cut's circuits (build/run/C/old_tt, old_ss: the same bench
+  on the tree of commit 1ba5539; old_tt's bandwidths recomputed through the shared builder, build/design/
+  rebw_old_tt.out). On the final pump (0c9f4a4, the sink back to its first units) the pump's part was run again
+  (20 seeds, nominal set-up afresh) with the detector runs of new_tt and new_ss re-read (their deck holds vctrl at
+  vmid, the pump's output off): build/run/C/fin_tt, fin_ss (build/design/rebw2.py, not committed). The bench itself
+  was not run end to end on 0c9f4a4.
 - tt: Icp sigma 16.7 -> 4.08 %, worst mismatch 5.55 -> 2.51 %, path offset sigma 20.7 -> 12.5 ps, t_ov 0.327 ->
   0.193 ns, nominal static phase error (the detector run's clkout at its settled verdict) 17.6 -> 17.0 ps, worst seed
-  60.9 -> 43.8 ps (aim 25: missed), bandwidth 5.08 to 6.68 MHz (nominal 6.17; inside 2 to 10).
+  60.9 -> 43.8 ps (aim 25: missed), bandwidth 2.98 to 5.66 -> 5.08 to 6.68 MHz (nominal 4.66 -> 6.17; the PFD's gain
+  through the detector bench 1.14 -> 1.44). Final pump (fin_tt): Icp sigma 4.02 %, worst mismatch 4.07 %, worst
+  seed 43.5 ps, bandwidth 4.98 to 6.54 MHz (nominal 6.04).
 - ss: Icp sigma 14.3 -> 3.48 %, worst mismatch 5.91 -> 2.96 %, path offset sigma 29.6 -> 18.8 ps, t_ov 0.442 ->
   0.279 ns, nominal static phase error 30.0 -> 28.7 ps, worst seed 92.4 -> 62.3 ps (aim 25: missed, the nominal
   already over it), bandwidth 1.63 to 3.30 -> 2.47 to 3.23 MHz (nominal 2.62 -> 2.90): every seed inside 2 to 10.
-- ff: @FF@
+  Final pump (fin_ss): Icp sigma 3.49 %, worst mismatch 4.79 %, worst seed 60.4 ps, bandwidth 2.59 to 3.37 MHz
+  (nominal 3.03).
+- ff (new_ff only, a4's pump): Icp sigma 4.76 %, worst mismatch 2.88 %, path offset +23.6 ps nominal (first cut
+  +20.7, build/run/C/old_ff_nom) with a sigma of 15.8 ps, t_ov 0.139 ns (0.252), nominal static phase error 46.2 ps,
+  worst seed 75.8 ps, bandwidth 6.36 to 9.87 MHz (nominal 7.37): under the 10 MHz ceiling by 1.3 %.
 - Cause of the miss: the PFD's offset under mismatch (the kit flops' 0.36-0.42 um devices and what is left of the
   receivers') at 12.5 ps sigma, where the pump's part (t_ov x mismatch over G) is now at most 3.6 ps at tt (seed 1;
   16.4 ps before). Next: a PFD flop of sized devices in place of dfrtp_1 (with pd_wide and the reset states checked

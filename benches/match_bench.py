@@ -301,13 +301,52 @@ def seed_result(pump, det, nominal, vdd):
     return dict(e_ps=e_ps, bw_mhz=bw, g=g, spe_direct_ps=direct, pfd_gain_model=meas["pfd_gain"])
 
 
+MISMATCH_CORNERS = ("tt", "ss")   # the review's mismatch bench runs at tt and ss (design review of the calibrated loop,
+                                  # CR-1: 20 seeds, tt and ss); at ff the bandwidth sits farthest from its 2 MHz floor
+                                  # and the seeds' 38 minutes of ngspice there (build/run/C/new_ff, one run at a time)
+                                  # would take CI's budget (CR-3); the pump's DC part runs at every corner
+
+
+def pump_only(a):
+    """At a corner outside MISMATCH_CORNERS: the pump's part alone (its DC sweeps, every seed), so icp_sigma_pct and
+    mismatch_max_pct are printed there too; the detector's transients, and with them spe_worst_ps and the
+    bandwidths, are not run there, and a note says so."""
+    folder = Path(a.dir or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "run" / f"match_{a.corner}")
+    c = Corner(a.corner, folder)
+    seeds = [0] + [s for s in a.seeds if s != 0]
+    print(f"note: at {a.corner} the match bench runs the pump's part only (seeds {' '.join(map(str, seeds))}): the "
+          f"detector's transients, spe_worst_ps, bw_min_mhz and bw_max_mhz are run at {' and '.join(MISMATCH_CORNERS)}")
+    try:
+        with cf.ThreadPoolExecutor(max_workers=max(1, a.jobs)) as pool:
+            pumps = dict(zip(seeds, pool.map(c.pump, seeds)))
+    except (spice.SimError, measure.MeasureError, ValueError, OSError) as e:
+        print(f"FAIL: {type(e).__name__}: {e}")
+        return 1
+    sd = [s for s in seeds if s != 0]
+    if len(sd) < 2:
+        print("FAIL: at least two mismatch seeds are needed for a sigma")
+        return 1
+    icp = [pumps[s]["icp_a"] for s in sd]
+    figs = dict(icp_sigma_pct=sigma_pct(icp), mismatch_max_pct=max(pumps[s]["mismatch_max_pct"] for s in sd),
+                icp_nom_ua=pumps[0]["icp_a"] * 1e6, icp_min_ua=min(icp) * 1e6, icp_max_ua=max(icp) * 1e6,
+                mismatch_mean_pct=float(np.mean([pumps[s]["mismatch_max_pct"] for s in sd])),
+                mismatch_nom_pct=pumps[0]["mismatch_max_pct"])
+    for k, v in figs.items():
+        print(f"{k} = {v:.4f}")
+    return 0
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"), choices=sorted(spice.CORNERS))
     ap.add_argument("--seeds", type=int, nargs="+", default=list(SEEDS))
-    ap.add_argument("--jobs", type=int, default=2, help="ngspice processes at once (one thread each)")
+    ap.add_argument("--jobs", type=int, default=3, help="ngspice processes at once (one thread each)")
     ap.add_argument("--dir")
+    ap.add_argument("--any-corner", action="store_true",
+                    help=f"run at a corner outside {', '.join(MISMATCH_CORNERS)} too (a design run)")
     a = ap.parse_args(argv)
+    if a.corner not in MISMATCH_CORNERS and not a.any_corner:
+        return pump_only(a)
     folder = Path(a.dir or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "run" / f"match_{a.corner}")
     c = Corner(a.corner, folder)
     print(f"corner = {a.corner}  (run folder {folder}; seeds {' '.join(map(str, a.seeds))}; nominal seed 0)")

@@ -129,24 +129,8 @@ def step_lines(vdd, n, va, vb):
 
 
 def read_columns(path, count):
-    """wrdata text: pairs of (x, y) columns; returns x and the count y columns. A missing or short file raises
-    SimError."""
-    path = Path(path)
-    if not path.exists():
-        raise spice.SimError(f"{path} missing: the run wrote no data")
-    rows = []
-    for line in path.read_text().splitlines():
-        parts = line.split()
-        if not parts:
-            continue
-        try:
-            rows.append([float(v) for v in parts])
-        except ValueError:
-            continue                     # a header line
-    a = np.array(rows)
-    if a.ndim != 2 or a.shape[1] != 2 * count or len(a) < 3 or not np.all(np.isfinite(a)):
-        raise spice.SimError(f"{path}: expected {2 * count} columns of finite data, got {a.shape}")
-    return a[:, 0], [a[:, 2 * i + 1] for i in range(count)]
+    """wrdata columns (spice.read_columns), every value finite."""
+    return spice.read_columns(path, count, finite=True)
 
 
 def _area(y, x):

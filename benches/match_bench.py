@@ -267,16 +267,7 @@ class Corner:
         fields.update(HEADER=mismatch_header(self.header, seed), NETLIST=self.netlist, REFPWL=" ".join(pts),
                       OFFSETS=" ".join(str(o) for o in OFFSETS_PS), FGUESS=f"{f_guess_mhz:.4g}", TE1=f"{TE1_S:g}", STEPS=STEPS,
                       NCYC=len(OFFSETS_PS), OFFSUM=f"{cum:g}e-12")
-        text = (ROOT / "benches" / "match_det.sp").read_text()
-        for k, val in fields.items():
-            text = text.replace(f"@{k}@", str(val))
-        left = sorted(set(re.findall(r"@[A-Z0-9_]+@", text)))
-        if left:
-            raise RuntimeError(f"match_det.sp: fields not filled: {left}")
-        extra = spice.missing_kit_cells(text)
-        if extra:
-            head, sep, tail = text.rpartition("\n.end")
-            text = head + "\n" + extra + sep + tail
+        text = spice.fill((ROOT / "benches" / "match_det.sp").read_text(), fields, "match_det.sp")
         figs = spice.run(text, self.folder / name, name)
         if "f_free_mhz" not in figs:
             raise spice.SimError(f"{name}: f_free_mhz not printed")
@@ -307,6 +298,16 @@ MISMATCH_CORNERS = ("tt", "ss")   # the review's mismatch bench runs at tt and s
                                   # would take CI's budget (CR-3); the pump's DC part runs at every corner
 
 
+def pump_spread(pumps, sd):
+    """The pump's figures over the mismatch seeds sd (pumps[0] the nominal devices): Icp's sample sigma over its
+    mean, the worst seed's worst mismatch over the window, and beside them the nominal, least, greatest and mean."""
+    icp = [pumps[s]["icp_a"] for s in sd]
+    return dict(icp_sigma_pct=sigma_pct(icp), mismatch_max_pct=max(pumps[s]["mismatch_max_pct"] for s in sd),
+                icp_nom_ua=pumps[0]["icp_a"] * 1e6, icp_min_ua=min(icp) * 1e6, icp_max_ua=max(icp) * 1e6,
+                mismatch_mean_pct=float(np.mean([pumps[s]["mismatch_max_pct"] for s in sd])),
+                mismatch_nom_pct=pumps[0]["mismatch_max_pct"])
+
+
 def pump_only(a):
     """At a corner outside MISMATCH_CORNERS: the pump's part alone (its DC sweeps, every seed), so icp_sigma_pct and
     mismatch_max_pct are printed there too; the detector's transients, and with them spe_worst_ps and the
@@ -326,11 +327,7 @@ def pump_only(a):
     if len(sd) < 2:
         print("FAIL: at least two mismatch seeds are needed for a sigma")
         return 1
-    icp = [pumps[s]["icp_a"] for s in sd]
-    figs = dict(icp_sigma_pct=sigma_pct(icp), mismatch_max_pct=max(pumps[s]["mismatch_max_pct"] for s in sd),
-                icp_nom_ua=pumps[0]["icp_a"] * 1e6, icp_min_ua=min(icp) * 1e6, icp_max_ua=max(icp) * 1e6,
-                mismatch_mean_pct=float(np.mean([pumps[s]["mismatch_max_pct"] for s in sd])),
-                mismatch_nom_pct=pumps[0]["mismatch_max_pct"])
+    figs = pump_spread(pumps, sd)
     for k, v in figs.items():
         print(f"{k} = {v:.4f}")
     return 0
@@ -385,13 +382,10 @@ def main(argv=None):
     if len(sd) < 2:
         print("FAIL: at least two mismatch seeds are needed for a sigma")
         return 1
-    icp = [pumps[s]["icp_a"] for s in sd]
-    figs = dict(icp_sigma_pct=sigma_pct(icp), mismatch_max_pct=max(pumps[s]["mismatch_max_pct"] for s in sd),
+    spread = pump_spread(pumps, sd)
+    figs = dict(icp_sigma_pct=spread.pop("icp_sigma_pct"), mismatch_max_pct=spread.pop("mismatch_max_pct"),
                 spe_worst_ps=max(res[s]["spe_ps"] for s in sd), bw_min_mhz=min(res[s]["bw_mhz"] for s in sd),
-                bw_max_mhz=max(res[s]["bw_mhz"] for s in sd),
-                icp_nom_ua=pumps[0]["icp_a"] * 1e6, icp_min_ua=min(icp) * 1e6, icp_max_ua=max(icp) * 1e6,
-                mismatch_mean_pct=float(np.mean([pumps[s]["mismatch_max_pct"] for s in sd])),
-                mismatch_nom_pct=pumps[0]["mismatch_max_pct"], t_ov_nom_ns=d0["t_ov_ps"] / 1e3,
+                bw_max_mhz=max(res[s]["bw_mhz"] for s in sd), **spread, t_ov_nom_ns=d0["t_ov_ps"] / 1e3,
                 offset_nom_ps=d0["offset_ps"], offset_sigma_ps=float(np.std([dets[s]["offset_ps"] for s in sd],
                                                                              ddof=1)),
                 pfd_gain_nom=d0["pfd_gain"], spe_nom_ps=spe_nom, bw_nom_mhz=n0["bw_mhz"],

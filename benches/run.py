@@ -118,20 +118,8 @@ class Bench:
         self.vdd = spice.vdd(corner)
 
     def fill(self, template, netlist=None, **fields):
-        text = (ROOT / "benches" / template).read_text()
         fields = {"HEADER": self.header, "NETLIST": netlist or self.netlist, **fields}
-        for key, val in fields.items():
-            text = text.replace(f"@{key}@", str(val))
-        left = sorted(set(re.findall(r"@[A-Z0-9_]+@", text)))
-        if left:
-            raise RuntimeError(f"{template}: fields not filled: {left}")
-        # kit cells that the deck itself instantiates (the forwarding driver): signoff's netlist holds only the
-        # cells that the leaves use
-        extra = spice.missing_kit_cells(text)
-        if extra:
-            head, sep, tail = text.rpartition("\n.end")
-            text = head + "\n" + extra + sep + tail
-        return text
+        return spice.fill((ROOT / "benches" / template).read_text(), fields, template)
 
     def block_deck(self, template):
         """A block's own plain deck (title, cells by name, sources from {vdd}) with this corner's models and cells."""
@@ -325,24 +313,7 @@ def core_instances(netlist, blocks):
     return "\n".join(found[b] for b in blocks)
 
 
-def read_columns(path, count):
-    """wrdata text: pairs of (x, y) columns; returns x and the count y columns."""
-    path = Path(path)
-    if not path.exists():
-        raise spice.SimError(f"{path} missing: the run wrote no data")
-    rows = []
-    for line in path.read_text().splitlines():
-        parts = line.split()
-        if not parts:
-            continue
-        try:
-            rows.append([float(v) for v in parts])
-        except ValueError:
-            continue                     # a header line
-    a = np.array(rows)
-    if a.ndim != 2 or a.shape[1] != 2 * count or len(a) < 3:
-        raise spice.SimError(f"{path}: expected {2 * count} columns of data, got {a.shape}")
-    return a[:, 0], [a[:, 2 * i + 1] for i in range(count)]
+read_columns = spice.read_columns     # shared with the model bench (wrdata columns)
 
 
 def import_model(name):

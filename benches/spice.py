@@ -134,3 +134,42 @@ def run(deck, folder, name="run"):
         if m:
             figs[m.group(1)] = float(m.group(2))
     return figs
+
+
+def read_columns(path, count, finite=False):
+    """wrdata text: pairs of (x, y) columns; returns x and the count y columns. A missing or short file raises
+    SimError, and with finite a value that is not finite too."""
+    path = Path(path)
+    if not path.exists():
+        raise SimError(f"{path} missing: the run wrote no data")
+    rows = []
+    for line in path.read_text().splitlines():
+        parts = line.split()
+        if not parts:
+            continue
+        try:
+            rows.append([float(v) for v in parts])
+        except ValueError:
+            continue                     # a header line
+    import numpy as np
+    a = np.array(rows)
+    if a.ndim != 2 or a.shape[1] != 2 * count or len(a) < 3 or (finite and not np.all(np.isfinite(a))):
+        raise SimError(f"{path}: expected {2 * count} columns of {'finite ' if finite else ''}data, got {a.shape}")
+    return a[:, 0], [a[:, 2 * i + 1] for i in range(count)]
+
+
+def fill(text, fields, name):
+    """A deck template with each @KEY@ replaced by its field; a field left unfilled stops the bench (RuntimeError
+    naming the template), and kit standard cells that the deck itself instantiates (the forwarding driver) are
+    added, since signoff's netlist holds only the cells that the leaves use."""
+    for key, val in fields.items():
+        text = text.replace(f"@{key}@", str(val))
+    left = sorted(set(re.findall(r"@[A-Z0-9_]+@", text)))
+    if left:
+        raise RuntimeError(f"{name}: fields not filled: {left}")
+    extra = missing_kit_cells(text)
+    if extra:
+        head, sep, tail = text.rpartition("\n.end")
+        text = head + "\n" + extra + sep + tail
+    return text
+

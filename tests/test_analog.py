@@ -9,14 +9,20 @@ FET = re.compile(r"^\s*x\S*\s.*\bsky130_fd_pr__[np]fet_\w+", re.I)
 
 def fet_lines(text):
     """(line number, code) of each kit fet instance; '+' continuation lines are joined to their instance."""
+    return device_lines(text, FET)
+
+
+def device_lines(text, pattern):
+    """(line number, code) of each instance line that matches pattern; '+' continuation lines are joined to their
+    instance."""
     out = []
     for n, line in enumerate(text.splitlines(), 1):
         code = line.split("$")[0]
         if code.lstrip().startswith("+") and out and out[-1][2]:
             out[-1] = (out[-1][0], out[-1][1] + " " + code.lstrip()[1:], True)
         elif not code.lstrip().startswith("*"):
-            out.append((n, code, bool(FET.match(code))))
-    return [(n, c) for n, c, is_fet in out if is_fet]
+            out.append((n, code, bool(pattern.match(code))))
+    return [(n, c) for n, c, hit in out if hit]
 
 
 def missing_junctions(text):
@@ -48,22 +54,10 @@ def test_rule_catches_a_bare_fet():
 KIT = re.compile(r"^\s*x\S*\s.*\bsky130_fd_pr__\w+", re.I)
 
 
-def kit_lines(text):
-    """(line number, code) of each kit device instance, '+' continuation lines joined to their instance."""
-    out = []
-    for n, line in enumerate(text.splitlines(), 1):
-        code = line.split("$")[0]
-        if code.lstrip().startswith("+") and out and out[-1][2]:
-            out[-1] = (out[-1][0], out[-1][1] + " " + code.lstrip()[1:], True)
-        elif not code.lstrip().startswith("*"):
-            out.append((n, code, bool(KIT.match(code))))
-    return [(n, c) for n, c, is_kit in out if is_kit]
-
-
 def unscaled_multipliers(text):
     """Line numbers of kit device lines whose m = K has no mult = K beside it."""
     bad = []
-    for n, code in kit_lines(text):
+    for n, code in device_lines(text, KIT):
         m = re.search(r"\bm\s*=\s*([^\s]+)", code, re.I)
         mult = re.search(r"\bmult\s*=\s*([^\s]+)", code, re.I)
         if m and (not mult or mult.group(1) != m.group(1)):

@@ -1,5 +1,6 @@
-* cp: current-steering charge pump, Icp = 194.4 / 220.0 / 176.8 uA up and down at tt / ss / ff (cp_mismatch, design
-* run build/design/a5), replica-matched sink and a unity-gain buffer on the dump node. Icp rises where the ring's gain
+* cp: current-steering charge pump, Icp about 176 / 195.6 / 159.7 uA up and down at tt / ss / ff (ss and ff: the model
+* bench's pump deck, design runs build/run/L/model_ss, model_ff; tt an estimate, 0.9 of 194.4; with XRG at l = 35.8
+* 194.4 / 220.0 / 176.8, design run build/design/a5), replica-matched sink and a unity-gain buffer on the dump node. Icp rises where the ring's gain
 * falls (hot, slow), so that the loop gain g = Tref kt Icp / C (architecture: loop equations) spreads less over corners
 * than kt / C does (2.8 times from ss to ff): its own strong-inversion reference (below) sets it, not bias's constant
 * 10 uA. Mismatch 1 % over vmid +-0.1 V and 3 % over 0.5-1.3 V, leakage under 10 nA (static phase error budget: pump
@@ -45,7 +46,7 @@ XMNnbo nbias enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 * --- pump reference: a beta multiplier in strong inversion sets the pump's current, I = 2 (1 - 1/sqrt(K))^2 /
 * (mu Cox (W/L) R^2) with K = 4 (the first cut's K = 2, see below), so the current rises where the mobility falls (hot, slow), as the ring's gain kt
 * falls, and g = Tref kt Icp / C spreads less over corners. Its output into XMPdio: the pump's current 194.4 / 220.0 /
-* 176.8 uA at tt / ss / ff (cp_mismatch, a5), 1.13 / 0.91 of tt (the first cut 192 / 223 / 170, 1.16 / 0.885: design
+* 176.8 uA at tt / ss / ff with XRG at l = 35.8 (cp_mismatch, a5; 0.9 of that at l = 37.8, see XRG), 1.13 / 0.91 of tt (the first cut 192 / 223 / 170, 1.16 / 0.885: design
 * run build/run/hB/v3), where bias's constant 10 uA gave 158.5 uA at every corner. For match (CR-1): K = 4 puts about
 * 0.17 V on the resistor (0.09 V at K = 2), which halves the current's sensitivity to the pair's offset and makes it
 * 2.4 times less sensitive to the pfet mirror's ratio; the core runs at twice the first cut's current on twice the
@@ -60,7 +61,7 @@ XMNnbo nbias enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 * build/design/a4/wake_tt, wake_ss; the first cut 152 / 177 ns, build/design/old).
 XMGn1 gn1 gn1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ diode, 4 units W/L = 0.105: strong inversion, 1.6 uA a unit as the first cut (2 units: Vgs 0.94 / 1.03 / 0.88 V at tt / ss / ff, g3 case 0); twice the units for match
 XMGn2 gpb gn1 gns VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ K = 4 (16 units): about 0.17 V on XRG; Vds at ss still above its Vov of about 0.17 V (icp_hi at ss -12.4 %, a4, -15.3 % before)
-XRG gns VSS VSS sky130_fd_pr__res_xhigh_po_2p85 l=35.8   $ about 25.5 kOhm (estimate: 2 kOhm/sq over 12.8 squares): 6.4 uA a branch; the wide strip for match (0.35 um wide l = 4 before: 5.7 % of the current's sigma, a1kres)
+XRG gns VSS VSS sky130_fd_pr__res_xhigh_po_2p85 l=37.8   $ about 26.9 kOhm (estimate: 2 kOhm/sq over 13.3 squares); l = 37.8, not 35.8: 10 % less pump current (194.4 -> 176 uA at tt, estimate; 220.0 -> 195.6 uA at ss, 176.8 -> 159.7 at ff, design runs build/run/L/model_ss, model_ff), so the model's bandwidth sits inside 2 to 10 MHz at ss and ff (2.15 and 9.62 MHz; 10.70 at ff with l = 35.8, clean-clone CI run of commit bc94001); the wide strip for match (0.35 um wide l = 4 before: 5.7 % of the current's sigma, a1kres)
 XMGcl gns VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42          $ junction clamp of gns (off pfet): no false point with gns above VDD through the xhigh_po strip (as bias's ns, LR-7)
 XMGp1 gpb gpb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ mirror diode, 0.2 uA/um at L = 2: W/L and |Vgs| a unit as the first cut's (W=4 L=1 m=2), four times its area, twice the units for twice the current
 XMGp2 gn1 gpb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ mirror of XMGp1 into the diode XMGn1, 1:1

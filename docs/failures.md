@@ -922,3 +922,24 @@ Each failure met while designing: what failed, its cause, its fix, and the run t
   receivers') at 12.5 ps sigma, where the pump's part (t_ov x mismatch over G) is now at most 3.6 ps at tt (seed 1;
   16.4 ps before). Next: a PFD flop of sized devices in place of dfrtp_1 (with pd_wide and the reset states checked
   again), or the logic's static-offset calibration that the review names as the step after.
+
+# Integration of the issue's parts (clean-clone CI run of commit bc94001)
+
+## The model's bandwidth at ff over 10 MHz and the ff loop not settled, with the PFD sized for match
+- Failed: in the clean-clone CI run of commit bc94001 (the loop bench's new layout, the shared builder, selcnt's
+  handover, the replica load, the DAC and the pump and PFD sized for match, all merged) the model's bandwidth at ff
+  read 10.70 MHz at N = 7 (row: 2 to 10), and the loop bench at ff failed (lock_fast: the error at the end -32.0 ps
+  against the settled window's -46.2 +- 10 ps): its settled window ran 24.0 ps peak to peak (widest deviation 14.1 ps),
+  where the runs on the first cut's PFD read about 2 ps with selcnt's handover (docs/failures.md, the select handover,
+  attempt 7). tt and ss passed (static phase error 16.0 / 25.2 ps).
+- Cause: the PFD sized for match (its receivers and the AOI reset) raised the detector's gain G, the charge per unit
+  of error over the pump's current, from 1.07 to 1.51 at ff (1.17 to 1.42 at tt): the loop gain g rose with it (0.45
+  on transistors at ff, 0.37 before); at ff the settled error then wanders again.
+- Fix: the pump's reference resistor XRG from l = 35.8 to 37.8, 10 % less pump current at every corner: the model's
+  bandwidth 9.62 MHz at ff (N = 7) and 2.15 at ss (N = 8), the ratio of ff to ss (4.5) leaving about 7 % to each end;
+  the loop at ff settles (lock 90 ns, widest deviation in the window 9.87 ps, static phase error 20.05 ps, spur
+  -37.5 dBc) but step_match reads 21.6 % there (g 0.487 on transistors against the model's 0.382; the decay fit
+  reads 0.426 against 0.402, 5.7 %): the settled error's pattern carries the regression fit at ff again (design runs
+  build/run/L/model_ss, model_ff, loop_ff on the working tree after commit ba76f41). Left: the ff wander with the
+  new PFD's gain; the spread of g over corners (0.126 at ss against 0.49 at ff) that leaves the bandwidth only about
+  7 % from each end.

@@ -5,6 +5,11 @@ VENV    := build/venv
 PY      := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# sign-off's bench runs at once: the loop, match and ring benches each run three ngspice processes (one thread each),
+# so a third of the cores (three on 8) keeps each bench near its own minutes (the clean-clone CI run of commit bc94001
+# with sign-off's default of one run a core put up to 22 ngspice processes on 8 cores: the loop bench at ff 19.1
+# minutes, against 9 to 11 alone)
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); j=$$(( (n + 1) / 3 )); [ $$j -ge 1 ] || j=1; echo $$j)
 
 .PHONY: help venv tables loop model logic pfd pytest signoff test lock clean
 
@@ -53,7 +58,7 @@ pytest: venv
 signoff: venv
 	@for c in $(CONFIGS); do \
 	  start=$$(date +%s); \
-	  signoff run $$c; rc=$$?; \
+	  signoff run -j $(SIGNOFF_JOBS) $$c; rc=$$?; \
 	  echo "time: $$c took $$(( $$(date +%s) - start )) s"; \
 	  [ $$rc -eq 0 ] || exit $$rc; \
 	done

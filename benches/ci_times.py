@@ -9,6 +9,10 @@ import sys
 from pathlib import Path
 
 
+RUN_MARKERS = ("command.log.cmd", "run.log.cmd", "header.spice")   # what signoff writes into each run folder: a
+                                                                   # command bench's or a deck's command line
+
+
 def folder_minutes(folder):
     """(first write, last write) over the files under folder, seconds since the epoch; None when it holds none."""
     times = [p.stat().st_mtime for p in Path(folder).rglob("*") if p.is_file()]
@@ -16,14 +20,14 @@ def folder_minutes(folder):
 
 
 def run_folders(top):
-    """The run folders (those where signoff wrote a run's header or command line) under top/spec and top/faults."""
+    """The run folders (those where signoff wrote a run's command line or header) under top/spec and top/faults."""
     out = []
     for stage in ("spec", "faults"):
         base = Path(top) / stage
         if not base.is_dir():
             continue
         for d in sorted(p for p in base.rglob("*") if p.is_dir()):
-            if (d / "header.spice").is_file() or (d / "command.log.cmd").is_file():   # signoff's run folder
+            if any((d / f).is_file() for f in RUN_MARKERS):   # signoff's run folder
                 out.append(d)
     return out
 

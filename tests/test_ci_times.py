@@ -18,7 +18,7 @@ def make_run(folder, t0, t1, marker="command.log.cmd"):
 
 def test_minutes_of_each_run(tmp_path, capsys):
     make_run(tmp_path / "spec" / "loop" / "tt", 1000.0, 1000.0 + 12 * 60)
-    make_run(tmp_path / "spec" / "outbuf" / "tt", 1000.0, 1000.0 + 90, marker="header.spice")
+    make_run(tmp_path / "spec" / "outbuf" / "tt", 1000.0, 1000.0 + 90, marker="run.log.cmd")    # a deck bench
     (tmp_path / "spec" / "loop" / "tt" / "inner").mkdir()       # a bench's own folder is not a run of its own
     assert ci_times.main(["ci_times", str(tmp_path)]) == 0
     out = capsys.readouterr().out.splitlines()

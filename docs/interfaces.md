@@ -80,12 +80,15 @@ inverter on an mx wire with one on the fb wire of the same sense (whose crossing
 opens 270 to 308 ps before the fb_p edge at tt, ss and ff (800 MHz) and still ends on mx; the counter is clocked
 from the window receiver; the receivers carry no en, so standby is leakage only while every ring wire sits at VDD
 (which the ring guarantees); sel_p/sel_n drive about 35 fF each (the mux's select switches).
+Select handover (this landing, review of the calibrated loop, CR-5): sel_n = S2.!sel_p + !S2.an.start_q, so until
+the start latch S2 is set sel_n is timed by its own receiver as in the first cut (the free-running start at bands 0
+and 1), and once it is set sel_n is the complement of sel_p; S2 changes only while the window is shut.
 
 ## pfd
 Ports `ref_p ref_n fb_p fb_n` (ring-level differential), unchanged; what drives them changed (design review LR-1):
 mdll_core wires `ref_p ref_n` to dcell1's output ph and `fb_p fb_n` to repd, the output of a replica held on fb (a
-replica injmux with its select tied to fb and its ref inputs on ref, into a replica dcell1 loaded by a replica
-dcell2). In the window ph carries the injected reference edge as the ring takes it up; repd carries the ring's own
+replica injmux with its select tied to fb and its ref inputs on ref, into a replica dcell1 loaded by dcell2's
+input pair alone on two tail units at vc, with 3 fF more on each repd wire for the real pair's Miller charge: CR-4). In the window ph carries the injected reference edge as the ring takes it up; repd carries the ring's own
 edge as ph would have had it with no injection; both are ring-stage edges, so the PFD's two identical receivers
 read them alike (within 3 ps of the crossings, benches/mux_match.py, tt and ss) whatever the mux's ref and fb paths
 or the edges of refbuf and the ring. Not yet enough: the injected edge still moves the later stages, so the PFD's
@@ -103,7 +106,8 @@ replica's); the ring (ring.spice) and the replica mux carry neutralization twins
 idle pair's input edges no longer couple into the mux output.
 
 ## cp, loopcap
-Icp 160 uA up and down; `hold_mid` high ties vctrl to vmid and turns the pump off. loopcap: 2 pF of
+Icp from the pump's own strong-inversion reference (K = 4), about 176 / 196 / 160 uA up and down at tt / ss / ff
+(the plan's 160 uA; rising where the ring's gain falls); `hold_mid` high ties vctrl to vmid and turns the pump off. loopcap: 2 pF of
 cap_mim_m3_1 between vctrl and VSS.
 
 ## outbuf

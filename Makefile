@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # minutes, against 9 to 11 alone)
 SIGNOFF_JOBS ?= $(shell n=$$(nproc); j=$$(( (n + 1) / 3 )); [ $$j -ge 1 ] || j=1; echo $$j)
 
-.PHONY: help venv tables loop model logic pfd pytest signoff test lock clean
+.PHONY: help venv tables layout layout-png loop model logic pfd pytest signoff test lock clean
 
 help:
 	@echo "make loop     the whole transistor loop at tt on the embedded defaults (figures, build/run/loop_tt/lock.png)"
@@ -20,6 +20,8 @@ help:
 	@echo "make logic    the logic bench: cocotb cases of rtl/ around the model, and the reset test"
 	@echo "make pfd      the PFD bench at tt, ss, ff at once (pd_wide at +-30 and +-100 ps; about 30 minutes)"
 	@echo "make tables   gm/ID and delay tables of the kit's devices (build/tables)"
+	@echo "make layout   the drawn cells from layout/*.tcl in Magic (build/layout/CELL.gds)"
+	@echo "make layout-png  a PNG of each drawn cell (docs/plots/layout_CELL.png)"
 
 venv: $(VENV)/.installed
 
@@ -30,6 +32,26 @@ $(VENV)/.installed: requirements.txt
 
 tables: venv
 	$(PY) benches/tables.py
+
+# The drawn cells: each layout/CELL.tcl is one Magic script that places the kit's device generators and draws every
+# wire; run in build/layout (the generators write their subcells there), it writes build/layout/CELL.gds. Neither the
+# .mag nor the GDS is committed. Magic's log is build/layout/CELL.log.
+PDK_ROOT ?= /opt/pdk
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS  := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl > $*.log 2>&1 < /dev/null \
+	  || { tail -20 $*.log; exit 1; }
+	@test -s $@ || { echo "layout: $@ was not written (build/layout/$*.log)"; exit 1; }
+
+# a small PNG of each drawn cell (KLayout's Python module, layout/png.py); committed under docs/plots
+layout-png: layout
+	@for g in $(LAYOUTS); do c=$$(basename $$g .gds); \
+	  $${PYTHON_EXE:-python3} layout/png.py $$g docs/plots/layout_$$c.png || exit 1; done
 
 loop: venv
 	$(PY) benches/run.py loop --corner tt --plot build/run/loop_tt/lock.png
@@ -55,7 +77,7 @@ pytest: venv
 	$(PY) -m pytest -q tests
 
 # Each configuration in signoff/, whole; the last line of each is the verdict (only SIGNOFF PASS is signed off).
-signoff: venv
+signoff: venv layout
 	@for c in $(CONFIGS); do \
 	  start=$$(date +%s); \
 	  signoff run -j $(SIGNOFF_JOBS) $$c; rc=$$?; \

@@ -17,8 +17,8 @@
 * ff 30.0 / 19.1 ps, ss 63.0 / 45.8 ps, not yet settled at ss (design runs, build/run/hS/loop_tt1, loop_ff1, loop_ss1).
 .subckt injmux fb_p fb_n ref_p ref_n sel_p sel_n out_p out_n vc p2 p1 p0 en VDD VSS
 * fb pair and ref pair: each = dcell's pair (W = 8, L = 0.15: the tail node's headroom at band 7, dcell's file)
-XMF1 out_n fb_p csf VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58      $ = dcell XMN1: gm/ID = 11 at 800 MHz (table nfet L=0.15)
-XMF2 out_p fb_n csf VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58      $ as XMF1
+XMF1 out_n gfp csf VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58      $ = dcell XMN1: gm/ID = 11 at 800 MHz (table nfet L=0.15)
+XMF2 out_p gfn csf VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58      $ as XMF1
 XMR1 out_n grp csr VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58     $ = XMF1: the ref path is the fb path's mirror image
 XMR2 out_p grn csr VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58     $ as XMR1
 * ref gate switches (design review LR-1): the ref pair's gates follow ref_p/ref_n only while sel_p is high; while the
@@ -32,6 +32,18 @@ XTGPn ref_n selpg grn VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=
 XPDp grp selpg VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ idle: holds the gate low; weak, so the gate falls over about 0.3 ns (estimate) after the window
 XPDn grn selpg VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ as XPDp
 XISG sel_p selpg VDD VSS injmux_invg
+* fb gate switches, the ref ones' mirror image (drawn cells' specification, mux_skew: the injected edge and the
+* ring's own edge leave the mux together): the fb pair's gates follow fb_p/fb_n through the same transmission gate
+* while sel_p is low (nfet at selpg, pfet at sel_p) and are held low by the same pull-down while sel_p is high, so
+* either path has one switch's delay and an idle pair whose gates sit low. With the ref switches alone the ref path
+* was 89 / 45 ps slower than fb at band 0 code 8 / band 7 code 119 (mux bench, tt, schematic). At start-up with
+* both selects low the fb switches are on (sel_p low) and the fallback select passes fb.
+XTGNfp fb_p selpg gfp VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ = XTGNp
+XTGPfp fb_p sel_p gfp VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ = XTGPp
+XTGNfn fb_n selpg gfn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ = XTGNn
+XTGPfn fb_n sel_p gfn VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ = XTGPn
+XPDfp gfp sel_p VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ = XPDp, on while ref passes
+XPDfn gfn sel_p VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ = XPDn
 * select switches: the whole tail goes through one of them; W = 24 (as the first cut's 4x dcell's widest leg switch):
 * the first cut's mux was then 4.0 ps slower than a dcell on the same drive and load (W = 12: 5.8 ps; ring_stage, tt,
 * band 3, 8.5 uA, with the W = 6 L = 0.3 pairs). Not measured again after this change (pairs W = 8 L = 0.15, select

@@ -25,10 +25,10 @@ XMR2 out_p grn csr VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.
 * pair is idle they are cut from ref and held low, so refbuf's falling edge (mid-cycle, on a ring crossing) reaches
 * neither the pair's gate-drain capacitance nor its floating source node csr. Each a transmission gate (nfet at
 * sel_p, pfet at selpg) and a pull-down at selpg.
-XTGNp ref_p sel_p grp VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ with XTGPp into the pair's gate: ref to the injected mx edge 143 ps against 97 ps without them and with the ring's twins (mux_match, tt): the loop absorbs it
-XTGPp ref_p selpg grp VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ twice the nfet: passes ref's high level
+XTGNp ref_p sel_p grp VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ nfet at 1 um: the crossing (about 1.15 V) is at its threshold with body effect, so width adds junction more than current (0.42 / 1 / 2 um with the 4 um pfet: fb path 264.2 / 261.8 / 264.9 ps at ss, sweep of the mux bench's band 7 copies)
+XTGPp ref_p selpg grp VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ the pfet carries the CML levels (upper half and crossing): 2 / 3 / 4 / 5 / 6 um with the 1 um nfet, fb path 237.9 / 234.3 / 233.8 / 235.0 / 237.0 ps at tt (262.4 / 261.8 at 3 / 4 um, ss): 4 um is the least
 XTGNn ref_n sel_p grn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ as XTGNp
-XTGPn ref_n selpg grn VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ as XTGPp
+XTGPn ref_n selpg grn VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ as XTGPp
 XPDp grp selpg VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ idle: holds the gate low; weak, so the gate falls over about 0.3 ns (estimate) after the window
 XPDn grn selpg VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ as XPDp
 XISG sel_p selpg VDD VSS injmux_invg
@@ -39,9 +39,9 @@ XISG sel_p selpg VDD VSS injmux_invg
 * was 89 / 45 ps slower than fb at band 0 code 8 / band 7 code 119 (mux bench, tt, schematic). At start-up with
 * both selects low the fb switches are on (sel_p low) and the fallback select passes fb.
 XTGNfp fb_p selpg gfp VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ = XTGNp
-XTGPfp fb_p sel_p gfp VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ = XTGPp
+XTGPfp fb_p sel_p gfp VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ = XTGPp
 XTGNfn fb_n selpg gfn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ = XTGNn
-XTGPfn fb_n sel_p gfn VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ = XTGPn
+XTGPfn fb_n sel_p gfn VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ = XTGPn
 XPDfp gfp sel_p VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ = XPDp, on while ref passes
 XPDfn gfn sel_p VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ = XPDn
 * select switches: the whole tail goes through one of them; W = 24 (as the first cut's 4x dcell's widest leg switch):
@@ -101,8 +101,12 @@ XMN y a VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.4
 XMP y a VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42          $ minimum width: static
 .ends injmux_inv
 
-* injmux_invg: select inverter for the ref gate switches (two pfet gates of 2 um, two pull-down gates): 3 x minimum
+* injmux_invg: select inverter for the gate switches: selpg drives the ref side's two 4 um pfets and two pull-downs
+* and the fb side's two 1 um nfets (about 11 um of gate). Its drive sets the skew too: the passing switch's gate on
+* selpg is kicked by the edge through its gate capacitance (the nfet's on the fb side, the pfet's on the ref side),
+* so a weak selpg makes the two sides differ (skew at band 7 with the 1 / 4 um switches: 0.77 / 0.34 / 0.16 ps at tt
+* with this inverter at 1 / 2 / 4 um nfet, 1.34 / 0.58 ps at ss at 1 / 2 um, sweep of the mux bench's band 7 copies)
 .subckt injmux_invg a y VDD VSS
-XMN y a VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58            $ about 8 fF of gates to switch within the window's slope
-XMP y a VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58            $ twice the nfet
+XMN y a VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58            $ 2 um: fan-out about 2 into selpg's 11 um, and half the skew of 1 um; 4 um halves it again but adds 6 um to sel_p
+XMP y a VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58            $ twice the nfet
 .ends injmux_invg

@@ -25,10 +25,10 @@ XMR2 out_p grn csr VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.
 * pair is idle they are cut from ref and held low, so refbuf's falling edge (mid-cycle, on a ring crossing) reaches
 * neither the pair's gate-drain capacitance nor its floating source node csr. Each a transmission gate (nfet at
 * sel_p, pfet at selpg) and a pull-down at selpg.
-XTGNp ref_p sel_p grp VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ nfet at 1 um: the crossing (about 1.15 V) is at its threshold with body effect, so width adds junction more than current (0.42 / 1 / 2 um with the 4 um pfet: fb path 264.2 / 261.8 / 264.9 ps at ss, sweep of the mux bench's band 7 copies)
-XTGPp ref_p selpg grp VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ the pfet carries the CML levels (upper half and crossing): 2 / 3 / 4 / 5 / 6 um with the 1 um nfet, fb path 237.9 / 234.3 / 233.8 / 235.0 / 237.0 ps at tt (262.4 / 261.8 at 3 / 4 um, ss): 4 um is the least
-XTGNn ref_n sel_p grn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ as XTGNp
-XTGPn ref_n selpg grn VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ as XTGPp
+XTGNp ref_p sel_p grp VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16   $ lvt: at the pair's crossing (about 1.15 V, source high) a standard nfet sits at its body-raised threshold and adds junction more than current; the lvt conducts there: ring at ss, band 7 code 119 1000.7 -> 1014.1 MHz with the same overlap (nfet 1 um, pfet 2 um, both nf = 2; ring probe build/M1/rp)
+XTGPp ref_p selpg grp VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16       $ the pfet carries the upper level; 2 um because the ring's band overlap (band 0 code 119 less band 1 code 8, ss) falls with its load: 13.8 / 12.2 / 10.8 MHz at 2 / 2.5 / 3 um for 1014 / 1018 / 1019 MHz at band 7 code 119; nf = 2, ref/fb on the shared strip: half the junction there
+XTGNn ref_n sel_p grn VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16   $ as XTGNp
+XTGPn ref_n selpg grn VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16       $ as XTGPp
 XPDp grp selpg VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ idle: holds the gate low; weak, so the gate falls over about 0.3 ns (estimate) after the window
 XPDn grn selpg VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ as XPDp
 XISG sel_p selpg VDD VSS injmux_invg
@@ -38,10 +38,10 @@ XISG sel_p selpg VDD VSS injmux_invg
 * either path has one switch's delay and an idle pair whose gates sit low. With the ref switches alone the ref path
 * was 89 / 45 ps slower than fb at band 0 code 8 / band 7 code 119 (mux bench, tt, schematic). At start-up with
 * both selects low the fb switches are on (sel_p low) and the fallback select passes fb.
-XTGNfp fb_p selpg gfp VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ = XTGNp
-XTGPfp fb_p sel_p gfp VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ = XTGPp
-XTGNfn fb_n selpg gfn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ = XTGNn
-XTGPfn fb_n sel_p gfn VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ = XTGPn
+XTGNfp fb_p selpg gfp VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16  $ = XTGNp (fb on the shared strip)
+XTGPfp fb_p sel_p gfp VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16      $ = XTGPp
+XTGNfn fb_n selpg gfn VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16  $ = XTGNn
+XTGPfn fb_n sel_p gfn VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16      $ = XTGPn
 XPDfp gfp sel_p VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ = XPDp, on while ref passes
 XPDfn gfn sel_p VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ = XPDn
 * select switches: the whole tail goes through one of them; W = 24 (as the first cut's 4x dcell's widest leg switch):
@@ -101,12 +101,13 @@ XMN y a VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.4
 XMP y a VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42          $ minimum width: static
 .ends injmux_inv
 
-* injmux_invg: select inverter for the gate switches: selpg drives the ref side's two 4 um pfets and two pull-downs
-* and the fb side's two 1 um nfets (about 11 um of gate). Its drive sets the skew too: the passing switch's gate on
+* injmux_invg: select inverter for the gate switches: selpg drives the ref side's two 2 um pfets and two pull-downs
+* and the fb side's two 1 um nfets (about 6.8 um of gate). Its drive sets the skew too: the passing switch's gate on
 * selpg is kicked by the edge through its gate capacitance (the nfet's on the fb side, the pfet's on the ref side),
-* so a weak selpg makes the two sides differ (skew at band 7 with the 1 / 4 um switches: 0.77 / 0.34 / 0.16 ps at tt
-* with this inverter at 1 / 2 / 4 um nfet, 1.34 / 0.58 ps at ss at 1 / 2 um, sweep of the mux bench's band 7 copies)
+* while the other gate sits on sel_p, so a weak selpg makes the two sides differ: skew with these switches and this
+* inverter's nfet at 1 / 2 / 3 um 0.63 / 0.37 / 0.38 ps at ss (the larger of band 0 code 8 and band 7 code 119;
+* sweep of the mux bench's copies, build/M1/sw)
 .subckt injmux_invg a y VDD VSS
-XMN y a VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58            $ 2 um: fan-out about 2 into selpg's 11 um, and half the skew of 1 um; 4 um halves it again but adds 6 um to sel_p
+XMN y a VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58            $ 2 um: fan-out about 1.1 into selpg's 6.8 um, where the skew stops falling (3 um: no better); sel_p carries its 6 um of input
 XMP y a VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58            $ twice the nfet
 .ends injmux_invg

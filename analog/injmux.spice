@@ -24,7 +24,8 @@ XMR2 out_p grn csr VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.
 * ref gate switches (design review LR-1): the ref pair's gates follow ref_p/ref_n only while sel_p is high; while the
 * pair is idle they are cut from ref and held low, so refbuf's falling edge (mid-cycle, on a ring crossing) reaches
 * neither the pair's gate-drain capacitance nor its floating source node csr. Each a transmission gate (nfet at
-* sel_p, pfet at selpg) and a pull-down at selpg.
+* sel_p, pfet at selpg) and a pull-down at selpg. Sizes from the mux bench's fb path and the ring's band 7 code 119
+* and band overlap at ss (the drawn cell needs the kit's lvt implant on the four switch nfets).
 XTGNp ref_p sel_p grp VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16   $ lvt: at the pair's crossing (about 1.15 V, source high) a standard nfet sits at its body-raised threshold and adds junction more than current; the lvt conducts there: ring at ss, band 7 code 119 1000.7 -> 1014.1 MHz with the same overlap (nfet 1 um, pfet 2 um, both nf = 2; ring probe build/M1/rp)
 XTGPp ref_p selpg grp VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16       $ the pfet carries the upper level; 2 um because the ring's band overlap (band 0 code 119 less band 1 code 8, ss) falls with its load: 13.8 / 12.2 / 10.8 MHz at 2 / 2.5 / 3 um for 1014 / 1018 / 1019 MHz at band 7 code 119; nf = 2, ref/fb on the shared strip: half the junction there
 XTGNn ref_n sel_p grn VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16   $ as XTGNp
@@ -106,8 +107,10 @@ XMP y a VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.4
 * selpg is kicked by the edge through its gate capacitance (the nfet's on the fb side, the pfet's on the ref side),
 * while the other gate sits on sel_p, so a weak selpg makes the two sides differ: skew with these switches and this
 * inverter's nfet at 1 / 2 / 3 um 0.63 / 0.37 / 0.38 ps at ss (the larger of band 0 code 8 and band 7 code 119;
-* sweep of the mux bench's copies, build/M1/sw)
+* sweep of the mux bench's copies, build/M1/sw); at 1.5 um 0.39 ps (mux bench, ss, build/M1/fin2_mux_ss). Not 2 um:
+* with it the ring bench's operating point at ss lands on vi's false solution at three points (docs/failures.md,
+* injmux: gate switches); at 1, 1.5, 2.5 and 3 um it does not (operating points at ss, vctrl at vmid).
 .subckt injmux_invg a y VDD VSS
-XMN y a VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58            $ 2 um: fan-out about 1.1 into selpg's 6.8 um, where the skew stops falling (3 um: no better); sel_p carries its 6 um of input
-XMP y a VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58            $ twice the nfet
+XMN y a VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58        $ 1.5 um: fan-out about 1.5 into selpg's 6.8 um, the skew within 0.02 ps of 2 um's; sel_p carries its 4.5 um of input
+XMP y a VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58            $ twice the nfet
 .ends injmux_invg

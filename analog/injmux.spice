@@ -106,11 +106,12 @@ XMP y a VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.4
 * and the fb side's two 1 um nfets (about 6.8 um of gate). Its drive sets the skew too: the passing switch's gate on
 * selpg is kicked by the edge through its gate capacitance (the nfet's on the fb side, the pfet's on the ref side),
 * while the other gate sits on sel_p, so a weak selpg makes the two sides differ: skew with these switches and this
-* inverter's nfet at 1 / 2 / 3 um 0.63 / 0.37 / 0.38 ps at ss (the larger of band 0 code 8 and band 7 code 119;
-* sweep of the mux bench's copies, build/M1/sw); at 1.5 um 0.39 ps (mux bench, ss, build/M1/fin2_mux_ss). Not 2 um:
-* with it the ring bench's operating point at ss lands on vi's false solution at three points (docs/failures.md,
-* injmux: gate switches); at 1, 1.5, 2.5 and 3 um it does not (operating points at ss, vctrl at vmid).
+* inverter's nfet at 1 / 1.5 / 2 / 3 um 0.63 / 0.39 / 0.37 / 0.38 ps at ss (the larger of band 0 code 8 and band 7
+* code 119; sweep of the mux bench's copies, build/M1/sw, and the mux bench at 1.5 um, build/M1/fin2_mux_ss).
+* 3 um, not less: the ring bench's operating points (48 a corner) land on vi's false solution at 1 um (tt, band 3
+* code 8, vctrl 1.3 V), 1.5 um (tt, band 6 code 119, 1.3 V: the ring stops) and 2 um (ss, three points at vmid), and
+* at 2.5 and 3 um on none at tt and ss (docs/failures.md, injmux: gate switches); the false solution is vi's (LR-7)
 .subckt injmux_invg a y VDD VSS
-XMN y a VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58        $ 1.5 um: fan-out about 1.5 into selpg's 6.8 um, the skew within 0.02 ps of 2 um's; sel_p carries its 4.5 um of input
-XMP y a VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58            $ twice the nfet
+XMN y a VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58            $ 3 um: the skew as at 2 um; fan-out about 0.75 into selpg's 6.8 um; sel_p carries its 9 um of input
+XMP y a VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58          $ twice the nfet
 .ends injmux_invg

@@ -943,3 +943,48 @@ Each failure met while designing: what failed, its cause, its fix, and the run t
   build/run/L/model_ss, model_ff, loop_ff on the working tree after commit ba76f41). Left: the ff wander with the
   new PFD's gain; the spread of g over corners (0.126 at ss against 0.49 at ff) that leaves the bandwidth only about
   7 % from each end.
+
+# Injmux: gate switches
+
+## The fb path one switch slower: the switches and the select inverter sized
+- Failed (the task's start, commit f7174ca, switches nfet 1 um and pfet 2 um, select inverter 1 / 2 um): the mux
+  bench's fb path (dcell and mux) at band 7 code 119 read 237.8 / 267.0 / 207.7 ps at tt / ss / ff against 183.5 ps at
+  tt with the ref switches alone; ring bench at ss fmax 998.5 MHz, band_overlap 13.0 MHz, loop_range 4.08 %, fmin
+  277.3 MHz (mux bench and ring bench on the schematic, build/M1/base_mux_*, base_ring_ss).
+- Cause: at the pair's crossing (about 1.15 V, the switch's source high) a standard nfet sits at its body-raised
+  threshold and the pfet at |Vgs| 0.65 V: the switch is at its weakest where the edge is timed. Widening it cuts its
+  resistance and adds junction and channel load on fb (dcell3's output, which carries the mux's and the replica
+  mux's switches) and on the pair's gate: the fb path moved only 233.7 to 249 ps over nfet 0.42 to 3 um and pfet
+  2 to 8 um at tt (least at nfet 1, pfet 4 um), and a wider nfet made it slower (sweep of the mux bench's band 7
+  copies, build/M1/sw, sweep1_tt, sweep2_tt, sweep3_ss).
+- Tried 1 (commit 64dea5a): pfet 4 um. The mux bench's fb path 233.7 / 262.0 / 203.7 ps, mux_skew 0.49 / 0.58 /
+  0.56 ps at tt / ss / ff (build/M1/new_mux_*), but the ring's band overlap at ss fell to 6.6 MHz against the row's
+  10 (band 0 code 119 378.8 MHz, band 1 code 8 372.2 MHz; fmax 1000.8 MHz: ring bench at ss with the inverter at
+  3 / 6 um, build/M1/new2_ring_ss): the extra load slows band 0, whose own load is the lightest, more than band 1.
+- Fix (commits a3b9c85, eec6a28 and the inverter's last size): nfet_01v8_lvt 1 um and pfet 2 um, both nf = 2 with
+  fb (ref) on the shared strip; the lvt conducts at the crossing. Ring probes at ss (band 0 code 119, band 1 code 8,
+  band 7 code 119, vmid; build/M1/rp): 1000.7 MHz and an overlap of 13.4 MHz with standard nfets, 1014.1 MHz and
+  13.8 MHz with lvt; the pfet at 2.5 / 3 um 1018.0 / 1018.6 MHz for 12.2 / 10.8 MHz. Ring bench at ss: fmax
+  1015.5 MHz, fmin 278.6 MHz, band_overlap 14.6 MHz, loop_range 4.16 % (build/M1/fin2_ring_ss, inverter 1.5 / 3 um,
+  which does not move the ring's frequencies). The select inverter sets the skew (the passing switch's gate on selpg
+  is kicked by the edge; the other sits on sel_p): 0.63 / 0.37 / 0.38 ps at ss at 1 / 2 / 3 um nfet (sweep5_ss).
+  At 1015.5 MHz the ring at ss is 1.5 % over the 1000 MHz under which the ring's bands were to be looked at again: an
+  extracted ring at 0.45 to 0.8 of its schematic would read about 457 to 812 MHz at ss (estimate) against 800.
+
+## Ring bench: vi's false operating point comes and goes with the mux's select inverter (LR-7)
+- Failed: with the switches above and the select inverter at 2 / 4 um, the ring bench at ss withheld every row:
+  at band 2 code 119, band 3 codes 8 and 119 (vctrl at vmid) the operating point had vi's sb at 93.85 V and sa at
+  -1.02 V (build/M1/fin_ring_ss; with 4 um pfets the same at band 0 code 8 and band 1 codes 8 and 119,
+  build/M1/new_ring_ss). With the inverter at 1.5 / 3 um the bench at ss passed (fin2_ring_ss) and at tt failed:
+  at band 6 code 119 with vctrl at 1.3 V the operating point had sb at -1.16 V, the ring did not start, and the
+  run ended before its pause (a failed simulation: build/M1/fin2_ring_tt).
+- Cause: vi's second DC solution (the xhigh_po degeneration strips between sa and sb, as in the notes on vi and bias
+  above); ngspice's gmin stepping lands on it or not with changes anywhere in the netlist, here the size of a select
+  inverter whose input is static in these runs. An `op` of the bench's circuit at each band, code and vctrl in
+  one ngspice, in band order (build/M1/opprobe.py, about a minute a corner at ss and tt), found the same points as
+  the bench in both of its failed runs at ss and in its failed run at tt. The junction clamps do not bound it: sb sat at 93.85 V with XMclb in place,
+  and in a probe copy with an off nfet clamp on sa and on sb as well sa stayed at -1.02 V (build/M1/op/ss_FINAL_nclamp).
+- Fix: none in vi (not this task's file). The inverter at 3 / 6 um (the skew as at 2 um), where the operating points
+  of all 48 runs at tt and at ss are true (build/M1/op/tt_G_g3, ss_H_g3); ff not probed (its operating points take
+  minutes each). Any later change of the netlist (the drawn, extracted cells) may land on it again: the false
+  solution itself stays open under LR-7.

@@ -10,11 +10,13 @@
 * (design review LR-1): an idle pair whose gates still followed ref coupled refbuf's falling edge, which lands on a
 * ring crossing mid-cycle, into out_p/out_n through its gate-drain capacitance and its floating source node csr, and
 * one ring period of the N came out 12 to 27 ps short (benches/mux_match.py, tt, band 4 code 56: -12.5 ps before,
-* -0.6 ps after; run folders build/run/hS/mmA_base_tt, mmB_tg_tt). The fb pair keeps its gates on fb: the
-* switches' delay on ref is absorbed by the loop, which compares the injected edge with a replica held on fb.
+* -0.6 ps after; run folders build/run/hS/mmA_base_tt, mmB_tg_tt). The fb pair has the same switches since
+* (mux_skew, below).
 * csr tied high while idle (the plan before this) would not do: the idle device whose gate is high (ref at VDD) then
-* conducts from csr into the low output (0.5 V). Loop bench with this mux, spe rising / falling: tt 18.8 / 15.6 ps,
-* ff 30.0 / 19.1 ps, ss 63.0 / 45.8 ps, not yet settled at ss (design runs, build/run/hS/loop_tt1, loop_ff1, loop_ss1).
+* conducts from csr into the low output (0.5 V). Loop bench with the ref switches alone, spe rising / falling: tt
+* 18.8 / 15.6 ps, ff 30.0 / 19.1 ps, ss 63.0 / 45.8 ps, not yet settled at ss (design runs, build/run/hS/loop_tt1,
+* loop_ff1, loop_ss1); with the fb switches too 119.6 / 64.1 ps at tt, 120.1 / 69.9 ps with the sizes below
+* (signoff sim loop, tt, build/M1/base_loop_tt, fin3_loop_tt; design failures: injmux, gate switches).
 .subckt injmux fb_p fb_n ref_p ref_n sel_p sel_n out_p out_n vc p2 p1 p0 en VDD VSS
 * fb pair and ref pair: each = dcell's pair (W = 8, L = 0.15: the tail node's headroom at band 7, dcell's file)
 XMF1 out_n gfp csf VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58      $ = dcell XMN1: gm/ID = 11 at 800 MHz (table nfet L=0.15)
@@ -110,7 +112,7 @@ XMP y a VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.4
 * code 119; sweep of the mux bench's copies, build/M1/sw, and the mux bench at 1.5 um, build/M1/fin2_mux_ss).
 * 3 um, not less: the ring bench's operating points (48 a corner) land on vi's false solution at 1 um (tt, band 3
 * code 8, vctrl 1.3 V), 1.5 um (tt, band 6 code 119, 1.3 V: the ring stops) and 2 um (ss, three points at vmid), and
-* at 2.5 and 3 um on none at tt and ss (docs/failures.md, injmux: gate switches); the false solution is vi's (LR-7)
+* at 2.5 and 3 um on none at tt and ss (design failures: injmux, gate switches); the false solution is vi's (LR-7)
 .subckt injmux_invg a y VDD VSS
 XMN y a VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58            $ 3 um: the skew as at 2 um; fan-out about 0.75 into selpg's 6.8 um; sel_p carries its 9 um of input
 XMP y a VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58          $ twice the nfet

@@ -986,5 +986,20 @@ Each failure met while designing: what failed, its cause, its fix, and the run t
   and in a probe copy with an off nfet clamp on sa and on sb as well sa stayed at -1.02 V (build/M1/op/ss_FINAL_nclamp).
 - Fix: none in vi (not this task's file). The inverter at 3 / 6 um (the skew as at 2 um), where the operating points
   of all 48 runs at tt and at ss are true (build/M1/op/tt_G_g3, ss_H_g3); ff not probed (its operating points take
-  minutes each). Any later change of the netlist (the drawn, extracted cells) may land on it again: the false
-  solution itself stays open under LR-7.
+  minutes each). Ring bench at tt with it: fmin 280.1 MHz, fmax 1173.9, band_overlap 34.5 MHz, loop_range 8.34 %
+  (build/M1/fin3_ring_tt); mux bench mux_skew 0.41 / 0.38 / 0.48 ps at tt / ss / ff, fb path at band 7 code 119
+  232.4 / 261.5 / 203.2 ps (build/M1/fin3_mux_*). Any later change of the netlist (the drawn, extracted cells)
+  may land on it again: the false solution itself stays open under LR-7.
+
+## Loop bench at tt: the static phase error at 120 ps since the fb gate switches (commit f7174ca)
+- Failed: loop bench at tt (signoff sim loop, tt) on commit f7174ca: static phase error 119.6 ps (rising; falling
+  64.1), ref spur -23.6 dBc, step_match 44.3 %; it locks (50.1 ns) and counts 800.001 MHz; the detector's path
+  offset pfd_offset_ps -53.8 (build/M1/base_loop_tt). With the switches and inverter sized here: 120.1 ps (falling
+  69.9), -23.5 dBc, step_match 48.6 %, lock 50.1 ns, 799.999 MHz, power 7.58 mW, pfd_offset_ps -54.8
+  (build/M1/fin3_loop_tt). The ref switches alone had 18.8 / 15.6 ps at tt (the mux's earlier design run); the
+  clean-clone CI run of commit 3ff5497 read 16.08 ps and -39.5 dBc.
+- Cause: not run apart. By reading: the injected edge and the replica's edge no longer match (the offset is
+  -54 ps at both sizes), and the ring's own fb pair now sits with its gates held low through each window and is
+  switched back onto fb after it, which the replica, held on fb, never does; the sizes here moved the figures by
+  under 1 ps.
+- Fix: none here (the switches' architecture, not their sizes): for the lead, with the mux_skew row.

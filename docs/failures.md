@@ -986,8 +986,8 @@ Each failure met while designing: what failed, its cause, its fix, and the run t
   and in a probe copy with an off nfet clamp on sa and on sb as well sa stayed at -1.02 V (build/M1/op/ss_FINAL_nclamp).
 - Fix: none in vi (not this task's file). The inverter at 3 / 6 um (the skew as at 2 um), where the operating points
   of all 48 runs at tt and at ss are true (build/M1/op/tt_G_g3, ss_H_g3); ff not probed (its operating points take
-  minutes each). Ring bench at tt with it: fmin 280.1 MHz, fmax 1173.9, band_overlap 34.5 MHz, loop_range 8.34 %
-  (build/M1/fin3_ring_tt); mux bench mux_skew 0.41 / 0.38 / 0.48 ps at tt / ss / ff, fb path at band 7 code 119
+  minutes each). Ring bench with it at tt: fmin 280.1 MHz, fmax 1173.9, band_overlap 34.5 MHz, loop_range 8.34 %
+  (build/M1/fin3_ring_tt); at ss 278.6 MHz, 1015.7 MHz, 14.5 MHz, 4.17 % (build/M1/fin3_ring_ss); mux bench mux_skew 0.41 / 0.38 / 0.48 ps at tt / ss / ff, fb path at band 7 code 119
   232.4 / 261.5 / 203.2 ps (build/M1/fin3_mux_*). Any later change of the netlist (the drawn, extracted cells)
   may land on it again: the false solution itself stays open under LR-7.
 

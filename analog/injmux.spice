@@ -41,12 +41,12 @@ XISG sel_p selpg VDD VSS injmux_invg
 * either path has one switch's delay and an idle pair whose gates sit low. With the ref switches alone the ref path
 * was 89 / 45 ps slower than fb at band 0 code 8 / band 7 code 119 (mux bench, tt, schematic). At start-up with
 * both selects low the fb switches are on (sel_p low) and the fallback select passes fb.
-XTGNfp fb_p selpg gfp VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16  $ = XTGNp (fb on the shared strip)
-XTGPfp fb_p sel_p gfp VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16      $ = XTGPp
-XTGNfn fb_n selpg gfn VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16  $ = XTGNn
-XTGPfn fb_n sel_p gfn VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16      $ = XTGPn
-XPDfp gfp sel_p VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ = XPDp, on while ref passes
-XPDfn gfn sel_p VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ = XPDn
+XTGNfp fb_p VDD gfp VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16  $ = XTGNp (fb on the shared strip)
+XTGPfp fb_p VSS gfp VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16      $ = XTGPp
+XTGNfn fb_n VDD gfn VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16  $ = XTGNn
+XTGPfn fb_n VSS gfn VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16      $ = XTGPn
+XPDfp gfp VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ = XPDp, on while ref passes
+XPDfn gfn VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ = XPDn
 * select switches: the whole tail goes through one of them; W = 24 (as the first cut's 4x dcell's widest leg switch):
 * the first cut's mux was then 4.0 ps slower than a dcell on the same drive and load (W = 12: 5.8 ps; ring_stage, tt,
 * band 3, 8.5 uA, with the W = 6 L = 0.3 pairs). Not measured again after this change (pairs W = 8 L = 0.15, select

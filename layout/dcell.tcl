@@ -1,0 +1,350 @@
+# dcell: the delay cell of the MDLL ring (schematic: the dcell and dcell_inv subcircuits), drawn in Magic with the
+# kit's device generators (sky130::sky130_fd_pr__nfet_01v8 / pfet_01v8) and explicit wires. Run in build/layout by
+# `make build/layout/dcell.gds`; writes dcell.gds there.
+#
+# Floorplan (y up; the p side, out_p, at x < 0 and the n side, out_n, its mirror image about x = 0):
+#   top      n-tap (VDD, left) and p-tap (VSS, right) rows; p2 p1 p0 lines
+#            band-bit inverters: their pfets at the p side's columns 2..4, their nfets mirrored on the n side
+#            pb0 pb1 pb2 lines over both sides; the latch's cross wiring in the centre gap
+#   nwell    switch row: latch XMPX1/XMPX2 (column 0), slice switches XMPS0/1/2 (columns 2..8, W = 1.8 units)
+#            load row:   B0 loads XMPL1/XMPL2 (columns 0, 1), slice loads XMPL0/1/2 (columns 2..8, W = 0.9 units),
+#                        each load under its own switch, joined stripe to stripe (sp0..sp2, sn0..sn2)
+#            n-tap row (VDD)
+#   psub     p-tap row (VSS)
+#            input pair XMN1 (A) / XMN2 (B), W = 4 fingers as A B B A about x = 0 (common centroid)
+#            tail switches XMS2 XMS2 XMS1 XMSB XMS0 XMSB XMS1 XMS2 XMS2 (W = 3 units), symmetric about x = 0
+#            three identical rows of 18 tail units (W = 1, L = 0.5, vc poly contacts joined on top); each row's
+#            drains t2 tb t1 t2 t0 t2 t1 tb t2, so each row holds a quarter... (2 : 1 : 2 : 4 as tb : t0 : t1 : t2)
+#            and the legs share the row's gradient about x = 0
+#            p-tap row (VSS)
+# Every device is a kit generator cell with one gate contact (nf = 1 at L = 0.15; nf = 18 at L = 0.5); a device
+# of m units is m copies (netgen merges them; the schematic keeps m = K, mult = K).
+# Wires: met1 stripes and bars, met2 tracks over the devices (horizontal), met2/met3 for the vertical runs; VDD
+# spine (met1) on the left edge, VSS spine (met1) on the right edge, p0..p2 on met3 along the right edge.
+
+load dcell
+box 0 0 0 0
+
+# ---- small drawing procs of this script (coordinates in um) ----
+proc R {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+# a met1-met2 via at (x, y), each metal extended 0.03 um in one direction beyond the cut's enclosure
+proc V1 {x y} {
+    R metal1 [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
+    R metal2 [expr {$x-0.16}] [expr {$y-0.13}] [expr {$x+0.16}] [expr {$y+0.13}]
+    R via1   [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
+}
+# a met2-met3 via at (x, y)
+proc V2 {x y} {
+    R metal2 [expr {$x-0.185}] [expr {$y-0.14}] [expr {$x+0.185}] [expr {$y+0.14}]
+    R metal3 [expr {$x-0.165}] [expr {$y-0.165}] [expr {$x+0.165}] [expr {$y+0.165}]
+    R via2   [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
+}
+# horizontal wire of width w centred on y; vertical wire of width w centred on x
+proc H {layer x1 x2 y {w 0.2}} {
+    if {$x1 > $x2} {set t $x1; set x1 $x2; set x2 $t}
+    R $layer $x1 [expr {$y-$w/2.0}] $x2 [expr {$y+$w/2.0}]
+}
+proc VW {layer x y1 y2 {w 0.14}} {
+    if {$y1 > $y2} {set t $y1; set y1 $y2; set y2 $t}
+    R $layer [expr {$x-$w/2.0}] $y1 [expr {$x+$w/2.0}] $y2
+}
+# a met1 source/drain stripe of a generator device continued from y1 to y2 (stripe width 0.23)
+proc S {x y1 y2} { VW metal1 $x $y1 $y2 0.23 }
+
+# place a kit device so that its diffusion's lower-left corner is at (xd, yd); gate contact on top (or at the
+# bottom with bot = 1). Offsets of the generator's cell (guard 0): nfet diffusion 0.13 um above its cell, pfet
+# 0.18 um in from its nwell and 0.31 um (0.5 um with the contact below) above it.
+proc DEV {name type w l xd yd {bot 0} {nf 1}} {
+    if {$type eq "n"} {
+        set dx 0; set dy 0.13
+    } elseif {$bot} {
+        set dx 0.18; set dy 0.5
+    } else {
+        set dx 0.18; set dy 0.31
+    }
+    box [expr {$xd-$dx}]um [expr {$yd-$dy}]um [expr {$xd-$dx}]um [expr {$yd-$dy}]um
+    set topc [expr {$bot ? 0 : 1}]
+    set botc [expr {$bot ? 1 : 0}]
+    magic::gencell sky130::sky130_fd_pr__${type}fet_01v8 $name w $w l $l nf $nf m 1 guard 0 topc $topc botc $botc
+}
+# a met1 bar over the gate contacts of the devices at xa .. xb (diffusion left edges)
+proc BAR {xa xb y} {
+    set x1 [expr {min($xa,$xb)+0.22}]
+    set x2 [expr {max($xa,$xb)+0.51}]
+    H metal1 $x1 $x2 $y 0.23
+}
+# stripe centres of an nf = 1 device at xd: left and right; for a side s (-1 p side, +1 n side) inner and outer
+proc SL {xd} { expr {$xd+0.145} }
+proc SR {xd} { expr {$xd+0.585} }
+proc SIN {s xd} { expr {$s < 0 ? $xd+0.585 : $xd+0.145} }
+proc SOUT {s xd} { expr {$s < 0 ? $xd+0.145 : $xd+0.585} }
+proc PADX {xd} { expr {$xd+0.365} }
+# diffusion left edge of column c on side s (pitch 1 um, centre gap 1.2 um)
+proc COL {s c} { expr {$s < 0 ? -(0.6+$c)-0.73 : 0.6+$c} }
+
+# ---- rows (diffusion bottoms) ----
+set yT3 2.6 ;  set yT2 6.2 ;  set yT1 9.8     ;# tail unit rows
+set yW 11.6                                 ;# tail switches (W = 3)
+set yP 17.2                                 ;# input pair (W = 4)
+set yL 24.7                                 ;# loads (W = 0.9, gate contact below)
+set yS 26.2                                 ;# switches (W = 1.8) and latch (W = 4)
+set yI 31.1                                 ;# band-bit inverters (W = 0.42)
+set XL -9.9 ;  set XR 9.9                   ;# VDD spine (left), VSS spine (right)
+
+# ======================= wells and ties =======================
+# nwell: the load and switch rows across the cell, the latch, the inverter pfets and the top n-tap on the left
+R nwell -10.2 23.4 10.2 28.7
+R nwell -10.2 28.7 1.9 33.8
+proc NTAP {x1 x2 y} {
+    R nsubdiff $x1 $y $x2 [expr {$y+0.5}]
+    R nsubdiffcont [expr {$x1+0.1}] [expr {$y+0.165}] [expr {$x2-0.1}] [expr {$y+0.335}]
+    R locali $x1 [expr {$y+0.08}] $x2 [expr {$y+0.42}]
+    R viali [expr {$x1+0.1}] [expr {$y+0.165}] [expr {$x2-0.1}] [expr {$y+0.335}]
+    R metal1 $x1 [expr {$y+0.1}] $x2 [expr {$y+0.4}]
+}
+proc PTAP {x1 x2 y} {
+    R psubdiff $x1 $y $x2 [expr {$y+0.5}]
+    R psubdiffcont [expr {$x1+0.1}] [expr {$y+0.165}] [expr {$x2-0.1}] [expr {$y+0.335}]
+    R locali $x1 [expr {$y+0.08}] $x2 [expr {$y+0.42}]
+    R viali [expr {$x1+0.1}] [expr {$y+0.165}] [expr {$x2-0.1}] [expr {$y+0.335}]
+    R metal1 $x1 [expr {$y+0.1}] $x2 [expr {$y+0.4}]
+}
+NTAP -9.97 9.5 23.6        ;# well tie under the load row (VDD)
+NTAP -9.97 1.5 33.1        ;# well tie over the inverter pfets (VDD)
+PTAP -9.5 9.97 22.5        ;# substrate tie over the input pair (VSS)
+PTAP 2.3 9.97 33.1         ;# substrate tie over the inverter nfets (VSS)
+PTAP -7.7 9.97 0.0         ;# substrate tie under the tail rows (VSS)
+VW metal1 $XL 23.7 33.5    ;# VDD spine
+VW metal1 $XR 0.1 33.5     ;# VSS spine
+
+# ======================= p rows (both sides) =======================
+foreach s {-1 1} sd {p n} {
+    # --- switch row: latch at column 0, slice switches at columns 2..8 (source VDD outer, drain inner) ---
+    set xd [COL $s 0]
+    DEV XMPX[expr {$s<0?1:2}] p 4 0.15 $xd $yS
+    set sw {2 0 3 1 4 1 5 2 6 2 7 2 8 2}
+    foreach {c k} $sw {
+        DEV XMPS${k}${sd}_$c p 1.8 0.15 [COL $s $c] $yS
+    }
+    # --- load row: B0 loads at columns 0, 1 (source VDD outer, drain inner), slice loads at 2..8 (source inner) ---
+    DEV XMPL[expr {$s<0?1:2}]a p 0.9 0.15 [COL $s 0] $yL 1
+    DEV XMPL[expr {$s<0?1:2}]b p 0.9 0.15 [COL $s 1] $yL 1
+    foreach {c k} $sw {
+        DEV XMPL${k}${sd}_$c p 0.9 0.15 [COL $s $c] $yL 1
+    }
+    # latch and B0a: VDD stripes and out stripes joined across the gap between the rows
+    S [SOUT $s [COL $s 0]] [expr {$yL+0.9}] $yS
+    S [SIN $s [COL $s 0]] [expr {$yL+0.9}] $yS
+    # B0b: VDD stripe up to the VDD track (no switch above it)
+    S [SOUT $s [COL $s 1]] [expr {$yL+0.9}] [expr {$yS+0.41}]
+    # slices: each switch's drain joined to its load's source (inner stripes)
+    foreach {c k} $sw {
+        S [SIN $s [COL $s $c]] [expr {$yL+0.9}] $yS
+    }
+    # diode loads: each load's drain stripe continued down onto its own gate contact
+    foreach c {0 1} { S [SIN $s [COL $s $c]] [expr {$yL-0.435}] $yL }
+    foreach {c k} $sw { S [SOUT $s [COL $s $c]] [expr {$yL-0.435}] $yL }
+    # --- tracks over the switch row: VDD (sources), sp1 / sn1 (columns 3, 4), sp2 / sn2 (columns 5..8) ---
+    V1 [SOUT $s [COL $s 0]] [expr {$yS+0.25}]
+    V1 [SOUT $s [COL $s 1]] [expr {$yS+0.25}]
+    foreach {c k} $sw { V1 [SOUT $s [COL $s $c]] [expr {$yS+0.25}] }
+    foreach c {3 4} { V1 [SIN $s [COL $s $c]] [expr {$yS+0.71}] }
+    H metal2 [SIN $s [COL $s 3]] [SIN $s [COL $s 4]] [expr {$yS+0.71}]
+    foreach c {5 6 7 8} { V1 [SIN $s [COL $s $c]] [expr {$yS+1.17}] }
+    H metal2 [SIN $s [COL $s 5]] [SIN $s [COL $s 8]] [expr {$yS+1.17}]
+    # --- out track over the load row: every load's drain (out_p on the p side, out_n on the n side) ---
+    set yo [expr {$yL+0.45}]
+    foreach c {0 1} { V1 [SIN $s [COL $s $c]] $yo }
+    foreach {c k} $sw { V1 [SOUT $s [COL $s $c]] $yo }
+    H metal2 [SIN $s [COL $s 0]] [SOUT $s [COL $s 8]] $yo
+    # --- switch gates: pb1 bar over columns 3, 4; pb2 bar over columns 5..8 with its riser at column 5 ---
+    set yg [expr {$yS+1.8+0.32}]
+    BAR [COL $s 3] [COL $s 4] $yg
+    BAR [COL $s 5] [COL $s 8] $yg
+    VW metal1 [PADX [COL $s 5]] [expr {$yS+2.005}] [expr {$yS+3.27+0.16}] 0.26
+    V1 [PADX [COL $s 5]] [expr {$yS+3.27}]
+}
+# VDD track over the switch row, across both sides, to the VDD spine
+H metal2 $XL [SOUT 1 [COL 1 8]] [expr {$yS+0.25}]
+V1 $XL [expr {$yS+0.25}]
+
+# ---- latch cross wiring in the centre gap ----
+# XMPX1's gate (left pad) to out_n (XMPX2's inner stripe): met2
+V1 [PADX [COL -1 0]] [expr {$yS+4.32}]
+H metal2 [expr {[PADX [COL -1 0]]-0.16}] [expr {[SIN 1 [COL 1 0]]+0.13}] [expr {$yS+4.32}] 0.26
+VW metal2 [SIN 1 [COL 1 0]] [expr {$yS+3.75}] [expr {$yS+4.45}] 0.26
+V1 [SIN 1 [COL 1 0]] [expr {$yS+3.75}]
+# XMPX2's gate (right pad) to out_p (XMPX1's inner stripe): met1 through the centre
+H metal1 -0.07 [expr {[COL 1 0]+0.51}] [expr {$yS+4.32}] 0.23
+VW metal1 0 [expr {$yS+2.9}] [expr {$yS+4.435}]
+H metal1 [expr {[SIN -1 [COL -1 0]]-0.115}] 0.07 [expr {$yS+3.0}] 0.2
+
+# ======================= band-bit inverters =======================
+# inverter k: pfet at the p side's column 2+k (source VDD outer, drain pb_k inner), nfet at the n side's column
+# 2+k (source VSS outer, drain pb_k inner); gate p_k on top
+foreach k {0 1 2} {
+    set c [expr {2+$k}]
+    DEV XIN${k}_p p 0.42 0.15 [COL -1 $c] $yI
+    DEV XIN${k}_n n 0.42 0.15 [COL 1 $c] $yI
+    foreach s {-1 1} {
+        set xd [COL $s $c]
+        # source down to the VDD / VSS line
+        S [SOUT $s $xd] [expr {$yS+4.2-0.16}] $yI
+        V1 [SOUT $s $xd] [expr {$yS+4.2}]
+        # drain down to the pb_k line (k = 0, 1: onto the column's switch gate contact, k = 2: to the line only)
+        set ypb [expr {$yS+2.35+0.46*$k}]
+        if {$k < 2} {
+            S [SIN $s $xd] [expr {$yS+2.005}] $yI
+        } else {
+            S [SIN $s $xd] [expr {$ypb-0.16}] $yI
+        }
+        V1 [SIN $s $xd] $ypb
+    }
+}
+H metal2 $XL [SOUT -1 [COL -1 2]] [expr {$yS+4.2}]    ;# VDD line of the inverter pfets
+V1 $XL [expr {$yS+4.2}]
+H metal2 [SOUT 1 [COL 1 2]] $XR [expr {$yS+4.2}]      ;# VSS line of the inverter nfets
+V1 $XR [expr {$yS+4.2}]
+# pb lines over both sides
+H metal2 [SIN -1 [COL -1 2]] [SIN 1 [COL 1 2]] [expr {$yS+2.35}]
+H metal2 [SIN -1 [COL -1 3]] [SIN 1 [COL 1 3]] [expr {$yS+2.81}]
+H metal2 [PADX [COL -1 5]] [PADX [COL 1 5]] [expr {$yS+3.27}]
+# p_k lines: pfet and nfet gate contacts joined (p0 at the contacts, p1 and p2 on risers), out to the right edge
+set xpv {10.6 11.3 12.0}
+foreach k {0 1 2} {
+    set c [expr {2+$k}]
+    set yk [expr {$yI+0.75+0.46*$k}]
+    foreach s {-1 1} {
+        set x [PADX [COL $s $c]]
+        if {$k > 0} { VW metal1 $x [expr {$yI+0.58}] [expr {$yk+0.16}] 0.26 }
+        V1 $x $yk
+    }
+    H metal2 [PADX [COL -1 $c]] [expr {[lindex $xpv $k]+0.185}] $yk 0.26
+    V2 [lindex $xpv $k] $yk
+}
+
+# ======================= input pair =======================
+# A = XMN1 (gate in_p, drain out_n) at x = -1.5 and +1.5; B = XMN2 (gate in_n, drain out_p) at -0.5 and +0.5.
+# A's drain is its outer stripe, B's its inner stripe; sources (cs) the others.
+foreach x {-1.5 1.5} n {a b} { DEV XMN1$n n 4 0.15 [expr {$x-0.365}] $yP }
+foreach x {-0.5 0.5} n {a b} { DEV XMN2$n n 4 0.15 [expr {$x-0.365}] $yP }
+set ycs [expr {$yP+0.5}] ;  set yon [expr {$yP+3.0}] ;  set yop [expr {$yP+3.5}]
+foreach x {-1.28 -0.72 0.72 1.28} { V1 $x $ycs }
+H metal2 -1.28 1.28 $ycs
+foreach x {-1.72 1.72} { V1 $x $yon }
+foreach x {-0.28 0.28} { V1 $x $yop }
+# out wires: each side's out track over the load row down a met2 run at x = -1 / +1 to the pair; the two wires
+# are of equal length (out_p's track carries the stub that out_n's longer pair track has)
+VW metal2 -1.0 [expr {$yL+0.45}] $yop 0.26
+VW metal2 1.0 [expr {$yL+0.45}] $yon 0.26
+H metal2 -3.82 0.44 $yop
+H metal2 -1.88 1.88 $yon
+# gates: in_n bar over B's contacts, in_p over A's contacts on risers, in_n up on met2
+set ypg [expr {$yP+4.275}]
+H metal1 -0.645 0.645 $ypg 0.23
+foreach x {-1.5 1.5} { VW metal1 $x [expr {$yP+4.16}] [expr {$yP+5.15}] 0.29 }
+H metal1 -1.645 1.645 [expr {$yP+5.05}] 0.2
+VW metal1 0 $ypg [expr {$yP+4.6}] 0.26
+V1 0 [expr {$yP+4.6}]
+VW metal2 0 [expr {$yP+4.6}] [expr {$yP+6.2}] 0.26
+# cs down to the tail switches on met3 (a jog to x = -0.72 over the switch row)
+V2 0 $ycs
+VW metal3 0 [expr {$yW+3.2}] $ycs 0.33
+H metal3 -0.885 0.165 [expr {$yW+3.2}] 0.33
+VW metal3 -0.72 [expr {$yW+2.6}] [expr {$yW+3.2}] 0.33
+
+# ======================= tail switches =======================
+# columns k = -4..4 at x = k: gates p2 p2 p1 en p0 en p1 p2 p2, legs t2 t2 t1 tb t0 tb t1 t2 t2;
+# drain (cs) the outer stripe, source (leg) the inner one (k = 0: cs left, t0 right)
+set gk {p2 p2 p1 en p0 en p1 p2 p2}
+set tk {t2 t2 t1 tb t0 tb t1 t2 t2}
+array set ytr [list cs [expr {$yW+2.6}] tb [expr {$yW+2.14}] t0 [expr {$yW+1.68}] t1 [expr {$yW+1.22}] t2 [expr {$yW+0.76}]]
+array set ygt [list p0 [expr {$yW+3.7}] en [expr {$yW+4.16}] p1 [expr {$yW+4.62}] p2 [expr {$yW+5.08}]]
+array set xv {t2 -2.1 tb -1.4 t1 1.25 t0 2.0}
+set names {p2 XMS2a p2b XMS2b p1 XMS1a en XMSBa p0 XMS0 enb XMSBb p1b XMS1b p2c XMS2c p2d XMS2d}
+for {set k -4} {$k <= 4} {incr k} {
+    set i [expr {$k+4}]
+    set xd [expr {$k-0.365}]
+    DEV [lindex {XMS2a XMS2b XMS1a XMSBa XMS0 XMSBb XMS1b XMS2c XMS2d} $i] n 3 0.15 $xd $yW
+    if {$k < 0} { set xc [SL $xd]; set xt [SR $xd] } elseif {$k > 0} { set xc [SR $xd]; set xt [SL $xd] } else { set xc [SL $xd]; set xt [SR $xd] }
+    V1 $xc $ytr(cs)
+    V1 $xt $ytr([lindex $tk $i])
+    # gate riser to its line
+    set g [lindex $gk $i]
+    VW metal1 $k [expr {$yW+3.16}] [expr {$ygt($g)+0.16}] 0.26
+    V1 $k $ygt($g)
+}
+H metal2 -4.22 4.22 $ytr(cs)
+V2 -0.72 $ytr(cs)
+H metal2 -3.78 3.78 $ytr(t2)
+H metal2 -1.4 0.78 $ytr(tb)
+H metal2 0.22 2.0 $ytr(t0)
+H metal2 -1.78 1.78 $ytr(t1)
+foreach t {t2 tb t1 t0} { V2 $xv($t) $ytr($t) }
+# gate lines out to the right: p0 p1 p2 to the met3 runs from the inverters, en to its port
+H metal2 0 [expr {[lindex $xpv 0]+0.185}] $ygt(p0) 0.26
+H metal2 -1 9.5 $ygt(en) 0.26
+H metal2 -2 [expr {[lindex $xpv 1]+0.185}] $ygt(p1) 0.26
+H metal2 -4 [expr {[lindex $xpv 2]+0.185}] $ygt(p2) 0.26
+foreach k {0 1 2} p {p0 p1 p2} {
+    V2 [lindex $xpv $k] $ygt($p)
+    VW metal3 [lindex $xpv $k] $ygt($p) [expr {$yI+0.75+0.46*$k}] 0.33
+}
+
+# ======================= tail unit rows =======================
+# three identical rows of 18 units (W = 1, L = 0.5), stripes j = 0..18 at x = -7.11 + 0.79 j:
+# sources (even j) on the VSS track over the row, drains (odd j) down to the leg tracks below the row
+set dr {t2 tb t1 t2 t0 t2 t1 tb t2}
+array set dy {t2 0.45 tb 0.91 t1 1.37 t0 1.83}
+foreach yt [list $yT1 $yT2 $yT3] r {1 2 3} {
+    DEV XMT_row$r n 1 0.5 -7.255 $yt 0 18
+    for {set j 0} {$j <= 18} {incr j} {
+        set x [expr {-7.11+0.79*$j}]
+        if {$j % 2 == 0} {
+            V1 $x [expr {$yt+0.5}]
+        } else {
+            set t [lindex $dr [expr {($j-1)/2}]]
+            set y [expr {$yt-$dy($t)}]
+            S $x [expr {$y-0.16}] [expr {$yt+0.1}]
+            V1 $x $y
+        }
+    }
+    H metal2 -7.11 $XR [expr {$yt+0.5}]
+    V1 $XR [expr {$yt+0.5}]
+    H metal2 -6.32 6.32 [expr {$yt-$dy(t2)}]
+    H metal2 -4.74 4.74 [expr {$yt-$dy(tb)}]
+    H metal2 -3.16 3.16 [expr {$yt-$dy(t1)}]
+    H metal2 0 2.0 [expr {$yt-$dy(t0)}]
+    foreach t {t2 tb t1 t0} { V2 $xv($t) [expr {$yt-$dy($t)}] }
+    # vc: the row's gate contacts joined on top, out to the vc run at the left
+    H metal1 -7.6 6.945 [expr {$yt+1.275}] 0.23
+}
+VW metal1 -7.53 [expr {$yT3+1.16}] [expr {$yT1+1.39}]
+# leg runs on met3 from the switch row down through the three rows
+foreach t {t2 tb t1 t0} { VW metal3 $xv($t) [expr {$yT3-$dy($t)}] $ytr($t) 0.33 }
+
+# ======================= ports, in the schematic's order =======================
+proc PORT {name idx layer x y} {
+    box [expr {$x-0.07}]um [expr {$y-0.07}]um [expr {$x+0.07}]um [expr {$y+0.07}]um
+    label $name c $layer
+    port make $idx
+}
+PORT in_p  1 metal1 -1.0 [expr {$yP+5.05}]
+PORT in_n  2 metal2 0 [expr {$yP+6.0}]
+PORT out_p 3 metal2 -1.0 [expr {$yP+4.5}]
+PORT out_n 4 metal2 1.0 [expr {$yP+4.5}]
+PORT vc    5 metal1 -7.53 [expr {$yT2+0.5}]
+PORT p2    6 metal3 [lindex $xpv 2] 25.0
+PORT p1    7 metal3 [lindex $xpv 1] 25.0
+PORT p0    8 metal3 [lindex $xpv 0] 25.0
+PORT en    9 metal2 9.3 $ygt(en)
+PORT VDD  10 metal1 $XL 28.0
+PORT VSS  11 metal1 $XR 5.0
+
+select top cell
+save dcell
+gds write dcell.gds
+quit -noprompt

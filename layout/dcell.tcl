@@ -13,13 +13,14 @@
 #   psub     p-tap row (VSS)
 #            input pair XMN1 (A) / XMN2 (B), W = 4 fingers as A B B A about x = 0 (common centroid)
 #            tail switches XMS2 XMS2 XMS1 XMSB XMS0 XMSB XMS1 XMS2 XMS2 (W = 3 units), symmetric about x = 0
-#            three identical rows of 18 tail units (W = 1, L = 0.5, vc poly contacts joined on top); each row's
-#            drains t2 tb t1 t2 t0 t2 t1 tb t2, so each row holds a quarter... (2 : 1 : 2 : 4 as tb : t0 : t1 : t2)
-#            and the legs share the row's gradient about x = 0
+#            three identical rows of 18 tail units (W = 1, L = 0.5, vc contacts joined on top); each row's nine
+#            drains are t2 tb t1 t2 t0 t2 t1 tb t2 (two units a drain), so every row holds a third of every leg
+#            (tb 4, t0 2, t1 4, t2 8 units) and each leg's centroid is the row's centre
 #            p-tap row (VSS)
 # Every device is a kit generator cell with one gate contact (nf = 1 at L = 0.15; nf = 18 at L = 0.5); a device
 # of m units is m copies (netgen merges them; the schematic keeps m = K, mult = K).
-# Wires: met1 stripes and bars, met2 tracks over the devices (horizontal), met2/met3 for the vertical runs; VDD
+# Wires: met1 stripes and bars, met2 tracks over the devices (horizontal), met2/met3 for the vertical runs (out_p and
+# out_n each one met2 run of equal length from the loads to the pair, away from other signals); VDD
 # spine (met1) on the left edge, VSS spine (met1) on the right edge, p0..p2 on met3 along the right edge.
 
 load dcell
@@ -112,11 +113,21 @@ proc PTAP {x1 x2 y} {
     R viali [expr {$x1+0.1}] [expr {$y+0.165}] [expr {$x2-0.1}] [expr {$y+0.335}]
     R metal1 $x1 [expr {$y+0.1}] $x2 [expr {$y+0.4}]
 }
+# a vertical substrate tie from y1 to y2 at x1 .. x2 (0.5 um wide)
+proc PTAPV {x1 x2 y1 y2} {
+    R psubdiff $x1 $y1 $x2 $y2
+    R psubdiffcont [expr {$x1+0.165}] [expr {$y1+0.1}] [expr {$x2-0.165}] [expr {$y2-0.1}]
+    R locali [expr {$x1+0.08}] $y1 [expr {$x2-0.08}] $y2
+    R viali [expr {$x1+0.165}] [expr {$y1+0.1}] [expr {$x2-0.165}] [expr {$y2-0.1}]
+    R metal1 [expr {$x1+0.1}] $y1 [expr {$x2-0.1}] $y2
+}
 NTAP -9.97 9.5 23.6        ;# well tie under the load row (VDD)
 NTAP -9.97 1.5 33.1        ;# well tie over the inverter pfets (VDD)
 PTAP -9.5 9.97 22.5        ;# substrate tie over the input pair (VSS)
 PTAP 2.3 9.97 33.1         ;# substrate tie over the inverter nfets (VSS)
-PTAP -7.7 9.97 0.0         ;# substrate tie under the tail rows (VSS)
+PTAP -8.4 9.97 0.0         ;# substrate tie under the tail rows (VSS)
+PTAPV 9.65 10.15 0.0 23.0  ;# substrate tie beside the tail rows, tail switches and pair, right (VSS, under the spine)
+PTAPV -8.4 -7.9 0.0 23.0   ;# the same on the left
 VW metal1 $XL 23.7 33.5    ;# VDD spine
 VW metal1 $XR 0.1 33.5     ;# VSS spine
 
@@ -264,7 +275,6 @@ set tk {t2 t2 t1 tb t0 tb t1 t2 t2}
 array set ytr [list cs [expr {$yW+2.6}] tb [expr {$yW+2.14}] t0 [expr {$yW+1.68}] t1 [expr {$yW+1.22}] t2 [expr {$yW+0.76}]]
 array set ygt [list p0 [expr {$yW+3.7}] en [expr {$yW+4.16}] p1 [expr {$yW+4.62}] p2 [expr {$yW+5.08}]]
 array set xv {t2 -2.1 tb -1.4 t1 1.25 t0 2.0}
-set names {p2 XMS2a p2b XMS2b p1 XMS1a en XMSBa p0 XMS0 enb XMSBb p1b XMS1b p2c XMS2c p2d XMS2d}
 for {set k -4} {$k <= 4} {incr k} {
     set i [expr {$k+4}]
     set xd [expr {$k-0.365}]

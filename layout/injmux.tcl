@@ -1,0 +1,471 @@
+# injmux: the injection mux of analog/injmux.spice (subckt injmux with its injmux_inv x4 and injmux_invg), drawn in
+# Magic with the kit's device generators (each device in its own tap ring: p-tap = VSS beside every nfet, n-tap =
+# VDD beside every pfet) and explicit wires. Run by `make build/layout/injmux.gds` in build/layout.
+#
+# Floorplan, bottom to top (x = 0 is the mirror axis: ref half on the left, fb half on the right):
+#   row 1  nfet   tail leg XMT2 (24 units W=1 L=0.5, one generator of 24 fingers), VSS rail at its ring
+#   row 2  nfet   tail legs XMT1 (12) | XMT0 (6) | XMTB (12); vc on one met1 bar over rows 1 and 2
+#   row 3  nfet   tail leg switches XMS1 | XMS2 | XMS0 | XMSB (units of W=3); channel above: p1, p2, p0 tracks
+#   row 4  nfet   select switches XMSR XMSR2 | XMSF2 XMSF (mirror images); channel above: selpb
+#   row 5  nfet   gate switches TGNn PDn TGNp PDp | the four W=8 devices as eight W=4 pieces in the order
+#                 R1 R2 R2 R1 | ISGn | F1 F2 F2 F1 (each pair common-centroid, the fb half the ref half's mirror
+#                 image) | mirror of the gate switches; at the right end the nfets of XISP and XIN0..2
+#   row 6  pfet   TGPn TGPp (above their nfets) | ISGp | mirror; inverter pfets above their nfets; sel tracks
+#   row 7  pfet   band-slice switches XMPS0..2 (p side left, n side right); channel below: out buses, pb0..2
+#   row 8  pfet   latch XMPX1 | XMPX2 in the middle, diode loads XMPL1/XMPL2, slice loads above their switches
+# Wiring: met1 inside devices (generator), met2 horizontal tracks and short stubs, met3 verticals between rows,
+# met1 rails on the rings' bottom edges to a VSS spine (rows 1-5) and a VDD spine (rows 6-8) at the right edge.
+
+# gate switch and select inverter widths (analog/injmux.spice; helper M1 may resize them: change them here)
+set W_TGN 1.0     ;# XTGNp XTGNn XTGNfp XTGNfn (nfet, L=0.15)
+set W_TGP 2.0     ;# XTGPp XTGPn XTGPfp XTGPfn (pfet, L=0.15)
+set W_ISGN 1.0    ;# injmux_invg nfet
+set W_ISGP 2.0    ;# injmux_invg pfet
+
+# start from an empty cell (a .mag left by an older run would point at generator cells that are not on disk)
+foreach f [glob -nocomplain injmux.mag] { file delete $f }
+load injmux
+box 0 0 0 0
+
+# ---- small helpers: a rectangle in um, vias, wires (every wire below names its end points) ----
+proc um {v} { return "[format %.3f $v]um" }
+proc rect {layer x1 y1 x2 y2} {
+  box [um [expr {min($x1,$x2)}]] [um [expr {min($y1,$y2)}]] [um [expr {max($x1,$x2)}]] [um [expr {max($y1,$y2)}]]
+  paint $layer
+}
+# via1 with met1 long in y (on a source/drain strip) or in x (on a gate pad)
+proc v1v {x y} {
+  rect m1 [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
+  rect m2 [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
+  rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
+}
+proc v1h {x y} {
+  rect m1 [expr {$x-0.16}] [expr {$y-0.13}] [expr {$x+0.16}] [expr {$y+0.13}]
+  rect m2 [expr {$x-0.16}] [expr {$y-0.13}] [expr {$x+0.16}] [expr {$y+0.13}]
+  rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
+}
+# via2 (met2 to met3)
+proc v2 {x y} {
+  rect m2 [expr {$x-0.185}] [expr {$y-0.14}] [expr {$x+0.185}] [expr {$y+0.14}]
+  rect m3 [expr {$x-0.165}] [expr {$y-0.165}] [expr {$x+0.165}] [expr {$y+0.165}]
+  rect via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
+}
+# wires: met2 horizontal / vertical (0.2 wide), met3 vertical (0.3 wide), met1 horizontal (0.23 wide)
+proc h2 {x1 x2 y} { rect m2 $x1 [expr {$y-0.1}] $x2 [expr {$y+0.1}] }
+proc w2 {x y1 y2} { rect m2 [expr {$x-0.1}] $y1 [expr {$x+0.1}] $y2 }
+proc w3 {x y1 y2} { rect m3 [expr {$x-0.15}] $y1 [expr {$x+0.15}] $y2 }
+proc h1 {x1 x2 y} { rect m1 $x1 [expr {$y-0.115}] $x2 [expr {$y+0.115}] }
+
+# ---- device placement: one kit generator a device, centred at x = cx, its ring's bottom edge centred at y = yr ----
+# G(name) = cx cy w l nf pitch hw kind; columns (source/drain strips) c0..c_nf from left, gates g0..g_nf-1
+proc dev {name kind w l nf cx yr {opts {}}} {
+  global G
+  box 0 0 0 0
+  eval magic::gencell sky130::sky130_fd_pr__${kind}_01v8 $name w $w l $l nf $nf guard 1 viagb 100 $opts
+  select cell $name
+  set b [box values]
+  set hw [expr {([lindex $b 2]-[lindex $b 0])*0.005/2}]
+  set hh [expr {([lindex $b 3]-[lindex $b 1])*0.005/2}]
+  set cy [expr {$yr + $hh - 0.265}]
+  move to [um [expr {$cx-$hw}]] [um [expr {$cy-$hh}]]
+  set p [pitch $l $nf]
+  set G($name) [list $cx $cy $w $l $nf $p $hw $kind $yr]
+  # L = 0.15: each gate pad grown outward to the met1 minimum area; with several fingers a poly bar joins all
+  # gates above the diffusion (odd gates have their contact on top, even ones at the bottom) and a met1 bar the
+  # top pads
+  if {$l < 0.3} {
+    for {set j 0} {$j < $nf} {incr j} {
+      set x [gx $name $j]
+      if {$nf == 1 || $j % 2 == 1} {
+        rect m1 [expr {$x-0.145}] [expr {[padT $name]-0.115}] [expr {$x+0.145}] [expr {[padT $name]+0.185}]
+      }
+      if {$nf == 1 || $j % 2 == 0} {
+        rect m1 [expr {$x-0.145}] [expr {[padB $name]-0.185}] [expr {$x+0.145}] [expr {[padB $name]+0.115}]
+      }
+    }
+    if {$nf > 1} {
+      set top [expr {$cy + $w/2.0}]
+      rect poly [expr {[gx $name 0]-0.075}] [expr {$top+0.11}] [expr {[gx $name [expr {$nf-1}]]+0.165}] [expr {$top+0.44}]
+      if {$nf > 2} { h1 [expr {[gx $name 1]-0.145}] [expr {[gx $name [expr {$nf-1}]]+0.145}] [padT $name] }
+    }
+  } elseif {$nf > 1} {
+    # L = 0.5: every gate has a top pad; one met1 bar joins them
+    h1 [expr {[gx $name 0]-0.23}] [expr {[gx $name [expr {$nf-1}]]+0.23}] [padT $name]
+  }
+}
+proc gv {name i} { global G; return [lindex $G($name) $i] }
+proc cx {name} { return [gv $name 0] }
+proc cy {name} { return [gv $name 1] }
+proc yr {name} { return [gv $name 8] }
+proc col {name i} { return [expr {[gv $name 0] + ($i - [gv $name 4]/2.0)*[gv $name 5]}] }
+proc gx {name j} { return [expr {[gv $name 0] + ($j - ([gv $name 4]-1)/2.0)*[gv $name 5]}] }
+proc lo {name} { return [expr {[gv $name 1] - [gv $name 2]/2.0}] }
+proc hi {name} { return [expr {[gv $name 1] + [gv $name 2]/2.0}] }
+proc padT {name} { return [expr {[hi $name] + 0.275}] }
+proc padB {name} { return [expr {[lo $name] - 0.275}] }
+# ring side centre lines
+proc ringL {name} { return [expr {[gv $name 0] - [gv $name 6] + 0.265}] }
+proc ringR {name} { return [expr {[gv $name 0] + [gv $name 6] - 0.265}] }
+# a column tied to its own ring: the outer column by a met1 L over the ring side down to the ring's bottom met1,
+# an inner one by a met2 drop
+proc tieL {name} {
+  h1 [ringL $name] [col $name 0] [cy $name]
+  rect m1 [expr {[ringL $name]-0.115}] [yr $name] [expr {[ringL $name]+0.115}] [cy $name]
+}
+proc tieR {name} {
+  h1 [col $name [gv $name 4]] [ringR $name] [cy $name]
+  rect m1 [expr {[ringR $name]-0.115}] [yr $name] [expr {[ringR $name]+0.115}] [cy $name]
+}
+proc tieD {name i} {
+  set x [col $name $i]
+  v1v $x [expr {[lo $name]+0.16}]
+  v1h $x [yr $name]
+  w2 $x [yr $name] [expr {[lo $name]+0.16}]
+}
+# half width of a generated device's cell (its ring outer edge is 0.18 inside): nf pitches and 0.835
+proc pitch {l nf} { if {$l > 0.3} { return [expr {$l+0.29}] } elseif {$nf == 1} { return 0.44 } else { return 0.48 } }
+proc hwof {l nf} { return [expr {$nf*[pitch $l $nf]/2.0 + 0.835}] }
+# centre distance of two neighbours (l1 nf1, l2 nf2) whose rings are gap apart
+proc sp {l1 nf1 l2 nf2 gap} { return [expr {[hwof $l1 $nf1] + [hwof $l2 $nf2] - 0.36 + $gap}] }
+
+# ---- row heights (ring bottom centre lines) and track levels ----
+set y1 0.0
+set y2 [expr {$y1 + 3.27}]
+set y3 [expr {$y2 + 3.27}]
+set y4 [expr {$y3 + 7.3}]
+set y5 [expr {$y4 + 9.0}]
+set y6 [expr {$y5 + 6.55}]
+set yL  [expr {$y6 + max($W_TGP, $W_ISGP) + 2.3}]   ;# selpg track above the row-6 pfets
+set yU  [expr {$yL + 0.6}]                          ;# sel_p track
+set yBp [expr {$yU + 0.7}]                          ;# out_p bus
+set yBn [expr {$yU + 1.3}]                          ;# out_n bus
+set yPB(0) [expr {$yU + 1.9}]
+set yPB(1) [expr {$yU + 2.5}]
+set yPB(2) [expr {$yU + 3.1}]
+set y7 [expr {$yU + 3.7}]
+set y8 [expr {$y7 + 4.2}]
+set XR 33.2      ;# VSS / VDD spines
+set XV -16.0     ;# vc's met1 link between rows 1 and 2
+
+# ================= row 1: tail leg XMT2 (4 x M = 24 units of the tail unit W=1 L=0.5) =================
+dev XMT2 nfet 1 0.5 24 0 $y1
+for {set i 0} {$i <= 24} {incr i 2} { tieD XMT2 $i }                                   ;# sources to VSS
+for {set i 1} {$i <= 23} {incr i 2} { v1v [col XMT2 $i] [expr {[hi XMT2]-0.16}] }     ;# drains: t2
+h2 [col XMT2 1] [col XMT2 23] [expr {[hi XMT2]-0.16}]
+h1 $XV [expr {[gx XMT2 0]-0.23}] [padT XMT2]                                          ;# vc bar to the link
+
+# ================= row 2: tail legs XMT1 (12) | XMT0 (6) | XMTB (12) =================
+set xT [sp 0.5 12 0.5 6 0.4]
+dev XMT1 nfet 1 0.5 12 [expr {-$xT}] $y2
+dev XMT0 nfet 1 0.5 6 0 $y2
+dev XMTB nfet 1 0.5 12 $xT $y2
+foreach d {XMT1 XMT0 XMTB} {
+  set nf [gv $d 4]
+  for {set i 0} {$i <= $nf} {incr i 2} { tieD $d $i }
+  for {set i 1} {$i < $nf} {incr i 2} { v1v [col $d $i] [expr {[hi $d]-0.16}] }
+  h2 [col $d 1] [col $d [expr {$nf-1}]] [expr {[hi $d]-0.16}]                         ;# t1 / t0 / tb
+}
+h1 $XV [expr {[gx XMTB 11]+0.23}] [padT XMT1]                                         ;# vc bar over the row
+rect m1 [expr {$XV-0.15}] [expr {[padT XMT2]-0.115}] [expr {$XV+0.15}] [expr {[padT XMT1]+0.115}] ;# vc link
+
+# ================= row 3: tail leg switches (units of W=3 L=0.15) =================
+dev XMS1 nfet 3 0.15 2 [expr {-$xT}] $y3
+dev XMS2 nfet 3 0.15 4 -4.4 $y3
+dev XMS0 nfet 3 0.15 1 0 $y3
+dev XMSB nfet 3 0.15 2 $xT $y3
+set yt3 [expr {[lo XMS2]+0.315}]    ;# t-node tracks
+set yc3 [expr {[hi XMS2]-0.385}]    ;# ct track
+foreach d {XMS1 XMS2 XMS0 XMSB} {
+  set nf [gv $d 4]
+  for {set i 0} {$i <= $nf} {incr i} {
+    if {$i % 2 == 0} { v1v [col $d $i] $yt3 } else { v1v [col $d $i] $yc3 }
+  }
+  if {$nf > 1} { h2 [col $d 0] [col $d $nf] $yt3 }
+}
+h2 [col XMS0 0] 0 $yt3
+h2 [col XMS1 1] [col XMSB 1] $yc3                                                     ;# ct
+# t-node links from rows 1 and 2 (met3)
+foreach {x d} [list [col XMS2 0] XMT2 [expr {-$xT}] XMT1 0 XMT0 $xT XMTB] {
+  v2 $x [expr {[hi $d]-0.16}]; v2 $x $yt3; w3 $x [expr {[hi $d]-0.16}] $yt3
+}
+# gates: p1 p2 p0 up to the channel tracks (leftmost highest), en labelled on XMSB's pad
+set yP(0) [expr {$y3 + 5.3}]
+set yP(2) [expr {$y3 + 5.9}]
+set yP(1) [expr {$y3 + 6.5}]
+foreach {d k} {XMS1 1 XMS2 2 XMS0 0} {
+  set x [expr {[gv $d 4] == 1 ? [gx $d 0] : [gx $d 1]}]
+  v1h $x [padT $d]; w2 $x [padT $d] $yP($k)
+  set xP($k) $x
+}
+
+# ================= row 4: select switches, the fb side the ref side's mirror image =================
+set xS2 [expr {[hwof 0.15 1] - 0.18 + 0.5}]
+set xS  [expr {$xS2 + [sp 0.15 1 0.15 4 0.4]}]
+dev XMSR  nfet 6 0.15 4 [expr {-$xS}] $y4
+dev XMSR2 nfet 3 0.15 1 [expr {-$xS2}] $y4
+dev XMSF2 nfet 3 0.15 1 $xS2 $y4
+dev XMSF  nfet 6 0.15 4 $xS $y4
+set yc4 [expr {[lo XMSR]+0.315}]    ;# ct
+set ys4 [expr {[lo XMSR]+2.515}]    ;# csr / csf
+foreach s {-1 1} big {XMSR XMSF} small {XMSR2 XMSF2} {
+  for {set i 0} {$i <= 4} {incr i} {
+    if {$i % 2 == 0} { v1v [col $big $i] $yc4 } else { v1v [col $big $i] $ys4 }
+  }
+  set io [expr {$s < 0 ? 0 : 1}]; set ii [expr {1-$io}]
+  v1v [col $small $io] $ys4; v1v [col $small $ii] $yc4
+  h2 [col $big [expr {$s < 0 ? 0 : 4}]] [col $small $ii] $yc4                        ;# ct half
+  h2 [expr {$s*7.525}] [col $small $io] $ys4                                          ;# csr / csf
+  v2 [expr {$s*3.0}] $yc4; v2 [expr {$s*3.0}] $yc3; w3 [expr {$s*3.0}] $yc3 $yc4      ;# ct from row 3
+}
+# sel_p: XMSR's and XMSR2's gates to the centre (met3 up to the select inverter)
+set ygs [padT XMSR]
+v1h [gx XMSR 3] $ygs; h2 [gx XMSR 3] 0 $ygs
+v1h [gx XMSR2 0] [padT XMSR2]; w2 [gx XMSR2 0] [padT XMSR2] $ygs
+v2 0 $ygs
+# selpb: XMSF2's gate up to the channel, right to XISP
+set ysb [expr {$y4 + 8.3}]
+v1h [gx XMSF2 0] [padT XMSF2]; w2 [gx XMSF2 0] [padT XMSF2] $ysb
+
+# ================= row 5: gate switches, the two pairs (common centroid) and the select inverter's nfet =================
+# pairs: each W=8 device as two W=4 pieces, outward from the axis R1 R2 R2 R1 (ref) and F1 F2 F2 F1 (fb)
+set xq [sp 0.15 1 0.15 1 0.4]                  ;# piece pitch (2.15)
+dev ISGn nfet $W_ISGN 0.15 1 0 $y5
+set pieces(-1) {XMR1b XMR2b XMR2a XMR1a}
+set pieces(1)  {XMF1b XMF2b XMF2a XMF1a}
+set yg_n  [expr {$y5 + 0.51}]                  ;# grn / gfn (bottom pads of the 2-pieces)
+set ycs   [expr {$y5 + 1.3}]                   ;# csr / csf
+set yop   [expr {$y5 + 2.5}]                   ;# out_p
+set yon   [expr {$y5 + 3.7}]                   ;# out_n
+foreach s {-1 1} {
+  set k 1
+  foreach d $pieces($s) {
+    dev $d nfet 4 0.15 1 [expr {$s*$k*$xq}] $y5
+    incr k
+  }
+}
+set yg_p [padT XMR1a]                          ;# grp / gfp (top pads of the 1-pieces)
+foreach s {-1 1} {
+  set io [expr {$s < 0 ? 0 : 1}]; set ii [expr {1-$io}]      ;# outer column: source; inner column: drain
+  foreach d $pieces($s) {
+    v1v [col $d $io] $ycs
+    if {[string index $d 3] == "1"} {
+      v1v [col $d $ii] $yon; v1h [cx $d] $yg_p
+    } else {
+      v1v [col $d $ii] $yop; v1h [cx $d] $yg_n
+    }
+  }
+  set p1a [lindex $pieces($s) 3]; set p1b [lindex $pieces($s) 0]
+  set p2a [lindex $pieces($s) 2]; set p2b [lindex $pieces($s) 1]
+  h2 [col $p1a $io] [col $p1b $io] $ycs                                               ;# csr / csf
+  h2 [col $p2a $ii] [col $p2b $ii] $yop                                               ;# out_p
+  h2 [col $p1a $ii] [col $p1b $ii] $yon                                               ;# out_n
+  # csr / csf from the select switches (met3 between the two outer pieces)
+  set x [expr {$s*3.5*$xq}]
+  v2 $x $ys4; v2 $x $ycs; w3 $x $ys4 $ycs
+  # out_p / out_n up to the buses (met3 in the gaps between pieces)
+  set xop($s) [expr {$s*2.5*$xq}]; set xon($s) [expr {$s*1.5*$xq}]
+  v2 $xop($s) $yop; v2 $xon($s) $yon
+}
+# gate switch stacks: outward, TGN(n) PD(n) TGN(p) PD(p) on the ref side; 1.0 um gaps carry the gate met3 lines
+set gT 1.0
+set xPDb [expr {4*$xq + [sp 0.15 1 0.5 1 $gT]}]
+set xTGb [expr {$xPDb + [sp 0.5 1 0.15 1 $gT]}]
+set xPDa [expr {$xTGb + [sp 0.15 1 0.5 1 $gT]}]
+set xTGa [expr {$xPDa + [sp 0.5 1 0.15 1 $gT]}]
+foreach s {-1 1} side {r f} {
+  dev XTGN${side}n nfet $W_TGN 0.15 1 [expr {$s*$xTGa}] $y5
+  dev XPD${side}n  nfet 0.42 0.5 1 [expr {$s*$xPDa}] $y5
+  dev XTGN${side}p nfet $W_TGN 0.15 1 [expr {$s*$xTGb}] $y5
+  dev XPD${side}p  nfet 0.42 0.5 1 [expr {$s*$xPDb}] $y5
+}
+
+# ================= row 6: the gate switches' pfets above their nfets, the select inverter's pfet =================
+dev ISGp pfet $W_ISGP 0.15 1 0 $y6
+foreach s {-1 1} side {r f} {
+  dev XTGP${side}n pfet $W_TGP 0.15 1 [expr {$s*$xTGa}] $y6
+  dev XTGP${side}p pfet $W_TGP 0.15 1 [expr {$s*$xTGb}] $y6
+}
+
+# ---- row 5/6 wiring of the gate switches, one side the other's mirror image ----
+# ref side: TGN gates sel_p (yU), PD and TGP gates selpg (yL); fb side: TGN gates selpg, PD and TGP gates sel_p
+foreach s {-1 1} side {r f} {
+  set io [expr {$s < 0 ? 0 : 1}]; set ii [expr {1-$io}]
+  set yTGN [expr {$s < 0 ? $yU : $yL}]; set yPD [expr {$s < 0 ? $yL : $yU}]; set yTGP $yPD
+  foreach st {n p} {
+    set n XTGN${side}$st; set p XTGP${side}$st; set pd XPD${side}$st
+    set yvn [expr {[lo $n]+0.415}]; set yvp [expr {[lo $p]+0.3}]
+    # input (ref_x / fb_x) on the outer column, the pair's gate on the inner one, nfet to pfet by met2
+    v1v [col $n $io] $yvn; v1v [col $p $io] $yvp; w2 [col $n $io] $yvn $yvp
+    v1v [col $n $ii] $yvn; v1v [col $p $ii] $yvp
+    # pull-down: outer column tied to the ring side, inner column on the pair's gate net
+    if {$s < 0} { tieL $pd } else { tieR $pd }
+    v1v [col $pd $ii] [cy $pd]
+    # gates: nfet and pull-down by a met1 jog into the gap towards the axis, then met3 up; pfet straight up
+    set xg [expr {[cx $n] - $s*([hwof 0.15 1] - 0.18 + $gT/2.0)}]
+    h1 [cx $n] $xg [padT $n]; v1h $xg [padT $n]; v2 $xg [padT $n]; w3 $xg [padT $n] $yTGN; v2 $xg $yTGN
+    set xg [expr {[cx $pd] - $s*([hwof 0.5 1] - 0.18 + $gT/2.0)}]
+    h1 [cx $pd] $xg [padT $pd]; v1h $xg [padT $pd]; v2 $xg [padT $pd]; w3 $xg [padT $pd] $yPD; v2 $xg $yPD
+    v1h [cx $p] [padT $p]; v2 [cx $p] [padT $p]; w3 [cx $p] [padT $p] $yTGP; v2 [cx $p] $yTGP
+  }
+  # grn / gfn: bottom track from the 2-pieces out to the outer stack (its nfet's drain rises to its pfet)
+  set na XTGN${side}n
+  h2 [expr {$s*2*$xq}] [col $na $ii] $yg_n
+  w2 [col $na $ii] $yg_n [expr {[lo XTGP${side}n]+0.3}]
+  w2 [col XPD${side}n $ii] $yg_n [cy XPD${side}n]
+  # grp / gfp: top track from the 1-pieces out to the inner stack
+  set nb XTGN${side}p
+  h2 [expr {$s*$xq}] [col $nb $ii] $yg_p
+  w2 [col $nb $ii] [expr {[lo $nb]+0.415}] [expr {[lo XTGP${side}p]+0.3}]
+  w2 [col XPD${side}p $ii] [cy XPD${side}p] $yg_p
+}
+
+# ---- select inverter (injmux_invg) at the axis: sel_p in from row 4 and to the sel_p track, selpg out ----
+tieL ISGn; tieL ISGp
+v1h 0 [padB ISGn]; v2 0 [padB ISGn]; w3 0 $ygs [padB ISGn]                           ;# sel_p from row 4
+v1h 0 [padT ISGn]; v1h 0 [padB ISGp]; w2 0 [padT ISGn] [padB ISGp]                     ;# gate: nfet to pfet
+v1h 0 [padT ISGp]; v2 0 [padT ISGp]; w3 0 [padT ISGp] $yU; v2 0 $yU                    ;# sel_p track
+set xo 0.8
+v1v [col ISGn 1] [cy ISGn]; h2 [col ISGn 1] $xo [cy ISGn]; v2 $xo [cy ISGn]
+v1v [col ISGp 1] [cy ISGp]; h2 [col ISGp 1] $xo [cy ISGp]; v2 $xo [cy ISGp]
+w3 $xo [cy ISGn] $yL; v2 $xo $yL                                                      ;# selpg
+
+# ---- right end of rows 5 (nfets) and 6 (pfets): XISP (sel_p -> selpb) and the band-bit inverters XIN0..2 ----
+set xi $xTGa
+foreach inv {ISP IN0 IN1 IN2} {
+  set xi [expr {$xi + [sp 0.15 1 0.15 1 $gT]}]
+  set xI($inv) $xi
+  dev X${inv}n nfet 0.42 0.15 1 $xi $y5
+  dev X${inv}p pfet 0.42 0.15 1 $xi $y6
+  set n X${inv}n; set p X${inv}p
+  tieL $n; tieL $p
+  v1h $xi [padT $n]; v1h $xi [padB $p]; w2 $xi [padT $n] [padB $p]                    ;# gate: nfet to pfet
+  set xo [expr {$xi + 0.8}]
+  v1v [col $n 1] [cy $n]; h2 [col $n 1] $xo [cy $n]; v2 $xo [cy $n]
+  v1v [col $p 1] [cy $p]; h2 [col $p 1] $xo [cy $p]; v2 $xo [cy $p]
+  w3 $xo [cy $n] [cy $p]                                                              ;# output: nfet to pfet
+  set xIo($inv) $xo
+}
+# XISP: in from the sel_p track, out down to the selpb channel
+v1h $xI(ISP) [padT XISPp]; v2 $xI(ISP) [padT XISPp]; w3 $xI(ISP) [padT XISPp] $yU; v2 $xI(ISP) $yU
+w3 $xIo(ISP) $ysb [cy XISPn]; v2 $xIo(ISP) $ysb
+h2 [gx XMSF2 0] $xIo(ISP) $ysb                                                        ;# selpb
+# XIN0..2: in from the p0..p2 channel tracks of row 3 (met3 down), out up to the pb tracks
+foreach k {0 1 2} {
+  set x $xI(IN$k)
+  v1h $x [padB XIN${k}n]; v2 $x [padB XIN${k}n]; w3 $x $yP($k) [padB XIN${k}n]; v2 $x $yP($k)
+  h2 $xP($k) $x $yP($k)                                                               ;# p0 / p1 / p2
+  w3 $xIo(IN$k) [cy XIN${k}p] $yPB($k); v2 $xIo(IN$k) $yPB($k)
+}
+# sel tracks across the whole width: selpg (yL) and sel_p (yU)
+set xl [expr {-$xTGa - 1.6}]
+h2 $xl [expr {$xI(ISP)+0.2}] $yL
+h2 $xl [expr {$xI(ISP)+0.2}] $yU
+
+# ================= rows 7 and 8: band slices (switch below its load), latch and diode loads =================
+# p side on the left, n side on the right; outward from the axis: latch, diode load, slices p0, p1, p2 (two halves)
+set xX [expr {[hwof 0.15 1] - 0.18 + 0.2}]
+set x 0
+set slices {}
+foreach {nm nf} {L 2 S0 1 S1 2 S2a 2 S2b 2} {
+  if {$nm == "L"} {
+    set x [expr {$xX + [sp 0.15 1 0.15 2 0.4]}]
+  } else {
+    set x [expr {$x + [sp 0.15 $pnf 0.15 $nf 0.4]}]
+  }
+  set pnf $nf
+  set xs($nm) $x
+  lappend slices $nm
+}
+dev XMPX1 pfet 4 0.15 1 [expr {-$xX}] $y8
+dev XMPX2 pfet 4 0.15 1 $xX $y8
+dev XMPL1 pfet 0.9 0.15 2 [expr {-$xs(L)}] $y8
+dev XMPL2 pfet 0.9 0.15 2 $xs(L) $y8
+foreach s {-1 1} h {p n} {
+  foreach nm {S0 S1 S2a S2b} bit {0 1 2 2} {
+    set nf [expr {$nm == "S0" ? 1 : 2}]
+    set sw XMP${nm}$h; set ld XMPL[string range $nm 1 end]$h
+    dev $sw pfet 1.8 0.15 $nf [expr {$s*$xs($nm)}] $y7
+    dev $ld pfet 0.9 0.15 $nf [expr {$s*$xs($nm)}] $y8
+    # switch: VDD on the outer column(s), the slice node on the inner one, rising to the load's source
+    if {$nf == 2} { tieL $sw; tieR $sw; set ic 1 } elseif {$s < 0} { tieL $sw; set ic 1 } else { tieR $sw; set ic 0 }
+    set ysw [expr {[hi $sw]-0.3}]; set yld [expr {[lo $ld]+0.17}]
+    v1v [col $sw $ic] $ysw; v1v [col $ld $ic] $yld; w2 [col $sw $ic] $ysw $yld
+    # switch gate (bottom pad of its first gate) down to its pb track by met3
+    set xg [gx $sw 0]
+    v1h $xg [padB $sw]; v2 $xg [padB $sw]; w3 $xg $yPB($bit) [padB $sw]; v2 $xg $yPB($bit)
+    lappend pbx($bit) $xg
+    # load: drain(s) and gate on the out track
+    set yo [padT $ld]
+    for {set i 0} {$i <= $nf} {incr i} {
+      if {$i != $ic} { v1v [col $ld $i] [expr {[lo $ld]+0.57}]; w2 [col $ld $i] [expr {[lo $ld]+0.57}] $yo }
+    }
+    v1h [gx $ld [expr {$nf-1}]] $yo
+  }
+}
+foreach k {0 1 2} {
+  set xa [lindex [lsort -real $pbx($k)] 0]
+  h2 $xa $xIo(IN$k) $yPB($k)                                                          ;# pb0 / pb1 / pb2
+}
+# latch and diode loads
+tieL XMPX1; tieR XMPX2
+foreach d {XMPL1 XMPL2} {
+  tieL $d; tieR $d
+  v1v [col $d 1] [expr {[lo $d]+0.57}]; w2 [col $d 1] [expr {[lo $d]+0.57}] [padT $d]; v1h [gx $d 1] [padT $d]
+}
+set yo8 [padT XMPL1]
+v1v [col XMPX1 1] $yo8; v1v [col XMPX2 0] $yo8
+h2 [col XMPX1 1] [expr {[col XMPL2bp 0]-0.1}] $yo8                                    ;# out_p (loads)
+h2 [col XMPX2 0] [expr {[col XMPL2bn 2]+0.1}] $yo8                                    ;# out_n (loads)
+# cross-coupling: XMPX1's gate (top) to out_n, XMPX2's gate (bottom) to out_p
+v1h [cx XMPX1] [padT XMPX1]; h2 [cx XMPX1] [col XMPX2 0] [padT XMPX1]; w2 [col XMPX2 0] $yo8 [padT XMPX1]
+v1h [cx XMPX2] [padB XMPX2]; h2 [col XMPX1 1] [cx XMPX2] [padB XMPX2]; w2 [col XMPX1 1] [padB XMPX2] $yo8
+# out buses: the pair's drains (met3 from row 5) and the loads (met3 up to row 8)
+h2 [expr {-2.5*$xq}] [expr {2.5*$xq}] $yBp
+h2 [expr {-1.5*$xq}] [expr {1.5*$xq}] $yBn
+foreach s {-1 1} {
+  w3 $xop($s) $yop $yBp; v2 $xop($s) $yBp
+  w3 $xon($s) $yon $yBn; v2 $xon($s) $yBn
+}
+v2 -2.0 $yBp; v2 -2.0 $yo8; w3 -2.0 $yBp $yo8
+v2 2.0 $yBn; v2 2.0 $yo8; w3 2.0 $yBn $yo8
+
+# ================= supplies: ring rails to the spines, one n-well over rows 6 to 8 =================
+set xmin(1) [expr {-[gv XMT2 6]+0.29}]
+set xmin(2) [expr {-$xT-[gv XMT1 6]+0.29}]
+set xmin(3) [expr {-$xT-[gv XMS1 6]+0.29}]
+set xmin(4) [expr {-$xS-[gv XMSR 6]+0.29}]
+set xmin(5) [expr {-$xTGa-[hwof 0.15 1]+0.29}]
+set xmin(6) $xmin(5)
+set xmin(7) [expr {-$xs(S2b)-[hwof 0.15 2]+0.29}]
+set xmin(8) $xmin(7)
+foreach r {1 2 3 4 5 6 7 8} { h1 $xmin($r) [expr {$XR+0.2}] [set y$r] }
+rect m1 [expr {$XR-0.2}] [expr {$y1-0.115}] [expr {$XR+0.2}] [expr {$y5+0.115}]      ;# VSS spine
+rect m1 [expr {$XR-0.2}] [expr {$y6-0.115}] [expr {$XR+0.2}] [expr {$y8+0.115}]      ;# VDD spine
+set ytop [expr {[hi XMPX1] + 1.095}]
+rect nwell [expr {-$xTGa-[hwof 0.15 1]}] [expr {$y6-0.265}] [expr {$xI(IN2)+[hwof 0.15 1]}] $ytop
+
+# ================= ports, labelled on metal in the schematic's order =================
+proc port_at {name layer x y idx} {
+  box [um [expr {$x-0.05}]] [um [expr {$y-0.05}]] [um [expr {$x+0.05}]] [um [expr {$y+0.05}]]
+  label $name FreeSans 0.1um 0 0 0 c $layer
+  port make $idx
+}
+port_at fb_p  m2 [col XTGNfp 1] [expr {[lo XTGNfp]+0.415}] 1
+port_at fb_n  m2 [col XTGNfn 1] [expr {[lo XTGNfn]+0.415}] 2
+port_at ref_p m2 [col XTGNrp 0] [expr {[lo XTGNrp]+0.415}] 3
+port_at ref_n m2 [col XTGNrn 0] [expr {[lo XTGNrn]+0.415}] 4
+port_at sel_p m2 [expr {-1.0}] $ygs 5
+port_at sel_n m1 [gx XMSF 3] [padT XMSF] 6
+port_at out_p m2 [expr {-$xs(S0)}] $yo8 7
+port_at out_n m2 [expr {$xs(S0)}] $yo8 8
+port_at vc    m1 [expr {$XV+0.5}] [padT XMT1] 9
+port_at p2    m2 $xP(2) $yP(2) 10
+port_at p1    m2 $xP(1) $yP(1) 11
+port_at p0    m2 $xP(0) $yP(0) 12
+port_at en    m1 [gx XMSB 1] [padT XMSB] 13
+port_at VDD   m1 $XR [expr {$y7}] 14
+port_at VSS   m1 $XR [expr {$y3}] 15
+
+select top cell
+gds write injmux.gds
+quit -noprompt

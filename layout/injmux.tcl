@@ -402,6 +402,10 @@ foreach s {-1 1} h {p n} {
     v1h [gx $ld [expr {$nf-1}]] $yo
   }
 }
+# the two halves of the p2 slice share one slice node (sp2 / sn2): met2 link between rows 7 and 8
+foreach s {-1 1} h {p n} {
+  h2 [col XMPS2a$h 1] [col XMPS2b$h 1] [expr {$y7 + 3.83}]
+}
 foreach k {0 1 2} {
   set xa [lindex [lsort -real $pbx($k)] 0]
   h2 $xa $xIo(IN$k) $yPB($k)                                                          ;# pb0 / pb1 / pb2

@@ -18,9 +18,9 @@
 
 # gate switch and select inverter widths (analog/injmux.spice; helper M1 may resize them: change them here)
 set W_TGN 1.0     ;# XTGNp XTGNn XTGNfp XTGNfn (nfet, L=0.15)
-set W_TGP 2.0     ;# XTGPp XTGPn XTGPfp XTGPfn (pfet, L=0.15)
-set W_ISGN 1.0    ;# injmux_invg nfet
-set W_ISGP 2.0    ;# injmux_invg pfet
+set W_TGP 4.0     ;# XTGPp XTGPn XTGPfp XTGPfn (pfet, L=0.15)
+set W_ISGN 2.0    ;# injmux_invg nfet
+set W_ISGP 4.0    ;# injmux_invg pfet
 
 # start from an empty cell (a .mag left by an older run would point at generator cells that are not on disk)
 foreach f [glob -nocomplain injmux.mag] { file delete $f }

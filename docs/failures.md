@@ -943,3 +943,38 @@ Each failure met while designing: what failed, its cause, its fix, and the run t
   build/run/L/model_ss, model_ff, loop_ff on the working tree after commit ba76f41). Left: the ff wander with the
   new PFD's gain; the spread of g over corners (0.126 at ss against 0.49 at ff) that leaves the bandwidth only about
   7 % from each end.
+
+## Layout: injmux
+
+### Generator tap rings drawn on one shared edge
+- Failed: two devices placed so that their tap rings coincide (one shared ring edge a row) gave Magic DRC errors
+  (mcon.2 spacing, "this layer can't abut or partially overlap between subcells") in a trial of the first row.
+- Cause: each ring is the generator's subcell, with its own licon and mcon; coinciding rings overlap contacts of
+  two subcells.
+- Fix: rings 0.4 um apart (1.0 um beside the gate switches, where the gaps carry the gate met3 lines), joined by a
+  met1 rail painted in the top cell along the rings' bottom met1.
+
+### Ring side metal beside the bottom metal
+- Failed: signoff drc on the first full draw: 44 mcon.2 (KLayout ct.2) and one met1.1 error, all at ring corners of
+  the devices whose source is tied to the ring's side.
+- Cause: the generator's side contacts (viagl / viagr) together with its bottom ones (viagb) put mcons too close at
+  the corners.
+- Fix: bottom contacts only; an outer source column reaches the ring by a met1 L in the top cell (across to the ring
+  side, down over its li to the bottom met1). Inner source columns drop to the bottom met1 through met2.
+
+### Met2 notch at a via2 landing
+- Failed: met2.2 (two places) on the t2 link from row 1 to row 3.
+- Cause: the via2 landing sat 0.135 um from a drain's via1 on the same track.
+- Fix: the link on a column that both rows' tracks have (XMS2's first column), where the pads merge.
+
+### The p2 slice in two halves
+- Failed: netgen LVS: 29 pfets in the layout against 25, three unmatched nodes (sp2, sn2 halves).
+- Cause: the p2 slice (m = 4 switch units and 4 load units a side) is drawn as two generators of two fingers each,
+  and each half had its own slice node; the schematic has one node, so the halves were not parallel devices.
+- Fix: a met2 link between rows 7 and 8 joins the two halves' slice nodes: 54 devices and 15 ports match.
+
+### Stale .mag beside the script's output
+- Failed: gds write stopped with "Failure to read entire subtree of the cell" on the second build.
+- Cause: the first build had saved injmux.mag, which pointed at generator cells never written to disk; `load injmux`
+  read it back.
+- Fix: the script deletes an old injmux.mag before `load` and saves no .mag (the GDS is the build's product).

@@ -23,6 +23,8 @@
 # out_n each one met2 run of equal length from the loads to the pair, away from other signals); VDD
 # spine (met1) on the left edge, VSS spine (met1) on the right edge, p0..p2 on met3 along the right edge.
 
+# start from an empty cell: a dcell.mag left by an earlier run would name generator cells that were never saved
+if {[file exists dcell.mag]} { file delete dcell.mag }
 load dcell
 box 0 0 0 0
 
@@ -355,6 +357,5 @@ PORT VDD  10 metal1 $XL 28.0
 PORT VSS  11 metal1 $XR 5.0
 
 select top cell
-save dcell
 gds write dcell.gds
 quit -noprompt

@@ -943,3 +943,24 @@ Each failure met while designing: what failed, its cause, its fix, and the run t
   build/run/L/model_ss, model_ff, loop_ff on the working tree after commit ba76f41). Left: the ff wander with the
   new PFD's gain; the spread of g over corners (0.126 at ss against 0.49 at ff) that leaves the bandwidth only about
   7 % from each end.
+
+# Layout: dcell
+
+## DRC: met2 spacing between the met3 drops' vias and the stripes' vias (first drawn cut)
+- Failed: the first sign-off DRC of the drawn dcell (`signoff run signoff/ringcells.toml --only drc,lvs,pex`, on the
+  first cut of layout/dcell.tcl) read 4 KLayout m2.2 and 12 Magic met2.2 errors (met2 spacing under 0.14 um) at
+  (-0.45, 14.3) and (1.55, 12.9); LVS matched and the extraction passed in that run.
+- Cause: the met2 landing of a via2 (0.37 um wide, 0.045 um beyond the cut's enclosure in x) sat 0.135 um from the
+  met2 landing of the next stripe's via1 where the cs drop (x = -0.70) and the t1 drop (x = 1.30) met the tail
+  switches' tracks.
+- Fix: the cs drop's jog moved to x = -0.72 and the t1 drop to x = 1.25; the next run read no violation in either
+  deck, and LVS still matched (32 devices, 11 ports).
+
+## make: a second build of dcell.gds failed on the first cut's script
+- Failed: `make -B build/layout/dcell.gds` after an earlier build wrote an empty GDS ("Failure to read entire subtree
+  of the cell", "I/O error in writing file dcell.gds"); the first build in an empty build/layout had passed.
+- Cause: the script saved dcell.mag (the top cell alone, not the generator cells it names), and the next run's
+  `load dcell` read that file back, naming generator cells that were never written.
+- Fix: the script deletes its own dcell.mag before `load dcell` and no longer saves it (the GDS is what the build
+  needs); two builds in a row then wrote the same GDS, and the extracted netlist equalled the one the stage runs of
+  commit 2b71ff1 simulated.

@@ -1,5 +1,7 @@
 * ring: the MDLL's oscillator, injmux -> dcell1 -> dcell2 -> dcell3 with the twist (dcell3 out_n = fb_p), and a 5 fF
-* wire load on every ring node until the drawn cells are extracted (architecture: first-cut wire loads).
+* wire between cells on every ring node: 2 fF, about 20 um of met1/met2 from one cell's output to the next one's
+* input when the four cells sit side by side (estimate); the wiring inside injmux and dcell is in their extracted
+* netlists (the drawn cells, layout/).
 * Defines only the ring; injmux and dcell come from their own files (signoff's leaves).
 * Tail of every stage: (B0 + p0 + 2 p1 + 4 p2) x M tail units with B0 = 2, M = 6 (interfaces.md, tuning chain).
 * Frequency plan, in mdll_core at vmid (signoff sim ring, after LR-2/LR-3): I_vc 5.9 uA (code 8) .. 10.6 uA (code 119):
@@ -15,12 +17,12 @@ XMUX fb_p fb_n ref_p ref_n sel_p sel_n mx_p mx_n vc p2 p1 p0 en VDD VSS injmux
 XD1 mx_p mx_n ph_p ph_n vc p2 p1 p0 en VDD VSS dcell
 XD2 ph_p ph_n d2_p d2_n vc p2 p1 p0 en VDD VSS dcell
 XD3 d2_p d2_n fb_n fb_p vc p2 p1 p0 en VDD VSS dcell
-CWmx_p mx_p VSS 5f    $ wire load
-CWmx_n mx_n VSS 5f    $ wire load
-CWph_p ph_p VSS 5f    $ wire load
-CWph_n ph_n VSS 5f    $ wire load
-CWd2_p d2_p VSS 5f    $ wire load
-CWd2_n d2_n VSS 5f    $ wire load
-CWfb_p fb_p VSS 5f    $ wire load
-CWfb_n fb_n VSS 5f    $ wire load
+CWmx_p mx_p VSS 2f    $ wire between cells (estimate)
+CWmx_n mx_n VSS 2f    $ wire between cells (estimate)
+CWph_p ph_p VSS 2f    $ wire between cells (estimate)
+CWph_n ph_n VSS 2f    $ wire between cells (estimate)
+CWd2_p d2_p VSS 2f    $ wire between cells (estimate)
+CWd2_n d2_n VSS 2f    $ wire between cells (estimate)
+CWfb_p fb_p VSS 2f    $ wire between cells (estimate)
+CWfb_n fb_n VSS 2f    $ wire between cells (estimate)
 .ends ring

@@ -3,7 +3,13 @@
 * input when the four cells sit side by side (estimate); the wiring inside injmux and dcell is in their extracted
 * netlists (the drawn cells, layout/).
 * Defines only the ring; injmux and dcell come from their own files (signoff's leaves).
-* Tail of every stage: (B0 + p0 + 2 p1 + 4 p2) x M tail units with B0 = 2, M = 6 (interfaces.md, tuning chain).
+* Tail of every stage: (B0 + p0 + 2 p1 + 4 p2) x M tail units with B0 = 3, M = 6 (interfaces.md, tuning chain).
+* On the drawn cells (B0 = 2, latch W = 4) the ring bench at ss read fmax 761.2 MHz, band overlap 8.80 MHz, loop
+* range 3.72 % (lead's run): band 7 went flat because its tail legs left saturation (tail node 0.12 to 0.29 V at
+* 11.5 uA a unit, the ring alone at ss: design runs build/diag/base). B0 = 3 and the latch at W = 8 in injmux and
+* dcell: fmax 848.6 MHz, overlap 38.2 MHz, loop range 4.16 % at ss (estimate: the extracted netlists with those
+* devices changed, their own wiring not extracted; design run build/diag/bench_wx8b3_ss). The figures below are
+* the schematic's before the drawn cells.
 * Frequency plan, in mdll_core at vmid (signoff sim ring, after LR-2/LR-3): I_vc 5.9 uA (code 8) .. 10.6 uA (code 119):
 * band 0 code 8 292 / 292 / 306 MHz, band 7 code 119 1209 / 1064 / 1412 MHz at tt / ss / ff (DR-6 asks 1.25 GHz at
 * tt: missed by 3 %); 800 MHz near band 4 code 64 at tt. en low: 0.5 nA, all outputs high (first cut).

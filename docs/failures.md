@@ -998,3 +998,44 @@ Each failure met while designing: what failed, its cause, its fix, and the run t
 - Fix: the script deletes its own dcell.mag before `load dcell` and no longer saves it (the GDS is what the build
   needs); two builds in a row then wrote the same GDS, and the extracted netlist equalled the one the stage runs of
   commit 2b71ff1 simulated.
+
+# Ring range on the drawn cells
+
+## Band 7 flat at ss on the extracted ring: the tail legs out of saturation
+- Failed: on the drawn injmux and dcell (extracted, capacitance only) the ring bench at ss read fmax 761.2 MHz
+  (range_high at least 800), band_overlap 8.80 MHz (at least 10: band 0 code 119 298.1 against band 1 code 8 289.3)
+  and loop_range 3.72 % (at least 4: band 7 code 119, 761.2 at vmid, 789.5 at 1.3 V); band 7 moved only 609 -> 761
+  MHz for 1.80 times the current (lead's run of `signoff sim signoff/mdll.toml ring --corner ss`).
+- Cause: the ring alone on the extracted cells at ss, band 7, an ideal I_vc into a 32-unit tail diode (design runs
+  build/diag/base): 658 / 781 / 880 / 916 / 942 MHz at 6 / 8 / 11.5 / 14.4 / 18 uA a tail unit, and the tail node cs
+  of dcell 2 swings 0.12 to 0.26 V at 11.5 uA (0.24 to 0.46 V at 6 uA), under the tail unit's saturation voltage:
+  the output low level falls with the current (0.50 V at 6 uA, 0.34 V at 11.5 uA), the pair's on device is in
+  triode, so cs sits just under the low level and the tail legs leave saturation; the ring then draws 2.27 mA at
+  11.5 uA against 2.48 mA of tail (92 %) and 2.52 against 3.11 mA at 14.4 uA (81 %). Widening the load unit (1.2,
+  1.5 um), the pair (12 um) or the tail unit (W = 2, the interface's unit changed) raised cs by at most 0.03 V and
+  added their own capacitance: 863 / 841 / 835 / 911 MHz at 11.5 uA against 880 (design runs build/diag/v_wl_1.2,
+  v_wl_1.5, v_wp_12, v_wt_2).
+- Fix: a stronger latch and B0 = 3. The latch at W = 8 (was 4) in both cells: 945 / 988 MHz at 11.5 / 14.4 uA
+  against 880 / 916 (build/diag/v_wx_8); W = 12 held band 0 (233 -> 238 MHz from 11.5 to 14.4 uA, v_wx_12). B0 = 3
+  (band k has 3 + k units: 4/3 from band 0 to band 1 where 3/2 left the least overlap). Ring bench at ss on the
+  extracted netlists with these devices widened and added, their own wiring not extracted (estimate; design run
+  build/diag/bench_wx8b3_ss, `signoff sim` of a scratch copy of the configuration whose injmux and dcell take those
+  netlists): fmin 276.6, fmax 848.6 MHz, band_overlap 38.2 MHz, loop_range 4.16 % (band 7 code 119: 848.6 at vmid,
+  883.9 at 1.3 V, 798.2 at 0.5 V). The tails still leave saturation at the top (cs 0.13 to 0.29 V at 11.5 uA, band
+  7, ring alone, build/diag/v_wx_8_b0_3): the latch makes the edges faster, it does not give the tail its headroom,
+  so the top of band 7 stays flat (975 -> 1017 MHz from 11.5 to 14.4 uA there) and loop_range at ss is met by 0.16
+  points only. The layouts have to follow (layout/injmux.tcl, layout/dcell.tcl).
+
+## A false operating point of vi in the ring bench's vmid runs (latch at W = 8, B0 = 2)
+- Failed: the ring bench at ss on the extracted netlists with the latch alone at W = 8 (design run of
+  `signoff sim` on a scratch configuration; its output is build/diag/run_wx8_ss.log, and the per-run figures
+  here were read from its command.log before the next run reused the folder):
+  every vmid run (A) started from vi's sa = -1.02 V and sb = 93.85 V, so op_ok = 0 and every row was withheld; its
+  0.5 V and 1.3 V runs were true (band 7 code 119: 766.3 and 852.8 MHz).
+- Cause: not run apart. The same second DC solution of vi that LR-7 names (the xhigh_po degeneration strips across
+  95 V); its pfet junction clamps did not hold sb (their internal body node sat at 3.1 V), nor did two nfet
+  channel clamps added in a scratch copy (sb 93.74 V: design run build/diag/op1, op2.sp). Which netlist lands there
+  depends on the path of ngspice's gmin stepping: the same operating point (the deck's own sources, one run each)
+  with the latch at W = 6, 10 or W = 8 with B0 = 3 landed on the true point (sa 0.749, sb 0.733 V).
+- Fix: none yet; the design kept (B0 = 3, latch W = 8) lands on the true point at ss in the ring bench (op_ok = 1,
+  build/diag/bench_wx8b3_ss). vi's second solution is still there for another netlist to find.

@@ -60,7 +60,9 @@ proc S {x y1 y2} { VW metal1 $x $y1 $y2 0.23 }
 # place a kit device so that its diffusion's lower-left corner is at (xd, yd); gate contact on top (or at the
 # bottom with bot = 1). Offsets of the generator's cell (guard 0): nfet diffusion 0.13 um above its cell, pfet
 # 0.18 um in from its nwell and 0.31 um (0.5 um with the contact below) above it.
-proc DEV {name type w l xd yd {bot 0} {nf 1}} {
+# via = 0: the source/drain stripes are li alone (the generator's met1 and mcon left off), and the script puts an mcon
+# pad (MC) only where a wire lands: less metal on the fast nets (outputs, tail node, legs)
+proc DEV {name type w l xd yd {bot 0} {nf 1} {via 100}} {
     if {$type eq "n"} {
         set dx 0; set dy 0.13
     } elseif {$bot} {
@@ -71,7 +73,13 @@ proc DEV {name type w l xd yd {bot 0} {nf 1}} {
     box [expr {$xd-$dx}]um [expr {$yd-$dy}]um [expr {$xd-$dx}]um [expr {$yd-$dy}]um
     set topc [expr {$bot ? 0 : 1}]
     set botc [expr {$bot ? 1 : 0}]
-    magic::gencell sky130::sky130_fd_pr__${type}fet_01v8 $name w $w l $l nf $nf m 1 guard 0 topc $topc botc $botc
+    magic::gencell sky130::sky130_fd_pr__${type}fet_01v8 $name w $w l $l nf $nf m 1 guard 0 topc $topc botc $botc \
+        viasrc $via viadrn $via
+}
+# an li-met1 contact on a li stripe at (x, y): mcon 0.17 um square, met1 0.23 x 0.29 um
+proc MC {x y} {
+    R mcon [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.085}]
+    R metal1 [expr {$x-0.115}] [expr {$y-0.145}] [expr {$x+0.115}] [expr {$y+0.145}]
 }
 # a met1 bar over the gate contacts of the devices at xa .. xb (diffusion left edges)
 proc BAR {xa xb y} {
@@ -242,18 +250,19 @@ foreach k {0 1 2} {
 # ======================= input pair =======================
 # A = XMN1 (gate in_p, drain out_n) at x = -1.5 and +1.5; B = XMN2 (gate in_n, drain out_p) at -0.5 and +0.5.
 # A's drain is its outer stripe, B's its inner stripe; sources (cs) the others.
-foreach x {-1.5 1.5} n {a b} { DEV XMN1$n n 4 0.15 [expr {$x-0.365}] $yP }
-foreach x {-0.5 0.5} n {a b} { DEV XMN2$n n 4 0.15 [expr {$x-0.365}] $yP }
+# Stripes are li alone, with one contact each at its track (li at most 3.5 um from its contact)
+foreach x {-1.5 1.5} n {a b} { DEV XMN1$n n 4 0.15 [expr {$x-0.365}] $yP 0 1 0 }
+foreach x {-0.5 0.5} n {a b} { DEV XMN2$n n 4 0.15 [expr {$x-0.365}] $yP 0 1 0 }
 set ycs [expr {$yP+0.5}] ;  set yon [expr {$yP+3.0}] ;  set yop [expr {$yP+3.5}]
-foreach x {-1.28 -0.72 0.72 1.28} { V1 $x $ycs }
+foreach x {-1.28 -0.72 0.72 1.28} { MC $x $ycs; V1 $x $ycs }
 H metal2 -1.28 1.28 $ycs
-foreach x {-1.72 1.72} { V1 $x $yon }
-foreach x {-0.28 0.28} { V1 $x $yop }
-# out wires: each side's out track over the load row down a met2 run at x = -1 / +1 to the pair; the two wires
-# are of equal length (out_p's track carries the stub that out_n's longer pair track has)
+foreach x {-1.72 1.72} { MC $x $yon; V1 $x $yon }
+foreach x {-0.28 0.28} { MC $x $yop; V1 $x $yop }
+# out wires: each side's out track over the load row down a met2 run at x = -1 / +1 to the pair; out_p's pair
+# track joins B's two drains (x = -0.28, 0.28), out_n's A's two (x = -1.72, 1.72): no stub
 VW metal2 -1.0 [expr {$yL+0.45}] $yop 0.26
 VW metal2 1.0 [expr {$yL+0.45}] $yon 0.26
-H metal2 -3.82 0.44 $yop
+H metal2 -1.13 0.44 $yop
 H metal2 -1.88 1.88 $yon
 # gates: in_n bar over B's contacts, in_p over A's contacts on risers, in_n up on met2
 set ypg [expr {$yP+4.275}]

@@ -81,6 +81,15 @@ proc MC {x y} {
     R mcon [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.085}]
     R metal1 [expr {$x-0.115}] [expr {$y-0.145}] [expr {$x+0.115}] [expr {$y+0.145}]
 }
+# a diode load's li jumper: its drain stripe (li, centre xs) down onto its own gate contact below (device at xd,
+# diffusion bottom y), clear of the source stripe by 0.22 um
+proc LJ {xs xd y} {
+    set xp [expr {$xd+0.365}]
+    if {$xs > $xp} { set x1 [expr {$xp+0.085}]; set x2 [expr {$xs+0.085}] } else { set x1 [expr {$xs-0.085}]; set x2 [expr {$xp-0.085}] }
+    R locali $x1 [expr {$y-0.405}] $x2 $y
+    # the gate contact's met1, alone now, grown to the least met1 area (0.29 x 0.29 um)
+    R metal1 [expr {$xp-0.145}] [expr {$y-0.495}] [expr {$xp+0.145}] [expr {$y-0.205}]
+}
 # a met1 bar over the gate contacts of the devices at xa .. xb (diffusion left edges)
 proc BAR {xa xb y} {
     set x1 [expr {min($xa,$xb)+0.22}]
@@ -151,23 +160,28 @@ foreach s {-1 1} sd {p n} {
         DEV XMPS${k}${sd}_$c p 1.8 0.15 [COL $s $c] $yS
     }
     # --- load row: B0 loads at columns 0, 1 (source VDD outer, drain inner), slice loads at 2..8 (source inner) ---
-    DEV XMPL[expr {$s<0?1:2}]a p 0.9 0.15 [COL $s 0] $yL 1
-    DEV XMPL[expr {$s<0?1:2}]b p 0.9 0.15 [COL $s 1] $yL 1
+    # loads' stripes are li alone: the source's contact at its top, the drain's at the out track
+    DEV XMPL[expr {$s<0?1:2}]a p 0.9 0.15 [COL $s 0] $yL 1 1 0
+    DEV XMPL[expr {$s<0?1:2}]b p 0.9 0.15 [COL $s 1] $yL 1 1 0
     foreach {c k} $sw {
-        DEV XMPL${k}${sd}_$c p 0.9 0.15 [COL $s $c] $yL 1
+        DEV XMPL${k}${sd}_$c p 0.9 0.15 [COL $s $c] $yL 1 1 0
     }
+    set ysc [expr {$yL+0.7}]
     # latch and B0a: VDD stripes and out stripes joined across the gap between the rows
-    S [SOUT $s [COL $s 0]] [expr {$yL+0.9}] $yS
-    S [SIN $s [COL $s 0]] [expr {$yL+0.9}] $yS
+    MC [SOUT $s [COL $s 0]] $ysc
+    S [SOUT $s [COL $s 0]] [expr {$ysc-0.145}] $yS
+    S [SIN $s [COL $s 0]] [expr {$yL+0.45}] $yS
     # B0b: VDD stripe up to the VDD track (no switch above it)
-    S [SOUT $s [COL $s 1]] [expr {$yL+0.9}] [expr {$yS+0.41}]
+    MC [SOUT $s [COL $s 1]] $ysc
+    S [SOUT $s [COL $s 1]] [expr {$ysc-0.145}] [expr {$yS+0.41}]
     # slices: each switch's drain joined to its load's source (inner stripes)
     foreach {c k} $sw {
-        S [SIN $s [COL $s $c]] [expr {$yL+0.9}] $yS
+        MC [SIN $s [COL $s $c]] $ysc
+        S [SIN $s [COL $s $c]] [expr {$ysc-0.145}] $yS
     }
-    # diode loads: each load's drain stripe continued down onto its own gate contact
-    foreach c {0 1} { S [SIN $s [COL $s $c]] [expr {$yL-0.435}] $yL }
-    foreach {c k} $sw { S [SOUT $s [COL $s $c]] [expr {$yL-0.435}] $yL }
+    # diode loads: each load's drain stripe continued down on li onto its own gate contact
+    foreach c {0 1} { LJ [SIN $s [COL $s $c]] [COL $s $c] $yL }
+    foreach {c k} $sw { LJ [SOUT $s [COL $s $c]] [COL $s $c] $yL }
     # --- tracks over the switch row: VDD (sources), sp1 / sn1 (columns 3, 4), sp2 / sn2 (columns 5..8) ---
     V1 [SOUT $s [COL $s 0]] [expr {$yS+0.25}]
     V1 [SOUT $s [COL $s 1]] [expr {$yS+0.25}]
@@ -178,8 +192,8 @@ foreach s {-1 1} sd {p n} {
     H metal2 [SIN $s [COL $s 5]] [SIN $s [COL $s 8]] [expr {$yS+1.17}]
     # --- out track over the load row: every load's drain (out_p on the p side, out_n on the n side) ---
     set yo [expr {$yL+0.45}]
-    foreach c {0 1} { V1 [SIN $s [COL $s $c]] $yo }
-    foreach {c k} $sw { V1 [SOUT $s [COL $s $c]] $yo }
+    foreach c {0 1} { MC [SIN $s [COL $s $c]] $yo; V1 [SIN $s [COL $s $c]] $yo }
+    foreach {c k} $sw { MC [SOUT $s [COL $s $c]] $yo; V1 [SOUT $s [COL $s $c]] $yo }
     H metal2 [SIN $s [COL $s 0]] [SOUT $s [COL $s 8]] $yo
     # --- switch gates: pb1 bar over columns 3, 4; pb2 bar over columns 5..8 with its riser at column 5 ---
     set yg [expr {$yS+1.8+0.32}]
@@ -289,10 +303,10 @@ array set xv {t2 -2.1 tb -1.4 t1 1.25 t0 2.0}
 for {set k -4} {$k <= 4} {incr k} {
     set i [expr {$k+4}]
     set xd [expr {$k-0.365}]
-    DEV [lindex {XMS2a XMS2b XMS1a XMSBa XMS0 XMSBb XMS1b XMS2c XMS2d} $i] n 3 0.15 $xd $yW
+    DEV [lindex {XMS2a XMS2b XMS1a XMSBa XMS0 XMSBb XMS1b XMS2c XMS2d} $i] n 3 0.15 $xd $yW 0 1 0
     if {$k < 0} { set xc [SL $xd]; set xt [SR $xd] } elseif {$k > 0} { set xc [SR $xd]; set xt [SL $xd] } else { set xc [SL $xd]; set xt [SR $xd] }
-    V1 $xc $ytr(cs)
-    V1 $xt $ytr([lindex $tk $i])
+    MC $xc $ytr(cs); V1 $xc $ytr(cs)
+    MC $xt $ytr([lindex $tk $i]); V1 $xt $ytr([lindex $tk $i])
     # gate riser to its line
     set g [lindex $gk $i]
     VW metal1 $k [expr {$yW+3.16}] [expr {$ygt($g)+0.16}] 0.26

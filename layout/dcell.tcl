@@ -125,6 +125,14 @@ proc NTAP {x1 x2 y} {
     R viali [expr {$x1+0.1}] [expr {$y+0.165}] [expr {$x2-0.1}] [expr {$y+0.335}]
     R metal1 $x1 [expr {$y+0.1}] $x2 [expr {$y+0.4}]
 }
+# the same on li alone, its met1 contact only at its left end (under the VDD spine)
+proc NTAPL {x1 x2 y} {
+    R nsubdiff $x1 $y $x2 [expr {$y+0.5}]
+    R nsubdiffcont [expr {$x1+0.1}] [expr {$y+0.165}] [expr {$x2-0.1}] [expr {$y+0.335}]
+    R locali $x1 [expr {$y+0.08}] $x2 [expr {$y+0.42}]
+    R viali [expr {$x1+0.1}] [expr {$y+0.165}] [expr {$x1+0.4}] [expr {$y+0.335}]
+    R metal1 $x1 [expr {$y+0.1}] [expr {$x1+0.5}] [expr {$y+0.4}]
+}
 proc PTAP {x1 x2 y} {
     R psubdiff $x1 $y $x2 [expr {$y+0.5}]
     R psubdiffcont [expr {$x1+0.1}] [expr {$y+0.165}] [expr {$x2-0.1}] [expr {$y+0.335}]
@@ -140,7 +148,7 @@ proc PTAPV {x1 x2 y1 y2} {
     R viali [expr {$x1+0.165}] [expr {$y1+0.1}] [expr {$x2-0.165}] [expr {$y2-0.1}]
     R metal1 [expr {$x1+0.1}] $y1 [expr {$x2-0.1}] $y2
 }
-NTAP -9.97 9.5 23.6        ;# well tie under the load row (VDD)
+NTAPL -9.97 9.5 23.6       ;# well tie under the load row (VDD; li, met1 only at the VDD spine: away from the out bars)
 NTAP -9.97 1.5 33.1        ;# well tie over the inverter pfets (VDD)
 PTAP -9.5 9.97 22.5        ;# substrate tie over the input pair (VSS)
 PTAP 2.3 9.97 33.1         ;# substrate tie over the inverter nfets (VSS)
@@ -160,7 +168,7 @@ foreach s {-1 1} sd {p n} {
         DEV XMPS${k}${sd}_$c p 1.8 0.15 [COL $s $c] $yS
     }
     # --- load row: B0 loads at columns 0, 1 (source VDD outer, drain inner), slice loads at 2..8 (source inner) ---
-    # loads' stripes are li alone: the source's contact at its top, the drain's at the out track
+    # loads' stripes are li alone: the source's contact at its top, the drain on li to its gate contact
     DEV XMPL[expr {$s<0?1:2}]a p 0.9 0.15 [COL $s 0] $yL 1 1 0
     DEV XMPL[expr {$s<0?1:2}]b p 0.9 0.15 [COL $s 1] $yL 1 1 0
     foreach {c k} $sw {
@@ -190,11 +198,12 @@ foreach s {-1 1} sd {p n} {
     H metal2 [SIN $s [COL $s 3]] [SIN $s [COL $s 4]] [expr {$yS+0.71}]
     foreach c {5 6 7 8} { V1 [SIN $s [COL $s $c]] [expr {$yS+1.17}] }
     H metal2 [SIN $s [COL $s 5]] [SIN $s [COL $s 8]] [expr {$yS+1.17}]
-    # --- out track over the load row: every load's drain (out_p on the p side, out_n on the n side) ---
-    set yo [expr {$yL+0.45}]
-    foreach c {0 1} { MC [SIN $s [COL $s $c]] $yo; V1 [SIN $s [COL $s $c]] $yo }
-    foreach {c k} $sw { MC [SOUT $s [COL $s $c]] $yo; V1 [SOUT $s [COL $s $c]] $yo }
-    H metal2 [SIN $s [COL $s 0]] [SOUT $s [COL $s 8]] $yo
+    # --- out bar under the load row: a met1 bar through the loads' gate contacts, which their drains reach on li
+    # (out_p on the p side, out_n on the n side); B0a's drain also up to the latch's drain (the join above) ---
+    MC [SIN $s [COL $s 0]] [expr {$yL+0.45}]
+    set xb1 [expr {[PADX [COL $s 0]]-0.145*$s}]
+    set xb2 [expr {[PADX [COL $s 8]]+0.145*$s}]
+    R metal1 [expr {min($xb1,$xb2)}] [expr {$yL-0.495}] [expr {max($xb1,$xb2)}] [expr {$yL-0.205}]
     # --- switch gates: pb1 bar over columns 3, 4; pb2 bar over columns 5..8 with its riser at column 5 ---
     set yg [expr {$yS+1.8+0.32}]
     BAR [COL $s 3] [COL $s 4] $yg
@@ -272,10 +281,12 @@ foreach x {-1.28 -0.72 0.72 1.28} { MC $x $ycs; V1 $x $ycs }
 H metal2 -1.28 1.28 $ycs
 foreach x {-1.72 1.72} { MC $x $yon; V1 $x $yon }
 foreach x {-0.28 0.28} { MC $x $yop; V1 $x $yop }
-# out wires: each side's out track over the load row down a met2 run at x = -1 / +1 to the pair; out_p's pair
+# out wires: each side's out bar under the load row down a met2 run at x = -1 / +1 to the pair; out_p's pair
 # track joins B's two drains (x = -0.28, 0.28), out_n's A's two (x = -1.72, 1.72): no stub
-VW metal2 -1.0 [expr {$yL+0.45}] $yop 0.26
-VW metal2 1.0 [expr {$yL+0.45}] $yon 0.26
+set yb [expr {$yL-0.35}]
+V1 -1.0 $yb ;  V1 1.0 $yb
+VW metal2 -1.0 $yb $yop 0.26
+VW metal2 1.0 $yb $yon 0.26
 H metal2 -1.13 0.44 $yop
 H metal2 -1.88 1.88 $yon
 # gates: in_n bar over B's contacts, in_p over A's contacts on risers, in_n up on met2

@@ -162,7 +162,7 @@ VW metal1 $XR 0.1 33.5     ;# VSS spine
 foreach s {-1 1} sd {p n} {
     # --- switch row: latch at column 0, slice switches at columns 2..8 (source VDD outer, drain inner) ---
     set xd [COL $s 0]
-    DEV XMPX[expr {$s<0?1:2}] p 4 0.15 $xd $yS
+    DEV XMPX[expr {$s<0?1:2}] p 4 0.15 $xd $yS 0 1 0   ;# stripes li, contacts at the joins and the cross wire
     set sw {2 0 3 1 4 1 5 2 6 2 7 2 8 2}
     foreach {c k} $sw {
         DEV XMPS${k}${sd}_$c p 1.8 0.15 [COL $s $c] $yS
@@ -177,8 +177,10 @@ foreach s {-1 1} sd {p n} {
     set ysc [expr {$yL+0.7}]
     # latch and B0a: VDD stripes and out stripes joined across the gap between the rows
     MC [SOUT $s [COL $s 0]] $ysc
-    S [SOUT $s [COL $s 0]] [expr {$ysc-0.145}] $yS
-    S [SIN $s [COL $s 0]] [expr {$yL+0.45}] $yS
+    MC [SOUT $s [COL $s 0]] [expr {$yS+0.25}]
+    MC [SIN $s [COL $s 0]] [expr {$yS+0.2}]
+    S [SOUT $s [COL $s 0]] [expr {$ysc-0.145}] [expr {$yS+0.395}]
+    S [SIN $s [COL $s 0]] [expr {$yL+0.45}] [expr {$yS+0.345}]
     # B0b: VDD stripe up to the VDD track (no switch above it)
     MC [SOUT $s [COL $s 1]] $ysc
     S [SOUT $s [COL $s 1]] [expr {$ysc-0.145}] [expr {$yS+0.41}]
@@ -220,11 +222,12 @@ V1 $XL [expr {$yS+0.25}]
 V1 [PADX [COL -1 0]] [expr {$yS+4.32}]
 H metal2 [expr {[PADX [COL -1 0]]-0.16}] [expr {[SIN 1 [COL 1 0]]+0.13}] [expr {$yS+4.32}] 0.26
 VW metal2 [SIN 1 [COL 1 0]] [expr {$yS+3.75}] [expr {$yS+4.45}] 0.26
-V1 [SIN 1 [COL 1 0]] [expr {$yS+3.75}]
+MC [SIN 1 [COL 1 0]] [expr {$yS+3.75}]; V1 [SIN 1 [COL 1 0]] [expr {$yS+3.75}]
 # XMPX2's gate (right pad) to out_p (XMPX1's inner stripe): met1 through the centre
 H metal1 -0.07 [expr {[COL 1 0]+0.51}] [expr {$yS+4.32}] 0.23
 VW metal1 0 [expr {$yS+2.9}] [expr {$yS+4.435}]
 H metal1 [expr {[SIN -1 [COL -1 0]]-0.115}] 0.07 [expr {$yS+3.0}] 0.2
+MC [SIN -1 [COL -1 0]] [expr {$yS+3.0}]
 
 # ======================= band-bit inverters =======================
 # inverter k: pfet at the p side's column 2+k (source VDD outer, drain pb_k inner), nfet at the n side's column

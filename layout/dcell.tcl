@@ -159,117 +159,137 @@ VW metal1 $XL 23.7 33.5    ;# VDD spine
 VW metal1 $XR 0.1 33.5     ;# VSS spine
 
 # ======================= p rows (both sides) =======================
+# Distances u from x = 0 (x = s u, s = -1 the p side, +1 the n side). Four slots a side, each a group of generator
+# cells at a 0.44 um pitch that share their facing stripes (the diffusion of neighbours overlaps on the shared
+# stripe), so that two loads share one drain: B0 (u = 0.6, two cells: VDD out VDD; the latch above, flipped: VDD at
+# 0.745, out at 1.185), p0 (u = 2.07, one cell: sp0 out), p1 (u = 3.1, two: sp1 out sp1), p2 (u = 4.57, four: sp2
+# out sp2 out sp2). The switches above are cut the same way (sp VDD sp ...), their stripes over the loads' stripes.
+# A group's gate contacts (0.44 um apart) are merged into one poly and li strip: they are one net.
+proc XD {s u} { expr {$s < 0 ? -$u-0.73 : $u} }
+proc XU {s u} { expr {$s*$u} }
+# a strip of poly and li over a group's gate contacts at distances g1 .. g2 (top = 1: above the diffusion at y)
+proc PADS {s g1 g2 y top} {
+    set x1 [XU $s [expr {$g1-0.165}]] ;  set x2 [XU $s [expr {$g2+0.165}]]
+    if {$x1 > $x2} { set t $x1; set x1 $x2; set x2 $t }
+    if {$top} {
+        R poly $x1 [expr {$y+0.155}] $x2 [expr {$y+0.485}]
+        R locali $x1 [expr {$y+0.235}] $x2 [expr {$y+0.405}]
+    } else {
+        R poly $x1 [expr {$y-0.485}] $x2 [expr {$y-0.155}]
+        R locali $x1 [expr {$y-0.405}] $x2 [expr {$y-0.235}]
+    }
+}
+# a met1 bar over gate contacts at distances g1 .. g2, centred on y
+proc GBAR {s g1 g2 y} {
+    H metal1 [XU $s [expr {$g1-0.145}]] [XU $s [expr {$g2+0.145}]] $y 0.23
+}
+set uB0 0.6 ;  set uP0 2.07 ;  set uP1 3.1 ;  set uP2 4.57
+set ysc [expr {$yL+0.7}]                    ;# the loads' source contacts
+set yg [expr {$yS+1.8+0.32}]                ;# the switches' gate bars
 foreach s {-1 1} sd {p n} {
-    # --- switch row: latch at column 0, slice switches at columns 2..8 (source VDD outer, drain inner) ---
-    set xd [COL $s 0]
-    DEV XMPX[expr {$s<0?1:2}] p 4 0.15 $xd $yS 0 1 0   ;# stripes li, contacts at the joins and the cross wire
-    set sw {2 0 3 1 4 1 5 2 6 2 7 2 8 2}
-    foreach {c k} $sw {
-        DEV XMPS${k}${sd}_$c p 1.8 0.15 [COL $s $c] $yS
+    set P [expr {$s<0?1:2}]
+    # --- switch row: latch (W = 4, li stripes), slice switches (W = 1.8 units) ---
+    DEV XMPX$P p 4 0.15 [XD $s $uB0] $yS 0 1 0
+    DEV XMPS0$sd p 1.8 0.15 [XD $s $uP0] $yS
+    foreach i {0 1} { DEV XMPS1${sd}_$i p 1.8 0.15 [XD $s [expr {$uP1+0.44*$i}]] $yS }
+    foreach i {0 1 2 3} { DEV XMPS2${sd}_$i p 1.8 0.15 [XD $s [expr {$uP2+0.44*$i}]] $yS }
+    # --- load row (W = 0.9 units, li stripes, gate contacts below) ---
+    foreach i {0 1} { DEV XMPL${P}_$i p 0.9 0.15 [XD $s [expr {$uB0+0.44*$i}]] $yL 1 1 0 }
+    DEV XMPL0$sd p 0.9 0.15 [XD $s $uP0] $yL 1 1 0
+    foreach i {0 1} { DEV XMPL1${sd}_$i p 0.9 0.15 [XD $s [expr {$uP1+0.44*$i}]] $yL 1 1 0 }
+    foreach i {0 1 2 3} { DEV XMPL2${sd}_$i p 0.9 0.15 [XD $s [expr {$uP2+0.44*$i}]] $yL 1 1 0 }
+    # merged gate contacts: loads (below) and switches (above)
+    PADS $s 0.965 1.405 $yL 0
+    PADS $s 3.465 3.905 $yL 0
+    PADS $s 4.935 6.255 $yL 0
+    PADS $s 3.465 3.905 [expr {$yS+1.8}] 1
+    PADS $s 4.935 6.255 [expr {$yS+1.8}] 1
+    # --- B0 and the latch: VDD stripes (0.745 joined to the latch's, 1.625 up to the VDD track), the shared drain
+    # (1.185) up to the latch's drain ---
+    MC [XU $s 0.745] $ysc ;  MC [XU $s 0.745] [expr {$yS+0.25}]
+    S [XU $s 0.745] [expr {$ysc-0.145}] [expr {$yS+0.395}]
+    MC [XU $s 1.625] $ysc
+    S [XU $s 1.625] [expr {$ysc-0.145}] [expr {$yS+0.41}]
+    MC [XU $s 1.185] [expr {$yL+0.45}] ;  MC [XU $s 1.185] [expr {$yS+0.2}]
+    S [XU $s 1.185] [expr {$yL+0.305}] [expr {$yS+0.345}]
+    # --- slices: each switch's sp stripe joined to the load's sp stripe under it ---
+    foreach u {2.215 3.245 4.125 4.715 5.595 6.475} {
+        MC [XU $s $u] $ysc
+        S [XU $s $u] [expr {$ysc-0.145}] $yS
     }
-    # --- load row: B0 loads at columns 0, 1 (source VDD outer, drain inner), slice loads at 2..8 (source inner) ---
-    # loads' stripes are li alone: the source's contact at its top, the drain on li to its gate contact
-    DEV XMPL[expr {$s<0?1:2}]a p 0.9 0.15 [COL $s 0] $yL 1 1 0
-    DEV XMPL[expr {$s<0?1:2}]b p 0.9 0.15 [COL $s 1] $yL 1 1 0
-    foreach {c k} $sw {
-        DEV XMPL${k}${sd}_$c p 0.9 0.15 [COL $s $c] $yL 1 1 0
+    # --- diode loads: each drain stripe down on li onto the gate contacts under it ---
+    foreach u {1.185 3.685 5.155 6.035} {
+        R locali [expr {[XU $s $u]-0.085}] [expr {$yL-0.405}] [expr {[XU $s $u]+0.085}] $yL
     }
-    set ysc [expr {$yL+0.7}]
-    # latch and B0a: VDD stripes and out stripes joined across the gap between the rows
-    MC [SOUT $s [COL $s 0]] $ysc
-    MC [SOUT $s [COL $s 0]] [expr {$yS+0.25}]
-    MC [SIN $s [COL $s 0]] [expr {$yS+0.2}]
-    S [SOUT $s [COL $s 0]] [expr {$ysc-0.145}] [expr {$yS+0.395}]
-    S [SIN $s [COL $s 0]] [expr {$yL+0.45}] [expr {$yS+0.345}]
-    # B0b: VDD stripe up to the VDD track (no switch above it)
-    MC [SOUT $s [COL $s 1]] $ysc
-    S [SOUT $s [COL $s 1]] [expr {$ysc-0.145}] [expr {$yS+0.41}]
-    # slices: each switch's drain joined to its load's source (inner stripes)
-    foreach {c k} $sw {
-        MC [SIN $s [COL $s $c]] $ysc
-        S [SIN $s [COL $s $c]] [expr {$ysc-0.145}] $yS
-    }
-    # diode loads: each load's drain stripe continued down on li onto its own gate contact
-    foreach c {0 1} { LJ [SIN $s [COL $s $c]] [COL $s $c] $yL }
-    foreach {c k} $sw { LJ [SOUT $s [COL $s $c]] [COL $s $c] $yL }
-    # --- tracks over the switch row: VDD (sources), sp1 / sn1 (columns 3, 4), sp2 / sn2 (columns 5..8) ---
-    V1 [SOUT $s [COL $s 0]] [expr {$yS+0.25}]
-    V1 [SOUT $s [COL $s 1]] [expr {$yS+0.25}]
-    foreach {c k} $sw { V1 [SOUT $s [COL $s $c]] [expr {$yS+0.25}] }
-    foreach c {3 4} { V1 [SIN $s [COL $s $c]] [expr {$yS+0.71}] }
-    H metal2 [SIN $s [COL $s 3]] [SIN $s [COL $s 4]] [expr {$yS+0.71}]
-    foreach c {5 6 7 8} { V1 [SIN $s [COL $s $c]] [expr {$yS+1.17}] }
-    H metal2 [SIN $s [COL $s 5]] [SIN $s [COL $s 8]] [expr {$yS+1.17}]
-    # --- out bar under the load row: a met1 bar through the loads' gate contacts, which their drains reach on li
-    # (out_p on the p side, out_n on the n side); B0a's drain also up to the latch's drain (the join above) ---
-    MC [SIN $s [COL $s 0]] [expr {$yL+0.45}]
-    set xb1 [expr {[PADX [COL $s 0]]-0.145*$s}]
-    set xb2 [expr {[PADX [COL $s 8]]+0.145*$s}]
-    R metal1 [expr {min($xb1,$xb2)}] [expr {$yL-0.495}] [expr {max($xb1,$xb2)}] [expr {$yL-0.205}]
-    # --- switch gates: pb1 bar over columns 3, 4; pb2 bar over columns 5..8 with its riser at column 5 ---
-    set yg [expr {$yS+1.8+0.32}]
-    BAR [COL $s 3] [COL $s 4] $yg
-    BAR [COL $s 5] [COL $s 8] $yg
-    VW metal1 [PADX [COL $s 5]] [expr {$yS+2.005}] [expr {$yS+3.27+0.16}] 0.26
-    V1 [PADX [COL $s 5]] [expr {$yS+3.27}]
+    LJ [XU $s 2.655] [XD $s $uP0] $yL
+    # --- out bar: a met1 bar through the loads' gate contacts (out_p on the p side, out_n on the n side) ---
+    GBAR $s 0.965 6.255 [expr {$yL-0.32}]
+    # --- tracks over the switch row: VDD (sources), sp1 / sn1, sp2 / sn2 ---
+    foreach u {0.745 1.625 2.655 3.685 5.155 6.035} { V1 [XU $s $u] [expr {$yS+0.25}] }
+    foreach u {3.245 4.125} { V1 [XU $s $u] [expr {$yS+0.71}] }
+    H metal2 [XU $s 3.245] [XU $s 4.125] [expr {$yS+0.71}]
+    foreach u {4.715 5.595 6.475} { V1 [XU $s $u] [expr {$yS+1.17}] }
+    H metal2 [XU $s 4.715] [XU $s 6.475] [expr {$yS+1.17}]
+    # --- switch gates: pb1 bar over the p1 pair, pb2 bar over the p2 group with its riser at its first gate ---
+    GBAR $s 3.465 3.905 $yg
+    GBAR $s 4.935 6.255 $yg
+    VW metal1 [XU $s 4.935] [expr {$yS+2.005}] [expr {$yS+3.27+0.16}] 0.26
+    V1 [XU $s 4.935] [expr {$yS+3.27}]
 }
 # VDD track over the switch row, across both sides, to the VDD spine
-H metal2 $XL [SOUT 1 [COL 1 8]] [expr {$yS+0.25}]
+H metal2 $XL [XU 1 6.035] [expr {$yS+0.25}]
 V1 $XL [expr {$yS+0.25}]
 
-# ---- latch cross wiring in the centre gap ----
-# XMPX1's gate (left pad) to out_n (XMPX2's inner stripe): met2
-V1 [PADX [COL -1 0]] [expr {$yS+4.32}]
-H metal2 [expr {[PADX [COL -1 0]]-0.16}] [expr {[SIN 1 [COL 1 0]]+0.13}] [expr {$yS+4.32}] 0.26
-VW metal2 [SIN 1 [COL 1 0]] [expr {$yS+3.75}] [expr {$yS+4.45}] 0.26
-MC [SIN 1 [COL 1 0]] [expr {$yS+3.75}]; V1 [SIN 1 [COL 1 0]] [expr {$yS+3.75}]
-# XMPX2's gate (right pad) to out_p (XMPX1's inner stripe): met1 through the centre
-H metal1 -0.07 [expr {[COL 1 0]+0.51}] [expr {$yS+4.32}] 0.23
+# ---- latch cross wiring (the latch flipped: each drain is its outer stripe at u = 1.185) ----
+# XMPX1's gate (left contact) to out_n (XMPX2's outer stripe): met2 at the contacts' height, down onto the stripe
+V1 -0.965 [expr {$yS+4.32}]
+H metal2 -1.125 1.315 [expr {$yS+4.32}] 0.26
+VW metal2 1.185 [expr {$yS+3.75}] [expr {$yS+4.45}] 0.26
+MC 1.185 [expr {$yS+3.75}]; V1 1.185 [expr {$yS+3.75}]
+# XMPX2's gate (right contact) to out_p (XMPX1's outer stripe): met1 through the centre
+H metal1 -0.07 1.11 [expr {$yS+4.32}] 0.23
 VW metal1 0 [expr {$yS+2.9}] [expr {$yS+4.435}]
-H metal1 [expr {[SIN -1 [COL -1 0]]-0.115}] 0.07 [expr {$yS+3.0}] 0.2
-MC [SIN -1 [COL -1 0]] [expr {$yS+3.0}]
+H metal1 -1.30 0.07 [expr {$yS+3.0}] 0.2
+MC -1.185 [expr {$yS+3.0}]
 
 # ======================= band-bit inverters =======================
-# inverter k: pfet at the p side's column 2+k (source VDD outer, drain pb_k inner), nfet at the n side's column
-# 2+k (source VSS outer, drain pb_k inner); gate p_k on top
+# inverter k: pfet on the p side, nfet mirrored on the n side, at u = 2.29, 3.32, 4.35 (source VDD / VSS outer,
+# drain pb_k inner, gate p_k on top); drains k = 0, 1 straight down onto their slice switch's gate contact
+set uinv {2.29 3.32 4.35}
 foreach k {0 1 2} {
-    set c [expr {2+$k}]
-    DEV XIN${k}_p p 0.42 0.15 [COL -1 $c] $yI
-    DEV XIN${k}_n n 0.42 0.15 [COL 1 $c] $yI
+    set u [lindex $uinv $k]
+    DEV XIN${k}_p p 0.42 0.15 [XD -1 $u] $yI
+    DEV XIN${k}_n n 0.42 0.15 [XD 1 $u] $yI
     foreach s {-1 1} {
-        set xd [COL $s $c]
         # source down to the VDD / VSS line
-        S [SOUT $s $xd] [expr {$yS+4.2-0.16}] $yI
-        V1 [SOUT $s $xd] [expr {$yS+4.2}]
-        # drain down to the pb_k line (k = 0, 1: onto the column's switch gate contact, k = 2: to the line only)
+        S [XU $s [expr {$u+0.585}]] [expr {$yS+4.2-0.16}] $yI
+        V1 [XU $s [expr {$u+0.585}]] [expr {$yS+4.2}]
+        # drain down to the pb_k line (k = 0, 1: onto the slice switch's gate contact, k = 2: to the line only)
         set ypb [expr {$yS+2.35+0.46*$k}]
-        if {$k < 2} {
-            S [SIN $s $xd] [expr {$yS+2.005}] $yI
-        } else {
-            S [SIN $s $xd] [expr {$ypb-0.16}] $yI
-        }
-        V1 [SIN $s $xd] $ypb
+        set xdr [XU $s [expr {$u+0.145}]]
+        if {$k < 2} { S $xdr [expr {$yS+2.005}] $yI } else { S $xdr [expr {$ypb-0.16}] $yI }
+        V1 $xdr $ypb
     }
 }
-H metal2 $XL [SOUT -1 [COL -1 2]] [expr {$yS+4.2}]    ;# VDD line of the inverter pfets
+H metal2 $XL [XU -1 2.875] [expr {$yS+4.2}]    ;# VDD line of the inverter pfets
 V1 $XL [expr {$yS+4.2}]
-H metal2 [SOUT 1 [COL 1 2]] $XR [expr {$yS+4.2}]      ;# VSS line of the inverter nfets
+H metal2 [XU 1 2.875] $XR [expr {$yS+4.2}]     ;# VSS line of the inverter nfets
 V1 $XR [expr {$yS+4.2}]
 # pb lines over both sides
-H metal2 [SIN -1 [COL -1 2]] [SIN 1 [COL 1 2]] [expr {$yS+2.35}]
-H metal2 [SIN -1 [COL -1 3]] [SIN 1 [COL 1 3]] [expr {$yS+2.81}]
-H metal2 [PADX [COL -1 5]] [PADX [COL 1 5]] [expr {$yS+3.27}]
+H metal2 -2.435 2.435 [expr {$yS+2.35}]
+H metal2 -3.465 3.465 [expr {$yS+2.81}]
+H metal2 -4.935 4.935 [expr {$yS+3.27}] 0.26   ;# as wide as the vias on it (the drain and riser vias 0.44 apart)
 # p_k lines: pfet and nfet gate contacts joined (p0 at the contacts, p1 and p2 on risers), out to the right edge
 set xpv {10.6 11.3 12.0}
 foreach k {0 1 2} {
-    set c [expr {2+$k}]
+    set ug [expr {[lindex $uinv $k]+0.365}]
     set yk [expr {$yI+0.75+0.46*$k}]
     foreach s {-1 1} {
-        set x [PADX [COL $s $c]]
+        set x [XU $s $ug]
         if {$k > 0} { VW metal1 $x [expr {$yI+0.58}] [expr {$yk+0.16}] 0.26 }
         V1 $x $yk
     }
-    H metal2 [PADX [COL -1 $c]] [expr {[lindex $xpv $k]+0.185}] $yk 0.26
+    H metal2 [XU -1 $ug] [expr {[lindex $xpv $k]+0.185}] $yk 0.26
     V2 [lindex $xpv $k] $yk
 }
 

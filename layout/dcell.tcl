@@ -64,7 +64,7 @@ proc S {x y1 y2} { VW metal1 $x $y1 $y2 0.23 }
 # pad (MC) only where a wire lands: less metal on the fast nets (outputs, tail node, legs)
 proc DEV {name type w l xd yd {bot 0} {nf 1} {via 100}} {
     if {$type eq "n"} {
-        set dx 0; set dy 0.13
+        set dx 0; set dy [expr {$bot ? 0.44 : 0.13}]
     } elseif {$bot} {
         set dx 0.18; set dy 0.5
     } else {
@@ -106,8 +106,8 @@ proc PADX {xd} { expr {$xd+0.365} }
 proc COL {s c} { expr {$s < 0 ? -(0.6+$c)-0.73 : 0.6+$c} }
 
 # ---- rows (diffusion bottoms) ----
-set yT3 2.6 ;  set yT2 6.2 ;  set yT1 9.8     ;# tail unit rows
-set yW 11.6                                 ;# tail switches (W = 3)
+set yT3 4.6 ;  set yT2 8.2 ;  set yT1 11.8    ;# tail unit rows
+set yW 13.6                                 ;# tail switches (W = 3)
 set yP 17.2                                 ;# input pair (W = 4)
 set yL 24.7                                 ;# loads (W = 0.9, gate contact below)
 set yS 26.2                                 ;# switches (W = 1.8) and latch (W = 4)
@@ -152,11 +152,11 @@ NTAPL -9.97 9.5 23.6       ;# well tie under the load row (VDD; li, met1 only at
 NTAP -9.97 1.5 33.1        ;# well tie over the inverter pfets (VDD)
 PTAP -9.5 9.97 22.5        ;# substrate tie over the input pair (VSS)
 PTAP 2.3 9.97 33.1         ;# substrate tie over the inverter nfets (VSS)
-PTAP -8.4 9.97 0.0         ;# substrate tie under the tail rows (VSS)
-PTAPV 9.65 10.15 0.0 23.0  ;# substrate tie beside the tail rows, tail switches and pair, right (VSS, under the spine)
-PTAPV -8.4 -7.9 0.0 23.0   ;# the same on the left
+PTAP -8.4 9.97 2.0         ;# substrate tie under the tail rows (VSS)
+PTAPV 9.65 10.15 2.0 23.0  ;# substrate tie beside the tail rows, tail switches and pair, right (VSS, under the spine)
+PTAPV -8.4 -7.9 2.0 23.0   ;# the same on the left
 VW metal1 $XL 23.7 33.5    ;# VDD spine
-VW metal1 $XR 0.1 33.5     ;# VSS spine
+VW metal1 $XR 2.1 33.5     ;# VSS spine
 
 # ======================= p rows (both sides) =======================
 # Distances u from x = 0 (x = s u, s = -1 the p side, +1 the n side). Four slots a side, each a group of generator
@@ -294,32 +294,44 @@ foreach k {0 1 2} {
 }
 
 # ======================= input pair =======================
-# A = XMN1 (gate in_p, drain out_n) at x = -1.5 and +1.5; B = XMN2 (gate in_n, drain out_p) at -0.5 and +0.5.
-# A's drain is its outer stripe, B's its inner stripe; sources (cs) the others.
-# Stripes are li alone, with one contact each at its track (li at most 3.5 um from its contact)
-foreach x {-1.5 1.5} n {a b} { DEV XMN1$n n 4 0.15 [expr {$x-0.365}] $yP 0 1 0 }
-foreach x {-0.5 0.5} n {a b} { DEV XMN2$n n 4 0.15 [expr {$x-0.365}] $yP 0 1 0 }
-set ycs [expr {$yP+0.5}] ;  set yon [expr {$yP+3.0}] ;  set yop [expr {$yP+3.5}]
-foreach x {-1.28 -0.72 0.72 1.28} { MC $x $ycs; V1 $x $ycs }
-H metal2 -1.28 1.28 $ycs
-foreach x {-1.72 1.72} { MC $x $yon; V1 $x $yon }
-foreach x {-0.28 0.28} { MC $x $yop; V1 $x $yop }
-# out wires: each side's out bar under the load row down a met2 run at x = -1 / +1 to the pair; out_p's pair
-# track joins B's two drains (x = -0.28, 0.28), out_n's A's two (x = -1.72, 1.72): no stub
-set yb [expr {$yL-0.35}]
-V1 -1.0 $yb ;  V1 1.0 $yb
-VW metal2 -1.0 $yb $yop 0.26
-VW metal2 1.0 $yb $yon 0.26
-H metal2 -1.13 0.44 $yop
-H metal2 -1.88 1.88 $yon
-# gates: in_n bar over B's contacts, in_p over A's contacts on risers, in_n up on met2
-set ypg [expr {$yP+4.275}]
-H metal1 -0.645 0.645 $ypg 0.23
-foreach x {-1.5 1.5} { VW metal1 $x [expr {$yP+4.16}] [expr {$yP+5.15}] 0.29 }
-H metal1 -1.645 1.645 [expr {$yP+5.05}] 0.2
-VW metal1 0 $ypg [expr {$yP+4.6}] 0.26
-V1 0 [expr {$yP+4.6}]
-VW metal2 0 [expr {$yP+4.6}] [expr {$yP+6.2}] 0.26
+# A = XMN1 (gate in_p, drain out_n), B = XMN2 (gate in_n, drain out_p), as A B B A about x = 0 (common centroid);
+# each of the four a pair of W = 2 cells that share their drain (cs out cs), gate contacts below the diffusion.
+# The pair sits just under the substrate tie, its out tracks at the top (short runs up to the out bars), the cs
+# track at the bottom; stripes are li alone with one contact each at its track.
+set yP2 [expr {$yP+2.9}]                     ;# diffusion 20.1 .. 22.1
+set ytop [expr {$yP2+2.0}]
+foreach {nm x0} {XMN1a -2.79 XMN2a -1.32 XMN2b 0.15 XMN1b 1.62} {
+    DEV ${nm}_0 n 2 0.15 $x0 $yP2 1 1 0
+    DEV ${nm}_1 n 2 0.15 [expr {$x0+0.44}] $yP2 1 1 0
+}
+set ycs [expr {$yP2+0.35}] ;  set yon [expr {$ytop-0.85}] ;  set yop [expr {$ytop-0.35}]
+foreach x {-2.645 -1.765 -1.175 -0.295 0.295 1.175 1.765 2.645} { MC $x $ycs; V1 $x $ycs }
+H metal2 -2.645 2.645 $ycs
+foreach x {-2.205 2.205} { MC $x $yon; V1 $x $yon }
+foreach x {-0.735 0.735} { MC $x $yop; V1 $x $yop }
+# out wires: each side's out bar under the load row down a met2 run at x = -1.2 / +1.2 to its pair track
+set yb [expr {$yL-0.32}]
+V1 -1.2 $yb ;  V1 1.2 $yb
+VW metal2 -1.2 $yb $yop 0.26
+VW metal2 1.2 $yb $yon 0.26
+H metal2 -1.33 0.735 $yop
+H metal2 -2.205 2.205 $yon
+# gates: B's four contacts one poly and li strip (in_n, with its via at x = 0); A's contacts merged a device,
+# each device's strip down on met1 to the in_p bar under the pair
+set ypc [expr {$yP2-0.275}]
+R poly -1.12 [expr {$yP2-0.44}] 1.12 [expr {$yP2-0.11}]
+R locali -1.12 [expr {$yP2-0.36}] 1.12 [expr {$yP2-0.19}]
+foreach x {-2.205 2.205} {
+    R poly [expr {$x-0.385}] [expr {$yP2-0.44}] [expr {$x+0.385}] [expr {$yP2-0.11}]
+    R locali [expr {$x-0.385}] [expr {$yP2-0.36}] [expr {$x+0.385}] [expr {$yP2-0.19}]
+    R metal1 [expr {$x-0.365}] [expr {$ypc-0.115}] [expr {$x+0.365}] [expr {$ypc+0.115}]
+    VW metal1 $x [expr {$ypc-0.6}] $ypc 0.23
+}
+set yip [expr {$ypc-0.6}]
+H metal1 -2.32 2.32 $yip 0.23
+MC 0 $ypc ;  V1 0 $ypc
+# B's own contacts' met1 grown to the least met1 area
+foreach x {-0.955 -0.515 0.515 0.955} { R metal1 [expr {$x-0.145}] [expr {$yP2-0.45}] [expr {$x+0.145}] [expr {$yP2-0.16}] }
 # cs down to the tail switches on met3 (a jog to x = -0.72 over the switch row)
 V2 0 $ycs
 VW metal3 0 [expr {$yW+3.2}] $ycs 0.33
@@ -401,17 +413,17 @@ proc PORT {name idx layer x y} {
     label $name c $layer
     port make $idx
 }
-PORT in_p  1 metal1 -1.0 [expr {$yP+5.05}]
-PORT in_n  2 metal2 0 [expr {$yP+6.0}]
-PORT out_p 3 metal2 -1.0 [expr {$yP+4.5}]
-PORT out_n 4 metal2 1.0 [expr {$yP+4.5}]
+PORT in_p  1 metal1 -1.0 $yip
+PORT in_n  2 metal2 0 $ypc
+PORT out_p 3 metal2 -1.2 23.5
+PORT out_n 4 metal2 1.2 23.5
 PORT vc    5 metal1 -7.53 [expr {$yT2+0.5}]
 PORT p2    6 metal3 [lindex $xpv 2] 25.0
 PORT p1    7 metal3 [lindex $xpv 1] 25.0
 PORT p0    8 metal3 [lindex $xpv 0] 25.0
 PORT en    9 metal2 9.3 $ygt(en)
 PORT VDD  10 metal1 $XL 28.0
-PORT VSS  11 metal1 $XR 5.0
+PORT VSS  11 metal1 $XR 7.0
 
 select top cell
 gds write dcell.gds

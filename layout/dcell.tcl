@@ -110,7 +110,7 @@ set yT3 4.6 ;  set yT2 8.2 ;  set yT1 11.8    ;# tail unit rows
 set yW 13.6                                 ;# tail switches (W = 3)
 set yP 17.2                                 ;# input pair (W = 4)
 set yL 24.7                                 ;# loads (W = 0.9, gate contact below)
-set yS 26.2                                 ;# switches (W = 1.8) and latch (W = 4)
+set yS 26.2                                 ;# switches (W = 1.8) and latch (W = 2 x 2)
 set yI 31.1                                 ;# band-bit inverters (W = 0.42)
 set XL -9.9 ;  set XR 9.9                   ;# VDD spine (left), VSS spine (right)
 
@@ -161,8 +161,8 @@ VW metal1 $XR 2.1 33.5     ;# VSS spine
 # ======================= p rows (both sides) =======================
 # Distances u from x = 0 (x = s u, s = -1 the p side, +1 the n side). Four slots a side, each a group of generator
 # cells at a 0.44 um pitch that share their facing stripes (the diffusion of neighbours overlaps on the shared
-# stripe), so that two loads share one drain: B0 (u = 0.6, two cells: VDD out VDD; the latch above, flipped: VDD at
-# 0.745, out at 1.185), p0 (u = 2.07, one cell: sp0 out), p1 (u = 3.1, two: sp1 out sp1), p2 (u = 4.57, four: sp2
+# stripe), so that two loads share one drain: B0 (u = 0.6, two cells: VDD out VDD; the latch above cut the same
+# way, two W = 2 cells), p0 (u = 2.07, one cell: sp0 out), p1 (u = 3.1, two: sp1 out sp1), p2 (u = 4.57, four: sp2
 # out sp2 out sp2). The switches above are cut the same way (sp VDD sp ...), their stripes over the loads' stripes.
 # A group's gate contacts (0.44 um apart) are merged into one poly and li strip: they are one net.
 proc XD {s u} { expr {$s < 0 ? -$u-0.73 : $u} }
@@ -189,7 +189,7 @@ set yg [expr {$yS+1.8+0.32}]                ;# the switches' gate bars
 foreach s {-1 1} sd {p n} {
     set P [expr {$s<0?1:2}]
     # --- switch row: latch (W = 4, li stripes), slice switches (W = 1.8 units) ---
-    DEV XMPX$P p 4 0.15 [XD $s $uB0] $yS 0 1 0
+    foreach i {0 1} { DEV XMPX${P}_$i p 2 0.15 [XD $s [expr {$uB0+0.44*$i}]] $yS 0 1 0 }
     DEV XMPS0$sd p 1.8 0.15 [XD $s $uP0] $yS
     foreach i {0 1} { DEV XMPS1${sd}_$i p 1.8 0.15 [XD $s [expr {$uP1+0.44*$i}]] $yS }
     foreach i {0 1 2 3} { DEV XMPS2${sd}_$i p 1.8 0.15 [XD $s [expr {$uP2+0.44*$i}]] $yS }
@@ -203,12 +203,14 @@ foreach s {-1 1} sd {p n} {
     PADS $s 3.465 3.905 $yL 0
     PADS $s 4.935 6.255 $yL 0
     PADS $s 3.465 3.905 [expr {$yS+1.8}] 1
+    PADS $s 0.965 1.405 [expr {$yS+2.0}] 1
+    R metal1 [expr {[XU $s 1.405]-0.145}] [expr {$yS+2.205}] [expr {[XU $s 1.405]+0.145}] [expr {$yS+2.495}]  ;# least area
     PADS $s 4.935 6.255 [expr {$yS+1.8}] 1
     # --- B0 and the latch: VDD stripes (0.745 joined to the latch's, 1.625 up to the VDD track), the shared drain
     # (1.185) up to the latch's drain ---
     MC [XU $s 0.745] $ysc ;  MC [XU $s 0.745] [expr {$yS+0.25}]
     S [XU $s 0.745] [expr {$ysc-0.145}] [expr {$yS+0.395}]
-    MC [XU $s 1.625] $ysc
+    MC [XU $s 1.625] $ysc ;  MC [XU $s 1.625] [expr {$yS+0.25}]
     S [XU $s 1.625] [expr {$ysc-0.145}] [expr {$yS+0.41}]
     MC [XU $s 1.185] [expr {$yL+0.45}] ;  MC [XU $s 1.185] [expr {$yS+0.2}]
     S [XU $s 1.185] [expr {$yL+0.305}] [expr {$yS+0.345}]
@@ -233,24 +235,24 @@ foreach s {-1 1} sd {p n} {
     # --- switch gates: pb1 bar over the p1 pair, pb2 bar over the p2 group with its riser at its first gate ---
     GBAR $s 3.465 3.905 $yg
     GBAR $s 4.935 6.255 $yg
-    VW metal1 [XU $s 4.935] [expr {$yS+2.005}] [expr {$yS+3.27+0.16}] 0.26
-    V1 [XU $s 4.935] [expr {$yS+3.27}]
+    VW metal1 [XU $s 4.935] [expr {$yS+2.005}] [expr {$yS+3.72+0.16}] 0.26
+    V1 [XU $s 4.935] [expr {$yS+3.72}]
 }
 # VDD track over the switch row, across both sides, to the VDD spine
 H metal2 $XL [XU 1 6.035] [expr {$yS+0.25}]
 V1 $XL [expr {$yS+0.25}]
 
-# ---- latch cross wiring (the latch flipped: each drain is its outer stripe at u = 1.185) ----
-# XMPX1's gate (left contact) to out_n (XMPX2's outer stripe): met2 at the contacts' height, down onto the stripe
-V1 -0.965 [expr {$yS+4.32}]
-H metal2 -1.125 1.315 [expr {$yS+4.32}] 0.26
-VW metal2 1.185 [expr {$yS+3.75}] [expr {$yS+4.45}] 0.26
-MC 1.185 [expr {$yS+3.75}]; V1 1.185 [expr {$yS+3.75}]
-# XMPX2's gate (right contact) to out_p (XMPX1's outer stripe): met1 through the centre
-H metal1 -0.07 1.11 [expr {$yS+4.32}] 0.23
-VW metal1 0 [expr {$yS+2.9}] [expr {$yS+4.435}]
-H metal1 -1.30 0.07 [expr {$yS+3.0}] 0.2
-MC -1.185 [expr {$yS+3.0}]
+# ---- latch cross wiring (each latch drain is its shared middle stripe at u = 1.185) ----
+# XMPX1's gate (left contacts) to out_n (XMPX2's drain): met2 at the contacts' height, down onto the stripe
+V1 -0.965 [expr {$yS+2.32}]
+H metal2 -1.125 1.315 [expr {$yS+2.32}] 0.26
+VW metal2 1.185 [expr {$yS+1.75}] [expr {$yS+2.45}] 0.26
+MC 1.185 [expr {$yS+1.75}]; V1 1.185 [expr {$yS+1.75}]
+# XMPX2's gate (right contacts) to out_p (XMPX1's drain): met1 through the centre
+H metal1 -0.07 1.11 [expr {$yS+2.32}] 0.23
+VW metal1 0 [expr {$yS+0.9}] [expr {$yS+2.435}]
+H metal1 -1.30 0.07 [expr {$yS+1.0}] 0.2
+MC -1.185 [expr {$yS+1.0}]
 
 # ======================= band-bit inverters =======================
 # inverter k: pfet on the p side, nfet mirrored on the n side, at u = 2.29, 3.32, 4.35 (source VDD / VSS outer,
@@ -265,7 +267,7 @@ foreach k {0 1 2} {
         S [XU $s [expr {$u+0.585}]] [expr {$yS+4.2-0.16}] $yI
         V1 [XU $s [expr {$u+0.585}]] [expr {$yS+4.2}]
         # drain down to the pb_k line (k = 0, 1: onto the slice switch's gate contact, k = 2: to the line only)
-        set ypb [expr {$yS+2.35+0.46*$k}]
+        set ypb [expr {$yS+2.8+0.46*$k}]
         set xdr [XU $s [expr {$u+0.145}]]
         if {$k < 2} { S $xdr [expr {$yS+2.005}] $yI } else { S $xdr [expr {$ypb-0.16}] $yI }
         V1 $xdr $ypb
@@ -276,9 +278,9 @@ V1 $XL [expr {$yS+4.2}]
 H metal2 [XU 1 2.875] $XR [expr {$yS+4.2}]     ;# VSS line of the inverter nfets
 V1 $XR [expr {$yS+4.2}]
 # pb lines over both sides
-H metal2 -2.435 2.435 [expr {$yS+2.35}]
-H metal2 -3.465 3.465 [expr {$yS+2.81}]
-H metal2 -4.935 4.935 [expr {$yS+3.27}] 0.26   ;# as wide as the vias on it (the drain and riser vias 0.44 apart)
+H metal2 -2.435 2.435 [expr {$yS+2.8}]
+H metal2 -3.465 3.465 [expr {$yS+3.26}]
+H metal2 -4.935 4.935 [expr {$yS+3.72}] 0.26   ;# as wide as the vias on it (the drain and riser vias 0.44 apart)
 # p_k lines: pfet and nfet gate contacts joined (p0 at the contacts, p1 and p2 on risers), out to the right edge
 set xpv {10.6 11.3 12.0}
 foreach k {0 1 2} {

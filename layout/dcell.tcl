@@ -379,19 +379,21 @@ foreach k {0 1 2} p {p0 p1 p2} {
 
 # ======================= tail unit rows =======================
 # three identical rows of 18 units (W = 1, L = 0.5), stripes j = 0..18 at x = -7.11 + 0.79 j:
-# sources (even j) on the VSS track over the row, drains (odd j) down to the leg tracks below the row
+# sources (even j) on the VSS track over the row, drains (odd j) down to the leg tracks below the row; stripes li
+# with one contact each (the source's at its VSS via, the drain's at the row's bottom)
 set dr {t2 tb t1 t2 t0 t2 t1 tb t2}
 array set dy {t2 0.45 tb 0.91 t1 1.37 t0 1.83}
 foreach yt [list $yT1 $yT2 $yT3] r {1 2 3} {
-    DEV XMT_row$r n 1 0.5 -7.255 $yt 0 18
+    DEV XMT_row$r n 1 0.5 -7.255 $yt 0 18 0
     for {set j 0} {$j <= 18} {incr j} {
         set x [expr {-7.11+0.79*$j}]
         if {$j % 2 == 0} {
-            V1 $x [expr {$yt+0.5}]
+            MC $x [expr {$yt+0.5}]; V1 $x [expr {$yt+0.5}]
         } else {
             set t [lindex $dr [expr {($j-1)/2}]]
             set y [expr {$yt-$dy($t)}]
-            S $x [expr {$y-0.16}] [expr {$yt+0.1}]
+            MC $x [expr {$yt+0.15}]
+            S $x [expr {$y-0.16}] [expr {$yt+0.295}]
             V1 $x $y
         }
     }

@@ -4,24 +4,29 @@
 #
 # Floorplan (y up; the p side, out_p, at x < 0 and the n side, out_n, its mirror image about x = 0):
 #   top      n-tap (VDD, left) and p-tap (VSS, right) rows; p2 p1 p0 lines
-#            band-bit inverters: their pfets at the p side's columns 2..4, their nfets mirrored on the n side
+#            band-bit inverters: pfets on the p side, nfets mirrored on the n side, each over its slice's switches
 #            pb0 pb1 pb2 lines over both sides; the latch's cross wiring in the centre gap
-#   nwell    switch row: latch XMPX1/XMPX2 (column 0), slice switches XMPS0/1/2 (columns 2..8, W = 1.8 units)
-#            load row:   B0 loads XMPL1/XMPL2 (columns 0, 1), slice loads XMPL0/1/2 (columns 2..8, W = 0.9 units),
-#                        each load under its own switch, joined stripe to stripe (sp0..sp2, sn0..sn2)
-#            n-tap row (VDD)
+#   nwell    switch row: latch XMPX1/XMPX2 (two W = 2 cells a side), slice switches XMPS0/1/2 (W = 1.8 units)
+#            load row:   B0 loads XMPL1/XMPL2 and slice loads XMPL0/1/2 (W = 0.9 units), each under its switch
+#                        and joined stripe to stripe (sp0..sp2, sn0..sn2); a met1 out bar through their gate contacts
+#            n-tap row (VDD, li)
 #   psub     p-tap row (VSS)
-#            input pair XMN1 (A) / XMN2 (B), W = 4 fingers as A B B A about x = 0 (common centroid)
+#            input pair XMN1 (A) / XMN2 (B) as A B B A about x = 0 (common centroid), each of the four two W = 2
+#            cells sharing their drain; out tracks at its top, cs at its bottom, gate contacts and in_p bar below
 #            tail switches XMS2 XMS2 XMS1 XMSB XMS0 XMSB XMS1 XMS2 XMS2 (W = 3 units), symmetric about x = 0
 #            three identical rows of 18 tail units (W = 1, L = 0.5, vc contacts joined on top); each row's nine
 #            drains are t2 tb t1 t2 t0 t2 t1 tb t2 (two units a drain), so every row holds a third of every leg
 #            (tb 4, t0 2, t1 4, t2 8 units) and each leg's centroid is the row's centre
 #            p-tap row (VSS)
-# Every device is a kit generator cell with one gate contact (nf = 1 at L = 0.15; nf = 18 at L = 0.5); a device
-# of m units is m copies (netgen merges them; the schematic keeps m = K, mult = K).
-# Wires: met1 stripes and bars, met2 tracks over the devices (horizontal), met2/met3 for the vertical runs (out_p and
-# out_n each one met2 run of equal length from the loads to the pair, away from other signals); VDD
-# spine (met1) on the left edge, VSS spine (met1) on the right edge, p0..p2 on met3 along the right edge.
+# Speed: the fast nets (out_p, out_n, cs, the legs) carry as little wiring and junction as the rows allow. Devices
+# on them have li stripes alone (the generator's met1 left off) with an mcon only where a wire lands; in the p rows
+# and the pair, neighbouring cells of one slice or device share a stripe (their diffusions overlap), so two loads,
+# two latch halves or two pair fingers share one drain, and the gate contacts of such a group are one poly and li
+# strip. Every device is a kit generator cell with one gate contact (nf = 1 at L = 0.15; nf = 18 at L = 0.5); a
+# device of m units is m cells (netgen merges them; the schematic keeps m = K, mult = K).
+# Wires: met2 tracks over the devices (horizontal), met2/met3 for the vertical runs (out_p and out_n each one met2
+# run from its out bar down to its pair track); VDD spine (met1) on the left edge, VSS spine (met1) on the right
+# edge, p0..p2 on met3 along the right edge.
 
 # start from an empty cell: a dcell.mag left by an earlier run would name generator cells that were never saved
 if {[file exists dcell.mag]} { file delete dcell.mag }
@@ -90,25 +95,14 @@ proc LJ {xs xd y} {
     # the gate contact's met1, alone now, grown to the least met1 area (0.29 x 0.29 um)
     R metal1 [expr {$xp-0.145}] [expr {$y-0.495}] [expr {$xp+0.145}] [expr {$y-0.205}]
 }
-# a met1 bar over the gate contacts of the devices at xa .. xb (diffusion left edges)
-proc BAR {xa xb y} {
-    set x1 [expr {min($xa,$xb)+0.22}]
-    set x2 [expr {max($xa,$xb)+0.51}]
-    H metal1 $x1 $x2 $y 0.23
-}
-# stripe centres of an nf = 1 device at xd: left and right; for a side s (-1 p side, +1 n side) inner and outer
+# stripe centres of an nf = 1 device at xd: left and right
 proc SL {xd} { expr {$xd+0.145} }
 proc SR {xd} { expr {$xd+0.585} }
-proc SIN {s xd} { expr {$s < 0 ? $xd+0.585 : $xd+0.145} }
-proc SOUT {s xd} { expr {$s < 0 ? $xd+0.145 : $xd+0.585} }
-proc PADX {xd} { expr {$xd+0.365} }
-# diffusion left edge of column c on side s (pitch 1 um, centre gap 1.2 um)
-proc COL {s c} { expr {$s < 0 ? -(0.6+$c)-0.73 : 0.6+$c} }
 
 # ---- rows (diffusion bottoms) ----
 set yT3 4.6 ;  set yT2 8.2 ;  set yT1 11.8    ;# tail unit rows
 set yW 13.6                                 ;# tail switches (W = 3)
-set yP 17.2                                 ;# input pair (W = 4)
+set yP 20.1                                 ;# input pair (W = 2 cells, gate contacts below)
 set yL 24.7                                 ;# loads (W = 0.9, gate contact below)
 set yS 26.2                                 ;# switches (W = 1.8) and latch (W = 2 x 2)
 set yI 31.1                                 ;# band-bit inverters (W = 0.42)
@@ -300,7 +294,7 @@ foreach k {0 1 2} {
 # each of the four a pair of W = 2 cells that share their drain (cs out cs), gate contacts below the diffusion.
 # The pair sits just under the substrate tie, its out tracks at the top (short runs up to the out bars), the cs
 # track at the bottom; stripes are li alone with one contact each at its track.
-set yP2 [expr {$yP+2.9}]                     ;# diffusion 20.1 .. 22.1
+set yP2 $yP
 set ytop [expr {$yP2+2.0}]
 foreach {nm x0} {XMN1a -2.79 XMN2a -1.32 XMN2b 0.15 XMN1b 1.62} {
     DEV ${nm}_0 n 2 0.15 $x0 $yP2 1 1 0

@@ -998,3 +998,44 @@ Each failure met while designing: what failed, its cause, its fix, and the run t
 - Fix: the script deletes its own dcell.mag before `load dcell` and no longer saves it (the GDS is what the build
   needs); two builds in a row then wrote the same GDS, and the extracted netlist equalled the one the stage runs of
   commit 2b71ff1 simulated.
+
+# Layout: dcell, compacted
+
+## DRC: met1 area of the loads' gate contacts once their drains reach them on li
+- Failed: with the diode loads' drain stripes joined to their gate contacts by li (the met1 stripe extension left
+  off), `signoff run signoff/ringcells.toml --only drc,lvs,pex` read 18 KLayout m1.6 and 54 Magic met1.6 errors
+  (met1 area under 0.083 um2) at the load row's gate contacts (y = 24.4); LVS matched.
+- Cause: the generator's met1 over a gate contact is 0.29 x 0.23 um (0.067 um2); the met1 stripe that had joined it
+  was gone.
+- Fix: the script grows each lone contact's met1 to 0.29 x 0.29 um (and, one step later, a met1 out bar through the
+  contacts joins them); the next run read no violation.
+
+## DRC: met2 notch on the pb2 line between two vias
+- Failed: after the p rows were cut into groups that share stripes, the same run read 4 KLayout m2.2 and 8 Magic
+  met2.2 errors (met2 spacing under 0.14 um) at (+-4.715, 29.47); LVS matched.
+- Cause: the inverter's drain via and the pb2 riser's via sit 0.44 um apart on the 0.2 um pb2 line; their 0.26 um
+  met2 landings left a 0.12 um notch above and below the line.
+- Fix: the pb2 line drawn 0.26 um wide, as wide as the landings; no violation in the next run.
+
+## DRC: the input pair's merged gate contacts (mcon spacing, met1 area)
+- Failed: with the pair as W = 2 cell pairs and gate contacts below, the run read 4 KLayout ct.2 / 8 Magic mcon.2
+  (mcon spacing under 0.19 um) at the A devices' contacts (+-1.985 to +-2.425, 19.825) and 4 KLayout m1.6 at the B
+  contacts (+-0.515, +-0.955); LVS matched.
+- Cause: an mcon of the script's own placed between the two generator contacts of an A device (0.22 um from each);
+  the B contacts' met1 (0.067 um2 each) joined by nothing but their li strip.
+- Fix: the A device's contacts joined by a met1 box over both in place of the extra mcon; the B contacts' met1 grown
+  to 0.29 x 0.29 um. The same cause at the latch's outer gate contact (after the latch became two W = 2 cells) had
+  the same fix. No violation afterwards.
+
+## Attempt: latch cross wires as mirror images on the same layers (reverted)
+- Tried: each cross wire tapped on its latch drain stripe low in the switch row (yS+0.7 and yS+1.2), a met2 run across
+  the centre gap, a met1 riser beside x = 0 under the pb lines and a met1 run onto the other gate contact: the same
+  layers and, drain contact to gate, the same path (the taps 0.5 um apart in height, li making up the difference). LVS
+  matched and DRC failed only on met1 width where the risers met the runs at the pads (4 KLayout m1.1, 2 Magic met1.1
+  at (+-0.3, 30.4)); the extraction (`signoff extract signoff/ringcells.toml dcell`) read out_p 7.31 fF and out_n 7.85
+  fF against 6.87 / 7.30 fF with the cross wires as they were (one met2, one met1, taps near the gate contacts).
+- Cause: two wires that cross each other cannot be mirror images on one layer at x = 0; with the pb lines and the
+  VDD track crossing the centre gap, the symmetric route needs 3.1 to 3.6 um risers where the asymmetric one needs
+  none.
+- Fix: none taken; the asymmetric pair (met2 for out_n to XMPX1's gate, met1 for out_p to XMPX2's gate) was kept for
+  its 0.44 / 0.55 fF less, and both moved down with the latch when it became two W = 2 cells.

@@ -4,24 +4,29 @@
 #
 # Floorplan (y up; the p side, out_p, at x < 0 and the n side, out_n, its mirror image about x = 0):
 #   top      n-tap (VDD, left) and p-tap (VSS, right) rows; p2 p1 p0 lines
-#            band-bit inverters: their pfets at the p side's columns 2..4, their nfets mirrored on the n side
+#            band-bit inverters: pfets on the p side, nfets mirrored on the n side, each over its slice's switches
 #            pb0 pb1 pb2 lines over both sides; the latch's cross wiring in the centre gap
-#   nwell    switch row: latch XMPX1/XMPX2 (column 0), slice switches XMPS0/1/2 (columns 2..8, W = 1.8 units)
-#            load row:   B0 loads XMPL1/XMPL2 (columns 0, 1), slice loads XMPL0/1/2 (columns 2..8, W = 0.9 units),
-#                        each load under its own switch, joined stripe to stripe (sp0..sp2, sn0..sn2)
-#            n-tap row (VDD)
+#   nwell    switch row: latch XMPX1/XMPX2 (two W = 2 cells a side), slice switches XMPS0/1/2 (W = 1.8 units)
+#            load row:   B0 loads XMPL1/XMPL2 and slice loads XMPL0/1/2 (W = 0.9 units), each under its switch
+#                        and joined stripe to stripe (sp0..sp2, sn0..sn2); a met1 out bar through their gate contacts
+#            n-tap row (VDD, li)
 #   psub     p-tap row (VSS)
-#            input pair XMN1 (A) / XMN2 (B), W = 4 fingers as A B B A about x = 0 (common centroid)
+#            input pair XMN1 (A) / XMN2 (B) as A B B A about x = 0 (common centroid), each of the four two W = 2
+#            cells sharing their drain; out tracks at its top, cs at its bottom, gate contacts and in_p bar below
 #            tail switches XMS2 XMS2 XMS1 XMSB XMS0 XMSB XMS1 XMS2 XMS2 (W = 3 units), symmetric about x = 0
 #            three identical rows of 18 tail units (W = 1, L = 0.5, vc contacts joined on top); each row's nine
 #            drains are t2 tb t1 t2 t0 t2 t1 tb t2 (two units a drain), so every row holds a third of every leg
 #            (tb 4, t0 2, t1 4, t2 8 units) and each leg's centroid is the row's centre
 #            p-tap row (VSS)
-# Every device is a kit generator cell with one gate contact (nf = 1 at L = 0.15; nf = 18 at L = 0.5); a device
-# of m units is m copies (netgen merges them; the schematic keeps m = K, mult = K).
-# Wires: met1 stripes and bars, met2 tracks over the devices (horizontal), met2/met3 for the vertical runs (out_p and
-# out_n each one met2 run of equal length from the loads to the pair, away from other signals); VDD
-# spine (met1) on the left edge, VSS spine (met1) on the right edge, p0..p2 on met3 along the right edge.
+# Speed: the fast nets (out_p, out_n, cs, the legs) carry as little wiring and junction as the rows allow. Devices
+# on them have li stripes alone (the generator's met1 left off) with an mcon only where a wire lands; in the p rows
+# and the pair, neighbouring cells of one slice or device share a stripe (their diffusions overlap), so two loads,
+# two latch halves or two pair fingers share one drain, and the gate contacts of such a group are one poly and li
+# strip. Every device is a kit generator cell with one gate contact (nf = 1 at L = 0.15; nf = 18 at L = 0.5); a
+# device of m units is m cells (netgen merges them; the schematic keeps m = K, mult = K).
+# Wires: met2 tracks over the devices (horizontal), met2/met3 for the vertical runs (out_p and out_n each one met2
+# run from its out bar down to its pair track); VDD spine (met1) on the left edge, VSS spine (met1) on the right
+# edge, p0..p2 on met3 along the right edge.
 
 # start from an empty cell: a dcell.mag left by an earlier run would name generator cells that were never saved
 if {[file exists dcell.mag]} { file delete dcell.mag }
@@ -60,9 +65,11 @@ proc S {x y1 y2} { VW metal1 $x $y1 $y2 0.23 }
 # place a kit device so that its diffusion's lower-left corner is at (xd, yd); gate contact on top (or at the
 # bottom with bot = 1). Offsets of the generator's cell (guard 0): nfet diffusion 0.13 um above its cell, pfet
 # 0.18 um in from its nwell and 0.31 um (0.5 um with the contact below) above it.
-proc DEV {name type w l xd yd {bot 0} {nf 1}} {
+# via = 0: the source/drain stripes are li alone (the generator's met1 and mcon left off), and the script puts an mcon
+# pad (MC) only where a wire lands: less metal on the fast nets (outputs, tail node, legs)
+proc DEV {name type w l xd yd {bot 0} {nf 1} {via 100}} {
     if {$type eq "n"} {
-        set dx 0; set dy 0.13
+        set dx 0; set dy [expr {$bot ? 0.44 : 0.13}]
     } elseif {$bot} {
         set dx 0.18; set dy 0.5
     } else {
@@ -71,29 +78,33 @@ proc DEV {name type w l xd yd {bot 0} {nf 1}} {
     box [expr {$xd-$dx}]um [expr {$yd-$dy}]um [expr {$xd-$dx}]um [expr {$yd-$dy}]um
     set topc [expr {$bot ? 0 : 1}]
     set botc [expr {$bot ? 1 : 0}]
-    magic::gencell sky130::sky130_fd_pr__${type}fet_01v8 $name w $w l $l nf $nf m 1 guard 0 topc $topc botc $botc
+    magic::gencell sky130::sky130_fd_pr__${type}fet_01v8 $name w $w l $l nf $nf m 1 guard 0 topc $topc botc $botc \
+        viasrc $via viadrn $via
 }
-# a met1 bar over the gate contacts of the devices at xa .. xb (diffusion left edges)
-proc BAR {xa xb y} {
-    set x1 [expr {min($xa,$xb)+0.22}]
-    set x2 [expr {max($xa,$xb)+0.51}]
-    H metal1 $x1 $x2 $y 0.23
+# an li-met1 contact on a li stripe at (x, y): mcon 0.17 um square, met1 0.23 x 0.29 um
+proc MC {x y} {
+    R mcon [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.085}]
+    R metal1 [expr {$x-0.115}] [expr {$y-0.145}] [expr {$x+0.115}] [expr {$y+0.145}]
 }
-# stripe centres of an nf = 1 device at xd: left and right; for a side s (-1 p side, +1 n side) inner and outer
+# a diode load's li jumper: its drain stripe (li, centre xs) down onto its own gate contact below (device at xd,
+# diffusion bottom y), clear of the source stripe by 0.22 um
+proc LJ {xs xd y} {
+    set xp [expr {$xd+0.365}]
+    if {$xs > $xp} { set x1 [expr {$xp+0.085}]; set x2 [expr {$xs+0.085}] } else { set x1 [expr {$xs-0.085}]; set x2 [expr {$xp-0.085}] }
+    R locali $x1 [expr {$y-0.405}] $x2 $y
+    # the gate contact's met1, alone now, grown to the least met1 area (0.29 x 0.29 um)
+    R metal1 [expr {$xp-0.145}] [expr {$y-0.495}] [expr {$xp+0.145}] [expr {$y-0.205}]
+}
+# stripe centres of an nf = 1 device at xd: left and right
 proc SL {xd} { expr {$xd+0.145} }
 proc SR {xd} { expr {$xd+0.585} }
-proc SIN {s xd} { expr {$s < 0 ? $xd+0.585 : $xd+0.145} }
-proc SOUT {s xd} { expr {$s < 0 ? $xd+0.145 : $xd+0.585} }
-proc PADX {xd} { expr {$xd+0.365} }
-# diffusion left edge of column c on side s (pitch 1 um, centre gap 1.2 um)
-proc COL {s c} { expr {$s < 0 ? -(0.6+$c)-0.73 : 0.6+$c} }
 
 # ---- rows (diffusion bottoms) ----
-set yT3 2.6 ;  set yT2 6.2 ;  set yT1 9.8     ;# tail unit rows
-set yW 11.6                                 ;# tail switches (W = 3)
-set yP 17.2                                 ;# input pair (W = 4)
+set yT3 4.6 ;  set yT2 8.2 ;  set yT1 11.8    ;# tail unit rows
+set yW 13.6                                 ;# tail switches (W = 3)
+set yP 20.1                                 ;# input pair (W = 2 cells, gate contacts below)
 set yL 24.7                                 ;# loads (W = 0.9, gate contact below)
-set yS 26.2                                 ;# switches (W = 1.8) and latch (W = 4)
+set yS 26.2                                 ;# switches (W = 1.8) and latch (W = 2 x 2)
 set yI 31.1                                 ;# band-bit inverters (W = 0.42)
 set XL -9.9 ;  set XR 9.9                   ;# VDD spine (left), VSS spine (right)
 
@@ -107,6 +118,14 @@ proc NTAP {x1 x2 y} {
     R locali $x1 [expr {$y+0.08}] $x2 [expr {$y+0.42}]
     R viali [expr {$x1+0.1}] [expr {$y+0.165}] [expr {$x2-0.1}] [expr {$y+0.335}]
     R metal1 $x1 [expr {$y+0.1}] $x2 [expr {$y+0.4}]
+}
+# the same on li alone, its met1 contact only at its left end (under the VDD spine)
+proc NTAPL {x1 x2 y} {
+    R nsubdiff $x1 $y $x2 [expr {$y+0.5}]
+    R nsubdiffcont [expr {$x1+0.1}] [expr {$y+0.165}] [expr {$x2-0.1}] [expr {$y+0.335}]
+    R locali $x1 [expr {$y+0.08}] $x2 [expr {$y+0.42}]
+    R viali [expr {$x1+0.1}] [expr {$y+0.165}] [expr {$x1+0.4}] [expr {$y+0.335}]
+    R metal1 $x1 [expr {$y+0.1}] [expr {$x1+0.5}] [expr {$y+0.4}]
 }
 proc PTAP {x1 x2 y} {
     R psubdiff $x1 $y $x2 [expr {$y+0.5}]
@@ -123,146 +142,192 @@ proc PTAPV {x1 x2 y1 y2} {
     R viali [expr {$x1+0.165}] [expr {$y1+0.1}] [expr {$x2-0.165}] [expr {$y2-0.1}]
     R metal1 [expr {$x1+0.1}] $y1 [expr {$x2-0.1}] $y2
 }
-NTAP -9.97 9.5 23.6        ;# well tie under the load row (VDD)
+NTAPL -9.97 9.5 23.6       ;# well tie under the load row (VDD; li, met1 only at the VDD spine: away from the out bars)
 NTAP -9.97 1.5 33.1        ;# well tie over the inverter pfets (VDD)
 PTAP -9.5 9.97 22.5        ;# substrate tie over the input pair (VSS)
 PTAP 2.3 9.97 33.1         ;# substrate tie over the inverter nfets (VSS)
-PTAP -8.4 9.97 0.0         ;# substrate tie under the tail rows (VSS)
-PTAPV 9.65 10.15 0.0 23.0  ;# substrate tie beside the tail rows, tail switches and pair, right (VSS, under the spine)
-PTAPV -8.4 -7.9 0.0 23.0   ;# the same on the left
+PTAP -8.4 9.97 2.0         ;# substrate tie under the tail rows (VSS)
+PTAPV 9.65 10.15 2.0 23.0  ;# substrate tie beside the tail rows, tail switches and pair, right (VSS, under the spine)
+PTAPV -8.4 -7.9 2.0 23.0   ;# the same on the left
 VW metal1 $XL 23.7 33.5    ;# VDD spine
-VW metal1 $XR 0.1 33.5     ;# VSS spine
+VW metal1 $XR 2.1 33.5     ;# VSS spine
 
 # ======================= p rows (both sides) =======================
+# Distances u from x = 0 (x = s u, s = -1 the p side, +1 the n side). Four slots a side, each a group of generator
+# cells at a 0.44 um pitch that share their facing stripes (the diffusion of neighbours overlaps on the shared
+# stripe), so that two loads share one drain: B0 (u = 0.6, two cells: VDD out VDD; the latch above cut the same
+# way, two W = 2 cells), p0 (u = 2.07, one cell: sp0 out), p1 (u = 3.1, two: sp1 out sp1), p2 (u = 4.57, four: sp2
+# out sp2 out sp2). The switches above are cut the same way (sp VDD sp ...), their stripes over the loads' stripes.
+# A group's gate contacts (0.44 um apart) are merged into one poly and li strip: they are one net.
+proc XD {s u} { expr {$s < 0 ? -$u-0.73 : $u} }
+proc XU {s u} { expr {$s*$u} }
+# a strip of poly and li over a group's gate contacts at distances g1 .. g2 (top = 1: above the diffusion at y)
+proc PADS {s g1 g2 y top} {
+    set x1 [XU $s [expr {$g1-0.165}]] ;  set x2 [XU $s [expr {$g2+0.165}]]
+    if {$x1 > $x2} { set t $x1; set x1 $x2; set x2 $t }
+    if {$top} {
+        R poly $x1 [expr {$y+0.155}] $x2 [expr {$y+0.485}]
+        R locali $x1 [expr {$y+0.235}] $x2 [expr {$y+0.405}]
+    } else {
+        R poly $x1 [expr {$y-0.485}] $x2 [expr {$y-0.155}]
+        R locali $x1 [expr {$y-0.405}] $x2 [expr {$y-0.235}]
+    }
+}
+# a met1 bar over gate contacts at distances g1 .. g2, centred on y
+proc GBAR {s g1 g2 y} {
+    H metal1 [XU $s [expr {$g1-0.145}]] [XU $s [expr {$g2+0.145}]] $y 0.23
+}
+set uB0 0.6 ;  set uP0 2.07 ;  set uP1 3.1 ;  set uP2 4.57
+set ysc [expr {$yL+0.7}]                    ;# the loads' source contacts
+set yg [expr {$yS+1.8+0.32}]                ;# the switches' gate bars
 foreach s {-1 1} sd {p n} {
-    # --- switch row: latch at column 0, slice switches at columns 2..8 (source VDD outer, drain inner) ---
-    set xd [COL $s 0]
-    DEV XMPX[expr {$s<0?1:2}] p 4 0.15 $xd $yS
-    set sw {2 0 3 1 4 1 5 2 6 2 7 2 8 2}
-    foreach {c k} $sw {
-        DEV XMPS${k}${sd}_$c p 1.8 0.15 [COL $s $c] $yS
+    set P [expr {$s<0?1:2}]
+    # --- switch row: latch (W = 4, li stripes), slice switches (W = 1.8 units) ---
+    foreach i {0 1} { DEV XMPX${P}_$i p 2 0.15 [XD $s [expr {$uB0+0.44*$i}]] $yS 0 1 0 }
+    DEV XMPS0$sd p 1.8 0.15 [XD $s $uP0] $yS
+    foreach i {0 1} { DEV XMPS1${sd}_$i p 1.8 0.15 [XD $s [expr {$uP1+0.44*$i}]] $yS }
+    foreach i {0 1 2 3} { DEV XMPS2${sd}_$i p 1.8 0.15 [XD $s [expr {$uP2+0.44*$i}]] $yS }
+    # --- load row (W = 0.9 units, li stripes, gate contacts below) ---
+    foreach i {0 1} { DEV XMPL${P}_$i p 0.9 0.15 [XD $s [expr {$uB0+0.44*$i}]] $yL 1 1 0 }
+    DEV XMPL0$sd p 0.9 0.15 [XD $s $uP0] $yL 1 1 0
+    foreach i {0 1} { DEV XMPL1${sd}_$i p 0.9 0.15 [XD $s [expr {$uP1+0.44*$i}]] $yL 1 1 0 }
+    foreach i {0 1 2 3} { DEV XMPL2${sd}_$i p 0.9 0.15 [XD $s [expr {$uP2+0.44*$i}]] $yL 1 1 0 }
+    # merged gate contacts: loads (below) and switches (above)
+    PADS $s 0.965 1.405 $yL 0
+    PADS $s 3.465 3.905 $yL 0
+    PADS $s 4.935 6.255 $yL 0
+    PADS $s 3.465 3.905 [expr {$yS+1.8}] 1
+    PADS $s 0.965 1.405 [expr {$yS+2.0}] 1
+    R metal1 [expr {[XU $s 1.405]-0.145}] [expr {$yS+2.205}] [expr {[XU $s 1.405]+0.145}] [expr {$yS+2.495}]  ;# least area
+    PADS $s 4.935 6.255 [expr {$yS+1.8}] 1
+    # --- B0 and the latch: VDD stripes (0.745 joined to the latch's, 1.625 up to the VDD track), the shared drain
+    # (1.185) up to the latch's drain ---
+    MC [XU $s 0.745] $ysc ;  MC [XU $s 0.745] [expr {$yS+0.25}]
+    S [XU $s 0.745] [expr {$ysc-0.145}] [expr {$yS+0.395}]
+    MC [XU $s 1.625] $ysc ;  MC [XU $s 1.625] [expr {$yS+0.25}]
+    S [XU $s 1.625] [expr {$ysc-0.145}] [expr {$yS+0.41}]
+    MC [XU $s 1.185] [expr {$yL+0.45}] ;  MC [XU $s 1.185] [expr {$yS+0.2}]
+    S [XU $s 1.185] [expr {$yL+0.305}] [expr {$yS+0.345}]
+    # --- slices: each switch's sp stripe joined to the load's sp stripe under it ---
+    foreach u {2.215 3.245 4.125 4.715 5.595 6.475} {
+        MC [XU $s $u] $ysc
+        S [XU $s $u] [expr {$ysc-0.145}] $yS
     }
-    # --- load row: B0 loads at columns 0, 1 (source VDD outer, drain inner), slice loads at 2..8 (source inner) ---
-    DEV XMPL[expr {$s<0?1:2}]a p 0.9 0.15 [COL $s 0] $yL 1
-    DEV XMPL[expr {$s<0?1:2}]b p 0.9 0.15 [COL $s 1] $yL 1
-    foreach {c k} $sw {
-        DEV XMPL${k}${sd}_$c p 0.9 0.15 [COL $s $c] $yL 1
+    # --- diode loads: each drain stripe down on li onto the gate contacts under it ---
+    foreach u {1.185 3.685 5.155 6.035} {
+        R locali [expr {[XU $s $u]-0.085}] [expr {$yL-0.405}] [expr {[XU $s $u]+0.085}] $yL
     }
-    # latch and B0a: VDD stripes and out stripes joined across the gap between the rows
-    S [SOUT $s [COL $s 0]] [expr {$yL+0.9}] $yS
-    S [SIN $s [COL $s 0]] [expr {$yL+0.9}] $yS
-    # B0b: VDD stripe up to the VDD track (no switch above it)
-    S [SOUT $s [COL $s 1]] [expr {$yL+0.9}] [expr {$yS+0.41}]
-    # slices: each switch's drain joined to its load's source (inner stripes)
-    foreach {c k} $sw {
-        S [SIN $s [COL $s $c]] [expr {$yL+0.9}] $yS
-    }
-    # diode loads: each load's drain stripe continued down onto its own gate contact
-    foreach c {0 1} { S [SIN $s [COL $s $c]] [expr {$yL-0.435}] $yL }
-    foreach {c k} $sw { S [SOUT $s [COL $s $c]] [expr {$yL-0.435}] $yL }
-    # --- tracks over the switch row: VDD (sources), sp1 / sn1 (columns 3, 4), sp2 / sn2 (columns 5..8) ---
-    V1 [SOUT $s [COL $s 0]] [expr {$yS+0.25}]
-    V1 [SOUT $s [COL $s 1]] [expr {$yS+0.25}]
-    foreach {c k} $sw { V1 [SOUT $s [COL $s $c]] [expr {$yS+0.25}] }
-    foreach c {3 4} { V1 [SIN $s [COL $s $c]] [expr {$yS+0.71}] }
-    H metal2 [SIN $s [COL $s 3]] [SIN $s [COL $s 4]] [expr {$yS+0.71}]
-    foreach c {5 6 7 8} { V1 [SIN $s [COL $s $c]] [expr {$yS+1.17}] }
-    H metal2 [SIN $s [COL $s 5]] [SIN $s [COL $s 8]] [expr {$yS+1.17}]
-    # --- out track over the load row: every load's drain (out_p on the p side, out_n on the n side) ---
-    set yo [expr {$yL+0.45}]
-    foreach c {0 1} { V1 [SIN $s [COL $s $c]] $yo }
-    foreach {c k} $sw { V1 [SOUT $s [COL $s $c]] $yo }
-    H metal2 [SIN $s [COL $s 0]] [SOUT $s [COL $s 8]] $yo
-    # --- switch gates: pb1 bar over columns 3, 4; pb2 bar over columns 5..8 with its riser at column 5 ---
-    set yg [expr {$yS+1.8+0.32}]
-    BAR [COL $s 3] [COL $s 4] $yg
-    BAR [COL $s 5] [COL $s 8] $yg
-    VW metal1 [PADX [COL $s 5]] [expr {$yS+2.005}] [expr {$yS+3.27+0.16}] 0.26
-    V1 [PADX [COL $s 5]] [expr {$yS+3.27}]
+    LJ [XU $s 2.655] [XD $s $uP0] $yL
+    # --- out bar: a met1 bar through the loads' gate contacts (out_p on the p side, out_n on the n side) ---
+    GBAR $s 0.965 6.255 [expr {$yL-0.32}]
+    # --- tracks over the switch row: VDD (sources), sp1 / sn1, sp2 / sn2 ---
+    foreach u {0.745 1.625 2.655 3.685 5.155 6.035} { V1 [XU $s $u] [expr {$yS+0.25}] }
+    foreach u {3.245 4.125} { V1 [XU $s $u] [expr {$yS+0.71}] }
+    H metal2 [XU $s 3.245] [XU $s 4.125] [expr {$yS+0.71}]
+    foreach u {4.715 5.595 6.475} { V1 [XU $s $u] [expr {$yS+1.17}] }
+    H metal2 [XU $s 4.715] [XU $s 6.475] [expr {$yS+1.17}]
+    # --- switch gates: pb1 bar over the p1 pair, pb2 bar over the p2 group with its riser at its first gate ---
+    GBAR $s 3.465 3.905 $yg
+    GBAR $s 4.935 6.255 $yg
+    VW metal1 [XU $s 4.935] [expr {$yS+2.005}] [expr {$yS+3.72+0.16}] 0.26
+    V1 [XU $s 4.935] [expr {$yS+3.72}]
 }
 # VDD track over the switch row, across both sides, to the VDD spine
-H metal2 $XL [SOUT 1 [COL 1 8]] [expr {$yS+0.25}]
+H metal2 $XL [XU 1 6.035] [expr {$yS+0.25}]
 V1 $XL [expr {$yS+0.25}]
 
-# ---- latch cross wiring in the centre gap ----
-# XMPX1's gate (left pad) to out_n (XMPX2's inner stripe): met2
-V1 [PADX [COL -1 0]] [expr {$yS+4.32}]
-H metal2 [expr {[PADX [COL -1 0]]-0.16}] [expr {[SIN 1 [COL 1 0]]+0.13}] [expr {$yS+4.32}] 0.26
-VW metal2 [SIN 1 [COL 1 0]] [expr {$yS+3.75}] [expr {$yS+4.45}] 0.26
-V1 [SIN 1 [COL 1 0]] [expr {$yS+3.75}]
-# XMPX2's gate (right pad) to out_p (XMPX1's inner stripe): met1 through the centre
-H metal1 -0.07 [expr {[COL 1 0]+0.51}] [expr {$yS+4.32}] 0.23
-VW metal1 0 [expr {$yS+2.9}] [expr {$yS+4.435}]
-H metal1 [expr {[SIN -1 [COL -1 0]]-0.115}] 0.07 [expr {$yS+3.0}] 0.2
+# ---- latch cross wiring (each latch drain is its shared middle stripe at u = 1.185) ----
+# XMPX1's gate (left contacts) to out_n (XMPX2's drain): met2 at the contacts' height, down onto the stripe
+V1 -0.965 [expr {$yS+2.32}]
+H metal2 -1.125 1.315 [expr {$yS+2.32}] 0.26
+VW metal2 1.185 [expr {$yS+1.75}] [expr {$yS+2.45}] 0.26
+MC 1.185 [expr {$yS+1.75}]; V1 1.185 [expr {$yS+1.75}]
+# XMPX2's gate (right contacts) to out_p (XMPX1's drain): met1 through the centre
+H metal1 -0.07 1.11 [expr {$yS+2.32}] 0.23
+VW metal1 0 [expr {$yS+0.9}] [expr {$yS+2.435}]
+H metal1 -1.30 0.07 [expr {$yS+1.0}] 0.2
+MC -1.185 [expr {$yS+1.0}]
 
 # ======================= band-bit inverters =======================
-# inverter k: pfet at the p side's column 2+k (source VDD outer, drain pb_k inner), nfet at the n side's column
-# 2+k (source VSS outer, drain pb_k inner); gate p_k on top
+# inverter k: pfet on the p side, nfet mirrored on the n side, at u = 2.29, 3.32, 4.35 (source VDD / VSS outer,
+# drain pb_k inner, gate p_k on top); drains k = 0, 1 straight down onto their slice switch's gate contact
+set uinv {2.29 3.32 4.35}
 foreach k {0 1 2} {
-    set c [expr {2+$k}]
-    DEV XIN${k}_p p 0.42 0.15 [COL -1 $c] $yI
-    DEV XIN${k}_n n 0.42 0.15 [COL 1 $c] $yI
+    set u [lindex $uinv $k]
+    DEV XIN${k}_p p 0.42 0.15 [XD -1 $u] $yI
+    DEV XIN${k}_n n 0.42 0.15 [XD 1 $u] $yI
     foreach s {-1 1} {
-        set xd [COL $s $c]
         # source down to the VDD / VSS line
-        S [SOUT $s $xd] [expr {$yS+4.2-0.16}] $yI
-        V1 [SOUT $s $xd] [expr {$yS+4.2}]
-        # drain down to the pb_k line (k = 0, 1: onto the column's switch gate contact, k = 2: to the line only)
-        set ypb [expr {$yS+2.35+0.46*$k}]
-        if {$k < 2} {
-            S [SIN $s $xd] [expr {$yS+2.005}] $yI
-        } else {
-            S [SIN $s $xd] [expr {$ypb-0.16}] $yI
-        }
-        V1 [SIN $s $xd] $ypb
+        S [XU $s [expr {$u+0.585}]] [expr {$yS+4.2-0.16}] $yI
+        V1 [XU $s [expr {$u+0.585}]] [expr {$yS+4.2}]
+        # drain down to the pb_k line (k = 0, 1: onto the slice switch's gate contact, k = 2: to the line only)
+        set ypb [expr {$yS+2.8+0.46*$k}]
+        set xdr [XU $s [expr {$u+0.145}]]
+        if {$k < 2} { S $xdr [expr {$yS+2.005}] $yI } else { S $xdr [expr {$ypb-0.16}] $yI }
+        V1 $xdr $ypb
     }
 }
-H metal2 $XL [SOUT -1 [COL -1 2]] [expr {$yS+4.2}]    ;# VDD line of the inverter pfets
+H metal2 $XL [XU -1 2.875] [expr {$yS+4.2}]    ;# VDD line of the inverter pfets
 V1 $XL [expr {$yS+4.2}]
-H metal2 [SOUT 1 [COL 1 2]] $XR [expr {$yS+4.2}]      ;# VSS line of the inverter nfets
+H metal2 [XU 1 2.875] $XR [expr {$yS+4.2}]     ;# VSS line of the inverter nfets
 V1 $XR [expr {$yS+4.2}]
 # pb lines over both sides
-H metal2 [SIN -1 [COL -1 2]] [SIN 1 [COL 1 2]] [expr {$yS+2.35}]
-H metal2 [SIN -1 [COL -1 3]] [SIN 1 [COL 1 3]] [expr {$yS+2.81}]
-H metal2 [PADX [COL -1 5]] [PADX [COL 1 5]] [expr {$yS+3.27}]
+H metal2 -2.435 2.435 [expr {$yS+2.8}]
+H metal2 -3.465 3.465 [expr {$yS+3.26}]
+H metal2 -4.935 4.935 [expr {$yS+3.72}] 0.26   ;# as wide as the vias on it (the drain and riser vias 0.44 apart)
 # p_k lines: pfet and nfet gate contacts joined (p0 at the contacts, p1 and p2 on risers), out to the right edge
 set xpv {10.6 11.3 12.0}
 foreach k {0 1 2} {
-    set c [expr {2+$k}]
+    set ug [expr {[lindex $uinv $k]+0.365}]
     set yk [expr {$yI+0.75+0.46*$k}]
     foreach s {-1 1} {
-        set x [PADX [COL $s $c]]
+        set x [XU $s $ug]
         if {$k > 0} { VW metal1 $x [expr {$yI+0.58}] [expr {$yk+0.16}] 0.26 }
         V1 $x $yk
     }
-    H metal2 [PADX [COL -1 $c]] [expr {[lindex $xpv $k]+0.185}] $yk 0.26
+    H metal2 [XU -1 $ug] [expr {[lindex $xpv $k]+0.185}] $yk 0.26
     V2 [lindex $xpv $k] $yk
 }
 
 # ======================= input pair =======================
-# A = XMN1 (gate in_p, drain out_n) at x = -1.5 and +1.5; B = XMN2 (gate in_n, drain out_p) at -0.5 and +0.5.
-# A's drain is its outer stripe, B's its inner stripe; sources (cs) the others.
-foreach x {-1.5 1.5} n {a b} { DEV XMN1$n n 4 0.15 [expr {$x-0.365}] $yP }
-foreach x {-0.5 0.5} n {a b} { DEV XMN2$n n 4 0.15 [expr {$x-0.365}] $yP }
-set ycs [expr {$yP+0.5}] ;  set yon [expr {$yP+3.0}] ;  set yop [expr {$yP+3.5}]
-foreach x {-1.28 -0.72 0.72 1.28} { V1 $x $ycs }
-H metal2 -1.28 1.28 $ycs
-foreach x {-1.72 1.72} { V1 $x $yon }
-foreach x {-0.28 0.28} { V1 $x $yop }
-# out wires: each side's out track over the load row down a met2 run at x = -1 / +1 to the pair; the two wires
-# are of equal length (out_p's track carries the stub that out_n's longer pair track has)
-VW metal2 -1.0 [expr {$yL+0.45}] $yop 0.26
-VW metal2 1.0 [expr {$yL+0.45}] $yon 0.26
-H metal2 -3.82 0.44 $yop
-H metal2 -1.88 1.88 $yon
-# gates: in_n bar over B's contacts, in_p over A's contacts on risers, in_n up on met2
-set ypg [expr {$yP+4.275}]
-H metal1 -0.645 0.645 $ypg 0.23
-foreach x {-1.5 1.5} { VW metal1 $x [expr {$yP+4.16}] [expr {$yP+5.15}] 0.29 }
-H metal1 -1.645 1.645 [expr {$yP+5.05}] 0.2
-VW metal1 0 $ypg [expr {$yP+4.6}] 0.26
-V1 0 [expr {$yP+4.6}]
-VW metal2 0 [expr {$yP+4.6}] [expr {$yP+6.2}] 0.26
+# A = XMN1 (gate in_p, drain out_n), B = XMN2 (gate in_n, drain out_p), as A B B A about x = 0 (common centroid);
+# each of the four a pair of W = 2 cells that share their drain (cs out cs), gate contacts below the diffusion.
+# The pair sits just under the substrate tie, its out tracks at the top (short runs up to the out bars), the cs
+# track at the bottom; stripes are li alone with one contact each at its track.
+set yP2 $yP
+set ytop [expr {$yP2+2.0}]
+foreach {nm x0} {XMN1a -2.79 XMN2a -1.32 XMN2b 0.15 XMN1b 1.62} {
+    DEV ${nm}_0 n 2 0.15 $x0 $yP2 1 1 0
+    DEV ${nm}_1 n 2 0.15 [expr {$x0+0.44}] $yP2 1 1 0
+}
+set ycs [expr {$yP2+0.35}] ;  set yon [expr {$ytop-0.85}] ;  set yop [expr {$ytop-0.35}]
+foreach x {-2.645 -1.765 -1.175 -0.295 0.295 1.175 1.765 2.645} { MC $x $ycs; V1 $x $ycs }
+H metal2 -2.645 2.645 $ycs
+foreach x {-2.205 2.205} { MC $x $yon; V1 $x $yon }
+foreach x {-0.735 0.735} { MC $x $yop; V1 $x $yop }
+# out wires: each side's out bar under the load row down a met2 run at x = -1.2 / +1.2 to its pair track
+set yb [expr {$yL-0.32}]
+V1 -1.2 $yb ;  V1 1.2 $yb
+VW metal2 -1.2 $yb $yop 0.26
+VW metal2 1.2 $yb $yon 0.26
+H metal2 -1.33 0.735 $yop
+H metal2 -2.205 2.205 $yon
+# gates: B's four contacts one poly and li strip (in_n, with its via at x = 0); A's contacts merged a device,
+# each device's strip down on met1 to the in_p bar under the pair
+set ypc [expr {$yP2-0.275}]
+R poly -1.12 [expr {$yP2-0.44}] 1.12 [expr {$yP2-0.11}]
+R locali -1.12 [expr {$yP2-0.36}] 1.12 [expr {$yP2-0.19}]
+foreach x {-2.205 2.205} {
+    R poly [expr {$x-0.385}] [expr {$yP2-0.44}] [expr {$x+0.385}] [expr {$yP2-0.11}]
+    R locali [expr {$x-0.385}] [expr {$yP2-0.36}] [expr {$x+0.385}] [expr {$yP2-0.19}]
+    R metal1 [expr {$x-0.365}] [expr {$ypc-0.115}] [expr {$x+0.365}] [expr {$ypc+0.115}]
+    VW metal1 $x [expr {$ypc-0.6}] $ypc 0.23
+}
+set yip [expr {$ypc-0.6}]
+H metal1 -2.32 2.32 $yip 0.23
+MC 0 $ypc ;  V1 0 $ypc
+# B's own contacts' met1 grown to the least met1 area
+foreach x {-0.955 -0.515 0.515 0.955} { R metal1 [expr {$x-0.145}] [expr {$yP2-0.45}] [expr {$x+0.145}] [expr {$yP2-0.16}] }
 # cs down to the tail switches on met3 (a jog to x = -0.72 over the switch row)
 V2 0 $ycs
 VW metal3 0 [expr {$yW+3.2}] $ycs 0.33
@@ -280,10 +345,10 @@ array set xv {t2 -2.1 tb -1.4 t1 1.25 t0 2.0}
 for {set k -4} {$k <= 4} {incr k} {
     set i [expr {$k+4}]
     set xd [expr {$k-0.365}]
-    DEV [lindex {XMS2a XMS2b XMS1a XMSBa XMS0 XMSBb XMS1b XMS2c XMS2d} $i] n 3 0.15 $xd $yW
+    DEV [lindex {XMS2a XMS2b XMS1a XMSBa XMS0 XMSBb XMS1b XMS2c XMS2d} $i] n 3 0.15 $xd $yW 0 1 0
     if {$k < 0} { set xc [SL $xd]; set xt [SR $xd] } elseif {$k > 0} { set xc [SR $xd]; set xt [SL $xd] } else { set xc [SL $xd]; set xt [SR $xd] }
-    V1 $xc $ytr(cs)
-    V1 $xt $ytr([lindex $tk $i])
+    MC $xc $ytr(cs); V1 $xc $ytr(cs)
+    MC $xt $ytr([lindex $tk $i]); V1 $xt $ytr([lindex $tk $i])
     # gate riser to its line
     set g [lindex $gk $i]
     VW metal1 $k [expr {$yW+3.16}] [expr {$ygt($g)+0.16}] 0.26
@@ -308,19 +373,21 @@ foreach k {0 1 2} p {p0 p1 p2} {
 
 # ======================= tail unit rows =======================
 # three identical rows of 18 units (W = 1, L = 0.5), stripes j = 0..18 at x = -7.11 + 0.79 j:
-# sources (even j) on the VSS track over the row, drains (odd j) down to the leg tracks below the row
+# sources (even j) on the VSS track over the row, drains (odd j) down to the leg tracks below the row; stripes li
+# with one contact each (the source's at its VSS via, the drain's at the row's bottom)
 set dr {t2 tb t1 t2 t0 t2 t1 tb t2}
 array set dy {t2 0.45 tb 0.91 t1 1.37 t0 1.83}
 foreach yt [list $yT1 $yT2 $yT3] r {1 2 3} {
-    DEV XMT_row$r n 1 0.5 -7.255 $yt 0 18
+    DEV XMT_row$r n 1 0.5 -7.255 $yt 0 18 0
     for {set j 0} {$j <= 18} {incr j} {
         set x [expr {-7.11+0.79*$j}]
         if {$j % 2 == 0} {
-            V1 $x [expr {$yt+0.5}]
+            MC $x [expr {$yt+0.5}]; V1 $x [expr {$yt+0.5}]
         } else {
             set t [lindex $dr [expr {($j-1)/2}]]
             set y [expr {$yt-$dy($t)}]
-            S $x [expr {$y-0.16}] [expr {$yt+0.1}]
+            MC $x [expr {$yt+0.15}]
+            S $x [expr {$y-0.16}] [expr {$yt+0.295}]
             V1 $x $y
         }
     }
@@ -344,17 +411,17 @@ proc PORT {name idx layer x y} {
     label $name c $layer
     port make $idx
 }
-PORT in_p  1 metal1 -1.0 [expr {$yP+5.05}]
-PORT in_n  2 metal2 0 [expr {$yP+6.0}]
-PORT out_p 3 metal2 -1.0 [expr {$yP+4.5}]
-PORT out_n 4 metal2 1.0 [expr {$yP+4.5}]
+PORT in_p  1 metal1 -1.0 $yip
+PORT in_n  2 metal2 0 $ypc
+PORT out_p 3 metal2 -1.2 23.5
+PORT out_n 4 metal2 1.2 23.5
 PORT vc    5 metal1 -7.53 [expr {$yT2+0.5}]
 PORT p2    6 metal3 [lindex $xpv 2] 25.0
 PORT p1    7 metal3 [lindex $xpv 1] 25.0
 PORT p0    8 metal3 [lindex $xpv 0] 25.0
 PORT en    9 metal2 9.3 $ygt(en)
 PORT VDD  10 metal1 $XL 28.0
-PORT VSS  11 metal1 $XR 5.0
+PORT VSS  11 metal1 $XR 7.0
 
 select top cell
 gds write dcell.gds

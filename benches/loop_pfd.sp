@@ -1,7 +1,8 @@
 loop_pfd: the PFD's reset overlap t_ov and its offset, with ref from refbuf and fb from the ring through the mux (LR-1, LR-5, DR-8)
 * The driver adds the corner header (.param vdd) and the netlist (leaves, ring, mdll_core, kit cells). Not ideal
-* edges: refin (50 ohm, 0.3 ns edges, 1 pF pad) into refbuf, the ring (analog/ring.spice) at band 3 on an ideal
-* tail current trimmed to 800 MHz, selcnt's own window switching the mux, and the PFD wired as in mdll_core: its
+* edges: refin (50 ohm, 0.3 ns edges, 1 pF pad) into refbuf, the ring (analog/ring.spice) at band 5 on an ideal
+* tail current trimmed to 800 MHz (band 3 was the first cut's; on the drawn ring at ss band 3 reached 800 MHz at no
+* current: the trimmed 15.9 uA gave no fb crossing, design run of the drawn ring's range work), selcnt's own window switching the mux, and the PFD wired as in mdll_core: its
 * ref input dcell1's output ph, its fb input the replica (mux held on fb, dcell1) with mdll_core's loads, up/dn
 * into the pump (held: hold_mid high) and fb into outbuf. Three transients in one session:
 * 1. injection off: the free-running period at the first tail current; the current is scaled to 800 MHz
@@ -31,8 +32,8 @@ Vloop loop_en 0 {vdd}
 Vst start_n 0 pwl(0 0 3n 0 3.1n {vdd})
 Vn1 n1 0 {vdd}
 Vn0 n0 0 0
-Vp2 p2 0 0
-Vp1 p1 0 {vdd}
+Vp2 p2 0 {vdd}
+Vp1 p1 0 0
 Vp0 p0 0 {vdd}
 Vrs refsrc 0 PULSE(0 {vdd} 5n 0.3n 0.3n 4.7n 10n)
 Rrs refsrc refin 50
@@ -54,12 +55,12 @@ XMrsnp rsp rep_p VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd
 XMrspp rsp rep_p VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMrsnn rsn rep_n VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMrspn rsn rep_n VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-CWrep_p rep_p VSS 5f
-CWrep_n rep_n VSS 5f
+CWrep_p rep_p VSS 2f
+CWrep_n rep_n VSS 2f
 CWrsp rsp VSS 5f
 CWrsn rsn VSS 5f
-CWrepd_p repd_p VSS 8f
-CWrepd_n repd_n VSS 8f
+CWrepd_p repd_p VSS 5f
+CWrepd_n repd_n VSS 5f
 Xpfd ph_p ph_n repd_p repd_n pd_en loop_en en up upb dn dnb pd_wide VDD VSS pfd
 * loads: the pump (held, its switch drivers load up/dn as in the core), outbuf on fb
 Iib ibias VSS 10u

@@ -40,12 +40,12 @@ XMrsnp rsp rep_p VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd
 XMrspp rsp rep_p VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMrsnn rsn rep_n VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMrspn rsn rep_n VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-CWrep_p rep_p VSS 5f
-CWrep_n rep_n VSS 5f
+CWrep_p rep_p VSS 2f
+CWrep_n rep_n VSS 2f
 CWrsp rsp VSS 5f
 CWrsn rsn VSS 5f
-CWrepd_p repd_p VSS 8f
-CWrepd_n repd_n VSS 8f
+CWrepd_p repd_p VSS 5f
+CWrepd_n repd_n VSS 5f
 Vlp loop_en 0 {vdd}
 Xpfd ph_p ph_n repd_p repd_n pd_en loop_en en up upb dn dnb pd_wide VDD VSS pfd
 Cup up 0 10f

@@ -1138,3 +1138,21 @@ Each failure met while designing: what failed, its cause, its fix, and the run t
   none.
 - Fix: none taken; the asymmetric pair (met2 for out_n to XMPX1's gate, met1 for out_p to XMPX2's gate) was kept for
   its 0.44 / 0.55 fF less, and both moved down with the latch when it became two W = 2 cells.
+
+## The fb gate switches cut the ring's fb pair from fb in every window: static phase error 120 ps at tt
+- Failed: with the fb pair's gate switches the ref ones' mirror image (on while sel_p is low, the gates held low
+  while it is high; commit f7174ca) the loop bench at tt read static phase error 119.6 ps (helper design run
+  build/M1/base_loop_tt of the switch sizing), 120.1 ps at the switch sizes of commit 908f4c8.
+- Cause: the ring's own fb pair is switched off through every select window and back onto fb after it, so the first
+  fb edge after the window goes through a pair whose gates are still charging from 0 V: a disturbance of the ring's
+  own cycle that no replica can follow and the loop can't null (the output periods differ).
+- Fix: the fb switches always on (nfet gate at VDD, pfet gate at VSS) and their pull-downs always off, so the fb
+  pair's gates follow fb in every cycle, as the replica's do, and either path still has one switch's delay. Loop
+  bench on the schematic with the drawn ring's sizes (latch W = 8, B0 = 3): static phase error 30.3 ps at tt (rising;
+  falling 12.5) and 30.8 ps at ss (falling 14.0), spur -33.6 / -33.0 dBc, step_match 20.4 / 21.2 %, lock 70 / 110
+  ns (design runs in the integration tree, build/signoff/mdll.sim.loop/spec/loop/tt and ss, `--schematic`). The
+  mux bench then reads 9.0 ps at band 0 (ref faster) and 3.7 ps at band 7 at tt on the schematic against the
+  mux_skew row's 3: while ref passes, the idle fb pair's gates still follow fb, and its floating source node pumps
+  charge into the output with the edge; the idle ref pair, gates held low (LR-1), does not. Attempts on mux_skew:
+  the ref switches alone (89.4 / 44.5 ps), the switched mirror image (0.37 to 0.78 ps, but the loop's 120 ps), the
+  fb switches always on (9.0 ps).

@@ -7,8 +7,9 @@
 * On the drawn cells (B0 = 2, latch W = 4) the ring bench at ss read fmax 761.2 MHz, band overlap 8.80 MHz, loop
 * range 3.72 % (lead's run): band 7 went flat because its tail legs left saturation (tail node 0.12 to 0.29 V at
 * 11.5 uA a unit, the ring alone at ss: design runs build/diag/base). B0 = 3 and the latch at W = 8 in injmux and
-* dcell: fmax 848.6 MHz, overlap 38.2 MHz, loop range 4.16 % at ss (estimate: the extracted netlists with those
-* devices changed, their own wiring not extracted; design run build/diag/bench_wx8b3_ss). The figures below are
+* dcell: fmin 276.6 / 284.6 / 304.8 MHz, fmax 848.6 / 978.0 / 1133.1 MHz, overlap 38.2 / 63.3 / 82.1 MHz, loop range
+* 4.16 / 8.14 / 14.16 % at ss / tt / ff (estimate: the extracted netlists with those devices changed, their own
+* wiring not extracted; design runs build/diag/bench_wx8b3_ss, _tt, _ff). The figures below are
 * the schematic's before the drawn cells.
 * Frequency plan, in mdll_core at vmid (signoff sim ring, after LR-2/LR-3): I_vc 5.9 uA (code 8) .. 10.6 uA (code 119):
 * band 0 code 8 292 / 292 / 306 MHz, band 7 code 119 1209 / 1064 / 1412 MHz at tt / ss / ff (DR-6 asks 1.25 GHz at

@@ -1021,7 +1021,8 @@ Each failure met while designing: what failed, its cause, its fix, and the run t
   extracted netlists with these devices widened and added, their own wiring not extracted (estimate; design run
   build/diag/bench_wx8b3_ss, `signoff sim` of a scratch copy of the configuration whose injmux and dcell take those
   netlists): fmin 276.6, fmax 848.6 MHz, band_overlap 38.2 MHz, loop_range 4.16 % (band 7 code 119: 848.6 at vmid,
-  883.9 at 1.3 V, 798.2 at 0.5 V). The tails still leave saturation at the top (cs 0.13 to 0.29 V at 11.5 uA, band
+  883.9 at 1.3 V, 798.2 at 0.5 V); at tt 284.6 / 978.0 MHz, 63.3 MHz, 8.14 % and at ff 304.8 / 1133.1 MHz, 82.1
+  MHz, 14.16 % (same estimate, design runs build/diag/bench_wx8b3_tt, bench_wx8b3_ff). The tails still leave saturation at the top (cs 0.13 to 0.29 V at 11.5 uA, band
   7, ring alone, build/diag/v_wx_8_b0_3): the latch makes the edges faster, it does not give the tail its headroom,
   so the top of band 7 stays flat (975 -> 1017 MHz from 11.5 to 14.4 uA there) and loop_range at ss is met by 0.16
   points only. The layouts have to follow (layout/injmux.tcl, layout/dcell.tcl).

@@ -1040,3 +1040,17 @@ Each failure met while designing: what failed, its cause, its fix, and the run t
   with the latch at W = 6, 10 or W = 8 with B0 = 3 landed on the true point (sa 0.749, sb 0.733 V).
 - Fix: none yet; the design kept (B0 = 3, latch W = 8) lands on the true point at ss in the ring bench (op_ok = 1,
   build/diag/bench_wx8b3_ss). vi's second solution is still there for another netlist to find.
+
+## The loop bench at ss on the same estimate: vctrl ran to its floor, and the PFD deck's band 3 can't reach 800 MHz
+- Failed: `signoff sim` of the loop bench at ss on the scratch configuration (latch W = 8, B0 = 3, the estimate
+  netlists above; 17.7 minutes, design run build/diag/loop_wx8b3_ss): the calibration picked band 7, the start code
+  67 read 789.4 MHz at vmid (781.9 at 0.805 V: about 0.19 /V), and in the closed loop vctrl fell steadily from 0.854 V
+  (0.763 V at 260 ns, 0.38 V from 420 ns on) while the ring kept running; the analysis (run.analyse_loop on that
+  loop.dat, a scratch call) found no fb edge within half a period of reference edge 27. The bench itself stopped at
+  benches/loop_pfd.sp, which trims an ideal tail current at band 3 to 800 MHz: at ss band 3 ran 578 MHz at 8.8 uA,
+  the trimmed 15.9 uA gave no 11th fb crossing in 21 ns (meas tb out of interval), so no row was printed.
+- Cause: not run apart. The loop bench at ss was not run on the drawn cells before this change, so which part is
+  the change's and which the drawn ring's is not known; band 3 can reach 800 MHz at ss on neither (band 3 code 119:
+  565.3 MHz before, 651.5 MHz after, ring bench at ss).
+- Fix: none yet (benches/loop_pfd.sp and the loop are not this part's files): the PFD deck wants a band that reaches
+  800 MHz at every corner, and the closed loop at ss wants running apart from the PFD's verdict on the new edges.

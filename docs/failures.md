@@ -1049,8 +1049,10 @@ Each failure met while designing: what failed, its cause, its fix, and the run t
   loop.dat, a scratch call) found no fb edge within half a period of reference edge 27. The bench itself stopped at
   benches/loop_pfd.sp, which trims an ideal tail current at band 3 to 800 MHz: at ss band 3 ran 578 MHz at 8.8 uA,
   the trimmed 15.9 uA gave no 11th fb crossing in 21 ns (meas tb out of interval), so no row was printed.
-- Cause: not run apart. The loop bench at ss was not run on the drawn cells before this change, so which part is
-  the change's and which the drawn ring's is not known; band 3 can reach 800 MHz at ss on neither (band 3 code 119:
-  565.3 MHz before, 651.5 MHz after, ring bench at ss).
+- Cause: not run apart. On the drawn cells as they were (latch W = 4, B0 = 2; same scratch configuration with the
+  extracted netlists unchanged, 6.1 minutes, design run build/diag/loop_base_ss) the loop bench at ss stopped at
+  the calibration: no band reaches 800 MHz within codes 8..119 (band 7's counts 268 to 322, 800 MHz is 341), so the
+  closed loop at ss was never run on the drawn ring before this change; band 3 can reach 800 MHz at ss on neither
+  (band 3 code 119: 565.3 MHz before, 651.5 MHz after, ring bench at ss).
 - Fix: none yet (benches/loop_pfd.sp and the loop are not this part's files): the PFD deck wants a band that reaches
   800 MHz at every corner, and the closed loop at ss wants running apart from the PFD's verdict on the new edges.

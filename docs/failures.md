@@ -1080,7 +1080,8 @@ Each failure met while designing: what failed, its cause, its fix, and the run t
   extracted netlists with these devices widened and added, their own wiring not extracted (estimate; design run
   build/diag/bench_wx8b3_ss, `signoff sim` of a scratch copy of the configuration whose injmux and dcell take those
   netlists): fmin 276.6, fmax 848.6 MHz, band_overlap 38.2 MHz, loop_range 4.16 % (band 7 code 119: 848.6 at vmid,
-  883.9 at 1.3 V, 798.2 at 0.5 V). The tails still leave saturation at the top (cs 0.13 to 0.29 V at 11.5 uA, band
+  883.9 at 1.3 V, 798.2 at 0.5 V); at tt 284.6 / 978.0 MHz, 63.3 MHz, 8.14 % and at ff 304.8 / 1133.1 MHz, 82.1
+  MHz, 14.16 % (same estimate, design runs build/diag/bench_wx8b3_tt, bench_wx8b3_ff). The tails still leave saturation at the top (cs 0.13 to 0.29 V at 11.5 uA, band
   7, ring alone, build/diag/v_wx_8_b0_3): the latch makes the edges faster, it does not give the tail its headroom,
   so the top of band 7 stays flat (975 -> 1017 MHz from 11.5 to 14.4 uA there) and loop_range at ss is met by 0.16
   points only. The layouts have to follow (layout/injmux.tcl, layout/dcell.tcl).
@@ -1156,3 +1157,19 @@ Each failure met while designing: what failed, its cause, its fix, and the run t
   charge into the output with the edge; the idle ref pair, gates held low (LR-1), does not. Attempts on mux_skew:
   the ref switches alone (89.4 / 44.5 ps), the switched mirror image (0.37 to 0.78 ps, but the loop's 120 ps), the
   fb switches always on (9.0 ps).
+
+## The loop bench at ss on the same estimate: vctrl ran to its floor, and the PFD deck's band 3 can't reach 800 MHz
+- Failed: `signoff sim` of the loop bench at ss on the scratch configuration (latch W = 8, B0 = 3, the estimate
+  netlists above; 17.7 minutes, design run build/diag/loop_wx8b3_ss): the calibration picked band 7, the start code
+  67 read 789.4 MHz at vmid (781.9 at 0.805 V: about 0.19 /V), and in the closed loop vctrl fell steadily from 0.854 V
+  (0.763 V at 260 ns, 0.38 V from 420 ns on) while the ring kept running; the analysis (run.analyse_loop on that
+  loop.dat, a scratch call) found no fb edge within half a period of reference edge 27. The bench itself stopped at
+  benches/loop_pfd.sp, which trims an ideal tail current at band 3 to 800 MHz: at ss band 3 ran 578 MHz at 8.8 uA,
+  the trimmed 15.9 uA gave no 11th fb crossing in 21 ns (meas tb out of interval), so no row was printed.
+- Cause: not run apart. On the drawn cells as they were (latch W = 4, B0 = 2; same scratch configuration with the
+  extracted netlists unchanged, 6.1 minutes, design run build/diag/loop_base_ss) the loop bench at ss stopped at
+  the calibration: no band reaches 800 MHz within codes 8..119 (band 7's counts 268 to 322, 800 MHz is 341), so the
+  closed loop at ss was never run on the drawn ring before this change; band 3 can reach 800 MHz at ss on neither
+  (band 3 code 119: 565.3 MHz before, 651.5 MHz after, ring bench at ss).
+- Fix: none yet (benches/loop_pfd.sp and the loop are not this part's files): the PFD deck wants a band that reaches
+  800 MHz at every corner, and the closed loop at ss wants running apart from the PFD's verdict on the new edges.

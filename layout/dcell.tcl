@@ -146,9 +146,9 @@ NTAPL -9.97 9.5 23.6       ;# well tie under the load row (VDD; li, met1 only at
 NTAP -9.97 1.5 33.1        ;# well tie over the inverter pfets (VDD)
 PTAP -9.5 9.97 22.5        ;# substrate tie over the input pair (VSS)
 PTAP 2.3 9.97 33.1         ;# substrate tie over the inverter nfets (VSS)
-PTAP -8.4 9.97 2.0         ;# substrate tie under the tail rows (VSS)
+PTAP -9.2 9.97 2.0         ;# substrate tie under the tail rows (VSS)
 PTAPV 9.65 10.15 2.0 23.0  ;# substrate tie beside the tail rows, tail switches and pair, right (VSS, under the spine)
-PTAPV -8.4 -7.9 2.0 23.0   ;# the same on the left
+PTAPV -9.2 -8.7 2.0 23.0   ;# the same on the left
 VW metal1 $XL 23.7 33.5    ;# VDD spine
 VW metal1 $XR 2.1 33.5     ;# VSS spine
 
@@ -177,63 +177,68 @@ proc PADS {s g1 g2 y top} {
 proc GBAR {s g1 g2 y} {
     H metal1 [XU $s [expr {$g1-0.145}]] [XU $s [expr {$g2+0.145}]] $y 0.23
 }
-set uB0 0.6 ;  set uP0 2.07 ;  set uP1 3.1 ;  set uP2 4.57
+set uB0 0.6 ;  set uP0 2.95 ;  set uP1 3.98 ;  set uP2 5.45
 set ysc [expr {$yL+0.7}]                    ;# the loads' source contacts
 set yg [expr {$yS+1.8+0.32}]                ;# the switches' gate bars
 foreach s {-1 1} sd {p n} {
     set P [expr {$s<0?1:2}]
     # --- switch row: latch (W = 4, li stripes), slice switches (W = 1.8 units) ---
-    foreach i {0 1} { DEV XMPX${P}_$i p 2 0.15 [XD $s [expr {$uB0+0.44*$i}]] $yS 0 1 0 }
+    foreach i {0 1 2 3} { DEV XMPX${P}_$i p 2 0.15 [XD $s [expr {$uB0+0.44*$i}]] $yS 0 1 0 }
     DEV XMPS0$sd p 1.8 0.15 [XD $s $uP0] $yS
     foreach i {0 1} { DEV XMPS1${sd}_$i p 1.8 0.15 [XD $s [expr {$uP1+0.44*$i}]] $yS }
     foreach i {0 1 2 3} { DEV XMPS2${sd}_$i p 1.8 0.15 [XD $s [expr {$uP2+0.44*$i}]] $yS }
     # --- load row (W = 0.9 units, li stripes, gate contacts below) ---
-    foreach i {0 1} { DEV XMPL${P}_$i p 0.9 0.15 [XD $s [expr {$uB0+0.44*$i}]] $yL 1 1 0 }
+    foreach i {0 1 2} { DEV XMPL${P}_$i p 0.9 0.15 [XD $s [expr {$uB0+0.44*$i}]] $yL 1 1 0 }
     DEV XMPL0$sd p 0.9 0.15 [XD $s $uP0] $yL 1 1 0
     foreach i {0 1} { DEV XMPL1${sd}_$i p 0.9 0.15 [XD $s [expr {$uP1+0.44*$i}]] $yL 1 1 0 }
     foreach i {0 1 2 3} { DEV XMPL2${sd}_$i p 0.9 0.15 [XD $s [expr {$uP2+0.44*$i}]] $yL 1 1 0 }
     # merged gate contacts: loads (below) and switches (above)
-    PADS $s 0.965 1.405 $yL 0
-    PADS $s 3.465 3.905 $yL 0
-    PADS $s 4.935 6.255 $yL 0
-    PADS $s 3.465 3.905 [expr {$yS+1.8}] 1
-    PADS $s 0.965 1.405 [expr {$yS+2.0}] 1
-    R metal1 [expr {[XU $s 1.405]-0.145}] [expr {$yS+2.205}] [expr {[XU $s 1.405]+0.145}] [expr {$yS+2.495}]  ;# least area
-    PADS $s 4.935 6.255 [expr {$yS+1.8}] 1
-    # --- B0 and the latch: VDD stripes (0.745 joined to the latch's, 1.625 up to the VDD track), the shared drain
-    # (1.185) up to the latch's drain ---
-    MC [XU $s 0.745] $ysc ;  MC [XU $s 0.745] [expr {$yS+0.25}]
-    S [XU $s 0.745] [expr {$ysc-0.145}] [expr {$yS+0.395}]
-    MC [XU $s 1.625] $ysc ;  MC [XU $s 1.625] [expr {$yS+0.25}]
-    S [XU $s 1.625] [expr {$ysc-0.145}] [expr {$yS+0.41}]
-    MC [XU $s 1.185] [expr {$yL+0.45}] ;  MC [XU $s 1.185] [expr {$yS+0.2}]
-    S [XU $s 1.185] [expr {$yL+0.305}] [expr {$yS+0.345}]
+    PADS $s 0.965 1.845 $yL 0
+    PADS $s 4.345 4.785 $yL 0
+    PADS $s 5.815 7.135 $yL 0
+    PADS $s 4.345 4.785 [expr {$yS+1.8}] 1
+    PADS $s 0.965 2.285 [expr {$yS+2.0}] 1
+    foreach u {1.405 1.845 2.285} {
+        R metal1 [expr {[XU $s $u]-0.145}] [expr {$yS+2.205}] [expr {[XU $s $u]+0.145}] [expr {$yS+2.495}]  ;# least area
+    }
+    PADS $s 5.815 7.135 [expr {$yS+1.8}] 1
+    # --- B0 and the latch: VDD stripes (0.745 and 1.625 joined to the latch's and up to the VDD track, the
+    # latch's outer 2.505 up to it alone), the shared drains (1.185, 2.065) up to the latch's drains ---
+    foreach u {0.745 1.625} {
+        MC [XU $s $u] $ysc ;  MC [XU $s $u] [expr {$yS+0.25}]
+        S [XU $s $u] [expr {$ysc-0.145}] [expr {$yS+0.395}]
+    }
+    MC [XU $s 2.505] [expr {$yS+0.25}]
+    foreach u {1.185 2.065} {
+        MC [XU $s $u] [expr {$yL+0.45}] ;  MC [XU $s $u] [expr {$yS+0.2}]
+        S [XU $s $u] [expr {$yL+0.305}] [expr {$yS+0.345}]
+    }
     # --- slices: each switch's sp stripe joined to the load's sp stripe under it ---
-    foreach u {2.215 3.245 4.125 4.715 5.595 6.475} {
+    foreach u {3.095 4.125 5.005 5.595 6.475 7.355} {
         MC [XU $s $u] $ysc
         S [XU $s $u] [expr {$ysc-0.145}] $yS
     }
     # --- diode loads: each drain stripe down on li onto the gate contacts under it ---
-    foreach u {1.185 3.685 5.155 6.035} {
+    foreach u {1.185 2.065 4.565 6.035 6.915} {
         R locali [expr {[XU $s $u]-0.085}] [expr {$yL-0.405}] [expr {[XU $s $u]+0.085}] $yL
     }
-    LJ [XU $s 2.655] [XD $s $uP0] $yL
+    LJ [XU $s 3.535] [XD $s $uP0] $yL
     # --- out bar: a met1 bar through the loads' gate contacts (out_p on the p side, out_n on the n side) ---
-    GBAR $s 0.965 6.255 [expr {$yL-0.32}]
+    GBAR $s 0.965 7.135 [expr {$yL-0.32}]
     # --- tracks over the switch row: VDD (sources), sp1 / sn1, sp2 / sn2 ---
-    foreach u {0.745 1.625 2.655 3.685 5.155 6.035} { V1 [XU $s $u] [expr {$yS+0.25}] }
-    foreach u {3.245 4.125} { V1 [XU $s $u] [expr {$yS+0.71}] }
-    H metal2 [XU $s 3.245] [XU $s 4.125] [expr {$yS+0.71}]
-    foreach u {4.715 5.595 6.475} { V1 [XU $s $u] [expr {$yS+1.17}] }
-    H metal2 [XU $s 4.715] [XU $s 6.475] [expr {$yS+1.17}]
+    foreach u {0.745 1.625 2.505 3.535 4.565 6.035 6.915} { V1 [XU $s $u] [expr {$yS+0.25}] }
+    foreach u {4.125 5.005} { V1 [XU $s $u] [expr {$yS+0.71}] }
+    H metal2 [XU $s 4.125] [XU $s 5.005] [expr {$yS+0.71}]
+    foreach u {5.595 6.475 7.355} { V1 [XU $s $u] [expr {$yS+1.17}] }
+    H metal2 [XU $s 5.595] [XU $s 7.355] [expr {$yS+1.17}]
     # --- switch gates: pb1 bar over the p1 pair, pb2 bar over the p2 group with its riser at its first gate ---
-    GBAR $s 3.465 3.905 $yg
-    GBAR $s 4.935 6.255 $yg
-    VW metal1 [XU $s 4.935] [expr {$yS+2.005}] [expr {$yS+3.72+0.16}] 0.26
-    V1 [XU $s 4.935] [expr {$yS+3.72}]
+    GBAR $s 4.345 4.785 $yg
+    GBAR $s 5.815 7.135 $yg
+    VW metal1 [XU $s 5.815] [expr {$yS+2.005}] [expr {$yS+3.72+0.16}] 0.26
+    V1 [XU $s 5.815] [expr {$yS+3.72}]
 }
 # VDD track over the switch row, across both sides, to the VDD spine
-H metal2 $XL [XU 1 6.035] [expr {$yS+0.25}]
+H metal2 $XL [XU 1 6.915] [expr {$yS+0.25}]
 V1 $XL [expr {$yS+0.25}]
 
 # ---- latch cross wiring (each latch drain is its shared middle stripe at u = 1.185) ----
@@ -251,7 +256,7 @@ MC -1.185 [expr {$yS+1.0}]
 # ======================= band-bit inverters =======================
 # inverter k: pfet on the p side, nfet mirrored on the n side, at u = 2.29, 3.32, 4.35 (source VDD / VSS outer,
 # drain pb_k inner, gate p_k on top); drains k = 0, 1 straight down onto their slice switch's gate contact
-set uinv {2.29 3.32 4.35}
+set uinv {3.17 4.2 5.23}
 foreach k {0 1 2} {
     set u [lindex $uinv $k]
     DEV XIN${k}_p p 0.42 0.15 [XD -1 $u] $yI
@@ -267,14 +272,14 @@ foreach k {0 1 2} {
         V1 $xdr $ypb
     }
 }
-H metal2 $XL [XU -1 2.875] [expr {$yS+4.2}]    ;# VDD line of the inverter pfets
+H metal2 $XL [XU -1 3.755] [expr {$yS+4.2}]    ;# VDD line of the inverter pfets
 V1 $XL [expr {$yS+4.2}]
-H metal2 [XU 1 2.875] $XR [expr {$yS+4.2}]     ;# VSS line of the inverter nfets
+H metal2 [XU 1 3.755] $XR [expr {$yS+4.2}]     ;# VSS line of the inverter nfets
 V1 $XR [expr {$yS+4.2}]
 # pb lines over both sides
-H metal2 -2.435 2.435 [expr {$yS+2.8}]
-H metal2 -3.465 3.465 [expr {$yS+3.26}]
-H metal2 -4.935 4.935 [expr {$yS+3.72}] 0.26   ;# as wide as the vias on it (the drain and riser vias 0.44 apart)
+H metal2 -3.315 3.315 [expr {$yS+2.8}]
+H metal2 -4.345 4.345 [expr {$yS+3.26}]
+H metal2 -5.815 5.815 [expr {$yS+3.72}] 0.26   ;# as wide as the vias on it (the drain and riser vias 0.44 apart)
 # p_k lines: pfet and nfet gate contacts joined (p0 at the contacts, p1 and p2 on risers), out to the right edge
 set xpv {10.6 11.3 12.0}
 foreach k {0 1 2} {
@@ -328,80 +333,88 @@ H metal1 -2.32 2.32 $yip 0.23
 MC 0 $ypc ;  V1 0 $ypc
 # B's own contacts' met1 grown to the least met1 area
 foreach x {-0.955 -0.515 0.515 0.955} { R metal1 [expr {$x-0.145}] [expr {$yP2-0.45}] [expr {$x+0.145}] [expr {$yP2-0.16}] }
-# cs down to the tail switches on met3 (a jog to x = -0.72 over the switch row)
+# cs straight down to the tail switches' cs track on met3 (x = 0 lies between the two middle columns' leg stripes)
 V2 0 $ycs
-VW metal3 0 [expr {$yW+3.2}] $ycs 0.33
-H metal3 -0.885 0.165 [expr {$yW+3.2}] 0.33
-VW metal3 -0.72 [expr {$yW+2.6}] [expr {$yW+3.2}] 0.33
+VW metal3 0 [expr {$yW+2.6}] $ycs 0.33
 
 # ======================= tail switches =======================
-# columns k = -4..4 at x = k: gates p2 p2 p1 en p0 en p1 p2 p2, legs t2 t2 t1 tb t0 tb t1 t2 t2;
-# drain (cs) the outer stripe, source (leg) the inner one (k = 0: cs left, t0 right)
-set gk {p2 p2 p1 en p0 en p1 p2 p2}
-set tk {t2 t2 t1 tb t0 tb t1 t2 t2}
+# ten columns at x = -4.5 .. 4.5 (pitch 1): gates p2 p2 p1 en en p0 en p1 p2 p2, legs t2 t2 t1 tb tb t0 tb t1 t2 t2,
+# mirror images about x = 0 but for the middle pair (en, p0: three B0 switches and one p0 switch have no mirror
+# order in ten columns); drain (cs) the outer stripe, source (leg) the inner one
+set gk {p2 p2 p1 en en p0 en p1 p2 p2}
+set tk {t2 t2 t1 tb tb t0 tb t1 t2 t2}
+set nk {XMS2a XMS2b XMS1a XMSBa XMSBb XMS0 XMSBc XMS1b XMS2c XMS2d}
 array set ytr [list cs [expr {$yW+2.6}] tb [expr {$yW+2.14}] t0 [expr {$yW+1.68}] t1 [expr {$yW+1.22}] t2 [expr {$yW+0.76}]]
 array set ygt [list p0 [expr {$yW+3.7}] en [expr {$yW+4.16}] p1 [expr {$yW+4.62}] p2 [expr {$yW+5.08}]]
 array set xv {t2 -2.1 tb -1.4 t1 1.25 t0 2.0}
-for {set k -4} {$k <= 4} {incr k} {
-    set i [expr {$k+4}]
-    set xd [expr {$k-0.365}]
-    DEV [lindex {XMS2a XMS2b XMS1a XMSBa XMS0 XMSBb XMS1b XMS2c XMS2d} $i] n 3 0.15 $xd $yW 0 1 0
-    if {$k < 0} { set xc [SL $xd]; set xt [SR $xd] } elseif {$k > 0} { set xc [SR $xd]; set xt [SL $xd] } else { set xc [SL $xd]; set xt [SR $xd] }
+for {set i 0} {$i < 10} {incr i} {
+    set x [expr {$i-4.5}]
+    set xd [expr {$x-0.365}]
+    DEV [lindex $nk $i] n 3 0.15 $xd $yW 0 1 0
+    if {$x < 0} { set xc [SL $xd]; set xt [SR $xd] } else { set xc [SR $xd]; set xt [SL $xd] }
     MC $xc $ytr(cs); V1 $xc $ytr(cs)
     MC $xt $ytr([lindex $tk $i]); V1 $xt $ytr([lindex $tk $i])
     # gate riser to its line
     set g [lindex $gk $i]
-    VW metal1 $k [expr {$yW+3.16}] [expr {$ygt($g)+0.16}] 0.26
-    V1 $k $ygt($g)
+    VW metal1 $x [expr {$yW+3.16}] [expr {$ygt($g)+0.16}] 0.26
+    V1 $x $ygt($g)
 }
-H metal2 -4.22 4.22 $ytr(cs)
-V2 -0.72 $ytr(cs)
-H metal2 -3.78 3.78 $ytr(t2)
-H metal2 -1.4 0.78 $ytr(tb)
-H metal2 0.22 2.0 $ytr(t0)
-H metal2 -1.78 1.78 $ytr(t1)
+H metal2 -4.72 4.72 $ytr(cs)
+V2 0 $ytr(cs)
+H metal2 -4.28 4.28 $ytr(t2)
+H metal2 -1.4 1.28 $ytr(tb)
+H metal2 0.28 2.0 $ytr(t0)
+H metal2 -2.28 2.28 $ytr(t1)
 foreach t {t2 tb t1 t0} { V2 $xv($t) $ytr($t) }
 # gate lines out to the right: p0 p1 p2 to the met3 runs from the inverters, en to its port
-H metal2 0 [expr {[lindex $xpv 0]+0.185}] $ygt(p0) 0.26
-H metal2 -1 9.5 $ygt(en) 0.26
-H metal2 -2 [expr {[lindex $xpv 1]+0.185}] $ygt(p1) 0.26
-H metal2 -4 [expr {[lindex $xpv 2]+0.185}] $ygt(p2) 0.26
+H metal2 0.5 [expr {[lindex $xpv 0]+0.185}] $ygt(p0) 0.26
+H metal2 -1.5 9.5 $ygt(en) 0.26
+H metal2 -2.5 [expr {[lindex $xpv 1]+0.185}] $ygt(p1) 0.26
+H metal2 -4.5 [expr {[lindex $xpv 2]+0.185}] $ygt(p2) 0.26
 foreach k {0 1 2} p {p0 p1 p2} {
     V2 [lindex $xpv $k] $ygt($p)
     VW metal3 [lindex $xpv $k] $ygt($p) [expr {$yI+0.75+0.46*$k}] 0.33
 }
 
 # ======================= tail unit rows =======================
-# three identical rows of 18 units (W = 1, L = 0.5), stripes j = 0..18 at x = -7.11 + 0.79 j:
+# three identical rows of 20 units (W = 1, L = 0.5), stripes j = 0..20 at x = -7.9 + 0.79 j:
 # sources (even j) on the VSS track over the row, drains (odd j) down to the leg tracks below the row; stripes li
-# with one contact each (the source's at its VSS via, the drain's at the row's bottom)
-set dr {t2 tb t1 t2 t0 t2 t1 tb t2}
+# with one contact each (the source's at its VSS via, the drain's at the row's bottom). Each row's ten drains (two
+# units a drain) hold a third of every leg (tb 6, t0 2, t1 4, t2 8 units): t2 tb t1 t2 tb t0 t2 t1 tb t2, mirror
+# images about the row's centre but for the middle pair (tb 3 and t0 1 drains have no mirror order in ten), which
+# the middle row swaps (t0 tb), so the three rows leave tb's and t0's centroids a third of a drain pitch off centre
+set drA {t2 tb t1 t2 tb t0 t2 t1 tb t2}
+set drB {t2 tb t1 t2 t0 tb t2 t1 tb t2}
 array set dy {t2 0.45 tb 0.91 t1 1.37 t0 1.83}
-foreach yt [list $yT1 $yT2 $yT3] r {1 2 3} {
-    DEV XMT_row$r n 1 0.5 -7.255 $yt 0 18 0
-    for {set j 0} {$j <= 18} {incr j} {
-        set x [expr {-7.11+0.79*$j}]
+set xv0 -8.32                               ;# the vc run, left of the rows
+foreach yt [list $yT1 $yT2 $yT3] r {1 2 3} dr [list $drA $drB $drA] {
+    DEV XMT_row$r n 1 0.5 -8.045 $yt 0 20 0
+    array unset xs
+    for {set j 0} {$j <= 20} {incr j} {
+        set x [expr {-7.9+0.79*$j}]
         if {$j % 2 == 0} {
             MC $x [expr {$yt+0.5}]; V1 $x [expr {$yt+0.5}]
         } else {
             set t [lindex $dr [expr {($j-1)/2}]]
+            lappend xs($t) $x
             set y [expr {$yt-$dy($t)}]
             MC $x [expr {$yt+0.15}]
             S $x [expr {$y-0.16}] [expr {$yt+0.295}]
             V1 $x $y
         }
     }
-    H metal2 -7.11 $XR [expr {$yt+0.5}]
+    H metal2 -7.9 $XR [expr {$yt+0.5}]
     V1 $XR [expr {$yt+0.5}]
-    H metal2 -6.32 6.32 [expr {$yt-$dy(t2)}]
-    H metal2 -4.74 4.74 [expr {$yt-$dy(tb)}]
-    H metal2 -3.16 3.16 [expr {$yt-$dy(t1)}]
-    H metal2 0 2.0 [expr {$yt-$dy(t0)}]
-    foreach t {t2 tb t1 t0} { V2 $xv($t) [expr {$yt-$dy($t)}] }
+    # each leg's track from its first to its last drain, and out to its met3 run
+    foreach t {t2 tb t1 t0} {
+        set xx [concat $xs($t) $xv($t)]
+        H metal2 [tcl::mathfunc::min {*}$xx] [tcl::mathfunc::max {*}$xx] [expr {$yt-$dy($t)}]
+        V2 $xv($t) [expr {$yt-$dy($t)}]
+    }
     # vc: the row's gate contacts joined on top, out to the vc run at the left
-    H metal1 -7.6 6.945 [expr {$yt+1.275}] 0.23
+    H metal1 [expr {$xv0-0.07}] 7.735 [expr {$yt+1.275}] 0.23
 }
-VW metal1 -7.53 [expr {$yT3+1.16}] [expr {$yT1+1.39}]
+VW metal1 $xv0 [expr {$yT3+1.16}] [expr {$yT1+1.39}]
 # leg runs on met3 from the switch row down through the three rows
 foreach t {t2 tb t1 t0} { VW metal3 $xv($t) [expr {$yT3-$dy($t)}] $ytr($t) 0.33 }
 
@@ -415,7 +428,7 @@ PORT in_p  1 metal1 -1.0 $yip
 PORT in_n  2 metal2 0 $ypc
 PORT out_p 3 metal2 -1.2 23.5
 PORT out_n 4 metal2 1.2 23.5
-PORT vc    5 metal1 -7.53 [expr {$yT2+0.5}]
+PORT vc    5 metal1 $xv0 [expr {$yT2+0.5}]
 PORT p2    6 metal3 [lindex $xpv 2] 25.0
 PORT p1    7 metal3 [lindex $xpv 1] 25.0
 PORT p0    8 metal3 [lindex $xpv 0] 25.0

@@ -202,17 +202,13 @@ foreach s {-1 1} sd {p n} {
         R metal1 [expr {[XU $s $u]-0.145}] [expr {$yS+2.205}] [expr {[XU $s $u]+0.145}] [expr {$yS+2.495}]  ;# least area
     }
     PADS $s 5.815 7.135 [expr {$yS+1.8}] 1
-    # --- B0 and the latch: VDD stripes (0.745 and 1.625 joined to the latch's and up to the VDD track, the
-    # latch's outer 2.505 up to it alone), the shared drains (1.185, 2.065) up to the latch's drains ---
-    foreach u {0.745 1.625} {
-        MC [XU $s $u] $ysc ;  MC [XU $s $u] [expr {$yS+0.25}]
-        S [XU $s $u] [expr {$ysc-0.145}] [expr {$yS+0.395}]
+    # --- B0 and the latch: each B0 load stripe joined on li across the gap to the latch stripe over it (VDD 0.745
+    # and 1.625, the shared drains 1.185 and 2.065: no met1 on the out stripes); the latch's VDD stripes (0.745,
+    # 1.625, 2.505) up to the VDD track ---
+    foreach u {0.745 1.185 1.625 2.065} {
+        R locali [expr {[XU $s $u]-0.085}] [expr {$yL+0.8}] [expr {[XU $s $u]+0.085}] [expr {$yS+0.1}]
     }
-    MC [XU $s 2.505] [expr {$yS+0.25}]
-    foreach u {1.185 2.065} {
-        MC [XU $s $u] [expr {$yL+0.45}] ;  MC [XU $s $u] [expr {$yS+0.2}]
-        S [XU $s $u] [expr {$yL+0.305}] [expr {$yS+0.345}]
-    }
+    foreach u {0.745 1.625 2.505} { MC [XU $s $u] [expr {$yS+0.25}] }
     # --- slices: each switch's sp stripe joined to the load's sp stripe under it ---
     foreach u {3.095 4.125 5.005 5.595 6.475 7.355} {
         MC [XU $s $u] $ysc

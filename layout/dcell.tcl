@@ -6,23 +6,26 @@
 #   top      n-tap (VDD, left) and p-tap (VSS, right) rows; p2 p1 p0 lines
 #            band-bit inverters: pfets on the p side, nfets mirrored on the n side, each over its slice's switches
 #            pb0 pb1 pb2 lines over both sides; the latch's cross wiring in the centre gap
-#   nwell    switch row: latch XMPX1/XMPX2 (two W = 2 cells a side), slice switches XMPS0/1/2 (W = 1.8 units)
-#            load row:   B0 loads XMPL1/XMPL2 and slice loads XMPL0/1/2 (W = 0.9 units), each under its switch
-#                        and joined stripe to stripe (sp0..sp2, sn0..sn2); a met1 out bar through their gate contacts
+#   nwell    switch row: latch XMPX1/XMPX2 (four W = 2 cells a side), slice switches XMPS0/1/2 (W = 1.8 units)
+#            load row:   B0 loads XMPL1/XMPL2 (three units a side, under the latch, their stripes joined to the
+#                        latch's on li) and slice loads XMPL0/1/2 (W = 0.9 units), each under its switch and joined
+#                        stripe to stripe (sp0..sp2, sn0..sn2); a met1 out bar through their gate contacts
 #            n-tap row (VDD, li)
 #   psub     p-tap row (VSS)
 #            input pair XMN1 (A) / XMN2 (B) as A B B A about x = 0 (common centroid), each of the four two W = 2
 #            cells sharing their drain; out tracks at its top, cs at its bottom, gate contacts and in_p bar below
-#            tail switches XMS2 XMS2 XMS1 XMSB XMS0 XMSB XMS1 XMS2 XMS2 (W = 3 units), symmetric about x = 0
-#            three identical rows of 18 tail units (W = 1, L = 0.5, vc contacts joined on top); each row's nine
-#            drains are t2 tb t1 t2 t0 t2 t1 tb t2 (two units a drain), so every row holds a third of every leg
-#            (tb 4, t0 2, t1 4, t2 8 units) and each leg's centroid is the row's centre
+#            tail switches XMS2 XMS2 XMS1 XMSB XMSB XMS0 XMSB XMS1 XMS2 XMS2 (W = 3 units), symmetric about x = 0
+#            but for the middle pair (three B0 switches and one p0 switch have no mirror order in ten)
+#            three rows of 20 tail units (W = 1, L = 0.5, vc contacts joined on top), one unit cell; each row's ten
+#            drains (two units a drain) are t2 tb t1 t2 tb t0 t2 t1 tb t2, the middle row with the middle pair
+#            swapped (t0 tb), so every row holds a third of every leg (tb 6, t0 2, t1 4, t2 8 units); t1's and t2's
+#            centroids are the rows' centre, tb's 0.09 um and t0's 0.26 um off it (stripe pitch 0.79 um)
 #            p-tap row (VSS)
 # Speed: the fast nets (out_p, out_n, cs, the legs) carry as little wiring and junction as the rows allow. Devices
 # on them have li stripes alone (the generator's met1 left off) with an mcon only where a wire lands; in the p rows
 # and the pair, neighbouring cells of one slice or device share a stripe (their diffusions overlap), so two loads,
 # two latch halves or two pair fingers share one drain, and the gate contacts of such a group are one poly and li
-# strip. Every device is a kit generator cell with one gate contact (nf = 1 at L = 0.15; nf = 18 at L = 0.5); a
+# strip. Every device is a kit generator cell with one gate contact (nf = 1 at L = 0.15; nf = 20 at L = 0.5); a
 # device of m units is m cells (netgen merges them; the schematic keeps m = K, mult = K).
 # Wires: met2 tracks over the devices (horizontal), met2/met3 for the vertical runs (out_p and out_n each one met2
 # run from its out bar down to its pair track); VDD spine (met1) on the left edge, VSS spine (met1) on the right
@@ -155,9 +158,10 @@ VW metal1 $XR 2.1 33.5     ;# VSS spine
 # ======================= p rows (both sides) =======================
 # Distances u from x = 0 (x = s u, s = -1 the p side, +1 the n side). Four slots a side, each a group of generator
 # cells at a 0.44 um pitch that share their facing stripes (the diffusion of neighbours overlaps on the shared
-# stripe), so that two loads share one drain: B0 (u = 0.6, two cells: VDD out VDD; the latch above cut the same
-# way, two W = 2 cells), p0 (u = 2.07, one cell: sp0 out), p1 (u = 3.1, two: sp1 out sp1), p2 (u = 4.57, four: sp2
-# out sp2 out sp2). The switches above are cut the same way (sp VDD sp ...), their stripes over the loads' stripes.
+# stripe), so that two loads share one drain: B0 (u = 0.6, three cells: VDD out VDD out; the latch above four W = 2
+# cells on the same stripes and one more, VDD out VDD out VDD), p0 (u = 2.95, one cell: sp0 out), p1 (u = 3.98, two:
+# sp1 out sp1), p2 (u = 5.45, four: sp2 out sp2 out sp2). The switches above are cut the same way (sp VDD sp ...),
+# their stripes over the loads' stripes.
 # A group's gate contacts (0.44 um apart) are merged into one poly and li strip: they are one net.
 proc XD {s u} { expr {$s < 0 ? -$u-0.73 : $u} }
 proc XU {s u} { expr {$s*$u} }
@@ -250,7 +254,7 @@ H metal1 -1.30 0.07 [expr {$yS+1.0}] 0.2
 MC -1.185 [expr {$yS+1.0}]
 
 # ======================= band-bit inverters =======================
-# inverter k: pfet on the p side, nfet mirrored on the n side, at u = 2.29, 3.32, 4.35 (source VDD / VSS outer,
+# inverter k: pfet on the p side, nfet mirrored on the n side, at u = 3.17, 4.2, 5.23 (source VDD / VSS outer,
 # drain pb_k inner, gate p_k on top); drains k = 0, 1 straight down onto their slice switch's gate contact
 set uinv {3.17 4.2 5.23}
 foreach k {0 1 2} {
@@ -378,7 +382,7 @@ foreach k {0 1 2} p {p0 p1 p2} {
 # with one contact each (the source's at its VSS via, the drain's at the row's bottom). Each row's ten drains (two
 # units a drain) hold a third of every leg (tb 6, t0 2, t1 4, t2 8 units): t2 tb t1 t2 tb t0 t2 t1 tb t2, mirror
 # images about the row's centre but for the middle pair (tb 3 and t0 1 drains have no mirror order in ten), which
-# the middle row swaps (t0 tb), so the three rows leave tb's and t0's centroids a third of a drain pitch off centre
+# the middle row swaps (t0 tb), so the three rows leave tb's centroid 0.09 um and t0's 0.26 um off the centre
 set drA {t2 tb t1 t2 tb t0 t2 t1 tb t2}
 set drB {t2 tb t1 t2 t0 tb t2 t1 tb t2}
 array set dy {t2 0.45 tb 0.91 t1 1.37 t0 1.83}

@@ -340,7 +340,8 @@ VW metal3 0 [expr {$yW+2.6}] $ycs 0.33
 # ======================= tail switches =======================
 # ten columns at x = -4.5 .. 4.5 (pitch 1): gates p2 p2 p1 en en p0 en p1 p2 p2, legs t2 t2 t1 tb tb t0 tb t1 t2 t2,
 # mirror images about x = 0 but for the middle pair (en, p0: three B0 switches and one p0 switch have no mirror
-# order in ten columns); drain (cs) the outer stripe, source (leg) the inner one
+# order in ten columns); each column the mirror image of its neighbour, so that neighbours face each other with two
+# cs stripes or two leg stripes (no cs stripe beside another column's leg stripe)
 set gk {p2 p2 p1 en en p0 en p1 p2 p2}
 set tk {t2 t2 t1 tb tb t0 tb t1 t2 t2}
 set nk {XMS2a XMS2b XMS1a XMSBa XMSBb XMS0 XMSBc XMS1b XMS2c XMS2d}
@@ -351,7 +352,7 @@ for {set i 0} {$i < 10} {incr i} {
     set x [expr {$i-4.5}]
     set xd [expr {$x-0.365}]
     DEV [lindex $nk $i] n 3 0.15 $xd $yW 0 1 0
-    if {$x < 0} { set xc [SL $xd]; set xt [SR $xd] } else { set xc [SR $xd]; set xt [SL $xd] }
+    if {$i % 2 == 0} { set xc [SL $xd]; set xt [SR $xd] } else { set xc [SR $xd]; set xt [SL $xd] }
     MC $xc $ytr(cs); V1 $xc $ytr(cs)
     MC $xt $ytr([lindex $tk $i]); V1 $xt $ytr([lindex $tk $i])
     # gate riser to its line
@@ -362,7 +363,7 @@ for {set i 0} {$i < 10} {incr i} {
 H metal2 -4.72 4.72 $ytr(cs)
 V2 0 $ytr(cs)
 H metal2 -4.28 4.28 $ytr(t2)
-H metal2 -1.4 1.28 $ytr(tb)
+H metal2 -1.72 1.72 $ytr(tb)
 H metal2 0.28 2.0 $ytr(t0)
 H metal2 -2.28 2.28 $ytr(t1)
 foreach t {t2 tb t1 t0} { V2 $xv($t) $ytr($t) }

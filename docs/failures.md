@@ -1138,3 +1138,35 @@ Each failure met while designing: what failed, its cause, its fix, and the run t
   none.
 - Fix: none taken; the asymmetric pair (met2 for out_n to XMPX1's gate, met1 for out_p to XMPX2's gate) was kept for
   its 0.44 / 0.55 fF less, and both moved down with the latch when it became two W = 2 cells.
+# Layout: dcell at the new sizes
+
+## LVS: the compacted cell against the latch at W = 8 and B0 = 3
+- Failed: with the schematic at the new sizes (latch XMPX1/XMPX2 W = 8, B0 loads m = 3, XMSB m = 3, XMTB m = 18),
+  `signoff extract signoff/ringcells.toml dcell` on the compacted layout read XMPX1 and XMPX2 W = 4 in the layout
+  against 8, XMPL1 and XMPL2 1.8 against 2.7, XMSB 6 against 9 and XMTB 12 against 18.
+- Cause: the layout still drew the old sizes.
+- Fix: layout/dcell.tcl redrawn on the compacted floorplan: the latch four W = 2 cells a side on the B0 loads' stripes
+  and one stripe more (VDD out VDD out VDD), three B0 load cells a side, the slices and band-bit inverters 0.88 um
+  further out (p and n sides still mirror images); ten tail switch columns (p2 p2 p1 en en p0 en p1 p2 p2, mirror
+  images but for the middle pair); three tail rows of 20 units of the one unit cell (ten drains a row, a third of
+  every leg in each, the middle row with its middle pair swapped), the left substrate tie and the vc run 0.8 um
+  further left. The first build matched (32 devices, 11 ports) and read no violation in either DRC deck (`signoff
+  run signoff/ringcells.toml --only drc,lvs,pex -v`).
+
+## Wiring: out_p, out_n and cs above the compacted cell's after the redraw
+- Failed: the first redraw's extraction read out_p 7.24, out_n 7.73 and cs 9.27 fF against 5.85 / 6.34 / 8.79 fF on
+  the compacted cell (each net's sum of the extracted netlist's capacitances from `signoff extract`; the compacted
+  cell's figures from its own layout against its own schematic in a scratch configuration of this work).
+- Cause: on out, the latch's two more cells a side (out stripes between VDD stripes, two more gate contacts) and each
+  B0 load stripe joined to the latch stripe over it by a met1 stripe with an mcon at each end, four a side now, the
+  out ones beside the VDD ones: out_p to VDD 2.91 -> 3.91 fF. On cs, the third B0 switch: one more column whose cs
+  stripe sits 0.44 um from its own tb stripe and 0.56 um from its neighbour's leg stripe (cs to tb 0.93 -> 1.35 fF).
+- Fix: the B0 load stripes joined to the latch's on li across the 0.6 um gap between the rows (no met1 on the out
+  stripes there): out_p 6.86, out_n 7.34 fF. The tail switch columns alternate (each the mirror image of its
+  neighbour, so neighbours face cs to cs and leg to leg): cs 8.05 fF, under the compacted cell's 8.79. DRC clean
+  and LVS matched after each step. What is left on out is the latch's own: the same layout with the latch at two
+  W = 2 cells a side, extracted against a scratch schematic at W = 4, read 5.99 / 6.48 fF, so the latch at W = 8
+  costs 0.87 fF on each output and the rest of the redraw 0.14 fF.
+- The stage bench on this extraction (`signoff sim signoff/ringcells.toml stage --corner X`, run folders
+  build/d3/stage_ss_v3, stage_tt_v3, stage_ff_v3 of this work): stage.delay_ps 92.43 / 79.67 / 72.01 at ss / tt /
+  ff against at most 150 (92.43 / 79.67 / 72.01 before the tail switch columns alternated too, build/d3/stage_*).

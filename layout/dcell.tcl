@@ -25,8 +25,9 @@
 # on them have li stripes alone (the generator's met1 left off) with an mcon only where a wire lands; in the p rows
 # and the pair, neighbouring cells of one slice or device share a stripe (their diffusions overlap), so two loads,
 # two latch halves or two pair fingers share one drain, and the gate contacts of such a group are one poly and li
-# strip. Every device is a kit generator cell with one gate contact (nf = 1 at L = 0.15; nf = 20 at L = 0.5); a
-# device of m units is m cells (netgen merges them; the schematic keeps m = K, mult = K).
+# strip (the latch's four gates a side one poly strip with one contact, on its inner cell). Every device is a kit
+# generator cell (nf = 1 at L = 0.15; nf = 20 at L = 0.5); a device of m units is m cells (netgen merges them; the
+# schematic keeps m = K, mult = K).
 # Wires: met2 tracks over the devices (horizontal), met2/met3 for the vertical runs (out_p and out_n each one met2
 # run from its out bar down to its pair track); VDD spine (met1) on the left edge, VSS spine (met1) on the right
 # edge, p0..p2 on met3 along the right edge.
@@ -66,21 +67,22 @@ proc VW {layer x y1 y2 {w 0.14}} {
 proc S {x y1 y2} { VW metal1 $x $y1 $y2 0.23 }
 
 # place a kit device so that its diffusion's lower-left corner is at (xd, yd); gate contact on top (or at the
-# bottom with bot = 1). Offsets of the generator's cell (guard 0): nfet diffusion 0.13 um above its cell, pfet
-# 0.18 um in from its nwell and 0.31 um (0.5 um with the contact below) above it.
+# bottom with bot = 1, none with bot = 2: its poly joined to a neighbour's). Offsets of the generator's cell (guard
+# 0): nfet diffusion 0.13 um above its cell, pfet 0.18 um in from its nwell and 0.31 um (0.5 um with the contact
+# below) above it.
 # via = 0: the source/drain stripes are li alone (the generator's met1 and mcon left off), and the script puts an mcon
 # pad (MC) only where a wire lands: less metal on the fast nets (outputs, tail node, legs)
 proc DEV {name type w l xd yd {bot 0} {nf 1} {via 100}} {
     if {$type eq "n"} {
-        set dx 0; set dy [expr {$bot ? 0.44 : 0.13}]
-    } elseif {$bot} {
+        set dx 0; set dy [expr {$bot == 1 ? 0.44 : 0.13}]
+    } elseif {$bot == 1} {
         set dx 0.18; set dy 0.5
     } else {
         set dx 0.18; set dy 0.31
     }
     box [expr {$xd-$dx}]um [expr {$yd-$dy}]um [expr {$xd-$dx}]um [expr {$yd-$dy}]um
-    set topc [expr {$bot ? 0 : 1}]
-    set botc [expr {$bot ? 1 : 0}]
+    set topc [expr {$bot == 0}]
+    set botc [expr {$bot == 1}]
     magic::gencell sky130::sky130_fd_pr__${type}fet_01v8 $name w $w l $l nf $nf m 1 guard 0 topc $topc botc $botc \
         viasrc $via viadrn $via
 }
@@ -186,8 +188,8 @@ set ysc [expr {$yL+0.7}]                    ;# the loads' source contacts
 set yg [expr {$yS+1.8+0.32}]                ;# the switches' gate bars
 foreach s {-1 1} sd {p n} {
     set P [expr {$s<0?1:2}]
-    # --- switch row: latch (W = 4, li stripes), slice switches (W = 1.8 units) ---
-    foreach i {0 1 2 3} { DEV XMPX${P}_$i p 2 0.15 [XD $s [expr {$uB0+0.44*$i}]] $yS 0 1 0 }
+    # --- switch row: latch (W = 8 a side: four W = 2 cells, li stripes), slice switches (W = 1.8 units) ---
+    foreach i {0 1 2 3} { DEV XMPX${P}_$i p 2 0.15 [XD $s [expr {$uB0+0.44*$i}]] $yS [expr {$i ? 2 : 0}] 1 0 }
     DEV XMPS0$sd p 1.8 0.15 [XD $s $uP0] $yS
     foreach i {0 1} { DEV XMPS1${sd}_$i p 1.8 0.15 [XD $s [expr {$uP1+0.44*$i}]] $yS }
     foreach i {0 1 2 3} { DEV XMPS2${sd}_$i p 1.8 0.15 [XD $s [expr {$uP2+0.44*$i}]] $yS }
@@ -201,10 +203,8 @@ foreach s {-1 1} sd {p n} {
     PADS $s 4.345 4.785 $yL 0
     PADS $s 5.815 7.135 $yL 0
     PADS $s 4.345 4.785 [expr {$yS+1.8}] 1
-    PADS $s 0.965 2.285 [expr {$yS+2.0}] 1
-    foreach u {1.405 1.845 2.285} {
-        R metal1 [expr {[XU $s $u]-0.145}] [expr {$yS+2.205}] [expr {[XU $s $u]+0.145}] [expr {$yS+2.495}]  ;# least area
-    }
+    # the latch's four gates: one contact (the inner cell's), the others joined to it by a poly strip over their ends
+    R poly [XU $s 0.8] [expr {$yS+2.08}] [XU $s 2.36] [expr {$yS+2.485}]
     PADS $s 5.815 7.135 [expr {$yS+1.8}] 1
     # --- B0 and the latch: each B0 load stripe joined on li across the gap to the latch stripe over it (VDD 0.745
     # and 1.625, the shared drains 1.185 and 2.065: no met1 on the out stripes); the latch's VDD stripes (0.745,

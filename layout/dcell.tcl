@@ -194,14 +194,18 @@ foreach s {-1 1} sd {p n} {
     foreach i {0 1} { DEV XMPS1${sd}_$i p 1.8 0.15 [XD $s [expr {$uP1+0.44*$i}]] $yS }
     foreach i {0 1 2 3} { DEV XMPS2${sd}_$i p 1.8 0.15 [XD $s [expr {$uP2+0.44*$i}]] $yS }
     # --- load row (W = 0.9 units, li stripes, gate contacts below) ---
-    foreach i {0 1 2} { DEV XMPL${P}_$i p 0.9 0.15 [XD $s [expr {$uB0+0.44*$i}]] $yL 1 1 0 }
+    foreach i {0 1 2} { DEV XMPL${P}_$i p 0.9 0.15 [XD $s [expr {$uB0+0.44*$i}]] $yL [expr {$i ? 2 : 1}] 1 0 }
     DEV XMPL0$sd p 0.9 0.15 [XD $s $uP0] $yL 1 1 0
-    foreach i {0 1} { DEV XMPL1${sd}_$i p 0.9 0.15 [XD $s [expr {$uP1+0.44*$i}]] $yL 1 1 0 }
-    foreach i {0 1 2 3} { DEV XMPL2${sd}_$i p 0.9 0.15 [XD $s [expr {$uP2+0.44*$i}]] $yL 1 1 0 }
-    # merged gate contacts: loads (below) and switches (above)
+    foreach i {0 1} { DEV XMPL1${sd}_$i p 0.9 0.15 [XD $s [expr {$uP1+0.44*$i}]] $yL [expr {$i ? 2 : 1}] 1 0 }
+    foreach i {0 1 2 3} { DEV XMPL2${sd}_$i p 0.9 0.15 [XD $s [expr {$uP2+0.44*$i}]] $yL [expr {$i ? 2 : 1}] 1 0 }
+    # merged gate contacts: loads (below; one contact a group, on its inner cell: the group's gates on one poly
+    # strip, its drains on one li strip) and switches (above)
     PADS $s 0.965 1.845 $yL 0
     PADS $s 4.345 4.785 $yL 0
     PADS $s 5.815 7.135 $yL 0
+    foreach {g1 g2} {0.965 1.845 4.345 4.785 5.815 7.135} {
+        R poly [XU $s [expr {$g1-0.075}]] [expr {$yL-0.2}] [XU $s [expr {$g2+0.075}]] [expr {$yL-0.08}]  ;# onto the gate ends
+    }
     PADS $s 4.345 4.785 [expr {$yS+1.8}] 1
     # the latch's four gates: one contact (the inner cell's), the others joined to it by a poly strip over their ends
     R poly [XU $s 0.8] [expr {$yS+2.08}] [XU $s 2.36] [expr {$yS+2.485}]
@@ -223,8 +227,8 @@ foreach s {-1 1} sd {p n} {
         R locali [expr {[XU $s $u]-0.085}] [expr {$yL-0.405}] [expr {[XU $s $u]+0.085}] $yL
     }
     LJ [XU $s 3.535] [XD $s $uP0] $yL
-    # --- out bar: a met1 bar through the loads' gate contacts (out_p on the p side, out_n on the n side) ---
-    GBAR $s 0.965 7.135 [expr {$yL-0.32}]
+    # --- out bar: a met1 bar through the load groups' gate contacts (out_p on the p side, out_n on the n side) ---
+    GBAR $s 0.965 5.815 [expr {$yL-0.32}]
     # --- tracks over the switch row: VDD (sources), sp1 / sn1, sp2 / sn2 ---
     foreach u {0.745 1.625 2.505 3.535 4.565 6.035 6.915} { V1 [XU $s $u] [expr {$yS+0.25}] }
     foreach u {4.125 5.005} { V1 [XU $s $u] [expr {$yS+0.71}] }

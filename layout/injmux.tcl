@@ -16,7 +16,7 @@
 # Wiring: met1 inside devices (generator), met2 horizontal tracks and short stubs, met3 verticals between rows,
 # met1 rails on the rings' bottom edges to a VSS spine (rows 1-5) and a VDD spine (rows 6-8) at the right edge.
 
-# gate switch and select inverter widths (analog/injmux.spice; helper M1 may resize them: change them here)
+# gate switch and select inverter widths, as in analog/injmux.spice (a change there is one line here)
 set W_TGN 1.0     ;# XTGNp XTGNn XTGNfp XTGNfn (nfet, L=0.15)
 set W_TGP 4.0     ;# XTGPp XTGPn XTGPfp XTGPfn (pfet, L=0.15)
 set W_ISGN 2.0    ;# injmux_invg nfet

@@ -349,6 +349,9 @@ foreach inv {ISP IN0 IN1 IN2} {
 v1h $xI(ISP) [padT XISPp]; v2 $xI(ISP) [padT XISPp]; w3 $xI(ISP) [padT XISPp] $yU; v2 $xI(ISP) $yU
 w3 $xIo(ISP) $ysb [cy XISPn]; v2 $xIo(ISP) $ysb
 h2 [gx XMSF2 0] $xIo(ISP) $ysb                                                        ;# selpb
+# its mirror image under the ref half, tied to VSS (row 5's rail), so that grn sees what gfn sees
+h2 [expr {-$xIo(ISP)}] [expr {-[gx XMSF2 0]}] $ysb
+w2 [expr {-[gx XMSF2 0]}] $ysb $y5; v1h [expr {-[gx XMSF2 0]}] $y5
 # XIN0..2: in from the p0..p2 channel tracks of row 3 (met3 down), out up to the pb tracks
 foreach k {0 1 2} {
   set x $xI(IN$k)

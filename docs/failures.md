@@ -978,3 +978,13 @@ Each failure met while designing: what failed, its cause, its fix, and the run t
 - Cause: the first build had saved injmux.mag, which pointed at generator cells never written to disk; `load injmux`
   read it back.
 - Fix: the script deletes an old injmux.mag before `load` and saves no .mag (the GDS is the build's product).
+
+### The fb half's bottom gate nets loaded by the selpb track
+- Failed: mux skew 1.91 / 1.71 / 2.14 ps at tt / ss / ff on the extracted layout (met, but against 0.49 ps for the
+  schematic of injmux between the same extracted dcells at tt), the ref path always the faster, most at band 0.
+- Cause: the selpb track (XISP to XMSF2's gate) ran under the fb half's bottom gate track gfn only: gfn 6.31 fF
+  against grn 6.15 fF (0.62 fF of it to selpb), the only ref/fb difference of the extracted gate and source nets
+  above 0.07 fF.
+- Fix: the track's mirror image under the ref half, tied to VSS: grn 6.295 / gfn 6.305 fF, csr 12.426 / csf
+  12.432 fF; mux skew 0.67 ps at tt (mux bench on the extracted cells; run folders under build/run/M2, mux_tt and
+  mux_tt_b before and after).

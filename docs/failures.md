@@ -986,5 +986,5 @@ Each failure met while designing: what failed, its cause, its fix, and the run t
   against grn 6.15 fF (0.62 fF of it to selpb), the only ref/fb difference of the extracted gate and source nets
   above 0.07 fF.
 - Fix: the track's mirror image under the ref half, tied to VSS: grn 6.295 / gfn 6.305 fF, csr 12.426 / csf
-  12.432 fF; mux skew 0.67 ps at tt (mux bench on the extracted cells; run folders under build/run/M2, mux_tt and
-  mux_tt_b before and after).
+  12.432 fF; mux skew 0.67 / 0.73 / 0.78 ps at tt / ss / ff (mux bench on the extracted cells; run folders under
+  build/run/M2: mux_tt, mux_ss, mux_ff before, mux_tt_b, mux_ss_b, mux_ff_b after).

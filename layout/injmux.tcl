@@ -17,10 +17,10 @@
 # met1 rails on the rings' bottom edges to a VSS spine (rows 1-5) and a VDD spine (rows 6-8) at the right edge.
 
 # gate switch and select inverter widths, as in analog/injmux.spice (a change there is one line here)
-set W_TGN 1.0     ;# XTGNp XTGNn XTGNfp XTGNfn (nfet, L=0.15)
-set W_TGP 4.0     ;# XTGPp XTGPn XTGPfp XTGPfn (pfet, L=0.15)
-set W_ISGN 2.0    ;# injmux_invg nfet
-set W_ISGP 4.0    ;# injmux_invg pfet
+set W_TGN 0.5     ;# XTGNp XTGNn XTGNfp XTGNfn (lvt nfet, L=0.15): a finger of nf = 2, 1 um in all
+set W_TGP 1.0     ;# XTGPp XTGPn XTGPfp XTGPfn (pfet, L=0.15): a finger of nf = 2, 2 um in all
+set W_ISGN 3.0    ;# injmux_invg nfet (one finger)
+set W_ISGP 3.0    ;# injmux_invg pfet, a finger: nf = 2 (6 um), so row 6 stays as low as the nfet row
 
 # start from an empty cell (a .mag left by an older run would point at generator cells that are not on disk)
 foreach f [glob -nocomplain injmux.mag] { file delete $f }
@@ -61,7 +61,9 @@ proc h1 {x1 x2 y} { rect m1 $x1 [expr {$y-0.115}] $x2 [expr {$y+0.115}] }
 proc dev {name kind w l nf cx yr {opts {}}} {
   global G
   box 0 0 0 0
-  eval magic::gencell sky130::sky130_fd_pr__${kind}_01v8 $name w $w l $l nf $nf guard 1 viagb 100 $opts
+  # kind nfet, pfet or nfet_lvt (the kit's lvt device, its own generator)
+  set dn [string map {_lvt ""} $kind]_01v8[expr {[string match *_lvt $kind] ? "_lvt" : ""}]
+  eval magic::gencell sky130::sky130_fd_pr__${dn} $name w $w l $l nf $nf guard 1 viagb 100 $opts
   select cell $name
   set b [box values]
   set hw [expr {([lindex $b 2]-[lindex $b 0])*0.005/2}]
@@ -269,70 +271,77 @@ foreach s {-1 1} {
 # gate switch stacks: outward, TGN(n) PD(n) TGN(p) PD(p) on the ref side; 1.0 um gaps carry the gate met3 lines
 set gT 1.0
 set xPDb [expr {4*$xq + [sp 0.15 1 0.5 1 $gT]}]
-set xTGb [expr {$xPDb + [sp 0.5 1 0.15 1 $gT]}]
-set xPDa [expr {$xTGb + [sp 0.15 1 0.5 1 $gT]}]
-set xTGa [expr {$xPDa + [sp 0.5 1 0.15 1 $gT]}]
+set xTGb [expr {$xPDb + [sp 0.5 1 0.15 2 $gT]}]
+set xPDa [expr {$xTGb + [sp 0.15 2 0.5 1 $gT]}]
+set xTGa [expr {$xPDa + [sp 0.5 1 0.15 2 $gT]}]
 foreach s {-1 1} side {r f} {
-  dev XTGN${side}n nfet $W_TGN 0.15 1 [expr {$s*$xTGa}] $y5
+  dev XTGN${side}n nfet_lvt $W_TGN 0.15 2 [expr {$s*$xTGa}] $y5
   dev XPD${side}n  nfet 0.42 0.5 1 [expr {$s*$xPDa}] $y5
-  dev XTGN${side}p nfet $W_TGN 0.15 1 [expr {$s*$xTGb}] $y5
+  dev XTGN${side}p nfet_lvt $W_TGN 0.15 2 [expr {$s*$xTGb}] $y5
   dev XPD${side}p  nfet 0.42 0.5 1 [expr {$s*$xPDb}] $y5
 }
 
 # ================= row 6: the gate switches' pfets above their nfets, the select inverter's pfet =================
-dev ISGp pfet $W_ISGP 0.15 1 0 $y6
+dev ISGp pfet $W_ISGP 0.15 2 0 $y6
 foreach s {-1 1} side {r f} {
-  dev XTGP${side}n pfet $W_TGP 0.15 1 [expr {$s*$xTGa}] $y6
-  dev XTGP${side}p pfet $W_TGP 0.15 1 [expr {$s*$xTGb}] $y6
+  dev XTGP${side}n pfet $W_TGP 0.15 2 [expr {$s*$xTGa}] $y6
+  dev XTGP${side}p pfet $W_TGP 0.15 2 [expr {$s*$xTGb}] $y6
 }
 
 # ---- row 5/6 wiring of the gate switches, one side the other's mirror image ----
 # ref side: TGN gates sel_p (yU), PD and TGP gates selpg (yL); fb side: TGN gates selpg, PD and TGP gates sel_p
 foreach s {-1 1} side {r f} {
   set io [expr {$s < 0 ? 0 : 1}]; set ii [expr {1-$io}]
+  set ci [expr {$s < 0 ? 2 : 0}]                               ;# a switch's inner column (towards the axis)
   set yTGN [expr {$s < 0 ? $yU : $yL}]; set yPD [expr {$s < 0 ? $yL : $yU}]; set yTGP $yPD
   foreach st {n p} {
     set n XTGN${side}$st; set p XTGP${side}$st; set pd XPD${side}$st
-    set yvn [expr {[lo $n]+0.415}]; set yvp [expr {[lo $p]+0.3}]
-    # input (ref_x / fb_x) on the outer column, the pair's gate on the inner one, nfet to pfet by met2
-    v1v [col $n $io] $yvn; v1v [col $p $io] $yvp; w2 [col $n $io] $yvn $yvp
-    v1v [col $n $ii] $yvn; v1v [col $p $ii] $yvp
+    set yvp [expr {[lo $p]+0.3}]; set ygp [expr {[hi $p]-0.3}]
+    # input (ref_x / fb_x) on the middle column (the shared strip), the pair's gate on the two outer ones: each
+    # column by met2 straight up from the nfet to the pfet; the outer ones joined over the pfet's input via
+    foreach c {0 1 2} { v1v [col $n $c] [cy $n] }
+    v1v [col $p 1] $yvp; w2 [col $n 1] [cy $n] $yvp
+    v1v [col $p 0] $ygp; v1v [col $p 2] $ygp; h2 [col $p 0] [col $p 2] $ygp
+    foreach c {0 2} { w2 [col $n $c] [cy $n] $ygp }
     # pull-down: outer column tied to the ring side, inner column on the pair's gate net
     if {$s < 0} { tieL $pd } else { tieR $pd }
     v1v [col $pd $ii] [cy $pd]
     # gates: nfet and pull-down by a met1 jog into the gap towards the axis, then met3 up; pfet straight up
-    set xg [expr {[cx $n] - $s*([hwof 0.15 1] - 0.18 + $gT/2.0)}]
-    h1 [cx $n] $xg [padT $n]; v1h $xg [padT $n]; v2 $xg [padT $n]; w3 $xg [padT $n] $yTGN; v2 $xg $yTGN
+    set xg [expr {[cx $n] - $s*([hwof 0.15 2] - 0.18 + $gT/2.0)}]
+    h1 [gx $n 1] $xg [padT $n]; v1h $xg [padT $n]; v2 $xg [padT $n]; w3 $xg [padT $n] $yTGN; v2 $xg $yTGN
     set xg [expr {[cx $pd] - $s*([hwof 0.5 1] - 0.18 + $gT/2.0)}]
     h1 [cx $pd] $xg [padT $pd]; v1h $xg [padT $pd]; v2 $xg [padT $pd]; w3 $xg [padT $pd] $yPD; v2 $xg $yPD
-    v1h [cx $p] [padT $p]; v2 [cx $p] [padT $p]; w3 [cx $p] [padT $p] $yTGP; v2 [cx $p] $yTGP
+    v1h [gx $p 1] [padT $p]; v2 [gx $p 1] [padT $p]; w3 [gx $p 1] [padT $p] $yTGP; v2 [gx $p 1] $yTGP
   }
   # grn / gfn: bottom track from the 2-pieces out to the outer stack (its nfet's drain rises to its pfet)
   set na XTGN${side}n
-  h2 [expr {$s*2*$xq}] [col $na $ii] $yg_n
-  w2 [col $na $ii] $yg_n [expr {[lo XTGP${side}n]+0.3}]
+  h2 [expr {$s*2*$xq}] [col $na $ci] $yg_n
+  w2 [col $na $ci] $yg_n [cy $na]
   w2 [col XPD${side}n $ii] $yg_n [cy XPD${side}n]
   # grp / gfp: top track from the 1-pieces out to the inner stack
   set nb XTGN${side}p
-  h2 [expr {$s*$xq}] [col $nb $ii] $yg_p
-  w2 [col $nb $ii] [expr {[lo $nb]+0.415}] [expr {[lo XTGP${side}p]+0.3}]
+  h2 [expr {$s*$xq}] [col $nb $ci] $yg_p
   w2 [col XPD${side}p $ii] [cy XPD${side}p] $yg_p
 }
 
 # ---- select inverter (injmux_invg) at the axis: sel_p in from row 4 and to the sel_p track, selpg out ----
-tieL ISGn; tieL ISGp
+tieL ISGn; tieL ISGp; tieR ISGp
 v1h 0 [padB ISGn]; v2 0 [padB ISGn]; w3 0 $ygs [padB ISGn]                           ;# sel_p from row 4
-v1h 0 [padT ISGn]; v1h 0 [padB ISGp]; w2 0 [padT ISGn] [padB ISGp]                     ;# gate: nfet to pfet
-v1h 0 [padT ISGp]; v2 0 [padT ISGp]; w3 0 [padT ISGp] $yU; v2 0 $yU                    ;# sel_p track
-set xo 0.8
+v1h 0 [padT ISGn]; v1h [gx ISGp 0] [padB ISGp]; w2 0 [padT ISGn] [padB ISGp]         ;# gate: nfet to pfet
+h2 [gx ISGp 0] 0 [padB ISGp]
+set xs1 [gx ISGp 1]
+v1h $xs1 [padT ISGp]; v2 $xs1 [padT ISGp]; w3 $xs1 [padT ISGp] $yU; v2 $xs1 $yU      ;# sel_p track
+set xo 1.0
 v1v [col ISGn 1] [cy ISGn]; h2 [col ISGn 1] $xo [cy ISGn]; v2 $xo [cy ISGn]
 v1v [col ISGp 1] [cy ISGp]; h2 [col ISGp 1] $xo [cy ISGp]; v2 $xo [cy ISGp]
 w3 $xo [cy ISGn] $yL; v2 $xo $yL                                                      ;# selpg
 
 # ---- right end of rows 5 (nfets) and 6 (pfets): XISP (sel_p -> selpb) and the band-bit inverters XIN0..2 ----
 set xi $xTGa
+set pnf 2
 foreach inv {ISP IN0 IN1 IN2} {
-  set xi [expr {$xi + [sp 0.15 1 0.15 1 $gT]}]
+  set xi [expr {$xi + [sp 0.15 $pnf 0.15 1 $gT]}]
+  set pnf 1
   set xI($inv) $xi
   dev X${inv}n nfet 0.42 0.15 1 $xi $y5
   dev X${inv}p pfet 0.42 0.15 1 $xi $y6
@@ -441,7 +450,7 @@ set xmin(1) [expr {-[gv XMT2 6]+0.29}]
 set xmin(2) [expr {-$xT-[gv XMT1 6]+0.29}]
 set xmin(3) [expr {-$xT-[gv XMS1 6]+0.29}]
 set xmin(4) [expr {-$xS-[gv XMSR 6]+0.29}]
-set xmin(5) [expr {-$xTGa-[hwof 0.15 1]+0.29}]
+set xmin(5) [expr {-$xTGa-[hwof 0.15 2]+0.29}]
 set xmin(6) $xmin(5)
 set xmin(7) [expr {-$xs(S2b)-[hwof 0.15 2]+0.29}]
 set xmin(8) $xmin(7)
@@ -449,7 +458,7 @@ foreach r {1 2 3 4 5 6 7 8} { h1 $xmin($r) [expr {$XR+0.2}] [set y$r] }
 rect m1 [expr {$XR-0.2}] [expr {$y1-0.115}] [expr {$XR+0.2}] [expr {$y5+0.115}]      ;# VSS spine
 rect m1 [expr {$XR-0.2}] [expr {$y6-0.115}] [expr {$XR+0.2}] [expr {$y8+0.115}]      ;# VDD spine
 set ytop [expr {[hi XMPX1] + 1.095}]
-rect nwell [expr {-$xTGa-[hwof 0.15 1]}] [expr {$y6-0.265}] [expr {$xI(IN2)+[hwof 0.15 1]}] $ytop
+rect nwell [expr {-$xTGa-[hwof 0.15 2]}] [expr {$y6-0.265}] [expr {$xI(IN2)+[hwof 0.15 1]}] $ytop
 
 # ================= ports, labelled on metal in the schematic's order =================
 proc port_at {name layer x y idx} {
@@ -457,10 +466,10 @@ proc port_at {name layer x y idx} {
   label $name FreeSans 0.1um 0 0 0 c $layer
   port make $idx
 }
-port_at fb_p  m2 [col XTGNfp 1] [expr {[lo XTGNfp]+0.415}] 1
-port_at fb_n  m2 [col XTGNfn 1] [expr {[lo XTGNfn]+0.415}] 2
-port_at ref_p m2 [col XTGNrp 0] [expr {[lo XTGNrp]+0.415}] 3
-port_at ref_n m2 [col XTGNrn 0] [expr {[lo XTGNrn]+0.415}] 4
+port_at fb_p  m2 [col XTGNfp 1] [cy XTGNfp] 1
+port_at fb_n  m2 [col XTGNfn 1] [cy XTGNfn] 2
+port_at ref_p m2 [col XTGNrp 1] [cy XTGNrp] 3
+port_at ref_n m2 [col XTGNrn 1] [cy XTGNrn] 4
 port_at sel_p m2 [expr {-1.0}] $ygs 5
 port_at sel_n m1 [gx XMSF 3] [padT XMSF] 6
 port_at out_p m2 [expr {-$xs(S0)}] $yo8 7

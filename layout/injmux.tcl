@@ -44,6 +44,13 @@ proc v1h {x y} {
   rect m2 [expr {$x-0.16}] [expr {$y-0.13}] [expr {$x+0.16}] [expr {$y+0.13}]
   rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
 }
+# a device drawn with li stripes alone (no met1 strip, no mcon on its sources and drains): li-met1-met2 at one
+# point of a stripe, where its wire lands
+set LI {viasrc 0 viadrn 0}
+proc lv1 {x y} {
+  rect mcon [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.085}]
+  v1v $x $y
+}
 # via2 (met2 to met3)
 proc v2 {x y} {
   rect m2 [expr {$x-0.185}] [expr {$y-0.14}] [expr {$x+0.185}] [expr {$y+0.14}]
@@ -171,16 +178,16 @@ h1 $XV [expr {[gx XMTB 11]+0.23}] [padT XMT1]                                   
 rect m1 [expr {$XV-0.15}] [expr {[padT XMT2]-0.115}] [expr {$XV+0.15}] [expr {[padT XMT1]+0.115}] ;# vc link
 
 # ================= row 3: tail leg switches (units of W=3 L=0.15) =================
-dev XMS1 nfet 3 0.15 2 [expr {-$xT}] $y3
-dev XMS2 nfet 3 0.15 4 -4.4 $y3
-dev XMS0 nfet 3 0.15 1 0 $y3
-dev XMSB nfet 3 0.15 2 $xT $y3
+dev XMS1 nfet 3 0.15 2 [expr {-$xT}] $y3 $LI
+dev XMS2 nfet 3 0.15 4 -4.4 $y3 $LI
+dev XMS0 nfet 3 0.15 1 0 $y3 $LI
+dev XMSB nfet 3 0.15 2 $xT $y3 $LI
 set yt3 [expr {[lo XMS2]+0.315}]    ;# t-node tracks
 set yc3 [expr {[hi XMS2]-0.385}]    ;# ct track
 foreach d {XMS1 XMS2 XMS0 XMSB} {
   set nf [gv $d 4]
   for {set i 0} {$i <= $nf} {incr i} {
-    if {$i % 2 == 0} { v1v [col $d $i] $yt3 } else { v1v [col $d $i] $yc3 }
+    if {$i % 2 == 0} { lv1 [col $d $i] $yt3 } else { lv1 [col $d $i] $yc3 }
   }
   if {$nf > 1} { h2 [col $d 0] [col $d $nf] $yt3 }
 }
@@ -203,18 +210,18 @@ foreach {d k} {XMS1 1 XMS2 2 XMS0 0} {
 # ================= row 4: select switches, the fb side the ref side's mirror image =================
 set xS2 [expr {[hwof 0.15 1] - 0.18 + 0.5}]
 set xS  [expr {$xS2 + [sp 0.15 1 0.15 4 0.4]}]
-dev XMSR  nfet 6 0.15 4 [expr {-$xS}] $y4
-dev XMSR2 nfet 3 0.15 1 [expr {-$xS2}] $y4
-dev XMSF2 nfet 3 0.15 1 $xS2 $y4
-dev XMSF  nfet 6 0.15 4 $xS $y4
+dev XMSR  nfet 6 0.15 4 [expr {-$xS}] $y4 $LI
+dev XMSR2 nfet 3 0.15 1 [expr {-$xS2}] $y4 $LI
+dev XMSF2 nfet 3 0.15 1 $xS2 $y4 $LI
+dev XMSF  nfet 6 0.15 4 $xS $y4 $LI
 set yc4 [expr {[lo XMSR]+0.315}]    ;# ct
 set ys4 [expr {[lo XMSR]+2.515}]    ;# csr / csf
 foreach s {-1 1} big {XMSR XMSF} small {XMSR2 XMSF2} {
   for {set i 0} {$i <= 4} {incr i} {
-    if {$i % 2 == 0} { v1v [col $big $i] $yc4 } else { v1v [col $big $i] $ys4 }
+    if {$i % 2 == 0} { lv1 [col $big $i] $yc4 } else { lv1 [col $big $i] $ys4 }
   }
   set io [expr {$s < 0 ? 0 : 1}]; set ii [expr {1-$io}]
-  v1v [col $small $io] $ys4; v1v [col $small $ii] $yc4
+  lv1 [col $small $io] $ys4; lv1 [col $small $ii] $yc4
   h2 [col $big [expr {$s < 0 ? 0 : 4}]] [col $small $ii] $yc4                        ;# ct half
   h2 [expr {$s*7.525}] [col $small $io] $ys4                                          ;# csr / csf
   v2 [expr {$s*3.0}] $yc4; v2 [expr {$s*3.0}] $yc3; w3 [expr {$s*3.0}] $yc3 $yc4      ;# ct from row 3
@@ -241,7 +248,7 @@ set yon   [expr {$y5 + 3.7}]                   ;# out_n
 foreach s {-1 1} {
   set k 1
   foreach d $pieces($s) {
-    dev $d nfet 4 0.15 1 [expr {$s*$k*$xq}] $y5
+    dev $d nfet 4 0.15 1 [expr {$s*$k*$xq}] $y5 $LI
     incr k
   }
 }
@@ -249,11 +256,11 @@ set yg_p [padT XMR1a]                          ;# grp / gfp (top pads of the 1-p
 foreach s {-1 1} {
   set io [expr {$s < 0 ? 0 : 1}]; set ii [expr {1-$io}]      ;# outer column: source; inner column: drain
   foreach d $pieces($s) {
-    v1v [col $d $io] $ycs
+    lv1 [col $d $io] $ycs
     if {[string index $d 3] == "1"} {
-      v1v [col $d $ii] $yon; v1h [cx $d] $yg_p
+      lv1 [col $d $ii] $yon; v1h [cx $d] $yg_p
     } else {
-      v1v [col $d $ii] $yop; v1h [cx $d] $yg_n
+      lv1 [col $d $ii] $yop; v1h [cx $d] $yg_n
     }
   }
   set p1a [lindex $pieces($s) 3]; set p1b [lindex $pieces($s) 0]
@@ -388,8 +395,8 @@ foreach {nm nf} {L 2 S0 1 S1 2 S2a 2 S2b 2} {
   set xs($nm) $x
   lappend slices $nm
 }
-dev XMPX1 pfet 4 0.15 1 [expr {-$xX}] $y8
-dev XMPX2 pfet 4 0.15 1 $xX $y8
+dev XMPX1 pfet 4 0.15 1 [expr {-$xX}] $y8 $LI
+dev XMPX2 pfet 4 0.15 1 $xX $y8 $LI
 dev XMPL1 pfet 0.9 0.15 2 [expr {-$xs(L)}] $y8
 dev XMPL2 pfet 0.9 0.15 2 $xs(L) $y8
 foreach s {-1 1} h {p n} {
@@ -424,12 +431,13 @@ foreach k {0 1 2} {
 }
 # latch and diode loads
 tieL XMPX1; tieR XMPX2
+lv1 [col XMPX1 0] [cy XMPX1]; lv1 [col XMPX2 1] [cy XMPX2]                          ;# the ties' contacts (li stripes)
 foreach d {XMPL1 XMPL2} {
   tieL $d; tieR $d
   v1v [col $d 1] [expr {[lo $d]+0.57}]; w2 [col $d 1] [expr {[lo $d]+0.57}] [padT $d]; v1h [gx $d 1] [padT $d]
 }
 set yo8 [padT XMPL1]
-v1v [col XMPX1 1] $yo8; v1v [col XMPX2 0] $yo8
+lv1 [col XMPX1 1] $yo8; lv1 [col XMPX2 0] $yo8
 h2 [col XMPX1 1] [expr {[col XMPL2bp 0]-0.1}] $yo8                                    ;# out_p (loads)
 h2 [col XMPX2 0] [expr {[col XMPL2bn 2]+0.1}] $yo8                                    ;# out_n (loads)
 # cross-coupling: XMPX1's gate (top) to out_n, XMPX2's gate (bottom) to out_p

@@ -51,6 +51,11 @@ proc lv1 {x y} {
   rect mcon [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.085}]
   v1v $x $y
 }
+# li-met1 alone (a tie's landing on a li stripe)
+proc mc {x y} {
+  rect mcon [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.085}]
+  rect m1 [expr {$x-0.145}] [expr {$y-0.115}] [expr {$x+0.145}] [expr {$y+0.115}]
+}
 # via2 (met2 to met3)
 proc v2 {x y} {
   rect m2 [expr {$x-0.185}] [expr {$y-0.14}] [expr {$x+0.185}] [expr {$y+0.14}]
@@ -397,18 +402,19 @@ foreach {nm nf} {L 2 S0 1 S1 2 S2a 2 S2b 2} {
 }
 dev XMPX1 pfet 4 0.15 1 [expr {-$xX}] $y8 $LI
 dev XMPX2 pfet 4 0.15 1 $xX $y8 $LI
-dev XMPL1 pfet 0.9 0.15 2 [expr {-$xs(L)}] $y8
-dev XMPL2 pfet 0.9 0.15 2 $xs(L) $y8
+dev XMPL1 pfet 0.9 0.15 2 [expr {-$xs(L)}] $y8 $LI
+dev XMPL2 pfet 0.9 0.15 2 $xs(L) $y8 $LI
 foreach s {-1 1} h {p n} {
   foreach nm {S0 S1 S2a S2b} bit {0 1 2 2} {
     set nf [expr {$nm == "S0" ? 1 : 2}]
     set sw XMP${nm}$h; set ld XMPL[string range $nm 1 end]$h
-    dev $sw pfet 1.8 0.15 $nf [expr {$s*$xs($nm)}] $y7
-    dev $ld pfet 0.9 0.15 $nf [expr {$s*$xs($nm)}] $y8
+    dev $sw pfet 1.8 0.15 $nf [expr {$s*$xs($nm)}] $y7 $LI
+    dev $ld pfet 0.9 0.15 $nf [expr {$s*$xs($nm)}] $y8 $LI
     # switch: VDD on the outer column(s), the slice node on the inner one, rising to the load's source
     if {$nf == 2} { tieL $sw; tieR $sw; set ic 1 } elseif {$s < 0} { tieL $sw; set ic 1 } else { tieR $sw; set ic 0 }
-    set ysw [expr {[hi $sw]-0.3}]; set yld [expr {[lo $ld]+0.17}]
-    v1v [col $sw $ic] $ysw; v1v [col $ld $ic] $yld; w2 [col $sw $ic] $ysw $yld
+    for {set i 0} {$i <= $nf} {incr i} { if {$i != $ic} { mc [col $sw $i] [cy $sw] } }
+    set ysw [expr {[hi $sw]-0.3}]; set yld [expr {[lo $ld]+0.25}]
+    lv1 [col $sw $ic] $ysw; lv1 [col $ld $ic] $yld; w2 [col $sw $ic] $ysw $yld
     # switch gate (bottom pad of its first gate) down to its pb track by met3
     set xg [gx $sw 0]
     v1h $xg [padB $sw]; v2 $xg [padB $sw]; w3 $xg $yPB($bit) [padB $sw]; v2 $xg $yPB($bit)
@@ -416,7 +422,7 @@ foreach s {-1 1} h {p n} {
     # load: drain(s) and gate on the out track
     set yo [padT $ld]
     for {set i 0} {$i <= $nf} {incr i} {
-      if {$i != $ic} { v1v [col $ld $i] [expr {[lo $ld]+0.57}]; w2 [col $ld $i] [expr {[lo $ld]+0.57}] $yo }
+      if {$i != $ic} { lv1 [col $ld $i] [expr {[lo $ld]+0.6}]; w2 [col $ld $i] [expr {[lo $ld]+0.6}] $yo }
     }
     v1h [gx $ld [expr {$nf-1}]] $yo
   }
@@ -433,8 +439,8 @@ foreach k {0 1 2} {
 tieL XMPX1; tieR XMPX2
 lv1 [col XMPX1 0] [cy XMPX1]; lv1 [col XMPX2 1] [cy XMPX2]                          ;# the ties' contacts (li stripes)
 foreach d {XMPL1 XMPL2} {
-  tieL $d; tieR $d
-  v1v [col $d 1] [expr {[lo $d]+0.57}]; w2 [col $d 1] [expr {[lo $d]+0.57}] [padT $d]; v1h [gx $d 1] [padT $d]
+  tieL $d; tieR $d; mc [col $d 0] [cy $d]; mc [col $d 2] [cy $d]
+  lv1 [col $d 1] [expr {[lo $d]+0.6}]; w2 [col $d 1] [expr {[lo $d]+0.6}] [padT $d]; v1h [gx $d 1] [padT $d]
 }
 set yo8 [padT XMPL1]
 lv1 [col XMPX1 1] $yo8; lv1 [col XMPX2 0] $yo8

@@ -287,17 +287,17 @@ set xTGb [expr {$xPDb + [sp 0.5 1 0.15 2 $gT]}]
 set xPDa [expr {$xTGb + [sp 0.15 2 0.5 1 $gT]}]
 set xTGa [expr {$xPDa + [sp 0.5 1 0.15 2 $gT]}]
 foreach s {-1 1} side {r f} {
-  dev XTGN${side}n nfet_lvt $W_TGN 0.15 2 [expr {$s*$xTGa}] $y5
-  dev XPD${side}n  nfet 0.42 0.5 1 [expr {$s*$xPDa}] $y5
-  dev XTGN${side}p nfet_lvt $W_TGN 0.15 2 [expr {$s*$xTGb}] $y5
-  dev XPD${side}p  nfet 0.42 0.5 1 [expr {$s*$xPDb}] $y5
+  dev XTGN${side}n nfet_lvt $W_TGN 0.15 2 [expr {$s*$xTGa}] $y5 $LI
+  dev XPD${side}n  nfet 0.42 0.5 1 [expr {$s*$xPDa}] $y5 $LI
+  dev XTGN${side}p nfet_lvt $W_TGN 0.15 2 [expr {$s*$xTGb}] $y5 $LI
+  dev XPD${side}p  nfet 0.42 0.5 1 [expr {$s*$xPDb}] $y5 $LI
 }
 
 # ================= row 6: the gate switches' pfets above their nfets, the select inverter's pfet =================
 dev ISGp pfet $W_ISGP 0.15 2 0 $y6
 foreach s {-1 1} side {r f} {
-  dev XTGP${side}n pfet $W_TGP 0.15 2 [expr {$s*$xTGa}] $y6
-  dev XTGP${side}p pfet $W_TGP 0.15 2 [expr {$s*$xTGb}] $y6
+  dev XTGP${side}n pfet $W_TGP 0.15 2 [expr {$s*$xTGa}] $y6 $LI
+  dev XTGP${side}p pfet $W_TGP 0.15 2 [expr {$s*$xTGb}] $y6 $LI
 }
 
 # ---- row 5/6 wiring of the gate switches, one side the other's mirror image ----
@@ -309,15 +309,16 @@ foreach s {-1 1} side {r f} {
   foreach st {n p} {
     set n XTGN${side}$st; set p XTGP${side}$st; set pd XPD${side}$st
     set yvp [expr {[lo $p]+0.3}]; set ygp [expr {[hi $p]-0.3}]
-    # input (ref_x / fb_x) on the middle column (the shared strip), the pair's gate on the two outer ones: each
-    # column by met2 straight up from the nfet to the pfet; the outer ones joined over the pfet's input via
-    foreach c {0 1 2} { v1v [col $n $c] [cy $n] }
-    v1v [col $p 1] $yvp; w2 [col $n 1] [cy $n] $yvp
-    v1v [col $p 0] $ygp; v1v [col $p 2] $ygp; h2 [col $p 0] [col $p 2] $ygp
+    # input (ref_x / fb_x) on the middle column (the shared strip), the pair's gate on the two outer ones (li
+    # stripes, contacts where the wires land): the input by met3 from the nfet up to the pfet, the gate's two
+    # columns by met2 beside it, joined over the pfet's input via (met3 keeps the input off the gate net's met2)
+    foreach c {0 1 2} { lv1 [col $n $c] [cy $n] }
+    lv1 [col $p 1] $yvp; v2 [col $n 1] [cy $n]; v2 [col $p 1] $yvp; w3 [col $n 1] [cy $n] $yvp
+    lv1 [col $p 0] $ygp; lv1 [col $p 2] $ygp; h2 [col $p 0] [col $p 2] $ygp
     foreach c {0 2} { w2 [col $n $c] [cy $n] $ygp }
     # pull-down: outer column tied to the ring side, inner column on the pair's gate net
     if {$s < 0} { tieL $pd } else { tieR $pd }
-    v1v [col $pd $ii] [cy $pd]
+    mc [col $pd $io] [cy $pd]; lv1 [col $pd $ii] [cy $pd]
     # gates: nfet and pull-down by a met1 jog into the gap towards the axis, then met3 up; pfet straight up
     set xg [expr {[cx $n] - $s*([hwof 0.15 2] - 0.18 + $gT/2.0)}]
     h1 [gx $n 1] $xg [padT $n]; v1h $xg [padT $n]; v2 $xg [padT $n]; w3 $xg [padT $n] $yTGN; v2 $xg $yTGN

@@ -1032,3 +1032,38 @@ Each failure met while designing: what failed, its cause, its fix, and the run t
   of all 48 runs at tt and at ss are true (build/M1/op/tt_G_g3, ss_H_g3); ff not probed (its operating points take
   minutes each). Any later change of the netlist (the drawn, extracted cells) may land on it again: the false
   solution itself stays open under LR-7.
+
+## Layout: injmux, redrawn
+
+### The gate switches drawn at twice their width
+- Failed: the first redraw at the final switch sizes: LVS (signoff extract) read XTGNp nfet_01v8_lvt W = 2 in the
+  layout against W = 1 in the schematic, and XTGPp pfet_01v8 W = 4 against 2 (all eight gate switches alike).
+- Cause: the generator's w is one finger's width; the schematic's w = 1 with nf = 2 is the whole device (its
+  ad = 0.145 is one 0.5 um strip), so generator w = 1 with nf = 2 drew 2 um.
+- Fix: fingers of 0.5 um (nfet, lvt generator) and 1 um (pfet), nf = 2, with ref / fb on the shared middle strip and
+  the pair's gate net on the two outer strips; the select inverter's 6 um pfet as 2 x 3 um fingers, so the pfet row
+  stays 3 um tall: DRC clean, LVS match (54 devices, 15 ports; commit 1272711).
+
+### The ring's nets loaded by metal stripes over every source and drain
+- Failed (against the ring's speed at ss, not a row): at the final sizes (commit 1272711) the extracted cell had
+  out_p / out_n 19.11 / 19.56 fF, ct 21.89, csf / csr 12.43 / 12.42, grp / grn 6.34 / 7.01 (sum of each net's
+  capacitances in the extracted netlist, build/run/M3/s1_mux_tt/netlists/injmux.spice).
+- Cause: every generated device carried a met1 stripe and a column of mcons on each source and drain: on the pairs
+  (4 um), the select switches (6 um) and the tail leg switches (3 um) stripes 0.44 to 0.48 um apart coupled ct to
+  csf and csr (4.67 fF each) and csf / csr to out_p and out_n (1.80 fF each); the loads', latch's and gate
+  switches' stripes added the same on out_p / out_n and the gate nets, where the switch input's met2 ran 0.48 um
+  beside the gate net's two met2 lines from the nfet to the pfet (ref_n to grn 1.75 fF).
+- Fix: li stripes alone (the generator's viasrc 0 viadrn 0) with one mcon where a wire lands, on the pairs, select
+  and tail leg switches and latch (commit eab9e22), on the loads and slice switches (commit 3c963d3), on the gate
+  switches and pull-downs, the switch input raised to met3 beside the gate net's met2 (commit 3665af4). Extracted:
+  out_p / out_n 14.84 / 15.27 fF, ct 12.23, csf / csr 6.90, grp / grn 5.16 / 5.85 (gfp / gfn 5.18 / 5.88). The mux
+  bench's path delays (dcell and mux, band 0 code 8 / band 7 code 119, ref rising) fell 923.6 / 298.2 ps to
+  903.3 / 293.0 ps at tt and 945.9 / 340.6 to 922.2 / 334.6 ps at ss (build/run/M3/s1_mux_tt, s1_mux_ss before;
+  s3_mux_tt, s3_mux_ss after the loads' step).
+- The mux bench after the gate switches' step (commit 3665af4): mux.skew_ps 0.96 / 0.87 / 1.07 ps at tt / ss / ff
+  (build/run/M3/s4_mux_tt, s4_mux_ss, s4_mux_ff), against 1.23 / 1.08 ps at tt / ss at the first redraw
+  (s1_mux_tt, s1_mux_ss) and 1.22 / 1.08 / 1.34 after the loads' step (s3_mux_*); the ref path stays the faster,
+  most at band 0. Open: that step cut every net it touched (grp 6.21 -> 5.16 fF, ref_n 2.08 -> 1.71, the devices'
+  junctions unchanged), yet the path delays rose by about 7 ps at band 0 and 2 ps at band 7 against s3 (tt 903.3 ->
+  910.3 and 293.0 -> 295.1 ps); the bench's vctrl comes from the bias, dac and vi chain, whose operating point
+  moves with the netlist (LR-7), and was not probed (an `op` of the bench did not finish in 100 s).

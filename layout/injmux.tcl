@@ -7,20 +7,22 @@
 #   row 2  nfet   tail legs XMT1 (12) | XMT0 (6) | XMTB (12); vc on one met1 bar over rows 1 and 2
 #   row 3  nfet   tail leg switches XMS1 | XMS2 | XMS0 | XMSB (units of W=3); channel above: p1, p2, p0 tracks
 #   row 4  nfet   select switches XMSR XMSR2 | XMSF2 XMSF (mirror images); channel above: selpb
-#   row 5  nfet   gate switches TGNn PDn TGNp PDp | the four W=8 devices as eight W=4 pieces in the order
+#   row 5  nfet   gate switches TGNn PDn TGNp PDp (lvt, 2 fingers, input on the shared strip) | the four W=8 devices as eight W=4 pieces in the order
 #                 R1 R2 R2 R1 | ISGn | F1 F2 F2 F1 (each pair common-centroid, the fb half the ref half's mirror
 #                 image) | mirror of the gate switches; at the right end the nfets of XISP and XIN0..2
 #   row 6  pfet   TGPn TGPp (above their nfets) | ISGp | mirror; inverter pfets above their nfets; sel tracks
 #   row 7  pfet   band-slice switches XMPS0..2 (p side left, n side right); channel below: out buses, pb0..2
 #   row 8  pfet   latch XMPX1 | XMPX2 in the middle, diode loads XMPL1/XMPL2, slice loads above their switches
-# Wiring: met1 inside devices (generator), met2 horizontal tracks and short stubs, met3 verticals between rows,
+# Sources and drains: li stripes alone, with an mcon only where a wire lands (less metal on out_p / out_n, ct, csf /
+# csr and the gate nets), except the tail legs of rows 1 and 2 and the band-bit and select inverters.
+# Wiring: met2 horizontal tracks and short stubs, met3 verticals between rows,
 # met1 rails on the rings' bottom edges to a VSS spine (rows 1-5) and a VDD spine (rows 6-8) at the right edge.
 
-# gate switch and select inverter widths (analog/injmux.spice; helper M1 may resize them: change them here)
-set W_TGN 1.0     ;# XTGNp XTGNn XTGNfp XTGNfn (nfet, L=0.15)
-set W_TGP 4.0     ;# XTGPp XTGPn XTGPfp XTGPfn (pfet, L=0.15)
-set W_ISGN 2.0    ;# injmux_invg nfet
-set W_ISGP 4.0    ;# injmux_invg pfet
+# gate switch and select inverter widths, as in analog/injmux.spice (a change there is one line here)
+set W_TGN 0.5     ;# XTGNp XTGNn XTGNfp XTGNfn (lvt nfet, L=0.15): a finger of nf = 2, 1 um in all
+set W_TGP 1.0     ;# XTGPp XTGPn XTGPfp XTGPfn (pfet, L=0.15): a finger of nf = 2, 2 um in all
+set W_ISGN 3.0    ;# injmux_invg nfet (one finger)
+set W_ISGP 3.0    ;# injmux_invg pfet, a finger: nf = 2 (6 um), so row 6 stays as low as the nfet row
 
 # start from an empty cell (a .mag left by an older run would point at generator cells that are not on disk)
 foreach f [glob -nocomplain injmux.mag] { file delete $f }
@@ -44,6 +46,18 @@ proc v1h {x y} {
   rect m2 [expr {$x-0.16}] [expr {$y-0.13}] [expr {$x+0.16}] [expr {$y+0.13}]
   rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
 }
+# a device drawn with li stripes alone (no met1 strip, no mcon on its sources and drains): li-met1-met2 at one
+# point of a stripe, where its wire lands
+set LI {viasrc 0 viadrn 0}
+proc lv1 {x y} {
+  rect mcon [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.085}]
+  v1v $x $y
+}
+# li-met1 alone (a tie's landing on a li stripe)
+proc mc {x y} {
+  rect mcon [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.085}]
+  rect m1 [expr {$x-0.145}] [expr {$y-0.115}] [expr {$x+0.145}] [expr {$y+0.115}]
+}
 # via2 (met2 to met3)
 proc v2 {x y} {
   rect m2 [expr {$x-0.185}] [expr {$y-0.14}] [expr {$x+0.185}] [expr {$y+0.14}]
@@ -61,7 +75,9 @@ proc h1 {x1 x2 y} { rect m1 $x1 [expr {$y-0.115}] $x2 [expr {$y+0.115}] }
 proc dev {name kind w l nf cx yr {opts {}}} {
   global G
   box 0 0 0 0
-  eval magic::gencell sky130::sky130_fd_pr__${kind}_01v8 $name w $w l $l nf $nf guard 1 viagb 100 $opts
+  # kind nfet, pfet or nfet_lvt (the kit's lvt device, its own generator)
+  set dn [string map {_lvt ""} $kind]_01v8[expr {[string match *_lvt $kind] ? "_lvt" : ""}]
+  eval magic::gencell sky130::sky130_fd_pr__${dn} $name w $w l $l nf $nf guard 1 viagb 100 $opts
   select cell $name
   set b [box values]
   set hw [expr {([lindex $b 2]-[lindex $b 0])*0.005/2}]
@@ -169,16 +185,16 @@ h1 $XV [expr {[gx XMTB 11]+0.23}] [padT XMT1]                                   
 rect m1 [expr {$XV-0.15}] [expr {[padT XMT2]-0.115}] [expr {$XV+0.15}] [expr {[padT XMT1]+0.115}] ;# vc link
 
 # ================= row 3: tail leg switches (units of W=3 L=0.15) =================
-dev XMS1 nfet 3 0.15 2 [expr {-$xT}] $y3
-dev XMS2 nfet 3 0.15 4 -4.4 $y3
-dev XMS0 nfet 3 0.15 1 0 $y3
-dev XMSB nfet 3 0.15 2 $xT $y3
+dev XMS1 nfet 3 0.15 2 [expr {-$xT}] $y3 $LI
+dev XMS2 nfet 3 0.15 4 -4.4 $y3 $LI
+dev XMS0 nfet 3 0.15 1 0 $y3 $LI
+dev XMSB nfet 3 0.15 2 $xT $y3 $LI
 set yt3 [expr {[lo XMS2]+0.315}]    ;# t-node tracks
 set yc3 [expr {[hi XMS2]-0.385}]    ;# ct track
 foreach d {XMS1 XMS2 XMS0 XMSB} {
   set nf [gv $d 4]
   for {set i 0} {$i <= $nf} {incr i} {
-    if {$i % 2 == 0} { v1v [col $d $i] $yt3 } else { v1v [col $d $i] $yc3 }
+    if {$i % 2 == 0} { lv1 [col $d $i] $yt3 } else { lv1 [col $d $i] $yc3 }
   }
   if {$nf > 1} { h2 [col $d 0] [col $d $nf] $yt3 }
 }
@@ -201,18 +217,18 @@ foreach {d k} {XMS1 1 XMS2 2 XMS0 0} {
 # ================= row 4: select switches, the fb side the ref side's mirror image =================
 set xS2 [expr {[hwof 0.15 1] - 0.18 + 0.5}]
 set xS  [expr {$xS2 + [sp 0.15 1 0.15 4 0.4]}]
-dev XMSR  nfet 6 0.15 4 [expr {-$xS}] $y4
-dev XMSR2 nfet 3 0.15 1 [expr {-$xS2}] $y4
-dev XMSF2 nfet 3 0.15 1 $xS2 $y4
-dev XMSF  nfet 6 0.15 4 $xS $y4
+dev XMSR  nfet 6 0.15 4 [expr {-$xS}] $y4 $LI
+dev XMSR2 nfet 3 0.15 1 [expr {-$xS2}] $y4 $LI
+dev XMSF2 nfet 3 0.15 1 $xS2 $y4 $LI
+dev XMSF  nfet 6 0.15 4 $xS $y4 $LI
 set yc4 [expr {[lo XMSR]+0.315}]    ;# ct
 set ys4 [expr {[lo XMSR]+2.515}]    ;# csr / csf
 foreach s {-1 1} big {XMSR XMSF} small {XMSR2 XMSF2} {
   for {set i 0} {$i <= 4} {incr i} {
-    if {$i % 2 == 0} { v1v [col $big $i] $yc4 } else { v1v [col $big $i] $ys4 }
+    if {$i % 2 == 0} { lv1 [col $big $i] $yc4 } else { lv1 [col $big $i] $ys4 }
   }
   set io [expr {$s < 0 ? 0 : 1}]; set ii [expr {1-$io}]
-  v1v [col $small $io] $ys4; v1v [col $small $ii] $yc4
+  lv1 [col $small $io] $ys4; lv1 [col $small $ii] $yc4
   h2 [col $big [expr {$s < 0 ? 0 : 4}]] [col $small $ii] $yc4                        ;# ct half
   h2 [expr {$s*7.525}] [col $small $io] $ys4                                          ;# csr / csf
   v2 [expr {$s*3.0}] $yc4; v2 [expr {$s*3.0}] $yc3; w3 [expr {$s*3.0}] $yc3 $yc4      ;# ct from row 3
@@ -239,7 +255,7 @@ set yon   [expr {$y5 + 3.7}]                   ;# out_n
 foreach s {-1 1} {
   set k 1
   foreach d $pieces($s) {
-    dev $d nfet 4 0.15 1 [expr {$s*$k*$xq}] $y5
+    dev $d nfet 4 0.15 1 [expr {$s*$k*$xq}] $y5 $LI
     incr k
   }
 }
@@ -247,11 +263,11 @@ set yg_p [padT XMR1a]                          ;# grp / gfp (top pads of the 1-p
 foreach s {-1 1} {
   set io [expr {$s < 0 ? 0 : 1}]; set ii [expr {1-$io}]      ;# outer column: source; inner column: drain
   foreach d $pieces($s) {
-    v1v [col $d $io] $ycs
+    lv1 [col $d $io] $ycs
     if {[string index $d 3] == "1"} {
-      v1v [col $d $ii] $yon; v1h [cx $d] $yg_p
+      lv1 [col $d $ii] $yon; v1h [cx $d] $yg_p
     } else {
-      v1v [col $d $ii] $yop; v1h [cx $d] $yg_n
+      lv1 [col $d $ii] $yop; v1h [cx $d] $yg_n
     }
   }
   set p1a [lindex $pieces($s) 3]; set p1b [lindex $pieces($s) 0]
@@ -269,70 +285,78 @@ foreach s {-1 1} {
 # gate switch stacks: outward, TGN(n) PD(n) TGN(p) PD(p) on the ref side; 1.0 um gaps carry the gate met3 lines
 set gT 1.0
 set xPDb [expr {4*$xq + [sp 0.15 1 0.5 1 $gT]}]
-set xTGb [expr {$xPDb + [sp 0.5 1 0.15 1 $gT]}]
-set xPDa [expr {$xTGb + [sp 0.15 1 0.5 1 $gT]}]
-set xTGa [expr {$xPDa + [sp 0.5 1 0.15 1 $gT]}]
+set xTGb [expr {$xPDb + [sp 0.5 1 0.15 2 $gT]}]
+set xPDa [expr {$xTGb + [sp 0.15 2 0.5 1 $gT]}]
+set xTGa [expr {$xPDa + [sp 0.5 1 0.15 2 $gT]}]
 foreach s {-1 1} side {r f} {
-  dev XTGN${side}n nfet $W_TGN 0.15 1 [expr {$s*$xTGa}] $y5
-  dev XPD${side}n  nfet 0.42 0.5 1 [expr {$s*$xPDa}] $y5
-  dev XTGN${side}p nfet $W_TGN 0.15 1 [expr {$s*$xTGb}] $y5
-  dev XPD${side}p  nfet 0.42 0.5 1 [expr {$s*$xPDb}] $y5
+  dev XTGN${side}n nfet_lvt $W_TGN 0.15 2 [expr {$s*$xTGa}] $y5 $LI
+  dev XPD${side}n  nfet 0.42 0.5 1 [expr {$s*$xPDa}] $y5 $LI
+  dev XTGN${side}p nfet_lvt $W_TGN 0.15 2 [expr {$s*$xTGb}] $y5 $LI
+  dev XPD${side}p  nfet 0.42 0.5 1 [expr {$s*$xPDb}] $y5 $LI
 }
 
 # ================= row 6: the gate switches' pfets above their nfets, the select inverter's pfet =================
-dev ISGp pfet $W_ISGP 0.15 1 0 $y6
+dev ISGp pfet $W_ISGP 0.15 2 0 $y6
 foreach s {-1 1} side {r f} {
-  dev XTGP${side}n pfet $W_TGP 0.15 1 [expr {$s*$xTGa}] $y6
-  dev XTGP${side}p pfet $W_TGP 0.15 1 [expr {$s*$xTGb}] $y6
+  dev XTGP${side}n pfet $W_TGP 0.15 2 [expr {$s*$xTGa}] $y6 $LI
+  dev XTGP${side}p pfet $W_TGP 0.15 2 [expr {$s*$xTGb}] $y6 $LI
 }
 
 # ---- row 5/6 wiring of the gate switches, one side the other's mirror image ----
 # ref side: TGN gates sel_p (yU), PD and TGP gates selpg (yL); fb side: TGN gates selpg, PD and TGP gates sel_p
 foreach s {-1 1} side {r f} {
   set io [expr {$s < 0 ? 0 : 1}]; set ii [expr {1-$io}]
+  set ci [expr {$s < 0 ? 2 : 0}]                               ;# a switch's inner column (towards the axis)
   set yTGN [expr {$s < 0 ? $yU : $yL}]; set yPD [expr {$s < 0 ? $yL : $yU}]; set yTGP $yPD
   foreach st {n p} {
     set n XTGN${side}$st; set p XTGP${side}$st; set pd XPD${side}$st
-    set yvn [expr {[lo $n]+0.415}]; set yvp [expr {[lo $p]+0.3}]
-    # input (ref_x / fb_x) on the outer column, the pair's gate on the inner one, nfet to pfet by met2
-    v1v [col $n $io] $yvn; v1v [col $p $io] $yvp; w2 [col $n $io] $yvn $yvp
-    v1v [col $n $ii] $yvn; v1v [col $p $ii] $yvp
+    set yvp [expr {[lo $p]+0.3}]; set ygp [expr {[hi $p]-0.3}]
+    # input (ref_x / fb_x) on the middle column (the shared strip), the pair's gate on the two outer ones (li
+    # stripes, contacts where the wires land): the input by met3 from the nfet up to the pfet, the gate's two
+    # columns by met2 beside it, joined over the pfet's input via (met3 keeps the input off the gate net's met2)
+    foreach c {0 1 2} { lv1 [col $n $c] [cy $n] }
+    lv1 [col $p 1] $yvp; v2 [col $n 1] [cy $n]; v2 [col $p 1] $yvp; w3 [col $n 1] [cy $n] $yvp
+    lv1 [col $p 0] $ygp; lv1 [col $p 2] $ygp; h2 [col $p 0] [col $p 2] $ygp
+    foreach c {0 2} { w2 [col $n $c] [cy $n] $ygp }
     # pull-down: outer column tied to the ring side, inner column on the pair's gate net
     if {$s < 0} { tieL $pd } else { tieR $pd }
-    v1v [col $pd $ii] [cy $pd]
+    mc [col $pd $io] [cy $pd]; lv1 [col $pd $ii] [cy $pd]
     # gates: nfet and pull-down by a met1 jog into the gap towards the axis, then met3 up; pfet straight up
-    set xg [expr {[cx $n] - $s*([hwof 0.15 1] - 0.18 + $gT/2.0)}]
-    h1 [cx $n] $xg [padT $n]; v1h $xg [padT $n]; v2 $xg [padT $n]; w3 $xg [padT $n] $yTGN; v2 $xg $yTGN
+    set xg [expr {[cx $n] - $s*([hwof 0.15 2] - 0.18 + $gT/2.0)}]
+    h1 [gx $n 1] $xg [padT $n]; v1h $xg [padT $n]; v2 $xg [padT $n]; w3 $xg [padT $n] $yTGN; v2 $xg $yTGN
     set xg [expr {[cx $pd] - $s*([hwof 0.5 1] - 0.18 + $gT/2.0)}]
     h1 [cx $pd] $xg [padT $pd]; v1h $xg [padT $pd]; v2 $xg [padT $pd]; w3 $xg [padT $pd] $yPD; v2 $xg $yPD
-    v1h [cx $p] [padT $p]; v2 [cx $p] [padT $p]; w3 [cx $p] [padT $p] $yTGP; v2 [cx $p] $yTGP
+    v1h [gx $p 1] [padT $p]; v2 [gx $p 1] [padT $p]; w3 [gx $p 1] [padT $p] $yTGP; v2 [gx $p 1] $yTGP
   }
   # grn / gfn: bottom track from the 2-pieces out to the outer stack (its nfet's drain rises to its pfet)
   set na XTGN${side}n
-  h2 [expr {$s*2*$xq}] [col $na $ii] $yg_n
-  w2 [col $na $ii] $yg_n [expr {[lo XTGP${side}n]+0.3}]
+  h2 [expr {$s*2*$xq}] [col $na $ci] $yg_n
+  w2 [col $na $ci] $yg_n [cy $na]
   w2 [col XPD${side}n $ii] $yg_n [cy XPD${side}n]
   # grp / gfp: top track from the 1-pieces out to the inner stack
   set nb XTGN${side}p
-  h2 [expr {$s*$xq}] [col $nb $ii] $yg_p
-  w2 [col $nb $ii] [expr {[lo $nb]+0.415}] [expr {[lo XTGP${side}p]+0.3}]
+  h2 [expr {$s*$xq}] [col $nb $ci] $yg_p
   w2 [col XPD${side}p $ii] [cy XPD${side}p] $yg_p
 }
 
 # ---- select inverter (injmux_invg) at the axis: sel_p in from row 4 and to the sel_p track, selpg out ----
-tieL ISGn; tieL ISGp
+tieL ISGn; tieL ISGp; tieR ISGp
 v1h 0 [padB ISGn]; v2 0 [padB ISGn]; w3 0 $ygs [padB ISGn]                           ;# sel_p from row 4
-v1h 0 [padT ISGn]; v1h 0 [padB ISGp]; w2 0 [padT ISGn] [padB ISGp]                     ;# gate: nfet to pfet
-v1h 0 [padT ISGp]; v2 0 [padT ISGp]; w3 0 [padT ISGp] $yU; v2 0 $yU                    ;# sel_p track
-set xo 0.8
+v1h 0 [padT ISGn]; v1h [gx ISGp 0] [padB ISGp]; w2 0 [padT ISGn] [padB ISGp]         ;# gate: nfet to pfet
+h2 [gx ISGp 0] 0 [padB ISGp]
+set xs1 [gx ISGp 1]
+v1h $xs1 [padT ISGp]; v2 $xs1 [padT ISGp]; w3 $xs1 [padT ISGp] $yU; v2 $xs1 $yU      ;# sel_p track
+set xo 1.0
 v1v [col ISGn 1] [cy ISGn]; h2 [col ISGn 1] $xo [cy ISGn]; v2 $xo [cy ISGn]
 v1v [col ISGp 1] [cy ISGp]; h2 [col ISGp 1] $xo [cy ISGp]; v2 $xo [cy ISGp]
 w3 $xo [cy ISGn] $yL; v2 $xo $yL                                                      ;# selpg
 
 # ---- right end of rows 5 (nfets) and 6 (pfets): XISP (sel_p -> selpb) and the band-bit inverters XIN0..2 ----
 set xi $xTGa
+set pnf 2
 foreach inv {ISP IN0 IN1 IN2} {
-  set xi [expr {$xi + [sp 0.15 1 0.15 1 $gT]}]
+  set xi [expr {$xi + [sp 0.15 $pnf 0.15 1 $gT]}]
+  set pnf 1
   set xI($inv) $xi
   dev X${inv}n nfet 0.42 0.15 1 $xi $y5
   dev X${inv}p pfet 0.42 0.15 1 $xi $y6
@@ -349,6 +373,9 @@ foreach inv {ISP IN0 IN1 IN2} {
 v1h $xI(ISP) [padT XISPp]; v2 $xI(ISP) [padT XISPp]; w3 $xI(ISP) [padT XISPp] $yU; v2 $xI(ISP) $yU
 w3 $xIo(ISP) $ysb [cy XISPn]; v2 $xIo(ISP) $ysb
 h2 [gx XMSF2 0] $xIo(ISP) $ysb                                                        ;# selpb
+# its mirror image under the ref half, tied to VSS (row 5's rail), so that grn sees what gfn sees
+h2 [expr {-$xIo(ISP)}] [expr {-[gx XMSF2 0]}] $ysb
+w2 [expr {-[gx XMSF2 0]}] $ysb $y5; v1h [expr {-[gx XMSF2 0]}] $y5
 # XIN0..2: in from the p0..p2 channel tracks of row 3 (met3 down), out up to the pb tracks
 foreach k {0 1 2} {
   set x $xI(IN$k)
@@ -376,20 +403,21 @@ foreach {nm nf} {L 2 S0 1 S1 2 S2a 2 S2b 2} {
   set xs($nm) $x
   lappend slices $nm
 }
-dev XMPX1 pfet 4 0.15 1 [expr {-$xX}] $y8
-dev XMPX2 pfet 4 0.15 1 $xX $y8
-dev XMPL1 pfet 0.9 0.15 2 [expr {-$xs(L)}] $y8
-dev XMPL2 pfet 0.9 0.15 2 $xs(L) $y8
+dev XMPX1 pfet 4 0.15 1 [expr {-$xX}] $y8 $LI
+dev XMPX2 pfet 4 0.15 1 $xX $y8 $LI
+dev XMPL1 pfet 0.9 0.15 2 [expr {-$xs(L)}] $y8 $LI
+dev XMPL2 pfet 0.9 0.15 2 $xs(L) $y8 $LI
 foreach s {-1 1} h {p n} {
   foreach nm {S0 S1 S2a S2b} bit {0 1 2 2} {
     set nf [expr {$nm == "S0" ? 1 : 2}]
     set sw XMP${nm}$h; set ld XMPL[string range $nm 1 end]$h
-    dev $sw pfet 1.8 0.15 $nf [expr {$s*$xs($nm)}] $y7
-    dev $ld pfet 0.9 0.15 $nf [expr {$s*$xs($nm)}] $y8
+    dev $sw pfet 1.8 0.15 $nf [expr {$s*$xs($nm)}] $y7 $LI
+    dev $ld pfet 0.9 0.15 $nf [expr {$s*$xs($nm)}] $y8 $LI
     # switch: VDD on the outer column(s), the slice node on the inner one, rising to the load's source
     if {$nf == 2} { tieL $sw; tieR $sw; set ic 1 } elseif {$s < 0} { tieL $sw; set ic 1 } else { tieR $sw; set ic 0 }
-    set ysw [expr {[hi $sw]-0.3}]; set yld [expr {[lo $ld]+0.17}]
-    v1v [col $sw $ic] $ysw; v1v [col $ld $ic] $yld; w2 [col $sw $ic] $ysw $yld
+    for {set i 0} {$i <= $nf} {incr i} { if {$i != $ic} { mc [col $sw $i] [cy $sw] } }
+    set ysw [expr {[hi $sw]-0.3}]; set yld [expr {[lo $ld]+0.25}]
+    lv1 [col $sw $ic] $ysw; lv1 [col $ld $ic] $yld; w2 [col $sw $ic] $ysw $yld
     # switch gate (bottom pad of its first gate) down to its pb track by met3
     set xg [gx $sw 0]
     v1h $xg [padB $sw]; v2 $xg [padB $sw]; w3 $xg $yPB($bit) [padB $sw]; v2 $xg $yPB($bit)
@@ -397,7 +425,7 @@ foreach s {-1 1} h {p n} {
     # load: drain(s) and gate on the out track
     set yo [padT $ld]
     for {set i 0} {$i <= $nf} {incr i} {
-      if {$i != $ic} { v1v [col $ld $i] [expr {[lo $ld]+0.57}]; w2 [col $ld $i] [expr {[lo $ld]+0.57}] $yo }
+      if {$i != $ic} { lv1 [col $ld $i] [expr {[lo $ld]+0.6}]; w2 [col $ld $i] [expr {[lo $ld]+0.6}] $yo }
     }
     v1h [gx $ld [expr {$nf-1}]] $yo
   }
@@ -412,12 +440,13 @@ foreach k {0 1 2} {
 }
 # latch and diode loads
 tieL XMPX1; tieR XMPX2
+lv1 [col XMPX1 0] [cy XMPX1]; lv1 [col XMPX2 1] [cy XMPX2]                          ;# the ties' contacts (li stripes)
 foreach d {XMPL1 XMPL2} {
-  tieL $d; tieR $d
-  v1v [col $d 1] [expr {[lo $d]+0.57}]; w2 [col $d 1] [expr {[lo $d]+0.57}] [padT $d]; v1h [gx $d 1] [padT $d]
+  tieL $d; tieR $d; mc [col $d 0] [cy $d]; mc [col $d 2] [cy $d]
+  lv1 [col $d 1] [expr {[lo $d]+0.6}]; w2 [col $d 1] [expr {[lo $d]+0.6}] [padT $d]; v1h [gx $d 1] [padT $d]
 }
 set yo8 [padT XMPL1]
-v1v [col XMPX1 1] $yo8; v1v [col XMPX2 0] $yo8
+lv1 [col XMPX1 1] $yo8; lv1 [col XMPX2 0] $yo8
 h2 [col XMPX1 1] [expr {[col XMPL2bp 0]-0.1}] $yo8                                    ;# out_p (loads)
 h2 [col XMPX2 0] [expr {[col XMPL2bn 2]+0.1}] $yo8                                    ;# out_n (loads)
 # cross-coupling: XMPX1's gate (top) to out_n, XMPX2's gate (bottom) to out_p
@@ -438,7 +467,7 @@ set xmin(1) [expr {-[gv XMT2 6]+0.29}]
 set xmin(2) [expr {-$xT-[gv XMT1 6]+0.29}]
 set xmin(3) [expr {-$xT-[gv XMS1 6]+0.29}]
 set xmin(4) [expr {-$xS-[gv XMSR 6]+0.29}]
-set xmin(5) [expr {-$xTGa-[hwof 0.15 1]+0.29}]
+set xmin(5) [expr {-$xTGa-[hwof 0.15 2]+0.29}]
 set xmin(6) $xmin(5)
 set xmin(7) [expr {-$xs(S2b)-[hwof 0.15 2]+0.29}]
 set xmin(8) $xmin(7)
@@ -446,7 +475,7 @@ foreach r {1 2 3 4 5 6 7 8} { h1 $xmin($r) [expr {$XR+0.2}] [set y$r] }
 rect m1 [expr {$XR-0.2}] [expr {$y1-0.115}] [expr {$XR+0.2}] [expr {$y5+0.115}]      ;# VSS spine
 rect m1 [expr {$XR-0.2}] [expr {$y6-0.115}] [expr {$XR+0.2}] [expr {$y8+0.115}]      ;# VDD spine
 set ytop [expr {[hi XMPX1] + 1.095}]
-rect nwell [expr {-$xTGa-[hwof 0.15 1]}] [expr {$y6-0.265}] [expr {$xI(IN2)+[hwof 0.15 1]}] $ytop
+rect nwell [expr {-$xTGa-[hwof 0.15 2]}] [expr {$y6-0.265}] [expr {$xI(IN2)+[hwof 0.15 1]}] $ytop
 
 # ================= ports, labelled on metal in the schematic's order =================
 proc port_at {name layer x y idx} {
@@ -454,10 +483,10 @@ proc port_at {name layer x y idx} {
   label $name FreeSans 0.1um 0 0 0 c $layer
   port make $idx
 }
-port_at fb_p  m2 [col XTGNfp 1] [expr {[lo XTGNfp]+0.415}] 1
-port_at fb_n  m2 [col XTGNfn 1] [expr {[lo XTGNfn]+0.415}] 2
-port_at ref_p m2 [col XTGNrp 0] [expr {[lo XTGNrp]+0.415}] 3
-port_at ref_n m2 [col XTGNrn 0] [expr {[lo XTGNrn]+0.415}] 4
+port_at fb_p  m2 [col XTGNfp 1] [cy XTGNfp] 1
+port_at fb_n  m2 [col XTGNfn 1] [cy XTGNfn] 2
+port_at ref_p m2 [col XTGNrp 1] [cy XTGNrp] 3
+port_at ref_n m2 [col XTGNrn 1] [cy XTGNrn] 4
 port_at sel_p m2 [expr {-1.0}] $ygs 5
 port_at sel_n m1 [gx XMSF 3] [padT XMSF] 6
 port_at out_p m2 [expr {-$xs(S0)}] $yo8 7

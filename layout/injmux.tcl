@@ -174,21 +174,21 @@ h1 $XV [expr {[gx XMT2 0]-0.23}] [padT XMT2]                                    
 set xT [sp 0.5 12 0.5 6 0.4]
 dev XMT1 nfet 1 0.5 12 [expr {-$xT}] $y2
 dev XMT0 nfet 1 0.5 6 0 $y2
-dev XMTB nfet 1 0.5 12 $xT $y2
+dev XMTB nfet 1 0.5 18 [expr {[sp 0.5 18 0.5 6 0.4]}] $y2    ;# B0 = 3: 18 units, its gap to XMT0 as XMT1's
 foreach d {XMT1 XMT0 XMTB} {
   set nf [gv $d 4]
   for {set i 0} {$i <= $nf} {incr i 2} { tieD $d $i }
   for {set i 1} {$i < $nf} {incr i 2} { v1v [col $d $i] [expr {[hi $d]-0.16}] }
   h2 [col $d 1] [col $d [expr {$nf-1}]] [expr {[hi $d]-0.16}]                         ;# t1 / t0 / tb
 }
-h1 $XV [expr {[gx XMTB 11]+0.23}] [padT XMT1]                                         ;# vc bar over the row
+h1 $XV [expr {[gx XMTB 17]+0.23}] [padT XMT1]                                         ;# vc bar over the row
 rect m1 [expr {$XV-0.15}] [expr {[padT XMT2]-0.115}] [expr {$XV+0.15}] [expr {[padT XMT1]+0.115}] ;# vc link
 
 # ================= row 3: tail leg switches (units of W=3 L=0.15) =================
 dev XMS1 nfet 3 0.15 2 [expr {-$xT}] $y3 $LI
 dev XMS2 nfet 3 0.15 4 -4.4 $y3 $LI
 dev XMS0 nfet 3 0.15 1 0 $y3 $LI
-dev XMSB nfet 3 0.15 2 $xT $y3 $LI
+dev XMSB nfet 3 0.15 3 $xT $y3 $LI
 set yt3 [expr {[lo XMS2]+0.315}]    ;# t-node tracks
 set yc3 [expr {[hi XMS2]-0.385}]    ;# ct track
 foreach d {XMS1 XMS2 XMS0 XMSB} {
@@ -196,10 +196,10 @@ foreach d {XMS1 XMS2 XMS0 XMSB} {
   for {set i 0} {$i <= $nf} {incr i} {
     if {$i % 2 == 0} { lv1 [col $d $i] $yt3 } else { lv1 [col $d $i] $yc3 }
   }
-  if {$nf > 1} { h2 [col $d 0] [col $d $nf] $yt3 }
+  if {$nf > 1} { h2 [col $d 0] [col $d [expr {$nf - $nf % 2}]] $yt3 }
 }
 h2 [col XMS0 0] 0 $yt3
-h2 [col XMS1 1] [col XMSB 1] $yc3                                                     ;# ct
+h2 [col XMS1 1] [col XMSB 3] $yc3                                                     ;# ct
 # t-node links from rows 1 and 2 (met3)
 foreach {x d} [list [col XMS2 0] XMT2 [expr {-$xT}] XMT1 0 XMT0 $xT XMTB] {
   v2 $x [expr {[hi $d]-0.16}]; v2 $x $yt3; w3 $x [expr {[hi $d]-0.16}] $yt3
@@ -303,7 +303,9 @@ foreach s {-1 1} side {r f} {
 }
 
 # ---- row 5/6 wiring of the gate switches, one side the other's mirror image ----
-# ref side: TGN gates sel_p (yU), PD and TGP gates selpg (yL); fb side: TGN gates selpg, PD and TGP gates sel_p
+# ref side: TGN gates sel_p (yU), PD and TGP gates selpg (yL), by met3 up to the tracks; fb side (always on, its
+# pull-downs always off): TGN gates by met1 up to row 6's VDD rail, PD gates by met1 down to row 5's VSS rail, TGP
+# gates by a met1 jog into the TGN's gap and met3 down to row 5's VSS rail (same devices, only the gate wires differ)
 foreach s {-1 1} side {r f} {
   set io [expr {$s < 0 ? 0 : 1}]; set ii [expr {1-$io}]
   set ci [expr {$s < 0 ? 2 : 0}]                               ;# a switch's inner column (towards the axis)
@@ -323,10 +325,18 @@ foreach s {-1 1} side {r f} {
     mc [col $pd $io] [cy $pd]; lv1 [col $pd $ii] [cy $pd]
     # gates: nfet and pull-down by a met1 jog into the gap towards the axis, then met3 up; pfet straight up
     set xg [expr {[cx $n] - $s*([hwof 0.15 2] - 0.18 + $gT/2.0)}]
-    h1 [gx $n 1] $xg [padT $n]; v1h $xg [padT $n]; v2 $xg [padT $n]; w3 $xg [padT $n] $yTGN; v2 $xg $yTGN
-    set xg [expr {[cx $pd] - $s*([hwof 0.5 1] - 0.18 + $gT/2.0)}]
-    h1 [cx $pd] $xg [padT $pd]; v1h $xg [padT $pd]; v2 $xg [padT $pd]; w3 $xg [padT $pd] $yPD; v2 $xg $yPD
-    v1h [gx $p 1] [padT $p]; v2 [gx $p 1] [padT $p]; w3 [gx $p 1] [padT $p] $yTGP; v2 [gx $p 1] $yTGP
+    if {$s < 0} {
+      h1 [gx $n 1] $xg [padT $n]; v1h $xg [padT $n]; v2 $xg [padT $n]; w3 $xg [padT $n] $yTGN; v2 $xg $yTGN
+      set xg [expr {[cx $pd] - $s*([hwof 0.5 1] - 0.18 + $gT/2.0)}]
+      h1 [cx $pd] $xg [padT $pd]; v1h $xg [padT $pd]; v2 $xg [padT $pd]; w3 $xg [padT $pd] $yPD; v2 $xg $yPD
+      v1h [gx $p 1] [padT $p]; v2 [gx $p 1] [padT $p]; w3 [gx $p 1] [padT $p] $yTGP; v2 [gx $p 1] $yTGP
+    } else {
+      h1 [gx $n 1] $xg [padT $n]; rect m1 [expr {$xg-0.115}] [padT $n] [expr {$xg+0.115}] $y6   ;# TGN: VDD
+      h1 [gx $p 1] $xg [padT $p]; v1h $xg [padT $p]; v2 $xg [padT $p]                          ;# TGP: VSS
+      w3 $xg $y5 [padT $p]; v2 $xg $y5; v1h $xg $y5
+      set xg [expr {[cx $pd] - $s*([hwof 0.5 1] - 0.18 + $gT/2.0)}]
+      h1 [cx $pd] $xg [padT $pd]; rect m1 [expr {$xg-0.115}] $y5 [expr {$xg+0.115}] [padT $pd] ;# PD: VSS
+    }
   }
   # grn / gfn: bottom track from the 2-pieces out to the outer stack (its nfet's drain rises to its pfet)
   set na XTGN${side}n
@@ -385,7 +395,7 @@ foreach k {0 1 2} {
 }
 # sel tracks across the whole width: selpg (yL) and sel_p (yU)
 set xl [expr {-$xTGa - 1.6}]
-h2 $xl [expr {$xI(ISP)+0.2}] $yL
+h2 $xl 1.2 $yL                     ;# selpg: the ref side only (the fb switches no longer take it)
 h2 $xl [expr {$xI(ISP)+0.2}] $yU
 
 # ================= rows 7 and 8: band slices (switch below its load), latch and diode loads =================
@@ -393,9 +403,9 @@ h2 $xl [expr {$xI(ISP)+0.2}] $yU
 set xX [expr {[hwof 0.15 1] - 0.18 + 0.2}]
 set x 0
 set slices {}
-foreach {nm nf} {L 2 S0 1 S1 2 S2a 2 S2b 2} {
+foreach {nm nf} {L 3 S0 1 S1 2 S2a 2 S2b 2} {
   if {$nm == "L"} {
-    set x [expr {$xX + [sp 0.15 1 0.15 2 0.4]}]
+    set x [expr {$xX + [sp 0.15 1 0.15 3 0.4]}]
   } else {
     set x [expr {$x + [sp 0.15 $pnf 0.15 $nf 0.4]}]
   }
@@ -403,10 +413,10 @@ foreach {nm nf} {L 2 S0 1 S1 2 S2a 2 S2b 2} {
   set xs($nm) $x
   lappend slices $nm
 }
-dev XMPX1 pfet 4 0.15 1 [expr {-$xX}] $y8 $LI
-dev XMPX2 pfet 4 0.15 1 $xX $y8 $LI
-dev XMPL1 pfet 0.9 0.15 2 [expr {-$xs(L)}] $y8 $LI
-dev XMPL2 pfet 0.9 0.15 2 $xs(L) $y8 $LI
+dev XMPX1 pfet 8 0.15 1 [expr {-$xX}] $y8 $LI
+dev XMPX2 pfet 8 0.15 1 $xX $y8 $LI
+dev XMPL1 pfet 0.9 0.15 3 [expr {-$xs(L)}] $y8 $LI
+dev XMPL2 pfet 0.9 0.15 3 $xs(L) $y8 $LI
 foreach s {-1 1} h {p n} {
   foreach nm {S0 S1 S2a S2b} bit {0 1 2 2} {
     set nf [expr {$nm == "S0" ? 1 : 2}]
@@ -441,9 +451,15 @@ foreach k {0 1 2} {
 # latch and diode loads
 tieL XMPX1; tieR XMPX2
 lv1 [col XMPX1 0] [cy XMPX1]; lv1 [col XMPX2 1] [cy XMPX2]                          ;# the ties' contacts (li stripes)
-foreach d {XMPL1 XMPL2} {
-  tieL $d; tieR $d; mc [col $d 0] [cy $d]; mc [col $d 2] [cy $d]
-  lv1 [col $d 1] [expr {[lo $d]+0.6}]; w2 [col $d 1] [expr {[lo $d]+0.6}] [padT $d]; v1h [gx $d 1] [padT $d]
+# diode loads, 3 fingers: VDD on the outer column (tied to the ring side) and on an inner one (li-met1-met2 down
+# to the ring's bottom rail), out on the other two (drains up to the out track, with the middle gate's pad)
+foreach d {XMPL1 XMPL2} s {-1 1} {
+  if {$s < 0} { tieL $d; set cv {0 2}; set co {1 3} } else { tieR $d; set cv {3 1}; set co {2 0} }
+  mc [col $d [lindex $cv 0]] [cy $d]
+  set x [col $d [lindex $cv 1]]
+  lv1 $x [expr {[lo $d]+0.16}]; v1h $x [yr $d]; w2 $x [yr $d] [expr {[lo $d]+0.16}]
+  foreach c $co { lv1 [col $d $c] [expr {[lo $d]+0.6}]; w2 [col $d $c] [expr {[lo $d]+0.6}] [padT $d] }
+  v1h [gx $d 1] [padT $d]
 }
 set yo8 [padT XMPL1]
 lv1 [col XMPX1 1] $yo8; lv1 [col XMPX2 0] $yo8

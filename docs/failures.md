@@ -944,6 +944,50 @@ Each failure met while designing: what failed, its cause, its fix, and the run t
   new PFD's gain; the spread of g over corners (0.126 at ss against 0.49 at ff) that leaves the bandwidth only about
   7 % from each end.
 
+## Layout: injmux
+
+### Generator tap rings drawn on one shared edge
+- Failed: two devices placed so that their tap rings coincide (one shared ring edge a row) gave Magic DRC errors
+  (mcon.2 spacing, "this layer can't abut or partially overlap between subcells") in a trial of the first row.
+- Cause: each ring is the generator's subcell, with its own licon and mcon; coinciding rings overlap contacts of
+  two subcells.
+- Fix: rings 0.4 um apart (1.0 um beside the gate switches, where the gaps carry the gate met3 lines), joined by a
+  met1 rail painted in the top cell along the rings' bottom met1.
+
+### Ring side metal beside the bottom metal
+- Failed: signoff drc on the first full draw: 44 mcon.2 (KLayout ct.2) and one met1.1 error, all at ring corners of
+  the devices whose source is tied to the ring's side.
+- Cause: the generator's side contacts (viagl / viagr) together with its bottom ones (viagb) put mcons too close at
+  the corners.
+- Fix: bottom contacts only; an outer source column reaches the ring by a met1 L in the top cell (across to the ring
+  side, down over its li to the bottom met1). Inner source columns drop to the bottom met1 through met2.
+
+### Met2 notch at a via2 landing
+- Failed: met2.2 (two places) on the t2 link from row 1 to row 3.
+- Cause: the via2 landing sat 0.135 um from a drain's via1 on the same track.
+- Fix: the link on a column that both rows' tracks have (XMS2's first column), where the pads merge.
+
+### The p2 slice in two halves
+- Failed: netgen LVS: 29 pfets in the layout against 25, three unmatched nodes (sp2, sn2 halves).
+- Cause: the p2 slice (m = 4 switch units and 4 load units a side) is drawn as two generators of two fingers each,
+  and each half had its own slice node; the schematic has one node, so the halves were not parallel devices.
+- Fix: a met2 link between rows 7 and 8 joins the two halves' slice nodes: 54 devices and 15 ports match.
+
+### Stale .mag beside the script's output
+- Failed: gds write stopped with "Failure to read entire subtree of the cell" on the second build.
+- Cause: the first build had saved injmux.mag, which pointed at generator cells never written to disk; `load injmux`
+  read it back.
+- Fix: the script deletes an old injmux.mag before `load` and saves no .mag (the GDS is the build's product).
+
+### The fb half's bottom gate nets loaded by the selpb track
+- Failed: mux skew 1.91 / 1.71 / 2.14 ps at tt / ss / ff on the extracted layout (met, but against 0.49 ps for the
+  schematic of injmux between the same extracted dcells at tt), the ref path always the faster, most at band 0.
+- Cause: the selpb track (XISP to XMSF2's gate) ran under the fb half's bottom gate track gfn only: gfn 6.31 fF
+  against grn 6.15 fF (0.62 fF of it to selpb), the only ref/fb difference of the extracted gate and source nets
+  above 0.07 fF.
+- Fix: the track's mirror image under the ref half, tied to VSS: grn 6.295 / gfn 6.305 fF, csr 12.426 / csf
+  12.432 fF; mux skew 0.67 / 0.73 / 0.78 ps at tt / ss / ff (mux bench on the extracted cells; run folders under
+  build/run/M2: mux_tt, mux_ss, mux_ff before, mux_tt_b, mux_ss_b, mux_ff_b after).
 # Injmux: gate switches
 
 ## The fb path one switch slower: the switches and the select inverter sized
@@ -1205,3 +1249,40 @@ Each failure met while designing: what failed, its cause, its fix, and the run t
 - The stage bench on this extraction (`signoff sim signoff/ringcells.toml stage --corner X`, run folders
   build/d3/stage_ss_v3, stage_tt_v3, stage_ff_v3 of this work): stage.delay_ps 92.43 / 79.67 / 72.01 at ss / tt /
   ff against at most 150 (92.43 / 79.67 / 72.01 before the tail switch columns alternated too, build/d3/stage_*).
+  minutes each). Any later change of the netlist (the drawn, extracted cells) may land on it again: the false
+  solution itself stays open under LR-7.
+
+## Layout: injmux, redrawn
+
+### The gate switches drawn at twice their width
+- Failed: the first redraw at the final switch sizes: LVS (signoff extract) read XTGNp nfet_01v8_lvt W = 2 in the
+  layout against W = 1 in the schematic, and XTGPp pfet_01v8 W = 4 against 2 (all eight gate switches alike).
+- Cause: the generator's w is one finger's width; the schematic's w = 1 with nf = 2 is the whole device (its
+  ad = 0.145 is one 0.5 um strip), so generator w = 1 with nf = 2 drew 2 um.
+- Fix: fingers of 0.5 um (nfet, lvt generator) and 1 um (pfet), nf = 2, with ref / fb on the shared middle strip and
+  the pair's gate net on the two outer strips; the select inverter's 6 um pfet as 2 x 3 um fingers, so the pfet row
+  stays 3 um tall: DRC clean, LVS match (54 devices, 15 ports; commit 1272711).
+
+### The ring's nets loaded by metal stripes over every source and drain
+- Failed (against the ring's speed at ss, not a row): at the final sizes (commit 1272711) the extracted cell had
+  out_p / out_n 19.11 / 19.56 fF, ct 21.89, csf / csr 12.43 / 12.42, grp / grn 6.34 / 7.01 (sum of each net's
+  capacitances in the extracted netlist, build/run/M3/s1_mux_tt/netlists/injmux.spice).
+- Cause: every generated device carried a met1 stripe and a column of mcons on each source and drain: on the pairs
+  (4 um), the select switches (6 um) and the tail leg switches (3 um) stripes 0.44 to 0.48 um apart coupled ct to
+  csf and csr (4.67 fF each) and csf / csr to out_p and out_n (1.80 fF each); the loads', latch's and gate
+  switches' stripes added the same on out_p / out_n and the gate nets, where the switch input's met2 ran 0.48 um
+  beside the gate net's two met2 lines from the nfet to the pfet (ref_n to grn 1.75 fF).
+- Fix: li stripes alone (the generator's viasrc 0 viadrn 0) with one mcon where a wire lands, on the pairs, select
+  and tail leg switches and latch (commit eab9e22), on the loads and slice switches (commit 3c963d3), on the gate
+  switches and pull-downs, the switch input raised to met3 beside the gate net's met2 (commit 3665af4). Extracted:
+  out_p / out_n 14.84 / 15.27 fF, ct 12.23, csf / csr 6.90, grp / grn 5.16 / 5.85 (gfp / gfn 5.18 / 5.88). The mux
+  bench's path delays (dcell and mux, band 0 code 8 / band 7 code 119, ref rising) fell 923.6 / 298.2 ps to
+  903.3 / 293.0 ps at tt and 945.9 / 340.6 to 922.2 / 334.6 ps at ss (build/run/M3/s1_mux_tt, s1_mux_ss before;
+  s3_mux_tt, s3_mux_ss after the loads' step).
+- The mux bench after the gate switches' step (commit 3665af4): mux.skew_ps 0.96 / 0.87 / 1.07 ps at tt / ss / ff
+  (build/run/M3/s4_mux_tt, s4_mux_ss, s4_mux_ff), against 1.23 / 1.08 ps at tt / ss at the first redraw
+  (s1_mux_tt, s1_mux_ss) and 1.22 / 1.08 / 1.34 after the loads' step (s3_mux_*); the ref path stays the faster,
+  most at band 0. Open: that step cut every net it touched (grp 6.21 -> 5.16 fF, ref_n 2.08 -> 1.71, the devices'
+  junctions unchanged), yet the path delays rose by about 7 ps at band 0 and 2 ps at band 7 against s3 (tt 903.3 ->
+  910.3 and 293.0 -> 295.1 ps); the bench's vctrl comes from the bias, dac and vi chain, whose operating point
+  moves with the netlist (LR-7), and was not probed (an `op` of the bench did not finish in 100 s).

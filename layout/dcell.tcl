@@ -15,7 +15,8 @@
 #            input pair XMN1 (A) / XMN2 (B) as A B B A about x = 0 (common centroid), each of the four two W = 2
 #            cells sharing their drain; out tracks at its top, cs at its bottom, gate contacts and in_p bar below
 #            tail switches XMS2 XMS2 XMS1 XMSB XMSB XMS0 XMSB XMS1 XMS2 XMS2 (W = 3 units), symmetric about x = 0
-#            but for the middle pair (three B0 switches and one p0 switch have no mirror order in ten)
+#            but for the middle pair (three B0 switches and one p0 switch have no mirror order in ten); each column
+#            the mirror image of its neighbour (neighbours face cs stripe to cs stripe, leg to leg)
 #            three rows of 20 tail units (W = 1, L = 0.5, vc contacts joined on top), one unit cell; each row's ten
 #            drains (two units a drain) are t2 tb t1 t2 tb t0 t2 t1 tb t2, the middle row with the middle pair
 #            swapped (t0 tb), so every row holds a third of every leg (tb 6, t0 2, t1 4, t2 8 units); t1's and t2's
@@ -25,7 +26,7 @@
 # on them have li stripes alone (the generator's met1 left off) with an mcon only where a wire lands; in the p rows
 # and the pair, neighbouring cells of one slice or device share a stripe (their diffusions overlap), so two loads,
 # two latch halves or two pair fingers share one drain, and the gate contacts of such a group are one poly and li
-# strip (the latch's four gates a side one poly strip with one contact, on its inner cell). Every device is a kit
+# strip (in the latch and the load groups one poly strip with one contact, on the inner cell). Every device is a kit
 # generator cell (nf = 1 at L = 0.15; nf = 20 at L = 0.5); a device of m units is m cells (netgen merges them; the
 # schematic keeps m = K, mult = K).
 # Wires: met2 tracks over the devices (horizontal), met2/met3 for the vertical runs (out_p and out_n each one met2

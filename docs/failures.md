@@ -1163,10 +1163,28 @@ Each failure met while designing: what failed, its cause, its fix, and the run t
   stripe sits 0.44 um from its own tb stripe and 0.56 um from its neighbour's leg stripe (cs to tb 0.93 -> 1.35 fF).
 - Fix: the B0 load stripes joined to the latch's on li across the 0.6 um gap between the rows (no met1 on the out
   stripes there): out_p 6.86, out_n 7.34 fF. The tail switch columns alternate (each the mirror image of its
-  neighbour, so neighbours face cs to cs and leg to leg): cs 8.05 fF, under the compacted cell's 8.79. DRC clean
-  and LVS matched after each step. What is left on out is the latch's own: the same layout with the latch at two
-  W = 2 cells a side, extracted against a scratch schematic at W = 4, read 5.99 / 6.48 fF, so the latch at W = 8
-  costs 0.87 fF on each output and the rest of the redraw 0.14 fF.
-- The stage bench on this extraction (`signoff sim signoff/ringcells.toml stage --corner X`, run folders
-  build/d3/stage_ss_v3, stage_tt_v3, stage_ff_v3 of this work): stage.delay_ps 92.43 / 79.67 / 72.01 at ss / tt /
-  ff against at most 150 (92.43 / 79.67 / 72.01 before the tail switch columns alternated too, build/d3/stage_*).
+  neighbour, so neighbours face cs to cs and leg to leg): cs 8.05 fF, under the compacted cell's 8.79. At that step
+  the same layout with the latch at two W = 2 cells a side, extracted against a scratch schematic at W = 4, read
+  5.99 / 6.48 fF: the latch at W = 8 cost 0.87 fF on each output, the rest of the redraw 0.14 fF. Then the latch's
+  four gates a side on one poly strip with one contact (the inner cell's; the other cells drawn without one): out_p
+  6.60, out_n 7.10 fF; and one contact a load group (the group's gates on its poly strip, its drains on its li
+  strip, the out bar ending at the p2 group's inner contact): out_p 6.46, out_n 6.96 fF, cs 8.05 fF. DRC clean and
+  LVS matched after each step. Not met: out_p and out_n stay 0.61 / 0.62 fF over the compacted cell's, most of it
+  out to VDD (out_p 2.91 -> 3.39, out_n 2.81 -> 3.30 fF); by the W = 4 comparison above, the latch's own two more
+  cells a side (out stripes between VDD stripes), not run apart further.
+
+## DRC and LVS: load cells drawn without a gate contact, their gates left off the group's poly strip
+- Failed: with one contact a load group, `signoff run signoff/ringcells.toml --only drc,lvs,pex -v` read 18 KLayout
+  poly.2 and 24 Magic poly.2 errors (poly spacing under 0.21 um) along the load row's gate ends (y = 24.56 to 24.73)
+  and LVS failed (31 pfets against 19, the contactless loads' gates on nets of their own).
+- Cause: a cell without a gate contact ends its gate 0.13 um below the diffusion, and the group's poly strip (drawn
+  for contacts) starts 0.155 um below it: a 0.025 um gap between each gate and the strip.
+- Fix: a poly bar from 0.08 to 0.2 um below the diffusion over each group joins the gate ends to the strip (the
+  latch's strip above was drawn from 0.08 um already); the next run read no violation and LVS matched.
+
+## The stage bench on the redrawn cell
+- On the final extraction (out_p 6.46, out_n 6.96, cs 8.05 fF; `signoff sim signoff/ringcells.toml stage --corner
+  X`, run folders build/d3/stage_ss_v5, stage_tt_v5, stage_ff_v5 of this work): stage.delay_ps 91.55 / 78.93 /
+  71.36 at ss / tt / ff against at most 150. Earlier steps of this work: 92.43 / 79.67 / 72.01 before the gate
+  contacts were merged (build/d3/stage_*_v3, and the same figures before the switch columns alternated,
+  build/d3/stage_*), 91.81 / 79.15 / 71.55 with the latch's merged alone (build/d3/stage_*_v4).

@@ -32,7 +32,7 @@ names the part it waits for, and stands in signoff/pending too.
 
 | Finding | Test or run | Status |
 |---|---|---|
-| LR-1 PFD compares ref and fb where they look nothing alike | The PFD compares dcell1's output ph (the injected edge one stage after the mux) with a replica chain held on fb (replica injmux, replica dcell1, replica dcell2 as load; analog/mdll_core.spice); injmux cuts the idle ref pair's gates from ref (transmission gates closed by sel_p, pull-downs while idle; analog/injmux.spice), in place of the ring-level twins. benches/mux_match.sp with its driver benches/mux_match.py: refbuf's real edges, the ring's real edges, selcnt's own window (mid-cycle period -12.5 -> -0.6 ps at tt); spe_ps and spur_dbc on rising and falling clkout edges in the loop bench | built; static phase error met at tt (19.53 ps), missed at ss (27.63 ps) and withheld at ff, where the lock (370 ns) comes after the window's start (design runs build/run/fin/loop_*), after six recorded attempts (one, sel_n = !sel_p in selcnt, met ff and tt but broke the free-running start and was reverted: design failures); ref_spur met at tt and ss, withheld at ff with the phase error; the gate switches' delay on the ref path is for the layout issue's mux_skew row, listed (mux-skew-gates) |
+| LR-1 PFD compares ref and fb where they look nothing alike | The PFD compares dcell1's output ph (the injected edge one stage after the mux) with a replica chain held on fb (replica injmux, replica dcell1, replica dcell2 as load; analog/mdll_core.spice); injmux cuts the idle ref pair's gates from ref (transmission gates closed by sel_p, pull-downs while idle; analog/injmux.spice), in place of the ring-level twins. benches/mux_match.sp with its driver benches/mux_match.py: refbuf's real edges, the ring's real edges, selcnt's own window (mid-cycle period -12.5 -> -0.6 ps at tt); spe_ps and spur_dbc on rising and falling clkout edges in the loop bench | built; static phase error met at tt (19.53 ps), missed at ss (27.63 ps) and withheld at ff, where the lock (370 ns) comes after the window's start (design runs build/run/fin/loop_*), after six recorded attempts (one, sel_n = !sel_p in selcnt, met ff and tt but broke the free-running start and was reverted: design failures); ref_spur met at tt and ss, withheld at ff with the phase error; the gate switches' delay on the ref path went to the layout issue's mux_skew row: the fb pair's gates now pass through the same switches, always on (switched as the ref ones' mirror image the loop's static phase error went to 120 ps at tt: docs/failures.md), and the drawn mux reads 10.5 ps at tt (signoff sim mux, extracted; row at most 3, listed as ringcells:spec:mux_skew) |
 | LR-2 correction added, not scaled | vi makes the DAC's reference current I_x = I_0 (1 + a (vctrl - vmid)), so I_vc scales with the code and band (analog/vi.spice, analog/dac.spice); benches/vi_gain.sp (a within 1 % at codes 8, 64, 119); ring bench loop_range at codes 8 and 119 of every band at 0.5 and 1.3 V, failing where a ring stops | built; loop_range met at tt, ss, ff in design runs (9.1 / 4.4 / 16.0 %) and in CI (8.6 / 4.3 / 15.8 %) |
 | LR-3 band overlap at ss; band weights by width | every band weight m copies of one unit (analog/dcell.spice, analog/injmux.spice); ring bench band_overlap at every corner | built; met at tt, ss, ff in CI (38.6 / 17.2 / 53.1 MHz) |
 | LR-4 tuning-chain noise | model bench's jitter by source (benches/model_bench.py; docs/plots/phase_noise_tt.png) | decided: the chain dominated (7.08 of 7.25 ps at tt, 8.22 of 8.41 ps at ff over the row, estimates, build/run/hM/tt2, ff1); built: the chain at eight times the current with vi's pfet bias line filtered (wake bypass), 2.84 / 2.08 / 3.01 ps at tt / ss / ff (chain 2.56 / 1.71 / 2.70; build/run/int, estimates), jitter met; the separate coarse and fine legs not built, listed (lr4-tuning-noise) |

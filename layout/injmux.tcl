@@ -4,15 +4,17 @@
 #
 # Floorplan, bottom to top (x = 0 is the mirror axis: ref half on the left, fb half on the right):
 #   row 1  nfet   tail leg XMT2 (24 units W=1 L=0.5, one generator of 24 fingers), VSS rail at its ring
-#   row 2  nfet   tail legs XMT1 (12) | XMT0 (6) | XMTB (12); vc on one met1 bar over rows 1 and 2
-#   row 3  nfet   tail leg switches XMS1 | XMS2 | XMS0 | XMSB (units of W=3); channel above: p1, p2, p0 tracks
+#   row 2  nfet   tail legs XMT1 (12) | XMT0 (6) | XMTB (18, B0 = 3); vc on one met1 bar over rows 1 and 2
+#   row 3  nfet   tail leg switches XMS1 (2) | XMS2 (4) | XMS0 (1) | XMSB (3) (units of W=3); channel above: p1, p2, p0
 #   row 4  nfet   select switches XMSR XMSR2 | XMSF2 XMSF (mirror images); channel above: selpb
 #   row 5  nfet   gate switches TGNn PDn TGNp PDp (lvt, 2 fingers, input on the shared strip) | the four W=8 devices as eight W=4 pieces in the order
 #                 R1 R2 R2 R1 | ISGn | F1 F2 F2 F1 (each pair common-centroid, the fb half the ref half's mirror
 #                 image) | mirror of the gate switches; at the right end the nfets of XISP and XIN0..2
 #   row 6  pfet   TGPn TGPp (above their nfets) | ISGp | mirror; inverter pfets above their nfets; sel tracks
+#                 (selpg on the ref side only: the fb gate switches are tied on, their gates to the nearest rails)
 #   row 7  pfet   band-slice switches XMPS0..2 (p side left, n side right); channel below: out buses, pb0..2
-#   row 8  pfet   latch XMPX1 | XMPX2 in the middle, diode loads XMPL1/XMPL2, slice loads above their switches
+#   row 8  pfet   latch XMPX1 | XMPX2 (W=8, one finger each) in the middle, diode loads XMPL1/XMPL2 (3 fingers of
+#                 the 0.9 um unit), slice loads above their switches
 # Sources and drains: li stripes alone, with an mcon only where a wire lands (less metal on out_p / out_n, ct, csf /
 # csr and the gate nets), except the tail legs of rows 1 and 2 and the band-bit and select inverters.
 # Wiring: met2 horizontal tracks and short stubs, met3 verticals between rows,

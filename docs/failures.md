@@ -1237,3 +1237,25 @@ Each failure met while designing: what failed, its cause, its fix, and the run t
   junctions unchanged), yet the path delays rose by about 7 ps at band 0 and 2 ps at band 7 against s3 (tt 903.3 ->
   910.3 and 293.0 -> 295.1 ps); the bench's vctrl comes from the bias, dac and vi chain, whose operating point
   moves with the netlist (LR-7), and was not probed (an `op` of the bench did not finish in 100 s).
+
+# Layout: injmux at the final schematic
+
+## The diode loads' third finger placed over the latch
+- Failed: the first draw at the final sizes (latch W = 8, B0 loads 3 units, XMSB 3 units, XMTB 18 units, fb gate
+  switches tied on) had DRC errors in row 8 at x = +-2.03 um (KLayout difftap.3, licon.2, li.3; Magic li.3,
+  licon.2, diff/tap.3); LVS already matched (54 devices, 15 ports).
+- Cause: the loads' generator went to 3 fingers, but the script's placement of the first load beside the latch
+  still computed the centre distance for 2 fingers, so the load's tap ring overlapped the latch's.
+- Fix: the centre distance from the 3-finger width (one line): `signoff run signoff/ringcells.toml --only
+  drc,lvs,pex -v`: injmux DRC no violation, LVS 54 devices and 15 ports match, pex 348.8 fF of wiring; area
+  3108.3 um2 (commit 4b3d5b5; dcell's items failed there for want of its layout, which was not built at that run).
+- Extracted wiring (sum of each net's capacitances in build/signoff/ringcells/netlists/injmux.spice): out_p /
+  out_n 15.95 / 16.67 fF (14.84 / 15.27 before, the redrawn cell's note), ct 12.73 (12.23), csf / csr 6.89 / 6.90
+  (6.90), grp / grn 5.16 / 5.85, gfp / gfn 5.11 / 6.05, tb 6.09. The rise on out_p / out_n comes with the larger
+  devices: the latch's 8 um drain stripes and its cross wire 4 um longer, the loads' second drain column, the
+  out tracks 0.5 um longer on each side (not separated by net part: an estimate from the drawing).
+- The mux bench on these extracted netlists (the tree's dcell as layout/dcell.tcl drew it, not yet at the final
+  schematic): mux.skew_ps 8.48 ps at tt, ref faster (band 0 rising / falling -8.48 / -7.11 ps, band 7 -3.98 /
+  -4.16 ps; `signoff sim signoff/ringcells.toml mux --corner tt -j 1 --out build/M4/mux_tt`, 6 min). The
+  schematic read 9.0 / 3.7 ps at band 0 / 7 with the fb switches always on: the idle fb pair's gates follow fb
+  while ref passes (known; the mux_skew row stays missed at 3 ps).

@@ -1259,3 +1259,6 @@ Each failure met while designing: what failed, its cause, its fix, and the run t
   -4.16 ps; `signoff sim signoff/ringcells.toml mux --corner tt -j 1 --out build/M4/mux_tt`, 6 min). The
   schematic read 9.0 / 3.7 ps at band 0 / 7 with the fb switches always on: the idle fb pair's gates follow fb
   while ref passes (known; the mux_skew row stays missed at 3 ps).
+- The same bench at ss and ff (same netlists): mux.skew_ps 9.21 ps at ss (band 0 rising / falling -9.21 / -8.04,
+  band 7 -4.99 / -5.37 ps; build/M4/mux_ss, 5 min) and 7.71 ps at ff (band 0 -7.71 / -6.06, band 7 -3.26 / -3.26
+  ps; build/M4/mux_ff, 6 min); ref the faster path at every corner and band.

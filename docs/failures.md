@@ -1336,3 +1336,20 @@ Each failure met while designing: what failed, its cause, its fix, and the run t
 - The same bench at ss and ff (same netlists): mux.skew_ps 9.21 ps at ss (band 0 rising / falling -9.21 / -8.04,
   band 7 -4.99 / -5.37 ps; build/M4/mux_ss, 5 min) and 7.71 ps at ff (band 0 -7.71 / -6.06, band 7 -3.26 / -3.26
   ps; build/M4/mux_ff, 6 min); ref the faster path at every corner and band.
+
+# The loop on the drawn ring (injmux and dcell extracted, the drawn sizes)
+
+## The loop bench at ss stops at its step check; the model's bandwidth at ss 0.91 MHz
+- Failed: the loop bench at ss on the drawn ring (`signoff sim signoff/mdll.toml loop --corner ss`, integration tree,
+  18 minutes beside the model bench) exits 1: "step: error -18.3 ps at the reference step, not at least 100 ps of the
+  other sign", so no loop row is printed at ss. Before the step the loop had locked (band 6 code 52, start 126.9 ps
+  slow, lock 100 ns, settled deviation 2.1 ps, vctrl 0.911 V). The model bench at ss in the same tree reads the
+  bandwidth 0.91 MHz for N = 8 (band 6 code 65, ring gain 0.20 /V; 2.21 / 2.15 MHz for N = 6 / 7) and relock 1070
+  ns (the loop's share 520 ns).
+- Cause: not run apart. The reference step moved the mux-input error by only 18 ps of its 110 ps in the step's own
+  cycle, which a loop of 0.9 MHz bandwidth can't do: the edge the bench reads at the step is not the one it expects
+  on the drawn ring at ss (the settled error there is -73.8 ps, fb early, against -30 ps before the drawing). The low
+  bandwidth at N = 8 is where the drawn ring's gain and the detector's slope are least.
+- Fix: none yet; listed (signoff/pending: lock, count, ref_spur, bandwidth, relock). The loop's redesign on the drawn
+  ring's gain is the next step: the pump's current and vi's gain against the spread of g over corners
+  (ff-wander-pfd), and the step check read on the drawn ring's edges.

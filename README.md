@@ -7,15 +7,18 @@ place of the ring's own, so the ring's jitter never accumulates past one referen
 the ring's period so that the replaced edge and the reference edge coincide; bands and a 7-bit preset DAC put the
 ring near its target before the loop closes. Between bursts it sleeps and keeps its codes.
 
-Status: every block is transistors (schematics with junction areas and first-cut wire loads; no layout yet). The
-transistor loop locks at tt, ss and ff from a start about 120 ps slow and after a 110 ps reference step the other
-way, and its static phase error, spur and count are read on 20 settled cycles at every corner. One builder of the
-loop model's parameters (model/params.py) serves the model bench, the loop bench's step_match and the mismatch
-bench, from a detector block bench with vctrl forced (benches/detector.py). The match bench runs the pump and the
-detector's two paths under the kit's fixed-seed mismatch (every K-unit device now carries mult = K, so its sigma is
-the K units'); the pump and the PFD are sized for match. The logic calibrates, presets, locks, sleeps and wakes
-around the loop model. Not met yet: the static phase error at ss (25.6 ps against 25) and the model's match on the step at ff (21.6 %, where the settled error still wanders with the PFD sized for match); the match bench's aims under mismatch (the worst seed's static phase error, 56 / 88 ps at tt / ss, is the PFD's offset; the pump's worst mismatch 4.2 to 4.7 % against the plan's 1 %). Not built yet: the drawn cells, the logic's flow, the RTL inside the
-transistor loop. Every miss and gap is listed, with its figure and reason, in signoff/pending.
+Status: every block is transistors. The ring's two cells, the injection mux and the delay cell, are drawn in Magic
+(layout/injmux.tcl, layout/dcell.tcl: the kit's device generators and explicit wires), pass the kit's KLayout DRC
+deck, Magic's full rules and netgen LVS, and every bench of the loop simulates them extracted (capacitance only);
+the other blocks are schematics with junction areas and estimated wire loads. On the drawn ring the cells were
+resized (latch W = 8, three B0 units) and the mux's fb pair got the ref pair's gate switches, always on: the drawn
+ring reaches 916.7 MHz at ss (band 7 code 119) with 46.4 MHz of band overlap. Not met on the drawn ring: the loop's
+reach at the top of band 7 at ss (3.75 % against 4), the mux's ref/fb skew (about 10 ps against 3), and the loop at
+ss, where the loop bench stops at its own step check and the model's bandwidth for N = 8 is 0.91 MHz; the static
+phase error (30 ps at tt on the schematic with the drawn sizes) and step_match rose with the new mux. The match
+bench's aims under mismatch stay missed (the PFD's offset; the pump's worst mismatch). Not built yet: the logic's
+flow, the RTL inside the transistor loop. Every miss and gap is listed, with its figure and reason, in
+signoff/pending; the figures below name their runs.
 
 ## Block diagram
 
@@ -104,7 +107,9 @@ edge 14) is docs/plots/lock_tt.png.
 
 ## On a fresh machine
 
-The project needs ngspice (with its shared library libngspice.so.0, which the ring bench drives), Icarus Verilog, the SKY130 kit under `$PDK_ROOT` and the sign-off tool `signoff` (all on the machine's
+The project needs ngspice (with its shared library libngspice.so.0, which the ring bench drives), Icarus Verilog, Magic
+(`make layout` draws the two cells from their scripts), netgen and KLayout (sign-off's LVS and DRC of the drawn cells;
+KLayout's Python module draws their PNGs), the SKY130 kit under `$PDK_ROOT` and the sign-off tool `signoff` (all on the machine's
 kind); Python packages are in requirements.txt.
 
     make loop    # the main job: the whole transistor loop at tt, N = 8, on the embedded defaults
@@ -126,9 +131,10 @@ built yet, which CI prints. `.ci/run` installs what the project uses and runs `m
 | Folder | What |
 |---|---|
 | analog/ | one block a file, hand-written SPICE; ring and mdll_core above the leaves |
-| benches/ | plain ngspice decks (the sign-off benches outbuf and standby, the ring bench's circuit ring.sp, and each block's own) and the Python that drives and measures them: run.py (the loop bench), ring_bench.py (the ring bench and the band-order test), model_bench.py (the model bench and the model fault's own test), detector.py (the detector block bench: G, kappa, the charge's landing time, the chain's step, vctrl forced), match_bench.py (the match bench: pump and detector under fixed-seed mismatch), mux_match.py, measure.py (counting, duty, phase error, spur, loop gain), spice.py (corners, netlist, runs), post.py, ci_times.py (the minutes of each sign-off run, for CI's ledger), tables.py (`make tables`: gm/ID and delay tables) |
+| benches/ | plain ngspice decks (the sign-off benches outbuf and standby, the drawn cells' mux and stage, the ring bench's circuit ring.sp, and each block's own) and the Python that drives and measures them: run.py (the loop bench), ring_bench.py (the ring bench and the band-order test), model_bench.py (the model bench and the model fault's own test), detector.py (the detector block bench: G, kappa, the charge's landing time, the chain's step, vctrl forced), match_bench.py (the match bench: pump and detector under fixed-seed mismatch), mux_match.py, measure.py (counting, duty, phase error, spur, loop gain), spice.py (corners, netlist, runs), post.py, ci_times.py (the minutes of each sign-off run, for CI's ledger), tables.py (`make tables`: gm/ID and delay tables) |
 | model/ | mdll.py (the edge-by-edge loop model), params.py (the one builder of its parameters from the block benches' figures), calibration.py (the calibration's algorithm, as the RTL runs it), plot_phase_noise.py |
 | rtl/, tb/ | the logic (SystemVerilog) and its cocotb bench on Icarus, the reset test, the bench driver tb/run_logic.py |
-| signoff/ | mdll.toml (the configuration), mdll.limits.toml and ringcells.limits.toml (the locked specification), pending |
+| layout/ | one Magic script a drawn cell (injmux.tcl, dcell.tcl: the kit's device generators, every wire explicit; `make layout` writes build/layout/CELL.gds), png.py (`make layout-png`: docs/plots/layout_CELL.png) |
+| signoff/ | mdll.toml (the loop's configuration), ringcells.toml (the drawn cells' configuration: DRC, LVS, extraction, the mux and stage benches, the layout fault), mdll.limits.toml and ringcells.limits.toml (the locked specification), pending |
 | tests/ | pytest of the measurement code, the loop bench's analysis, the model, the calibration and the netlist rules; cases/ (generated by tests/cases/make_cases.py and ring_curve_make.py); faults/ (the planted bugs) |
 | docs/ | interfaces, failures, the review table, plots |

@@ -118,9 +118,10 @@ set XL -9.9 ;  set XR 9.9                   ;# VDD spine (left), VSS spine (righ
 # nwell: the load and switch rows across the cell, the latch, the inverter pfets and the top n-tap on the left
 R nwell -10.2 23.4 10.2 28.7
 R nwell -10.2 28.7 1.9 33.8
-proc NTAP {x1 x2 y} {
-    R nsubdiff $x1 $y $x2 [expr {$y+0.5}]
-    R nsubdiffcont [expr {$x1+0.1}] [expr {$y+0.165}] [expr {$x2-0.1}] [expr {$y+0.335}]
+# a tap row from x1 to x2 at y (0.5 um tall) with its met1 strip: k = n (well tie, VDD) or p (substrate tie, VSS)
+proc TAP {k x1 x2 y} {
+    R ${k}subdiff $x1 $y $x2 [expr {$y+0.5}]
+    R ${k}subdiffcont [expr {$x1+0.1}] [expr {$y+0.165}] [expr {$x2-0.1}] [expr {$y+0.335}]
     R locali $x1 [expr {$y+0.08}] $x2 [expr {$y+0.42}]
     R viali [expr {$x1+0.1}] [expr {$y+0.165}] [expr {$x2-0.1}] [expr {$y+0.335}]
     R metal1 $x1 [expr {$y+0.1}] $x2 [expr {$y+0.4}]
@@ -133,13 +134,6 @@ proc NTAPL {x1 x2 y} {
     R viali [expr {$x1+0.1}] [expr {$y+0.165}] [expr {$x1+0.4}] [expr {$y+0.335}]
     R metal1 $x1 [expr {$y+0.1}] [expr {$x1+0.5}] [expr {$y+0.4}]
 }
-proc PTAP {x1 x2 y} {
-    R psubdiff $x1 $y $x2 [expr {$y+0.5}]
-    R psubdiffcont [expr {$x1+0.1}] [expr {$y+0.165}] [expr {$x2-0.1}] [expr {$y+0.335}]
-    R locali $x1 [expr {$y+0.08}] $x2 [expr {$y+0.42}]
-    R viali [expr {$x1+0.1}] [expr {$y+0.165}] [expr {$x2-0.1}] [expr {$y+0.335}]
-    R metal1 $x1 [expr {$y+0.1}] $x2 [expr {$y+0.4}]
-}
 # a vertical substrate tie from y1 to y2 at x1 .. x2 (0.5 um wide)
 proc PTAPV {x1 x2 y1 y2} {
     R psubdiff $x1 $y1 $x2 $y2
@@ -149,10 +143,10 @@ proc PTAPV {x1 x2 y1 y2} {
     R metal1 [expr {$x1+0.1}] $y1 [expr {$x2-0.1}] $y2
 }
 NTAPL -9.97 9.5 23.6       ;# well tie under the load row (VDD; li, met1 only at the VDD spine: away from the out bars)
-NTAP -9.97 1.5 33.1        ;# well tie over the inverter pfets (VDD)
-PTAP -9.5 9.97 22.5        ;# substrate tie over the input pair (VSS)
-PTAP 2.3 9.97 33.1         ;# substrate tie over the inverter nfets (VSS)
-PTAP -9.2 9.97 2.0         ;# substrate tie under the tail rows (VSS)
+TAP n -9.97 1.5 33.1       ;# well tie over the inverter pfets (VDD)
+TAP p -9.5 9.97 22.5       ;# substrate tie over the input pair (VSS)
+TAP p 2.3 9.97 33.1       ;# substrate tie over the inverter nfets (VSS)
+TAP p -9.2 9.97 2.0       ;# substrate tie under the tail rows (VSS)
 PTAPV 9.65 10.15 2.0 23.0  ;# substrate tie beside the tail rows, tail switches and pair, right (VSS, under the spine)
 PTAPV -9.2 -8.7 2.0 23.0   ;# the same on the left
 VW metal1 $XL 23.7 33.5    ;# VDD spine

@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # minutes, against 9 to 11 alone)
 SIGNOFF_JOBS ?= $(shell n=$$(nproc); j=$$(( (n + 1) / 3 )); [ $$j -ge 1 ] || j=1; echo $$j)
 
-.PHONY: help venv tables layout layout-png loop model logic pfd pytest signoff test lock clean
+.PHONY: help venv tables layout layout-png extracted loop model logic pfd pytest signoff test lock clean
 
 help:
 	@echo "make loop     the whole transistor loop at tt on the embedded defaults (figures, build/run/loop_tt/lock.png)"
@@ -22,6 +22,8 @@ help:
 	@echo "make tables   gm/ID and delay tables of the kit's devices (build/tables)"
 	@echo "make layout   the drawn cells from layout/*.tcl in Magic (build/layout/CELL.gds)"
 	@echo "make layout-png  a PNG of each drawn cell (docs/plots/layout_CELL.png)"
+	@echo "make extracted   the drawn cells' extracted netlists (build/extracted/CELL.spice), which every bench run"
+	@echo "                 outside sign-off simulates (benches/spice.py)"
 
 venv: $(VENV)/.installed
 
@@ -53,10 +55,20 @@ layout-png: layout
 	@for g in $(LAYOUTS); do c=$$(basename $$g .gds); \
 	  $${PYTHON_EXE:-python3} layout/png.py $$g docs/plots/layout_$$c.png || exit 1; done
 
-loop: venv
+# the drawn cells' netlists as sign-off simulates them (Magic's extraction, capacitance only; `signoff extract`);
+# benches/spice.py reads them for every run outside sign-off (make loop, make model, the model fault's own test)
+EXTRACTED := $(patsubst layout/%.tcl,build/extracted/%.spice,$(wildcard layout/*.tcl))
+extracted: $(EXTRACTED)
+
+build/extracted/%.spice: build/layout/%.gds analog/%.spice signoff/ringcells.toml
+	signoff extract signoff/ringcells.toml $* > build/layout/$*.extract.log 2>&1 \
+	  || { tail -20 build/layout/$*.extract.log; exit 1; }
+	@test -s $@ && touch $@ || { echo "extracted: $@ was not written (build/layout/$*.extract.log)"; exit 1; }
+
+loop: venv extracted
 	$(PY) benches/run.py loop --corner tt --plot build/run/loop_tt/lock.png
 
-model: venv
+model: venv extracted
 	$(PY) benches/model_bench.py --corner tt
 
 # the logic bench: cocotb cases of rtl/ on Icarus around the model, and the reset test (figures failures,
@@ -77,7 +89,7 @@ pytest: venv
 	$(PY) -m pytest -q tests
 
 # Each configuration in signoff/, whole; the last line of each is the verdict (only SIGNOFF PASS is signed off).
-signoff: venv layout
+signoff: venv layout extracted
 	@for c in $(CONFIGS); do \
 	  start=$$(date +%s); \
 	  signoff run -j $(SIGNOFF_JOBS) $$c; rc=$$?; \

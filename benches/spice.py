@@ -1,8 +1,10 @@
 """ngspice runs for the project's own scripts: corner headers, the cell netlist, running a deck, reading figures.
 
 Inside `signoff run` a command bench gets its header and netlist from signoff ($SIGNOFF_HEADER, $SIGNOFF_NETLIST);
-outside it (`make tables`, design runs) the same text is made here from the kit under $PDK_ROOT, for the three
-corners of the specification.
+outside it (`make loop`, `make model`, design runs, the model fault's own test) the same text is made here from the
+kit under $PDK_ROOT, for the three corners of the specification, with the drawn cells (DRAWN) extracted as signoff
+simulates them: build/extracted/CELL.spice, which `make extracted` writes (`signoff extract`, capacitance only).
+SNOOZELOCK_SCHEMATIC=1 in the environment takes their schematics instead (design runs of a cell not yet redrawn).
 """
 import os
 import re
@@ -17,6 +19,10 @@ CORNERS = {
     "ss": dict(process="ss", vdd=1.71, temp=105, res="high", cap="high", rp="high", cp="high"),
     "ff": dict(process="ff", vdd=1.89, temp=-40, res="low", cap="low", rp="low", cp="low"),
 }
+
+# the leaves drawn in Magic (layout/CELL.tcl, signoff/ringcells.toml) and their extracted netlists
+DRAWN = ("injmux", "dcell")
+EXTRACTED = ROOT / "build" / "extracted"
 
 LEAVES = ["refbuf", "injmux", "dcell", "selcnt", "pfd", "cp", "loopcap", "dac", "vi", "bias", "outbuf"]
 
@@ -73,8 +79,8 @@ def kit_cells(names):
 
 
 def netlist(cells=None, overrides=None, levels=("ring", "mdll_core")):
-    """The leaf cells as signoff gives them ($SIGNOFF_NETLIST inside a run), else read from analog/, then the levels
-    above (analog/ring.spice, analog/mdll_core.spice) and the kit standard cells that any of it names.
+    """The leaf cells as signoff gives them ($SIGNOFF_NETLIST inside a run), else each from leaf_file, then the
+    levels above (analog/ring.spice, analog/mdll_core.spice) and the kit standard cells that any of it names.
 
     overrides maps a leaf name to another file (design runs only: a stand-in of a block not yet built)."""
     if "SIGNOFF_NETLIST" in os.environ and not overrides:
@@ -83,10 +89,27 @@ def netlist(cells=None, overrides=None, levels=("ring", "mdll_core")):
         overrides = overrides or {}
         text = ""
         for c in cells or LEAVES:
-            text += Path(overrides.get(c, ROOT / "analog" / f"{c}.spice")).read_text() + "\n"
+            text += Path(overrides.get(c) or leaf_file(c)).read_text() + "\n"
     for lv in levels:
         text += (ROOT / "analog" / f"{lv}.spice").read_text() + "\n"
     return text + missing_kit_cells(text)
+
+
+def leaf_file(cell):
+    """A leaf's netlist outside signoff: a drawn cell's extraction (build/extracted/CELL.spice), unless
+    SNOOZELOCK_SCHEMATIC=1; any other leaf's schematic, analog/CELL.spice. A drawn cell whose extraction is missing
+    or older than its layout script or schematic is an error, never a silent fall back to the schematic."""
+    src = ROOT / "analog" / f"{cell}.spice"
+    if cell not in DRAWN or os.environ.get("SNOOZELOCK_SCHEMATIC") == "1":
+        return src
+    ext = EXTRACTED / f"{cell}.spice"
+    script = ROOT / "layout" / f"{cell}.tcl"
+    if not ext.exists():
+        raise RuntimeError(f"{ext} is missing: `make extracted` writes the drawn cells' netlists "
+                           "(SNOOZELOCK_SCHEMATIC=1 takes the schematics instead)")
+    if any(f.exists() and f.stat().st_mtime > ext.stat().st_mtime for f in (src, script)):
+        raise RuntimeError(f"{ext} is older than {script.name} or {src.name}: run `make extracted`")
+    return ext
 
 
 def missing_kit_cells(text, extra=()):

@@ -13,7 +13,8 @@ is the nominal devices (the switch left at 0). Per seed, in its own run folders:
    that window, the leakage out of vctrl with both off;
 2. the detector's two paths (benches/match_det.sp, mux_match's circuit: mdll_core from refbuf's 50 ohm input, the
    ring's own edges, selcnt's window, the replica mux and dcell, the PFD; vctrl held at vmid): the ring's free
-   period at this seed, then a short injected run whose reference periods are N T plus OFFSETS_PS, read as
+   period at this seed, then a short injected run whose reference periods are N T plus OFFSETS_PS (the start's
+   window and three read injections; a closing edge CLOSE_T ring periods after the last read one ends the run), read as
    benches/mux_match.py reads them (analyse): per injection the PFD's verdict (up width minus dn width), the
    injected edge against the ring's own at dcell1's output (ph) and clkout's N period deviations; lines through the
    injections against the verdict give the path offset (ph at a zero verdict, ring late positive), t_ov (up and dn
@@ -29,6 +30,13 @@ the seed's offsets: t_ov x mismatch and the path offset, each against the nomina
 run's clkout at its own settled verdict), and its bandwidth as the model bench takes it (a 100 ps reference step from
 the settled error, g fitted to the decay of the corrections) with the seed's Icp, t_ov and G (G scaled from the
 detector bench's by the seed's verdict gain over the nominal run's); kt and the chain from the nominal devices.
+Each detector session's two operating points are checked (false_op: every node within -0.3 V .. vdd + 0.3 V); a
+false one (LR-7; CI's ss run of commit 8d616b3 met it at seed 9: refbuf's load resistor XRL1 with ref_p at -6.4 V,
+so the reference never switched and the bench failed on a missing ref edge) is run once more with source stepping.
+Runs and their time (design runs of 22 Dec, one ngspice process each, tt): a seed's detector session about 2 minutes
+(free run 23 s, injected run 89 s before the closing edge was brought in; estimate 10 % less after), the pump's DC
+sweep 6 s, the band session 1 to 2 minutes, gain 1.2 and the detector bench 3.7 minutes (CI of 8d616b3); the band
+session runs first, then the nominal chain and the 21 detector sessions share the workers (--jobs, default 3).
 Prints per corner: icp_sigma_pct (sample sigma over mean of Icp at vmid), mismatch_max_pct (the worst seed's worst
 mismatch over the window), spe_worst_ps, bw_min_mhz, bw_max_mhz, and beside them the nominal figures and, as a
 cross-check, spe_direct_worst_ps (each seed's clkout deviations read at its own settled verdict). Exits 1 when a
@@ -59,12 +67,21 @@ ROOT = spice.ROOT
 N = 8
 FREF = 100e6
 SEEDS = tuple(range(1, 21))        # ngspice's .option seed = N, N = 1 to 20 (signoff's samples 1 to 20 at seed 0)
-OFFSETS_PS = [0, 60, -60, 0, 0]    # reference period minus N T per cycle: the start's window, three read, closing
+OFFSETS_PS = [0, 60, -60, 0]       # reference period minus N T per cycle: the start's window, three read; then the
+                                   # closing edge CLOSE_T ring periods after the last read injection
 TE1_S = 6e-9                       # the injected run's first reference edge (start_n 1 ns, inj_en 4 ns, loop_en 5 ns)
 WINDOW_V = 0.1                     # the pump's mismatch window: vmid +-0.1 V
 CODE = 64
 STEPS = 50                         # time steps a ring period in the injected run (the rule for frequency: 50)
-BANDS_FIRST = (3, 4)            # 800 MHz lies between bands 3 and 4 at tt (run.py: CAL_FIRST_BAND)
+BANDS_FIRST = (4, 5, 6)         # the first band session: on the drawn ring 800 MHz lies between bands 4 and 5 at tt
+                                # and between 5 and 6 at ss (code 64: 759.0 / 822.6 MHz at tt, 763.9 / 811.4 at ss,
+                                # clean-clone CI run of commit 8d616b3, bench match), so one session finds the band
+CLOSE_T = 4                     # the closing reference edge: ring periods after the last read edge, whose pulse
+                                # falls one period before it (every other pulse is high tper / 2 = N T / 2); the
+                                # last read injection's figures are read within about 2 T of its edge
+FREE_SLOW = 0.8                 # the free run is sized for a seed this slow against the nominal code-64 frequency
+                                # (seeds span 0.886 to 1.071 of it at tt, the same CI run)
+OP_MARGIN_V = 0.3               # a node of the operating point outside -0.3 V .. vdd + 0.3 V: a false solution (LR-7)
 
 
 # --- arithmetic (tests/test_match.py) --------------------------------------------------------------------------
@@ -74,6 +91,46 @@ def _finite(x, what):
     if a.size == 0 or not np.all(np.isfinite(a)):
         raise ValueError(f"{what}: empty or not finite: {x!r}")
     return a
+
+
+_OP_TABLE = re.compile(r"Initial Transient Solution\s*\n-+\s*\n\s*Node\s+Voltage\s*\n-+[ \t]+-+[ \t]*\n(.*?)\n[ \t]*\n",
+                       re.S)
+
+
+def op_extremes(log_text):
+    """Per operating point that ngspice printed in a log ('Initial Transient Solution' tables): (lowest node,
+    its voltage, highest node, its voltage), branch currents left out. Raises ValueError when a table has no node."""
+    out = []
+    for m in _OP_TABLE.finditer(log_text):
+        vals = {}
+        for line in m.group(1).splitlines():
+            parts = line.split()
+            if len(parts) == 2 and "#branch" not in parts[0]:
+                try:
+                    vals[parts[0]] = float(parts[1])
+                except ValueError:
+                    raise ValueError(f"operating point: unreadable line {line!r}") from None
+        if not vals:
+            raise ValueError("an operating-point table with no node voltage")
+        lo, hi = min(vals, key=vals.get), max(vals, key=vals.get)
+        out.append((lo, vals[lo], hi, vals[hi]))
+    return out
+
+
+def false_op(log_text, vdd, count, margin=OP_MARGIN_V):
+    """The first node found outside -margin .. vdd + margin in the log's operating points, as 'node at V', or None
+    when every node of all count operating points lies inside (LR-7: a false DC solution, such as refbuf's load
+    resistor with ref_p at -6.4 V in CI's ss run of seed 9). Raises ValueError when the log does not hold count
+    operating points: a check that can't be made fails."""
+    ext = op_extremes(log_text)
+    if len(ext) != count:
+        raise ValueError(f"{len(ext)} operating points printed in the log, {count} expected")
+    for lo, vlo, hi, vhi in ext:
+        if vlo < -margin:
+            return f"{lo} at {vlo:.4g} V"
+        if vhi > vdd + margin:
+            return f"{hi} at {vhi:.4g} V"
+    return None
 
 
 def mismatch_header(header, seed):
@@ -228,11 +285,12 @@ class Corner:
         out["leak_a"] = figs["leak_na"] * 1e-9
         return out
 
-    def setup(self):
-        """On nominal devices: the band nearest N x 100 MHz at code 64, the ring's gain kt there (vctrl forced to
-        vdd/2 -+ 50 mV), and the detector bench (benches/detector.py) at that band and code."""
-        b = run.Bench(self.corner, self.folder / "nominal")
-        target = N * FREF / 1e6
+    def band(self):
+        """On nominal devices: the band whose code-64 frequency lies nearest N x 100 MHz, the first session over
+        BANDS_FIRST, then one band a session until the target lies between two measured neighbours (or band 0 or
+        7 is reached). Returns (band, {band: MHz})."""
+        self.bench = run.Bench(self.corner, self.folder / "nominal")
+        b, target = self.bench, N * FREF / 1e6
         f64 = dict(zip(BANDS_FIRST, b.sweep("bands_c64", [(bd, CODE, None) for bd in BANDS_FIRST],
                                               f_first_mhz=0.75 * target, rising=True)))
         # frequency rises with band at each code (the ring bench's band_overlap row): walk on until the target lies
@@ -246,7 +304,12 @@ class Corner:
             else:
                 break
             f64[bd], = b.sweep(f"bands_c64_b{bd}", [(bd, CODE, None)], f_first_mhz=f64[lo if bd < lo else hi])
-        band = min(f64, key=lambda bd: abs(f64[bd] - target))
+        return min(f64, key=lambda bd: abs(f64[bd] - target)), f64
+
+    def setup(self, band, f64):
+        """On nominal devices at the band (self.band's) and code 64: the ring's gain kt (vctrl forced to
+        vdd/2 -+ 50 mV), then the detector bench (benches/detector.py) there."""
+        b = self.bench
         vm, dv = round(self.vdd / 2, 4), model_bench.DV_GAIN
         flo, fhi = b.sweep("gain", [(band, CODE, round(vm - dv, 4)), (band, CODE, round(vm + dv, 4))],
                            f_first_mhz=0.9 * f64[band])
@@ -254,32 +317,57 @@ class Corner:
         det = detector.measure_detector(b, band, CODE, n=N, points=((vm - dv, flo * 1e6), (vm + dv, fhi * 1e6)))
         return dict(band=band, f64_mhz=f64, kt_rel_per_v=kt, det=det)
 
-    def detector(self, seed, band, f_guess_mhz):
-        name = f"det_s{seed}"
+    def _det_session(self, seed, band, f_guess_mhz, name, options):
+        """One session of benches/match_det.sp (the free run, then the injected run); returns its figures."""
         fields = mux_match.controls(band, CODE)
-        pts, cum = ["0 0"], 0.0
-        for k in range(len(OFFSETS_PS) + 1):
-            t0 = f"te1+{k}*tper+{cum:.4g}e-12"
-            pts += [f"{{{t0}}} 0", f"{{{t0}+0.375n}} {{vdd}}", f"{{{t0}+tper/2}} {{vdd}}",
-                    f"{{{t0}+tper/2+0.375n}} 0"]
-            if k < len(OFFSETS_PS):
-                cum += OFFSETS_PS[k]
+        # the read edges k = 0 .. len(OFFSETS_PS) at te1 + k tper + the offsets before them, then the closing edge
+        cums = [sum(OFFSETS_PS[:k]) for k in range(len(OFFSETS_PS) + 1)]
+        edges = [f"te1+{k}*tper+{c:g}e-12" for k, c in enumerate(cums)]
+        edges.append(f"{edges[-1]}+{CLOSE_T}*tper/{N}")
+        pts = ["0 0"]
+        for k, t0 in enumerate(edges):
+            high = f"{CLOSE_T - 1}*tper/{N}" if k == len(edges) - 2 else "tper/2"
+            pts += [f"{{{t0}}} 0", f"{{{t0}+0.375n}} {{vdd}}", f"{{{t0}+{high}}} {{vdd}}",
+                    f"{{{t0}+{high}+0.375n}} 0"]
+        cum = cums[-1]
         fields.update(HEADER=mismatch_header(self.header, seed), NETLIST=self.netlist, REFPWL=" ".join(pts),
-                      OFFSETS=" ".join(str(o) for o in OFFSETS_PS), FGUESS=f"{f_guess_mhz:.4g}", TE1=f"{TE1_S:g}", STEPS=STEPS,
-                      NCYC=len(OFFSETS_PS), OFFSUM=f"{cum:g}e-12")
+                      OFFSETS=" ".join(str(o) for o in OFFSETS_PS), FGUESS=f"{f_guess_mhz:.4g}", TE1=f"{TE1_S:g}",
+                      STEPS=STEPS, NPER=len(OFFSETS_PS), OFFSUM=f"{cum:g}e-12", CLOSE=CLOSE_T, N=N,
+                      SLOW=FREE_SLOW, OPTIONS=options)
         text = spice.fill((ROOT / "benches" / "match_det.sp").read_text(), fields, "match_det.sp")
         figs = spice.run(text, self.folder / name, name)
         if "f_free_mhz" not in figs:
             raise spice.SimError(f"{name}: f_free_mhz not printed")
+        return figs
+
+    def detector(self, seed, band, f_guess_mhz):
+        """The detector's two paths at one seed. Each of the session's two operating points (the free run's and
+        the injected run's) is checked (false_op); on a false one the seed runs once more with source stepping
+        alone (`.option gminsteps=0`, as the model bench's ring sessions, LR-7), checked the same way, and a
+        false operating point there too fails the bench."""
+        name = f"det_s{seed}"
+        figs = self._det_session(seed, band, f_guess_mhz, name, "")
+        bad = false_op((self.folder / name / f"{name}.log").read_text(errors="replace"), self.vdd, 2)
+        if bad:
+            print(f"note: {name}: a false operating point with gmin stepping ({bad}); run again with source "
+                  f"stepping", file=sys.stderr)
+            name += "_src"
+            figs = self._det_session(seed, band, f_guess_mhz, name, ".option gminsteps=0")
+            bad2 = false_op((self.folder / name / f"{name}.log").read_text(errors="replace"), self.vdd, 2)
+            if bad2:
+                raise spice.SimError(f"{name}: a false operating point with gmin and with source stepping "
+                                     f"({bad}; {bad2}; LR-7)")
         t_ring = 1e-6 / figs["f_free_mhz"]
         times, tt = [TE1_S], TE1_S
         for off in OFFSETS_PS:
             tt += N * t_ring + off * 1e-12
             times.append(tt)
+        times.append(tt + CLOSE_T * t_ring)
         rows = mux_match.analyse(self.folder / name / "match_det.dat", times, t_ring, self.vdd, OFFSETS_PS)
         out = detector_figures(rows)
         out["f_free_mhz"] = figs["f_free_mhz"]
         out["rows"] = rows
+        out["op_retry"] = name.endswith("_src")
         return out
 
 
@@ -337,7 +425,8 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"), choices=sorted(spice.CORNERS))
     ap.add_argument("--seeds", type=int, nargs="+", default=list(SEEDS))
-    ap.add_argument("--jobs", type=int, default=3, help="ngspice processes at once (one thread each)")
+    ap.add_argument("--jobs", type=int, default=int(os.environ.get("MATCH_JOBS", "3")),
+                    help="ngspice processes at once (one thread each; default 3, or the environment's MATCH_JOBS)")
     ap.add_argument("--dir")
     ap.add_argument("--any-corner", action="store_true",
                     help=f"run at a corner outside {', '.join(MISMATCH_CORNERS)} too (a design run)")
@@ -350,13 +439,21 @@ def main(argv=None):
     seeds = [0] + [s for s in a.seeds if s != 0]
     try:
         with cf.ThreadPoolExecutor(max_workers=max(1, a.jobs)) as pool:
-            f_setup = pool.submit(c.setup)
+            # the band session first (every later run needs its band), the pump's short DC runs beside it; then the
+            # nominal chain (gain, then the detector bench: the longest run) and the seeds' detector runs together
+            f_band = pool.submit(c.band)
             f_pump = {s: pool.submit(c.pump, s) for s in seeds}
-            nominal = f_setup.result()
-            f_guess = nominal["f64_mhz"][nominal["band"]]
-            f_det = {s: pool.submit(c.detector, s, nominal["band"], f_guess) for s in seeds}
-            pumps = {s: f.result() for s, f in f_pump.items()}
-            dets = {s: f.result() for s, f in f_det.items()}
+            band, f64 = f_band.result()
+            f_setup = pool.submit(c.setup, band, f64)
+            f_det = {s: pool.submit(c.detector, s, band, f64[band]) for s in seeds}
+            try:
+                pumps = {s: f.result() for s, f in f_pump.items()}
+                nominal = f_setup.result()
+                dets = {s: f.result() for s, f in f_det.items()}
+            except BaseException:
+                for f in f_det.values():        # a failed run fails the bench: the runs not started are dropped
+                    f.cancel()
+                raise
         nominal.update(icp_a=pumps[0]["icp_a"], pfd_gain_match=dets[0]["pfd_gain"])
         print(f"# band {nominal['band']} code {CODE}; code-64 frequencies: "
               + " ".join(f"band {bd} {f:.1f} MHz" for bd, f in sorted(nominal["f64_mhz"].items())))
@@ -378,6 +475,8 @@ def main(argv=None):
               f"{p['mismatch_worst_pct']:+7.2f} {p['v_worst_v']:6.3f} {d['t_ov_ps']:7.1f} {d['offset_ps']:+7.2f} "
               f"{d['pfd_gain']:5.3f} {d['f_free_mhz']:8.2f} {r['e_ps']:+6.2f} {r['spe_ps']:6.2f} "
               f"{r['spe_direct_ps']:6.2f} {r['bw_mhz']:6.3f} {r['g']:.4f}")
+    retried = [s for s in seeds if dets[s]["op_retry"]]
+    print(f"# seeds run again with source stepping after a false operating point: {retried or 'none'}")
     sd = [s for s in seeds if s != 0]
     if len(sd) < 2:
         print("FAIL: at least two mismatch seeds are needed for a sigma")

@@ -10,9 +10,13 @@ match_det: the detector's two paths under one mismatch seed, ring against replic
 * 2. alterparam tper = N T, te1, tinj, tloop (the PRESET order: start_n, inj_en, loop_en, then the first edge) and
 *    reset (the seed's devices are kept), then the injected run: each reference period N T plus a known offset
 *    (@OFFSETS@ ps), so each injection lands a known time off the ring's own edge; the driver reads the edges.
+*    A closing edge CLOSE_T ring periods after the last read edge (that pulse falls one period before it) ends the
+*    run; the last read injection's figures lie within about 2 T of its edge. The options line below is empty, or
+*    `.option gminsteps=0` when the driver runs a seed again after a false operating point (LR-7).
 @HEADER@
 @NETLIST@
 .option method=trap klu
+@OPTIONS@
 * no operating-point guide: vmid comes from two matched pfet diodes (LR-7), and the loop deck, with the same core, finds
 * vmid = 0.899 V at tt and 0.854 V at ss without one (loop bench runs of this landing)
 Vdd vdd 0 {vdd}
@@ -49,7 +53,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 let tmx = 1 / (50 * @FGUESS@ * 1e6)
-let tst = 2.3e-9 + 7 / (0.7 * @FGUESS@ * 1e6)
+let tst = 2.3e-9 + 7 / (@SLOW@ * @FGUESS@ * 1e6)
 tran $&tmx $&tst 0 $&tmx
 let vd = v(xcore.fb_p) - v(xcore.fb_n)
 meas tran ta when vd=0 rise=2
@@ -57,14 +61,14 @@ meas tran tb when vd=0 rise=6
 let t_free = (tb - ta) / 4
 let f_free_mhz = 1e-6 / t_free
 print f_free_mhz
-let tper_v = 8 * t_free
+let tper_v = @N@ * t_free
 alterparam tper = $&tper_v
 alterparam te1 = @TE1@
 alterparam tinj = 4e-9
 alterparam tloop = 5e-9
 reset
 let tstep_v = t_free / @STEPS@
-let tstop_v = @TE1@ + @NCYC@ * tper_v + @OFFSUM@ + 2e-9
+let tstop_v = @TE1@ + @NPER@ * tper_v + @OFFSUM@ + @CLOSE@ * t_free + 2e-9
 tran $&tstep_v $&tstop_v 0 $&tstep_v
 wrdata match_det.dat v(xcore.ref_p) v(xcore.ref_n) v(xcore.fb_p) v(xcore.fb_n) v(xcore.mx_p) v(xcore.mx_n) v(xcore.rep_p) v(xcore.rep_n) v(xcore.ph_p) v(xcore.ph_n) v(xcore.repd_p) v(xcore.repd_n) v(xcore.xpfd.refc) v(xcore.xpfd.fbc) v(xcore.up) v(xcore.dn) v(clkout)
 .endc

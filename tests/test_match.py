@@ -181,3 +181,31 @@ def test_seed_meas_is_the_shared_builders(tmp_path):
     g = mb.seed_meas(seed, dict(d, pfd_gain=1.155), nominal, vdd)
     assert g["pfd_gain"] == pytest.approx(1.05 * want["pfd_gain"])
     assert g["icp_up_a"] == pytest.approx(1.1 * iup)
+
+
+_OP_LOG = """Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd                                       1.71
+xcore.ref_p                            {refp}
+xcore.ref_n                            1.28415
+vdd#branch                            -5.3e-11
+
+ Reference value :  0.00000e+00
+"""
+
+
+def test_false_op_flags_a_node_off_the_rails():
+    good = _OP_LOG.format(refp="0.374")
+    bad = _OP_LOG.format(refp="-6.37767")
+    assert mb.false_op(good * 2, 1.71, 2) is None
+    assert "xcore.ref_p" in mb.false_op(good + bad, 1.71, 2)
+
+
+def test_false_op_fails_when_it_cannot_check():
+    with pytest.raises(ValueError):
+        mb.false_op(_OP_LOG.format(refp="0.374"), 1.71, 2)      # one operating point printed, two expected
+    with pytest.raises(ValueError):
+        mb.false_op("no table here", 1.71, 1)

@@ -1353,3 +1353,33 @@ Each failure met while designing: what failed, its cause, its fix, and the run t
 - Fix: none yet; listed (signoff/pending: lock, count, ref_spur, bandwidth, relock). The loop's redesign on the drawn
   ring's gain is the next step: the pump's current and vi's gain against the spread of g over corners
   (ff-wander-pfd), and the step check read on the drawn ring's edges.
+
+# The match bench on the drawn ring
+
+## The match bench at ss: "ref: 0 edges within 500 ps of 6.200 ns" (a false operating point at seed 9)
+- Failed: the clean-clone CI run of commit 8d616b3, bench match at ss, exits 1 after 19.3 minutes: "FAIL:
+  MeasureError: ref: 0 edges within 500 ps of 6.200 ns".
+- Cause: not the bench's timing. Twenty of the 21 detector sessions at ss have their first ref crossing at 6.58 to
+  6.61 ns, inside the expected window (6.2 +- 0.5 ns); seed 9's has none at all: both its operating points (the free
+  run's and the injected run's) sit on a false DC solution of refbuf's load resistor XRL1 (xhigh_po; its internal
+  nodes at +17.6 / -27.3 V, ref_p at -6.38 V, the tail node at -0.87 V; CI's det_s9.log), so ref_p - ref_n never
+  crosses. The same kit resistor model's second solution as LR-7 and vi's (signoff/pending: range_low). An operating
+  point alone on the same deck with `.option gminsteps=0` (source stepping) finds ref_p 0.374 V, ref_n 1.710 V, vmid
+  0.850 V (helper run build/mm/op9, 31 s).
+- Fix (bench): each detector session's two operating points are read from its log and every node checked within
+  -0.3 V .. vdd + 0.3 V; a false one runs the seed once more with source stepping, checked the same way, and fails
+  the bench if still false (a missing edge still fails too). Helper run on CI's ss cells (SIGNOFF_NETLIST set to CI's
+  cells.spice), seed 9, band 6 code 64: the first session flagged (xcore.xrefbuf.xrl1.x0.t2 at -27.32 V), the source
+  stepping session true, and its rows read: f_free 796.4 MHz, path offset -32.4 ps, t_ov 268.7 ps, G 1.385
+  (build/mm/det1_ss_9, 3.2 minutes for both sessions). The circuit's own fix (refbuf's load, as vi's) is not the
+  match bench's: refbuf's owner.
+
+## The match bench's time (21.1 minutes at tt in the same CI run)
+- Cause: the setup ran on one worker in series (band sessions 3, 4 then 5 and 6 at ss, gain, the detector bench: about
+  7 minutes at tt) while the 21 detector sessions (about 2 minutes each) waited for its band; then the sessions at
+  three at once.
+- Fix: one band session over bands 4, 5, 6 (where 800 MHz lies on the drawn ring at tt and ss); the gain and detector
+  bench chain and the 21 sessions share the workers at once; each session's closing reference edge 4 ring periods
+  after the last read one (was a whole N T period), and its free run sized for a seed 0.8 of nominal (was 0.7).
+  Estimate, not run whole: about 42 to 47 processor-minutes at tt, so about 15 to 17 minutes on three processes,
+  about 22 on two; the aim of 12 minutes is not reached without fewer or shorter sessions.

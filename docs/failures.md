@@ -1353,3 +1353,46 @@ Each failure met while designing: what failed, its cause, its fix, and the run t
 - Fix: none yet; listed (signoff/pending: lock, count, ref_spur, bandwidth, relock). The loop's redesign on the drawn
   ring's gain is the next step: the pump's current and vi's gain against the spread of g over corners
   (ff-wander-pfd), and the step check read on the drawn ring's edges.
+
+# The loop at ss on the drawn ring
+
+## Why the reference step is not seen at ss: the select window opens too late for a slow start
+- Read (the clean-clone CI run of commit 8d616b3, loop bench at ss, its loop.dat, the mux-input error per reference
+  edge): the error after the slow start does not fall, it grows: 163.6, 234.5, 289.9, 332.3, 360.9, 376.0, 378.3 ps at
+  edges 1 to 7, then falls to 105.8 ps at edge 13, the last comparison before the step. The settled error is -73.8
+  ps, so the loop was still 180 ps from lock when the step came (lock_slow: not settled). The step itself is seen:
+  the error moves 198 ps in the step's cycle (105.8 to -92.2 ps); the check reads -18.3 ps only because it counts
+  from the settled error and the loop had not yet got there. So neither a lost step nor a misread edge: the slow
+  start is not acquired within its 13 cycles at ss. At tt and ff the same start locks in 80 / 30 ns.
+- Run apart (design run build/s16/ss_base of this task: the loop deck cut to 10 reference cycles, band 6 code 52 at
+  ss, CI's extracted cells and header, sel, mx, ph and repd written out; 2.7 minutes; build/s16/short.py, an.py):
+  the select window opens 60 ps after the reference edge at edge 1, only 103 ps before fb (fb 163.6 ps after ref),
+  and closes 433 ps after fb; at edges 2 to 9 it opens 101 to 104 ps before fb. The mux's output then crosses 315
+  ps after the window opens, so the injected edge is timed by the window, not by the reference: the PFD (ph against
+  repd) reads a constant -52 to -55 ps over edges 1 to 9 while the error at the mux grows from 164 to 378 ps, and
+  the pump's up - dn width is a constant 67 to 72 ps. The loop corrects at a fixed slew, whatever the error: at ss,
+  with the ring's gain 0.22 /V, that slew is slower than the 127 ps a cycle of the slow start. The same cut deck at
+  tt (build/s16/tt_base, band 5 code 52, 6 cycles, 1.9 minutes): the window opens 137 to 143 ps before fb and
+  closes 333 to 342 ps after; ph - repd -114 to -118 ps at edges 1 and 2 (the early reference lost there too), but
+  the larger gain carries the loop through. The window rule (architecture: the window rule) asks for +-T/4 = 313 ps
+  about fb; on the drawn ring it is shifted about 210 ps late at ss, 170 ps at tt (these runs).
+- The model bench's bandwidth at ss for N = 8 has the same cause, read from its detector figures (CI of 8d616b3,
+  model at ss): at the free errors +45 / -45 ps the detector reads +110.1 / -62.7 ps at the mux (det8_e_a_ps,
+  det8_e_b_ps; -47.5 / -117.7 at tt), i.e. its +45 ps point lies about 184 ps late of the settled error, outside the
+  late window's 100 ps, so i_eff is 62.6 uA at N = 8 against 295.7 / 184.3 uA at N = 6 / 7 (pfd gain 0.43 in the loop
+  bench at ss against 1.59 at tt). The ring's gain (0.20 /V against 0.41 at tt) is the smaller part of the loss.
+- Attempt 1 (selcnt_ipl's fb half, which leads the window by T/8, made stronger so the window opens earlier):
+  fb half at 2x (n 2.4 / p 4.8 um, header and footer 2x those) and at 3.5x (n 4.2 / p 8.4 um) on the same cut deck at
+  ss (build/s16/ss_A, ss_C, 8 cycles, 2.3 / 2.2 minutes): no select window after the start one at all (sel_p stays
+  low, pd_en never opens, up and dn never fire): the stronger fb half stops the window's receivers (and the counter
+  clock taken from them) switching. Reverted (never in analog/selcnt.spice).
+- Attempt 2 (the same, milder: fb half n 1.6 / p 3.2 um, 1.33x; build/s16/ss_B, 5 cycles, 1.1 minutes): the window
+  opens 119 ps before fb at edge 1 (103 before), 118 ps at edge 2, then no window at edge 3 on (the same stop), and
+  the first error grows to 228 ps (the fb wire's extra load slows the ring). Reverted: the fb half's weight can't
+  move the window far enough on the drawn ring's edges.
+- Not fixed in this task (out of time): the window must open earlier on the drawn ring at every corner, by about
+  150 to 200 ps, without closing before the late reference of the step (settled error -74 ps, step +110 ps: the
+  window must stay open to about 200 ps after fb). Next: the receivers' threshold (a falling mx wire crosses a
+  higher threshold sooner) or an earlier phase for the window's opening edge, checked on selcnt_ring and the cut
+  loop deck at tt, ss and ff; then the loop bench at ss and the model bench at ss and ff (ff's bandwidth 9.73 MHz
+  must stay under 10 when G rises).

@@ -1383,13 +1383,18 @@ Each failure met while designing: what failed, its cause, its fix, and the run t
   bench at ss against 1.59 at tt). The ring's gain (0.20 /V against 0.41 at tt) is the smaller part of the loss.
 - Attempt 1 (selcnt_ipl's fb half, which leads the window by T/8, made stronger so the window opens earlier):
   fb half at 2x (n 2.4 / p 4.8 um, header and footer 2x those) and at 3.5x (n 4.2 / p 8.4 um) on the same cut deck at
-  ss (build/s16/ss_A, ss_C, 8 cycles, 2.3 / 2.2 minutes): no select window after the start one at all (sel_p stays
-  low, pd_en never opens, up and dn never fire): the stronger fb half stops the window's receivers (and the counter
-  clock taken from them) switching. Reverted (never in analog/selcnt.spice).
-- Attempt 2 (the same, milder: fb half n 1.6 / p 3.2 um, 1.33x; build/s16/ss_B, 5 cycles, 1.1 minutes): the window
-  opens 119 ps before fb at edge 1 (103 before), 118 ps at edge 2, then no window at edge 3 on (the same stop), and
-  the first error grows to 228 ps (the fb wire's extra load slows the ring). Reverted: the fb half's weight can't
-  move the window far enough on the drawn ring's edges.
+  ss (build/s16/ss_A, ss_C, 8 cycles, 2.3 / 2.2 minutes, CI's cells with selcnt_ipl replaced): the ring runs slower
+  (the fb wire's extra gate load), the first error is 357 / 649 ps, and after the first window (or two) no select
+  window comes again (sel_p stays low, pd_en never opens, up and dn never fire). Reverted.
+- Attempt 2 (milder: fb half n 1.6 / p 3.2 um, 1.33x; build/s16/ss_B, 5 cycles, 1.1 minutes): the window opens 119
+  / 118 ps before fb at edges 1 and 2 (103 / 104 before), the first errors 228 and 349 ps, then no window from edge
+  3 on. Attempt 3 (the mx half's pfet 2.0 -> 4.0 um, raising its threshold so that a falling mx wire crosses it
+  sooner; build/s16/ss_D, 5 cycles, 1.1 minutes; the replica's copy of that load in mdll_core left as it was): the
+  window opens 120 ps before fb at edges 1 and 2 and closes 457 ps after; the first errors 221 and 345 ps; no window
+  from edge 3 on. Reverted. Reading of attempts 1 to 3 (not run apart): each gained under 20 ps of window and slowed
+  the ring by its load, so the start's error grew faster; every run lost its windows once the error passed about 450
+  ps (the base run, whose error peaked at 378 ps, kept them). So the size of the receivers is not the lever, and the
+  loss of the window at a large error is a second open point (a slow start up to the preset's 2 % must not reach it).
 - Not fixed in this task (out of time): the window must open earlier on the drawn ring at every corner, by about
   150 to 200 ps, without closing before the late reference of the step (settled error -74 ps, step +110 ps: the
   window must stay open to about 200 ps after fb). Next: the receivers' threshold (a falling mx wire crosses a

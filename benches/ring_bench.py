@@ -18,7 +18,11 @@ enough for a ring 4 times slower); the frequency is 3 periods of fb, from its 2n
 1.2 to 2.2 times A at band 0 code 8), B from 0.6 to 1 times A, C from 1 to 1.3 times A. Each run's operating point is
 the transient's first point, checked with the loop bench's rule (benches/run.py check_op, LR-7) over ring.sp's
 opnodes: no node more than 0.3 V outside the rails, vmid within 0.4 to 0.6 VDD, vctrl within the pump's compliance
-range 0.5 to 1.3 V (1 mV of tolerance in B and C, which force vctrl onto its ends through 1 ohm).
+range 0.5 to 1.3 V (1 mV of tolerance in B and C, which force vctrl onto its ends through 1 ohm). A run whose
+operating point fails that rule is made once more with ngspice's gmin stepping from the start (RETRY_OPTION: the
+direct solve can land on a false root of the kit's poly resistor model, LR-7) and checked again. Over the runs, the
+tuning chain's nodes (bias, vi, dac, vc) must agree across the bands at each code and phase (the chain sees no band)
+and vc must rise with vctrl and with the code (chain_fails): a chain off its state inside the rails is false too.
 
 The runs are spread over at most three ngspice instances (workers), each a process of its own with ngspice's shared
 library, one thread, the netlist read once; a run starts as soon as the run whose frequency sets its bounds is done.
@@ -71,6 +75,23 @@ WORKERS = 3                     # ngspice instances at once: at most three runs 
 FORCE_TOL_V = 0.001             # B and C force vctrl through Rforce = 1 ohm: 1 mV of tolerance on the range's ends
 NRISE = 5                       # a run ends at fb's 5th rising crossing; f from the 2nd to the 5th (3 periods)
 NRISE_BANDS = 3                 # the band-order test: f over one period, from the 2nd to the 3rd (see bands())
+# The retry of a run whose operating point is false (LR-7): ngspice's dynamic gmin stepping from the start in place
+# of its direct Newton solve. At tt band 1 code 119 with vctrl forced to 0.5 V the direct solve converges, from a
+# fresh ngspice and after a `reset` alike, on a root of the equations that no circuit reaches: vi's Rdeg strips
+# (xhigh_po) with 100 V across their bodies, where the kit model's voltage coefficient makes a body's resistance
+# negative (1.1228 - 0.1228 sqrt(1 + (1.304 V Efac)^2) passes zero near 93 V for l = 6.5), sa at -1.11 V, sb at
+# 93.85 V held by its clamp junction; gmin stepping from the start lands on the true state (sa 0.446 V, sb 0.732 V,
+# vc 0.818 V), and a power-up transient (VDD ramped from 0 in 1 us, the point's codes and vctrl) rises towards it with
+# sb never above 1.18 V (scratch runs of the tuning chain's false operating points, build/V).
+RETRY_OPTION = "noopiter"
+# The tuning chain (bias, vi, dac) sees neither the band nor the ring: its DC state at a code and a vctrl is one at
+# every band. Each run's chain nodes (CHAIN_PREFIXES) are checked against the median over the bands run at the same
+# code and phase (CHAIN_TOL_V), and vc against its order (B below A below C at each band and code; code 119 above
+# code 8): a chain off its state that stays inside the rails fails too (LR-7). In the CI run of commit 8d616b3 every
+# true point's chain nodes agreed across the bands to the printed digit (1e-6 V).
+CHAIN_PREFIXES = ("xcore.xbias.", "xcore.xvi.", "xcore.xdac.")
+CHAIN_NODES = ("xcore.vc", "xcore.iref", "xcore.ibias_cp", "xcore.ibias_dac", "xcore.vmid")
+CHAIN_TOL_V = 0.001
 
 
 class SimError(RuntimeError):
@@ -262,7 +283,26 @@ class Runner:
     def run(self, job):
         """One run: job holds band, code, phase, flb, fub (MHz). Returns f (MHz, 0 for a stopped ring), the
         operating point (volts: every opnode at the transient's first point) and the crossing count; raises SimError
-        for a failed simulation."""
+        for a failed simulation. A run whose operating point fails LR-7's rule (op_check) is made once more with
+        ngspice's gmin stepping from the start (option noopiter: no direct Newton solve from the initial guess, which
+        at tt band 1 code 119, vctrl at 0.5 V, lands on the xhigh_po model's false root, vi's sb at 93.85 V: see
+        RETRY_OPTION); the retry's result is the run's, checked again by the scheduler, with the first attempt's
+        failures in `retried`."""
+        res = self._run(job)
+        first = op_check(res["volts"], res["vdd"], job["phase"])[1]
+        if not first:
+            return res
+        self.ng.log.write(f"(false operating point: {'; '.join(first)}; the run again with {RETRY_OPTION})\n")
+        self.ng.cmd(f"option {RETRY_OPTION}")
+        try:
+            res = self._run(job)
+        finally:
+            self.ng.cmd(f"option {RETRY_OPTION}=0")
+        res["retried"] = first
+        return res
+
+    def _run(self, job):
+        """One attempt of a run (see run)."""
         ng = self.ng
         band, code, phase = job["band"], job["code"], job["phase"]
         ng.log.write(f"\n*** run band {band} code {code} {phase}: fLB {job['flb']!r} MHz, fUB {job['fub']!r} MHz\n")
@@ -517,6 +557,10 @@ class Ring:
         self.say(f"op band {band} code {code} run {PHASES.index(phase)}: highest node {op['op_vmax_v']:.6g} V, "
                  f"lowest {op['op_vmin_v']:.6g} V, vmid {op['op_vmid_v']:.6g} V = {op['op_vmid_v'] / r['vdd']:.6g} "
                  f"VDD, vctrl {op['op_vctrl_v']:.6g} V; f {r['f']:.6f} MHz ({r['seconds']:.0f} s)")
+        if r.get("retried"):
+            self.say(f"note: band {band} code {code} run {phase}: the first operating point was false "
+                     f"({'; '.join(r['retried'])}); made again with option {RETRY_OPTION} (gmin stepping from the "
+                     f"start): " + ("true" if not r["op_fails"] else "still false"))
         for why in r["op_fails"]:
             self.say(f"note: false operating point at band {band} code {code} run {phase}: {why} (LR-7)")
 
@@ -540,8 +584,50 @@ def op_figures(res, vdd):
                 vmid_max_frac=max(o["op_vmid_v"] for o in ops) / vdd,
                 vctrl_min_v=min(o["op_vctrl_v"] for o in ops), vctrl_max_v=max(o["op_vctrl_v"] for o in ops))
     fails = [f"band {k[0]} code {k[1]} run {k[2]}: {why}" for k, r in sorted(res.items()) for why in r["op_fails"]]
+    fails += chain_fails(res)
     figs["op_ok"] = 0 if fails else 1
     return figs, fails
+
+
+def chain_node(name):
+    return name.startswith(CHAIN_PREFIXES) or name in CHAIN_NODES
+
+
+def chain_fails(res):
+    """The tuning chain's state over the runs (res: (band, code, phase) -> result with volts): each run's chain nodes
+    within CHAIN_TOL_V of their median over the bands at its code and phase, and vc in order (B < A < C at a band and
+    code, code 119 above code 8 at a band and phase). Returns the failures, one a line (a run without volts or
+    without vc fails: its chain can't be checked)."""
+    fails = []
+    groups = {}
+    for key, r in sorted(res.items()):
+        v = r.get("volts")
+        if not v or "xcore.vc" not in v:
+            fails.append(f"band {key[0]} code {key[1]} run {key[2]}: the tuning chain's nodes not read, so not checked")
+            continue
+        groups.setdefault((key[1], key[2]), []).append((key[0], v))
+    for (code, phase), runs in sorted(groups.items()):
+        nodes = sorted(n for n in runs[0][1] if chain_node(n))
+        for n in nodes:
+            xs = sorted(v[n] for _, v in runs if n in v)
+            mid = len(xs) // 2
+            med = xs[mid] if len(xs) % 2 else 0.5 * (xs[mid - 1] + xs[mid])
+            for band, v in runs:
+                if n not in v or abs(v[n] - med) > CHAIN_TOL_V:
+                    fails.append(f"band {band} code {code} run {phase}: tuning chain off its state at the other "
+                                 f"bands: {n} at {v.get(n, float('nan')):.4g} V against {med:.4g} V (median of "
+                                 f"{len(xs)} bands, {CHAIN_TOL_V * 1000:g} mV allowed)")
+    vc = {k: r["volts"]["xcore.vc"] for k, r in res.items() if r.get("volts") and "xcore.vc" in r["volts"]}
+    for (band, code, phase), x in sorted(vc.items()):
+        up = {"B": "A", "A": "C"}.get(phase)
+        if up and (band, code, up) in vc and not vc[(band, code, up)] > x:
+            fails.append(f"band {band} code {code}: vc {x:.4g} V in run {phase} not below {vc[(band, code, up)]:.4g} "
+                         f"V in run {up} (the chain's current must rise with vctrl)")
+        if code == min(CODES) and (band, max(CODES), phase) in vc and not vc[(band, max(CODES), phase)] > x:
+            fails.append(f"band {band} run {phase}: vc {x:.4g} V at code {code} not below "
+                         f"{vc[(band, max(CODES), phase)]:.4g} V at code {max(CODES)} (the chain's current must rise "
+                         f"with the code)")
+    return fails
 
 
 def row_figures(f, op_ok):
@@ -672,6 +758,7 @@ def bands_report(r, corner):
     for key, x in sorted(r.res.items()):
         for why in x["op_fails"]:
             fails.append(f"false operating point at band {key[0]} code {key[1]}: {why} (LR-7)")
+    fails += [f"false operating point: {why} (LR-7)" for why in chain_fails(r.res)]
     order = []
     for k in CODES:
         fs = [(b, r.f(b, k)) for b in BANDS]

@@ -19,7 +19,14 @@ F8 = [314.17, 431.99, 533.67, 621.98, 700.0, 770.0, 830.0, 880.0]
 F119 = [481.30, 668.37, 828.36, 965.67, 1080.0, 1180.0, 1260.0, 1330.0]
 # a run's operating point as a worker returns it: every opnode at the transient's first point (a few of them here)
 GOOD_OP = {"xcore.xbias.vb": 1.8, "xcore.xring.xd1.cs": 1e-9, "xcore.vmid": 0.8986, "vctrl": 0.8986,
-           **{k: v * 1.8 for k, v in run.RESET_STATE.items()}}
+           "xcore.vc": 0.80, **{k: v * 1.8 for k, v in run.RESET_STATE.items()}}
+VC_STEP = {"B": -0.03, "A": 0.0, "C": 0.03}          # the chain's vc at a code: below A at 0.5 V, above at 1.3 V
+
+
+def chain_op(code, phase):
+    """GOOD_OP with the chain's vc of a code and phase (code 119 above code 8)."""
+    return {**GOOD_OP, "xcore.vc": 0.75 + (0.05 if code > 64 else 0.0) + VC_STEP[phase],
+            "vctrl": rb.FORCE_V.get(phase, GOOD_OP["vctrl"])}
 
 
 def table(f8=F8, f119=F119, down=0.8, up=1.1):
@@ -104,18 +111,18 @@ def test_op_check_is_the_loop_benchs_rule():
 
 def result(volts, phase="A"):
     op, f = rb.op_check(volts, VDD, phase)
-    return dict(op=op, op_fails=f)
+    return dict(op=op, op_fails=f, volts=volts)
 
 
 def test_op_figures():
-    res = {(0, 8, "A"): result(GOOD_OP), (0, 8, "B"): result({**GOOD_OP, "vctrl": 0.5}, "B"),
-           (0, 8, "C"): result({**GOOD_OP, "vctrl": 1.3}, "C")}
+    res = {(0, 8, p): result(chain_op(8, p), p) for p in rb.PHASES}
     figs, f = rb.op_figures(res, VDD)
     assert figs["op_ok"] == 1 and not f
     assert figs["vctrl_min_v"] == 0.5 and figs["vctrl_max_v"] == 1.3
     assert figs["op_vmax_v"] == 1.8 and figs["vmid_min_frac"] == pytest.approx(0.8986 / VDD)
-    figs, f = rb.op_figures({**res, (1, 8, "A"): result({**GOOD_OP, "xcore.vmid": 1.2})}, VDD)
-    assert figs["op_ok"] == 0 and len(f) == 1 and f[0].startswith("band 1 code 8 run A: vmid 1.2 V")
+    figs, f = rb.op_figures({**res, (1, 8, "A"): result({**chain_op(8, "A"), "xcore.vmid": 1.2})}, VDD)
+    assert figs["op_ok"] == 0 and f[0].startswith("band 1 code 8 run A: vmid 1.2 V")
+    assert all("vmid" in x for x in f[1:])          # and vmid off the other band's: the chain's check (2 bands)
     assert figs["vmid_max_frac"] == pytest.approx(1.2 / VDD)
     assert rb.op_figures({}, VDD)[1]                                    # no run: no figure, a failure
 
@@ -207,9 +214,7 @@ def fake_worker(conn, folder, deck_path, nodes):
         if v == "fail":
             conn.send(("done", dict(ok=False, key=job["key"], error="SimError: Timestep too small", seconds=0.0)))
             continue
-        volts = dict(GOOD_OP)
-        if job["phase"] != "A":
-            volts["vctrl"] = rb.FORCE_V[job["phase"]]
+        volts = chain_op(job["code"], job["phase"])
         if (job["band"], job["code"], job["phase"]) == tuple(t.get("false_op", ())):
             volts["xcore.vmid"] = -6.06
         conn.send(("done", dict(ok=True, key=job["key"], f=float(v), volts=volts, nrise=job["nrise"], pauses=0,
@@ -300,3 +305,22 @@ def test_bands_false_operating_point_fails(tmp_path, capsys):
     r = run_fake(tmp_path, table(), phases=("A",), workers=2, stop_on=rb.order_broken, false_op=(2, 8, "A"))
     assert rb.bands_report(r, "tt") == 1
     assert "false operating point at band 2 code 8: vmid -6.06 V outside 0.4 to 0.6 VDD" in capsys.readouterr().out
+
+
+def test_chain_fails():
+    res = {(b, k, p): result(chain_op(k, p), p) for b in range(4) for k in rb.CODES for p in rb.PHASES}
+    assert rb.chain_fails(res) == []
+    # a band whose chain sits elsewhere inside the rails (as band 1 code 119 B's false state did in the CI run of
+    # commit 8d616b3: vc 0.927 V against 0.818 V at the other bands): caught against the median of the bands
+    bad = {**res, (1, 119, "B"): result({**chain_op(119, "B"), "xcore.vc": 0.9267}, "B")}
+    f = rb.chain_fails(bad)
+    assert any("band 1 code 119 run B: tuning chain off its state" in x and "xcore.vc" in x for x in f)
+    assert any("band 1 code 119: vc 0.9267 V in run B not below" in x for x in f)      # and out of order
+    assert rb.op_figures(bad, VDD)[0]["op_ok"] == 0
+    # a chain node of vi off by more than 1 mV at one band
+    res2 = {k: result({**r["volts"], "xcore.xvi.sb": 0.732}, k[2]) for k, r in res.items()}
+    res2[(2, 8, "A")] = result({**res2[(2, 8, "A")]["volts"], "xcore.xvi.sb": 0.7345}, "A")
+    assert [x for x in rb.chain_fails(res2) if "xcore.xvi.sb" in x][0].startswith("band 2 code 8 run A")
+    # a run without its chain's nodes can't be checked: it fails
+    res3 = {**res, (0, 8, "A"): dict(op={}, op_fails=[], volts={"vctrl": 0.9})}
+    assert any("not read" in x for x in rb.chain_fails(res3))

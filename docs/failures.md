@@ -1353,3 +1353,31 @@ Each failure met while designing: what failed, its cause, its fix, and the run t
 - Fix: none yet; listed (signoff/pending: lock, count, ref_spur, bandwidth, relock). The loop's redesign on the drawn
   ring's gain is the next step: the pump's current and vi's gain against the spread of g over corners
   (ff-wander-pfd), and the step check read on the drawn ring's edges.
+
+# The tuning chain's false operating points
+
+## The ring bench at tt: vi's sb at 93.85 V (band 1 code 119, vctrl at 0.5 V), every row withheld
+- Failed: the clean-clone CI run of commit 8d616b3, bench ring at tt: op_ok = 0, "band 1 code 119 run B: 2 nodes more
+  than 0.3 V outside the rails (worst xcore.xvi.sb at 93.85 V)"; that run read 767 MHz at 0.5 V against 603 at vmid.
+- Cause: a root of the kit's xhigh_po resistor model, not a state of the circuit. The operating point of that run has
+  vi's Rdeg strips at -3.78 V and 96.52 V on their body ends (sa -1.11 V, sb 93.85 V): the model's body resistance
+  is R (1.1228 - 0.1228 sqrt(1 + (1.304 V Efac)^2)), Efac about 0.075 for l = 6.5, which passes zero near 93 V and
+  is negative at 100 V, so a large current runs from VSS through sa's junctions, the strips and sb's clamp junction
+  into VDD. ngspice's direct Newton solve lands on it from its initial guess: in a fresh ngspice, after `reset` and
+  after another run alike (scratch probe build/V/probe.py on the CI run's circuit, build/V/p1 to p5, 0.5 s a solve);
+  the chain's state at every other point of that run is the true one (band 5 code 8 B and band 4 code 8 B, and the
+  ff points, have one chain state across the bands to the printed digit). With ngspice's gmin stepping from the
+  start (option noopiter) the same point lands on sa 0.446 V, sb 0.732 V, vc 0.818 V (build/V/p3); source stepping
+  (gminsteps=0 with noopiter) too (build/V/p4, 12 s). A power-up transient at that point (VDD ramped from 0 in 1 us,
+  codes and en following VDD, vctrl forced to 0.5 V through 1 ohm, start_n low; build/V/powerup12_tt.sp, 2.4 min)
+  never takes sb above 1.18 V and reaches sa 0.447 V, sb 0.733 V, vc 0.814 V at 12 us, still creeping towards the
+  gmin-stepped state on the pfet line's filter: the circuit comes up alone in its true state.
+- Fix: in the bench (benches/ring_bench.py): a run whose operating point fails LR-7's rule is made once more with
+  option noopiter and checked again (a point still false withholds, as before); and over the runs the tuning chain's
+  nodes (bias, vi, dac, vc) must agree within 1 mV across the bands at each code and phase (the chain sees no band)
+  and vc must rise with vctrl and with the code, so that a chain off its state inside the rails fails too. The
+  circuit is unchanged: its clamp junctions (LR-7) bound sb only through the junction model's finite current.
+- Not this: the other odd points of that CI run (tt bands 5 to 7 code 8 at 0.5 V, about 6 % under vmid against 20 %
+  elsewhere; ff band 6 code 8 at vmid 865 MHz between band 5's 682 and band 7's 922) have the chain's true state (the
+  same vc as every band at that code and vctrl): what differs is the ring itself at those bands and currents (not run
+  apart: the next step is its waveform at those points, e.g. a second mode of oscillation).

@@ -1459,3 +1459,27 @@ Each failure met while designing: what failed, its cause, its fix, and the run t
   elsewhere; ff band 6 code 8 at vmid 865 MHz between band 5's 682 and band 7's 922) have the chain's true state (the
   same vc as every band at that code and vctrl): what differs is the ring itself at those bands and currents (not run
   apart: the next step is its waveform at those points, e.g. a second mode of oscillation).
+
+# The faults' own tests on the drawn cells
+
+## The model fault's clean copy failed (bandwidth 12.06 MHz at N = 8)
+- Failed: the clean-clone CI run of commit 8d616b3, faults stage: model_cp_mirror_quarter's own test (benches/
+  model_bench.py bandwidth) failed on the clean copy, N = 8 at 12.06 MHz (band 3 code 53), so the fault could not be
+  judged (ERROR), while sign-off's model bench at tt gave 4.45 to 5.70 MHz (band 5 code 59 for N = 8).
+- Cause: outside `signoff run` benches/spice.py read every leaf's schematic from analog/, so the faults' own tests
+  simulated the undrawn injmux and dcell: a faster ring, another band and a higher gain.
+- Fix: `make extracted` writes the drawn cells' netlists (`signoff extract`, build/extracted), benches/spice.py reads
+  them outside sign-off and refuses a missing or stale one (SNOOZELOCK_SCHEMATIC=1 takes the schematics), and both
+  faults' commands run `make -s extracted` first. Clean: 4.45 to 5.70 MHz at tt, the sign-off figures (design run
+  in the main tree, build/run/bw_ext_tt, 9.4 minutes); patched: N = 7 1.61 MHz, N = 8 1.91 MHz, "bandwidth outside
+  2 to 10 MHz" (design run on a patched clone, 11.3 minutes).
+
+## The ring fault on dcell's schematic no longer reached the bench
+- Failed (found before a run): ring_band_bit patched dcell's schematic; with the extracted dcell simulated, the band-
+  order test would have run the unpatched drawn cell (or, with the staleness check, stopped on a stale extraction).
+- A first fix, the same slip in both views (schematic and layout/dcell.tcl's four p2 switch columns on the p1 gate
+  line), was refused by LVS: the script's gate risers do not reach the p1 line from those columns (design run on a
+  patched clone; not pursued).
+- Fix: the slip moved to the ring level (analog/ring.spice: the three delay cells' p2 port on band bit p1), which
+  the drawn cells' LVS can't see: band 4 code 8 at 361.00 MHz under band 3's 672.77, "band order broken" (95 s,
+  patched clone); the clean tree passed (144 s).

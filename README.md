@@ -10,11 +10,13 @@ ring near its target before the loop closes. Between bursts it sleeps and keeps 
 Status: every block is transistors. The ring's two cells, the injection mux and the delay cell, are drawn in Magic
 (layout/injmux.tcl, layout/dcell.tcl: the kit's device generators and explicit wires), pass the kit's KLayout DRC
 deck, Magic's full rules and netgen LVS, and every bench of the loop simulates them extracted (capacitance only);
-the other blocks are schematics with junction areas and estimated wire loads. On the drawn ring the cells were
+the other blocks are schematics with junction areas and estimated wire loads. Runs outside sign-off (`make loop`,
+`make model`, design runs) simulate the same extracted netlists, which `make extracted` writes. On the drawn ring the cells were
 resized (latch W = 8, three B0 units) and the mux's fb pair got the ref pair's gate switches, always on: the drawn
 ring reaches 916.7 MHz at ss (band 7 code 119) with 46.4 MHz of band overlap. Not met on the drawn ring: the loop's
 reach at the top of band 7 at ss (3.75 % against 4), the mux's ref/fb skew (about 10 ps against 3), and the loop at
-ss, where the loop bench stops at its own step check and the model's bandwidth for N = 8 is 0.91 MHz; the static
+ss, where the loop bench stops at its own step check (the select window opens about 100 ps before fb there, so a
+slow start's early reference is lost) and the model's bandwidth for N = 8 is 0.91 MHz; the static
 phase error (30 ps at tt on the schematic with the drawn sizes) and step_match rose with the new mux. The match
 bench's aims under mismatch stay missed (the PFD's offset; the pump's worst mismatch). Not built yet: the logic's
 flow, the RTL inside the transistor loop. Every miss and gap is listed, with its figure and reason, in

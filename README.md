@@ -13,11 +13,14 @@ deck, Magic's full rules and netgen LVS, and every bench of the loop simulates t
 the other blocks are schematics with junction areas and estimated wire loads. Runs outside sign-off (`make loop`,
 `make model`, design runs) simulate the same extracted netlists, which `make extracted` writes. On the drawn ring the cells were
 resized (latch W = 8, three B0 units) and the mux's fb pair got the ref pair's gate switches, always on: the drawn
-ring reaches 916.7 MHz at ss (band 7 code 119) with 46.4 MHz of band overlap. Not met on the drawn ring: the loop's
-reach at the top of band 7 at ss (3.75 % against 4), the mux's ref/fb skew (about 10 ps against 3), and the loop at
+ring reaches 916.7 MHz at ss (band 7 code 119) with 46.4 MHz of band overlap (clean-clone CI run of commit 8d616b3, bench
+ring). Not met on the drawn ring: the loop's
+reach at the top of band 7 at ss (3.75 % against 4), the mux's ref/fb skew (10.52 ps at tt against 3; design run of the drawn cells' configuration, signoff/pending), and the loop at
 ss, where the loop bench stops at its own step check (the select window opens about 100 ps before fb there, so a
-slow start's early reference is lost) and the model's bandwidth for N = 8 is 0.91 MHz; the static
-phase error (30 ps at tt on the schematic with the drawn sizes) and step_match rose with the new mux. The match
+slow start's early reference is lost) and the model's bandwidth for N = 8 is 0.91 MHz (clean-clone CI run of commit 8d616b3; the window's lead from design runs of a
+shortened loop deck); the static
+phase error (30 ps at tt on the schematic with the drawn sizes, a design run; 19.54 ps on the drawn ring, clean-clone
+CI run of commit 8d616b3) and step_match rose with the new mux. The match
 bench's aims under mismatch stay missed (the PFD's offset; the pump's worst mismatch). Not built yet: the logic's
 flow, the RTL inside the transistor loop. Every miss and gap is listed, with its figure and reason, in
 signoff/pending; the figures below name their runs.

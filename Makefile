@@ -88,14 +88,25 @@ pfd: venv
 pytest: venv
 	$(PY) -m pytest -q tests
 
-# Each configuration in signoff/, whole; the last line of each is the verdict (only SIGNOFF PASS is signed off).
+# Each configuration in signoff/, whole, all at once (their verdicts are each one's own last line; only SIGNOFF PASS
+# is signed off). The drawn cells' configuration runs one-process decks (its mux bench about 10 minutes a corner), so
+# it runs beside the loop's on RINGCELLS_JOBS runs instead of after it: in the clean-clone CI run of commit 8d616b3
+# the two in turn would have taken about 69 + 25 minutes. Each run's output is written to build/signoff/NAME.log and
+# streamed with its name in front; the exit status is the worst of the runs'.
+RINGCELLS_JOBS ?= 2
 signoff: venv layout extracted
-	@for c in $(CONFIGS); do \
-	  start=$$(date +%s); \
-	  signoff run -j $(SIGNOFF_JOBS) $$c; rc=$$?; \
-	  echo "time: $$c took $$(( $$(date +%s) - start )) s"; \
-	  [ $$rc -eq 0 ] || exit $$rc; \
-	done
+	@rm -f build/signoff/*.rc; pids=""; \
+	for c in $(CONFIGS); do n=$$(basename $$c .toml); \
+	  j=$(SIGNOFF_JOBS); [ "$$n" = ringcells ] && j=$(RINGCELLS_JOBS); \
+	  ( start=$$(date +%s); mkdir -p build/signoff; \
+	    { signoff run -j $$j $$c; echo $$? > build/signoff/$$n.rc; } 2>&1 | tee build/signoff/$$n.log | sed -u "s/^/[$$n] /"; \
+	    echo "time: $$c took $$(( $$(date +%s) - start )) s" ) & pids="$$pids $$!"; \
+	done; \
+	for p in $$pids; do wait $$p; done; rc=0; \
+	for c in $(CONFIGS); do n=$$(basename $$c .toml); r=$$(cat build/signoff/$$n.rc 2>/dev/null || echo 2); \
+	  echo "verdict of $$c (exit $$r): $$(tail -1 build/signoff/$$n.log 2>/dev/null)"; \
+	  [ "$$r" -le "$$rc" ] || rc=$$r; done; \
+	exit $$rc
 
 test: pytest signoff
 

@@ -125,8 +125,9 @@ and writes the lock transient to build/run/loop_tt/lock.png: 5.9 minutes at tt a
 design run of the loop bench on the circuits before the pump's last change), 16.7 minutes at a low priority beside
 a CI run (design run build/run/P/loop_tt on commit 3ff5497, which drew docs/plots/lock_tt.png). `make model` and
 `make logic` run the model bench at tt and the logic bench; `make pfd` runs the PFD's bench at three corners (about
-30 minutes; not part of CI). `make test` runs sign-off with a third of the cores' bench runs at once (the loop, match
-and ring benches run three ngspice processes each).
+30 minutes; not part of CI). `make test` runs the two configurations at once, each line of their output with the
+configuration's name in front (build/signoff/NAME.log holds each whole): the loop's with a third of the cores' bench
+runs at once (the loop, match and ring benches run three ngspice processes each), the drawn cells' with two.
 `make test` ends, for each configuration, with the sign-off's verdict line: only SIGNOFF PASS is signed off;
 SIGNOFF OPEN means that everything that failed stands in signoff/pending, the list of what is not met or not
 built yet, which CI prints. `.ci/run` installs what the project uses and runs `make test`.

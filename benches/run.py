@@ -3,17 +3,17 @@
     python3 benches/run.py loop [--corner tt] [--dir DIR] [--plot PNG]
 
 `loop` picks the band and code for N = 8 by the calibration's algorithm (model/calibration.py, the RTL's
-arithmetic) on the sampler counts of the transistor ring (the four sample codes of three bands at once, then one
-band at a time until two neighbours' lines reach 800 MHz on opposite sides of code 64), takes a start about 120 ps
-slow (N T - Tref at vmid: 1.2 %, inside the preset's 2 %) from the sample codes' curve and checks it on the ring
-(105 to 165 ps, else the curve shifted by the miss, then the secant). It then runs the whole transistor loop
+arithmetic) on the sampler counts of the transistor ring (the four sample codes of the corner's two first bands at
+once, then one band at a time until two neighbours' lines reach 800 MHz on opposite sides of code 64), takes a start
+about 120 ps slow (N T - Tref at vmid: 1.2 %, inside the preset's 2 %) from the sample codes' curve and checks it on
+the ring (105 to 165 ps, else the curve shifted by the miss, then the secant). It then runs the whole transistor loop
 (mdll_core, reference from a 50 ohm source with 0.3 ns edges and 1 pF of pad) from that start over 46 reference
 cycles, with a reference step of 110 ps the other way at edge 14 and the settled window on the last 20 cycles
 (edges 25 to 45), while two more workers measure the loop inputs that only the analysis and the model need: the
 pump's current up and down against vctrl (cp_mismatch.sp), the PFD's reset overlap and offset (loop_pfd.sp), the
-start codes' frequency at vmid and gain (1/f) df/dvctrl, then the detector block bench at those codes
-(benches/detector.py: the PFD's gain, the mux's pull on the reference, the charge's landing time, the chain's step
-response and the capacitance at vctrl, with vctrl forced). It prints its figures as
+start codes' frequency at vmid (the start check's own point) and gain (1/f) df/dvctrl, then the detector block
+bench at those codes (benches/detector.py: the PFD's gain, the mux's pull on the reference, the charge's landing
+time, the chain's step response and the capacitance at vctrl, with vctrl forced). It prints its figures as
 `name = value`, then `note:` lines (the minutes of each part among them), then a `FAIL:` line for each failed
 condition (design review of the first loop, LR-5 and LR-7): a first error under +100 ps or a step error under
 100 ps the other way, a loop that does not settle after either, the pump's net charge a cycle off zero, vctrl
@@ -49,10 +49,16 @@ TREF = 1.0 / FREF
 N_LOOP = 8                     # the loop bench runs at N = 8 (800 MHz)
 CAL_CODES = (16, 48, 80, 112)  # the calibration's sample codes (architecture: Calibration)
 CODE_MIN, CODE_MAX = 8, 119    # codes that calibration may choose
-CAL_FIRST_BANDS = (2, 3, 4)    # bands measured at once first (one session each): 800 MHz lies between bands 3 and 4
-                               # at tt (design run build/run/h3/v1_tt: band 3 code 48 759 MHz, band 4 code 48 823
-                               # MHz) and the ring is faster at ff, slower at ss; any band gives the same pick, a
-                               # nearer one in fewer sessions
+CAL_FIRST_BANDS = {            # bands measured at once first (one session each), by corner: the pair whose lines
+    "tt": (4, 5),              # reach 800 MHz on opposite sides of code 64, so that the walk stops on them (N = 8 at
+    "ff": (3, 4),              # band 5 code 60 at tt and band 4 code 61 at ff, design runs build/run/L/after_tt and
+    "ss": (5, 6),              # after_ff; band 6 code 52 at ss, clean-clone CI run of commit 8d616b3). Any bands
+}                              # give the same pick, a nearer pair in fewer sessions: bands 2, 3, 4 at every corner
+                               # took one session more at ff, two more at tt (band 5 alone after them) and
+                               # three more at ss
+CAL_FIRST_DEFAULT = (2, 3, 4)  # a corner not in the table
+CAL_F_BAND = 4                 # the first point of a band's session is sized from 600 MHz at band 4, 15 % less a band
+                               # below it (as before the table, so that each band's session is the same deck)
 MIN_ERR_PS = 100               # least first error of each sign, from the settled error (specification: the check; LR-5)
 FIRST_ERR_PS = 120             # the slow start aimed at, N T - Tref at vmid (1.2 %: inside the preset's 2 %,
                                # architecture and budgets, opening). With the circuits of commit 088d6d6 the first
@@ -91,6 +97,11 @@ RESET_STATE = {"xcore.xsel.s2": 0, "xcore.xsel.li": 0, "xcore.xsel.l": 0, "xcore
 LOGIC_TOL = 0.1
 
 
+def first_bands(corner):
+    """The bands that the band pick measures at once first, at this corner."""
+    return CAL_FIRST_BANDS.get(corner, CAL_FIRST_DEFAULT)
+
+
 def bits(value, width):
     """MSB first."""
     return [(value >> i) & 1 for i in reversed(range(width))]
@@ -116,6 +127,7 @@ class Bench:
         self.header = spice.header(corner)
         self.netlist = spice.netlist()
         self.vdd = spice.vdd(corner)
+        self.checked = {}          # (band, code) -> the start check's figures of that point (start_check)
 
     def fill(self, template, netlist=None, **fields):
         fields = {"HEADER": self.header, "NETLIST": netlist or self.netlist, **fields}
@@ -193,7 +205,7 @@ class Bench:
         target = N_LOOP * FREF / 1e6
         # the first point of a session (code 16) may be 30 % slower than f_first: lower bands start lower
         jobs = {b: pool.submit(self.sweep, f"cal_b{b}", [(b, c, None) for c in CAL_CODES],
-                               f_first_mhz=0.75 * target * 0.85 ** max(0, CAL_FIRST_BANDS[-1] - b), n=6,
+                               f_first_mhz=0.75 * target * 0.85 ** max(0, CAL_F_BAND - b), n=6,
                                rising=True)
                 for b in bands}
         return {b: job.result() for b, job in jobs.items()}           # a failed session raises its SimError here
@@ -203,14 +215,14 @@ class Bench:
         N on this corner's transistor ring, from the sampler counts (count_of) of the four sample codes of each band
         measured.
 
-        Not every band is measured: CAL_FIRST_BANDS at once (one session each), then one band at a time beyond the
-        measured ones towards the target, until two neighbouring bands' lines reach the target on opposite sides of
-        code 64 (side_of_mid), or band 0 or 7 is reached. With frequency rising with band at each code (the ring
-        bench's band_overlap row), the band whose line reaches the target nearest code 64 is one of that pair, so
-        the algorithm on the measured bands picks what it would pick on all eight. Returns (band, code),
+        Not every band is measured: the corner's CAL_FIRST_BANDS at once (one session each), then one band at a
+        time beyond the measured ones towards the target, until two neighbouring bands' lines reach the target on
+        opposite sides of code 64 (side_of_mid), or band 0 or 7 is reached. With frequency rising with band at each
+        code (the ring bench's band_overlap row), the band whose line reaches the target nearest code 64 is one of
+        that pair, so the algorithm on the measured bands picks what it would pick on all eight. Returns (band, code),
         {band: frequencies at CAL_CODES in MHz}, {band: counts}."""
         cal = import_model("calibration")
-        f_meas = self.band_sessions(CAL_FIRST_BANDS, pool)
+        f_meas = self.band_sessions(first_bands(getattr(self, "corner", None)), pool)
         counts = {}
         while True:
             counts = {b: tuple(cal.count_of(f * 1e6, FREF) for f in fs) for b, fs in f_meas.items()}
@@ -229,27 +241,41 @@ class Bench:
 
     def start_check(self, band, code, i):
         """The start codes' frequency at vmid, one point in its own session (the check of N T - Tref before the
-        closed loop runs, with the point's operating point checked: LR-7). Returns MHz."""
+        closed loop runs, with the point's operating point checked: LR-7). Returns MHz; the point's figures are
+        kept (checked) for start_point, whose first point is this one."""
         name = f"start{i}_b{band}_c{code}"
         lines = [f"let fprev = {0.9 * N_LOOP * FREF / 1e6}"] + self._point_lines(0, band, code, None)
         figs = self.session(name, lines)
         self.check_points(name, figs, 1)
+        self.checked[(band, code)] = figs
         return figs["f_0"]
 
     def start_point(self, band, code, dv=0.05):
         """The start codes' ring, in one session beside the closed loop: the frequency at vmid (f0) and vmid at that
         point's operating point, and the relative gain (1/f) df/dvctrl from vctrl forced to vmid -+ dv; the two
-        forced points ((v, f in Hz), as the detector bench takes them) are returned too."""
+        forced points ((v, f in Hz), as the detector bench takes them) are returned too. The point at vmid is the
+        start check's own (start_check: the same deck lines, so the same run) when that check ran these codes:
+        then the session runs the two forced points alone, from that point's frequency."""
         vm = round(self.vdd / 2, 4)
-        lines = [f"let fprev = {0.9 * N_LOOP * FREF / 1e6}"]
-        for i, vc in enumerate([None, round(vm - dv, 4), round(vm + dv, 4)]):
-            lines += self._point_lines(i, band, code, vc, 0.9 if i else 0.7)
+        forced = [round(vm - dv, 4), round(vm + dv, 4)]
         name = f"start_b{band}_c{code}"
-        figs = self.session(name, lines)
-        self.check_points(name, figs, 3)
+        check = self.checked.get((band, code))
+        if check is None:
+            lines = [f"let fprev = {0.9 * N_LOOP * FREF / 1e6}"]
+            for i, vc in enumerate([None] + forced):
+                lines += self._point_lines(i, band, code, vc, 0.9 if i else 0.7)
+            figs = self.session(name, lines)
+            self.check_points(name, figs, 3)
+        else:
+            lines = [f"let fprev = {check['f_0']!r}"]
+            for i, vc in enumerate(forced, start=1):
+                lines += self._point_lines(i, band, code, vc, 0.9)
+            figs = self.session(name, lines)
+            figs.update({k: check[k] for k in ("f_0", "vmid0_0", "vctrl0_0")})
+            self.check_points(name, figs, 3)
         lo, hi = figs["f_1"], figs["f_2"]
         return dict(f0_mhz=figs["f_0"], vmid_v=figs["vmid0_0"], kt_rel_per_v=(hi - lo) / (2 * dv) / ((hi + lo) / 2),
-                    points=((round(vm - dv, 4), lo * 1e6), (round(vm + dv, 4), hi * 1e6)))
+                    points=((forced[0], lo * 1e6), (forced[1], hi * 1e6)))
 
     # --- closed loop ---------------------------------------------------------------------------------------
     def ref_pwl(self, t_edge1, cycles, step_at, step_s, edge=0.375e-9):

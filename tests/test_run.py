@@ -433,8 +433,9 @@ class FakeBands:
     """Bench.pick_band's and find_start's view of a corner: sessions that return the synthetic ring, a record of
     the bands and codes measured."""
 
-    def __init__(self, shift=0.0, check_shift=0.0):
+    def __init__(self, shift=0.0, check_shift=0.0, corner="tt"):
         self.shift, self.check_shift, self.bands, self.checks = shift, check_shift, [], []
+        self.corner = corner
 
     def band_sessions(self, bands, pool):
         self.bands.append(tuple(bands))
@@ -454,13 +455,15 @@ def all_bands_pick(shift):
     return cal.calibrate(counts)[8]
 
 
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff", "elsewhere"])
 @pytest.mark.parametrize("shift", [-300.0, -150.0, 0.0, 40.0, 160.0])
-def test_the_band_pick_is_the_calibrations_on_all_eight_bands(shift):
-    """The bands measured at once, then the walk towards the target, give the pick of the algorithm on all eight."""
-    fake = FakeBands(shift)
+def test_the_band_pick_is_the_calibrations_on_all_eight_bands(shift, corner):
+    """The corner's first bands measured at once, then the walk towards the target, give the pick of the algorithm
+    on all eight."""
+    fake = FakeBands(shift, corner=corner)
     pick, f_meas, counts = fake.pick_band(None)
     assert pick == all_bands_pick(shift)
-    assert fake.bands[0] == run.CAL_FIRST_BANDS
+    assert fake.bands[0] == run.first_bands(corner)
     assert pick[0] in counts and set(counts) == set(f_meas)
     cal = run.import_model("calibration")
     sides = {b: cal.side_of_mid(counts[b], 8) for b in counts}
@@ -471,7 +474,7 @@ def test_the_band_pick_is_the_calibrations_on_all_eight_bands(shift):
 def test_a_ring_slower_than_every_first_band_walks_up():
     fake = FakeBands(-300.0)
     fake.pick_band(None)
-    assert fake.bands[1:] and all(len(b) == 1 and b[0] > max(run.CAL_FIRST_BANDS) for b in fake.bands[1:])
+    assert fake.bands[1:] and all(len(b) == 1 and b[0] > max(run.first_bands("tt")) for b in fake.bands[1:])
 
 
 def test_no_band_reaching_the_target_is_an_error():
@@ -500,3 +503,41 @@ def test_a_start_that_never_lands_is_an_error():
             return 800.0                                             # the ring deaf to its code
     with pytest.raises(RuntimeError, match="start"):
         run.find_start(Stuck(), None, [])
+
+
+class FakeSessions(run.Bench):
+    """Bench.start_check and start_point on sessions that answer from the deck's lines: a point's frequency is
+    700 MHz plus 100 MHz a volt of forced vctrl (vmid 0.9 V), and each session's lines are recorded."""
+
+    def __init__(self):
+        self.vdd, self.checked, self.sessions = 1.8, {}, []
+
+    def session(self, name, lines, n=run.N_LOOP):
+        self.sessions.append((name, list(lines)))
+        figs = {}
+        for line in lines:
+            if line.startswith("alter vforce dc = "):
+                v = float(line.split("=")[1])
+            if line.startswith("alter vhold dc = "):
+                held = line.endswith("vdd_v")
+            if line.startswith("print f_"):
+                i = int(line.split()[1].split("_")[1])
+                figs.update({f"f_{i}": 700.0 + (0.0 if held else 100.0 * (v - 0.9)), f"vmid0_{i}": 0.9,
+                             f"vctrl0_{i}": 0.9 if held else v})
+        return figs
+
+
+def test_the_start_point_takes_the_checks_point_at_vmid():
+    """After a check of the same codes the start point's session runs the two forced points alone; the figures are
+    those of the three-point session."""
+    fresh = FakeSessions().start_point(4, 55)
+    b = FakeSessions()
+    assert b.start_check(4, 55, 0) == 700.0
+    sp = b.start_point(4, 55)
+    assert sp == fresh
+    name, lines = b.sessions[-1]
+    assert sum(line.startswith("tran ") for line in lines) == 2
+    assert lines[0] == "let fprev = 700.0"
+    # another code than the check's: the whole session
+    b.start_point(4, 56)
+    assert sum(line.startswith("tran ") for line in b.sessions[-1][1]) == 3

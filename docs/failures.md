@@ -1483,3 +1483,20 @@ Each failure met while designing: what failed, its cause, its fix, and the run t
 - Fix: the slip moved to the ring level (analog/ring.spice: the three delay cells' p2 port on band bit p1), which
   the drawn cells' LVS can't see: band 4 code 8 at 361.00 MHz under band 3's 672.77, "band order broken" (95 s,
   patched clone); the clean tree passed (144 s).
+
+## The loop bench's processor time: a coarser step or a looser reltol moves the closed loop's figures
+- Failed: two ways of cutting the closed loop's time, each run on the loop deck of the bench's ff run (band 4 code
+  55, design runs build/run/L/exp/v1, v2, against build/run/L/before_ff): a step of tper/40 (31.25 ps) in place of
+  tper/50 moved the first error from 94.6 to 131.2 ps, lock_fast from 40.1 to 190.1 ns and withheld the static phase
+  error (the lock after the step came after the window's start), for 8 % fewer time points and more Newton
+  iterations; reltol = 2e-3 in place of 1e-3 moved the static phase error from 23.66 to 21.84 ps, the spur from
+  -36.64 to -35.38 dBc and step_g from 0.5686 to 0.5892, for 6 % fewer iterations. Both are outside the tolerances
+  that the bench's figures keep (static phase error +-1 ps, spur +-0.5 dB, lock +-5 ns, step_match +-1 %-point).
+- Cause (not run apart): the first comparison after the start moved most (the ring's first trip from rest), and the
+  loop's later figures follow from it; the known trap's 50 steps a cycle and the default tolerances stay. Operating points: at ff each point of a
+  free-running session takes 2500 to 2800 Newton iterations (dynamic, then true gmin stepping), 40 to 45 % of the
+  point's processor time (design run build/run/L/exp/opcost); a .nodeset of another code's solution did not shorten
+  it (the DAC's decoding nodes), and saving only the written vectors in the loop deck gained nothing (loopshort).
+- Fix: none on the loop deck (unchanged); the time comes off the sessions beside it: the band pick starts from the
+  corner's pair of bands (two sessions in place of three at tt and ff), and the start point's session takes the
+  start check's own point at vmid and runs the two forced points alone.

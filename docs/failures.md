@@ -1498,5 +1498,6 @@ Each failure met while designing: what failed, its cause, its fix, and the run t
   point's processor time (design run build/run/L/exp/opcost); a .nodeset of another code's solution did not shorten
   it (the DAC's decoding nodes), and saving only the written vectors in the loop deck gained nothing (loopshort).
 - Fix: none on the loop deck (unchanged); the time comes off the sessions beside it: the band pick starts from the
-  corner's pair of bands (two sessions in place of three at tt and ff), and the start point's session takes the
-  start check's own point at vmid and runs the two forced points alone.
+  corner's pair of bands (two sessions in place of three at ff and four at tt), and the start point's session takes the
+  start check's own point at vmid and runs the two forced points alone: at ff 1964 s of processor time against
+  2204 (-11 %, design runs build/run/L/after_ff, before_ff), every printed figure the same.

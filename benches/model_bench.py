@@ -3,7 +3,7 @@
 
     python3 benches/model_bench.py [bench] [--corner tt] [--dir DIR] [--noise-out FILE]
 
-Transistor runs at the corner (each in its own folder, one thread, at most two at once, the models and cells from
+Transistor runs at the corner (each in its own folder, one thread, at most three at once, the models and cells from
 $SIGNOFF_HEADER and $SIGNOFF_NETLIST inside `signoff run`, else from benches/spice.py):
   cp        benches/cp_mismatch.sp: pump current up and down against vctrl, leakage (the pump's own block bench)
   pfd       benches/loop_pfd.sp: the PFD's reset overlap t_ov and its offset
@@ -114,13 +114,13 @@ SOURCES = {                    # jitter by source: the model's Noise fields of e
 }
 
 
-# --- two ngspice runs at once ----------------------------------------------------------------------------------------
+# --- three ngspice runs at once --------------------------------------------------------------------------------------
 
 class Pool:
-    """At most two ngspice runs at once, each on one thread (the bench's share of the machine); waiting jobs start
+    """At most three ngspice runs at once, each on one thread (the bench's share of the machine); waiting jobs start
     in order of priority (0: the ring's chain of runs, which the later runs wait for), then of submission."""
 
-    def __init__(self, workers=2):
+    def __init__(self, workers=3):
         self.queue = queue.PriorityQueue()
         self.order = itertools.count()
         self.threads = [threading.Thread(target=self._work, daemon=True) for _ in range(workers)]
@@ -282,7 +282,7 @@ def walk_next(counts):
 
 def calibrate_walk(c, pool, first=(2, 4), ready=None):
     """The calibration on the transistor ring over only the bands that decide N = 6, 7 and 8 (walk_next), each band
-    in one session of its four codes, up to two sessions at once. Returns {band: [f at CODES]}, {band: counts},
+    in one session of its four codes, each session as soon as a worker is free. Returns {band: [f at CODES]}, {band: counts},
     {N: (band, code)}."""
     try:
         return _walk(c, pool, first, ready)
@@ -715,14 +715,14 @@ def main(argv=None):
 
 
 def bench(corner, folder, noise_out=None, short=False):
-    """The blocks measured at the corner, up to two runs at once, and the model's figures from them. Returns
+    """The blocks measured at the corner, up to three runs at once, and the model's figures from them. Returns
     (figures, {term: why it failed}). short: only what the bandwidth row rests on (ROWS["bw_mhz"]) and the
     bandwidth (and preset error) from it."""
     t_begin = time.time()
     folder = Path(folder)
     c = Corner(corner, folder)
     vdd = c.vdd
-    pool = Pool(2)
+    pool = Pool(3)                     # the detector's three sessions at once (the bench's longest stage)
     out, void, got = {}, {}, {}
 
     def take(term, fut):
@@ -807,8 +807,19 @@ def block_cp(c):
                 _leak_a=cp["leak_na"] * 1e-9)
 
 
+PFD_SPARSE = "\n.option method=trap\n"
+PFD_KLU = "\n.option method=trap klu\n"
+
+
 def block_pfd(c):
-    pfd = c.run(c.block_deck("loop_pfd.sp"), "pfd")
+    """The loop bench's PFD deck (benches/loop_pfd.sp) on KLU in place of its default sparse solver: its three
+    transients cost 137 in place of 197 processor seconds at ff with the same printed figures (f_mhz, t_ov_ns,
+    pfd_offset_ps to their five digits; design runs build/run/M/probe_pfd_klu, probe_pfd_sparse). The deck holds no
+    .noise, which KLU would break."""
+    deck = c.block_deck("loop_pfd.sp")
+    if deck.count(PFD_SPARSE) != 1:
+        raise RuntimeError("loop_pfd.sp: no single '.option method=trap' line to run on KLU")
+    pfd = c.run(deck.replace(PFD_SPARSE, PFD_KLU), "pfd")
     return dict(t_ov_ns=pfd["t_ov_ns"], pfd_offset_ps=pfd["pfd_offset_ps"], _t_ov_s=pfd["t_ov_ns"] * 1e-9,
                 _offset_s=pfd["pfd_offset_ps"] * 1e-12)
 

@@ -261,6 +261,34 @@ def test_refbuf_subcircuit_nodes():
     assert inner == ["n1", "cs"]
 
 
+def test_pfd_deck_runs_on_klu(tmp_path):
+    """The model bench runs the loop bench's PFD deck on KLU: its one solver line is rewritten, and the deck holds no
+    .noise (KLU breaks .noise); a deck without that line stops the run rather than running on the other solver."""
+    import model_bench as mb
+    text = (mb.ROOT / "benches" / "loop_pfd.sp").read_text()
+    assert text.count(mb.PFD_SPARSE) == 1 and not any(l.strip().lower().startswith(("noise", ".noise"))
+                                                      for l in text.splitlines())
+    seen = {}
+
+    class Fake:
+        def block_deck(self, name):
+            return "title\n" + (mb.ROOT / "benches" / name).read_text()
+
+        def run(self, deck, name):
+            seen["deck"] = deck
+            return dict(t_ov_ns=0.13, pfd_offset_ps=-27.0)
+
+    out = mb.block_pfd(Fake())
+    assert mb.PFD_KLU in seen["deck"] and mb.PFD_SPARSE not in seen["deck"] and out["t_ov_ns"] == 0.13
+
+    class NoLine(Fake):
+        def block_deck(self, name):
+            return "title\n.option method=gear\n.end\n"
+
+    with pytest.raises(RuntimeError):
+        mb.block_pfd(NoLine())
+
+
 def test_a_void_term_withholds_only_its_rows():
     """A failed refbuf run withholds rj_ps and nothing else that the bench prints; a failed calibration withholds
     every row."""

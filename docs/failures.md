@@ -1483,3 +1483,19 @@ Each failure met while designing: what failed, its cause, its fix, and the run t
 - Fix: the slip moved to the ring level (analog/ring.spice: the three delay cells' p2 port on band bit p1), which
   the drawn cells' LVS can't see: band 4 code 8 at 361.00 MHz under band 3's 672.77, "band order broken" (95 s,
   patched clone); the clean tree passed (144 s).
+
+## model bench: its processor time could not be cut by 30 % with its figures unchanged
+- Failed: the aim of a third less processor time at ff, every printed figure kept. Two runs of `signoff sim ... model
+  --corner ff` took 2096 and 2194 processor seconds (build/run/M/base_ff; M/new_ff with three runs at once and the
+  PFD's deck on KLU, every figure the same to six digits): the PFD's gain (197 against 137 s side by side, design runs
+  build/run/M/probe_pfd_*) is under the machine load's spread (load 7 to 14).
+- Cause: each ring point is half operating point (2200 to 3000 Newton iterations of dynamic gmin stepping at ff, which
+  starts from zero whatever the session ran before) and half a transient whose length the measure sets; the detector's
+  transients (11 000 and 23 000 iterations a session) are set by its windows. Tried on the bench's own decks at ff
+  (design runs build/run/M/probe_*): a .nodeset of every node at band 4's operating point cut band 1's operating
+  points by 10 % only; itl2 = 200 and itl1 = 400 made them dearer; gminsteps = 10 (true gmin stepping, then source
+  stepping) cut them to 1250 iterations but moved band 1 code 16 from 441.4524 to 441.5001 MHz (a count can flip);
+  KLU on refbuf's kick run gained nothing (57.5 against 57.1 s); the ISF run's first 12, 16 or 20 kicks alone (read
+  from M/base_ff's ISF run) move the ring's flicker term two- to twelvefold.
+- Fix: none of these was kept. Left: three runs at once (the detector's three sessions side by side) and the PFD on
+  KLU; a cut that large needs fewer operating points or shorter transients, i.e. a change of the bench's definitions.

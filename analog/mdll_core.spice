@@ -39,10 +39,10 @@ Xrepd   rep_p rep_n repd_p repd_n vc p2 p1 p0 en VDD VSS dcell
 XMrepe1 VDD repd_p repe VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58     $ = dcell XMN1 on ph_p: the gate that repd_p must see
 XMrepe2 VDD repd_n repe VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58     $ = dcell XMN2 on ph_n
 XMrepet repe vc VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ two tail units (the ring's unit at vc): keeps the on device in inversion with its source following
-XMrsnp  rsp rep_p VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ = selcnt_ipl's mx-half nfet on mx_p
-XMrspp  rsp rep_p VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ = selcnt_ipl's mx-half pfet on mx_p
-XMrsnn  rsn rep_n VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ as XMrsnp, on rep_n
-XMrspn  rsn rep_n VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ as XMrspp, on rep_n
+XMrsnp  rsp rep_p VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ = selcnt_rxp's mx nfet on mx_p (1.0)
+XMrspp  rsp rep_p VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ = selcnt_rxp's mx pfet on mx_p (2.0)
+XMrsnn  rsn rep_n VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ = the dummy selcnt_rxp's mx nfet on mx_n (1.0)
+XMrspn  rsn rep_n VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ = the dummy selcnt_rxp's mx pfet on mx_n (2.0)
 CWrep_p  rep_p VSS 5f     $ wire load, as the ring's on mx
 CWrep_n  rep_n VSS 5f     $ wire load
 CWrsp    rsp VSS 5f       $ the receiver's output load in selcnt (latch clock gates, estimate)

@@ -1,34 +1,32 @@
 * selcnt: select counter; TSPC divide-by-6/7/8 of fb with the injection window sel (T/2 wide, timed from the ring
-* phases mx and fb) and the PFD window pd_en (architecture: window rule DR-1/DR-2, selcnt 0.5 mA at tt 800 MHz).
+* phase fb once the start is over) and the PFD window pd_en (architecture: window rule DR-1/DR-2, selcnt 0.5 mA at
+* tt 800 MHz).
 *
 * Ports: ck_p ck_n = fb (ring level), ph_p ph_n = the ring's mx (mux output), ref = refclk (CMOS), n1 n0 (00 = /6,
 * 01 = /7, 10 = /8, 11 = /8), en, inj_en, start_n; out sel_p sel_n (CMOS, complementary, to the injmux select),
 * pd_en (CMOS, to the PFD), divout (CMOS square wave, one period per division, to the frequency sampler).
-* Ports unchanged from the first cut; what changed inside (second cut): fb now takes part in the window timing, see
-* "Receivers" below.
+* Ports unchanged from the first cut; what changed inside (fourth cut): the steady windows are timed from fb alone,
+* see "Receivers" below.
 *
-* Why mx (and fb) and not ph (dcell1): the window must open 250 ps before the fb_p edge at ss, gate delays included
-* (second review, case 1). With the first-cut ring's slow edges (450 ps 10-90 %) a receiver on the mx wires alone
-* plus the sel gate and the driver of the injmux select (about 35 fF) took 235-262 ps from the mx crossing (-3T/8 =
-* -438 ps), so sel opened only 207 ps before fb at ss (benches/selcnt_ring.sp, first cut; docs/failures.md). Each
-* window receiver now joins an inverter on the mx wire with one on the fb wire of the same sense, whose crossing
-* comes T/8 earlier (T/2 before fb): between the two crossings the halves fight, so the output is already part-way
-* when the mx wire crosses and switches sooner; it completes on the mx wire, so the window stays T/2 wide and timed
-* from mx (the fb half only leads it; with the ring's low at 0.72 V at ff the nfets of a low wire still conduct,
-* so it is no midpoint interpolator). With the real ring sel now opens 270 ps before fb at ss and every sel edge
-* stays 180 ps or more from every fb edge at tt, ss, ff (benches/selcnt_ring.sp, windows after the first; the
-* second cut's runs at 800 MHz). With the select handover of the third cut (sel_n below), on the same bench with
-* the ring at 8.8 uA a tail unit (822 / 784 / 885 MHz at tt / ss / ff): sel_p opens 235 / 228 / 222 ps before fb,
-* the least sel edge distance from fb 152 / 134 / 171 ps (design runs build/run/s4/ring_tt, ring_ss, s6/ring_ff;
-* s4 with sel_n's start devices on an at the first cut's widths, which moved ff's figures by under 1.1 ps); the
-* second cut on the same runs 238 / 231 / 229 and 160 / 134 / 155 ps (build/run/s0/ring_*).
+* Why fb: the window must open T/4 (313 ps) before the fb_p edge it surrounds, gate delays included (second review,
+* case 1). The sel path from a ring wire (receiver, sel_p gate, the select driver into the drawn injmux's select,
+* about 60 fF) takes 220 to 330 ps at ss, more than the T/8 lead of the mx wire's crossing (3T/8 before fb). The
+* third cut joined an inverter on mx with one on fb (the fb half only leading): on the drawn ring its sel_p opened
+* only 103 / 137 ps before fb at ss / tt and sel_n 46 / 103 ps (design runs build/run/W/ss_base, tt_base: the cut
+* loop deck of docs/failures.md, band 6 / 5 code 52), so the slow start's early reference was lost. The fb wire
+* crosses T/2 before fb: a receiver on it with a high threshold opens sel_p 260 / 285 ps before fb at ss / tt and
+* closes it 440 / 356 ps after (sel_n 149 / 203 before, 454 / 367 after), and the same slow start locks within 5 /
+* 3 reference cycles (build/run/W/ss_E, tt_E; the figures of those runs' steady windows). The window is T/2 of ring
+* phase wide (fb low), shifted late by the sel path.
 *
 * How it works.
-* - Receivers: ap (high in the window) = !mx_p joined with !fb_p, an (its complement) = !mx_n joined with !fb_n,
-*   one inverter on each ring wire (3.0 or 3.6 um of gate, under 5 fF a pin), outputs joined (selcnt_ipl). Their
-*   fb halves are off until S2 is set (start: the ring is a static delay line of ref, with fb and mx disagreeing),
-*   so during the start the window follows mx alone as in the first cut. No en in the receivers: in standby every
-*   ring wire sits at VDD (interfaces.md: dcell and injmux outputs rise to VDD), so each inverter only leaks.
+* - Receivers: ap (high in the window) = !fb_p once S2 is set, !mx_p before (selcnt_rxp: an inverter on each wire,
+*   the fb one with a high threshold, the mx one as in the first cut, selected by S2). an = !ap through an inverter
+*   (a second receiver on the n wires, as the third cut had, was half on from the ring's low level and too slow to
+*   rise within the shut window; docs/failures.md); a dummy selcnt_rxp on mx_n and fb_n gives each ring pair the
+*   same load. During the start (S2 low: the ring a static delay line of ref, fb and mx disagreeing) the window
+*   follows mx alone as in the first cut. No en in the receivers: in standby every ring wire sits at VDD
+*   (interfaces.md: dcell and injmux outputs rise to VDD), so each inverter only leaks.
 *   The counter clock ckc is taken from an (through the latch clock inverters): it rises as the window opens,
 *   after the latches have shut, once a period as fb_p did in the first cut.
 * - Counter: four TSPC flops in a shift register (Q0 -> Q1 -> Q2 -> Q3) with D0 = NOR(Q3, m7.Q2, m6.Q1):
@@ -82,20 +80,27 @@ XMPa y a VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp}
 XMPb y b VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}         $ same
 .ends selcnt_nand2
 
-* window receiver: y = !a joined with !b, a an mx wire (crossing 3T/8 before fb), b the fb wire of the same sense
-* (crossing T/2 before fb). After b crosses, the halves fight and y sits part-way; when a crosses it completes the
-* edge sooner than a lone inverter would (second review, case 1). The fight (T/8 twice a period) is in the supply
-* current. The b half is cut off (header, footer) until S2 is set, because during the start the ring is a static
-* delay line of ref with fb and mx disagreeing: y then follows a alone, as in the first cut. Each pin sees one
-* inverter: 3.0 or 3.6 um of gate (under 5 fF).
-.subckt selcnt_ipl a b s sb y VDD VSS
-XMNa y a VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ mx half: n 1.0, p 2.0 (pfet 2x nfet); 3 um of gate a pin
-XMPa y a VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58           $ sizes from runs on the real ring's mx/fb waveforms (ss: sel 288 ps before fb)
-XMNb y b nb VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98            $ fb half: 1.2x the mx half (header, footer); a 0.42 um fb nfet opened sel 30 ps later at ss
-XMPb y b pb VDD sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38            $ same
-XMNs nb s VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38          $ footer: 2x its input nfet (small drop), on once S2 is set
-XMPs pb sb VDD VDD sky130_fd_pr__pfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18         $ header: 2x its input pfet
-.ends selcnt_ipl
+* window receiver: y = !(b.s + a.sb), a an mx wire, b the fb wire of the same sense, s = S2, sb = !S2. Once S2 is
+* set (steady windows) y is an inverter on the fb wire: the window opens as fb_p falls (T/2 before the fb_p edge it
+* surrounds) and closes as fb_p rises, so its edges come from the earliest phase of the ring and it is T/2 wide. The
+* inverter's threshold is set high (a strong pfet, a weak nfet): the falling wire crosses it early (the window
+* opens sooner) and the rising wire late (it stays open longer after fb), and the nfet, which the ring's low level
+* (about 0.5 V) leaves half on, is too weak to hold y down against the pfet. The mx wire's sel path (this receiver,
+* the sel_p gate and the select driver, about 270 ps at ss) is slower than the ring's T/4: timed from mx, with fb
+* only leading it, sel opened about 103 ps before fb on the drawn ring at ss against the T/4 that the window rule
+* asks (docs/failures.md, the select window opened too late for a slow start). Before S2 is set (the start: the ring
+* a static delay line of ref, with fb and mx disagreeing) y is an inverter on the mx wire, as in the first cut.
+.subckt selcnt_rxp a b s sb y VDD VSS
+XMNb y b n1 VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58               $ fb: weak (threshold high, and the ring's low level leaves it half on); closes the window as fb rises (0.6 closed it 220 ps after fb at ss)
+XMNs n1 s VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58             $ footer, on once S2 is set: over 3x its input nfet (small drop)
+XMNa y a n2 VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58               $ mx, the start only: the first cut's receiver nfet
+XMNt n2 sb VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58            $ footer, on until S2 is set: 2x its input nfet
+XMPb y b p1 VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58               $ fb: opens the window as fb falls; 4x the nfet (threshold high); 5.0 um of gate on fb
+XMPs y s p1 VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58               $ S2 low (the start): passes the mx branch
+XMPa p1 a VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58             $ mx, the start only: the first cut's receiver pfet (3.0 um of gate on mx, as before)
+XMPt p1 sb VDD VDD sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58          $ on once S2 is set: 2x the fb pfet (small drop in series with it)
+.ends selcnt_rxp
+
 
 .subckt selcnt_nand3 a b c y VDD VSS
 XMNa y a s1 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1          $ three in series: 3x the 0.42 inverter nfet
@@ -247,11 +252,12 @@ XMPq q qb VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3
 * ---------------------------------------------------------------------------------------- the block
 .subckt selcnt ck_p ck_n ph_p ph_n ref n1 n0 en inj_en start_n sel_p sel_n pd_en divout VDD VSS
 * receivers (ph = the ring's mx); an and ap see equal loads (about 6.3 um of gate each) so that they keep step
-Xrxr ph_n ck_n s2r s2c an VDD VSS selcnt_ipl             $ an low in the window (mx_n and fb_n high); times sel_n
-Xrxb ph_p ck_p s2r s2c ap VDD VSS selcnt_ipl             $ ap high in the window (mx_p and fb_p low); times sel_p, pd_en
+Xrxb ph_p ck_p s2r s2c ap VDD VSS selcnt_rxp             $ ap high in the window (fb_p low; mx_p low until S2 is set); times sel_p, pd_en
+Xian ap an VDD VSS selcnt_inv wn=0.84 wp=1.68            $ an = !ap (low in the window): the latch clocks, the counter clock, pd_en's close and the start's sel_n; ~9 fF: FO3
+Xrxd ph_n ck_n s2r s2c apd VDD VSS selcnt_rxp            $ dummy on mx_n and fb_n: the same gate as on mx_p and fb_p, so each ring pair carries one load
+Capd apd VSS 8f                                          $ the dummy's output load: ap's gate load (sel_p and pd gates, Xian; about 9 um of gate), estimate
 Xirl an rl VDD VSS selcnt_inv wn=0.42 wp=0.84             $ latch clocks (S2, Li, L, M: ~5 fF), off the edge path: minimum
 Xial rl anl VDD VSS selcnt_inv wn=0.84 wp=1.68            $ complement of rl: the latches and the clock inverter (~12 fF): 2x minimum
-Xand an and VDD VSS selcnt_inv wn=0.42 wp=0.84            $ dummy: an loaded near ap (an: sel_n and pd gates + rl; ap: sel_p and pd gates)
 Xick anl ckc VDD VSS selcnt_inv wn=1.68 wp=3.36           $ counter clock, rises as the window opens (after the latches shut): 4 flops x 4 clock gates (~15 fF), FO3
 * start: TSPC flop on ref, reset by start_n low or en low; start_q goes straight to the sel gates, whose window
 * input (high: mux on ref until mx shuts the window) then times the release; S2 = start_q latched while the
@@ -281,7 +287,7 @@ XlM l rl anl rstb m mb VDD VSS selcnt_latr0                  $ M: transparent wh
 * sel_p = ap.(Li + !S2) + !start_q, two gates after the ring wire; sel_n = S2.!sel_p + !S2.an.start_q
 Xgsp ap li s2b stqb selpb VDD VSS selcnt_selp
 Xgsn selpb s2 s2c an stq selnb VDD VSS selcnt_seln                $ sb from !S2 (s2c), not the S2 latch's own qb: no load on its keeper loop (S2's capture at the top speed, docs/failures.md)
-Xosp selpb sel_p VDD VSS selcnt_inv wn=1.68 wp=3.36       $ injmux select (~35 fF): FO3 at 1.68; a 2x driver loads the gate before it and gains 1 ps (pwl runs on ring edges)
+Xosp selpb sel_p VDD VSS selcnt_inv wn=3.36 wp=6.72       $ the drawn injmux's select: 38.8 um of gate and 16 fF of wire (about 60 fF; sel_n about 28): 2x sel_n's driver
 Xosn selnb sel_n VDD VSS selcnt_inv wn=1.68 wp=3.36       $ same
 * pd_en = S2.(ap.L + an.M + L.M)
 Xgpd s2 ap an l m pdb VDD VSS selcnt_pdg

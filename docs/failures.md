@@ -1483,3 +1483,56 @@ Each failure met while designing: what failed, its cause, its fix, and the run t
 - Fix: the slip moved to the ring level (analog/ring.spice: the three delay cells' p2 port on band bit p1), which
   the drawn cells' LVS can't see: band 4 code 8 at 361.00 MHz under band 3's 672.77, "band order broken" (95 s,
   patched clone); the clean tree passed (144 s).
+
+# The select window timed from fb (the loop at ss on the drawn ring, continued)
+
+## selcnt: the window's receivers on mx and fb opened sel only 103 ps before fb at ss; five attempts
+- Failed (the cause found in "Why the reference step is not seen at ss" above): on the cut loop deck of that entry
+  (the loop deck cut to 10 reference cycles, no step, N = 8, sel, mx, ph, repd, ap and an written out; build/run/W/
+  short.py; the drawn cells extracted, this tree's netlists), steady windows' sel_p opens 100 to 103 ps before fb
+  and closes 434 after at ss (band 6 code 52), 136 to 143 and 335 to 393 at tt (band 5 code 52), 163 to 176 and
+  230 to 315 at ff (band 4 code 52); sel_n opens only 44 to 48 ps before fb at ss, 102 to 110 at tt, 146 to 158 at
+  ff, under T/8 at every corner (design runs build/run/W/ss_base, tt_base, ff_base2, 2.3 / 2.9 / 3.5 minutes).
+  The slow start (163.6 ps at ss) is not acquired in 10 cycles at ss (error 340 ps at edge 9).
+- Cause, read from the same runs' stage times (stages2.py): the mx wire crosses 370 ps before fb at ss, ap (the
+  receiver's output) 50 ps after it, and sel_p 219 ps after ap (288 ps on the close). The slow part is not the
+  receiver but the sel path behind it, and the select driver was sized for 35 fF while the drawn injmux's sel_p
+  carries 38.8 um of gate and 16 fF of wire (about 60 fF; sel_n 24 um and 1.5 fF). The mx wire leads fb by only
+  the mux's delay, less than that path: no receiver on mx can open the window T/4 early.
+- Attempt A (a NAND on mx_p and fb_p for ap, a NOR on mx_n and fb_n for an, so the window opens on fb's fall and
+  closes on mx's rise; build/run/W/ss_A, tt_A, ff_A): an's pfet stack, against nfets that the ring's low level
+  (0.45 to 0.6 V at ss, 0.62 to 0.7 V at ff) leaves half on, rose only to 1.3 V in the 3T/8 between windows; after
+  the first window sel_p came every cycle or not at all and the loop did not run. Reverted.
+- Attempt B (the NAND on both pairs, an = !ap through an inverter; ss_B, tt_B, ff_B): ap's rise on fb's fall was
+  held by the NAND's fb nfet, half on at the ring's low level, until mx fell: sel_p opened only 40 ps earlier
+  (143 ps before fb at ss), and the NAND's nfet stack closed it 573 ps after fb, 57 ps from fb's next fall; windows
+  were lost after the third at ss. Reverted.
+- Attempt D (steady windows timed from fb alone: selcnt_rxp, an inverter on fb_p with a high threshold, pfet 4.0 /
+  nfet 0.6, selected by S2, the mx inverter as before during the start; ss_D, tt_D): sel_p opens 236 to 243 / 263
+  to 274 ps before fb at ss / tt, but closes 547 to 552 / 438 to 446 after: at ss 47 ps from fb's next fall (the
+  weak nfet closed ap 221 ps after fb, and sel_p's driver took 326 ps more).
+- Attempt E, kept: the fb nfet 1.0 um and sel_p's driver 2x (n 3.36 / p 6.72, for the drawn select's 60 fF)
+  (ss_E, tt_E): sel_p opens 260 / 285 ps before fb at ss / tt (+157 / +148 on the base) and closes 440 / 356 after;
+  sel_n opens 149 / 203 before (+103 / +100) and closes 454 / 367 after; the least distance of a steady window's
+  sel edge from fb's next fall 189 / 264 ps. The same slow start now locks: the error 260, 238, 170, 69, -53 ps at
+  edges 1 to 5, settled at -73 ps at ss (base still 340 ps at edge 9), 199, 95, -81 and settled at -74 ps at tt;
+  the PFD reads -224 ps at an error of 260 ps (ph - repd; base: a constant -52 ps). Not met: sel_n at ss opens
+  149 ps before fb, 7 ps under T/8 (its gate one stage behind sel_p's driver).
+- Attempt F (sel_p's gate 2x on its timed devices, on E; ss_F, tt_F): sel_p opened 280 / 298 ps before fb at ss /
+  tt, but at ss a second window came in the cycle after the first: after an injection 258 ps late, fb stayed high
+  only 370 ps, the window was shut for 240 ps, and the latch Li did not clear in it. Reverted to E. The same limit
+  stands for E at larger errors: a window timed from fb is shut for fb's high phase less the sel path's skew.
+- E at ff (ff_E, band 4 code 52, 3.8 minutes): sel_p opens 300 to 341 ps before fb, but the start's error there is
+  321 ps (base 223 ps: the ring about 1 % slower with the dummy receiver and the larger fb pfet), more than T/4; the
+  injected edge, 321 ps early of the ring's, left mx low for only 250 ps, fb's next rise was a 1.16 V runt, and the
+  loop did not acquire in 10 cycles (the base at the same codes locked by edge 8: its late window timed the
+  injection, not the reference). At band 4 code 60 (a fast start, -24 ps; base -108 ps: ff_E60, ff_base60, 3.5
+  minutes each) E's sel_p opens 315 to 319 ps before fb (base 166 to 168) and closes 266 to 269 after (base 297 to
+  305), sel_n opens 254 to 256 before (base 148 to 150); both settle at -75 ps. A slow start past T/4 is outside the
+  window rule; the loop bench's start lies within 105 to 165 ps.
+- The loop bench at ss on E (`signoff sim signoff/mdll.toml loop --corner ss`, this tree, 16.2 minutes wall, 25.1
+  processor-minutes, beside the other helpers' runs): it passes its step check and prints its rows: start band 6
+  code 54 (143.9 ps predicted, first error 273.6 ps from the settled error), lock 70.1 ns (lock_slow 60.0 ns),
+  static_phase_error 17.6 ps, count 800.001 MHz, ref_spur -39.6 dBc, power 8.44 mW; settled error -60.0 ps, the
+  step's error -118.9 ps; step_match missed, 49.9 % (g 0.196 on transistors, step bandwidth 3.47 MHz, against the
+  model's 0.098; the decay fit 20.3 %): the model's G at ss, the step_match row's open item.

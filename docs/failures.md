@@ -1536,3 +1536,19 @@ Each failure met while designing: what failed, its cause, its fix, and the run t
   static_phase_error 17.6 ps, count 800.001 MHz, ref_spur -39.6 dBc, power 8.44 mW; settled error -60.0 ps, the
   step's error -118.9 ps; step_match missed, 49.9 % (g 0.196 on transistors, step bandwidth 3.47 MHz, against the
   model's 0.098; the decay fit 20.3 %): the model's G at ss, the step_match row's open item.
+- The ideal-ring window bench (benches/selcnt_window.sp, the first cut's ring edges: mx 3T/8 and fb T/2 before fb,
+  450 / 150 ps 10-90 % edges) on E (design runs build/run/W/win_tt, win_ss, about 1 minute each): at tt sel_p opens
+  386.8 ps before fb and closes 398.2 after, the least sel edge distance from fb 167.0 ps (over T/8), sel_n's lag
+  93.4 ps, pd_en closes 911.4 ps after fb, selcnt 209.8 uA, division 8. At ss the bench stops on its own measures
+  ("tsc ... out of interval"): the first window surrounds fb edge 9, not 8 (first_win_edges 9; sel_p opened 321.5
+  ps before it, seln_lag 125.5 ps), so its third window lies past the run's end. Open, not run apart: the start's
+  handover from mx to fb at S2 on that bench's disagreeing ideal wires at ss (on the drawn ring the cut deck and the
+  loop bench at ss put the first window on edge 8: count 800.001 MHz, the first error 213.6 ps raw).
+- The loop bench at tt on E (`signoff sim signoff/mdll.toml loop --corner tt`, this tree, 16.6 minutes wall, 24.8
+  processor-minutes): start band 5 code 54 (134.2 ps predicted, first error 199.2 ps from the settled error), lock
+  60.1 ns (79.99 in the clean-clone CI run of commit 8d616b3), lock_slow 40.0 ns, static_phase_error 17.9 ps, count
+  800.000 MHz, ref_spur -39.0 dBc, power 8.52 mW, settled error -73.4 ps, the step's error -111.0 ps, step_match
+  met, 8.3 % (g 0.229 on transistors against the model's 0.248; 32.55 % in that CI run), pfd_gain 1.42.
+- Not run on E: the loop bench at ff, the model bench at any corner (the bandwidth at ss), selcnt_ring.sp, the
+  standby and ring benches (the fb wires carry 5.0 um of receiver gate, was 3.6, and the n wires a dummy: the
+  ring's range rows may move), the mux bench (the mux's own timing is not touched; sel_p's edges are faster).

@@ -249,9 +249,19 @@ XMPq q qb VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3
 * receivers (ph = the ring's mx); an and ap see equal loads (about 6.3 um of gate each) so that they keep step
 Xrxr ph_n ck_n s2r s2c an VDD VSS selcnt_ipl             $ an low in the window (mx_n and fb_n high); times sel_n
 Xrxb ph_p ck_p s2r s2c ap VDD VSS selcnt_ipl             $ ap high in the window (mx_p and fb_p low); times sel_p, pd_en
-Xirl an rl VDD VSS selcnt_inv wn=0.42 wp=0.84             $ latch clocks (S2, Li, L, M: ~5 fF), off the edge path: minimum
+Xirl an rl VDD VSS selcnt_inv wn=0.42 wp=0.84             $ latch clocks (Li, L, M: ~4 fF; S2 is clocked from ap, below), off the edge path: minimum
 Xial rl anl VDD VSS selcnt_inv wn=0.84 wp=1.68            $ complement of rl: the latches and the clock inverter (~12 fF): 2x minimum
 Xand an and VDD VSS selcnt_inv wn=0.42 wp=0.84            $ dummy: an loaded near ap (an: sel_n and pd gates + rl; ap: sel_p and pd gates)
+* S2's latch clock from ap (the window's full-swing wire), not from an: in the start, before S2, sel_p follows ap and
+* sel_n follows an, and at ff at bands 6 and 7 code 8 the ring and the select fell into a mode in which the mux took
+* the static ref for part of every period and an rose only to 1.05 to 1.2 V, so the latch clock anl peaked
+* at 0.8 to 1.1 V and S2 was taken 5 windows late or never (ring bench at ff, band 6 code 8, vctrl at vmid: S2 at
+* 8.05 ns with the vc diode at 32 units, never in 42 ns at 38; probes build/run/R/diag/s2t_*; the pass gate at 3 times
+* its width made anl a smaller runt). From ap, S2 is set 0.3 ns after start_q at that point (1.73 ns) and the ring runs
+* at its own frequency from fb's first crossing. ap low is the same shut window as an high; S2 rising there leaves
+* sel_p low and can only raise sel_n, so the handover is still glitch-free.
+Xiap ap apb VDD VSS selcnt_inv wn=0.42 wp=0.84            $ S2's latch clock (high while the window is shut): minimum, as Xirl on an
+Xiapb apb apbb VDD VSS selcnt_inv wn=0.42 wp=0.84         $ its complement for the latch's pfet pass gate: minimum
 Xick anl ckc VDD VSS selcnt_inv wn=1.68 wp=3.36           $ counter clock, rises as the window opens (after the latches shut): 4 flops x 4 clock gates (~15 fF), FO3
 * start: TSPC flop on ref, reset by start_n low or en low; start_q goes straight to the sel gates, whose window
 * input (high: mux on ref until mx shuts the window) then times the release; S2 = start_q latched while the
@@ -260,7 +270,7 @@ Xnst start_n en rstb VDD VSS selcnt_nand2 wn=0.84 wp=0.84 $ not timed: minimum s
 Xist rstb rst_s VDD VSS selcnt_inv                        $ not timed: minimum
 Xfst VDD ref rst_s stq stqx VDD VSS selcnt_tspc           $ D = 1: q rises at the first ref rising edge after reset ends
 Xistq stq stqb VDD VSS selcnt_inv                         $ !start_q for the sel_p gate (static; the flop's qb is dynamic)
-XlS2 stq anl rl rstb s2 s2b VDD VSS selcnt_latr0          $ S2 = start_q, taken while the window is shut; 0 in reset
+XlS2 stq apb apbb rstb s2 s2b VDD VSS selcnt_latr0        $ S2 = start_q, taken while the window is shut (ap low, clock from ap: above); 0 in reset
 Xis2c s2 s2c VDD VSS selcnt_inv                           $ !S2 to the reset buffer: minimum
 Xis2r s2c s2r VDD VSS selcnt_inv wn=1.26 wp=2.52          $ counter reset, active low: 4 flops x 2.5 um of gate (~9 fF): FO2
 * counter: mode taps m7 = !n1.n0 (/7 taps Q2), m6 = !n1.!n0 (/6 taps Q1); 11 acts as /8

@@ -13,7 +13,9 @@ operating point (no .nodeset), stepped at 1/50 of a period of fUB (a frequency a
 1.2 ns + 5 periods of fUB (the earliest that fb's 5th rising crossing can come) and every quarter period of fUB after
 it, ended at fb's 5th rising crossing or at 1.2 ns + 24 periods of fLB (a frequency below the one expected: long
 enough for a ring 4 times slower); the frequency is 3 periods of fb, from its 2nd to its 5th rising crossing
-(ngspice's meas); a ring with no 5th crossing reads 0 MHz (stopped). The bounds: A at code 8 of band k from A at code
+(ngspice's meas); a ring with no 5th crossing reads 0 MHz (stopped). fb's crossings are counted from the rise of
+selcnt's S2 (the start's handover, S2_NODE), so the frequency is the one that calibration counts and the loop runs;
+a run whose S2 never rises reads 0 MHz. The bounds: A at code 8 of band k from A at code
 8 of band k-1 (fLB = f, fUB = 1.5 f; band 0: 200 to 500 MHz), A at code 119 from A at code 119 of band k-1 (band 0:
 1.2 to 2.2 times A at band 0 code 8), B from 0.6 to 1 times A, C from 1 to 1.3 times A. Each run's operating point is
 the transient's first point, checked with the loop bench's rule (benches/run.py check_op, LR-7) over ring.sp's
@@ -92,6 +94,15 @@ RETRY_OPTION = "noopiter"
 CHAIN_PREFIXES = ("xcore.xbias.", "xcore.xvi.", "xcore.xdac.")
 CHAIN_NODES = ("xcore.vc", "xcore.iref", "xcore.ibias_cp", "xcore.ibias_dac", "xcore.vmid")
 CHAIN_TOL_V = 0.001
+# The frequency is read once selcnt's S2 is set (the start's handover: sel_n = !sel_p, the counter released), as
+# calibration counts the ring and as the loop runs it. Before S2, sel_n follows the window (an.start_q), so the mux's
+# tail sits on its 3 um fallback switch for part of each period and the ring runs at another frequency: at ff, band 6
+# code 8, vctrl at vmid, S2 came 5 windows late (8.05 ns against about 2.2 ns at the other points) and fb's 2nd to 5th
+# rising crossings read 862.7 MHz, against 735.0 MHz once S2 was set (the ring bench's run of the clean tree at ff
+# read that point 865.5 MHz and loop_range 1.80 %; probes build/run/R/diag/p_ff_b6c8A of this change). Counted from
+# S2's rise, a run's crossings are those counted from the start at every point where S2 is set before fb's 1st
+# rising crossing; a run in which S2 never rises reads 0 MHz (no ring in operation), which withholds its rows.
+S2_NODE = "xcore.xsel.s2"
 
 
 class SimError(RuntimeError):
@@ -128,13 +139,22 @@ def run_times(flb, fub, nrise=NRISE):
     return tst, tmx, tchk, dchk
 
 
-def rising_count(vd):
-    """Rising crossings of vd through 0 (from at most 0 to above 0, as meas counts them)."""
+def rising_count(vd, start=0):
+    """Rising crossings of vd through 0 (from at most 0 to above 0, as meas counts them) from sample `start` on."""
     n = 0
-    for a, b in zip(vd[:-1], vd[1:]):
+    for a, b in zip(vd[start:-1], vd[start + 1:]):
         if a <= 0 < b:
             n += 1
     return n
+
+
+def s2_index(s2, vdd):
+    """The first sample at which selcnt's S2 (the start's handover, xcore.xsel.s2) is above VDD/2, or None: the
+    frequency is read from the fb crossings after it (S2_NODE)."""
+    for i, v in enumerate(s2):
+        if v > 0.5 * vdd:
+            return i
+    return None
 
 
 code_bits = bits                # MSB first (the loop bench's)
@@ -322,11 +342,12 @@ class Runner:
         pauses = 0
         while True:
             t = ng.vec("time")
-            fp, fn = ng.vec("xcore.fb_p"), ng.vec("xcore.fb_n")
-            if not t or not fp or not fn:
+            fp, fn, s2 = ng.vec("xcore.fb_p"), ng.vec("xcore.fb_n"), ng.vec(S2_NODE)
+            if not t or not fp or not fn or not s2:
                 raise SimError(f"band {band} code {code} {phase}: no transient data ({'; '.join(ng.errors(mark)[:3])})")
             tend = t[-1]
-            nrise = rising_count([a - b for a, b in zip(fp, fn)])
+            i2 = s2_index(s2, self.vdd)     # fb's crossings are counted from S2's rise (S2_NODE)
+            nrise = 0 if i2 is None else rising_count([a - b for a, b in zip(fp, fn)], i2)
             if tend > 0.999999 * tst:
                 break
             if tend < tchk * (1 - 1e-4):    # (the pause's time as ngspice expands it: a few digits)
@@ -357,8 +378,9 @@ class Runner:
         if nrise >= nr:
             ng.cmd("let vd = v(xcore.fb_p) - v(xcore.fb_n)")
             m2 = len(ng.lines)
-            ng.cmd("meas tran ta when vd=0 rise=2")
-            ng.cmd(f"meas tran tz when vd=0 rise={nr}")
+            ts2 = t[i2]                     # S2's rise: the crossings after it (S2_NODE)
+            ng.cmd(f"meas tran ta when vd=0 rise=2 from={ts2!r}")
+            ng.cmd(f"meas tran tz when vd=0 rise={nr} from={ts2!r}")
             failed = [l for l in ng.lines[m2:] if "fail" in l.lower()]
             if failed:
                 raise SimError(f"band {band} code {code} {phase}: {nrise} rising crossings counted, yet "
@@ -368,7 +390,8 @@ class Runner:
                 raise SimError(f"band {band} code {code} {phase}: crossings out of order (ta {ta!r}, tz {tz!r})")
             f = (nr - 2) / (tz - ta) / 1e6
         ng.cmd("destroy all")
-        return dict(f=f, volts=vals, nrise=nrise, pauses=pauses, tend=tend, vdd=self.vdd)
+        return dict(f=f, volts=vals, nrise=nrise, pauses=pauses, tend=tend, vdd=self.vdd,
+                    t_s2=None if i2 is None else t[i2])
 
 
 def _worker(conn, folder, deck_path, nodes):

@@ -70,6 +70,14 @@ def test_rising_count_as_meas():
     assert rb.rising_count([1, 1, 1]) == 0
 
 
+def test_crossings_counted_from_s2():
+    # fb's crossings before S2's rise (the start's handover) are not counted; S2 never set: no index, so 0 crossings
+    assert rb.rising_count([-1, 1, -1, 1, -1, 1], start=2) == 2
+    assert rb.rising_count([-1, 1, -1, 1], start=0) == rb.rising_count([-1, 1, -1, 1])
+    assert rb.s2_index([0.0, 0.1, 0.91, 1.8], VDD) == 2    # the first sample above VDD/2
+    assert rb.s2_index([0.0, 0.9, 0.5], VDD) is None         # at VDD/2 exactly is not above it
+
+
 def test_code_bits_and_commands():
     assert rb.code_bits(119, 7) == [1, 1, 1, 0, 1, 1, 1]
     cmds = rb.run_commands(5, 8, "B")

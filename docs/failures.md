@@ -1483,3 +1483,58 @@ Each failure met while designing: what failed, its cause, its fix, and the run t
 - Fix: the slip moved to the ring level (analog/ring.spice: the three delay cells' p2 port on band bit p1), which
   the drawn cells' LVS can't see: band 4 code 8 at 361.00 MHz under band 3's 672.77, "band order broken" (95 s,
   patched clone); the clean tree passed (144 s).
+
+# Loop range on the drawn ring at ff and ss
+
+## Ring bench at ff: band 6 code 8 read 27 % over band 5 and tuned 1.9 % up (loop_range 1.80 %)
+- Failed: the ring bench at ff on the drawn cells read band 6 code 8 at 865.5 MHz at vmid (band 5 682.2, band 7
+  921.8), 881.8 at 1.3 V and 527.9 at 0.5 V, and band 7 code 8 921.8 / 938.4 MHz at vmid / 1.3 V: loop_range 1.80 %
+  (design run build/run/R/base_ff, `signoff sim signoff/mdll.toml ring --corner ff`, 8.5 minutes wall, 1273 s of
+  user time; the same figures as the clean-clone CI run of commit 8d616b3).
+- Cause: not the ring. The bench read the start. Before selcnt's S2 is set, sel_p follows the window (ap) and sel_n
+  follows an, so each period the mux took the static ref for a while and sat on its 3 um fallback switch for part of
+  the rest (sel_p up to 1.91 V and sel_n down to 0 V in every period of the probe): the ring ran at 852 to 864 MHz. At that point an rose only to 1.05 to 1.2 V in each period, so S2's latch
+  clock anl was a runt (0.9 to 1.1 V) and S2 was set only at 8.05 ns, against 2.2 to 2.4 ns at the other points.
+  After that the same run ran at 735.0 MHz. fb's 2nd to 5th rising crossings, which the bench reads, all came before
+  S2 (probe of the bench's point on its circuit, build/run/R/diag/p_ff_b6c8A and b6c8A; the C run at 1.3 V ran at
+  880 to 884 MHz from its first period). So the ring tunes +20 % up from 735 MHz there.
+- Fix, in two parts. (1) The bench (benches/ring_bench.py) counts fb's crossings only from S2's rise. That is the
+  state in which calibration counts and the loop runs, and a run whose S2 never rises reads 0 MHz and withholds its
+  rows. At every point where S2 came before fb's first crossing, the count is the same as before. (2) With the
+  tail-unit diode at 38 units (the ss note below), that point never set S2 in the bench's own run (42 ns, fresh
+  ngspice: build/run/R/diag/one_ff_m38). The bench then read 0 MHz there and withheld band_overlap and loop_range
+  (design run build/run/R/fix1_ff). So the start can stick in that mode, and the loop's start and calibration would
+  stick with it. Widening S2's pass gate to 2.52 um (3 times) made the runt smaller (anl 0.43 to 0.53 V; probe
+  s2t_ff_b6c8A_m38wt). The fix that held: S2's latch is now clocked from ap through two minimum inverters (ap low
+  is the same shut window; ap swings fully in that mode), and S2 is set at 1.73 ns at that point (probe
+  s2t_ff_b6c8A_m38ap). selcnt's window benches (selcnt_window, selcnt_ring, selcnt_speed) and the loop bench at ss
+  and ff were not run after this change.
+
+## Ring bench at ss: band 7 code 119 on the ring's flat top (loop_range 3.75 %)
+- Failed: band 7 code 119 at ss read 916.7 MHz at vmid, 951.0 at 1.3 V (+3.75 %), 866.2 at 0.5 V; band 6 code 119
+  +4.12 % up (design run build/run/R/base_ss, 4.1 minutes wall, 642 s of user time; the CI figures).
+- Cause: the ring, not the chain. vi and the DAC give I_vc 1.203 times vmid's at 1.3 V at ss at codes 8 and 119
+  alike (vi_gain at ss on this tree, build/run/R/diag/vig_ss: 10.71 -> 12.84 uA at code 119). The ring's gain
+  d ln f / d ln I_vc at band 7 at ss falls from 0.57 to 0.60 at 5 to 7 uA a unit, to 0.44 at 7 to 8.5 uA, 0.25 at 8.5
+  to 10.7 uA and 0.20 at 10.7 to 12.8 uA. These are the bench's own points at codes 8 and 119 and three vctrl values;
+  the tails leave saturation at the top, as in the note on band 7 flat at ss. Code 119 sat at 10.7 uA.
+- Rejected without a run: a larger vi gain a would raise g at ff, where the bandwidth is already at 9.73 MHz against
+  10. A shorter DAC span would shrink band_overlap at ss (46.4 MHz, band 0 code 119 against band 1 code 8): the
+  span had to fall from 1.80 to about 1.5, which leaves about 3 MHz (estimate from the bench's ss points).
+- Fix: vi's tail-unit diode at 38 units (was 32). Every code then carries 0.842 of the tail current. The ring is the
+  same, so a frequency in a band needs the same current a unit: calibration picks a higher code for it and the loop
+  gain at a band and frequency does not move. Band 7 code 119 at ss probed at 878.5 MHz at vmid and 925.0 at 1.3 V
+  (+5.29 %), and at 849.0 MHz at vmid with 42 units (probes build/run/R/diag/m38_ss_b7c119A, C and m42_ss_b7c119A).
+- Result at ff with both changes and the diode at 38 units (design run build/run/R/fix2_ff, 12.9 minutes wall at a
+  load of 4 to 14, 1573 s of processor time in the workers): band 6 code 8 637.4 MHz at vmid, 454.9 at 0.5 V, 769.3
+  at 1.3 V; band 7 code 8 677.8 / 483.9 / 819.0 MHz; loop_range 16.69 %, fmin 292.8, fmax 1078.9, band_overlap
+  93.4 MHz (before: 1.80 %, 336.4, 1214.3, 95.7).
+- Result at ss with both changes (design run build/run/R/fix2_ss, 4.0 minutes wall, 662 s of processor time in the
+  workers): band 7 code 119 876.9 MHz at vmid, 922.9 at 1.3 V (+5.25 %), 809.8 at 0.5 V; loop_range 5.25 %, fmin
+  279.2, fmax 876.9, band_overlap 55.2 MHz (before: 3.75 %, 314.7, 916.7, 46.4). fmax at ss now sits 77 MHz over
+  range_high's 800 MHz, down from 117.
+- Result at tt with both changes (design run build/run/R/fix2_tt, 10.0 minutes wall at a load of about 9 to 11, 1009 s
+  of processor time in the workers): loop_range 11.04 %, fmin 281.4, fmax 981.2, band_overlap 74.9 MHz (5.74 % at tt
+  before, worktree V's design run). Two B runs (band 3 and band 7 code 119) first landed on vi's false root (sb at
+  93.85 V) and were true on the bench's retry. selcnt's own benches, the loop bench at ss and ff, and the model,
+  match, outbuf and standby benches were not run on this change.

@@ -110,6 +110,7 @@ XMxo  iref x VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 m=32 mult=32 ad=0.58 as=0.5
 * saturation above about 9 uA a unit at ss); at 38 units 878.5 and 925.0 MHz (+5.29 %, a probe of the ring bench's
 * point, build/run/R/diag/m38_ss_b7c119A and C of this change) and 849.0 MHz at vmid at 42 units. The same ring, so the
 * same per-unit current for a frequency in a band: only the code that calibration picks for it moves up.
+* Ring bench after the change: loop_range 11.04 / 5.25 / 16.69 % at tt / ss / ff (design runs build/run/R/fix2_*).
 XMvc  iin iin VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=38 mult=38 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ the tail unit (interface), 38 copies: I_vc = I_dac / 38 (I_dac about 270 uA at code 64); 38, not 32, puts every code 16 % lower in tail current, so band 7 code 119 sits below the ring's flat top at ss (ring bench loop_range there: up reach 3.75 % at 32, see the note above); the mirror diode's own noise, common to every tail leg, is 38 times lower in power than one unit's
 XMrvc iin en vc VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series switch, 8 x 4 um: about 130 Ohm in triode (gate at en), under the diode's 1/gm. At w=0.42 l=0.7 (12 kOhm) it low-passed vc at 3 to 9 MHz and the loop rang (loop bench, tt and ss); wide, the chain's pole is about 24 MHz (AC run of dac + vi into 400 tail units, tt). A MOSFET, not poly: an xhigh_po here let the operating point land on vc = 11912 V at ss (ring bench design run, LR-7)
 XMsin iin enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ standby: diode node to VSS

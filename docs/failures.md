@@ -1538,3 +1538,7 @@ Each failure met while designing: what failed, its cause, its fix, and the run t
   before, worktree V's design run). Two B runs (band 3 and band 7 code 119) first landed on vi's false root (sb at
   93.85 V) and were true on the bench's retry. selcnt's own benches, the loop bench at ss and ff, and the model,
   match, outbuf and standby benches were not run on this change.
+- The loop bench at tt on this change (`signoff sim signoff/mdll.toml loop --corner tt`, build/run/R/loop_tt, 20.0
+  minutes wall at a load of about 10): preset band 6 code 72, start band 6 code 65 (789.1 MHz); lock 79.99 ns, count
+  800 MHz, static_phase_error 17.40 ps, ref_spur -39.65 dBc, power 8.64 mW, step_match 31.85 % (missed, as before:
+  32.55 % in the clean-clone CI run of commit 8d616b3).

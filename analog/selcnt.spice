@@ -266,7 +266,7 @@ Xnst start_n en rstb VDD VSS selcnt_nand2 wn=0.84 wp=0.84 $ not timed: minimum s
 Xist rstb rst_s VDD VSS selcnt_inv                        $ not timed: minimum
 Xfst VDD ref rst_s stq stqx VDD VSS selcnt_tspc           $ D = 1: q rises at the first ref rising edge after reset ends
 Xistq stq stqb VDD VSS selcnt_inv                         $ !start_q for the sel_p gate (static; the flop's qb is dynamic)
-XlS2 stq anl rl rstb s2 s2b VDD VSS selcnt_latr0          $ S2 = start_q, taken while the window is shut; 0 in reset
+XlS2 stq anl rl rstb s2 s2b VDD VSS selcnt_latr0          $ S2 = start_q, taken while the window is shut; 0 in reset. Its clock anl comes from an = !ap, a full-swing inverter of the window wire: with an from a receiver of its own, at ff band 6 code 8 an was a runt in the start and S2 came 5 windows late or never (ring bench probes build/run/R/diag/s2t_*; docs/failures.md, loop range on the drawn ring at ff and ss)
 Xis2c s2 s2c VDD VSS selcnt_inv                           $ !S2 to the reset buffer: minimum
 Xis2r s2c s2r VDD VSS selcnt_inv wn=1.26 wp=2.52          $ counter reset, active low: 4 flops x 2.5 um of gate (~9 fF): FO2
 * counter: mode taps m7 = !n1.n0 (/7 taps Q2), m6 = !n1.!n0 (/6 taps Q1); 11 acts as /8

@@ -81,6 +81,10 @@ CLOSE_T = 4                     # the closing reference edge: ring periods after
                                 # last read injection's figures are read within about 2 T of its edge
 FREE_SLOW = 0.8                 # the free run is sized for a seed this slow against the nominal code-64 frequency
                                 # (seeds span 0.886 to 1.071 of it at tt, the same CI run)
+# the nodes that the detector session reads (its `save` list: the same time points as saving every node, about 7 %
+# less processor time; design run build/run/C/exp/v_sav against v_orig, seed 0 at tt, its data file identical)
+SAVED = [f"v(xcore.{n}_{pn})" for n in ('ref', 'fb', 'mx', 'rep', 'ph', 'repd') for pn in 'pn'] + [
+    'v(xcore.xpfd.refc)', 'v(xcore.xpfd.fbc)', 'v(xcore.up)', 'v(xcore.dn)', 'v(clkout)']
 OP_MARGIN_V = 0.3               # a node of the operating point outside -0.3 V .. vdd + 0.3 V: a false solution (LR-7)
 
 
@@ -317,8 +321,9 @@ class Corner:
         det = detector.measure_detector(b, band, CODE, n=N, points=((vm - dv, flo * 1e6), (vm + dv, fhi * 1e6)))
         return dict(band=band, f64_mhz=f64, kt_rel_per_v=kt, det=det)
 
-    def _det_session(self, seed, band, f_guess_mhz, name, options):
-        """One session of benches/match_det.sp (the free run, then the injected run); returns its figures."""
+    def _det_session(self, seed, band, f_guess_mhz, name, options, watch=None):
+        """One session of benches/match_det.sp (the free run, then the injected run); returns its figures.
+        watch: spice.run's (the first operating point judged while the session runs)."""
         fields = mux_match.controls(band, CODE)
         # the read edges k = 0 .. len(OFFSETS_PS) at te1 + k tper + the offsets before them, then the closing edge
         cums = [sum(OFFSETS_PS[:k]) for k in range(len(OFFSETS_PS) + 1)]
@@ -333,21 +338,42 @@ class Corner:
         fields.update(HEADER=mismatch_header(self.header, seed), NETLIST=self.netlist, REFPWL=" ".join(pts),
                       OFFSETS=" ".join(str(o) for o in OFFSETS_PS), FGUESS=f"{f_guess_mhz:.4g}", TE1=f"{TE1_S:g}",
                       STEPS=STEPS, NPER=len(OFFSETS_PS), OFFSUM=f"{cum:g}e-12", CLOSE=CLOSE_T, N=N,
-                      SLOW=FREE_SLOW, OPTIONS=options)
+                      SLOW=FREE_SLOW, OPTIONS=options, SAVED=" ".join(SAVED))
         text = spice.fill((ROOT / "benches" / "match_det.sp").read_text(), fields, "match_det.sp")
-        figs = spice.run(text, self.folder / name, name)
+        figs = spice.run(text, self.folder / name, name, watch=watch)
         if "f_free_mhz" not in figs:
             raise spice.SimError(f"{name}: f_free_mhz not printed")
         return figs
 
+    def _first_op_watch(self, log_text):
+        """spice.run's watch: the session's first operating point judged as soon as ngspice has printed it whole
+        (false_op's test); a false one stops the session there, so its free and injected runs are not spent on it."""
+        ext = op_extremes(log_text)
+        if not ext:
+            return None
+        lo, vlo, hi, vhi = ext[0]
+        if vlo < -OP_MARGIN_V:
+            return f"{lo} at {vlo:.4g} V"
+        if vhi > self.vdd + OP_MARGIN_V:
+            return f"{hi} at {vhi:.4g} V"
+        return ""
+
     def detector(self, seed, band, f_guess_mhz):
         """The detector's two paths at one seed. Each of the session's two operating points (the free run's and
-        the injected run's) is checked (false_op); on a false one the seed runs once more with source stepping
-        alone (`.option gminsteps=0`, as the model bench's ring sessions, LR-7), checked the same way, and a
-        false operating point there too fails the bench."""
+        the injected run's) is checked (false_op; the first while the session runs, which stops it when false, and
+        the session failing on a false first one counts as that); on a false one the seed runs once more with source
+        stepping alone (`.option gminsteps=0`, as the model bench's ring sessions, LR-7), checked the same way, and
+        a false operating point there too fails the bench."""
         name = f"det_s{seed}"
-        figs = self._det_session(seed, band, f_guess_mhz, name, "")
-        bad = false_op((self.folder / name / f"{name}.log").read_text(errors="replace"), self.vdd, 2)
+        try:
+            figs = self._det_session(seed, band, f_guess_mhz, name, "", watch=self._first_op_watch)
+            bad = false_op((self.folder / name / f"{name}.log").read_text(errors="replace"), self.vdd, 2)
+        except spice.Stopped as e:           # the first operating point false: the session stopped there
+            bad = str(e).split("stopped: ", 1)[1]
+        except spice.SimError:               # a session that failed on a false first operating point runs again
+            bad = self._first_op_watch((self.folder / name / f"{name}.log").read_text(errors="replace"))
+            if not bad:
+                raise
         if bad:
             print(f"note: {name}: a false operating point with gmin stepping ({bad}); run again with source "
                   f"stepping", file=sys.stderr)

@@ -12,7 +12,8 @@ match_det: the detector's two paths under one mismatch seed, ring against replic
 *    (@OFFSETS@ ps), so each injection lands a known time off the ring's own edge; the driver reads the edges.
 *    A closing edge CLOSE_T ring periods after the last read edge (that pulse falls one period before it) ends the
 *    run; the last read injection's figures lie within about 2 T of its edge. The options line below is empty, or
-*    `.option gminsteps=0` when the driver runs a seed again after a false operating point (LR-7).
+*    `.option gminsteps=0` when the driver runs a seed again after a false operating point (LR-7). Only the nodes
+*    read are saved (the same points, about 7 % less processor time: design run build/run/C/exp/v_sav).
 @HEADER@
 @NETLIST@
 .option method=trap klu
@@ -52,6 +53,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
+save @SAVED@
 let tmx = 1 / (50 * @FGUESS@ * 1e6)
 let tst = 2.3e-9 + 7 / (@SLOW@ * @FGUESS@ * 1e6)
 tran $&tmx $&tst 0 $&tmx
@@ -67,6 +69,7 @@ alterparam te1 = @TE1@
 alterparam tinj = 4e-9
 alterparam tloop = 5e-9
 reset
+save @SAVED@
 let tstep_v = t_free / @STEPS@
 let tstop_v = @TE1@ + @NPER@ * tper_v + @OFFSUM@ + @CLOSE@ * t_free + 2e-9
 tran $&tstep_v $&tstop_v 0 $&tstep_v

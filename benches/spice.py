@@ -123,6 +123,7 @@ def missing_kit_cells(text, extra=()):
 # check on loading, which cuts the loading of the kit's binned models about fourfold. signoff gets the same lines
 # from [spice] init in signoff/mdll.toml.
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
+WATCH_POLL_S = 2.0      # how often a watched run's log is read
 
 _FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
@@ -131,26 +132,56 @@ class SimError(RuntimeError):
     pass
 
 
-def run(deck, folder, name="run"):
+class Stopped(SimError):
+    """A run that its caller's watch stopped early (the reason in the message)."""
+
+
+def _run_watched(cmd, folder, fh, env, log, sp, watch):
+    """ngspice with its log read every WATCH_POLL_S while it runs (run's watch); returns the exit code."""
+    p = subprocess.Popen(cmd, cwd=folder, stdout=fh, stderr=subprocess.STDOUT, env=env)
+    try:
+        while watch is not None:
+            try:
+                return p.wait(timeout=WATCH_POLL_S)        # a polling interval, not a limit: the run goes on
+            except subprocess.TimeoutExpired:
+                pass
+            seen = watch(log.read_text(errors="replace"))
+            if seen == "":
+                watch = None
+            elif seen is not None:
+                raise Stopped(f"{sp}: stopped: {seen}")
+        return p.wait()
+    finally:
+        if p.poll() is None:
+            p.kill()
+            p.wait()
+
+
+def run(deck, folder, name="run", watch=None):
     """Run one deck in batch mode in its own folder, one thread; return {name: value} of 'name = value' lines.
 
     A non-zero exit, an ngspice error line or a failed measure raises SimError: a run that failed is never
-    read as figures."""
+    read as figures. watch (optional) is called with the log's text while ngspice runs: None to go on watching,
+    "" when it has seen what it wanted (no more calls), or a reason, which stops the run at once and raises
+    Stopped with that reason."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     sp = folder / f"{name}.sp"
     sp.write_text(deck)
     (folder / ".spiceinit").write_text(SPICEINIT)
     log = folder / f"{name}.log"
+    cmd, env = ["ngspice", "-b", sp.name], {**os.environ, "OMP_NUM_THREADS": "1"}
     with open(log, "w") as fh:
-        r = subprocess.run(["ngspice", "-b", sp.name], cwd=folder, stdout=fh, stderr=subprocess.STDOUT,
-                           env={**os.environ, "OMP_NUM_THREADS": "1"})
+        if watch is None:
+            rc = subprocess.run(cmd, cwd=folder, stdout=fh, stderr=subprocess.STDOUT, env=env).returncode
+        else:
+            rc = _run_watched(cmd, folder, fh, env, log, sp, watch)
     text = log.read_text(errors="replace")
     bad = [l for l in text.splitlines()
            if re.search(r"^\s*(Error|ERROR)\b|measure .* failed|meas.*: failed|no such vector|Timestep too small|"
                         r"doAnalyses: |simulation\(s\) aborted", l)]
-    if r.returncode != 0 or bad:
-        raise SimError(f"ngspice failed in {sp} (exit {r.returncode}): {'; '.join(bad[:5]) or 'see ' + str(log)}")
+    if rc != 0 or bad:
+        raise SimError(f"ngspice failed in {sp} (exit {rc}): {'; '.join(bad[:5]) or 'see ' + str(log)}")
     figs = {}
     for line in text.splitlines():
         m = _FIGURE.match(line)

@@ -1483,3 +1483,26 @@ Each failure met while designing: what failed, its cause, its fix, and the run t
 - Fix: the slip moved to the ring level (analog/ring.spice: the three delay cells' p2 port on band bit p1), which
   the drawn cells' LVS can't see: band 4 code 8 at 361.00 MHz under band 3's 672.77, "band order broken" (95 s,
   patched clone); the clean tree passed (144 s).
+
+## The match bench's processor time: no cut of 30 % keeps its figures
+- Failed: the aim was at least 30 % less processor time with each seed's path offset within +-0.5 ps, spe_worst_ps
+  within +-1 ps and the bandwidths within +-2 %. Every change that cut more than 7 % moved the figures past that, on
+  seed 0 at tt (design runs build/run/C/exp, against build/run/C/base/build/run/C/before_tt):
+  - one transient per seed (the ring's period read in the first reference cycle, the reference's later edges set
+    by `alter @vrefin[pwl]` at a pause, one operating point, no free run and no reset; about 26 of a session's 100
+    processor seconds, estimate from the profile below): path offset +1.72 ps (seed 0), +2.82 (11), -1.05 (14);
+  - the free run ended at the first pause after fb's sixth crossing (`stop when time > t`, then resume): f_free
+    +0.0022 MHz, path offset +0.68 ps, spe read directly -1.76 ps (83.0 processor seconds);
+  - 30, 45 or 55 steps a period in the injected run (50 now): path offset +6.33, +1.23, +0.20 ps; G -0.057 at 55;
+  - `.option bypass=1`: 24 % less (79.5 against 105.2 seconds), f_free +2.97 MHz, G +0.053, t_ov -1.1 ps;
+  - an earlier first edge (te1 2.5 ns, not 6) cut 1 %: the quiet lead-in costs little.
+- Cause: the figures are read from 50 steps a ring period, and any change of the time points, even the 3 fs in T
+  that a pause makes, moves a seed's path offset by 0.2 to 3 ps: the bench's numerical floor lies above the
+  +-0.5 ps it is held to. A session's processor time (seed 0, tt, build/run/C/exp/prof, `rusage`): loading and
+  expanding the netlist 10 s, the free run 23 s (its operating point about 7 s), the reset 3 s, the injected run
+  about 65 s (its operating point about 7 s).
+- Fix (bench): only changes that leave every time point as it was: the session saves only the nodes it reads
+  (the same data file, 7 % less: 97.8 against 105.2 processor seconds, build/run/C/exp/v_sav, v_orig), and a false
+  first operating point stops its session as soon as ngspice prints it (the rerun with source stepping no longer
+  waits behind a whole session). Not fixed: a cut of 30 % needs a wider tolerance on the path offset (the one
+  transient per seed above) or fewer figures.

@@ -209,3 +209,31 @@ def test_false_op_fails_when_it_cannot_check():
         mb.false_op(_OP_LOG.format(refp="0.374"), 1.71, 2)      # one operating point printed, two expected
     with pytest.raises(ValueError):
         mb.false_op("no table here", 1.71, 1)
+
+
+def test_watched_run_stops_on_a_false_first_operating_point(tmp_path, monkeypatch):
+    """spice's watched run: a log whose first operating point has a node at -6.4 V stops the run at once (Stopped),
+    and a true one lets it finish."""
+    import spice
+    import subprocess
+    import time
+    monkeypatch.setattr(spice, "WATCH_POLL_S", 0.05)
+    table = ("Initial Transient Solution\n--------------------------\n\nNode                                   Voltage\n"
+             "----                                   -------\nvdd                                       1.8\n"
+             "ref_p                                  {v}\nv1#branch                            -0.001\n\n")
+    c = mb.Corner.__new__(mb.Corner)
+    c.vdd = 1.8
+
+    def go(v, name):
+        script = f"import sys, time\nsys.stdout.write({table.format(v=v)!r})\nsys.stdout.flush()\ntime.sleep(0.5)\n"
+        log = tmp_path / f"{name}.log"
+        t0 = time.monotonic()
+        with open(log, "w") as fh:
+            try:
+                return spice._run_watched([sys.executable, "-c", script], tmp_path, fh, None, log, name,
+                                          c._first_op_watch), time.monotonic() - t0
+            except subprocess.TimeoutExpired:
+                raise AssertionError("the poll must not end the run")
+    assert go(0.37, "true")[0] == 0
+    with pytest.raises(spice.Stopped, match="ref_p at -6.4"):
+        go(-6.4, "false")

@@ -28,10 +28,10 @@ XMR2 out_p grn csr VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.
 * neither the pair's gate-drain capacitance nor its floating source node csr. Each a transmission gate (nfet at
 * sel_p, pfet at selpg) and a pull-down at selpg. Sizes from the mux bench's fb path and the ring's band 7 code 119
 * and band overlap at ss (the drawn cell needs the kit's lvt implant on the four switch nfets).
-XTGNp ref_p sel_p grp VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16   $ lvt: at the pair's crossing (about 1.15 V, source high) a standard nfet sits at its body-raised threshold and adds junction more than current; the lvt conducts there: ring at ss, band 7 code 119 1000.7 -> 1014.1 MHz with the same overlap (nfet 1 um, pfet 2 um, both nf = 2; ring probe build/M1/rp)
-XTGPp ref_p selpg grp VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16       $ the pfet carries the upper level; 2 um because the ring's band overlap (band 0 code 119 less band 1 code 8, ss) falls with its load: 13.8 / 12.2 / 10.8 MHz at 2 / 2.5 / 3 um for 1014 / 1018 / 1019 MHz at band 7 code 119; nf = 2, ref/fb on the shared strip: half the junction there
-XTGNn ref_n sel_p grn VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16   $ as XTGNp
-XTGPn ref_n selpg grn VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16       $ as XTGPp
+XTGNp ref_p sel_p grp VSS sky130_fd_pr__nfet_01v8_lvt w=0.9 l=0.15 nf=2 ad=0.1305 as=0.261 pd=1.48 ps=2.96   $ 0.9 um, the fb one's 1 um less a tenth: mux_skew's band 7 trim (the window load, below). lvt: at the pair's crossing (about 1.15 V, source high) a standard nfet sits at its body-raised threshold and adds junction more than current; the lvt conducts there: ring at ss, band 7 code 119 1000.7 -> 1014.1 MHz with the same overlap (nfet 1 um, pfet 2 um, both nf = 2; ring probe build/M1/rp)
+XTGPp ref_p selpg grp VDD sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 nf=2 ad=0.261 as=0.522 pd=2.38 ps=4.76       $ 1.8 um, the fb one's 2 um less a tenth (as XTGNp). The pfet carries the upper level; 2 um because the ring's band overlap (band 0 code 119 less band 1 code 8, ss) falls with its load: 13.8 / 12.2 / 10.8 MHz at 2 / 2.5 / 3 um for 1014 / 1018 / 1019 MHz at band 7 code 119; nf = 2, ref/fb on the shared strip: half the junction there
+XTGNn ref_n sel_p grn VSS sky130_fd_pr__nfet_01v8_lvt w=0.9 l=0.15 nf=2 ad=0.1305 as=0.261 pd=1.48 ps=2.96   $ as XTGNp
+XTGPn ref_n selpg grn VDD sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 nf=2 ad=0.261 as=0.522 pd=2.38 ps=4.76       $ as XTGPp
 XPDp grp selpg VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ idle: holds the gate low; weak, so the gate falls over about 0.3 ns (estimate) after the window
 XPDn grn selpg VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ as XPDp
 XISG sel_p selpg VDD VSS injmux_invg
@@ -41,10 +41,10 @@ XISG sel_p selpg VDD VSS injmux_invg
 * either path has one switch's delay and an idle pair whose gates sit low. With the ref switches alone the ref path
 * was 89 / 45 ps slower than fb at band 0 code 8 / band 7 code 119 (mux bench, tt, schematic). At start-up with
 * both selects low the fb switches are on (sel_p low) and the fallback select passes fb.
-XTGNfp fb_p VDD gfp VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16  $ = XTGNp (fb on the shared strip)
-XTGPfp fb_p VSS gfp VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16      $ = XTGPp
-XTGNfn fb_n VDD gfn VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16  $ = XTGNn
-XTGPfn fb_n VSS gfn VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16      $ = XTGPn
+XTGNfp fb_p VDD gfp VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16  $ XTGNp's size before its mux_skew trim (1 um; fb on the shared strip)
+XTGPfp fb_p VSS gfp VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16      $ XTGPp's size before its trim (2 um)
+XTGNfn fb_n VDD gfn VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16  $ as XTGNfp
+XTGPfn fb_n VSS gfn VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16      $ as XTGPfp
 XPDfp gfp VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ = XPDp, on while ref passes
 XPDfn gfn VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ = XPDn
 * select switches: the whole tail goes through one of them; W = 24 (as the first cut's 4x dcell's widest leg switch):
@@ -60,6 +60,23 @@ XMSR csr sel_p ct VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.
 XISP sel_p selpb VDD VSS injmux_inv
 XMSF2 csf selpb ct VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58      $ fallback: 90 uA at band 0 with 13 mV (estimate); 1/8 of XMSF
 XMSR2 csr sel_p ct VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58      $ twin of XMSF2 on the ref side, on with sel_p: both sides switch 27 um
+* ref path's window load and trim (mux_skew): while ref passes, the idle fb pair's gates still follow fb (its switches
+* stay on: design failures, the fb gate switches cut the ring's fb pair from fb) and its two devices conduct between
+* out_p and out_n through their shared floating source csf at each crossing, a transient equaliser that the fb path
+* (idle ref pair, gates held low, LR-1) does not have: the ref path was 10.5 / 4.4 ps faster at band 0 code 8 / band 7
+* code 119 drawn at tt (7.3 / 3.7 ps on the schematic). Two parts take it back in the window only: a small load on each
+* output through a pfet at selpg (its own junction and channel, the capacitor node's wire and a minimum pfet as MOS
+* capacitor), whose delay grows with the stage's (5 to 6 times more at band 0 than at band 7), and the ref gate
+* switches at 0.9 of the fb ones, whose RC adds most at band 7. Drawn: mux.skew_ps 2.65 ps at tt (band 0 -2.65 / -1.42,
+* band 7 -1.04 / -1.21 ps, design run build/run/X/d4_mux_tt); the fb path pays the switch's drain junction and 0.55 fF
+* of wire on each output (3.4 / 0.9 ps at band 0 / 7). Sized on the drawn cell: the schematic alone reads -4.18 /
+* -1.28 ps at tt (build/run/X/v14_tt), the drawn cell's band 0 taking about twice the schematic's shift from the same
+* devices. Attempts (split sources, a holder on csf, the idle ref gates on fb, an nfet switch and larger capacitors):
+* design failures, injmux: mux_skew, the idle fb pair's equaliser.
+XCSp out_p selpg xcp VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ on while ref passes (selpg low); a pfet conducts at the crossing; W = 1: at 2 um (and a 1.3 / 0.5 capacitor) band 0 overshot to +6.3 ps drawn (build/run/X/d2_mux_tt)
+XCSn out_n selpg xcn VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ as XCSp
+XCCp VDD xcp VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum MOS capacitor to VDD (0.5 / 0.5: band 0 +4.0 ps drawn, build/run/X/d3_mux_tt): the switch's node gets a gate of its own to land on
+XCCn VDD xcn VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ as XCCp
 * cross-coupled latch: regenerates the edge and pulls the high side to VDD; L minimum because a pfet at L = 0.3
 * loses 45 % of the top frequency (sweep: 1.27 GHz -> 0.68 GHz at band 7). W = 8 (was 4) for the drawn cells' top
 * band: on the extracted ring at ss, band 7, ideal I_vc 6 / 11.5 / 14.4 uA, W = 2 / 4 / 6 / 8 / 12 gave 627 / 658 /

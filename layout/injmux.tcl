@@ -21,8 +21,13 @@
 # met1 rails on the rings' bottom edges to a VSS spine (rows 1-5) and a VDD spine (rows 6-8) at the right edge.
 
 # gate switch and select inverter widths, as in analog/injmux.spice (a change there is one line here)
-set W_TGN 0.5     ;# XTGNp XTGNn XTGNfp XTGNfn (lvt nfet, L=0.15): a finger of nf = 2, 1 um in all
-set W_TGP 1.0     ;# XTGPp XTGPn XTGPfp XTGPfn (pfet, L=0.15): a finger of nf = 2, 2 um in all
+set W_TGN 0.5     ;# XTGNfp XTGNfn (lvt nfet, L=0.15): a finger of nf = 2, 1 um in all
+set W_TGP 1.0     ;# XTGPfp XTGPfn (pfet, L=0.15): a finger of nf = 2, 2 um in all
+set W_TGNr 0.45   ;# XTGNp XTGNn: 0.9 um in all (the ref path's window trim, analog/injmux.spice)
+set W_TGPr 0.9    ;# XTGPp XTGPn: 1.8 um in all
+set W_CS 1.0      ;# XCSp XCSn (pfet, L=0.15, one finger): the window load's switches
+set W_CC 0.42     ;# XCCp XCCn (pfet, L=0.5, one finger): the window load's MOS capacitors
+set L_CC 0.15     ;# its length
 set W_ISGN 3.0    ;# injmux_invg nfet (one finger)
 set W_ISGP 3.0    ;# injmux_invg pfet, a finger: nf = 2 (6 um), so row 6 stays as low as the nfet row
 
@@ -290,18 +295,18 @@ set xPDb [expr {4*$xq + [sp 0.15 1 0.5 1 $gT]}]
 set xTGb [expr {$xPDb + [sp 0.5 1 0.15 2 $gT]}]
 set xPDa [expr {$xTGb + [sp 0.15 2 0.5 1 $gT]}]
 set xTGa [expr {$xPDa + [sp 0.5 1 0.15 2 $gT]}]
-foreach s {-1 1} side {r f} {
-  dev XTGN${side}n nfet_lvt $W_TGN 0.15 2 [expr {$s*$xTGa}] $y5 $LI
+foreach s {-1 1} side {r f} wn [list $W_TGNr $W_TGN] {
+  dev XTGN${side}n nfet_lvt $wn 0.15 2 [expr {$s*$xTGa}] $y5 $LI
   dev XPD${side}n  nfet 0.42 0.5 1 [expr {$s*$xPDa}] $y5 $LI
-  dev XTGN${side}p nfet_lvt $W_TGN 0.15 2 [expr {$s*$xTGb}] $y5 $LI
+  dev XTGN${side}p nfet_lvt $wn 0.15 2 [expr {$s*$xTGb}] $y5 $LI
   dev XPD${side}p  nfet 0.42 0.5 1 [expr {$s*$xPDb}] $y5 $LI
 }
 
 # ================= row 6: the gate switches' pfets above their nfets, the select inverter's pfet =================
 dev ISGp pfet $W_ISGP 0.15 2 0 $y6
-foreach s {-1 1} side {r f} {
-  dev XTGP${side}n pfet $W_TGP 0.15 2 [expr {$s*$xTGa}] $y6 $LI
-  dev XTGP${side}p pfet $W_TGP 0.15 2 [expr {$s*$xTGb}] $y6 $LI
+foreach s {-1 1} side {r f} wp [list $W_TGPr $W_TGP] {
+  dev XTGP${side}n pfet $wp 0.15 2 [expr {$s*$xTGa}] $y6 $LI
+  dev XTGP${side}p pfet $wp 0.15 2 [expr {$s*$xTGb}] $y6 $LI
 }
 
 # ---- row 5/6 wiring of the gate switches, one side the other's mirror image ----
@@ -314,7 +319,8 @@ foreach s {-1 1} side {r f} {
   set yTGN [expr {$s < 0 ? $yU : $yL}]; set yPD [expr {$s < 0 ? $yL : $yU}]; set yTGP $yPD
   foreach st {n p} {
     set n XTGN${side}$st; set p XTGP${side}$st; set pd XPD${side}$st
-    set yvp [expr {[lo $p]+0.3}]; set ygp [expr {[hi $p]-0.3}]
+    set off [expr {$s < 0 ? 0.2 : 0.3}]                     ;# the ref pfets are 0.9 um a finger: contacts 0.5 apart
+    set yvp [expr {[lo $p]+$off}]; set ygp [expr {[hi $p]-$off}]
     # input (ref_x / fb_x) on the middle column (the shared strip), the pair's gate on the two outer ones (li
     # stripes, contacts where the wires land): the input by met3 from the nfet up to the pfet, the gate's two
     # columns by met2 beside it, joined over the pfet's input via (met3 keeps the input off the gate net's met2)
@@ -480,6 +486,29 @@ foreach s {-1 1} {
 v2 -2.0 $yBp; v2 -2.0 $yo8; w3 -2.0 $yBp $yo8
 v2 2.0 $yBn; v2 2.0 $yo8; w3 2.0 $yBn $yo8
 
+# ---- window load (XCSp/XCCp on out_p at the left end, XCSn/XCCn on out_n at the right end, mirror images): the
+# switch in row 8 beyond the last slice load, on the end of its out track (inner column), the MOS capacitor under it
+# in row 7 (sources, drains and well at VDD; gate on the switch's outer column by met2); the switch's gate (selpg)
+# by a met1 jog outward and met3 down to the selpg track, which runs on to the right end
+set xC [expr {$xs(S2b) + [sp 0.15 2 0.5 1 0.4]}]   ;# the wider of the two (the capacitor)
+foreach s {-1 1} h {p n} {
+  set sw XCS$h; set cc XCC$h
+  set ii [expr {$s < 0 ? 1 : 0}]; set io [expr {1-$ii}]
+  dev $sw pfet $W_CS 0.15 1 [expr {$s*$xC}] $y8 $LI
+  dev $cc pfet $W_CC $L_CC 1 [expr {$s*$xC}] $y7
+  tieL $cc; tieR $cc
+  lv1 [col $sw $ii] [expr {[hi $sw]-0.2}]                                             ;# out_p / out_n: up to the track
+  rect m2 [expr {[col $sw $ii]-0.13}] [expr {[hi $sw]-0.2}] [expr {[col $sw $ii]+0.13}] $yo8
+  h2 [col $sw $ii] [expr {$s < 0 ? [col XMPL2bp 0]-0.1 : [col XMPL2bn 2]+0.1}] $yo8
+  set ycc [padT $cc]
+  lv1 [col $sw $io] [expr {[lo $sw]+0.25}]; w2 [col $sw $io] $ycc [expr {[lo $sw]+0.25}]
+  h2 [col $sw $io] [cx $cc] $ycc; v1h [cx $cc] $ycc                                   ;# xcp / xcn
+  set xg [expr {[cx $sw] + $s*([hwof 0.15 1] - 0.18 + 0.4)}]
+  h1 [cx $sw] $xg [padT $sw]; v1h $xg [padT $sw]; v2 $xg [padT $sw]; w3 $xg $yL [padT $sw]; v2 $xg $yL
+  set xgC($s) $xg
+}
+h2 1.2 $xgC(1) $yL                                                                    ;# selpg on to the right end
+
 # ================= supplies: ring rails to the spines, one n-well over rows 6 to 8 =================
 set xmin(1) [expr {-[gv XMT2 6]+0.29}]
 set xmin(2) [expr {-$xT-[gv XMT1 6]+0.29}]
@@ -487,7 +516,7 @@ set xmin(3) [expr {-$xT-[gv XMS1 6]+0.29}]
 set xmin(4) [expr {-$xS-[gv XMSR 6]+0.29}]
 set xmin(5) [expr {-$xTGa-[hwof 0.15 2]+0.29}]
 set xmin(6) $xmin(5)
-set xmin(7) [expr {-$xs(S2b)-[hwof 0.15 2]+0.29}]
+set xmin(7) [expr {-$xC-[hwof 0.5 1]+0.29}]
 set xmin(8) $xmin(7)
 foreach r {1 2 3 4 5 6 7 8} { h1 $xmin($r) [expr {$XR+0.2}] [set y$r] }
 rect m1 [expr {$XR-0.2}] [expr {$y1-0.115}] [expr {$XR+0.2}] [expr {$y5+0.115}]      ;# VSS spine

@@ -1483,3 +1483,43 @@ Each failure met while designing: what failed, its cause, its fix, and the run t
 - Fix: the slip moved to the ring level (analog/ring.spice: the three delay cells' p2 port on band bit p1), which
   the drawn cells' LVS can't see: band 4 code 8 at 361.00 MHz under band 3's 672.77, "band order broken" (95 s,
   patched clone); the clean tree passed (144 s).
+
+# Injmux: mux_skew, the idle fb pair's equaliser
+
+## The ref path faster by 10.5 ps (drawn, tt, band 0 code 8): attempts on the idle pair and on the ref path
+- Failed: mux.skew_ps 10.52 / 11.28 / 9.55 ps at tt / ss / ff on the drawn injmux against 3, ref the faster path
+  (band 0 code 8 rising / falling -10.52 / -9.45 ps, band 7 code 119 -4.24 / -4.44 ps at tt: `signoff sim
+  signoff/ringcells.toml mux --corner tt`, design run build/run/X/base_ext_tt); 7.29 / 8.89 / 5.53 ps on the schematic
+  (band 0 -7.28 ps, band 7 -3.70 ps at tt; build/run/X/base_sch_tt, _ss, _ff).
+- Cause (read from the runs below): while ref passes, the idle fb pair's gates follow fb (its switches stay on) and
+  its two devices both conduct at the input crossing, between the falling output and the rising one through their
+  shared floating source csf: a transient equaliser that speeds the ref path. The fb path's idle pair (the ref pair,
+  gates held low, LR-1) has none. The ref gates following ref as the fb ones do (a diagnosis only, LR-1 forbids it)
+  gives 0.29 ps, and the fb path itself 7.0 ps faster (build/run/X/v1_tt).
+- Attempts, each the mux bench's deck on the schematic at tt with one change (scripts build/run/X/runvar.py, the
+  variants build/run/X/var/, one folder a run; band 0 / band 7 skew, rising):
+  - csf and csr each split in two (each device its own source node and half of each select switch): -3.56 / -1.74
+    ps, but the fb path 4.2 / 1.2 ps slower (source degeneration), the ring slower (v2_tt).
+  - csf and csr held to VDD while idle by a pfet 0.42 / 1 (gates selpg / sel_p): +3.76 / -2.83 ps; a fixed current
+    against a tail that grows 4 to 5 times from band 0 to 7 over-corrects band 0 and under-corrects band 7 (v3L1_tt).
+  - the idle ref pair's gates on fb (not ref) through a second transmission gate while fb passes, the two idle pairs
+    alike: the fb node then drives two pairs, the fb path 137 / 24 ps slower (v4_tt, _ss, _ff): the ring much slower.
+  - the ref pair at W = 6: -20.3 / -7.1 ps (the ref input's RC falls with its gate; v5w6_tt).
+  - a MOS capacitor on each output through an nfet at sel_p: 0.42 um switch, 4 fF: -5.5 / -3.0 ps (v6c1.0_tt); 1 um
+    switch, 17 fF: -0.7 / -1.4 ps (v6s1c4_tt), and 1 um lvt: +0.9 / -0.9 ps with the fb path 1.4 / 0.5 ps slower
+    (v12lvt_tt); the same at 21 fF on the schematic 2.47 / 2.78 / 2.62 ps at tt / ss / ff (v13s1c5_*). Drawn at the
+    left end of row 5 (commit of this work's first draw, not kept): DRC and LVS clean, but the output buses taken
+    there added 4.4 / 4.8 fF of wire to out_p / out_n, the fb path 26 / 6 ps slower at band 0 / 7, and band 0
+    overshot: +6.56 / +8.14 ps, band 7 -0.72 / -0.87 ps (design run build/run/X/d1_mux_tt).
+  - the capacitor through a pfet at selpg instead: 5 to 6 times more at band 0 than at band 7 (v9s1c2_tt, v10_tt,
+    v11_tt, vA_tt); the ref gate switches narrower: mostly band 7 (half width +2.9 / +15.5 ps, vB_tt). Together
+    (pfet switch 2 um, capacitor 1.3 / 0.5, ref switches 0.9 / 1.8 um) 1.56 / 3.31 / 1.49 ps at tt / ss / ff on the
+    schematic (vC_*). Drawn at the ends of the row-8 out tracks (0.55 fF more on each output): +6.30 / +7.62 ps at
+    band 0, +0.36 / +0.20 at band 7, fb path +5.4 / +1.4 ps (d2_mux_tt); capacitor 0.5 / 0.5: +4.01 / +5.31 and
+    +0.04 / -0.12 ps (d3_mux_tt). The drawn cell's band 0 takes about twice the schematic's shift from the same
+    devices (the switch's own junction and channel and the capacitor node's 1.3 fF of wire).
+- Fix: the pfet switch at 1 um and its capacitor the minimum pfet (0.42 / 0.15), the ref gate switches at 0.9 / 1.8
+  um (the fb ones stay at 1 / 2 um, always on): drawn mux.skew_ps 2.65 ps at tt (band 0 -2.65 / -1.42, band 7 -1.04 /
+  -1.21 ps; build/run/X/d4_mux_tt, 4.9 minutes); the fb path 3.4 / 0.9 ps slower at band 0 / 7 than before (the
+  switch's drain junction and 0.55 fF more wire on each output). The schematic alone reads 4.18 ps at tt (band 0;
+  build/run/X/v14_tt): the sizes are the drawn cell's.

@@ -1522,4 +1522,7 @@ Each failure met while designing: what failed, its cause, its fix, and the run t
   um (the fb ones stay at 1 / 2 um, always on): drawn mux.skew_ps 2.65 ps at tt (band 0 -2.65 / -1.42, band 7 -1.04 /
   -1.21 ps; build/run/X/d4_mux_tt, 4.9 minutes); the fb path 3.4 / 0.9 ps slower at band 0 / 7 than before (the
   switch's drain junction and 0.55 fF more wire on each output). The schematic alone reads 4.18 ps at tt (band 0;
-  build/run/X/v14_tt): the sizes are the drawn cell's.
+  build/run/X/v14_tt): the sizes are the drawn cell's. At ss 0.66 ps (band 0 -0.66 / +0.61, band 7 -0.36 / -0.64;
+  d4_mux_ss, 5.0 minutes); at ff 3.84 ps, still missed (band 0 -3.84 / -2.53, band 7 -1.27 / -1.33; d4_mux_ff, 5.6
+  minutes): band 0 wants about 1.5 ps more at ff with ss's +0.61 ps to spare. Open: the window load a little larger
+  (estimate from d3 against d4: about 0.75 ps a fF at band 0 drawn, e.g. the capacitor 0.55 / 0.5), not run.

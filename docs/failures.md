@@ -1526,3 +1526,7 @@ Each failure met while designing: what failed, its cause, its fix, and the run t
   d4_mux_ss, 5.0 minutes); at ff 3.84 ps, still missed (band 0 -3.84 / -2.53, band 7 -1.27 / -1.33; d4_mux_ff, 5.6
   minutes): band 0 wants about 1.5 ps more at ff with ss's +0.61 ps to spare. Open: the window load a little larger
   (estimate from d3 against d4: about 0.75 ps a fF at band 0 drawn, e.g. the capacitor 0.55 / 0.5), not run.
+- The ring at ss (`signoff sim signoff/mdll.toml ring --corner ss`, drawn injmux and dcell): fmax 913.49 MHz, fmin
+  313.81, overlap 46.15 MHz, loop_range 3.741 % (build/run/X/d4_ring_ss, 4.9 minutes); the same tree with the injmux
+  of commit 08cf5a9: 916.69 / 314.75 / 46.38 MHz, 3.745 % (build/run/X/base_ring_ss, 3.8 minutes). The window load
+  costs the ring 0.35 % at its top; loop_range was missed before and stays missed.

@@ -65,18 +65,19 @@ XMSR2 csr sel_p ct VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.5
 * out_p and out_n through their shared floating source csf at each crossing, a transient equaliser that the fb path
 * (idle ref pair, gates held low, LR-1) does not have: the ref path was 10.5 / 4.4 ps faster at band 0 code 8 / band 7
 * code 119 drawn at tt (7.3 / 3.7 ps on the schematic). Two parts take it back in the window only: a small load on each
-* output through a pfet at selpg (its own junction and channel, the capacitor node's wire and a minimum pfet as MOS
-* capacitor), whose delay grows with the stage's (5 to 6 times more at band 0 than at band 7), and the ref gate
-* switches at 0.9 of the fb ones, whose RC adds most at band 7. Drawn: mux.skew_ps 2.65 ps at tt (band 0 -2.65 / -1.42,
-* band 7 -1.04 / -1.21 ps, design run build/run/X/d4_mux_tt); the fb path pays the switch's drain junction and 0.55 fF
+* output through a pfet at selpg (its own junction and channel, the capacitor node's wire and a pfet MOS capacitor
+* of 0.7 / 0.5), whose delay grows with the stage's (5 to 6 times more at band 0 than at band 7), and the ref gate
+* switches at 0.9 of the fb ones, whose RC adds most at band 7. Drawn: mux.skew_ps 1.24 / 2.54 / 2.66 ps at tt / ss /
+* ff (band 0 -1.24 / -0.01, +1.26 / +2.54, -2.66 / -1.35 ps; design runs build/run/X/e1_mux_tt, _ss, _ff); with the
+* minimum capacitor (0.42 / 0.15) 2.65 / 0.66 / 3.84 ps (d4_mux_*). The fb path pays the switch's drain junction and 0.55 fF
 * of wire on each output (3.4 / 0.9 ps at band 0 / 7). Sized on the drawn cell: the schematic alone reads -4.18 /
 * -1.28 ps at tt (build/run/X/v14_tt), the drawn cell's band 0 taking about twice the schematic's shift from the same
 * devices. Attempts (split sources, a holder on csf, the idle ref gates on fb, an nfet switch and larger capacitors):
 * design failures, injmux: mux_skew, the idle fb pair's equaliser.
 XCSp out_p selpg xcp VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ on while ref passes (selpg low); a pfet conducts at the crossing; W = 1: at 2 um (and a 1.3 / 0.5 capacitor) band 0 overshot to +6.3 ps drawn (build/run/X/d2_mux_tt)
 XCSn out_n selpg xcn VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ as XCSp
-XCCp VDD xcp VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum MOS capacitor to VDD (0.5 / 0.5: band 0 +4.0 ps drawn, build/run/X/d3_mux_tt): the switch's node gets a gate of its own to land on
-XCCn VDD xcn VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ as XCCp
+XCCp VDD xcp VDD VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.5 ad=0.203 as=0.203 pd=1.98 ps=1.98   $ MOS capacitor to VDD; 0.7 / 0.5: the minimum (0.42 / 0.15) left band 0 at -3.84 ps at ff (d4_mux_ff), 1.3 -> 0.5 um at L = 0.5 moved band 0 by 2.3 ps at tt (d2, d3), about 1.5 ps wanted
+XCCn VDD xcn VDD VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.5 ad=0.203 as=0.203 pd=1.98 ps=1.98   $ as XCCp
 * cross-coupled latch: regenerates the edge and pulls the high side to VDD; L minimum because a pfet at L = 0.3
 * loses 45 % of the top frequency (sweep: 1.27 GHz -> 0.68 GHz at band 7). W = 8 (was 4) for the drawn cells' top
 * band: on the extracted ring at ss, band 7, ideal I_vc 6 / 11.5 / 14.4 uA, W = 2 / 4 / 6 / 8 / 12 gave 627 / 658 /

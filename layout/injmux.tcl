@@ -26,8 +26,8 @@ set W_TGP 1.0     ;# XTGPfp XTGPfn (pfet, L=0.15): a finger of nf = 2, 2 um in a
 set W_TGNr 0.45   ;# XTGNp XTGNn: 0.9 um in all (the ref path's window trim, analog/injmux.spice)
 set W_TGPr 0.9    ;# XTGPp XTGPn: 1.8 um in all
 set W_CS 1.0      ;# XCSp XCSn (pfet, L=0.15, one finger): the window load's switches
-set W_CC 0.42     ;# XCCp XCCn (pfet, L=0.5, one finger): the window load's MOS capacitors
-set L_CC 0.15     ;# its length
+set W_CC 0.7      ;# XCCp XCCn (pfet, one finger): the window load's MOS capacitors
+set L_CC 0.5      ;# its length
 set W_ISGN 3.0    ;# injmux_invg nfet (one finger)
 set W_ISGP 3.0    ;# injmux_invg pfet, a finger: nf = 2 (6 um), so row 6 stays as low as the nfet row
 

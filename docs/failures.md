@@ -1524,8 +1524,15 @@ Each failure met while designing: what failed, its cause, its fix, and the run t
   switch's drain junction and 0.55 fF more wire on each output). The schematic alone reads 4.18 ps at tt (band 0;
   build/run/X/v14_tt): the sizes are the drawn cell's. At ss 0.66 ps (band 0 -0.66 / +0.61, band 7 -0.36 / -0.64;
   d4_mux_ss, 5.0 minutes); at ff 3.84 ps, still missed (band 0 -3.84 / -2.53, band 7 -1.27 / -1.33; d4_mux_ff, 5.6
-  minutes): band 0 wants about 1.5 ps more at ff with ss's +0.61 ps to spare. Open: the window load a little larger
-  (estimate from d3 against d4: about 0.75 ps a fF at band 0 drawn, e.g. the capacitor 0.55 / 0.5), not run.
+  minutes): band 0 wanted about 1.5 ps more at ff with ss's +0.61 ps to spare.
+- Fix, final: the capacitor at 0.7 / 0.5 (switch and ref gate switches unchanged). Sized from d2 against d3 (1.3 ->
+  0.5 um at L = 0.5 behind the 2 um switch: 2.29 ps at band 0, tt) and from the base-to-d4 shift taking 0.72 / 1.35
+  times tt's at ff / ss, which leaves a window of about +1.2 to +1.8 ps at tt. Drawn, DRC, LVS and PEX clean (`signoff
+  run signoff/ringcells.toml --only drc,lvs,pex -v`): mux.skew_ps 1.24 / 2.54 / 2.66 ps at tt / ss / ff (band 0 -1.24
+  / -0.01, +1.26 / +2.54, -2.66 / -1.35 ps; band 7 -0.85 / -1.02, -0.14 / -0.42, -1.09 / -1.15 ps; design runs
+  build/run/X/e1_mux_tt, e1_mux_ss, e1_mux_ff, 4.0 / 4.2 / 4.9 minutes). Band 0 moved +1.40 / +1.92 / +1.18 ps at tt
+  / ss / ff; the fb path's delays are unchanged (dfb0r 685.58 against 685.59 ps at tt): the capacitor is behind a
+  switch that is off while fb passes. Margins 0.46 ps at ss (band 0 falling) and 0.34 ps at ff (band 0 rising).
 - The ring at ss (`signoff sim signoff/mdll.toml ring --corner ss`, drawn injmux and dcell): fmax 913.49 MHz, fmin
   313.81, overlap 46.15 MHz, loop_range 3.741 % (build/run/X/d4_ring_ss, 4.9 minutes); the same tree with the injmux
   of commit 08cf5a9: 916.69 / 314.75 / 46.38 MHz, 3.745 % (build/run/X/base_ring_ss, 3.8 minutes). The window load

@@ -1537,3 +1537,5 @@ Each failure met while designing: what failed, its cause, its fix, and the run t
   313.81, overlap 46.15 MHz, loop_range 3.741 % (build/run/X/d4_ring_ss, 4.9 minutes); the same tree with the injmux
   of commit 08cf5a9: 916.69 / 314.75 / 46.38 MHz, 3.745 % (build/run/X/base_ring_ss, 3.8 minutes). The window load
   costs the ring 0.35 % at its top; loop_range was missed before and stays missed.
+- The ring at ss with the 0.7 / 0.5 capacitor: fmax 913.48 MHz, fmin 313.82, overlap 46.13 MHz, loop_range 3.744 %
+  (build/run/X/e1_ring_ss, 4.1 minutes): as d4's; the capacitor is behind the switch, off while fb passes.

@@ -1671,3 +1671,59 @@ Each failure met while designing: what failed, its cause, its fix, and the run t
   first operating point stops its session as soon as ngspice prints it (the rerun with source stepping no longer
   waits behind a whole session). Not fixed: a cut of 30 % needs a wider tolerance on the path offset (the one
   transient per seed above) or fewer figures.
+
+# Injmux: mux_skew, the idle fb pair's equaliser
+
+## The ref path faster by 10.5 ps (drawn, tt, band 0 code 8): attempts on the idle pair and on the ref path
+- Failed: mux.skew_ps 10.52 / 11.28 / 9.55 ps at tt / ss / ff on the drawn injmux against 3, ref the faster path
+  (band 0 code 8 rising / falling -10.52 / -9.45 ps, band 7 code 119 -4.24 / -4.44 ps at tt: `signoff sim
+  signoff/ringcells.toml mux --corner tt`, design run build/run/X/base_ext_tt); 7.29 / 8.89 / 5.53 ps on the schematic
+  (band 0 -7.28 ps, band 7 -3.70 ps at tt; build/run/X/base_sch_tt, _ss, _ff).
+- Cause (read from the runs below): while ref passes, the idle fb pair's gates follow fb (its switches stay on) and
+  its two devices both conduct at the input crossing, between the falling output and the rising one through their
+  shared floating source csf: a transient equaliser that speeds the ref path. The fb path's idle pair (the ref pair,
+  gates held low, LR-1) has none. The ref gates following ref as the fb ones do (a diagnosis only, LR-1 forbids it)
+  gives 0.29 ps, and the fb path itself 7.0 ps faster (build/run/X/v1_tt).
+- Attempts, each the mux bench's deck on the schematic at tt with one change (scripts build/run/X/runvar.py, the
+  variants build/run/X/var/, one folder a run; band 0 / band 7 skew, rising):
+  - csf and csr each split in two (each device its own source node and half of each select switch): -3.56 / -1.74
+    ps, but the fb path 4.2 / 1.2 ps slower (source degeneration), the ring slower (v2_tt).
+  - csf and csr held to VDD while idle by a pfet 0.42 / 1 (gates selpg / sel_p): +3.76 / -2.83 ps; a fixed current
+    against a tail that grows 4 to 5 times from band 0 to 7 over-corrects band 0 and under-corrects band 7 (v3L1_tt).
+  - the idle ref pair's gates on fb (not ref) through a second transmission gate while fb passes, the two idle pairs
+    alike: the fb node then drives two pairs, the fb path 137 / 24 ps slower (v4_tt, _ss, _ff): the ring much slower.
+  - the ref pair at W = 6: -20.3 / -7.1 ps (the ref input's RC falls with its gate; v5w6_tt).
+  - a MOS capacitor on each output through an nfet at sel_p: 0.42 um switch, 4 fF: -5.5 / -3.0 ps (v6c1.0_tt); 1 um
+    switch, 17 fF: -0.7 / -1.4 ps (v6s1c4_tt), and 1 um lvt: +0.9 / -0.9 ps with the fb path 1.4 / 0.5 ps slower
+    (v12lvt_tt); the same at 21 fF on the schematic 2.47 / 2.78 / 2.62 ps at tt / ss / ff (v13s1c5_*). Drawn at the
+    left end of row 5 (commit of this work's first draw, not kept): DRC and LVS clean, but the output buses taken
+    there added 4.4 / 4.8 fF of wire to out_p / out_n, the fb path 26 / 6 ps slower at band 0 / 7, and band 0
+    overshot: +6.56 / +8.14 ps, band 7 -0.72 / -0.87 ps (design run build/run/X/d1_mux_tt).
+  - the capacitor through a pfet at selpg instead: 5 to 6 times more at band 0 than at band 7 (v9s1c2_tt, v10_tt,
+    v11_tt, vA_tt); the ref gate switches narrower: mostly band 7 (half width +2.9 / +15.5 ps, vB_tt). Together
+    (pfet switch 2 um, capacitor 1.3 / 0.5, ref switches 0.9 / 1.8 um) 1.56 / 3.31 / 1.49 ps at tt / ss / ff on the
+    schematic (vC_*). Drawn at the ends of the row-8 out tracks (0.55 fF more on each output): +6.30 / +7.62 ps at
+    band 0, +0.36 / +0.20 at band 7, fb path +5.4 / +1.4 ps (d2_mux_tt); capacitor 0.5 / 0.5: +4.01 / +5.31 and
+    +0.04 / -0.12 ps (d3_mux_tt). The drawn cell's band 0 takes about twice the schematic's shift from the same
+    devices (the switch's own junction and channel and the capacitor node's 1.3 fF of wire).
+- Fix: the pfet switch at 1 um and its capacitor the minimum pfet (0.42 / 0.15), the ref gate switches at 0.9 / 1.8
+  um (the fb ones stay at 1 / 2 um, always on): drawn mux.skew_ps 2.65 ps at tt (band 0 -2.65 / -1.42, band 7 -1.04 /
+  -1.21 ps; build/run/X/d4_mux_tt, 4.9 minutes); the fb path 3.4 / 0.9 ps slower at band 0 / 7 than before (the
+  switch's drain junction and 0.55 fF more wire on each output). The schematic alone reads 4.18 ps at tt (band 0;
+  build/run/X/v14_tt): the sizes are the drawn cell's. At ss 0.66 ps (band 0 -0.66 / +0.61, band 7 -0.36 / -0.64;
+  d4_mux_ss, 5.0 minutes); at ff 3.84 ps, still missed (band 0 -3.84 / -2.53, band 7 -1.27 / -1.33; d4_mux_ff, 5.6
+  minutes): band 0 wanted about 1.5 ps more at ff with ss's +0.61 ps to spare.
+- Fix, final: the capacitor at 0.7 / 0.5 (switch and ref gate switches unchanged). Sized from d2 against d3 (1.3 ->
+  0.5 um at L = 0.5 behind the 2 um switch: 2.29 ps at band 0, tt) and from the base-to-d4 shift taking 0.72 / 1.35
+  times tt's at ff / ss, which leaves a window of about +1.2 to +1.8 ps at tt. Drawn, DRC, LVS and PEX clean (`signoff
+  run signoff/ringcells.toml --only drc,lvs,pex -v`): mux.skew_ps 1.24 / 2.54 / 2.66 ps at tt / ss / ff (band 0 -1.24
+  / -0.01, +1.26 / +2.54, -2.66 / -1.35 ps; band 7 -0.85 / -1.02, -0.14 / -0.42, -1.09 / -1.15 ps; design runs
+  build/run/X/e1_mux_tt, e1_mux_ss, e1_mux_ff, 4.0 / 4.2 / 4.9 minutes). Band 0 moved +1.40 / +1.92 / +1.18 ps at tt
+  / ss / ff; the fb path's delays are unchanged (dfb0r 685.58 against 685.59 ps at tt): the capacitor is behind a
+  switch that is off while fb passes. Margins 0.46 ps at ss (band 0 falling) and 0.34 ps at ff (band 0 rising).
+- The ring at ss (`signoff sim signoff/mdll.toml ring --corner ss`, drawn injmux and dcell): fmax 913.49 MHz, fmin
+  313.81, overlap 46.15 MHz, loop_range 3.741 % (build/run/X/d4_ring_ss, 4.9 minutes); the same tree with the injmux
+  of commit 08cf5a9: 916.69 / 314.75 / 46.38 MHz, 3.745 % (build/run/X/base_ring_ss, 3.8 minutes). The window load
+  costs the ring 0.35 % at its top; loop_range was missed before and stays missed.
+- The ring at ss with the 0.7 / 0.5 capacitor: fmax 913.48 MHz, fmin 313.82, overlap 46.13 MHz, loop_range 3.744 %
+  (build/run/X/e1_ring_ss, 4.1 minutes): as d4's; the capacitor is behind the switch, off while fb passes.

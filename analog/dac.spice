@@ -8,7 +8,7 @@
 * times the first cut's for its noise, LR-4; the power row of 12 mW has the room).
 * Ports: c6..c0 (code, 1.8 V CMOS, c6 = MSB), ibias (diode-connected pfet here; vi's iref SINKS I_x from it), en (low =
 * standby: the unit gates are pulled to VDD, every source off), iout (SOURCES I_dac into vi's iin, an nfet diode of
-* 38 tail units at about 0.8 V; iout must stay below VDD - 0.8 V).
+* 32 tail units at about 0.8 V; iout must stay below VDD - 0.8 V).
 * Knobs (device multipliers, unit pfet W=0.42 L=0.5, 8 units a LSB): I_lsb = 8 I_x / m(Mref) (m = 864); K0 =
 * m(Mk0) / 8 = m(Mok) / 8 (130); bit k is m = 8 x 2^k units and switches.
 * Switching (CR-4): each bit's units feed node dk, which a pfet switch passes to iout while the code bit is 1; while it

@@ -13,7 +13,7 @@
 * Ports: vctrl (loop-capacitor node: gate input, no DC current), vmid (mid-supply reference from bias: gate input),
 * ibias (a pfet diode here; bias SINKS 80 uA from it), iref (SINKS I_x = 160 uA at vctrl = vmid from the DAC's ibias
 * pin, a pfet diode; keep it above about 0.4 V), en (low = standby: every branch off, vc pulled to VSS; leakage only),
-* iin (the tail-unit diode, nfet_01v8 W=1 L=0.5, m = 38 copies: the DAC's iout SOURCES I_dac into it), vc (the
+* iin (the tail-unit diode, nfet_01v8 W=1 L=0.5, m = 32 copies: the DAC's iout SOURCES I_dac into it), vc (the
 * diode's gate voltage behind Mrvc: the gate of every ring tail leg, each leg m copies of the unit, no DC current).
 * How: the native pair Mna/Mnb, each with its own tail (I_t) and Rdeg between their sources, turns
 * (vctrl - vmid) into i2 = I_t - G (vctrl - vmid) in the vmid-side drain; that drain is folded at node f, where Mpf
@@ -28,7 +28,7 @@
 * 3.59 -> 1.15 mV rms over 1-50 MHz and 4.12 -> 1.22 mV over 0.1-50 MHz; vi_noise (tail current, code 64, 216
 * units, build/run/hC/old and fin): 0.83 -> 0.18 ppm/rtHz at 1 MHz, 1890 -> 665 ppm rms over 4-50 MHz. Two
 * steps: (1) every current of the chain is 8 times the first cut's at the same device sizes and current densities
-* (each mirror, the pair and Rdeg 8 copies; the DAC 8 units a LSB; the vc diode 32 tail units, 38 since): relative thermal and
+* (each mirror, the pair and Rdeg 8 copies; the DAC 8 units a LSB; the vc diode 32 tail units): relative thermal and
 * flicker noise fall as 1 / (copies), the poles stay where they were (gm and C grow alike) but vc's, whose load is
 * the ring's fixed tails, rises: the chain's -3 dB point from vctrl to vc is 52 MHz (was 40, same run). Cost: the
 * chain draws 1.36 mA (was 0.19), about 2.1 mW more. (2) the pfet line behind a low-pass (below). What is left is
@@ -105,13 +105,8 @@ XMpc  x enb f VDD sky130_fd_pr__pfet_01v8 w=8 l=1 m=8 mult=8 ad=2.32 as=2.32 pd=
 XMnx  x x VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 m=40 mult=40 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ I_0 = 200 uA = 40 units at 5 uA; W=2 L=4 (2.5 uA/um, past the tables' 2 um: further into strong inversion than the W=4 L=2 unit at gm/ID = 12, same area), for less thermal noise (vi_noise)
 XMsnx x enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42          $ standby: I_x mirror off
 XMxo  iref x VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 m=32 mult=32 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ 32 of 40 units: I_x = 160 uA into the DAC's reference
-* --- output: the tail-unit diode, 38 units. At 32 units (I_vc = I_dac / 32) the drawn ring at ss ran band 7 code 119
-* on its flat top, 916.7 MHz at vmid and 951.0 at 1.3 V (+3.75 %, under the loop_range row's 4 %: its tails leave
-* saturation above about 9 uA a unit at ss); at 38 units 878.5 and 925.0 MHz (+5.29 %, a probe of the ring bench's
-* point, build/run/R/diag/m38_ss_b7c119A and C of this change) and 849.0 MHz at vmid at 42 units. The same ring, so the
-* same per-unit current for a frequency in a band: only the code that calibration picks for it moves up.
-* Ring bench after the change: loop_range 11.04 / 5.25 / 16.69 % at tt / ss / ff (design runs build/run/R/fix2_*).
-XMvc  iin iin VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=38 mult=38 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ the tail unit (interface), 38 copies: I_vc = I_dac / 38 (I_dac about 270 uA at code 64); 38, not 32, puts every code 16 % lower in tail current, so band 7 code 119 sits below the ring's flat top at ss (ring bench loop_range there: up reach 3.75 % at 32, see the note above); the mirror diode's own noise, common to every tail leg, is 38 times lower in power than one unit's
+* --- output: the tail-unit diode, 32 units
+XMvc  iin iin VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ the tail unit (interface), 32 copies: I_dac = 32 I_vc (about 270 uA at code 64); the mirror diode's own noise, common to every tail leg, is 32 times lower in power than one unit's
 XMrvc iin en vc VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series switch, 8 x 4 um: about 130 Ohm in triode (gate at en), under the diode's 1/gm. At w=0.42 l=0.7 (12 kOhm) it low-passed vc at 3 to 9 MHz and the loop rang (loop bench, tt and ss); wide, the chain's pole is about 24 MHz (AC run of dac + vi into 400 tail units, tt). A MOSFET, not poly: an xhigh_po here let the operating point land on vc = 11912 V at ss (ring bench design run, LR-7)
 XMsin iin enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ standby: diode node to VSS
 XMsvc vc enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ standby: vc to VSS, ring tails off

@@ -1727,3 +1727,17 @@ Each failure met while designing: what failed, its cause, its fix, and the run t
   costs the ring 0.35 % at its top; loop_range was missed before and stays missed.
 - The ring at ss with the 0.7 / 0.5 capacitor: fmax 913.48 MHz, fmin 313.82, overlap 46.13 MHz, loop_range 3.744 %
   (build/run/X/e1_ring_ss, 4.1 minutes): as d4's; the capacitor is behind the switch, off while fb passes.
+
+## Merge: vi's tail-unit diode at 38 units moved mux_skew off at ss (reverted to 32)
+- Failed: with the loop-range work's vc diode at 38 units (every code 16 % less tail current) merged with the
+  mux_skew work's window load (sized on the drawn cell at 32 units), the drawn cells' mux bench read mux.skew_ps
+  3.73 / 8.03 / 0.96 ps at tt / ss / ff against 3 (design runs build/run/lead/mux_tt, mux_ss, mux_ff of the merged
+  tree; band 0 code 8 the worse, now the ref path the slower: dref0f 809.8 against dfb0f 801.8 ps at ss); at 32 units
+  the same cell read 1.24 / 2.54 / 2.66 ps (design runs build/run/X/e1_mux_* of the mux_skew work).
+- Cause: the window load's delay grows with the stage's (about five times more at band 0 than at band 7, the
+  mux_skew entry above), and band 0 code 8's stage is slower at 16 % less current, most at ss.
+- Fix at the merge: vi's diode back at 32 units (mux_skew met at every corner, the drawn cell's figures above); the
+  ring bench's S2 count stays (the ff reading of the start mode), and the loop_range row at ss stays missed at about
+  3.74 % (ring at ss with this injmux, design run build/run/X/e1_ring_ss). Attempt 5 on loop_range at ss is the 38-unit
+  diode: met there (5.25 %) but not with the drawn mux's skew. Next: the two together, the window load re-sized at
+  38 units with the ss band 0 stage in view, or band 7's top tails kept in saturation at ss.

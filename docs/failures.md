@@ -1727,3 +1727,40 @@ Each failure met while designing: what failed, its cause, its fix, and the run t
   costs the ring 0.35 % at its top; loop_range was missed before and stays missed.
 - The ring at ss with the 0.7 / 0.5 capacitor: fmax 913.48 MHz, fmin 313.82, overlap 46.13 MHz, loop_range 3.744 %
   (build/run/X/e1_ring_ss, 4.1 minutes): as d4's; the capacitor is behind the switch, off while fb passes.
+
+# Match bench at ss after the select window's rework
+
+## Match bench at ss: clkout loses a whole pulse after the start's injection at seed 6 (outbuf's first stage)
+- Failed: the match bench at ss on the merged tree of commit ac13344 exits 1: "FAIL: MeasureError: out_f: 8 edges in
+  reference cycle 2, 9 expected" (design run build/run/lead/match_ss; the detector sessions of seeds 0 to 9 ran,
+  those of 10 to 20 were dropped after the failure). Read again from its data files with mux_match's own reading
+  code (build/run/D/read_ss.py): nine of the ten sessions read, seed 6 alone fails.
+- Not the analysis's edge window: at seed 6 clkout has no pulse at all after the start's injection. fb crosses on
+  time (rise 16.637 ns, fall 17.100, rise 17.736), but clkout stays low from its fall at 16.636 ns to its rise at
+  18.413 (at most 0.55 V in between; the rise and fall that fb's 463 ps high phase should give, near 17.31 and
+  17.72 ns, are missing), so cycle 2's window, which begins at the edge that the start's injection moved, finds the
+  next one and counts 8 (build/run/D/edges_s6.py).
+- Cause: the start's injection comes early at every seed (the ring's first free period is about 100 ps long: 1351
+  against 1247 ps at seed 6), by 133 to 154 ps at seeds 0 to 9, and cuts fb's high phase from about 620 ps to 463
+  to 513 ps (build/run/D/start_all.py). The select window's rework lets it in: steady windows now open about 260 ps
+  before fb at ss, where the window used to open about 100 ps before fb and time the injection itself (this
+  document, "selcnt: the window's receivers on mx and fb opened sel only 103 ps before fb at ss; five attempts";
+  that the old tree kept the pulse is read from there, not run). outbuf's first stage, two inverters on the
+  ring-level fb_p / fb_n (0.5 to 1.7 V) tied by a cross-coupled pair about as strong as they are, is a ratioed
+  latch that takes 330 to 420 ps to flip at ss (fb to pa / na on normal edges, seed 6 session run again with
+  outbuf's nodes saved: build/run/D/s6_ob, the same clkout to 0.1 ps, 72 processor seconds). In the 463 ps phase pa
+  fell 374 ps after fb rose, na (fb_n's side, its pfet driven from 0.54 V) had not yet risen when fb fell again,
+  and the pair pulled pa back 25 ps later: the pulse died in stage 1. Seed 1, 472 ps, kept its pulse.
+- outbuf alone at ss on nominal devices, driven by the recorded fb_p / fb_n with the short high phase cut shorter
+  (build/run/D/ob_alone.py, build/run/D/ob; about 1.5 s a run): on seed 6's waveform 463 and 458 ps pass (clkout high
+  345 / 297 ps), 453 ps and shorter are lost; on seed 0's, 488 and 448 ps pass, 438 ps is lost. So the nominal
+  buffer at ss drops a whole output pulse when a fb phase is cut to under about 440 to 455 ps, 165 to 180 ps short
+  of T/2; seed 6's mismatch moves that to above 463 ps. The bench's read injections (offsets of +-60 ps, at most
+  92 ps early) keep every pulse at every seed read.
+- A real behaviour of the circuit, not of the bench: with the reworked window an early start's injection reaches
+  the output, and outbuf drops a pulse of the forwarded clock during acquisition. Inference, not run: the loop
+  bench's start at ss (first error 213.6 ps raw, same section as above) lies past the nominal limit, so it would
+  drop one too; a start of 165 ps, the top of the loop bench's stated span (same section), lies near the limit.
+- Not fixed (the design is not changed here). Open, for outbuf's owner: a first stage that follows a short phase
+  (e.g. its cross-coupled pair weaker than the input inverters), held to outbuf's duty rows again; or a bound on how
+  early the start's injection may cut fb's phase. Until then the match row at ss fails on this seed.

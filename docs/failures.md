@@ -1778,3 +1778,19 @@ Each failure met while designing: what failed, its cause, its fix, and the run t
 - Not fixed (the design is not changed here). Open, for outbuf's owner: a first stage that follows a short phase
   (e.g. its cross-coupled pair weaker than the input inverters), held to outbuf's duty rows again; or a bound on how
   early the start's injection may cut fb's phase. Until then the match row at ss fails on this seed.
+
+## The merged tree at ss: three benches without figures (clean-clone CI run of commit b32b5c6)
+- Failed: with the select window timed from fb, the ring bench's S2 count, the mux's window load and vi at 32 units
+  merged, three benches gave no figure at ss (that run; tt and ff ran whole):
+  - ring: false operating points in runs A, B and C of bands 0, 5, 6, 7 at code 8 and band 7 at code 119 (xcore.ref_n
+    at -6.807 V: refbuf's load resistor, the xhigh_po model's false root, as the match bench's seed 9 before); the
+    bench's gmin-stepping retry did not clear them, so every row at ss was withheld (LR-7's rule);
+  - model: the calibration walk at band 4 read 605.3, 676.1 and then 1577.8 MHz (its count starts at fb's second
+    rise from t = 0, so it read the start mode before S2, as the ring bench's ff point had before it counted from
+    S2), and the next point's window, sized from that reading, ended before its fourth rise;
+  - match: the nominal detector session's comparisons fell outside the select window (errors 400 to 483 ps).
+- Cause: run apart for the model bench only (its log); the ring's false root is the known one of the kit's xhigh_po
+  model; the match detector's not run apart.
+- Fix: none in this landing (no run left to check one). Next: the model bench's counts from S2's rise (the ring
+  bench's rule), refbuf's and vi's xhigh_po resistors replaced by a type without the false root, the match detector's
+  select window read at ss; each is a row in signoff/pending.

@@ -4,7 +4,8 @@
 * (each an nfet mirror output that SINKS 10 uA (pump) or 80 uA (vi) from the consumer's diode-connected pfet; keep the pin above about
 * 0.3 V), vmid (VDD/2 from two matched pfet diodes: 0.4992 VDD at tt, source resistance 5.3 / 6.5 / 4.0 kOhm at tt / ss / ff, bias_start; floats in standby), bias_ok (CMOS: low while en
 * is low; rises 108 ns after en at tt, 146 at ss, 76 at ff, after the currents are within 5 % (19-20, 58-61, 29-31 ns);
-* bias_start, build/run/hC/fin, fin_ss).
+* bias_start, build/run/hC/fin, fin_ss; with Rs on res_high_po the same figures to the printed digit, pump current
+* 10.18 / 10.40 / 10.09 uA at tt / ss / ff: design runs build/run/rr1/blk1/bias_start_*).
 * Core: Mn2 (16 units) with Rs against Mn1 (4 units), pfet mirror Mp1/Mp2: I = dVgs / Rs = 20 uA a branch (4 times
 * the first cut's, so that the core charges the 16-unit vi output's gates on wake as fast as it did the first cut's 2:
 * bias_start tt, 5 % settling 19-20 ns, against 82 ns with the first cut's core; the chain's current then settles to
@@ -18,10 +19,10 @@ XMiep enb en VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 * --- beta multiplier core (nfet unit W=2 L=2 at 2.5 uA/um: gm/ID = 10 (table nfet L=2), L for output resistance)
 XMn1  n1 n1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ 4 units, diode: 20 uA (5 uA a unit), Vgs about 0.75 V
 XMn2  pb n1 ns VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=16 mult=16 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ 16 units (4 x Mn1): dVgs about 0.1 V across Rs
-XRs1  ns VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=2.4                $ Rs is 4 matched strips in parallel: I = dVgs / Rs = 20 uA (about 6 kOhm); poly sets the corner spread
-XRs2  ns VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=2.4                $ strip 2 of 4, as XRs1
-XRs3  ns VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=2.4                $ strip 3 of 4, as XRs1
-XRs4  ns VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=2.4                $ strip 4 of 4, as XRs1
+XRs1  ns VSS VSS sky130_fd_pr__res_high_po_0p35 l=16.6                $ Rs is 4 matched strips in parallel: I = dVgs / Rs = 20 uA (17.5 kOhm a strip at tt, about 4.4 kOhm in all); poly sets the corner spread. res_high_po (linear model), as vi's Rdeg whose ratio to Rs sets vi's gain a; was xhigh_po l = 2.4, the same resistance (RR-1)
+XRs2  ns VSS VSS sky130_fd_pr__res_high_po_0p35 l=16.6               $ strip 2 of 4, as XRs1
+XRs3  ns VSS VSS sky130_fd_pr__res_high_po_0p35 l=16.6               $ strip 3 of 4, as XRs1
+XRs4  ns VSS VSS sky130_fd_pr__res_high_po_0p35 l=16.6               $ strip 4 of 4, as XRs1
 XMcls ns VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ junction clamp of ns (off pfet, gate, source, body at VDD): its drain junction forbids ns above VDD + 0.6 V. Without it the ring bench's operating point at ss (band 0 code 119, vctrl forced to 1.3 V) put ns at 785 kV through the xhigh_po strips (LR-7; design run build/run/hC/ring_ss, op_ss); in operation ns sits near 0.1 V, the junction 1.6 V reverse-biased
 XMp1  pb pb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ diode, 4 units: 1.25 uA/um, |Vgs| 1.1 V (table pfet L=1) leaves Mn2 0.3 V at ss
 XMp2  n1 pb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ mirror of Mp1 into Mn1, 1:1
@@ -32,7 +33,7 @@ XMp2  n1 pb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=4 mult=4 ad=1.16 as=1.16 p
 * charge, which alone moved ng by 1.5 mV (1.5 % of the current, decaying over 0.4 us).
 XMocp ibias_cp ng VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 units = 10 uA to the pump; Vdsat about 0.15 V
 XModc ibias_dac ng VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=16 mult=16 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ 16 units = 80 uA to vi (the tuning chain at 8 times the first cut's currents: its own noise 8 times lower in power, LR-4)
-XRf   n1 ng VSS sky130_fd_pr__res_xhigh_po_0p35 l=300                $ about 3 MOhm: 100 kHz with the output gates (estimate; no added cap: n1 carries ng on wake)
+XRf   n1 ng VSS sky130_fd_pr__res_xhigh_po_0p35 l=300                $ about 2.2 MOhm (tt): 100 kHz with the output gates (estimate; no added cap: n1 carries ng on wake). Kept on xhigh_po (on res_high_po it would be 2.2 mm long): it carries no DC current (gates only) and sets no level or ratio, and its model's body resistance reaches zero only at about 2.4 kV across it (the model's equation, Efac = 0.0030 /um at l = 300), far past the 1.9 V of the supply
 XMbyp n1 tb ng VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26             $ wake bypass, a few kOhm: ng follows n1 until bias_ok
 XMdum ng bias_ok ng VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ half of Mbyp, source and drain on ng: cancels its release charge
 XMsng ng enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ standby: output gates to VSS

@@ -56,12 +56,12 @@ XMNnbo nbias enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 * current tracked by 1.02 to 1.03 only (bm3 cases 1 and 3); K = 3, or a larger current, left XMGn2 too little Vds
 * at ss (VDD 1.71 V) and the current fell there.
 * L = 4: at L = 8 (W = 0.5) the reference took 660 ns to settle within 1 % from standby (its gn1 node 0.5 pF, loop
-* gain near 0.8); at L = 4 it takes 150 to 180 ns (benches/hB_cp_wake.sp, build/run/hB/wake2), before the loop starts;
-* with the core at twice the current on twice the widths, 162 / 179 ns to 1 % at tt / ss (hB_cp_wake, design runs
+* gain near 0.8); at L = 4 it takes 150 to 180 ns (benches/cp_wake.sp, build/run/hB/wake2), before the loop starts;
+* with the core at twice the current on twice the widths, 162 / 179 ns to 1 % at tt / ss (cp_wake, design runs
 * build/design/a4/wake_tt, wake_ss; the first cut 152 / 177 ns, build/design/old).
 XMGn1 gn1 gn1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ diode, 4 units W/L = 0.105: strong inversion, 1.6 uA a unit as the first cut (2 units: Vgs 0.94 / 1.03 / 0.88 V at tt / ss / ff, g3 case 0); twice the units for match
 XMGn2 gpb gn1 gns VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ K = 4 (16 units): about 0.17 V on XRG; Vds at ss still above its Vov of about 0.17 V (icp_hi at ss -12.4 %, a4, -15.3 % before)
-XRG gns VSS VSS sky130_fd_pr__res_xhigh_po_2p85 l=37.8   $ about 26.9 kOhm (estimate: 2 kOhm/sq over 13.3 squares); l = 37.8, not 35.8: 10 % less pump current (194.4 -> 176 uA at tt, estimate; 220.0 -> 195.6 uA at ss, 176.8 -> 159.7 at ff, design runs build/run/L/model_ss, model_ff), so the model's bandwidth sits inside 2 to 10 MHz at ss and ff (2.15 and 9.62 MHz; 10.70 at ff with l = 35.8, clean-clone CI run of commit bc94001); the wide strip for match (0.35 um wide l = 4 before: 5.7 % of the current's sigma, a1kres)
+XRG gns VSS VSS sky130_fd_pr__res_xhigh_po_2p85 l=37.8   $ about 26.9 kOhm (estimate: 2 kOhm/sq over 13.3 squares); l = 37.8, not 35.8: 10 % less pump current (194.4 -> 176 uA at tt, estimate; 220.0 -> 195.6 uA at ss, 176.8 -> 159.7 at ff, design runs build/run/L/model_ss, model_ff), so the model's bandwidth sits inside 2 to 10 MHz at ss and ff (2.15 and 9.62 MHz; 10.70 at ff with l = 35.8, clean-clone CI run of commit bc94001); the wide strip for match (0.35 um wide l = 4 before: 5.7 % of the current's sigma, a1kres); kept on xhigh_po: its model's zero lies at 224.7 V (the model's equation, as tests/test_analog.py computes it), far past the 0.17 V across it
 XMGcl gns VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42          $ junction clamp of gns (off pfet): no false point with gns above VDD through the xhigh_po strip (as bias's ns, LR-7)
 XMGp1 gpb gpb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ mirror diode, 0.2 uA/um at L = 2: W/L and |Vgs| a unit as the first cut's (W=4 L=1 m=2), four times its area, twice the units for twice the current
 XMGp2 gn1 gpb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ mirror of XMGp1 into the diode XMGn1, 1:1

@@ -3,9 +3,11 @@
 * Ports: refin (reference through its pad), en (low = standby), n1 n0 (00 = /6, 01 = /7, 10 = /8), p2..p0 (band),
 * c6..c0 (preset code), inj_en, start_n, loop_en, hold_mid (controls from the logic), clkout (to the forwarding
 * driver), refclk (logic clock), divout (to the frequency sampler), pd_wide (to the lock detector), bias_ok,
-* vctrl (loop-filter node, brought out as the analog test pin that the ring bench forces at 0.5 and 1.3 V).
+* vctrl (loop-filter node, brought out as the analog test pin that the ring bench forces at 0.5 and 1.3 V), clk_oe
+* (clkout's enable, from the logic's lock: outbuf takes its rise and its fall each on a whole low phase of clkout;
+* clkout low while clk_oe is low).
 .subckt mdll_core refin en n1 n0 p2 p1 p0 c6 c5 c4 c3 c2 c1 c0 inj_en start_n loop_en hold_mid
-+ clkout refclk divout pd_wide bias_ok vctrl VDD VSS
++ clkout refclk divout pd_wide bias_ok vctrl clk_oe VDD VSS
 Xbias   en ibias_cp ibias_dac vmid bias_ok VDD VSS bias
 Xrefbuf refin en bias_ok ref_p ref_n refclk VDD VSS refbuf
 Xring   ref_p ref_n sel_p sel_n vc p2 p1 p0 en fb_p fb_n mx_p mx_n ph_p ph_n VDD VSS ring
@@ -54,5 +56,5 @@ Xcp     up upb dn dnb vctrl ibias_cp en hold_mid vmid VDD VSS cp
 Xcap    vctrl VSS loopcap
 Xdac    c6 c5 c4 c3 c2 c1 c0 iref en idac VDD VSS dac
 Xvi     vctrl vmid ibias_dac iref idac en vc VDD VSS vi
-Xout    fb_p fb_n en clkout VDD VSS outbuf
+Xout    fb_p fb_n en clk_oe clkout VDD VSS outbuf
 .ends mdll_core

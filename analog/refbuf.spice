@@ -11,9 +11,13 @@
 *   (VDD - I_tail R_L, which tracks the poly bias resistor: I_tail R_L = 10 R_L/R_B (VDD - Vgs)), a 0.55 pF tail
 *   reservoir gives the fall edge its charge, and input-driven pfets give the rise edge; levels, crossing and edges
 *   are those the interface sets for fb, so the mux and PFD see ref like fb (once the ring's edges meet it too).
-* Figures (benches/refbuf_delay.sp, tt / ss / ff): refin to ref_p-ref_n crossing 237 / 300 / 191 ps, refin to
-* refclk 318 / 404 / 254 ps, 0.103 / 0.086 / 0.127 mA; standby 0.009 / 0.023 / 0.005 uA with refin toggling; on wake
-* the delay is within 0.3 ps of its settled value 31.5 ns after en rises (the tail reservoir discharges first).
+* Figures (benches/refbuf_delay.sp, tt / ss / ff, with the loads and bias resistor on res_high_po: design runs
+* build/run/rr1/blk1/refbuf_delay_*): refin to ref_p-ref_n crossing 264.6 / 338.9 / 209.4 ps, refin to refclk
+* 351.1 / 451.5 / 276.1 ps, ref_p low 0.464 / 0.480 / 0.447 V, crossing 1.133 / 1.138 / 1.130 V, 10-90 % edges
+* 113 / 58 ps at tt, 0.105 / 0.088 / 0.127 mA; standby 0.012 / 0.028 / 0.008 uA with refin toggling; on wake the
+* delay is within 0.3 ps of its settled value 31.5 ns after en rises (the tail reservoir discharges first). The same
+* deck on the xhigh_po loads (build/run/rr1/blk0): 264.2 / 338.2 / 209.2 ps and 351.0 / 451.5 / 276.1 ps, low 0.467
+* / 0.482 / 0.454 V (an earlier cut read 237 / 300 / 191 ps).
 * Sizes from gm/ID and delay tables (build/tables, benches/tables.py) and the edge sweeps of benches/refbuf_delay.sp.
 
 * CMOS inverter, L = 0.15 um.
@@ -52,8 +56,8 @@ XMX1 ref_p ref_n VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 XMX2 ref_n ref_p VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMX1
 XMU1 ref_p sb VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ input-driven pull-up: rise ~100 ps (cross-coupled pfets alone gave 160-300 ps); 1.5 um not 3 puts the ref_p/ref_n crossing at 1.13 V, not 1.37 (interface 0.9-1.2 V); off in the low state
 XMU2 ref_n s VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ as XMU1
-XRL1 VDD ref_p VSS sky130_fd_pr__res_xhigh_po_0p35 l=2.5    $ 18 kOhm: low = VDD - I_tail R_L = 0.42 V at 76 uA (static, refin low)
-XRL2 VDD ref_n VSS sky130_fd_pr__res_xhigh_po_0p35 l=2.5    $ as XRL1
+XRL1 VDD ref_p VSS sky130_fd_pr__res_high_po_0p35 l=17.35  $ 18.2 kOhm (tt; 20.9 / 15.9 at ss / ff, op of the kit's model): low = VDD - I_tail R_L = 0.42 V at 76 uA (static, refin low). res_high_po, as XRB: its model is linear; the 2.5 um xhigh_po strip it replaces (same resistance) let the ring bench's operating point at ss land on ref_n = -6.8 V (design review of the drawn ring, RR-1)
+XRL2 VDD ref_n VSS sky130_fd_pr__res_high_po_0p35 l=17.35  $ as XRL1
 XMT cs vbn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=10 mult=10 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 10 ring tail units: 76 uA, gm/ID = 9.9, Vdsat 0.16 V below the 0.39 V tail node (table nfet L=0.5)
 XMC VDD cs VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58          $ 0.55 pF moscap (inverted, Vsg 1.4 V): takes each edge's ~35 fC with ~60 mV of tail bump (sweep: 4x4 um, 130 fF, gave a 204 ps fall; 8x4 um 82 ps)
 Cw6 ref_p VSS 5f                                           $ first-cut wire load (architecture: 5 fF on every ring-level node)
@@ -68,7 +72,7 @@ Cw5 c1 VSS 2f
 * bias: poly resistor into one tail-unit diode, switched by en
 XI5 en enb VDD VSS refbuf_inv wn=0.42 wp=0.84                   $ minimum: drives two gates
 XMBS rb enb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ on-switch: 30 mV drop at 8 uA
-XRB rb vbn VSS sky130_fd_pr__res_xhigh_po_0p35 l=16             $ 118 kOhm: 8.1 uA into the diode at tt (Vgs 0.81 V)
+XRB rb vbn VSS sky130_fd_pr__res_high_po_0p35 l=117.4          $ 118 kOhm (tt): 8.1 uA into the diode at tt (Vgs 0.81 V); the loads' type and width, so that I_tail R_L tracks (was xhigh_po l = 16, the same resistance)
 XMBD vbn vbn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ tail unit of the ring (interfaces: W = 1 um, L = 0.5 um), gm/ID = 9 at 8 uA/um (table nfet L=0.5)
 XMBO vbn enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ minimum: holds the tail off in standby
 .ends refbuf

@@ -21,7 +21,10 @@
 * Mxo mirrors (5:4) out of iref. I_F = 72 and I_t = 32 units of 5 uA from bias's current: I_0 = 200 uA, I_x = 160 uA.
 * a = G / I_0 with G = 1 / (Rdeg + 2/gm): not a pure resistor ratio, since bias's current (now 80 uA) stays put at every
 * corner (bias_start: 10.2 / 10.4 uA at tt / ss, first cut) while Rdeg follows the poly corner and temperature: a spans 0.51 (ss)
-* to 0.77 (ff) (vi_gain).
+* to 0.77 (ff) (vi_gain). With Rdeg and bias's Rs on res_high_po (RR-1) and the DAC's span at 1.60 (RR-2): a = 0.623 /
+* 0.512 / 0.767 /V at tt / ss / ff at code 8, within 0.9 % at 64 and 119; I_vc 5.92 / 6.05 / 5.71 uA at code 8 and
+* 9.43 / 9.58 / 9.13 at code 119, vctrl at vmid (design runs build/run/rr1/blk2/vi_gain_*; xhigh_po and 1.80: 0.623 /
+* 0.514 / 0.775 /V, 10.55 / 10.71 / 10.23 uA at code 119, build/run/rr1/blk0).
 * Noise (LR-4). The chain's noise at vc referred to vctrl (bias + dac + vi as mdll_core wires them, vc loaded by
 * band 4's 144 tail units, code 50, tt: the model bench's chain deck with ngspice's noise by device, design runs
 * build/run/hC/base_tt (the circuit before this change) and fin_tt (this one)): 1357 -> 281 nV/rtHz at 1 MHz,
@@ -86,14 +89,14 @@ XMw3p byp bypb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 * --- degenerated native pair: vctrl side dumps into VDD, vmid side is folded into f
 XMna  VDD vctrl sa VSS sky130_fd_pr__nfet_03v3_nvt w=20 l=0.8 m=8 mult=8 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ 8 x 20 um, 1 uA/um at I_t: Vgs about 0.13 V (operating point, tt), gm/ID about 17 -> 2/gm = 6 kOhm a copy (0.75 kOhm for the 8), small against Rdeg (linearity)
 XMnb  f vmid sb VSS sky130_fd_pr__nfet_03v3_nvt w=20 l=0.8 m=8 mult=8 ad=5.8 as=5.8 pd=40.58 ps=40.58      $ matched to Mna; its drain current i2 = I_t - G (vctrl - vmid) is the output
-XRdeg1 sa sb VSS sky130_fd_pr__res_xhigh_po_0p35 l=6.5                 $ Rdeg is 8 matched strips in parallel (R/8 for 8 times I_t): G = 1/(Rdeg + 2/gm) = a I_0 = 124 uA/V at tt (length set by the ring bench: loop_range at ss against g at ff)
-XRdeg2 sa sb VSS sky130_fd_pr__res_xhigh_po_0p35 l=6.5                 $ strip 2 of 8, as XRdeg1
-XRdeg3 sa sb VSS sky130_fd_pr__res_xhigh_po_0p35 l=6.5                 $ strip 3 of 8, as XRdeg1
-XRdeg4 sa sb VSS sky130_fd_pr__res_xhigh_po_0p35 l=6.5                 $ strip 4 of 8, as XRdeg1
-XRdeg5 sa sb VSS sky130_fd_pr__res_xhigh_po_0p35 l=6.5                 $ strip 5 of 8, as XRdeg1
-XRdeg6 sa sb VSS sky130_fd_pr__res_xhigh_po_0p35 l=6.5                 $ strip 6 of 8, as XRdeg1
-XRdeg7 sa sb VSS sky130_fd_pr__res_xhigh_po_0p35 l=6.5                 $ strip 7 of 8, as XRdeg1
-XRdeg8 sa sb VSS sky130_fd_pr__res_xhigh_po_0p35 l=6.5                 $ strip 8 of 8, as XRdeg1
+XRdeg1 sa sb VSS sky130_fd_pr__res_high_po_0p35 l=47                  $ Rdeg is 8 matched strips in parallel (R/8 for 8 times I_t): G = 1/(Rdeg + 2/gm) = a I_0 = 124 uA/V at tt (length set by the ring bench: loop_range at ss against g at ff). res_high_po (linear model), as bias's Rs (a follows Rs/Rdeg); was xhigh_po l = 6.5, the same 47.7 kOhm at tt, whose false root put sb at 93.9 V (RR-1)
+XRdeg2 sa sb VSS sky130_fd_pr__res_high_po_0p35 l=47                  $ strip 2 of 8, as XRdeg1
+XRdeg3 sa sb VSS sky130_fd_pr__res_high_po_0p35 l=47                  $ strip 3 of 8, as XRdeg1
+XRdeg4 sa sb VSS sky130_fd_pr__res_high_po_0p35 l=47                  $ strip 4 of 8, as XRdeg1
+XRdeg5 sa sb VSS sky130_fd_pr__res_high_po_0p35 l=47                  $ strip 5 of 8, as XRdeg1
+XRdeg6 sa sb VSS sky130_fd_pr__res_high_po_0p35 l=47                  $ strip 6 of 8, as XRdeg1
+XRdeg7 sa sb VSS sky130_fd_pr__res_high_po_0p35 l=47                  $ strip 7 of 8, as XRdeg1
+XRdeg8 sa sb VSS sky130_fd_pr__res_high_po_0p35 l=47                  $ strip 8 of 8, as XRdeg1
 * junction clamps on the pair's source nodes: each an off pfet (gate, source, body at VDD) whose drain junction to the
 * n-well forbids a node above VDD + 0.6 V. The xhigh_po model let the operating point land on sb = 104.6 V (tt, band 4
 * code 119 of the ring fault's copy, vctrl at vmid: LR-7); in operation both junctions sit 0.5 V or more reverse-biased

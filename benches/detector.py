@@ -1,7 +1,7 @@
 """Detector bench: the PFD's gain, the mux's pull on the reference, the charge's landing time and the tuning chain's
 step response, measured on transistors with the loop open (design review of the calibrated loop, CR-2).
 
-    python3 benches/detector.py [--corner tt] [--n 8] --band B --code C [--dir DIR]
+    python3 benches/detector.py [--corner tt] [--n 8] --band B --code C [--dir DIR] [--curve]
 
 mdll_core at the band and code (benches/detector.sp), vctrl forced through 1 ohm from a source, hold_mid low, so
 the pump's charge is read as the forcing source's current. One ngspice session of two transients:
@@ -14,9 +14,13 @@ the pump's charge is read as the forcing source's current. One ngspice session o
      reference edge at which the charge lands (the centroid of the difference of the two levels' current pulses),
      and kappa, how far the reference edge at the mux moves against the error.
 v_a and v_b are the control voltages at which the free ring's N T - Tref is +45 and -45 ps, on the line through two
-forced points of the ring at this code (the caller's own, or a short session of this deck when it has none).
+forced points of the ring at this code (the caller's own, or a short session of this deck when it has none). With
+curve=True a short session first runs the free ring at three more forced control voltages (VDD/2 to + 0.2 V), whose
+curve places the levels of a third transient (run 3): vctrl through a staircase over the errors the closed loop
+visits (-110 to +220 ps), every comparison's error, charge, reference edge and injected period read (the detector's
+curve, design review of the drawn ring, RR-3); neither curve goes to the model (Design failures, the model's gain).
 
-A bench calls measure(bench, band, code, n, points) with its corner object (benches/run.py's Bench or the model
+A bench calls measure(bench, band, code, n, points) with its corner object (benches/corebench.py's Bench or the model
 bench's Corner: fill, controls, folder, vdd). It returns the dict of params.DETECTOR_KEYS plus the figures it
 prints; it raises spice.SimError when a run fails or a figure can't be read (never a default).
 """
@@ -43,13 +47,32 @@ FREE_AFTER = 30e-9             # run 1 goes on this long after the step; its per
 RAMP = 1e-10                   # the forcing source's step, 0 to 100 %
 EDGE = 0.375e-9                # reference edges 0 to 100 % (0.3 ns 10 to 90 %), as the loop bench's source
 T_FIRST = 2e-9                 # run 2: the first reference edge, which starts the ring
-CYCLES = 8                     # run 2: reference cycles
-STEP_IN = 4.5                  # run 2: vctrl steps in the middle of reference cycle 4 (after edge 4)
-BASE, FINAL = (2, 3), (6, 7)   # run 2: the cycles read as the level before the step and after it (settled)
+CYCLES = 9                     # run 2: reference cycles
+STEP_IN = 5.5                  # run 2: vctrl steps in the middle of reference cycle 5 (after edge 5)
+BASE, FINAL = (3, 4), (7, 8)   # run 2: the cycles read as the level before the step and after it (settled). Not
+                               # cycles 2 and 3: the injected period still settled from the ring's start there (at ss
+                               # -55.4, -40.1, then -45.5 to -43.2 ps off 1250 ps, design run build/run/gain/det_ss)
 BEFORE = (-10e-9, -0.5e-9)     # run 1: periods whose middle lies here, from the step, are the level before it
 SETTLED_FROM = 20e-9           # run 1: periods from here on are the level after it
 WINDOW = (-1e-9, 4e-9)         # run 2: the charge of a comparison is i(vforce) over this window about its edge
 VMID_FRAC = (0.4, 0.6)         # LR-7: vmid inside 0.4 to 0.6 VDD at each run's operating point
+E_LEVELS_S = (-110e-12, -45e-12, 20e-12, 90e-12, 160e-12, 220e-12)
+                               # run 3 (the detector's curve, design review of the drawn ring, RR-3): the free ring's
+                               # N T - Tref at each level of vctrl's staircase after the first (run 2's v_a, so that
+                               # run 3 starts from run 2's operating point: one of its own at the -110 ps level had
+                               # ref_p - ref_n at 6.12 V, refbuf's false root, ss band 6 code 56, design run
+                               # build/run/gain/n2_ss), in time order, over the errors the
+                               # closed loop visits (a step to -110 ps, a first error of about +220 ps raw at ss). Fast
+                               # to slow and not past +220: from +270 ps down, the ring's first cycles from rest fell
+                               # outside the select window at ss (errors of +290 to +554 ps, the injection lost; design
+                               # run build/run/gain/det_ss)
+RING_DV = (0.0, 0.1, 0.2)      # the ring's curve: the free ring at VDD/2 plus these (V), beside the caller's two
+                               # forced points at VDD/2 -+ 50 mV: the control voltages the loop visits (the loop bench
+                               # from vmid to vmid + 61 mV at ss, design run build/run/gain/base_ss). Not -0.1 V: at
+                               # ss band 6 code 56 the ring read 789.4 MHz there against 781.9 at -0.05 V (design run
+                               # build/run/gain/base_ss/detector_ring; not run apart)
+LEVEL_CYCLES = 2               # run 3: reference cycles a level is held (every comparison from edge 2 on is read with
+                               # its own error, so the chain's lag between levels only adds points between them)
 NSEL = {6: (0, 0), 7: (0, 1), 8: (1, 0)}
 
 
@@ -83,13 +106,14 @@ def step_levels(n, points, e_free_s=E_FREE_S):
     return tuple(v2 + (n / (TREF + e) - f2) / kv for e in e_free_s)
 
 
-def point_lines(vdd, n, dv=DV_POINTS):
-    """A short session of the deck when the caller has no forced points: the free ring at VDD/2 -+ dv, each over 8
-    periods from 4 ns (50 steps a period at 1.3 N x 100 MHz, the run sized for 0.7 N x 100 MHz)."""
+def point_lines(vdd, n, dv=DV_POINTS, levels=None):
+    """A short session of the deck when the caller has no forced points: the free ring at VDD/2 -+ dv (or at the
+    control voltages `levels`), each over 8 periods from 4 ns (50 steps a period at 1.3 N x 100 MHz, the run sized
+    for 0.7 N x 100 MHz)."""
     vm = round(vdd / 2, 4)
     f_lo = 0.7 * n * FREF
     lines = []
-    for i, v in enumerate((round(vm - dv, 4), round(vm + dv, 4))):
+    for i, v in enumerate(levels if levels is not None else (round(vm - dv, 4), round(vm + dv, 4))):
         lines += [f"alter @vforce[pulse] = [ {v} {v} 1 1e-10 1e-10 1 2 ]",
                   f"tran {1 / (50 * 1.3 * n * FREF):.4g} {4e-9 + 9 / f_lo:.4g} 0 {1 / (50 * 1.3 * n * FREF):.4g}",
                   "let vd = v(xcore.fb_p) - v(xcore.fb_n)",
@@ -126,6 +150,34 @@ def step_lines(vdd, n, va, vb):
             "let fbd = v(xcore.fb_p) - v(xcore.fb_n)",
             "let ivf = i(vforce)",
             "wrdata detector_step.txt refd fbd ivf"]
+
+
+def staircase(levels_v):
+    """Run 3's staircase as the deck's STAIR field (Bstair's pwl pairs, volts above the first level): each level
+    held LEVEL_CYCLES reference cycles from the first reference edge, stepped in the quiet middle of a cycle."""
+    pts = [(0.0, 0.0)]
+    for j in range(1, len(levels_v)):
+        t = T_FIRST + (0.5 + j * LEVEL_CYCLES) * TREF               # the middle of a cycle
+        pts += [(t, levels_v[j - 1] - levels_v[0]), (t + RAMP, levels_v[j] - levels_v[0])]
+    pts.append((1.0, levels_v[-1] - levels_v[0]))              # held: a B source's pwl extends its last segment
+    return ", ".join(f"{t:.6g}, {v:.6f}" for t, v in pts)
+
+
+def staircase_lines(vdd, n, levels_v):
+    """Run 3, the detector's curve: injection and the loop on as in run 2, vctrl forced through the staircase of
+    levels (levels_v, volts; Bstair on, Vforce held at the first level), each held LEVEL_CYCLES reference cycles;
+    wrdata file detector_curve.txt (ref and fb at the mux inputs, differential, and i(vforce))."""
+    tmx = f"{1 / (50 * n * FREF):.4g}"
+    tstop = T_FIRST + len(levels_v) * LEVEL_CYCLES * TREF + 4e-9
+    return [f"alter @vforce[pulse] = [ {levels_v[0]:.6f} {levels_v[0]:.6f} 1 {RAMP:g} {RAMP:g} 1 2 ]",
+            "alter vstair dc = 1",
+            f"tran {tmx} {tstop:.6g} 0 {tmx}",
+            "let vmid_curve = v(xcore.vmid)[0]",
+            "print vmid_curve",
+            "let refd = v(xcore.ref_p) - v(xcore.ref_n)",
+            "let fbd = v(xcore.fb_p) - v(xcore.fb_n)",
+            "let ivf = i(vforce)",
+            "wrdata detector_curve.txt refd fbd ivf"]
 
 
 def read_columns(path, count):
@@ -196,7 +248,52 @@ def figures(free_path, step_path, n=8, t_free=T_FREE):
     d = t_ref - np.arange(len(t_ref)) * TREF
     kappa = float(np.mean(d[kb]) - np.mean(d[ka])) / (ea - eb)
     return dict(chain_step=(ts, ss), t_charge_s=float(ma - mb) / dq, i_eff_a=dq / (ea - eb), ref_kick=kappa,
+                free_step_ps=n * d_inf * 1e12,
                 e_a_ps=ea * 1e12, e_b_ps=eb * 1e12, chain_delay_ns=_area(1.0 - ss, ts) * 1e9)
+
+
+def curve_figures(curve_path, n=8):
+    """Run 3's comparisons, each with its own error: reference edges k = 2 to the last (edge 0 starts the ring, the
+    comparison at edge 1 closes the first cycle from rest), e_k at the mux inputs (ring late positive), the pump's
+    charge q_k over WINDOW about the edge (i(vforce), as run 2's), d_k, the reference edge at the mux less k Tref, and
+    the injected period p_k: from the reference edge at the mux to the ring's next fb edge (the ring's first period
+    from the injected edge, which the tuning does not set alone). Returns (e_s, q_c, d_s, p_s) arrays sorted by
+    error; a comparison outside the select window raises SimError."""
+    t, (refd, fbd, ivf) = read_columns(curve_path, 3)
+    t_ref = measure.crossings(t, refd, 0.0, "rise")
+    t_fb = measure.crossings(t, fbd, 0.0, "rise")
+    ks = [k for k in range(2, len(t_ref)) if t_ref[k] + WINDOW[1] <= t[-1]]
+    if len(ks) < 4 or len(t_fb) < 2:
+        raise spice.SimError(f"{curve_path}: {len(ks)} whole comparisons, 4 needed")
+    near = [int(np.argmin(np.abs(t_fb - t_ref[k]))) for k in ks]
+    if near[-1] + 1 >= len(t_fb):
+        raise spice.SimError(f"{curve_path}: no fb edge after the last comparison's")
+    e = np.array([t_fb[i] - t_ref[k] for i, k in zip(near, ks)])
+    pinj = np.array([t_fb[i + 1] - t_ref[k] for i, k in zip(near, ks)])
+    if np.any(np.abs(e) > 0.5 * TREF / n):
+        raise spice.SimError(f"{curve_path}: no fb edge within half a period of a reference edge (errors "
+                             f"{np.round(e * 1e12, 1)} ps)")
+    cq = np.concatenate([[0.0], np.cumsum(0.5 * (ivf[1:] + ivf[:-1]) * np.diff(t))])
+    q = np.array([np.interp(t_ref[k] + WINDOW[1], t, cq) - np.interp(t_ref[k] + WINDOW[0], t, cq) for k in ks])
+    d = t_ref[ks] - np.array(ks) * TREF
+    order = np.argsort(e)
+    return e[order], q[order], d[order], pinj[order]
+
+
+CURVE_SPANS = {"lo": (-200e-12, -60e-12), "mid": (-60e-12, 60e-12), "hi": (100e-12, 400e-12)}
+                               # the detector's gain read over each span of run 3's errors (s), for printing
+
+
+def curve_gains(curve, icp_a):
+    """G over each span of the detector's curve (CURVE_SPANS): the least-squares slope of the charge on the error over
+    the pump's mean current, where the span holds three comparisons or more (else left out)."""
+    e, q = (np.asarray(x, dtype=float) for x in curve[:2])
+    out = {}
+    for name, (lo, hi) in CURVE_SPANS.items():
+        m = (e >= lo) & (e <= hi)
+        if np.sum(m) >= 3 and np.ptp(e[m]) > 0:
+            out[f"det_curve_g_{name}"] = float(np.polyfit(e[m], q[m], 1)[0] / icp_a)
+    return out
 
 
 def check_vmid(figs, names, vdd, where):
@@ -208,10 +305,43 @@ def check_vmid(figs, names, vdd, where):
                                  "operating point, LR-7)")
 
 
+def ring_curve(bench, band, code, n, points, name="detector_ring"):
+    """The free ring's frequency against the forced control voltage (the ring's curve, design review of the drawn
+    ring, RR-3): one short session at VDD/2 + RING_DV, merged with the caller's two forced points. Returns
+    (vctrl_v, f_hz) arrays, vctrl rising; a frequency that does not rise with vctrl raises SimError."""
+    vm = round(bench.vdd / 2, 4)
+    levels = [round(vm + dv, 4) for dv in RING_DV]
+    fields = dict(code_fields(n, band, code, bench.vdd), VA=vm, VB=vm, T_FREE="1", STAIR="0, 0, 1, 0",
+                  RUNS="\n".join(point_lines(bench.vdd, n, levels=levels)))
+    figs = spice.run(bench.fill("detector.sp", **fields), Path(bench.folder) / name, name)
+    check_vmid(figs, [f"vmid0_{i}" for i in range(len(levels))], bench.vdd, name)
+    try:
+        pts = [(figs[f"vctrl_{i}"], figs[f"f_{i}"]) for i in range(len(levels))]
+    except KeyError as exc:
+        raise spice.SimError(f"{name}: {exc} not printed") from exc
+    pts += [(float(v), float(f)) for v, f in points]
+    v, f = (np.array(x) for x in zip(*sorted(pts)))
+    if np.any(np.diff(v) <= 0) or np.any(np.diff(f) <= 0) or not np.all(np.isfinite(f)):
+        raise spice.SimError(f"{name}: the ring's frequency does not rise with vctrl ({list(zip(v, f))})")
+    return v, f
+
+
+def curve_levels(curve, n, e_s):
+    """The control voltages at which the free ring's N T - Tref is each of e_s, on the ring's curve (frequency
+    linear between its points, its end segments extended, as the model's ring runs on it)."""
+    v, f = curve
+    out = []
+    for x in e_s:
+        fx = n / (TREF + x)
+        i = int(np.clip(np.searchsorted(f, fx) - 1, 0, len(v) - 2))
+        out.append(float(v[i] + (fx - f[i]) * (v[i + 1] - v[i]) / (f[i + 1] - f[i])))
+    return tuple(out)
+
+
 def forced_points(bench, band, code, n, name="detector_pts"):
     """The free ring's frequency at VDD/2 -+ 50 mV (vctrl forced), one short session: ((v1, f1_hz), (v2, f2_hz))."""
     vm = round(bench.vdd / 2, 4)
-    fields = dict(code_fields(n, band, code, bench.vdd), VA=vm, VB=vm, T_FREE="1",
+    fields = dict(code_fields(n, band, code, bench.vdd), VA=vm, VB=vm, T_FREE="1", STAIR="0, 0, 1, 0",
                   RUNS="\n".join(point_lines(bench.vdd, n)))
     figs = spice.run(bench.fill("detector.sp", **fields), Path(bench.folder) / name, name)
     check_vmid(figs, ("vmid0_0", "vmid0_1"), bench.vdd, name)
@@ -221,27 +351,44 @@ def forced_points(bench, band, code, n, name="detector_pts"):
         raise spice.SimError(f"{name}: {exc} not printed") from exc
 
 
-def measure_detector(bench, band, code, n=8, points=None, name="detector"):
+def measure_detector(bench, band, code, n=8, points=None, name="detector", curve=False):
     """The detector bench at (band, code) for N on the corner object `bench` (fill, folder, vdd): points, the free
     ring's frequency at two forced control voltages ((v1, f1_hz), (v2, f2_hz)), else measured first. Returns the
     dict: chain_step, t_charge_s, i_eff_a, ref_kick (the terms that params.detector_terms takes), c_loop_f (the
     capacitance at vctrl at 1 MHz: meas's c_loop_f) and v_a_v, v_b_v, e_a_ps, e_b_ps, chain_delay_ns (figures to
-    print)."""
+    print), ring_curve (the free ring's (vctrl_v, f_hz) arrays, ring_curve: the session before the two runs, whose
+    curve places v_a and v_b); with curve, run 3 too: curve, the (e_s, q_c, d_s) arrays of curve_figures."""
     if points is None:
         points = forced_points(bench, band, code, n, f"{name}_pts")
+    # v_a, v_b on the forced points' line, in both benches alike; the ring's curve only for run 3's levels (at tt,
+    # N = 6, the model bench's ring session read 814 MHz at VDD/2 + 0.1 V between 619 and 655: design run
+    # build/run/gain/model_bw_tt)
     va, vb = step_levels(n, points)
+    rc = ring_curve(bench, band, code, n, points, f"{name}_ring") if curve else None
     if not (0 < va < vb < bench.vdd):
         raise spice.SimError(f"{name}: the step's control voltages {va:.4g} and {vb:.4g} V lie outside the rails")
+    runs, stair, vmids = step_lines(bench.vdd, n, va, vb), "0, 0, 1, 0", ["vmid_free", "vmid_step"]
+    if curve:                                  # from run 2's first level, whose operating point was checked: a
+        levels = (va,) + curve_levels(rc, n, E_LEVELS_S)   # new one at -110 ps sat on refbuf's false root (LR-7)
+        if not all(0 < v < bench.vdd for v in levels):
+            raise spice.SimError(f"{name}: the curve's control voltages {levels} lie outside the rails")
+        runs += staircase_lines(bench.vdd, n, levels)
+        stair = staircase(levels)
+        vmids.append("vmid_curve")
     fields = dict(code_fields(n, band, code, bench.vdd), VA=f"{va:.6f}", VB=f"{vb:.6f}", T_FREE=f"{T_FREE:g}",
-                  RUNS="\n".join(step_lines(bench.vdd, n, va, vb)))
+                  RUNS="\n".join(runs), STAIR=stair)
     folder = Path(bench.folder) / name
     figs = spice.run(bench.fill("detector.sp", **fields), folder, name)
-    check_vmid(figs, ("vmid_free", "vmid_step"), bench.vdd, name)
+    check_vmid(figs, vmids, bench.vdd, name)
     c_loop = figs.get("c_loop_f")
     if c_loop is None or not 0.5e-12 < c_loop < 20e-12:
         raise spice.SimError(f"{name}: the capacitance at vctrl {c_loop!r} F is not a loop capacitor's")
     out = figures(folder / "detector_free.txt", folder / "detector_step.txt", n=n)
     out.update(c_loop_f=c_loop, v_a_v=va, v_b_v=vb)
+    if curve:
+        out["ring_curve"] = rc
+    if curve:
+        out["curve"] = curve_figures(folder / "detector_curve.txt", n=n)
     return out
 
 
@@ -252,12 +399,14 @@ def main(argv=None):
     ap.add_argument("--band", type=int, required=True)
     ap.add_argument("--code", type=int, required=True)
     ap.add_argument("--dir", help="run folder (default build/run/detector_CORNER)")
+    ap.add_argument("--curve", action="store_true", help="run 3 too: the charge and the mux's pull against the "
+                    "error over the errors the closed loop visits")
     args = ap.parse_args(argv)
-    import run
+    import corebench
     corner = os.environ.get("SIGNOFF_CORNER", args.corner)
     folder = Path(os.environ.get("SIGNOFF_DIR", args.dir or spice.ROOT / "build" / "run" / f"detector_{corner}"))
     try:
-        out = measure_detector(run.Bench(corner, folder), args.band, args.code, args.n)
+        out = measure_detector(corebench.Bench(corner, folder), args.band, args.code, args.n, curve=args.curve)
     except (spice.SimError, ValueError) as e:
         print(f"detector bench failed: {e}", file=sys.stderr)
         return 1
@@ -266,6 +415,9 @@ def main(argv=None):
             print(f"{k} = {v:.6g}")
     print(f"i_eff_ua = {out['i_eff_a'] * 1e6:.6g}")
     print(f"t_charge_ns = {out['t_charge_s'] * 1e9:.6g}")
+    for e, q, d, pi in zip(*out.get("curve", ((), (), (), ()))):
+        print(f"note: curve: e {e * 1e12:+.2f} ps, charge {q * 1e15:+.3f} fC, reference edge at the mux "
+              f"{d * 1e12:+.2f} ps, injected period {pi * 1e12:.2f} ps")
     return 0
 
 

@@ -11,7 +11,9 @@ detector bench: mdll_core with vctrl forced, the tuning chain's step response (r
 *     injected every reference cycle, the PFD compares ph with the replica's edge and the pump drives the forcing
 *     source; Vforce steps from v_a to v_b in the quiet middle of a cycle, so the comparisons before and after it
 *     have two errors of opposite sign: the charge per unit of error, its landing time, the mux's pull on the
-*     reference edge.
+*     reference edge;
+*  3. (the detector's curve, when asked) as 2, with vctrl forced through a staircase of levels at which the free
+*     ring's N T - Tref spans the errors the closed loop visits: the charge and the mux's pull at each level.
 @HEADER@
 @NETLIST@
 .option method=trap klu
@@ -21,6 +23,8 @@ Vrefin refsrc 0 pulse(0 {vdd} 2n 0.375n 0.375n 1 2)
 Rsrc refsrc refin 50
 Cpad refin 0 1p
 Ven en 0 {vdd}
+* clk_oe, clkout's enable (the logic's lock in the chip): low, clkout is not read here (held low by outbuf)
+Voe clk_oe 0 0
 Vn1 n1 0 @N1@
 Vn0 n0 0 @N0@
 Vp2 p2 0 @P2@
@@ -38,9 +42,12 @@ Vstart start_n 0 pwl(0 0 1n 0 1.1n {vdd})
 Vloop loop_en 0 0
 Vhold hold_mid 0 0
 Vforce vforce 0 dc @VA@ ac 1 pulse(@VA@ @VB@ @T_FREE@ 0.1n 0.1n 1 2)
-Rforce vforce vctrl 1
+* run 3's staircase of vctrl (the detector's curve): a series source, off (Vstair at 0) in runs 1 and 2
+Vstair stair_on 0 0
+Bstair vforce2 vforce v = v(stair_on) * pwl(time, @STAIR@)
+Rforce vforce2 vctrl 1
 Xcore refin en n1 n0 p2 p1 p0 c6 c5 c4 c3 c2 c1 c0 inj_en start_n loop_en hold_mid
-+ clkout refclk divout pd_wide bias_ok vctrl vdd 0 mdll_core
++ clkout refclk divout pd_wide bias_ok vctrl clk_oe vdd 0 mdll_core
 Cload clkout 0 20f
 .tran 10p 20n
 .control

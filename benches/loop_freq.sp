@@ -17,6 +17,8 @@ Vrefin refsrc 0 pwl(0 0 2n 0 2.3n {vdd})
 Rsrc refsrc refin 50
 Cpad refin 0 1p
 Ven en 0 {vdd}
+* clk_oe, clkout's enable (the logic's lock in the chip): low, clkout is not read here (held low by outbuf)
+Voe clk_oe 0 0
 Vn1 n1 0 @N1@
 Vn0 n0 0 @N0@
 Vp2 p2 0 0
@@ -36,7 +38,7 @@ Vhold hold_mid 0 {vdd}
 Vforce vforce 0 dc 0.9 ac 1
 Rforce vforce vctrl 1e12
 Xcore refin en n1 n0 p2 p1 p0 c6 c5 c4 c3 c2 c1 c0 inj_en start_n loop_en hold_mid
-+ clkout refclk divout pd_wide bias_ok vctrl vdd 0 mdll_core
++ clkout refclk divout pd_wide bias_ok vctrl clk_oe vdd 0 mdll_core
 Cload clkout 0 20f
 .tran 10p 20n
 .control

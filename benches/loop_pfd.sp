@@ -68,7 +68,7 @@ Vhm hold_mid VSS {vdd}
 Vvm vmid VSS {vdd/2}
 Cvc vctrl VSS 2p
 Xcp up upb dn dnb vctrl ibias en hold_mid vmid VDD VSS cp
-Xout fb_p fb_n en clkout VDD VSS outbuf
+Xout fb_p fb_n en 0 clkout VDD VSS outbuf     $ outbuf as fb's load; its clock enable (oe) low: clkout is not read here
 Cout clkout VSS 40f
 Cpw pd_wide VSS 5f
 Cdv divout VSS 10f

@@ -17,6 +17,9 @@ Vrefin refsrc 0 pwl(@REFPWL@)
 Rsrc refsrc refin 50
 Cpad refin 0 1p
 Ven en 0 {vdd}
+* clk_oe, clkout's enable (the logic's lock in the chip): low at the operating point, high from @T_OE@ s (the driver
+* sets it: benches/run.py, OE_AT)
+Voe clk_oe 0 pwl(0 0 @T_OE@ 0 {@T_OE@+50p} {vdd})
 Vn1 n1 0 @N1@
 Vn0 n0 0 @N0@
 Vp2 p2 0 @P2@
@@ -34,7 +37,7 @@ Vstart start_n 0 pwl(0 0 @T_REL@ 0 @T_REL_E@ {vdd})
 Vinj inj_en 0 pwl(0 0 @T_INJ@ 0 @T_INJ_E@ {vdd})
 Vloop loop_en 0 pwl(0 0 @T_LOOP@ 0 @T_LOOP_E@ {vdd})
 Xcore refin en n1 n0 p2 p1 p0 c6 c5 c4 c3 c2 c1 c0 inj_en start_n loop_en hold_mid
-+ clkout refclk divout pd_wide bias_ok vctrl vddcore 0 mdll_core
++ clkout refclk divout pd_wide bias_ok vctrl clk_oe vddcore 0 mdll_core
 * the forwarding driver and its wire, on their own supply (not the core's power)
 Xdrv clkout 0 0 vdd vdd drvout sky130_fd_sc_hd__inv_16
 Cdrv drvout 0 20f

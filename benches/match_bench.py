@@ -60,7 +60,7 @@ import measure  # noqa: E402
 import model_bench  # noqa: E402
 import mux_match  # noqa: E402
 import params  # noqa: E402
-import run  # noqa: E402
+import corebench  # noqa: E402
 import spice  # noqa: E402
 
 ROOT = spice.ROOT
@@ -293,7 +293,7 @@ class Corner:
         """On nominal devices: the band whose code-64 frequency lies nearest N x 100 MHz, the first session over
         BANDS_FIRST, then one band a session until the target lies between two measured neighbours (or band 0 or
         7 is reached). Returns (band, {band: MHz})."""
-        self.bench = run.Bench(self.corner, self.folder / "nominal")
+        self.bench = corebench.Bench(self.corner, self.folder / "nominal")
         b, target = self.bench, N * FREF / 1e6
         f64 = dict(zip(BANDS_FIRST, b.sweep("bands_c64", [(bd, CODE, None) for bd in BANDS_FIRST],
                                               f_first_mhz=0.75 * target, rising=True)))

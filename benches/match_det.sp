@@ -26,6 +26,9 @@ Vrefin refsrc 0 pwl(@REFPWL@)
 Rsrc refsrc refin 50
 Cpad refin 0 1p
 Ven en 0 {vdd}
+* clk_oe, clkout's enable (the logic's lock in the chip): clkout is read here, so it is high from 0.1 ns, before
+* the first reference edge (low at the operating point, which clears outbuf's enable flip-flop)
+Voe clk_oe 0 pwl(0 0 0.1n 0 0.15n {vdd})
 Vn1 n1 0 @N1@
 Vn0 n0 0 @N0@
 Vp2 p2 0 @P2@
@@ -43,7 +46,7 @@ Vstart start_n 0 pwl(0 0 1n 0 1.1n {vdd})
 Vinj inj_en 0 pwl(0 0 {tinj} 0 {tinj+0.1n} {vdd})
 Vloop loop_en 0 pwl(0 0 {tloop} 0 {tloop+0.1n} {vdd})
 Xcore refin en n1 n0 p2 p1 p0 c6 c5 c4 c3 c2 c1 c0 inj_en start_n loop_en hold_mid
-+ clkout refclk divout pd_wide bias_ok vctrl vddcore 0 mdll_core
++ clkout refclk divout pd_wide bias_ok vctrl clk_oe vddcore 0 mdll_core
 Xdrv clkout 0 0 vdd vdd drvout sky130_fd_sc_hd__inv_16
 Cdrv drvout 0 20f
 Crefclk refclk 0 35f

@@ -202,6 +202,41 @@ def duty(rise, fall):
     return 100.0 * high.sum() / (r[-1] - r[0])
 
 
+def min_phase(rise, fall, t_from, t_to=None, t_lost=None):
+    """The shortest high or low phase (s) of a clock from its rising and falling edges, over the edges from the first
+    one at or after t_from (the output's enable) to t_to (default: the record's last edge): each phase between two
+    neighbouring edges, so a pulse cut short anywhere in that span sets it. A pulse lost whole leaves a phase longer
+    than the clock's period instead: with t_lost given (the period), each phase longer than t_lost counts as a pulse
+    lost, whose high and low phases are 0 s long, so the shortest phase is then 0 at that phase's start. The edges
+    must alternate, rise and fall; two of one kind in a row (a crossing lost or doubled), fewer than two edges in the
+    span, or a time that goes backwards raises MeasureError. Returns (phase, time of the edge that starts it, the
+    number of phases longer than t_lost)."""
+    r = _times(rise, "rise", min_len=0)
+    f = _times(fall, "fall", min_len=0)
+    if not np.isfinite(t_from) or (t_to is not None and not np.isfinite(t_to)):
+        raise MeasureError(f"min_phase: span {t_from!r} to {t_to!r} s is not finite")
+    t = np.concatenate([r, f])
+    kind = np.concatenate([np.ones(len(r)), np.zeros(len(f))])
+    keep = (t >= t_from) & (t <= (np.inf if t_to is None else t_to))
+    t, kind = t[keep], kind[keep]
+    order = np.argsort(t, kind="stable")
+    t, kind = t[order], kind[order]
+    if len(t) < 2:
+        raise MeasureError(f"min_phase: {len(t)} edges from {t_from:.6g} s, at least 2 needed")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("min_phase: a rising and a falling edge at the same time")
+    if np.any(np.diff(kind) == 0):
+        i = int(np.flatnonzero(np.diff(kind) == 0)[0])
+        raise MeasureError(f"min_phase: two {'rising' if kind[i] else 'falling'} edges in a row at {t[i]:.6g} and "
+                           f"{t[i + 1]:.6g} s (an edge lost or doubled)")
+    ph = np.diff(t)
+    lost = np.flatnonzero(ph > t_lost) if t_lost is not None else np.array([], dtype=int)
+    if len(lost):
+        return 0.0, float(t[lost[0]]), len(lost)
+    i = int(np.argmin(ph))
+    return float(ph[i]), float(t[i]), 0
+
+
 # ---------------------------------------------------------------------------------------------- MDLL figures
 
 def _groups(edges, n, ref_edges, last):

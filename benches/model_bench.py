@@ -10,7 +10,7 @@ $SIGNOFF_HEADER and $SIGNOFF_NETLIST inside `signoff run`, else from benches/spi
   cpn       benches/model_cp.sp: the pump's current noise while it conducts (and loopcap's own C, printed only)
   cal       benches/model_ring.sp: mdll_core's free-running ring at the calibration's four codes (16, 48, 80, 112,
             vctrl at vmid) of the bands that decide N = 6, 7 and 8 (a walk from bands 2 and 4 towards each target,
-            as benches/run.py's Bench.calibrate walks for one N: the same pick as all eight bands), counted as the
+            as benches/run.py's LoopBench.pick_band walks for one N: the same pick as all eight bands), counted as the
             sampler counts them (model/calibration.py's count_of); model/calibration.py then chooses band and code
   pick      the same deck at the chosen band and code of each N, at vmid and at VDD/2 +-50 mV (the ring's gain)
   det       benches/detector.sp (benches/detector.py, the detector bench) at the band and code of each N, on pick's
@@ -59,12 +59,12 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(HERE.parent / "model"))
 import spice  # noqa: E402
-import run  # noqa: E402
+import corebench  # noqa: E402
 import mdll  # noqa: E402
 import calibration  # noqa: E402
 import params  # noqa: E402
 import detector  # noqa: E402
-from run import read_columns  # noqa: E402
+from corebench import read_columns  # noqa: E402
 
 ROOT = spice.ROOT
 FREF = 100e6
@@ -148,8 +148,8 @@ class Pool:
             self.queue.put((math.inf, next(self.order), None, None, None, None))
 
 
-class Corner(run.Bench):
-    """One corner's models, cells and run folders: the loop bench's (benches/run.py), with a run by name."""
+class Corner(corebench.Bench):
+    """One corner's models, cells and run folders: benches/corebench.py's Bench, with a run by name."""
 
     def run(self, deck, name):
         return spice.run(deck, self.folder / name, name)
@@ -162,20 +162,26 @@ class Corner(run.Bench):
 
 def sweep_lines(points, fexp):
     """Control lines: per point (band, code, vctrl or None for vmid) alter the sources, run a transient and measure
-    the frequency over fb's rising crossings 2 to 4 (two periods: the ring's period is settled to 0.03 % from its
-    second crossing on, design run build/run/hM/q_tt, tt band 3 code 48: 1431.3, 1427.1, 1426.5, 1426.4 ps); vmid at
-    the operating point and vmid and vc at the transient's end are printed (LR-7).
+    the frequency over fb's rising crossings 2 to 4 after selcnt's S2 rises (two periods: the ring's period is settled
+    to 0.03 % from its second crossing on, design run build/run/hM/q_tt, tt band 3 code 48: 1431.3, 1427.1, 1426.5,
+    1426.4 ps); vmid at the operating point and vmid and vc at the transient's end are printed (LR-7), and S2's rise
+    (t_s2, s). The crossings are counted from S2 (the start's handover), as the ring bench counts them (ring_bench.py,
+    S2_NODE) and as calibration and the loop run the ring: before S2 the selects follow the window, so the mux is not
+    the ring's (the clean-clone CI run of commit b32b5c6 read band 4 at 1577.8 MHz at ss from crossings before S2, on
+    refbuf's false operating point). Wherever S2 comes before fb's first crossing, as on a true operating point (design
+    runs build/run/S of the start's work), the crossings are those counted from the run's start; a point whose S2 never
+    rises, or rises too late for its fourth crossing inside the run, fails its measure and the session.
     fexp[i] = (expression in MHz, slow, fast): the point's expected frequency (an ngspice expression: it may use the
     frequencies measured before it as the variables $fv_j, which outlive each transient's plot) and how far off it
     may be; the run covers 4.8 periods at slow x fexp after the 0.9 ns start (the reference edge that starts the ring;
     its fourth rising crossing comes about 4 periods after it) and steps at 50 a period of fast x fexp (50 steps a
     cycle)."""
-    lines = ["save v(xcore.fb_p) v(xcore.fb_n) v(xcore.vmid) v(xcore.vc)"]
+    lines = ["save v(xcore.fb_p) v(xcore.fb_n) v(xcore.vmid) v(xcore.vc) v(xcore.xsel.s2)", "let vh = vdd_v / 2"]
     for i, (band, code, vctrl) in enumerate(points):
         expr, slow, fast = fexp[i]
-        for j, bit in enumerate(run.bits(band, 3)):
+        for j, bit in enumerate(corebench.bits(band, 3)):
             lines.append(f"alter vp{2 - j} dc = {bit}*vdd_v")
-        for j, bit in enumerate(run.bits(code, 7)):
+        for j, bit in enumerate(corebench.bits(code, 7)):
             lines.append(f"alter vc{6 - j} dc = {bit}*vdd_v")
         lines += [f"alter vhold dc = {'vdd_v' if vctrl is None else '0'}",
                   f"alter rforce r = {'1e12' if vctrl is None else '1'}",
@@ -185,8 +191,9 @@ def sweep_lines(points, fexp):
                   f"let tmx = 1 / (50 * {fast} * fexp * 1e6)",
                   "tran $&tmx $&tst 0 $&tmx",
                   "let vd = v(xcore.fb_p) - v(xcore.fb_n)",
-                  "meas tran ta when vd=0 rise=2",
-                  "meas tran tb when vd=0 rise=4",
+                  "meas tran ts2 when v(xcore.xsel.s2)=$&vh rise=1",
+                  "meas tran ta when vd=0 rise=2 from=$&ts2",
+                  "meas tran tb when vd=0 rise=4 from=$&ts2",
                   "let tv = tst - 0.1n",
                   "meas tran vm find v(xcore.vmid) at=$&tv",
                   "meas tran vcx find v(xcore.vc) at=$&tv",
@@ -194,7 +201,8 @@ def sweep_lines(points, fexp):
                   f"let vmid0_{i} = v(xcore.vmid)[0]",
                   f"let vmid_{i} = vm",
                   f"let vc_{i} = vcx",
-                  f"print f_{i} vmid0_{i} vmid_{i} vc_{i}",
+                  f"let t_s2_{i} = ts2",
+                  f"print f_{i} vmid0_{i} vmid_{i} vc_{i} t_s2_{i}",
                   f"set fv_{i} = \"$&f_{i}\""]
     return lines
 
@@ -259,7 +267,7 @@ def band_points(b, guess):
 
 def walk_next(counts):
     """The bands still to measure so that the calibration's algorithm on the measured bands picks what it would pick
-    on all eight (benches/run.py, Bench.calibrate), for each N: each N's line sides, from the band where the band's
+    on all eight (benches/run.py, LoopBench.pick_band), for each N: each N's line sides, from the band where the band's
     line reaches N x 100 MHz above code 64 (+1: slow at 64) to where it does so below (-1); with frequency rising with
     band (the ring bench's band_overlap row) the pick lies on the pair of neighbours where the side turns, or at
     band 0 or 7."""
@@ -843,7 +851,7 @@ def block_chain(c, band, code):
 def block_det(c, chosen, pick, n):
     """The detector bench (benches/detector.py) at the band and code of N, on the ring's forced points of pick: the
     PFD's charge per unit of error, the mux's pull, the charge's landing time, the chain's step response and the
-    capacitance at vctrl."""
+    capacitance at vctrl, as the loop bench's step_match model takes them (RR-3)."""
     b, code = chosen[n]
     det = detector.measure_detector(c, b, code, n, points=pick["_points"][n], name=f"det{n}")
     return {f"det{n}_i_eff_ua": det["i_eff_a"] * 1e6, f"det{n}_ref_kick": det["ref_kick"],

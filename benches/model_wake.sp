@@ -14,6 +14,8 @@ Vrefin refsrc 0 0
 Rsrc refsrc refin 50
 Cpad refin 0 1p
 Ven en 0 pwl(0 0 {twake} 0 {twake+0.1n} {vdd})
+* clk_oe, clkout's enable (the logic's lock in the chip): low, clkout is not read here (held low by outbuf)
+Voe clk_oe 0 0
 Vn1 n1 0 @N1@
 Vn0 n0 0 @N0@
 Vp2 p2 0 @P2@
@@ -35,7 +37,7 @@ Vsw swc 0 pwl(0 1 {twake} 1 {twake+0.1n} 0)
 Sforce vforce vctrl swc 0 swhold
 .model swhold sw vt=0.5 vh=0.1 ron=100 roff=1e13
 Xcore refin en n1 n0 p2 p1 p0 c6 c5 c4 c3 c2 c1 c0 inj_en start_n loop_en hold_mid
-+ clkout refclk divout pd_wide bias_ok vctrl vdd 0 mdll_core
++ clkout refclk divout pd_wide bias_ok vctrl clk_oe vdd 0 mdll_core
 Cload clkout 0 20f
 .control
 set num_threads=1

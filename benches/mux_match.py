@@ -36,7 +36,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import spice  # noqa: E402
-import run  # noqa: E402
+import corebench  # noqa: E402
 
 ROOT = spice.ROOT
 N = 8
@@ -46,7 +46,7 @@ T_EDGE1 = 10e-9
 
 
 def controls(band, code):
-    return run.controls(N, band, code)
+    return corebench.controls(N, band, code)
 
 
 def fill(template, header, netlist, **fields):
@@ -64,8 +64,8 @@ def freq_sweep(header, netlist, folder, name, points, f_first_mhz):
     """Free-running frequency (MHz) at each (band, code), vctrl at vmid: the loop bench's sweep deck."""
     lines = [f"let fprev = {f_first_mhz}"]
     for i, (band, code) in enumerate(points):
-        lines += [f"alter vp{2 - j} dc = {b}*vdd_v" for j, b in enumerate(run.bits(band, 3))]
-        lines += [f"alter vc{6 - j} dc = {b}*vdd_v" for j, b in enumerate(run.bits(code, 7))]
+        lines += [f"alter vp{2 - j} dc = {b}*vdd_v" for j, b in enumerate(corebench.bits(band, 3))]
+        lines += [f"alter vc{6 - j} dc = {b}*vdd_v" for j, b in enumerate(corebench.bits(code, 7))]
         lines += ["let tst = 2.3e-9 + 14 / (0.7 * fprev * 1e6)",
                   "let tmx = 1 / (100 * fprev * 1e6)",
                   "tran 10p $&tst 0 $&tmx",

@@ -16,6 +16,9 @@ outbuf bench: the ring preset near 800 MHz, outbuf, and the forwarding driver sk
 * outside 0.4 to 0.6 VDD: the post then fails.
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
+* clk_oe, the clock enable that the logic's lock drives in mdll_core: low at the operating point, high from 0.1 ns
+* (the ring's first nanosecond is the start from the reference level; the duty is read after 20 periods)
+Voe clk_oe 0 pwl(0 0 0.1n 0 0.15n {vdd})
 Vrp ref_p 0 0.4
 Vrn ref_n 0 1.7
 Vselp sel_p 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
@@ -41,7 +44,7 @@ Cphp ph_p 0 2.5f
 Cphn ph_n 0 2.5f
 Cmxp mx_p 0 4f
 Cmxn mx_n 0 4f
-Xout fb_p fb_n en clkout vdd 0 outbuf
+Xout fb_p fb_n en clk_oe clkout vdd 0 outbuf
 Xdrv clkout 0 0 vdd vdd drvout sky130_fd_sc_hd__inv_16
 Cdrv drvout 0 20f
 .tran 10p 20n 0 15p

@@ -3,14 +3,17 @@
 * header (and, for the mismatch row, MC_MM_SWITCH=1 with a seed) and outbuf.
 * Inputs: high VDD - 0.1 V, low 0.4 V, 125 ps ramps (10-90 % 100 ps), complementary, crossing at 1.05 V
 * (docs/interfaces.md, ring-level signals); 24 cycles, then both high, as a stopped ring leaves them. en high to
-* 22 ns, then low.
+* 22 ns, then low; oe (clock enable) high from 0.1 ns.
 .param f=800e6 tper={1/f} trf=125p vhi={vdd-0.1} vlo=0.4
 VBUF vbuf 0 {vdd}
 VDRV vdrv 0 {vdd}
 VEN en 0 pwl(0 {vdd} 22n {vdd} 22.1n 0)
+* oe (the clock enable) low at the operating point, high from 0.1 ns: the gate passes the clock from the first
+* whole low phase of in_p
+VOE oe 0 pwl(0 0 0.1n 0 0.15n {vdd})
 VP in_p 0 pulse({vhi} {vlo} 0.2n {trf} {trf} {tper/2-trf} {tper} 24)
 VN in_n 0 pulse({vhi} {vlo} {0.2n+tper/2} {trf} {trf} {tper/2-trf} {tper} 24)
-XB in_p in_n en out vbuf 0 outbuf
+XB in_p in_n en oe out vbuf 0 outbuf
 XD out 0 0 vdrv vdrv y sky130_fd_sc_hd__inv_16
 CL y 0 20f
 .tran 5p 40n

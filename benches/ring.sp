@@ -19,6 +19,8 @@ Vrefin refsrc 0 pwl(0 0 0.8n 0 1.175n {vdd})
 Rsrc refsrc refin 50
 Cpad refin 0 1p
 Ven en 0 {vdd}
+* clk_oe, clkout's enable (the logic's lock in the chip): low, clkout is not read here (held low by outbuf)
+Voe clk_oe 0 0
 Vn1 n1 0 {vdd}
 Vn0 n0 0 0
 Vp2 p2 0 0
@@ -38,7 +40,7 @@ Vhold hold_mid 0 {vdd}
 Vforce vforce 0 0.9
 Rforce vforce vctrl 1e12
 Xcore refin en n1 n0 p2 p1 p0 c6 c5 c4 c3 c2 c1 c0 inj_en start_n loop_en hold_mid
-+ clkout refclk divout pd_wide bias_ok vctrl vdd 0 mdll_core
++ clkout refclk divout pd_wide bias_ok vctrl clk_oe vdd 0 mdll_core
 Crefclk refclk 0 35f
 Cload clkout 0 20f
 .control

@@ -18,7 +18,7 @@ selcnt's S2 (the start's handover, S2_NODE), so the frequency is the one that ca
 a run whose S2 never rises reads 0 MHz. The bounds: A at code 8 of band k from A at code
 8 of band k-1 (fLB = f, fUB = 1.5 f; band 0: 200 to 500 MHz), A at code 119 from A at code 119 of band k-1 (band 0:
 1.2 to 2.2 times A at band 0 code 8), B from 0.6 to 1 times A, C from 1 to 1.3 times A. Each run's operating point is
-the transient's first point, checked with the loop bench's rule (benches/run.py check_op, LR-7) over ring.sp's
+the transient's first point, checked with the shared rule (benches/corebench.py check_op, LR-7) over ring.sp's
 opnodes: no node more than 0.3 V outside the rails, vmid within 0.4 to 0.6 VDD, vctrl within the pump's compliance
 range 0.5 to 1.3 V (1 mV of tolerance in B and C, which force vctrl onto its ends through 1 ohm). A run whose
 operating point fails that rule is made once more with ngspice's gmin stepping from the start (RETRY_OPTION: the
@@ -65,7 +65,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spice  # noqa: E402
-from run import VCTRL_HI, VCTRL_LO, bits, check_op  # noqa: E402  (the loop bench's LR-7 rule and range)
+from corebench import VCTRL_HI, VCTRL_LO, bits, check_op  # noqa: E402  (the LR-7 rule and the pump's range)
 
 ROOT = spice.ROOT
 DECK = "ring.sp"
@@ -181,7 +181,7 @@ def vctrl_range(phase):
 
 
 def op_check(volts, vdd, phase):
-    """LR-7 on one run's operating point, by the loop bench's rule (run.check_op) with the phase's vctrl range: volts
+    """LR-7 on one run's operating point, by the shared rule (corebench.check_op) with the phase's vctrl range: volts
     holds every node of ring.sp's opnodes (among them xcore.vmid and vctrl) at the transient's first point. Returns
     (figures op_vmax_v, op_vmin_v, op_vmid_v, op_vctrl_v; failures, each without check_op's `operating point: `)."""
     figs, _, fails = check_op(volts, vdd, vctrl_range(phase))

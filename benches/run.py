@@ -5,8 +5,9 @@
 `loop` picks the band and code for N = 8 by the calibration's algorithm (model/calibration.py, the RTL's
 arithmetic) on the sampler counts of the transistor ring (the four sample codes of the corner's two first bands at
 once, then one band at a time until two neighbours' lines reach 800 MHz on opposite sides of code 64), takes a start
-about 120 ps slow (N T - Tref at vmid: 1.2 %, inside the preset's 2 %) from the sample codes' curve and checks it on
-the ring (105 to 165 ps, else the curve shifted by the miss, then the secant). It then runs the whole transistor loop
+about 200 ps slow (N T - Tref at vmid: 2 %, the preset's worst error) from the sample codes' curve and checks it on
+the ring (180 to 230 ps, else the curve shifted by the miss, then the secant; of two neighbouring codes that straddle
+that window the slower, up to 233 ps). It then runs the whole transistor loop
 (mdll_core, reference from a 50 ohm source with 0.3 ns edges and 1 pF of pad) from that start over 46 reference
 cycles, with a reference step of 110 ps the other way at edge 14 and the settled window on the last 20 cycles
 (edges 25 to 45), while two more workers measure the loop inputs that only the analysis and the model need: the
@@ -25,7 +26,9 @@ and falling clkout edges; g comes from the PFD's up and dn widths after the step
 (model/mdll.py), built by model/params.py (the model bench's builder) from those inputs, runs the same start and
 step, and step_err_pct compares its g, fitted the same way, with the transistors'.
 Inside `signoff run` it takes the corner, header, netlist and folder from $SIGNOFF_*; it exits non-zero when a
-simulation fails. The controls are sources here: the logic comes with the next issue.
+simulation fails. The controls are sources here: the logic comes with the next issue. The corner's decks, the
+controls' bits and the operating-point check (LR-7) are benches/corebench.py's, which the ring, model and match
+benches share; this file is the loop bench alone.
 """
 import argparse
 import math
@@ -40,15 +43,11 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import detector  # noqa: E402
+from corebench import (CAL_CODES, CODE_MAX, CODE_MIN, FREF, N_LOOP, ROOT, TREF, VCTRL_HI, VCTRL_LO,  # noqa: E402
+                    Bench, check_op, import_model)
 import measure  # noqa: E402
 import spice  # noqa: E402
 
-ROOT = spice.ROOT
-FREF = 100e6                   # reference, Hz
-TREF = 1.0 / FREF
-N_LOOP = 8                     # the loop bench runs at N = 8 (800 MHz)
-CAL_CODES = (16, 48, 80, 112)  # the calibration's sample codes (architecture: Calibration)
-CODE_MIN, CODE_MAX = 8, 119    # codes that calibration may choose
 CAL_FIRST_BANDS = {            # bands measured at once first (one session each), by corner: the pair whose lines
     "tt": (4, 5),              # reach 800 MHz on opposite sides of code 64, so that the walk stops on them (N = 8 at
     "ff": (3, 4),              # band 5 code 60 at tt and band 4 code 61 at ff, design runs build/run/L/after_tt and
@@ -60,18 +59,34 @@ CAL_FIRST_DEFAULT = (2, 3, 4)  # a corner not in the table
 CAL_F_BAND = 4                 # the first point of a band's session is sized from 600 MHz at band 4, 15 % less a band
                                # below it (as before the table, so that each band's session is the same deck)
 MIN_ERR_PS = 100               # least first error of each sign, from the settled error (specification: the check; LR-5)
-FIRST_ERR_PS = 120             # the slow start aimed at, N T - Tref at vmid (1.2 %: inside the preset's 2 %,
-                               # architecture and budgets, opening). With the circuits of commit 088d6d6 the first
-                               # comparison's error comes 84 / 23 / 19 ps above N T - Tref at ss / tt / ff (first trip
-                               # from rest slower than a period) and the settled error is -20 / -32 / -45 ps
-                               # (design runs build/run/int/loop_ss, loop_tt, loop_ff), so 120 leaves about 150 ps or
-                               # more of first error. It was 270: at ss the injection then pulled the ring's edge by
-                               # only about 125 ps a cycle (the reference edge came before the select window opened)
-                               # against 268 ps of slowness a cycle, the error grew to 586 ps and slipped cycles, and
-                               # lock came at 210 ns, inside the window of the static phase error (int/loop_ss)
-START_MIN_PS = 105             # the start point's measured N T - Tref must reach this, else a slower code is taken
-START_MAX_PS = 165             # ... and stay under this, else a faster code is taken (a code at band 3 moves N T -
-                               # Tref by about 30 ps: int/loop_ss's calibration, 2.3 MHz a code)
+FIRST_ERR_PS = 200             # the slow start aimed at, N T - Tref at vmid: the preset's worst error (the preset_error
+                               # row's 2 % of Tref at N = 8 is 200 ps; design review of the drawn ring, RR-4), so the
+                               # loop is shown to acquire, and clkout's phases are read, from the worst start that
+                               # calibration leaves. The first comparison's raw error differs from N T - Tref (the
+                               # first trip from rest): +70 ps at ss, -8 ps at tt (213.6 against 143.9 ps, 125.8
+                               # against 134.2 ps: the loop bench's runs of the select window timed from fb,
+                               # docs/failures.md; +84 / +23 / +19 ps at ss / tt / ff on the circuits of commit
+                               # 088d6d6). It was 120 (105 to 165 checked), and 270 before that: at
+                               # ss the injection then pulled the ring's edge by only about 125 ps a cycle against
+                               # 268 ps of slowness a cycle, and the error slipped cycles (build/run/int/loop_ss)
+START_MIN_PS = 180             # the start point's measured N T - Tref must reach this, else a slower code is taken
+START_MAX_PS = 230             # ... and stay under this, else a faster code is taken. The curve's first code is the
+                               # fastest at least FIRST_ERR_PS slow, so the first check lands at or above 200 ps: 230
+                               # lets a code step of 30 ps land (a code at band 3 moves N T - Tref by about 30 ps,
+                               # int/loop_ss's calibration; 35 ps at tt band 5, build/run/S/loop_tt of the start's
+                               # work)
+START_CEIL_PS = 233            # where two neighbouring codes straddle the window (one slower than START_MAX_PS, the
+                               # next faster than START_MIN_PS: at ff band 4 codes 56 / 57 read 231.8 / 141.9 ps, a
+                               # step of 90 ps, build/run/S/loop_ff1), the slower is taken if it is under this:
+                               # T/4 = 312.5 ps at 800 MHz less the first trip's +79 ps at ss (a start of 229.4 ps
+                               # gave a first error of 308.0 ps raw, build/run/S/loop_ss). The select window opens
+                               # about T/4 before fb, and a reference more than T/4 early cuts fb's phase to a runt
+                               # (at ff a 321 ps start did not acquire in 10 cycles: second review, case 1)
+OE_AT = 13                     # clk_oe rises half a reference cycle before edge 13: the logic raises it at lock (64 quiet
+                               # comparisons, architecture: Logic), which the 46-cycle run can't hold, so the bench
+                               # raises it after the start's lock (70 to 130 ns from the preset's worst start in the
+                               # design runs build/run/S/loop_tt, loop_ss) and a cycle before the step, so that
+                               # clkout_min_phase_ps covers the step and the settled window
 CYCLES = 46                    # reference cycles in the closed-loop run (edges 0 to 45; at most 150)
 STEP_AT = 14                   # reference edge (counted from the ring's start edge, 0) where the reference step comes:
                                # the slow start's lock has the 13 comparisons before it (lock_slow 70.0 / 100.0 /
@@ -82,19 +97,9 @@ SETTLED = 20                   # the last 20 reference cycles (edges 25 to 45) a
                                # first edge withholds the static phase error and spur)
 STEP_PS = 110                  # reference later by 110 ps: an error of the other sign of at least 100 ps at the PFD
 SETTLE_TOL_PS = 10             # lock: within 10 ps of the settled phase error
-VCTRL_LO, VCTRL_HI = 0.5, 1.3  # the pump's compliance range (cp: mismatch 3 % over 0.5-1.3 V; ring bench's ends)
 VQ_BEFORE_S = 1e-9             # vctrl is read this long before each reference edge (the pump off) for its charge
-OP_RAIL_V = 0.3                # LR-7: an operating-point node more than this outside the rails fails the run
-VMID_FRAC = (0.4, 0.6)         # LR-7: vmid inside 0.4 to 0.6 VDD at the operating point
-NSEL = {6: (0, 0), 7: (0, 1), 8: (1, 0)}
 WORKERS = 3                    # ngspice processes of the bench at once (one thread each): the band pick's three
                                # sessions, then the closed loop beside two workers for the loop inputs
-# LR-7 for the logic: every storage node of selcnt and the PFD has one state at an operating point taken with start_n
-# and loop_en low (every bench's): selcnt's latches and counter held by start_n (analog/selcnt.spice, Reset), the
-# PFD's flops by loop_en (analog/pfd.spice). 0 = VSS, 1 = VDD; off by more than LOGIC_TOL of VDD fails.
-RESET_STATE = {"xcore.xsel.s2": 0, "xcore.xsel.li": 0, "xcore.xsel.l": 0, "xcore.xsel.m": 0, "xcore.xsel.stq": 0,
-               "xcore.xsel.q0": 0, "xcore.xsel.q1": 0, "xcore.xsel.q2": 0, "xcore.xsel.q3": 0, "pd_wide": 0}
-LOGIC_TOL = 0.1
 
 
 def first_bands(corner):
@@ -102,101 +107,18 @@ def first_bands(corner):
     return CAL_FIRST_BANDS.get(corner, CAL_FIRST_DEFAULT)
 
 
-def bits(value, width):
-    """MSB first."""
-    return [(value >> i) & 1 for i in reversed(range(width))]
+def oe_time(t_edge1):
+    """When the closed-loop run raises clk_oe (OE_AT): half a reference cycle before reference edge OE_AT."""
+    return t_edge1 + (OE_AT - 0.5) * TREF
 
 
-def controls(n, band, code):
-    """Deck fields N1 N0, P2..P0, C6..C0 of mdll_core's static controls: {vdd} for a 1, 0 for a 0."""
-    v = lambda b: "{vdd}" if b else "0"  # noqa: E731
-    n1, n0 = NSEL[n]
-    f = {"N1": v(n1), "N0": v(n0)}
-    f.update({f"P{2 - i}": v(b) for i, b in enumerate(bits(band, 3))})
-    f.update({f"C{6 - i}": v(b) for i, b in enumerate(bits(code, 7))})
-    return f
-
-
-class Bench:
-    """One corner's decks, each run in its own folder under the bench's folder."""
+class LoopBench(Bench):
+    """The loop bench's decks at one corner: the band pick on the ring, the start check and point, the
+    closed loop."""
 
     def __init__(self, corner, folder):
-        self.corner = corner
-        self.folder = Path(folder)
-        self.folder.mkdir(parents=True, exist_ok=True)
-        self.header = spice.header(corner)
-        self.netlist = spice.netlist()
-        self.vdd = spice.vdd(corner)
+        super().__init__(corner, folder)
         self.checked = {}          # (band, code) -> the start check's figures of that point (start_check)
-
-    def fill(self, template, netlist=None, **fields):
-        fields = {"HEADER": self.header, "NETLIST": netlist or self.netlist, **fields}
-        return spice.fill((ROOT / "benches" / template).read_text(), fields, template)
-
-    def block_deck(self, template):
-        """A block's own plain deck (title, cells by name, sources from {vdd}) with this corner's models and cells."""
-        lines = (ROOT / "benches" / template).read_text().splitlines(keepends=True)
-        return lines[0] + self.header + self.netlist + "".join(lines[1:])
-
-    def controls(self, n, band, code):
-        return controls(n, band, code)
-
-    # --- loop inputs ---------------------------------------------------------------------------------------
-    @staticmethod
-    def _point_lines(i, band, code, vctrl, slower=0.7):
-        """One free-running point: band and code sources altered, vctrl held at vmid (None) or forced; the
-        transient runs 2.3 ns (the start on the reference edge) and 8 periods of `slower` times the previous
-        point's frequency (the point may be that much slower than the previous one) at 50 steps a period of that
-        frequency (the rule for frequency), and the frequency comes from rising crossings 3 to 7 of fb (4 periods:
-        a crossing's time to about 0.1 ps, the frequency to 1e-4, against a count's 0.4 %)."""
-        lines = [f"alter vp{2 - j} dc = {bit}*vdd_v" for j, bit in enumerate(bits(band, 3))]
-        lines += [f"alter vc{6 - j} dc = {bit}*vdd_v" for j, bit in enumerate(bits(code, 7))]
-        return lines + [f"alter vhold dc = {'vdd_v' if vctrl is None else '0'}",
-                        f"alter rforce r = {'1e12' if vctrl is None else '1'}",
-                        f"alter vforce dc = {0.9 if vctrl is None else vctrl}",
-                        f"let tst = 2.3e-9 + 8 / ({slower} * fprev * 1e6)",
-                        "let tmx = 1 / (50 * fprev * 1e6)",
-                        "tran $&tmx $&tst 0 $&tmx",
-                        "let vd = v(xcore.fb_p) - v(xcore.fb_n)",
-                        "meas tran ta when vd=0 rise=3",
-                        "meas tran tb when vd=0 rise=7",
-                        f"let f_{i} = 4 / (tb - ta) / 1e6",
-                        f"let vmid0_{i} = v(xcore.vmid)[0]",
-                        f"let vctrl0_{i} = v(vctrl)[0]",
-                        f"print f_{i} vmid0_{i} vctrl0_{i}",
-                        f"let fprev = f_{i}"]
-
-    def session(self, name, lines, n=N_LOOP):
-        """One ngspice session of loop_freq.sp (the netlist read once) running the given control lines."""
-        fields = self.controls(n, 0, 0)
-        fields.update(SWEEP="\n".join(lines))
-        return spice.run(self.fill("loop_freq.sp", **fields), self.folder / name, name)
-
-    def sweep(self, name, points, f_first_mhz=350.0, n=N_LOOP, rising=False):
-        """Free-running ring frequency (MHz) at each point (band, code, vctrl or None for vmid), in one ngspice
-        session; f_first_mhz stands in for the previous point's frequency before the first point (which may be
-        30 % slower than it). n sets the counter's division (the ring runs free: injection and loop are off).
-        rising: each point after the first is known to be faster than the one before (codes rising in a band), so
-        its transient is sized for 0.95 of the previous frequency, not 0.7."""
-        lines = [f"let fprev = {f_first_mhz}"]
-        for i, (band, code, vctrl) in enumerate(points):
-            lines += self._point_lines(i, band, code, vctrl, 0.95 if rising and i else 0.7)
-        figs = self.session(name, lines, n)
-        self.check_points(name, figs, len(points))
-        return [figs[f"f_{i}"] for i in range(len(points))]
-
-    def check_points(self, name, figs, count):
-        """Every point printed its frequency, and its operating point has vmid inside 0.4 to 0.6 VDD and vctrl
-        inside the pump's compliance range (LR-7); else the session fails."""
-        missing = [i for i in range(count) if any(f"{k}_{i}" not in figs for k in ("f", "vmid0", "vctrl0"))]
-        if missing:
-            raise spice.SimError(f"{name}: no frequency or operating point printed for points {missing}")
-        for i in range(count):
-            vm, vc = figs[f"vmid0_{i}"], figs[f"vctrl0_{i}"]
-            if not (VMID_FRAC[0] * self.vdd <= vm <= VMID_FRAC[1] * self.vdd and VCTRL_LO <= vc <= VCTRL_HI):
-                raise spice.SimError(f"{name}: point {i}: false operating point (vmid {vm:.4g} V, vctrl {vc:.4g} V; "
-                                     f"vmid must lie within {VMID_FRAC[0]}-{VMID_FRAC[1]} VDD, vctrl within "
-                                     f"{VCTRL_LO}-{VCTRL_HI} V: LR-7)")
 
     def band_sessions(self, bands, pool):
         """The four sample codes of each band, measured free-running at /6 (loop open, injection off, vctrl at
@@ -293,6 +215,7 @@ class Bench:
         tper = TREF / N_LOOP
         fields = self.controls(N_LOOP, band, code)
         fields.update(N=N_LOOP, REFPWL=self.ref_pwl(t_edge1, cycles, step_at, step_ps * 1e-12),
+                      T_OE=f"{oe_time(t_edge1):.6g}",
                       T_REL="3n", T_REL_E="3.1n", T_INJ="4n", T_INJ_E="4.1n", T_LOOP="5n", T_LOOP_E="5.1n",
                       TSTEP=f"{tper / 50:.4g}", TMAX=f"{tper / 50:.4g}",
                       TSTOP=f"{t_edge1 + (cycles - 0.5) * TREF:.6g}", WRFILE="loop.dat")
@@ -302,93 +225,6 @@ class Bench:
 
 
     # --- the tuning chain ----------------------------------------------------------------------------------
-    def chain_run(self, band, code, name="chain"):
-        """The tuning chain (bias, dac and vi as mdll_core wires them, vc loaded by the tail units of the band) at
-        the code, .noise from vctrl to vc (benches/model_chain_noise.sp). Returns (f, noise at vc, the same noise
-        referred to vctrl), one-sided V/rtHz; their ratio is the chain's gain from vctrl to vc."""
-        units = 24 * (2 + band)
-        codes = {k: v for k, v in self.controls(N_LOOP, band, code).items() if k.startswith("C")}
-        spice.run(self.fill("model_chain_noise.sp", UNITS=units, CHAIN=core_instances(self.netlist, CHAIN_BLOCKS),
-                            **codes), self.folder / name, name)
-        f, (son, sin) = read_columns(self.folder / name / "chain_noise.txt", 2)
-        return f, son, sin
-
-
-# --- the tuning chain's deck and lag (shared with benches/model_bench.py) ------------------------------------------
-
-CHAIN_BLOCKS = ("bias", "dac", "vi")
-
-
-def core_instances(netlist, blocks):
-    """The instance lines of mdll_core's subcircuit whose subcircuit is one of blocks, as mdll_core wires them (its
-    port names become nets of the deck); a block not found stops the bench."""
-    m = re.search(r"^\.subckt\s+mdll_core\b.*?^\.ends", netlist, re.S | re.M | re.I)
-    if not m:
-        raise RuntimeError("no mdll_core subcircuit in the netlist")
-    text = re.sub(r"\n\+", " ", m.group(0))
-    found = {}
-    for line in text.splitlines():
-        tok = line.split()
-        if tok and tok[0][0] in "xX":
-            names = [t for t in tok[1:] if "=" not in t]
-            if names and names[-1] in blocks:
-                found[names[-1]] = line.split("$")[0].strip()
-    missing = [b for b in blocks if b not in found]
-    if missing:
-        raise RuntimeError(f"mdll_core instantiates no {missing}")
-    return "\n".join(found[b] for b in blocks)
-
-
-read_columns = spice.read_columns     # shared with the model bench (wrdata columns)
-
-
-def import_model(name):
-    """A module of model/ (the loop model, the calibration)."""
-    sys.path.insert(0, str(ROOT / "model"))
-    import importlib
-    return importlib.import_module(name)
-
-
-# --- the operating point at the start (LR-7) ---------------------------------------------------------------------
-
-def check_op(volts, vdd, vctrl_range=(VCTRL_LO, VCTRL_HI), vmid="xcore.vmid", vctrl="vctrl", logic=RESET_STATE):
-    """Figures and failures of an operating point (LR-7): the one that the closed-loop run starts from, and each of
-    the ring bench's runs (benches/ring_bench.py, with vctrl_range 1 mV wider where it forces vctrl onto the range's
-    ends): its extreme node voltages, vmid and vctrl. A node more than 0.3 V outside the rails, vmid outside 0.4 to
-    0.6 VDD, vctrl outside vctrl_range (the pump's compliance range), or a storage node of the logic off its reset
-    state (logic: node -> 0 or 1; a node missing from volts can't be checked and fails too) fails. Returns (figures,
-    notes, failures)."""
-    if vmid not in volts or vctrl not in volts:
-        raise measure.MeasureError(f"operating point: {vmid} or {vctrl} missing")
-    hi = max(volts, key=volts.get)
-    lo = min(volts, key=volts.get)
-    figs = dict(op_vmax_v=volts[hi], op_vmin_v=volts[lo], op_vmid_v=volts[vmid], op_vctrl_v=volts[vctrl])
-    notes = [f"operating point: highest node {hi} at {volts[hi]:.4g} V, lowest {lo} at {volts[lo]:.4g} V, "
-             f"{len(volts)} nodes"]
-    fails = []
-    out = {k: v for k, v in volts.items() if v > vdd + OP_RAIL_V or v < -OP_RAIL_V}
-    if out:
-        worst = max(out, key=lambda k: max(out[k] - vdd, -out[k]))
-        fails.append(f"operating point: {len(out)} nodes more than {OP_RAIL_V} V outside the rails "
-                     f"(worst {worst} at {out[worst]:.4g} V)")
-    if not VMID_FRAC[0] * vdd <= volts[vmid] <= VMID_FRAC[1] * vdd:
-        fails.append(f"operating point: vmid {volts[vmid]:.4g} V outside {VMID_FRAC[0]} to {VMID_FRAC[1]} VDD "
-                     f"({VMID_FRAC[0] * vdd:.3g} to {VMID_FRAC[1] * vdd:.3g} V)")
-    if not vctrl_range[0] <= volts[vctrl] <= vctrl_range[1]:
-        fails.append(f"operating point: vctrl {volts[vctrl]:.4g} V outside the pump's compliance range "
-                     f"{vctrl_range[0]} to {vctrl_range[1]} V")
-    missing = sorted(k for k in logic if k not in volts)
-    if missing:
-        fails.append(f"operating point: logic storage nodes not in the operating point, so not checked: "
-                     f"{', '.join(missing)}")
-    wrong = [k for k in sorted(logic) if k in volts and abs(volts[k] - logic[k] * vdd) > LOGIC_TOL * vdd]
-    if wrong:
-        fails.append("operating point: logic storage nodes off their reset state (LR-7): "
-                     + ", ".join(f"{k} at {volts[k]:.3g} V (reset {logic[k]})" for k in wrong))
-    figs["op_logic_ok"] = int(not missing and not wrong)
-    return figs, notes, fails
-
-
 # --- the closed-loop run's analysis (LR-5) -----------------------------------------------------------------------
 
 EDGE_NAMES = ("ref_rise", "fb_rise", "out_rise", "out_fall", "up_rise", "up_fall", "dn_rise", "dn_fall",
@@ -435,7 +271,7 @@ def loop_edges(datfile, vdd):
 
 
 def analyse_edges(e, t_edge1, n=N_LOOP, step_at=STEP_AT, icp_a=(160e-6, 160e-6),
-                  vctrl_range=(VCTRL_LO, VCTRL_HI), vdd=1.8, c_loop_f=2e-12, settled_cycles=SETTLED):
+                  vctrl_range=(VCTRL_LO, VCTRL_HI), vdd=1.8, c_loop_f=2e-12, settled_cycles=SETTLED, t_enable=None):
     """Figures and failures of a closed-loop run from its edges (loop_edges), by the definitions of the
     specification and the design review (LR-5, DR-2, DR-7).
 
@@ -457,7 +293,10 @@ def analyse_edges(e, t_edge1, n=N_LOOP, step_at=STEP_AT, icp_a=(160e-6, 160e-6),
     the window's first reference edge (spe_from_ns, from the ring's start edge) the window holds the acquisition,
     not the static error, and spe_ps and spur_dbc are withheld (spe_withheld = 1: their rows fail for want of a
     figure; the per-edge figures stay printed). Count: the window's 20 reference cycles, the run's last. Power: the
-    core's mean supply current over the window times VDD. Returns (figures, failures, trace)."""
+    core's mean supply current over the window times VDD. The loop gain split into detector, pump and ring
+    (gain_split) is printed beside them. clkout's shortest phase from t_enable (default: the reference edge where the
+    ring starts) to the run's end: clkout_phase. Returns (figures, failures, trace: the comparisons' times and
+    errors, vctrl, the split's per-cycle note lines)."""
     figs, fails = {}, []
     t_ref = measure._times(e["ref_rise"], "ref_rise", min_len=2)
     t_ref = t_ref[t_ref > t_edge1 - 1e-9]
@@ -548,6 +387,8 @@ def analyse_edges(e, t_edge1, n=N_LOOP, step_at=STEP_AT, icp_a=(160e-6, 160e-6),
     except measure.MeasureError as ex:
         figs.pop("step_g_decay", None)
         fails.append(f"step response (decay fit): {ex}")
+    split, split_notes = gain_split(err, corr, tk, vq[1:], c_loop_f, js, win)   # RR-3: detector, pump, ring
+    figs.update(split)
     both = ~np.isnan(w["up"]) & ~np.isnan(w["dn"])
     figs["t_ov_loop_ns"] = float(np.median(np.minimum(w_up, w_dn)[both])) * 1e9 if np.any(both) else math.nan
     # vctrl inside the pump's compliance range
@@ -594,9 +435,28 @@ def analyse_edges(e, t_edge1, n=N_LOOP, step_at=STEP_AT, icp_a=(160e-6, 160e-6),
     if not np.any(wp):
         raise measure.MeasureError("no core current in the settled window")
     figs["power_mw"] = float(np.mean(ca[wp])) * vdd * 1e3
+    clkout_phase(e, t_ref[0] if t_enable is None else t_enable, figs, fails)
     if not fails and len(lock) == 2:
         figs["lock_ns"] = max(lock.values())
-    return figs, fails, (tk, err, vt, vv)
+    return figs, fails, dict(tk=tk, err=err, vctrl_t=vt, vctrl_v=vv, split_notes=split_notes)
+
+
+def clkout_phase(e, t_enable, figs, fails, period=TREF / N_LOOP):
+    """clkout's shortest high or low phase from its first edge at or after t_enable to the run's end (design review
+    of the drawn ring, RR-4: clkout never drops, splits or shortens a pulse below 40 % of the output period, 500 ps
+    at 800 MHz): clkout_min_phase_ps, and clkout_min_phase_at_ns, the time of the edge that starts it from t_enable.
+    A phase longer than the output period (1250 ps) is a pulse lost whole (outbuf's first stage losing a cut fb
+    phase, docs/failures.md): it counts as a phase of 0 ps there, and clkout_lost_pulses counts such phases.
+    t_enable is when clk_oe rises (the loop bench: oe_time); with clk_oe low outbuf holds clkout low. Edges that do not alternate (a crossing lost or doubled) or fewer than two fail the run (the figure is then
+    not printed)."""
+    try:
+        ph, at, lost = measure.min_phase(e["out_rise"], e["out_fall"], t_enable, t_lost=period)
+    except measure.MeasureError as ex:
+        fails.append(f"clkout phase: {ex}")
+        return
+    figs["clkout_min_phase_ps"] = ph * 1e12
+    figs["clkout_min_phase_at_ns"] = (at - t_enable) * 1e9
+    figs["clkout_lost_pulses"] = lost
 
 
 def fit_decay(corr, skip_first=1):
@@ -634,10 +494,67 @@ def step_gain(corr):
 
 
 def analyse_loop(datfile, t_edge1, vdd, n=N_LOOP, step_at=STEP_AT, icp_a=(160e-6, 160e-6),
-                 vctrl_range=(VCTRL_LO, VCTRL_HI), c_loop_f=2e-12):
+                 vctrl_range=(VCTRL_LO, VCTRL_HI), c_loop_f=2e-12, t_enable=None):
     """analyse_edges on a closed-loop run's waveform file (the loop deck's wrdata layout)."""
     return analyse_edges(loop_edges(datfile, vdd), t_edge1, n=n, step_at=step_at, icp_a=icp_a,
-                         vctrl_range=vctrl_range, vdd=vdd, c_loop_f=c_loop_f)
+                         vctrl_range=vctrl_range, vdd=vdd, c_loop_f=c_loop_f, t_enable=t_enable)
+
+
+# --- the loop gain split into its parts from the run's own data (design review of the drawn ring, RR-3) ----------
+
+SPLIT_MIN_PS = 15              # a cycle enters the per-cycle ratios when its error lies this far from the settled one
+SPLIT_NOTE_CYCLES = 6          # per-cycle ratios printed (notes) for this many cycles after the start and the step
+
+
+def gain_split(err, corr, t_cmp, vq, c_loop_f, js, win, tref=TREF):
+    """The loop gain g split into its three parts, from a closed-loop run's own comparisons (the transistors' or the
+    model's alike). err[i]: the error at the mux inputs of comparison i (ring late positive), at reference edge
+    t_cmp[i] (at the mux); corr[i] = w_up - w_dn of that comparison; vq[i]: vctrl before comparison i's edge (the pump
+    off), so vq[i + 1] - vq[i] is comparison i's charge over C; js: the step's comparison; win: the settled window's
+    comparisons (a slice). Per cycle, about the settled levels (e_s, c_s: the window's means):
+        detector  G_i = (corr_i - c_s) / (e_i - e_s)                   the PFD's pulses per unit of error
+        pump      I_i = C (vq[i+1] - vq[i]) / (corr_i - c_s)           the charge per unit of correction (A)
+        ring      k_i = -(x_i - x_(i-1)) / (vq[i+1] - vq[i]) / Tref     the ring's N T - Tref per volt over Tref (1/V)
+    with x_i = N T - Tref of the cycle after comparison i = err[i + 1] + (t_cmp[i + 1] - t_cmp[i] - Tref) (the ring
+    starts on the injected edge). g = G I k Tref / C, the loop equations' g = Tref kt G Icp / C. Over each segment,
+    the start (comparisons 0 to js - 1) and the step (js to the end): G as the least-squares slope of corr on err,
+    I as the least-squares slope of the charge on the correction through zero (both are zero once settled; after a
+    phase step the whole charge nets to about zero), k as the slope of x on vctrl after each charge
+    (vq[i + 1]), so that the tuning chain's lag shows in k as it does in the loop. Returns (figures, note lines)."""
+    err, corr, t_cmp, vq = (np.asarray(a, dtype=float) for a in (err, corr, t_cmp, vq))
+    n = len(err)
+    if not (len(corr) == len(t_cmp) == len(vq) == n) or n < js + 4 or js < 4:
+        raise measure.MeasureError(f"gain split: {n} comparisons, the step at {js}: lengths or places don't fit")
+    if not np.any(np.isfinite(corr[win])):
+        return {}, ["gain split: no PFD comparison in the settled window"]
+    e_s, c_s = float(np.mean(err[win])), float(np.nanmean(corr[win]))
+    de, dc = err - e_s, corr - c_s
+    x = np.full(n, np.nan)
+    x[:-1] = err[1:] + (np.diff(t_cmp) - tref)
+    dv = np.full(n, np.nan)
+    dv[:-1] = np.diff(vq)
+    figs, notes = {}, []
+    for name, seg in (("start", np.arange(0, js)), ("step", np.arange(js, n - 1))):
+        ok = seg[np.isfinite(dc[seg]) & np.isfinite(x[seg]) & np.isfinite(dv[seg])]
+        if len(ok) < 4 or np.ptp(de[ok]) <= 0 or np.ptp(vq[ok + 1]) <= 0 or not np.any(dc[ok]):
+            notes.append(f"gain split, {name}: nothing to split (no error, correction or vctrl change)")
+            continue                                   # printed figures only: no row rests on them
+        xe, xv = de[ok] - de[ok].mean(), vq[ok + 1] - vq[ok + 1].mean()
+        g_det = float(np.sum(xe * (dc[ok] - dc[ok].mean())) / np.sum(xe ** 2))
+        i_pump = float(c_loop_f * np.sum(dv[ok] * dc[ok]) / np.sum(dc[ok] ** 2))
+        k_ring = float(-np.sum(xv * (x[ok] - x[ok].mean())) / np.sum(xv ** 2) / tref)
+        figs.update({f"split_{name}_det": g_det, f"split_{name}_pump_ua": i_pump * 1e6,
+                     f"split_{name}_ring_per_v": k_ring, f"split_{name}_g": g_det * i_pump * k_ring * tref / c_loop_f})
+        cyc = []
+        for i in seg[:SPLIT_NOTE_CYCLES]:
+            if abs(de[i]) < SPLIT_MIN_PS * 1e-12 or not np.isfinite(dc[i]) or not np.isfinite(dv[i]) or i == 0:
+                continue
+            gd = dc[i] / de[i]
+            ip = c_loop_f * dv[i] / dc[i] if dc[i] else math.nan
+            kr = -(x[i] - x[i - 1]) / dv[i] / tref if dv[i] else math.nan
+            cyc.append(f"{i}: e {de[i] * 1e12:+.1f} ps G {gd:.3f} I {ip * 1e6:.1f} uA k {kr:.3f}/V")
+        notes.append(f"gain split, {name} (about e_s {e_s * 1e12:.1f} ps): " + "; ".join(cyc))
+    return figs, notes
 
 
 # --- the model on the same start and step (step_match) -----------------------------------------------------------
@@ -660,12 +577,17 @@ def model_step(meas, vdd_v, first_err_s, cycles=CYCLES - 1, step_at=STEP_AT - 1,
     the transistor run's first error with the same reference step, and g fitted from its up and dn widths as on the
     transistors (step_gain). The model's cycle k is the comparison at reference edge k + 1 (its cycle 0 is the first
     comparison), so the step's cycle is STEP_AT - 1. Returns (g_model, params, the model's corrections from the
-    step's cycle on)."""
+    step's cycle on, the model's gain split and its note lines: gain_split on the model's own comparisons)."""
     mdll = import_model("mdll")
     p = import_model("params").loop_params(N_LOOP, meas, vdd_v)
     r = mdll.run_loop(p, cycles, first_err_s, step_at=step_at, step_s=step_s, seed=1)
     corr = (r.up_s - r.dn_s)[step_at:]
-    return step_gain(corr), p, corr
+    e_mux = r.e_s - p.offset_s                         # the error at the mux inputs, as the transistors' is read
+    t_cmp = r.t_ref_s - p.ref_kick * e_mux * r.injected    # the reference edge at the mux (moved by -kappa e)
+    vq = np.concatenate([[mdll.vctrl_for_error(p, first_err_s)], r.vctrl_v[:-1]])
+    split, notes = gain_split(e_mux, r.up_s - r.dn_s, t_cmp, vq, p.c_loop_f, step_at,
+                              slice(cycles - SETTLED, cycles))
+    return step_gain(corr), p, corr, split, notes
 
 
 def pump_at_vmid(folder, vdd):
@@ -680,7 +602,7 @@ def plot_lock(trace, png, corner):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    tk, err, t, vctrl = trace
+    tk, err, t, vctrl = trace["tk"], trace["err"], trace["vctrl_t"], trace["vctrl_v"]
     fig, ax = plt.subplots(2, 1, figsize=(6, 4), sharex=True)
     ax[0].plot(tk * 1e9, err * 1e12, ".-", ms=3)
     ax[0].set_ylabel("error at mux inputs (ps)")
@@ -750,7 +672,7 @@ def start_and_detector(b, band, code):
     at the same codes on its forced points (benches/detector.py: G, kappa, the charge's landing time, the chain's step
     response, the capacitance at vctrl, with vctrl forced). Returns ((start figures, detector dict), minutes)."""
     sp, m_start = timed(b.start_point, band, code)
-    det, m_det = timed(detector.measure_detector, b, band, code, N_LOOP, points=sp["points"])
+    det, m_det = timed(detector.measure_detector, b, band, code, N_LOOP, points=sp["points"], curve=True)
     return (sp, det), {"start": m_start, "detector": m_det}
 
 
@@ -764,11 +686,24 @@ def pump_and_pfd(b):
     return figs, mins
 
 
+def straddle(tried):
+    """The slower of two neighbouring checked codes that straddle the start window (the slower one above
+    START_MAX_PS, the faster below START_MIN_PS), as (code, MHz, N T - Tref in ps), else None. tried: (code, MHz at
+    vmid) of each checked code."""
+    pred = {c: (N_LOOP / (f * 1e6) - TREF) * 1e12 for c, f in tried}
+    freq = dict(tried)
+    for c in sorted(pred):
+        if c + 1 in pred and pred[c] > START_MAX_PS and pred[c + 1] < START_MIN_PS:
+            return c, freq[c], pred[c]
+    return None
+
+
 def find_start(b, pool, notes):
     """The closed-loop run's start: the band and code for N = 8 by the calibration's algorithm (Bench.pick_band),
     then a code about FIRST_ERR_PS slow (choose_start on the sample codes' curve), checked on the ring at vmid
     (Bench.start_check); while its N T - Tref lies outside START_MIN_PS to START_MAX_PS the next code comes from the
-    curve shifted by the first miss, then from the secant through the last two checked codes. Returns
+    curve shifted by the first miss, then from the secant through the last two checked codes; where two neighbouring
+    checked codes straddle the window, the slower is taken if under START_CEIL_PS (straddle). Returns
     ((preset band, code), (start band, code), f0 in MHz, N T - Tref in ps, minutes of the band pick and of the
     check)."""
     t0 = time.monotonic()
@@ -793,6 +728,12 @@ def find_start(b, pool, notes):
         if START_MIN_PS <= pred <= START_MAX_PS:
             break
         tried.append((scode, f0))
+        slow = straddle(tried)
+        if slow is not None and slow[2] <= START_CEIL_PS:
+            scode, f0, pred = slow
+            notes.append(f"start band {sband}: codes {scode} and {scode + 1} straddle {START_MIN_PS} to "
+                         f"{START_MAX_PS} ps; code {scode} taken ({pred:.1f} ps, under {START_CEIL_PS})")
+            break
         if len(tried) == 1:                            # the curve missed here: shift it by what it missed
             x = code_for(f_meas[sband], f_want - (f0 - code_curve(f_meas[sband])(scode)))
             if x is None or x < 0:
@@ -812,7 +753,7 @@ def find_start(b, pool, notes):
 def loop(args):
     corner = os.environ.get("SIGNOFF_CORNER", args.corner)
     folder = Path(os.environ.get("SIGNOFF_DIR", args.dir or ROOT / "build" / "run" / f"loop_{corner}"))
-    b = Bench(corner, folder)
+    b = LoopBench(corner, folder)
     out, notes, fails = {}, [], []
     t_start = time.monotonic()
     # three ngspice processes at most, each of one thread: the band pick's sessions, then the closed loop on one
@@ -842,7 +783,11 @@ def loop(args):
     out.update(start_f0_mhz=sp["f0_mhz"], start_vmid_v=sp["vmid_v"], kvco_rel_per_v=sp["kt_rel_per_v"],
                c_loop_pf=det["c_loop_f"] * 1e12, i_eff_ua=det["i_eff_a"] * 1e6, ref_kick=det["ref_kick"],
                t_charge_ns=det["t_charge_s"] * 1e9, chain_delay_ns=det["chain_delay_ns"],
-               det_e_a_ps=det["e_a_ps"], det_e_b_ps=det["e_b_ps"])
+               det_e_a_ps=det["e_a_ps"], det_e_b_ps=det["e_b_ps"], det_free_step_ps=det["free_step_ps"])
+    if "curve" in det:                                 # the detector's curve over the loop's errors (RR-3)
+        out.update(detector.curve_gains(det["curve"], 0.5 * (iup + idn)))
+        notes.append("detector curve (error ps: charge fC, injected period ps): " + ", ".join(
+            f"{e * 1e12:+.1f}: {q * 1e15:+.2f}, {pi * 1e12:.1f}" for e, q, _, pi in zip(*det["curve"])))
     op_figs, op_notes, op_fails = check_op(measure.read_op_raw(run_dir / "op.raw"), b.vdd)
     out.update(op_figs)
     notes += op_notes
@@ -853,18 +798,23 @@ def loop(args):
     out["op_homotopy"] = next((lvl for lvl, pat in ((3, r"transient op"), (2, r"source stepping"),
                                                     (1, r"gmin stepping")) if re.search(pat, log, re.I)), 0)
     try:
-        figs, run_fails, trace = analyse_loop(dat, t_edge1, b.vdd, icp_a=(iup, idn), c_loop_f=det["c_loop_f"])
+        figs, run_fails, trace = analyse_loop(dat, t_edge1, b.vdd, icp_a=(iup, idn), c_loop_f=det["c_loop_f"],
+                                              t_enable=oe_time(t_edge1))
     except measure.MeasureError as ex:                 # the run can't be read as a loop: the figures so far, then fail
         figs, run_fails, trace = {}, [f"analysis: {ex}"], None
     out.update(figs)
     fails += run_fails
+    notes += trace["split_notes"] if trace else []
     # the model on the same start and step (step_match), built by the shared builder from the block figures and the
     # detector bench; no model (a garbled measurement): step_err_pct stays unprinted and its row fails
     try:
         meas = loop_meas(sp, dict(icp_up_a=iup, icp_dn_a=idn, leak_na=out["leak_na"]), out, det)
         out["pfd_gain"] = meas["pfd_gain"]
-        g_model, _, corr_model = model_step(meas, b.vdd, figs["first_err_raw_ps"] * 1e-12)
+        g_model, p_model, corr_model, split_m, notes_m = model_step(meas, b.vdd, figs["first_err_raw_ps"] * 1e-12)
         out["g_model"] = g_model
+        out["g_builder"] = import_model("mdll").loop_gain(p_model)     # Tref kt G Icp / C, the builder's parts
+        out.update({k.replace("split_", "split_model_"): v for k, v in split_m.items()})
+        notes += [f"model's {line}" for line in notes_m]
         out["g_tran"] = figs["step_g"]
         out["step_err_pct"] = 100 * abs(g_model - figs["step_g"]) / figs["step_g"]
         # the same comparison on the decay fit (fit_decay: printed, not the row's figure)

@@ -29,7 +29,7 @@ XS fb_p fb_n mx_p mx_n refclk n1 n0 en inj_en start_n sel_p sel_n pd_en divout V
 XB refin en bias_ok ref_p ref_n refclk VDD VSS refbuf
 * the loads of mdll_core on fb, ref and ph: outbuf, and the PFD's input path (replica mux and dcell1 held on fb, the
 * PFD on ph against the replica), as analog/mdll_core.spice wires them (LR-1)
-Xout fb_p fb_n en clkout VDD VSS outbuf
+Xout fb_p fb_n en 0 clkout VDD VSS outbuf     $ outbuf as fb's load; its clock enable (oe) low: clkout is not read here
 CLout clkout 0 40f
 Xrep fb_p fb_n VSS VDD VSS VDD rep_p rep_n vc p2 p1 p0 en VDD VSS injmux
 Xrepd rep_p rep_n repd_p repd_n vc p2 p1 p0 en VDD VSS dcell

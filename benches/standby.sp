@@ -15,6 +15,8 @@ Vrefin refsrc 0 pulse(0 {vdd} 5n 0.375n 0.375n 4.625n 10n)
 Rsrc refsrc refin 50
 Cpad refin 0 1p
 Ven en 0 pwl(0 {vdd} 20n {vdd} 20.05n 0)
+* clk_oe, clkout's enable (the logic's lock in the chip): low, as the logic holds it asleep
+Voe clk_oe 0 0
 Vn1 n1 0 {vdd}
 Vn0 n0 0 0
 Vp2 p2 0 {vdd}
@@ -32,7 +34,7 @@ Vstart start_n 0 pwl(0 0 2n 0 2.1n {vdd} 19n {vdd} 19.05n 0)
 Vloop loop_en 0 0
 Vhold hold_mid 0 pwl(0 {vdd} 20n {vdd} 20.05n 0)
 Xcore refin en n1 n0 p2 p1 p0 c6 c5 c4 c3 c2 c1 c0 inj_en start_n loop_en hold_mid
-+ clkout refclk divout pd_wide bias_ok vctrl vddcore 0 mdll_core
++ clkout refclk divout pd_wide bias_ok vctrl clk_oe vddcore 0 mdll_core
 Crefclk refclk 0 35f
 Cload clkout 0 20f
 .tran 20p 420n 0 50p

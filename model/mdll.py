@@ -28,7 +28,17 @@ so the loop is second order: u[k+1] = u[k] - g e[k], e[k] = a u[k] + (1 - a) u[k
 would give). The decay of its corrections is then not geometric, and g fitted to it depends on a.
 
 If the reference edge falls inside the select window (+-T/4 around the ring's N-th edge) the mux takes it in place of
-the ring's own edge, and the next cycle starts from it; if not, the ring runs on from its own edge. Linearised, with
+the ring's own edge, and the next cycle starts from it; if not, the ring runs on from its own edge. The first period
+from an injected edge runs through the mux's reference path, not the ring's own stage, and the tuning does not set it
+(design review of the drawn ring, RR-3): where a measurement gives it (inj_curve) the cycle after an
+injected edge runs
+
+    N T[k+1] = P_inj(e_mux[k]) + (N - 1) T(v_eff)
+
+P_inj the injected period against the error the injection removed, so that only N - 1 periods follow vctrl (the
+loop's gain (N - 1) / N of the free ring's) and a large error lengthens the next cycle (at ss by 11 ps after the
+step's -118 ps, design run build/run/gain/base_ss). No bench feeds it yet: the detector bench's run 3 reads the
+injected period at steady levels, where it does not lengthen (Design failures: the model's gain). Linearised, with
 K_T = dT/dvctrl = -T kt (kt = (1/f) df/dvctrl) and N T = Tref:
 
     e[k+1] = (1 - g) e[k],      g = N |K_T| G Icp / C = Tref kt G Icp / C,      f_bw = -ln(1 - g) fref / (2 pi)
@@ -132,6 +142,12 @@ class LoopParams:
     t_charge_s    when the pump's charge lands on vctrl, after the comparison's reference edge (with chain_step)
     pfd_gain      G = d(up - dn) / de, the PFD's pulses against the error at the mux inputs (1: ideal)
     ref_kick      kappa: the reference edge at the mux moves by -kappa e with the error e there (0: no pull)
+    inj_curve     optional (e_s array, p_s array): the injected period, from the reference edge at the mux to the
+                  ring's next edge, against the error e_mux there (a measured table), linear between points, the
+                  end segments extended; None: the injected period is T(vctrl) as every other
+    pfd_curve     optional (e_s array, w_s array): the PFD's correction up - dn (its charge over the pump's mean
+                  current) against the error e - offset over the errors the loop visits (the detector bench's run 3
+                  measures one, not passed yet), linear between points, the end segments extended; in place of G e
     """
     n: int
     fref_hz: float = 100e6
@@ -156,6 +172,8 @@ class LoopParams:
     t_charge_s: float = 0.0
     pfd_gain: float = 1.0
     ref_kick: float = 0.0
+    inj_curve: tuple | None = None
+    pfd_curve: tuple | None = None
 
     def validate(self):
         """Raise ValueError on a garbled parameter: a model fed nonsense must not run."""
@@ -178,6 +196,14 @@ class LoopParams:
             raise ValueError(f"t_ov_s must be >= 0, not {self.t_ov_s!r}")
         if not (isinstance(self.ref_kick, (int, float)) and math.isfinite(self.ref_kick) and abs(self.ref_kick) < 0.5):
             raise ValueError(f"ref_kick must be a finite number within +-0.5, not {self.ref_kick!r}")
+        if self.inj_curve is not None:
+            try:
+                e, q = (np.asarray(x, dtype=float) for x in self.inj_curve)
+            except (TypeError, ValueError) as exc:
+                raise ValueError("inj_curve must be (e_s, p_s) arrays") from exc
+            if e.ndim != 1 or e.shape != q.shape or len(e) < 2 or np.any(np.diff(e) <= 0) \
+                    or not np.all(np.isfinite(q)) or np.any(q <= 0):
+                raise ValueError("inj_curve must be rising errors and positive periods, finite, of one length >= 2")
         if not (0 < self.vctrl_lo_v < self.vmid_v < self.vctrl_hi_v < self.vdd_v):
             raise ValueError(f"need 0 < vctrl_lo {self.vctrl_lo_v} < vmid {self.vmid_v} < vctrl_hi "
                              f"{self.vctrl_hi_v} < vdd {self.vdd_v}")
@@ -198,6 +224,14 @@ class LoopParams:
             if t.ndim != 1 or t.shape != s.shape or len(t) < 2 or t[0] < 0 or np.any(np.diff(t) <= 0) \
                     or not np.all(np.isfinite(s)):
                 raise ValueError("chain_step must be rising times from 0 and finite s, of one length >= 2")
+        if self.pfd_curve is not None:
+            try:
+                e, w = (np.asarray(x, dtype=float) for x in self.pfd_curve)
+            except (TypeError, ValueError) as exc:
+                raise ValueError("pfd_curve must be (e_s, w_s) arrays") from exc
+            if e.ndim != 1 or e.shape != w.shape or len(e) < 2 or np.any(np.diff(e) <= 0) \
+                    or not np.all(np.isfinite(w)) or np.any(np.diff(w) <= 0):
+                raise ValueError("pfd_curve must be rising errors and rising corrections, finite, of one length >= 2")
         if not isinstance(self.noise, Noise):
             raise ValueError("noise must be a Noise")
         self.noise.validate()
@@ -232,10 +266,13 @@ class LoopRun:
 # --- the loop's equations ------------------------------------------------------------------------------------------
 
 def ring_freq_rel(p, vctrl_v):
-    """f / f0 at vctrl: the measured curve where given, else 1 + kt (vctrl - vmid); never below 1 % (a stopped
-    ring is not modelled)."""
+    """f / f0 at vctrl: the measured curve where given (linear between its points, its end segments extended),
+    else 1 + kt (vctrl - vmid); never below 1 % (a stopped ring is not modelled)."""
     if p.kt_curve is not None:
-        r = np.interp(vctrl_v, *p.kt_curve)
+        v, r = (np.asarray(x, dtype=float) for x in p.kt_curve)
+        x = np.asarray(vctrl_v, dtype=float)
+        i = np.clip(np.searchsorted(v, x) - 1, 0, len(v) - 2)
+        r = r[i] + (x - v[i]) * (r[i + 1] - r[i]) / (v[i + 1] - v[i])
     else:
         r = 1.0 + p.kt_rel_per_v * (np.asarray(vctrl_v, dtype=float) - p.vmid_v)
     return np.maximum(r, 0.01)
@@ -254,9 +291,24 @@ def pump_currents_a(p, vctrl_v):
     return up, dn
 
 
+def table_at(table, x):
+    """A measured table (x array rising, y array) at x: linear between its points, its end segments extended."""
+    xs, ys = (np.asarray(a, dtype=float) for a in table)
+    i = int(np.clip(np.searchsorted(xs, x) - 1, 0, len(xs) - 2))
+    return float(ys[i] + (x - xs[i]) * (ys[i + 1] - ys[i]) / (xs[i + 1] - xs[i]))
+
+
+def pfd_correction_s(p, e_s):
+    """The PFD's verdict up - dn on the error e at the PFD (offset included): G e, or where the detector's curve is
+    measured w(e - offset) on it (pfd_curve: w(-offset) = 0 there, so the settled error is the same equation's)."""
+    if p.pfd_curve is None:
+        return p.pfd_gain * e_s
+    return table_at(p.pfd_curve, e_s - p.offset_s)
+
+
 def pfd_pulses_s(p, e_s):
-    """Tri-state PFD with reset overlap and gain G: up = max(G e, 0) + t_ov, dn = max(-G e, 0) + t_ov."""
-    v = p.pfd_gain * e_s
+    """Tri-state PFD with reset overlap: up = max(v, 0) + t_ov, dn = max(-v, 0) + t_ov, v = pfd_correction_s(e)."""
+    v = pfd_correction_s(p, e_s)
     return max(v, 0.0) + p.t_ov_s, max(-v, 0.0) + p.t_ov_s
 
 
@@ -389,6 +441,7 @@ def run_loop(p, cycles, first_err_s, step_at=None, step_s=0.0, seed=None):
     steps = np.arange(1, n + 1)
     v_settled = v                           # chain_step: vctrl less the charges still passing the chain,
     passing = []                            # which are kept as (t_c, dvctrl)
+    inj_e = None                            # e_mux of the last injected edge (inj_curve): the next cycle's first period
     for k in range(cycles):
         t_ref[k] = (k + 1) * tref + w_ref[k + 1] + (step_s if step_at is not None and k >= step_at else 0.0)
         sl = slice(k * n, (k + 1) * n)
@@ -406,6 +459,9 @@ def run_loop(p, cycles, first_err_s, step_at=None, step_s=0.0, seed=None):
         else:
             v_edges = np.full(n, v)
         periods = ring_period_s(p, v_edges + v_chain[sl]) * (1.0 - y_ring[sl]) + w_ring[sl]
+        if inj_e is not None:               # the period from an injected edge: P_inj(e_mux), not the tuning's
+            periods[0] = table_at(p.inj_curve, inj_e) + w_ring[sl][0]
+        inj_e = None
         t_edges = t_start + np.cumsum(periods)
         t_fb = t_edges[-1]
         window = p.window_frac * periods[-1]
@@ -416,6 +472,7 @@ def run_loop(p, cycles, first_err_s, step_at=None, step_s=0.0, seed=None):
             e[k] = e_mux + p.offset_s
             up[k], dn[k] = pfd_pulses_s(p, e[k])
             t_edges[-1] = t_ref[k] - p.ref_kick * e_mux     # the mux takes that edge in place of the ring's own
+            inj_e = e_mux if p.inj_curve is not None else None
         else:
             # outside the window the PFD (enabled by pd_en, the same window) sees the ring's edge only: its dn flop
             # is set and held until the window closes (approximation: T/4 plus the reset overlap). That slows the

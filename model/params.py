@@ -15,6 +15,18 @@ rows come from the model that step_match compares with the transistors.
     t_charge_s                    when the charge lands on vctrl after the reference edge (detector bench)
     chain_step or tau_chain_s     the tuning chain: its measured step response (t_s array, s array) from the
                                   detector bench, or one pole (s); exactly one of the two
+    inj_curve (optional)          the injected period against the error (e_s array at the mux, p_s array) from
+                                  a measurement (none passes it yet): the model's first period from an injected edge then
+                                  comes from its fit (inj_table) and not from the tuning; without it T(vctrl)
+    pfd_curve (optional)          the detector's curve (e_s array at the mux, q_c array: each comparison's charge)
+                                  (the detector bench's run 3 measures it; not passed yet): the model's PFD then
+                                  gives up - dn from its fit
+                                  (pfd_table) in place of G e; without it G e
+    kt_curve (optional)           the ring's measured frequency against the forced control voltage (vctrl_v array,
+                                  f_hz array; the detector bench measures one, not passed): the model's ring on its shape
+                                  (f over the curve's own f at vmid_v, linear between points, the end segments
+                                  extended) times f0_hz, so that its gain is the one where the loop settles; without it the
+                                  ring is the line 1 + kt (vctrl - vmid)
 A missing, unknown or garbled key raises ValueError: nothing defaults.
 
 detector_terms(det, icp_up_a, icp_dn_a) turns the detector bench's figures (benches/detector.py) into the four
@@ -38,6 +50,10 @@ VCTRL_LO_V, VCTRL_HI_V = 0.5, 1.3   # the pump's compliance range (architecture:
 SCALARS = ("f0_hz", "kt_rel_per_v", "vmid_v", "icp_up_a", "icp_dn_a", "leak_a", "c_loop_f", "t_ov_s", "offset_s",
            "pfd_gain", "ref_kick", "t_charge_s")
 CHAIN = ("chain_step", "tau_chain_s")
+OPTIONAL = ("kt_curve", "inj_curve", "pfd_curve")
+PFD_FIT_DEG = 2                # the detector's curve: its charge against the error fitted by a quadratic (a gain that
+                               # changes along the errors the loop visits), read on PFD_GRID points over the measured span
+PFD_GRID = 9
 DETECTOR_KEYS = ("chain_step", "t_charge_s", "i_eff_a", "ref_kick")
 
 
@@ -61,6 +77,18 @@ def _chain_step(val):
     return t, s
 
 
+def _kt_curve(val):
+    try:
+        v, f = val
+        v, f = np.asarray(v, dtype=float), np.asarray(f, dtype=float)
+    except (TypeError, ValueError) as exc:
+        raise ValueError(f"meas['kt_curve'] must be (vctrl_v, f_hz) arrays, not {val!r}") from exc
+    if v.ndim != 1 or v.shape != f.shape or len(v) < 2 or not (np.all(np.isfinite(v)) and np.all(np.isfinite(f))) \
+            or np.any(np.diff(v) <= 0) or np.any(f <= 0):
+        raise ValueError("meas['kt_curve'] must be rising vctrl and positive frequencies, finite, of one length >= 2")
+    return v, f
+
+
 def check_meas(meas):
     """The dict's keys and values checked (ValueError on a missing, unknown or garbled one); returns a clean copy:
     floats, and chain_step as two float arrays."""
@@ -68,7 +96,7 @@ def check_meas(meas):
         raise ValueError(f"meas must be a dict, not {type(meas).__name__}")
     missing = [k for k in SCALARS if k not in meas]
     chain = [k for k in CHAIN if k in meas]
-    unknown = sorted(set(meas) - set(SCALARS) - set(CHAIN))
+    unknown = sorted(set(meas) - set(SCALARS) - set(CHAIN) - set(OPTIONAL))
     if missing or unknown or len(chain) != 1:
         raise ValueError(f"meas: missing {missing}, unknown {unknown}, tuning chain {chain} (need exactly one of "
                          f"{list(CHAIN)})")
@@ -77,7 +105,52 @@ def check_meas(meas):
         out["chain_step"] = _chain_step(meas["chain_step"])
     else:
         out["tau_chain_s"] = _number("tau_chain_s", meas["tau_chain_s"])
+    if "kt_curve" in meas:
+        out["kt_curve"] = _kt_curve(meas["kt_curve"])
+    if "inj_curve" in meas:
+        out["inj_curve"] = _pfd_points(meas["inj_curve"], "inj_curve")
+    if "pfd_curve" in meas:
+        out["pfd_curve"] = _pfd_points(meas["pfd_curve"])
     return out
+
+
+def _pfd_points(val, key="pfd_curve"):
+    try:
+        e, q = val
+        e, q = np.asarray(e, dtype=float), np.asarray(q, dtype=float)
+    except (TypeError, ValueError) as exc:
+        raise ValueError(f"meas[{key!r}] must be (e_s, values) arrays, not {val!r}") from exc
+    if e.ndim != 1 or e.shape != q.shape or len(e) < PFD_FIT_DEG + 2 or not (np.all(np.isfinite(e))
+                                                                           and np.all(np.isfinite(q))):
+        raise ValueError(f"meas[{key!r}] must be finite arrays of one length >= {PFD_FIT_DEG + 2}")
+    return e, q
+
+
+def inj_table(points):
+    """The model's inj_curve from the detector's curve (each comparison's error at the mux and the injected period
+    after it): a polynomial of degree PFD_FIT_DEG in the error on PFD_GRID errors over the measured span; a period
+    that is not positive raises ValueError."""
+    e, pinj = points
+    c = np.polyfit(e, pinj, PFD_FIT_DEG)
+    grid = np.linspace(np.min(e), np.max(e), PFD_GRID)
+    per = np.polyval(c, grid)
+    if np.any(per <= 0):
+        raise ValueError("the injected period's fit is not positive over its span")
+    return grid, per
+
+
+def pfd_table(points, icp_a, offset_s):
+    """The model's pfd_curve from the detector's curve (each comparison's error at the mux and its charge): the
+    charge fitted by a polynomial of degree PFD_FIT_DEG in the error, over the pump's mean current and less its value
+    at -offset (so that the verdict is zero where the linear model's is), on PFD_GRID errors over the measured span.
+    A fit that does not rise over that span raises ValueError."""
+    e, q = points
+    c = np.polyfit(e, q, PFD_FIT_DEG)
+    grid = np.linspace(np.min(e), np.max(e), PFD_GRID)
+    w = (np.polyval(c, grid) - np.polyval(c, -offset_s)) / icp_a
+    if np.any(np.diff(w) <= 0):
+        raise ValueError("the detector's curve does not rise with the error over its span")
+    return grid, w
 
 
 def loop_params(n, meas, vdd_v, noise=None):
@@ -87,17 +160,27 @@ def loop_params(n, meas, vdd_v, noise=None):
     m = check_meas(meas)
     vdd_v = _number("vdd_v", vdd_v)
     chain = dict(chain_step=m["chain_step"]) if "chain_step" in m else dict(tau_chain_s=m["tau_chain_s"])
+    if "kt_curve" in m:                      # the ring's measured curve, relative to its own frequency at vmid (its
+        v, f = m["kt_curve"]                 # points are read from the ring's start, f0_hz settled: the shape only)
+        i = int(np.clip(np.searchsorted(v, m["vmid_v"]) - 1, 0, len(v) - 2))
+        f_mid = f[i] + (m["vmid_v"] - v[i]) * (f[i + 1] - f[i]) / (v[i + 1] - v[i])
+        chain["kt_curve"] = (v, f / f_mid)
     p = mdll.LoopParams(n=n, fref_hz=FREF_HZ, f0_hz=m["f0_hz"], kt_rel_per_v=m["kt_rel_per_v"],
                         icp_up_a=m["icp_up_a"], icp_dn_a=m["icp_dn_a"], c_loop_f=m["c_loop_f"], t_ov_s=m["t_ov_s"],
                         offset_s=m["offset_s"], leak_a=m["leak_a"], vmid_v=m["vmid_v"], vctrl_lo_v=VCTRL_LO_V,
                         vctrl_hi_v=VCTRL_HI_V, vdd_v=vdd_v, t_charge_s=m["t_charge_s"], pfd_gain=m["pfd_gain"],
-                        ref_kick=m["ref_kick"], noise=mdll.Noise() if noise is None else noise, **chain)
+                        ref_kick=m["ref_kick"],
+                        inj_curve=inj_table(m["inj_curve"]) if "inj_curve" in m else None,
+                        pfd_curve=(pfd_table(m["pfd_curve"], 0.5 * (m["icp_up_a"] + m["icp_dn_a"]), m["offset_s"])
+                                   if "pfd_curve" in m else None),
+                        noise=mdll.Noise() if noise is None else noise, **chain)
     return p.validate()
 
 
 def detector_terms(det, icp_up_a, icp_dn_a):
     """The detector bench's figures (benches/detector.py: chain_step, t_charge_s, i_eff_a, ref_kick) as meas keys:
-    G = i_eff / Icp, Icp the mean of the pump's up and down currents at vmid."""
+    G = i_eff / Icp, Icp the mean of the pump's up and down currents at vmid. Its ring curve and run 3 curve are not
+    passed (below)."""
     try:
         vals = {k: det[k] for k in DETECTOR_KEYS}
     except (KeyError, TypeError) as exc:
@@ -105,8 +188,16 @@ def detector_terms(det, icp_up_a, icp_dn_a):
     icp = 0.5 * (_number("icp_up_a", icp_up_a) + _number("icp_dn_a", icp_dn_a))
     if not icp > 0:
         raise ValueError(f"the pump's mean current {icp!r} A is not positive")
-    return dict(pfd_gain=_number("i_eff_a", vals["i_eff_a"]) / icp, ref_kick=_number("ref_kick", vals["ref_kick"]),
-                t_charge_s=_number("t_charge_s", vals["t_charge_s"]), chain_step=_chain_step(vals["chain_step"]))
+    out = dict(pfd_gain=_number("i_eff_a", vals["i_eff_a"]) / icp, ref_kick=_number("ref_kick", vals["ref_kick"]),
+               t_charge_s=_number("t_charge_s", vals["t_charge_s"]), chain_step=_chain_step(vals["chain_step"]))
+    # the detector bench's ring curve (vctrl_v, f_hz) places its levels and is not passed as kt_curve: with it
+    # step_match read 22.0 / 17.9 / 72.4 % at tt / ff / ss, without it 11.6 / 5.9 / 74.6 % (design runs
+    # build/run/gain/n2_tt, n2_ff, n2_ss; Design failures: the model's gain)
+    # the detector's curve (run 3: each comparison's error, charge and injected period at steady levels) is printed,
+    # not passed: at ss its charges did not rise with the error and its injected periods scattered by +-7 ps with no
+    # trend, while the closed loop's injected period lengthened only after a change of the error (design runs
+    # build/run/gain/det2_ss, n2_ss); pfd_curve and inj_curve stay for a measurement that shows them
+    return out
 
 
 def measured(*, f0_hz, kt_rel_per_v, vmid_v, icp_up_a, icp_dn_a, leak_a, c_loop_f, t_ov_s, offset_s, det):

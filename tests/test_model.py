@@ -346,7 +346,7 @@ def _injected_run(path, errs, q0, i_eff, t_c, n=8, t_first=2e-9, tref=10e-9, kap
     _write_pairs(path, t, [_signal_with_rises(t, refs), _signal_with_rises(t, fbs), ivf])
 
 
-ERRS = [0.0, 20e-12, 20e-12, 20e-12, 20e-12, 0.0, -60e-12, -60e-12, -60e-12]
+ERRS = [0.0, 20e-12, 20e-12, 20e-12, 20e-12, 20e-12, 0.0, -60e-12, -60e-12, -60e-12]
 
 
 def test_detector_figures_known_answers(tmp_path):
@@ -365,6 +365,7 @@ def test_detector_figures_known_answers(tmp_path):
     assert np.all(np.abs(s[t > 6 * tau] - 1) < 0.01)
     assert d["i_eff_a"] == pytest.approx(230e-6, rel=1e-3)
     assert d["t_charge_s"] == pytest.approx(0.9e-9, abs=5e-12)
+    assert d["free_step_ps"] == pytest.approx(8 * (1 / 798e6 - 1 / 790e6) * 1e12, rel=2e-3)   # the free step, N dT
     assert (d["e_a_ps"], d["e_b_ps"]) == pytest.approx((20.0, -60.0), abs=0.1)
 
 
@@ -407,6 +408,58 @@ def test_detector_step_levels():
             detector.step_levels(8, bad)
 
 
+def _ring_figs(vdd=1.8, slope=400e6, falling=False):
+    """The ring curve session's printed figures (detector.ring_curve) for a ring on the line 780 MHz at 0.85 V plus
+    slope a volt (falling: a ring slower with vctrl, which the driver refuses)."""
+    import detector
+    out = {}
+    for i, dv in enumerate(detector.RING_DV):
+        v = round(vdd / 2, 4) + dv
+        out.update({f"vctrl_{i}": v, f"f_{i}": (780e6 + (v - 0.85) * slope * (-1 if falling else 1)) / 1e6 * 1e6,
+                    f"vmid0_{i}": vdd / 2})
+    return out
+
+
+def _fake_run(figs, **kw):
+    return lambda deck, folder, name, f=figs: _ring_figs(**kw) if name.endswith("_ring") else dict(f)
+
+
+def test_detector_ring_curve_and_levels(tmp_path, monkeypatch):
+    """RR-3: the ring's curve merges the session's four points with the caller's two, vctrl rising; the levels of
+    N T - Tref come from it; a ring that does not speed up with vctrl, or a false operating point, is refused."""
+    import detector
+    b = _FakeBench(tmp_path)
+    pts = ((0.85, 780e6), (0.95, 820e6))
+    monkeypatch.setattr(detector.spice, "run", _fake_run({}))
+    v, f = detector.ring_curve(b, 3, 60, 8, pts)
+    assert len(v) == len(detector.RING_DV) + 2 and np.all(np.diff(v) > 0) and f[list(v).index(0.85)] == 780e6
+    for e, lv in zip((270e-12, -110e-12), detector.curve_levels((v, f), 8, (270e-12, -110e-12))):
+        assert 8 / (780e6 + (lv - 0.85) * 400e6) - 10e-9 == pytest.approx(e, rel=1e-6)
+    monkeypatch.setattr(detector.spice, "run", _fake_run({}, falling=True))
+    with pytest.raises(detector.spice.SimError):
+        detector.ring_curve(b, 3, 60, 8, pts)
+    monkeypatch.setattr(detector.spice, "run", lambda deck, folder, name: {**_ring_figs(), "vmid0_2": 0.2})
+    with pytest.raises(detector.spice.SimError):
+        detector.ring_curve(b, 3, 60, 8, pts)
+
+
+def test_detector_staircase_and_its_garbled_file(tmp_path):
+    """Run 3's staircase holds each level LEVEL_CYCLES cycles, steps in the middle of a cycle and holds its last
+    level (a B source's pwl would extend its last ramp); a missing or short curve file is refused."""
+    import detector
+    levels = (0.70, 0.75, 0.80)
+    nums = [float(x) for x in detector.staircase(levels).split(",")]
+    t, v = nums[0::2], nums[1::2]
+    assert np.all(np.diff(t) > 0) and v[0] == 0 and v[-1] == pytest.approx(0.10) and v[-2] == pytest.approx(0.10)
+    assert t[1] == pytest.approx(detector.T_FIRST + (0.5 + detector.LEVEL_CYCLES) * detector.TREF)
+    with pytest.raises(detector.spice.SimError):
+        detector.curve_figures(tmp_path / "none.txt")
+    _injected_run(tmp_path / "c.txt", ERRS[:2], q0=2e-15, i_eff=230e-6, t_c=0.9e-9)
+    (tmp_path / "c.txt").write_text("\n".join((tmp_path / "c.txt").read_text().splitlines()[:50]))
+    with pytest.raises(detector.spice.SimError):
+        detector.curve_figures(tmp_path / "c.txt")
+
+
 class _FakeBench:
     """A corner object for the detector's driver: fill returns the template's name, no kit needed."""
     vdd = 1.8
@@ -427,7 +480,7 @@ def test_detector_fails_a_false_or_missing_operating_point(tmp_path, monkeypatch
     pts = ((0.85, 780e6), (0.95, 820e6))
     for figs in ({"vmid_step": 0.9, "c_loop_f": 2e-12}, {"vmid_free": 0.3, "vmid_step": 0.9, "c_loop_f": 2e-12},
                  {"vmid_free": 0.9, "vmid_step": 0.9}):
-        monkeypatch.setattr(detector.spice, "run", lambda deck, folder, name, f=figs: dict(f))
+        monkeypatch.setattr(detector.spice, "run", _fake_run(figs))
         with pytest.raises(detector.spice.SimError):
             detector.measure_detector(b, 3, 60, 8, points=pts)
 
@@ -440,8 +493,26 @@ def test_detector_reads_its_session(tmp_path, monkeypatch):
     folder.mkdir()
     _free_run(folder / "detector_free.txt", 3e-9)
     _injected_run(folder / "detector_step.txt", ERRS, q0=2e-15, i_eff=230e-6, t_c=0.9e-9, kappa=0.05)
-    monkeypatch.setattr(detector.spice, "run",
-                        lambda deck, folder, name: {"vmid_free": 0.9, "vmid_step": 0.9, "c_loop_f": 2.1e-12})
+    monkeypatch.setattr(detector.spice, "run", _fake_run({"vmid_free": 0.9, "vmid_step": 0.9, "c_loop_f": 2.1e-12}))
     d = detector.measure_detector(b, 3, 60, 8, points=((0.85, 780e6), (0.95, 820e6)))
     assert d["c_loop_f"] == 2.1e-12 and d["i_eff_a"] == pytest.approx(230e-6, rel=1e-3)
     assert d["v_a_v"] < d["v_b_v"]
+
+
+def test_walk_counts_after_s2():
+    """The calibration walk's frequency comes from fb's crossings after selcnt's S2 (the start's handover), as the
+    ring bench counts: both crossings are measured from S2's rise, which is printed (t_s2) with the point."""
+    import model_bench as mb
+    lines = mb.sweep_lines([(4, 80, None), (4, 112, None)], [("600", 0.8, 1.25), ("1.1 * $fv_0", 0.85, 1.2)])
+    assert "v(xcore.xsel.s2)" in lines[0]
+    s2 = [line for line in lines if line.startswith("meas tran ts2 ")]
+    assert len(s2) == 2 and all("v(xcore.xsel.s2)=$&vh rise=1" in line for line in s2)
+    counts = [line for line in lines if line.startswith(("meas tran ta ", "meas tran tb "))]
+    assert len(counts) == 4 and all(line.endswith("from=$&ts2") for line in counts)
+    # each point's S2 is measured before its crossings, after its own transient
+    for i in range(2):
+        tr = [k for k, line in enumerate(lines) if line.startswith("tran ")][i]
+        k2 = [k for k, line in enumerate(lines) if line.startswith("meas tran ts2 ")][i]
+        ka = [k for k, line in enumerate(lines) if line.startswith("meas tran ta ")][i]
+        assert tr < k2 < ka
+    assert any(line.startswith("print f_1 ") and "t_s2_1" in line for line in lines)

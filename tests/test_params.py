@@ -100,6 +100,50 @@ def test_one_pole_in_place_of_the_step():
     assert p.chain_step is None and p.tau_chain_s == 2.7e-9
 
 
+def test_the_rings_curve_in_place_of_the_line():
+    """RR-3: the detector bench's ring curve (vctrl, f) goes to the model as f / f0; the model's ring then runs on it,
+    its end segments extended, and without it on the line 1 + kt (vctrl - vmid)."""
+    import mdll
+    raw, _ = case()
+    m = meas_of(raw, 8)
+    f0, vm = m["f0_hz"], m["vmid_v"]
+    v = np.array([vm - 0.1, vm, vm + 0.1, vm + 0.2])
+    f = f0 * np.array([0.97, 1.0, 1.04, 1.10])                       # the gain rising with vctrl, as at ss
+    p = params.loop_params(8, dict(m, kt_curve=(v, f)), raw["vdd_v"])
+    assert np.allclose(p.kt_curve[1], f / f0)                       # its own f at vmid is f0 here
+    assert mdll.ring_freq_rel(p, vm + 0.15) == pytest.approx(1.07)
+    assert mdll.ring_freq_rel(p, vm + 0.3) == pytest.approx(1.16)    # the last segment extended
+    q = params.loop_params(8, m, raw["vdd_v"])
+    assert q.kt_curve is None
+    det = dict(ring_curve=(v, f), chain_step=m["chain_step"], t_charge_s=1e-9, i_eff_a=2e-4, ref_kick=0.05)
+    assert "kt_curve" not in params.detector_terms(det, 1.6e-4, 1.6e-4)       # measured, not passed (RR-3)
+    for bad in ((v[::-1], f), (v, -f), (v[:2], f), "curve", (v, f * np.nan)):
+        with pytest.raises(ValueError):
+            params.loop_params(8, dict(m, kt_curve=bad), raw["vdd_v"])
+
+
+def test_the_detectors_curve_in_place_of_g():
+    """RR-3: the detector's curve (each comparison's error and charge) becomes the model's PFD: the charge's quadratic
+    fit over Icp, zero at -offset; the model's verdict follows it, and a curve that falls, or too few points, is
+    refused."""
+    import mdll
+    raw, _ = case()
+    m = meas_of(raw, 8)
+    icp = 0.5 * (m["icp_up_a"] + m["icp_dn_a"])
+    e = np.linspace(-110e-12, 220e-12, 12)
+    q = 3e-15 + icp * (1.4 * e - 1.2e9 * e ** 2)                      # the gain falling at large errors
+    p = params.loop_params(8, dict(m, pfd_curve=(e, q)), raw["vdd_v"])
+    ec, wc = p.pfd_curve
+    assert ec[0] == pytest.approx(-110e-12) and ec[-1] == pytest.approx(220e-12) and len(ec) == params.PFD_GRID
+    x = 150e-12
+    want = 1.4 * x - 1.2e9 * x ** 2 - (1.4 * -m["offset_s"] - 1.2e9 * m["offset_s"] ** 2)
+    assert mdll.pfd_correction_s(p, x + m["offset_s"]) == pytest.approx(want, rel=0.02)
+    assert mdll.pfd_correction_s(p, 0.0) == pytest.approx(0.0, abs=1e-12)     # linear between grid points
+    for bad in ((e, -q), (e[:3], q[:3]), (e, q * np.nan), "curve"):
+        with pytest.raises(ValueError):
+            params.loop_params(8, dict(m, pfd_curve=bad), raw["vdd_v"])
+
+
 @pytest.mark.parametrize("garble", ["missing", "unknown", "both_chains", "no_chain", "nan", "inf", "text", "bool",
                                     "none", "chain_short", "chain_ragged", "chain_nan", "chain_text", "not_a_dict",
                                     "negative_icp", "kick_too_big"])

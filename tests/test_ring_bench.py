@@ -11,7 +11,7 @@ from pathlib import Path
 import pytest
 
 import ring_bench as rb
-import run
+import corebench
 
 VDD = 1.8
 # A frequencies (MHz) at vmid of a design run of the band-order test (tt, build/run/hK/bands_tt): ordered bands
@@ -19,7 +19,7 @@ F8 = [314.17, 431.99, 533.67, 621.98, 700.0, 770.0, 830.0, 880.0]
 F119 = [481.30, 668.37, 828.36, 965.67, 1080.0, 1180.0, 1260.0, 1330.0]
 # a run's operating point as a worker returns it: every opnode at the transient's first point (a few of them here)
 GOOD_OP = {"xcore.xbias.vb": 1.8, "xcore.xring.xd1.cs": 1e-9, "xcore.vmid": 0.8986, "vctrl": 0.8986,
-           "xcore.vc": 0.80, **{k: v * 1.8 for k, v in run.RESET_STATE.items()}}
+           "xcore.vc": 0.80, **{k: v * 1.8 for k, v in corebench.RESET_STATE.items()}}
 VC_STEP = {"B": -0.03, "A": 0.0, "C": 0.03}          # the chain's vc at a code: below A at 0.5 V, above at 1.3 V
 
 
@@ -109,7 +109,7 @@ def test_op_check():
 
 
 def test_op_check_is_the_loop_benchs_rule():
-    # one rule (run.check_op): the messages name the node and the limits, less check_op's "operating point: "
+    # one rule (corebench.check_op): the messages name the node and the limits, less check_op's "operating point: "
     f = fails({**GOOD_OP, "xcore.xbias.vb": 57.4, "xcore.vmid": 1.2})
     assert len(f) == 2
     assert "outside the rails" in f[0] and "xcore.xbias.vb" in f[0]

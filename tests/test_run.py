@@ -13,6 +13,7 @@ import pytest
 
 import make_cases as mc
 import measure
+import corebench
 import run
 from conftest import load_edges
 
@@ -193,18 +194,18 @@ def test_a_run_too_short_is_an_error():
 
 def test_the_false_operating_point_of_lr7_fails():
     volts = {"vdd": 1.71, "xcore.vmid": -6.06, "vctrl": -1.58, "xcore.xbias.vb": 57.4, "clkout": 0.0}
-    figs, _, fails = run.check_op(volts, 1.71)
+    figs, _, fails = corebench.check_op(volts, 1.71)
     assert figs["op_vmax_v"] == 57.4 and figs["op_vmin_v"] == -6.06
     assert len(fails) == 4                                        # rails, vmid, vctrl, logic nodes missing
 
 
 def reset_logic(vdd):
-    return {k: v * vdd for k, v in run.RESET_STATE.items()}
+    return {k: v * vdd for k, v in corebench.RESET_STATE.items()}
 
 
 def test_a_true_operating_point_passes():
     volts = {"vdd": 1.8, "xcore.vmid": 0.9, "vctrl": 0.9, "xcore.x": 1.95, "xcore.y": -0.2, **reset_logic(1.8)}
-    figs, _, fails = run.check_op(volts, 1.8)
+    figs, _, fails = corebench.check_op(volts, 1.8)
     assert fails == []
     assert figs["op_vmid_v"] == 0.9 and figs["op_vctrl_v"] == 0.9 and figs["op_logic_ok"] == 1
 
@@ -212,14 +213,14 @@ def test_a_true_operating_point_passes():
 def test_a_latch_in_its_other_state_fails():
     """LR-7 for the logic: selcnt's S2 latch set at the operating point (the state that gmin stepping once chose)."""
     volts = {"xcore.vmid": 0.9, "vctrl": 0.9, **reset_logic(1.8), "xcore.xsel.s2": 1.79}
-    figs, _, fails = run.check_op(volts, 1.8)
+    figs, _, fails = corebench.check_op(volts, 1.8)
     assert figs["op_logic_ok"] == 0
     assert len(fails) == 1 and "xcore.xsel.s2" in fails[0] and "reset state" in fails[0]
 
 
 def test_a_logic_node_between_the_rails_fails():
     volts = {"xcore.vmid": 0.9, "vctrl": 0.9, **reset_logic(1.8), "pd_wide": 0.9}
-    _, _, fails = run.check_op(volts, 1.8)
+    _, _, fails = corebench.check_op(volts, 1.8)
     assert len(fails) == 1 and "pd_wide" in fails[0]
 
 
@@ -227,7 +228,7 @@ def test_a_logic_node_missing_fails():
     """A storage node that the operating point does not hold can't be checked: a failure, not a pass."""
     volts = {"xcore.vmid": 0.9, "vctrl": 0.9, **reset_logic(1.8)}
     del volts["xcore.xsel.m"]
-    figs, _, fails = run.check_op(volts, 1.8)
+    figs, _, fails = corebench.check_op(volts, 1.8)
     assert figs["op_logic_ok"] == 0
     assert len(fails) == 1 and "not checked" in fails[0] and "xcore.xsel.m" in fails[0]
 
@@ -302,7 +303,7 @@ def test_model_step_on_the_bench_inputs():
     """g of the loop model on the bench's start and step, fitted as on the transistors, against the linear
     g = Tref kt Icp / C (architecture: loop equations)."""
     m = bench_meas()
-    g, p, _ = run.model_step(m, 1.8, 150e-12)
+    g, p, *_ = run.model_step(m, 1.8, 150e-12)
     assert g == pytest.approx(m["kt_rel_per_v"] * m["icp_up_a"] / (m["c_loop_f"] * mc.FREF), rel=0.05)
     assert p.n == 8 and p.vctrl_lo_v == run.VCTRL_LO and p.vctrl_hi_v == run.VCTRL_HI
 
@@ -312,8 +313,8 @@ def test_the_chains_lag_slows_the_fitted_decay():
     model takes the lag so that it is compared with the transistors on the same terms."""
     base = dict(f0_hz=800e6, kt_rel_per_v=0.46, icp_up_a=158e-6, icp_dn_a=158e-6, c_loop_f=2.03e-12,
                 t_ov_s=0.33e-9)
-    g0, _, _ = run.model_step(bench_meas(**base), 1.8, 150e-12)
-    g1, p, _ = run.model_step(bench_meas(**base, tau_chain_s=6.6e-9), 1.8, 150e-12)
+    g0, *_ = run.model_step(bench_meas(**base), 1.8, 150e-12)
+    g1, p, *_ = run.model_step(bench_meas(**base, tau_chain_s=6.6e-9), 1.8, 150e-12)
     assert p.tau_chain_s == 6.6e-9
     assert g1 < 0.6 * g0
 
@@ -330,6 +331,60 @@ def test_the_decay_fit_of_known_decays():
         with pytest.raises(measure.MeasureError):
             run.fit_decay(bad)
 
+
+
+def test_the_gain_split_of_a_known_loop():
+    """RR-3: the loop model without lag (G, Icp, kt known) run from a slow start with a step; gain_split on its own
+    comparisons gives back each part, and their product the linear g."""
+    m = bench_meas(pfd_gain=1.3, icp_up_a=150e-6, icp_dn_a=150e-6, kt_rel_per_v=0.3)
+    g, p, corr, split, notes = run.model_step(m, 1.8, 200e-12)
+    assert split["split_step_det"] == pytest.approx(1.3, rel=1e-3)
+    assert split["split_start_det"] == pytest.approx(1.3, rel=1e-3)
+    for seg in ("start", "step"):
+        assert split[f"split_{seg}_pump_ua"] == pytest.approx(150, rel=0.02)
+        assert split[f"split_{seg}_ring_per_v"] == pytest.approx(0.3, rel=0.05)      # 1/f against a line
+        assert split[f"split_{seg}_g"] == pytest.approx(0.3 * 1.3 * 150e-6 / (2e-12 * mc.FREF), rel=0.06)
+    assert len(notes) == 2 and "G 1.300" in notes[1]
+
+
+def test_the_injected_period_does_not_follow_vctrl():
+    """RR-3: with the injected period measured (inj_curve, flat in the error) only N - 1 periods follow vctrl: the
+    model's error after the step decays as 1 - g (N - 1) / N (no lag, no pull); with a period that grows as the error
+    falls the cycle after a large negative error is that much longer."""
+    import mdll
+    m = bench_meas(pfd_gain=1.0, kt_rel_per_v=0.3, t_ov_s=0.0)
+    p = import_params().loop_params(8, m, 1.8)
+    g = mdll.loop_gain(p)
+    t0 = 1.0 / m["f0_hz"]
+    p.inj_curve = (np.array([-200e-12, 300e-12]), np.array([t0, t0]))
+    r = mdll.run_loop(p, 40, 150e-12, step_at=13, step_s=110e-12)
+    u = r.e_s[14:24] - r.e_s[-1]
+    assert np.allclose(u[1:] / u[:-1], 1 - g * 7 / 8, atol=0.02)
+    p.inj_curve = (np.array([-200e-12, 0.0, 300e-12]), np.array([t0 + 20e-12, t0, t0]))
+    r2 = mdll.run_loop(p, 40, 150e-12, step_at=13, step_s=110e-12)
+    e13 = r2.e_s[13]
+    assert r2.e_s[14] - r.e_s[14] == pytest.approx(-e13 * 0.1, abs=1.5e-12)      # 20 ps at -200 ps: 0.1 a ps
+
+
+def import_params():
+    import params
+    return params
+
+
+def test_the_gain_split_refuses_garbled_inputs():
+    """Lengths that don't match, or a step with no room after it, raise; a run with no change has nothing to split
+    (a note, no figure); a window with no comparison gives no figure."""
+    n = 30
+    e = np.linspace(100e-12, 0, n)
+    t = np.arange(n) * run.TREF
+    with pytest.raises(measure.MeasureError):
+        run.gain_split(e, e[:-1], t, np.zeros(n), 2e-12, 12, slice(10, n))
+    with pytest.raises(measure.MeasureError):
+        run.gain_split(e, e, t, np.zeros(n), 2e-12, n - 2, slice(10, n))
+    figs, notes = run.gain_split(np.zeros(n), np.zeros(n), t, np.full(n, 0.9), 2e-12, 12, slice(10, n))
+    assert figs == {} and all("nothing to split" in line for line in notes)
+    figs, notes = run.gain_split(e, np.full(n, np.nan), t, np.zeros(n), 2e-12, 12, slice(10, n))
+    assert figs == {} and "no PFD comparison" in notes[0]
 
 def test_a_garbled_measurement_builds_no_model():
     with pytest.raises(ValueError):
@@ -396,12 +451,12 @@ def test_a_sweep_point_on_a_false_operating_point_fails():
     class Corner:
         vdd = 1.8
     good = {"f_0": 790.0, "vmid0_0": 0.9, "vctrl0_0": 0.9, "f_1": 800.0, "vmid0_1": 0.9, "vctrl0_1": 0.95}
-    run.Bench.check_points(Corner(), "sweep", good, 2)
+    corebench.Bench.check_points(Corner(), "sweep", good, 2)
     bad = dict(good, vmid0_1=-6.06, vctrl0_1=-1.58)                # LR-7's ss solution
     with pytest.raises(run.spice.SimError, match="false operating point"):
-        run.Bench.check_points(Corner(), "sweep", bad, 2)
+        corebench.Bench.check_points(Corner(), "sweep", bad, 2)
     with pytest.raises(run.spice.SimError, match="not printed|no frequency"):
-        run.Bench.check_points(Corner(), "sweep", {"f_0": 790.0}, 1)
+        corebench.Bench.check_points(Corner(), "sweep", {"f_0": 790.0}, 1)
 
 
 def test_a_one_sided_comparison_counts_with_a_zero_width():
@@ -442,7 +497,7 @@ class FakeBands:
         return {b: [ring_f(b, c, self.shift) for c in run.CAL_CODES] for b in bands}
 
     def pick_band(self, pool, n=run.N_LOOP):
-        return run.Bench.pick_band(self, pool, n)
+        return run.LoopBench.pick_band(self, pool, n)
 
     def start_check(self, band, code, i):
         self.checks.append(code)
@@ -485,7 +540,7 @@ def test_no_band_reaching_the_target_is_an_error():
 @pytest.mark.parametrize("check_shift", [0.0, 3.0, -4.0])
 def test_the_start_check_lands_inside_the_window(check_shift):
     """The ring at the start's code runs off the sample codes' curve by check_shift MHz: the curve shifted by the
-    miss, then the secant, bring N T - Tref inside 105 to 165 ps."""
+    miss, then the secant, bring N T - Tref inside START_MIN_PS to START_MAX_PS (180 to 220 ps)."""
     fake = FakeBands(0.0, check_shift)
     notes = []
     preset, (band, code), f0, pred, _, _ = run.find_start(fake, None, notes)
@@ -505,7 +560,7 @@ def test_a_start_that_never_lands_is_an_error():
         run.find_start(Stuck(), None, [])
 
 
-class FakeSessions(run.Bench):
+class FakeSessions(run.LoopBench):
     """Bench.start_check and start_point on sessions that answer from the deck's lines: a point's frequency is
     700 MHz plus 100 MHz a volt of forced vctrl (vmid 0.9 V), and each session's lines are recorded."""
 
@@ -541,3 +596,96 @@ def test_the_start_point_takes_the_checks_point_at_vmid():
     # another code than the check's: the whole session
     b.start_point(4, 56)
     assert sum(line.startswith("tran ") for line in b.sessions[-1][1]) == 3
+
+
+# --- clkout's shortest phase after enable (design review of the drawn ring, RR-4) -----------------------------------
+
+def clock_edges(t0, tper, count, cut_at=None, cut_to=None):
+    """A clock's rising and falling edges from t0, period tper and 50 % duty; the high phase that starts at rising
+    edge cut_at is cut to cut_to (s)."""
+    rise = t0 + tper * np.arange(count)
+    fall = rise + tper / 2
+    if cut_at is not None:
+        fall[cut_at] = rise[cut_at] + cut_to
+    return rise, fall
+
+
+def test_clkout_phase_known_answer():
+    rise, fall = clock_edges(10e-9, 1.25e-9, 40, cut_at=5, cut_to=463e-12)
+    figs, fails = {}, []
+    run.clkout_phase({"out_rise": rise, "out_fall": fall}, 10e-9, figs, fails)
+    assert fails == []
+    assert figs["clkout_min_phase_ps"] == pytest.approx(463.0, abs=1e-6)
+    assert figs["clkout_min_phase_at_ns"] == pytest.approx(5 * 1.25, abs=1e-9)
+    # the low phase after the cut high one is the longer: 1250 - 463 ps; an enable after the cut leaves T/2
+    figs, fails = {}, []
+    run.clkout_phase({"out_rise": rise, "out_fall": fall}, 10e-9 + 6 * 1.25e-9, figs, fails)
+    assert figs["clkout_min_phase_ps"] == pytest.approx(625.0, abs=1e-6)
+    # a short low phase counts as a short high one does
+    ph, at, lost = measure.min_phase(rise, rise + 1.25e-9 - 400e-12, 0.0)
+    assert ph == pytest.approx(400e-12, abs=1e-18) and lost == 0
+    # a pulse lost whole (the match bench's seed 6 at ss): one phase of 1.5 periods counts as a phase of 0 ps
+    keep = np.ones(len(rise), bool)
+    keep[7] = False
+    r2, f2 = rise[keep], np.delete(fall, 6)
+    figs, fails = {}, []
+    run.clkout_phase({"out_rise": r2, "out_fall": f2}, 10e-9, figs, fails)
+    assert fails == [] and figs["clkout_min_phase_ps"] == 0.0 and figs["clkout_lost_pulses"] == 1
+    assert figs["clkout_min_phase_at_ns"] == pytest.approx(6 * 1.25, abs=1e-9)
+    assert measure.min_phase(r2, f2, 10e-9)[0] == pytest.approx(463e-12)    # without a period: the cut phase
+
+
+def test_clkout_phase_garbled():
+    rise, fall = clock_edges(10e-9, 1.25e-9, 10)
+    bad = {"out_rise": np.sort(np.append(rise, rise[3] + 100e-12)), "out_fall": fall}    # a doubled rising edge
+    figs, fails = {}, []
+    run.clkout_phase(bad, 0.0, figs, fails)
+    assert "clkout_min_phase_ps" not in figs and fails and "two rising edges in a row" in fails[0]
+    figs, fails = {}, []
+    run.clkout_phase({"out_rise": rise, "out_fall": fall}, rise[-1] + 1e-9, figs, fails)   # no edge after enable
+    assert "clkout_min_phase_ps" not in figs and "at least 2 needed" in fails[0]
+    with pytest.raises(measure.MeasureError):
+        measure.min_phase(rise[::-1], fall, 0.0)                                            # time backwards
+    with pytest.raises(measure.MeasureError):
+        measure.min_phase(rise, fall, float("nan"))
+    with pytest.raises(measure.MeasureError):
+        measure.min_phase(rise, np.array([]), 0.0)                                          # never falls
+
+
+def test_loop_case_prints_clkout_phase():
+    """On the synthetic good run (clkout one fixed delay behind a ring restarted on each reference edge) the phase is
+    printed from the ring's start on."""
+    figs, fails, _ = analyse(load_edges("loop_good.edges"))
+    e = load_edges("loop_good.edges")
+    t = np.sort(np.concatenate([e["out_rise"], e["out_fall"]]))
+    t = t[t >= e["ref_rise"][0]]
+    assert figs["clkout_min_phase_ps"] == pytest.approx(np.min(np.diff(t)) * 1e12, abs=1e-6)
+    assert figs["clkout_lost_pulses"] == 0
+
+
+def test_the_start_is_the_presets_worst_error_inside_t4():
+    """The start aimed at is the preset's 2 % at N = 8 (200 ps), its check's window holds it, and the window's top
+    plus the first trip's +79 ps at ss (design run build/run/S/loop_ss of the start's work) stays inside T/4."""
+    assert run.FIRST_ERR_PS == pytest.approx(0.02 * run.TREF * 1e12)
+    assert run.START_MIN_PS < run.FIRST_ERR_PS < run.START_MAX_PS
+    assert run.START_MAX_PS + 79 < run.START_CEIL_PS + 79 <= run.TREF / run.N_LOOP / 4 * 1e12
+
+
+def test_codes_that_straddle_the_window_take_the_slower():
+    """A ring whose code step (90 ps, as ff's band 4) jumps over the window: the slower code of the two neighbours,
+    under START_CEIL_PS, is the start; none when the slower one is over it or the codes are not neighbours."""
+    f = lambda p: 8 / (10e-9 + p * 1e-12) / 1e6                                   # noqa: E731 (MHz at N T - Tref p)
+    assert run.straddle([(56, f(231.8)), (57, f(141.9))]) == (56, pytest.approx(f(231.8)), pytest.approx(231.8))
+    assert run.straddle([(56, f(231.8)), (58, f(141.9))]) is None                # not neighbours
+    assert run.straddle([(56, f(250.0)), (57, f(200.0))]) is None                # the faster one lands in the window
+    assert run.straddle([(56, f(240.0)), (57, f(150.0))])[2] > run.START_CEIL_PS  # found, but over the ceiling
+
+    class Coarse(FakeBands):
+        def start_check(self, band, code, i):                                  # 231.8 ps up to the first code
+            self.checks.append(code)                                           # checked, 141.9 ps above it
+            return f(231.8) if code <= self.checks[0] else f(141.9)
+    fake = Coarse()
+    notes = []
+    _, (band, code), f0, pred, _, _ = run.find_start(fake, None, notes)
+    assert fake.checks == [fake.checks[0], fake.checks[0] + 1]
+    assert code == fake.checks[0] and pred == pytest.approx(231.8) and any("straddle" in n for n in notes)

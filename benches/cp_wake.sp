@@ -1,5 +1,5 @@
-hB_cp_wake: the pump's current from standby (its own reference's start-up), up held on into vctrl at vmid
-* The driver adds the corner header (.param vdd) and the cells (as for cp_mismatch.sp: run.Bench.block_deck). en and
+cp_wake: the pump's current from standby (its own reference's start-up), up held on into vctrl at vmid
+* The driver adds the corner header (.param vdd) and the cells (as for cp_mismatch.sp: corebench.Bench.block_deck). en and
 * bias's 10 uA at ibias (an ideal sink, as bias gives it about 20 ns after en: bias_start) rise at 20 ns from
 * standby; up is held on and vctrl forced to vmid, so i(Vc) is the up current. Figures: the settled current at 1 us,
 * the time from en until it stays within 5 % and 1 % of it, its peak, and the supply current in standby before en.
@@ -35,6 +35,6 @@ let settle5_ns = t5 * 1e9 - 20
 let settle1_ns = t1 * 1e9 - 20
 let idd_standby_na = -idd0 * 1e9
 print icp_end_ua icp_peak_ua settle5_ns settle1_ns idd_standby_na
-wrdata hB_cp_wake.txt iup v(xcp.gn1) v(xcp.ipg)
+wrdata cp_wake.txt iup v(xcp.gn1) v(xcp.ipg)
 .endc
 .end

@@ -5,19 +5,19 @@ VENV    := build/venv
 PY      := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-# sign-off's bench runs at once: the loop, match and ring benches each run three ngspice processes (one thread each),
-# so a third of the cores (three on 8) keeps each bench near its own minutes (the clean-clone CI run of commit bc94001
-# with sign-off's default of one run a core put up to 22 ngspice processes on 8 cores: the loop bench at ff 19.1
-# minutes, against 9 to 11 alone)
-SIGNOFF_JOBS ?= $(shell n=$$(nproc); j=$$(( (n + 1) / 3 )); [ $$j -ge 1 ] || j=1; echo $$j)
+# sign-off's bench runs at once: the loop, match, model and ring benches each run up to three ngspice processes (one
+# thread each), the others one. Half the cores (four on 8) beside the drawn cells' two: in the clean-clone CI run of
+# commit b32b5c6 a third of the cores (three) kept the machine's load near 3.5 of 8 for most of its 64 minutes.
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); j=$$(( (n + 1) / 2 )); [ $$j -ge 1 ] || j=1; echo $$j)
 
-.PHONY: help venv tables layout layout-png extracted loop model logic pfd pytest signoff test lock clean
+.PHONY: help venv tables layout layout-png extracted loop model logic flow pfd pytest signoff test lock clean
 
 help:
 	@echo "make loop     the whole transistor loop at tt on the embedded defaults (figures, build/run/loop_tt/lock.png)"
 	@echo "make model    the model bench at tt: blocks measured, the loop model run (figures)"
 	@echo "make test     pytest, then 'signoff run' whole on each configuration in signoff/"
 	@echo "make logic    the logic bench: cocotb cases of rtl/ around the model, and the reset test"
+	@echo "make flow     rtl/ through the kit's stock OpenROAD flow on sky130hd, slow and fast (build/flow; figures)"
 	@echo "make pfd      the PFD bench at tt, ss, ff at once (pd_wide at +-30 and +-100 ps; about 30 minutes)"
 	@echo "make tables   gm/ID and delay tables of the kit's devices (build/tables)"
 	@echo "make layout   the drawn cells from layout/*.tcl in Magic (build/layout/CELL.gds)"
@@ -75,6 +75,12 @@ model: venv extracted
 # unknown_outputs; signoff's bench logic runs the same script)
 logic: venv
 	$(PY) tb/run_logic.py
+
+# the logic's flow: rtl/ through the kit's stock OpenROAD flow on sky130hd at its slow and fast corners with a 5 %
+# derate (flow/config.mk, flow/constraint.sdc), in build/flow on NUM_CORES cores (2 unless set); prints
+# drc_violations, setup_slack_ns, hold_slack_ns from the flow's reports (signoff's bench flow runs the same script)
+flow:
+	python3 flow/run.py
 
 # the PFD bench (benches/pfd_overlap.sp through benches/pfd_bench.py) at the three corners at once, each in
 # build/run/pfd_<corner>: pd_wide 0 at +-30 ps and 1 at +-100 ps, every flop at reset with loop_en low; exits non-zero

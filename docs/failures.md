@@ -483,7 +483,7 @@ Each failure met while designing: what failed, its cause, its fix, and the run t
   150 to 180 ns (hB/wake2); with the switches at 4 fingers the current at vctrl 1.3 V at ss fell 23 % (hB/v1_ss), at 5
   fingers 15.3 % (hB/v3_ss); K = 3 or a narrow pfet mirror left the resistor-side nfet too little Vds at ss and the
   current fell there instead of rising (hB/g1, bm2). The wake bench read i(Vc) alternating by 1 % a point at ff under
-  trap integration (hB/wake1_ff): gear in benches/hB_cp_wake.sp.
+  trap integration (hB/wake1_ff): gear in benches/cp_wake.sp.
 
 ## Ring bench: 50 minutes at ff in one ngspice (CI time, DR-9)
 - Failed: the ring bench took 28.4 / 27.3 / 50.7 minutes at tt / ss / ff under a load of 8.5 to 10.4 (design runs
@@ -873,7 +873,7 @@ Each failure met while designing: what failed, its cause, its fix, and the run t
   half its current (5 uA saved), XRG l = 35.8 for 194 uA at tt: sigma 4.08 % (178 to 202 uA), mismatch mean 0.76 %,
   worst 2.51 % at tt; sigma 3.48 %, worst 2.96 % at ss; Icp 194.4 / 220.0 / 176.8 uA, idle supply 293.9 / 326.5 /
   273.0 uA at tt / ss / ff (ss over the 0.3 mA budget, as before), compliance at 1.3 V, ss, -12.4 % (-15.3 before),
-  wake to 1 % in 162 / 179 ns at tt / ss (hB_cp_wake; 152 / 177 before). Committed in f459a01, and then failed:
+  wake to 1 % in 162 / 179 ns at tt / ss (cp_wake; 152 / 177 before). Committed in f459a01, and then failed:
   the pump's own transient bench (benches/cp_transient.sp, tt, build/design/cptnew) read pump_offset_ps -58.1 (the
   first cut -0.25, cptold) and the charge of a 100 ps pulse as 320.5 uA up, 390.2 uA down (307.2 / 313.8 before):
   the L = 2 sink's larger nsnk node gives its charge to each dn pulse. The match bench reads DC currents only and did
@@ -1794,3 +1794,535 @@ Each failure met while designing: what failed, its cause, its fix, and the run t
 - Fix: none in this landing (no run left to check one). Next: the model bench's counts from S2's rise (the ring
   bench's rule), refbuf's and vi's xhigh_po resistors replaced by a type without the false root, the match detector's
   select window read at ss; each is a row in signoff/pending.
+
+## The sign-off configuration's bench comments before they were cut to a few lines (history)
+
+Until commit f89d21f each bench's comment in the loop's configuration carried its design runs and timing history;
+the comments now say what each bench runs, prints and takes, and that history stands here as it was written.
+
+- loop:
+  The benches are listed longest first. In the clean-clone CI run of commit 542b4d7 sign-off started them in the
+  order listed, each as a slot freed: the loop bench, then fourth, waited 20 to 23 minutes behind the ring and
+  outbuf benches, and at ff (65 minutes) it was that run's longest path (spec stage 87 minutes, faults 33).
+  Loop bench (benches/run.py; benches/loop_*.sp, cp_mismatch.sp, detector.sp): the band and code for N = 8 by the
+  calibration's algorithm (model/calibration.py) on the counts of the transistor ring's four sample codes (the
+  corner's pair of bands at once: 4, 5 at tt, 3, 4 at ff, 5, 6 at ss; then one band at a time until two neighbours
+  reach 800 MHz on opposite sides of code 64), a start about 120 ps slow checked on the ring (105 to 165 ps: inside the
+  select window at every corner), then the whole transistor loop over 46 reference cycles with a 110 ps reference step
+  the other way at edge 14 and the settled window on the last 20 (edges 25 to 45: settled error, static phase error,
+  spur, count, power), the lock within 10 ps of the settled error after the start and after the step; static phase
+  error and spur withheld when the lock after the step comes after the window's first edge. Beside the closed loop,
+  two more ngspice workers: the start codes' ring (the start check's point at vmid, then the two forced points for the
+  gain), then the detector block bench (benches/detector.py: G, kappa, the charge's landing time, the chain's step
+  response and the capacitance at vctrl, vctrl forced), and the pump's and PFD's decks; step_match's model is built
+  from them by model/params.py, the model bench's builder. Fails (exit 1) on a start or step under 100 ps, vctrl
+  outside 0.5-1.3 V, a false operating point (a node off the rails, vmid, vctrl, or a storage node of selcnt or the
+  PFD off its reset state), the pump's net charge off zero. Three ngspice processes at most. At ff 22.2 minutes and
+  1964 s of processor time at a load of 10 to 12 on 8 cores (design run build/run/L/after_ff, signoff sim: band pick
+  4.2, start check 1.8, closed loop 16.2; beside it start 3.2 and detector 5.8, pump 0.7 and PFD 7.1), against 21.7
+  minutes and 2204 s with bands 2, 3, 4 first and the start's point at vmid run twice (build/run/L/before_ff, a load
+  of 3 rising to 15), every printed figure the same. At tt 16.8 minutes and 1450 s (build/run/L/after_tt, a load of
+  about 10 to 11: band pick 2.5, start check 0.5, closed loop 13.8; start 1.0, detector 4.8, pump 0.3, PFD 5.6), the
+  row figures those of the clean-clone CI run of commit 8d616b3; no run at tt before the change was timed. The
+  closed loop, about 40 % of the processor time (estimate from its minutes), stays as it was: a step of tper/40 or
+  reltol = 2e-3 moved its figures beyond the tolerances (docs/failures.md). Earlier: 10.4 minutes at ff at a load of 7
+  to 10 (build/run/a2/loop_ff, a3/loop_ff). The bench has 30.
+- match:
+  Match bench (design review of the calibrated loop, CR-1): the pump (benches/match_cp.sp) and the detector's two
+  paths, ring against replica (benches/match_det.sp, mux_match's circuit with refbuf's and the ring's real edges),
+  under the kit's mismatch (MC_MM_SWITCH = 1) at ngspice seeds 1 to 20 and on nominal devices, three ngspice runs at
+  once, at tt and ss (the review's corners); through the loop model each seed's static phase error (nominal plus the
+  seed's offsets) and bandwidth. Prints icp_sigma_pct, mismatch_max_pct, spe_worst_ps, bw_min_mhz, bw_max_mhz; at ff
+  the pump's part alone (icp_sigma_pct, mismatch_max_pct; 0.9 minutes, signoff sim at ff) and a note that the
+  detector's transients are not run there. The lock's stretch rows match_* read them
+  (printed, gating nothing). Exits 1 when a run fails. Three ngspice runs at once (--jobs 3), `signoff sim ... match --corner tt`: 14.8 minutes, 2237 processor
+  seconds at a load of 7 to 12 on 8 cores (design run build/run/C/base/build/run/C/before_tt, commit f7e1b50), and
+  22.9 minutes, 2752 processor seconds at a load of 10 to 11 (build/run/C/after_tt, commit de5a915: each detector
+  session saves only the nodes it reads, and a false first operating point stops its session at once); the two
+  runs' 21 detector data files are identical, so the difference is the machine's load. One session alone at one
+  load: 105.2 processor seconds saving every node, 97.8 with the save list (build/run/C/exp/v_orig, v_sav, seed 0).
+  At ff one run at a time took 37.8 minutes (build/run/C/new_ff), which CI's minutes can't carry. Sign-off runs a
+  bench only for a row that reads it: the stretch rows below are those rows.
+- model:
+  Model bench: the blocks measured at the corner (pump, PFD, pump noise; the ring at the calibration's four codes of
+  the bands that decide N = 6, 7, 8 and at the codes that model/calibration.py chose, its ISF from 24 charge kicks,
+  .noise of the ring, tuning chain and refbuf (kicks and held-node .noise along its edge); the detector bench
+  (benches/detector.py) at the code of each N: the capacitance at vctrl, the tuning chain's step response, the PFD's
+  gain, the mux's pull on the reference and the charge's landing time, vctrl forced; a wake run of mdll_core from
+  vctrl at 0 V and at VDD), then the loop model (model/mdll.py), each N's built by model/params.py, the builder of
+  the loop bench's step_match: bandwidth, jitter (estimate), relock, preset error, cold start
+  (benches/model_bench.py, model_*.sp), three ngspice runs at once (the detector's three sessions side by side; the
+  PFD's deck on KLU, the loop bench's on sparse). A failed run withholds the rows that rest on it and
+  fails the bench. 5.9 / 6.3 / 9.6 minutes at tt / ss / ff at a machine load of 8 to 12 (design runs
+  build/run/new_tt, new_ss, new_ff), 8.1 minutes at ff at a load of 5 to 8 (new_ff2, the same figures): there the
+  detector's three sessions took 5.1 of the 14.8 minutes of ngspice time, the calibration walk 4.0, the chosen points
+  2.1, the PFD 1.5, refbuf 1.1; the bench before the detector took 5.9 minutes at ff at a load of about 7
+  (build/run/base_ff). `signoff sim ... model --corner ff` at a load of 7 to 14: two runs at once, 21.2 minutes and
+  2096 processor seconds (build/run/M/base_ff); three at once with the PFD on KLU, 20.2 minutes and 2194 s, every
+  printed figure the same to its six digits (M/new_ff); at tt 14.8 minutes and 1527 s at a load of 9 to 14, five bands
+  walked, bandwidths 4.45 to 5.70 MHz as in the clean-clone CI run of commit 8d616b3 (M/new_tt). At ff ngspice took
+  2183 s: the detector 920 (each session about 290: its AC and two transients each start from their own operating
+  point, 2500 to 3000 Newton iterations of dynamic gmin stepping at ff, then 11 000 and 23 000 transient iterations),
+  the walk's 16 points 535, the chosen points 313, the PFD 160 (197 s sparse against 137 s on KLU side by side, the
+  same figures: M/probe_pfd_*), ISF 100, refbuf 72, wake 59. Each point's operating point is about half its cost; no
+  ngspice setting made it cheaper without moving a frequency (Design failures: the model bench's processor time), so
+  the processor time stays where it was.
+- ring:
+  Ring bench: mdll_core with injection off and the loop open; 8 bands at codes 8 and 119, each at vmid and with vctrl
+  forced to the pump's compliance ends (0.5 and 1.3 V) for the loop's reach; every run's operating point checked
+  (LR-7, the loop bench's rule). benches/ring_bench.py runs the 48 transients on benches/ring.sp's circuit (the
+  deck holds the circuit and its operating-point nodes; the runs, bounds, pauses and checks live in the script) over
+  three ngspice instances (ngspice's shared library), each run as soon as the run its bounds rest on is done; a
+  stopped ring reads 0 MHz and withholds the rows that rest on it; a
+  failed simulation withholds its rows and exits 1. At a load of 5 to 11: 9.8 minutes at tt, 10.5 to 20.0 at ff, 8.9
+  at ss (design runs build/run/hK/new_tt, new2_ff and new_ff, new_ss), against 28.4, 50.7 and 27.3 for ring.sp in
+  one ngspice (build/run/hK/old_tt, old_ff, old_ss); the 48 frequencies agree within 0.021 %. The ff corner is the
+  slowest because its operating point takes 4.4 times tt's Newton iterations before each transient. Under CI's full
+  load (the clean-clone CI run of commit 5879586, stopped in its loop bench) 10.8 / 9.3 / 18.1 minutes at tt / ss /
+  ff, so the bench has 40; 22 / 21 / 35 in the clean-clone CI run of commit 542b4d7. On a share of the machine quiet
+  at its start (load 0.1, about 7 at its end): 4.5 minutes at ff, 769 s of processor time (design run
+  build/run/E/base_ring_ff). At ff each operating point takes ngspice's dynamic gmin stepping, 1100 to 2800 Newton
+  iterations, about half of the bench's; no option of ngspice tried made it cheaper, and three periods stay, since two
+  would move a frequency by up to 9e-4 against the 1e-4 that the rows need (docs/failures.md). The same 48 frequencies
+  after the band-order test's change: 7.0 minutes at a load of about 12 (design run build/run/E/new_ring_ff); at tt
+  2.2 minutes (349 s of processor time) and at ss 3.0 (365 s) at a load of 6 to 8, every row figure as in the CI run
+  of commit 542b4d7 (design runs build/run/E/new_ring_tt, new_ring_ss).
+- outbuf:
+  Buffer bench: the ring preset near 800 MHz, outbuf, the forwarding inverter sky130_fd_sc_hd__inv_16 with 20 fF.
+  The nominal run and the 20 mismatch samples of duty_mismatch (every K-unit device with mult = K) took 7.1 minutes on
+  one core (`signoff sim signoff/mdll.toml outbuf --corner tt --samples 20 -j 1`, build/run/E/base_outbuf_tt): duty
+  50.01 %, under mismatch 47.91 to 52.98 % over seeds 1 to 20 (47.7 to 53.5 % before mult was set).
+- standby:
+  Standby bench: mdll_core asleep, refin running at 100 MHz through 50 ohm and its pad, refclk loaded by 35 fF.
+  1.7 minutes on one core of a quiet share (`signoff sim`, build/run/E/base_standby_tt; 11 beside every other bench in
+  the clean-clone CI run of commit 542b4d7). The mean current still falls through the whole window (1.62 uA in its
+  first reference cycle, 0.40 uA in its last: nodes left on leakage by the power-down still move by up to 0.11 V), so
+  the window is the figure, above the settled current; the 50 ps step holds it to 3e-5 of a 25 ps step's, and 200 ps
+  would halve the run but move it by -2.6e-3 (design runs build/run/E/sb_*).
+- logic:
+  Logic bench: the cocotb cases of rtl/ (tb/test_mdll_ctrl.py around the loop model's ring curve and loop,
+  tb/test_mdll_fit.py against model/calibration.py) and the reset test (tb/reset_test.sv), all on Icarus; prints
+  failures and unknown_outputs, and exits non-zero when the simulation can't run.
+- logic_lol_sticky:
+  Logic fault: loss of lock acting on the sticky lol bit as well as on its event (DR-5): every relock after a loss
+  is lost at once; the logic bench's cases reference_lost_then_back and presets_without_lock_recalibrate fail.
+- ring_band_bit:
+  Ring fault: in the ring (analog/ring.spice) the band bus's p2 line into the three delay cells is wired to band bit
+  p1 (a slip of the band wiring at the level above the drawn cells, which their LVS can't see): bands 2 and 3 take the
+  p2 leg and bands 4 and 5 lose it in three of the four stages. The own band-order test (benches/ring_bench.py bands:
+  the vmid runs at codes 8 and 119 of every band, tt, on the drawn cells extracted; `make extracted` first, since
+  outside sign-off benches/spice.py reads build/extracted) prints "band order broken" and exits 1: band 4 code 8 at
+  361.00 MHz under band 3's 672.77 in 95 s on a patched clone of commit d3bbfad; the clean tree passed in 144 s
+  (bands ordered, 320.34 to 1066.47 MHz; design runs of this change at a load of about 9). Each run ends at fb's 3rd
+  crossing and reads one period (the order needs no more: adjacent bands 6 % or more apart). Before the cells were
+  drawn the same slip sat in dcell's schematic; with the extracted cells simulated it would no longer reach the bench.
+- model_cp_mirror_quarter:
+  Model fault: the pump's source diode XMPdio four units wide in place of one (a slip in a mirror ratio): the pump's
+  current falls to about a quarter and the loop's bandwidth under 2 MHz. The own bandwidth test (benches/
+  model_bench.py bandwidth: pump, PFD, calibration, the chosen codes and the detector bench at each N's code, tt; the
+  model built as the model bench builds it) prints "bandwidth outside 2 to 10 MHz" and exits 1: on the pump sized for
+  match (commit 892537f) 1.30 MHz at N = 7 (pump 49.3 uA) on a patched copy in 6.7 minutes at a load of about 4; a
+  clean copy passes with 4.65 MHz at N = 6 in 6.8 minutes (design runs in /tmp copies of that commit; on the first
+  cut's pump 1.09 against 4.16 MHz, build/run/bwfault_tt and bw_tt of the model bench's design runs).
+  Before, the whole model bench at three corners caught it (bandwidth), about 25 minutes of CI. Since the cells were
+  drawn the test simulates them extracted (`make extracted` first: outside sign-off benches/spice.py reads
+  build/extracted); on the schematic cells the clean copy failed (N = 8 at 12.06 MHz, band 3: the clean-clone CI run
+  of commit 8d616b3), where sign-off's model bench on the drawn cells gave 4.45 to 5.70 MHz at tt. With three runs
+  at once and the PFD on KLU, on a patched copy of commit 9f75591 with the drawn cells extracted: 2.22 / 1.61 / 1.91
+  MHz at N = 6 / 7 / 8 (pump 44.0 uA), the message and exit 1, in 10.0 minutes and 1127 processor seconds at a load
+  of about 10 (design run in /tmp/M_fault).
+
+## The logic's flow
+- Failed: the first run of rtl/ through the stock flow on sky130hd (flow/config.mk with the platform's adder map,
+  flow/constraint.sdc: refclk 10 ns, divout 3.5 ns, 5 % derate; design run build/flow of this change, 6.8 minutes on
+  two cores) routed clean (0 violations) but missed setup at the slow corner: worst -2.51 ns on refclk
+  (u_fit.y_sum[2] to u_fit.reach: the fit's set-up, 3 Y, 80 (512 N - 3 Y), |num|, 2 |num| + den and the compare
+  against den << 7 in one cycle, 13.16 ns of arrival against 10.65 required) and -0.92 ns on divout (the sampler's
+  10-bit counter, cnt[0] to cnt[2], a chain of six ha cells, 4.53 ns against 3.61); hold met (0.08 ns, fast).
+- Cause: the platform's adder map (cells_adders_hd.v, ADDER_MAP_FILE) maps every adder to ripple chains of the
+  kit's ha and fa cells before ABC, whose delay mapping never sees them; at ss_100C_1v60 with the 1.05 late derate
+  an fa's carry takes 0.8 ns.
+- Fix: ADDER_MAP_FILE set empty in flow/config.mk (the stock gcd design's setting), so ABC maps the adders for delay:
+  setup 0.1025 ns (divout's counter at slow; refclk's fit path 0.4023 ns), hold 0.1026 ns (fast), 0 routing
+  violations (design runs build/flow_exp and build/flow, `make flow`, the same figures; 6.1 minutes on two cores).
+  Tried beside it: the fit's |num| and den registered a cycle before the divider's set-up (one more refclk cycle for
+  each N; the logic bench passed its 16 cases) with the adder map also off: setup 0.2421 ns, hold 0.0928 ns (design
+  run build/flow before build/flow_exp). The adder setting alone meets the rows, so the RTL was left as it was.
+- Kept in mind: divout's constraint (3.5 ns, the architecture's 1.7 GHz at /6) leaves 0.10 ns at the derated slow
+  corner; a faster ring, or a counter of more bits, would want a counter with a registered carry.
+
+## A clean forwarded clock: the output buffer
+Design review of the drawn ring, RR-4 (first bullet): clkout gated glitch-free by a clock enable, and outbuf's first
+stage following any fb phase down to T/4. Runs: benches/outbuf_phase.py (the phase bench: the ring's own fb edges at
+the corner, phases cut to T/4 and 0.4 T, eight enable timings), benches/outbuf_duty.sp, signoff sim of outbuf.
+- Failed (the phase bench's first cut): fb made of tanh edges with the ring's levels, crossing level and 10-90 %
+  times (rise 376 / fall 182 ps at ss, read from the ring in build/work/rc_ss) did not show the known failure: the old
+  first stage (cross-coupled stack 1.68 / 3.36 um, as strong as the input inverters) followed a T/4 phase at ss
+  (shortest clkout phase 232 ps, no pulse lost; design run build/work/ph_ss_old). Cause: the ring's own edges differ
+  in shape, not in 10-90 % time (fb_n holds 1.69 V until 100 ps before the crossing, then falls fast; the tanh edge
+  leaves its level 200 ps earlier), and the ratioed latch turns on that shape. Fix: the bench records the ring's fb
+  at the corner (the outbuf bench's circuit) and builds the cut phases from those mean edges; on them the old stage
+  lost a whole pulse at ss (a 121 ps runt at the T/4 low cut and one pulse missing, build/work/rs_ss_old).
+- Failed (first stage): the old ratioed latch, as above and as the match bench's seed 6 showed. Fix: the stage-1
+  cross-coupled stack at the minimum (0.42 / 0.84 um, a quarter of the input inverter's pull); stages 2 and 3 keep
+  their pairs, which still pull every edge to the crossing: shortest clkout phase at the T/4 cuts 289 / 315 ps at ss,
+  299 / 318 at ff, 297 / 317 at tt, no pulse lost (build/work/p2_ss, p2_ff, p3_tt); duty on ideal ramps 50.10 /
+  50.36 / 49.87 % at tt / ss / ff (outbuf_duty.sp, build/work/duty2_*), 50.19 / 50.52 / 49.84 % before; on the ring
+  (signoff sim outbuf) 50.07 / 50.49 / 49.70 %, 49.12 to 52.10 % over the 20 mismatch samples at tt (47.91 to 52.98
+  before; build/work/so_tt, so_ss, so_ff, so_tt_mm); standby 0.668 uA at tt (build/work/so_standby).
+- Failed (the enable's first cut, oe cleared the flip-flop's master at once): oe falling inside out's low phase
+  (instance 2 of the phase bench at ss, oe falling at 14.088 ns) went through the open slave, and the chain from
+  oe to q took 485 ps (minimum slave, q buffers 0.5 / 1 and 1 / 2 um): q fell 169 ps after pb rose, a 140 ps clkout
+  pulse (build/work/p1_ss, build/work/dbg). Before the q buffers were added, q on a minimum clocked inverter (10 fF
+  of NAND and keeper gates) made a 177 ps first pulse after enable at ss (build/work/rs_ss_old). Fix: oe enters the
+  flip-flop only through its master's input (sampled while pb is high, passed on pb's fall); a slow clear (oe low for
+  11 to 23 ns) clears master and slave for a known state with oe low; slave 2x minimum, q buffers 1 / 2 and 2 / 4 um:
+  every enable pulse whole at tt, ss and ff (shortest high 615 / 611 / 615 ps, shortest low 635 / 639 / 635 ps, no
+  pulse before oe or after it fell; build/work/p3_tt, p2_ss, p2_ff). Not probed: oe within a few picoseconds of pb's
+  fall (the eight timings lie T/8 apart), where the master may resolve late.
+
+## The drawn cells' balance
+
+### The mux bench with the selects switching: mux.skew_ps 8.26 / 25.68 / 11.08 ps at tt / ss / ff
+- Failed: benches/mux.sp's ref copies now take their selects from selcnt's own sel gates and drivers, switched
+  around each measured edge at selcnt's steady window (sel_p opens 285 / 260 / 316 ps before the ref input's
+  crossing and closes 356 / 440 / 268 ps after at tt / ss / ff; the bench's printed windows land within 20 ps of
+  these); the fb copies keep static selects, as in the ring's other cycles. mux.skew_ps 8.26 / 25.68 / 11.08 ps
+  against 3 (design runs build/run/rr5/sw2_mux_tt, sw4_mux_ss, sw4_mux_ff; `signoff sim signoff/ringcells.toml mux`,
+  4.2 / 4.8 / 6.0 minutes): band 0 code 8 +4.95 / +1.13, -25.68 / -23.53, -7.48 / -11.08 ps rising / falling;
+  band 7 code 119 -8.26 / -7.82, -13.75 / -13.12, -3.49 / -3.25 ps. The same cells with static selects (the bench
+  before this change): 1.24 / 2.54 / 2.66 ps (build/run/rr5/base_mux_tt; the mux_skew work's e1_mux_ss, e1_mux_ff).
+  Band 0 follows the window closely: at ff a window 13 / 17 ps later on opening / closing (sw3_mux_ff) read +0.09 /
+  -3.94 ps there.
+- Cause, two effects of the window's timing, neither of them the cells' p/n imbalance (diagnosis decks with
+  waveforms, band 7 and band 0 apart, a static ref copy beside the switching one, tt; build/run/rr5/dg1_tt, dg0_tt):
+  - the opening: the idle ref pair's gates sit at 0 V (held low, LR-1); when sel_p rises the gate switches charge
+    them from ref_p / ref_n, and the high side of the ref wire sags (ref's differential -1.31 against -1.39 V 200 ps
+    before its edge, band 7), so the ref edge crosses early: the dcell driving ref (e to r) 6.4 ps faster at band 7
+    and 24.3 ps at band 0; the mux itself moves 1.0 ps at band 7;
+  - the close at band 0: sel_p falls 357 ps after the ref input's crossing, while the mux's output is still
+    crossing (370 ps after it at band 0, tt): the tail goes back to the fb pair mid-edge and the mux is 29.8 ps
+    slower (rising; 26.4 falling). At band 7 the close comes after the mux's crossing and shows one stage on
+    (lskew_b7 -5.1 / -4.5 ps at the load against -8.3 / -7.8 at the mux).
+- Attempt 1, the p/n balance that RR-5 asks for, estimated on the extracted injmux (no redraw): each p net's
+  capacitance raised to its n twin's (out_p +1.11, gfp +0.32, grp +0.70 fF) and the select couplings made equal
+  (sel_p to out_n +0.635, selpg to out_p +0.235, selpb to gfp +0.626 fF), in a copy of the bench (build/run/rr5/
+  mir_tt): 9.08 ps at tt (band 0 +9.08 / -4.59, band 7 -8.54 / -8.70). The imbalance moves band 0 by 4 to 6 ps and
+  band 7 by 0.3 to 0.9 ps, but balancing it does not bring the row under 3 ps: at band 0 the close's handover on a
+  slow edge makes the skew follow any change, and band 7's error is the opening's.
+- Attempt 2, the window opened 450 ps before and closed 600 ps after (tt, build/run/rr5/far_tt): band 7 -1.16 /
+  -1.22 ps (the static figure), band 0 -34.2 / -30.1 ps: an earlier opening takes band 7's error away; band 0's slow
+  output is still moving 600 ps after the edge.
+- Attempt 3, the window opened 450 ps before with selcnt's close (tt, build/run/rr5/early_tt): band 7 -1.17 / -1.23
+  ps, band 0 -44.3 / -43.0 ps. At band 0 the two effects are each 25 to 45 ps and cancel in part at selcnt's own
+  timing (+4.95 ps); the opening's share grows as it moves away from the edge at band 0 (inference: band 0's driver
+  refills the ref wire slowly after the idle gates' charge; its waveform was not read at this timing).
+- Diagnosis, selcnt's own rule at the bench's 3.2 ns period (sel_p opens 340 ps after the ref input's previous fall,
+  about 1.26 ns before its rise, and closes 356 ps after the rise; windows around the rising edges alone; tt,
+  build/run/rr5/rule_tt): rising skew band 0 -1.81 ps, band 7 -0.10 ps; but at band 0 the opening falls on the
+  falling edge then crossing the mux (fb passing), which comes out 37.8 ps late (dref0f 723.0 against 685.2 ps): in a
+  ring slow enough for its stage to outlast the sel path, the opening moves the ring's own edge instead.
+- Not fixed here. The layout is left as drawn: the balance (attempt 1) does not meet the row, and the causes lie in
+  the window's timing and in the idle ref gates' level, which belong to selcnt and to injmux's circuit. Next, for
+  their owners: the idle ref gates held at the levels they take before the injected edge (or the window opened at
+  least about 450 ps before it), and no select edge while the mux's output is crossing. Open question for the
+  row: band 0 code 8's ring runs near 310 MHz (fmin, RR-1's trial at ss), far from the 600 to 800 MHz where the
+  window's figures were read, and the bench's 3.2 ns drive holds band 7 far below its own speed; the bench keeps
+  the figures of the locked ring's window at both bands (the diagnosis above shows selcnt's rule at 3.2 ns).
+- The layout fault's record (from the configuration's comment, which now says only what it runs): caught by
+  lvs:dcell, "nfet_01v8: 14 in the layout, 13 in the schematic", port p1 with one more gate, in 3 s (`signoff run
+  signoff/ringcells.toml --only faults,drc,lvs`, this tree; DRC and LVS of both cells pass, the layout unchanged).
+
+## The start at the preset's worst error
+
+### The model bench's walk at ss read band 4 at 1577.8 MHz: refbuf's false root, not S2's latch
+- Failed (the clean-clone CI run of commit b32b5c6, model at ss): band 4 code 80 read 1577.8 MHz, fb's crossings 2 to
+  4 counted from t = 0. Probe of that point on this tree (model_ring.sp, one point, selcnt's nodes written out;
+  design run build/run/S/p_ss_b4c80, 12 ns): at t = 0 ref_n sits at -6.807 V and ref_p at -0.68 V (refbuf's load
+  resistor on the xhigh_po model's false root, design review of the drawn ring, RR-1), so the ring never sees a
+  reference edge; fb rises at 0.325, 0.947 and 1.143 ns (periods 622 and 195 ps), S2 at 1.585 ns, after three of
+  them, and crossings 2 to 4 from t = 0 give 1589.8 MHz. From S2 on the ring settles to 1334 to 1368 ps. S2's latch
+  clock as a runt (selcnt's note: anl at 1.36 V) belongs to this mode.
+- On a true operating point the handover is clean at every corner: S2 rises in the first shut window after the
+  reference edge, before fb's first crossing, and fb's period is settled from its first crossing. Runs (design runs
+  of this task, build/run/S): ss band 4 code 48 on this tree (p_ss_b4c48: ref 1.135 ns, S2 2.131, fb 2.653, periods
+  1477.8, 1474.7, 1473.8 ps); with refbuf's XRL1/XRL2 on res_high_po_0p35 l = 17.6 and XRB l = 112 (RR-1's trial, a
+  copy in the run folder, not in the tree): ss band 4 code 80 (r_ss_b4c80: ref 1.132, S2 2.113, fb 2.560, periods
+  1369.3, 1368.7, 1368.2 ps), ff band 7 code 112 (r_ff_b7c112: ref 1.006, S2 1.564, fb 1.866, periods 852.7, 846.2,
+  844.7 ps), tt band 0 code 16 (r_tt_b0c16: ref 1.060, S2 2.158, fb 4.169, periods 3026.6, 3024.6 ps); sel_p falls
+  and sel_n rises once, with no second window before S2.
+- Fix: the model bench's walk counts fb's crossings 2 to 4 from S2's rise (benches/model_bench.py, sweep_lines), as
+  the ring bench does; where S2 comes before fb's first crossing (every point above) the count is the one from t = 0.
+  S2's latch was not changed: no true operating point left it late. refbuf's false root is RR-1's item; the model
+  bench's operating-point check reads vmid alone, so a point on refbuf's false root still gives a frequency (read
+  after S2 now). The loop bench's band pick and start check (benches/corebench.py, crossings 3 to 7 from t = 0) were
+  not changed.
+- Result (`signoff sim signoff/mdll.toml model --corner ss`, design run build/run/S/model_ss, about 17 minutes): the
+  walk measured bands 2 to 7 and every model row printed: band 4 reads 605.3, 676.1, 736.1, 765.6 MHz at codes 16,
+  48, 80, 112 (1577.8 before at code 80); bandwidth 1.574 MHz (bw6 / bw7 / bw8 2.398 / 1.864 / 1.574, under 2:
+  missed), jitter 1.49 ps, relock 660 ns, preset_error 2.40 % (N = 7, band 4 code 67; N = 8 1.63 %, band 6 code 70:
+  missed), cold start 87.7 us. S2 rose at 2.07 to 2.26 ns at every point but band 4 code 80 and the four points of
+  band 7, where it rose at 1.59 ns, the time of the false-root probe above: those five points were read on refbuf's
+  false root (not checked here; band 4 code 80 read 736.1 MHz against 730.7 from the period on RR-1's trial
+  refbuf, r_ss_b4c80). The preset error at N = 7 was not run apart.
+
+### The loop at ss from a start of 229 ps: clkout lost a whole pulse in each of the first four reference cycles
+- Run: `signoff sim signoff/mdll.toml loop --corner ss` with the start aimed at 200 ps and checked within 185 to 230
+  ps (design run build/run/S/loop_ss, 14.4 minutes): start band 6 code 52, 229.4 ps predicted, first error 308.0 ps
+  raw (359.3 ps from the settled error of -51.3 ps); lock 130.0 ns (lock_slow 130.0 ns, against 60 to 70 ns from
+  the 105 to 165 ps start: the slow start settles at the 13th comparison of the 13 before the step), count 799.998
+  MHz, static phase error 18.43 ps, spur -38.75 dBc, power 8.48 mW, step_match 74.7 % (g 0.403 against the model's
+  0.102, the gain work's item).
+- Failed: clkout's shortest phase. The early injections cut fb's high phase to 416.1, 414.8, 414.4, 416.1 and 466.4
+  ps in reference cycles 1 to 5 (at 10.3 to 50.1 ns from the start), and clkout lost the whole pulse in cycles 1 to
+  4 (phases of 1728.7 to 1745.5 ps, seven rising edges in each of those cycles against eight), then cut one to
+  401.3 ps in cycle 5 (at 50.77 ns); the first analysis printed only that 401.3 ps. The lost pulses are the failure
+  of the match bench's seed 6 at ss (outbuf's first stage drops a fb phase under about 440 to 455 ps at ss).
+- Fix in the bench: a phase longer than the output period counts as a pulse lost whole, a phase of 0 ps
+  (measure.min_phase with t_lost; clkout_lost_pulses counts them): the same run read again gives 0 ps and 4 lost
+  pulses. The start window narrowed to 180 to 220 ps (the first trip's +79 ps at ss keeps 220 inside T/4 = 312 ps;
+  229.4 + 79 came within 4.5 ps of it). The circuit's fix is outbuf's enable (released on a whole low phase once
+  locked), outbuf's work; until it merges the row reads from the ring's start and fails.
+
+### The loop at tt from 197 ps: locked, clkout lost two pulses
+- Run (`signoff sim signoff/mdll.toml loop --corner tt`, start checked within 180 to 220 ps; design run
+  build/run/S/loop_tt, 12.2 minutes): preset band 5 code 63; start band 5 code 52 read 231.5 ps, code 53 196.7 ps
+  (the second check); first error 208.2 ps raw, 272.4 ps from the settled error of -64.2 ps; lock 70.0 ns, count
+  799.999 MHz, static phase error 18.96 ps, spur -38.59 dBc, power 8.54 mW, step_match 18.9 % (met).
+- Failed: clkout_min_phase 0 ps, two pulses lost (clkout_lost_pulses 2: phases of 1674.7 and 1690.8 ps in reference
+  cycles 1 and 2), after the start's injections cut fb's high phase to 347.6 and 416.5 ps (at 10.2 and 20.1 ns from
+  the start). Outside those two cycles the shortest clkout phase is 576.0 ps (at 160.65 ns). Cause and fix as at ss
+  above: outbuf's enable.
+
+### The loop at ff: no code within 180 to 220 ps (band 4 steps 90 ps a code there)
+- Failed (`signoff sim signoff/mdll.toml loop --corner ff`, design run build/run/S/loop_ff1): "start: no code found
+  with N T - Tref within 180 to 220 ps": band 4 code 56 read 781.88 MHz (231.8 ps), code 57 788.81 MHz (141.9 ps),
+  and the secant came back to 56. A code moves N T - Tref by 90 ps there, more than the window's 40.
+- Fix: the window 180 to 230 ps (the curve's first code is the fastest at least 200 ps slow, so a first check lands
+  at or above 200), and where two neighbouring checked codes straddle it the slower is taken if under 233 ps (T/4
+  less the first trip's +79 ps at ss; run.straddle). The ss run above (229.4 ps at the first check) and the tt run
+  (231.5 ps, then 196.7 ps) take the same codes under this rule.
+
+### The loop at ff from 232 ps: locked after the start, clkout lost one pulse, the static phase error withheld
+- Run (`signoff sim signoff/mdll.toml loop --corner ff` on the straddle rule; design run build/run/S/loop_ff, 17.6
+  minutes): preset band 4 code 64; start band 4 code 56, 231.7 ps (codes 56 and 57 straddle the window, 56 taken);
+  first error 193.2 ps raw, 263.5 ps from the settled error of -70.3 ps; lock_slow 60.0 ns; count 799.998 MHz,
+  power 8.83 mW, step_match 24.6 % (g 0.395 against the model's 0.298: the gain work's item).
+- Failed: (1) clkout_min_phase 0 ps, one pulse lost (a phase of 1617.5 ps in reference cycle 1, where the start's
+  injection cut fb's high phase to 281.9 ps); outside it the shortest clkout phase is 553.8 ps (at 20.48 ns).
+  Cause and fix: outbuf's enable, as at ss. (2) lock_fast 260.1 ns: the settled error wanders late in the run
+  (-71.5 ps flat from edge 21 to 35, then -73.4, -60.3, -61.1 ... -65.8 ps at edges 36 to 45; settled_dev 10.002 ps
+  against the 10 ps tolerance), so the lock after the step lands at 390.1 ns, after the window's first edge (250.1
+  ns), and static phase error and spur are withheld (23.96 / 15.56 ps on rising / falling edges, printed). That is
+  the ff wander of the pending list (ff-wander-pfd: 9.87 ps in the clean-clone CI run of commit b32b5c6), not the
+  start's: the start had settled at 60 ns, before the step. Not run apart (no time left in this task).
+
+# One DC solution and the range at ss
+
+## The ring bench at ss: every row withheld on xhigh_po's false root (RR-1)
+- Failed: the clean-clone CI run of commit b32b5c6, ring bench at ss: xcore.ref_n at -6.807 V in runs of bands 0, 5,
+  6 and 7, the bench's gmin-stepping retry landing there again, every row withheld (design review of the drawn ring,
+  RR-1; vi's sb at 93.85 V at tt and bias's vmid at -6 V before it).
+- Cause: the kit's xhigh_po body, R0 (1.1228 - 0.1228 sqrt(1 + (1.304 V Efac)^2)), reaches zero at 6.97 / Efac volts
+  and is negative beyond: 44.4 V for refbuf's 0.35 x 2.5 um loads, 43.1 V for bias's 2.4 um Rs strips, 92.6 V for
+  vi's 6.5 um Rdeg strips, 191.6 V for refbuf's 16 um bias resistor (the model's equation; tests/test_analog.py).
+- Fix, in the circuits: every strip that sets a level or a ratio on res_high_po_0p35 at the same resistance at tt
+  (its sheet is lower, so each is longer), matched sets together: refbuf's loads l = 17.35 (18.2 kOhm) with its bias
+  resistor l = 117.4 (117.8 kOhm), so that I_tail R_L tracks; bias's Rs strips l = 16.6 (17.5 kOhm) with vi's Rdeg
+  strips l = 47 (47.7 kOhm), whose ratio sets vi's gain a. The two types move alike over the corners (op of single
+  strips, the spec's corners: x 1.148 / 1.151 at ss, x 0.850 / 0.858 at ff for xhigh_po / res_high_po), so the
+  blocks' figures hardly move (block decks at tt / ss / ff, design runs build/run/rr1/blk1 against the old circuit's
+  build/run/rr1/blk0): refbuf's delay to ref 264.6 / 338.9 / 209.4 ps (264.2 / 338.2 / 209.2), its low 0.464 /
+  0.480 / 0.447 V (0.467 / 0.482 / 0.454); vi's a 0.623 / 0.512 / 0.768 /V (0.623 / 0.514 / 0.775); bias_start's
+  figures the same to the printed digit (pump current 10.18 / 10.40 / 10.09 uA). Kept on xhigh_po: bias's filter
+  XRf (l = 300, about 2.2 MOhm; zero at 2.35 kV, gates only, no DC current). A pytest rule now holds every xhigh_po
+  strip in analog/ to a zero of 100 V or more (cp's XRG, 0.35 mm of another block, reads 224.7 V).
+- Run: the ring bench at ss (`signoff sim signoff/mdll.toml ring --corner ss`, design run build/run/rr1/ring_ss, 5.6
+  minutes): op_ok = 1 at all 48 runs, no retry (no "again with noopiter" in its log); fmin 309.99, fmax 907.57 MHz,
+  overlap 44.89 MHz, loop_range 3.796 % (band 7 code 119: 907.57 MHz at vmid, 942.03 at 1.3 V): the review's trial
+  figures; RR-2 stands on it (below).
+
+## Ring bench at ss: band 7 code 119 on the flat top, 3.80 % (RR-2), the DAC's span from 1.80 to 1.60
+- Failed: loop_range 3.796 % at ss at band 7 code 119 (run above); band 6 code 119 4.18 %. The sixth recorded attempt
+  on this row (five above: the drawn cells' four and vi's diode at 38 units, which met it at 5.25 % but moved mux_skew
+  at ss to 8.03 ps, band 0 code 8's stage slower at 16 % less current).
+- Cause: as before, the tails leave saturation at the greatest current a unit; loop_range reads the least reach over
+  the 16 points, so it sits at band 7 code 119 whatever band 800 MHz needs. mux_skew's slow point is the other end,
+  band 0 code 8: a change that lowers every code's current (vi's diode, I_x) moves both.
+- Fix: the DAC's span, codes 8..119, from 1.80 to 1.60 with code 8's current kept (vi_gain reads it 0.4 % higher at
+  each corner, below): I_dac = I_x (code + 176) / 144 (was (code + 130) / 108; (8 + 176) / 144 = 138 / 108), so code
+  119 carries 11.1 % less (Mref 1152 units, K0 1408 units and switches; 3576 units on ibias against 2920). Sized between the two runs of band 7 code 119 at ss
+  (10.71 uA a unit: 3.80 %; 9.02 uA with the 38-unit diode: 5.25 %): 9.52 uA, read about 4.7 % from them (estimate),
+  with band_overlap at ss about 20 MHz (estimate from band 0's secant gain, 0.5). The span 1.50 that an earlier note
+  rejected (overlap about 3 MHz) was not needed.
+- Result at ss (design run build/run/rr1/ring2_ss, 5.3 minutes): loop_range 4.709 % (band 7 code 119 882.31 MHz at
+  vmid, 923.86 at 1.3 V, 821.11 at 0.5 V; band 6 code 119 +5.19 %), fmin 310.80 (band 0 code 8, +0.26 %: the DAC's
+  larger array), fmax 882.31, overlap 20.47 MHz (band 0 code 119 414.85 against band 1 code 8 394.38), op_ok = 1, no
+  retry. 800 MHz falls near band 7 code 60 and band 6 code 88 at vmid (interpolated from the run's codes 8 and 119).
+- Result at tt (build/run/rr1/ring2_tt, 7.2 minutes): loop_range 9.90 %, fmin 317.48, fmax 1002.31, overlap 38.59 MHz
+  (band 0 code 119 439.44 against band 1 code 8 400.85), op_ok = 1, no retry; 800 MHz near band 5 code 77 and band 6
+  code 52 (interpolated).
+- Result at ff (build/run/rr1/ring2_ff, 14.5 minutes at a load of 11 to 14 on 8 cores): loop_range 16.30 %, fmin
+  329.83, fmax 1102.25, overlap 54.54 MHz (band 0 code 119 468.53 against band 1 code 8 413.99), op_ok = 1, no retry;
+  800 MHz near band 4 code 82 and band 5 code 55 (interpolated). Before (the clean-clone CI run of commit b32b5c6):
+  14.08 %, 332.6, 1203.6, 93.2 MHz at ff; 7.85 %, 316.4, 1057.6, 71.8 MHz at tt.
+- mux_skew on the drawn cells at ss (`signoff sim signoff/ringcells.toml mux --corner ss`, build/run/rr1/mux_ss, 4.5
+  minutes): 2.513 ps (band 0 +1.237 / +2.513, band 7 +0.05 / -0.21 ps rising / falling), against 2.54 before (design
+  run build/run/X/e1_mux_ss): band 0 code 8 is where it was. At tt 1.318 ps (band 0 -1.318 / -0.086, band 7 -0.666 /
+  -0.805; build/run/rr1/mux_tt) and at ff 2.572 ps (band 0 -2.572 / -1.241, band 7 -0.974 / -1.010; mux_ff), against
+  1.24 and 2.66 before (e1_mux_tt, e1_mux_ff).
+- Figure: docs/plots/ring_bands.png (docs/plot_bands.py on the command logs of ring2_tt, ring2_ss and ring2_ff): each
+  band from code 8 to 119 at vmid, with its reach from vctrl 0.5 to 1.3 V at both ends.
+- Block decks with the new DAC (build/run/rr1/blk2, tt / ss / ff): dac_transfer span 1.603, monotonic, I_lsb 1.123 /
+  1.128 / 1.119 uA; vi_gain I_vc at code 8 5.92 / 6.05 / 5.71 uA (5.90 / 6.03 / 5.69 before), at code 119 9.43 /
+  9.58 / 9.13 (10.55 / 10.71 / 10.23), a unchanged; vi_step's code steps settle 0.4 to 1.8 ns slower (9.4 / 12.7 ns
+  up / down at tt, 8.2 / 10.9 before): the array's larger gate on ibias.
+- The loop bench at ss on both changes (`signoff sim signoff/mdll.toml loop --corner ss`, build/run/rr1/loop_ss, 11.1
+  minutes at a load of about 14): bands 5, 6, 7 counted, preset band 7 code 57, start band 7 code 44 (789.11 MHz,
+  predicted error 138.0 ps); lock 89.99 ns, count 800 MHz, static_phase_error 18.04 ps, ref_spur -38.8 dBc, power
+  8.43 mW, vctrl settled at 0.911 V, every operating point true (the bench stops on a false one); step_match 71.56 %
+  (g on transistors 0.416 against the model's 0.118: RR-3, as before: 75.33 % in the clean-clone CI run of commit
+  b32b5c6).
+- The loop bench at tt on both changes (build/run/rr1/loop_tt, 13.4 minutes at a load of about 14): bands 4, 5, 6
+  counted, preset band 6 code 52, start band 6 code 45 (789.18 MHz, predicted error 137.1 ps); lock 70.00 ns, count
+  800 MHz, static_phase_error 18.00 ps, ref_spur -40.21 dBc, power 8.57 mW, step_match 4.42 % (g on transistors 0.257
+  against the model's 0.268), vctrl settled at 0.927 V, every operating point true (16.30 % in the clean-clone CI run
+  of commit b32b5c6).
+- Not run on this change: the model bench and the loop bench at ff (the band pick and the loop's gain at the
+  new codes; the bandwidth row at ff was 9.73 MHz against 10 before), selcnt's benches, the outbuf and standby
+  decks.
+
+## The match bench at ss on both changes: clkout loses a pulse after the start's injection at seeds 10, 12, 13
+- Failed: `signoff sim signoff/mdll.toml match --corner ss` (design run build/run/rr1/match_ss, 10.0 minutes at a load
+  of about 14): "out_f: 8 edges in reference cycle 2, 9 expected", the bench's exit 1, no figure. Every detector
+  session's operating point was true (no false-operating-point note, no source-stepping retry): the review's
+  -6.807 V of refbuf's ref_n (RR-1) is gone here too. Read again from the sessions' data (mux_match.analyse on
+  det_s0 to det_s13, scratch script): seeds 10, 12 and 13 lose a clkout falling edge in the first cycle after the
+  start's injection; seeds 0 to 9 and 11 read all their edges (free runs 786.6 to 852.8 MHz; seed 6, the failing
+  seed of the note above, now reads them); seeds 14 to 20 were not reached.
+- Cause: not run apart; the symptom is the note above (outbuf's first stage losing a pulse cut short by the start's
+  injection, design review of the drawn ring, RR-4). The bench's band is the one whose code-64 frequency lies nearest
+  800 MHz, and code 64 now carries 6.8 % less current (vi_gain at tt; the DAC's span), so the start's conditions
+  differ from the clean-clone CI run's.
+- Fix: none here (outbuf and the start are RR-4's, another helper's); the row stays open.
+
+## The model's gain
+
+### The loop's gain split into detector, pump and ring (RR-3)
+- Seen (design runs of `benches/run.py loop`, build/run/gain/base_ss and base_ff, on the circuits of commit f89d21f;
+  the split read offline at ss, where that run's detector session did not run): gain_split reads each part from the
+  run's own comparisons. At ss after the step the detector gave 1.29 (the builder's G 1.25), the pump 190 uA a unit of
+  correction (the pump bench's 195.6), the ring 0.18 /V by regression through the chain's lag (the free ring's secant
+  0.21 /V); at ff 1.11 at the step's -114 ps and 1.52 near lock (G 1.49), the pump 127 to 167 uA (159.7), the ring
+  0.37 /V (0.54). No part alone is two to four times the builder's: the review's g of 0.391 against 0.097 at ss is
+  in how the corrections fall after the step, which the lag-1 regression reads from the first two cycles.
+- Cause, from the ring's own edges in each reference cycle (the eight periods from the injected edge): the first
+  period from an injected edge runs through the mux's reference path and does not follow vctrl (at ss 1207.6 ps in
+  every settled cycle, 1218.9 ps after the step's -118 ps, then 1207.0 to 1209.0; at ff 1194 to 1196 ps); the other
+  seven follow the chain with its lag. In the detector bench's run 2 (injected, vctrl forced) the same: at ss the
+  seven periods moved by -71.8 ps between its two levels against the free ring's -71.0 for seven periods, the
+  injected period by +1.3 ps. The model ran all N periods on the tuning: its ring gain is N / (N - 1) too high, and
+  it lacks the longer cycle after a large negative error (the reference edge 118 ps after the ring's own), which at
+  ss carries 11 of the first 27 ps of the transistors' response after the step.
+- Fix: the detector bench's run 3 (a staircase of vctrl, injection on, over the loop's errors) reads each
+  comparison's error, charge and injected period; the model's first period from an injected edge is that period's
+  fit against the error (mdll.py, P_inj), its PFD the charge's fit (pfd_curve) in place of G e.
+
+### The ring's memory from run 2 (tried, replaced)
+- Tried: beta = 1 - N dT_free / (e_b - e_a) from run 2's two levels against run 1's free step: -0.264 at ss,
+  -0.181 at ff (design runs build/run/gain/det_ss, base_ff), modelled as the next cycle lengthened by beta e. The
+  model's g at ss then read 0.707 against the transistors' 0.391 (lag-1) and 0.498 against 0.272 (decay), worse than
+  without it (offline, build/run/gain/base_ss's inputs).
+- Cause: run 2 read its level before the step on cycles 2 and 3, where the injected period had not settled from the
+  ring's start (at ss -55.4 and -40.1 ps off 1250 ps, then -45.5 to -43.2): e_a was 10 to 15 ps off, so beta was the
+  start's transient, not the ring's.
+- Fix: run 2 steps at 5.5 cycles and reads cycles 3, 4 and 7, 8; the memory comes from run 3's injected periods.
+
+### The detector's first staircase lost the injection at ss
+- Failed: run 3 from +270 ps down to -110 ps at ss (band 6 code 56) read errors of +290 to +554 ps on the first
+  levels, charges flat at 56 to 58 fC (design run build/run/gain/det_ss): the ring's first cycles from rest put the
+  reference outside the select window (it opens about 260 ps before fb at ss), and the ring ran on unlocked.
+- Fix: the staircase from fast to slow, -110 to +220 ps, so that each level is entered locked.
+
+### The free ring at ss and ff (chain lag and the ff wander)
+- Seen: the free ring's step response with vctrl stepped at 40 ns in place of 17 ns (build/run/gain/free_ss,
+  free_ff): 8 T moved by -81.2 ps at ss (-83.9 with the step at 17 ns) and the lag's area read 7.9 ns (7.4): the
+  ring's start has settled by 12 ns, so run 1's step at 17 ns stands. At -10 mV around the forced points the free
+  ring at ss band 6 code 56 read 789.4 MHz at 0.755 V against 781.9 at 0.805 V (build/run/gain/base_ss/detector_ring;
+  not run apart); the ring curve's points start at VDD/2 - 50 mV.
+- Seen (ff wander): at ff the closed loop's settled error jumps by about +9 ps in single cycles (edges 10, 20, 22, 41
+  of build/run/gain/base_ff). In each such cycle both up and dn fall 4.5 to 5 ps early (up's fall 835.4 ps after the
+  reference edge at the mux against 840.3), their rises unchanged, pd_en's fall unchanged (890 to 891 ps), and
+  vctrl takes -0.92 mV (-1.74 fC, about Icp x 11 ps) where the pulses' widths account for about 0.3 fC. They come in
+  every cycle whose error lies below -72.2 ps and in none above -72.1 ps. The free ring at ff with vctrl forced and
+  the pump idle (build/run/gain/diag_ff, 80 ns) holds vmid, vc, iref and idac within 0.1 mV and shows an 8-period
+  pattern of +-2 ps in its periods (selcnt's count), no wander; the PFD alone with ideal inputs (build/run/gain/pfdgrid,
+  errors -80 to -64 ps in 0.5 ps steps, 25 ps and 2.5 ps steps) gives smooth widths.
+- Cause: not found. The threshold in the error and the charge that the pulse widths do not carry point at the pump's
+  switch drives (up/upb and dn/dnb from two paths, the pass gate's and the inverters') in the cycles whose reset
+  comes early; not run apart (a closed-loop run at ff saving upb, dnb and the pump's dump node is the next step).
+
+### step_match at ss: three attempts on the model, the gap left (step_match, RR-3)
+- Failed (attempt 1, the ring's memory from run 2, above): 0.707 against 0.391 at ss.
+- Failed (attempt 2, the detector's run-3 curve in the model: the PFD's charge against the error (pfd_curve) and the
+  injected period against the error (inj_curve), with the ring's curve): g 0.092 against 0.391 (76.5 %), decay fit
+  0.137 against 0.272 (offline: the loop bench's model_step on build/run/gain/n2_ss's transistor run, the detector
+  of build/run/gain/det2_ss at the same codes). Run 3's charges at ss did not rise with the error (+1.9 fC at -109 ps,
+  -11.5 fC at -89 ps; +20.2 and -0.3 fC at -28 and -27 ps) and its injected periods scattered by +-7 ps with no trend
+  over -128 to +98 ps: at steady levels the injected period does not lengthen, while in the closed loop it did so
+  only in the cycle after the error changed (the step). Not passed to the model (params.py); printed by the loop bench.
+- Failed (attempt 3, the ring's curve from the detector bench's forced points (kt_curve: the gain where the loop
+  settles) and G from run 2 read after the start has settled, 1.320 against 1.249): g 0.108 against 0.391 (72.4 %),
+  decay fit 0.185 against 0.272 (31.9 %), offline on the same runs; without the ring's curve (the model now
+  committed: G from run 2 after the start, kt from the two forced points) 74.19 % and 35.81 %.
+- What is left, part by part: over the step's cycles the three parts agree (gain_split, step segment: detector
+  1.311 on transistors against the model's 1.320, pump 190.0 against 195.6 uA, ring through the lag 0.179 against
+  0.179 /V; the products 0.188 and 0.195), so the gap is in the shape of the response, not in a gain. The
+  transistors' first correction after the step (+27.0 ps about the settled error) holds the mux's pull's echo
+  (9.7 ps), the injected period's lengthening (11.3 ps) and the chain's first response (about 6 ps); the next
+  (+14.8 ps) has neither echo. The model gives +17.8 then +27.3: its chain lag brings most of the correction in the
+  second cycle and it has no lengthening. The lag-1 regression reads 0.39 from the transistors' falling first pair
+  and 0.11 from the model's rising one. The model bench's bandwidth at ss from the same builder and inputs (N = 8,
+  its step_gain): 1.91 MHz, under the row's 2 MHz, while the transistors' decay (0.272) means 5.05 MHz.
+- Next: measure the injected period's response to a change of the error (a reference phase step in the detector's
+  run 2, not a vctrl step), and the chain's lag in the injected ring (run 2's seven tuned periods after its vctrl
+  step read at ss 0.62 of the step 7.4 ns after it, against the free ring's 0.43 to 0.55).
+
+### step_match at ff and tt with run 2 read after the start; the ring's curve tried and dropped (RR-3)
+- With the ring's curve in the model the benches printed 17.87 % at ff (g 0.346 against 0.421; decay fit 6.24 %) and
+  21.73 % at tt (0.224 against 0.287; 12.87 %), missed at tt (design runs of `benches/run.py loop`, build/run/gain/n2_ff,
+  19.0 minutes, and n2_tt, 13.7 minutes, two workers each). Without it, on the same runs' own files through the
+  bench's model_step (offline): 5.92 % at ff (0.396; decay 16.36 %) and 11.59 % at tt (0.254; decay 6.06 %), met, and
+  74.19 % at ss. The curve is measured and not passed (params.py); the review's run read 24.5 / 16.3 / 75.3 %.
+- The inputs at ff: G 1.554 (run 2 read on cycles 3, 4 and 7, 8; 1.487 on cycles 2, 3 and 6, 7,
+  build/run/gain/base_ff), Icp 159.7 uA, kt 0.537 /V, C 1.888 pF, kappa 0.013. The split over the step's cycles:
+  detector 1.199 on transistors against 1.554 (the PFD at
+  -114 ps gives 1.109, near lock 1.52), pump 161.0 against 159.7 uA, ring 0.369 against 0.383 /V (0.345 with the
+  curve). At tt: detector 1.243 against 1.476, pump 174.1 against 174.0 uA, ring 0.312 against 0.290 /V.
+- The settled window at ff still wanders: widest deviation 7.81 ps, 13.36 ps peak to peak (the same transistor run
+  as build/run/gain/base_ff: the circuits are unchanged here), static phase error 24.31 ps, lock 50.1 ns.
+- Figure docs/plots/step_response.png (docs/plots/step_response.py): the error after the step on transistors and in
+  the model now committed, at ss, ff and tt, from design runs build/run/gain/n2_ss (its detector session failed on
+  run 3's false operating point and was rerun alone with the fix, build/run/gain/det2_ss, copied into n2_ss/detector),
+  n2_ff and n2_tt.
+
+### The model bench failed at tt on the detector's ring session (fixed, not rerun)
+- Failed: `benches/model_bench.py bandwidth --corner tt` (design run build/run/gain/model_bw_tt): at N = 6 the ring
+  session read 813.95 MHz at 1.0 V between 619.1 (0.95 V) and 654.7 MHz (1.1 V), so det6 raised and the bandwidth was
+  withheld. At ss the model bench's calibration walk failed as before ('measure tb out of interval', build/run/gain/model_ss).
+- Cause: not run apart (a point read in another mode of the ring, as the walk's at ss).
+- Fix: the ring session runs only with run 3 (the loop bench), and v_a, v_b come from the forced points' line in both
+  benches, as before this work. The n2 loop runs above placed v_a, v_b on the curve; not rerun with the line.
+
+## The merged tree in the clean-clone CI run of commit 1f1c6e1: step_match and bandwidth at ss, mux_skew, CI's time
+- What failed: step_match 56.07 % at ss (met at tt 0.63 and ff 10.13 %); bandwidth 1.89 MHz at ss (N = 7); the drawn
+  cells' mux_skew 10.44 / 25.57 / 10.24 ps with the mux bench's selects switching; CI took 67 minutes, the loop bench
+  at ff 23.7 (band pick 7.1, start check 1.1, closed loop 15.5; the detector with its run 3 beside it, 12.2).
+- Cause: the model's response after a step at ss (the parts agree; see the model's gain above); the bandwidth row reads
+  that model. mux_skew: the idle ref gates charged at the window's opening (the drawn cells' balance above). CI: the
+  machine's load at 7 to 9 of 8 through the spec stage with four bench runs at once; the loop bench's detector run 3
+  and the mux bench's switching selects added processor time.
+- What held: every operating point true at every corner in the ring, model, match and loop benches; the range rows;
+  the loop from the preset's worst start with no clkout pulse lost after clk_oe; the match bench at ss gave its
+  figures (no seed lost a clkout pulse with the new first stage, where seeds 10, 12 and 13 had before); the flow.
+- Fix: not made in this landing; each stands in signoff/pending with its next step.

@@ -6,7 +6,9 @@ rule); this page fixes what the plan leaves open. A block that changes an interf
 ## Common
 - Supply 1.8 V (1.71 to 1.89), temperature -40 to 105 C. Ports: as the architecture lists them, then `VDD VSS`.
 - Devices: `sky130_fd_pr__nfet_01v8`, `sky130_fd_pr__pfet_01v8` (1.8 V; `pfet_01v8_lvt` for bias's vmid diodes), `sky130_fd_pr__cap_mim_m3_1`,
-  resistors `sky130_fd_pr__res_xhigh_po_0p35` / `res_high_po_0p35`; kit standard cells `sky130_fd_sc_hd__*` (port
+  resistors `sky130_fd_pr__res_high_po_0p35` for every level or ratio (its model is linear), `res_xhigh_po` only
+  where the model's zero (about 6.97 / Efac volts, Efac about 1/length) lies far past the circuit's voltages (design
+  review of the drawn ring, RR-1; tests/test_analog.py holds every strip to 100 V or more); kit standard cells `sky130_fd_sc_hd__*` (port
   order as in the kit: e.g. `A VGND VNB VPB VPWR Y`) where the plan allows them (flip-flops of the PFD, logic gates
   of the counter's decode). Bulk of every nfet at VSS, every pfet at VDD unless the file says why.
 - Digital controls are 1.8 V CMOS from the logic (in this issue: sources in the benches). `en` low = standby: the
@@ -53,8 +55,9 @@ control and band legs so that all four stage delays track.
   I_x from vi's iref, its `iout` feeds vi's iin). mdll_core: `Xdac ... iref en idac`, `Xvi vctrl vmid ibias_dac iref
   idac en vc`.
 - en low: vc and the diode pulled to VSS (ring stops, tails off); I_vc about 0.
-- Built: I_dac = I_x (code + 130) / 108 (dac.spice), codes 8..119 span 1.80; I_vc 5.90 / 8.25 / 10.55 uA at codes
-  8 / 64 / 119 with vctrl at vmid; relative gain a = 0.62 /V at every code within 1 % (0.51 ss, 0.77 ff; benches/vi_gain.sp).
+- Built: I_dac = I_x (code + 176) / 144 (dac.spice), codes 8..119 span 1.60 (1.80 before the design review of the
+  drawn ring, RR-2: code 8 the same, code 119 11.1 % lower); I_vc 5.92 / 7.70 / 9.43 uA at codes 8 / 64 / 119 with
+  vctrl at vmid; relative gain a = 0.62 /V at every code within 1 % (0.51 ss, 0.77 ff; benches/vi_gain.sp).
 - vi's input pair is the native sky130_fd_pr__nfet_03v3_nvt (thick oxide, run at 1.8 V): with vmid = 0.9 V and
   vctrl down to 0.5 V no 1.8 V nfet leaves headroom for a tail, and a pfet pair would need its source above VDD at
   1.3 V. It is the one device of the core that is not a 1.8 V device.
@@ -111,7 +114,14 @@ Icp from the pump's own strong-inversion reference (K = 4), about 176 / 196 / 16
 cap_mim_m3_1 between vctrl and VSS.
 
 ## outbuf
-`in_p in_n` from the ring (fb), `out` CMOS into sky130_fd_sc_hd__inv_16 with 20 fF; `out` low when en is low.
+`in_p in_n en oe out VDD VSS`: `in_p in_n` from the ring (fb), `out` CMOS into sky130_fd_sc_hd__inv_16 with 20 fF;
+`out` low when en is low. `oe` is the clock enable (design review of the drawn ring, RR-4): a flip-flop samples it on
+out's falling edge, so out's first pulse after oe rises and its last before oe falls are whole, and out stays low
+while oe is low; oe may change at any time (it is asynchronous to the ring). A slow clear (some nanoseconds after oe
+falls) also clears the flip-flop, so that with oe low its state is known with the clock running or stopped.
+mdll_core brings it out as `clk_oe`, the last port before `VDD VSS`, for the logic's `lock`; benches that read
+clkout drive it high before the first reference edge (loop_tran.sp from the deck parameter T_OE), the others tie it
+low (standby: low, as asleep).
 
 ## Logic (rtl/mdll_ctrl.sv): rules it keeps, from the second review of the plan
 - PRESET order: start_n low overrides inj_en in selcnt (the mux stays on ref); inj_en is released no later than the

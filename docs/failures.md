@@ -2326,3 +2326,15 @@ the corner, phases cut to T/4 and 0.4 T, eight enable timings), benches/outbuf_d
   the loop from the preset's worst start with no clkout pulse lost after clk_oe; the match bench at ss gave its
   figures (no seed lost a clkout pulse with the new first stage, where seeds 10, 12 and 13 had before); the flow.
 - Fix: not made in this landing; each stands in signoff/pending with its next step.
+
+# The history of the drawn ring's review work
+
+## Commits named in these notes that are not in the history
+- Failed: the review work's commits (among them 1f1c6e1 and f89d21f, named in the notes above, in signoff/pending
+  and in the README of that work) never landed: the machine stopped while the work was handed in, and the next
+  session found the work as uncommitted changes on commit bb98648.
+- Cause: the hand-in's check was cut off; no commit of that session reached the shared history.
+- Fix: the same tree was committed again as commits 8f8ebca (flow), 4da6536 (analog), 949de4a (benches, model,
+  tests) and 5ea8634 (docs, signoff, README, Makefile, CI). A figure that names "the clean-clone CI run of commit
+  1f1c6e1" comes from a run of that tree (the same files as commit 5ea8634 less its notes); the figures of the
+  release name the clean-clone CI run of this session.

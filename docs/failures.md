@@ -2336,5 +2336,5 @@ the corner, phases cut to T/4 and 0.4 T, eight enable timings), benches/outbuf_d
 - Cause: the hand-in's check was cut off; no commit of that session reached the shared history.
 - Fix: the same tree was committed again as commits 8f8ebca (flow), 4da6536 (analog), 949de4a (benches, model,
   tests) and 5ea8634 (docs, signoff, README, Makefile, CI). A figure that names "the clean-clone CI run of commit
-  1f1c6e1" comes from a run of that tree (the same files as commit 5ea8634 less its notes); the figures of the
-  release name the clean-clone CI run of this session.
+  1f1c6e1" comes from a run of that work's tree at that commit, before its last commits (which ones changed code
+  after it is not recorded); the release's figures name a clean-clone CI run of the history as it stands.

@@ -8,8 +8,8 @@
 * move. At 1.80 the ring bench at ss read loop_range 3.80 % at band 7 code 119 (design run build/run/rr1/ring_ss).
 * dac_transfer at 1.60 (design runs build/run/rr1/blk2/dac_transfer_*, tt / ss / ff): I_lsb 1.123 / 1.128 / 1.119 uA,
 * K0 176.0 / 176.2 / 176.0 LSB, span 1.603, monotonic; supply 367 / 491 uA at codes 8 / 119, tt (366 / 532 at 1.80,
-* build/run/rr1/blk0d); 50 ns after the calibration's steps 63 -> 8 and 8 -> 119 within 0.11 and 0.18 LSB at tt (0.49
-* and 0.32 at 1.80). vi_step at tt: I_vc settles to 0.2 % in 9.4 / 12.7 ns after the code steps 8 -> 119 / 119 -> 8
+* build/run/rr1/blk0d); settled to 0.5 LSB 9.8 / 6.6, 10.5 / 7.7, 9.0 / 5.3 ns after the calibration's steps 63 -> 8 /
+* 8 -> 119 at tt / ss / ff, every step at most 10.7 ns (design runs build/run/blk/bench_* of the DAC's settling). vi_step at tt: I_vc settles to 0.2 % in 9.4 / 12.7 ns after the code steps 8 -> 119 / 119 -> 8
 * (8.2 / 10.9 ns at 1.80; build/run/rr1/blk2, blk0): the array's gate on ibias is 22 % larger. Ring figures at 1.60:
 * docs/failures.md, "One DC solution and the range at ss".
 * Its reference I_x comes from vi (I_x = I_0 (1 + a (vctrl - vmid)), 160 uA at vmid), so I_dac carries the loop's
@@ -28,10 +28,11 @@
 * review, CR-4); now only I_dac = (code + K0) I_lsb and its reference: supply 544 -> 399 uA at code 30, 544 -> 366 uA
 * at code 8 (dac_transfer at tt, the DAC alone from an ideal 160 uA I_x; design runs build/run/dac0/tt, dac1/tt),
 * I_dac within 0.006 uA of the first cut's at every code, still monotonic. A bit that turns on moves its dk by about
-* 1 V, whose charge (and the units' Cgd onto ibias) the array takes up within 12 ns at 63 <-> 64 (every bit flips);
-* after the calibration's span 63 -> 8 and 8 -> 119 I_dac is within 0.49 and 0.32 LSB of its DC level 50 ns after
-* the step (the first cut: 0.61 and 0.11 LSB; both still creep by a fraction of an LSB for about 100 ns, a slow
-* tail whose cause was not run apart); a preset changes only while the loop is held.
+* 1 V, whose charge (and the units' Cgd onto ibias) the array takes up within 10 ns at 63 <-> 64 (every bit flips)
+* and within 11 ns after the calibration's span 63 -> 8 and 8 -> 119 (dac_transfer, above). The slow creep that
+* earlier runs read for about 100 ns after those steps was trapezoidal integration's undamped ringing on the kit
+* devices' body-resistor nodes, set off by the bench's ideal code steps, not the circuit (docs/failures.md, the DAC's
+* settling); a preset changes only while the loop is held.
 * Noise (LR-4): relative current noise falls as 1 / (units) at a fixed unit and current density, so the array has 8
 * units a LSB (the first cut had 1): the DAC's units and reference were 11 % of the chain's noise over 1-50 MHz at tt
 * (chain .noise run, band 4 code 50, build/run/hC/base_tt) and are 8 times lower in power now, with vi's.

@@ -10,15 +10,33 @@ Ven en 0 {vdd}
 Iref ibias 0 160u
 Vout iout 0 0.75
 Xdac c6 c5 c4 c3 c2 c1 c0 ibias en iout vdd 0 dac
-* code bits from the swept code (bench stand-in for the logic; DC only, so no delay applies)
-Vcode code 0 dc 0 pwl(0 63 20n 63 20.2n 64 100n 64 100.2n 63 180n 63 180.2n 8 260n 8 260.2n 119 340n 119)
-Bc0 c0 0 V={vdd}*(floor((v(code)+0.25)/1) - 2*floor((v(code)+0.25)/2))
-Bc1 c1 0 V={vdd}*(floor((v(code)+0.25)/2) - 2*floor((v(code)+0.25)/4))
-Bc2 c2 0 V={vdd}*(floor((v(code)+0.25)/4) - 2*floor((v(code)+0.25)/8))
-Bc3 c3 0 V={vdd}*(floor((v(code)+0.25)/8) - 2*floor((v(code)+0.25)/16))
-Bc4 c4 0 V={vdd}*(floor((v(code)+0.25)/16) - 2*floor((v(code)+0.25)/32))
-Bc5 c5 0 V={vdd}*(floor((v(code)+0.25)/32) - 2*floor((v(code)+0.25)/64))
-Bc6 c6 0 V={vdd}*(floor((v(code)+0.25)/64) - 2*floor((v(code)+0.25)/128))
+* code bits (bench stand-in for the logic): in the DC sweep each bit is the swept code's (dcm = 1); in the transient
+* (dcm = 0) each bit is its own PWL through the codes 63, 64, 63, 8, 119 with 0.2 ns edges, never an ideal step: one
+* into the code inverters' input gates leaves trapezoidal integration's undamped ringing on the gate nets (the gate
+* currents flip sign every time step, tens of uA at bit 0 after 8 -> 119, and i(Vout) flips by about 3 LSB with them,
+* decaying over hundreds of ns), which the bits made by floor() of a 0.2 ns code ramp gave and which read as a slow
+* creep of I_dac (docs/failures.md, the DAC's settling).
+Vcode code 0 dc 0
+Vdcm dcm 0 1
+Vp0 p0 0 pwl(0 {vdd} 20n {vdd} 20.2n 0 100n 0 100.2n {vdd} 180n {vdd} 180.2n 0 260n 0 260.2n {vdd})
+Vp1 p1 0 pwl(0 {vdd} 20n {vdd} 20.2n 0 100n 0 100.2n {vdd} 180n {vdd} 180.2n 0 260n 0 260.2n {vdd})
+Vp2 p2 0 pwl(0 {vdd} 20n {vdd} 20.2n 0 100n 0 100.2n {vdd} 180n {vdd} 180.2n 0 260n 0 260.2n {vdd})
+Vp3 p3 0 pwl(0 {vdd} 20n {vdd} 20.2n 0 100n 0 100.2n {vdd} 180n {vdd} 180.2n {vdd} 260n {vdd} 260.2n 0)
+Vp4 p4 0 pwl(0 {vdd} 20n {vdd} 20.2n 0 100n 0 100.2n {vdd} 180n {vdd} 180.2n 0 260n 0 260.2n {vdd})
+Vp5 p5 0 pwl(0 {vdd} 20n {vdd} 20.2n 0 100n 0 100.2n {vdd} 180n {vdd} 180.2n 0 260n 0 260.2n {vdd})
+Vp6 p6 0 pwl(0 0 20n 0 20.2n {vdd} 100n {vdd} 100.2n 0 180n 0 180.2n 0 260n 0 260.2n {vdd})
+Bc0 c0 0 V=v(dcm)*{vdd}*(floor((v(code)+0.25)/1) - 2*floor((v(code)+0.25)/2)) + (1 - v(dcm))*v(p0)
+Bc1 c1 0 V=v(dcm)*{vdd}*(floor((v(code)+0.25)/2) - 2*floor((v(code)+0.25)/4)) + (1 - v(dcm))*v(p1)
+Bc2 c2 0 V=v(dcm)*{vdd}*(floor((v(code)+0.25)/4) - 2*floor((v(code)+0.25)/8)) + (1 - v(dcm))*v(p2)
+Bc3 c3 0 V=v(dcm)*{vdd}*(floor((v(code)+0.25)/8) - 2*floor((v(code)+0.25)/16)) + (1 - v(dcm))*v(p3)
+Bc4 c4 0 V=v(dcm)*{vdd}*(floor((v(code)+0.25)/16) - 2*floor((v(code)+0.25)/32)) + (1 - v(dcm))*v(p4)
+Bc5 c5 0 V=v(dcm)*{vdd}*(floor((v(code)+0.25)/32) - 2*floor((v(code)+0.25)/64)) + (1 - v(dcm))*v(p5)
+Bc6 c6 0 V=v(dcm)*{vdd}*(floor((v(code)+0.25)/64) - 2*floor((v(code)+0.25)/128)) + (1 - v(dcm))*v(p6)
+* Gear integration: trapezoidal integration leaves a mode of femtosecond time constant ringing, undamped, after a fast
+* edge (likely the kit models' body-resistor nodes, rbodymod = 1); with trap the 0.2 ns edges still leave i(Vout)
+* flipping by up to 0.69 LSB from one time step to the next, up to 0.35 LSB off, 12 ns after 8 -> 119 (tt).
+* This bench reads a current's settling, not a frequency or jitter, so gear's damping costs it nothing.
+.option method=gear
 .control
 set num_threads=1
 dc Vcode 0 127 1
@@ -68,6 +86,7 @@ set ifav = $&ifa
 set ifbv = $&ifb
 set ifcv = $&ifc
 set ifdv = $&ifd
+alter Vdcm dc=0
 tran 10p 340n 0 50p
 let id = i(Vout)
 let k = 1

@@ -2326,3 +2326,33 @@ the corner, phases cut to T/4 and 0.4 T, eight enable timings), benches/outbuf_d
   the loop from the preset's worst start with no clkout pulse lost after clk_oe; the match bench at ss gave its
   figures (no seed lost a clkout pulse with the new first stage, where seeds 10, 12 and 13 had before); the flow.
 - Fix: not made in this landing; each stands in signoff/pending with its next step.
+
+# Task blk: the DAC's settling and the pump's idle supply at ss
+
+## The DAC's settling: the creep after 63 -> 8 and 8 -> 119 was the bench's integration, not the circuit
+- Failed: benches/dac_transfer.sp read I_dac more than 0.5 LSB off its DC level until 79.0 / 79.0 / 77.0 ns after
+  8 -> 119 at tt and 63 -> 8 at ss and ff (rerun on commit 5ea8634: design runs build/run/blk/base_tt, base_ss,
+  base_ff, the same figures as build/run/rr1/blk2), against the plan's 'settles in 50 ns'.
+- Run apart (tt, the deck's copies in build/run/blk): after 8 -> 119 alone (long_tt) ibias sat within 0.1 uV of its
+  DC level from 20 ns on and every switch's channel current within nA of its final value (cur_tt), yet i(Vout) was
+  off by 2.6 uA at 20 ns; with 0 V probes in each switch's iout leg and each inverter's output (probe_tt) the code
+  inverters fed the switch gates +-58 uA at bit 0, +-29 uA at bit 2, flipping sign at every time step 50 ns after the
+  step and decaying by 0.9996 a step, and i(Vout) flipped 332.93 / 329.72 uA with them, its mean 331.32 uA, the DC
+  level (op_tt: every gate current 0). The same deck with `.option method=gear` (probe_gear) was within 0.04 LSB
+  at 10 ns with no gate current; the unchanged deck under gear (oldgear_tt, _ss, _ff) settled in 9.8 / 6.6, 10.5 /
+  7.7, 9.0 / 5.3 ns after 63 -> 8 / 8 -> 119 at tt / ss / ff.
+- Cause: trapezoidal integration's undamped mode on a node of femtosecond time constant (the decay a step puts it at
+  about 6 fs, an estimate; the kit models' body-resistor nodes, rbodymod = 1 with 50 ohm resistors, are the likely
+  ones: not run apart further), set off by ideal steps: floor() of the deck's 0.2 ns code ramp made every bit an ideal step into the inverters' input gates.
+  The reading was one phase of the flip: the bench's 'last moment off by 0.5 LSB' caught it to the window's end.
+- Fix (benches/dac_transfer.sp): in the transient each bit is its own PWL with the 0.2 ns edges that the deck's
+  comment named (the DC sweep still takes the bits from the swept code), and the deck runs gear. With edges on trap
+  alone (fix1_tt, _ss, _ff) 8 -> 119 settled in 7.2 / 12.9 / 5.6 ns, but from 12 ns after it i(Vout) still flipped by up
+  to 0.69 LSB from one step to the next and stood up to 0.35 LSB off (tt, fixw_tt), so gear stays. Figures (bench_tt, _ss, _ff): settle 63 -> 64 / 64 -> 63 / 63 -> 8 /
+  8 -> 119 9.9 / 10.0 / 9.8 / 6.6 ns at tt, 10.6 / 10.7 / 10.5 / 7.7 at ss, 9.0 / 9.1 / 9.0 / 5.3 at ff; every
+  off50 within 0.0005 LSB (the deck's six-digit DC levels). analog/dac.spice's circuit is unchanged (its comments
+  corrected), so its DC transfer, monotonicity and supply are the same (I_lsb 1.123 / 1.128 / 1.119 uA, span 1.603,
+  supply 367 / 491 uA at codes 8 / 119, tt) and the ring bench was not rerun. No attempt on the circuit was needed.
+- Not run: whether the same undamped mode touches other trap benches that read a current or a charge a step (the
+  loop bench at ff reads vctrl taking -1.74 fC in the jump cycles where the pulses carry 0.3 fC, ff-wander-pfd).
+

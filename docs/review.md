@@ -49,7 +49,7 @@ names the part it waits for, and stands in signoff/pending too.
 | CR-1 the pump's match and current hold only on nominal devices | mult = K beside every m = K on a kit device, and a pytest rule over analog/ and benches/ (tests/test_analog.py); duty_mismatch again (outbuf bench, 20 seeds); the match bench (benches/match_bench.py, command bench `match`: the pump's DC sweeps and the detector's two paths, ring against replica, with refbuf's and the ring's real edges, under the kit's mismatch at seeds 1 to 20 and on nominal devices, through the loop model each seed's static phase error and bandwidth; at tt and ss, the pump's part alone at ff), its aims as the project's stretch rows (match_mismatch_aim, match_spe_aim, match_bw_low_aim, match_bw_high_aim); the pump's reference at K = 4 on a 102 um2 resistor, its source, replica and mirror diode at L = 1.5; the PFD's reset one AOI21 gate and its receivers sized for match | built: 105 device lines given mult = K; duty_mismatch 47.63 to 54.36 % (the clean-clone CI run of commit 3ff5497; 47.7 to 53.5 % before with one unit's sigma); the match bench in CI: Icp sigma 4.13 / 3.64 / 4.77 % at tt / ss / ff (16.9 % at tt in the review's run), worst mismatch 4.17 / 4.43 / 4.71 % (aim 1 %, missed: cr1-pump-mismatch), the worst seed's static phase error 55.97 / 88.27 ps at tt / ss (aim 25, missed: cr1-match-spe; the PFD's offset under mismatch, path offset sigma 17.9 / 25.4 ps, most of it in the kit flops), the seeds' bandwidth 4.55 to 5.95 / 1.98 to 2.48 MHz (one seed at ss under 2 MHz since the pump went to 0.9 of its current); t_ov 0.19 / 0.28 / 0.15 ns (0.31 / 0.42 / 0.23 before); nominal static phase error 16.08 / 25.62 / 20.05 ps (20.3 / 28.9 / withheld before); the logic's static-offset calibration is the next step, not taken here |
 | CR-2 the model's rows come from a model that nothing checks | model/params.py (loop_params), the one builder of the model's parameters, used by the model bench, the loop bench's step_match and the match bench; benches/detector.py, the detector block bench (mdll_core with vctrl forced: G, kappa, the charge's landing time, the chain's step response, the capacitance at vctrl), run by both benches; tests/test_params.py (both benches build equal parameters from one fixed case, tests/cases/params_case.json) | built: the bandwidth, relock and jitter rows and step_match come from one builder; the ss bandwidth read both ways on the first cut's pump and PFD: 2.402 MHz with the old parameters, 2.189 MHz with the builder's (the model bench's design runs old_ss and new_ss of this landing); in the clean-clone CI run of commit 3ff5497 2.15 MHz at ss (g 0.126 in the model; the transistors' step g 0.171) and 9.62 MHz at ff, about 7 % from each end (ff-wander-pfd); step_match fitted over the 31 comparisons after the step, met at tt and ss (2.16 / 18.14 %), missed at ff (21.58 %: the settled error's wander with the PFD sized for match carries the fit; the decay fit printed beside it reads 5.7 %) |
 | CR-3 CI sits at its ceiling | .ci/run prints each bench run's minutes (benches/ci_times.py, from sign-off's run folders) and its own; the loop bench at 46 cycles with its band pick in three sessions at once, its block decks beside the closed loop; the model bench without its one-pole lag session; the model fault on its own short test (benches/model_bench.py bandwidth); the band-order test over one period; sign-off at a third of the cores' runs at once (Makefile) | built; the clean-clone CI run of commit 3ff5497: 52 minutes in all (sign-off spec stage 39.4 minutes, faults 12.4); the longest bench run 15.0 minutes (model at ff), the loop bench 9.9 / 9.1 / 12.2 minutes at tt / ss / ff; the first clean-clone run of the merged parts (commit bc94001, sign-off's default of one run a core: up to 22 ngspice processes on 8 cores) took 39 minutes with the loop bench at ff 19.1; the plan's 30 minutes stay listed (dr9-ci-time) |
-| CR-4 power crept from 3.7 to 7.8 mW | the replica's third cell as dcell2's input pair alone (analog/mdll_core.spice) and the DAC's unused bits drawing nothing (analog/dac.spice): mdll_core free-running at tt, band 4 code 30, 7.60 -> 6.91 mW (helper design runs build/run/c0b_tt_b4c30, c2_tt_b4c30); the replica path within 0.7 ps of before at tt and ff | built: power in lock at tt 7.08 mW (the clean-clone CI run of commit 3ff5497; 7.80 in the clean-clone CI run of commit 542b4d7, the pump at 0.9 of its current included); the LR-4 split of the tuning chain not built (lr4-tuning-noise); the DAC's slow creep after large code steps, which the first cut has too, listed (dac-settle) |
+| CR-4 power crept from 3.7 to 7.8 mW | the replica's third cell as dcell2's input pair alone (analog/mdll_core.spice) and the DAC's unused bits drawing nothing (analog/dac.spice): mdll_core free-running at tt, band 4 code 30, 7.60 -> 6.91 mW (helper design runs build/run/c0b_tt_b4c30, c2_tt_b4c30); the replica path within 0.7 ps of before at tt and ff | built: power in lock at tt 7.08 mW (the clean-clone CI run of commit 3ff5497; 7.80 in the clean-clone CI run of commit 542b4d7, the pump at 0.9 of its current included); the LR-4 split of the tuning chain not built (lr4-tuning-noise); the DAC's slow creep after large code steps was the bench's trapezoidal ringing on ideal code steps, not the circuit: settled within 10.7 ns at tt, ss and ff with real edges (docs/failures.md, the DAC's settling) |
 | CR-5 smaller points | the loop bench's settled window on the last 20 of its 46 cycles (after the step at edge 14), and selcnt's select handover (sel_n = !sel_p once S2 is set), which removed ff's ten-cycle wander on the first cut's PFD; lr7-model-ring: the model bench's source-stepping retry read from CI's log | built: the lock at ff 90 ns, before the window at 250 ns, so every corner's static phase error and spur are read on settled cycles (the clean-clone CI run of commit 3ff5497); the source-stepping retry fired at no point of the model bench at tt, ss or ff in that run (lr7-model-ring narrowed) |
 
 ## Review of the drawn ring (RR-1 to RR-5; status after this landing's work)

@@ -1,11 +1,11 @@
-* cp: current-steering charge pump, Icp about 176 / 195.6 / 159.7 uA up and down at tt / ss / ff (ss and ff: the model
-* bench's pump deck, design runs build/run/L/model_ss, model_ff; tt an estimate, 0.9 of 194.4; with XRG at l = 35.8
-* 194.4 / 220.0 / 176.8, design run build/design/a5), replica-matched sink and a unity-gain buffer on the dump node. Icp rises where the ring's gain
+* cp: current-steering charge pump, Icp 174.1 / 195.6 / 159.7 uA up and down at tt / ss / ff (cp_mismatch, design runs
+* build/run/blk/cp_tt, cp_ss, cp_ff of the pump's idle supply; ss and ff as the model bench's pump deck read them in
+* build/run/L/model_ss, model_ff; with XRG at l = 35.8 194.4 / 220.0 / 176.8, design run build/design/a5), replica-matched sink and a unity-gain buffer on the dump node. Icp rises where the ring's gain
 * falls (hot, slow), so that the loop gain g = Tref kt Icp / C (architecture: loop equations) spreads less over corners
 * than kt / C does (2.8 times from ss to ff): its own strong-inversion reference (below) sets it, not bias's constant
 * 10 uA. Mismatch 1 % over vmid +-0.1 V and 3 % over 0.5-1.3 V, leakage under 10 nA (static phase error budget: pump
-* 5 ps, leakage 0.6 ps); 0.3 mA budget (idle supply 293.9 / 326.5 / 273.0 uA at tt / ss / ff, cp_mismatch, a5: over it
-* at ss).
+* 5 ps, leakage 0.6 ps); 0.3 mA budget: idle supply 267.2 / 294.3 / 250.6 uA at tt / ss / ff (cp_mismatch,
+* build/run/blk/cp_*; 293.9 / 326.5 / 273.0 with XRG at l = 35.8, a5, over it at ss).
 * Sized for match under the kit's mismatch (design review of the calibrated loop, CR-1; match bench, 20 seeds, and
 * benches/match_cp.sp alone in design runs build/design/old, a1 to a5): the first cut's current spread with a sigma
 * of 16.7 % at tt and its up/dn mismatch over vmid +-0.1 V reached 5.5 %; now 4.0 % and 4.1 % at tt, 3.5 %
@@ -61,7 +61,7 @@ XMNnbo nbias enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 * build/design/a4/wake_tt, wake_ss; the first cut 152 / 177 ns, build/design/old).
 XMGn1 gn1 gn1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ diode, 4 units W/L = 0.105: strong inversion, 1.6 uA a unit as the first cut (2 units: Vgs 0.94 / 1.03 / 0.88 V at tt / ss / ff, g3 case 0); twice the units for match
 XMGn2 gpb gn1 gns VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ K = 4 (16 units): about 0.17 V on XRG; Vds at ss still above its Vov of about 0.17 V (icp_hi at ss -12.4 %, a4, -15.3 % before)
-XRG gns VSS VSS sky130_fd_pr__res_xhigh_po_2p85 l=37.8   $ about 26.9 kOhm (estimate: 2 kOhm/sq over 13.3 squares); l = 37.8, not 35.8: 10 % less pump current (194.4 -> 176 uA at tt, estimate; 220.0 -> 195.6 uA at ss, 176.8 -> 159.7 at ff, design runs build/run/L/model_ss, model_ff), so the model's bandwidth sits inside 2 to 10 MHz at ss and ff (2.15 and 9.62 MHz; 10.70 at ff with l = 35.8, clean-clone CI run of commit bc94001); the wide strip for match (0.35 um wide l = 4 before: 5.7 % of the current's sigma, a1kres); kept on xhigh_po: its model's zero lies at 224.7 V (the model's equation, as tests/test_analog.py computes it), far past the 0.17 V across it
+XRG gns VSS VSS sky130_fd_pr__res_xhigh_po_2p85 l=37.8   $ about 26.9 kOhm (estimate: 2 kOhm/sq over 13.3 squares); l = 37.8, not 35.8: 10 % less pump current (194.4 -> 174.1 uA at tt, cp_mismatch, design run build/run/blk/cp_tt; 220.0 -> 195.6 uA at ss, 176.8 -> 159.7 at ff, design runs build/run/L/model_ss, model_ff), so the model's bandwidth sits inside 2 to 10 MHz at ss and ff (2.15 and 9.62 MHz; 10.70 at ff with l = 35.8, clean-clone CI run of commit bc94001); the wide strip for match (0.35 um wide l = 4 before: 5.7 % of the current's sigma, a1kres); kept on xhigh_po: its model's zero lies at 224.7 V (the model's equation, as tests/test_analog.py computes it), far past the 0.17 V across it
 XMGcl gns VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42          $ junction clamp of gns (off pfet): no false point with gns above VDD through the xhigh_po strip (as bias's ns, LR-7)
 XMGp1 gpb gpb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ mirror diode, 0.2 uA/um at L = 2: W/L and |Vgs| a unit as the first cut's (W=4 L=1 m=2), four times its area, twice the units for twice the current
 XMGp2 gn1 gpb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ mirror of XMGp1 into the diode XMGn1, 1:1

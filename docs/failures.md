@@ -2356,3 +2356,9 @@ the corner, phases cut to T/4 and 0.4 T, eight enable timings), benches/outbuf_d
 - Not run: whether the same undamped mode touches other trap benches that read a current or a charge a step (the
   loop bench at ff reads vctrl taking -1.74 fC in the jump cycles where the pulses carry 0.3 fC, ff-wander-pfd).
 
+## The pump's idle supply at ss: measured under the 0.3 mA budget
+- The row cp-budget-ss held an estimate (0.9 of 326.5 uA, XRG at l = 35.8). benches/cp_mismatch.sp on the current
+  analog/cp.spice (XRG at l = 37.8; design runs build/run/blk/cp_tt, cp_ss, cp_ff): idle supply 267.2 / 294.3 /
+  250.6 uA at tt / ss / ff, under the plan's 0.3 mA at every corner (ss by 1.9 %); Icp 174.1 / 195.6 / 159.7 uA
+  (tt 176 was an estimate), mismatch over vmid +-0.1 V 0.012 / 0.021 / 0.010 %, leakage 0.005 / 0.011 / 0.006 nA,
+  standby 0.65 / 5.5 / 0.23 nA. The row is gone; no attempt was needed, so the pump's match was not touched.

@@ -2338,3 +2338,39 @@ the corner, phases cut to T/4 and 0.4 T, eight enable timings), benches/outbuf_d
   tests) and 5ea8634 (docs, signoff, README, Makefile, CI). A figure that names "the clean-clone CI run of commit
   1f1c6e1" comes from a run of that work's tree at that commit, before its last commits (which ones changed code
   after it is not recorded); the release's figures name a clean-clone CI run of the history as it stands.
+
+# Task blk: the DAC's settling and the pump's idle supply at ss
+
+## The DAC's settling: the creep after 63 -> 8 and 8 -> 119 was the bench's integration, not the circuit
+- Failed: benches/dac_transfer.sp read I_dac more than 0.5 LSB off its DC level until 79.0 / 79.0 / 77.0 ns after
+  8 -> 119 at tt and 63 -> 8 at ss and ff (rerun on commit 5ea8634: design runs build/run/blk/base_tt, base_ss,
+  base_ff, the same figures as build/run/rr1/blk2), against the plan's 'settles in 50 ns'.
+- Run apart (tt, the deck's copies in build/run/blk): after 8 -> 119 alone (long_tt) ibias sat within 0.1 uV of its
+  DC level from 20 ns on and every switch's channel current within nA of its final value (cur_tt), yet i(Vout) was
+  off by 2.6 uA at 20 ns; with 0 V probes in each switch's iout leg and each inverter's output (probe_tt) the code
+  inverters fed the switch gates +-58 uA at bit 0, +-29 uA at bit 2, flipping sign at every time step 50 ns after the
+  step and decaying by 0.9996 a step, and i(Vout) flipped 332.93 / 329.72 uA with them, its mean 331.32 uA, the DC
+  level (op_tt: every gate current 0). The same deck with `.option method=gear` (probe_gear) was within 0.04 LSB
+  at 10 ns with no gate current; the unchanged deck under gear (oldgear_tt, _ss, _ff) settled in 9.8 / 6.6, 10.5 /
+  7.7, 9.0 / 5.3 ns after 63 -> 8 / 8 -> 119 at tt / ss / ff.
+- Cause: trapezoidal integration's undamped mode on a node of femtosecond time constant (the decay a step puts it at
+  about 6 fs, an estimate; the kit models' body-resistor nodes, rbodymod = 1 with 50 ohm resistors, are the likely
+  ones: not run apart further), set off by ideal steps: floor() of the deck's 0.2 ns code ramp made every bit an ideal step into the inverters' input gates.
+  The reading was one phase of the flip: the bench's 'last moment off by 0.5 LSB' caught it to the window's end.
+- Fix (benches/dac_transfer.sp): in the transient each bit is its own PWL with the 0.2 ns edges that the deck's
+  comment named (the DC sweep still takes the bits from the swept code), and the deck runs gear. With edges on trap
+  alone (fix1_tt, _ss, _ff) 8 -> 119 settled in 7.2 / 12.9 / 5.6 ns, but from 12 ns after it i(Vout) still flipped by up
+  to 0.69 LSB from one step to the next and stood up to 0.35 LSB off (tt, fixw_tt), so gear stays. Figures (bench_tt, _ss, _ff): settle 63 -> 64 / 64 -> 63 / 63 -> 8 /
+  8 -> 119 9.9 / 10.0 / 9.8 / 6.6 ns at tt, 10.6 / 10.7 / 10.5 / 7.7 at ss, 9.0 / 9.1 / 9.0 / 5.3 at ff; every
+  off50 within 0.0005 LSB (the deck's six-digit DC levels). analog/dac.spice's circuit is unchanged (its comments
+  corrected), so its DC transfer, monotonicity and supply are the same (I_lsb 1.123 / 1.128 / 1.119 uA, span 1.603,
+  supply 367 / 491 uA at codes 8 / 119, tt) and the ring bench was not rerun. No attempt on the circuit was needed.
+- Not run: whether the same undamped mode touches other trap benches that read a current or a charge a step (the
+  loop bench at ff reads vctrl taking -1.74 fC in the jump cycles where the pulses carry 0.3 fC, ff-wander-pfd).
+
+## The pump's idle supply at ss: measured under the 0.3 mA budget
+- The row cp-budget-ss held an estimate (0.9 of 326.5 uA, XRG at l = 35.8). benches/cp_mismatch.sp on the current
+  analog/cp.spice (XRG at l = 37.8; design runs build/run/blk/cp_tt, cp_ss, cp_ff): idle supply 267.2 / 294.3 /
+  250.6 uA at tt / ss / ff, under the plan's 0.3 mA at every corner (ss by 1.9 %); Icp 174.1 / 195.6 / 159.7 uA
+  (tt 176 was an estimate), mismatch over vmid +-0.1 V 0.012 / 0.021 / 0.010 %, leakage 0.005 / 0.011 / 0.006 nA,
+  standby 0.65 / 5.5 / 0.23 nA. The row is gone; no attempt was needed, so the pump's match was not touched.

@@ -26,9 +26,11 @@ VMID_FRAC = (0.4, 0.6)         # LR-7: vmid inside 0.4 to 0.6 VDD at the operati
 NSEL = {6: (0, 0), 7: (0, 1), 8: (1, 0)}
 # LR-7 for the logic: every storage node of selcnt and the PFD has one state at an operating point taken with start_n
 # and loop_en low (every bench's): selcnt's latches and counter held by start_n (analog/selcnt.spice, Reset), the
-# PFD's flops by loop_en (analog/pfd.spice). 0 = VSS, 1 = VDD; off by more than LOGIC_TOL of VDD fails.
+# PFD's flops by loop_en (analog/pfd.spice), outbuf's enable flop (master mb high, slave s low) by clk_oe low through
+# its slow clear (analog/outbuf.spice). 0 = VSS, 1 = VDD; off by more than LOGIC_TOL of VDD fails.
 RESET_STATE = {"xcore.xsel.s2": 0, "xcore.xsel.li": 0, "xcore.xsel.l": 0, "xcore.xsel.m": 0, "xcore.xsel.stq": 0,
-               "xcore.xsel.q0": 0, "xcore.xsel.q1": 0, "xcore.xsel.q2": 0, "xcore.xsel.q3": 0, "pd_wide": 0}
+               "xcore.xsel.q0": 0, "xcore.xsel.q1": 0, "xcore.xsel.q2": 0, "xcore.xsel.q3": 0, "pd_wide": 0,
+               "xcore.xout.mb": 1, "xcore.xout.s": 0}
 LOGIC_TOL = 0.1
 
 

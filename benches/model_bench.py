@@ -176,7 +176,9 @@ def sweep_lines(points, fexp):
     may be; the run covers 4.8 periods at slow x fexp after the 0.9 ns start (the reference edge that starts the ring;
     its fourth rising crossing comes about 4 periods after it) and steps at 50 a period of fast x fexp (50 steps a
     cycle)."""
-    lines = ["save v(xcore.fb_p) v(xcore.fb_n) v(xcore.vmid) v(xcore.vc) v(xcore.xsel.s2)", "let vh = vdd_v / 2"]
+    logic = sorted(corebench.RESET_STATE)
+    lines = ["save v(xcore.fb_p) v(xcore.fb_n) v(xcore.vmid) v(xcore.vc) "
+             + " ".join(f"v({k})" for k in sorted(set(logic) | {"xcore.xsel.s2"})), "let vh = vdd_v / 2"]
     for i, (band, code, vctrl) in enumerate(points):
         expr, slow, fast = fexp[i]
         for j, bit in enumerate(corebench.bits(band, 3)):
@@ -202,48 +204,37 @@ def sweep_lines(points, fexp):
                   f"let vmid_{i} = vm",
                   f"let vc_{i} = vcx",
                   f"let t_s2_{i} = ts2",
-                  f"print f_{i} vmid0_{i} vmid_{i} vc_{i} t_s2_{i}",
+                  *[f"let lg{j}_{i} = v({k})[0]" for j, k in enumerate(logic)],
+                  f"print f_{i} vmid0_{i} vmid_{i} vc_{i} t_s2_{i} " + " ".join(f"lg{j}_{i}" for j in range(len(logic))),
                   f"set fv_{i} = \"$&f_{i}\""]
     return lines
 
 
 def false_points(figs, count, vdd):
-    """LR-7: the points whose vmid (at the operating point or at the transient's end) lies outside 0.4..0.6 VDD, or
-    that printed no frequency."""
+    """LR-7: the points whose vmid (at the operating point or at the transient's end) lies outside 0.4..0.6 VDD, that
+    printed no frequency, or whose logic storage nodes (benches/corebench.py RESET_STATE, in sweep_lines' order:
+    lg0, lg1, ...) are off their reset state at the operating point or not printed."""
+    logic = [corebench.RESET_STATE[k] for k in sorted(corebench.RESET_STATE)]
     bad = []
     for i in range(count):
         vals = [figs.get(f"{k}_{i}") for k in ("f", "vmid0", "vmid", "vc")]
-        if any(v is None for v in vals) or not all(0.4 * vdd <= v <= 0.6 * vdd for v in vals[1:3]):
+        lg = [figs.get(f"lg{j}_{i}") for j in range(len(logic))]
+        if any(v is None for v in vals + lg) or not all(0.4 * vdd <= v <= 0.6 * vdd for v in vals[1:3]) \
+                or any(abs(v - r * vdd) > corebench.LOGIC_TOL * vdd for v, r in zip(lg, logic)):
             bad.append(i)
     return bad
 
 
 def ring_session(c, name, points, fexp):
-    """One ngspice session of model_ring.sp over the points; a point on a false operating point (LR-7) is run
-    once more alone with source stepping (gminsteps=0) and checked again; any point still false fails the run.
-    Returns [(f_hz, vmid_v, vc_v)] by point."""
-    figs = c.run(c.fill("model_ring.sp", SWEEP="\n".join(sweep_lines(points, fexp)), N1="0", N0="0", OPTIONS=""),
-                 name)
-    out = {}
-    for i in range(len(points)):
-        if i not in false_points(figs, len(points), c.vdd):
-            out[i] = (figs[f"f_{i}"] * 1e6, figs[f"vmid_{i}"], figs[f"vc_{i}"])
-    for i in sorted(set(range(len(points))) - set(out)):
-        # the expected frequency of a lone point: its own expression can name earlier points' $fv_j, so it is
-        # given as the number that the first session computed (or the curve's, if it printed none)
-        expr, slow, fast = fexp[i]
-        f_known = figs.get(f"f_{i}")
-        fx = (f"{f_known:.3f}", 0.9, 1.1) if f_known else (expr if "$" not in expr else "300", 0.6, 1.8)
-        alone = c.run(c.fill("model_ring.sp", SWEEP="\n".join(sweep_lines([points[i]], [fx])), N1="0", N0="0",
-                             OPTIONS=".option gminsteps=0"), f"{name}_p{i}")
-        if false_points(alone, 1, c.vdd):
-            vm = (alone.get("vmid0_0"), alone.get("vmid_0"))
-            raise spice.SimError(f"{name}: point {points[i]}: vmid {vm} V outside 0.4..0.6 VDD with gmin and with "
-                                 "source stepping (a false operating point, LR-7)")
-        out[i] = (alone["f_0"] * 1e6, alone["vmid_0"], alone["vc_0"])
-        print(f"note: {name}: point {points[i]} left the vmid range with gmin stepping; source stepping gave vmid "
-              f"{alone['vmid_0']:.4f} V", file=sys.stderr)
-    return [out[i] for i in range(len(points))]
+    """One ngspice session of model_ring.sp over the points; a point on a false operating point (LR-7: false_points)
+    fails the run, with no retry (design review of the calibrated loop, CR-5). Returns [(f_hz, vmid_v, vc_v)] by
+    point."""
+    figs = c.run(c.fill("model_ring.sp", SWEEP="\n".join(sweep_lines(points, fexp)), N1="0", N0="0"), name)
+    bad = false_points(figs, len(points), c.vdd)
+    if bad:
+        raise spice.SimError(f"{name}: points {[points[i] for i in bad]}: a false operating point (vmid outside "
+                             "0.4..0.6 VDD, a logic storage node off its reset state, or a figure not printed: LR-7)")
+    return [(figs[f"f_{i}"] * 1e6, figs[f"vmid_{i}"], figs[f"vc_{i}"]) for i in range(len(points))]
 
 
 def band_guess_mhz(f16, b):

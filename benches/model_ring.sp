@@ -11,10 +11,9 @@ model bench, ring: mdll_core free-running at a list of bands, codes and control 
 * Operating point: ngspice's default order (Newton, gmin stepping, source stepping), as the loop bench's ring
 * sessions (benches/loop_freq.sp), with no .nodeset. Source stepping alone (gminsteps=0) failed on mdll_core at ss
 * and ff and fell back to a transient operating point of about 20 minutes a point (model bench runs main_ss2 and
-* main_ff2, 20 Dec). The driver fails any point whose vmid leaves 0.4..0.6 VDD, at its operating point or at the end
-* of its transient (LR-7), and runs such a point once more with source stepping (the driver's options line below
-* then holds `.option gminsteps=0`), checked the same way.
-@OPTIONS@
+* main_ff2, 20 Dec). The driver fails the session when a point's vmid leaves 0.4..0.6 VDD, at its operating point or
+* at the end of its transient, or a logic storage node (selcnt's, the PFD's pd_wide, outbuf's enable flop) is off
+* its reset state at the operating point (LR-7); there is no retry (design review of the calibrated loop, CR-5).
 Vdd vdd 0 {vdd}
 Vrefin refsrc 0 pwl(0 0 0.6n 0 0.9n {vdd})
 Rsrc refsrc refin 50

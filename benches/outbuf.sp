@@ -91,6 +91,18 @@ end
 if vmid_frac > 0.6
   let op_ok[0] = 0
 end
+* LR-7 for the logic: outbuf's enable flop at its reset state at the operating point (clk_oe low: master mb high,
+* slave s low); off by more than 0.1 VDD withholds the duty file
+let x = v(xout.mb)[0]
+if x < 0.9 * vdd_v
+  echo "operating point: outbuf's master xout.mb off its reset state (1)"
+  let op_ok[0] = 0
+end
+let x = v(xout.s)[0]
+if x > 0.1 * vdd_v
+  echo "operating point: outbuf's slave xout.s off its reset state (0)"
+  let op_ok[0] = 0
+end
 let vd = v(fb_p) - v(fb_n)
 meas tran ta when vd=0 rise=3
 meas tran tb when vd=0 rise=9

@@ -10,7 +10,7 @@ ring bench: mdll_core with injection off and the loop open; 8 bands at codes 8 a
 * 1e12 leaves it there); hold_mid low and Rforce = 1 ohm force it to Vforce (0.5 or 1.3 V, the pump's compliance
 * ends). No .nodeset: every run's operating point is the transient's own first point.
 * opnodes: every internal node of bias, vi and dac, the core's nets, the ring's tail nodes, vmid and vctrl, and the
-* storage nodes of selcnt and the PFD (their reset state: benches/run.py RESET_STATE).
+* storage nodes of selcnt, the PFD and outbuf's enable flop (their reset state: benches/corebench.py RESET_STATE).
 .include $ROOT/analog/ring.spice
 .include $ROOT/analog/mdll_core.spice
 .option method=trap klu
@@ -44,6 +44,6 @@ Xcore refin en n1 n0 p2 p1 p0 c6 c5 c4 c3 c2 c1 c0 inj_en start_n loop_en hold_m
 Crefclk refclk 0 35f
 Cload clkout 0 20f
 .control
-set opnodes = ( xcore.xbias.enb xcore.xbias.n1 xcore.xbias.ng xcore.xbias.ns xcore.xbias.pb xcore.xbias.pt xcore.xbias.t xcore.xbias.tb xcore.xbias.vb xcore.xbias.vt xcore.xbias.x xcore.xvi.enb xcore.xvi.f xcore.xvi.nd xcore.xvi.sa xcore.xvi.sb xcore.xvi.x xcore.xdac.c0b xcore.xdac.c1b xcore.xdac.c2b xcore.xdac.c3b xcore.xdac.c4b xcore.xdac.c5b xcore.xdac.c6b xcore.xdac.d0 xcore.xdac.d1 xcore.xdac.d2 xcore.xdac.d3 xcore.xdac.d4 xcore.xdac.d5 xcore.xdac.d6 xcore.xdac.dk xcore.fb_n xcore.fb_p xcore.ibias_cp xcore.ibias_dac xcore.iref xcore.mx_n xcore.mx_p xcore.ph_n xcore.ph_p xcore.ref_n xcore.ref_p xcore.sel_n xcore.sel_p xcore.vc xcore.vmid vctrl xcore.xring.d2_p xcore.xring.d2_n xcore.xring.xmux.csf xcore.xring.xmux.csr xcore.xring.xmux.ct xcore.xring.xmux.t0 xcore.xring.xmux.t1 xcore.xring.xmux.t2 xcore.xring.xmux.tb xcore.xring.xd1.cs xcore.xring.xd1.t0 xcore.xring.xd1.t1 xcore.xring.xd1.t2 xcore.xring.xd1.tb xcore.xring.xd2.cs xcore.xring.xd2.t0 xcore.xring.xd2.t1 xcore.xring.xd2.t2 xcore.xring.xd2.tb xcore.xring.xd3.cs xcore.xring.xd3.t0 xcore.xring.xd3.t1 xcore.xring.xd3.t2 xcore.xring.xd3.tb xcore.xvi.byp xcore.xvi.bypb xcore.xvi.pg xcore.xvi.pgm xcore.xvi.w xcore.xvi.wb xcore.xring.xmux.grp xcore.xring.xmux.grn xcore.xsel.s2 xcore.xsel.li xcore.xsel.l xcore.xsel.m xcore.xsel.stq xcore.xsel.q0 xcore.xsel.q1 xcore.xsel.q2 xcore.xsel.q3 pd_wide )
+set opnodes = ( xcore.xbias.enb xcore.xbias.n1 xcore.xbias.ng xcore.xbias.ns xcore.xbias.pb xcore.xbias.pt xcore.xbias.t xcore.xbias.tb xcore.xbias.vb xcore.xbias.vt xcore.xbias.x xcore.xvi.enb xcore.xvi.f xcore.xvi.nd xcore.xvi.sa xcore.xvi.sb xcore.xvi.x xcore.xdac.c0b xcore.xdac.c1b xcore.xdac.c2b xcore.xdac.c3b xcore.xdac.c4b xcore.xdac.c5b xcore.xdac.c6b xcore.xdac.d0 xcore.xdac.d1 xcore.xdac.d2 xcore.xdac.d3 xcore.xdac.d4 xcore.xdac.d5 xcore.xdac.d6 xcore.xdac.dk xcore.fb_n xcore.fb_p xcore.ibias_cp xcore.ibias_dac xcore.iref xcore.mx_n xcore.mx_p xcore.ph_n xcore.ph_p xcore.ref_n xcore.ref_p xcore.sel_n xcore.sel_p xcore.vc xcore.vmid vctrl xcore.xring.d2_p xcore.xring.d2_n xcore.xring.xmux.csf xcore.xring.xmux.csr xcore.xring.xmux.ct xcore.xring.xmux.t0 xcore.xring.xmux.t1 xcore.xring.xmux.t2 xcore.xring.xmux.tb xcore.xring.xd1.cs xcore.xring.xd1.t0 xcore.xring.xd1.t1 xcore.xring.xd1.t2 xcore.xring.xd1.tb xcore.xring.xd2.cs xcore.xring.xd2.t0 xcore.xring.xd2.t1 xcore.xring.xd2.t2 xcore.xring.xd2.tb xcore.xring.xd3.cs xcore.xring.xd3.t0 xcore.xring.xd3.t1 xcore.xring.xd3.t2 xcore.xring.xd3.tb xcore.xvi.byp xcore.xvi.bypb xcore.xvi.pg xcore.xvi.pgm xcore.xvi.w xcore.xvi.wb xcore.xring.xmux.grp xcore.xring.xmux.grn xcore.xsel.s2 xcore.xsel.li xcore.xsel.l xcore.xsel.m xcore.xsel.stq xcore.xsel.q0 xcore.xsel.q1 xcore.xsel.q2 xcore.xsel.q3 pd_wide xcore.xout.mb xcore.xout.s )
 .endc
 .end

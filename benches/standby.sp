@@ -77,6 +77,20 @@ end
 if vctrl_v > 1.3
   let op_ok = 0
 end
+* LR-7 for the logic: every storage node at its reset state at the operating point (start_n, loop_en and clk_oe low:
+* selcnt's latches and counter, the PFD's pd_wide, outbuf's enable flop); off by more than 0.1 VDD withholds idd_ua
+foreach nn xcore.xsel.s2 xcore.xsel.li xcore.xsel.l xcore.xsel.m xcore.xsel.stq xcore.xsel.q0 xcore.xsel.q1 xcore.xsel.q2 xcore.xsel.q3 pd_wide xcore.xout.s
+  let x = v($nn)[0]
+  if x > 0.1 * vdd_v
+    echo "operating point: logic storage node $nn off its reset state (0)"
+    let op_ok = 0
+  end
+end
+let x = v(xcore.xout.mb)[0]
+if x < 0.9 * vdd_v
+  echo "operating point: logic storage node xcore.xout.mb off its reset state (1)"
+  let op_ok = 0
+end
 print op_ok
 meas tran iavg avg i(vcore) from=120n to=420n
 if op_ok > 0

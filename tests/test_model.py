@@ -516,3 +516,49 @@ def test_walk_counts_after_s2():
         ka = [k for k, line in enumerate(lines) if line.startswith("meas tran ta ")][i]
         assert tr < k2 < ka
     assert any(line.startswith("print f_1 ") and "t_s2_1" in line for line in lines)
+
+
+def _good_point_figs(mb, vdd=1.8):
+    import corebench
+    figs = {"f_0": 800.0, "vmid0_0": 0.9, "vmid_0": 0.9, "vc_0": 0.6}
+    for j, k in enumerate(sorted(corebench.RESET_STATE)):
+        figs[f"lg{j}_0"] = corebench.RESET_STATE[k] * vdd
+    return figs
+
+
+def test_false_points_logic_nodes():
+    """LR-7 in the model bench's ring sessions: a point whose logic storage node is off its reset state at the
+    operating point, or whose node was not printed (a garbled session), is false; a true point passes."""
+    import corebench
+    import model_bench as mb
+    figs = _good_point_figs(mb)
+    assert mb.false_points(figs, 1, 1.8) == []
+    names = sorted(corebench.RESET_STATE)
+    j = names.index("xcore.xsel.s2")
+    off = dict(figs, **{f"lg{j}_0": 1.7})
+    assert mb.false_points(off, 1, 1.8) == [0]
+    missing = {k: v for k, v in figs.items() if k != f"lg{j}_0"}
+    assert mb.false_points(missing, 1, 1.8) == [0]
+    lines = mb.sweep_lines([(4, 80, None)], [("600", 0.8, 1.25)])
+    assert all(f"v({k})" in lines[0] for k in names)
+    assert any(line.startswith("print f_0 ") and f"lg{len(names) - 1}_0" in line for line in lines)
+
+
+def test_ring_session_fails_on_false_point(monkeypatch):
+    """No retry (design review of the calibrated loop, CR-5): a false operating point fails the session."""
+    import model_bench as mb
+    import spice
+
+    class C:
+        vdd = 1.8
+
+        def fill(self, *a, **kw):
+            return ""
+
+        def run(self, deck, name):
+            return dict(_good_point_figs(mb), vmid0_0=0.2)
+
+    with pytest.raises(spice.SimError, match="false operating point"):
+        mb.ring_session(C(), "cal_b4", [(4, 80, None)], [("600", 0.8, 1.25)])
+    C.run = lambda self, deck, name: _good_point_figs(mb)
+    assert mb.ring_session(C(), "cal_b4", [(4, 80, None)], [("600", 0.8, 1.25)]) == [(800e6, 0.9, 0.6)]

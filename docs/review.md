@@ -38,7 +38,7 @@ names the part it waits for, and stands in signoff/pending too.
 | LR-4 tuning-chain noise | model bench's jitter by source (benches/model_bench.py; docs/plots/phase_noise_tt.png) | decided: the chain dominated (7.08 of 7.25 ps at tt, 8.22 of 8.41 ps at ff over the row, estimates, build/run/hM/tt2, ff1); built: the chain at eight times the current with vi's pfet bias line filtered (wake bypass), 2.84 / 2.08 / 3.01 ps at tt / ss / ff (chain 2.56 / 1.71 / 2.70; build/run/int, estimates), jitter met; the separate coarse and fine legs not built, listed (lr4-tuning-noise) |
 | LR-5 the loop bench can pass while the loop is wrong | benches/run.py: both clkout edges, first error and step each at least 100 ps (of opposite signs), g from up and down widths, vctrl inside 0.5 to 1.3 V, the pump's net charge a cycle near zero (from C and vctrl), exit 1 on any of them; the count's 20 cycles start one edge after the step's; the start aims at 120 ps (105 to 165) so that the first comparison lies inside the select window at every corner, and the run fails when the lock comes after the first edge of the window of static phase error and spur (20 cycles before the step at edge 40 of 62); tests/test_run.py on generated runs it must reject (falling-edge-only error, a 28 ps start, railed and drifting vctrl, a 50 ps step, a count bounded by the step's edge, a lock after the window) | built; it caught the ringing loop of the first tuning-chain redesign, and a ff run whose settled error wandered past the window's start (build/run/hA/ff1); the step's model follows the chain's measured step response (step_match met at tt and ff, missed at ss, listed) |
 | LR-6 no junction capacitance | ad, as, pd, ps on every kit fet in analog/; tests/test_analog.py | built |
-| LR-7 false operating point | vmid from two matched pfet diodes (analog/bias.spice); junction clamps on vi's pair sources and on bias's ns; no .nodeset in any deck; the ring, standby and loop decks print the extreme node voltages (every internal node of bias, vi and dac), vmid and vctrl, and fail off their ranges; the model bench checks vmid at every point and retries a failing one with source stepping | built; its design runs at tt, ss, ff converged on true points (build/run/int). Logic nodes: selcnt's latches reset while start_n or en is low and the PFD's flops while loop_en or en is low, so every operating-point path agrees on them (build/run/sS/a_op_*); the loop and ring benches fail when a storage node of selcnt or pd_wide is off its reset state at the operating point (benches/run.py check_op, RESET_STATE; tests/test_run.py). Open: the second DC solution once found by gmin stepping is not shown gone (lr7-model-ring) |
+| LR-7 false operating point | vmid from two matched pfet diodes (analog/bias.spice); junction clamps on vi's pair sources and on bias's ns; no .nodeset in any deck; the ring, standby and loop decks print the extreme node voltages (every internal node of bias, vi and dac), vmid and vctrl, and fail off their ranges; the model bench checks vmid at every point and retries a failing one with source stepping | built; its design runs at tt, ss, ff converged on true points (build/run/int). Logic nodes: selcnt's latches reset while start_n or en is low and the PFD's flops while loop_en or en is low, so every operating-point path agrees on them (build/run/sS/a_op_*); the loop and ring benches fail when a storage node of selcnt or pd_wide is off its reset state at the operating point (benches/run.py check_op, RESET_STATE; tests/test_run.py). The model, standby and outbuf decks check the storage nodes too (outbuf's enable flop added to the reset state, benches/corebench.py RESET_STATE), and the model bench runs with no retry (CR-5) |
 | LR-8 smaller points | pump current at the compliance ends (cp_mismatch: -15.3 % at 1.3 V at ss with the pump's own reference, 189 uA against 141 before, build/run/hB/v3_ss; no cascode: the loop locks near vmid); the pump's current from its own strong-inversion reference, rising at ss where the ring's gain falls (bandwidth 4.80 / 2.40 / 7.96 MHz, build/run/hB/model_*); the dn flop's reset recovery at ss (pfd_overlap: sound down to 24 ps of release); the select switches balanced (injmux: 24 + 3 um each side); one value of G (vi's header) | built; pd_wide flags +-100 ps and not +-30 ps at every corner (make pfd, build/run/pfdA) |
 | LR-9 calibration lived in the bench's Python | rtl/mdll_ctrl.sv calibrates in fixed point; model/calibration.py is the same algorithm; tb/test_mdll_fit.py checks them equal on 150 count sets; the loop and model benches start from its codes on the transistor ring | built |
 
@@ -50,7 +50,7 @@ names the part it waits for, and stands in signoff/pending too.
 | CR-2 the model's rows come from a model that nothing checks | model/params.py (loop_params), the one builder of the model's parameters, used by the model bench, the loop bench's step_match and the match bench; benches/detector.py, the detector block bench (mdll_core with vctrl forced: G, kappa, the charge's landing time, the chain's step response, the capacitance at vctrl), run by both benches; tests/test_params.py (both benches build equal parameters from one fixed case, tests/cases/params_case.json) | built: the bandwidth, relock and jitter rows and step_match come from one builder; the ss bandwidth read both ways on the first cut's pump and PFD: 2.402 MHz with the old parameters, 2.189 MHz with the builder's (the model bench's design runs old_ss and new_ss of this landing); in the clean-clone CI run of commit 3ff5497 2.15 MHz at ss (g 0.126 in the model; the transistors' step g 0.171) and 9.62 MHz at ff, about 7 % from each end (ff-wander-pfd); step_match fitted over the 31 comparisons after the step, met at tt and ss (2.16 / 18.14 %), missed at ff (21.58 %: the settled error's wander with the PFD sized for match carries the fit; the decay fit printed beside it reads 5.7 %) |
 | CR-3 CI sits at its ceiling | .ci/run prints each bench run's minutes (benches/ci_times.py, from sign-off's run folders) and its own; the loop bench at 46 cycles with its band pick in three sessions at once, its block decks beside the closed loop; the model bench without its one-pole lag session; the model fault on its own short test (benches/model_bench.py bandwidth); the band-order test over one period; sign-off at a third of the cores' runs at once (Makefile) | built; the clean-clone CI run of commit 3ff5497: 52 minutes in all (sign-off spec stage 39.4 minutes, faults 12.4); the longest bench run 15.0 minutes (model at ff), the loop bench 9.9 / 9.1 / 12.2 minutes at tt / ss / ff; the first clean-clone run of the merged parts (commit bc94001, sign-off's default of one run a core: up to 22 ngspice processes on 8 cores) took 39 minutes with the loop bench at ff 19.1; the plan's 30 minutes stay listed (dr9-ci-time) |
 | CR-4 power crept from 3.7 to 7.8 mW | the replica's third cell as dcell2's input pair alone (analog/mdll_core.spice) and the DAC's unused bits drawing nothing (analog/dac.spice): mdll_core free-running at tt, band 4 code 30, 7.60 -> 6.91 mW (helper design runs build/run/c0b_tt_b4c30, c2_tt_b4c30); the replica path within 0.7 ps of before at tt and ff | built: power in lock at tt 7.08 mW (the clean-clone CI run of commit 3ff5497; 7.80 in the clean-clone CI run of commit 542b4d7, the pump at 0.9 of its current included); the LR-4 split of the tuning chain not built (lr4-tuning-noise); the DAC's slow creep after large code steps was the bench's trapezoidal ringing on ideal code steps, not the circuit: settled within 10.7 ns at tt, ss and ff with real edges (docs/failures.md, the DAC's settling) |
-| CR-5 smaller points | the loop bench's settled window on the last 20 of its 46 cycles (after the step at edge 14), and selcnt's select handover (sel_n = !sel_p once S2 is set), which removed ff's ten-cycle wander on the first cut's PFD; lr7-model-ring: the model bench's source-stepping retry read from CI's log | built: the lock at ff 90 ns, before the window at 250 ns, so every corner's static phase error and spur are read on settled cycles (the clean-clone CI run of commit 3ff5497); the source-stepping retry fired at no point of the model bench at tt, ss or ff in that run (lr7-model-ring narrowed) |
+| CR-5 smaller points | the loop bench's settled window on the last 20 of its 46 cycles (after the step at edge 14), and selcnt's select handover (sel_n = !sel_p once S2 is set), which removed ff's ten-cycle wander on the first cut's PFD; lr7-model-ring: the model bench's source-stepping retry read from CI's log | built: the lock at ff 90 ns, before the window at 250 ns, so every corner's static phase error and spur are read on settled cycles (the clean-clone CI run of commit 3ff5497); the source-stepping retry fired at no point of the model bench at tt, ss or ff in that run, and is gone: a false operating point in the model bench's ring sessions now fails the run (benches/model_bench.py ring_session, false_points, tests/test_model.py), which also checks the logic's storage nodes there; the standby and outbuf decks check them too (benches/standby.sp, benches/outbuf.sp). Run without the retry: the model bench at tt (design run build/signoff/mdll.sim.model of this change) and the release's CI at every corner |
 
 ## Review of the drawn ring (RR-1 to RR-5; status after this landing's work)
 

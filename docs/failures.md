@@ -2374,3 +2374,19 @@ the corner, phases cut to T/4 and 0.4 T, eight enable timings), benches/outbuf_d
   250.6 uA at tt / ss / ff, under the plan's 0.3 mA at every corner (ss by 1.9 %); Icp 174.1 / 195.6 / 159.7 uA
   (tt 176 was an estimate), mismatch over vmid +-0.1 V 0.012 / 0.021 / 0.010 %, leakage 0.005 / 0.011 / 0.006 nA,
   standby 0.65 / 5.5 / 0.23 nA. The row is gone; no attempt was needed, so the pump's match was not touched.
+
+# LR-7: the model bench without its retry
+
+## The model bench's source-stepping retry kept lr7-model-ring open
+- Failed: the model bench ran a point on a false operating point once more with source stepping (the design review
+  of the calibrated loop, CR-5: the row stays open while the retry stays), and the model, outbuf and standby decks
+  did not check the logic's storage nodes at their operating points.
+- Cause: the retry was a guard from the time when vmid had two solutions; since RR-1 it fired at no point at any
+  corner (the clean-clone CI run of commit 1f1c6e1), so it only hid a false point the bench should fail on.
+- Fix: ring_session fails the run on a false point (vmid, or a logic storage node off its reset state at the
+  operating point, or a figure not printed); outbuf's enable flop (master mb high, slave s low with clk_oe low) joins
+  the reset state that the loop, ring and model benches check; the standby and outbuf decks check their storage
+  nodes before they print. Runs: `signoff sim signoff/mdll.toml model --corner tt` (bandwidth 3.48 MHz, jitter
+  2.70 ps, relock 580 ns, preset error 0.73 %, cold start 87.6 us, the figures of before), standby (0.72 uA, op_ok 1)
+  and outbuf (duty 50.03 %, 20 samples 48.67 to 51.56 %) at tt, build/signoff/mdll.sim.*; the other corners in the
+  release's CI.

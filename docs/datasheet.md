@@ -1,0 +1,128 @@
+# snoozelock MDLL: datasheet
+
+snoozelock is a multiplying DLL (MDLL) on SKY130 at 1.8 V, transistor-level clocking IP that makes the forwarded
+clock of a chiplet die-to-die link: 600, 700 or 800 MHz (N = 6, 7, 8) from a 100 MHz reference. A differential ring
+of an injection mux and three delay cells runs free for N - 1 cycles; on the N-th the mux takes the reference edge in
+place of the ring's own, so the ring's jitter never accumulates past one reference period. A charge-pump loop trims
+the ring's period so that the replaced edge and the reference edge coincide; eight bands and a 7-bit preset DAC,
+calibrated at start-up by the logic, put the ring near its target before the loop closes. Between bursts it sleeps
+(standby) and keeps its codes.
+
+Deliverables: the analog core `mdll_core` (analog/mdll_core.spice: eleven leaf blocks, hand-written SPICE; the
+injection mux and the delay cell drawn in Magic, layout/injmux.tcl and layout/dcell.tcl) and its logic `mdll_ctrl`
+(rtl/mdll_ctrl.sv, SystemVerilog, through the kit's stock OpenROAD flow on sky130hd). Not built yet: the logic inside
+the transistor loop's bench (the loop bench drives the core's controls from sources), the layout of every block but
+the two drawn cells. What is not met stands in signoff/pending with its figure and cause.
+
+Conditions: VDD 1.8 V +-5 % (1.71 to 1.89 V), -40 to 105 C. Corners of every figure below: tt (1.8 V, 27 C), ss
+(1.71 V, 105 C, high resistors and capacitors), ff (1.89 V, -40 C, low resistors and capacitors).
+
+## Block diagram
+
+```
+ refin (50 ohm, 0.3 ns edges, 1 pF pad) -> refbuf -+-> ref_p/ref_n ---------------> injmux (ref input)
+                                                   +-> refclk (logic clock, held low until bias_ok)
+  injmux --> dcell1 --> dcell2 --> dcell3 --+--> fb_p/fb_n --> injmux (fb input)
+     ^ sel (T/2 window)  | mx     | ph      +--> outbuf --> clkout --> sky130_fd_sc_hd__inv_16 + 20 fF
+     |                   v        |         +--> replica injmux (held on fb) --> replica dcell1 --> repd
+     |                            |                (repd loaded by dcell2's input pair alone, as ph is)
+     |        selcnt (TSPC /N, inj_en, start_n) --> sel, pd_en, divout
+  pfd (tri-state, pd_en and loop_en; ph, the injected edge one stage after the mux, against repd, the ring's own
+       edge through the same path) --> up/dn --> cp --> vctrl (loopcap 2 pF)
+  vctrl, vmid --> vi --> I_x = I_0 (1 + a (vctrl - vmid)) --> dac (C[6:0]) --> vi's tail diode --> vc (every tail)
+  bias --> ibias_cp, ibias_dac, vmid (two matched pfet diodes), bias_ok; cp makes its own current (K = 4 reference)
+  logic (rtl/mdll_ctrl.sv, refclk) <-> codes, n1 n0, en, inj_en, start_n, loop_en, hold_mid, divout, pd_wide
+```
+
+## Pins of the analog core (mdll_core)
+
+Digital pins are 1.8 V CMOS (VSS to VDD); every input comes from the logic, and the analog core has no pull on any.
+
+| Pin | Direction | Level | What |
+|---|---|---|---|
+| refin | in | CMOS, 100 MHz | the reference, through a 50 ohm source with 0.3 ns edges and a 1 pF pad (the benches' source) |
+| en | in | CMOS | low = standby: bias, refbuf, ring, pump and DAC off, leakage only; the codes stay in the logic's flops |
+| n1 n0 | in | CMOS | division: 00 = /6, 01 = /7, 10 = /8 (the logic's nsel) |
+| p2 p1 p0 | in | CMOS | band, 0 to 7 (binary tail legs in injmux and each dcell) |
+| c6 .. c0 | in | CMOS | preset code, 0 to 127 (the DAC; calibration uses 8 to 119) |
+| inj_en | in | CMOS | high: the select counter injects the reference every N cycles; low: the ring runs free (calibration) |
+| start_n | in | CMOS | low: the counter held in reset, the mux on ref; released, the ring starts on the next reference rising edge |
+| loop_en | in | CMOS | high: the PFD compares (with pd_en and en) |
+| hold_mid | in | CMOS | high: vctrl tied to vmid and the pump off (loop open) |
+| clk_oe | in | CMOS, any time | clkout's enable (from the logic's lock): its rise and fall each take effect on a whole low phase of clkout; clkout low while clk_oe is low |
+| clkout | out | CMOS | the forwarded clock, N x 100 MHz, into sky130_fd_sc_hd__inv_16 with 20 fF; low when en or clk_oe is low |
+| refclk | out | CMOS | the reference for the logic (refin AND bias_ok): held low until bias_ok |
+| divout | out | CMOS | the counter's output, one pulse a division (the logic's frequency sampler) |
+| pd_wide | out | CMOS | high while the PFD's last comparison was wider than its threshold, either sign (the plan's 50 ps; `make pfd` checks 0 at +-30 ps and 1 at +-100 ps); held between comparisons; 0 while loop_en or en is low |
+| bias_ok | out | CMOS | high once the bias currents have settled after en rises |
+| vctrl | analog | inside 0.5 to 1.3 V (the pump's compliance range) | the loop filter's node (2 pF); the analog test pin that the ring bench forces; leave open in use |
+| VDD VSS | supply | 1.8 V +-5 % | one supply |
+
+## Pins of the logic (mdll_ctrl)
+
+Clocked by refclk (clk_ref); the sampler's counter runs on divout (div_clk). All 1.8 V CMOS standard cells.
+
+| Pin | Direction | To / from | What |
+|---|---|---|---|
+| clk_ref | in | core refclk | the logic's clock, 100 MHz |
+| rst_n | in | system | asynchronous reset, low active; released synchronously; the only thing that clears the stored codes |
+| sleep | in | system | high: standby (synchronised; honoured from every state but RESET); low: wakes with no clock needed |
+| div_clk | in | core divout | the frequency sampler's clock |
+| pd_wide | in | core pd_wide | sampled on clk_ref's falling edge |
+| reg_we, reg_addr[2:0], reg_wdata[7:0] | in | system | register write, one clk_ref cycle (not while asleep) |
+| reg_rdata[7:0] | out | system | register read, combinational on reg_addr |
+| nsel[1:0] | out | core n1 n0 | 0, 1, 2 for N = 6, 7, 8 |
+| band[2:0], code[6:0] | out | core p2..p0, c6..c0 | the preset (or the calibration's sample code) |
+| en, inj_en, start_n, loop_en, hold_mid | out | core | the controls above; inj_en changes on clk_ref's falling edge |
+| lock | out | core clk_oe, system | the lock flag |
+| lol, cal_done, cal_fail | out | system | loss of lock (sticky), calibration done, calibration failed |
+
+## Register map (mdll_ctrl)
+
+| Address | Name | Bits | Access | What |
+|---|---|---|---|---|
+| 0 | CTRL | [1:0] N select | R/W | 0, 1, 2 = N 6, 7, 8; 3 is taken as 2; applied at the next PRESET; 2 (N = 8) after reset |
+| 0 | CTRL | [2] recalibrate | W, reads 0 | a write of 1 starts calibration again (from CLOSE, LOCKED, FAILED, or at the end of WAIT) |
+| 1 | STATUS | [0] lock | R | locked |
+| 1 | STATUS | [1] lol | R, write 1 to clear | loss of lock seen since the last clear (sticky) |
+| 1 | STATUS | [2] cal_done, [3] cal_fail | R | calibration finished with codes for the selected N; no band reached N x 100 MHz |
+| 1 | STATUS | [7:4] state | R | 0 RESET, 1 WAIT, 2 CAL, 3 FIT, 4 PRESET, 5 CLOSE, 6 LOCKED, 7 SLEEP, 8 FAILED |
+| 2, 3 | C6, P6 | [6:0] code, [2:0] band | R/W | stored preset for N = 6 (a write overrides it; used at the next PRESET) |
+| 4, 5 | C7, P7 | as above | R/W | stored preset for N = 7 |
+| 6, 7 | C8, P8 | as above | R/W | stored preset for N = 8 |
+
+No register is written while asleep. The stored codes are flops that only rst_n clears: standby keeps them.
+
+## Programming
+
+| To | Do | What happens (rtl/mdll_ctrl.sv) |
+|---|---|---|
+| start | release rst_n with sleep low and refin running | RESET; WAIT counts 32 clean refclk edges (bias settles, refclk is held low until bias_ok); then CAL, since nothing is calibrated |
+| calibrate | automatic after the first WAIT, or write CTRL[2] = 1 | loop open (hold_mid high, inj_en low), counter at /6; each band 0 to 7 at codes 16, 48, 80, 112: 16 cycles settling, then divout counted over 256 reference cycles (2.34 MHz a count at /6); FIT: a least-squares line per band; for each N the band whose line reaches N x 100 MHz nearest code 64 within codes 8 to 119 is stored (C, P). cal_done if the selected N has a code; else cal_fail, FAILED, loop open, old codes kept |
+| choose N | write CTRL[1:0] | latched; in CLOSE or LOCKED the logic goes to PRESET at once with that N's stored band and code; in FAILED only if that N has a stored code |
+| override a preset | write C and P of an N | stored; used at the next PRESET of that N |
+| preset and close | (automatic) | PRESET: inj_en, loop_en and start_n low, hold_mid high; N, band and code change; 50 ns (5 cycles); start_n released on a rising edge, inj_en on the falling edge after it, loop_en high and hold_mid low on the next rising edge: the ring starts on a reference edge with only the preset error (see the preset error below) |
+| lock | (automatic) | CLOSE -> LOCKED after 64 cycles running with no pd_wide and a full count (256 within one); lock high, which enables clkout (clk_oe). The flag waits for a whole count, so it lags the loop's settling by up to about 2.7 us |
+| loss of lock | (automatic, LOCKED only) | pd_wide in 16 cycles running, or a wrong count: lol set (sticky), lock low, PRESET again. A preset that has not seen 64 quiet cycles within 2 us (200 cycles), reads a wrong count, or has not locked within 10 us fails; the second failed preset in a row goes to CAL |
+| sleep | sleep high | from every state but RESET (in CAL or FIT it aborts the calibration, cal_done 0): SLEEP, loop open, the standby flop takes en low (clkout low, leakage only); codes kept; registers not writable |
+| wake | sleep low | en rises at once, with no clock; bias and refbuf wake; after two clean refclk edges and 32 more in WAIT the logic goes to PRESET with the stored codes (CAL if not calibrated or a recalibration was asked) |
+| recalibrate | write CTRL[2] = 1 | from CLOSE or LOCKED at once (the sampler aborted), from FAILED, or at the end of WAIT |
+
+## Figures
+
+<!-- GENERATED by docs/datasheet.py from a sign-off run's output: do not edit by hand (begin) -->
+Not generated yet: `make datasheet RUN=build/signoff LABEL="..."` writes this section from a whole sign-off run's
+folders (`make test` leaves them in build/signoff), with the plots of `make plots` from the same run.
+<!-- GENERATED by docs/datasheet.py (end) -->
+
+## Notes
+
+- Estimates are marked in the table (From: "(estimate)"): the random jitter is the model's, from the ring's impulse
+  sensitivity function and .noise of the blocks with a stated reference oscillator (-150 dBc/Hz floor); the cold
+  start is the model's, on the RTL's sequence.
+- The model (model/mdll.py, edge by edge) takes its parameters from transistor block benches at the same corner
+  (model/params.py); step_match compares it with the transistor loop on a reference phase step.
+- The transistor loop's bench drives the core's controls from sources in the order the logic uses; the RTL is not
+  inside it yet (signoff/pending, loop-rtl).
+- Every miss and gap, with its figure, cause and attempts, stands in signoff/pending; every design failure met, with
+  its cause and fix, in docs/failures.md.

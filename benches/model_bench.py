@@ -765,6 +765,7 @@ def bench(corner, folder, noise_out=None, short=False):
         pick = isf = None
         if cal is not None:
             f_cal, counts, chosen = cal
+            write_cal_points(folder / CAL_FILE, corner, f_cal, chosen)
             for n in mdll.NS:
                 out[f"band{n}"], out[f"code{n}"] = chosen[n]
             out["cal_bands"] = len(f_cal)
@@ -1058,6 +1059,18 @@ def xo_edge_s(floor_dbc, fref):
     S_phi = 2 L (one-sided, rad^2/Hz) over 0 to fref/2, sigma_t = sqrt(S_phi fref / 2) / (2 pi fref)."""
     s_phi = 2 * 10 ** (floor_dbc / 10)
     return math.sqrt(s_phi * fref / 2) / (2 * math.pi * fref)
+
+
+CAL_FILE = "cal_points.json"     # the calibration's ring points, written into the run folder for docs/plot_bands.py
+
+
+def write_cal_points(path, corner, f_cal, chosen):
+    """The transistor ring's frequency at the calibration's codes (vctrl at vmid) of each band the walk measured, and
+    the band and code chosen for each N, as JSON for the tuning curves (docs/plot_bands.py)."""
+    data = dict(corner=corner, codes=list(calibration.CODES),
+                f_mhz={str(b): [f / 1e6 for f in fs] for b, fs in sorted(f_cal.items())},
+                chosen={str(n): [int(x) for x in bc] for n, bc in chosen.items() if bc is not None})
+    Path(path).write_text(json.dumps(data))
 
 
 def write_noise(path, spectra, corner, p):

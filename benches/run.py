@@ -598,7 +598,40 @@ def pump_at_vmid(folder, vdd):
     return float(np.interp(vdd / 2, t, iup)), float(np.interp(vdd / 2, t, idn))
 
 
-def plot_lock(trace, png, corner):
+TRACE_FILE = "lock_trace.json"   # the lock transient's trace, written into the loop bench's run folder
+TRACE_KEYS = ("tk", "err", "vctrl_t", "vctrl_v")
+
+
+def write_trace(trace, path, corner):
+    """The closed-loop run's trace as plot_lock draws it (the comparisons' times and errors, vctrl), as JSON in the
+    run folder, so that a sign-off run's folder can be drawn later (`make plots`, docs/plot_lock.py)."""
+    import json
+    data = dict(corner=corner, **{k: [float(x) for x in trace[k]] for k in TRACE_KEYS})
+    Path(path).write_text(json.dumps(data))
+
+
+def read_trace(path):
+    """A trace written by write_trace: (corner, {tk, err, vctrl_t, vctrl_v} as arrays, s and V). A missing key,
+    vectors of unequal length, an empty vector, a value that is not finite or time going backwards is an error."""
+    import json
+    try:
+        data = json.loads(Path(path).read_text())
+        corner = data["corner"]
+        trace = {k: np.array(data[k], dtype=float) for k in TRACE_KEYS}
+    except (ValueError, KeyError, TypeError) as e:
+        raise measure.MeasureError(f"{path}: not a lock trace ({type(e).__name__}: {e})") from e
+    for a, b in (("tk", "err"), ("vctrl_t", "vctrl_v")):
+        if trace[a].ndim != 1 or len(trace[a]) == 0 or len(trace[a]) != len(trace[b]):
+            raise measure.MeasureError(f"{path}: {a} and {b} empty or of unequal length")
+        if not (np.all(np.isfinite(trace[a])) and np.all(np.isfinite(trace[b]))):
+            raise measure.MeasureError(f"{path}: {a} or {b} not finite")
+        if np.any(np.diff(trace[a]) < 0):
+            raise measure.MeasureError(f"{path}: {a} goes backwards")
+    return corner, trace
+
+
+def plot_lock(trace, png, corner, run=None):
+    """The lock transient: the error at the mux inputs per comparison and vctrl; run names the run in the title."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -611,9 +644,13 @@ def plot_lock(trace, png, corner):
     ax[1].set_ylabel("vctrl (V)")
     ax[1].set_xlabel("time (ns)")
     ax[1].grid(True)
-    ax[0].set_title(f"MDLL lock at N = 8, {corner}: benches/run.py loop (transistors)")
+    title = f"MDLL lock at N = 8, {corner}: benches/run.py loop (transistors)"
+    if run:
+        import textwrap
+        title += "\n" + "\n".join(textwrap.wrap(f"run: {run}", 90))
+    ax[0].set_title(title, fontsize=8 if run else None)
     fig.tight_layout()
-    fig.savefig(png, dpi=80)
+    fig.savefig(png, dpi=80, metadata={"Source": run or f"benches/run.py loop, {corner}"})
 
 
 def code_curve(f_codes):
@@ -831,6 +868,8 @@ def loop(args):
                      f"{SETTLE_TOL_PS} ps of the settled error")
     for line in notes:
         print(f"note: {line}")
+    if trace is not None:
+        write_trace(trace, folder / TRACE_FILE, corner)
     if args.plot and trace is not None:
         plot_lock(trace, args.plot, corner)
     if fails:

@@ -10,7 +10,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # commit b32b5c6 a third of the cores (three) kept the machine's load near 3.5 of 8 for most of its 64 minutes.
 SIGNOFF_JOBS ?= $(shell n=$$(nproc); j=$$(( (n + 1) / 2 )); [ $$j -ge 1 ] || j=1; echo $$j)
 
-.PHONY: help venv tables layout layout-png extracted loop model logic flow pfd pytest signoff test lock clean
+.PHONY: help venv tables layout layout-png extracted loop model logic flow pfd pytest signoff test lock clean plots \
+        datasheet
 
 help:
 	@echo "make loop     the whole transistor loop at tt on the embedded defaults (figures, build/run/loop_tt/lock.png)"
@@ -22,6 +23,8 @@ help:
 	@echo "make tables   gm/ID and delay tables of the kit's devices (build/tables)"
 	@echo "make layout   the drawn cells from layout/*.tcl in Magic (build/layout/CELL.gds)"
 	@echo "make layout-png  a PNG of each drawn cell (docs/plots/layout_CELL.png)"
+	@echo "make plots RUN=build/signoff LABEL='...'  the datasheet's plots from a sign-off run's folders"
+	@echo "make datasheet RUN=build/signoff LABEL='...'  those plots, then docs/datasheet.md's figures"
 	@echo "make extracted   the drawn cells' extracted netlists (build/extracted/CELL.spice), which every bench run"
 	@echo "                 outside sign-off simulates (benches/spice.py)"
 
@@ -115,6 +118,24 @@ signoff: venv layout extracted
 	exit $$rc
 
 test: pytest signoff
+
+# The datasheet's plots and figures from one sign-off run's folders: RUN holds a folder a configuration (mdll,
+# ringcells) as `make test` leaves them; LABEL names the run in every plot's title, in each PNG's Source text and in
+# every line of the datasheet (e.g. LABEL="clean-clone CI of 1a2b3c4"). A missing or garbled input fails the target.
+# The drawn cells' PNGs are drawn from build/layout (the GDS that the run signed off, `make layout`).
+RUN   ?= build/signoff
+LABEL ?= sign-off run $(RUN)
+plots: venv layout
+	$(PY) docs/plot_bands.py docs/plots/ring_bands.png $(RUN)/mdll "$(LABEL), mdll, benches ring and model"
+	$(PY) docs/plot_lock.py docs/plots/lock_tt.png $(RUN)/mdll tt "$(LABEL), mdll, bench loop at tt"
+	$(PY) model/plot_phase_noise.py $(RUN)/mdll/spec/model/tt/noise.json docs/plots/phase_noise_tt.png \
+	  "$(LABEL), mdll, bench model at tt"
+	@for g in $(LAYOUTS); do c=$$(basename $$g .gds); \
+	  $${PYTHON_EXE:-python3} layout/png.py $$g docs/plots/layout_$$c.png \
+	    "$(LABEL): $$g from layout/$$c.tcl" || exit 1; done
+
+datasheet: plots
+	$(PY) docs/datasheet.py "$(LABEL)" $(RUN)
 
 lock:
 	signoff lock

@@ -1068,7 +1068,7 @@ def write_cal_points(path, corner, f_cal, chosen):
     """The transistor ring's frequency at the calibration's codes (vctrl at vmid) of each band the walk measured, and
     the band and code chosen for each N, as JSON for the tuning curves (docs/plot_bands.py)."""
     data = dict(corner=corner, codes=list(calibration.CODES),
-                f_mhz={str(b): [f / 1e6 for f in fs] for b, fs in sorted(f_cal.items())},
+                f_mhz={str(b): [float(f) / 1e6 for f in fs] for b, fs in sorted(f_cal.items())},
                 chosen={str(n): [int(x) for x in bc] for n, bc in chosen.items() if bc is not None})
     Path(path).write_text(json.dumps(data))
 

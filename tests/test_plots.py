@@ -180,3 +180,21 @@ def test_cal_points_writer(tmp_path):
     cal, chosen = plot_bands.read_cal(f.read_text())
     assert cal == {4: {16: 450.0, 48: 500.0, 80: 550.0, 112: 600.0}, 5: {16: 550.0, 48: 600.0, 80: 650.0, 112: 700.0}}
     assert chosen == {6: (4, 100), 7: (5, 30), 8: (5, 110)}
+
+
+def test_trace_of_an_analysed_run(tmp_path):
+    """The trace that benches/run.py's analysis returns (a synthetic run of known answer, tests/cases/loop_good.edges)
+    written and read back as the loop bench writes it into its run folder, then drawn."""
+    import make_cases as mc
+    from conftest import load_edges
+    figs, fails, trace = loop_bench.analyse_edges(load_edges("loop_good.edges"), mc.LOOP_T_EDGE1, n=mc.N,
+                                                  step_at=mc.LOOP_STEP_AT, icp_a=(mc.LOOP_ICP, mc.LOOP_ICP), vdd=1.8)
+    assert not fails
+    folder = tmp_path / "mdll" / "spec" / "loop" / "tt"
+    folder.mkdir(parents=True)
+    loop_bench.write_trace(trace, folder / loop_bench.TRACE_FILE, "tt")
+    got = plot_lock.trace_of(tmp_path / "mdll", "tt")
+    for k in loop_bench.TRACE_KEYS:
+        assert np.allclose(got[k], trace[k], rtol=0, atol=0)
+    plot_lock.main([str(tmp_path / "lock.png"), str(tmp_path / "mdll"), "tt", "synthetic run"])
+    assert datasheet.png_source(tmp_path / "lock.png") == "synthetic run"

@@ -730,7 +730,9 @@ def bench(corner, folder, noise_out=None, short=False):
     folder = Path(folder)
     c = Corner(corner, folder)
     vdd = c.vdd
-    pool = Pool(3)                     # the detector's three sessions at once (the bench's longest stage)
+    # the detector's three sessions at once (the bench's longest stage); MODEL_JOBS in the environment sets fewer for
+    # a design run beside other work (no job waits on another, so any number from one up finishes)
+    pool = Pool(max(1, int(os.environ.get("MODEL_JOBS", "3"))))
     out, void, got = {}, {}, {}
 
     def take(term, fut):

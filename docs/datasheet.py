@@ -197,7 +197,8 @@ def section(label, run_root, configs, docs=HERE):
            "spec/table.md, spec/values.csv, spec/model/CORNER/command.log); do not edit by hand. Corners: tt 1.8 V "
            "27 C, ss 1.71 V 105 C, ff 1.89 V -40 C. Sign-off's status words are its own: in the loop's configuration "
            "(kind models) it calls every transistor figure \"on the schematic\", though injmux and dcell are simulated "
-           "extracted there; the column From says what each figure comes from. Only SIGNOFF PASS is signed off.", ""]
+           "extracted there; the column From says what each figure comes from. A corner marked - was not simulated (the row "
+           "names fewer corners, or its bench printed no figure there). Only SIGNOFF PASS is signed off.", ""]
     figs = {}
     for config in configs:
         name = Path(config).stem

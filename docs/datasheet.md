@@ -36,7 +36,7 @@ Conditions: VDD 1.8 V +-5 % (1.71 to 1.89 V), -40 to 105 C. Corners of every fig
 
 ## Pins of the analog core (mdll_core)
 
-Digital pins are 1.8 V CMOS (VSS to VDD); every input comes from the logic, and the analog core has no pull on any.
+Digital pins are 1.8 V CMOS (VSS to VDD); every input but refin comes from the logic (mdll_ctrl).
 
 | Pin | Direction | Level | What |
 |---|---|---|---|

@@ -92,18 +92,21 @@ def spec_rows(config):
 
 
 def verdict(folder):
-    """Sign-off's verdict from the run's report.json."""
+    """Sign-off's verdict from the run's report.json: (verdict, configuration's name, [(check, status)], [checks not
+    run])."""
     f = Path(folder) / "report.json"
     if not f.is_file():
         raise DatasheetError(f"{f} is missing: not a sign-off run's folder")
     try:
         rep = json.loads(f.read_text())
         v = rep["verdict"]
-    except (ValueError, KeyError, TypeError) as e:
+        checks = [(str(k), str(c["status"])) for k, c in rep["checks"].items()]
+        not_run = [str(k) for k in rep.get("not_run", [])]
+    except (ValueError, KeyError, TypeError, AttributeError) as e:
         raise DatasheetError(f"{f}: unreadable ({type(e).__name__}: {e})") from e
     if not isinstance(v, str) or not v:
         raise DatasheetError(f"{f}: no verdict")
-    return v, rep.get("name")
+    return v, rep.get("name"), checks, not_run
 
 
 def rows_of(folder, config):
@@ -205,10 +208,12 @@ def section(label, run_root, configs, docs=HERE):
         folder = run_root / name
         if not folder.is_dir():
             raise DatasheetError(f"{folder} is missing: no run of {config}")
-        v, rep_name = verdict(folder)
+        v, rep_name, checks, not_run = verdict(folder)
         if rep_name is not None and rep_name != name:
             raise DatasheetError(f"{folder}/report.json is the run of {rep_name}, not of {name}")
-        out.append(f"**{name}** ({config}): sign-off's verdict in that run: SIGNOFF {v}.")
+        out.append(f"**{name}** ({config}): sign-off's verdict in that run: SIGNOFF {v}; its checks: "
+                   + (", ".join(f"{k} {st}" for k, st in checks) or "none")
+                   + (f"; not run: {', '.join(not_run)}" if not_run else "") + ".")
         out.append("")
         out.append("| Row | Limit | tt | ss | ff | From | Status | Run |")
         out.append("|---|---|---|---|---|---|---|---|")

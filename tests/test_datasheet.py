@@ -71,7 +71,8 @@ def test_known_lines(site):
     assert jit[5].endswith("(estimate)") and jit[5].startswith("model")
     assert line_of(text, "mux_skew")[5].startswith("extracted layout: injmux")
     assert line_of(text, "stage_delay")[7] == "CI of test, ringcells"
-    assert text.count("sign-off's verdict in that run: SIGNOFF OPEN") == 2
+    assert "sign-off's verdict in that run: SIGNOFF OPEN; its checks: lock pass, spec open, faults pass." in text
+    assert "sign-off's verdict in that run: SIGNOFF OPEN; its checks: drc pass, lvs pass, spec pass." in text
     # the preset error and the per-N lines, from the model bench's logs
     assert "190.5 / 191.5 / 192.5 % at tt / ss / ff, limit 2 %" in text
     assert "tt -0.1 / +0 / +0.1; ss -0.09 / +0.01 / +0.11; ff -0.08 / +0.02 / +0.12 %" in text
@@ -102,6 +103,12 @@ def test_garbled_report(site, capsys):
     run, sheet = site
     (run / "mdll" / "report.json").write_text('{"name": "mdll", "verd')
     expect_refusal(run, sheet, capsys, "unreadable")
+
+
+def test_report_without_checks(site, capsys):
+    run, sheet = site
+    (run / "mdll" / "report.json").write_text('{"name": "mdll", "verdict": "OPEN"}')
+    expect_refusal(run, sheet, capsys, "unreadable (KeyError")
 
 
 def test_report_of_another_configuration(site, capsys):

@@ -16,7 +16,9 @@ $SIGNOFF_HEADER and $SIGNOFF_NETLIST inside `signoff run`, else from benches/spi
   det       benches/detector.sp (benches/detector.py, the detector bench) at the band and code of each N, on pick's
             forced points: the capacitance at vctrl (AC), the tuning chain's step response (the ring free, vctrl
             stepped), and with injection and the loop on, vctrl forced at two levels, the PFD's charge per unit of
-            error (G), the mux's pull on the reference (kappa) and the charge's landing time
+            error (G), the mux's pull on the reference (kappa) and the charge's landing time; at N = 8 (CURVE_N) its
+            run 3 too, the detector's curve over the errors the closed loop visits (-110 to +220 ps, RR-3), printed
+            as det8_curve_g_lo, _mid, _hi (G over each span) and `note:` lines, not passed to the model
   isf       benches/model_isf.sp: the ring alone at N = 8's band and vc, charge kicks into fb_p (its ISF)
   ringn     benches/model_dcell_noise.sp: the noise current into fb_p at 16 bias points of the ISF run's cycle
   chain     benches/model_chain_noise.sp: bias + dac + vi noise referred to vctrl at the N = 8 code
@@ -70,6 +72,9 @@ ROOT = spice.ROOT
 FREF = 100e6
 TREF = 1.0 / FREF
 DV_GAIN = 0.05                 # the ring's gain from vctrl = VDD/2 -+ 50 mV
+CURVE_N = 8                    # the detector's session at this N's code runs run 3 too (the detector's curve over
+                               # the loop's errors, RR-3: printed, not the model's); it ran beside the loop bench's
+                               # closed loop at the start codes before (CI time: dr9-ci-time)
 STEP_S = 100e-12               # the reference phase step of the bandwidth run
 STEP_AT = 40                   # its cycle; the run starts at the settled error
 STEP_CYCLES = 100
@@ -675,6 +680,8 @@ def bandwidth(corner, folder):
     figs, void = bench(corner, folder, short=True)
     for k, v in figs.items():
         print(f"{k} = {v:.6g}")
+    for line in notes:
+        print(f"note: {line}")
     for term, why in void.items():
         print(f"void: {term}: {why}")
         print(f"void: {term}: {why}", file=sys.stderr)
@@ -705,7 +712,8 @@ def main(argv=None):
         folder = Path(os.environ.get("SIGNOFF_DIR", args.dir or ROOT / "build" / "run" / f"model_bw_{corner}"))
         return bandwidth(corner, folder)
     folder = Path(os.environ.get("SIGNOFF_DIR", args.dir or ROOT / "build" / "run" / f"model_{corner}"))
-    figs, void = bench(corner, folder, args.noise_out or folder / "noise.json")
+    notes = []
+    figs, void = bench(corner, folder, args.noise_out or folder / "noise.json", notes=notes)
     print("estimates: rj_ps (the model's jitter from the ring's ISF and .noise of the blocks, a stated reference "
           "oscillator) and coldstart_us (the logic's sequence read from rtl/mdll_ctrl.sv, FIT not counted)")
     for k, v in figs.items():
@@ -722,10 +730,10 @@ def main(argv=None):
     return 1 if void else 0
 
 
-def bench(corner, folder, noise_out=None, short=False):
+def bench(corner, folder, noise_out=None, short=False, notes=None):
     """The blocks measured at the corner, up to three runs at once, and the model's figures from them. Returns
     (figures, {term: why it failed}). short: only what the bandwidth row rests on (ROWS["bw_mhz"]) and the
-    bandwidth (and preset error) from it."""
+    bandwidth (and preset error) from it. notes: a list that lines to print as `note:` are added to."""
     t_begin = time.time()
     folder = Path(folder)
     c = Corner(corner, folder)
@@ -776,7 +784,7 @@ def bench(corner, folder, noise_out=None, short=False):
         if pick is not None:
             # the detector bench at the code of each N (the forced points from pick), ahead of the noise runs
             for n in mdll.NS:
-                futs[f"det{n}"] = pool.submit(0, block_det, c, chosen, pick, n)
+                futs[f"det{n}"] = pool.submit(0, block_det, c, chosen, pick, n, curve=n == CURVE_N and not short)
             if not short:
                 isf = take("isf", pool.submit(0, isf_run, c, chosen[8], pick))
         if isf is not None:
@@ -798,6 +806,15 @@ def bench(corner, folder, noise_out=None, short=False):
     for term, figs in got.items():
         if term not in ("cal",):
             out.update({k: v for k, v in figs.items() if isinstance(v, (int, float)) and not k.startswith("_")})
+    if got.get(f"det{CURVE_N}", {}).get("_curve_failed"):
+        void["det_curve"] = got[f"det{CURVE_N}"]["_curve_failed"]
+    d_curve = got.get(f"det{CURVE_N}", {}).get("_det", {})
+    if "curve" in d_curve and "cp" in got:             # the detector's curve (RR-3): printed, not the model's
+        out.update({k.replace("det_", f"det{CURVE_N}_"): v
+                    for k, v in detector.curve_gains(d_curve["curve"], 0.5 * sum(got["cp"]["_icp_a"])).items()})
+        if notes is not None:
+            notes.append(f"detector curve at N = {CURVE_N} (error ps: charge fC, injected period ps): " + ", ".join(
+                f"{e * 1e12:+.1f}: {q * 1e15:+.2f}, {pi * 1e12:.1f}" for e, q, _, pi in zip(*d_curve["curve"])))
     try:
         out.update(model_figures(got, vdd, corner, noise_out, void, short))
     except (ValueError, RuntimeError, ZeroDivisionError) as e:
@@ -848,16 +865,27 @@ def block_chain(c, band, code):
     return out
 
 
-def block_det(c, chosen, pick, n):
+def block_det(c, chosen, pick, n, curve=False):
     """The detector bench (benches/detector.py) at the band and code of N, on the ring's forced points of pick: the
     PFD's charge per unit of error, the mux's pull, the charge's landing time, the chain's step response and the
-    capacitance at vctrl, as the loop bench's step_match model takes them (RR-3)."""
+    capacitance at vctrl, as the loop bench's step_match model takes them (RR-3); with curve, its run 3 too (the
+    detector's curve, in the same session after the ring's curve session: det's "curve"). No row rests on the
+    curve: when its ring session or the session with run 3 fails, the session runs again without it (the terms that
+    the model takes) and _curve_failed says why (the bench voids the term det_curve: a failed simulation still makes
+    it exit non-zero, and the rows keep their figures)."""
     b, code = chosen[n]
-    det = detector.measure_detector(c, b, code, n, points=pick["_points"][n], name=f"det{n}")
+    failed = None
+    try:
+        det = detector.measure_detector(c, b, code, n, points=pick["_points"][n], name=f"det{n}", curve=curve)
+    except spice.SimError as e:
+        if not curve:
+            raise
+        failed = f"the detector's curve at N = {n}: {e} (the session ran again without run 3: det{n}_nocurve)"
+        det = detector.measure_detector(c, b, code, n, points=pick["_points"][n], name=f"det{n}_nocurve")
     return {f"det{n}_i_eff_ua": det["i_eff_a"] * 1e6, f"det{n}_ref_kick": det["ref_kick"],
             f"det{n}_t_charge_ns": det["t_charge_s"] * 1e9, f"det{n}_chain_delay_ns": det["chain_delay_ns"],
             f"det{n}_c_loop_pf": det["c_loop_f"] * 1e12, f"det{n}_e_a_ps": det["e_a_ps"],
-            f"det{n}_e_b_ps": det["e_b_ps"], "_det": det}
+            f"det{n}_e_b_ps": det["e_b_ps"], "_det": det, "_curve_failed": failed}
 
 
 def block_wake(c, band, code):

@@ -11,13 +11,16 @@ that window the slower, up to 233 ps). It then runs the whole transistor loop
 (mdll_core, reference from a 50 ohm source with 0.3 ns edges and 1 pF of pad) from that start over 46 reference
 cycles, with a reference step of 110 ps the other way at edge 14 and the settled window on the last 20 cycles
 (edges 25 to 45), while two more workers measure the loop inputs that only the analysis and the model need: the
-pump's current up and down against vctrl (cp_mismatch.sp), the PFD's reset overlap and offset (loop_pfd.sp), the
-start codes' frequency at vmid (the start check's own point) and gain (1/f) df/dvctrl, then the detector block
-bench at those codes (benches/detector.py: the PFD's gain, the mux's pull on the reference, the charge's landing
-time, the chain's step response and the capacitance at vctrl, with vctrl forced). It prints its figures as
-`name = value`, then `note:` lines (the minutes of each part among them), then a `FAIL:` line for each failed
-condition (design review of the first loop, LR-5 and LR-7): a first error under +100 ps or a step error under
-100 ps the other way, a loop that does not settle after either, the pump's net charge a cycle off zero, vctrl
+pump's current up and down against vctrl (cp_mismatch.sp), the PFD's reset overlap and offset (loop_pfd.sp), both
+from the bench's start beside the band pick, the start codes' frequency at vmid (the start check's own point) and
+gain (1/f) df/dvctrl, then the detector block bench at those codes (benches/detector.py, its runs 1 and 2: the
+PFD's gain, the mux's pull on the reference, the charge's landing time, the chain's step response and the
+capacitance at vctrl, with vctrl forced; its run 3, the curve over the loop's errors, is the model bench's). It
+says on stderr what it starts, what each part is expected to take (an estimate from the design runs, EST_MIN) and
+the closed loop's simulated time every 5 reference cycles (from ngspice's log); stdout, which sign-off reads,
+holds its figures as `name = value`, then `note:` lines (the minutes of each part among them), then a `FAIL:` line
+for each failed condition (design review of the first loop, LR-5 and LR-7): a first error under +100 ps or a step
+error under 100 ps the other way, a loop that does not settle after either, the pump's net charge a cycle off zero, vctrl
 outside the pump's compliance range (0.5 to 1.3 V) at any time, a false operating point at the start or at any
 free-running point. A failed run does not print lock_ns and exits 1. Settled error, static phase error, spur,
 count and power come from the settled window; a lock after the step that comes after the window's first edge
@@ -35,6 +38,7 @@ import math
 import os
 import re
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -49,12 +53,14 @@ import measure  # noqa: E402
 import spice  # noqa: E402
 
 CAL_FIRST_BANDS = {            # bands measured at once first (one session each), by corner: the pair whose lines
-    "tt": (4, 5),              # reach 800 MHz on opposite sides of code 64, so that the walk stops on them (N = 8 at
-    "ff": (3, 4),              # band 5 code 60 at tt and band 4 code 61 at ff, design runs build/run/L/after_tt and
-    "ss": (5, 6),              # after_ff; band 6 code 52 at ss, clean-clone CI run of commit 8d616b3). Any bands
-}                              # give the same pick, a nearer pair in fewer sessions: bands 2, 3, 4 at every corner
-                               # took one session more at ff, two more at tt (band 5 alone after them) and
-                               # three more at ss
+    "tt": (5, 6),              # reach 800 MHz on opposite sides of code 64, so that the walk stops on them. On the
+    "ff": (4, 5),              # DAC's span of 1.60 (RR-2) 800 MHz lies at band 6 code 52 at tt and band 7 code 57 at
+    "ss": (6, 7),              # ss (the loop bench's design runs build/run/rr1/loop_tt, loop_ss: bands 4, 5, 6 and
+}                              # 5, 6, 7 counted, a session more than the pair), band 5 code 57 at ff (design run
+                               # build/run/ci_ff_before: bands 3, 4, 5 counted). Any bands give the same pick, a
+                               # nearer pair in fewer sessions: the pair of the span of 1.80 (4, 5 / 5, 6 / 3, 4 at
+                               # tt / ss / ff) took one session more at each corner on the span of 1.60 (band pick
+                               # 7.1 of the loop bench's 23.7 minutes at ff in the last CI run)
 CAL_FIRST_DEFAULT = (2, 3, 4)  # a corner not in the table
 CAL_F_BAND = 4                 # the first point of a band's session is sized from 600 MHz at band 4, 15 % less a band
                                # below it (as before the table, so that each band's session is the same deck)
@@ -132,7 +138,7 @@ class LoopBench(Bench):
                 for b in bands}
         return {b: job.result() for b, job in jobs.items()}           # a failed session raises its SimError here
 
-    def pick_band(self, pool, n=N_LOOP):
+    def pick_band(self, pool, n=N_LOOP, say=None):
         """The band and code that the calibration's algorithm (model/calibration.py, the RTL's arithmetic) picks for
         N on this corner's transistor ring, from the sampler counts (count_of) of the four sample codes of each band
         measured.
@@ -141,10 +147,15 @@ class LoopBench(Bench):
         time beyond the measured ones towards the target, until two neighbouring bands' lines reach the target on
         opposite sides of code 64 (side_of_mid), or band 0 or 7 is reached. With frequency rising with band at each
         code (the ring bench's band_overlap row), the band whose line reaches the target nearest code 64 is one of
-        that pair, so the algorithm on the measured bands picks what it would pick on all eight. Returns (band, code),
-        {band: frequencies at CAL_CODES in MHz}, {band: counts}."""
+        that pair, so the algorithm on the measured bands picks what it would pick on all eight. say: progress
+        (Progress). Returns (band, code), {band: frequencies at CAL_CODES in MHz}, {band: counts}."""
+        say = say or quiet
         cal = import_model("calibration")
-        f_meas = self.band_sessions(first_bands(getattr(self, "corner", None)), pool)
+        corner = getattr(self, "corner", None)
+        first = first_bands(corner)
+        say(f"band pick: bands {', '.join(map(str, first))} free-running at codes "
+            f"{', '.join(map(str, CAL_CODES))}, one ngspice session a band at once ({est(corner, 'pick')})")
+        f_meas = self.band_sessions(first, pool)
         counts = {}
         while True:
             counts = {b: tuple(cal.count_of(f * 1e6, FREF) for f in fs) for b, fs in f_meas.items()}
@@ -154,6 +165,7 @@ class LoopBench(Bench):
             nxt = max(side) + 1 if all(s > 0 for s in side.values()) else min(side) - 1
             if not 0 <= nxt <= 7 or nxt in side:
                 break
+            say(f"band pick: no pair of bands around code 64 yet; band {nxt} next (one session)")
             f_meas.update(self.band_sessions([nxt], pool))
         pick = cal.calibrate(counts)[n]
         if pick is None:
@@ -667,20 +679,135 @@ def timed(fn, *a, **kw):
     return fn(*a, **kw), (time.monotonic() - t0) / 60
 
 
-def start_and_detector(b, band, code):
+# --- progress on stderr (make loop's user; sign-off reads the figures from stdout, which these lines never reach) ---
+
+# Estimate: minutes of each part on this machine at a load of about 3 of 8 cores, from the design runs named (the
+# bench's own note of minutes); at a load of 7 to 9 of 8 (the CI run's spec stage) each part took about 1.6 times as
+# long (the loop bench at ff in the last CI run against design run build/run/ci_ff_before).
+EST_MIN = {
+    "tt": dict(pick=1.6, check=0.7, loop=9.0, run="build/run/ci_tt_after"),
+    "ff": dict(pick=1.8, check=0.7, loop=10.0, run="build/run/ci_ff_after"),
+    "ss": dict(pick=1.6, check=0.7, loop=9.0, run="build/run/ci_tt_after (tt's; ss not run on these changes)"),
+}
+PROGRESS_CYCLES = 5            # the closed loop's simulated time is printed every 5 reference cycles
+WATCH_POLL_S = 5.0             # how often the closed loop's log is read for it: a polling interval, not a limit
+LOG_TAIL = 4096                # the log's last bytes read at each poll (ngspice's progress lines are about 35 bytes)
+_REF_VALUE = re.compile(r"Reference value\s*:\s*(\S+?)[\r\n]")
+_SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+
+
+class Progress:
+    """Progress lines on stderr, each with the minutes since the bench started: what starts, what it is expected
+    to take (marked as an estimate), what ended. Thread-safe: the side jobs' callbacks and the closed loop's watch
+    call it."""
+
+    def __init__(self, corner, stream=None):
+        self.corner, self.stream, self.t0 = corner, stream, time.monotonic()
+        self._lock = threading.Lock()
+
+    def __call__(self, msg):
+        with self._lock:
+            print(f"loop bench {self.corner} [{(time.monotonic() - self.t0) / 60:5.1f} min] {msg}",
+                  file=self.stream or sys.stderr, flush=True)
+
+
+def quiet(msg):
+    """No progress (the tests' and other callers' default)."""
+
+
+def est(corner, part):
+    """The estimated minutes of a part of the bench at this corner (EST_MIN), as words for a progress line."""
+    e = EST_MIN.get(corner, EST_MIN["tt"])
+    return f"about {e[part]:.1f} min at a light load, estimate from design run {e['run']}"
+
+
+def spice_number(word):
+    """A SPICE number (1e-9, 455n, 4.55e-07, 2meg): float, or None when it is not one."""
+    m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*", word.strip().lower())
+    if not m:
+        return None
+    v = float(m.group(1)) * _SPICE_SCALE.get(m.group(2), 1.0)
+    return v if math.isfinite(v) else None
+
+
+def tran_stop_s(deck):
+    """The stop time of the deck's .tran line (.tran TSTEP TSTOP ...), in s; None when there is no .tran line or its
+    stop time can't be read."""
+    for line in deck.splitlines():
+        tok = line.split()
+        if tok and tok[0].lower() == ".tran":
+            t = spice_number(tok[2]) if len(tok) > 2 else None
+            return t if t is not None and t > 0 else None
+    return None
+
+
+def sim_time_s(log_text):
+    """The simulated time that a running ngspice batch run last reported in its log ('Reference value : 1.2e-08',
+    each ended by a carriage return or a newline): the last such value that reads as a finite time >= 0, else None
+    (a run still at its operating point, or a garbled or cut line)."""
+    for m in reversed(list(_REF_VALUE.finditer(log_text))):
+        v = spice_number(m.group(1))
+        if v is not None and v >= 0:
+            return v
+    return None
+
+
+def read_tail(path, since, size=LOG_TAIL):
+    """The last size bytes of a file written at or after since (time.time()), else '' (not yet written, or a
+    previous run's)."""
+    try:
+        st = path.stat()
+        if st.st_mtime < since:
+            return ""
+        with open(path, "rb") as fh:
+            fh.seek(max(0, st.st_size - size))
+            return fh.read().decode(errors="replace")
+    except OSError:
+        return ""
+
+
+def watch_loop(folder, since, done, say, cycles=CYCLES, every=PROGRESS_CYCLES, poll=WATCH_POLL_S):
+    """The closed loop's progress while it runs (until done is set): its simulated time read from ngspice's log
+    (folder/loop.log, sim_time_s) against the deck's stop time (folder/loop.sp, tran_stop_s), said every `every`
+    reference cycles of simulated time, with the time left at the pace so far (an estimate)."""
+    t_stop, shown, t_w = None, 0, time.monotonic()
+    while not done.wait(poll):
+        if t_stop is None:
+            deck = folder / "loop.sp"
+            t_stop = tran_stop_s(deck.read_text(errors="replace")) if read_tail(deck, since, 1) else None
+        t = sim_time_s(read_tail(folder / "loop.log", since))
+        if t is None or t_stop is None:
+            continue
+        k = int(t / TREF)                              # reference cycles of simulated time (10 ns each)
+        if k >= shown + every:
+            shown = k - k % every
+            mins = (time.monotonic() - t_w) / 60
+            left = mins * (t_stop - t) / t if t > 0 else math.nan
+            say(f"closed loop: {t * 1e9:.0f} of {t_stop * 1e9:.0f} ns simulated (about {min(k, cycles)} of "
+                f"{cycles} reference cycles) in {mins:.1f} min; about {left:.1f} min left at this pace (estimate)")
+
+
+def start_and_detector(b, band, code, say=quiet):
     """One worker beside the closed loop: the start codes' ring (Bench.start_point), then the detector block bench
-    at the same codes on its forced points (benches/detector.py: G, kappa, the charge's landing time, the chain's step
-    response, the capacitance at vctrl, with vctrl forced). Returns ((start figures, detector dict), minutes)."""
+    at the same codes on its forced points (benches/detector.py, runs 1 and 2: G, kappa, the charge's landing time,
+    the chain's step response, the capacitance at vctrl, with vctrl forced), what step_match's model takes. The
+    detector's run 3 (its curve over the loop's errors, RR-3), which fed printed figures only, runs in the model
+    bench's detector session at N = 8 (benches/model_bench.py). say: progress. Returns ((start figures, detector
+    dict), minutes)."""
+    say("beside the closed loop: the start codes' ring at vmid -+ 50 mV (one session)")
     sp, m_start = timed(b.start_point, band, code)
-    det, m_det = timed(detector.measure_detector, b, band, code, N_LOOP, points=sp["points"], curve=True)
+    say(f"beside the closed loop: the detector bench at band {band} code {code}, runs 1 and 2 (one session)")
+    det, m_det = timed(detector.measure_detector, b, band, code, N_LOOP, points=sp["points"])
     return (sp, det), {"start": m_start, "detector": m_det}
 
 
-def pump_and_pfd(b):
-    """One worker beside the closed loop: the pump's and the PFD's own decks (cp_mismatch.sp, loop_pfd.sp). Returns
-    (their figures, minutes)."""
+def pump_and_pfd(b, say=quiet):
+    """One worker from the bench's start (beside the band pick, the start check and the closed loop): the pump's and
+    the PFD's own decks (cp_mismatch.sp, loop_pfd.sp). say:
+    progress. Returns (their figures, minutes)."""
     figs, mins = {}, {}
     for deck, name in (("cp_mismatch.sp", "cp"), ("loop_pfd.sp", "pfd")):
+        say(f"the loop's inputs: benches/{deck}")
         res, mins[name] = timed(spice.run, b.block_deck(deck), b.folder / name, name)
         figs.update(res)
     return figs, mins
@@ -698,21 +825,25 @@ def straddle(tried):
     return None
 
 
-def find_start(b, pool, notes):
+def find_start(b, pool, notes, say=None):
     """The closed-loop run's start: the band and code for N = 8 by the calibration's algorithm (Bench.pick_band),
     then a code about FIRST_ERR_PS slow (choose_start on the sample codes' curve), checked on the ring at vmid
     (Bench.start_check); while its N T - Tref lies outside START_MIN_PS to START_MAX_PS the next code comes from the
     curve shifted by the first miss, then from the secant through the last two checked codes; where two neighbouring
     checked codes straddle the window, the slower is taken if under START_CEIL_PS (straddle). Returns
     ((preset band, code), (start band, code), f0 in MHz, N T - Tref in ps, minutes of the band pick and of the
-    check)."""
+    check). say: progress (Progress)."""
+    say = say or quiet
     t0 = time.monotonic()
-    (band, code800), f_meas, counts = b.pick_band(pool)
+    (band, code800), f_meas, counts = b.pick_band(pool, say=say)
+    say(f"band pick: band {band} code {code800} for N = {N_LOOP}, bands {', '.join(map(str, sorted(counts)))} "
+        f"measured ({(time.monotonic() - t0) / 60:.1f} min)")
     for bb in sorted(counts):
         notes.append(f"calibration band {bb}: counts {counts[bb]} at codes {CAL_CODES} "
                      f"({', '.join(f'{f:.1f}' for f in f_meas[bb])} MHz)")
     start = choose_start(band, code800, f_meas)
     if start is None:                                  # the start lies on the band below, not yet measured
+        say(f"start: band {band - 1} measured too (one session): the start lies below band {band}")
         f_meas.update(b.band_sessions([band - 1], pool))
         notes.append(f"start: band {band - 1} measured at codes {CAL_CODES} "
                      f"({', '.join(f'{f:.1f}' for f in f_meas[band - 1])} MHz)")
@@ -722,6 +853,8 @@ def find_start(b, pool, notes):
     f_want = N_LOOP / (TREF + FIRST_ERR_PS * 1e-12) / 1e6
     tried = []                                         # (code, MHz at vmid)
     for i in range(3):
+        say(f"start check {i + 1}: band {sband} code {scode} at vmid, one point "
+            f"({est(getattr(b, 'corner', None), 'check')})")
         f0 = b.start_check(sband, scode, i)
         pred = (N_LOOP / (f0 * 1e6) - TREF) * 1e12
         notes.append(f"start band {sband} code {scode}: {f0:.2f} MHz at vmid, N T - Tref {pred:.1f} ps")
@@ -756,21 +889,44 @@ def loop(args):
     b = LoopBench(corner, folder)
     out, notes, fails = {}, [], []
     t_start = time.monotonic()
-    # three ngspice processes at most, each of one thread: the band pick's sessions, then the closed loop on one
-    # worker while the others run the loop inputs that only the analysis and the model need
+    say = Progress(corner)
+    em = EST_MIN.get(corner, EST_MIN["tt"])
+    say(f"the whole transistor loop at N = {N_LOOP} in {folder}: band pick, start check, closed loop over {CYCLES} "
+        f"reference cycles beside its inputs; about {em['pick'] + em['check'] + em['loop']:.0f} min in all at a "
+        f"light load (estimate from design run {em['run']}; about 1.6 times that with the machine's cores all busy)")
+    # three ngspice processes at most, each of one thread: the pump's and the PFD's decks (which need no codes) on
+    # one worker from the start, beside the band pick's two sessions and then the start check (run here, the pool's
+    # other two workers idle); then the closed loop on one worker while another runs the start codes' ring and the
+    # detector bench, the loop inputs that only the analysis and the model need
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        (band, code800), (sband, scode), f0_check, pred, min_pick, min_check = find_start(b, pool, notes)
+        t_block = time.monotonic()
+        block_job = pool.submit(pump_and_pfd, b, say)
+        block_job.add_done_callback(lambda f: say(
+            f"the pump's and the PFD's decks {'failed' if f.exception() else 'done'} "
+            f"({(time.monotonic() - t_block) / 60:.1f} min)"))
+        (band, code800), (sband, scode), f0_check, pred, min_pick, min_check = find_start(b, pool, notes, say)
         out.update(preset_band=band, preset_code=code800, start_band=sband, start_code=scode,
                    start_f0_check_mhz=f0_check, start_err_pred_ps=pred)
-        t_loop = time.monotonic()
+        say(f"closed loop: band {sband} code {scode} ({pred:.1f} ps slow at vmid), {CYCLES} reference cycles with "
+            f"a {STEP_PS} ps step at edge {STEP_AT}, its simulated time every {PROGRESS_CYCLES} cycles "
+            f"({est(corner, 'loop')})")
+        t_loop, since, done = time.monotonic(), time.time() - 1, threading.Event()
         loop_job = pool.submit(b.loop_run, sband, scode)
-        ring_job = pool.submit(start_and_detector, b, sband, scode)
-        block_job = pool.submit(pump_and_pfd, b)
-        (sp, det), side_min = ring_job.result()        # a failed run raises its SimError here
-        blocks, more = block_job.result()
-        side_min.update(more)
-        dat, t_edge1, run_dir = loop_job.result()
+        ring_job = pool.submit(start_and_detector, b, sband, scode, say)
+        ring_job.add_done_callback(lambda f: say(
+            f"beside the closed loop: the start codes' ring and the detector bench "
+            f"{'failed' if f.exception() else 'done'} ({(time.monotonic() - t_loop) / 60:.1f} min)"))
+        watcher = threading.Thread(target=watch_loop, args=(folder / "loop", since, done, say), daemon=True)
+        watcher.start()
+        try:
+            (sp, det), side_min = ring_job.result()    # a failed run raises its SimError here
+            blocks, more = block_job.result()
+            side_min.update(more)
+            dat, t_edge1, run_dir = loop_job.result()
+        finally:
+            done.set()
         min_loop = (time.monotonic() - t_loop) / 60
+        say(f"closed loop: done ({min_loop:.1f} min); the analysis and the model's start and step follow")
     notes.append(f"minutes: band pick {min_pick:.1f}, start check {min_check:.1f}, closed loop {min_loop:.1f}; "
                  "beside it: " + ", ".join(f"{k} {v:.1f}" for k, v in side_min.items())
                  + f"; whole bench {(time.monotonic() - t_start) / 60:.1f}")
@@ -784,10 +940,6 @@ def loop(args):
                c_loop_pf=det["c_loop_f"] * 1e12, i_eff_ua=det["i_eff_a"] * 1e6, ref_kick=det["ref_kick"],
                t_charge_ns=det["t_charge_s"] * 1e9, chain_delay_ns=det["chain_delay_ns"],
                det_e_a_ps=det["e_a_ps"], det_e_b_ps=det["e_b_ps"], det_free_step_ps=det["free_step_ps"])
-    if "curve" in det:                                 # the detector's curve over the loop's errors (RR-3)
-        out.update(detector.curve_gains(det["curve"], 0.5 * (iup + idn)))
-        notes.append("detector curve (error ps: charge fC, injected period ps): " + ", ".join(
-            f"{e * 1e12:+.1f}: {q * 1e15:+.2f}, {pi * 1e12:.1f}" for e, q, _, pi in zip(*det["curve"])))
     op_figs, op_notes, op_fails = check_op(measure.read_op_raw(run_dir / "op.raw"), b.vdd)
     out.update(op_figs)
     notes += op_notes
@@ -833,6 +985,7 @@ def loop(args):
         print(f"note: {line}")
     if args.plot and trace is not None:
         plot_lock(trace, args.plot, corner)
+    say(f"done in {(time.monotonic() - t_start) / 60:.1f} min: {'failed' if fails else 'figures above'}")
     if fails:
         for line in fails:
             print(f"FAIL: {line}")

@@ -516,3 +516,37 @@ def test_walk_counts_after_s2():
         ka = [k for k, line in enumerate(lines) if line.startswith("meas tran ta ")][i]
         assert tr < k2 < ka
     assert any(line.startswith("print f_1 ") and "t_s2_1" in line for line in lines)
+
+
+def test_the_detector_curve_at_n8_falls_back_without_run_3(monkeypatch):
+    """The model bench's detector session at CURVE_N runs run 3 too; when that session fails, the session runs again
+    without it (the model's terms), and the failure is returned for the bench to void det_curve (exit non-zero)."""
+    import model_bench as mb
+    import spice
+    calls = []
+
+    def fake(c, band, code, n, points=None, name="detector", curve=False):
+        calls.append((name, curve))
+        if curve:
+            raise spice.SimError("run 3: Timestep too small")
+        return dict(i_eff_a=2e-4, ref_kick=0.01, t_charge_s=0.8e-9, chain_delay_ns=6.0, c_loop_f=1.9e-12,
+                    e_a_ps=-25.0, e_b_ps=-95.0)
+    monkeypatch.setattr(mb.detector, "measure_detector", fake)
+    chosen, pick = {8: (5, 57)}, {"_points": {8: ((0.9, 7.8e8), (1.0, 8.2e8))}}
+    out = mb.block_det(None, chosen, pick, 8, curve=True)
+    assert calls == [("det8", True), ("det8_nocurve", False)]
+    assert out["det8_i_eff_ua"] == pytest.approx(200.0) and "Timestep too small" in out["_curve_failed"]
+    calls.clear()
+    out = mb.block_det(None, chosen, pick, 8)
+    assert calls == [("det8", False)] and out["_curve_failed"] is None
+
+
+def test_a_failed_detector_session_without_the_curve_fails_its_term(monkeypatch):
+    import model_bench as mb
+    import spice
+
+    def fails(*a, **kw):
+        raise spice.SimError("det7: vmid off")
+    monkeypatch.setattr(mb.detector, "measure_detector", fails)
+    with pytest.raises(spice.SimError, match="vmid off"):
+        mb.block_det(None, {7: (5, 40)}, {"_points": {7: ((0.9, 7e8), (1.0, 7.4e8))}}, 7)

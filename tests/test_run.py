@@ -496,8 +496,8 @@ class FakeBands:
         self.bands.append(tuple(bands))
         return {b: [ring_f(b, c, self.shift) for c in run.CAL_CODES] for b in bands}
 
-    def pick_band(self, pool, n=run.N_LOOP):
-        return run.LoopBench.pick_band(self, pool, n)
+    def pick_band(self, pool, n=run.N_LOOP, say=None):
+        return run.LoopBench.pick_band(self, pool, n, say)
 
     def start_check(self, band, code, i):
         self.checks.append(code)
@@ -527,7 +527,7 @@ def test_the_band_pick_is_the_calibrations_on_all_eight_bands(shift, corner):
 
 
 def test_a_ring_slower_than_every_first_band_walks_up():
-    fake = FakeBands(-300.0)
+    fake = FakeBands(-430.0)                           # 800 MHz between bands 6 and 7 about code 64: above tt's pair
     fake.pick_band(None)
     assert fake.bands[1:] and all(len(b) == 1 and b[0] > max(run.first_bands("tt")) for b in fake.bands[1:])
 
@@ -689,3 +689,100 @@ def test_codes_that_straddle_the_window_take_the_slower():
     _, (band, code), f0, pred, _, _ = run.find_start(fake, None, notes)
     assert fake.checks == [fake.checks[0], fake.checks[0] + 1]
     assert code == fake.checks[0] and pred == pytest.approx(231.8) and any("straddle" in n for n in notes)
+
+
+# --- progress: the closed loop's simulated time from ngspice's log, the deck's stop time ----------------------------
+
+def test_spice_numbers_known_answers_and_garbage():
+    assert run.spice_number("4.55e-07") == pytest.approx(4.55e-7)
+    assert run.spice_number("455n") == pytest.approx(455e-9)
+    assert run.spice_number("455ns") == pytest.approx(455e-9)
+    assert run.spice_number("2meg") == pytest.approx(2e6)
+    assert run.spice_number("1m") == pytest.approx(1e-3)
+    assert run.spice_number(".5") == pytest.approx(0.5)
+    for bad in ("", "abc", "1.2.3", "e-9", "nan", "inf", "1e999", "--1", "{tstop}"):
+        assert run.spice_number(bad) is None, bad
+
+
+def test_tran_stop_of_a_deck():
+    deck = "title\n* .tran 1 2\nR1 a 0 1k\n.TRAN 2.5e-11 4.55e-07 0 2.5e-11\n.control\nrun\n.endc\n.end\n"
+    assert run.tran_stop_s(deck) == pytest.approx(4.55e-7)
+    assert run.tran_stop_s(".tran 1p 460n\n") == pytest.approx(460e-9)
+    for bad in ("title\n.end\n", ".tran 1p\n", ".tran 1p @TSTOP@ 0 1p\n", ".tran 1p -5n\n"):
+        assert run.tran_stop_s(bad) is None, bad
+
+
+def test_sim_time_from_ngspice_progress_lines():
+    log = ("Circuit: loop bench\nInitial Transient Solution\nvdd 1.8\n"
+           " Reference value :  0.00000e+00\r Reference value :  7.56079e-10\r Reference value :  1.12745e-08\r")
+    assert run.sim_time_s(log) == pytest.approx(1.12745e-8)
+    # a line still being written (no carriage return yet) is not read: the last whole one is
+    assert run.sim_time_s(log + " Reference value :  2.4") == pytest.approx(1.12745e-8)
+    # ended by a newline, as a cut log may be
+    assert run.sim_time_s(" Reference value :  3.5e-09\n") == pytest.approx(3.5e-9)
+    # garbled values are skipped back to the last good one; none at all is None
+    assert run.sim_time_s(log + " Reference value :  1.2x-08\r Reference value :  -1e-9\r") == \
+        pytest.approx(1.12745e-8)
+    for bad in ("", "Initial Transient Solution\n", " Reference value : \r", " Reference value :  abc\r",
+                "Reference value 1e-9\r"):
+        assert run.sim_time_s(bad) is None, bad
+
+
+def test_read_tail_skips_a_previous_runs_log(tmp_path):
+    log = tmp_path / "loop.log"
+    log.write_text("x" * 10000 + " Reference value :  1e-08\r")
+    since = log.stat().st_mtime
+    assert run.read_tail(log, since).endswith("1e-08\r") and len(run.read_tail(log, since)) == run.LOG_TAIL
+    assert run.read_tail(log, since + 10) == ""          # written before the run started: a previous run's
+    assert run.read_tail(tmp_path / "none.log", 0) == ""
+
+
+def test_the_loop_watch_says_the_simulated_time(tmp_path):
+    """watch_loop on a deck and a log that grows: a line every PROGRESS_CYCLES reference cycles of simulated time,
+    none before the run reports its time, and it stops when told."""
+    import threading
+    import time
+    (tmp_path / "loop.sp").write_text("t\n.tran 25p 455n 0 25p\n.end\n")
+    log = tmp_path / "loop.log"
+    log.write_text("Initial Transient Solution\n")
+    said, done = [], threading.Event()
+    th = threading.Thread(target=run.watch_loop, args=(tmp_path, 0, done, said.append), kwargs=dict(poll=0.01))
+    th.start()
+
+    def wait_for(count):                               # the watch's polls, by count (up to 10 s)
+        for _ in range(1000):
+            if len(said) >= count:
+                return
+            time.sleep(0.01)
+    time.sleep(0.1)
+    assert said == []
+    with open(log, "a") as fh:
+        fh.write(" Reference value :  3.0e-08\r Reference value :  5.3e-08\r")
+    wait_for(1)
+    with open(log, "a") as fh:
+        fh.write(" Reference value :  5.9e-08\r Reference value :  1.01e-07\r")
+    wait_for(2)
+    done.set()
+    th.join(2)
+    assert not th.is_alive()
+    assert len(said) == 2
+    assert said[0].startswith("closed loop: 53 of 455 ns simulated (about 5 of 46 reference cycles)")
+    assert said[1].startswith("closed loop: 101 of 455 ns simulated (about 10 of 46")
+    assert all("estimate" in line for line in said)
+
+
+def test_progress_goes_to_stderr_not_stdout(capsys):
+    """Sign-off reads the bench's figures from stdout: progress lines never reach it."""
+    say = run.Progress("ff")
+    say("band pick: bands 4, 5")
+    out, err = capsys.readouterr()
+    assert out == ""
+    assert err.startswith("loop bench ff [") and err.rstrip().endswith("band pick: bands 4, 5")
+
+
+def test_every_corner_has_estimates_and_a_first_pair():
+    for corner in ("tt", "ss", "ff"):
+        e = run.EST_MIN[corner]
+        assert all(e[k] > 0 for k in ("pick", "check", "loop")) and e["run"].startswith("build/run/")
+        lo, hi = run.first_bands(corner)
+        assert hi == lo + 1 and 0 <= lo < hi <= 7

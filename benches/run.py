@@ -681,13 +681,15 @@ def timed(fn, *a, **kw):
 
 # --- progress on stderr (make loop's user; sign-off reads the figures from stdout, which these lines never reach) ---
 
-# Estimate: minutes of each part on this machine at a load of about 3 of 8 cores, from the design runs named (the
-# bench's own note of minutes); at a load of 7 to 9 of 8 (the CI run's spec stage) each part took about 1.6 times as
-# long (the loop bench at ff in the last CI run against design run build/run/ci_ff_before).
+# Estimate: minutes of each part on this machine, from the design runs named (the bench's own note of minutes) at
+# the load they ran at (the load average of the machine's 8 cores). The loop bench at ff took 23.7 minutes in the
+# clean-clone CI run of commit 1f1c6e1 at a load of 7 to 9, 1.6 times the 15.0 of design run build/run/ci_ff_before at
+# a load of 2 to 6 (on the same circuits, with a second band-pick session and the detector's run 3).
 EST_MIN = {
-    "tt": dict(pick=1.6, check=0.7, loop=9.0, run="build/run/ci_tt_after"),
-    "ff": dict(pick=1.8, check=0.7, loop=10.0, run="build/run/ci_ff_after"),
-    "ss": dict(pick=1.6, check=0.7, loop=9.0, run="build/run/ci_tt_after (tt's; ss not run on these changes)"),
+    "tt": dict(pick=1.1, check=0.4, loop=7.3, run="build/run/ci_tt_after", load="7 to 8"),
+    "ff": dict(pick=4.0, check=0.7, loop=10.4, run="build/run/ci_ff_after", load="10 to 26"),
+    "ss": dict(pick=1.1, check=0.4, loop=7.3, run="build/run/ci_tt_after (tt's: ss not run on these changes)",
+               load="7 to 8"),
 }
 PROGRESS_CYCLES = 5            # the closed loop's simulated time is printed every 5 reference cycles
 WATCH_POLL_S = 5.0             # how often the closed loop's log is read for it: a polling interval, not a limit
@@ -718,7 +720,7 @@ def quiet(msg):
 def est(corner, part):
     """The estimated minutes of a part of the bench at this corner (EST_MIN), as words for a progress line."""
     e = EST_MIN.get(corner, EST_MIN["tt"])
-    return f"about {e[part]:.1f} min at a light load, estimate from design run {e['run']}"
+    return f"about {e[part]:.1f} min, estimate from design run {e['run']} at a load of {e['load']}"
 
 
 def spice_number(word):
@@ -892,8 +894,8 @@ def loop(args):
     say = Progress(corner)
     em = EST_MIN.get(corner, EST_MIN["tt"])
     say(f"the whole transistor loop at N = {N_LOOP} in {folder}: band pick, start check, closed loop over {CYCLES} "
-        f"reference cycles beside its inputs; about {em['pick'] + em['check'] + em['loop']:.0f} min in all at a "
-        f"light load (estimate from design run {em['run']}; about 1.6 times that with the machine's cores all busy)")
+        f"reference cycles beside its inputs; about {em['pick'] + em['check'] + em['loop']:.0f} min in all "
+        f"(estimate from design run {em['run']} at a load of {em['load']} of 8 cores; more on a busier machine)")
     # three ngspice processes at most, each of one thread: the pump's and the PFD's decks (which need no codes) on
     # one worker from the start, beside the band pick's two sessions and then the start check (run here, the pool's
     # other two workers idle); then the closed loop on one worker while another runs the start codes' ring and the

@@ -133,10 +133,12 @@ Python packages are in requirements.txt.
     make loop    # the main job: the whole transistor loop at tt, N = 8, on the embedded defaults
     make test    # the tests: pytest, then `signoff run` whole on each configuration in signoff/
 
-`make loop` makes a venv of the checkout with requirements.txt (build/venv), prints the loop's inputs and figures
-and writes the lock transient to build/run/loop_tt/lock.png: 5.9 minutes at tt at a load of 7 to 10 on 8 cores (a
-design run of the loop bench on the circuits before the pump's last change), 16.7 minutes at a low priority beside
-a CI run (design run build/run/P/loop_tt on commit 3ff5497, which drew docs/plots/lock_tt.png). `make model`,
+`make loop` makes a venv of the checkout with requirements.txt (build/venv), says on stderr what it runs as each
+part starts (the band pick's sessions, the start check, the closed loop and the block benches beside it) with its
+estimated minutes, and the closed loop's simulated time every 5 reference cycles, then prints the loop's inputs and
+figures and writes the lock transient to build/run/loop_tt/lock.png: 8.8 minutes at tt at a load of 7 to 8 on 8
+cores (design run build/run/ci_tt_after of the loop bench's time work), 16.7 minutes at a low priority beside a CI
+run before that work (design run build/run/P/loop_tt on commit 3ff5497, which drew docs/plots/lock_tt.png). `make model`,
 `make logic` and `make flow` run the model bench at tt, the logic bench and the logic's OpenROAD flow (flow/run.py); `make pfd` runs the PFD's bench at three corners (about
 30 minutes; not part of CI). `make test` runs the two configurations at once, each line of their output with the
 configuration's name in front (build/signoff/NAME.log holds each whole): the loop's with half the cores' bench

@@ -2326,3 +2326,25 @@ the corner, phases cut to T/4 and 0.4 T, eight enable timings), benches/outbuf_d
   the loop from the preset's worst start with no clkout pulse lost after clk_oe; the match bench at ss gave its
   figures (no seed lost a clkout pulse with the new first stage, where seeds 10, 12 and 13 had before); the flow.
 - Fix: not made in this landing; each stands in signoff/pending with its next step.
+
+## Task ci: the loop bench's time and the main job's progress
+- What failed: the loop bench at ff took 23.7 minutes in the clean-clone CI run of commit 1f1c6e1 (band pick 7.1,
+  start check 1.1, closed loop 15.5), over the project's 20 minutes a corner; `make loop` printed nothing for about
+  20 minutes until its figures.
+- Cause: the band pick's first pair of bands per corner was that of the DAC's span of 1.80 (4, 5 / 5, 6 / 3, 4 at
+  tt / ss / ff); on the span of 1.60 800 MHz lies a band higher at each corner, so every corner ran a second session
+  round (design run build/run/ci_ff_before at ff: bands 3, 4, then 5, preset band 5 code 57; build/run/rr1/loop_tt,
+  loop_ss). The detector's run 3, which fed printed figures only, ran beside the closed loop (the detector 8.4
+  minutes against 3.2 without it). The closed loop itself is 465 ns at 25 ps steps: the step count is set by TMAX
+  (60 ns of it: 2510 timepoints, 5.7 Newton iterations each, 26.7 s of the 82.5 in its two operating points, design
+  run build/run/ci_acct), about 10.5 minutes at ff and 15.5 under CI's load.
+- Fix: the pairs 5, 6 / 6, 7 / 4, 5 (one round); run 3 in the model bench's detector session at N = 8; the pump's
+  and the PFD's decks from the bench's start beside the band pick; the closed loop saving only its ten written
+  vectors (about 0.9 GB less memory, no faster). At ff 15.1 minutes at a load of 10 to 26 (build/run/ci_ff_after:
+  band pick 4.0, start check 0.7, closed loop 10.4) against 15.0 at a load of 2 to 6 before, every figure the same
+  to the printed digits (preset band 5 code 57, start band 5 code 49, lock_ns 89.9993, spe_ps 21.2497, spur_dbc
+  -34.272, step_err_pct 10.1297, clkout_min_phase_ps 577.481) but det_curve_g_lo / _mid, now the model bench's; at tt
+  8.8 minutes at a load of 7 to 8 (build/run/ci_tt_after). Progress goes to stderr (benches/run.py: Progress,
+  watch_loop). Not a fix: the direct Newton's iteration limit (itl1 = 1000: no convergence, 4671 iterations against
+  3771) and noopiter (the same op.raw, 100 iterations fewer, but op_homotopy could no longer show a direct
+  solution; build/run/ci_op_v0 to v2) were left out.

@@ -680,8 +680,6 @@ def bandwidth(corner, folder):
     figs, void = bench(corner, folder, short=True)
     for k, v in figs.items():
         print(f"{k} = {v:.6g}")
-    for line in notes:
-        print(f"note: {line}")
     for term, why in void.items():
         print(f"void: {term}: {why}")
         print(f"void: {term}: {why}", file=sys.stderr)
@@ -718,6 +716,8 @@ def main(argv=None):
           "oscillator) and coldstart_us (the logic's sequence read from rtl/mdll_ctrl.sv, FIT not counted)")
     for k, v in figs.items():
         print(f"{k} = {v:.6g}")
+    for line in notes:
+        print(f"note: {line}")
     for term, why in void.items():
         print(f"void: {term}: {why}")
         print(f"void: {term}: {why}", file=sys.stderr)

@@ -550,3 +550,22 @@ def test_a_failed_detector_session_without_the_curve_fails_its_term(monkeypatch)
     monkeypatch.setattr(mb.detector, "measure_detector", fails)
     with pytest.raises(spice.SimError, match="vmid off"):
         mb.block_det(None, {7: (5, 40)}, {"_points": {7: ((0.9, 7e8), (1.0, 7.4e8))}}, 7)
+
+
+@pytest.mark.parametrize("what", ["bench", "bandwidth"])
+def test_the_model_benchs_printing_of_notes_and_figures(what, monkeypatch, capsys, tmp_path):
+    """main prints the bench's figures, then its notes (the detector's curve) as `note:` lines; the bandwidth check
+    (the model fault's own test) prints its figures and verdict, with no notes."""
+    import model_bench as mb
+
+    def fake(corner, folder, noise_out=None, short=False, notes=None):
+        if notes is not None:
+            notes.append("detector curve at N = 8 (error ps: charge fC, injected period ps): -110.0: -9.00, 1190.0")
+        return {"bw6_mhz": 5.0, "bw7_mhz": 5.5, "bw8_mhz": 6.0, "bw_mhz": 6.0}, {}
+    monkeypatch.setattr(mb, "bench", fake)
+    rc = mb.main([what, "--corner", "tt", "--dir", str(tmp_path)])
+    out = capsys.readouterr().out.splitlines()
+    assert rc == 0 and "bw_mhz = 6" in out
+    notes = [line for line in out if line.startswith("note: ")]
+    assert notes == (["note: detector curve at N = 8 (error ps: charge fC, injected period ps): -110.0: -9.00, "
+                      "1190.0"] if what == "bench" else [])

@@ -688,8 +688,8 @@ def timed(fn, *a, **kw):
 EST_MIN = {
     "tt": dict(pick=1.1, check=0.4, loop=7.3, run="build/run/ci_tt_after", load="7 to 8"),
     "ff": dict(pick=4.0, check=0.7, loop=10.4, run="build/run/ci_ff_after", load="10 to 26"),
-    "ss": dict(pick=1.1, check=0.4, loop=7.3, run="build/run/ci_tt_after (tt's: ss not run on these changes)",
-               load="7 to 8"),
+    "ss": dict(pick=1.1, check=0.4, loop=6.6, run="build/signoff/mdll.sim.loop/spec/loop/ss (signoff sim)",
+               load="5 to 9"),
 }
 PROGRESS_CYCLES = 5            # the closed loop's simulated time is printed every 5 reference cycles
 WATCH_POLL_S = 5.0             # how often the closed loop's log is read for it: a polling interval, not a limit

@@ -783,6 +783,6 @@ def test_progress_goes_to_stderr_not_stdout(capsys):
 def test_every_corner_has_estimates_and_a_first_pair():
     for corner in ("tt", "ss", "ff"):
         e = run.EST_MIN[corner]
-        assert all(e[k] > 0 for k in ("pick", "check", "loop")) and e["run"].startswith("build/run/")
+        assert all(e[k] > 0 for k in ("pick", "check", "loop")) and e["run"].startswith("build/")
         lo, hi = run.first_bands(corner)
         assert hi == lo + 1 and 0 <= lo < hi <= 7

@@ -2344,7 +2344,10 @@ the corner, phases cut to T/4 and 0.4 T, eight enable timings), benches/outbuf_d
   band pick 4.0, start check 0.7, closed loop 10.4) against 15.0 at a load of 2 to 6 before, every figure the same
   to the printed digits (preset band 5 code 57, start band 5 code 49, lock_ns 89.9993, spe_ps 21.2497, spur_dbc
   -34.272, step_err_pct 10.1297, clkout_min_phase_ps 577.481) but det_curve_g_lo / _mid, now the model bench's; at tt
-  8.8 minutes at a load of 7 to 8 (build/run/ci_tt_after). Progress goes to stderr (benches/run.py: Progress,
+  8.8 minutes at a load of 7 to 8 (build/run/ci_tt_after), at ss 8.1 at a load of 5 to 9 (`signoff sim signoff/
+  mdll.toml loop --corner ss`, build/signoff/mdll.sim.loop: every row as in the clean-clone CI run of commit 1f1c6e1,
+  step_match 56.07 %, which stays pending). The model bench at ff with run 3: 12.8 minutes at a load of 5 to 9
+  (build/run/ci_model_ff; 15.3 in the clean-clone CI run of commit b32b5c6 without it). Progress goes to stderr (benches/run.py: Progress,
   watch_loop). Not a fix: the direct Newton's iteration limit (itl1 = 1000: no convergence, 4671 iterations against
   3771) and noopiter (the same op.raw, 100 iterations fewer, but op_homotopy could no longer show a direct
   solution; build/run/ci_op_v0 to v2) were left out.

@@ -2390,3 +2390,73 @@ the corner, phases cut to T/4 and 0.4 T, eight enable timings), benches/outbuf_d
   2.70 ps, relock 580 ns, preset error 0.73 %, cold start 87.6 us, the figures of before), standby (0.72 uA, op_ok 1)
   and outbuf (duty 50.03 %, 20 samples 48.67 to 51.56 %) at tt, build/signoff/mdll.sim.*; the other corners in the
   release's CI.
+
+# The PFD's supply against the plan's budget (pending row pfd-budget)
+
+## PFD supply: where the current goes, and the bench's figure against the loop's
+- Run: a short deck of one PFD with each part on its own supply (the receivers of ref and fb, the two up/dn flops,
+  the reset AOI21, the up and dn drivers, pd_wide's input inverters and copies, its request flops, its arbiters and
+  xor, the pec chain with flip-flop B, the static control), 21 ns, current averaged over 10 to 20 ns as
+  benches/pfd_overlap.sp does; about 7 s a run (design runs build/run/pfd/a0_tt, base_a_tt, fine_base_ff; the +-20,
+  +-30, +-100 ps, loop_en-low, standby and recovery instances added in base_a_tt: 400 s; the deck's generator and
+  the variants' netlists are build/run/pfd/gen.py, pfd_*.spice, not committed).
+- At pfd_overlap's sources (ref 100 MHz, fb 800 MHz, 125 ps ramps) the deck reads pfd_bench's figures (107.44 uA,
+  t_ov 0.2047 ns, corrections at +-20 ps 26.25 / -25.94 ps at tt). Of the 107.4 uA at tt: fb's receiver 30.7, fb's
+  flop 18.5 (clocked at 800 MHz while held reset), pd_wide's request flops 10.5, the pec chain and B 10.1, pd_wide's
+  input inverters and copies 6.6, up's and dn's drivers 5.7 each, ref's flop 5.2, the reset gate 4.6, arbiters and
+  xor 4.4, ref's receiver 3.8, control 1.5. At ff (112.4 uA): fb's receiver 32.5, fb's flop 19.7. Inside fb's
+  receiver at tt (build/run/pfd/rcvsplit_a): input inverters 15.6, cross-coupled pair 9.0, output inverter and its
+  dummy 6.1.
+- Failed (a finding on the bench): in mdll_core the PFD's ref input is ph and its fb input repd, both ring stages at
+  800 MHz, where pfd_overlap drives ref at 100 MHz. With both inputs at 800 MHz as sines of the ring's levels and slew
+  (0.48 to 1.78 V, 10-90 % 369 ps: a stand-in, estimate) and comparisons at 100 MHz, loop_en high, the PFD draws
+  169.3 / 160.0 / 185.0 uA at tt / ss / ff (build/run/pfd/b0_tt, baseb_ss, baseb_ff): each receiver 41.5 and each
+  flop 18.6 uA at tt; inside a receiver the cross-coupled pair takes 23.9 uA, fighting the input inverters through
+  the slow edges (input inverters 11.4, output 6.3; rcvsplit_b). So the receivers and flops (120 uA of the 169 in the
+  loop) are where the current goes, and they run at 800 MHz while the PFD compares one edge in eight.
+- Cause: the receivers and the up/dn flops' clocks run on every ring edge; only the window of pd_en matters.
+
+## PFD supply, attempt 2: receivers on only while the window is open
+- Changed (design runs build/run/pfd/g1*, s3*; not kept): the receivers' headers, footers and hold devices take
+  their enable from the window instead of en: first from armb through two inverters (g1), then from the pec chain's
+  pgb (the NAND2 of pd_en and run) through two inverters of 3.36 / 0.84 and 1.26 / 3.36 um (s3), which leaves rstb's
+  release 124 ps after pd_en at tt, as before (g1 moved it to 147 ps). Inputs' devices unchanged.
+- Figures (s3): 79.8 / 77.8 / 82.8 uA at tt / ss / ff at pfd_overlap's sources, 80.8 / 78.3 / 84.7 at the loop's
+  (s3_a_tt, s3a_ss, s3a_ff, s3b_tt, s3b_ss, s3b_ff); at tt t_ov 0.2047 ns, corrections at +-20 ps 26.26 / -25.93,
+  pd_wide 0 at +-30 ps and 1 at +-100 ps, every flop at its reset state with loop_en low, standby 61.6 nA (s3_a_tt;
+  ss and ff not run with the checks).
+- Failed: the receivers take 125 ps (tt) and 166 ps (ss) after pd_en to turn on, out of the window's lead (250 to 316
+  ps in the loop). With pd_en 312 ps before fb, a late ring's correction is cut from 200 ps of error and capped at an
+  up width of 415 ps from 250 ps at tt (up width 397.5 / 413.7 / 415.1 ps against the kept PFD's 407.9 / 448.0 /
+  457.4 at 200 / 240 / 250 ps, build/run/pfd/late_*_tt), where the kept PFD is linear to about 330 ps; with pd_en
+  only 100 ps ahead up and dn rise 15.3 ps late (dup_l100_ps, -0.02 before). And the input load moves: through a
+  stand-in source of 2 kohm and 10 fF (estimate) the ph/repd pin crosses 1.65 ps earlier outside the window and, at
+  the compared edge, 1.22 ps later with g1 at a 250 ps lead (tim_g1_lead250_tt), 0.18 ps later with s3 at ss
+  (tim_pfd_s3_l250_ss), equal at tt with 312 ps.
+- Cause: pd_en is the only enable and it opens 250 to 316 ps before the compared edge; the receivers' headers (18 um
+  of pfet gate) need a gate and two stages behind it.
+
+## PFD supply, attempt 3: the receivers' outputs gated, so the flops are clocked only in the window
+- Changed (design runs build/run/pfd/n2*; not kept): the receivers stay on; each output inverter and its dummy become
+  a NOR2 with pgb (xb-side devices as the inverter's, 1.26 / 0.64 um; pgb-side pfet 2.52 um in series at VDD), so
+  the flops' clocks toggle only while the window is open; rstb's release unchanged (124 ps at tt, go_n2_tt); the pin
+  crossing through the stand-in 26.809 ps at the compared edge (26.808 before), 26.836 outside (tim_n2_tt).
+- Figures (n2_a_tt, n2_a_ss with every instance; n2a_ff, n2b_*): 90.4 / 86.8 / 94.5 uA at tt / ss / ff at
+  pfd_overlap's sources, under the budget; t_ov 0.2045 / 0.2953 / 0.1485 ns; corrections at +-20 ps 26.66 / -25.71
+  (tt, 26.25 / -25.94 before), 25.88 / -24.45 (ss, 26.4 / -24.1 in the PFD's earlier design run pa2_ss); pd_wide 0
+  at +-30 ps and 1 at +-100 ps, every flop at its reset state with loop_en low, at tt and ss.
+- Failed: at the loop's conditions 131.6 / 122.3 / 145.1 uA (the receivers' front ends still run at 800 MHz:
+  24.1 uA in fb's at tt even at pfd_overlap's sources), and a late ring's correction is clipped where the kept PFD is
+  linear: the gate opens as pgb falls (65 ps after pd_en at tt) through a series pfet, so an early ref edge is caught
+  only at the gate's opening: up width 468.3 / 498.3 / 507.6 / 511.6 ps against 473.6 / 513.5 / 541.8 / 580.5 at
+  180 / 220 / 250 / 290 ps of error at ss (late_pfd_n2_*_ss, late_base_*_ss; pd_en 312 ps before fb: the loop's
+  260 ps at ss moves the clip about 50 ps lower, not run), 446.4 against 457.4 at 250 ps at tt; with pd_en 100 ps ahead up and dn rise 13.1 ps
+  late at ss (2.9 at tt). The loop's starts (180 to 288 ps of first error) and the detector's run over -110 to +220
+  ps lie in that range, so the loop benches would see another detector; they were not run.
+- Cause: as attempt 2: anything that keeps the ring edges from the flops outside the window must open within the
+  window's lead, and the only enable, pd_en, gives 250 to 316 ps.
+- Left: the kept PFD (107.4 / 104.2 / 112.5 uA at pfd_overlap's sources, 169.3 / 160.0 / 185.0 at the loop's). Next:
+  an enable for the receivers that opens earlier than pd_en (a window from selcnt some 450 ps or more before the
+  compared edge, the PFD's pins unchanged), then attempt 2's circuit, which is under the budget at the loop's
+  conditions too; and pfd_overlap with ref at 800 MHz, as ph is in the loop, so that the bench reads the loop's
+  current.

@@ -2441,10 +2441,11 @@ the corner, phases cut to T/4 and 0.4 T, eight enable timings), benches/outbuf_d
   a NOR2 with pgb (xb-side devices as the inverter's, 1.26 / 0.64 um; pgb-side pfet 2.52 um in series at VDD), so
   the flops' clocks toggle only while the window is open; rstb's release unchanged (124 ps at tt, go_n2_tt); the pin
   crossing through the stand-in 26.809 ps at the compared edge (26.808 before), 26.836 outside (tim_n2_tt).
-- Figures (n2_a_tt, n2_a_ss with every instance; n2a_ff, n2b_*): 90.4 / 86.8 / 94.5 uA at tt / ss / ff at
+- Figures (n2_a_tt, n2_a_ss, n2_a_ff with every instance; n2b_*): 90.4 / 86.8 / 94.4 uA at tt / ss / ff at
   pfd_overlap's sources, under the budget; t_ov 0.2045 / 0.2953 / 0.1485 ns; corrections at +-20 ps 26.66 / -25.71
-  (tt, 26.25 / -25.94 before), 25.88 / -24.45 (ss, 26.4 / -24.1 in the PFD's earlier design run pa2_ss); pd_wide 0
-  at +-30 ps and 1 at +-100 ps, every flop at its reset state with loop_en low, at tt and ss.
+  (tt, 26.25 / -25.94 before), 25.88 / -24.45 (ss), 26.72 / -27.22 (ff; 26.4 / -24.1 and 26.9 / -26.1 in the PFD's
+  earlier design runs pa2_ss, pa2_ff); pd_wide 0 at +-30 ps and 1 at +-100 ps, every flop at its reset state with
+  loop_en low, at every corner; standby 61 / 114 / 44 nA.
 - Failed: at the loop's conditions 131.6 / 122.3 / 145.1 uA (the receivers' front ends still run at 800 MHz:
   24.1 uA in fb's at tt even at pfd_overlap's sources), and a late ring's correction is clipped where the kept PFD is
   linear: the gate opens as pgb falls (65 ps after pd_en at tt) through a series pfet, so an early ref edge is caught

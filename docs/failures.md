@@ -2428,7 +2428,8 @@ the corner, phases cut to T/4 and 0.4 T, eight enable timings), benches/outbuf_d
 - Failed: the receivers take 125 ps (tt) and 166 ps (ss) after pd_en to turn on, out of the window's lead (250 to 316
   ps in the loop). With pd_en 312 ps before fb, a late ring's correction is cut from 200 ps of error and capped at an
   up width of 415 ps from 250 ps at tt (up width 397.5 / 413.7 / 415.1 ps against the kept PFD's 407.9 / 448.0 /
-  457.4 at 200 / 240 / 250 ps, build/run/pfd/late_*_tt), where the kept PFD is linear to about 330 ps; with pd_en
+  457.4 at 200 / 240 / 250 ps, build/run/pfd/late_*_tt), where the kept PFD is linear to about 330 ps (past about
+  380 ps it misses the ref edge: at 400 ps up stays low and dn is 580 ps wide, the other sign, late_base_400_tt); with pd_en
   only 100 ps ahead up and dn rise 15.3 ps late (dup_l100_ps, -0.02 before). And the input load moves: through a
   stand-in source of 2 kohm and 10 fF (estimate) the ph/repd pin crosses 1.65 ps earlier outside the window and, at
   the compared edge, 1.22 ps later with g1 at a 250 ps lead (tim_g1_lead250_tt), 0.18 ps later with s3 at ss

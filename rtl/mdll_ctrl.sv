@@ -1,6 +1,7 @@
 // mdll_ctrl: the MDLL's logic (architecture, section Logic). Clocked by refclk; the sampler's counter runs on divout.
 //   Sequencer: RESET -> WAIT (bias wait, 32 clean refclk edges) -> CAL <-> FIT (8 bands) -> PRESET -> CLOSE -> LOCKED,
 //   with SLEEP (standby, DR-3) and FAILED (no band reaches N x 100 MHz: cal_fail, loop open; second review, case 5).
+//   WAIT goes to PRESET instead of CAL when calibration has run, or when CTRL[3] asks for a preset from written codes.
 //   Calibration: loop open, hold_mid high, injection off, counter at /6; codes 16, 48, 80, 112 of each band, 16
 //   settling cycles, then a 256-cycle count; the line fit in mdll_fit.
 //   PRESET order (DR-1, DR-4; second review, case 2): inj_en, loop_en and start_n low, hold_mid high; N and codes
@@ -15,7 +16,10 @@
 //   calibration with cal_done 0); SLEEP sets the standby flop, which takes en low. Sleep low clears that flop through
 //   its asynchronous reset, with no clock: en rises, and the sequencer leaves SLEEP once a reset synchroniser has seen
 //   clean refclk edges, then WAIT counts 32 more. The stored codes are flops that only rst_n clears.
-//   Registers: 0 CTRL (N select [1:0]: 0, 1, 2 for N = 6, 7, 8, 3 taken as 2; recalibrate [2], reads 0);
+//   Registers: 0 CTRL (N select [1:0]: 0, 1, 2 for N = 6, 7, 8, 3 taken as 2; recalibrate [2], reads 0; preset at
+//   wake [3], reads back: WAIT goes to PRESET with the stored codes of N, no calibration, when they are valid (a
+//   fast boot from codes saved elsewhere and written in 2..7; cal_done stays 0, as no calibration ran; a stored code
+//   that does not lock fails two presets and calibrates, as any preset does; a recalibrate request still calibrates));
 //   1 STATUS (lock [0], lol [1] (write 1 to clear), cal_done [2], cal_fail [3], state [7:4]);
 //   2, 3: C and P for N = 6; 4, 5: for N = 7; 6, 7: for N = 8 (a write overrides, used at the next PRESET).
 //   No register is written while asleep.
@@ -91,6 +95,7 @@ module mdll_ctrl (
     // ------------------------------------------------------------------ registers
     logic [1:0]  n_pend;                 // N select written, applied at the next PRESET
     logic        recal_req;
+    logic        wake_preset;            // CTRL[3]: preset from the stored codes of N at wake, when valid
     logic [6:0]  c_store [3];
     logic [2:0]  p_store [3];
     logic [2:0]  valid;                  // a code for N = 6 + i (calibrated or written)
@@ -148,7 +153,7 @@ module mdll_ctrl (
             cal_band <= '0; cal_ci <= '0; cal_sampling <= 1'b0;
             smp_start <= 1'b0; smp_abort <= 1'b0; fit_clear <= 1'b0; acc_clear <= 1'b0; acc_en <= 1'b0;
             acc_idx <= '0; fit_go <= 1'b0;
-            n_pend <= 2'd2; recal_req <= 1'b0; ctrl_wr <= 1'b0;
+            n_pend <= 2'd2; recal_req <= 1'b0; wake_preset <= 1'b0; ctrl_wr <= 1'b0;
             lol_q <= 1'b0; cal_done_q <= 1'b0; cal_fail_q <= 1'b0; valid <= '0;
             c_store[0] <= '0; c_store[1] <= '0; c_store[2] <= '0;
             p_store[0] <= '0; p_store[1] <= '0; p_store[2] <= '0;
@@ -162,6 +167,7 @@ module mdll_ctrl (
                     3'd0: begin
                         n_pend <= (reg_wdata[1:0] == 2'd3) ? 2'd2 : reg_wdata[1:0];
                         if (reg_wdata[2]) recal_req <= 1'b1;
+                        wake_preset <= reg_wdata[3];
                         ctrl_wr <= 1'b1;
                     end
                     3'd1: if (reg_wdata[1]) lol_q <= 1'b0;
@@ -187,7 +193,7 @@ module mdll_ctrl (
                     WAIT: begin
                         if (asleep_s) tmr <= '0;
                         else if (tmr == 10'(WAKE_EDGES - 1)) begin
-                            if (recal_req || !cal_done_q) enter_cal();
+                            if (recal_req || !(cal_done_q || (wake_preset && valid[n_cur]))) enter_cal();
                             else enter_preset();
                         end
                     end
@@ -359,7 +365,7 @@ module mdll_ctrl (
     // ------------------------------------------------------------------ register read
     always_comb
         case (reg_addr)
-            3'd0:    reg_rdata = {6'd0, n_pend};
+            3'd0:    reg_rdata = {4'd0, wake_preset, 1'b0, n_pend};
             3'd1:    reg_rdata = {state, cal_fail_q, cal_done_q, lol_q, lock};
             3'd2:    reg_rdata = {1'b0, c_store[0]};
             3'd3:    reg_rdata = {5'd0, p_store[0]};

@@ -578,3 +578,49 @@ async def reset_in_every_state(dut):
     await b.wait_state("FAILED", CAL_LIMIT_US + 10)
     await reset_here("FAILED")
     b.report()
+
+
+def curve_codes(curve_name):
+    """The codes that calibration picks on a ring curve (model/calibration.py on the exact counts at vmid): what a
+    part stores elsewhere after its calibration and writes back at a fast boot."""
+    sys.path.insert(0, str(ROOT / "model"))
+    import mdll
+    curve = load_curve(curve_name)
+    vmid = float(curve["vmid_v"])
+    counts = {b: [calibration.count_of(mdll.ring_freq_hz(curve, b, c, vmid)) for c in (16, 48, 80, 112)]
+              for b in range(8)}
+    return calibration.calibrate(counts)
+
+
+@cocotb.test()
+async def wake_preset_from_written_codes(dut):
+    """Curve tt: after reset, N = 8's codes (calibration's pick on the curve) and CTRL with the preset-at-wake bit
+    (bit 3) are written in WAIT: WAIT goes to PRESET with those codes, no calibration runs, cal_done stays 0, CTRL
+    reads the bit back, and the loop locks. Then reset again and only the bit written (no valid codes, as reset
+    clears them): WAIT goes to CAL."""
+    b = Bench(dut, "tt")
+    await b.start(None)
+    await b.wait_state("WAIT", 1, poll_ns=5)
+    t0 = now_ps()
+    band, code = curve_codes("tt")[8]
+    await b.write(7, band)
+    await b.write(6, code)
+    await b.write(0, 0x08 | NSEL[8])
+    assert await b.read(0) == 0x08 | NSEL[8], "CTRL does not read back the preset-at-wake bit"
+    assert b.state() == "WAIT", f"the writes took WAIT's 32 edges (state {b.state()})"
+    await b.wait_state("PRESET", 1, poll_ns=5)
+    assert (int(dut.band.value), int(dut.code.value), int(dut.nsel.value)) == (band, code, NSEL[8])
+    await b.wait_state("LOCKED", 10)
+    assert not b.visited("CAL", t0), "a preset from written codes calibrated"
+    assert int(dut.lock.value) == 1 and int(dut.cal_done.value) == 0 and int(dut.cal_fail.value) == 0
+    assert int(dut.loop_en.value) == 1 and int(dut.inj_en.value) == 1 and int(dut.hold_mid.value) == 0
+    ok, after = b.settled_after(now_ps() - 1e6)
+    assert ok, f"loop error not settled at lock: {[round(e, 1) for t, e in after[-5:]]}"
+    await b.reset()
+    await b.wait_state("WAIT", 1, poll_ns=5)
+    t1 = now_ps()
+    await b.write(0, 0x08 | NSEL[8])
+    await b.wait_state(("CAL", "PRESET"), 1, poll_ns=5)
+    assert b.state() == "CAL", "the preset-at-wake bit preset codes that reset had cleared"
+    assert not b.visited("PRESET", t1)
+    b.report()

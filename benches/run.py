@@ -8,15 +8,21 @@ once, then one band at a time until two neighbours' lines reach 800 MHz on oppos
 about 200 ps slow (N T - Tref at vmid: 2 %, the preset's worst error) from the sample codes' curve and checks it on
 the ring (180 to 230 ps, else the curve shifted by the miss, then the secant; of two neighbouring codes that straddle
 that window the slower, up to 233 ps). It then runs the whole transistor loop
-(mdll_core, reference from a 50 ohm source with 0.3 ns edges and 1 pF of pad) from that start over 46 reference
-cycles, with a reference step of 110 ps the other way at edge 14 and the settled window on the last 20 cycles
-(edges 25 to 45), while two more workers measure the loop inputs that only the analysis and the model need: the
+(mdll_core, reference from a 50 ohm source with 0.3 ns edges and 1 pF of pad) with its controls from the RTL
+(rtl/mdll_ctrl.sv in the bench wrapper tb/loop_ctrl.sv, compiled by Icarus with the start codes as parameters and run
+in ngspice's d_cosim): the logic wakes on the wrapper's bench clock, takes the start codes through its registers with
+CTRL's preset-at-wake bit, and the reference's first edge (10 ns) enters PRESET, whose own sequence starts the ring on
+the reference's seventh edge (70 ns; preset_order finds that edge in the run and checks the order, the release times
+printed). From that start edge it runs 46 reference cycles, with a reference step of 110 ps the other way at
+edge 14 and the settled window on the last 20 cycles (edges 25 to 45), while two more workers measure the loop inputs
+that only the analysis and the model need: the
 pump's current up and down against vctrl (cp_mismatch.sp), the PFD's reset overlap and offset (loop_pfd.sp), the
 start codes' frequency at vmid (the start check's own point) and gain (1/f) df/dvctrl, then the detector block
 bench at those codes (benches/detector.py: the PFD's gain, the mux's pull on the reference, the charge's landing
 time, the chain's step response and the capacitance at vctrl, with vctrl forced). It prints its figures as
 `name = value`, then `note:` lines (the minutes of each part among them), then a `FAIL:` line for each failed
-condition (design review of the first loop, LR-5 and LR-7): a first error under +100 ps or a step error under
+condition (design review of the first loop, LR-5 and LR-7; second review, case 2): the logic's PRESET out of order
+at the core (preset_order), a first error under +100 ps or a step error under
 100 ps the other way, a loop that does not settle after either, the pump's net charge a cycle off zero, vctrl
 outside the pump's compliance range (0.5 to 1.3 V) at any time, a false operating point at the start or at any
 free-running point. A failed run does not print lock_ns and exits 1. Settled error, static phase error, spur,
@@ -26,14 +32,16 @@ and falling clkout edges; g comes from the PFD's up and dn widths after the step
 (model/mdll.py), built by model/params.py (the model bench's builder) from those inputs, runs the same start and
 step, and step_err_pct compares its g, fitted the same way, with the transistors'.
 Inside `signoff run` it takes the corner, header, netlist and folder from $SIGNOFF_*; it exits non-zero when a
-simulation fails. The controls are sources here: the logic comes with the next issue. The corner's decks, the
-controls' bits and the operating-point check (LR-7) are benches/corebench.py's, which the ring, model and match
-benches share; this file is the loop bench alone.
+simulation fails. clk_oe stays a source (the logic's lock comes after 64 quiet comparisons and a full count, past
+the run's end). The corner's decks, the controls' bits and the operating-point check (LR-7; here with the RTL's
+controls at their reset levels) are benches/corebench.py's, which the ring, model and match benches share; this file
+is the loop bench alone.
 """
 import argparse
 import math
 import os
 import re
+import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -43,8 +51,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import detector  # noqa: E402
-from corebench import (CAL_CODES, CODE_MAX, CODE_MIN, FREF, N_LOOP, ROOT, TREF, VCTRL_HI, VCTRL_LO,  # noqa: E402
-                    Bench, check_op, import_model)
+from corebench import (CAL_CODES, CODE_MAX, CODE_MIN, FREF, N_LOOP, NSEL as NSEL_BITS, RESET_STATE, ROOT,  # noqa: E402
+                       TREF, VCTRL_HI, VCTRL_LO, Bench, check_op, import_model)
+import corebench  # noqa: E402
 import measure  # noqa: E402
 import spice  # noqa: E402
 
@@ -100,6 +109,22 @@ SETTLE_TOL_PS = 10             # lock: within 10 ps of the settled phase error
 VQ_BEFORE_S = 1e-9             # vctrl is read this long before each reference edge (the pump off) for its charge
 WORKERS = 3                    # ngspice processes of the bench at once (one thread each): the band pick's three
                                # sessions, then the closed loop beside two workers for the loop inputs
+REF_FIRST_S = 10e-9            # the reference's first rising edge in the closed-loop run: after the logic's wake wait
+                               # on the wrapper's bench clock (about 7.5 ns, tb/loop_ctrl.sv), so that this edge
+                               # enters PRESET
+PRESET_LEAD = 6                # reference edges from the one that enters PRESET to the ring's start edge, the RTL's
+                               # PRESET (rtl/mdll_ctrl.sv, PRESET_HOLD = 5): start_n on the sixth edge, inj_en on the
+                               # falling edge after it, loop_en and hold_mid on the seventh, where selcnt releases the
+                               # counter. The plan places the step and clk_oe; the analysis finds the real start edge
+                               # in the run (preset_order) and fails a run that started elsewhere
+PRESET_HOLD_NS = 50            # N and codes held this long before start_n rises (the RTL's PRESET: 50 ns)
+PRESET_TOL_NS = 0.1            # ... less this: the codes and start_n leave the logic alike, 0.35 ns after their edges
+T_LOGIC_S = 350e-12            # the logic's clock-to-output in the deck (d_cosim's delay): a kit flip-flop's
+                               # (sky130_fd_sc_hd__dfrtp_1, tt_025C_1v80, 0.05 ns clock slew, 9 fF: 0.35 ns)
+CTRL_RESET = {"en": 1, "n1": 1, "n0": 0, "p2": 0, "p1": 0, "p0": 0, "c6": 0, "c5": 0, "c4": 0, "c3": 0, "c2": 0,
+              "c1": 0, "c0": 0, "inj_en": 0, "start_n": 0, "loop_en": 0, "hold_mid": 1}
+                               # the core's controls at the logic's reset (rtl/mdll_ctrl.sv: N = 8, band and code 0,
+                               # en and hold_mid high): the operating point's and the run's until PRESET
 
 
 def first_bands(corner):
@@ -200,31 +225,52 @@ class LoopBench(Bench):
                     points=((forced[0], lo * 1e6), (forced[1], hi * 1e6)))
 
     # --- closed loop ---------------------------------------------------------------------------------------
-    def ref_pwl(self, t_edge1, cycles, step_at, step_s, edge=0.375e-9):
-        """Reference source: 0.3 ns 10-90 % edges (0.375 ns 0-100 %), 50 % duty, a late phase step."""
+    def ref_pwl(self, t_edge1, cycles, step_at, step_s, edge=0.375e-9, lead=0):
+        """Reference source: 0.3 ns 10-90 % edges (0.375 ns 0-100 %), 50 % duty, a late phase step at edge step_at
+        counted from t_edge1 (edge 0, the ring's start); lead edges before it (the logic's PRESET)."""
         pts = [(0.0, 0.0)]
-        for k in range(cycles + 1):
+        for k in range(-lead, cycles + 1):
             t = t_edge1 + k * TREF + (step_s if k >= step_at else 0.0)
             pts += [(t, 0.0), (t + edge, "{vdd}"), (t + TREF / 2, "{vdd}"), (t + TREF / 2 + edge, 0.0)]
         return " ".join(f"{t:.6e} {v}" for t, v in pts)
 
     def loop_run(self, band, code, cycles=CYCLES, step_at=STEP_AT, step_ps=STEP_PS):
-        """The closed-loop transient; returns the waveform file, the first reference edge's time and the folder
-        (which holds op.raw, the operating point at the start)."""
-        t_edge1 = 10e-9
+        """The closed-loop transient with the RTL's controls (compile_ctrl: the start codes into the wrapper); returns
+        the waveform file, the planned start edge's time (the reference's edge PRESET_LEAD, which the analysis checks
+        against the run: preset_order) and the folder (which holds op.raw, the operating point at the start)."""
+        t_edge1 = REF_FIRST_S + PRESET_LEAD * TREF
         tper = TREF / N_LOOP
-        fields = self.controls(N_LOOP, band, code)
-        fields.update(N=N_LOOP, REFPWL=self.ref_pwl(t_edge1, cycles, step_at, step_ps * 1e-12),
-                      T_OE=f"{oe_time(t_edge1):.6g}",
-                      T_REL="3n", T_REL_E="3.1n", T_INJ="4n", T_INJ_E="4.1n", T_LOOP="5n", T_LOOP_E="5.1n",
-                      TSTEP=f"{tper / 50:.4g}", TMAX=f"{tper / 50:.4g}",
-                      TSTOP=f"{t_edge1 + (cycles - 0.5) * TREF:.6g}", WRFILE="loop.dat")
         folder = self.folder / "loop"
+        compile_ctrl(folder, N_LOOP, band, code)
+        fields = dict(N=N_LOOP, REFPWL=self.ref_pwl(t_edge1, cycles, step_at, step_ps * 1e-12, lead=PRESET_LEAD),
+                      T_OE=f"{oe_time(t_edge1):.6g}", T_LOGIC=f"{T_LOGIC_S:.4g}",
+                      TSTEP=f"{(t_edge1 + (cycles - 0.5) * TREF) / 2:.6g}", TMAX=f"{tper / 50:.4g}",
+                      TSTOP=f"{t_edge1 + (cycles - 0.5) * TREF:.6g}", WRFILE="loop.dat")
         spice.run(self.fill("loop_tran.sp", **fields), folder, "loop")
         return folder / "loop.dat", t_edge1, folder
 
 
-    # --- the tuning chain ----------------------------------------------------------------------------------
+def compile_ctrl(folder, n, band, code):
+    """The loop deck's logic: the wrapper tb/loop_ctrl.sv around rtl/*.sv, compiled by Icarus into the run folder as
+    loop_ctrl.vvp (d_cosim's sim_args), with N's select and the start codes as its parameters. A failed compile
+    raises spice.SimError (the bench fails as on a failed simulation)."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    nsel = {6: 0, 7: 1, 8: 2}[n]
+    cmd = ["iverilog", "-g2012", "-s", "loop_ctrl", "-o", str(folder / "loop_ctrl.vvp"),
+           f"-Ploop_ctrl.N_SEL={nsel}", f"-Ploop_ctrl.BAND={int(band)}", f"-Ploop_ctrl.CODE={int(code)}",
+           str(ROOT / "tb" / "loop_ctrl.sv")] + [str(f) for f in sorted((ROOT / "rtl").glob("*.sv"))]
+    try:
+        r = subprocess.run(cmd, capture_output=True, text=True)
+    except OSError as ex:
+        raise spice.SimError(f"iverilog can't run: {ex}") from ex
+    (folder / "loop_ctrl.log").write_text(r.stdout + r.stderr)
+    if r.returncode != 0 or not (folder / "loop_ctrl.vvp").exists():
+        raise spice.SimError(f"iverilog failed on the loop bench's logic (exit {r.returncode}): "
+                             f"{(r.stdout + r.stderr).strip()[:400]}")
+    return folder / "loop_ctrl.vvp"
+
+
 # --- the closed-loop run's analysis (LR-5) -----------------------------------------------------------------------
 
 EDGE_NAMES = ("ref_rise", "fb_rise", "out_rise", "out_fall", "up_rise", "up_fall", "dn_rise", "dn_fall",
@@ -267,7 +313,119 @@ def loop_edges(datfile, vdd):
     q = np.concatenate([[0.0], np.cumsum(0.5 * (d["i(vcore)"][1:] + d["i(vcore)"][:-1]) * np.diff(t))])
     qr = np.interp(r, t, q)                                               # charge at each reference edge
     e["icore_t"], e["icore_a"] = r[:-1], -np.diff(qr) / np.diff(r) if len(r) > 1 else np.array([])
+    e.update(control_edges(t, d, vdd))
     return e
+
+
+def control_edges(t, d, vdd):
+    """The core's controls in a run's waveforms (v(en), v(start_n), ... of CTRL_RESET): for each, its level at the
+    operating point (t = 0: 0 or 1 by VDD/2, or -1 between 0.1 and 0.9 VDD) and its rising and falling crossings of
+    VDD/2, as ctl_NAME_v0, ctl_NAME_rise, ctl_NAME_fall. A control missing from the waveforms is missing here too
+    (preset_order fails it)."""
+    out = {}
+    for k in CTRL_RESET:
+        v = d.get(f"v({k})")
+        if v is None:
+            continue
+        v0 = float(v[0])
+        out[f"ctl_{k}_v0"] = float(1 if v0 > 0.9 * vdd else 0 if v0 < 0.1 * vdd else -1)
+        out[f"ctl_{k}_rise"] = measure.crossings(t, v, vdd / 2, "rise")
+        out[f"ctl_{k}_fall"] = measure.crossings(t, v, vdd / 2, "fall")
+    return out
+
+
+def preset_order(e, t_plan, codes, n=N_LOOP, tref=TREF):
+    """The logic's PRESET as the core saw it in a closed-loop run (second review, case 2), from control_edges and the
+    reference's rising edges at the mux (ref_rise). codes: the start codes (band, code) written into the logic.
+    Checks, each a failure: every control at its reset level (CTRL_RESET) at the operating point; en never falls;
+    start_n, inj_en and loop_en each rise once and never fall, hold_mid falls once and never rises; N, band and code
+    bits end at N's select and the start codes, and none changes later than PRESET_HOLD_NS (less PRESET_TOL_NS) before
+    start_n rises; inj_en rises after start_n and before the ring's start edge, the first reference edge after start_n
+    rises (where selcnt releases the counter); loop_en and hold_mid switch after inj_en and within half a reference
+    cycle of that edge; the start edge is the planned one (t_plan, a source edge time: the step and clk_oe are placed
+    from it). Returns (figures: release times in ns from the run's start, the start edge's time and its shift from the
+    plan in reference cycles, the codes' hold; failures; the start edge's source time, t_plan moved by the shift; note
+    lines). No start_n rise, or no reference edge after it, raises MeasureError: the ring never started."""
+    figs, fails = {}, []
+    missing = [k for k in CTRL_RESET if f"ctl_{k}_v0" not in e]
+    if missing:
+        raise measure.MeasureError(f"preset order: controls missing from the run: {', '.join(missing)}")
+    band, code = codes
+    if not (0 <= band <= 7 and 0 <= code <= 127 and n in NSEL_BITS):
+        raise measure.MeasureError(f"preset order: start codes {codes} at N = {n} are not codes")
+    wrong = [k for k, lvl in CTRL_RESET.items() if e[f"ctl_{k}_v0"] != lvl]
+    if wrong:
+        fails.append("preset order: at the operating point " + ", ".join(
+            f"{k} {'between the rails' if e[f'ctl_{k}_v0'] < 0 else int(e[f'ctl_{k}_v0'])}" for k in wrong)
+            + f", not the logic's reset level ({', '.join(str(CTRL_RESET[k]) for k in wrong)})")
+    ev = {k: (np.asarray(e[f"ctl_{k}_rise"], dtype=float), np.asarray(e[f"ctl_{k}_fall"], dtype=float))
+          for k in CTRL_RESET}
+    if len(ev["en"][0]) or len(ev["en"][1]):
+        fails.append(f"preset order: en switched ({len(ev['en'][1])} falls): the core left its wake state")
+    once = {}
+    for k, sense in (("start_n", 0), ("inj_en", 0), ("loop_en", 0), ("hold_mid", 1)):
+        want, other = ev[k][sense], ev[k][1 - sense]
+        if len(want) != 1 or len(other):
+            fails.append(f"preset order: {k} {len(ev[k][0])} rises and {len(ev[k][1])} falls, not one "
+                         f"{('rise', 'fall')[sense]}")
+        if len(want):
+            once[k] = float(want[0])
+    if "start_n" not in once:
+        raise measure.MeasureError("preset order: start_n never rises: the ring never started")
+    t_sn = once["start_n"]
+    ref = np.asarray(e["ref_rise"], dtype=float)
+    after = ref[ref > t_sn]
+    if not len(after):
+        raise measure.MeasureError(f"preset order: no reference edge after start_n rose ({t_sn * 1e9:.3f} ns)")
+    t_start = float(after[0])
+    shift = int(round((t_start - t_plan) / tref))
+    figs.update(release_start_n_ns=t_sn * 1e9, ring_start_ns=t_start * 1e9, ring_start_shift=shift)
+    for k, name in (("inj_en", "release_inj_en_ns"), ("loop_en", "release_loop_en_ns"),
+                    ("hold_mid", "release_hold_mid_ns")):
+        if k in once:
+            figs[name] = once[k] * 1e9
+    # N and the codes: where they end, and when they last changed
+    want_bits = dict(zip(("n1", "n0"), NSEL_BITS[n]))
+    want_bits.update({f"p{2 - i}": b for i, b in enumerate(corebench.bits(band, 3))})
+    want_bits.update({f"c{6 - i}": b for i, b in enumerate(corebench.bits(code, 7))})
+    t_codes, ends = [], {}
+    for k in want_bits:
+        r, f = ev[k]
+        both = np.sort(np.concatenate([r, f]))
+        if len(both):
+            t_codes.append(float(both[-1]))
+            ends[k] = 1 if float(both[-1]) in r else 0
+        else:
+            ends[k] = int(e[f"ctl_{k}_v0"])
+    off = [k for k in want_bits if ends[k] != want_bits[k]]
+    if off:
+        fails.append(f"preset order: N and codes at the core end at {''.join(str(ends[k]) for k in want_bits)} "
+                     f"(n1 n0 p2..p0 c6..c0), not N = {n}, band {band}, code {code} "
+                     f"({''.join(str(want_bits[k]) for k in want_bits)})")
+    if t_codes:
+        figs["preset_codes_ns"] = max(t_codes) * 1e9
+        figs["preset_hold_ns"] = (t_sn - max(t_codes)) * 1e9
+        if figs["preset_hold_ns"] < PRESET_HOLD_NS - PRESET_TOL_NS:
+            fails.append(f"preset order: N and codes last changed {figs['preset_hold_ns']:.2f} ns before start_n "
+                         f"rose, not at least {PRESET_HOLD_NS} ns")
+    if "inj_en" in once and not t_sn < once["inj_en"] < t_start:
+        fails.append(f"preset order: inj_en rose at {once['inj_en'] * 1e9:.3f} ns, not between start_n "
+                     f"({t_sn * 1e9:.3f} ns) and the ring's start edge ({t_start * 1e9:.3f} ns)")
+    for k in ("loop_en", "hold_mid"):
+        if k in once and not (once[k] > once.get("inj_en", t_start) and abs(once[k] - t_start) < tref / 2):
+            fails.append(f"preset order: {k} switched at {once[k] * 1e9:.3f} ns, not after inj_en and on the ring's "
+                         f"start edge ({t_start * 1e9:.3f} ns)")
+    if shift:
+        fails.append(f"preset order: the ring started on the reference edge at {t_start * 1e9:.3f} ns, {shift} "
+                     f"cycles off the planned one ({t_plan * 1e9:.3f} ns at the source): the step and clk_oe are not "
+                     "where the bench put them")
+    notes = [f"the logic's PRESET at the core (the RTL through d_cosim): N and codes last changed at "
+             f"{figs.get('preset_codes_ns', math.nan):.3f} ns, start_n rose at {t_sn * 1e9:.3f} ns, inj_en at "
+             f"{figs.get('release_inj_en_ns', math.nan):.3f} ns, loop_en at "
+             f"{figs.get('release_loop_en_ns', math.nan):.3f} ns, hold_mid fell at "
+             f"{figs.get('release_hold_mid_ns', math.nan):.3f} ns; the ring's start edge at the "
+             f"mux {t_start * 1e9:.3f} ns ({shift:+d} reference cycles from the plan)"]
+    return figs, fails, t_plan + shift * tref, notes
 
 
 def analyse_edges(e, t_edge1, n=N_LOOP, step_at=STEP_AT, icp_a=(160e-6, 160e-6),
@@ -493,11 +651,20 @@ def step_gain(corr):
     return measure.fit_loop_gain(corr, skip_first=1)
 
 
-def analyse_loop(datfile, t_edge1, vdd, n=N_LOOP, step_at=STEP_AT, icp_a=(160e-6, 160e-6),
+def analyse_loop(datfile, t_plan, vdd, codes, n=N_LOOP, step_at=STEP_AT, icp_a=(160e-6, 160e-6),
                  vctrl_range=(VCTRL_LO, VCTRL_HI), c_loop_f=2e-12, t_enable=None):
-    """analyse_edges on a closed-loop run's waveform file (the loop deck's wrdata layout)."""
-    return analyse_edges(loop_edges(datfile, vdd), t_edge1, n=n, step_at=step_at, icp_a=icp_a,
-                         vctrl_range=vctrl_range, vdd=vdd, c_loop_f=c_loop_f, t_enable=t_enable)
+    """A closed-loop run's waveform file (the loop deck's wrdata layout): the logic's PRESET at the core
+    (preset_order, from the planned start edge t_plan and the start codes), then analyse_edges counted from the ring's
+    real start edge found there (the step's edge moved by the start's shift from the plan). The preset's figures and
+    failures join the loop's; trace["preset_notes"] holds its note line."""
+    e = loop_edges(datfile, vdd)
+    pfigs, pfails, t_edge1, pnotes = preset_order(e, t_plan, codes, n=n)
+    shift = int(pfigs["ring_start_shift"])
+    figs, fails, trace = analyse_edges(e, t_edge1, n=n, step_at=step_at - shift, icp_a=icp_a,
+                                       vctrl_range=vctrl_range, vdd=vdd, c_loop_f=c_loop_f, t_enable=t_enable)
+    figs.update(pfigs)
+    trace["preset_notes"] = pnotes
+    return figs, pfails + fails, trace
 
 
 # --- the loop gain split into its parts from the run's own data (design review of the drawn ring, RR-3) ----------
@@ -788,7 +955,9 @@ def loop(args):
         out.update(detector.curve_gains(det["curve"], 0.5 * (iup + idn)))
         notes.append("detector curve (error ps: charge fC, injected period ps): " + ", ".join(
             f"{e * 1e12:+.1f}: {q * 1e15:+.2f}, {pi * 1e12:.1f}" for e, q, _, pi in zip(*det["curve"])))
-    op_figs, op_notes, op_fails = check_op(measure.read_op_raw(run_dir / "op.raw"), b.vdd)
+    # the operating point in the logic's reset state: selcnt's and the PFD's storage nodes, and the RTL's controls
+    op_figs, op_notes, op_fails = check_op(measure.read_op_raw(run_dir / "op.raw"), b.vdd,
+                                           logic={**RESET_STATE, **CTRL_RESET})
     out.update(op_figs)
     notes += op_notes
     fails += op_fails
@@ -798,13 +967,13 @@ def loop(args):
     out["op_homotopy"] = next((lvl for lvl, pat in ((3, r"transient op"), (2, r"source stepping"),
                                                     (1, r"gmin stepping")) if re.search(pat, log, re.I)), 0)
     try:
-        figs, run_fails, trace = analyse_loop(dat, t_edge1, b.vdd, icp_a=(iup, idn), c_loop_f=det["c_loop_f"],
-                                              t_enable=oe_time(t_edge1))
+        figs, run_fails, trace = analyse_loop(dat, t_edge1, b.vdd, (sband, scode), icp_a=(iup, idn),
+                                              c_loop_f=det["c_loop_f"], t_enable=oe_time(t_edge1))
     except measure.MeasureError as ex:                 # the run can't be read as a loop: the figures so far, then fail
         figs, run_fails, trace = {}, [f"analysis: {ex}"], None
     out.update(figs)
     fails += run_fails
-    notes += trace["split_notes"] if trace else []
+    notes += (trace["preset_notes"] + trace["split_notes"]) if trace else []
     # the model on the same start and step (step_match), built by the shared builder from the block figures and the
     # detector bench; no model (a garbled measurement): step_err_pct stays unprinted and its row fails
     try:

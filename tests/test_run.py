@@ -273,13 +273,27 @@ def test_waveforms_reduce_to_the_same_figures(tmp_path):
             "v(xcore.dn)": square(t, e["dn_rise"], e["dn_fall"], 0.0, VDD),
             "v(xcore.pd_en)": np.zeros_like(t), "v(vctrl)": np.interp(t, e["vctrl_t"], e["vctrl_v"]),
             "i(vcore)": np.full_like(t, -mc.LOOP_I_CORE)}
+    # the logic's controls: the start codes band 0 code 0 (the reset's, so N and codes never switch), start_n at 1 ns,
+    # inj_en at 5 ns, loop_en and hold_mid 0.3 ns after the ring's start edge (the first reference edge, 10 ns)
+    switch = {"start_n": (1e-9, 0.0, VDD), "inj_en": (5e-9, 0.0, VDD), "loop_en": (mc.LOOP_T_EDGE1 + 0.3e-9, 0.0, VDD),
+              "hold_mid": (mc.LOOP_T_EDGE1 + 0.3e-9, VDD, 0.0)}
+    for k, lvl in run.CTRL_RESET.items():
+        if k in switch:
+            at, v0, v1 = switch[k]
+            cols[f"v({k})"] = np.interp(t, [at - 25e-12, at + 25e-12], [v0, v1])
+        else:
+            cols[f"v({k})"] = np.full_like(t, lvl * VDD)
     path = tmp_path / "loop.dat"
     with open(path, "w") as fh:
         fh.write("time " + " ".join(cols) + "\n")
         np.savetxt(fh, np.column_stack([t] + list(cols.values())), fmt="%.9e")
-    figs, fails, _ = run.analyse_loop(path, mc.LOOP_T_EDGE1, VDD, n=N, step_at=mc.LOOP_STEP_AT, icp_a=ICP)
+    figs, fails, _ = run.analyse_loop(path, mc.LOOP_T_EDGE1, VDD, (0, 0), n=N, step_at=mc.LOOP_STEP_AT, icp_a=ICP)
     want, _, _ = analyse(e)
     assert fails == []
+    assert figs["release_start_n_ns"] == pytest.approx(1.0, abs=1e-3)
+    assert figs["release_inj_en_ns"] == pytest.approx(5.0, abs=1e-3)
+    assert figs["ring_start_shift"] == 0
+    assert "preset_codes_ns" not in figs                # N and codes never switched
     for k in ("first_err_ps", "settled_err_ps", "step_err_ps", "spe_rise_ps", "spe_fall_ps", "q_net_fc"):
         assert figs[k] == pytest.approx(want[k], abs=0.05), k
     for k in ("lock_ns", "fout_mhz", "vctrl_min_v", "vctrl_max_v"):
@@ -689,3 +703,151 @@ def test_codes_that_straddle_the_window_take_the_slower():
     _, (band, code), f0, pred, _, _ = run.find_start(fake, None, notes)
     assert fake.checks == [fake.checks[0], fake.checks[0] + 1]
     assert code == fake.checks[0] and pred == pytest.approx(231.8) and any("straddle" in n for n in notes)
+
+
+# ------------------------------------------------------------------------------- the logic's PRESET (RTL in the loop)
+
+REF_MUX_LAG = 0.5e-9               # the reference at the mux behind its source edge (refbuf), in these cases
+
+
+def preset_edges(t_plan=70e-9, lead=6, codes=(5, 60), n=8, **moves):
+    """A closed-loop run's controls and reference edges as preset_order reads them: the reference's rising edges at the
+    mux from t_plan - lead cycles, the logic's PRESET as the RTL makes it (N and codes on the first edge, start_n on
+    edge lead - 1, inj_en on the falling edge after it, loop_en and hold_mid on edge lead), each 0.35 ns after its
+    reference edge. moves: NAME=time (s) moves one control's switching edge; NAME_v0=level sets its level at t = 0."""
+    tref = run.TREF
+    ref = t_plan - lead * tref + np.arange(lead + 20) * tref + REF_MUX_LAG
+    after = 0.35e-9
+    t = dict(codes=ref[0] + after, start_n=ref[lead - 1] + after, inj_en=ref[lead - 1] + tref / 2 + after,
+             loop_en=ref[lead] + after, hold_mid=ref[lead] + after)
+    t.update({k: v for k, v in moves.items() if not k.endswith("_v0")})
+    e = {"ref_rise": ref}
+    band, code = codes
+    final = dict(zip(("n1", "n0"), corebench.NSEL[n]))
+    final.update({f"p{2 - i}": b for i, b in enumerate(corebench.bits(band, 3))})
+    final.update({f"c{6 - i}": b for i, b in enumerate(corebench.bits(code, 7))})
+    for k, v0 in run.CTRL_RESET.items():
+        rise, fall = [], []
+        if k in final and final[k] != v0:
+            (rise if final[k] else fall).append(t.get(k, t["codes"]))
+        elif k in ("start_n", "inj_en", "loop_en"):
+            rise.append(t[k])
+        elif k == "hold_mid":
+            fall.append(t[k])
+        e[f"ctl_{k}_v0"] = float(moves.get(f"{k}_v0", v0))
+        e[f"ctl_{k}_rise"], e[f"ctl_{k}_fall"] = np.array(rise), np.array(fall)
+    return e
+
+
+def test_the_rtls_preset_passes_with_its_times():
+    e = preset_edges()
+    figs, fails, t_edge1, notes = run.preset_order(e, 70e-9, (5, 60))
+    assert fails == []
+    assert t_edge1 == pytest.approx(70e-9)
+    assert figs["ring_start_shift"] == 0
+    assert figs["ring_start_ns"] == pytest.approx(70.5)
+    assert figs["release_start_n_ns"] == pytest.approx(60.85)
+    assert figs["release_inj_en_ns"] == pytest.approx(65.85)
+    assert figs["release_loop_en_ns"] == pytest.approx(70.85)
+    assert figs["release_hold_mid_ns"] == pytest.approx(70.85)
+    assert figs["preset_codes_ns"] == pytest.approx(10.85)
+    assert figs["preset_hold_ns"] == pytest.approx(50.0)
+    assert "start_n rose at 60.850 ns" in notes[0]
+
+
+@pytest.mark.parametrize("moves, words", [
+    (dict(inj_en=71.2e-9), "inj_en rose at 71.200 ns"),                     # injection after the start edge
+    (dict(inj_en=60.0e-9), "inj_en rose at 60.000 ns"),                     # injection before start_n
+    (dict(loop_en=64.0e-9), "loop_en switched at 64.000 ns"),               # loop closed before injection
+    (dict(hold_mid=90.0e-9), "hold_mid switched at 90.000 ns"),             # vctrl held past the start
+    (dict(c2=20.0e-9), "last changed 40.85 ns before start_n"),             # a code bit late: a short PRESET
+    (dict(hold_mid_v0=0), "at the operating point hold_mid 0"),             # reset level off at the operating point
+    (dict(start_n_v0=-1), "start_n between the rails"),
+])
+def test_a_wrong_preset_order_fails(moves, words):
+    figs, fails, _, _ = run.preset_order(preset_edges(**moves), 70e-9, (5, 60))
+    assert any(words in f for f in fails), fails
+
+
+def test_a_control_switching_twice_fails():
+    e = preset_edges()
+    e["ctl_loop_en_fall"] = np.array([80e-9])
+    e["ctl_en_fall"] = np.array([30e-9])
+    _, fails, _, _ = run.preset_order(e, 70e-9, (5, 60))
+    assert any("loop_en 1 rises and 1 falls" in f for f in fails)
+    assert any("en switched" in f for f in fails)
+
+
+def test_codes_other_than_the_start_codes_fail():
+    _, fails, _, _ = run.preset_order(preset_edges(codes=(5, 61)), 70e-9, (5, 60))
+    assert any("not N = 8, band 5, code 60" in f for f in fails)
+
+
+def test_a_start_a_cycle_late_is_counted_from_where_it_came():
+    late = run.TREF + 0.35e-9 + REF_MUX_LAG            # every release a reference cycle later than the RTL's
+    e = preset_edges(start_n=60e-9 + late, inj_en=65e-9 + late, loop_en=70e-9 + late, hold_mid=70e-9 + late)
+    figs, fails, t_edge1, _ = run.preset_order(e, 70e-9, (5, 60))
+    assert figs["ring_start_shift"] == 1
+    assert t_edge1 == pytest.approx(80e-9)
+    assert any("1 cycles off the planned one" in f for f in fails)
+
+
+def test_garbled_controls_are_an_error():
+    e = preset_edges()
+    del e["ctl_inj_en_v0"]
+    with pytest.raises(measure.MeasureError, match="controls missing"):
+        run.preset_order(e, 70e-9, (5, 60))
+    e = preset_edges()
+    e["ctl_start_n_rise"] = np.array([])
+    with pytest.raises(measure.MeasureError, match="never rises"):
+        run.preset_order(e, 70e-9, (5, 60))
+    e = preset_edges(start_n=300e-9)                   # after the last reference edge
+    with pytest.raises(measure.MeasureError, match="no reference edge"):
+        run.preset_order(e, 70e-9, (5, 60))
+    with pytest.raises(measure.MeasureError, match="not codes"):
+        run.preset_order(preset_edges(), 70e-9, (8, 60))
+
+
+def test_the_reference_leads_the_start_by_the_presets_edges():
+    b = run.LoopBench.__new__(run.LoopBench)
+    pwl = b.ref_pwl(70e-9, 3, 2, 110e-12, lead=6)
+    pts = pwl.split()
+    times = [float(x) for x in pts[0::2]]
+    rises = times[1::4]                                # (0, 0), then each cycle: rise start, top, fall start, bottom
+    assert rises[0] == pytest.approx(10e-9)
+    assert len(rises) == 6 + 4
+    assert rises[6] == pytest.approx(70e-9)
+    assert rises[8] - rises[7] == pytest.approx(run.TREF + 110e-12)      # the step at edge 2 from the start
+
+
+def test_the_wrapper_presets_on_refclks_edges(tmp_path):
+    """The wrapper (tb/loop_ctrl.sv) around the RTL with an ideal refclk from 10 ns (tests/cases/loop_ctrl_tb.sv):
+    every output at its reset level (0 in the wrapper's senses) until refclk's first edge, which enters PRESET and
+    sets N and the codes; start_n on refclk's edge PRESET_LEAD - 1 (60 ns), inj_en on the falling edge after it,
+    loop_en and hold_mid on edge PRESET_LEAD (70 ns), where the loop bench plans the ring's start."""
+    import subprocess
+    vvp = run.compile_ctrl(tmp_path, 8, 5, 60)
+    assert vvp.exists()
+    exe = tmp_path / "tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", "loop_ctrl_tb", "-o", str(exe),
+                    str(run.ROOT / "tests" / "cases" / "loop_ctrl_tb.sv"), str(run.ROOT / "tb" / "loop_ctrl.sv")]
+                   + [str(f) for f in sorted((run.ROOT / "rtl").glob("*.sv"))], check=True)
+    out = subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True, check=True).stdout
+    assert "Error" not in out
+    changes = [(float(w[1]), w[2]) for w in (line.split() for line in out.splitlines()) if w and w[0] == "out"]
+    final = [(t, b) for t, b in changes if "x" not in b]
+    # en_n n1_n n0 p2 p1 p0 c6..c0 inj_en start_n loop_en hold_mid_n
+    assert final[0] == (0.0, "0" * 17)
+    t0 = run.REF_FIRST_S * 1e9
+    tref = run.TREF * 1e9
+    assert final[1] == (pytest.approx(t0), "00010101111000000")
+    assert final[2] == (pytest.approx(t0 + (run.PRESET_LEAD - 1) * tref), "00010101111000100")
+    assert final[3] == (pytest.approx(t0 + (run.PRESET_LEAD - 0.5) * tref), "00010101111001100")
+    assert final[4] == (pytest.approx(t0 + run.PRESET_LEAD * tref), "00010101111001111")
+    assert len(final) == 5
+
+
+def test_a_wrapper_that_does_not_compile_is_a_simulation_failure(tmp_path, monkeypatch):
+    monkeypatch.setattr(run, "ROOT", tmp_path)          # no tb/ or rtl/ there
+    with pytest.raises(run.spice.SimError, match="iverilog failed"):
+        run.compile_ctrl(tmp_path / "x", 8, 5, 60)

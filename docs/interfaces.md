@@ -11,7 +11,8 @@ rule); this page fixes what the plan leaves open. A block that changes an interf
   review of the drawn ring, RR-1; tests/test_analog.py holds every strip to 100 V or more); kit standard cells `sky130_fd_sc_hd__*` (port
   order as in the kit: e.g. `A VGND VNB VPB VPWR Y`) where the plan allows them (flip-flops of the PFD, logic gates
   of the counter's decode). Bulk of every nfet at VSS, every pfet at VDD unless the file says why.
-- Digital controls are 1.8 V CMOS from the logic (in this issue: sources in the benches). `en` low = standby: the
+- Digital controls are 1.8 V CMOS from the logic (the loop bench: the RTL through ngspice's d_cosim, below; the other
+  benches: sources). `en` low = standby: the
   block draws leakage only and its outputs go to the level its file states.
 - Every size carries its reason in a comment (gm/ID, delay or mismatch, from `make tables`: benches/tables.py).
 
@@ -125,8 +126,9 @@ low (standby: low, as asleep).
 
 ## Logic (rtl/mdll_ctrl.sv): rules it keeps, from the second review of the plan
 - PRESET order: start_n low overrides inj_en in selcnt (the mux stays on ref); inj_en is released no later than the
-  reference edge that starts the ring (case 2). The transistor loop bench already releases start_n, then inj_en,
-  then loop_en, before the first reference edge.
+  reference edge that starts the ring (case 2). The transistor loop bench takes every control from the RTL (below)
+  and so runs the logic's own order: N and codes on the edge that enters PRESET, start_n on the fifth edge after it,
+  inj_en on the falling edge after that, loop_en and hold_mid on the sixth, which starts the ring.
 - Lock and loss of lock accept a sampler count within one of the expected value (case 3): the window's edges cross
   from the refclk domain into the divout domain and may each land one divout cycle early or late.
 - pd_wide is sampled on refclk's falling edge (case 4): the PFD holds it from one comparison to the next.
@@ -138,5 +140,31 @@ low (standby: low, as asleep).
   preset in a row goes to CAL. The lock flag waits for a full 256-cycle count, so it lags the loop by up to about
   2.7 us: the relock row is judged on the loop's phase error (the model), not on the flag. cal_done is 0 after a
   failed calibration; an N write in FAILED goes to PRESET if that N has stored codes, a recalibrate request to CAL.
+- CTRL bit 3, preset at wake (reads back; rst_n clears it): WAIT goes to PRESET with N's stored codes, no calibration,
+  when they are valid (a write of N's C or P marks the pair valid, as an override does): a fast boot from codes saved
+  elsewhere and written in registers 2 to 7 before WAIT's 32 edges end. cal_done stays 0 (no calibration ran); a
+  stored code that does not lock fails two presets and calibrates, as any preset does; a recalibrate request still
+  calibrates; with no valid codes for N, WAIT calibrates (tb/test_mdll_ctrl.py, wake_preset_from_written_codes).
+
+## The RTL in the transistor loop (benches/loop_tran.sp, tb/loop_ctrl.sv)
+- The loop bench's controls (en, n1 n0, p2..p0, c6..c0, inj_en, start_n, loop_en, hold_mid) come from mdll_ctrl in
+  the bench wrapper tb/loop_ctrl.sv, compiled by Icarus into the run folder with N and the start codes as parameters
+  (benches/run.py, compile_ctrl) and run by ngspice's d_cosim (simulation "ivlng"): one input vector (refclk, divout,
+  pd_wide through adc_bridges at VDD/2, 10 ps) and one output vector (dac_bridges at the corner's VDD, 50 ps edges);
+  the logic's clock-to-output is d_cosim's delay, 0.35 ns (sky130_fd_sc_hd__dfrtp_1 at tt_025C_1v80, 0.05 ns clock
+  slew, 9 fF). clk_oe stays a source: the logic's lock comes after 64 quiet comparisons and a full count, past the
+  run's end.
+- d_cosim holds its outputs at 0 through the operating point (it does not step the Verilog before the first time
+  step), so the wrapper puts out en, n1 and hold_mid inverted (their reset level is high) and XSPICE inverters (1 ps,
+  the bench's, not gates of the part) turn them back: the operating point holds the logic's reset state, which the
+  bench checks with selcnt's and the PFD's storage nodes (LR-7). Icarus's simulation can't be started twice in one
+  ngspice, so the deck runs no separate op: op.raw is the transient's first point (linearize on the print step).
+- The wrapper runs the logic's reset release and its 32-edge wake wait on a bench clock of its own (0.2 ns), writes the
+  start codes and CTRL (N, bit 3), and hands the logic's clock to refclk after WAIT's 31st edge, both clocks low, so
+  that the reference's first edge (10 ns) enters PRESET as in the part; the ring starts on its seventh (70 ns). The
+  analysis finds that edge in the run (benches/run.py, preset_order: the first reference edge at the mux after
+  start_n rises) and counts the start, the step, clk_oe and the settled window from it; a start off the plan, a
+  control off its reset level at the operating point, a control switching twice, codes that end elsewhere or change
+  less than 50 ns before start_n, or the releases out of order print FAIL lines.
 - For the flow: the standby flop's asynchronous clear comes through a gate from pins (rst_n & sleep, DR-3); the
   wake synchroniser's preset is rst_n & !stby_on; inj_en and pd_wide's sampling flops run on clk_ref's falling edge.

@@ -4,6 +4,9 @@
 // then for N = 6, 7, 8 the least-squares line reaches N x 100 MHz (a count of N 256 / 6 at /6) at
 //     code = 64 + d,  d = 80 (512 N - 3 Y) / (3 S) rounded half away from zero:
 //     q = floor((2 |num| + den) / (2 den)) by a 6-step restoring divider (q >= 64 is out of reach).
+//   |num| and den are registered a cycle before the divider's set-up (F_MAG): the path from the band's sums through
+//   80 (512 N - 3 Y), its magnitude and the reach compare took 9.9 ns of the 10 ns period at the slow corner (the
+//   flow's 6_corners report, setup slack -0.36 ns), three cycles more a band.
 // The band whose code lies within 8..119 and nearest 64 (least q; the lower band on a tie) is kept for each N.
 `timescale 1ns/1ps
 module mdll_fit (
@@ -47,7 +50,7 @@ module mdll_fit (
         end
 
     // ---- the divider, one N after the other
-    typedef enum logic [1:0] {F_IDLE, F_SETUP, F_DIV, F_KEEP} fst_t;
+    typedef enum logic [2:0] {F_IDLE, F_MAG, F_SETUP, F_DIV, F_KEEP} fst_t;
     fst_t        fst;
     logic [1:0]  ni;             // 0, 1, 2 for N = 6, 7, 8
     logic [2:0]  step;           // divider bit, 5 down to 0
@@ -56,6 +59,8 @@ module mdll_fit (
     logic [5:0]  quo;
     logic        neg;            // num < 0: the code lies below 64
     logic        reach;          // usable and q < 64
+    logic [21:0] mag_r;          // |num| and den of this N, registered in F_MAG
+    logic [14:0] den_r;
     logic [2:0]  band_r;
     logic [5:0]  best_q [3];
 
@@ -77,19 +82,25 @@ module mdll_fit (
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             fst <= F_IDLE; ni <= '0; step <= '0; rem <= '0; dsh <= '0; quo <= '0; neg <= 1'b0; reach <= 1'b0;
+            mag_r <= '0; den_r <= '0;
             band_r <= '0; found <= '0; best_band <= '0; best_code <= '0;
             best_q[0] <= '0; best_q[1] <= '0; best_q[2] <= '0;
         end else begin
             if (cal_clear) found <= '0;
             case (fst)
                 F_IDLE: if (fit_go) begin
-                    fst <= F_SETUP; ni <= 2'd0; band_r <= fit_band;
+                    fst <= F_MAG; ni <= 2'd0; band_r <= fit_band;
+                end
+                F_MAG: begin
+                    mag_r <= mag;
+                    den_r <= den;
+                    neg   <= (num < 0);
+                    fst   <= F_SETUP;
                 end
                 F_SETUP: begin
-                    rem   <= (mag << 1) + 22'(den);
-                    dsh   <= 21'(den) << 6;                                            // 2 den x 2^5
-                    neg   <= (num < 0);
-                    reach <= usable && (((mag << 1) + 22'(den)) < (22'(den) << 7));   // q < 64
+                    rem   <= (mag_r << 1) + 22'(den_r);
+                    dsh   <= 21'(den_r) << 6;                                              // 2 den x 2^5
+                    reach <= usable && (((mag_r << 1) + 22'(den_r)) < (22'(den_r) << 7));   // q < 64
                     quo   <= '0;
                     step  <= 3'd5;
                     fst   <= F_DIV;
@@ -113,7 +124,7 @@ module mdll_fit (
                     if (ni == 2'd2) fst <= F_IDLE;
                     else begin
                         ni  <= ni + 2'd1;
-                        fst <= F_SETUP;
+                        fst <= F_MAG;
                     end
                 end
                 default: fst <= F_IDLE;

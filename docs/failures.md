@@ -2326,3 +2326,44 @@ the corner, phases cut to T/4 and 0.4 T, eight enable timings), benches/outbuf_d
   the loop from the preset's worst start with no clkout pulse lost after clk_oe; the match bench at ss gave its
   figures (no seed lost a clkout pulse with the new first stage, where seeds 10, 12 and 13 had before); the flow.
 - Fix: not made in this landing; each stands in signoff/pending with its next step.
+
+## The RTL in the transistor loop (d_cosim with Icarus)
+
+### An operating point and a transient in one ngspice session start the Verilog twice
+- Failed: the loop deck with `op`, `write op.raw`, then `run` (design run build/run/rtl_dbg, two reference cycles):
+  ngspice printed "This VVP simulation has already run and can not be reused" and, in the transient, "mismatched
+  XSPICE/co-simulator input counts: 3/0" and "output counts: 17/0": the logic never ran, and every control stayed at
+  d_cosim's initial 0 (en and hold_mid low: the core asleep).
+- Cause: each analysis initialises the d_cosim instance again, and Icarus's library runs one simulation a process.
+- Fix: no separate op: the deck runs the transient alone and writes op.raw from its first point (linearize on the
+  print step, TSTOP/2, gives the points 0, TSTOP/2, TSTOP; the first is the transient's operating point). A first try
+  wrote op.raw at a `stop after 2` pause: ngspice printed "doAnalyses: Too many iterations without convergence" for
+  the pause, a line that benches/spice.py rightly reads as a failed run, so it was dropped.
+
+### d_cosim's outputs are 0 at the operating point, whatever the RTL's reset says
+- Found before the first run (ngspice's d_cosim code model: at time 0 it takes the inputs and leaves the outputs at
+  their initial 0; the Verilog first steps at the first time step): en, n1 and hold_mid, high at reset, would read 0
+  at the operating point, so the core would start asleep at N = 6 with vctrl free.
+- Fix: the wrapper puts out those three inverted and XSPICE inverters turn them back; the bench checks every control
+  at the operating point against the logic's reset levels (op.raw) and in the run until PRESET (preset_order).
+
+### The wrapper's first hand-over shortened the RTL's PRESET to 33 ns
+- Failed: the first wrapper (tb/loop_ctrl.sv) handed the logic's clock to refclk once STATUS read PRESET; in Icarus
+  alone with an ideal refclk from 10 ns (the check that became tests/test_run.py's
+  test_the_wrapper_presets_on_refclks_edges) start_n rose at 40 ns with the codes set at 7.3 ns: 32.7 ns of PRESET
+  against the RTL's 50.
+- Cause: PRESET's hold counts clock edges from the one that enters it; the bench clock's edges between that entry and
+  the hand-over counted as reference cycles.
+- Fix: the hand-over at a fixed count, after WAIT's 31st edge (WAKE_EDGES - 1), so that refclk's first edge enters
+  PRESET as in the part; the codes then change at 11.0 ns and start_n rises at 61.0 ns at the core (49.99 ns,
+  build/run/rtl_dbg at tt), and the ring starts on the reference's seventh edge.
+
+### The logic's flow missed setup at the slow corner after CTRL's new bit
+- Failed: `make flow` (python3 flow/run.py, build/flow) with CTRL bit 3 in mdll_ctrl: setup slack -0.3571 ns at the
+  slow corner (hold 0.0860 ns, 0 DRC violations; 14.9 minutes on 2 cores), against +0.1025 ns in the clean-clone CI
+  run of commit 1f1c6e1.
+- Cause: the worst path is not the new bit's: mdll_fit's set-up cycle, from the band's sum y_sum through
+  80 (512 N - 3 Y), its magnitude and the reach compare into the reach flop, 9.9 ns of the 10 ns period at the slow
+  corner; it met by 0.10 ns before, and the new netlist's placement lost that margin.
+- Fix: |num| and den are registered a cycle earlier (mdll_fit's F_MAG state, three cycles more a band in a
+  calibration of about 8700); the logic bench's 17 cases pass.

@@ -19,6 +19,10 @@ loop bench, closed loop: the whole transistor MDLL at N = 8, its controls from t
 @HEADER@
 @NETLIST@
 .option method=trap klu
+* trtol 7 as in every transistor deck here: ngspice cuts it to 1 when XSPICE 'A' devices are present (for analog code
+* models); these are digital bridges and the logic, and trtol 1 took 36 % more time steps a nanosecond at tt (design
+* run build/run/rtl_tt: 30170 points for 525 ns against 19603 for 465 ns in build/run/rtl_before_tt)
+.option xtrtol=7
 * No .nodeset (LR-7): bias's vmid now has one solution over the rails (analog/bias.spice, two pfet diodes). The
 * operating point is written to op.raw; benches/run.py prints its extreme node voltages, vmid and vctrl, and fails
 * the run on a node over 0.3 V outside the rails, vmid outside 0.4-0.6 VDD or vctrl outside 0.5-1.3 V.

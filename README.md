@@ -124,7 +124,8 @@ build/run/P/loop_tt on commit 3ff5497) are of the circuits before this landing's
 
 ## On a fresh machine
 
-The project needs ngspice (with its shared library libngspice.so.0, which the ring bench drives), Icarus Verilog, Magic
+The project needs ngspice (with its shared library libngspice.so.0, which the ring bench drives, and its d_cosim
+bridge to Icarus, ivlng.so and ivlng.vpi, through which the loop bench runs the RTL), Icarus Verilog (with libvvp), Magic
 (`make layout` draws the two cells from their scripts), netgen and KLayout (sign-off's LVS and DRC of the drawn cells;
 KLayout's Python module draws their PNGs), OpenROAD, Yosys and the OpenROAD flow scripts under `$FLOW_HOME` (the logic's
 flow, `make flow`), the SKY130 kit under `$PDK_ROOT` and the sign-off tool `signoff` (all on the machine's kind);

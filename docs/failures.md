@@ -2367,3 +2367,14 @@ the corner, phases cut to T/4 and 0.4 T, eight enable timings), benches/outbuf_d
   corner; it met by 0.10 ns before, and the new netlist's placement lost that margin.
 - Fix: |num| and den are registered a cycle earlier (mdll_fit's F_MAG state, three cycles more a band in a
   calibration of about 8700); the logic bench's 17 cases pass.
+
+### The closed loop with the RTL took 2.3 times as long at tt
+- Failed (against the brief's "keep the extra time small"): design run build/run/rtl_tt took 16.7 minutes for the
+  closed loop (whole bench 19.2) against 7.41 for the unchanged deck at the same codes, run beside it
+  (build/run/rtl_before_tt, band 6 code 43), both at a machine load of about 10 to 16 of 8.
+- Cause: ngspice cuts trtol from 7 to 1 when XSPICE 'A' devices are present ("Reducing trtol to 1 for xspice 'A'
+  devices" in its log): 30170 time points for 525 ns against 19603 for 465 ns (57.5 against 42.2 a nanosecond); the
+  rest is the 60 ns of PRESET before the start and the logic's own cost a step.
+- Fix: `.option xtrtol=7` in benches/loop_tran.sp, the truncation that every transistor deck here uses: the 'A'
+  devices are the logic and its bridges, not analog code models; the figures of both runs are in the report of this
+  work (rtl_tt with trtol 1, the later runs with 7).

@@ -20,8 +20,9 @@ corner; the flow's rows were met (0 violations, setup and hold slack 0.103 ns). 
 (signoff/pending, with figures, causes and attempts): step_match at ss (56.1 % against 20: the model's gain there),
 the bandwidth at ss (1.89 MHz against 2, from that model), and the drawn cells' mux_skew since its bench switches the
 selects as the ring does (10.4 / 25.6 / 10.2 ps against 3). The match bench's stretch rows stay missed. Not built
-yet: the RTL inside the transistor loop (its controls are sources), the datasheet. Every miss and gap is listed in
-signoff/pending; the figures below name their runs.
+yet: the datasheet. Since that run the loop bench takes its controls from the RTL through ngspice's d_cosim, the
+ring started by the logic's own PRESET (design runs build/run/rtl_tt2, rtl_ss, rtl_ff; not yet in a CI run). Every
+miss and gap is listed in signoff/pending; the figures below name their runs.
 
 ## Block diagram
 
@@ -135,9 +136,9 @@ Python packages are in requirements.txt.
     make test    # the tests: pytest, then `signoff run` whole on each configuration in signoff/
 
 `make loop` makes a venv of the checkout with requirements.txt (build/venv), prints the loop's inputs and figures
-and writes the lock transient to build/run/loop_tt/lock.png: 5.9 minutes at tt at a load of 7 to 10 on 8 cores (a
-design run of the loop bench on the circuits before the pump's last change), 16.7 minutes at a low priority beside
-a CI run (design run build/run/P/loop_tt on commit 3ff5497, which drew docs/plots/lock_tt.png). `make model`,
+and writes the lock transient to build/run/loop_tt/lock.png: 10.3 minutes at tt with the RTL in the loop at a load
+of about 5 on 8 cores (design run build/run/rtl_tt2 of the RTL-in-the-loop work, which drew docs/plots/lock_tt.png:
+vctrl held at vmid until the logic's PRESET releases hold_mid at 71 ns, on the ring's start edge). `make model`,
 `make logic` and `make flow` run the model bench at tt, the logic bench and the logic's OpenROAD flow (flow/run.py); `make pfd` runs the PFD's bench at three corners (about
 30 minutes; not part of CI). `make test` runs the two configurations at once, each line of their output with the
 configuration's name in front (build/signoff/NAME.log holds each whole): the loop's with half the cores' bench

@@ -2366,7 +2366,8 @@ the corner, phases cut to T/4 and 0.4 T, eight enable timings), benches/outbuf_d
   80 (512 N - 3 Y), its magnitude and the reach compare into the reach flop, 9.9 ns of the 10 ns period at the slow
   corner; it met by 0.10 ns before, and the new netlist's placement lost that margin.
 - Fix: |num| and den are registered a cycle earlier (mdll_fit's F_MAG state, three cycles more a band in a
-  calibration of about 8700); the logic bench's 17 cases pass.
+  calibration of about 8700); the logic bench's 17 cases pass, and the flow meets its rows again: 0 violations, setup
+  slack 0.1973 ns, hold slack 0.0755 ns (python3 flow/run.py, build/flow, the worse of slow and fast).
 
 ### The closed loop with the RTL took 2.3 times as long at tt
 - Failed (against the brief's "keep the extra time small"): design run build/run/rtl_tt took 16.7 minutes for the
@@ -2376,5 +2377,7 @@ the corner, phases cut to T/4 and 0.4 T, eight enable timings), benches/outbuf_d
   devices" in its log): 30170 time points for 525 ns against 19603 for 465 ns (57.5 against 42.2 a nanosecond); the
   rest is the 60 ns of PRESET before the start and the logic's own cost a step.
 - Fix: `.option xtrtol=7` in benches/loop_tran.sp, the truncation that every transistor deck here uses: the 'A'
-  devices are the logic and its bridges, not analog code models; the figures of both runs are in the report of this
-  work (rtl_tt with trtol 1, the later runs with 7).
+  devices are the logic and its bridges, not analog code models. With it (design run build/run/rtl_tt2) the closed
+  loop at tt took 7.7 minutes at a load of about 5 and 22072 time points (12.6 % more than the unchanged deck: the
+  60 ns of PRESET); the figures moved little against trtol 1 (rtl_tt): lock 70.0 / 70.0 ns, static phase error
+  11.31 / 10.46 ps, spur -41.19 / -41.37 dBc, clkout's shortest phase 579.4 / 581.4 ps, step_err 2.40 / 0.01 %.

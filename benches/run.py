@@ -110,7 +110,7 @@ VQ_BEFORE_S = 1e-9             # vctrl is read this long before each reference e
 WORKERS = 3                    # ngspice processes of the bench at once (one thread each): the band pick's three
                                # sessions, then the closed loop beside two workers for the loop inputs
 REF_FIRST_S = 10e-9            # the reference's first rising edge in the closed-loop run: after the logic's wake wait
-                               # on the wrapper's bench clock (about 7.5 ns, tb/loop_ctrl.sv), so that this edge
+                               # on the wrapper's bench clock (7.2 ns, tb/loop_ctrl.sv), so that this edge
                                # enters PRESET
 PRESET_LEAD = 6                # reference edges from the one that enters PRESET to the ring's start edge, the RTL's
                                # PRESET (rtl/mdll_ctrl.sv, PRESET_HOLD = 5): start_n on the sixth edge, inj_en on the
@@ -257,6 +257,7 @@ def compile_ctrl(folder, n, band, code):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     nsel = {6: 0, 7: 1, 8: 2}[n]
+    (folder / "loop_ctrl.vvp").unlink(missing_ok=True)            # never a previous run's logic
     cmd = ["iverilog", "-g2012", "-s", "loop_ctrl", "-o", str(folder / "loop_ctrl.vvp"),
            f"-Ploop_ctrl.N_SEL={nsel}", f"-Ploop_ctrl.BAND={int(band)}", f"-Ploop_ctrl.CODE={int(code)}",
            str(ROOT / "tb" / "loop_ctrl.sv")] + [str(f) for f in sorted((ROOT / "rtl").glob("*.sv"))]

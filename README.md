@@ -20,8 +20,9 @@ corner; the flow's rows were met (0 violations, setup and hold slack 0.103 ns). 
 (signoff/pending, with figures, causes and attempts): step_match at ss (56.1 % against 20: the model's gain there),
 the bandwidth at ss (1.89 MHz against 2, from that model), and the drawn cells' mux_skew since its bench switches the
 selects as the ring does (10.4 / 25.6 / 10.2 ps against 3). The match bench's stretch rows stay missed. Not built
-yet: the RTL inside the transistor loop (its controls are sources), the datasheet's figures from a CI run. Every miss and gap is listed in
-signoff/pending; the figures below name their runs.
+yet: the datasheet's figures from a CI run. Since that run the loop bench takes its controls from the RTL through
+ngspice's d_cosim, the ring started by the logic's own PRESET (design runs build/run/rtl_tt2, rtl_ss, rtl_ff; not
+yet in a CI run). Every miss and gap is listed in signoff/pending; the figures below name their runs.
 
 Datasheet: docs/datasheet.md (pins, registers, programming, and every row of the specification with its figure at
 each corner, its limit and its source). Its figures and plots come from one sign-off run's folders: `make plots
@@ -130,7 +131,8 @@ build/run/P/loop_tt on commit 3ff5497) are of the circuits before this landing's
 
 ## On a fresh machine
 
-The project needs ngspice (with its shared library libngspice.so.0, which the ring bench drives), Icarus Verilog, Magic
+The project needs ngspice (with its shared library libngspice.so.0, which the ring bench drives, and its d_cosim
+bridge to Icarus, ivlng.so and ivlng.vpi, through which the loop bench runs the RTL), Icarus Verilog (with libvvp), Magic
 (`make layout` draws the two cells from their scripts), netgen and KLayout (sign-off's LVS and DRC of the drawn cells;
 KLayout's Python module draws their PNGs), OpenROAD, Yosys and the OpenROAD flow scripts under `$FLOW_HOME` (the logic's
 flow, `make flow`), the SKY130 kit under `$PDK_ROOT` and the sign-off tool `signoff` (all on the machine's kind);
@@ -142,9 +144,10 @@ Python packages are in requirements.txt.
 `make loop` makes a venv of the checkout with requirements.txt (build/venv), says on stderr what it runs as each
 part starts (the band pick's sessions, the start check, the closed loop and the block benches beside it) with its
 estimated minutes, and the closed loop's simulated time every 5 reference cycles, then prints the loop's inputs and
-figures and writes the lock transient to build/run/loop_tt/lock.png: 8.8 minutes at tt at a load of 7 to 8 on 8
-cores (design run build/run/ci_tt_after of the loop bench's time work), 16.7 minutes at a low priority beside a CI
-run before that work (design run build/run/P/loop_tt on commit 3ff5497, which drew docs/plots/lock_tt.png). `make model`,
+figures and writes the lock transient to build/run/loop_tt/lock.png: 10.3 minutes at tt with the RTL in the loop at
+a load of about 5 on 8 cores (design run build/run/rtl_tt2 of the RTL-in-the-loop work, which drew
+docs/plots/lock_tt.png: vctrl held at vmid until the logic's PRESET releases hold_mid at 71 ns, on the ring's start
+edge). `make model`,
 `make logic` and `make flow` run the model bench at tt, the logic bench and the logic's OpenROAD flow (flow/run.py); `make pfd` runs the PFD's bench at three corners (about
 30 minutes; not part of CI). `make test` runs the two configurations at once, each line of their output with the
 configuration's name in front (build/signoff/NAME.log holds each whole): the loop's with half the cores' bench

@@ -98,6 +98,11 @@ SETTLED = 20                   # the last 20 reference cycles (edges 25 to 45) a
 STEP_PS = 110                  # reference later by 110 ps: an error of the other sign of at least 100 ps at the PFD
 SETTLE_TOL_PS = 10             # lock: within 10 ps of the settled phase error
 VQ_BEFORE_S = 1e-9             # vctrl is read this long before each reference edge (the pump off) for its charge
+STEPS_PER_PERIOD = 200         # the closed loop's largest time step, tper / 200 (6.25 ps at 800 MHz, the rule for jitter):
+                               # at tper / 50 (25 ps, the rule for frequency) the pump's charge a cycle hung on where the
+                               # step grid fell on the switching edges, and the settled error at ff jumped between two
+                               # levels (widest deviation 4.64 ps; 0.09 ps at tper / 250: docs/failures.md, the settled
+                               # error's wander at ff)
 WORKERS = 3                    # ngspice processes of the bench at once (one thread each): the band pick's three
                                # sessions, then the closed loop beside two workers for the loop inputs
 
@@ -217,7 +222,7 @@ class LoopBench(Bench):
         fields.update(N=N_LOOP, REFPWL=self.ref_pwl(t_edge1, cycles, step_at, step_ps * 1e-12),
                       T_OE=f"{oe_time(t_edge1):.6g}",
                       T_REL="3n", T_REL_E="3.1n", T_INJ="4n", T_INJ_E="4.1n", T_LOOP="5n", T_LOOP_E="5.1n",
-                      TSTEP=f"{tper / 50:.4g}", TMAX=f"{tper / 50:.4g}",
+                      TSTEP=f"{tper / STEPS_PER_PERIOD:.4g}", TMAX=f"{tper / STEPS_PER_PERIOD:.4g}",
                       TSTOP=f"{t_edge1 + (cycles - 0.5) * TREF:.6g}", WRFILE="loop.dat")
         folder = self.folder / "loop"
         spice.run(self.fill("loop_tran.sp", **fields), folder, "loop")

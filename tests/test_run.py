@@ -598,6 +598,21 @@ def test_the_start_point_takes_the_checks_point_at_vmid():
     assert sum(line.startswith("tran ") for line in b.sessions[-1][1]) == 3
 
 
+def test_the_closed_loop_steps_at_tper_over_200(monkeypatch, tmp_path):
+    """The closed loop's largest step is tper / 200 (6.25 ps at N = 8): at tper / 50 the pump's charge a cycle hung on
+    where the step grid fell on the switching edges (docs/failures.md, the settled error's wander at ff). The deck is
+    filled and caught before ngspice; nothing is simulated."""
+    decks = []
+    monkeypatch.setattr(run.spice, "run", lambda deck, folder, name="run", watch=None: decks.append(deck) or {})
+    b = FakeSessions()
+    b.folder, b.header, b.netlist = tmp_path, "* header\n", "* netlist\n"
+    b.loop_run(5, 49)
+    tran = [line.split() for line in decks[0].splitlines() if line.startswith(".tran ")]
+    assert len(tran) == 1
+    step = run.TREF / run.N_LOOP / 200
+    assert float(tran[0][1]) == pytest.approx(step) and float(tran[0][4]) == pytest.approx(step)
+
+
 # --- clkout's shortest phase after enable (design review of the drawn ring, RR-4) -----------------------------------
 
 def clock_edges(t0, tper, count, cut_at=None, cut_to=None):

@@ -2374,3 +2374,45 @@ the corner, phases cut to T/4 and 0.4 T, eight enable timings), benches/outbuf_d
   250.6 uA at tt / ss / ff, under the plan's 0.3 mA at every corner (ss by 1.9 %); Icp 174.1 / 195.6 / 159.7 uA
   (tt 176 was an estimate), mismatch over vmid +-0.1 V 0.012 / 0.021 / 0.010 %, leakage 0.005 / 0.011 / 0.006 nA,
   standby 0.65 / 5.5 / 0.23 nA. The row is gone; no attempt was needed, so the pump's match was not touched.
+
+# Task wnd: the settled error's wander at ff (ff-wander-pfd)
+
+## The closed loop's time step, not the circuit: the pump's charge a cycle hung on the step grid
+- Failed: at ff the loop bench's settled error jumped between two levels in single cycles (widest deviation 4.64 ps,
+  9.14 ps peak to peak in the settled window; the bench as it was, trap, largest step tper / 50 = 25 ps: design run
+  build/run/wnd/trap_ff, the same figures as the clean-clone CI run of commit 1f1c6e1).
+- Run apart (ff, the loop deck of trap_ff with only its method or step changed; the bench's analysis on each):
+  - gear at 25 ps (gear_ff): worse, not a fix. The bench's analysis stops on "two up pulses in one reference
+    cycle": in 19 of 45 cycles a second up and dn pulse, up to 1.78 V, starts 1050 to 1125 ps after the reference
+    edge at the mux, after pd_en has fallen (884 to 889 ps); errors read on fb alone: first 275.5 ps raw (207.4 on
+    trap), widest deviation 14.11 ps, 25.61 ps peak to peak. Gear was not run at a fine step, so whether those pulses
+    are gear's at 25 ps alone was not run apart; trap at 5 ps has none.
+  - trap at 25 ps: the charge that lands on vctrl a cycle less the pulses' charge, C dv - Icp (w_up - w_dn), took
+    values set by the place of the step grid on the edges (cycles 17 to 43): 2.4 to 3.1 fC where up's fall crossed
+    12 to 16 ps after the last time point, 1.1 to 2.0 fC at 5 to 10 ps, 0.6 fC at 21 ps; the error's threshold near
+    -72 ps was where that place moved. Each pulse had 6 points (25 ps apart) over its 150 ps.
+  - trap at 25 ps with `.option trtol=1` (trtol1_ff, median step 15 ps): 4.06 ps widest deviation, 6.90 peak to
+    peak, the charge's excess 1.1 to 1.6 fC: less, not gone.
+  - trap at 5 ps (trap5_ff): widest deviation 0.09 ps, 0.11 ps peak to peak, the excess 1.17 to 1.18 fC in every
+    settled cycle (the pump's own charge beside the widths, the same every cycle).
+- Cause: the closed loop's largest step, tper / 50 (the rule for frequency), is too coarse for a phase error read to
+  the picosecond: the pump's charge a cycle depends on where the step grid falls on the switching edges, by about
+  1.5 fC (Icp x 10 ps), and the loop followed it. Not the pump's switch drives, and not trapezoidal ringing: the share
+  of steps where vctrl's change flips sign was about half in every cycle at 25 ps, jump or not, and 0.02 to 0.07 at
+  5 ps.
+- Fix (benches/run.py, STEPS_PER_PERIOD): the closed loop runs at tper / 200 (6.25 ps at 800 MHz, the rule for
+  jitter), trap as before. At ff (fix_ff: that loop deck run, build/run/wnd/trap6_ff; the bench's other decks,
+  byte-identical, read from trap_ff): widest deviation 0.12 ps, 0.15 ps peak to peak, settled error -66.82 ps
+  (-73.24), static phase error 15.41 ps (21.25), spur -36.46 dBc (-34.27), lock 50.1 ns (90.0), first error 154.2 ps
+  raw (207.4), g 0.398 against the model's 0.372, step_err_pct 6.53 % (10.13), power 8.61 mW (8.65). The closed
+  loop's run took 1115 s against 576 s (74975 steps against 19892; each beside one other run).
+- At tt with the fix (design run build/run/wnd/fix_tt, the whole bench, one worker): widest deviation 0.26 ps, 0.32 ps
+  peak to peak, settled error -65.26 ps, static phase error 10.56 ps, spur -41.35 dBc, lock 70.0 ns, g 0.239 against
+  the model's 0.251, step_err_pct 5.02 % (0.63 % in the clean-clone CI run of commit 1f1c6e1 at tper / 50), power
+  8.36 mW; the closed loop's run 1080 s. ss was not run.
+- The step's choice: trap at tper / 100 (12.5 ps, trap12_ff, 656 s) also read a flat settled window at ff (0.004 ps),
+  but its first error (165.9 ps raw) and static phase error (14.52 ps) lie 11.7 and 0.9 ps from tper / 200's, where
+  tper / 200 and tper / 250 agree within 1.3 and 0.12 ps; 12.5 ps divides the reference period, so its grid may sit
+  still on the locked edges by chance. The closed loop costs about 9 minutes more a corner (dr9-ci-time).
+- Not run: the detector bench (benches/detector.py) runs its closed-loop sessions at 50 steps a ring period too; its
+  run 3's scattered charges and injected periods at ss (step_match, above) may carry the same grid effect.

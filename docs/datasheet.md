@@ -10,9 +10,8 @@ calibrated at start-up by the logic, put the ring near its target before the loo
 
 Deliverables: the analog core `mdll_core` (analog/mdll_core.spice: eleven leaf blocks, hand-written SPICE; the
 injection mux and the delay cell drawn in Magic, layout/injmux.tcl and layout/dcell.tcl) and its logic `mdll_ctrl`
-(rtl/mdll_ctrl.sv, SystemVerilog, through the kit's stock OpenROAD flow on sky130hd). Not built yet: the logic inside
-the transistor loop's bench (the loop bench drives the core's controls from sources), the layout of every block but
-the two drawn cells. What is not met stands in signoff/pending with its figure and cause.
+(rtl/mdll_ctrl.sv, SystemVerilog, through the kit's stock OpenROAD flow on sky130hd). Not built: the layout of every
+block but the two drawn cells (the others are schematics with junction areas and estimated wire loads). What is not met stands in signoff/pending with its figure and cause.
 
 Conditions: VDD 1.8 V +-5 % (1.71 to 1.89 V), -40 to 105 C. Corners of every figure below: tt (1.8 V, 27 C), ss
 (1.71 V, 105 C, high resistors and capacitors), ff (1.89 V, -40 C, low resistors and capacitors).
@@ -83,6 +82,7 @@ Clocked by refclk (clk_ref); the sampler's counter runs on divout (div_clk). All
 |---|---|---|---|---|
 | 0 | CTRL | [1:0] N select | R/W | 0, 1, 2 = N 6, 7, 8; 3 is taken as 2; applied at the next PRESET; 2 (N = 8) after reset |
 | 0 | CTRL | [2] recalibrate | W, reads 0 | a write of 1 starts calibration again (from CLOSE, LOCKED, FAILED, or at the end of WAIT) |
+| 0 | CTRL | [3] preset at wake | R/W | 1: WAIT goes to PRESET with N's stored codes, no calibration, when they are valid (a write of N's C or P marks them valid): a fast boot from codes saved elsewhere; cal_done stays 0; 0 after reset |
 | 1 | STATUS | [0] lock | R | locked |
 | 1 | STATUS | [1] lol | R, write 1 to clear | loss of lock seen since the last clear (sticky) |
 | 1 | STATUS | [2] cal_done, [3] cal_fail | R | calibration finished with codes for the selected N; no band reached N x 100 MHz |
@@ -101,6 +101,7 @@ No register is written while asleep. The stored codes are flops that only rst_n 
 | calibrate | automatic after the first WAIT, or write CTRL[2] = 1 | loop open (hold_mid high, inj_en low), counter at /6; each band 0 to 7 at codes 16, 48, 80, 112: 16 cycles settling, then divout counted over 256 reference cycles (2.34 MHz a count at /6); FIT: a least-squares line per band; for each N the band whose line reaches N x 100 MHz nearest code 64 within codes 8 to 119 is stored (C, P). cal_done if the selected N has a code; else cal_fail, FAILED, loop open, old codes kept |
 | choose N | write CTRL[1:0] | latched; in CLOSE or LOCKED the logic goes to PRESET at once with that N's stored band and code; in FAILED only if that N has a stored code |
 | override a preset | write C and P of an N | stored; used at the next PRESET of that N |
+| boot from saved codes | before WAIT's 32 edges end, write C and P of N, then CTRL with [3] = 1 and N | WAIT goes to PRESET with those codes, no calibration (cal_done stays 0); a code that does not lock fails two presets and calibrates, as any preset does. The loop bench starts the transistor loop this way |
 | preset and close | (automatic) | PRESET: inj_en, loop_en and start_n low, hold_mid high; N, band and code change; 50 ns (5 cycles); start_n released on a rising edge, inj_en on the falling edge after it, loop_en high and hold_mid low on the next rising edge: the ring starts on a reference edge with only the preset error (see the preset error below) |
 | lock | (automatic) | CLOSE -> LOCKED after 64 cycles running with no pd_wide and a full count (256 within one); lock high, which enables clkout (clk_oe). The flag waits for a whole count, so it lags the loop's settling by up to about 2.7 us |
 | loss of lock | (automatic, LOCKED only) | pd_wide in 16 cycles running, or a wrong count: lol set (sticky), lock low, PRESET again. A preset that has not seen 64 quiet cycles within 2 us (200 cycles), reads a wrong count, or has not locked within 10 us fails; the second failed preset in a row goes to CAL |
@@ -122,7 +123,9 @@ folders (`make test` leaves them in build/signoff), with the plots of `make plot
   start is the model's, on the RTL's sequence.
 - The model (model/mdll.py, edge by edge) takes its parameters from transistor block benches at the same corner
   (model/params.py); step_match compares it with the transistor loop on a reference phase step.
-- The transistor loop's bench drives the core's controls from sources in the order the logic uses; the RTL is not
-  inside it yet (signoff/pending, loop-rtl).
+- The transistor loop's bench takes the core's controls from the RTL (rtl/mdll_ctrl.sv in the bench wrapper
+  tb/loop_ctrl.sv, through ngspice's d_cosim on Icarus): the logic boots from the bench's start codes with CTRL[3] and
+  its own PRESET starts the ring; clk_oe stays a source there (the lock flag comes after 64 quiet comparisons, past
+  the run's end).
 - Every miss and gap, with its figure, cause and attempts, stands in signoff/pending; every design failure met, with
   its cause and fix, in docs/failures.md.

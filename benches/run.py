@@ -112,14 +112,14 @@ SETTLED = 20                   # the last 20 reference cycles (edges 25 to 45) a
 STEP_PS = 110                  # reference later by 110 ps: an error of the other sign of at least 100 ps at the PFD
 SETTLE_TOL_PS = 10             # lock: within 10 ps of the settled phase error
 VQ_BEFORE_S = 1e-9             # vctrl is read this long before each reference edge (the pump off) for its charge
-STEPS_PER_PERIOD = 100         # the closed loop's largest time step, tper / 100 (12.5 ps at 800 MHz): at tper / 50 (25 ps)
-                               # the pump's charge a cycle hung on where the step grid fell on the switching edges, and
-                               # the settled error at ff jumped between two levels (widest deviation 4.64 ps); at
-                               # tper / 100 it was flat (0.004 ps), its static phase error 0.9 ps from tper / 200's and
-                               # its first error 11.7 ps from it, at 14 % more closed-loop time where tper / 200 took
-                               # 94 % more (design runs build/run/wnd/trap_ff, trap12_ff, fix_ff of the wander's work;
-                               # docs/failures.md, the settled error's wander at ff): tper / 200 would put the bench at
-                               # ff over the rules' 20 minutes a corner
+STEPS_PER_PERIOD = 50          # the closed loop's largest time step, tper / 50 (25 ps at 800 MHz, the rule for frequency).
+                               # Finer steps take the settled error's wander at ff away (4.64 ps widest deviation at
+                               # tper / 50, 0.004 at tper / 100, 0.12 at tper / 200: design runs build/run/wnd/trap_ff,
+                               # trap12_ff, fix_ff; docs/failures.md, the settled error's wander at ff), but with the
+                               # RTL's d_cosim in the deck the step is bound by this cap: tper / 100 ran the closed loop
+                               # at tt at 50 ns of 525 in 2.3 minutes alone on the machine (design run
+                               # build/run/merge_tt, stopped), about 21 minutes, over the rules' 20 a corner for the
+                               # bench; pending ff-wander-pfd
 WORKERS = 3                    # ngspice processes of the bench at once (one thread each): the band pick's three
                                # sessions, then the closed loop beside two workers for the loop inputs
 REF_FIRST_S = 10e-9            # the reference's first rising edge in the closed-loop run: after the logic's wake wait

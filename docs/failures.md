@@ -2593,3 +2593,12 @@ the corner, phases cut to T/4 and 0.4 T, eight enable timings), benches/outbuf_d
 - Fix: tper / 100 (12.5 ps), whose settled window at ff was flat (0.004 ps widest deviation, build/run/wnd/trap12_ff)
   at 656 s, its static phase error 0.9 ps from tper / 200's. The release's CI reads the widest deviation at every
   corner; tper / 200 stays the check where a figure rests on a step finer than that.
+
+## The closed loop at tper / 100 with the RTL in the deck: about 21 minutes at tt
+- Failed: on the merged tree (the RTL's d_cosim in the loop deck) the closed loop at tper / 100 simulated 50 of its
+  525 ns in 2.3 minutes at tt alone on the machine, 101 ns in 4.1 (design run build/run/merge_tt, stopped): about
+  21 minutes for the closed loop, the bench over the project's 20 minutes a corner.
+- Cause: with xtrtol = 7 the deck's steps are bound by the cap, so halving the cap doubles the steps; the wander's
+  runs (about 14 % more time at tper / 100) were on the deck without d_cosim, where truncation bound them already.
+- Fix: not made; the bench runs tper / 50 and the wander stays pending (ff-wander-pfd) with its cause and the
+  finer steps' figures.

@@ -23,7 +23,7 @@ names the part it waits for, and stands in signoff/pending too.
 | Case | What was done | Status |
 |---|---|---|
 | 1 gate delay in the select window | selcnt times its window from the mux output mx (3T/8 ahead of fb, one stage earlier than the plan's ph), and its receivers join an mx inverter with an fb inverter of the same sense so that the slow ring edges don't delay the opening (analog/selcnt.spice header; docs/interfaces.md, selcnt). benches/selcnt_ring.sp with the real ring at N = 8, 800 MHz: sel opens 274 / 270 / 308 ps and pd_en 304 / 310 / 337 ps before the fb_p edge at tt / ss / ff (selcnt helper's runs; the first cut opened sel 221 and 207 ps before it at tt and ss); with the ring 1.3 % slow at ss, pd_en opens 175 ps before the reference edge | steady windows fixed; still open, listed (review2-case1): the first window after the start closes only 100 ps after fb at ff, the full 2 % slow case at ss was not run, and the loop bench does not yet start with 200 ps errors of each sign |
-| 2 inj_en and start_n demand opposite mux positions | start_n low overrides inj_en: the counter is held in reset and sel_p high (mux on ref) whatever inj_en is (analog/selcnt.spice; docs/interfaces.md, selcnt); the loop bench releases start_n with inj_en low and the ring starts on the next reference edge | fixed in the circuit and in the RTL's PRESET order (logic bench); the transistor loop now runs with the RTL's own PRESET through d_cosim, its order checked in every run (benches/run.py, preset_order; design runs build/run/rtl_tt2, rtl_ss, rtl_ff of the RTL-in-the-loop work) |
+| 2 inj_en and start_n demand opposite mux positions | start_n low overrides inj_en: the counter is held in reset and sel_p high (mux on ref) whatever inj_en is (analog/selcnt.spice; docs/interfaces.md, selcnt); the loop bench releases start_n with inj_en low and the ring starts on the next reference edge | fixed in the circuit and in the RTL's PRESET order (logic bench); the transistor loop now runs with the RTL's own PRESET through d_cosim, its order checked in every run (benches/run.py, preset_order; design runs build/run/rtl_tt2, rtl_ss, rtl_ff of the RTL-in-the-loop work; the clean-clone CI run of commit e43dab1 at tt, ss, ff: ring start 70.5 / 70.6 / 70.5 ns, PRESET hold 50.0 ns) |
 | 3 an exact count across two clock domains | the rule goes into the logic's description: a count within one of the expected value is accepted for lock and for loss of lock, with a logic case that moves each window edge by one divout cycle | built: the RTL accepts a count within one; the logic bench's window_edges_moved case (255, 256, 257) holds lock |
 | 4 pd_wide without duration or timing | the PFD holds pd_wide from one comparison to the next (analog/pfd.spice; benches/pfd_overlap.sp: 0 at +-30 ps, 1 at +-100 ps, read at refclk's falling edge, tt/ss/ff); the logic samples it on refclk's falling edge | built: the threshold is an RC lag on high poly read by arbiters, so no flop's setup enters it; `make pfd` (benches/pfd_bench.py) reads pd_wide 0 at +-30 ps and 1 at +-100 ps at tt, ss and ff, with the up/dn path within 0.33 ps of before (build/run/pfdA); pd_wide is 0 with loop_en or en low; the RTL samples pd_wide on refclk's falling edge. The bench takes about 30 minutes, so CI runs only its analysis (tests/test_pfd.py) |
 | 5 sleep ignored after a failed calibration | the rule goes into the logic's description: the failed state is named and honours sleep; a logic case: calibration fails, sleep rises, en must fall; sleep falls, calibration runs again | built: the FAILED state honours sleep and wake recalibrates (logic bench case) |

@@ -72,6 +72,7 @@ DECK = "ring.sp"
 BANDS = range(8)
 CODES = (8, 119)
 PHASES = ("A", "B", "C")        # vctrl at vmid (hold), forced to 0.5 V, forced to 1.3 V
+PHASE_WORDS = {"A": "at vmid", "B": "at 0.5 V", "C": "at 1.3 V"}
 FORCE_V = {"B": VCTRL_LO, "C": VCTRL_HI}  # B and C force vctrl onto the ends of the pump's compliance range
 WORKERS = 3                     # ngspice instances at once: at most three runs of one bench (8 cores, shared)
 FORCE_TOL_V = 0.001             # B and C force vctrl through Rforce = 1 ohm: 1 mV of tolerance on the range's ends
@@ -725,9 +726,10 @@ def ring_report(r, corner):
     """The ring bench's output from the runs made; returns the exit status (1 when a simulation failed)."""
     for b in BANDS:
         for k in CODES:
-            fs = [r.f(b, k, p) for p in PHASES]
+            fs = [r.f(b, k, p) for p in r.phases]
             txt = ", ".join("not run" if x is None else f"{x:.6g} MHz" for x in fs)
-            print(f"band {b} code {k}: f at vmid, at 0.5 V, at 1.3 V: {txt}")
+            where = ", ".join(PHASE_WORDS[p] for p in r.phases)
+            print(f"band {b} code {k}: f {where}: {txt}")
     figs, op_fails = op_figures(r.res, r.vdd or spice.vdd(corner))
     rows = row_figures(r.f, figs.get("op_ok", 0))
     for k, v in {**figs, **rows}.items():
@@ -746,6 +748,14 @@ def ring_report(r, corner):
             print(f"simulation failed: band {key[0]} code {key[1]} run {key[2]}: {why}", file=sys.stderr)
         return 1
     return 0
+
+
+def range_(args):
+    """`range` (the crossings' rows): the A runs only, codes 8 and 119 of every band at vmid, each to fb's 5th rising
+    crossing as in `ring`, over three workers; prints the per-point lines, the operating-point figures and fmin_mhz,
+    fmax_mhz and overlap_mhz (the reach's B and C runs are not made, so loop_range_pct is not printed)."""
+    corner, folder = _setup(args, "ring_range")
+    return ring_report(Ring(corner, folder, phases=("A",)).run(), corner)
 
 
 def order_broken(ring_):
@@ -809,12 +819,12 @@ def bands_report(r, corner):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
-    ap.add_argument("what", choices=["ring", "bands"])
-    ap.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
+    ap.add_argument("what", choices=["ring", "range", "bands"])
+    ap.add_argument("--corner", default="tt", type=spice.corner_name, help="a corner or a crossing (spice.py)")
     ap.add_argument("--dir", help="run folder (default build/run/ring_CORNER or ring_bands_CORNER)")
     args = ap.parse_args(argv)
     try:
-        return {"ring": ring, "bands": bands}[args.what](args)
+        return {"ring": ring, "range": range_, "bands": bands}[args.what](args)
     except (SimError, spice.SimError, RuntimeError, OSError) as e:
         print(f"simulation failed: {e}", file=sys.stderr)
         print(f"simulation failed: {e}")

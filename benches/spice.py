@@ -20,6 +20,36 @@ CORNERS = {
     "ff": dict(process="ff", vdd=1.89, temp=-40, res="low", cap="low", rp="low", cp="low"),
 }
 
+# Crossings of the specification's ranges for design runs and the crossings configuration (signoff/crossings.toml):
+# PROCESS_VDD_TEMP_PASSIVES, e.g. ss_171_m40_high (ss transistors, 1.71 V, -40 C, high poly resistors and MiM
+# capacitors) or ff_189_m40_high (passives against transistors); PASSIVES is typical, high or low.
+_CROSSING = re.compile(r"^(tt|ss|ff)_(\d)(\d\d)_(m?)(\d+)_(typical|high|low)$")
+_RESCAP = {"typical": "nom", "high": "high", "low": "low"}
+
+
+def corner_spec(name):
+    """process, vdd, temp, res, cap (and the continuous parameter files rp, cp) of a corner or a crossing."""
+    if name in CORNERS:
+        return CORNERS[name]
+    m = _CROSSING.match(name)
+    if not m:
+        raise ValueError(f"{name}: not a corner ({', '.join(CORNERS)}) nor a crossing PROCESS_VDD_TEMP_PASSIVES "
+                         "such as ss_171_m40_high")
+    proc, v1, v2, neg, t, rc = m.groups()
+    return dict(process=proc, vdd=float(f"{v1}.{v2}"), temp=-int(t) if neg else int(t), res=rc, cap=rc,
+                rp=_RESCAP[rc], cp=_RESCAP[rc])
+
+
+def corner_name(name):
+    """argparse type of --corner: a corner or a crossing (corner_spec), returned as given."""
+    try:
+        corner_spec(name)
+    except ValueError as e:
+        import argparse
+        raise argparse.ArgumentTypeError(str(e))
+    return name
+
+
 # the leaves drawn in Magic (layout/CELL.tcl, signoff/ringcells.toml) and their extracted netlists
 DRAWN = ("injmux", "dcell")
 EXTRACTED = ROOT / "build" / "extracted"
@@ -38,7 +68,7 @@ def header(corner="tt"):
     """The model includes, temperature and vdd of one corner (what signoff writes into $SIGNOFF_HEADER)."""
     if "SIGNOFF_HEADER" in os.environ and os.environ.get("SIGNOFF_CORNER") == corner:
         return Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    c = CORNERS[corner]
+    c = corner_spec(corner)
     comb = pdk() / "libs.tech" / "combined"
     cont = comb / "continuous"
     lines = [f"* {corner}", ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
@@ -59,7 +89,7 @@ def header(corner="tt"):
 def vdd(corner="tt"):
     if os.environ.get("SIGNOFF_CORNER") == corner and os.environ.get("SIGNOFF_VDD"):
         return float(os.environ["SIGNOFF_VDD"])
-    return CORNERS[corner]["vdd"]
+    return corner_spec(corner)["vdd"]
 
 
 _KIT_CELL = re.compile(r"\b(sky130_fd_sc_hd__\w+)")

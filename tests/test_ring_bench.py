@@ -332,3 +332,16 @@ def test_chain_fails():
     # a run without its chain's nodes can't be checked: it fails
     res3 = {**res, (0, 8, "A"): dict(op={}, op_fails=[], volts={"vctrl": 0.9})}
     assert any("not read" in x for x in rb.chain_fails(res3))
+
+
+def test_range_runs_the_vmid_points_and_prints_three_rows(tmp_path, capsys):
+    """`range` (the crossings' bench): the 16 A runs, each to the 5th crossing, and fmin, fmax, overlap printed
+    without loop_range (its B and C runs are not made)."""
+    r = run_fake(tmp_path, table(), phases=("A",))
+    assert len(r.res) == 16 and not r.failed and not r.unrun
+    assert {x["nrise"] for x in r.res.values()} == {rb.NRISE}
+    assert rb.ring_report(r, "tt") == 0
+    out = capsys.readouterr().out
+    figs = rb.parse_figures(out)
+    assert {"fmin_mhz", "fmax_mhz", "overlap_mhz", "op_ok"} <= set(figs) and "loop_range_pct" not in figs
+    assert "band 0 code 8: f at vmid: " in out and "0.5 V" not in out

@@ -50,3 +50,21 @@ def test_stale_extraction_is_an_error(tree):
 def test_schematic_on_request(tree, monkeypatch):
     monkeypatch.setenv("SNOOZELOCK_SCHEMATIC", "1")
     assert spice.leaf_file("dcell") == tree / "analog" / "dcell.spice"
+
+
+def test_crossing_names():
+    """A crossing PROCESS_VDD_TEMP_PASSIVES gives its process, supply, temperature and passive corner; the
+    specification's corners keep their own entries."""
+    x = spice.corner_spec("ss_171_m40_high")
+    assert (x["process"], x["vdd"], x["temp"], x["res"], x["rp"]) == ("ss", 1.71, -40, "high", "high")
+    x = spice.corner_spec("tt_189_105_typical")
+    assert (x["vdd"], x["temp"], x["res"], x["rp"], x["cp"]) == (1.89, 105, "typical", "nom", "nom")
+    assert spice.corner_spec("ff") == spice.CORNERS["ff"]
+    assert "res_high__cap_high.spice" in spice.header("ff_189_m40_high")           # passives against transistors
+
+
+@pytest.mark.parametrize("bad", ["", "xx_171_m40_high", "ss_17_m40_high", "ss_171_-40_high", "ss_171_m40_nom",
+                                 "nokit_171_m40_high", "ss_171_m40_high_", "SS_171_M40_HIGH"])
+def test_garbled_crossing_names_are_refused(bad):
+    with pytest.raises(ValueError):
+        spice.corner_spec(bad)

@@ -10,8 +10,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # commit b32b5c6 a third of the cores (three) kept the machine's load near 3.5 of 8 for most of its 64 minutes.
 SIGNOFF_JOBS ?= $(shell n=$$(nproc); j=$$(( (n + 1) / 2 )); [ $$j -ge 1 ] || j=1; echo $$j)
 
-.PHONY: help venv tables layout layout-png extracted loop model logic flow pfd pytest signoff test lock clean plots \
-        datasheet
+.PHONY: help venv tables layout layout-png extracted loop model logic flow pfd crossings pytest signoff test lock clean \
+        plots datasheet
 
 help:
 	@echo "make loop     the whole transistor loop at tt on the embedded defaults (figures, build/run/loop_tt/lock.png)"
@@ -19,6 +19,7 @@ help:
 	@echo "make test     pytest, then 'signoff run' whole on each configuration in signoff/"
 	@echo "make logic    the logic bench: cocotb cases of rtl/ around the model, and the reset test"
 	@echo "make flow     rtl/ through the kit's stock OpenROAD flow on sky130hd, slow and fast (build/flow; figures)"
+	@echo "make crossings  the ring's range at all 20 crossings of supply, temperature, process, passives"
 	@echo "make pfd      the PFD bench at tt, ss, ff at once (pd_wide at +-30 and +-100 ps; about 30 minutes)"
 	@echo "make tables   gm/ID and delay tables of the kit's devices (build/tables)"
 	@echo "make layout   the drawn cells from layout/*.tcl in Magic (build/layout/CELL.gds)"
@@ -84,6 +85,13 @@ logic: venv
 # drc_violations, setup_slack_ns, hold_slack_ns from the flow's reports (signoff's bench flow runs the same script)
 flow:
 	python3 flow/run.py
+
+# the ring's range at all 20 crossings of supply, temperature, process and passives (benches/crossings.py: the
+# range bench at each, two at a time, in build/run/crossings; about 40 minutes on 8 cores); exits non-zero on a
+# missed row or a failed run. CI holds the crossings that bound the range (signoff/crossings.toml).
+crossings: venv extracted
+	@mkdir -p build/run; rc=0; $(PY) benches/crossings.py --jobs 2 > build/run/crossings.txt || rc=$$?; \
+	cat build/run/crossings.txt; exit $$rc
 
 # the PFD bench (benches/pfd_overlap.sp through benches/pfd_bench.py) at the three corners at once, each in
 # build/run/pfd_<corner>: pd_wide 0 at +-30 ps and 1 at +-100 ps, every flop at reset with loop_en low; exits non-zero

@@ -1,17 +1,27 @@
-* bias: self-biased beta multiplier with start-up, sink outputs for the pump (10 uA) and vi (80 uA), vmid = VDD/2 from
-* 10 kOhm or less, and a timed bias_ok (architecture: bias 0.1 mA; relock budget: bias 150 ns; DR-4).
+* bias: self-biased beta multiplier with start-up, a tuning current I_t = Vgs / Rc beside it, sink outputs for the
+* pump (10 uA) and vi (80 uA at tt), vmid = VDD/2 from 10 kOhm or less, and a timed bias_ok (architecture: bias 0.1
+* mA; relock budget: bias 150 ns; DR-4).
 * Ports: en (low = standby: every branch off, vmid divider open, bias_ok low; leakage only), ibias_cp and ibias_dac
-* (each an nfet mirror output that SINKS 10 uA (pump) or 80 uA (vi) from the consumer's diode-connected pfet; keep the pin above about
-* 0.3 V), vmid (VDD/2 from two matched pfet diodes: 0.4992 VDD at tt, source resistance 5.3 / 6.5 / 4.0 kOhm at tt / ss / ff, bias_start; floats in standby), bias_ok (CMOS: low while en
-* is low; rises 108 ns after en at tt, 146 at ss, 76 at ff, after the currents are within 5 % (19-20, 58-61, 29-31 ns);
-* bias_start, build/run/hC/fin, fin_ss; with Rs on res_high_po the same figures to the printed digit, pump current
-* 10.18 / 10.40 / 10.09 uA at tt / ss / ff: design runs build/run/rr1/blk1/bias_start_*).
-* Core: Mn2 (16 units) with Rs against Mn1 (4 units), pfet mirror Mp1/Mp2: I = dVgs / Rs = 20 uA a branch (4 times
-* the first cut's, so that the core charges the 16-unit vi output's gates on wake as fast as it did the first cut's 2:
-* bias_start tt, 5 % settling 19-20 ns, against 82 ns with the first cut's core; the chain's current then settles to
-* 0.2 % in 129 ns at tt, 164 at ss, 102 at ff, against 118 ns at tt before the change, and 1367 ns with the old core).
+* (each an nfet mirror output that SINKS 10 uA (pump) or about 80 uA (vi) from the consumer's diode-connected pfet;
+* keep the pin above about 0.3 V), vmid (VDD/2 from two matched pfet diodes: 0.4992 VDD at tt, source resistance 5.3
+* / 6.5 / 4.0 kOhm at tt / ss / ff, bias_start; floats in standby), bias_ok (CMOS: low while en is low; rises 101 /
+* 136 / 72 ns after en at tt / ss / ff, after both currents are within 5 % (32-37, 35-52, 27 ns); vi's tail current
+* within 0.2 % at 139 / 186 / 109 ns; the block draws 109 uA at tt (63 uA before the tuning-current branch: over the
+* plan's 0.1 mA by 9 uA) (bias_start, design runs build/x/bstart/new of the range work).
+* Core: Mn2 (16 units) with Rs against Mn1 (4 units), pfet mirror Mp1/Mp2: I_p = dVgs / Rs = 20 uA a branch. I_p
+* rises with absolute temperature and falls with the poly's sheet resistance; the pump's reference (ibias_cp) and the
+* bias_ok timer take it.
+* Tuning current (ibias_dac, into vi and through it the DAC and every ring tail): I_t = Vgs(Mc1) / Rc - I_p / 2, Mc1
+* in weak inversion at a copy of I_p. Vgs falls with temperature and rises with the nfet threshold, and I_p rises with
+* temperature, so I_t is higher where the ring is slow (cold, slow transistors) and lower where it is fast and where
+* its top is flat (hot): the ring's range then holds at every crossing
+* of supply, temperature and passives (signoff/crossings.toml). With I_p as the tuning current (the first cut's law)
+* the DAC's code 119 gave 212 uA at ss, 1.71 V, -40 C and 451 uA at ff, 1.71 V, 105 C, low passives, so the ring
+* reached only 605 MHz at slow and cold while its bottom rose to 451 MHz at fast and hot (design runs build/x of the
+* range work, tuning chain DC and the core's ring).
 * Start-up: while n1 is low, Mpsu pulls x high and Mnst pulls pb down, which starts the pfet mirror; once n1 is up,
-* Mnsu holds x low and Mnst is off (its inverter then draws about 0.3 uA).
+* Mnsu holds x low and Mnst is off (its inverter then draws about 0.3 uA). The tuning-current branch needs none: it
+* is fed from I_p and has one operating point for any I_p above zero.
 .subckt bias en ibias_cp ibias_dac vmid bias_ok VDD VSS
 * --- enable inverter
 XMie  enb en VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ logic inverter, minimum: drives 5 gates
@@ -26,15 +36,32 @@ XRs4  ns VSS VSS sky130_fd_pr__res_high_po_0p35 l=16.6               $ strip 4 o
 XMcls ns VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ junction clamp of ns (off pfet, gate, source, body at VDD): its drain junction forbids ns above VDD + 0.6 V. Without it the ring bench's operating point at ss (band 0 code 119, vctrl forced to 1.3 V) put ns at 785 kV through the xhigh_po strips (LR-7; design run build/run/hC/ring_ss, op_ss); in operation ns sits near 0.1 V, the junction 1.6 V reverse-biased
 XMp1  pb pb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ diode, 4 units: 1.25 uA/um, |Vgs| 1.1 V (table pfet L=1) leaves Mn2 0.3 V at ss
 XMp2  n1 pb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ mirror of Mp1 into Mn1, 1:1
-* --- outputs: sinks of 2 and 16 units, matched to Mn1, their gates ng behind a low-pass (Rf with the output gates'
-* 0.14 pF: 400 kHz at the first cut's 2 + 2 units; about 0.6 pF and 100 kHz with 2 + 16, estimate from gate area). The core's flicker noise was two thirds of vc's noise at 1 MHz without it (vi_noise tt): all
-* downstream currents are proportional to these. On wake Mbyp ties ng to n1 until the bias_ok timer's first inverter
-* falls (tb), so the low-pass costs no settling; Mdum (gate bias_ok, the complement of tb) takes back Mbyp's release
-* charge, which alone moved ng by 1.5 mV (1.5 % of the current, decaying over 0.4 us).
-XMocp ibias_cp ng VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 units = 10 uA to the pump; Vdsat about 0.15 V
-XModc ibias_dac ng VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=16 mult=16 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ 16 units = 80 uA to vi (the tuning chain at 8 times the first cut's currents: its own noise 8 times lower in power, LR-4)
-XRf   n1 ng VSS sky130_fd_pr__res_xhigh_po_0p35 l=300                $ about 2.2 MOhm (tt): 100 kHz with the output gates (estimate; no added cap: n1 carries ng on wake). Kept on xhigh_po (on res_high_po it would be 2.2 mm long): it carries no DC current (gates only) and sets no level or ratio, and its model's body resistance reaches zero only at about 2.4 kV across it (the model's equation, Efac = 0.0030 /um at l = 300), far past the 1.9 V of the supply
-XMbyp n1 tb ng VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26             $ wake bypass, a few kOhm: ng follows n1 until bias_ok
+* --- tuning current I_t = Vgs(Mc1) / Rc - I_p / 2: Mpd feeds Mc1 a copy of I_p; the follower Mc2 drives Rc until
+* Mc1's gate (cx, across Rc) is the Vgs at which Mc1 sinks that copy (local loop Mc1 -> cy -> Mc2 -> cx), so Mc2
+* carries Vgs / Rc into the LVT pfet diode Mpz, which Mpzo copies into node no; Msub takes I_p / 2 out of it, and the
+* output diode Mno carries the rest.
+XMpd  cy pb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ one unit of Mp1: 5 uA of I_p into Mc1
+XMc1  cy cx VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ W/L = 64 at 5 uA (0.16 uA/um): weak inversion, Vgs about 0.56 V at tt falling about 1 mV/K; L = 0.5 keeps cx's gate load at 0.15 pF (estimate), the loop's second pole far above its first
+XMc2  cz cy cx VSS sky130_fd_pr__nfet_01v8 w=4 l=1 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ follower, 16 um at 1.25 uA/um: its gate cy sits about 0.7 V over cx, inside the rails at 1.71 V
+XRc1  cx VSS VSS sky130_fd_pr__res_high_po_0p35 l=37                  $ Rc: two matched strips (about 19 kOhm in all at tt): Vgs / Rc = 29 uA at tt, 20 uA left after Msub (with half the currents vi's current settled to 0.2 % only after 999 ns at ff, bias_start); res_high_po (linear model), as Rs
+XRc2  cx VSS VSS sky130_fd_pr__res_high_po_0p35 l=37                  $ strip 2 of 2, as XRc1
+XMpz  cz cz VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ diode, 4 units (7 uA a unit at tt), LVT: |Vgs| 0.66 / 0.84 V at tt / ss cold (own sweep, 5 uA a unit), so cz stays 0.2 V or more above cx at 1.71 V (a standard pfet's 1.28 V at ss cold left Mc2 in triode)
+XMpzo no cz VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 1:1 copy of Vgs / Rc into no
+XMsub no n1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ 2 units of Mn1 take I_p / 2 (10 uA at tt) out of no: I_t = Vgs / Rc - I_p / 2 falls faster with temperature, so the ring's top at slow and hot sits lower on its curve, where the loop's reach holds 4 % (loop_range at ss)
+XMno  no no VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ output diode, 4 units at 5 uA (Mn1's unit density): the outputs' unit
+XMscz cz en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42          $ standby: Mpz's gate to VDD
+XMscy cy enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42         $ standby: the follower off
+XMsno no enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42         $ standby: output diode node to VSS
+* --- outputs: the pump's sink (2 units of Mn1: I_p / 2) on n1; vi's sink (16 units of Mno: 4 I_t) behind a low-pass
+* (Rf with the output gates' 0.5 pF: about 100 kHz, estimate from gate area). The core's flicker noise was two thirds
+* of vc's noise at 1 MHz without it (vi_noise tt): every tuning current is proportional to ibias_dac. On wake Mbyp ties
+* ng to no until the bias_ok timer's first inverter falls (tb), so the low-pass costs no settling; Mdum (gate bias_ok,
+* the complement of tb) takes back Mbyp's release charge, which alone moved ng by 1.5 mV (1.5 % of the current,
+* decaying over 0.4 us).
+XMocp ibias_cp n1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 units of Mn1 = 10 uA to the pump (I_p's law, so the loop gain Icp x vi's gain keeps the first cut's spread); Vdsat about 0.15 V
+XModc ibias_dac ng VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=16 mult=16 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ 16 units = 4 I_t = 80 uA to vi at tt (the tuning chain at 8 times the first cut's currents: its own noise 8 times lower in power, LR-4)
+XRf   no ng VSS sky130_fd_pr__res_xhigh_po_0p35 l=300                $ about 2.2 MOhm (tt): 100 kHz with the output gates (estimate; no added cap: no carries ng on wake). Kept on xhigh_po (on res_high_po it would be 2.2 mm long): it carries no DC current (gates only) and sets no level or ratio, and its model's body resistance reaches zero only at about 2.4 kV across it (the model's equation, Efac = 0.0030 /um at l = 300), far past the 1.9 V of the supply
+XMbyp no tb ng VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26             $ wake bypass, a few kOhm: ng follows no until bias_ok
 XMdum ng bias_ok ng VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ half of Mbyp, source and drain on ng: cancels its release charge
 XMsng ng enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ standby: output gates to VSS
 * --- start-up

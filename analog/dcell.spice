@@ -15,8 +15,15 @@
 * of the gate area) band 7 runs 1.40 / 1.54 / 1.60 GHz at 12.4 / 17.7 / 23 uA against 1.06 / 1.12 / 1.15 (ring alone,
 * ideal I_vc, tt, design runs of this change). Speed over flicker here: the pair's flicker noise is 1.5 times the
 * first cut's in power (gate area), an input to the model's jitter by source.
-XMN1 out_n in_p cs VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58       $ gm/ID = 11 at balance, 17.5 uA/um at 800 MHz (table nfet L=0.15)
-XMN2 out_p in_n cs VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58       $ as XMN1 (matched pair)
+* LVT (the kit's nfet_01v8_lvt, same W and L): the pair's Vgs at slow and cold sets the tail node cs. At ss, 1.71 V,
+* -40 C the standard pair left cs at 0.25 V (0.12 V at 1.9 times the current), the tail legs at vc 0.85..0.91 V left
+* saturation and band 7 code 119 flattened at 605 / 773 MHz (212 / 412 uA into vi's tail diode): no 800 MHz at any
+* tuning current. With this pair LVT: 757 / 824 MHz at 312 / 412 uA there (715 / 773 standard), 1057 against 1002 MHz
+* at tt (code 119 at vmid) (core ring runs with the extracted cells, the pairs swapped in the extraction: design runs
+* build/x of the range work). injmux keeps its standard pairs:
+* LVT there too made its ref path 26 to 75 ps faster than its fb path at band 0 (mux bench, tt: mux_skew 32.4 ps).
+XMN1 out_n in_p cs VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ gm/ID = 11 at balance, 17.5 uA/um at 800 MHz (table of the standard nfet, L=0.15); lvt: cs headroom at slow and cold (above)
+XMN2 out_p in_n cs VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ as XMN1 (matched pair, lvt)
 * cross-coupled latch: regenerates the edge and pulls the high side to VDD; L minimum because a pfet at L = 0.3
 * loses 45 % of the top frequency (sweep: 1.27 GHz -> 0.68 GHz at band 7). W = 8 (was 4) for the drawn cells' top
 * band: on the extracted ring at ss, band 7, ideal I_vc 6 / 11.5 / 14.4 uA, W = 2 / 4 / 6 / 8 / 12 gave 627 / 658 /

@@ -29,7 +29,7 @@ Xsel    fb_p fb_n mx_p mx_n refclk n1 n0 en inj_en start_n sel_p sel_n pd_en div
 Xrep    fb_p fb_n VSS VDD VSS VDD rep_p rep_n vc p2 p1 p0 en VDD VSS injmux
 Xrepd   rep_p rep_n repd_p repd_n vc p2 p1 p0 en VDD VSS dcell
 * repd's load as ph's (dcell2's input pair), without dcell2's current (CR-4: a whole replica dcell2 drew 0.25 mA at
-* band 4 code 30, tt, as a load only): the pair itself (W = 8, L = 0.15, the same gates, so the same mismatch area),
+* band 4 code 30, tt, as a load only): the pair itself (lvt, W = 8, L = 0.15, the same gates, so the same mismatch area),
 * drains at VDD, sources joined on a tail of two tail units at vc (about 14 uA), so that the on device's source
 * follows its gate as in the real pair (bootstrapped Cgs); the Miller charge of the real pair's swinging drains is
 * made up by 3 fF a wire on repd. Design runs of mdll_core, band 4 code 30 (free-running, fb to repd, rising /
@@ -38,8 +38,8 @@ Xrepd   rep_p rep_n repd_p repd_n vc p2 p1 p0 en VDD VSS dcell
 * ff, 334.21 / 334.13 against 334.94 / 334.88 ps (c0_ff_b2c77, c2_ff_b2c77); supply 4.222 ->
 * 3.984 mA at tt, 4.421 -> 4.033 mA at ff (build/run/c0b_tt_b4c30, c0_ff_b4c30, c1_*_pair3, c0_tt_b3c57,
 * c2_tt_b3c57).
-XMrepe1 VDD repd_p repe VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58     $ = dcell XMN1 on ph_p: the gate that repd_p must see
-XMrepe2 VDD repd_n repe VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58     $ = dcell XMN2 on ph_n
+XMrepe1 VDD repd_p repe VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ = dcell XMN1 on ph_p: the gate that repd_p must see (lvt, as dcell's pair)
+XMrepe2 VDD repd_n repe VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ = dcell XMN2 on ph_n (lvt, as dcell's pair)
 XMrepet repe vc VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ two tail units (the ring's unit at vc): keeps the on device in inversion with its source following
 XMrsnp  rsp rep_p VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ = selcnt_rxp's mx nfet on mx_p (1.0)
 XMrspp  rsp rep_p VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ = selcnt_rxp's mx pfet on mx_p (2.0)

@@ -394,7 +394,8 @@ def measure_detector(bench, band, code, n=8, points=None, name="detector", curve
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
-    ap.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
+    ap.add_argument("--corner", default="tt", type=spice.corner_name,
+                    help="a corner or a crossing (benches/spice.py)")
     ap.add_argument("--n", type=int, default=8, choices=sorted(NSEL))
     ap.add_argument("--band", type=int, required=True)
     ap.add_argument("--code", type=int, required=True)

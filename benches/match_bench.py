@@ -449,7 +449,8 @@ def pump_only(a):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
-    ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"), choices=sorted(spice.CORNERS))
+    ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"), type=spice.corner_name,
+                    help="a corner or a crossing (benches/spice.py)")
     ap.add_argument("--seeds", type=int, nargs="+", default=list(SEEDS))
     ap.add_argument("--jobs", type=int, default=int(os.environ.get("MATCH_JOBS", "3")),
                     help="ngspice processes at once (one thread each; default 3, or the environment's MATCH_JOBS)")

@@ -691,7 +691,8 @@ def main(argv=None):
     ap.add_argument("what", nargs="?", default="bench", choices=["bench", "bandwidth"],
                     help="bench: every row (the signoff bench); bandwidth: the bandwidth check alone (the model "
                          "fault's own test)")
-    ap.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
+    ap.add_argument("--corner", default="tt", type=spice.corner_name,
+                    help="a corner or a crossing (benches/spice.py)")
     ap.add_argument("--dir", help="run folder (default build/run/model_CORNER)")
     ap.add_argument("--noise-out", help="write the phase noise by source (JSON) here, for docs/plots (default: "
                                         "noise.json in the run folder)")

@@ -201,7 +201,8 @@ def run_code(header, netlist, folder, band, code, f_mhz, vdd):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
-    ap.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
+    ap.add_argument("--corner", default="tt", type=spice.corner_name,
+                    help="a corner or a crossing (benches/spice.py)")
     ap.add_argument("--band", type=int)
     ap.add_argument("--codes", type=int, nargs="+", default=[8, 119])
     ap.add_argument("--dir")

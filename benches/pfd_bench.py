@@ -100,7 +100,8 @@ def analyse(figs, vdd):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
+    ap.add_argument("--corner", default="tt", type=spice.corner_name,
+                    help="a corner or a crossing (benches/spice.py)")
     ap.add_argument("--dir", default=None, help="run folder (default build/run/pfd_<corner>)")
     a = ap.parse_args(argv)
     folder = Path(a.dir) if a.dir else ROOT / "build" / "run" / f"pfd_{a.corner}"

@@ -429,8 +429,9 @@ class Ring:
     """The runs of one corner over at most WORKERS ngspice instances. phases: ("A",) for the band-order test."""
 
     def __init__(self, corner, folder, phases=PHASES, workers=WORKERS, stop_on=None, say=print, target=None,
-                 nrise=NRISE):
+                 nrise=NRISE, extra_codes=()):
         self.corner, self.folder, self.phases = corner, Path(folder).resolve(), phases
+        self.extra_codes = tuple(extra_codes)  # A runs at more codes (the ring curve), beside CODES' runs
         if nrise < 3:
             raise ValueError(f"nrise {nrise}: f is read from fb's 2nd rising crossing to a later one")
         self.nrise = nrise              # each run ends at fb's nrise-th rising crossing, f from the 2nd to it
@@ -479,6 +480,7 @@ class Ring:
         deck = self.folder / "ring_circuit.sp"
         deck.write_text(text)
         wanted = [(b, k, p) for b in BANDS for k in CODES for p in self.phases]
+        wanted += [(b, k, "A") for b in BANDS for k in self.extra_codes]
         pending = set(wanted)
         queue = []
         ctx = multiprocessing.get_context("spawn")
@@ -758,6 +760,48 @@ def range_(args):
     return ring_report(Ring(corner, folder, phases=("A",)).run(), corner)
 
 
+CURVE_CODES = (16, 48, 80, 112)  # the calibration's sample codes, the curve's points beside 8 and 119
+
+
+def curve_json(r, corner, source):
+    """A ring curve (the loop model's ring_freq_hz form: tests/cases/ring_curve_*.json) from the runs of `curve`: the
+    frequency at vmid of every band at codes 8, 16, 48, 80, 112, 119, and each band's relative gain kt =
+    (f(1.3 V) - f(0.5 V)) / (0.8 V f(vmid)), the mean of codes 8 and 119. None when a point is missing or stopped."""
+    codes = sorted(set(CODES) | set(CURVE_CODES))
+    f_hz, kt = {}, {}
+    for b in BANDS:
+        fs = [r.f(b, k) for k in codes]
+        ends = [(r.f(b, k, "A"), r.f(b, k, "B"), r.f(b, k, "C")) for k in CODES]
+        if not all(x for x in fs) or not all(all(e) for e in ends):
+            return None
+        f_hz[str(b)] = [round(x * 1e6) for x in fs]
+        kt[str(b)] = round(sum((c - bb) / (VCTRL_HI - VCTRL_LO) / a for a, bb, c in ends) / len(ends), 4)
+    vmids = [x["op"]["op_vmid_v"] for x in r.res.values()]
+    return {"_generated_by": "benches/ring_bench.py curve", "_note": f"the transistor ring at {corner}: {source}",
+            "vmid_v": round(sum(vmids) / len(vmids), 4), "codes": codes, "kt_rel_per_v": kt, "f_hz": f_hz}
+
+
+def curve(args):
+    """`curve` (a design run, outside sign-off): the ring bench's 48 runs and the A runs at the calibration's sample
+    codes; prints the bench's lines and writes the ring curve (curve_json) to --out."""
+    corner, folder = _setup(args, "ring_curve")
+    r = Ring(corner, folder, extra_codes=CURVE_CODES).run()
+    rc = ring_report(r, corner)
+    c = curve_json(r, corner, f"design run {folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder}")
+    if c is None:
+        print("curve: a point is missing or its ring stopped; no curve written")
+        return 1
+    import json
+    out = Path(args.out or folder / "ring_curve.json")
+    bands = ",\n".join(f'  "{b}": {json.dumps(f)}' for b, f in c["f_hz"].items())
+    head = {k: v for k, v in c.items() if k != "f_hz"}
+    text = json.dumps(head, indent=1)[:-2] + ',\n "f_hz": {\n' + bands + "\n }\n}\n"
+    json.loads(text)
+    out.write_text(text)
+    print(f"curve written: {out}")
+    return rc
+
+
 def order_broken(ring_):
     """True as soon as a code's chain shows a band not above the one under it, or a run failed: the band-order test
     then stops making runs."""
@@ -819,12 +863,14 @@ def bands_report(r, corner):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
-    ap.add_argument("what", choices=["ring", "range", "bands"])
-    ap.add_argument("--corner", default="tt", type=spice.corner_name, help="a corner or a crossing (spice.py)")
-    ap.add_argument("--dir", help="run folder (default build/run/ring_CORNER or ring_bands_CORNER)")
+    ap.add_argument("what", choices=["ring", "range", "bands", "curve"])
+    ap.add_argument("--corner", default="tt", type=spice.corner_name,
+                    help="a corner or a crossing (benches/spice.py)")
+    ap.add_argument("--dir", help="run folder (default build/run/ring_CORNER, ring_range_CORNER, ...)")
+    ap.add_argument("--out", help="curve: the JSON file to write (default RUN FOLDER/ring_curve.json)")
     args = ap.parse_args(argv)
     try:
-        return {"ring": ring, "range": range_, "bands": bands}[args.what](args)
+        return {"ring": ring, "range": range_, "bands": bands, "curve": curve}[args.what](args)
     except (SimError, spice.SimError, RuntimeError, OSError) as e:
         print(f"simulation failed: {e}", file=sys.stderr)
         print(f"simulation failed: {e}")

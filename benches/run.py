@@ -1216,7 +1216,8 @@ def loop(args):
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
     ap.add_argument("bench", choices=["loop"])
-    ap.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
+    ap.add_argument("--corner", default="tt", type=spice.corner_name,
+                    help="a corner or a crossing (benches/spice.py)")
     ap.add_argument("--dir", help="run folder (default build/run/BENCH_CORNER)")
     ap.add_argument("--plot", help="write the lock transient to this PNG")
     args = ap.parse_args(argv)

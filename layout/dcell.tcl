@@ -1,6 +1,6 @@
 # dcell: the delay cell of the MDLL ring (schematic: the dcell and dcell_inv subcircuits), drawn in Magic with the
-# kit's device generators (sky130::sky130_fd_pr__nfet_01v8 / pfet_01v8) and explicit wires. Run in build/layout by
-# `make build/layout/dcell.gds`; writes dcell.gds there.
+# kit's device generators (sky130::sky130_fd_pr__nfet_01v8 / pfet_01v8, and nfet_01v8_lvt for the input pair) and
+# explicit wires. Run in build/layout by `make build/layout/dcell.gds`; writes dcell.gds there.
 #
 # Floorplan (y up; the p side, out_p, at x < 0 and the n side, out_n, its mirror image about x = 0):
 #   top      n-tap (VDD, left) and p-tap (VSS, right) rows; p2 p1 p0 lines
@@ -13,7 +13,9 @@
 #            n-tap row (VDD, li)
 #   psub     p-tap row (VSS)
 #            input pair XMN1 (A) / XMN2 (B) as A B B A about x = 0 (common centroid), each of the four two W = 2
-#            cells sharing their drain; out tracks at its top, cs at its bottom, gate contacts and in_p bar below
+#            cells sharing their drain (the kit's LVT nfet: each group's lvtn around its two gates, 0.52 um from
+#            the next group's and 0.22 um under the p-tap row); out tracks at its top, cs at its bottom, gate
+#            contacts and in_p bar below
 #            tail switches XMS2 XMS2 XMS1 XMSB XMSB XMS0 XMSB XMS1 XMS2 XMS2 (W = 3 units), symmetric about x = 0
 #            but for the middle pair (three B0 switches and one p0 switch have no mirror order in ten); each column
 #            the mirror image of its neighbour (neighbours face cs stripe to cs stripe, leg to leg)
@@ -67,14 +69,14 @@ proc VW {layer x y1 y2 {w 0.14}} {
 # a met1 source/drain stripe of a generator device continued from y1 to y2 (stripe width 0.23)
 proc S {x y1 y2} { VW metal1 $x $y1 $y2 0.23 }
 
-# place a kit device so that its diffusion's lower-left corner is at (xd, yd); gate contact on top (or at the
-# bottom with bot = 1, none with bot = 2: its poly joined to a neighbour's). Offsets of the generator's cell (guard
-# 0): nfet diffusion 0.13 um above its cell, pfet 0.18 um in from its nwell and 0.31 um (0.5 um with the contact
-# below) above it.
+# place a kit device (type n, p, or nlvt: the kit's LVT nfet) so that its diffusion's lower-left corner is at
+# (xd, yd); gate contact on top (or at the bottom with bot = 1, none with bot = 2: its poly joined to a neighbour's).
+# Offsets of the generator's cell (guard 0): nfet (and LVT nfet, whose generator places it alike) diffusion 0.13 um
+# above its cell, pfet 0.18 um in from its nwell and 0.31 um (0.5 um with the contact below) above it.
 # via = 0: the source/drain stripes are li alone (the generator's met1 and mcon left off), and the script puts an mcon
 # pad (MC) only where a wire lands: less metal on the fast nets (outputs, tail node, legs)
 proc DEV {name type w l xd yd {bot 0} {nf 1} {via 100}} {
-    if {$type eq "n"} {
+    if {$type eq "n" || $type eq "nlvt"} {
         set dx 0; set dy [expr {$bot == 1 ? 0.44 : 0.13}]
     } elseif {$bot == 1} {
         set dx 0.18; set dy 0.5
@@ -84,7 +86,8 @@ proc DEV {name type w l xd yd {bot 0} {nf 1} {via 100}} {
     box [expr {$xd-$dx}]um [expr {$yd-$dy}]um [expr {$xd-$dx}]um [expr {$yd-$dy}]um
     set topc [expr {$bot == 0}]
     set botc [expr {$bot == 1}]
-    magic::gencell sky130::sky130_fd_pr__${type}fet_01v8 $name w $w l $l nf $nf m 1 guard 0 topc $topc botc $botc \
+    set gen [expr {$type eq "nlvt" ? "nfet_01v8_lvt" : "${type}fet_01v8"}]
+    magic::gencell sky130::sky130_fd_pr__$gen $name w $w l $l nf $nf m 1 guard 0 topc $topc botc $botc \
         viasrc $via viadrn $via
 }
 # an li-met1 contact on a li stripe at (x, y): mcon 0.17 um square, met1 0.23 x 0.29 um
@@ -301,8 +304,8 @@ foreach k {0 1 2} {
 set yP2 $yP
 set ytop [expr {$yP2+2.0}]
 foreach {nm x0} {XMN1a -2.79 XMN2a -1.32 XMN2b 0.15 XMN1b 1.62} {
-    DEV ${nm}_0 n 2 0.15 $x0 $yP2 1 1 0
-    DEV ${nm}_1 n 2 0.15 [expr {$x0+0.44}] $yP2 1 1 0
+    DEV ${nm}_0 nlvt 2 0.15 $x0 $yP2 1 1 0
+    DEV ${nm}_1 nlvt 2 0.15 [expr {$x0+0.44}] $yP2 1 1 0
 }
 set ycs [expr {$yP2+0.35}] ;  set yon [expr {$ytop-0.85}] ;  set yop [expr {$ytop-0.35}]
 foreach x {-2.645 -1.765 -1.175 -0.295 0.295 1.175 1.765 2.645} { MC $x $ycs; V1 $x $ycs }

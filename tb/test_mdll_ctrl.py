@@ -1,6 +1,7 @@
 """cocotb bench of mdll_ctrl on Icarus, closed around the plant (tb/plant.py: the loop model's ring curve and loop).
 
-Each case says which ring curve it uses (tests/cases/ring_curve_*.json, written by tests/cases/ring_curve_make.py).
+Each case says which ring curve it uses (tests/cases/ring_curve_*.json, written by tests/cases/ring_curve_make.py, and
+ring_curve_ss_171_m40_high.json, a transistor ring measured by benches/ring_bench.py curve).
 Every case checks itself. The monitors below run in every case and fail it on a broken rule:
 - PRESET order (second review, case 2): inj_en rises only with start_n high and before the next reference rising
   edge after start_n rose; loop_en rises only with inj_en high.
@@ -266,6 +267,21 @@ async def cold_start_n8(dut):
     """Curve tt: reset (N = 8 by default), calibration, preset, lock."""
     b = await cold_start(dut, None)
     await check_locked(b, 8)
+    b.report()
+
+
+@cocotb.test()
+async def slow_cold_stores_every_n(dut):
+    """Curve ss_171_m40_high (the transistor ring at ss, 1.71 V, -40 C, high passives: benches/ring_bench.py curve):
+    reset, calibration stores a band and code for N = 6, 7 and 8 (no cal_fail), each preset within 2 %, and the
+    loop locks at N = 8, then at N = 6 and N = 7 written in turn."""
+    b = await cold_start(dut, 8, curve="ss_171_m40_high")
+    await check_locked(b, 8)
+    for n in (6, 7):
+        await b.write(0, NSEL[n])
+        await b.wait_state("PRESET", 1)
+        await b.wait_state("LOCKED", 10)
+        await check_locked(b, n)
     b.report()
 
 

@@ -345,3 +345,22 @@ def test_range_runs_the_vmid_points_and_prints_three_rows(tmp_path, capsys):
     figs = rb.parse_figures(out)
     assert {"fmin_mhz", "fmax_mhz", "overlap_mhz", "op_ok"} <= set(figs) and "loop_range_pct" not in figs
     assert "band 0 code 8: f at vmid: " in out and "0.5 V" not in out
+
+
+def test_curve_runs_the_sample_codes_and_writes_the_model_form(tmp_path):
+    """`curve`: the bench's 48 runs and the A runs at codes 16, 48, 80, 112; the curve holds every band at the six
+    codes and kt from the reach runs, in the form that the loop model reads; a missing point gives no curve."""
+    import mdll
+    t = table()
+    for b in range(8):
+        for k in rb.CURVE_CODES:
+            t[(b, k, "A")] = F8[b] + (F119[b] - F8[b]) * (k - 8) / 111
+    r = run_fake(tmp_path / "good", t, extra_codes=rb.CURVE_CODES)
+    assert len(r.res) == 48 + 32 and not r.failed
+    c = rb.curve_json(r, "tt", "a test")
+    assert c["codes"] == [8, 16, 48, 80, 112, 119] and set(c["f_hz"]) == {str(b) for b in range(8)}
+    assert c["kt_rel_per_v"]["3"] == pytest.approx((1.1 - 0.8) / 0.8, abs=1e-4)
+    assert mdll.ring_freq_hz(c, 2, 48, c["vmid_v"]) == pytest.approx(t[(2, 48, "A")] * 1e6, rel=1e-6)
+    t[(5, 80, "A")] = None                                               # a stopped ring at one sample code
+    r = run_fake(tmp_path / "stopped", t, extra_codes=rb.CURVE_CODES)
+    assert rb.curve_json(r, "tt", "a test") is None

@@ -5,7 +5,8 @@ rule); this page fixes what the plan leaves open. A block that changes an interf
 
 ## Common
 - Supply 1.8 V (1.71 to 1.89), temperature -40 to 105 C. Ports: as the architecture lists them, then `VDD VSS`.
-- Devices: `sky130_fd_pr__nfet_01v8`, `sky130_fd_pr__pfet_01v8` (1.8 V; `pfet_01v8_lvt` for bias's vmid diodes), `sky130_fd_pr__cap_mim_m3_1`,
+- Devices: `sky130_fd_pr__nfet_01v8`, `sky130_fd_pr__pfet_01v8` (1.8 V; `pfet_01v8_lvt` for bias's vmid and
+  tuning-current diodes, `nfet_01v8_lvt` for dcell's input pair and injmux's gate switches), `sky130_fd_pr__cap_mim_m3_1`,
   resistors `sky130_fd_pr__res_high_po_0p35` for every level or ratio (its model is linear), `res_xhigh_po` only
   where the model's zero (about 6.97 / Efac volts, Efac about 1/length) lies far past the circuit's voltages (design
   review of the drawn ring, RR-1; tests/test_analog.py holds every strip to 100 V or more); kit standard cells `sky130_fd_sc_hd__*` (port
@@ -42,7 +43,7 @@ injmux gets `vc p2 p1 p0 en` beyond the plan's ports: it is the ring's fourth st
 control and band legs so that all four stage delays track.
 
 ## Tuning chain: bias -> vi (I_x) -> dac -> vi's diode -> vc -> tail legs (multiplicative, LR-2)
-- `vc` is the gate voltage of an nfet_01v8 diode in vi of 4 tail units (the *tail unit*: W = 1 um, L = 0.5 um),
+- `vc` is the gate voltage of an nfet_01v8 diode in vi of 16 tail units (the *tail unit*: W = 1 um, L = 0.5 um),
   behind vi's Mrvc (an nfet in triode: a noise low-pass with the tails' gates); every tail leg of injmux and dcell is made of the same unit
   at the gate vc, so a leg of m units carries m * I_vc.
 - Band legs: tail = (B0 + 1*p0 + 2*p1 + 4*p2) band units times the stage's multiplier M (ring's file says B0 and M);
@@ -51,20 +52,23 @@ control and band legs so that all four stage delays track.
   from bias's ibias_dac and sinks it from the DAC's `ibias` pin (vi's `iref`); the DAC sources
   I_dac = I_x (code + K0) / m(Mref) into vi's diode (`iin`). The relative gain a, and so the loop gain, is the same
   at every band and code; I_x stays between 0.2 and 1.8 I_0 whatever vctrl does (a floor: no ring stops).
-- vi ports: `vctrl vmid ibias iref iin en vc` (ibias: a pfet diode that bias sinks 10 uA from; iref: sinks I_x
-  = 20 uA at vmid; iin: the diode the DAC feeds; vc: the tails' gate). dac ports unchanged (its `ibias` now takes
+- vi ports: `vctrl vmid ibias iref iin en vc` (ibias: a pfet diode that bias sinks 4 I_t, 80 uA at tt, from; iref:
+  sinks I_x = 160 uA at vmid at tt; iin: the diode the DAC feeds; vc: the tails' gate). dac ports unchanged (its `ibias` now takes
   I_x from vi's iref, its `iout` feeds vi's iin). mdll_core: `Xdac ... iref en idac`, `Xvi vctrl vmid ibias_dac iref
   idac en vc`.
 - en low: vc and the diode pulled to VSS (ring stops, tails off); I_vc about 0.
-- Built: I_dac = I_x (code + 176) / 144 (dac.spice), codes 8..119 span 1.60 (1.80 before the design review of the
-  drawn ring, RR-2: code 8 the same, code 119 11.1 % lower); I_vc 5.92 / 7.70 / 9.43 uA at codes 8 / 64 / 119 with
-  vctrl at vmid; relative gain a = 0.62 /V at every code within 1 % (0.51 ss, 0.77 ff; benches/vi_gain.sp).
+- Built: I_dac = I_x (code + 131) / 144 (dac.spice), codes 8..119 span 1.80, into 16 tail units: I_vc 9.83 / 13.7 /
+  17.6 uA at codes 8 / 64 / 119 with vctrl at vmid at tt (8.0 / 11.2 / 14.3 at ss, 12.2 / 17.0 / 21.8 at ff);
+  relative gain a = 0.60 / 0.63 / 0.58 /V at code 64 at tt / ss / ff (tuning chain DC, design runs build/x of the
+  range work).
 - vi's input pair is the native sky130_fd_pr__nfet_03v3_nvt (thick oxide, run at 1.8 V): with vmid = 0.9 V and
   vctrl down to 0.5 V no 1.8 V nfet leaves headroom for a tail, and a pfet pair would need its source above VDD at
   1.3 V. It is the one device of the core that is not a 1.8 V device.
 
 ## Bias
-- `ibias_cp`, `ibias_dac`: the bias block sinks 10 uA (an nfet mirror output in bias) from the consumer's pin; the
+- `ibias_cp`, `ibias_dac`: the bias block sinks 10 uA (pump) and 4 I_t (vi) (nfet mirror outputs in bias) from the
+  consumer's pin. The pump's follows the beta multiplier's I_p (rises with temperature); vi's follows the tuning current
+  I_t = Vgs / Rc (20 uA at tt; higher where the ring is slow: cold, slow transistors). The
   consumer has a diode-connected pfet at its `ibias` pin and mirrors from it. Within 5 % of their settled value
   150 ns after en rises; under 1 uA in all when en is low.
 - `vmid`: mid-supply from 10 kOhm or less (the plan, DR-4), from two matched pfet_01v8_lvt diodes in series, each in

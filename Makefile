@@ -110,11 +110,15 @@ pytest: venv
 # it runs beside the loop's on RINGCELLS_JOBS runs instead of after it: in the clean-clone CI run of commit 8d616b3
 # the two in turn would have taken about 69 + 25 minutes. Each run's output is written to build/signoff/NAME.log and
 # streamed with its name in front; the exit status is the worst of the runs'.
+# The crossings' configuration (the range bench, three ngspice processes a run) runs one crossing at a time beside
+# them (CROSSINGS_JOBS): four at once beside the others and a three-process design run filled the machine's 23 GB
+# (the range work's run, stopped).
 RINGCELLS_JOBS ?= 2
+CROSSINGS_JOBS ?= 1
 signoff: venv layout extracted
 	@rm -f build/signoff/*.rc; pids=""; \
 	for c in $(CONFIGS); do n=$$(basename $$c .toml); \
-	  j=$(SIGNOFF_JOBS); [ "$$n" = ringcells ] && j=$(RINGCELLS_JOBS); \
+	  j=$(SIGNOFF_JOBS); [ "$$n" = ringcells ] && j=$(RINGCELLS_JOBS); [ "$$n" = crossings ] && j=$(CROSSINGS_JOBS); \
 	  ( start=$$(date +%s); mkdir -p build/signoff; \
 	    { signoff run -j $$j $$c; echo $$? > build/signoff/$$n.rc; } 2>&1 | tee build/signoff/$$n.log | sed -u "s/^/[$$n] /"; \
 	    echo "time: $$c took $$(( $$(date +%s) - start )) s" ) & pids="$$pids $$!"; \

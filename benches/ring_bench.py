@@ -791,13 +791,10 @@ def curve(args):
     if c is None:
         print("curve: a point is missing or its ring stopped; no curve written")
         return 1
-    import json
+    sys.path.insert(0, str(ROOT / "model"))
+    import mdll
     out = Path(args.out or folder / "ring_curve.json")
-    bands = ",\n".join(f'  "{b}": {json.dumps(f)}' for b, f in c["f_hz"].items())
-    head = {k: v for k, v in c.items() if k != "f_hz"}
-    text = json.dumps(head, indent=1)[:-2] + ',\n "f_hz": {\n' + bands + "\n }\n}\n"
-    json.loads(text)
-    out.write_text(text)
+    out.write_text(mdll.curve_text(c))
     print(f"curve written: {out}")
     return rc
 

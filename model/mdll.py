@@ -55,6 +55,7 @@ API shared with the loop and logic benches (keep it stable; new fields only with
 """
 from __future__ import annotations
 
+import json
 import math
 from dataclasses import dataclass, field
 
@@ -490,6 +491,15 @@ def run_loop(p, cycles, first_err_s, step_at=None, step_s=0.0, seed=None):
 
 
 # --- the ring's measured curve -------------------------------------------------------------------------------------
+
+def curve_text(curve):
+    """A ring curve as JSON text, one line a band (the form of tests/cases/ring_curve_*.json); read back by json."""
+    bands = ",\n".join(f'  "{b}": {json.dumps(f)}' for b, f in curve["f_hz"].items())
+    head = {k: v for k, v in curve.items() if k != "f_hz"}
+    text = json.dumps(head, indent=1)[:-2] + ',\n "f_hz": {\n' + bands + "\n }\n}\n"
+    json.loads(text)
+    return text
+
 
 def ring_freq_hz(curve, band, code, vctrl_v):
     """Ring frequency at (band, code, vctrl) from a measured curve (JSON):

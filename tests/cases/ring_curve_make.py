@@ -11,11 +11,13 @@ not measured:
   through 600 MHz.
 - ring_curve_noband.json: every band below 560 MHz, so no band reaches 600, 700 or 800 MHz (cal_fail).
 """
-import json
 import math
+import sys
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parents[1] / "model"))
+import mdll  # noqa: E402
 CODES = [8, 16, 48, 80, 112, 119]
 F_LOW_HZ = 380e6                    # band 0, code 8
 F_HIGH_HZ = 1300e6                  # band 7, code 119
@@ -42,14 +44,7 @@ def texts():
     sat["f_hz"]["7"] = [round(f) for f in (2.30e9, 2.42e9, 2.60e9, 2.85e9, 3.10e9, 3.16e9)]
     low = curve(lambda b, c: f_plan(b, c, f_low=160e6), "every band below 560 MHz: no band reaches N x 100 MHz")
     assert max(max(v) for v in low["f_hz"].values()) < 560e6
-    out = {}
-    for name, c in [("tt", tt), ("saturate", sat), ("noband", low)]:
-        bands = ",\n".join(f'  "{b}": {json.dumps(f)}' for b, f in c["f_hz"].items())
-        head = {k: v for k, v in c.items() if k != "f_hz"}
-        text = json.dumps(head, indent=1)[:-2] + ',\n "f_hz": {\n' + bands + "\n }\n}\n"
-        json.loads(text)
-        out[f"ring_curve_{name}.json"] = text
-    return out
+    return {f"ring_curve_{name}.json": mdll.curve_text(c) for name, c in [("tt", tt), ("saturate", sat), ("noband", low)]}
 
 
 def main():

@@ -2602,3 +2602,46 @@ the corner, phases cut to T/4 and 0.4 T, eight enable timings), benches/outbuf_d
   runs (about 14 % more time at tper / 100) were on the deck without d_cosim, where truncation bound them already.
 - Fix: not made; the bench runs tper / 50 and the wander stays pending (ff-wander-pfd) with its cause and the
   finer steps' figures.
+
+# The range at slow and cold (issue 23)
+
+## Band 7 code 119 at 605 MHz at ss, 1.71 V, -40 C: no 800 MHz at any tuning current
+- Failed: the range bench at the crossing ss 1.71 V -40 C with high passives read band 7 code 119 at 600.7 MHz
+  (design run build/x/base_range_ss_171_m40_high of ring_bench.py range); at ff 1.71 V 105 C with low passives band
+  0 code 119 came only 5.8 MHz above band 1 code 8 (base_range_ff_171_105_low). The CI corners pair slow
+  transistors with 105 C and fast ones with -40 C, where the spreads cancel; no crossing was run before.
+- Cause, two parts: (1) the tuning current was bias's beta-multiplier current, PTAT and 1/R: 212 uA into vi's diode
+  at code 119 at ss cold, 451 uA at ff hot with low passives (tuning chain DC, build/x/ch/base). (2) More current did
+  not help: with an ideal current added into vi's diode, 412 uA gave 773 MHz (build/x/sw, the core's ring), the
+  delay cell's tail node sat at 0.25 V (0.12 V at 412 uA; build/x/probe) because the standard input pair's Vgs at
+  slow and cold is large, so the tail legs left saturation and the top went flat.
+- Fix: (1) dcell's input pair on the kit's LVT nfet, drawn again (DRC, LVS clean; stage_delay 75.1 ps at tt, helper
+  run); (2) bias's tuning current I_t = Vgs / Rc - I_p / 2 from a weak-inversion nfet (higher at cold and slow
+  transistors, lower at hot), the pump's reference left on I_p; (3) vi's output diode 16 tail units (the ring's
+  current doubled for the DAC's); (4) the DAC's span back to 1.80 (K0 131) for the band 0/1 overlap; (5) vi's Rdeg
+  29 um for the loop's reach at the fast corners' flat top (below). Sized on a sweep of the core's ring with an
+  ideal current at the 20 crossings (build/x/swlvtd) and the chain's DC (build/x/g, chain_t3b): predicted and
+  measured agreed within 1 MHz at ss cold (861.5 against 862) and ff 1.89 V -40 C low (525.0 against 526).
+
+## injmux's pairs on LVT too: mux_skew 32.4 ps at tt
+- Failed: LVT pairs in injmux as well as dcell (helper's run, mux bench at tt): mux_skew 32.43 ps against CI's 10.44
+  (a listed miss), band 0 rising; the ref path gained about 75 ps at band 0, the fb path 26 ps.
+- Cause: the mux's window loads and ref-switch trim were set for standard pairs; LVT moved the two paths unequally.
+- Fix: injmux keeps its standard pairs; dcell alone LVT gave 757 / 824 MHz at 312 / 412 uA at ss cold, against 792 /
+  863 with both (build/x/swlvtd, swlvt), and the tuning current makes up the rest.
+
+## The first tuning-current law left loop_range at 3.54 % at ss and 3.51 % at ff
+- Failed: I_t = Vgs / Rc alone (with the 16-unit diode and span 1.80) put band 7 code 119 at 1011 MHz at ss and its
+  reach up to 1.3 V at 3.54 % (ring bench design run build/x/n1_ring_ss); with I_p / 2 subtracted, ss read 5.44 %
+  but ff 3.51 % (band 7 code 119 at 1729 MHz) and tt 4.37 % (build/x/t3b_ring_*).
+- Cause: the top points of the fast and hot rings sit where the ring's frequency barely rises with current (the
+  slope d ln f / d ln I about 0.15), and vi's gain at ff (0.56 /V) moved the current only 20 % up to 1.3 V.
+- Fix: I_p / 2 subtracted (less current at hot) and vi's Rdeg 47 -> 29 um (gain 0.95 / 1.11 / 0.85 /V at tt / ss /
+  ff from 0.60 / 0.63 / 0.58): loop_range 5.77 / 6.86 / 4.81 % (build/x/t3c_ring_*).
+
+## The tuning-current branch at 10 uA: vi's current settled only after a microsecond at ff
+- Failed: I_t at 10 uA (Rc 55 kOhm, 2-unit diodes) to save the bias block's supply: vi's tail current within 0.2 %
+  only 999 ns after en at ff (bias_start, build/x/bstart/new2), against 109 ns at 20 uA.
+- Cause: not isolated; the output node no with half the gm took longer to settle than the wake bypass's window, and
+  the low-pass (2.2 MOhm, 0.5 pF) then carried the rest.
+- Fix: 20 uA kept (the bias block draws 127 uA at tt, over the plan's 0.1 mA; bias_start, build/x/bstart/t3c).

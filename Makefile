@@ -128,7 +128,7 @@ signoff: venv layout extracted
 test: pytest signoff
 
 # The datasheet's plots and figures from one sign-off run's folders: RUN holds a folder a configuration (mdll,
-# ringcells) as `make test` leaves them; LABEL names the run in every plot's title, in each PNG's Source text and in
+# ringcells, crossings) as `make test` leaves them; LABEL names the run in every plot's title, in each PNG's Source text and in
 # every line of the datasheet (e.g. LABEL="clean-clone CI of 1a2b3c4"). A missing or garbled input fails the target.
 # The drawn cells' PNGs are drawn from build/layout (the GDS that the run signed off, `make layout`).
 RUN   ?= build/signoff

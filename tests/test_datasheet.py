@@ -45,10 +45,15 @@ def generate(run, sheet):
     return datasheet.main(["datasheet.py", "CI of test", str(run), str(sheet)])
 
 
-def line_of(text, row):
-    hits = [l for l in text.splitlines() if f"({row}; " in l]
-    assert len(hits) == 1, row
+def line_of(text, row, config="mdll"):
+    """The cells of row's line in config's table (the Run column ends with the configuration's name)."""
+    hits = [l for l in text.splitlines() if f"({row}; " in l and l.endswith(f", {config} |")]
+    assert len(hits) == 1, (row, config)
     return [c.strip() for c in hits[0].strip().strip("|").split(" | ")]
+
+
+CROSSINGS = ["ss_171_m40_high", "tt_171_m40_typical", "ff_189_m40_high", "ff_171_105_low", "ff_189_m40_low",
+             "ss_171_105_low"]
 
 
 def test_known_lines(site):
@@ -57,9 +62,14 @@ def test_known_lines(site):
     text = sheet.read_text()
     assert text.startswith("# head\n\n" + datasheet.BEGIN + "\n") and text.endswith(datasheet.END + "\n\ntail\n")
     assert "OLD-BODY" not in text
+    assert [Path(c).stem for c in datasheet.configs()] == ["mdll", "ringcells", "crossings"]
     for config in datasheet.configs():                  # every row of the specification has its line
         for name, *_ in datasheet.spec_rows(config):
-            line_of(text, name)
+            line_of(text, name, Path(config).stem)
+    # each configuration's table has a column a corner of its own TOML, in its order
+    assert text.count("| Row | Limit | tt | ss | ff | From | Status | Run |") == 2
+    assert "| Row | Limit | " + " | ".join(CROSSINGS) + " | From | Status | Run |" in text
+    assert "|---|---|" + "---|" * 6 + "---|---|---|\n" in text
     # row k of the configuration reads 10 k + j + 0.5 at corner j; range_low is row 0, static_phase_error row 10
     assert line_of(text, "range_low")[1:5] == ["at most 600 MHz", "0.5", "1.5", "2.5"]
     spe = line_of(text, "static_phase_error")
@@ -69,8 +79,8 @@ def test_known_lines(site):
     assert line_of(text, "duty_mismatch")[2] == "48 to 52 (3 samples)"
     jit = line_of(text, "jitter")
     assert jit[5].endswith("(estimate)") and jit[5].startswith("model")
-    assert line_of(text, "mux_skew")[5].startswith("extracted layout: injmux")
-    assert line_of(text, "stage_delay")[7] == "CI of test, ringcells"
+    assert line_of(text, "mux_skew", "ringcells")[5].startswith("extracted layout: injmux")
+    assert line_of(text, "stage_delay", "ringcells")[7] == "CI of test, ringcells"
     assert "sign-off's verdict in that run: SIGNOFF OPEN; its checks: lock pass, spec open, faults pass." in text
     assert "sign-off's verdict in that run: SIGNOFF OPEN; its checks: drc pass, lvs pass, spec pass." in text
     # the preset error and the per-N lines, from the model bench's logs
@@ -78,6 +88,70 @@ def test_known_lines(site):
     assert "tt -0.1 / +0 / +0.1; ss -0.09 / +0.01 / +0.11; ff -0.08 / +0.02 / +0.12 %" in text
     assert "tt 3 / 3.5 / 4; ss 4 / 4.5 / 5; ff 5 / 5.5 / 6 MHz at N = 6 / 7 / 8" in text
     assert "docs/plots/lock_tt.png; run: the run of lock_tt." in text
+
+
+def test_crossings_table(site):
+    """The crossings' table: row k at crossing j reads 10 k + j + 0.5, j in crossings.toml's order; its sentence
+    gives each crossing's process, supply, temperature and passives from the TOML; the locked corners' sentence
+    stays as it was."""
+    run, sheet = site
+    assert generate(run, sheet) == 0
+    text = sheet.read_text()
+    low = line_of(text, "range_low", "crossings")
+    assert low[0] == "lowest usable frequency at the crossing: band 0, code 8, control at mid-supply (range_low; " \
+                     "ring.fmin_mhz)"
+    assert low[1:8] == ["at most 600 MHz", "0.5", "1.5", "2.5", "3.5", "4.5", "5.5"]
+    assert low[8:] == [datasheet.CORE, "met on the schematic", "CI of test, crossings"]
+    assert line_of(text, "range_high", "crossings")[2:8] == ["10.5", "11.5", "12.5", "13.5", "14.5", "15.5"]
+    assert line_of(text, "band_overlap", "crossings")[2:8] == ["20.5", "21.5", "22.5", "23.5", "24.5", "25.5"]
+    assert line_of(text, "range_low", "mdll")[1:5] == ["at most 600 MHz", "0.5", "1.5", "2.5"]
+    assert ("**crossings** (signoff/crossings.toml): sign-off's verdict in that run: SIGNOFF OPEN; its checks: logic "
+            "n/a, lock pass, spec open. Its corners, from signoff/crossings.toml (process, supply, temperature, "
+            "passives): ss_171_m40_high: ss, 1.71 V, -40 C, high passives; tt_171_m40_typical: tt, 1.71 V, -40 C, "
+            "typical passives; ff_189_m40_high: ff, 1.89 V, -40 C, high passives; ff_171_105_low: ff, 1.71 V, 105 C, "
+            "low passives; ff_189_m40_low: ff, 1.89 V, -40 C, low passives; ss_171_105_low: ss, 1.71 V, 105 C, low "
+            "passives.\n") in text
+    assert "Corners: tt 1.8 V 27 C, ss 1.71 V 105 C, ff 1.89 V -40 C (" in text
+    assert text.count("Its corners, from") == 1          # the locked corners have no sentence of their own
+
+
+def test_corners_from_the_toml():
+    """The corners as the TOMLs give them (the included limits file's for mdll and ringcells), in order."""
+    assert datasheet.corners("signoff/mdll.toml") == datasheet.LOCKED
+    assert datasheet.corners("signoff/ringcells.toml") == datasheet.LOCKED
+    cs = datasheet.corners("signoff/crossings.toml")
+    assert [c["name"] for c in cs] == CROSSINGS
+    assert cs[1] == dict(name="tt_171_m40_typical", process="tt", vdd=1.71, temp=-40.0, res=None, cap=None)
+    assert cs[3] == dict(name="ff_171_105_low", process="ff", vdd=1.71, temp=105.0, res="low", cap="low")
+    for c in cs:                                        # the names say PROCESS_VDD_TEMP_PASSIVES
+        p, v, t, pas = c["name"].split("_")
+        assert (p, v, t.replace("m", "-"), pas) == (c["process"], f"{round(c['vdd'] * 100)}", f"{c['temp']:g}",
+                                                     c["res"] or "typical")
+
+
+def test_garbled_corners_refused(site, capsys, monkeypatch, tmp_path):
+    """A configuration whose TOML names no corner, or one corner twice, or includes a missing file: refused plainly."""
+    run, sheet = site
+    root = tmp_path / "root"
+    (root / "signoff").mkdir(parents=True)
+    monkeypatch.setattr(datasheet, "ROOT", root)
+    monkeypatch.setattr(datasheet, "configs", lambda: ["signoff/crossings.toml"])
+    cfg = root / "signoff" / "crossings.toml"
+    base = (ROOT / "signoff" / "crossings.toml").read_text()
+    cfg.write_text(base.replace("[[corner]]", "[[nocorner]]"))
+    expect_refusal(run, sheet, capsys, "signoff/crossings.toml names no [[corner]]")
+    cfg.write_text(base.replace('name = "ff_189_m40_low"', 'name = "ff_189_m40_high"'))
+    expect_refusal(run, sheet, capsys, "names corner ff_189_m40_high more than once")
+    cfg.write_text('include = "signoff/gone.limits.toml"\n' + base)
+    expect_refusal(run, sheet, capsys, "gone.limits.toml is missing")
+
+
+def test_corner_sentence_passives():
+    cs = [dict(name="a", process="sf", vdd=1.8, temp=27.0, res="high", cap=None),
+          dict(name="b", process="fs", vdd=1.62, temp=125.0, res="low", cap="high")]
+    assert datasheet.corner_sentence("signoff/x.toml", cs) == (
+        "Its corners, from signoff/x.toml (process, supply, temperature, passives): a: sf, 1.8 V, 27 C, resistors "
+        "high, capacitors typical; b: fs, 1.62 V, 125 C, resistors low, capacitors high.")
 
 
 def test_every_row_has_a_source():
@@ -152,6 +226,54 @@ def test_figures_under_another_row(site, capsys):
     v.write_text(v.read_text().replace("mux_skew,", "X,").replace("stage_delay,", "mux_skew,").replace("X,",
                                                                                                     "stage_delay,"))
     expect_refusal(run, sheet, capsys, "the line of row mux_skew carries row stage_delay's figures")
+
+
+def test_crossings_missing_folder_or_table(site, capsys):
+    run, sheet = site
+    (run / "crossings" / "spec" / "table.md").unlink()
+    expect_refusal(run, sheet, capsys, "crossings/spec/table.md is missing")
+    shutil.rmtree(run / "crossings")
+    expect_refusal(run, sheet, capsys, "no run of signoff/crossings.toml")
+
+
+def test_crossings_table_missing_a_crossing(site, capsys):
+    """A run whose table has no figure at one crossing of the TOML (its column missing) is refused."""
+    run, sheet = site
+    v = run / "crossings" / "spec" / "values.csv"
+    v.write_text("".join(l for l in v.read_text().splitlines(True) if ",ff_171_105_low," not in l))
+    expect_refusal(run, sheet, capsys, "no figure at ff_171_105_low, a corner of its configuration")
+
+
+def test_crossings_table_with_an_unknown_corner(site, capsys):
+    """A figure at a corner that crossings.toml does not name (here the locked tt) is refused."""
+    run, sheet = site
+    v = run / "crossings" / "spec" / "values.csv"
+    v.write_text(v.read_text().replace("range_high,tt_171_m40_typical,", "range_high,tt,"))
+    expect_refusal(run, sheet, capsys, "has figures at tt, not a corner of its configuration")
+
+
+def test_locked_table_with_a_crossing(site, capsys):
+    """The other way round: a crossing's figure in the loop's run, whose corners are tt, ss and ff."""
+    run, sheet = site
+    v = run / "mdll" / "spec" / "values.csv"
+    v.write_text(v.read_text().replace("range_low,ss,", "range_low,ss_171_m40_high,"))
+    expect_refusal(run, sheet, capsys, "has figures at ss_171_m40_high, not a corner")
+
+
+def test_crossings_rows_in_another_order(site, capsys):
+    run, sheet = site
+    t = run / "crossings" / "spec" / "table.md"
+    lines = t.read_text().splitlines()
+    lines[-1], lines[-2] = lines[-2], lines[-1]
+    t.write_text("\n".join(lines) + "\n")
+    expect_refusal(run, sheet, capsys, "carries row")
+
+
+def test_garbled_values_record(site, capsys):
+    run, sheet = site
+    v = run / "crossings" / "spec" / "values.csv"
+    v.write_text(v.read_text().replace("range_low,ff_189_m40_low,4.5,", "range_low,ff_189_m40_low,4.5.1,"))
+    expect_refusal(run, sheet, capsys, "unparsed record")
 
 
 def test_model_log_missing_or_garbled(site, capsys):

@@ -61,14 +61,12 @@ import measure  # noqa: E402
 import spice  # noqa: E402
 
 CAL_FIRST_BANDS = {            # bands measured at once first (one session each), by corner: the pair whose lines
-    "tt": (5, 6),              # reach 800 MHz on opposite sides of code 64, so that the walk stops on them. On the
-    "ff": (4, 5),              # DAC's span of 1.60 (RR-2) 800 MHz lies at band 6 code 52 at tt and band 7 code 57 at
-    "ss": (6, 7),              # ss (the loop bench's design runs build/run/rr1/loop_tt, loop_ss: bands 4, 5, 6 and
-}                              # 5, 6, 7 counted, a session more than the pair), band 5 code 57 at ff (design run
-                               # build/run/ci_ff_before: bands 3, 4, 5 counted). Any bands give the same pick, a
-                               # nearer pair in fewer sessions: the pair of the span of 1.80 (4, 5 / 5, 6 / 3, 4 at
-                               # tt / ss / ff) took one session more at each corner on the span of 1.60 (band pick
-                               # 7.1 of the loop bench's 23.7 minutes at ff in the last CI run)
+    "tt": (2, 3),              # reach 800 MHz on opposite sides of code 64, so that the walk stops on them. With the
+    "ff": (0, 1),              # range work's tuning current, 16-unit diode and span of 1.80, 800 MHz lies at band 2
+    "ss": (5, 6),              # code 80 at tt, band 5 code 68 at ss and band 1 code 49 at ff (sign-off run of the
+}                              # range work, build/signoff/mdll/spec/loop: the walk from the old pairs measured 5, 3
+                               # and 6 bands, 11.5 / 5.6 / 27.4 minutes under load). Any bands give the same pick, a
+                               # nearer pair in fewer sessions
 CAL_FIRST_DEFAULT = (2, 3, 4)  # a corner not in the table
 CAL_F_BAND = 4                 # the first point of a band's session is sized from 600 MHz at band 4, 15 % less a band
                                # below it (as before the table, so that each band's session is the same deck)

@@ -130,7 +130,9 @@ class RefClock:
 class Plant:
     def __init__(self, dut, ref, curve, seed=1, force_injection=False):
         self.dut, self.ref, self.curve = dut, ref, curve
-        self.p = mdll.LoopParams(n=8, f0_hz=800e6, kt_rel_per_v=float(curve["kt_rel_per_v"]), icp_up_a=160e-6,
+        kt = curve["kt_rel_per_v"]          # one gain, or one a band (a measured curve): the ring's frequency reads
+        kt = max(kt.values()) if isinstance(kt, dict) else kt   # the curve's own by band; here it only fills the params
+        self.p = mdll.LoopParams(n=8, f0_hz=800e6, kt_rel_per_v=float(kt), icp_up_a=160e-6,
                                  icp_dn_a=160e-6, c_loop_f=2e-12, t_ov_s=0.3e-9, vmid_v=float(curve["vmid_v"]),
                                  vctrl_lo_v=0.5, vctrl_hi_v=1.3).validate()
         self.vctrl = self.p.vmid_v

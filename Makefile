@@ -10,12 +10,13 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # commit b32b5c6 a third of the cores (three) kept the machine's load near 3.5 of 8 for most of its 64 minutes.
 SIGNOFF_JOBS ?= $(shell n=$$(nproc); j=$$(( (n + 1) / 2 )); [ $$j -ge 1 ] || j=1; echo $$j)
 
-.PHONY: help venv tables layout layout-png extracted loop model logic flow pfd crossings pytest signoff test lock clean \
+.PHONY: help venv tables layout layout-png extracted loop model detcurve logic flow pfd crossings pytest signoff test lock clean \
         plots datasheet
 
 help:
 	@echo "make loop     the whole transistor loop at tt on the embedded defaults (figures, build/run/loop_tt/lock.png)"
 	@echo "make model    the model bench at tt: blocks measured, the loop model run (figures)"
+	@echo "make detcurve the model bench with the detector's curve at N = 8 (RR-3), CORNER=tt|ss|ff"
 	@echo "make test     pytest, then 'signoff run' whole on each configuration in signoff/"
 	@echo "make logic    the logic bench: cocotb cases of rtl/ around the model, and the reset test"
 	@echo "make flow     rtl/ through the kit's stock OpenROAD flow on sky130hd, slow and fast (build/flow; figures)"
@@ -75,6 +76,14 @@ loop: venv extracted
 model: venv extracted
 	$(PY) benches/model_bench.py --corner tt
 
+# the model bench with the detector's curve at N = 8 (its run 3 over -110 to +220 ps, RR-3: printed, not the model's),
+# outside sign-off: at ff its session at N = 8 took 14.4 minutes against N = 7's 7.9 without it, the bench 32.7 in all
+# (design run build/run/model_ff of the range work);
+# CORNER=tt|ss|ff, in build/run/detcurve_CORNER
+CORNER ?= tt
+detcurve: venv extracted
+	$(PY) benches/model_bench.py --corner $(CORNER) --det-curve --dir build/run/detcurve_$(CORNER)
+
 # the logic bench: cocotb cases of rtl/ on Icarus around the model, and the reset test (figures failures,
 # unknown_outputs; signoff's bench logic runs the same script)
 logic: venv
@@ -110,16 +119,20 @@ pytest: venv
 # it runs beside the loop's on RINGCELLS_JOBS runs instead of after it: in the clean-clone CI run of commit 8d616b3
 # the two in turn would have taken about 69 + 25 minutes. Each run's output is written to build/signoff/NAME.log and
 # streamed with its name in front; the exit status is the worst of the runs'.
-# The crossings' configuration (the range bench, three ngspice processes a run) runs one crossing at a time beside
-# them (CROSSINGS_JOBS): four at once beside the others and a three-process design run filled the machine's 23 GB
-# (the range work's run, stopped).
+# The crossings' configuration (the range bench, three ngspice processes a run) runs one crossing at a time
+# (CROSSINGS_JOBS), and starts once the drawn cells' run has ended (its verdict file written): all three at once made
+# the loop's benches wait for cores, and the loop bench at ff reached its 30-minute time-out (the CI run of commit
+# 85d1ef4: 100 minutes in all; docs/failures.md); four crossings at once beside the others and a three-process
+# design run filled the machine's 23 GB (the range work's run, stopped).
 RINGCELLS_JOBS ?= 2
 CROSSINGS_JOBS ?= 1
 signoff: venv layout extracted
 	@rm -f build/signoff/*.rc; pids=""; \
 	for c in $(CONFIGS); do n=$$(basename $$c .toml); \
 	  j=$(SIGNOFF_JOBS); [ "$$n" = ringcells ] && j=$(RINGCELLS_JOBS); [ "$$n" = crossings ] && j=$(CROSSINGS_JOBS); \
-	  ( start=$$(date +%s); mkdir -p build/signoff; \
+	  ( if [ "$$n" = crossings ] && [ -f signoff/ringcells.toml ]; then \
+	      while [ ! -f build/signoff/ringcells.rc ]; do sleep 10; done; fi; \
+	    start=$$(date +%s); mkdir -p build/signoff; \
 	    { signoff run -j $$j $$c; echo $$? > build/signoff/$$n.rc; } 2>&1 | tee build/signoff/$$n.log | sed -u "s/^/[$$n] /"; \
 	    echo "time: $$c took $$(( $$(date +%s) - start )) s" ) & pids="$$pids $$!"; \
 	done; \

@@ -5,9 +5,10 @@
 * (each an nfet mirror output that SINKS 10 uA (pump) or about 80 uA (vi) from the consumer's diode-connected pfet;
 * keep the pin above about 0.3 V), vmid (VDD/2 from two matched pfet diodes: 0.4992 VDD at tt, source resistance 5.3
 * / 6.5 / 4.0 kOhm at tt / ss / ff, bias_start; floats in standby), bias_ok (CMOS: low while en is low; rises 101 /
-* 136 / 72 ns after en at tt / ss / ff, after both currents are within 5 % (32-37, 35-52, 27 ns); vi's tail current
-* within 0.2 % at 139 / 186 / 109 ns; the block draws 109 uA at tt (63 uA before the tuning-current branch: over the
-* plan's 0.1 mA by 9 uA) (bias_start, design runs build/x/bstart/new of the range work).
+* 137 / 72 ns after en at tt / ss / ff, after both currents are within 5 % (34-40, 39-55, 28-29 ns); vi's tail current
+* within 0.2 % at 145 / 207 / 109 ns; the block draws 127 / 113 / 147 uA at tt / ss / ff (63 uA at tt before the
+* tuning-current branch: over the plan's 0.1 mA by 27 uA at tt) (bias_start, design runs build/x/bstart/t3c of the
+* range work).
 * Core: Mn2 (16 units) with Rs against Mn1 (4 units), pfet mirror Mp1/Mp2: I_p = dVgs / Rs = 20 uA a branch. I_p
 * rises with absolute temperature and falls with the poly's sheet resistance; the pump's reference (ibias_cp) and the
 * bias_ok timer take it.

@@ -1,11 +1,10 @@
-* cp: current-steering charge pump, Icp 174.1 / 195.6 / 159.7 uA up and down at tt / ss / ff (cp_mismatch, design runs
-* build/run/blk/cp_tt, cp_ss, cp_ff of the pump's idle supply; ss and ff as the model bench's pump deck read them in
-* build/run/L/model_ss, model_ff; with XRG at l = 35.8 194.4 / 220.0 / 176.8, design run build/design/a5), replica-matched sink and a unity-gain buffer on the dump node. Icp rises where the ring's gain
+* cp: current-steering charge pump, Icp 130.6 / 143.3 / 122.6 uA up and down at tt / ss / ff (cp_mismatch, design runs
+* build/x/icp75_tt, icp75_ss, icp75_ff of the range work; XRG at l = 43.7), replica-matched sink and a unity-gain buffer on the dump node. Icp rises where the ring's gain
 * falls (hot, slow), so that the loop gain g = Tref kt Icp / C (architecture: loop equations) spreads less over corners
 * than kt / C does (2.8 times from ss to ff): its own strong-inversion reference (below) sets it, not bias's constant
 * 10 uA. Mismatch 1 % over vmid +-0.1 V and 3 % over 0.5-1.3 V, leakage under 10 nA (static phase error budget: pump
-* 5 ps, leakage 0.6 ps); 0.3 mA budget: idle supply 267.2 / 294.3 / 250.6 uA at tt / ss / ff (cp_mismatch,
-* build/run/blk/cp_*; 293.9 / 326.5 / 273.0 with XRG at l = 35.8, a5, over it at ss).
+* 5 ps, leakage 0.6 ps); 0.3 mA budget: idle supply 210.1 / 225.4 / 201.8 uA at tt / ss / ff (cp_mismatch,
+* icp75_*).
 * Sized for match under the kit's mismatch (design review of the calibrated loop, CR-1; match bench, 20 seeds, and
 * benches/match_cp.sp alone in design runs build/design/old, a1 to a5): the first cut's current spread with a sigma
 * of 16.7 % at tt and its up/dn mismatch over vmid +-0.1 V reached 5.5 %; now 4.0 % and 4.1 % at tt, 3.5 %
@@ -45,8 +44,8 @@ XMNnbd nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 m=1 mult=1 ad=0.29 as
 XMNnbo nbias enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ en low: amplifier tails off
 * --- pump reference: a beta multiplier in strong inversion sets the pump's current, I = 2 (1 - 1/sqrt(K))^2 /
 * (mu Cox (W/L) R^2) with K = 4 (the first cut's K = 2, see below), so the current rises where the mobility falls (hot, slow), as the ring's gain kt
-* falls, and g = Tref kt Icp / C spreads less over corners. Its output into XMPdio: the pump's current 194.4 / 220.0 /
-* 176.8 uA at tt / ss / ff with XRG at l = 35.8 (cp_mismatch, a5; 0.9 of that at l = 37.8, see XRG), 1.13 / 0.91 of tt (the first cut 192 / 223 / 170, 1.16 / 0.885: design
+* falls, and g = Tref kt Icp / C spreads less over corners. Its output into XMPdio: the pump's current 130.6 / 143.3 /
+* 122.6 uA at tt / ss / ff (cp_mismatch, icp75_*, see XRG), 1.10 / 0.94 of tt (the first cut 192 / 223 / 170, 1.16 / 0.885: design
 * run build/run/hB/v3), where bias's constant 10 uA gave 158.5 uA at every corner. For match (CR-1): K = 4 puts about
 * 0.17 V on the resistor (0.09 V at K = 2), which halves the current's sensitivity to the pair's offset and makes it
 * 2.4 times less sensitive to the pfet mirror's ratio; the core runs at twice the first cut's current on twice the
@@ -61,11 +60,11 @@ XMNnbo nbias enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 * build/design/a4/wake_tt, wake_ss; the first cut 152 / 177 ns, build/design/old).
 XMGn1 gn1 gn1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ diode, 4 units W/L = 0.105: strong inversion, 1.6 uA a unit as the first cut (2 units: Vgs 0.94 / 1.03 / 0.88 V at tt / ss / ff, g3 case 0); twice the units for match
 XMGn2 gpb gn1 gns VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ K = 4 (16 units): about 0.17 V on XRG; Vds at ss still above its Vov of about 0.17 V (icp_hi at ss -12.4 %, a4, -15.3 % before)
-XRG gns VSS VSS sky130_fd_pr__res_xhigh_po_2p85 l=37.8   $ about 26.9 kOhm (estimate: 2 kOhm/sq over 13.3 squares); l = 37.8, not 35.8: 10 % less pump current (194.4 -> 174.1 uA at tt, cp_mismatch, design run build/run/blk/cp_tt; 220.0 -> 195.6 uA at ss, 176.8 -> 159.7 at ff, design runs build/run/L/model_ss, model_ff), so the model's bandwidth sits inside 2 to 10 MHz at ss and ff (2.15 and 9.62 MHz; 10.70 at ff with l = 35.8, clean-clone CI run of commit bc94001); the wide strip for match (0.35 um wide l = 4 before: 5.7 % of the current's sigma, a1kres); kept on xhigh_po: its model's zero lies at 224.7 V (the model's equation, as tests/test_analog.py computes it), far past the 0.17 V across it
+XRG gns VSS VSS sky130_fd_pr__res_xhigh_po_2p85 l=43.7   $ about 31 kOhm (estimate: 2 kOhm/sq over 15.3 squares); l = 43.7 sets the pump's current at 130.6 / 143.3 / 122.6 uA at tt / ss / ff (cp_mismatch, design runs build/x/icp75_tt, icp75_ss, icp75_ff of the range work), 0.75 of l = 37.8's (I goes as 1 / R^2): the ring on the LVT pair and bias's tuning law has a higher gain kt, and at l = 37.8 the closed loop rang at ss (docs/failures.md); the wide strip for match (0.35 um wide l = 4 before: 5.7 % of the current's sigma, a1kres); kept on xhigh_po: its model's zero lies at 224.7 V (the model's equation, as tests/test_analog.py computes it), far past the 0.17 V across it
 XMGcl gns VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42          $ junction clamp of gns (off pfet): no false point with gns above VDD through the xhigh_po strip (as bias's ns, LR-7)
 XMGp1 gpb gpb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ mirror diode, 0.2 uA/um at L = 2: W/L and |Vgs| a unit as the first cut's (W=4 L=1 m=2), four times its area, twice the units for twice the current
 XMGp2 gn1 gpb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ mirror of XMGp1 into the diode XMGn1, 1:1
-XMGo ipg gn1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=6 mult=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ output, 6 units at 1.6 uA a unit: 9.6 uA into XMPdio, so 20 source units give 194 uA at tt
+XMGo ipg gn1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=6 mult=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ output, 6 units at 1.6 uA a unit: 6.5 uA into XMPdio at tt (1.6 uA a unit with XRG at l = 35.8; 1.1 uA at 43.7), so 20 source units give 130.6 uA at tt
 * start-up (as bias's): while gn1 is low, XMGsu pulls gx high and XMGst pulls gpb down; once gn1 is up XMGsd holds gx low
 XMGsu gx enb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                $ weak pull-up (about 0.3 uA): XMGsd wins once gn1 is up
 XMGsd gx gn1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58                    $ strong against XMGsu at gn1 = 0.88 V (ff): gx near VSS in operation
@@ -74,10 +73,10 @@ XMGsx gx enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 XMGs1 gn1 enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42             $ standby: gn1 to VSS, every nfet of the reference off
 XMGs2 gpb en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42              $ standby: gpb to VDD, its pfets off
 * --- the pump's source diode: the reference's current; the up source and the replica copy it
-XMPdio ipg ipg VDD VDD sky130_fd_pr__pfet_01v8 w=8.4 l=1.5 m=1 mult=1 ad=2.436 as=2.436 pd=17.38 ps=17.38   $ 9.6 uA at tt from the reference: the pump's mirror diode (one unit); 8.4 um against 9 um units makes up the units' lower Vsd (-6 % by CLM)
+XMPdio ipg ipg VDD VDD sky130_fd_pr__pfet_01v8 w=8.4 l=1.5 m=1 mult=1 ad=2.436 as=2.436 pd=17.38 ps=17.38   $ 6.5 uA at tt from the reference: the pump's mirror diode (one unit); 8.4 um against 9 um units makes up the units' lower Vsd (-6 % by CLM)
 XMPofg ipg en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ en low: source gates to VDD, every pump source off
 * --- main branch: source, steering switches, sink
-XMPsrc psrc ipg VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=1.5 m=20 mult=20 ad=2.61 as=2.61 pd=18.58 ps=18.58   $ 20 units W/L = 6 at L = 1.5 (13.5 um2 a unit, for match: 5.86 mV / sqrt(13.5) against 3 um x 0.5 um's 1.5 um2): 194.4 / 220.0 / 176.8 uA at tt / ss / ff (cp_mismatch, a5); at vctrl 1.3 V, ss, 192.7 uA (-12.4 %), matched by the replica
+XMPsrc psrc ipg VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=1.5 m=20 mult=20 ad=2.61 as=2.61 pd=18.58 ps=18.58   $ 20 units W/L = 6 at L = 1.5 (13.5 um2 a unit, for match: 5.86 mV / sqrt(13.5) against 3 um x 0.5 um's 1.5 um2): 130.6 / 143.3 / 122.6 uA at tt / ss / ff (cp_mismatch, icp75_*); at vctrl 1.3 V, ss, 138.9 uA (-3.0 %), matched by the replica
 XMPout vctrl gupo psrc VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=5 mult=5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ up switch: 5 fingers of the replica's, as the source is 5 times the replica's (same drop, same model bin); min L for speed
 XMPdmp dump gupd psrc VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=5 mult=5 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ steers the source to dump while not pumping up; same as XMPout
 XMNout vctrl gdno nsnk VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=5 mult=5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ dn switch: 5 fingers of the replica's, as the sink is 5 times the replica's (same drop, same model bin); min L for speed
@@ -93,7 +92,7 @@ Xgpd upb actb gupd VDD VSS cp_nor2d wp=4 wn=1                         $ series p
 Xgno dnb actb gdno VDD VSS cp_nor2d wp=4 wn=0.42                      $ nfet switch on: strong rise, weak fall
 Xgnd dn act gdnd VDD VSS cp_nand2d wp=1.5 wn=1.2                      $ parallel pfets: strong rise already; series nfets 1.2 um from the charge sweep
 * --- replica branch at a fifth of the current, switches always on
-XMPrep prep ipg VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=1.5 m=4 mult=4 ad=2.61 as=2.61 pd=18.58 ps=18.58   $ 4 units = 39 uA at tt, 1/5 of the source: the replica's area sets most of the up/dn match
+XMPrep prep ipg VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=1.5 m=4 mult=4 ad=2.61 as=2.61 pd=18.58 ps=18.58   $ 4 units = 26 uA at tt, 1/5 of the source: the replica's area sets most of the up/dn match
 XMPrsw vrep VSS prep VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ 1/5 of XMPout, always on: same drop as the up switch
 XMNrsw vrep VDD nrep VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58        $ 1/5 of XMNout, always on
 XMNrep nrep nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 4 nfet units, 1/5 of the sink

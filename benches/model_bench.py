@@ -16,9 +16,10 @@ $SIGNOFF_HEADER and $SIGNOFF_NETLIST inside `signoff run`, else from benches/spi
   det       benches/detector.sp (benches/detector.py, the detector bench) at the band and code of each N, on pick's
             forced points: the capacitance at vctrl (AC), the tuning chain's step response (the ring free, vctrl
             stepped), and with injection and the loop on, vctrl forced at two levels, the PFD's charge per unit of
-            error (G), the mux's pull on the reference (kappa) and the charge's landing time; at N = 8 (CURVE_N) its
-            run 3 too, the detector's curve over the errors the closed loop visits (-110 to +220 ps, RR-3), printed
-            as det8_curve_g_lo, _mid, _hi (G over each span) and `note:` lines, not passed to the model
+            error (G), the mux's pull on the reference (kappa) and the charge's landing time; with --det-curve (make
+            detcurve, a design run outside sign-off) at N = 8 (CURVE_N) its run 3 too, the detector's curve over the
+            errors the closed loop visits (-110 to +220 ps, RR-3), printed as det8_curve_g_lo, _mid, _hi (G over each
+            span) and `note:` lines, not passed to the model
   isf       benches/model_isf.sp: the ring alone at N = 8's band and vc, charge kicks into fb_p (its ISF)
   ringn     benches/model_dcell_noise.sp: the noise current into fb_p at 16 bias points of the ISF run's cycle
   chain     benches/model_chain_noise.sp: bias + dac + vi noise referred to vctrl at the N = 8 code
@@ -72,9 +73,10 @@ ROOT = spice.ROOT
 FREF = 100e6
 TREF = 1.0 / FREF
 DV_GAIN = 0.05                 # the ring's gain from vctrl = VDD/2 -+ 50 mV
-CURVE_N = 8                    # the detector's session at this N's code runs run 3 too (the detector's curve over
-                               # the loop's errors, RR-3: printed, not the model's); it ran beside the loop bench's
-                               # closed loop at the start codes before (CI time: dr9-ci-time)
+CURVE_N = 8                    # with --det-curve (make detcurve, outside sign-off) the detector's session at this
+                               # N's code runs run 3 too (the detector's curve over the loop's errors, RR-3: printed,
+                               # not the model's); in sign-off it took the model bench at ff to 37 minutes in the CI
+                               # run of commit 85d1ef4 (CI time: dr9-ci-time), so sign-off runs without it
 STEP_S = 100e-12               # the reference phase step of the bandwidth run
 STEP_AT = 40                   # its cycle; the run starts at the settled error
 STEP_CYCLES = 100
@@ -694,6 +696,9 @@ def main(argv=None):
     ap.add_argument("--corner", default="tt", type=spice.corner_name,
                     help="a corner or a crossing (benches/spice.py)")
     ap.add_argument("--dir", help="run folder (default build/run/model_CORNER)")
+    ap.add_argument("--det-curve", action="store_true",
+                    help="design runs (make detcurve): the detector's session at N = 8 runs its run 3 too, the curve over "
+                         "-110 to +220 ps (RR-3); sign-off never sets it")
     ap.add_argument("--noise-out", help="write the phase noise by source (JSON) here, for docs/plots (default: "
                                         "noise.json in the run folder)")
     args = ap.parse_args(argv)
@@ -703,7 +708,7 @@ def main(argv=None):
         return bandwidth(corner, folder)
     folder = Path(os.environ.get("SIGNOFF_DIR", args.dir or ROOT / "build" / "run" / f"model_{corner}"))
     notes = []
-    figs, void = bench(corner, folder, args.noise_out or folder / "noise.json", notes=notes)
+    figs, void = bench(corner, folder, args.noise_out or folder / "noise.json", notes=notes, det_curve=args.det_curve)
     print("estimates: rj_ps (the model's jitter from the ring's ISF and .noise of the blocks, a stated reference "
           "oscillator) and coldstart_us (the logic's sequence read from rtl/mdll_ctrl.sv, FIT not counted)")
     for k, v in figs.items():
@@ -722,10 +727,11 @@ def main(argv=None):
     return 1 if void else 0
 
 
-def bench(corner, folder, noise_out=None, short=False, notes=None):
+def bench(corner, folder, noise_out=None, short=False, notes=None, det_curve=False):
     """The blocks measured at the corner, up to three runs at once, and the model's figures from them. Returns
     (figures, {term: why it failed}). short: only what the bandwidth row rests on (ROWS["bw_mhz"]) and the
-    bandwidth (and preset error) from it. notes: a list that lines to print as `note:` are added to."""
+    bandwidth (and preset error) from it. notes: a list that lines to print as `note:` are added to. det_curve: the
+    detector's session at CURVE_N runs its run 3 too (a design run, make detcurve)."""
     t_begin = time.time()
     folder = Path(folder)
     c = Corner(corner, folder)
@@ -779,7 +785,7 @@ def bench(corner, folder, noise_out=None, short=False, notes=None):
         if pick is not None:
             # the detector bench at the code of each N (the forced points from pick), ahead of the noise runs
             for n in mdll.NS:
-                futs[f"det{n}"] = pool.submit(0, block_det, c, chosen, pick, n, curve=n == CURVE_N and not short)
+                futs[f"det{n}"] = pool.submit(0, block_det, c, chosen, pick, n, curve=det_curve and n == CURVE_N and not short)
             if not short:
                 isf = take("isf", pool.submit(0, isf_run, c, chosen[8], pick))
         if isf is not None:

@@ -20,7 +20,7 @@ reset overlap and offset (loop_pfd.sp), both from the bench's start beside the b
 at vmid (the start check's own point) and gain (1/f) df/dvctrl, then the detector block bench at those codes
 (benches/detector.py, its runs 1 and 2: the PFD's gain, the mux's pull on the reference, the charge's landing time,
 the chain's step response and the capacitance at vctrl, with vctrl forced; its run 3, the curve over the loop's
-errors, is the model bench's). It says on stderr what it starts, what each part is expected to take (an estimate
+errors, is `make detcurve`'s). It says on stderr what it starts, what each part is expected to take (an estimate
 from the design runs, EST_MIN) and the closed loop's simulated time every 5 reference cycles (from ngspice's log);
 stdout, which sign-off reads, holds its figures as `name = value`, then `note:` lines (the minutes of each part
 among them), then a `FAIL:` line for each failed condition (design review of the first loop, LR-5 and LR-7; second
@@ -866,12 +866,12 @@ def code_for(f_codes, f_want):
     return int(below[-1]) if len(below) else None
 
 
-def choose_start(band, code, f_meas, n=N_LOOP, first_err_ps=FIRST_ERR_PS):
+def choose_start(band, code, f_meas, n=N_LOOP, first_err_ps=None):
     """The start codes: a ring slow enough that N T - Tref at vmid is at least first_err_ps, from the measured
     frequencies of the calibration (code_curve). On the calibration's band where such a code lies within 0..127
     (and not above the preset code), else on the next band down. Returns (band, code), None when the band below
     is needed and not measured, or raises."""
-    f_start = n / (TREF + first_err_ps * 1e-12) / 1e6
+    f_start = n / (TREF + (FIRST_ERR_PS if first_err_ps is None else first_err_ps) * 1e-12) / 1e6
     for b in (band, band - 1):
         if b < 0:
             break
@@ -1003,8 +1003,8 @@ def start_and_detector(b, band, code, say=quiet):
     """One worker beside the closed loop: the start codes' ring (Bench.start_point), then the detector block bench
     at the same codes on its forced points (benches/detector.py, runs 1 and 2: G, kappa, the charge's landing time,
     the chain's step response, the capacitance at vctrl, with vctrl forced), what step_match's model takes. The
-    detector's run 3 (its curve over the loop's errors, RR-3), which fed printed figures only, runs in the model
-    bench's detector session at N = 8 (benches/model_bench.py). say: progress. Returns ((start figures, detector
+    detector's run 3 (its curve over the loop's errors, RR-3), which fed printed figures only, runs in `make
+    detcurve` (benches/model_bench.py --det-curve). say: progress. Returns ((start figures, detector
     dict), minutes)."""
     say("beside the closed loop: the start codes' ring at vmid -+ 50 mV (one session)")
     sp, m_start = timed(b.start_point, band, code)
@@ -1218,7 +1218,17 @@ def main(argv=None):
                     help="a corner or a crossing (benches/spice.py)")
     ap.add_argument("--dir", help="run folder (default build/run/BENCH_CORNER)")
     ap.add_argument("--plot", help="write the lock transient to this PNG")
+    ap.add_argument("--first-err-ps", type=float, default=None,
+                    help="design runs: the slow start aimed at (N T - Tref at vmid, ps) in place of FIRST_ERR_PS, its "
+                         "window moved with it; sign-off never sets it")
     args = ap.parse_args(argv)
+    if args.first_err_ps is not None:
+        global FIRST_ERR_PS, START_MIN_PS, START_MAX_PS, START_CEIL_PS
+        d = args.first_err_ps - FIRST_ERR_PS
+        FIRST_ERR_PS, START_MIN_PS, START_MAX_PS, START_CEIL_PS = (x + d for x in (FIRST_ERR_PS, START_MIN_PS,
+                                                                                  START_MAX_PS, START_CEIL_PS))
+        print(f"note: design run: the start aimed at {FIRST_ERR_PS:g} ps slow ({START_MIN_PS:g} to {START_MAX_PS:g} "
+              "ps checked), not the bench's own")
     try:
         return {"loop": loop}[args.bench](args)
     except spice.SimError as e:

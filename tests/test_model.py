@@ -603,7 +603,7 @@ def test_the_model_benchs_printing_of_notes_and_figures(what, monkeypatch, capsy
     (the model fault's own test) prints its figures and verdict, with no notes."""
     import model_bench as mb
 
-    def fake(corner, folder, noise_out=None, short=False, notes=None):
+    def fake(corner, folder, noise_out=None, short=False, notes=None, det_curve=False):
         if notes is not None:
             notes.append("detector curve at N = 8 (error ps: charge fC, injected period ps): -110.0: -9.00, 1190.0")
         return {"bw6_mhz": 5.0, "bw7_mhz": 5.5, "bw8_mhz": 6.0, "bw_mhz": 6.0}, {}

@@ -14,7 +14,12 @@ injection mux and the delay cell drawn in Magic, layout/injmux.tcl and layout/dc
 block but the two drawn cells (the others are schematics with junction areas and estimated wire loads). What is not met stands in signoff/pending with its figure and cause.
 
 Conditions: VDD 1.8 V +-5 % (1.71 to 1.89 V), -40 to 105 C. Corners of every figure below: tt (1.8 V, 27 C), ss
-(1.71 V, 105 C, high resistors and capacitors), ff (1.89 V, -40 C, low resistors and capacitors).
+(1.71 V, 105 C, high resistors and capacitors), ff (1.89 V, -40 C, low resistors and capacitors). The range rows
+(range_low, range_high, band_overlap) are also run at six crossings of process, supply, temperature and passives that
+bound them (slow and cold, fast and hot at low supply, passives against transistors; the crossings' table below
+names each). Not met at a crossing: at ss, 1.71 V, -40 C the transistor loop at N = 8 does not lock (the select
+window shuts after the injected edge has come round the ring; the calibration there does store codes for N = 6, 7
+and 8); it stays listed as ss-cold-loop in signoff/pending.
 
 ## Block diagram
 

@@ -2645,3 +2645,52 @@ the corner, phases cut to T/4 and 0.4 T, eight enable timings), benches/outbuf_d
 - Cause: not isolated; the output node no with half the gm took longer to settle than the wake bypass's window, and
   the low-pass (2.2 MOhm, 0.5 pF) then carried the rest.
 - Fix: 20 uA kept (the bias block draws 127 uA at tt, over the plan's 0.1 mA; bias_start, build/x/bstart/t3c).
+
+## The closed loop at ss did not settle with the pump at l = 37.8
+- Failed: the loop bench at ss on the new ring and tuning law, the pump's XRG at l = 37.8: the error still -48.1 ps
+  at the end against a settled -61.6 +- 10 ps ("lock_slow: not settled"), and step_match 27.2 / 31.9 % at tt / ff
+  (this machine's sign-off run of commit 52752d5, build/signoff/mdll/spec/loop).
+- Cause: the loop gain g = Tref kt Icp / C rose with the ring's gain kt (the LVT pair and vi's larger gain give the
+  ring more MHz a volt), so the loop sat nearer its sampled limit and rang after the step.
+- Fix: XRG at l = 43.7, the pump's current 0.75 of what it was (130.6 / 143.3 / 122.6 uA at tt / ss / ff): lock
+  70 / 110 / 60 ns, static phase error 13.37 / 12.49 / 16.16 ps, spur -40.34 / -40.65 / -37.84 dBc, step_match
+  12.4 / 27.0 / 57.7 % (design runs build/x/icp75_tt, icp75_ss, icp75_ff of the range work); step_match stays a
+  listed miss, now at ss and ff.
+
+## ss, 1.71 V, -40 C: the transistor loop at N = 8 does not lock
+- Failed: the loop bench at the crossing ss_171_m40_high (band 6, N = 8): from 222.8 and 123.9 ps slow the ring
+  loses the window after the first injection and vctrl runs to the rail ("no fb edge within half a period",
+  design runs build/run/loop_ss_171_m40_high, loop_ss_171_m40_high_s120, pump at l = 37.8); with the pump at
+  l = 43.7 the same (build/run/loop_ss_171_m40_high_icp75).
+- Cause: at slow and cold the select path is slow: the window shuts about 480 ps after fb's own rise, while the
+  injected edge comes back round the ring 562 ps after ref, about 370 ps after that rise at this start (ref 80.58 ns,
+  fb rise 80.78, the injected fb fall 81.14). fb is low again before the close has gone through the receiver, so the
+  window (fb low) stays open, the mux holds ref's high level and the ring stops until ref falls (81.2 to 86.3 ns in
+  _icp75; the next fb rise 82.38 instead of near 81.77 in _s120). The counter's windows then fall out of step with
+  ref, no later ref lies in a window, the PFD reads the ring slow and vctrl climbs past 1.25 V, where the pump's sink fails (at ss 1.71 V -40 C, 11 uA at 1.3 V against 105 uA at
+  vmid with XRG at l = 37.8, the loop bench's pump deck in loop_ss_171_m40_high; 31 against 80 uA at l = 43.7, the
+  same deck in build/x/cpsc: the replica amplifier's nfet pair leaves saturation and its pfet pair is off), so vctrl
+  stays at the rail.
+- Not fixed: listed in signoff/pending (ss-cold-loop). Next: the select path's receivers and gates at slow and cold
+  (the window's close within the ring's half loop delay less the start's error), and the replica amplifier's range
+  at 1.71 V.
+
+## mux_skew 45.6 ps at tt after the range work
+- Failed: the drawn cells' mux bench at tt read mux_skew 45.63 ps against 3 (a listed miss at 10.44 before;
+  build/signoff/ringcells.sim.mux). The same bench on the cells of commit db731a2 with the new tuning chain read
+  42.4 ps, on the LVT dcell with the old chain 13.2 ps (the range work's sim runs in its worktrees).
+- Cause: the new tuning chain puts more tail current into band 0 (the DAC's span 1.80 and vi's larger gain), where
+  the mux's window closes while its output is still crossing (RR-5); the LVT pair alone moved it little.
+- Not fixed: the listed row ringcells:spec:mux_skew carries the new figure; its next step stands (the idle ref
+  gates held in injmux, select edges kept off the mux's crossing).
+
+## CI at 100 minutes: the loop bench at ff at its 30-minute time-out
+- Failed: the CI run of commit 85d1ef4 ended after 6050 s with the loop's configuration failed; the loop bench read
+  30.0 / 23.2 / 25.5 minutes at ff / ss / tt, the model bench 37.0 at ff, the crossings' configuration 38.5 minutes
+  beside them.
+- Cause: the crossings' configuration (three ngspice processes for 38 minutes) ran beside the loop's four slots and
+  the drawn cells' two, so the loop's benches waited for cores; the closed loop alone takes 12.6 minutes of one core
+  at tt (100 ns of the deck in 144 s, 4129 steps at 25 ps; the same with the old tuning chain or the old dcell:
+  design runs build/x/spd/new, old, olddc of the range work), 17.8 at a load of 5 (design run build/run/icp_tt).
+- Fix: the crossings' configuration starts once the drawn cells' run has ended (Makefile, signoff). CI's time
+  stays listed (dr9-ci-time).

@@ -2655,7 +2655,8 @@ the corner, phases cut to T/4 and 0.4 T, eight enable timings), benches/outbuf_d
 - Fix: XRG at l = 43.7, the pump's current 0.75 of what it was (130.6 / 143.3 / 122.6 uA at tt / ss / ff): lock
   70 / 110 / 60 ns, static phase error 13.37 / 12.49 / 16.16 ps, spur -40.34 / -40.65 / -37.84 dBc, step_match
   12.4 / 27.0 / 57.7 % (design runs build/x/icp75_tt, icp75_ss, icp75_ff of the range work); step_match stays a
-  listed miss, now at ss and ff.
+  listed miss, now at ss and ff. The model's bandwidth at ff, the corner with the least, 2.39 MHz (N = 8; 3.71 and
+  2.48 at N = 6 and 7; model bench design run build/run/model_ff), inside 2 to 10.
 
 ## ss, 1.71 V, -40 C: the transistor loop at N = 8 does not lock
 - Failed: the loop bench at the crossing ss_171_m40_high (band 6, N = 8): from 222.8 and 123.9 ps slow the ring

@@ -244,20 +244,21 @@ def test_crossings_table_missing_a_crossing(site, capsys):
     expect_refusal(run, sheet, capsys, "no figure at ff_171_105_low, a corner of its configuration")
 
 
-def test_crossings_table_with_an_unknown_corner(site, capsys):
-    """A figure at a corner that crossings.toml does not name (here the locked tt) is refused."""
+@pytest.mark.parametrize("config, old, new, says", [
+    # a figure at a corner that crossings.toml does not name (here the locked tt)
+    ("crossings", "range_high,tt_171_m40_typical,", "range_high,tt,", "has figures at tt, not a corner of its configuration"),
+    # the other way round: a crossing's figure in the loop's run, whose corners are tt, ss and ff
+    ("mdll", "range_low,ss,", "range_low,ss_171_m40_high,", "has figures at ss_171_m40_high, not a corner"),
+    # a garbled number
+    ("crossings", "range_low,ff_189_m40_low,4.5,", "range_low,ff_189_m40_low,4.5.1,", "unparsed record"),
+])
+def test_values_record_refused(site, capsys, config, old, new, says):
+    """A run's values.csv with a figure at a corner its configuration does not name, or a garbled one, is refused."""
     run, sheet = site
-    v = run / "crossings" / "spec" / "values.csv"
-    v.write_text(v.read_text().replace("range_high,tt_171_m40_typical,", "range_high,tt,"))
-    expect_refusal(run, sheet, capsys, "has figures at tt, not a corner of its configuration")
-
-
-def test_locked_table_with_a_crossing(site, capsys):
-    """The other way round: a crossing's figure in the loop's run, whose corners are tt, ss and ff."""
-    run, sheet = site
-    v = run / "mdll" / "spec" / "values.csv"
-    v.write_text(v.read_text().replace("range_low,ss,", "range_low,ss_171_m40_high,"))
-    expect_refusal(run, sheet, capsys, "has figures at ss_171_m40_high, not a corner")
+    v = run / config / "spec" / "values.csv"
+    assert old in v.read_text()
+    v.write_text(v.read_text().replace(old, new))
+    expect_refusal(run, sheet, capsys, says)
 
 
 def test_crossings_rows_in_another_order(site, capsys):
@@ -267,13 +268,6 @@ def test_crossings_rows_in_another_order(site, capsys):
     lines[-1], lines[-2] = lines[-2], lines[-1]
     t.write_text("\n".join(lines) + "\n")
     expect_refusal(run, sheet, capsys, "carries row")
-
-
-def test_garbled_values_record(site, capsys):
-    run, sheet = site
-    v = run / "crossings" / "spec" / "values.csv"
-    v.write_text(v.read_text().replace("range_low,ff_189_m40_low,4.5,", "range_low,ff_189_m40_low,4.5.1,"))
-    expect_refusal(run, sheet, capsys, "unparsed record")
 
 
 def test_model_log_missing_or_garbled(site, capsys):

@@ -2662,7 +2662,8 @@ the corner, phases cut to T/4 and 0.4 T, eight enable timings), benches/outbuf_d
 - Failed: the loop bench at the crossing ss_171_m40_high (band 6, N = 8): from 222.8 and 123.9 ps slow the ring
   loses the window after the first injection and vctrl runs to the rail ("no fb edge within half a period",
   design runs build/run/loop_ss_171_m40_high, loop_ss_171_m40_high_s120, pump at l = 37.8); with the pump at
-  l = 43.7 the same (build/run/loop_ss_171_m40_high_icp75).
+  l = 43.7 the same, from 222.8 and from 76.7 ps slow (build/run/loop_ss_171_m40_high_icp75, _s60: there the
+  injected edge came back 392 ps after fb's own rise and the ring lost 420 ps before the window shut).
 - Cause: at slow and cold the select path is slow: the window shuts about 480 ps after fb's own rise, while the
   injected edge comes back round the ring 562 ps after ref, about 370 ps after that rise at this start (ref 80.58 ns,
   fb rise 80.78, the injected fb fall 81.14). fb is low again before the close has gone through the receiver, so the

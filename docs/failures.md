@@ -2679,7 +2679,9 @@ the corner, phases cut to T/4 and 0.4 T, eight enable timings), benches/outbuf_d
 
 ## mux_skew 45.6 ps at tt after the range work
 - Failed: the drawn cells' mux bench at tt read mux_skew 45.63 ps against 3 (a listed miss at 10.44 before;
-  build/signoff/ringcells.sim.mux). The same bench on the cells of commit db731a2 with the new tuning chain read
+  build/signoff/ringcells.sim.mux), 45.63 / 31.62 ps at tt / ss in the clean-clone CI run of commit 90ca9e2, where
+  the ff run stopped at 6.7 of 7.6 ns (Timestep too small at a static bias node of a vi copy; the same in a rerun of
+  its deck, build/x/muxff). The same bench on the cells of commit db731a2 with the new tuning chain read
   42.4 ps, on the LVT dcell with the old chain 13.2 ps (the range work's sim runs in its worktrees).
 - Cause: the new tuning chain puts more tail current into band 0 (the DAC's span 1.80 and vi's larger gain), where
   the mux's window closes while its output is still crossing (RR-5); the LVT pair alone moved it little.

@@ -13,15 +13,18 @@ deck, Magic's full rules and netgen LVS, and every bench of the loop simulates t
 the other blocks are schematics with junction areas and estimated wire loads. The logic (rtl/) goes through the kit's
 stock OpenROAD flow on sky130hd (flow/), and it drives the transistor loop: the loop bench runs rtl/mdll_ctrl.sv
 through ngspice's d_cosim on Icarus, so the ring starts from the logic's own PRESET. In the clean-clone CI run of
-commit e43dab1 (48 minutes) the transistor loop on the drawn ring locked at every corner from the preset's worst
-start (about 200 ps), with its step check passed and no clkout pulse lost after clk_oe (shortest phase 579 / 586 /
-569 ps at tt / ss / ff): static phase error 11.31 / 13.10 / 17.74 ps, spur -41.19 / -40.06 / -35.34 dBc; every
-operating point checked was true at every corner, the logic's storage nodes with it; the range rows and the flow's
-rows were met (0 violations, setup slack 0.197 ns, hold slack 0.076 ns). Not met in that run (signoff/pending, with
-figures, causes and attempts): step_match at ss (56.4 % against 20: the model's gain there), the bandwidth at ss
-(1.89 MHz against 2, from that model), and the drawn cells' mux_skew with the selects switching as the ring does
-(10.4 / 25.6 / 10.2 ps against 3). The match bench's stretch rows and relock_stretch stay missed. Every miss and gap
-is listed in signoff/pending; the figures below name their runs.
+commit 2647e3a (CI_MIN minutes) the transistor loop on the drawn ring locked at every corner from the preset's worst
+start (about 200 ps slow): lock 70.0 / 110.0 / 60.1 ns at tt / ss / ff, static phase error 13.37 / 12.49 / 16.16 ps,
+spur -40.34 / -40.65 / -37.84 dBc, clkout's shortest phase after clk_oe 584.6 / 573.4 / 589.8 ps, power 8.15 mW at tt;
+the range rows were met at tt, ss and ff and at six crossings of supply, temperature and passives
+(signoff/crossings.toml: band 7 code 119 lowest at 874.2 MHz at ss, 1.71 V, -40 C, band 0 code 8 highest at 540.0
+MHz at ff, 1.89 V, -40 C with low passives), every operating point checked was true, and the flow's rows were met.
+Not met (signoff/pending, with figures, causes and attempts): step_match at ss and ff (27.0 / 57.7 % against 20),
+the drawn cells' mux_skew with the selects switching as the ring does (45.6 / 31.6 ps at tt / ss against 3; its ff
+run stops on a convergence failure), and at ss, 1.71 V, -40 C the transistor loop at N = 8 does not lock (the select
+window shuts after the injected edge is back round the ring; design runs, outside CI). The match bench's stretch
+rows and relock_stretch stay missed. Every miss and gap is listed in signoff/pending; the figures below name their
+runs.
 
 Datasheet: docs/datasheet.md (pins, registers, programming, and every row of the specification with its figure at
 each corner, its limit and its source). Its figures and plots come from one sign-off run's folders: `make plots
@@ -144,14 +147,17 @@ Python packages are in requirements.txt.
 `make loop` makes a venv of the checkout with requirements.txt (build/venv), says on stderr what it runs as each
 part starts (the band pick's sessions, the start check, the closed loop and the block benches beside it) with its
 estimated minutes, and the closed loop's simulated time every 5 reference cycles, then prints the loop's inputs and
-figures and writes the lock transient to build/run/loop_tt/lock.png: 10.3 minutes at tt with the RTL in the loop at
-a load of about 5 on 8 cores (design run build/run/rtl_tt2 of the RTL-in-the-loop work, which drew
-docs/plots/lock_tt.png: vctrl held at vmid until the logic's PRESET releases hold_mid at 71 ns, on the ring's start
-edge). `make model`,
-`make logic` and `make flow` run the model bench at tt, the logic bench and the logic's OpenROAD flow (flow/run.py); `make pfd` runs the PFD's bench at three corners (about
-30 minutes; not part of CI). `make test` runs the two configurations at once, each line of their output with the
-configuration's name in front (build/signoff/NAME.log holds each whole): the loop's with half the cores' bench
-runs at once (the loop, match and ring benches run three ngspice processes each), the drawn cells' with two.
+figures and writes the lock transient to build/run/loop_tt/lock.png: 22.0 minutes at tt at a load of about 5 on 8
+cores (design run build/run/icp_tt of the range work: band pick 2.5, start check 1.7, closed loop 17.8; vctrl held
+at vmid until the logic's PRESET releases hold_mid on the ring's start edge). `make model`, `make logic` and `make
+flow` run the model bench at tt, the logic bench and the logic's OpenROAD flow (flow/run.py); `make detcurve
+CORNER=...` the model bench with the detector's curve at N = 8 (RR-3); `make crossings` the ring's range at all 20
+crossings of supply, temperature, process and passives; `make pfd` the PFD's bench at three corners (about 30
+minutes). None of these four is part of CI. `make test` runs the configurations at once, each line of their output
+with the configuration's name in front (build/signoff/NAME.log holds each whole): the loop's with half the cores'
+bench runs at once (the loop, match, model and ring benches run three ngspice processes each), the drawn cells'
+with two, and the crossings' (signoff/crossings.toml: the range rows at six crossings) one crossing at a time once
+the drawn cells' run has ended.
 `make test` ends, for each configuration, with the sign-off's verdict line: only SIGNOFF PASS is signed off;
 SIGNOFF OPEN means that everything that failed stands in signoff/pending, the list of what is not met or not
 built yet, which CI prints. `.ci/run` installs what the project uses and runs `make test`.

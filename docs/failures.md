@@ -2696,5 +2696,11 @@ the corner, phases cut to T/4 and 0.4 T, eight enable timings), benches/outbuf_d
   the drawn cells' two, so the loop's benches waited for cores; the closed loop alone takes 12.6 minutes of one core
   at tt (100 ns of the deck in 144 s, 4129 steps at 25 ps; the same with the old tuning chain or the old dcell:
   design runs build/x/spd/new, old, olddc of the range work), 17.8 at a load of 5 (design run build/run/icp_tt).
-- Fix: the crossings' configuration starts once the drawn cells' run has ended (Makefile, signoff). CI's time
-  stays listed (dr9-ci-time).
+- Fix: the crossings' configuration starts once the drawn cells' run has ended (Makefile, signoff), and the
+  detector's curve at N = 8 (RR-3, printed only) left the model bench for `make detcurve` (the session at N = 8 took
+  14.4 minutes at ff against N = 7's 7.9, design run build/run/model_ff). Not enough: in the clean-clone CI run of
+  commit 90ca9e2 sign-off starts the benches in its rows' order (ring, outbuf, standby, then the loop), so the three
+  loop benches ran beside the model bench's three and the crossings, at a load of 10 to 14; tt and ss took 26.3 and
+  24.0 minutes, ff met the time-out at 30 with its closed loop at 35 of 46 cycles (band pick 9.2 minutes), the
+  only rows not measured in that run (the rest met or listed). The loop bench's time-out is now 45 minutes, as the
+  model bench's; its minutes over the project's 20 a corner stay listed (dr9-ci-time).

@@ -2704,3 +2704,11 @@ the corner, phases cut to T/4 and 0.4 T, eight enable timings), benches/outbuf_d
   24.0 minutes, ff met the time-out at 30 with its closed loop at 35 of 46 cycles (band pick 9.2 minutes), the
   only rows not measured in that run (the rest met or listed). The loop bench's time-out is now 45 minutes, as the
   model bench's; its minutes over the project's 20 a corner stay listed (dr9-ci-time).
+
+## The model fault's patch stopped applying
+- Failed: in the clean-clone CI run of commit 2647e3a every spec row was met or listed, but the faults check erred:
+  tests/faults/model_cp_mirror_quarter.patch's hunk no longer matched analog/cp.spice (XMPdio's comment, edited with
+  the pump's new current), so the loop's configuration read SIGNOFF FAIL.
+- Cause: a planted patch carries its line's comment; no test applied the patches to the tree.
+- Fix: the patch regenerated on the new line (its header's figures from sign-off's faults check on a clean clone of
+  commit f28b08c: 1.04 MHz patched, 2.77 clean), and tests/test_faults.py applies every planted patch (dry run).

@@ -203,3 +203,6 @@ Estimates: cold_start, jitter, jitter_stretch (the model bench says so: the jitt
   the run's end).
 - Every miss and gap, with its figure, cause and attempts, stands in signoff/pending; every design failure met, with
   its cause and fix, in docs/failures.md.
+- The figures above come from the clean-clone CI run of commit 2647e3a, where the loop's configuration read SIGNOFF
+  FAIL only because its model fault's patch no longer applied (faults: error); the patch was regenerated in commit
+  f28b08c and its fault caught on a clean clone there (README, Results).

@@ -60,7 +60,7 @@ XMNnbo nbias enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 * build/design/a4/wake_tt, wake_ss; the first cut 152 / 177 ns, build/design/old).
 XMGn1 gn1 gn1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ diode, 4 units W/L = 0.105: strong inversion, 1.1 uA a unit at tt with XRG at l = 43.7 (1.6 in the first cut, 2 units: Vgs 0.94 / 1.03 / 0.88 V at tt / ss / ff, g3 case 0); twice the units for match
 XMGn2 gpb gn1 gns VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ K = 4 (16 units): about 0.15 V on XRG at l = 43.7 (estimate: 0.17 V at l = 37.8 scaled by the length); Vds at ss still above its Vov of about 0.17 V (icp_hi at ss -12.4 %, a4, -15.3 % before)
-XRG gns VSS VSS sky130_fd_pr__res_xhigh_po_2p85 l=43.7   $ about 31 kOhm (estimate: 2 kOhm/sq over 15.3 squares); l = 43.7 sets the pump's current at 130.6 / 143.3 / 122.6 uA at tt / ss / ff (cp_mismatch, design runs build/x/icp75_tt, icp75_ss, icp75_ff of the range work), 0.75 of l = 37.8's (I goes as 1 / R^2): the ring on the LVT pair and bias's tuning law has a higher gain kt, and at l = 37.8 the closed loop rang at ss (docs/failures.md); the wide strip for match (0.35 um wide l = 4 before: 5.7 % of the current's sigma, a1kres); kept on xhigh_po: its model's zero lies at 224.7 V (the model's equation, as tests/test_analog.py computes it), far past the 0.15 V across it
+XRG gns VSS VSS sky130_fd_pr__res_xhigh_po_2p85 l=43.7   $ about 31 kOhm (estimate: 2 kOhm/sq over 15.3 squares); l = 43.7 sets the pump's current at 130.6 / 143.3 / 122.6 uA at tt / ss / ff (cp_mismatch, design runs build/x/icp75_tt, icp75_ss, icp75_ff of the range work), 0.75 of l = 37.8's (I goes as 1 / R^2): the ring on the LVT pair and bias's tuning law has a higher gain kt, and at l = 37.8 the closed loop rang at ss (docs/failures.md); the wide strip for match (0.35 um wide l = 4 before: 5.7 % of the current's sigma, a1kres); kept on xhigh_po: its model's zero lies at 256.5 V at l = 43.7 (the model's equation, as tests/test_analog.py computes it), far past the 0.15 V across it
 XMGcl gns VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42          $ junction clamp of gns (off pfet): no false point with gns above VDD through the xhigh_po strip (as bias's ns, LR-7)
 XMGp1 gpb gpb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ mirror diode, 0.2 uA/um at L = 2: W/L and |Vgs| a unit as the first cut's (W=4 L=1 m=2), four times its area, twice the units for twice the current
 XMGp2 gn1 gpb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ mirror of XMGp1 into the diode XMGn1, 1:1

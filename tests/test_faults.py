@@ -16,7 +16,7 @@ def test_there_are_fault_patches():
 
 
 @pytest.mark.parametrize("patch", PATCHES, ids=lambda p: p.stem)
-def test_fault_patch_applies(patch, tmp_path):
+def test_fault_patch_applies(patch):
     assert shutil.which("patch"), "the patch command is missing"
     text = patch.read_text()
     assert text.lower().startswith("deliberate test bug"), "a planted bug's first line says it is a deliberate test bug"

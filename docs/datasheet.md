@@ -19,7 +19,7 @@ Conditions: VDD 1.8 V +-5 % (1.71 to 1.89 V), -40 to 105 C. Corners of every fig
 bound them (slow and cold, fast and hot at low supply, passives against transistors; the crossings' table below
 names each). Not met at a crossing: at ss, 1.71 V, -40 C the transistor loop at N = 8 does not lock (the select
 window shuts after the injected edge has come round the ring; the calibration there does store codes for N = 6, 7
-and 8); it stays listed as ss-cold-loop in signoff/pending.
+and 8; design runs build/run/loop_ss_171_m40_high, _s120, _icp75, _s60); it stays listed as ss-cold-loop in signoff/pending.
 
 ## Block diagram
 

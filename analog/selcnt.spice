@@ -35,10 +35,12 @@
 *   is the only one with Q3.!Q2, so one decode serves all three divisions; divout = Q3.
 * - Window: the decode (with inj_en for sel) is held by latches transparent only while the window is shut (about
 *   T/16 .. 9T/16 after each fb_p rising edge, plus the receiver delay), so it settles within T/2 and never times an
-*   edge: sel_p = ap.(Li + !S2) + !start_q, two gates after its receiver. The select handover is timed from the start
-*   latch: before S2 is set sel_n = an.start_q (its own receiver, as in the first cut: the free-running start needs
-*   the fb pair to take the mux only once mx_n has crossed), once S2 is set sel_n = !sel_p, taken from the sel_p
-*   gate's output, so the two selects switch within a gate delay of each other at both window ends.
+*   edge: sel_p = ap.(Lr + !S2) + !start_q, two gates after its receiver. Lr = Li.!rd, where rd is refclk through
+*   two slow inverters: once S2 is set the window shuts through Lr at the latest a fixed time after the reference
+*   edge, should fb's own rise not have shut it before (the backstop, below). The select handover is timed from the
+*   start latch: before S2 is set sel_n = an.start_q (its own receiver, as in the first cut: the free-running start
+*   needs the fb pair to take the mux only once mx_n has crossed), once S2 is set sel_n = !sel_p, taken from the
+*   sel_p gate's output, so the two selects switch within a gate delay of each other at both window ends.
 *   pd_en = S2.(ap.L + an.M + L.M), where M is a latch transparent while the window is open: it opens with the
 *   window and shuts when an falls as the next window opens (before the next fb edge); L.M bridges the hand-over
 *   as the window closes. pd_en ignores inj_en.
@@ -61,8 +63,21 @@
 * - en low: as reset, and the receivers see VDD on every wire: sel_p high, sel_n low, pd_en low, divout low; leakage
 *   only.
 *
+* - Backstop: the window closes on fb's own rise (through ap), a fixed sel path after it; the injected edge comes
+*   back round the ring to the mux's fb input about T/2 after the reference edge, so a ring that starts late by e
+*   leaves T/2 - e for that close. At ss, 1.71 V, -40 C from the preset's worst start (e about 250 ps) fb's high pulse
+*   lasted 310 ps, shorter than the sel path there (the receiver's high threshold on fb's slow rising edge, the sel_p
+*   gate, the select driver): ap fell and rose again before sel_p had moved, the window stayed open on ref's high
+*   level and the ring stopped until ref fell (docs/failures.md, the range at slow and cold). Lr falls a fixed delay
+*   after refclk's rise (rd: two inverters at L = 0.3) and stays low until refclk falls 5 ns later, so the window
+*   shuts even where ap opens it again, at most about 100 ps after the injected edge's return at ss, 1.71 V, -40 C
+*   (the ring waits on ref's high level that long in the first cycles, and the loop acquires). At lock, and after
+*   the loop bench's reference step, fb's own rise shuts the window first: at ff Lr falls 30 ps after sel_p has
+*   fallen at lock, at slower corners later (design runs build/x/ff/lr2L, build/x/diag/lr2L of that work), so the
+*   locked loop is timed as before. Before S2 (the start) Lr is not used (!S2 high), so the start is as before.
 * Sizes: logic gates from the inverter delay table (build/tables/inv_delay_*.csv, benches/tables.py: FO4 67 ps at
-* Wn = 0.84 tt, pfet twice the nfet); L = 0.15 um everywhere (speed: counts /6 /7 /8 at 2 GHz at ff). Series stacks
+* Wn = 0.84 tt, pfet twice the nfet); L = 0.15 um everywhere but the backstop's delay line (speed: counts /6 /7 /8
+* at 2 GHz at ff). Series stacks
 * are widened by their depth. Receiver sizes from interpolation runs on the real ring's mx and fb waveforms.
 * Assumed loads (say so if yours differ): sel_p, sel_n the injmux select (W = 24 um gate, about 35 fF each),
 * pd_en 5 fF, divout 10 fF.
@@ -72,6 +87,12 @@
 XMN y a VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}          $ wn per instance (delay table: pfet 2x nfet)
 XMP y a VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}          $ wp = 2 wn for equal rise and fall
 .ends selcnt_inv
+
+* the backstop's delay line: an inverter at L = 0.3, twice the minimum, for delay at small area (not on any timed edge)
+.subckt selcnt_invd a y VDD VSS wn=0.42 wp=0.84
+XMN y a VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.3 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}           $ wn per instance
+XMP y a VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.3 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}           $ wp = 2 wn
+.ends selcnt_invd
 
 .subckt selcnt_nand2 a b y VDD VSS wn=0.84 wp=0.84
 XMNa y a s VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}           $ two in series: 2x the inverter nfet
@@ -118,7 +139,7 @@ XMNa y a VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn}
 XMNb y b VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}         $ same
 .ends selcnt_nor2
 
-* sel_p gate: y = !(a.(l + sb) + c), a = ap (high while mx_p is low: the window), l = Li, sb = !S2, c = !start_q.
+* sel_p gate: y = !(a.(l + sb) + c), a = ap (high while mx_p is low: the window), l = Lr, sb = !S2, c = !start_q.
 * The window edges come through a alone (stack of two with l or sb); drives the output inverter (about 4 fF).
 .subckt selcnt_selp a l sb c y VDD VSS
 XMNa y a n1 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94          $ timed (window opens): stack of two at 2x the 0.84 inverter nfet
@@ -284,8 +305,12 @@ Xdpd q3 q2b VDD decpb VDD VSS selcnt_nand3                $ for pd_en: decode al
 XlLi decsb anl rl rst_s lib li VDD VSS selcnt_latr1         $ Li: transparent while the window is shut, held while open; li = 0 in reset
 XlL decpb anl rl rst_s lb l VDD VSS selcnt_latr1            $ L: same, for pd_en; l = 0 in reset
 XlM l rl anl rstb m mb VDD VSS selcnt_latr0                  $ M: transparent while the window is open, holds L until the next one; 0 in reset
-* sel_p = ap.(Li + !S2) + !start_q, two gates after the ring wire; sel_n = S2.!sel_p + !S2.an.start_q
-Xgsp ap li s2b stqb selpb VDD VSS selcnt_selp
+* sel_p = ap.(Lr + !S2) + !start_q, two gates after the ring wire; sel_n = S2.!sel_p + !S2.an.start_q
+* Lr = Li.!rd = NOR(!Li, rd): the backstop (header); rd = refclk through two inverters at L = 0.3
+Xrd1 ref rd1 VDD VSS selcnt_invd wn=0.42 wp=0.84           $ minimum at L = 0.3 on refclk (one more small load beside the logic's 35 fF)
+Xrd2 rd1 rd VDD VSS selcnt_invd wn=0.84 wp=1.68            $ drives the NOR's rd nfet and pfet (about 4 um of gate): 2x minimum
+Xlr lib rd lr VDD VSS selcnt_nor2 wn=0.84 wp=3.36          $ into the sel_p gate's l input (XMNl 3.36, XMPl 2.52: about 6 um): 2x the minimum NOR
+Xgsp ap lr s2b stqb selpb VDD VSS selcnt_selp
 Xgsn selpb s2 s2c an stq selnb VDD VSS selcnt_seln                $ sb from !S2 (s2c), not the S2 latch's own qb: no load on its keeper loop (S2's capture at the top speed, docs/failures.md)
 Xosp selpb sel_p VDD VSS selcnt_inv wn=3.36 wp=6.72       $ the drawn injmux's select: 38.8 um of gate and 16 fF of wire (about 60 fF; sel_n about 28): 2x sel_n's driver
 Xosn selnb sel_n VDD VSS selcnt_inv wn=1.68 wp=3.36       $ same

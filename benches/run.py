@@ -110,14 +110,15 @@ SETTLED = 20                   # the last 20 reference cycles (edges 25 to 45) a
 STEP_PS = 110                  # reference later by 110 ps: an error of the other sign of at least 100 ps at the PFD
 SETTLE_TOL_PS = 10             # lock: within 10 ps of the settled phase error
 VQ_BEFORE_S = 1e-9             # vctrl is read this long before each reference edge (the pump off) for its charge
-STEPS_PER_PERIOD = 50          # the closed loop's largest time step, tper / 50 (25 ps at 800 MHz, the rule for frequency).
-                               # Finer steps take the settled error's wander at ff away (4.64 ps widest deviation at
-                               # tper / 50, 0.004 at tper / 100, 0.12 at tper / 200: design runs build/run/wnd/trap_ff,
-                               # trap12_ff, fix_ff; docs/failures.md, the settled error's wander at ff), but with the
-                               # RTL's d_cosim in the deck the step is bound by this cap: tper / 100 ran the closed loop
-                               # at tt at 50 ns of 525 in 2.3 minutes alone on the machine (design run
-                               # build/run/merge_tt, stopped), about 21 minutes, over the rules' 20 a corner for the
-                               # bench; pending ff-wander-pfd
+STEPS_PER_PERIOD = 100         # the closed loop's largest time step, tper / 100 (12.5 ps at 800 MHz). At tper / 50 the
+                               # settled error wandered by up to 8 ps from cycle to cycle at ff and tt (the pump's
+                               # charge a cycle hung on where the step grid fell on its switching edges: docs/failures.md,
+                               # the settled error's wander at ff), and the wander, in every correction after the step,
+                               # moved step_match's fitted g: 0.451 at ff against 0.233 at tper / 100 (design runs
+                               # build/run/lr_ff, lr100_ff of the model's work); at tper / 100 the widest deviation in
+                               # the settled window is 0.39 / 0.71 / 0.12 ps at tt / ss / ff (lr100_tt, lr100_ss,
+                               # lr100_ff), and the closed loop takes about 1.3 to 1.9 times as long (23 to 24 minutes
+                               # against 12.4 to 17.4 at a load of 8 to 12 in those runs)
 WORKERS = 3                    # ngspice processes of the bench at once (one thread each): the band pick's three
                                # sessions, then the closed loop beside two workers for the loop inputs
 REF_FIRST_S = 10e-9            # the reference's first rising edge in the closed-loop run: after the logic's wake wait

@@ -153,13 +153,49 @@ def pfd_table(points, icp_a, offset_s):
     return grid, w
 
 
+CHAIN_TD_S = (0.0, 12e-9)       # the chain's fitted delay t_d, searched over this span, and its pole tau over the next
+CHAIN_TAU_S = (0.2e-9, 30e-9)
+CHAIN_GRID = (241, 299)         # points of each search (0.05 and 0.1 ns apart), then once more about the best, 10x finer
+CHAIN_TABLE = 201               # points of the fitted response handed to the model, from 0 to the table's last time
+
+
+def chain_fit(chain_step):
+    """The tuning chain's measured step response (t_s, s) fitted by a delay and one pole,
+
+        s(t) = 0 for t < t_d,    s(t) = 1 - exp(-(t - t_d) / tau) after,
+
+    by least squares over every sample (t_d on CHAIN_TD_S, tau on CHAIN_TAU_S, a grid and then a finer one about
+    its best). The detector bench reads s from single ring periods, each of which carries the free ring's own period
+    pattern (+-2 to 4 ps against a step of about 8 ps a period: s scatters by +-0.3, build/run/lr100_* of the model's
+    work), so the model takes the fit, not the samples. Returns (t_d, tau, (t_s, s) on CHAIN_TABLE points)."""
+    t, s = (np.asarray(x, dtype=float) for x in chain_step)
+    if t.ndim != 1 or t.shape != s.shape or len(t) < 3 or not (np.all(np.isfinite(t)) and np.all(np.isfinite(s))):
+        raise ValueError("the tuning chain's step response must be finite (t_s, s) arrays of one length >= 3")
+
+    def best(tds, taus):
+        x = np.maximum(t[None, None, :] - tds[:, None, None], 0.0)
+        f = 1.0 - np.exp(-x / taus[None, :, None])
+        r = np.sum((f - s[None, None, :]) ** 2, axis=2)
+        i, j = np.unravel_index(int(np.argmin(r)), r.shape)
+        return tds[i], taus[j]
+    td, tau = best(np.linspace(*CHAIN_TD_S, CHAIN_GRID[0]), np.linspace(*CHAIN_TAU_S, CHAIN_GRID[1]))
+    dtd = (CHAIN_TD_S[1] - CHAIN_TD_S[0]) / (CHAIN_GRID[0] - 1)
+    dtau = (CHAIN_TAU_S[1] - CHAIN_TAU_S[0]) / (CHAIN_GRID[1] - 1)
+    td, tau = best(np.linspace(max(td - dtd, CHAIN_TD_S[0]), td + dtd, 21),
+                   np.linspace(max(tau - dtau, CHAIN_TAU_S[0]), tau + dtau, 21))
+    if not (np.isfinite(td) and np.isfinite(tau) and tau > 0):
+        raise ValueError("the tuning chain's step response can't be fitted by a delay and a pole")
+    tt = np.linspace(0.0, max(float(t[-1]), td + 5 * tau), CHAIN_TABLE)
+    return float(td), float(tau), (tt, np.where(tt < td, 0.0, 1.0 - np.exp(-np.maximum(tt - td, 0.0) / tau)))
+
+
 def loop_params(n, meas, vdd_v, noise=None):
     """mdll.LoopParams for division ratio n from the measured quantities `meas` (keys above) at supply vdd_v, with
     the reference at 100 MHz, the pump's compliance range 0.5 to 1.3 V, the select window T/4 and `noise` (an
     mdll.Noise; None: noiseless). Validated: a garbled parameter raises ValueError."""
     m = check_meas(meas)
     vdd_v = _number("vdd_v", vdd_v)
-    chain = dict(chain_step=m["chain_step"]) if "chain_step" in m else dict(tau_chain_s=m["tau_chain_s"])
+    chain = dict(chain_step=chain_fit(m["chain_step"])[2]) if "chain_step" in m else dict(tau_chain_s=m["tau_chain_s"])
     if "kt_curve" in m:                      # the ring's measured curve, relative to its own frequency at vmid (its
         v, f = m["kt_curve"]                 # points are read from the ring's start, f0_hz settled: the shape only)
         i = int(np.clip(np.searchsorted(v, m["vmid_v"]) - 1, 0, len(v) - 2))

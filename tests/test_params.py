@@ -55,7 +55,8 @@ def test_builder_puts_each_measurement_in_its_place(n):
     for k in ("f0_hz", "kt_rel_per_v", "vmid_v", "icp_up_a", "icp_dn_a", "leak_a", "c_loop_f", "t_ov_s", "offset_s",
               "pfd_gain", "ref_kick", "t_charge_s"):
         assert getattr(p, k) == m[k], k
-    assert np.array_equal(p.chain_step[0], m["chain_step"][0]) and p.tau_chain_s == 0.0
+    fit = params.chain_fit(m["chain_step"])[2]          # the chain's measured response goes in through its fit
+    assert all(np.array_equal(a, b) for a, b in zip(p.chain_step, fit)) and p.tau_chain_s == 0.0
     assert (p.vctrl_lo_v, p.vctrl_hi_v, p.window_frac) == (0.5, 1.3, 0.25)
     assert not p.noise.on()
     # G times the pump's mean current is the detector's charge per unit of error
@@ -222,3 +223,21 @@ def test_bandwidth_check_reads_the_locked_row(tmp_path):
     assert mb.outside_band({6: 4.2, 7: 4.3, 8: 4.7}, 2.0, 10.0) == {}
     assert set(mb.outside_band({6: 1.2, 7: 4.3, 8: 10.5}, 2.0, 10.0)) == {6, 8}
     assert set(mb.outside_band({6: math.nan, 7: None, 8: 2.0}, 2.0, 10.0)) == {6, 7}
+
+
+def test_chain_fit_finds_a_known_delay_and_pole():
+    """A delay of 4.5 ns and a pole of 4 ns sampled at the ring's periods (1.25 ns): the fit finds both on its grid;
+    with a pattern of +-0.3 repeating every 5 periods laid on it (as the free ring's own period pattern lies on the
+    detector's samples) within 0.6 and 1 ns. Its table starts at 0 and ends settled."""
+    t = np.arange(0, 28) * 1.25e-9
+    s = np.where(t < 4.5e-9, 0.0, 1 - np.exp(-np.maximum(t - 4.5e-9, 0) / 4e-9))
+    td, tau, (tt, ss) = params.chain_fit((t, s))
+    assert td == pytest.approx(4.5e-9, abs=0.01e-9) and tau == pytest.approx(4e-9, abs=0.01e-9)
+    assert tt[0] == 0 and ss[0] == 0 and ss[-1] == pytest.approx(1, abs=0.01) and np.all(np.diff(ss) >= 0)
+    td, tau, _ = params.chain_fit((t, s + 0.3 * np.sin(2 * np.pi * np.arange(len(t)) / 5)))
+    assert td == pytest.approx(4.5e-9, abs=0.6e-9) and tau == pytest.approx(4e-9, abs=1e-9)
+
+
+def test_chain_fit_refuses_a_response_it_cannot_fit():
+    with pytest.raises(ValueError):
+        params.chain_fit((np.arange(5) * 1e-9, np.array([0, np.nan, 0.5, 0.8, 1.0])))

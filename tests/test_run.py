@@ -612,10 +612,11 @@ def test_the_start_point_takes_the_checks_point_at_vmid():
     assert sum(line.startswith("tran ") for line in b.sessions[-1][1]) == 3
 
 
-def test_the_closed_loop_steps_at_tper_over_50(monkeypatch, tmp_path):
-    """The closed loop's largest step is tper / STEPS_PER_PERIOD, now tper / 50 (25 ps at N = 8: finer steps cost the
-    bench more than the rules' 20 minutes a corner; docs/failures.md, the settled error's wander at ff). The deck is
-    filled and caught before ngspice (the wrapper's compile left out); nothing is simulated."""
+def test_the_closed_loop_steps_at_tper_over_100(monkeypatch, tmp_path):
+    """The closed loop's largest step is tper / STEPS_PER_PERIOD, now tper / 100 (12.5 ps at N = 8: at tper / 50 the
+    settled error wandered by up to 8 ps a cycle, and step_match's fit with it; docs/failures.md, the model against
+    the transistors at ff). The deck is filled and caught before ngspice (the wrapper's compile left out); nothing is
+    simulated."""
     decks = []
     monkeypatch.setattr(run.spice, "run", lambda deck, folder, name="run", watch=None: decks.append(deck) or {})
     monkeypatch.setattr(run, "compile_ctrl", lambda *a, **kw: None)
@@ -623,8 +624,8 @@ def test_the_closed_loop_steps_at_tper_over_50(monkeypatch, tmp_path):
     b.folder, b.header, b.netlist = tmp_path, "* header\n", "* netlist\n"
     b.loop_run(5, 49)
     tran = [line.split() for line in decks[0].splitlines() if line.startswith(".tran ")]
-    assert len(tran) == 1 and run.STEPS_PER_PERIOD == 50
-    assert float(tran[0][4]) == pytest.approx(run.TREF / run.N_LOOP / 50)
+    assert len(tran) == 1 and run.STEPS_PER_PERIOD == 100
+    assert float(tran[0][4]) == pytest.approx(run.TREF / run.N_LOOP / 100)
 
 
 # --- clkout's shortest phase after enable (design review of the drawn ring, RR-4) -----------------------------------

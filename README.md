@@ -21,10 +21,10 @@ the range rows were met at tt, ss and ff and at six crossings of supply, tempera
 MHz at ff, 1.89 V, -40 C with low passives), every operating point checked was true, and the flow's rows were met.
 Not met (signoff/pending, with figures, causes and attempts): step_match at ss and ff (27.0 / 57.7 % against 20),
 the drawn cells' mux_skew with the selects switching as the ring does (45.6 / 31.6 ps at tt / ss against 3; its ff
-run stops on a convergence failure), and at ss, 1.71 V, -40 C the transistor loop at N = 8 does not lock (the select
-window shuts after the injected edge is back round the ring; design runs build/run/loop_ss_171_m40_high, _s120,
-_icp75, _s60, outside CI). The match bench's stretch
-rows and relock_stretch stay missed. Every miss and gap is listed in signoff/pending; the figures below name their
+run stops on a convergence failure). The match bench's stretch rows and relock_stretch stay missed. At ss, 1.71 V,
+-40 C (a crossing, outside CI) the transistor loop at N = 8 locks 250 ns after the preset's worst start (257.9 ps
+slow), static phase error 14.65 ps, spur -41.31 dBc (design run build/run/lrlong_ss_171_m40_high: the loop bench at
+tper / 100 with 40 cycles before its step), with selcnt's backstop on the select window. Every miss and gap is listed in signoff/pending; the figures below name their
 runs.
 
 Datasheet: docs/datasheet.md (pins, registers, programming, and every row of the specification with its figure at

@@ -17,9 +17,11 @@ Conditions: VDD 1.8 V +-5 % (1.71 to 1.89 V), -40 to 105 C. Corners of every fig
 (1.71 V, 105 C, high resistors and capacitors), ff (1.89 V, -40 C, low resistors and capacitors). The range rows
 (range_low, range_high, band_overlap) are also run at six crossings of process, supply, temperature and passives that
 bound them (slow and cold, fast and hot at low supply, passives against transistors; the crossings' table below
-names each). Not met at a crossing: at ss, 1.71 V, -40 C the transistor loop at N = 8 does not lock (the select
-window shuts after the injected edge has come round the ring; the calibration there does store codes for N = 6, 7
-and 8; design runs build/run/loop_ss_171_m40_high, _s120, _icp75, _s60); it stays listed as ss-cold-loop in signoff/pending.
+names each). At ss, 1.71 V, -40 C the calibration stores codes for N = 6, 7 and 8 (the logic bench's case on the
+transistor ring's curve there) and the transistor loop at N = 8 locks 250 ns after the preset's worst start (257.9 ps
+slow), within 10 ps of its settled error; static phase error 14.65 ps, spur -41.31 dBc, 799.999 MHz (design run
+build/run/lrlong_ss_171_m40_high, outside CI: the loop bench at tper / 100 with 40 cycles before its step). The loop's
+gain is lowest there (the ring at 0.21 /V), so its lock from that start is the slowest of any corner run.
 
 ## Block diagram
 

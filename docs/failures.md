@@ -2673,10 +2673,38 @@ the corner, phases cut to T/4 and 0.4 T, eight enable timings), benches/outbuf_d
   vmid with XRG at l = 37.8, the loop bench's pump deck in loop_ss_171_m40_high; 31 against 80 uA at l = 43.7, the
   same deck in build/x/cpsc: the replica amplifier's nfet pair leaves saturation and its pfet pair is off), so vctrl
   stays at the rail.
-- Not fixed: listed in signoff/pending (ss-cold-loop). Next: the select path's receivers and gates at slow and cold
-  (the window's close within the ring's half loop delay less the start's error), and the replica amplifier's range
-  at 1.71 V.
-
+- Tried, the receivers and gates (design runs build/x/diag/* of the slow-and-cold work: the loop deck of
+  build/run/base_sscold cut at 105 ns, selcnt changed in it, each read at the first injection, where the ring came
+  254 ps late at tmax 10 ps): the fb receiver's nfet on LVT (ap fell 178 ps after fb's own rise against 204), the sel
+  gates and select drivers' nfets on LVT, the sel_p gate and driver 1.5x, the receiver's nfet 1.4 um, and the two
+  receivers cross-coupled into a latch (each one's output in the other's stack): none shut the window before the
+  injected edge was back; the latch's larger fb devices slowed the ring (the start 306 to 441 ps late). fb's high
+  pulse there is 310 ps, fb rises slowly (10-90 % about 300 ps) and the receiver's high threshold costs about 150 ps
+  of it, so no sizing of this path closes in time.
+- Tried, a close timed from the reference edge inside the sel_p gate (an inverter of refclk in series with ap's
+  stack, in parallel with ap's pull-up): the loop at ss, 1.71 V, -40 C acquired (design run build/run/rg_ss_171_m40_high,
+  and at tper / 100 build/run/rg100_ss_171_m40_high: lock after the start 130.0 ns, settled error -53.0 ps), but the
+  gate's third device moved the opening 9 ps and the close at lock 9 ps, the start's release came earlier, and at ff
+  the error before the step settled 13.6 ps from the settled window's (lock_slow failed, build/run/rg_ff); not kept.
+- Fix: a backstop on the decode latch's output, not on the timed path: Lr = Li.!rd (one NOR on !Li and refclk
+  through two inverters at L = 0.3) in place of Li at the sel_p gate. Once S2 is set the window shuts at the latest a
+  fixed time after the reference edge and stays shut until refclk falls, so ap opening again no longer reopens it;
+  the start (S2 low) and the locked loop are timed as before (at ff Lr falls 30 ps after sel_p at lock, design run
+  build/x/ff/lr2L). At ss, 1.71 V, -40 C the first injection's window shut 97 ps after the injected edge's return
+  (the ring waits on ref's high level that long) and the loop acquired: 282.7, 231.3, 153.6, 70.4, -6.4 ps at the
+  first five comparisons (design run build/run/lr_ss_171_m40_high, tper / 50).
+- Figures (design runs of the loop bench at tper / 100): from 257.9 ps slow (raw) the error overshoots to -78.5 ps
+  and comes back to the settled -49.9 ps, within 10 ps of it from 250.0 ns after the start (the loop's gain there is
+  low: the ring at 0.21 /V against 0.46 / 0.52 at tt / ss); after a 110 ps step at edge 40 within 10 ps in 30.1 ns;
+  the settled window: widest deviation 3.00 ps, 799.999 MHz, static phase error 14.65 ps, spur -41.31 dBc, power
+  8.65 mW, clkout's shortest phase 560.3 ps after clk_oe, no pulse lost, vctrl 0.854 to 0.948 V (build/run/
+  lrlong_ss_171_m40_high, 70 cycles with the step at edge 40). The bench's own 46 cycles (lr100_ss_171_m40_high):
+  the same start, the error at -78.3 ps at the step (edge 14), so its lock_slow fails there; after the step 70.1 ns.
+  Neither prints lock_ns: the model's decay fit finds no decay after the step at this crossing (the error returns in
+  one cycle, then creeps by 0.5 ps a cycle). At tt, ss and ff the loop bench at tper / 50 on the backstop (lr_tt,
+  lr_ss, lr_ff): lock 60.1 / 130.0 / 60.0 ns, static phase error 13.70 / 12.09 / 15.58 ps, clkout's shortest phase
+  580.1 / 578.0 / 590.1 ps (70.0 / 110.0 / 60.1 ns and 13.37 / 12.49 / 16.16 ps in the clean-clone CI run of commit
+  2647e3a): the backstop shortens the first injection's stall there too.
 ## mux_skew 45.6 ps at tt after the range work
 - Failed: the drawn cells' mux bench at tt read mux_skew 45.63 ps against 3 (a listed miss at 10.44 before;
   build/signoff/ringcells.sim.mux), 45.63 / 31.62 ps at tt / ss in the clean-clone CI run of commit 90ca9e2, where
@@ -2712,3 +2740,35 @@ the corner, phases cut to T/4 and 0.4 T, eight enable timings), benches/outbuf_d
 - Cause: a planted patch carries its line's comment; no test applied the patches to the tree.
 - Fix: the patch regenerated on the new line (its header's figures from sign-off's faults check on a clean clone of
   commit f28b08c: 1.04 MHz patched, 2.77 clean), and tests/test_faults.py applies every planted patch (dry run).
+
+# The model against the transistors at ff (issue 28)
+
+## step_match 57.65 % at ff: the closed loop's step, then the chain's samples in the model
+- Failed: step_match 57.65 / 26.99 / 12.41 % at ff / ss / tt in the clean-clone CI run of commit 2647e3a, and
+  57.65 % at ff on that tree again (design run build/run/base_ff of this work): g from the transistors' corrections
+  0.482 against the model's 0.204, while their gain split agreed (detector, pump, ring over the step's cycles: 0.351
+  against 0.337) and the decay fits read 0.345 against 0.267.
+- Cause 1, the transistor run: at tper / 50 the settled error wanders from cycle to cycle (widest deviation 8.06 ps at
+  ff, the step grid on the pump's edges: the settled error's wander at ff, above), and the least-squares line of each
+  correction on the one before takes every cycle after the step, the settled ones too, so the wander pulls the
+  slope toward zero and g toward 1 (0.473 from the errors of base_ff over all 31 cycles, 0.26 to 0.35 over the first
+  10 to 15). Attempt 1, the closed loop at tper / 100 (design runs build/run/lr100_ff, lr100_ss, lr100_tt on the
+  circuits of commit 5964339): widest deviation 0.12 / 0.71 / 0.39 ps at ff / ss / tt, g 0.233 / 0.181 / 0.161 on
+  the transistors against the model's 0.205 / 0.165 / 0.208: step_match 12.15 / 9.00 / 28.92 %, met at ff and ss and
+  missed at tt, where tper / 50 had read 3.43 % (build/run/lr_tt) on the wander's luck. `.option xtrtol=1` at tper / 50
+  instead (build/run/lrtr1_ff) read 2.16 ps and 17.02 % at ff with a closed loop slower than tper / 100's (25.6
+  against 23.1 minutes); not taken.
+- Cause 2, the model's tuning chain: the model follows the detector bench's step response sample by sample, and each
+  sample is one ring period of the free ring, which carries the ring's own period pattern (+-2 to 4 ps against a step
+  of about 8 ps a period, design run build/run/lr100_tt/detector): s scattered by +-0.3 (at tt it dipped to -0.16
+  after the step and overshot to 1.29), and the model's corrections after the step came later and larger than the
+  transistors' (+51.3 against +43.0 ps in the second cycle at tt). Attempt 2 (model/params.py, chain_fit): the
+  builder fits the samples by a delay and one pole and hands the model the fit: t_d 4.53 / 5.97 / 0.45 ns, tau 4.04 /
+  5.08 / 4.54 ns at tt / ss / ff, and on the same transistor runs (offline, the loop bench's analysis and model_step
+  on lr100_*) step_match 10.4 / 3.3 / 17.7 % at tt / ss / ff. Moving averages of 3, 5 or 8 samples read 25.7 / 22.9 /
+  14.7 % at tt and 16.6 / 20.6 / 22.0 % at ff: not taken.
+- Fix: both (benches/run.py, STEPS_PER_PERIOD 100; model/params.py, chain_fit in the one builder, so the model,
+  loop and match benches take the fitted chain alike). The model bench's rows on the fitted chain (design runs
+  build/run/m28_model_tt, _ss, _ff): bandwidth 2.55 / 2.56 / 2.43 MHz at tt / ss / ff (N = 7 the least at each;
+  2.77 / 2.55 / 2.39 in the clean-clone CI run of commit 2647e3a), relock 600 / 670 / 540 ns, jitter 2.04 / 2.06 /
+  2.13 ps, preset error 1.13 / 1.59 / 0.89 %. The loop bench's closed loop costs about 6 to 10 minutes more a corner.

@@ -61,4 +61,4 @@ names the part it waits for, and stands in signoff/pending too.
 | RR-3 the model misses the transistor loop's gain at ss; a wander carries the fit at ff | the loop bench splits g per cycle into detector, pump and ring on the transistors' and the model's comparisons and prints them beside the builder's G, Icp and kt (benches/run.py, gain_split); the detector bench's run 3 over -110 to +220 ps (benches/detector.py; `make detcurve`, the model bench's detector session at N = 8 with it, outside sign-off since the CI run of commit 85d1ef4, dr9-ci-time); the step response plot (docs/plots/step_response.py) | open: step_match 12.4 / 27.0 / 57.7 % at tt / ss / ff on the LVT ring with the pump at 0.75 of its current (design runs build/x/icp75_* of the range work; 2.40 / 56.41 / 4.38 % before, the clean-clone CI run of commit e43dab1); at ss the three parts agree (detector 1.337 / 1.408, pump 189.7 / 195.6 uA, ring 0.180 / 0.181 /V) while g is 0.272 against 0.119, so the gap is the shape of the response after the step; three recorded attempts (docs/failures.md, the model's gain); the ff wander (4.64 ps in the run of commit 1f1c6e1, 8.67 ps in that of commit e43dab1) is the closed loop's time step (tper / 50): 0.004 ps widest deviation at ff at tper / 100 (design run build/run/wnd/trap12_ff), 0.12 / 0.26 ps at ff / tt at tper / 200 (fix_ff, fix_tt; docs/failures.md, the settled error's wander at ff); the bench stays at tper / 50 for its time (pending: ff-wander-pfd) |
 | RR-4 the forwarded clock can drop a pulse during acquisition | outbuf's clock enable clk_oe (a flip-flop on clkout's fall gates stage 3: released and taken on whole low phases) and a first stage that follows fb phases down to T/4 (analog/outbuf.spice; the phase bench benches/outbuf_phase.py on the ring's own edges at tt, ss, ff); the loop bench started at the preset's worst error (180 to 230 ps) and clk_oe raised before edge 13, printing clkout_min_phase_ps with the project's row clkout_min_phase (500 ps); the model bench's calibration walk counts after S2 | built: no clkout pulse lost or cut under 500 ps after clk_oe at any corner, shortest phase 578.2 / 586.4 / 577.5 ps from starts of 200 / 288 / 207 ps (raw first error) (the clean-clone CI run of commit 1f1c6e1, row clkout_min_phase); the phase test: every fb phase cut to T/4 gives its clkout phase, no pulse lost, at tt, ss and ff (design runs build/work/p3_tt, p2_ss, p2_ff); duty 50.03 / 50.46 / 49.70 %, 48.67 to 51.56 % under mismatch (that CI run); S2 rose in the first shut window before fb's first crossing at ss, tt and ff on true operating points (design runs build/run/S of the start's work): the runt clock of the review was refbuf's false root, so selcnt is unchanged |
 | RR-5 the drawn cells' p and n sides differ, and the select edges kick the outputs | the mux bench with the ref copies' selects switching from selcnt's own select gates at its steady-window timing (benches/mux.sp), in mux.skew_ps; the p/n balance estimated on the extracted injmux | open: mux_skew 45.63 / 31.62 ps at tt / ss with switching selects on the new tuning chain, its ff run stopped by a convergence failure (the clean-clone CI run of commit 2647e3a; 10.44 / 25.57 / 10.24 ps at tt / ss / ff before it, the clean-clone CI run of commit 1f1c6e1, drawn cells' configuration), 1.24 / 2.54 / 2.66 ps with static selects before; the kick comes from the idle ref gates charged at the window's opening and, at band 0, from the window closing on the mux's crossing, not from the p/n imbalance (balanced on the extracted injmux: 9.08 ps at tt); the redraw waits for the window's fix (pending: ringcells:spec:mux_skew, rr5-balance) |
-| Range at slow and cold: band 7 code 119 at 605 MHz | range_low, range_high, band_overlap at six crossings (signoff/crossings.toml) | built: met at all six; the loop at N = 8 there does not lock (pending: ss-cold-loop) |
+| Range at slow and cold: band 7 code 119 at 605 MHz | range_low, range_high, band_overlap at six crossings (signoff/crossings.toml) | built: met at all six; with selcnt's backstop the loop at N = 8 at ss, 1.71 V, -40 C locks 250 ns after the preset's worst start (design run build/run/lrlong_ss_171_m40_high) |

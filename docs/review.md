@@ -62,3 +62,4 @@ names the part it waits for, and stands in signoff/pending too.
 | RR-4 the forwarded clock can drop a pulse during acquisition | outbuf's clock enable clk_oe (a flip-flop on clkout's fall gates stage 3: released and taken on whole low phases) and a first stage that follows fb phases down to T/4 (analog/outbuf.spice; the phase bench benches/outbuf_phase.py on the ring's own edges at tt, ss, ff); the loop bench started at the preset's worst error (180 to 230 ps) and clk_oe raised before edge 13, printing clkout_min_phase_ps with the project's row clkout_min_phase (500 ps); the model bench's calibration walk counts after S2 | built: no clkout pulse lost or cut under 500 ps after clk_oe at any corner, shortest phase 578.2 / 586.4 / 577.5 ps from starts of 200 / 288 / 207 ps (raw first error) (the clean-clone CI run of commit 1f1c6e1, row clkout_min_phase); the phase test: every fb phase cut to T/4 gives its clkout phase, no pulse lost, at tt, ss and ff (design runs build/work/p3_tt, p2_ss, p2_ff); duty 50.03 / 50.46 / 49.70 %, 48.67 to 51.56 % under mismatch (that CI run); S2 rose in the first shut window before fb's first crossing at ss, tt and ff on true operating points (design runs build/run/S of the start's work): the runt clock of the review was refbuf's false root, so selcnt is unchanged |
 | RR-5 the drawn cells' p and n sides differ, and the select edges kick the outputs | the mux bench with the ref copies' selects switching from selcnt's own select gates at its steady-window timing (benches/mux.sp), in mux.skew_ps; the p/n balance estimated on the extracted injmux | open: mux_skew 45.63 / 31.62 ps at tt / ss with switching selects on the new tuning chain, its ff run stopped by a convergence failure (the clean-clone CI run of commit 2647e3a; 10.44 / 25.57 / 10.24 ps at tt / ss / ff before it, the clean-clone CI run of commit 1f1c6e1, drawn cells' configuration), 1.24 / 2.54 / 2.66 ps with static selects before; the kick comes from the idle ref gates charged at the window's opening and, at band 0, from the window closing on the mux's crossing, not from the p/n imbalance (balanced on the extracted injmux: 9.08 ps at tt); the redraw waits for the window's fix (pending: ringcells:spec:mux_skew, rr5-balance) |
 | Range at slow and cold: band 7 code 119 at 605 MHz | range_low, range_high, band_overlap at six crossings (signoff/crossings.toml) | built: met at all six; with selcnt's backstop the loop at N = 8 at ss, 1.71 V, -40 C locks 250 ns after the preset's worst start (design run build/run/lrlong_ss_171_m40_high) |
+| step_match at ff, 57.65 % | closed loop at tper / 100; the model's chain a fitted delay and pole (model/params.py chain_fit) | built: 10.4 / 3.3 / 17.7 % at tt / ss / ff (build/run/lr100_*) |

@@ -1,10 +1,10 @@
 """Command benches of the sign-off configuration, and the README's main job.
 
-    python3 benches/run.py loop [--corner tt] [--dir DIR] [--plot PNG]
+    python3 benches/run.py loop [--corner tt] [--dir DIR] [--plot PNG] [--n 6|7|8]
 
-`loop` picks the band and code for N = 8 by the calibration's algorithm (model/calibration.py, the RTL's
+`loop` (N = 8 unless --n gives another: the bench loop6 runs N = 6) picks the band and code for N by the calibration's algorithm (model/calibration.py, the RTL's
 arithmetic) on the sampler counts of the transistor ring (the four sample codes of the corner's two first bands at
-once, then one band at a time until two neighbours' lines reach 800 MHz on opposite sides of code 64), takes a start
+once, then one band at a time until two neighbours' lines reach N x 100 MHz on opposite sides of code 64), takes a start
 about 200 ps slow (N T - Tref at vmid: 2 %, the preset's worst error) from the sample codes' curve and checks it on
 the ring (180 to 230 ps, else the curve shifted by the miss, then the secant; of two neighbouring codes that straddle
 that window the slower, up to 233 ps). It then runs the whole transistor loop
@@ -169,7 +169,7 @@ class LoopBench(Bench):
                 for b in bands}
         return {b: job.result() for b, job in jobs.items()}           # a failed session raises its SimError here
 
-    def pick_band(self, pool, n=N_LOOP, say=None):
+    def pick_band(self, pool, n=None, say=None):
         """The band and code that the calibration's algorithm (model/calibration.py, the RTL's arithmetic) picks for
         N on this corner's transistor ring, from the sampler counts (count_of) of the four sample codes of each band
         measured.
@@ -181,6 +181,7 @@ class LoopBench(Bench):
         that pair, so the algorithm on the measured bands picks what it would pick on all eight. say: progress
         (Progress). Returns (band, code), {band: frequencies at CAL_CODES in MHz}, {band: counts}."""
         say = say or quiet
+        n = N_LOOP if n is None else n
         cal = import_model("calibration")
         corner = getattr(self, "corner", None)
         first = first_bands(corner)
@@ -353,7 +354,7 @@ def control_edges(t, d, vdd):
     return out
 
 
-def preset_order(e, t_plan, codes, n=N_LOOP, tref=TREF):
+def preset_order(e, t_plan, codes, n=None, tref=TREF):
     """The logic's PRESET as the core saw it in a closed-loop run (second review, case 2), from control_edges and the
     reference's rising edges at the mux (ref_rise). codes: the start codes (band, code) written into the logic.
     Checks, each a failure: every control at its reset level (CTRL_RESET) at the operating point; en never falls;
@@ -365,6 +366,7 @@ def preset_order(e, t_plan, codes, n=N_LOOP, tref=TREF):
     from it). Returns (figures: release times in ns from the run's start, the start edge's time and its shift from the
     plan in reference cycles, the codes' hold; failures; the start edge's source time, t_plan moved by the shift; note
     lines). No start_n rise, or no reference edge after it, raises MeasureError: the ring never started."""
+    n = N_LOOP if n is None else n
     figs, fails = {}, []
     missing = [k for k in CTRL_RESET if f"ctl_{k}_v0" not in e]
     if missing:
@@ -447,7 +449,7 @@ def preset_order(e, t_plan, codes, n=N_LOOP, tref=TREF):
     return figs, fails, t_plan + shift * tref, notes
 
 
-def analyse_edges(e, t_edge1, n=N_LOOP, step_at=STEP_AT, icp_a=(160e-6, 160e-6),
+def analyse_edges(e, t_edge1, n=None, step_at=STEP_AT, icp_a=(160e-6, 160e-6),
                   vctrl_range=(VCTRL_LO, VCTRL_HI), vdd=1.8, c_loop_f=2e-12, settled_cycles=SETTLED, t_enable=None):
     """Figures and failures of a closed-loop run from its edges (loop_edges), by the definitions of the
     specification and the design review (LR-5, DR-2, DR-7).
@@ -474,6 +476,7 @@ def analyse_edges(e, t_edge1, n=N_LOOP, step_at=STEP_AT, icp_a=(160e-6, 160e-6),
     (gain_split) is printed beside them. clkout's shortest phase from t_enable (default: the reference edge where the
     ring starts) to the run's end: clkout_phase. Returns (figures, failures, trace: the comparisons' times and
     errors, vctrl, the split's per-cycle note lines)."""
+    n = N_LOOP if n is None else n
     figs, fails = {}, []
     t_ref = measure._times(e["ref_rise"], "ref_rise", min_len=2)
     t_ref = t_ref[t_ref > t_edge1 - 1e-9]
@@ -618,7 +621,7 @@ def analyse_edges(e, t_edge1, n=N_LOOP, step_at=STEP_AT, icp_a=(160e-6, 160e-6),
     return figs, fails, dict(tk=tk, err=err, vctrl_t=vt, vctrl_v=vv, split_notes=split_notes)
 
 
-def clkout_phase(e, t_enable, figs, fails, period=TREF / N_LOOP):
+def clkout_phase(e, t_enable, figs, fails, period=None):
     """clkout's shortest high or low phase from its first edge at or after t_enable to the run's end (design review
     of the drawn ring, RR-4: clkout never drops, splits or shortens a pulse below 40 % of the output period, 500 ps
     at 800 MHz): clkout_min_phase_ps, and clkout_min_phase_at_ns, the time of the edge that starts it from t_enable.
@@ -626,6 +629,7 @@ def clkout_phase(e, t_enable, figs, fails, period=TREF / N_LOOP):
     phase, docs/failures.md): it counts as a phase of 0 ps there, and clkout_lost_pulses counts such phases.
     t_enable is when clk_oe rises (the loop bench: oe_time); with clk_oe low outbuf holds clkout low. Edges that do not alternate (a crossing lost or doubled) or fewer than two fail the run (the figure is then
     not printed)."""
+    period = TREF / N_LOOP if period is None else period
     try:
         ph, at, lost = measure.min_phase(e["out_rise"], e["out_fall"], t_enable, t_lost=period)
     except measure.MeasureError as ex:
@@ -670,12 +674,13 @@ def step_gain(corr):
     return measure.fit_loop_gain(corr, skip_first=1)
 
 
-def analyse_loop(datfile, t_plan, vdd, codes, n=N_LOOP, step_at=STEP_AT, icp_a=(160e-6, 160e-6),
+def analyse_loop(datfile, t_plan, vdd, codes, n=None, step_at=STEP_AT, icp_a=(160e-6, 160e-6),
                  vctrl_range=(VCTRL_LO, VCTRL_HI), c_loop_f=2e-12, t_enable=None):
     """A closed-loop run's waveform file (the loop deck's wrdata layout): the logic's PRESET at the core
     (preset_order, from the planned start edge t_plan and the start codes), then analyse_edges counted from the ring's
     real start edge found there (the step's edge moved by the start's shift from the plan). The preset's figures and
     failures join the loop's; trace["preset_notes"] holds its note line."""
+    n = N_LOOP if n is None else n
     e = loop_edges(datfile, vdd)
     pfigs, pfails, t_edge1, pnotes = preset_order(e, t_plan, codes, n=n)
     shift = int(pfigs["ring_start_shift"])
@@ -867,11 +872,12 @@ def code_for(f_codes, f_want):
     return int(below[-1]) if len(below) else None
 
 
-def choose_start(band, code, f_meas, n=N_LOOP, first_err_ps=None):
+def choose_start(band, code, f_meas, n=None, first_err_ps=None):
     """The start codes: a ring slow enough that N T - Tref at vmid is at least first_err_ps, from the measured
     frequencies of the calibration (code_curve). On the calibration's band where such a code lies within 0..127
     (and not above the preset code), else on the next band down. Returns (band, code), None when the band below
     is needed and not measured, or raises."""
+    n = N_LOOP if n is None else n
     f_start = n / (TREF + (FIRST_ERR_PS if first_err_ps is None else first_err_ps) * 1e-12) / 1e6
     for b in (band, band - 1):
         if b < 0:
@@ -1213,6 +1219,7 @@ def loop(args):
 
 
 def main(argv=None):
+    global N_LOOP
     ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
     ap.add_argument("bench", choices=["loop"])
     ap.add_argument("--corner", default="tt", type=spice.corner_name,
@@ -1222,7 +1229,10 @@ def main(argv=None):
     ap.add_argument("--first-err-ps", type=float, default=None,
                     help="design runs: the slow start aimed at (N T - Tref at vmid, ps) in place of FIRST_ERR_PS, its "
                          "window moved with it; sign-off never sets it")
+    ap.add_argument("--n", type=int, choices=(6, 7, 8), default=N_LOOP,
+                    help="the division ratio of the whole run (default 8; the bench loop6 runs 6)")
     args = ap.parse_args(argv)
+    N_LOOP = args.n
     if args.first_err_ps is not None:
         global FIRST_ERR_PS, START_MIN_PS, START_MAX_PS, START_CEIL_PS
         d = args.first_err_ps - FIRST_ERR_PS

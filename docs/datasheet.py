@@ -39,7 +39,8 @@ CORE = "transistors: schematics, injmux and dcell extracted"
 SOURCE = {
     "range_low": CORE, "range_high": CORE, "band_overlap": CORE, "loop_range": CORE,
     "duty": CORE, "duty_mismatch": CORE, "standby": CORE,
-    "lock_typical": CORE, "lock": CORE, "count": CORE, "static_phase_error": CORE, "ref_spur": CORE,
+    "lock_typical": CORE, "lock": CORE, "count": CORE, "static_phase_error": CORE, "static_phase_error_n6": CORE,
+    "ref_spur": CORE,
     "power": CORE, "clkout_min_phase": CORE,
     "step_match": "model against the transistor loop (" + CORE + ")",
     "bandwidth": "model, fitted to transistor block benches at the corner",

@@ -628,6 +628,22 @@ def test_the_closed_loop_steps_at_tper_over_100(monkeypatch, tmp_path):
     assert float(tran[0][4]) == pytest.approx(run.TREF / run.N_LOOP / 100)
 
 
+def test_the_loop_at_n6_runs_the_counter_and_step_at_600_mhz(monkeypatch, tmp_path):
+    """`--n 6` (the bench loop6) sets the whole run's division: the deck's N and its largest step tper / 100 at
+    600 MHz; the default stays 8. The deck is filled and caught before ngspice; nothing is simulated."""
+    decks = []
+    monkeypatch.setattr(run.spice, "run", lambda deck, folder, name="run", watch=None: decks.append(deck) or {})
+    monkeypatch.setattr(run, "compile_ctrl", lambda *a, **kw: None)
+    monkeypatch.setattr(run, "N_LOOP", 6)
+    b = FakeSessions()
+    b.folder, b.header, b.netlist = tmp_path, "* header\n", "* netlist\n"
+    b.loop_run(1, 40)
+    tran = [line.split() for line in decks[0].splitlines() if line.startswith(".tran ")]
+    assert float(tran[0][4]) == pytest.approx(run.TREF / 6 / 100)
+    with pytest.raises(SystemExit):                    # only 6, 7 and 8 are divisions of the part
+        run.main(["loop", "--n", "5"])
+
+
 # --- clkout's shortest phase after enable (design review of the drawn ring, RR-4) -----------------------------------
 
 def clock_edges(t0, tper, count, cut_at=None, cut_to=None):

@@ -203,6 +203,11 @@ Estimates: cold_start, jitter, jitter_stretch (the model bench says so: the jitt
   tb/loop_ctrl.sv, through ngspice's d_cosim on Icarus): the logic boots from the bench's start codes with CTRL[3] and
   its own PRESET starts the ring; clk_oe stays a source there (the lock flag comes after 64 quiet comparisons, past
   the run's end).
+- Static phase error by N (the row static_phase_error is read at N = 8 at every corner; the project's row
+  static_phase_error_n6 at N = 6 at ff; the loop bench at tper / 100 with --n, design runs build/run/lr100_*,
+  build/run/n7_*, build/run/n6_* on the circuits of commit 5964339): at N = 6 / 7 / 8, tt 15.10 / 10.37 / 11.35 ps,
+  ss 11.89 / 10.93 / 10.29 ps, ff 16.34 / 15.23 / 14.66 ps, limit 25 ps. The worst N is 6 at each corner: 15.10 /
+  11.89 / 16.34 ps at tt / ss / ff.
 - Every miss and gap, with its figure, cause and attempts, stands in signoff/pending; every design failure met, with
   its cause and fix, in docs/failures.md.
 - The figures above come from the clean-clone CI run of commit 2647e3a, where the loop's configuration read SIGNOFF

@@ -2772,3 +2772,18 @@ the corner, phases cut to T/4 and 0.4 T, eight enable timings), benches/outbuf_d
   build/run/m28_model_tt, _ss, _ff): bandwidth 2.55 / 2.56 / 2.43 MHz at tt / ss / ff (N = 7 the least at each;
   2.77 / 2.55 / 2.39 in the clean-clone CI run of commit 2647e3a), relock 600 / 670 / 540 ns, jitter 2.04 / 2.06 /
   2.13 ps, preset error 1.13 / 1.59 / 0.89 %. The loop bench's closed loop costs about 6 to 10 minutes more a corner.
+
+# Static phase error at N = 6 (issue 24)
+
+## 26.9 ps at ff at N = 6: not seen on the circuits of this work
+- Reported: the static phase error at clkout 26.85 ps at N = 6 at ff, at band 2 code 64 (the calibration's pick on
+  the circuits where N = 8 sat on band 5 at ff), against 25.
+- Run: the loop bench with --n 6 (the bench loop6, the project's row static_phase_error_n6) at tper / 100, where the
+  settled error is flat (widest deviation 0.11 to 0.41 ps): at ff the calibration's algorithm on the transistor ring
+  picks band 0 code 42 and the loop reads 16.35 ps on the circuits of commit ad9339e, before this work (design run
+  build/run/n6base_ff), and 16.34 ps on those of commit 5964339 (build/run/n6_ff); 15.10 / 11.89 ps at tt / ss
+  (n6_tt, n6_ss). N = 7: 15.23 / 10.37 / 10.93 ps at ff / tt / ss (n7_*).
+- Cause of the report's figure: not run apart here; the range work (the LVT pair, the tuning current's new law, the
+  DAC's span) moved N = 6 at ff from band 2 to band 0, and the report's run read the settled error at a 10 ps step.
+- Fix: none made (the row is met at N = 6, 7 and 8 at every corner run); the row static_phase_error_n6 stays in CI at
+  ff, where N = 6 has the least margin.

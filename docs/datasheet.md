@@ -113,7 +113,7 @@ No register is written while asleep. The stored codes are flops that only rst_n 
 | lock | (automatic) | CLOSE -> LOCKED after 64 cycles running with no pd_wide and a full count (256 within one); lock high, which enables clkout (clk_oe). The flag waits for a whole count, so it lags the loop's settling by up to about 2.7 us |
 | loss of lock | (automatic, LOCKED only) | pd_wide in 16 cycles running, or a wrong count: lol set (sticky), lock low, PRESET again. A preset that has not seen 64 quiet cycles within 2 us (200 cycles), reads a wrong count, or has not locked within 10 us fails; the second failed preset in a row goes to CAL |
 | sleep | sleep high | from every state but RESET (in CAL or FIT it aborts the calibration, cal_done 0): SLEEP, loop open, the standby flop takes en low (clkout low, leakage only); codes kept; registers not writable |
-| wake | sleep low | en rises at once, with no clock; bias and refbuf wake; after two clean refclk edges and 32 more in WAIT the logic goes to PRESET with the stored codes (CAL if not calibrated or a recalibration was asked) |
+| wake | sleep low | en rises at once, with no clock; bias and refbuf wake; after two clean refclk edges and 32 more in WAIT the logic goes to PRESET with the stored codes (CAL if not calibrated or a recalibration was asked). The stored codes relock as the relock row says only near the temperature and supply of their calibration: where the ring has drifted past the loop's reach (loop_range: 5.77 / 6.86 / 4.81 % at tt / ss / ff, clean-clone CI run of commit 2647e3a, bench ring), the wake's preset fails twice and the logic calibrates again, which takes about the cold_start time (87.6 / 87.7 / 87.6 us, model bench design runs build/run/m28_model_*); write CTRL[2] = 1 to recalibrate after a large temperature change |
 | recalibrate | write CTRL[2] = 1 | from CLOSE or LOCKED at once (the sampler aborted), from FAILED, or at the end of WAIT |
 
 ## Figures

@@ -63,4 +63,4 @@ names the part it waits for, and stands in signoff/pending too.
 | RR-5 the drawn cells' p and n sides differ, and the select edges kick the outputs | the mux bench with the ref copies' selects switching from selcnt's own select gates at its steady-window timing (benches/mux.sp), in mux.skew_ps; the p/n balance estimated on the extracted injmux | open: mux_skew 45.63 / 31.62 ps at tt / ss with switching selects on the new tuning chain, its ff run stopped by a convergence failure (the clean-clone CI run of commit 2647e3a; 10.44 / 25.57 / 10.24 ps at tt / ss / ff before it, the clean-clone CI run of commit 1f1c6e1, drawn cells' configuration), 1.24 / 2.54 / 2.66 ps with static selects before; the kick comes from the idle ref gates charged at the window's opening and, at band 0, from the window closing on the mux's crossing, not from the p/n imbalance (balanced on the extracted injmux: 9.08 ps at tt); the redraw waits for the window's fix (pending: ringcells:spec:mux_skew, rr5-balance) |
 | Range at slow and cold: band 7 code 119 at 605 MHz | range_low, range_high, band_overlap at six crossings (signoff/crossings.toml) | built: met at all six; with selcnt's backstop the loop at N = 8 at ss, 1.71 V, -40 C locks 250 ns after the preset's worst start (design run build/run/lrlong_ss_171_m40_high) |
 | step_match at ff, 57.65 % | closed loop at tper / 100; the model's chain a fitted delay and pole (model/params.py chain_fit) | built: 10.4 / 3.3 / 17.7 % at tt / ss / ff (build/run/lr100_*) |
-| Static phase error at N = 6, 26.9 ps at ff | the bench loop6 (benches/run.py loop --n 6) and the row static_phase_error_n6 at ff | built: met, 16.34 ps at ff (design run build/run/n6_ff); N = 6, 7, 8 at tt, ss, ff in the datasheet |
+| Static phase error at N = 6, 26.9 ps at ff | bench loop6 (benches/run.py loop --n 6), row static_phase_error_n6 at ff | built: met, 16.34 ps (build/run/n6_ff); N = 6, 7, 8 in the datasheet |

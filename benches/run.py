@@ -2,9 +2,10 @@
 
     python3 benches/run.py loop [--corner tt] [--dir DIR] [--plot PNG] [--n 6|7|8]
 
-`loop` (N = 8 unless --n gives another: the bench loop6 runs N = 6) picks the band and code for N by the calibration's algorithm (model/calibration.py, the RTL's
-arithmetic) on the sampler counts of the transistor ring (the four sample codes of the corner's two first bands at
-once, then one band at a time until two neighbours' lines reach N x 100 MHz on opposite sides of code 64), takes a start
+`loop` (N = 8 unless --n gives another: the bench loop6 runs N = 6) picks the band and code for N by the
+calibration's algorithm (model/calibration.py, the RTL's arithmetic) on the sampler counts of the transistor ring (the
+four sample codes of the corner's two first bands at once, then one band at a time until two neighbours' lines reach
+N x 100 MHz on opposite sides of code 64), takes a start
 about 200 ps slow (N T - Tref at vmid: 2 %, the preset's worst error) from the sample codes' curve and checks it on
 the ring (180 to 230 ps, else the curve shifted by the miss, then the secant; of two neighbouring codes that straddle
 that window the slower, up to 233 ps). It then runs the whole transistor loop
